@@ -1,0 +1,53 @@
+# Builds and runs the delay-locked loop's benches, tests and sign-off.
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/dll.toml
+RUNS := build/signoff/dll
+PLOTS := doc/plots
+
+.PHONY: setup test loop loop-250 line line-k27 pdcp cmp signoff ci clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: the closed loop at tt, 500 MHz, and its lock-transient plot
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	mkdir -p $(PLOTS)
+	$(PYTHON) -m meas.plots lock $(RUNS).sim.loop/spec/loop/tt --out $(PLOTS)/lock_tt.png
+
+line:
+	for corner in tt ss ff; do $(SIGNOFF) sim $(CONFIG) line --corner $$corner || exit 1; done
+	mkdir -p $(PLOTS)
+	$(PYTHON) -m meas.plots tuning $(RUNS).sim.line/spec/line/tt/line_curves.csv \
+		$(RUNS).sim.line/spec/line/ss/line_curves.csv $(RUNS).sim.line/spec/line/ff/line_curves.csv \
+		--out $(PLOTS)/tuning_corners.png
+
+# 27 C tuning curves at the slow and fast process and supply corners, and k27 (outside CI)
+line-k27:
+	for corner in ss27 ff27; do $(SIGNOFF) sim benches/line_k27.toml line --corner $$corner || exit 1; done
+	mkdir -p $(PLOTS)
+	$(PYTHON) -m meas.plots tuning build/signoff/line_k27.sim.line/spec/line/ss27/line_curves.csv \
+		build/signoff/line_k27.sim.line/spec/line/ff27/line_curves.csv --out $(PLOTS)/tuning_27c.png
+
+pdcp:
+	$(SIGNOFF) sim $(CONFIG) pdcp --corner tt
+
+cmp:
+	$(SIGNOFF) sim $(CONFIG) cmp --corner tt
+
+signoff:
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+ci: test signoff
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

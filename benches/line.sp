@@ -1,0 +1,126 @@
+* line bench: tuning curves of the delay line over band and control voltage
+
+.param per=24n tedge=80p toff={0.3*per} step={2*per}
+
+* supplies
+VDD vdd 0 {vdd}
+VBIAS vddb 0 {vdd}
+
+* differential clock from 50 ohm through kit buffers
+VCKP ckps 0 PULSE(0 {vdd} {toff-tedge/2} {tedge} {tedge} {per/2-tedge} {per})
+VCKN ckns 0 PULSE({vdd} 0 {toff-tedge/2} {tedge} {tedge} {per/2-tedge} {per})
+RCKP ckps ckpi 50
+RCKN ckns ckni 50
+XCKP ckpi 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+XCKN ckni 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
+CWCK clk 0 5f
+CWCKB clkb 0 5f
+
+* control voltage staircase, 0.4 to 1.4 V in 0.1 V steps of two periods
+VVC vc 0 PWL(0 0.4 {1*step} 0.4 {1*step+0.2n} 0.5 {2*step} 0.5 {2*step+0.2n} 0.6 {3*step} 0.6 {3*step+0.2n} 0.7 {4*step} 0.7 {4*step+0.2n} 0.8 {5*step} 0.8 {5*step+0.2n} 0.9 {6*step} 0.9 {6*step+0.2n} 1.0 {7*step} 1.0 {7*step+0.2n} 1.1 {8*step} 1.1 {8*step+0.2n} 1.2 {9*step} 1.2 {9*step+0.2n} 1.3 {10*step} 1.3 {10*step+0.2n} 1.4)
+
+* band bits and power-down at CMOS levels
+VB0 b0s 0 {vdd}
+XIB0 b0s 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
+VB1 b1s 0 {vdd}
+XIB1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
+VB2 b2s 0 {vdd}
+XIB2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
+VPD pds 0 {vdd}
+XIPD pds 0 0 vdd vdd pdn sky130_fd_sc_hd__inv_1
+
+* bias and line
+.include "$ROOT/circuits/delay_line.spice"
+XBIAS vc b0 b1 b2 pdn vbn vbp vddl ipump vddb 0 line_bias
+XLINE clk clkb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n vbn vbp vddl 0 delay_line
+
+* pump input stand-in, a diode like the pump's own
+VIPUMP ipump ipx 0
+XMPUMP ipx ipx 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+
+* phase buffers on every tap, each with 20 fF of wire and a clkbuf_4
+XPB0 t0p t0n ph0 0 vdd 0 phase_buffer
+CWPH0 ph0 0 20f
+XLD0 ph0 0 0 vdd vdd ld0 sky130_fd_sc_hd__clkbuf_4
+XPB1 t1p t1n ph1 0 vdd 0 phase_buffer
+CWPH1 ph1 0 20f
+XLD1 ph1 0 0 vdd vdd ld1 sky130_fd_sc_hd__clkbuf_4
+XPB2 t2p t2n ph2 0 vdd 0 phase_buffer
+CWPH2 ph2 0 20f
+XLD2 ph2 0 0 vdd vdd ld2 sky130_fd_sc_hd__clkbuf_4
+XPB3 t3p t3n ph3 0 vdd 0 phase_buffer
+CWPH3 ph3 0 20f
+XLD3 ph3 0 0 vdd vdd ld3 sky130_fd_sc_hd__clkbuf_4
+XPB4 t4p t4n ph4 0 vdd 0 phase_buffer
+CWPH4 ph4 0 20f
+XLD4 ph4 0 0 vdd vdd ld4 sky130_fd_sc_hd__clkbuf_4
+XPB5 t5p t5n ph5 0 vdd 0 phase_buffer
+CWPH5 ph5 0 20f
+XLD5 ph5 0 0 vdd vdd ld5 sky130_fd_sc_hd__clkbuf_4
+XPB6 t6p t6n ph6 0 vdd 0 phase_buffer
+CWPH6 ph6 0 20f
+XLD6 ph6 0 0 vdd vdd ld6 sky130_fd_sc_hd__clkbuf_4
+XPB7 t7p t7n ph7 0 vdd 0 phase_buffer
+CWPH7 ph7 0 20f
+XLD7 ph7 0 0 vdd vdd ld7 sky130_fd_sc_hd__clkbuf_4
+XPB8 t8p t8n ph8 0 vdd 0 phase_buffer
+CWPH8 ph8 0 20f
+XLD8 ph8 0 0 vdd vdd ld8 sky130_fd_sc_hd__clkbuf_4
+XPB9 t9p t9n ph9 0 vdd 0 phase_buffer
+CWPH9 ph9 0 20f
+XLD9 ph9 0 0 vdd vdd ld9 sky130_fd_sc_hd__clkbuf_4
+XPB10 t10p t10n ph10 0 vdd 0 phase_buffer
+CWPH10 ph10 0 20f
+XLD10 ph10 0 0 vdd vdd ld10 sky130_fd_sc_hd__clkbuf_4
+XPB11 t11p t11n ph11 0 vdd 0 phase_buffer
+CWPH11 ph11 0 20f
+XLD11 ph11 0 0 vdd vdd ld11 sky130_fd_sc_hd__clkbuf_4
+XPB12 t12p t12n ph12 0 vdd 0 phase_buffer
+CWPH12 ph12 0 20f
+XLD12 ph12 0 0 vdd vdd ld12 sky130_fd_sc_hd__clkbuf_4
+XPB13 t13p t13n ph13 0 vdd 0 phase_buffer
+CWPH13 ph13 0 20f
+XLD13 ph13 0 0 vdd vdd ld13 sky130_fd_sc_hd__clkbuf_4
+XPB14 t14p t14n ph14 0 vdd 0 phase_buffer
+CWPH14 ph14 0 20f
+XLD14 ph14 0 0 vdd vdd ld14 sky130_fd_sc_hd__clkbuf_4
+XPB15 t15p t15n ph15 0 vdd 0 phase_buffer
+CWPH15 ph15 0 20f
+XLD15 ph15 0 0 vdd vdd ld15 sky130_fd_sc_hd__clkbuf_4
+XPB16 t16p t16n ph16 0 vdd 0 phase_buffer
+CWPH16 ph16 0 20f
+XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
+
+* Loose LTE control (trtol=7) put the line delay 2 % off at 200 ps steps. trtol=1 with reltol=1e-3
+* stays within 0.3 % of a 5 ps fixed-step run at a third of the CPU of reltol=1e-4.
+.option method=trap klu trtol=1 reltol=1e-3
+.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set supplylevel = "$&supply"
+foreach band 0 1 2 3 4 5 6 7
+  let code = $band
+  let bit2 = floor(code / 4)
+  let bit1 = floor((code - 4 * bit2) / 2)
+  let bit0 = code - 4 * bit2 - 2 * bit1
+  let level0 = $supplylevel * (1 - bit0)
+  let level1 = $supplylevel * (1 - bit1)
+  let level2 = $supplylevel * (1 - bit2)
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  tran 20p 528n 0 200p
+  let vin = v(t0p) - v(t0n)
+  let vout = v(t16p) - v(t16n)
+  let vc = v(vc)
+  let ipump = i(vipump)
+  wrdata line_band{$band}.txt vin vout vc
+  wrdata line_ipump{$band}.txt vc ipump
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+* charge pump: current-steering pump on vc, mirrored from ipump
+.subckt charge_pump up upb dn dnb en boost ipump vc vdd vss
+
+* enable and boost controls
+Xeni en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+Xboa en boost vss vss vdd vdd boostn sky130_fd_sc_hd__nand2_1
+Xbob boostn vss vss vdd vdd boosti sky130_fd_sc_hd__inv_1
+
+* ipump sink
+XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ four units, so the pump runs at a quarter of ipump
+Cipump ipump vss 3f $ wire, 20 um
+
+* mirror gates, switched so that no leg current flows while disabled
+XMt1 ipump en ngm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+XMt2 ipump enb ngm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+XMt3 ngm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
+XMt4 ngm boosti ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+XMt5 ngm boostn ngb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
+Cngm ngm vss 2f $ wire, 15 um
+Cngb ngb vss 2f $ wire, 15 um
+
+* down source, 1x plus 1.5x in boost
+XMn1 sd ngm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
+
+* up source through a pmos mirror
+XMn2 pref ngm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
+XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ diode, vsg near 0.75 V at 40 uA
+XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=16.3 l=2 ad=4.727 as=4.727 pd=33.18 ps=33.18 m=4 $ 2 % over the diode, evens up and down at vc 0.9 V
+XMpe pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp, up off while disabled
+Cpref pref vss 2f $ wire, 15 um
+
+* steering switches
+XMsu1 vc upb su vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 100 uA
+XMsu2 dum up su vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMsu1
+XMsd1 vc dn sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 100 uA
+XMsd2 dum dnb sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsd1
+Csu su vss 1f $ wire, 6 um
+Csd sd vss 1f $ wire, 6 um
+
+* dummy held at vc by two complementary followers in parallel
+* The dummy error is the pump's idle up/down difference over the followers' gm, and it comes
+* back as charge sharing on su and sd at every switch edge.
+* The nmos pair covers the top of the vc range and the lvt pmos pair the bottom, with overlap near 0.9 V.
+XMa1 na vc nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide pair, gm sets the dummy error
+XMa2 dum dum nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide pair, gm sets the dummy error
+XMa3 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
+XMa4 dum na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
+XMa5 nt ipump vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, an eighth of ipump
+XMb1 pa vc pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
+XMb2 dum dum pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
+XMb3 pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
+XMb4 dum pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
+XMb5 pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors XMp3, an eighth of ipump
+XMn3 pb ipump vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit
+XMp3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the pmos tail
+XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds dum while the pump kicks it
+Cdum dum vss 3f $ wire, 20 um
+
+* loop capacitor
+XCloop vc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF
+.ends charge_pump

@@ -1,0 +1,48 @@
+"""Charge against phase error from the detector and pump bench."""
+
+import os
+
+import numpy as np
+
+from meas.edges import MeasError, read_table, run
+
+ROWS = 21
+ERROR_SPAN_PS = 20.0
+
+
+def measure(folder):
+    path = os.path.join(folder, "pdcp.txt")
+    table = read_table(path, ["err_ps", "q_fc"])
+    order = np.argsort(table["err_ps"], kind="stable")
+    error, charge = table["err_ps"][order], table["q_fc"][order]
+
+    if len(error) != ROWS:
+        raise MeasError(f"{path}: {len(error)} rows, need {ROWS}")
+    if np.any(np.diff(error) <= 0):
+        raise MeasError(f"{path}: repeated phase error")
+    if not np.isclose(error[0], -ERROR_SPAN_PS) or not np.isclose(error[-1], ERROR_SPAN_PS):
+        raise MeasError(f"{path}: errors must run from {-ERROR_SPAN_PS} to {ERROR_SPAN_PS} ps")
+
+    nonzero = error != 0
+    wrong = np.sign(charge[nonzero]) != np.sign(error[nonzero])
+
+    # A falling curve is divided by the magnitude of its mean step, so it reads negative.
+    mean_step = (charge[-1] - charge[0]) / (len(charge) - 1)
+    if mean_step == 0:
+        raise MeasError(f"{path}: charge is the same at both ends")
+    step_ratio = np.min(np.diff(charge)) / abs(mean_step)
+
+    gain = np.polyfit(error, charge, 1)[0]
+    return [
+        ("sign_errors", int(np.count_nonzero(wrong))),
+        ("min_step_ratio", step_ratio),
+        ("gain_fc_per_ps", gain),
+    ]
+
+
+def main(argv=None):
+    return run(measure, "meas.pdcp", argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from conftest import figure_lines, run_module
+from meas import pdcp
+from meas.edges import MeasError
+
+ERRORS = np.arange(-20, 21, 2.0)
+
+
+def write_table(folder, errors, charges, header="err_ps q_fc"):
+    lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errors, charges)]
+    (folder / "pdcp.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(folder):
+    return dict(pdcp.measure(str(folder)))
+
+
+# known curves
+
+def test_linear_gain(tmp_path):
+    write_table(tmp_path, ERRORS, 0.5 * ERRORS)
+    assert figures(tmp_path) == {"sign_errors": 0, "min_step_ratio": pytest.approx(1.0),
+                                 "gain_fc_per_ps": pytest.approx(0.5)}
+
+
+def test_wrdata_layout(tmp_path):
+    lines = [" err_ps           q_fc            "]
+    lines += [f"{error: .9e} {0.5 * error: .9e} " for error in ERRORS]
+    (tmp_path / "pdcp.txt").write_text("\n".join(lines) + "\n")
+    assert figures(tmp_path)["gain_fc_per_ps"] == pytest.approx(0.5)
+
+
+def test_swapped_sign(tmp_path):
+    write_table(tmp_path, ERRORS, -0.5 * ERRORS)
+    result = figures(tmp_path)
+    assert result["sign_errors"] == 20
+    assert result["gain_fc_per_ps"] == pytest.approx(-0.5)
+    assert result["min_step_ratio"] == pytest.approx(-1.0)
+
+
+def test_dead_zone_and_wrong_sign(tmp_path):
+    charges = 0.5 * ERRORS
+    charges[ERRORS == 2] = 0.0
+    charges[ERRORS == -2] = 0.1
+    write_table(tmp_path, ERRORS, charges)
+    assert figures(tmp_path)["sign_errors"] == 2
+
+
+@pytest.mark.parametrize("flat", [1, 18])
+def test_smallest_step_in_either_place(tmp_path, flat):
+    charges = 0.5 * ERRORS
+    charges[flat + 1:] -= 0.8
+    charges[19 - flat + 1:] += 0.3
+    write_table(tmp_path, ERRORS, charges)
+    mean_step = (charges[-1] - charges[0]) / 20
+    assert figures(tmp_path)["min_step_ratio"] == pytest.approx((1.0 - 0.8) / mean_step)
+
+
+def test_shuffled_rows(tmp_path):
+    order = np.random.default_rng(3).permutation(len(ERRORS))
+    charges = 0.5 * ERRORS + 0.01 * ERRORS ** 2
+    write_table(tmp_path, ERRORS[order], charges[order])
+    result = figures(tmp_path)
+    assert result["gain_fc_per_ps"] == pytest.approx(0.5)
+    assert result["min_step_ratio"] == pytest.approx(1.0 - 0.01 * 76)
+
+
+# bad inputs
+
+def test_missing_row(tmp_path):
+    write_table(tmp_path, np.delete(ERRORS, 7), 0.5 * np.delete(ERRORS, 7))
+    with pytest.raises(MeasError, match="rows"):
+        figures(tmp_path)
+
+
+def test_duplicated_row(tmp_path):
+    errors = ERRORS.copy()
+    errors[7] = errors[8]
+    write_table(tmp_path, errors, 0.5 * errors)
+    with pytest.raises(MeasError, match="repeated"):
+        figures(tmp_path)
+
+
+def test_wrong_range(tmp_path):
+    write_table(tmp_path, ERRORS / 2, 0.5 * ERRORS)
+    with pytest.raises(MeasError, match="run from"):
+        figures(tmp_path)
+
+
+def test_flat_charge(tmp_path):
+    write_table(tmp_path, ERRORS, np.zeros(21))
+    with pytest.raises(MeasError):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "err_ps q\n-20 1\n", "err_ps q_fc\n-20 -1\n-18\n",
+                                  "err_ps q_fc\n-20 x\n"])
+def test_garbled(tmp_path, text):
+    (tmp_path / "pdcp.txt").write_text(text)
+    with pytest.raises(MeasError):
+        figures(tmp_path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasError, match="not found"):
+        figures(tmp_path)
+
+
+# command line
+
+def test_command_line(tmp_path):
+    write_table(tmp_path, ERRORS, 0.5 * ERRORS)
+    result = run_module("meas.pdcp", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure_lines(result.stdout) == ["sign_errors = 0", "min_step_ratio = 1",
+                                           "gain_fc_per_ps = 0.5"]
+
+
+def test_command_line_fails_without_figures(tmp_path):
+    write_table(tmp_path, ERRORS[:-1], 0.5 * ERRORS[:-1])
+    result = run_module("meas.pdcp", str(tmp_path))
+    assert result.returncode != 0
+    assert figure_lines(result.stdout) == []
+    assert run_module("meas.pdcp").returncode != 0

@@ -14,24 +14,27 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the closed loop at tt, 500 MHz, and its lock-transient plot
+# The plot is drawn even when a row fails, and make then exits with the bench's status.
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p $(PLOTS)
-	$(PYTHON) -m meas.plots lock $(RUNS).sim.loop/spec/loop/tt --out $(PLOTS)/lock_tt.png
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
+	$(PYTHON) -m meas.plots lock $(RUNS).sim.loop/spec/loop/tt --out $(PLOTS)/lock_tt.png && exit $$status
 
 line:
-	for corner in tt ss ff; do $(SIGNOFF) sim $(CONFIG) line --corner $$corner || exit 1; done
 	mkdir -p $(PLOTS)
+	$(SIGNOFF) sim $(CONFIG) line --corner tt,ss,ff -j 3; status=$$?; \
 	$(PYTHON) -m meas.plots tuning $(RUNS).sim.line/spec/line/tt/line_curves.csv \
 		$(RUNS).sim.line/spec/line/ss/line_curves.csv $(RUNS).sim.line/spec/line/ff/line_curves.csv \
-		--out $(PLOTS)/tuning_corners.png
+		--out $(PLOTS)/tuning_corners.png && exit $$status
 
 # 27 C tuning curves at the slow and fast process and supply corners, and k27 (outside CI)
 line-k27:
-	for corner in ss27 ff27; do $(SIGNOFF) sim benches/line_k27.toml line --corner $$corner || exit 1; done
+	$(SIGNOFF) sim benches/line_k27.toml line --corner ss27,ff27 -j 2
 	mkdir -p $(PLOTS)
 	$(PYTHON) -m meas.plots tuning build/signoff/line_k27.sim.line/spec/line/ss27/line_curves.csv \
 		build/signoff/line_k27.sim.line/spec/line/ff27/line_curves.csv --out $(PLOTS)/tuning_27c.png
+	$(PYTHON) -m meas.k27 build/signoff/line_k27.sim.line/spec/line/ss27/line_curves.csv \
+		build/signoff/line_k27.sim.line/spec/line/ff27/line_curves.csv
 
 pdcp:
 	$(SIGNOFF) sim $(CONFIG) pdcp --corner tt

@@ -8,16 +8,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Preset band and DAC code for each corner and reference frequency. The band is the one
-# the band search keeps at that corner, read off the line bench's tuning curves; the code
-# starts the line at least 100 ps away from one period, inside the capture range.
+# Preset band and DAC code for each corner and reference frequency. The band is one whose
+# tuning curve at that corner (line bench) crosses one period inside the control range, and the
+# code starts the line 100 ps or more away from one period, inside the detector's linear range.
 PRESETS = {
-    ("tt", 500e6): (0, 20),
-    ("tt", 250e6): (4, 20),
-    ("ss", 500e6): (0, 30),
-    ("ss", 250e6): (3, 20),
-    ("ff", 500e6): (1, 20),
-    ("ff", 250e6): (6, 20),
+    ("tt", 500e6): (0, 40),
+    ("tt", 250e6): (5, 25),
+    ("ss", 500e6): (0, 38),
+    ("ss", 250e6): (4, 28),
+    ("ff", 500e6): (3, 25),
+    ("ff", 250e6): (7, 24),
 }
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

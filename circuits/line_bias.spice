@@ -36,7 +36,7 @@ XDEC6 b0b b1 b2 pdnb vss vss vdd vdd sel6 sky130_fd_sc_hd__nand4_1
 XDEC7 b0 b1 b2 pdnb vss vss vdd vdd sel7 sky130_fd_sc_hd__nand4_1
 
 * geometric band legs, one on at a time
-XMLEG0 leg0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48 $ 48 units, band 0
+XMLEG0 leg0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=52 $ 52 units, band 0 under 2 ns at ss 125 C
 XMSEL0 nsum sel0 leg0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLEG1 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 $ 39 units, band 1
 XMSEL1 nsum sel1 leg1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

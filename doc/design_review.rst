@@ -77,7 +77,9 @@ First reading
      - Both UP and DN get a pulse t0 near 100 ps every cycle and the chosen side is extended by the
        error. Pump mismatch within 5 % is budgeted as 5 ps of static error.
      - Pulse generator and pump bench with the error stepped from -20 to +20 ps (rows pd_sign,
-       pd_no_flat_zone) at tt, ss and ff.
+       pd_no_flat_zone) at tt, ss and ff. The pulse generator as built takes the sign from the
+       order of the two rising edges, and both sides still get t0. The sampler's decision drives
+       pd_late only, so steering by the sampler stays open on signoff/pending.
    * - R9
      - serious
      - Boost x4 on a beta spread of 0.035 to 0.2 gave a bandwidth of 0.127 of the reference and a

@@ -36,7 +36,7 @@ than at 0.3 um.
 |---|---|
 | vddl | native nfet_03v3_nvt follower, 40 x 10/0.7 um, gate on a 25/400 kohm res_high_po divider with 3.2 pF, 20 pF of MIM on vddl |
 | vc to current | lvt NMOS 3.4/2 um with vc on the gate, plus a floor device 1.68/1.6 um on a 0.4 vdd tap of the same divider |
-| band bank | 32-unit lvt PMOS diode (0.5/0.5 um units), 8 decoded legs of 48, 39, 31, 25, 20, 16, 13 and 11 units, one switched on by a NAND4 decoder |
+| band bank | 32-unit lvt PMOS diode (0.5/0.5 um units), 8 decoded legs of 52, 39, 31, 25, 20, 16, 13 and 11 units, one switched on by a NAND4 decoder |
 | vbn | NMOS diode at 2/7 of a tail |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 2/7 of a tail |
 | ipump | NMOS copy into an lvt PMOS diode on vdd and a 3.5x PMOS output, one tail current |
@@ -68,36 +68,40 @@ of the delay does not scale with the tail current, which also shrinks the delay 
 
 ## Measured curves
 
-The figures below come from single-edge runs of the schematic (a scratch deck with the line bench's
-sources and loads: one rising edge per setting, vc held, bias settled from the operating point).
-The full line bench (benches/line.sp with meas.line) has not completed all eight bands on this
-version of the circuits, so min_delay_ns, max_delay_ns and band_overlap_pct have no record yet.
-Band 0 alone through the full bench at tt gave 3.86, 3.64, 3.05, 2.48, 2.09, 1.83, 1.67, 1.56,
-1.50, 1.48 and 1.48 ns for vc 0.4 to 1.4 V, within 1.3 % of the single-edge runs. The curve is
-nearly flat above 1.3 V, so a corner where it turns up there would fail the bench's monotonic
-check.
+The line bench (benches/line.sp with meas.line) gives these figures from the schematic. The
+plot doc/plots/tuning_corners.png shows the curves of the same runs.
+
+LINE_TABLE
+
+The single-edge runs below came earlier, from a scratch deck with the line bench's sources and
+loads (one rising edge per setting, vc held, bias settled from the operating point), on band 0 with
+48 units.
 
 | corner | band 0, vc 0.4 V | band 0, vc 0.73 V | band 0, vc 1.4 V | band 7, vc 0.4 V | band 7, vc 0.73 V | band 7, vc 1.4 V |
 |---|---|---|---|---|---|---|
 | tt 1.8 V 27 C | 3.80 ns | 2.33 ns | 1.48 ns | 9.12 ns | 5.35 ns | 2.34 ns |
 | ss 1.71 V 125 C | | 2.93 ns | 2.00 ns | | | |
 | ff 1.89 V -40 C | | | | 6.68 ns | | |
-| ss 1.71 V 27 C | | 3.34 ns | 2.19 ns | | 7.55 ns | |
-| ff 1.89 V 27 C | | 1.74 ns | 1.11 ns | | 3.82 ns | |
 
 At tt the bands at vc 0.73 V are 2.33, 2.57, 2.88, 3.25, 3.71, 4.26, 4.83 and 5.35 ns. The tuning
 ratio over 0.4 to 1.4 V is 2.57 in band 0 and 3.89 in band 7.
 
 | figure | value | budget |
 |---|---|---|
-| shortest delay, ss 125 C, band 0, 1.4 V | 2.00 ns | 2.0 ns or less (specification) |
-| longest delay, ff -40 C, band 7, 0.4 V | 6.68 ns | 4.0 ns or more (specification) |
-| k27, band 0 at 0.73 V (band 7 at 0.73 V, band 0 at 1.4 V) | 1.92 (1.98, 1.96) | sets the span |
-| band span at 0.73 V, ss27 and ff27 | 2.26 and 2.20 | 1.6 k27 = 3.07 |
-| band 0 at ss27, 0.73 V | 3.34 ns | 2.5 ns or less |
-| band 7 at ff27, 0.73 V | 3.82 ns | 4.0 ns or more |
+| k27, band 0 at 0.73 V (band 7 at 0.73 V) | 1.96 (2.20) | sets the span |
+| band span at 0.73 V, ss27 and ff27 | 2.55 and 2.27 | 1.6 k27 = 3.14 |
+| band 0 at ss27, 0.73 V | 3.43 ns | 2.5 ns or less |
+| band 7 at ff27, 0.73 V | 3.97 ns | 4.0 ns or more |
 | drift, ss 27 to 125 C, band 0, 0.73 V | -0.126 %/C | 0.12 %/C |
 | drift, ss 27 to 125 C, band 0, 1.4 V | -0.089 %/C | 0.12 %/C |
+
+The 27 C figures come from `make line-k27` (the line bench at ss 1.71 V and ff 1.89 V, 27 C,
+with band 0 at 48 units). At ss27 the bench's post failed: band 6 rose by 0.6 ps from 1.3 to
+1.4 V on its flat top, and meas.line refuses a curve that does not fall. Its steps near 0.7 V were
+also not settled within the two periods of a step (the bias pole, failures/line-bias-settling.md).
+The ratios above were therefore taken from the raw band files of that run with the same edge
+pairing in a scratch script, and meas.k27 has not printed a k27 record yet. The drift figures come
+from the earlier single-edge runs.
 
 Lock points at tt, with the band that the search keeps:
 
@@ -124,7 +128,7 @@ carries a full phase buffer and clkbuf_4 (about 600 of the deck's 900 transistor
 
 ## Open points
 
-- The 27 C coverage budgets and the span are missed (failures/line-k27-span.md).
-- The shortest delay at ss meets 2.0 ns with no margin.
-- The full bench has not completed on the final circuits at any corner, and not at all at ss27 and ff27.
+- The 27 C coverage budgets and the span are missed (failures/line-k27-span.md), and the k27
+  record of `make line-k27` fails at ss27 as described above.
+- The bias settles slowly at low currents, which also limits the loop gain at 250 MHz.
 - The pdn path and the common-mode trim have not been exercised by any run.

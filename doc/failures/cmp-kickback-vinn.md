@@ -1,6 +1,6 @@
 # Comparator: kickback inverted the input difference on the DAC side
 
-The first SAR sweep on benches/cmp.sp at tt (`signoff sim scratch/conv.toml cmp --corner tt`) had
+The first SAR sweep on benches/cmp.sp at tt (through a scratch configuration) had
 5 uA native followers, a 4/0.5 um input pair and nothing else on the follower outputs. Its codes
 came out two to three high between 1.1 and 1.45 V (1.375 V gave code 51 where 48 is right).
 

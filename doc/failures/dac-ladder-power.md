@@ -1,6 +1,6 @@
 # DAC: the ladder current exceeds the power share while a code is held
 
-In benches/dac.sp at tt (`signoff sim scratch/conv.toml dac --corner tt`) the ladder drew 335 uW
+In benches/dac.sp at tt (through a scratch configuration) the ladder drew 335 uW
 at code 26 and up to 398 uW at its worst code. The power budget gives 0.2 mW to the DAC, the
 comparator and the reference monitor together.
 

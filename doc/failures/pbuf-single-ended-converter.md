@@ -1,6 +1,6 @@
 # phase_buffer: slow, lopsided first cut
 
-The first phase_buffer was an NMOS pair on a shared footer with a cross-coupled PMOS load (a DCVSL level shifter), then an inverter on each side and the output driver on one side. In the pbuf bench at tt (`signoff sim scratch/rxbuf.toml pbuf --corner tt`, emulated 1.4 V taps) it gave 419 ps rising and 390 ps falling delay and a 48.5 % output duty, against the 50 +- 0.5 % target.
+The first phase_buffer was an NMOS pair on a shared footer with a cross-coupled PMOS load (a DCVSL level shifter), then an inverter on each side and the output driver on one side. In the pbuf bench at tt (through a scratch configuration, emulated 1.4 V taps) it gave 419 ps rising and 390 ps falling delay and a 48.5 % output duty, against the 50 +- 0.5 % target.
 
 The cause was the load. Each internal node falls fast through its input transistor but rises only through the weak cross-coupled PMOS after the other side has fallen, so the output edge from one side took one extra slow step on one of its two transitions. Widening the cross-coupled inverters behind it helped the duty (49.6 %) but the latch fight pushed the delay to 345 ps.
 

@@ -1,6 +1,6 @@
 # Charge offset at zero error moves with corner
 
-The pdcp bench (`signoff sim scratch/pdcp.toml pdcp --corner tt|ss|ff`, schematic, vc held at
+The pdcp bench (through a scratch configuration, schematic, vc held at
 0.9 V, 500 MHz) gives a curve that is linear and monotonic at every corner, but its zero
 crossing moves: about -1.6 ps at tt, +3.0 ps at ss and -7.2 ps at ff. The bench counts a sign
 error for each 2 ps row on the wrong side of zero, so ss shows 1 and ff shows 3 (tt shows 0).

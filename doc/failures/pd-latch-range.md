@@ -3,7 +3,7 @@
 The pulse generator had an assist that gave the side chosen by the sampler (late) extra charge
 for errors beyond about three gate delays, and its reset latch was held by delayed copies of
 ref and ph so that the assist stayed off in the tail of the cycle. A scratch sweep at tt and
-500 MHz (scratch/pdcp/wide.sp, `signoff sim scratch/pdcp_probe.toml wide --corner tt`, errors
+500 MHz (a scratch deck, the wide bench run through a scratch configuration, errors
 from -900 to +900 ps) showed two faults:
 
 - The charge was linear at 0.037 fC/ps from -500 to +500 ps with no change of slope, so the

@@ -1,6 +1,6 @@
 # Pump source cut off between switch edges
 
-In the first pdcp run at tt (`signoff sim scratch/pdcp.toml pdcp --corner tt`), the charge per
+In the first pdcp run at tt (through a scratch configuration), the charge per
 cycle was -2.7 fC at zero phase error, the same as about 70 ps of error. The slope was right
 (0.039 fC/ps, one pump current per ps) and the curve was monotonic, so only the offset was wrong.
 

@@ -1,6 +1,6 @@
 # ref_receiver: reference duty passes through
 
-The receiver restores the reference edges and does not correct their duty. The rx bench at tt (`signoff sim scratch/rxbuf.toml rx --corner tt`, 500 MHz, loads of the line input cell, divider and monitor) gives these clk duties from the schematic:
+The receiver restores the reference edges and does not correct their duty. The rx bench at tt (through a scratch configuration, 500 MHz, loads of the line input cell, divider and monitor) gives these clk duties from the schematic:
 
 | reference duty | clk duty |
 |---|---|

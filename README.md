@@ -2,9 +2,10 @@
 
 This IP takes a differential reference of 250 to 500 MHz and gives 16 buffered phases spaced T/16
 to the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to
-125 C). Seventeen current-starved differential cells span one reference period, and a master-slave
-clocked-inverter sampler and a pulse generator drive a charge pump that locks the 360-degree edge to
-the reference rising edge. A 3-bit band bank sets the coarse range, and a 6-bit R-2R DAC with a
+125 C). Seventeen current-starved differential cells span one reference period. A pulse generator on the
+rising edges of the replica reference buffer and phase[15] drives a charge pump that locks the
+360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead zone,
+and a master-slave clocked-inverter sampler gives the sign of the error (pd_late) to the logic. A 3-bit band bank sets the coarse range, and a 6-bit R-2R DAC with a
 clocked comparator presets and digitises the control voltage. Every analog block is a hand-written
 SPICE subcircuit on the kit's devices. The control logic, the real-number model and the drawn delay
 line come next (see signoff/pending).
@@ -35,12 +36,10 @@ Every figure below comes from the schematic (kit devices with junction areas and
 loads), in the run named beside it. Rows of the specification that are not listed here are not
 measured yet and stand on signoff/pending.
 
-The runs are the sign-off run `signoff run signoff/dll.toml` made on 2026-12-20 during
-development (bench and corner named in each row), and, for the 27 C record, `make line-k27`. Two
-points of that run were stopped by hand and were taken from `signoff sim` instead: ss at 250 MHz
-(`signoff sim signoff/dll.toml loop --corner ss --at fref=250e6`), and tt at 500 MHz, which runs
-the same deck as the default loop run at tt. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C,
-ff is 1.89 V and -40 C.
+The runs are `.ci/run` on a clean clone of commit 2d9bb31, which runs `signoff run
+signoff/dll.toml` (bench and, where set, fref named in each row), and `make line-k27` for the 27 C
+record. The same figures came out of an earlier development run of the sign-off on these circuits.
+Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|

@@ -13,12 +13,13 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# main job: the closed loop at tt, 500 MHz, and its lock-transient plot
+# main job: the closed loop at tt and 500 MHz, and its lock-transient plot
 # The plot is drawn even when a row fails, and make then exits with the bench's status.
 loop:
 	mkdir -p $(PLOTS)
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
-	$(PYTHON) -m meas.plots lock $(RUNS).sim.loop/spec/loop/tt --out $(PLOTS)/lock_tt.png && exit $$status
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at fref=500e6 --out $(RUNS).loop; status=$$?; \
+	$(PYTHON) -m meas.plots lock $$(dirname $$(ls -d $(RUNS).loop/spec/loop/tt*/loop.txt | head -1)) \
+		--out $(PLOTS)/lock_tt.png && exit $$status
 
 line:
 	mkdir -p $(PLOTS)

@@ -1,0 +1,1 @@
+"""Real-number model of the delay-locked loop and the block measurements that feed it."""

@@ -1,0 +1,77 @@
+"""Running the kit's ngspice from a command bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                   r"Timestep too small|no such vector|Unable to open|is not a valid|"
+                   r"^Too (few|many) parameters|Undefined parameter", re.M)
+
+
+class SpiceError(Exception):
+    """A simulation that did not run, or whose output cannot be trusted."""
+
+
+class Bench:
+    """The corner and files that signoff gives a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                     "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not environ.get(name)]
+        if missing:
+            raise SpiceError(f"not run from a command bench: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.kit_root = Path(environ.get("PDK_ROOT", "/opt/pdk"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SpiceError(f"{path}: file not found")
+        if not self.folder.is_dir():
+            raise SpiceError(f"{self.folder}: not a folder")
+
+    def kit_cells(self, texts):
+        """Kit standard cells that the texts call and the cell netlist does not define yet."""
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
+        wanted = set()
+        for text in texts:
+            wanted |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", text))
+        wanted -= defined
+        if not wanted:
+            return ""
+        library = (self.kit_root / KIT_LIBRARY).read_text()
+        found = {}
+        for match in re.finditer(r"^\.subckt (\S+) .*?^\.ends[^\n]*", library, re.M | re.S):
+            if match.group(1) in wanted:
+                found[match.group(1)] = match.group(0)
+        if wanted - set(found):
+            raise SpiceError(f"kit cells not found: {', '.join(sorted(wanted - set(found)))}")
+        return "\n".join(found[name] for name in sorted(found)) + "\n"
+
+    def run(self, name, deck):
+        """Write NAME.sp into the run folder, simulate it, and return the log text."""
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=self.folder,
+                              stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        found = ERROR.search(text)
+        if done.returncode != 0 or found:
+            where = found.group(0).strip() if found else f"exit {done.returncode}"
+            raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
+        return text
+
+
+def cpu_seconds(log_text):
+    """Total CPU time that ngspice reports with .option acct, summed over analyses."""
+    found = re.findall(r"^Total elapsed time.*?=\s*([\d.]+)|^Total analysis time.*?=\s*([\d.]+)", log_text, re.M)
+    return sum(float(a or b) for a, b in found)

@@ -1,0 +1,18 @@
+// Two-flop synchroniser into the clk_div domain
+module dll_sync (
+    input  logic clk,
+    input  logic reset_n,
+    input  logic d,
+    output logic q
+);
+    logic first;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            first <= 1'b0;
+            q     <= 1'b0;
+        end else begin
+            first <= d;
+            q     <= first;
+        end
+endmodule

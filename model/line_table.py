@@ -134,8 +134,8 @@ def control_levels(vdd):
     return sorted(round(level, 5) for level in codes + grid)
 
 
-def point_name(temp, band, index):
-    return f"line_t{temp:+.0f}_b{band}_v{index:02d}.txt"
+def point_name(prefix, temp, band, index):
+    return f"{prefix}_t{temp:+.0f}_b{band}_v{index:02d}.txt"
 
 
 def first_rise(data, name, path, after):
@@ -167,8 +167,8 @@ def check_temperatures(log, temps):
         raise SpiceError(f"the line table ran at {sorted(used)} C, asked for {sorted(asked)} C")
 
 
-def measure(bench, temps, bands=range(BANDS), levels=None, full=False):
-    """Rows (band, vc, temp, delay in ns) from one ngspice run."""
+def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table"):
+    """Rows (band, vc, temp, delay in ns) from one ngspice run, whose files start with name."""
     levels = control_levels(bench.vdd) if levels is None else levels
     line, stages = full_line() if full else short_line()
     parts = []
@@ -182,20 +182,19 @@ def measure(bench, temps, bands=range(BANDS), levels=None, full=False):
                 stop = f"{STOP_NS * stages / STAGES + 1:.2f}n" if index == 0 else "$next_stop"
                 parts.append(POINT.format(
                     vc=vc, stop=stop, inner=f"t{stages - 1}",
-                    last=f"t{stages}", name=point_name(temp, band, index),
+                    last=f"t{stages}", name=point_name(name, temp, band, index),
                     level0=bench.vdd * (1 - bits[0]), level1=bench.vdd * (1 - bits[1]),
                     level2=bench.vdd * (1 - bits[2])))
     deck = DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=LAUNCH_NS,
                        launch_end=LAUNCH_NS + 0.08, buffers=buffers(stages), points="\n".join(parts),
                        line_include=f'.include "{ROOT}/circuits/delay_line.spice"' if full else "")
-    texts = [deck] + ([(ROOT / "circuits" / "delay_line.spice").read_text()] if full else [])
-    (bench.folder / "kit_cells.spice").write_text(bench.kit_cells(texts))
-    check_temperatures(bench.run("line_table", deck), temps)
+    texts = [(ROOT / "circuits" / "delay_line.spice").read_text()] if full else []
+    check_temperatures(bench.run(name, deck, texts), temps)
 
     rows = []
     for temp in temps:
         for band in bands:
-            delays = [line_delay(bench.folder / point_name(temp, band, index), stages)
+            delays = [line_delay(bench.folder / point_name(name, temp, band, index), stages)
                       for index in range(len(levels))]
             if np.any(np.diff(delays) >= 0):
                 raise MeasError(f"band {band} at {temp:g} C: the delay does not fall with vc")

@@ -56,10 +56,15 @@ class Bench:
             raise SpiceError(f"kit cells not found: {', '.join(sorted(wanted - set(found)))}")
         return "\n".join(found[name] for name in sorted(found)) + "\n"
 
-    def run(self, name, deck):
-        """Write NAME.sp into the run folder, simulate it, and return the log text."""
+    def run(self, name, deck, texts=()):
+        """Write NAME.sp into the run folder, simulate it, and return the log text. The deck's
+        include of kit_cells.spice becomes NAME.kit.spice, with the kit cells that the deck and texts
+        call, so that decks can run side by side in one folder."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        kit = f"{name}.kit.spice"
+        (self.folder / kit).write_text(self.kit_cells([deck, *texts]))
+        deck = deck.replace('.include "kit_cells.spice"', f'.include "{kit}"')
         path.write_text(deck)
         done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=self.folder,
                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
@@ -69,9 +74,3 @@ class Bench:
             where = found.group(0).strip() if found else f"exit {done.returncode}"
             raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
         return text
-
-
-def cpu_seconds(log_text):
-    """Total CPU time that ngspice reports with .option acct, summed over analyses."""
-    found = re.findall(r"^Total elapsed time.*?=\s*([\d.]+)|^Total analysis time.*?=\s*([\d.]+)", log_text, re.M)
-    return sum(float(a or b) for a, b in found)

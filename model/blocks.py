@@ -1,0 +1,393 @@
+"""Block measurements at the bench's corner that set the model's pump, detector and DAC parameters."""
+
+import math
+import re
+
+import numpy as np
+
+from meas.edges import MeasError, crossings, read_table, read_wrdata
+from model.spice import ROOT
+
+CODES = 64
+PUMP_KINDS = {
+    # kind: up upb dn dnb en boost
+    "up": ("vdd", "0", "0", "vdd", "vdd", "0"),
+    "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
+    "up_boost": ("vdd", "0", "0", "vdd", "vdd", "vdd"),
+    "dn_boost": ("0", "vdd", "vdd", "0", "vdd", "vdd"),
+    "idle_on": ("0", "vdd", "0", "vdd", "vdd", "0"),
+    "idle_off": ("0", "vdd", "0", "vdd", "0", "0"),
+}
+PUMP_SWEEP = (0.30, 1.50, 0.1)
+
+BAND_PINS = """vb0 b0s 0 {vdd}
+vb1 b1s 0 {vdd}
+vb2 b2s 0 {vdd}
+vpd pds 0 {vdd}
+xib0 b0s 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
+xib1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
+xib2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
+xipd pds 0 0 vdd vdd pdn sky130_fd_sc_hd__inv_1"""
+
+
+def band_levels(band, vdd):
+    return [vdd * (1 - ((band >> bit) & 1)) for bit in range(3)]
+
+
+# Pump
+
+PUMP_PINS = ("up", "upb", "dn", "dnb", "en", "boost")
+
+
+def pump_deck(bench):
+    lines = ["pump table: up, down and idle currents of the charge pump over vc, every band",
+             f'.include "{bench.header}"', f'.include "{bench.netlist}"', '.include "kit_cells.spice"',
+             ".option klu", "", "vdd vdd 0 {vdd}", "vvc vc 0 0.9", BAND_PINS, "",
+             "* pump switches held static",
+             *(f"v{pin} {pin} 0 0" for pin in PUMP_PINS),
+             "xbias vc b0 b1 b2 pdn vbn vbp vddl ipump vdd 0 line_bias",
+             f"xpump {' '.join(PUMP_PINS)} ipump vcp vdd 0 charge_pump",
+             "vsense vcp vc 0"]
+    lines[lines.index("vvc vc 0 0.9")] = f"vvc vc 0 dc {RAMP_VC} ac 1"
+    start, stop, step = PUMP_SWEEP
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for band in range(8):
+        levels = band_levels(band, bench.vdd)
+        control += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
+        for kind, pins in PUMP_KINDS.items():
+            control += [f"alter v{pin} dc={bench.vdd if level == 'vdd' else 0}" for pin, level in zip(PUMP_PINS, pins)]
+            control += [f"dc vvc {start} {stop} {step}", "let vc_v = v(vc)", "let current = i(vsense) * 1e6",
+                        f"wrdata pump_b{band}_{kind}.txt vc_v current", "destroy all"]
+    # capacitance of the pump and the line bias on vc, pump disabled, band 0
+    levels = band_levels(0, bench.vdd)
+    control += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
+    control += [f"alter v{pin} dc={bench.vdd if level == 'vdd' else 0}"
+                for pin, level in zip(PUMP_PINS, PUMP_KINDS["idle_off"])]
+    control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                "let cap_ff = -imag(i(vvc)) / (2 * pi * %g) * 1e15" % AC_HZ,
+                "echo cap_ff = $&cap_ff > pump_cap.txt"]
+    control += ["quit", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+def read_pump(folder):
+    """{"vc": grid, kind: [[uA per level] per band]}, currents into vc (up and dn as magnitudes)."""
+    pump = {kind: [] for kind in PUMP_KINDS}
+    grid = None
+    for band in range(8):
+        for kind in PUMP_KINDS:
+            path = folder / f"pump_b{band}_{kind}.txt"
+            table = read_table(path, ["vc_v", "current"])
+            if grid is None:
+                grid = table["vc_v"]
+            elif len(table["vc_v"]) != len(grid) or not np.allclose(table["vc_v"], grid, atol=1e-6):
+                raise MeasError(f"{path}: vc sweep differs from the first one")
+            values = table["current"]
+            if kind.startswith("up") and not np.all(values > 0):
+                raise MeasError(f"{path}: up current not into vc")
+            if kind.startswith("dn") and not np.all(values < 0):
+                raise MeasError(f"{path}: down current not out of vc")
+            pump[kind].append([float(value) for value in (values if kind.startswith("idle") else np.abs(values))])
+    pump["vc"] = [float(value) for value in grid]
+    return pump
+
+
+def pump_at(pump, kind, band, vc):
+    return float(np.interp(vc, pump["vc"], pump[kind][band]))
+
+
+# Detector slice of dll_core
+
+SLICE_DROPS = ("ref_receiver", "delay_line", "phase_buffer", "divider", "vc_dac", "vc_comparator",
+               "ref_monitor")
+SLICE_NODES = ("ref_buf", "vc", "ipump", "up", "dn")
+
+
+def detector_slice():
+    """dll_core with its line, buffers, receiver, divider, DAC, comparator and monitor taken out,
+    as subcircuit detector_slice. Internal nodes that the bench drives or reads become ports."""
+    text = (ROOT / "circuits" / "dll_core.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(r"^\.subckt\s+dll_core\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasError("circuits/dll_core.spice: no dll_core subcircuit")
+    ports = found.group(1).split()
+    kept = []
+    for line in found.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].lower()
+        if name.startswith("x") and words[-1] in SLICE_DROPS:
+            continue
+        if name.startswith("x") and not any("=" in word for word in words) and {"clk", "clkb"} & set(words[1:-1]):
+            continue
+        if name.startswith("xmdc"):
+            continue
+        kept.append(line.split("$")[0].rstrip())
+    for node in SLICE_NODES:
+        if not any(re.search(rf"(?<!\S){node}(?!\S)", line) for line in kept):
+            raise MeasError(f"circuits/dll_core.spice: node {node} not found in the detector slice")
+    return ".subckt detector_slice " + " ".join(ports + list(SLICE_NODES)) + "\n" + "\n".join(kept) + \
+        "\n.ends detector_slice\n", ports
+
+
+# errors of the ramp, in ps, one a cycle after three cycles of settling
+RAMP_ERRORS = (-30, -20, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12, 20, 30)
+RAMP_SETTLE = 2
+RAMP_PERIOD_NS = 2.0
+RAMP_BAND = 0
+RAMP_VC = 0.9
+RAMP_EDGE = 80e-12
+AC_HZ = 1e7
+
+
+def edge_pwl(rises, period, vdd):
+    """Breakpoints of a 50 % clock with 80 ps edges whose mid-level crossings fall at rises."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - RAMP_EDGE / 2, 0.0), (rise + RAMP_EDGE / 2, vdd),
+                   (rise + period / 2 - RAMP_EDGE / 2, vdd), (rise + period / 2 + RAMP_EDGE / 2, 0.0)]
+    pairs = [f"{t:.6e} {v:.4f}" for t, v in points]
+    return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+
+
+def ramp_times():
+    period = RAMP_PERIOD_NS * 1e-9
+    errors = [RAMP_ERRORS[0]] * RAMP_SETTLE + list(RAMP_ERRORS)
+    refs = [period * (k + 1) for k in range(len(errors))]
+    phases = [ref + error * 1e-12 for ref, error in zip(refs, errors)]
+    return refs, phases, errors
+
+
+def detector_deck(bench):
+    subckt, ports = detector_slice()
+    refs, phases, _ = ramp_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    stop = refs[-1] + period / 2
+    connect = {port: port for port in ports} | {"vss": "0", "refp": "nc_refp", "refn": "nc_refn",
+                                                  "clk_div": "nc_clk_div", "cmp_out": "nc_cmp_out",
+                                                  "ref_lost": "nc_ref_lost"}
+    for tap in range(15):
+        connect[f"phase{tap}"] = f"nc_phase{tap}"
+    for bit in range(6):
+        connect[f"d{bit}"] = "0"
+    connect |= {"preset": "0", "cmp_strobe": "0", "cp_en": "vdd", "cp_boost": "0"}
+    missing = [port for port in ports if port not in connect]
+    if missing:
+        raise MeasError(f"dll_core ports the detector bench does not know: {', '.join(missing)}")
+    nodes = " ".join(connect[port] for port in ports)
+    lines = ["detector: sampler, pulse generator and pump against a ramp of the phase error",
+             f'.include "{bench.header}"', f'.include "{bench.netlist}"', '.include "kit_cells.spice"',
+             ".option method=trap klu", "", subckt, "vdd vdd 0 {vdd}", BAND_PINS, "",
+             "* ref_buf and phase15 from 50 ohm through clkbuf_4, as the phase buffers drive them",
+             f"vref refs 0 pwl({edge_pwl(refs, period, bench.vdd)})",
+             "rref refs refin 50",
+             "xbref refin 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4",
+             f"vph phs 0 pwl({edge_pwl(phases, period, bench.vdd)})",
+             "rph phs phin 50",
+             "xbph phin 0 0 vdd vdd phase15 sky130_fd_sc_hd__clkbuf_4",
+             "",
+             "* phase15's external load, 20 fF of wire and a clkbuf_4",
+             "cph15 phase15 0 20f",
+             "xph15 phase15 0 0 vdd vdd ph15_out sky130_fd_sc_hd__clkbuf_4",
+             "",
+             f"xslice {nodes} ref_buf vc ipump up dn detector_slice",
+             f"vhold vc 0 {RAMP_VC}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    levels = band_levels(RAMP_BAND, bench.vdd)
+    lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
+    lines += [f"tran 2p {stop:.6e} 0 10p",
+              "let ivc = i(vhold)",
+              "let late = v(pd_late)",
+              "let refx = v(ref_buf)",
+              "let phx = v(phase15)",
+              "let upbx = v(xslice.upb)",
+              "let dnx = v(dn)",
+              "wrdata detector.txt ivc late refx phx upbx dnx",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_loop_cap(folder):
+    """Capacitance on vc in fF: the pump and line bias (pump deck) plus the DAC and comparator (DAC deck)."""
+    parts = []
+    for name in ("pump_cap.txt", "dac_cap.txt"):
+        found = re.search(r"cap_ff\s*=\s*(\S+)", (folder / name).read_text())
+        if not found:
+            raise MeasError(f"{folder / name}: no cap_ff value")
+        parts.append(float(found.group(1)))
+    if not (0.0 < parts[1] < parts[0] and 500.0 < sum(parts) < 10000.0):
+        raise MeasError(f"capacitances {parts[0]:g} and {parts[1]:g} fF on vc are not a loop capacitor and its loads")
+    return sum(parts)
+
+
+def cycle_charges(data, vdd):
+    """Phase error at the ref_buf and phase15 nodes (ps), charge into vc (fC), the pd_late level and
+    the up and dn widths (ps) of every ramp cycle."""
+    refs, _, _ = ramp_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    t = data["time"]
+    into_vc = data["ivc"]
+    ref_edges = crossings(t, data["refx"], vdd / 2, rising=True)
+    phase_edges = crossings(t, data["phx"], vdd / 2, rising=True)
+    cycles = []
+    for ref in refs[RAMP_SETTLE:]:
+        start, stop = ref - period / 2, ref + period / 2
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise MeasError(f"too few points in the cycle at {ref:.4g} s")
+        edges = [edges[(edges > start) & (edges < stop)] for edges in (ref_edges, phase_edges)]
+        if any(len(found) != 1 for found in edges):
+            raise MeasError(f"ref_buf or phase15 does not rise once in the cycle at {ref:.4g} s")
+        error = (edges[1][0] - edges[0][0]) * 1e12
+        charge = np.trapezoid(into_vc[inside], t[inside]) * 1e15
+        late = float(np.interp(stop, t, data["late"])) > vdd / 2
+        # the vc switches close while upb is low and while dn is high
+        widths = []
+        for name, active_high in (("upbx", False), ("dnx", True)):
+            starts = crossings(t, data[name], vdd / 2, rising=active_high)
+            ends = crossings(t, data[name], vdd / 2, rising=not active_high)
+            starts = starts[(starts > start) & (starts < stop)]
+            if len(starts) != 1:
+                raise MeasError(f"{name} pulsed {len(starts)} times in the cycle at {ref:.4g} s")
+            after = ends[ends > starts[0]]
+            if not len(after):
+                raise MeasError(f"{name} never ended its pulse in the cycle at {ref:.4g} s")
+            widths.append((after[0] - starts[0]) * 1e12)
+        cycles.append((error, charge, late, widths[0], widths[1]))
+    return cycles
+
+
+def fit_detector(cycles, idle_ua, margin_ps=5.0):
+    """Model parameters from the ramp: sampler threshold, t0, pulse currents, extra and offset charge.
+    Each side is fitted where both the edge order and the sampler agree on the sign."""
+    errors = np.array([cycle[0] for cycle in cycles], dtype=float)
+    charges = np.array([cycle[1] for cycle in cycles])
+    late = np.array([cycle[2] for cycle in cycles])
+    if not late[-1] or late[0]:
+        raise MeasError("the sampler does not read early at the most negative error and late at the most positive")
+    flips = np.flatnonzero(late[1:] != late[:-1])
+    if len(flips) != 1:
+        raise MeasError(f"the sampler decision changes {len(flips)} times over the ramp")
+    threshold = 0.5 * (errors[flips[0]] + errors[flips[0] + 1])
+
+    high = errors >= max(threshold, 0.0) + margin_ps
+    low = errors <= min(threshold, 0.0) - margin_ps
+    if np.count_nonzero(high) < 3 or np.count_nonzero(low) < 3:
+        raise MeasError("too few cycles on one side of the sampler threshold to fit")
+    slope_up, intercept_up = np.polyfit(errors[high], charges[high], 1)
+    slope_dn, intercept_dn = np.polyfit(errors[low], charges[low], 1)
+    if slope_up <= 0 or slope_dn <= 0:
+        raise MeasError(f"charge does not rise with the error (slopes {slope_up:.4g}, {slope_dn:.4g} fC/ps)")
+
+    zero = np.argmin(np.abs(errors))
+    t0 = cycles[zero][4]
+    period_ps = RAMP_PERIOD_NS * 1000.0
+    extra = 0.5 * (intercept_up - intercept_dn)
+    offset = 0.5 * (intercept_up + intercept_dn) - idle_ua * 1e-3 * period_ps - (slope_up - slope_dn) * t0
+    return {
+        "threshold_ps": threshold,
+        "t0_ps": t0,
+        "up_ua": slope_up * 1000.0,
+        "dn_ua": slope_dn * 1000.0,
+        "extra_fc": extra,
+        "offset_fc": offset,
+    }
+
+
+# DAC and comparator
+
+CMP_CODES = (20, 44)
+CMP_SPAN_V = 0.02
+CMP_STEPS = 5
+PRESET_CODE = 26
+PRESET_STEP_V = 0.05
+
+
+def dac_deck(bench):
+    lines = ["dac: levels, preset resistance and comparator offset",
+             f'.include "{bench.header}"', f'.include "{bench.netlist}"', '.include "kit_cells.spice"',
+             ".option method=trap klu", "", "vdd vdd 0 {vdd}"]
+    for bit in range(6):
+        lines += [f"vd{bit} d{bit}s 0 {{vdd}}", f"xid{bit} d{bit}s 0 0 vdd vdd d{bit} sky130_fd_sc_hd__inv_1"]
+    lines += ["vpre pres 0 {vdd}", "xipre pres 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1",
+              "vvc vc 0 dc 0.9 ac 1",
+              "xdac d0 d1 d2 d3 d4 d5 preset vc vdac vdd 0 vc_dac",
+              "",
+              "* strobe from 50 ohm through a kit inverter, as dll_ctrl drives it",
+              "vstb stbs 0 pulse({vdd} 0 1n 80p 80p 20n 40n)",
+              "rstb stbs stbin 50",
+              "xistb stbin 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2",
+              "cstb strobe 0 3f",
+              "xcmp vc vdac strobe out vdd 0 vc_comparator",
+              "cout out 0 5f",
+              "xlout out 0 0 vdd vdd out_load sky130_fd_sc_hd__inv_1",
+              ".control", "set num_threads=1", "echo code level_v > dac_levels.txt"]
+    for code in range(CODES):
+        lines += code_pins(code, bench.vdd)
+        lines += ["op", "let level = v(vdac)", f"echo {code} $&level >> dac_levels.txt"]
+
+    # preset resistance around code 26, and the capacitance on vc
+    # ngspice drops a plot's vectors when the next analysis starts, so values that cross analyses
+    # are kept in shell variables.
+    lines += code_pins(PRESET_CODE, bench.vdd) + [
+        "op", "let level = v(vdac)", "set level = \"$&level\"", "alter vpre dc=0",
+        f"let target = $level + {PRESET_STEP_V}", "alter vvc dc = $&target", "op",
+        "let current = i(vvc)", "set high_current = \"$&current\"",
+        f"let target = $level - {PRESET_STEP_V}", "alter vvc dc = $&target", "op",
+        f"let preset_ohm = {2 * PRESET_STEP_V} / (i(vvc) - $high_current)",
+        "echo preset_ohm = $&preset_ohm > dac_preset.txt", f"alter vpre dc={bench.vdd}",
+        f"alter vvc dc={RAMP_VC}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let cap_ff = -imag(i(vvc)) / (2 * pi * %g) * 1e15" % AC_HZ,
+        "echo cap_ff = $&cap_ff > dac_cap.txt",
+        "echo code delta_v out > cmp_trials.txt"]
+
+    # comparator offset by bisection on vc - vdac at a few codes
+    for code in CMP_CODES:
+        lines += code_pins(code, bench.vdd) + [
+            "op", "let level = v(vdac)", "set level = \"$&level\"",
+            f"set low = -{CMP_SPAN_V}", f"set high = {CMP_SPAN_V}",
+            f"repeat {CMP_STEPS}",
+            "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
+            "let target = $level + $middle", "alter vvc dc = $&target",
+            "tran 5p 4n", "let out_end = v(out)[length(v(out)) - 1]",
+            f"echo {code} $middle $&out_end >> cmp_trials.txt",
+            f"if out_end > {bench.vdd / 2}", "set high = \"$middle\"", "else", "set low = \"$middle\"", "end",
+            "end"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code_pins(code, vdd):
+    return [f"alter vd{bit} dc={vdd * (1 - ((code >> bit) & 1)):.4f}" for bit in range(6)]
+
+
+def read_dac(folder, vdd):
+    table = read_table(folder / "dac_levels.txt", ["code", "level_v"])
+    if len(table["code"]) != CODES or not np.array_equal(table["code"], np.arange(CODES)):
+        raise MeasError("dac_levels.txt: need codes 0 to 63 in order")
+    levels = table["level_v"]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasError("the DAC levels do not rise with the code")
+    if abs(levels[32] - vdd / 2) > 0.1:
+        raise MeasError(f"code 32 gives {levels[32]:.3f} V, far from half the supply")
+
+    found = re.search(r"preset_ohm\s*=\s*(\S+)", (folder / "dac_preset.txt").read_text())
+    if not found or not 100.0 < float(found.group(1)) < 1e6:
+        raise MeasError("dac_preset.txt: no plausible preset resistance")
+    preset_ohm = float(found.group(1))
+
+    trials = read_table(folder / "cmp_trials.txt", ["code", "delta_v", "out"])
+    offsets = []
+    for code in CMP_CODES:
+        mine = trials["code"] == code
+        if np.count_nonzero(mine) != CMP_STEPS:
+            raise MeasError(f"cmp_trials.txt: {np.count_nonzero(mine)} trials at code {code}, need {CMP_STEPS}")
+        deltas, outs = trials["delta_v"][mine], trials["out"][mine] > vdd / 2
+        above = deltas[outs]
+        below = deltas[~outs]
+        if not len(above) or not len(below):
+            raise MeasError(f"the comparator did not decide both ways within {CMP_SPAN_V} V at code {code}")
+        offsets.append(0.5 * (above.min() + below.max()))
+    return [float(level) for level in levels], preset_ohm, float(np.mean(offsets)), offsets

@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+
+from conftest import ROOT, merge_signals, square_points
+from meas.edges import MeasError
+from model import blocks
+
+VDD = 1.8
+UP_FC_PS, DN_FC_PS = 0.12, 0.10        # 120 and 100 uA
+T0, EXTRA, OFFSET, THRESHOLD = 200.0, 0.5, 1.0, -3.0
+
+
+def ramp_charge(error, idle_ua=0.0):
+    late = error > THRESHOLD
+    charge = UP_FC_PS * (T0 + max(error, 0.0)) - DN_FC_PS * (T0 + max(-error, 0.0))
+    return charge + (EXTRA if late else -EXTRA) + OFFSET + idle_ua * 1e-3 * blocks.RAMP_PERIOD_NS * 1000.0
+
+
+def synthetic_cycles(errors=blocks.RAMP_ERRORS, idle_ua=0.0):
+    return [(float(e), ramp_charge(e, idle_ua), e > THRESHOLD, T0 + max(e, 0), T0 + max(-e, 0)) for e in errors]
+
+
+# detector fit
+
+def test_fit_recovers_the_detector():
+    fit = blocks.fit_detector(synthetic_cycles(), idle_ua=0.0)
+    assert fit["threshold_ps"] == pytest.approx(-2.5)
+    assert fit["t0_ps"] == pytest.approx(T0)
+    assert fit["up_ua"] == pytest.approx(120.0)
+    assert fit["dn_ua"] == pytest.approx(100.0)
+    assert fit["extra_fc"] == pytest.approx(EXTRA)
+    assert fit["offset_fc"] == pytest.approx(OFFSET)
+
+
+def test_fit_takes_the_idle_current_out_of_the_offset():
+    fit = blocks.fit_detector(synthetic_cycles(idle_ua=0.5), idle_ua=0.5)
+    assert fit["offset_fc"] == pytest.approx(OFFSET)
+    assert fit["extra_fc"] == pytest.approx(EXTRA)
+
+
+def test_fit_refuses_a_reversed_sampler():
+    cycles = [(e, q, not late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
+    with pytest.raises(MeasError, match="early"):
+        blocks.fit_detector(cycles, 0.0)
+
+
+def test_fit_refuses_a_chattering_sampler():
+    cycles = synthetic_cycles()
+    cycles[3] = (cycles[3][0], cycles[3][1], True, cycles[3][3], cycles[3][4])
+    with pytest.raises(MeasError, match="changes 3 times"):
+        blocks.fit_detector(cycles, 0.0)
+
+
+def test_fit_refuses_a_charge_of_the_wrong_sign():
+    cycles = [(e, -q, late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
+    with pytest.raises(MeasError, match="does not rise"):
+        blocks.fit_detector(cycles, 0.0)
+
+
+# detector waveforms
+
+def detector_record(errors, charges, lates):
+    """ref_buf and phase15 edges with the given errors, a current pulse of the given charge each
+    cycle, pd_late held from each cycle's edge, and t0 pulses on upb (low) and dn (high)."""
+    refs, _, _ = blocks.ramp_times()
+    refs = refs[blocks.RAMP_SETTLE:]
+    period = blocks.RAMP_PERIOD_NS * 1e-9
+    phases = [ref + error * 1e-12 for ref, error in zip(refs, errors)]
+    edge = 20e-12
+    signals = {
+        "refx": square_points(refs, [r + period / 2 for r in refs], 0.0, VDD, edge),
+        "phx": square_points(phases, [p + period / 2 for p in phases], 0.0, VDD, edge),
+        "upbx": square_points([r + 300e-12 for r in refs], [r for r in refs], 0.0, VDD, edge),
+        "dnx": square_points(refs, [r + 200e-12 for r in refs], 0.0, VDD, edge),
+    }
+    pulse_times, pulse_values = [], []
+    for ref, charge in zip(refs, charges):
+        width = 100e-12
+        level = charge * 1e-15 / width
+        pulse_times += [ref + 0.5e-9, ref + 0.5e-9 + 1e-15, ref + 0.5e-9 + width, ref + 0.5e-9 + width + 1e-15]
+        pulse_values += [0.0, level, level, 0.0]
+    signals["ivc"] = (np.array(pulse_times), np.array(pulse_values))
+    late_times, late_values = [], []
+    for ref, late in zip(refs, lates):
+        late_times += [ref + 0.1e-9, ref + 0.1e-9 + 20e-12]
+        late_values += [late_values[-1] if late_values else 0.0, VDD * late]
+    signals["late"] = (np.array(late_times), np.array(late_values))
+    stop = refs[-1] + period
+    data = merge_signals(signals, stop, start=0.0)
+    grid = np.union1d(data["time"], np.linspace(0, stop, 20000))
+    return {"time": grid} | {name: np.interp(grid, data["time"], data[name]) for name in signals}
+
+
+def test_cycle_charges_read_error_charge_and_decision():
+    count = len(blocks.RAMP_ERRORS)
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    charges = [0.1 * e + 0.3 for e in errors]
+    lates = [e > -2.5 for e in errors]
+    cycles = blocks.cycle_charges(detector_record(errors, charges, lates), VDD)
+    assert len(cycles) == count
+    for (error, charge, late, upb, dn), e, q, l in zip(cycles, errors, charges, lates):
+        assert error == pytest.approx(e, abs=0.05)
+        assert charge == pytest.approx(q, abs=1e-3)
+        assert late == l
+        assert upb == pytest.approx(300.0, abs=0.5)
+        assert dn == pytest.approx(200.0, abs=0.5)
+
+
+def test_cycle_charges_need_every_edge():
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    data = detector_record(errors, [0.0] * len(errors), [True] * len(errors))
+    data["phx"] = np.zeros_like(data["phx"])
+    with pytest.raises(MeasError, match="does not rise once"):
+        blocks.cycle_charges(data, VDD)
+
+
+# pump, DAC and comparator files
+
+def write_pump(folder, flip=None):
+    grid = np.round(np.arange(0.3, 1.51, 0.1), 2)
+    for band in range(8):
+        for kind in blocks.PUMP_KINDS:
+            sign = {"up": 1, "dn": -1, "idle": 0}[kind.split("_")[0]]
+            values = sign * (50.0 + 10 * band) * (2.5 if "boost" in kind else 1.0) * np.ones(len(grid))
+            if kind == flip:
+                values = -values
+            lines = [" vc_v current"] + [f" {v:.6e} {c:.6e}" for v, c in zip(grid, values)]
+            (folder / f"pump_b{band}_{kind}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_read_pump(tmp_path):
+    write_pump(tmp_path)
+    pump = blocks.read_pump(tmp_path)
+    assert pump["vc"][0] == pytest.approx(0.3)
+    assert blocks.pump_at(pump, "dn", 3, 0.9) == pytest.approx(80.0)
+    assert blocks.pump_at(pump, "up_boost", 0, 1.25) == pytest.approx(125.0)
+
+
+@pytest.mark.parametrize("kind", ["up", "dn_boost"])
+def test_pump_of_the_wrong_sign_fails(tmp_path, kind):
+    write_pump(tmp_path, flip=kind)
+    with pytest.raises(MeasError, match="current"):
+        blocks.read_pump(tmp_path)
+
+
+def test_missing_pump_file_fails(tmp_path):
+    write_pump(tmp_path)
+    (tmp_path / "pump_b5_idle_on.txt").unlink()
+    with pytest.raises(MeasError, match="not found"):
+        blocks.read_pump(tmp_path)
+
+
+def write_dac(folder, levels=None, offsets=(0.001, -0.003)):
+    levels = [code * VDD / 64 for code in range(64)] if levels is None else levels
+    (folder / "dac_levels.txt").write_text("code level_v\n" + "".join(f"{c} {v:.6f}\n" for c, v in enumerate(levels)))
+    (folder / "dac_preset.txt").write_text("preset_ohm = 6900.5\n")
+    lines = ["code delta_v out"]
+    for code, offset in zip(blocks.CMP_CODES, offsets):
+        low, high = -blocks.CMP_SPAN_V, blocks.CMP_SPAN_V
+        for _ in range(blocks.CMP_STEPS):
+            middle = (low + high) / 2
+            out = VDD if middle > offset else 0.0
+            lines.append(f"{code} {middle:.6e} {out:g}")
+            low, high = (low, middle) if out else (middle, high)
+    (folder / "cmp_trials.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_read_dac(tmp_path):
+    write_dac(tmp_path)
+    levels, preset_ohm, offset, offsets = blocks.read_dac(tmp_path, VDD)
+    assert levels[26] == pytest.approx(0.73125, abs=1e-6)
+    assert preset_ohm == pytest.approx(6900.5)
+    step = 2 * blocks.CMP_SPAN_V / 2 ** blocks.CMP_STEPS
+    assert offsets[0] == pytest.approx(0.001, abs=step)
+    assert offsets[1] == pytest.approx(-0.003, abs=step)
+    assert offset == pytest.approx(-0.001, abs=step)
+
+
+def test_falling_dac_level_fails(tmp_path):
+    levels = [code * VDD / 64 for code in range(64)]
+    levels[40], levels[41] = levels[41], levels[40]
+    write_dac(tmp_path, levels=levels)
+    with pytest.raises(MeasError, match="rise"):
+        blocks.read_dac(tmp_path, VDD)
+
+
+def test_comparator_stuck_fails(tmp_path):
+    write_dac(tmp_path, offsets=(0.05, 0.0))
+    with pytest.raises(MeasError, match="decide both ways"):
+        blocks.read_dac(tmp_path, VDD)
+
+
+def test_loop_capacitance(tmp_path):
+    (tmp_path / "pump_cap.txt").write_text("cap_ff = 2100.5\n")
+    (tmp_path / "dac_cap.txt").write_text("cap_ff = 30.0\n")
+    assert blocks.read_loop_cap(tmp_path) == pytest.approx(2130.5)
+    (tmp_path / "dac_cap.txt").write_text("cap_ff = -30.0\n")
+    with pytest.raises(MeasError):
+        blocks.read_loop_cap(tmp_path)
+    (tmp_path / "dac_cap.txt").write_text("nothing\n")
+    with pytest.raises(MeasError):
+        blocks.read_loop_cap(tmp_path)
+
+
+# dll_core slice
+
+def test_detector_slice_keeps_the_detector_and_drops_the_line():
+    text, ports = blocks.detector_slice()
+    assert ports[:2] == ["refp", "refn"]
+    assert "pulse_gen" in text and "charge_pump" in text and "line_bias" in text
+    for dropped in ("delay_line", "phase_buffer", "ref_receiver", "vc_dac", "xmdcn"):
+        assert dropped not in text.lower()
+    assert text.split("\n")[0].endswith("ref_buf vc ipump up dn")
+
+
+def test_detector_slice_needs_dll_core(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "dll_core.spice").write_text("* nothing here\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(MeasError, match="no dll_core"):
+        blocks.detector_slice()

@@ -18,25 +18,29 @@ vph phs 0 pulse(0 {vdd} {phdel+err} 80p 80p {phper/2-80p} {phper})
 rph phs phin 50
 xbph phin 0 0 vdd vdd ph sky130_fd_sc_hd__clkbuf_4
 
-* loads as in dll_core: both samplers, trims, 20 fF wire and an output clkbuf_4 on each
+* phase-output loads as in dll_core: 20 fF of wire, an output clkbuf_4 and a tap clkbuf_2 each
 cref ref 0 20f
 xrefout ref 0 0 vdd vdd refout sky130_fd_sc_hd__clkbuf_4
-xreftrim ref 0 trim_q trim_qb 0 vdd 0 sampler
-xscoarse 0 ref coarse_q coarse_qb 0 vdd 0 sampler
+xreftap ref 0 0 vdd vdd reftap sky130_fd_sc_hd__clkbuf_2
 cph ph 0 20f
 xphout ph 0 0 vdd vdd phout sky130_fd_sc_hd__clkbuf_4
-xphtrim 0 ph phtrim_q phtrim_qb 0 vdd 0 sampler
+xphtap ph 0 0 vdd vdd phtap sky130_fd_sc_hd__clkbuf_2
+
+* tap loads as in dll_core: the coarse clock buffer on reftap and its twin on phtap
+xrefck reftap 0 0 vdd vdd coarse_ck sky130_fd_sc_hd__clkbuf_1
+xphload phtap 0 0 vdd vdd phload sky130_fd_sc_hd__clkbuf_1
+creftap reftap 0 3f
+cphtap phtap 0 3f
 
 * detector under test
-xsdet ph ref det_q late 0 vdds 0 sampler
-xpulse ref ph late up upb dn dnb vddp 0 pulse_gen
-xpump up upb dn dnb vdd 0 ipump vc vddc 0 charge_pump
+xsdet phtap reftap det_q late 0 vdds 0 sampler
+xpulse reftap phtap late up upb dn dnb xup xdn vddp 0 pulse_gen
+xpump up upb dn dnb xup xdn vdd 0 ipump vc vddc 0 charge_pump
 
-* synchroniser input on late, gate loads on the unused sampler outputs
+* synchroniser input on late, gate load on the unused sampler output
 clate late 0 10f
 xlsync late 0 0 vdd vdd late_sync sky130_fd_sc_hd__inv_1
 xqdet det_q 0 0 vdd vdd det_q_load sky130_fd_sc_hd__inv_1
-xqcoarse coarse_q 0 0 vdd vdd coarse_q_load sky130_fd_sc_hd__inv_1
 
 * ipump from a 40 uA bench current through a pmos mirror
 ibias pbias 0 40u
@@ -47,14 +51,23 @@ xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 vhold vc 0 0.9
 
 * static pumps: up on, down on, and idle for the dummy follower
+* The extra charge goes with each static side, so both currents carry it alike.
 xmpi ipi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xpumpi 0 vdd 0 vdd vdd 0 ipi vci vdd 0 charge_pump
+xpumpi 0 vdd 0 vdd vdd 0 vdd 0 ipi vci vdd 0 charge_pump
 vci vci 0 0.9
 xmpu ipu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xmpd ipd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xpumpu vdd 0 0 vdd vdd bst ipu vcu vdd 0 charge_pump
-xpumpd 0 vdd vdd 0 vdd bst ipd vcd vdd 0 charge_pump
+xpumpu vdd 0 0 vdd vdd 0 vdd bst ipu vcu vdd 0 charge_pump
+xpumpd 0 vdd vdd 0 0 vdd vdd bst ipd vcd vdd 0 charge_pump
 vbst bst 0 0
+
+* extra charge alone: main switches idle, extra current up or down into vc
+xmpx ipx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xmpy ipy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xpumpx 0 vdd 0 vdd vdd 0 vdd 0 ipx vcx vdd 0 charge_pump
+xpumpy 0 vdd 0 vdd 0 vdd vdd 0 ipy vcy vdd 0 charge_pump
+vcx vcx 0 0.9
+vcy vcy 0 0.9
 vcu vcu 0 0.9
 vcd vcd 0 0.9
 
@@ -83,6 +96,10 @@ foreach v 0.35 0.5 0.9 1.3 1.45
     set mis_0p5 = $&mis
   end
   if $v = 0.9
+    let xup = i(vcx)*1e9
+    let xdn = -i(vcy)*1e9
+    set extra_up_na = $&xup
+    set extra_dn_na = $&xdn
     set mis_0p9 = $&mis
     set iup_0p9 = $&iup
     set idn_0p9 = $&idn
@@ -109,7 +126,7 @@ set qlist = ( )
 foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
   alterparam err = {$e*1e-12}
   reset
-  tran 1p 10.5n 0 4p
+  tran 1p 8.1n 0 4p
   linearize i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
   let ivc = i(vhold)
   let window = ivc[6000,7999]
@@ -170,6 +187,8 @@ echo "mismatch_pct_1p3 = $mis_1p3"
 echo "dummy_error_mv = $dum_err"
 echo "i_up_ua = $iup_0p9"
 echo "i_dn_ua = $idn_0p9"
+echo "extra_up_na = $extra_up_na"
+echo "extra_dn_na = $extra_dn_na"
 echo "boost_up_ratio = $boost_up"
 echo "boost_dn_ratio = $boost_dn"
 echo "t0_dn_ps = $t0_dn"

@@ -1,5 +1,5 @@
 * charge pump: current-steering pump on vc, mirrored from ipump
-.subckt charge_pump up upb dn dnb en boost ipump vc vdd vss
+.subckt charge_pump up upb dn dnb extra_up extra_dn en boost ipump vc vdd vss
 
 * enable and boost controls
 Xeni en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -39,6 +39,19 @@ XMsd1 vc dn sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMsd2 dum dnb sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsd1
 Csu su vss 1f $ wire, 6 um
 Csd sd vss 1f $ wire, 6 um
+
+* extra charge of the sampler's sign
+* A steady current of about 1.2 % of the pump current goes to vc on the sampler's side, I_cp
+* for 20 to 30 ps a cycle at 500 MHz. It is larger than the pump's offset charge (up to 15 ps
+* of I_cp at ff), so the net charge turns sign where the sampler turns and not where up and
+* down balance.
+XMxp xu pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.31 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
+XMxn xd ngm vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.1 against 8 for XMn1
+XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.15 against 12 for XMn1b
+XMxu1 vc extra_dn xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
+XMxu2 dum extra_up xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
+XMxd1 vc extra_dn xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
+XMxd2 dum extra_up xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
 
 * dummy held at vc by two complementary followers in parallel
 * The dummy error is the pump's idle up/down difference over the followers' gm, and it comes

@@ -3,7 +3,7 @@
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
 + clk_div b0 b1 b2 d0 d1 d2 d3 d4 d5 preset cp_en cp_boost pdn cmp_strobe
-+ pd_late coarse_q cmp_out ref_lost vdd vss
++ pd_late coarse_q coarse9_q cmp_out ref_lost vdd vss
 
 * reference receiver
 xrx refp refn clk clkb vdd vss ref_receiver
@@ -39,21 +39,62 @@ xb13 t14p t14n phase13 pdn vdd vss phase_buffer
 xb14 t15p t15n phase14 pdn vdd vss phase_buffer
 xb15 t16p t16n phase15 pdn vdd vss phase_buffer
 
-* phase detector, coarse sampler and pump
-xsdet phase15 ref_buf det_q pd_late pdn vdd vss sampler
-xscoarse phase11 ref_buf coarse_q coarse_qb pdn vdd vss sampler
-xpulse ref_buf phase15 pd_late up upb dn dnb vdd vss pulse_gen
-xpump up upb dn dnb cp_en cp_boost ipump vc vdd vss charge_pump
+* tap buffers, one on every phase and on ref_buf
+* Each output carries the same clkbuf_2 input, so no phase has an extra load. The detector,
+* the coarse samplers and the pulse generator hang behind these buffers.
+xtap0 phase0 vss vss vdd vdd tap0 sky130_fd_sc_hd__clkbuf_2
+xtap1 phase1 vss vss vdd vdd tap1 sky130_fd_sc_hd__clkbuf_2
+xtap2 phase2 vss vss vdd vdd tap2 sky130_fd_sc_hd__clkbuf_2
+xtap3 phase3 vss vss vdd vdd tap3 sky130_fd_sc_hd__clkbuf_2
+xtap4 phase4 vss vss vdd vdd tap4 sky130_fd_sc_hd__clkbuf_2
+xtap5 phase5 vss vss vdd vdd tap5 sky130_fd_sc_hd__clkbuf_2
+xtap6 phase6 vss vss vdd vdd tap6 sky130_fd_sc_hd__clkbuf_2
+xtap7 phase7 vss vss vdd vdd tap7 sky130_fd_sc_hd__clkbuf_2
+xtap8 phase8 vss vss vdd vdd tap8 sky130_fd_sc_hd__clkbuf_2
+xtap9 phase9 vss vss vdd vdd tap9 sky130_fd_sc_hd__clkbuf_2
+xtap10 phase10 vss vss vdd vdd tap10 sky130_fd_sc_hd__clkbuf_2
+xtap11 phase11 vss vss vdd vdd tap11 sky130_fd_sc_hd__clkbuf_2
+xtap12 phase12 vss vss vdd vdd tap12 sky130_fd_sc_hd__clkbuf_2
+xtap13 phase13 vss vss vdd vdd tap13 sky130_fd_sc_hd__clkbuf_2
+xtap14 phase14 vss vss vdd vdd tap14 sky130_fd_sc_hd__clkbuf_2
+xtap15 phase15 vss vss vdd vdd tap15 sky130_fd_sc_hd__clkbuf_2
+xtapref ref_buf vss vss vdd vdd tapref sky130_fd_sc_hd__clkbuf_2
 
-* ref_buf trim: the external load of a phase output (20 fF wire and a clkbuf_4 input)
-* plus the data input of a sampler, so that ref_buf and phase15 see the same load
+* tap wires
+ctap0 tap0 vss 2f $ wire, 15 um
+ctap1 tap1 vss 2f $ wire, 15 um
+ctap2 tap2 vss 2f $ wire, 15 um
+ctap3 tap3 vss 2f $ wire, 15 um
+ctap4 tap4 vss 2f $ wire, 15 um
+ctap5 tap5 vss 2f $ wire, 15 um
+ctap6 tap6 vss 2f $ wire, 15 um
+ctap7 tap7 vss 2f $ wire, 15 um
+ctap8 tap8 vss 2f $ wire, 15 um
+ctap10 tap10 vss 2f $ wire, 15 um
+ctap12 tap12 vss 2f $ wire, 15 um
+ctap13 tap13 vss 2f $ wire, 15 um
+ctap14 tap14 vss 2f $ wire, 15 um
+ctap9 tap9 vss 3f $ wire, 20 um
+ctap11 tap11 vss 3f $ wire, 20 um
+
+* ref_buf external-load replica: 20 fF of wire and a clkbuf_4 input, as on every phase
 cref_wire ref_buf vss 20f $ wire, matches the 20 fF phase output route
-xref_trim ref_buf vss vss vdd vdd ref_trim_out sky130_fd_sc_hd__clkbuf_4
-xref_trim_s ref_buf tie_lo trim_q trim_qb pdn vdd vss sampler
+xref_load ref_buf vss vss vdd vdd ref_load_out sky130_fd_sc_hd__clkbuf_4
 
-* phase15 trim: the second sampler clock input that ref_buf drives
-xph15_trim tie_lo phase15 ph_trim_q ph_trim_qb pdn vdd vss sampler
-xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
+* phase detector and pump
+* tapref and tap15 carry the same loads: a sampler input, a pulse_gen input and a clkbuf_1.
+xsdet tap15 tapref det_q pd_late pdn vdd vss sampler
+xpulse tapref tap15 pd_late up upb dn dnb extra_up extra_dn vdd vss pulse_gen
+xpump up upb dn dnb extra_up extra_dn cp_en cp_boost ipump vc vdd vss charge_pump
+xrefck tapref vss vss vdd vdd coarse_ck sky130_fd_sc_hd__clkbuf_1
+xph15_load tap15 vss vss vdd vdd ph15_load_out sky130_fd_sc_hd__clkbuf_1
+ctapref tapref vss 3f $ wire, 20 um
+ctap15 tap15 vss 3f $ wire, 20 um
+
+* coarse samplers on phase[11] and phase[9], clocked a buffer after the detector
+xscoarse tap11 coarse_ck coarse_q coarse_qb pdn vdd vss sampler
+xscoarse9 tap9 coarse_ck coarse9_q coarse9_qb pdn vdd vss sampler
+ccoarse_ck coarse_ck vss 3f $ wire, 20 um
 
 * divider, control-voltage DAC and comparator, reference monitor
 xdiv clk clk_div vdd vss divider

@@ -1,10 +1,7 @@
 * pulse generator: up and dn pulses from the ref and ph rising edges
-.subckt pulse_gen ref ph late up upb dn dnb vdd vss
+.subckt pulse_gen ref ph late up upb dn dnb extra_up extra_dn vdd vss
 
 * input buffers, identical on both sides
-* late is not used here. The rising-edge order already gives the sign over the whole range
-* where the sampler is unambiguous, and a sampler decision would add its offset as a step at
-* zero error. pd_late still drives the band search and lock logic.
 Xri ref vss vss vdd vdd refi sky130_fd_sc_hd__inv_1
 Xrd refi vss vss vdd vdd refd sky130_fd_sc_hd__inv_2
 Xpi ph vss vss vdd vdd phi sky130_fd_sc_hd__inv_1
@@ -40,4 +37,10 @@ Xd2 dnx1 vss vss vdd vdd dnxd sky130_fd_sc_hd__inv_1
 Xd3 dnxd vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 Xd4 dnx dnxd vss vss vdd vdd dnw sky130_fd_sc_hd__nor2_2
 Xd5 dnw vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
+
+* sampler steering of the pump's extra charge
+* The decision is a level for the whole cycle, so extra_up and extra_dn only move when it
+* changes and the one-stage skew between them costs nothing.
+Xl1 late vss vss vdd vdd extra_dn sky130_fd_sc_hd__inv_1
+Xl2 extra_dn vss vss vdd vdd extra_up sky130_fd_sc_hd__inv_1
 .ends pulse_gen

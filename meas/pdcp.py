@@ -8,6 +8,7 @@ from meas.edges import MeasError, read_table, run
 
 ROWS = 21
 ERROR_SPAN_PS = 20.0
+BRANCH_PS = 6.0
 
 
 def measure(folder):
@@ -33,10 +34,17 @@ def measure(folder):
     step_ratio = np.min(np.diff(charge)) / abs(mean_step)
 
     gain = np.polyfit(error, charge, 1)[0]
+
+    # The sampler's extra charge is half the jump between the outer branches, which leave
+    # out the errors near zero where the sampler may turn.
+    late, early = error >= BRANCH_PS, error <= -BRANCH_PS
+    jump = np.polyval(np.polyfit(error[late], charge[late], 1), 0.0) \
+        - np.polyval(np.polyfit(error[early], charge[early], 1), 0.0)
     return [
         ("sign_errors", int(np.count_nonzero(wrong))),
         ("min_step_ratio", step_ratio),
         ("gain_fc_per_ps", gain),
+        ("extra_fc", jump / 2),
     ]
 
 

@@ -22,7 +22,8 @@ def figures(folder):
 def test_linear_gain(tmp_path):
     write_table(tmp_path, ERRORS, 0.5 * ERRORS)
     assert figures(tmp_path) == {"sign_errors": 0, "min_step_ratio": pytest.approx(1.0),
-                                 "gain_fc_per_ps": pytest.approx(0.5)}
+                                 "gain_fc_per_ps": pytest.approx(0.5),
+                                 "extra_fc": pytest.approx(0.0, abs=1e-9)}
 
 
 def test_wrdata_layout(tmp_path):
@@ -30,6 +31,16 @@ def test_wrdata_layout(tmp_path):
     lines += [f"{error: .9e} {0.5 * error: .9e} " for error in ERRORS]
     (tmp_path / "pdcp.txt").write_text("\n".join(lines) + "\n")
     assert figures(tmp_path)["gain_fc_per_ps"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("extra", [0.48, -0.48])
+def test_extra_charge(tmp_path, extra):
+    # a sampler that turns at +3 ps, so 0 and +2 ps still get the early side's charge
+    charges = 0.04 * ERRORS + extra * np.where(ERRORS > 3, 1.0, -1.0) + 0.1
+    write_table(tmp_path, ERRORS, charges)
+    result = figures(tmp_path)
+    assert result["extra_fc"] == pytest.approx(extra)
+    assert result["sign_errors"] == (1 if extra > 0 else 10)
 
 
 def test_swapped_sign(tmp_path):
@@ -114,8 +125,9 @@ def test_command_line(tmp_path):
     write_table(tmp_path, ERRORS, 0.5 * ERRORS)
     result = run_module("meas.pdcp", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figure_lines(result.stdout) == ["sign_errors = 0", "min_step_ratio = 1",
-                                           "gain_fc_per_ps = 0.5"]
+    assert figure_lines(result.stdout)[:3] == ["sign_errors = 0", "min_step_ratio = 1",
+                                               "gain_fc_per_ps = 0.5"]
+    assert figure_lines(result.stdout)[3].startswith("extra_fc = ")
 
 
 def test_command_line_fails_without_figures(tmp_path):

@@ -21,7 +21,8 @@ COLD_CYCLES = 1200
 RELOCK_CYCLES = 300
 RELEASE_PHASES = 8
 BELOW_BOUNDARY_LSB = 0.3
-BANDWIDTH_STEP_PS = 30.0
+BANDWIDTH_STEP_PS = 50.0
+BANDWIDTH_STEP_CYCLE = 60
 BANDWIDTH_CYCLES = 200
 WORKERS = 2
 
@@ -45,20 +46,24 @@ class Corner:
     notes: list = field(default_factory=list)
 
     def parameters(self):
-        up_dc = blocks.pump_at(self.pump, "up", blocks.RAMP_BAND, blocks.RAMP_VC)
-        dn_dc = blocks.pump_at(self.pump, "dn", blocks.RAMP_BAND, blocks.RAMP_VC)
-        where = f"band {blocks.RAMP_BAND}, vc {blocks.RAMP_VC} V"
-        return {
+        """The model's scalar parameters. The detector ramp ran at a high and a low pump current, and
+        the pulse gains and the offset charge are given at both, for the model to follow the current."""
+        high, low = self.detector
+        where = [f"band {band}, vc {vc} V" for band, vc in blocks.RAMP_POINTS]
+        values = {
             "LOOP_CAP_FF": (self.loop_cap_ff, "ac at 10 MHz on vc: pump, line bias, DAC and comparator"),
             "PRESET_OHM": (self.preset_ohm, f"DAC and preset switch at code {blocks.PRESET_CODE}"),
-            "PULSE_T0_PS": (self.detector["t0_ps"], "dn pulse at zero phase error"),
-            "PULSE_UP_GAIN": (self.detector["up_ua"] / up_dc, f"pulsed over static up current, {where}"),
-            "PULSE_DN_GAIN": (self.detector["dn_ua"] / dn_dc, f"pulsed over static down current, {where}"),
-            "EXTRA_CHARGE_FC": (self.detector["extra_fc"], "step of the charge at the sampler threshold, half"),
-            "OFFSET_CHARGE_FC": (self.detector["offset_fc"], "charge a cycle at zero error beyond the pulses"),
-            "SAMPLER_OFFSET_PS": (self.detector["threshold_ps"], "phase error where pd_late turns"),
+            "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, both ramps"),
+            "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
+                                  "phase error where pd_late turns, both ramps"),
             "COMPARATOR_OFFSET_V": (self.comparator_offset_v, "vc less the DAC level where cmp_out turns"),
         }
+        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1])):
+            values[f"RAMP_{suffix}_UA"] = (fit["pump_ua"], f"mean static pulse current, {place}")
+            values[f"PULSE_UP_GAIN_{suffix}"] = (fit["up_ua"] / fit["static_up_ua"], f"pulsed over static up current, {place}")
+            values[f"PULSE_DN_GAIN_{suffix}"] = (fit["dn_ua"] / fit["static_dn_ua"], f"pulsed over static down current, {place}")
+            values[f"OFFSET_CHARGE_{suffix}_FC"] = (fit["offset_fc"], f"charge a cycle at zero error beyond the pulses, {place}")
+        return values
 
     def include(self, source, line=None):
         return tables.render(line or self.line, self.vdd, source, self.parameters(), self.pump, self.dac_levels)
@@ -74,18 +79,26 @@ def line_rows_to_table(rows):
     return table
 
 
-def measure_blocks(bench):
+def measure_blocks(bench, bands=range(8)):
     """Line table at the corner temperature beside the pump, detector and DAC decks, two at a time."""
     def line_job():
-        return line_table.measure(bench, [bench.temp])
+        return line_table.measure(bench, [bench.temp], bands=bands)
 
     def block_job():
         bench.run("pump", blocks.pump_deck(bench))
-        pump = blocks.read_pump(bench.folder)
+        pump = blocks.model_pump(blocks.read_pump(bench.folder))
         bench.run("detector", blocks.detector_deck(bench))
-        cycles = blocks.cycle_charges(read_wrdata(bench.folder / "detector.txt"), bench.vdd)
-        idle = blocks.pump_at(pump, "idle_on", blocks.RAMP_BAND, blocks.RAMP_VC)
-        detector = blocks.fit_detector(cycles, idle)
+        detector = []
+        for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
+            cycles = blocks.cycle_charges(read_wrdata(bench.folder / f"detector{index}.txt"), bench.vdd)
+            fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "late", band, vc),
+                                      blocks.pump_at(pump, "early", band, vc))
+            fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
+            fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
+            fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])
+            detector.append(fit)
+        if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
+            raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
         bench.run("dac", blocks.dac_deck(bench))
         levels, preset_ohm, offset, _ = blocks.read_dac(bench.folder, bench.vdd)
         return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder)
@@ -244,7 +257,6 @@ def bandwidth_points(corner):
     """(band, fref, vc) at both ends of each band's reach inside 250 to 500 MHz."""
     points = []
     for band in range(8):
-        levels, delays = corner.line[(corner.temp, band)]
         slow, fast = 1e12 / tables.line_delay_ps(corner.line, band, 0.4, corner.temp), \
             1e12 / tables.line_delay_ps(corner.line, band, 1.4, corner.temp)
         low, high = max(slow, FREQ_RANGE[0]), min(fast, FREQ_RANGE[1])
@@ -257,28 +269,80 @@ def bandwidth_points(corner):
     return points
 
 
+def by_current(parameters, name, current_ua):
+    """A detector parameter at this pulse current, as dll_analog's by_current gives it."""
+    high, low = parameters["RAMP_HIGH_UA"][0], parameters["RAMP_LOW_UA"][0]
+    x = min(1.0, max(0.0, (current_ua - low) / (high - low)))
+    return parameters[f"{name}_LOW"][0] + (parameters[f"{name}_HIGH"][0] - parameters[f"{name}_LOW"][0]) * x
+
+
+def loop_gain(corner, band, vc, boost):
+    """Per-cycle loop gain of the model's linear part: line gain times the mean pulse current over C."""
+    parameters = corner.parameters()
+    suffix = "_boost" if boost else ""
+    up = blocks.pump_at(corner.pump, "main_up" + suffix, band, vc)
+    dn = blocks.pump_at(corner.pump, "main_dn" + suffix, band, vc)
+    mean = 0.5 * (up + dn)
+    current = 0.5 * (up * by_current(parameters, "PULSE_UP_GAIN", mean) + dn * by_current(parameters, "PULSE_DN_GAIN", mean))
+    slope = (tables.line_delay_ps(corner.line, band, vc - 0.002, corner.temp) -
+             tables.line_delay_ps(corner.line, band, vc + 0.002, corner.temp)) / 0.004
+    return slope * current * 1e-3 / corner.loop_cap_ff
+
+
+def check_point(points):
+    return min(points, key=lambda point: (abs(point[1] - FREQ_RANGE[1]), point[0]))
+
+
 def bandwidth_jobs(built, corner, points):
+    """Boosted runs held at each point, for the size of the sampler's dither, and one unboosted step
+    at the first point, to check the linear bandwidth against the model's own step response."""
     jobs = []
     for band, fref, vc in points:
-        jobs.append((("bandwidth", band, fref), built["loop_bench"],
+        jobs.append((("dither", band, fref), built["loop_bench"],
                      dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=1,
-                          release_cycle=5, step_cycle=60, step_ps=BANDWIDTH_STEP_PS, cycles=BANDWIDTH_CYCLES)))
+                          release_cycle=5, cycles=BANDWIDTH_CYCLES)))
+    band, fref, vc = check_point(points)
+    jobs.append((("step", band, fref), built["loop_bench"],
+                 dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=0,
+                      release_cycle=5, step_cycle=BANDWIDTH_STEP_CYCLE, step_ps=BANDWIDTH_STEP_PS,
+                      cycles=BANDWIDTH_CYCLES)))
     return jobs
 
 
-def judge_bandwidth(results):
-    worst = 0.0
-    for key, result in sorted(results.items()):
-        _, band, fref = key
-        name = f"band {band} at {fref / 1e6:.1f} MHz"
+def judge_bandwidth(corner, points, results):
+    """Worst boosted linear bandwidth over the points, the largest boosted dither, and the check."""
+    worst, dither = 0.0, 0.0
+    for band, fref, vc in points:
+        name = f"band {band} at {fref / 1e6:.1f} MHz, vc {vc:.3f} V"
+        fraction = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, True))
+        result = results[("dither", band, fref)]
         if isinstance(result, Exception):
-            raise run.ModelError(f"bandwidth run {name}: {result}")
-        after = result.cycle > 60
-        ratio = metrics.decay_ratio(result.error_ps[after])
-        fraction = metrics.bandwidth_fraction(ratio)
-        log(f"bandwidth {name} with boost: decay {ratio:.3f} a cycle, {fraction:.4f} of the reference")
-        worst = max(worst, fraction)
-    return worst
+            raise run.ModelError(f"dither run {name}: {result}")
+        held = result.error_ps[result.cycle > BANDWIDTH_CYCLES / 2]
+        if len(held) < 20:
+            raise metrics.MetricError(f"dither run {name}: too few edges")
+        peak = float(np.max(np.abs(held)))
+        log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, dither in lock {peak:.1f} ps")
+        worst, dither = max(worst, fraction), max(dither, peak)
+
+    band, fref, vc = check_point(points)
+    result = results[("step", band, fref)]
+    if isinstance(result, Exception):
+        raise run.ModelError(f"step run at band {band}: {result}")
+    simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
+    linear = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, False))
+    log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
+        f"model step response {simulated:.4f} of the reference")
+    return worst, dither, simulated
+
+
+def step_fraction(cycles, errors, step_cycle, step_ps):
+    """Bandwidth fraction from a per-cycle record with a reference step after step_cycle."""
+    cycles, errors = np.asarray(cycles), np.asarray(errors)
+    before = errors[(cycles > step_cycle - 10) & (cycles <= step_cycle)]
+    if len(before) < 5:
+        raise metrics.MetricError("fewer than five edges in the ten cycles before the step")
+    return metrics.step_bandwidth(errors[cycles > step_cycle], float(np.mean(before)), step_ps)
 
 
 def cpu_minutes():
@@ -302,17 +366,20 @@ def model_figures(bench, corner):
     (bench.folder / "dll_tables.svh").write_text(text)
     built = run.build(bench.folder / "model", text)
 
+    points = bandwidth_points(corner)
     results = run_many(cold_jobs(built, corner.temp) + relock_jobs(built, corner, cases) +
-                       bandwidth_jobs(built, corner, bandwidth_points(corner)))
+                       bandwidth_jobs(built, corner, points))
     cold = {key: value for key, value in results.items() if key[0] == "cold"}
     relock = {key: value for key, value in results.items() if key[0] == "relock"}
-    bandwidth = {key: value for key, value in results.items() if key[0] == "bandwidth"}
     cold_cycles, false_locks, failed = judge_cold(cold)
+    bandwidth, dither, check = judge_bandwidth(corner, points, results)
     return [
         ("relock_cycles", judge_relock(relock, cases)),
         ("cold_start_cycles", cold_cycles),
         ("false_locks", false_locks),
-        ("bandwidth_fraction", judge_bandwidth(bandwidth)),
+        ("bandwidth_fraction", bandwidth),
+        ("boost_dither_ps", dither),
+        ("step_bandwidth_fraction", check),
         ("unlocked_starts", len(failed)),
         ("assertions", sum(len(value.assertions) for value in results.values() if not isinstance(value, Exception))),
     ]
@@ -330,9 +397,13 @@ def describe(corner):
     parameters = corner.parameters()
     for name, (value, note) in parameters.items():
         log(f"{name} = {value:.6g} ({note})")
-    up = blocks.pump_at(corner.pump, "up", 0, 0.9)
-    dn = blocks.pump_at(corner.pump, "dn", 0, 0.9)
-    log(f"static pump at band 0, vc 0.9 V: up {up:.1f} uA, down {dn:.1f} uA")
+    for (band, vc), fit in zip(blocks.RAMP_POINTS, corner.detector):
+        late = blocks.pump_at(corner.pump, "late", band, vc)
+        early = blocks.pump_at(corner.pump, "early", band, vc)
+        log(f"band {band}, vc {vc} V: static up {fit['static_up_ua']:.2f} uA, down {fit['static_dn_ua']:.2f} uA, "
+            f"idle {late:+.3f} uA when late and {early:+.3f} uA when early; ramp threshold "
+            f"{fit['threshold_ps']:+.2f} ps, t0 {fit['t0_ps']:.1f} ps, step at the threshold less the static "
+            f"decision currents {fit['extra_residual_fc']:+.3f} fC")
 
 
 def main_model():

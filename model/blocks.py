@@ -10,13 +10,16 @@ from model.spice import ROOT
 
 CODES = 64
 PUMP_KINDS = {
-    # kind: up upb dn dnb en boost
-    "up": ("vdd", "0", "0", "vdd", "vdd", "0"),
-    "dn": ("0", "vdd", "vdd", "0", "vdd", "0"),
-    "up_boost": ("vdd", "0", "0", "vdd", "vdd", "vdd"),
-    "dn_boost": ("0", "vdd", "vdd", "0", "vdd", "vdd"),
-    "idle_on": ("0", "vdd", "0", "vdd", "vdd", "0"),
-    "idle_off": ("0", "vdd", "0", "vdd", "0", "0"),
+    # kind: up upb dn dnb extra_up extra_dn en boost, all currents into vc
+    "up": ("vdd", "0", "0", "vdd", "vdd", "0", "vdd", "0"),
+    "dn": ("0", "vdd", "vdd", "0", "0", "vdd", "vdd", "0"),
+    "up_boost": ("vdd", "0", "0", "vdd", "vdd", "0", "vdd", "vdd"),
+    "dn_boost": ("0", "vdd", "vdd", "0", "0", "vdd", "vdd", "vdd"),
+    "late": ("0", "vdd", "0", "vdd", "vdd", "0", "vdd", "0"),
+    "early": ("0", "vdd", "0", "vdd", "0", "vdd", "vdd", "0"),
+    "late_boost": ("0", "vdd", "0", "vdd", "vdd", "0", "vdd", "vdd"),
+    "early_boost": ("0", "vdd", "0", "vdd", "0", "vdd", "vdd", "vdd"),
+    "off": ("0", "vdd", "0", "vdd", "0", "vdd", "0", "0"),
 }
 PUMP_SWEEP = (0.30, 1.50, 0.1)
 
@@ -36,7 +39,7 @@ def band_levels(band, vdd):
 
 # Pump
 
-PUMP_PINS = ("up", "upb", "dn", "dnb", "en", "boost")
+PUMP_PINS = ("up", "upb", "dn", "dnb", "extra_up", "extra_dn", "en", "boost")
 
 
 def pump_deck(bench):
@@ -62,7 +65,7 @@ def pump_deck(bench):
     levels = band_levels(0, bench.vdd)
     control += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
     control += [f"alter v{pin} dc={bench.vdd if level == 'vdd' else 0}"
-                for pin, level in zip(PUMP_PINS, PUMP_KINDS["idle_off"])]
+                for pin, level in zip(PUMP_PINS, PUMP_KINDS["off"])]
     control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
                 "let cap_ff = -imag(i(vvc)) / (2 * pi * %g) * 1e15" % AC_HZ,
                 "echo cap_ff = $&cap_ff > pump_cap.txt"]
@@ -71,7 +74,7 @@ def pump_deck(bench):
 
 
 def read_pump(folder):
-    """{"vc": grid, kind: [[uA per level] per band]}, currents into vc (up and dn as magnitudes)."""
+    """{"vc": grid, kind: [[uA into vc per level] per band]} as measured, checked for sign."""
     pump = {kind: [] for kind in PUMP_KINDS}
     grid = None
     for band in range(8):
@@ -82,14 +85,33 @@ def read_pump(folder):
                 grid = table["vc_v"]
             elif len(table["vc_v"]) != len(grid) or not np.allclose(table["vc_v"], grid, atol=1e-6):
                 raise MeasError(f"{path}: vc sweep differs from the first one")
-            values = table["current"]
-            if kind.startswith("up") and not np.all(values > 0):
-                raise MeasError(f"{path}: up current not into vc")
-            if kind.startswith("dn") and not np.all(values < 0):
-                raise MeasError(f"{path}: down current not out of vc")
-            pump[kind].append([float(value) for value in (values if kind.startswith("idle") else np.abs(values))])
+            pump[kind].append([float(value) for value in table["current"]])
     pump["vc"] = [float(value) for value in grid]
+    for band in range(8):
+        for boost in ("", "_boost"):
+            up = np.array(pump["up" + boost][band]) - np.array(pump["late" + boost][band])
+            dn = np.array(pump["early" + boost][band]) - np.array(pump["dn" + boost][band])
+            extra = np.array(pump["late" + boost][band]) - np.array(pump["early" + boost][band])
+            if np.any(up <= 0) or np.any(dn <= 0):
+                raise MeasError(f"band {band}{boost}: an up pulse does not raise vc or a down pulse does not lower it")
+            if np.any(extra <= 0):
+                raise MeasError(f"band {band}{boost}: the late decision does not raise vc against the early one")
     return pump
+
+
+def model_pump(pump):
+    """The model's pump tables: pulse currents as magnitudes over the idle current of the same
+    decision, the idle currents of either decision, and the disabled pump, in uA into vc."""
+    tables = {"vc": pump["vc"]}
+    for boost in ("", "_boost"):
+        tables["main_up" + boost] = [[u - l for u, l in zip(up, late)]
+                                     for up, late in zip(pump["up" + boost], pump["late" + boost])]
+        tables["main_dn" + boost] = [[e - d for e, d in zip(early, dn)]
+                                     for early, dn in zip(pump["early" + boost], pump["dn" + boost])]
+        tables["late" + boost] = pump["late" + boost]
+        tables["early" + boost] = pump["early" + boost]
+    tables["off"] = pump["off"]
+    return tables
 
 
 def pump_at(pump, kind, band, vc):
@@ -124,7 +146,18 @@ def detector_slice():
             continue
         if name.startswith("xmdc"):
             continue
+        # tap buffers of phases that no sampler reads load nothing that the detector sees
+        if words[-1].startswith("sky130_fd_sc_hd__clkbuf") and re.fullmatch(r"phase(\d|1[0-4])", words[1]) \
+                and words[1] not in ("phase9", "phase11"):
+            continue
         kept.append(line.split("$")[0].rstrip())
+
+    # wire capacitors left on a net that nothing else in the slice touches
+    def nets(line):
+        return set(line.split()[1:-1] if line.lower().startswith("x") else line.split()[1:3])
+
+    kept = [line for line in kept if not line.lower().startswith("c")
+            or any((nets(line) - {"vss"}) & nets(other) for other in kept if other is not line)]
     for node in SLICE_NODES:
         if not any(re.search(rf"(?<!\S){node}(?!\S)", line) for line in kept):
             raise MeasError(f"circuits/dll_core.spice: node {node} not found in the detector slice")
@@ -133,10 +166,11 @@ def detector_slice():
 
 
 # errors of the ramp, in ps, one a cycle after three cycles of settling
-RAMP_ERRORS = (-30, -20, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12, 20, 30)
+RAMP_ERRORS = (-30, -15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15, 30)
 RAMP_SETTLE = 2
 RAMP_PERIOD_NS = 2.0
-RAMP_BAND = 0
+# a high and a low pump current, so that what the ramp finds can follow the current
+RAMP_POINTS = ((0, 0.9), (7, 0.7))
 RAMP_VC = 0.9
 RAMP_EDGE = 80e-12
 AC_HZ = 1e7
@@ -165,11 +199,12 @@ def detector_deck(bench):
     refs, phases, _ = ramp_times()
     period = RAMP_PERIOD_NS * 1e-9
     stop = refs[-1] + period / 2
-    connect = {port: port for port in ports} | {"vss": "0", "refp": "nc_refp", "refn": "nc_refn",
-                                                  "clk_div": "nc_clk_div", "cmp_out": "nc_cmp_out",
-                                                  "ref_lost": "nc_ref_lost"}
+    connect = {"vdd": "vdd", "vss": "0", "refp": "nc_refp", "refn": "nc_refn", "clk_div": "nc_clk_div",
+               "cmp_out": "nc_cmp_out", "ref_lost": "nc_ref_lost", "phase15": "phase15", "pd_late": "pd_late",
+               "coarse_q": "coarse_q", "coarse9_q": "coarse9_q", "pdn": "pdn"}
+    connect |= {f"b{bit}": f"b{bit}" for bit in range(3)}
     for tap in range(15):
-        connect[f"phase{tap}"] = f"nc_phase{tap}"
+        connect[f"phase{tap}"] = "0"
     for bit in range(6):
         connect[f"d{bit}"] = "0"
     connect |= {"preset": "0", "cmp_strobe": "0", "cp_en": "vdd", "cp_boost": "0"}
@@ -195,17 +230,20 @@ def detector_deck(bench):
              f"xslice {nodes} ref_buf vc ipump up dn detector_slice",
              f"vhold vc 0 {RAMP_VC}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    levels = band_levels(RAMP_BAND, bench.vdd)
-    lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
-    lines += [f"tran 2p {stop:.6e} 0 10p",
-              "let ivc = i(vhold)",
-              "let late = v(pd_late)",
-              "let refx = v(ref_buf)",
-              "let phx = v(phase15)",
-              "let upbx = v(xslice.upb)",
-              "let dnx = v(dn)",
-              "wrdata detector.txt ivc late refx phx upbx dnx",
-              "quit", ".endc", ".end"]
+    for index, (band, vc) in enumerate(RAMP_POINTS):
+        levels = band_levels(band, bench.vdd)
+        lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
+        lines += [f"alter vhold dc={vc}",
+                  f"tran 2p {stop:.6e} 0 10p",
+                  "let ivc = i(vhold)",
+                  "let late = v(pd_late)",
+                  "let refx = v(ref_buf)",
+                  "let phx = v(phase15)",
+                  "let upbx = v(xslice.upb)",
+                  "let dnx = v(dn)",
+                  f"wrdata detector{index}.txt ivc late refx phx upbx dnx",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -259,9 +297,12 @@ def cycle_charges(data, vdd):
     return cycles
 
 
-def fit_detector(cycles, idle_ua, margin_ps=5.0):
-    """Model parameters from the ramp: sampler threshold, t0, pulse currents, extra and offset charge.
-    Each side is fitted where both the edge order and the sampler agree on the sign."""
+def fit_detector(cycles, late_ua, early_ua, margin_ps=5.0):
+    """Model parameters from the ramp: sampler threshold, t0, pulse currents and the charge a cycle
+    beyond the pulses and the idle current. Each side is fitted where the edge order and the
+    sampler agree on the sign. late_ua and early_ua are the static idle currents into vc under
+    either decision. The step at the threshold less their difference over a period is returned as
+    extra_residual_fc, a check that the static decision currents explain the step."""
     errors = np.array([cycle[0] for cycle in cycles], dtype=float)
     charges = np.array([cycle[1] for cycle in cycles])
     late = np.array([cycle[2] for cycle in cycles])
@@ -284,15 +325,16 @@ def fit_detector(cycles, idle_ua, margin_ps=5.0):
     zero = np.argmin(np.abs(errors))
     t0 = cycles[zero][4]
     period_ps = RAMP_PERIOD_NS * 1000.0
-    extra = 0.5 * (intercept_up - intercept_dn)
-    offset = 0.5 * (intercept_up + intercept_dn) - idle_ua * 1e-3 * period_ps - (slope_up - slope_dn) * t0
+    pulses = (slope_up - slope_dn) * t0
+    offset_late = intercept_up - late_ua * 1e-3 * period_ps - pulses
+    offset_early = intercept_dn - early_ua * 1e-3 * period_ps - pulses
     return {
         "threshold_ps": threshold,
         "t0_ps": t0,
         "up_ua": slope_up * 1000.0,
         "dn_ua": slope_dn * 1000.0,
-        "extra_fc": extra,
-        "offset_fc": offset,
+        "offset_fc": 0.5 * (offset_late + offset_early),
+        "extra_residual_fc": offset_late - offset_early,
     }
 
 

@@ -149,8 +149,10 @@ module dll_analog (
     logic ref_buf;
     logic awake;
     real  last_rise_ps;
-    real  next_rise_ps;
     real  shift_done_ps;
+    real  last_buf_ps;
+    real  pending_phase_ps;
+    event compared;
 
     // line taps, each an edge delayed by its share of the delay at launch
     logic phase9;
@@ -163,7 +165,7 @@ module dll_analog (
     logic       up;
     logic       dn;
     real        last_update_ps;
-    logic       held_up, held_dn, held_en, held_boost, held_preset, held_pdn;
+    logic       held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn;
     logic [2:0] held_band;
     logic [5:0] held_code;
 
@@ -193,12 +195,13 @@ module dll_analog (
         phase15 = 1'b0;
         phase15_change_ps = -1.0e12;
         pulse_reset = 1'b0;
-        {held_up, held_dn, held_en, held_boost, held_preset, held_pdn} = 6'b000001;
+        {held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn} = 7'b0000001;
         held_band = 3'd0;
         held_code = 6'd0;
         last_rise_ps = -1.0e12;
-        next_rise_ps = 0.0;
         shift_done_ps = 0.0;
+        last_buf_ps = -1.0e12;
+        pending_phase_ps = -1.0e12;
         last_update_ps = 0.0;
         clk_div = 1'b0;
         pd_late = 1'b0;
@@ -214,21 +217,37 @@ module dll_analog (
     // vc on the loop capacitor, brought up to now
     // The pump current and the preset are constant between the events that call this, so each call
     // integrates with the inputs as they were since the last call and then takes the new ones.
+    // A quantity measured at the detector ramps' high and low pump currents, straight in the current
+    // between them and held beyond.
+    function automatic real by_current(input real at_high, input real at_low, input real current_ua);
+        real x;
+        x = (current_ua - RAMP_LOW_UA) / (RAMP_HIGH_UA - RAMP_LOW_UA);
+        x = (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
+        return at_low + (at_high - at_low) * x;
+    endfunction
+
+    function automatic real pulse_current(input int b, input int boost);
+        return 0.5 * (pump_at(PUMP_MAIN_UP + boost, b, vc) + pump_at(PUMP_MAIN_DN + boost, b, vc));
+    endfunction
+
     task automatic update_vc();
-        real dt, current_ua, level;
+        real dt, current_ua, level, pulse_ua;
         int boost;
         dt = $realtime - last_update_ps;
         last_update_ps = $realtime;
         if (dt > 0.0) begin
             boost = held_boost ? 2 : 0;
             if (held_en && !held_pdn) begin
-                current_ua = pump_at(PUMP_IDLE_ON, held_band, vc);
+                current_ua = pump_at((held_late ? PUMP_LATE : PUMP_EARLY) + boost, held_band, vc);
+                pulse_ua = pulse_current(held_band, boost);
                 if (held_up)
-                    current_ua += pump_at(PUMP_UP + boost, held_band, vc) * PULSE_UP_GAIN;
+                    current_ua += pump_at(PUMP_MAIN_UP + boost, held_band, vc) *
+                                  by_current(PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_LOW, pulse_ua);
                 if (held_dn)
-                    current_ua -= pump_at(PUMP_DN + boost, held_band, vc) * PULSE_DN_GAIN;
+                    current_ua -= pump_at(PUMP_MAIN_DN + boost, held_band, vc) *
+                                  by_current(PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_LOW, pulse_ua);
             end else begin
-                current_ua = pump_at(PUMP_IDLE_OFF, held_band, vc);
+                current_ua = pump_at(PUMP_OFF, held_band, vc);
             end
             vc += current_ua * dt / LOOP_CAP_FF * 1.0e-3;
             if (held_preset) begin
@@ -238,6 +257,7 @@ module dll_analog (
         end
         held_up = up;
         held_dn = dn;
+        held_late = (pd_late === 1'b1);
         held_en = (cp_en === 1'b1);
         held_boost = (cp_boost === 1'b1);
         held_preset = (preset === 1'b1);
@@ -246,11 +266,7 @@ module dll_analog (
         held_code = (^dac_code === 1'bx) ? 6'd0 : dac_code;
     endtask
 
-    function automatic real pump_boost_ratio();
-        return cp_boost ? pump_at(PUMP_UP_BOOST, band, vc) / pump_at(PUMP_UP, band, vc) : 1.0;
-    endfunction
-
-    always @(up or dn or cp_en or cp_boost or preset or pdn or band or dac_code)
+    always @(up or dn or pd_late or cp_en or cp_boost or preset or pdn or band or dac_code)
         update_vc();
 
     // Both may change in one time step, so the check waits a femtosecond for the other.
@@ -261,29 +277,28 @@ module dll_analog (
     end
 
     // reference edges
+    // The next rising edge is placed after the falling one, so a shift set while the reference is
+    // high moves the very next edge.
     always begin
-        real period, high;
+        real period, target;
         if (!ref_on || fref <= 0.0) begin
             #1000.0;
             if ($realtime - last_rise_ps > REF_LOST_PS)
                 ref_lost = 1'b1;
-            next_rise_ps = $realtime;
+            last_rise_ps = -1.0e12;
         end else begin
             period = 1.0e12 / fref;
-            high = duty * period;
-            if (next_rise_ps > $realtime)
-                #(next_rise_ps - $realtime);
-            last_rise_ps = $realtime;
-            next_rise_ps = last_rise_ps + period + (ref_shift_ps - shift_done_ps);
+            target = (last_rise_ps < 0.0) ? $realtime : last_rise_ps + period + (ref_shift_ps - shift_done_ps);
             shift_done_ps = ref_shift_ps;
+            if (target > $realtime)
+                #(target - $realtime);
+            last_rise_ps = $realtime;
             period_ns = period / 1000.0;
             cycle++;
             ref_lost = 1'b0;
             ref_clk = 1'b1;
-            #(high);
+            #(duty * period);
             ref_clk = 1'b0;
-            if (next_rise_ps < $realtime)
-                next_rise_ps = $realtime;
         end
     end
 
@@ -297,23 +312,52 @@ module dll_analog (
     end
 
     // line power: the line starts WAKE_PS after pdn falls and stops at once when it rises
+    // A pdn that is low from the start gives no event, so it is read once after time zero too.
     always @(pdn)
-        if (pdn)
+        if (pdn !== 1'b0)
             awake = 1'b0;
         else
             awake <= #(WAKE_PS) 1'b1;
 
+    initial begin
+        #0.001;
+        if (pdn === 1'b0)
+            awake <= #(WAKE_PS) 1'b1;
+    end
+
     // launch both edges of the reference into the line
+    // Each edge takes its delay from vc at the middle of its flight. The pump moves vc within a few
+    // hundred ps of a ref_buf edge, so the edge launched with it sees the new vc over most of the
+    // line, as the transistors do, and the loop has no whole cycle of delay.
+    task automatic fly(input logic level, input real launched, input real first_delay);
+        real delay;
+        #(BUFFER_PS + 0.5 * first_delay);
+        if (!awake || pdn)
+            return;
+        update_vc();
+        delay = line_delay_ps(band, vc, temp_c);
+        phase9 <= #(arrival(launched, delay * 10.0 / 16.0)) level;
+        phase11 <= #(arrival(launched, delay * 12.0 / 16.0)) level;
+        phase15 <= #(arrival(launched, delay)) level;
+        if (level)
+            delay_ns = delay / 1000.0;
+    endtask
+
+    function automatic real arrival(input real launched, input real delay);
+        real wait_ps;
+        wait_ps = launched + BUFFER_PS + delay - $realtime;
+        return (wait_ps > 0.0) ? wait_ps : 0.0;
+    endfunction
+
     always @(ref_clk) begin
         real launch_delay;
         update_vc();
         launch_delay = line_delay_ps(band, vc, temp_c);
-        delay_ns = launch_delay / 1000.0;
         if (awake && !pdn) begin
             ref_buf <= #(BUFFER_PS) ref_clk;
-            phase9 <= #(BUFFER_PS + launch_delay * 10.0 / 16.0) ref_clk;
-            phase11 <= #(BUFFER_PS + launch_delay * 12.0 / 16.0) ref_clk;
-            phase15 <= #(BUFFER_PS + launch_delay) ref_clk;
+            fork
+                fly(ref_clk, $realtime, launch_delay);
+            join_none
             if (ref_clk)
                 guard_cycle(launch_delay);
         end else begin
@@ -345,23 +389,33 @@ module dll_analog (
         end
     endtask
 
-    // phase error at each 360-degree edge, against the nearest reference edge
-    always @(posedge phase15) begin
-        real early, late;
-        late = $realtime - (last_rise_ps + BUFFER_PS);
-        early = $realtime - (next_rise_ps + BUFFER_PS);
-        error_ps = (late < -early) ? late : early;
+    // phase error of each 360-degree edge against the nearest ref_buf edge
+    // A late edge is compared when it arrives, an early one when its ref_buf edge follows.
+    always @(posedge ref_buf) begin
+        last_buf_ps = $realtime;
+        if (pending_phase_ps > -1.0e11 && $realtime - pending_phase_ps <= 0.5e12 / fref) begin
+            error_ps = pending_phase_ps - $realtime;
+            -> compared;
+        end
+        pending_phase_ps = -1.0e12;
     end
+
+    always @(posedge phase15)
+        if ($realtime - last_buf_ps <= 0.5e12 / fref) begin
+            error_ps = $realtime - last_buf_ps;
+            -> compared;
+        end else begin
+            pending_phase_ps = $realtime;
+        end
 
     // detector sampler
     // It decides on phase15 as it was SAMPLER_OFFSET_PS after the ref_buf edge, read back from its
-    // last edge when that instant is already past. Once resolved it drives pd_late and adds the
-    // fixed extra charge of its sign.
+    // last edge when that instant is already past, and drives pd_late a clock-to-output later.
     always @(phase15)
         phase15_change_ps = $realtime;
 
     always @(posedge ref_buf) begin
-        logic high, late;
+        logic high;
         real waited;
         waited = 0.0;
         if (SAMPLER_OFFSET_PS > 0.0) begin
@@ -369,12 +423,8 @@ module dll_analog (
             waited = SAMPLER_OFFSET_PS;
         end
         high = (phase15_change_ps > $realtime + SAMPLER_OFFSET_PS - waited) ? ~phase15 : phase15;
-        late = ~high;
         #(SAMPLER_PS - waited);
-        pd_late = late;
-        update_vc();
-        if (cp_en && !pdn && !preset)
-            vc += (late ? 1.0 : -1.0) * EXTRA_CHARGE_FC * pump_boost_ratio() / LOOP_CAP_FF;
+        pd_late = ~high;
     end
 
     // coarse samplers
@@ -398,7 +448,8 @@ module dll_analog (
     always @(posedge pulse_reset) begin
         update_vc();
         if (cp_en && !pdn && !preset)
-            vc += OFFSET_CHARGE_FC / LOOP_CAP_FF;
+            vc += by_current(OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_current(band, cp_boost ? 2 : 0)) /
+                  LOOP_CAP_FF;
     end
 
     // comparator, strobed by dll_ctrl, holding its result in the latch

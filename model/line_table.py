@@ -118,11 +118,15 @@ def short_line():
 
 
 def buffers(taps):
-    lines = ["* phase buffers on every tap, 20 fF of wire and a clkbuf_4 each"]
+    """A phase buffer on every tap, loaded as in dll_core: 20 fF of wire and a clkbuf_4 outside,
+    and the clkbuf_2 tap buffer with its wire."""
+    lines = ["* phase buffers and their loads"]
     for tap in range(taps + 1):
         lines += [f"xpb{tap} t{tap}p t{tap}n ph{tap} 0 vdd 0 phase_buffer",
                   f"cwph{tap} ph{tap} 0 20f",
-                  f"xld{tap} ph{tap} 0 0 vdd vdd ld{tap} sky130_fd_sc_hd__clkbuf_4"]
+                  f"xld{tap} ph{tap} 0 0 vdd vdd ld{tap} sky130_fd_sc_hd__clkbuf_4",
+                  f"xtap{tap} ph{tap} 0 0 vdd vdd tap{tap} sky130_fd_sc_hd__clkbuf_2",
+                  f"ctap{tap} tap{tap} 0 2f"]
     return "\n".join(lines)
 
 

@@ -6,7 +6,6 @@ import numpy as np
 
 TOLERANCE_PS = 15.0
 HOLD_CYCLES = 40
-FIT_FLOOR_PS = 4.0
 
 
 class MetricError(Exception):
@@ -18,7 +17,8 @@ def _check(cycles, errors, ratios=None):
     errors = np.asarray(errors, dtype=float)
     if len(cycles) == 0 or len(cycles) != len(errors) or (ratios is not None and len(ratios) != len(cycles)):
         raise MetricError("empty record, or columns of unequal length")
-    if not np.all(np.isfinite(errors)) or np.any(np.diff(cycles) <= 0):
+    # Two 360-degree edges can land in one reference cycle while vc moves fast, so cycles may repeat.
+    if not np.all(np.isfinite(errors)) or np.any(np.diff(cycles) < 0):
         raise MetricError("non-finite error or cycles out of order")
     return cycles, errors
 
@@ -47,26 +47,34 @@ def two_period_lock(ratios, errors, last=HOLD_CYCLES, tolerance=TOLERANCE_PS):
     return bool(np.all(np.abs(tail_ratio - 2.0) < 0.25) and np.all(np.abs(tail_error) <= tolerance))
 
 
-def decay_ratio(errors, floor=FIT_FLOOR_PS):
-    """Per-cycle ratio r of an error that decays as r**n after a step, fitted to ln|e| until the
-    error first falls below floor or changes sign. The correction reaches the line a cycle late, so
-    the first edges can hold the whole step: the fit starts at the last of the first four edges
-    within 5 % of the largest of them."""
+def step_bandwidth(errors, before, step_ps, points=4000):
+    """-3 dB bandwidth, over the reference frequency, of the loop's phase transfer taken from its
+    response to a reference step. errors are the per-cycle errors from the first edge after the
+    step, before the settled error ahead of it, step_ps the step (positive: reference later). The
+    output phase moves by step + error - before, so its normalised step response s[n] gives the
+    impulse response h = diff(s), and the bandwidth is the first frequency where |H| falls below
+    one over root two."""
     errors = np.asarray(errors, dtype=float)
-    if len(errors) < 4 or not np.all(np.isfinite(errors)):
-        raise MetricError("too few or non-finite errors after the step")
-    first = np.abs(errors[:4])
-    start = int(np.flatnonzero(first >= 0.95 * first.max())[-1])
-    sign = np.sign(errors[start])
-    if abs(errors[start]) <= floor:
-        raise MetricError(f"the step response peaks at {errors[start]:.3g} ps, within the {floor} ps floor")
-    tail = errors[start:]
-    below = np.flatnonzero((np.abs(tail) < floor) | (np.sign(tail) != sign))
-    stop = below[0] if len(below) else len(tail)
-    if stop < 3:
-        raise MetricError(f"only {stop} edges above the {floor} ps floor after the step")
-    slope = np.polyfit(np.arange(stop), np.log(np.abs(tail[:stop])), 1)[0]
-    return float(math.exp(slope))
+    if len(errors) < 20 or not np.all(np.isfinite(errors)) or not math.isfinite(before) or step_ps == 0:
+        raise MetricError("the step response needs twenty or more finite errors and a nonzero step")
+    response = 1.0 + (errors - before) / step_ps
+    if abs(response[0]) > 0.5:
+        raise MetricError(f"the first edge after the step carries {1 - response[0]:.3f} of it, not the whole step")
+    settled = np.mean(response[-10:])
+    if abs(settled - 1.0) > 0.2:
+        raise MetricError(f"the output phase settled at {settled:.3f} of the step, not at the step")
+    impulse = np.diff(np.concatenate(([0.0], response)))
+    omega = np.linspace(math.pi / points, math.pi, points)
+    gain = np.abs(np.exp(-1j * np.outer(omega, np.arange(len(impulse)))) @ impulse)
+    below = np.flatnonzero(gain < 1.0 / math.sqrt(2.0))
+    if not len(below):
+        raise MetricError("the phase transfer never falls 3 dB below its low-frequency value")
+    first = below[0]
+    if first == 0:
+        return float(omega[0] / (2.0 * math.pi))
+    level = 1.0 / math.sqrt(2.0)
+    fraction = (gain[first - 1] - level) / (gain[first - 1] - gain[first])
+    return float((omega[first - 1] + fraction * (omega[first] - omega[first - 1])) / (2.0 * math.pi))
 
 
 def bandwidth_fraction(ratio):

@@ -31,7 +31,7 @@ module model_bench;
     localparam real RESET_PS = 128000.0;
 
     // one line each 360-degree edge
-    always @(posedge dut.analog.phase15)
+    always @(dut.analog.compared)
         if (tracing)
             $display("trace %0d %.4f %.6f %.6f %.6f", dut.analog.cycle - start_cycle, dut.analog.error_ps,
                      dut.analog.delay_ns, dut.analog.period_ns, dut.analog.vc);
@@ -166,8 +166,15 @@ module loop_bench;
     integer boost;
     real    vc_start;
 
-    always @(posedge dut.phase15)
+    always @(dut.compared)
         $display("trace %0d %.4f %.6f %.6f %.6f", dut.cycle, dut.error_ps, dut.delay_ns, dut.period_ns, dut.vc);
+
+    // vc half a period after each reference edge, clear of the pump pulses
+    always @(posedge dut.ref_clk) begin
+        #(0.5e12 / fref);
+        dut.update_vc();
+        $display("sample %0d %.6f", dut.cycle, dut.vc);
+    end
 
     initial begin
         if (!$value$plusargs("fref=%f", fref)) fref = 500e6;
@@ -192,17 +199,21 @@ module loop_bench;
             dut.vc = vc_start;
         end
 
+        // Release and step come a quarter period after their reference edge, so the step moves the
+        // next edge.
         while (dut.cycle < release_cycle)
             @(posedge dut.ref_clk);
-        #(10.0);
+        #(0.25e12 / fref);
         preset = 1'b0;
         cp_en = 1'b1;
         cp_boost = boost[0];
         while (dut.cycle < step_cycle && dut.cycle < cycles)
             @(posedge dut.ref_clk);
+        // The step lengthens the reference period by step_ps. A phase step would pass through the
+        // line with the reference and leave the DLL no error after one cycle.
         if (step_cycle <= cycles) begin
-            #(10.0);
-            ref_shift_ps = step_ps;
+            #(0.25e12 / fref);
+            fref = 1.0e12 / (1.0e12 / fref + step_ps);
         end
         while (dut.cycle < cycles)
             @(posedge dut.ref_clk);

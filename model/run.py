@@ -24,6 +24,7 @@ class Result:
     values: dict = field(default_factory=dict)
     events: dict = field(default_factory=dict)
     trace: np.ndarray = field(default_factory=lambda: np.zeros((0, 5)))
+    samples: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     assertions: list = field(default_factory=list)
 
     @property
@@ -69,21 +70,23 @@ def build(folder, tables):
 def parse(text):
     """Read a bench's output. Any error line, or a line of no known form, is a fault."""
     result = Result()
-    rows = []
+    rows = {"trace": [], "sample": []}
+    widths = {"trace": 5, "sample": 2}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line:
             continue
+        kind = line.split()[0]
         if line.startswith("model assertion"):
             result.assertions.append(line)
-        elif line.startswith("trace "):
+        elif kind in rows:
             fields = line.split()[1:]
             try:
-                rows.append([float(value) for value in fields])
+                rows[kind].append([float(value) for value in fields])
             except ValueError:
-                raise ModelError(f"line {number}: unreadable trace {line!r}") from None
-            if len(fields) != 5:
-                raise ModelError(f"line {number}: trace needs five fields: {line!r}")
+                raise ModelError(f"line {number}: unreadable {kind} {line!r}") from None
+            if len(fields) != widths[kind]:
+                raise ModelError(f"line {number}: {kind} needs {widths[kind]} fields: {line!r}")
         elif line.startswith("event "):
             fields = line.split()
             if len(fields) != 3:
@@ -96,8 +99,10 @@ def parse(text):
             continue
         else:
             raise ModelError(f"line {number}: {line}")
-    if rows:
-        result.trace = np.array(rows)
+    if rows["trace"]:
+        result.trace = np.array(rows["trace"])
+    if rows["sample"]:
+        result.samples = np.array(rows["sample"])
     if "assertions" not in result.values:
         raise ModelError("the bench ended without its assertion count")
     if result.values["assertions"] != len(result.assertions):

@@ -7,7 +7,8 @@ import numpy as np
 
 BANDS = 8
 CODES = 64
-PUMP_KINDS = ("up", "dn", "up_boost", "dn_boost", "idle_off", "idle_on")
+PUMP_KINDS = ("main_up", "main_dn", "main_up_boost", "main_dn_boost", "late", "early", "late_boost",
+              "early_boost", "off")
 INCLUDE = "dll_tables.svh"
 
 
@@ -32,10 +33,14 @@ NOMINAL = {
     "LOOP_CAP_FF": (2000.0, "nominal, not measured"),
     "PRESET_OHM": (10000.0, "nominal, not measured"),
     "PULSE_T0_PS": (100.0, "nominal, not measured"),
-    "PULSE_UP_GAIN": (1.0, "nominal, not measured"),
-    "PULSE_DN_GAIN": (1.0, "nominal, not measured"),
-    "EXTRA_CHARGE_FC": (0.0, "nominal, not measured"),
-    "OFFSET_CHARGE_FC": (0.0, "nominal, not measured"),
+    "RAMP_HIGH_UA": (100.0, "nominal, not measured"),
+    "RAMP_LOW_UA": (25.0, "nominal, not measured"),
+    "PULSE_UP_GAIN_HIGH": (1.0, "nominal, not measured"),
+    "PULSE_DN_GAIN_HIGH": (1.0, "nominal, not measured"),
+    "PULSE_UP_GAIN_LOW": (1.0, "nominal, not measured"),
+    "PULSE_DN_GAIN_LOW": (1.0, "nominal, not measured"),
+    "OFFSET_CHARGE_HIGH_FC": (0.0, "nominal, not measured"),
+    "OFFSET_CHARGE_LOW_FC": (0.0, "nominal, not measured"),
     "SAMPLER_OFFSET_PS": (0.0, "nominal, not measured"),
     "COMPARATOR_OFFSET_V": (0.0, "nominal, not measured"),
 }

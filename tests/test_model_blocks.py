@@ -7,54 +7,58 @@ from model import blocks
 
 VDD = 1.8
 UP_FC_PS, DN_FC_PS = 0.12, 0.10        # 120 and 100 uA
-T0, EXTRA, OFFSET, THRESHOLD = 200.0, 0.5, 1.0, -3.0
+T0, OFFSET, THRESHOLD = 200.0, 1.0, -3.0
+LATE_UA, EARLY_UA = 0.6, -0.4          # idle current into vc under either decision
+PERIOD_PS = blocks.RAMP_PERIOD_NS * 1000.0
 
 
-def ramp_charge(error, idle_ua=0.0):
+def ramp_charge(error, late_ua=LATE_UA, early_ua=EARLY_UA):
     late = error > THRESHOLD
     charge = UP_FC_PS * (T0 + max(error, 0.0)) - DN_FC_PS * (T0 + max(-error, 0.0))
-    return charge + (EXTRA if late else -EXTRA) + OFFSET + idle_ua * 1e-3 * blocks.RAMP_PERIOD_NS * 1000.0
+    return charge + (late_ua if late else early_ua) * 1e-3 * PERIOD_PS + OFFSET
 
 
-def synthetic_cycles(errors=blocks.RAMP_ERRORS, idle_ua=0.0):
-    return [(float(e), ramp_charge(e, idle_ua), e > THRESHOLD, T0 + max(e, 0), T0 + max(-e, 0)) for e in errors]
+def synthetic_cycles(errors=blocks.RAMP_ERRORS, **currents):
+    return [(float(e), ramp_charge(e, **currents), e > THRESHOLD, T0 + max(e, 0), T0 + max(-e, 0)) for e in errors]
 
 
 # detector fit
 
 def test_fit_recovers_the_detector():
-    fit = blocks.fit_detector(synthetic_cycles(), idle_ua=0.0)
-    assert fit["threshold_ps"] == pytest.approx(-2.5)
+    fit = blocks.fit_detector(synthetic_cycles(), LATE_UA, EARLY_UA)
+    assert fit["threshold_ps"] == pytest.approx(-3.0)
     assert fit["t0_ps"] == pytest.approx(T0)
     assert fit["up_ua"] == pytest.approx(120.0)
     assert fit["dn_ua"] == pytest.approx(100.0)
-    assert fit["extra_fc"] == pytest.approx(EXTRA)
     assert fit["offset_fc"] == pytest.approx(OFFSET)
+    assert fit["extra_residual_fc"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_fit_takes_the_idle_current_out_of_the_offset():
-    fit = blocks.fit_detector(synthetic_cycles(idle_ua=0.5), idle_ua=0.5)
-    assert fit["offset_fc"] == pytest.approx(OFFSET)
-    assert fit["extra_fc"] == pytest.approx(EXTRA)
+def test_fit_shows_a_decision_step_that_the_static_currents_miss():
+    cycles = synthetic_cycles(late_ua=1.6)
+    fit = blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
+    assert fit["extra_residual_fc"] == pytest.approx(1.0 * 1e-3 * PERIOD_PS)
+    fit = blocks.fit_detector(synthetic_cycles(early_ua=-1.4), LATE_UA, EARLY_UA)
+    assert fit["extra_residual_fc"] == pytest.approx(1.0 * 1e-3 * PERIOD_PS)
 
 
 def test_fit_refuses_a_reversed_sampler():
     cycles = [(e, q, not late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
     with pytest.raises(MeasError, match="early"):
-        blocks.fit_detector(cycles, 0.0)
+        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
 
 
 def test_fit_refuses_a_chattering_sampler():
     cycles = synthetic_cycles()
-    cycles[3] = (cycles[3][0], cycles[3][1], True, cycles[3][3], cycles[3][4])
+    cycles[1] = (cycles[1][0], cycles[1][1], True, cycles[1][3], cycles[1][4])
     with pytest.raises(MeasError, match="changes 3 times"):
-        blocks.fit_detector(cycles, 0.0)
+        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
 
 
 def test_fit_refuses_a_charge_of_the_wrong_sign():
     cycles = [(e, -q, late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
     with pytest.raises(MeasError, match="does not rise"):
-        blocks.fit_detector(cycles, 0.0)
+        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
 
 
 # detector waveforms
@@ -95,7 +99,7 @@ def test_cycle_charges_read_error_charge_and_decision():
     count = len(blocks.RAMP_ERRORS)
     errors = [float(e) for e in blocks.RAMP_ERRORS]
     charges = [0.1 * e + 0.3 for e in errors]
-    lates = [e > -2.5 for e in errors]
+    lates = [e > -3.0 for e in errors]
     cycles = blocks.cycle_charges(detector_record(errors, charges, lates), VDD)
     assert len(cycles) == count
     for (error, charge, late, upb, dn), e, q, l in zip(cycles, errors, charges, lates):
@@ -116,15 +120,31 @@ def test_cycle_charges_need_every_edge():
 
 # pump, DAC and comparator files
 
+def pump_current(kind, band, vc):
+    """Static currents into vc: pulses of 50 + 10 band uA (2.5 times with boost), a late extra of
+    1 % of the up pulse, an early extra of 1 % of the down pulse, and a leak that grows with vc."""
+    scale = (50.0 + 10 * band) * (2.5 if "boost" in kind else 1.0)
+    up, dn = scale * (1 + 0.1 * vc), scale
+    leak = -0.01 * vc
+    if kind == "off":
+        return leak
+    late = kind.startswith("late") or kind.startswith("up")
+    base = leak + (0.01 * up if late else -0.01 * dn)
+    if kind.startswith("up"):
+        return base + up
+    if kind.startswith("dn"):
+        return base - dn
+    return base
+
+
 def write_pump(folder, flip=None):
     grid = np.round(np.arange(0.3, 1.51, 0.1), 2)
     for band in range(8):
         for kind in blocks.PUMP_KINDS:
-            sign = {"up": 1, "dn": -1, "idle": 0}[kind.split("_")[0]]
-            values = sign * (50.0 + 10 * band) * (2.5 if "boost" in kind else 1.0) * np.ones(len(grid))
+            values = np.array([pump_current(kind, band, vc) for vc in grid])
             if kind == flip:
                 values = -values
-            lines = [" vc_v current"] + [f" {v:.6e} {c:.6e}" for v, c in zip(grid, values)]
+            lines = [" vc_v current"] + [f" {v:.6e} {c:.9e}" for v, c in zip(grid, values)]
             (folder / f"pump_b{band}_{kind}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -132,20 +152,31 @@ def test_read_pump(tmp_path):
     write_pump(tmp_path)
     pump = blocks.read_pump(tmp_path)
     assert pump["vc"][0] == pytest.approx(0.3)
-    assert blocks.pump_at(pump, "dn", 3, 0.9) == pytest.approx(80.0)
-    assert blocks.pump_at(pump, "up_boost", 0, 1.25) == pytest.approx(125.0)
+    assert blocks.pump_at(pump, "dn", 3, 0.9) == pytest.approx(-80.0 - 0.8 - 0.009)
+    assert blocks.pump_at(pump, "off", 3, 0.9) == pytest.approx(-0.009)
 
 
-@pytest.mark.parametrize("kind", ["up", "dn_boost"])
+def test_model_pump_separates_pulses_from_the_decision():
+    raw = {"vc": [0.5, 0.9]} | {kind: [[pump_current(kind, band, vc) for vc in (0.5, 0.9)] for band in range(8)]
+                                for kind in blocks.PUMP_KINDS}
+    pump = blocks.model_pump(raw)
+    assert blocks.pump_at(pump, "main_up", 2, 0.9) == pytest.approx(70.0 * 1.09)
+    assert blocks.pump_at(pump, "main_dn", 2, 0.9) == pytest.approx(70.0)
+    assert blocks.pump_at(pump, "main_dn_boost", 2, 0.5) == pytest.approx(175.0)
+    assert blocks.pump_at(pump, "late", 2, 0.9) == pytest.approx(0.01 * 70 * 1.09 - 0.009)
+    assert blocks.pump_at(pump, "early_boost", 2, 0.9) == pytest.approx(-0.01 * 175 - 0.009)
+
+
+@pytest.mark.parametrize("kind", ["up", "dn_boost", "late"])
 def test_pump_of_the_wrong_sign_fails(tmp_path, kind):
     write_pump(tmp_path, flip=kind)
-    with pytest.raises(MeasError, match="current"):
+    with pytest.raises(MeasError, match="raise|lower"):
         blocks.read_pump(tmp_path)
 
 
 def test_missing_pump_file_fails(tmp_path):
     write_pump(tmp_path)
-    (tmp_path / "pump_b5_idle_on.txt").unlink()
+    (tmp_path / "pump_b5_early.txt").unlink()
     with pytest.raises(MeasError, match="not found"):
         blocks.read_pump(tmp_path)
 

@@ -54,6 +54,12 @@ def test_bad_records_fail():
         metrics.lock_cycle([2.0, 1.0], [1.0, 1.0], [1.0, 1.0])
 
 
+def test_repeated_cycle_is_read():
+    cycles = np.concatenate(([1.0, 1.0], np.arange(2.0, 80.0)))
+    errors = np.concatenate(([40.0, 30.0], np.full(78, 2.0)))
+    assert metrics.lock_cycle(cycles, errors, np.ones(80)) == 2.0
+
+
 # two-period locks
 
 def test_two_period_lock():
@@ -70,31 +76,47 @@ def test_two_period_lock_needs_a_long_record():
 
 # bandwidth
 
-@pytest.mark.parametrize("ratio", [0.9, 0.7])
-@pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_decay_ratio(ratio, sign):
-    errors = sign * 30.0 * ratio ** np.arange(40)
-    assert metrics.decay_ratio(errors) == pytest.approx(ratio, abs=1e-9)
+def first_order(ratio, step, before=0.0, cycles=200):
+    """Errors after a reference step into a first-order loop: e = before - step * ratio**n."""
+    return before - step * ratio ** np.arange(cycles)
 
 
-def test_decay_ratio_skips_a_held_first_edge():
-    errors = np.concatenate(([30.0], 30.0 * 0.8 ** np.arange(30)))
-    assert metrics.decay_ratio(errors) == pytest.approx(0.8, abs=1e-9)
+@pytest.mark.parametrize("ratio", [0.9, 0.75])
+@pytest.mark.parametrize("step", [50.0, -30.0])
+def test_step_bandwidth_of_a_first_order_loop(ratio, step):
+    expected = metrics.bandwidth_fraction(ratio)
+    assert metrics.step_bandwidth(first_order(ratio, step, before=6.0), 6.0, step) == pytest.approx(expected, rel=2e-3)
 
 
-def test_decay_ratio_stops_at_the_floor():
-    errors = 30.0 * 0.8 ** np.arange(40)
-    errors[12:] = 3.0 * (-1) ** np.arange(28)
-    assert metrics.decay_ratio(errors) == pytest.approx(0.8, abs=1e-9)
+def test_step_bandwidth_of_a_loop_with_one_cycle_of_delay():
+    # e[n+1] = e[n] - beta e[n-1] after the reference moves by 50 ps: a peaking second-order response
+    beta, errors = 0.3, [-50.0, -50.0]
+    for _ in range(200):
+        errors.append(errors[-1] - beta * errors[-2])
+    fraction = metrics.step_bandwidth(errors, 0.0, 50.0)
+    omega = np.linspace(1e-4, math.pi, 200000)
+    z = np.exp(1j * omega)
+    gain = np.abs(beta / (z * z - z + beta))
+    assert fraction == pytest.approx(omega[np.flatnonzero(gain < 1 / math.sqrt(2))[0]] / (2 * math.pi), rel=2e-3)
+    assert fraction > metrics.bandwidth_fraction(1 - beta)
 
 
-def test_decay_ratio_refuses_a_step_in_the_noise():
+def test_step_bandwidth_refuses_a_loop_that_does_not_follow():
+    with pytest.raises(metrics.MetricError, match="settled"):
+        metrics.step_bandwidth(np.full(100, -50.0), 0.0, 50.0)
+    with pytest.raises(metrics.MetricError, match="first edge"):
+        metrics.step_bandwidth(first_order(0.9, 50.0), 0.0, -50.0)
+
+
+def test_step_bandwidth_refuses_bad_records():
     with pytest.raises(metrics.MetricError):
-        metrics.decay_ratio(np.full(20, 2.0))
+        metrics.step_bandwidth(first_order(0.9, 50.0)[:10], 0.0, 50.0)
+    errors = first_order(0.9, 50.0)
+    errors[5] = math.nan
     with pytest.raises(metrics.MetricError):
-        metrics.decay_ratio([30.0, 1.0, 0.5, 0.2])
+        metrics.step_bandwidth(errors, 0.0, 50.0)
     with pytest.raises(metrics.MetricError):
-        metrics.decay_ratio([30.0, math.nan, 20.0, 10.0])
+        metrics.step_bandwidth(first_order(0.9, 50.0), 0.0, 0.0)
 
 
 def test_bandwidth_fraction():

@@ -36,7 +36,7 @@ def test_error_line_fails():
 
 
 def test_short_trace_fails():
-    with pytest.raises(run.ModelError, match="five fields"):
+    with pytest.raises(run.ModelError, match="needs 5 fields"):
         run.parse("trace 1 2 3\n" + GOOD)
 
 
@@ -48,3 +48,10 @@ def test_missing_count_fails():
 def test_unknown_line_fails():
     with pytest.raises(run.ModelError):
         run.parse("something else\n" + GOOD)
+
+
+def test_reads_samples():
+    result = run.parse("sample 4 0.731\nsample 5 0.733\n" + GOOD)
+    assert result.samples.tolist() == [[4.0, 0.731], [5.0, 0.733]]
+    with pytest.raises(run.ModelError, match="needs 2 fields"):
+        run.parse("sample 4\n" + GOOD)

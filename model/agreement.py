@@ -1,0 +1,167 @@
+"""Agreement bench: the whole transistor loop and the model, each given the same 50 ps step of the
+reference near lock at 500 MHz, compared on their control-voltage responses."""
+
+import math
+import sys
+
+import numpy as np
+
+from meas.edges import MeasError, crossings, read_wrdata
+from model import bench as model_bench
+from model import blocks, metrics, run, tables
+from model.spice import ROOT, Bench, SpiceError
+
+FREF = 500e6
+STEP_PS = 50.0
+RELEASE_CYCLE = 8
+STEP_CYCLE = 45
+STOP_CYCLE = 95
+SWING = 0.1
+COMMON_MODE = 0.9
+EDGE = 80e-12
+SETTLED_CYCLES = 10
+BANDS = range(4)
+
+
+def log(text):
+    print(f"agreement: {text}", file=sys.stderr, flush=True)
+
+
+def reference_pwl(period, cycles, sign, step_cycle, step):
+    """Differential reference leg around the common mode, first edge at a quarter period, with the
+    rising edges from step_cycle on (1 = first) and their falling edges moved by step seconds."""
+    points = [(0.0, COMMON_MODE)]
+    high, low = COMMON_MODE + sign * SWING, COMMON_MODE - sign * SWING
+    for index in range(cycles):
+        rise = period / 4 + index * period + (step if index + 1 >= step_cycle else 0.0)
+        fall = rise + period / 2
+        if index == 0:
+            points += [(rise - EDGE / 4, COMMON_MODE), (rise + EDGE / 4, high)]
+        else:
+            points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high)]
+        points += [(fall - EDGE / 2, high), (fall + EDGE / 2, low)]
+    pairs = [f"{t:.6e} {v:.4f}" for t, v in points]
+    return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+
+
+def transistor_deck(bench, band, code):
+    """benches/loop.sp filled for a preset band and code, released mid-cycle after RELEASE_CYCLE,
+    with the reference stepped from STEP_CYCLE + 1 on."""
+    period = 1.0 / FREF
+    release = period / 4 + (RELEASE_CYCLE - 0.5) * period
+    fields = {
+        "HEADER": str(bench.header), "NETLIST": str(bench.netlist), "ROOT": str(ROOT),
+        "PWLP": reference_pwl(period, STOP_CYCLE + 2, +1, STEP_CYCLE + 1, STEP_PS * 1e-12),
+        "PWLN": reference_pwl(period, STOP_CYCLE + 2, -1, STEP_CYCLE + 1, STEP_PS * 1e-12),
+        "TREL": f"{release:.6e}", "TREL_END": f"{release + EDGE:.6e}",
+        "TSTEP": f"{period / 200:.4e}", "TMAX": f"{period / 50:.4e}",
+        "TSTOP": f"{period / 4 + (STOP_CYCLE + 0.5) * period:.6e}",
+    }
+    fields |= {f"B{bit}": str((band >> bit) & 1) for bit in range(3)}
+    fields |= {f"D{bit}": str((code >> bit) & 1) for bit in range(6)}
+    deck = (ROOT / "benches" / "loop.sp").read_text()
+    for name, value in fields.items():
+        deck = deck.replace(f"@{name}@", value)
+    if "@" in deck.split(".control")[0].replace("$ROOT", ""):
+        raise SpiceError("benches/loop.sp has a field that the agreement bench does not fill")
+    return deck
+
+
+def transistor_cycles(path, vdd):
+    """Per reference cycle (1 = first edge): phase error at the 360-degree edge (ps) and vc half a
+    period after the ref_buf edge."""
+    data = read_wrdata(path)
+    for name in ("ref_buf", "phase15", "vc"):
+        if name not in data:
+            raise MeasError(f"{path}: missing column {name}")
+    period = 1.0 / FREF
+    t = data["time"]
+    refs = crossings(t, data["ref_buf"], vdd / 2, rising=True)
+    phases = crossings(t, data["phase15"], vdd / 2, rising=True)
+    if len(refs) < STOP_CYCLE - 5 or len(phases) < STOP_CYCLE - 10:
+        raise MeasError(f"{path}: {len(refs)} ref_buf and {len(phases)} phase15 edges, too few")
+    cycles, errors, levels = [], [], []
+    for ref in refs:
+        nearest = phases[np.argmin(np.abs(phases - ref))]
+        if abs(nearest - ref) > period / 2 or ref + period / 2 > t[-1]:
+            continue
+        cycles.append(int(round((ref - period / 4) / period)) + 1)
+        errors.append((nearest - ref) * 1e12)
+        levels.append(float(np.interp(ref + period / 2, t, data["vc"])))
+    return np.array(cycles), np.array(errors), np.array(levels)
+
+
+def response(cycles, levels, step_cycle):
+    """vc change from its value in the cycle before the step, cycles from the step on."""
+    before = levels[cycles == step_cycle]
+    if len(before) != 1:
+        raise MeasError(f"no single vc sample in cycle {step_cycle} before the step")
+    after = cycles > step_cycle
+    return cycles[after], levels[after] - before[0]
+
+
+def compare(model_cycles, model_change, transistor_cycles_, transistor_change):
+    """Largest difference of the model's vc change from the transistors', over the cycles both hold,
+    as a percentage of the transistors' settled change (mean of the last SETTLED_CYCLES)."""
+    common = np.intersect1d(model_cycles, transistor_cycles_)
+    if len(common) < SETTLED_CYCLES * 2:
+        raise MeasError(f"only {len(common)} cycles in common after the step")
+    model = np.array([model_change[model_cycles == c][0] for c in common])
+    transistor = np.array([transistor_change[transistor_cycles_ == c][0] for c in common])
+    settled = float(np.mean(transistor[-SETTLED_CYCLES:]))
+    if abs(settled) < 1e-4:
+        raise MeasError(f"the transistors' vc settled only {settled * 1e3:.3f} mV from the step")
+    return float(np.max(np.abs(model - transistor)) / abs(settled) * 100.0), settled
+
+
+def main_agreement():
+    try:
+        bench = Bench()
+        corner = model_bench.measure_blocks(bench, bands=BANDS)
+        model_bench.describe(corner)
+        text = corner.include("the block benches at this corner")
+        (bench.folder / "dll_tables.svh").write_text(text)
+        built = run.build(bench.folder / "model", text)
+
+        found = run.simulate(built["model_bench"], scenario="search", fref=f"{FREF:.6g}", temp=f"{corner.temp:g}",
+                             cycles=4000)
+        if found.assertions or found.values.get("cal_fail", 1):
+            raise run.ModelError(f"the model's band search over bands {BANDS[0]} to {BANDS[-1]} fails at "
+                                 f"{FREF / 1e6:.0f} MHz, so there is no lock point to start from")
+        band = int(found.values["band"])
+        vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
+        if vc_lock is None:
+            raise run.ModelError(f"band {band} does not reach one period at {FREF / 1e6:.0f} MHz")
+        code = int(np.argmin(np.abs(np.array(corner.dac_levels) - vc_lock)))
+        log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
+
+        model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band, code=code,
+                             boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE, step_ps=STEP_PS,
+                             cycles=STOP_CYCLE)
+        if model.assertions:
+            raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
+
+        texts = [(ROOT / "circuits" / name).read_text() for name in ("delay_line.spice", "dll_core.spice")]
+        bench.run("loop_step", transistor_deck(bench, band, code), texts)
+        cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd)
+
+        model_after, model_change = response(model.samples[:, 0].astype(int), model.samples[:, 1], STEP_CYCLE)
+        transistor_after, transistor_change = response(cycles, levels, STEP_CYCLE)
+        error_pct, settled = compare(model_after, model_change, transistor_after, transistor_change)
+        log(f"vc before the step: transistors {levels[cycles == STEP_CYCLE][0]:.4f} V, "
+            f"model {model.samples[model.samples[:, 0] == STEP_CYCLE][0, 1]:.4f} V")
+        log(f"settled change: transistors {settled * 1e3:.2f} mV, model {np.mean(model_change[-SETTLED_CYCLES:]) * 1e3:.2f} mV")
+        for cycle in transistor_after[:30]:
+            mine = model_change[model_after == cycle]
+            log(f"cycle {cycle}: transistors {transistor_change[transistor_after == cycle][0] * 1e3:+.2f} mV, "
+                f"model {mine[0] * 1e3 if len(mine) else math.nan:+.2f} mV")
+
+        fraction = model_bench.step_fraction(cycles, errors, STEP_CYCLE, STEP_PS)
+        model_fraction = model_bench.step_fraction(model.cycle, model.error_ps, STEP_CYCLE, STEP_PS)
+        log(f"bandwidth from the step: transistors {fraction:.4f}, model {model_fraction:.4f} of the reference")
+        model_bench.print_figures([("vc_error_pct", error_pct), ("bandwidth_fraction", fraction),
+                                   ("cpu_minutes", model_bench.cpu_minutes())])
+    except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:
+        print(f"agreement: error: {error}", file=sys.stderr)
+        return 1
+    return 0

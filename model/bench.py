@@ -194,8 +194,6 @@ def judge_cold(results):
             failed.append(name)
             state = "on two periods" if two else ("calibration failed" if result.events.get("cal_fail") else "no lock")
             log(f"cold start at {name}: {state} within {COLD_CYCLES} cycles")
-        if result.assertions:
-            log(f"cold start at {name}: {len(result.assertions)} assertions, first: {result.assertions[0]}")
         if fref in FREQ_RANGE and duty == 0.5:
             worst = max(worst, COLD_CYCLES + 1 if cycle is None else cycle)
     return worst, false_locks, failed
@@ -248,8 +246,6 @@ def judge_relock(results, cases):
             worst = RELOCK_CYCLES + 1
         else:
             worst = max(worst, cycle)
-        if result.assertions:
-            log(f"relock at {name}: {len(result.assertions)} assertions, first: {result.assertions[0]}")
     return worst
 
 
@@ -369,6 +365,9 @@ def model_figures(bench, corner):
     points = bandwidth_points(corner)
     results = run_many(cold_jobs(built, corner.temp) + relock_jobs(built, corner, cases) +
                        bandwidth_jobs(built, corner, points))
+    for key, value in sorted(results.items(), key=str):
+        if not isinstance(value, Exception) and value.assertions:
+            log(f"run {key}: {len(value.assertions)} assertions, first: {value.assertions[0]}")
     cold = {key: value for key, value in results.items() if key[0] == "cold"}
     relock = {key: value for key, value in results.items() if key[0] == "relock"}
     cold_cycles, false_locks, failed = judge_cold(cold)

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from model import bench, metrics, run, tables
+
+SMALL = ROOT + "/tests/cases/model/line_small.csv"
+VDD = 1.8
+
+
+def small_corner(cap_ff=2000.0, up=100.0, dn=100.0, boost=2.5):
+    """line_small.csv with a flat pump of the given currents and an ideal DAC, at 27 C."""
+    line = tables.read_line_table(SMALL)
+    grid = [0.3, 1.5]
+    pump = {"vc": grid}
+    for suffix, scale in (("", 1.0), ("_boost", boost)):
+        pump["main_up" + suffix] = [[up * scale] * 2] * 8
+        pump["main_dn" + suffix] = [[dn * scale] * 2] * 8
+        pump["late" + suffix] = [[0.5 * scale] * 2] * 8
+        pump["early" + suffix] = [[-0.5 * scale] * 2] * 8
+    pump["off"] = [[0.0] * 2] * 8
+    fit = {"threshold_ps": 1.0, "t0_ps": 200.0, "up_ua": up, "dn_ua": dn, "offset_fc": 0.0,
+           "static_up_ua": up, "static_dn_ua": dn, "pump_ua": 0.5 * (up + dn)}
+    low = dict(fit, pump_ua=0.25 * (up + dn))
+    return bench.Corner(VDD, 27.0, line, pump, [fit, low], [c * VDD / 64 for c in range(64)], 7000.0, 0.0, cap_ff)
+
+
+# loop gain and bandwidth
+
+def test_loop_gain_is_line_gain_times_current_over_capacitance():
+    corner = small_corner()
+    vc = 0.9
+    slope = (tables.line_delay_ps(corner.line, 0, vc - 0.002, 27.0) - tables.line_delay_ps(corner.line, 0, vc + 0.002, 27.0)) / 0.004
+    assert bench.loop_gain(corner, 0, vc, False) == pytest.approx(slope * 100e-3 / 2000.0, rel=1e-9)
+    assert bench.loop_gain(corner, 0, vc, True) == pytest.approx(2.5 * bench.loop_gain(corner, 0, vc, False))
+    assert bench.loop_gain(small_corner(cap_ff=4000.0), 0, vc, False) == pytest.approx(
+        0.5 * bench.loop_gain(corner, 0, vc, False))
+
+
+def test_loop_gain_takes_the_mean_of_up_and_down():
+    assert bench.loop_gain(small_corner(up=150.0, dn=50.0), 2, 0.9, False) == pytest.approx(
+        bench.loop_gain(small_corner(), 2, 0.9, False))
+
+
+def test_bandwidth_points_cover_both_ends_inside_the_range():
+    points = bench.bandwidth_points(small_corner())
+    for band, fref, vc in points:
+        assert 250e6 - 1 <= fref <= 500e6 + 1
+        delay = tables.line_delay_ps(small_corner().line, band, vc, 27.0)
+        assert delay == pytest.approx(1e12 / fref, rel=1e-6)
+    bands = [band for band, _, _ in points]
+    assert [bands.count(band) for band in range(8)] == [2] * 7 + [0]   # band 7 is 4.35 ns at 1.4 V
+    assert bench.check_point(points)[0] == 0
+
+
+# relock reference
+
+@pytest.mark.parametrize("nominal", [250e6, 500e6])
+def test_relock_reference_sits_just_below_a_code(nominal):
+    corner = small_corner()
+    band = 5 if nominal == 250e6 else 0
+    fref = bench.relock_reference(corner, band, nominal)
+    assert 250e6 <= fref <= 500e6
+    vc = tables.vc_for_delay(corner.line, band, 27.0, 1e12 / fref)
+    lsb = VDD / 64
+    above = np.ceil(vc / lsb) * lsb
+    assert above - vc == pytest.approx(bench.BELOW_BOUNDARY_LSB * lsb, abs=1e-6)
+    nominal_vc = tables.vc_for_delay(corner.line, band, 27.0, 1e12 / nominal)
+    assert abs(vc - nominal_vc) < lsb
+
+
+# judging runs
+
+def record(errors, ratio=1.0, start=1):
+    result = run.Result()
+    cycles = np.arange(start, start + len(errors), dtype=float)
+    result.trace = np.column_stack([cycles, errors, np.full(len(errors), ratio * 2.0), np.full(len(errors), 2.0),
+                                    np.full(len(errors), 0.8)])
+    result.values = {"assertions": 0.0}
+    return result
+
+
+def test_cold_starts_take_the_worst_end_of_the_range():
+    settle = lambda n: np.concatenate((np.full(n, 80.0), np.full(200, 3.0)))
+    results = {("cold", 250e6, 0.5): record(settle(120)), ("cold", 500e6, 0.5): record(settle(90)),
+               ("cold", 300e6, 0.5): record(settle(300))}
+    worst, false_locks, failed = bench.judge_cold(results)
+    assert worst == 121.0
+    assert false_locks == 0 and failed == []
+    results[("cold", 500e6, 0.5)], results[("cold", 250e6, 0.5)] = record(settle(120)), record(settle(90))
+    assert bench.judge_cold(results)[0] == 121.0
+
+
+def test_cold_starts_count_two_period_locks():
+    results = {("cold", 250e6, 0.5): record(np.full(200, 2.0)), ("cold", 500e6, 0.5): record(np.full(200, 2.0), ratio=2.0),
+               ("cold", 400e6, 0.47): record(np.full(200, 1.0), ratio=2.0)}
+    worst, false_locks, failed = bench.judge_cold(results)
+    assert false_locks == 2
+    assert worst == bench.COLD_CYCLES + 1
+    assert len(failed) == 2
+
+
+def test_cold_start_that_crashed_fails():
+    results = {("cold", 250e6, 0.5): run.ModelError("vvp exit 1"), ("cold", 500e6, 0.5): record(np.full(200, 2.0))}
+    worst, _, failed = bench.judge_cold(results)
+    assert worst == bench.COLD_CYCLES + 1 and failed == ["250 MHz, duty 0.5"]
+
+
+def test_relock_is_the_worst_case():
+    cases = [(260e6, 5, -40.0), (490e6, 0, -40.0)]
+    results = {("relock", 260e6, -40.0, 0): record(np.concatenate((np.full(25, 60.0), np.full(100, 2.0)))),
+               ("relock", 490e6, -40.0, 3): record(np.concatenate((np.full(12, 60.0), np.full(100, 2.0))))}
+    assert bench.judge_relock(results, cases) == 26.0
+    results[("relock", 490e6, -40.0, 3)] = record(np.full(100, 30.0))
+    assert bench.judge_relock(results, cases) == bench.RELOCK_CYCLES + 1
+
+
+def test_relock_without_a_band_fails():
+    assert bench.judge_relock({}, [(250e6, None, None)]) == bench.RELOCK_CYCLES + 1
+
+
+def test_step_fraction_reads_the_edges_around_the_step():
+    errors = np.concatenate((np.full(60, 4.0), 4.0 - 50.0 * 0.85 ** np.arange(140)))
+    result = record(errors)
+    expected = metrics.bandwidth_fraction(0.85)
+    assert bench.step_fraction(result.cycle, result.error_ps, 60, 50.0) == pytest.approx(expected, rel=2e-3)

@@ -55,3 +55,25 @@ ci: test signoff
 
 clean:
 	rm -rf build
+
+# Real-number model: block measurements at the corner, the model's tables and its runs
+.PHONY: model agreement model-line-check model-tables
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(RUNS).model
+
+# the whole transistor loop and the model on one step at 500 MHz
+agreement:
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --out $(RUNS).agreement
+
+# the model's short line against the whole line at tt, ss and ff (outside CI)
+model-line-check:
+	$(SIGNOFF) sim benches/model_line_check.toml line_check --corner tt,ss,ff -j 2 --out build/signoff/model_line_check
+
+# tables for the logic bench, copied from model bench runs at tt, ss and ff (outside CI)
+model-tables:
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(RUNS).model.$$corner; \
+		mkdir -p tests/cases/model/$$corner; \
+		cp $(RUNS).model.$$corner/spec/model/$$corner/dll_tables.svh tests/cases/model/$$corner/ || exit 1; \
+	done

@@ -119,7 +119,7 @@ def main_agreement():
         bench = Bench()
         corner = model_bench.measure_blocks(bench, bands=BANDS)
         model_bench.describe(corner)
-        text = corner.include("the block benches at this corner")
+        text = corner.include(model_bench.source_text(bench, "agreement"))
         (bench.folder / "dll_tables.svh").write_text(text)
         built = run.build(bench.folder / "model", text)
 

@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass, field
 
@@ -10,7 +11,7 @@ import numpy as np
 
 from meas.edges import MeasError, read_wrdata
 from model import blocks, line_table, metrics, run, tables
-from model.spice import Bench, SpiceError
+from model.spice import ROOT, Bench, SpiceError
 
 TEMP_STEP = 40.0
 TEMP_RANGE = (-40.0, 125.0)
@@ -188,7 +189,9 @@ def judge_cold(results):
             continue
         ratio = result.delay_ns / result.period_ns
         cycle = metrics.lock_cycle(result.cycle, result.error_ps, ratio) if len(result.trace) else None
-        two = len(result.trace) >= metrics.HOLD_CYCLES and metrics.two_period_lock(ratio, result.error_ps)
+        # After a failed calibration the pump is off, and a line that sits near two periods is not held there.
+        two = (not result.events.get("cal_fail") and len(result.trace) >= metrics.HOLD_CYCLES
+               and metrics.two_period_lock(ratio, result.error_ps))
         false_locks += two
         if cycle is None:
             failed.append(name)
@@ -285,8 +288,9 @@ def loop_gain(corner, band, vc, boost):
     return slope * current * 1e-3 / corner.loop_cap_ff
 
 
-def check_point(points):
-    return min(points, key=lambda point: (abs(point[1] - FREQ_RANGE[1]), point[0]))
+def check_point(corner, points):
+    """The point with the highest unboosted loop gain, where the step settles soonest."""
+    return max(points, key=lambda point: loop_gain(corner, point[0], point[2], False))
 
 
 def bandwidth_jobs(built, corner, points):
@@ -297,7 +301,7 @@ def bandwidth_jobs(built, corner, points):
         jobs.append((("dither", band, fref), built["loop_bench"],
                      dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=1,
                           release_cycle=5, cycles=BANDWIDTH_CYCLES)))
-    band, fref, vc = check_point(points)
+    band, fref, vc = check_point(corner, points)
     jobs.append((("step", band, fref), built["loop_bench"],
                  dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=0,
                       release_cycle=5, step_cycle=BANDWIDTH_STEP_CYCLE, step_ps=BANDWIDTH_STEP_PS,
@@ -306,8 +310,9 @@ def bandwidth_jobs(built, corner, points):
 
 
 def judge_bandwidth(corner, points, results):
-    """Worst boosted linear bandwidth over the points, the largest boosted dither, and the check."""
-    worst, dither = 0.0, 0.0
+    """Worst boosted linear bandwidth over the points, and the check on the model's step response.
+    The largest error in each boosted run held at its point goes to the log."""
+    worst = 0.0
     for band, fref, vc in points:
         name = f"band {band} at {fref / 1e6:.1f} MHz, vc {vc:.3f} V"
         fraction = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, True))
@@ -318,10 +323,10 @@ def judge_bandwidth(corner, points, results):
         if len(held) < 20:
             raise metrics.MetricError(f"dither run {name}: too few edges")
         peak = float(np.max(np.abs(held)))
-        log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, dither in lock {peak:.1f} ps")
-        worst, dither = max(worst, fraction), max(dither, peak)
+        log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, largest error held boosted {peak:.1f} ps")
+        worst = max(worst, fraction)
 
-    band, fref, vc = check_point(points)
+    band, fref, vc = check_point(corner, points)
     result = results[("step", band, fref)]
     if isinstance(result, Exception):
         raise run.ModelError(f"step run at band {band}: {result}")
@@ -329,7 +334,7 @@ def judge_bandwidth(corner, points, results):
     linear = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, False))
     log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
         f"model step response {simulated:.4f} of the reference")
-    return worst, dither, simulated
+    return worst, simulated
 
 
 def step_fraction(cycles, errors, step_cycle, step_ps):
@@ -347,9 +352,22 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60.0
 
 
+def source_text(bench, name="model"):
+    """Which run made the tables: corner, supply, temperature and the commit of the project."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=30)
+        commit = done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown commit"
+    except (OSError, subprocess.TimeoutExpired):
+        commit = "an unknown commit"
+    return (f"the {name} bench (signoff sim signoff/dll.toml {name} --corner {bench.corner}) at {bench.vdd:g} V and "
+            f"{bench.temp:g} C, commit {commit}")
+
+
 def model_figures(bench, corner):
     """Tables for the relock bands at the other temperatures, then every run of the model."""
-    first = run.build(bench.folder / "model_t0", corner.include("the block benches at this corner"))
+    source = source_text(bench)
+    first = run.build(bench.folder / "model_t0", corner.include(source))
     cases = relock_plan(corner, first)
     others = [corner.temp + step for step in (-TEMP_STEP, TEMP_STEP)
               if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
@@ -358,7 +376,7 @@ def model_figures(bench, corner):
     if bands and others:
         rows = line_table.measure(bench, others, bands=bands, name="line_others")
         line |= line_rows_to_table(rows)
-    text = corner.include("the block benches at this corner", line)
+    text = corner.include(source, line)
     (bench.folder / "dll_tables.svh").write_text(text)
     built = run.build(bench.folder / "model", text)
 
@@ -371,13 +389,12 @@ def model_figures(bench, corner):
     cold = {key: value for key, value in results.items() if key[0] == "cold"}
     relock = {key: value for key, value in results.items() if key[0] == "relock"}
     cold_cycles, false_locks, failed = judge_cold(cold)
-    bandwidth, dither, check = judge_bandwidth(corner, points, results)
+    bandwidth, check = judge_bandwidth(corner, points, results)
     return [
         ("relock_cycles", judge_relock(relock, cases)),
         ("cold_start_cycles", cold_cycles),
         ("false_locks", false_locks),
         ("bandwidth_fraction", bandwidth),
-        ("boost_dither_ps", dither),
         ("step_bandwidth_fraction", check),
         ("unlocked_starts", len(failed)),
         ("assertions", sum(len(value.assertions) for value in results.values() if not isinstance(value, Exception))),

@@ -50,7 +50,9 @@ def test_bandwidth_points_cover_both_ends_inside_the_range():
         assert delay == pytest.approx(1e12 / fref, rel=1e-6)
     bands = [band for band, _, _ in points]
     assert [bands.count(band) for band in range(8)] == [2] * 7 + [0]   # band 7 is 4.35 ns at 1.4 V
-    assert bench.check_point(points)[0] == 0
+    best = bench.check_point(small_corner(), points)
+    assert all(bench.loop_gain(small_corner(), best[0], best[2], False) >= bench.loop_gain(small_corner(), band, vc, False)
+               for band, _, vc in points)
 
 
 # relock reference
@@ -98,6 +100,14 @@ def test_cold_starts_count_two_period_locks():
     assert false_locks == 2
     assert worst == bench.COLD_CYCLES + 1
     assert len(failed) == 2
+
+
+def test_failed_calibration_is_no_two_period_lock():
+    failed = record(np.full(200, 2.0), ratio=2.0)
+    failed.events["cal_fail"] = 1.0
+    results = {("cold", 250e6, 0.5): record(np.full(200, 2.0)), ("cold", 480e6, 0.5): failed}
+    worst, false_locks, unlocked = bench.judge_cold(results)
+    assert false_locks == 0 and unlocked == ["480 MHz, duty 0.5"]
 
 
 def test_cold_start_that_crashed_fails():

@@ -130,3 +130,24 @@ def test_temperature_out_of_range_fails(tmp_path):
     done = run_module("model.line_table", "--out", str(tmp_path / "table.csv"), "--temp", "150", env=env)
     assert done.returncode == 1
     assert "-40 to 125" in done.stderr
+
+
+# short line against the whole line
+
+def test_line_check_compares_point_by_point():
+    from model import line_check
+    short = [(0, 0.4, 27.0, 3.0), (0, 0.9, 27.0, 1.98)]
+    full = [(0, 0.4, 27.0, 3.03), (0, 0.9, 27.0, 2.0)]
+    rows, worst = line_check.compare(short, full)
+    assert worst == pytest.approx(1.0)
+    assert rows[0][4] == pytest.approx(100 * (3.0 / 3.03 - 1))
+    rows, worst = line_check.compare(list(reversed(short)), full)
+    assert worst == pytest.approx(1.0)
+
+
+def test_line_check_needs_matching_points():
+    from model import line_check
+    with pytest.raises(MeasError):
+        line_check.compare([(0, 0.4, 27.0, 3.0)], [(0, 0.5, 27.0, 3.0)])
+    with pytest.raises(MeasError):
+        line_check.compare([(0, 0.4, 27.0, 3.0)], [(0, 0.4, 27.0, 3.0), (0, 0.9, 27.0, 2.0)])

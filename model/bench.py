@@ -202,19 +202,34 @@ def judge_cold(results):
     return worst, false_locks, failed
 
 
+def search_band(built, corner, fref):
+    found = run.simulate(built["model_bench"], scenario="search", fref=f"{fref:.6g}", temp=f"{corner.temp:g}",
+                         cycles=4000)
+    if found.assertions or found.values.get("cal_fail", 1) or "band" not in found.values:
+        return None
+    return int(found.values["band"])
+
+
 def relock_plan(corner, built):
-    """(fref, band, temp_change) of each relock case, from the band search at the corner."""
+    """(fref, band, temp_change) of each relock case, from the band search at the corner. The
+    reference is moved to sit just below a code boundary on the band that the search picks there."""
     cases = []
     changes = [step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
     for nominal in FREQ_RANGE:
-        found = run.simulate(built["model_bench"], scenario="search", fref=f"{nominal:.6g}", temp=f"{corner.temp:g}",
-                             cycles=4000)
-        if found.values.get("cal_fail", 1) or "band" not in found.values:
+        band = search_band(built, corner, nominal)
+        fref = nominal
+        for _ in range(3):
+            if band is None:
+                break
+            fref = relock_reference(corner, band, nominal) or nominal
+            moved = search_band(built, corner, fref)
+            if moved == band:
+                break
+            band = moved
+        if band is None:
             log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
             cases.append((nominal, None, None))
             continue
-        band = int(found.values["band"])
-        fref = relock_reference(corner, band, nominal) or nominal
         cases += [(fref, band, change) for change in changes]
     return cases
 
@@ -315,7 +330,8 @@ def judge_bandwidth(corner, points, results):
     worst = 0.0
     for band, fref, vc in points:
         name = f"band {band} at {fref / 1e6:.1f} MHz, vc {vc:.3f} V"
-        fraction = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, True))
+        gain = loop_gain(corner, band, vc, True)
+        fraction = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
         result = results[("dither", band, fref)]
         if isinstance(result, Exception):
             raise run.ModelError(f"dither run {name}: {result}")
@@ -331,7 +347,8 @@ def judge_bandwidth(corner, points, results):
     if isinstance(result, Exception):
         raise run.ModelError(f"step run at band {band}: {result}")
     simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
-    linear = metrics.bandwidth_fraction(1.0 - loop_gain(corner, band, vc, False))
+    gain = loop_gain(corner, band, vc, False)
+    linear = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
     log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
         f"model step response {simulated:.4f} of the reference")
     return worst, simulated

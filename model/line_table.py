@@ -27,7 +27,7 @@ DECK = """line table: delay of the line, one edge a point
 .include "{netlist}"
 .include "kit_cells.spice"
 {line_include}
-.option method=trap klu trtol=1 reltol=3e-3
+.option method=trap klu trtol=1 reltol=3e-3 noopiter
 
 vdd vdd 0 {{vdd}}
 vbias vddb 0 {{vdd}}

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -80,6 +81,19 @@ def line_rows_to_table(rows):
     return table
 
 
+def detector_fits(folder, pump, vdd):
+    """The detector deck's two ramps, fitted, with the static currents at their points."""
+    detector = []
+    for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
+        cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
+        fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "late", band, vc), blocks.pump_at(pump, "early", band, vc))
+        fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
+        fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
+        fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])
+        detector.append(fit)
+    return detector
+
+
 def measure_blocks(bench, bands=range(8)):
     """Line table at the corner temperature beside the pump, detector and DAC decks, two at a time."""
     def line_job():
@@ -89,15 +103,7 @@ def measure_blocks(bench, bands=range(8)):
         bench.run("pump", blocks.pump_deck(bench))
         pump = blocks.model_pump(blocks.read_pump(bench.folder))
         bench.run("detector", blocks.detector_deck(bench))
-        detector = []
-        for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
-            cycles = blocks.cycle_charges(read_wrdata(bench.folder / f"detector{index}.txt"), bench.vdd)
-            fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "late", band, vc),
-                                      blocks.pump_at(pump, "early", band, vc))
-            fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
-            fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
-            fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])
-            detector.append(fit)
+        detector = detector_fits(bench.folder, pump, bench.vdd)
         if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
             raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
         bench.run("dac", blocks.dac_deck(bench))
@@ -111,6 +117,37 @@ def measure_blocks(bench, bands=range(8)):
         pump, detector, levels, preset_ohm, offset, cap = others.result()
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
                   offset, cap)
+
+
+def corner_from_run(folder):
+    """The Corner and the line table (every temperature) of a finished model bench run folder, read
+    back from the files its decks wrote."""
+    header = (folder / "header.spice").read_text()
+    vdd = re.search(r"^\.param vdd=(\S+)", header, re.M)
+    temp = re.search(r"^\.temp (\S+)", header, re.M)
+    if not vdd or not temp:
+        raise MeasError(f"{folder / 'header.spice'}: no supply or temperature")
+    vdd, temp = float(vdd.group(1)), float(temp.group(1))
+    levels = line_table.control_levels(vdd)
+    rows = []
+    for path in sorted(folder.glob("line_*_t*_b*_v*.txt")):
+        found = re.fullmatch(r"(line_table|line_others)_t([-+]\d+)_b(\d)_v(\d+)\.txt", path.name)
+        if not found:
+            continue
+        band, index = int(found.group(3)), int(found.group(4))
+        rows.append((band, levels[index], float(found.group(2)), line_table.line_delay(path, line_table.SHORT_STAGES + 2) * 1e9))
+    if not rows:
+        raise MeasError(f"{folder}: no line table files")
+    line = line_rows_to_table(rows)
+    for (table_temp, band), (vcs, delays) in line.items():
+        if len(vcs) != len(levels) or np.any(np.diff(delays) >= 0):
+            raise MeasError(f"{folder}: band {band} at {table_temp:g} C is incomplete or does not fall with vc")
+    pump = blocks.model_pump(blocks.read_pump(folder))
+    detector = detector_fits(folder, pump, vdd)
+    dac_levels, preset_ohm, offset, _ = blocks.read_dac(folder, vdd)
+    corner = Corner(vdd, temp, {key: value for key, value in line.items() if key[0] == temp}, pump, detector,
+                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder))
+    return corner, line
 
 
 # relock points

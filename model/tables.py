@@ -213,3 +213,32 @@ def render(line, vdd, source, measured=None, pump=None, dac_levels=None):
     lines += ["    " + line for line in body]
     lines += ["endtask", ""]
     return "\n".join(lines)
+
+
+def main(argv=None):
+    """python3 -m model.tables --run FOLDER --out FILE [--source TEXT]: dll_tables.svh again from the
+    files that a model bench run left in its folder."""
+    import argparse
+    import sys
+    from pathlib import Path
+
+    from meas.edges import MeasError
+    from model import bench
+
+    parser = argparse.ArgumentParser(prog="model.tables", description="dll_tables.svh from a model bench run folder")
+    parser.add_argument("--run", required=True, help="the model bench's run folder (spec/model/CORNER)")
+    parser.add_argument("--out", required=True, help="include file to write")
+    parser.add_argument("--source", help="what the first line names as the run (default: the folder)")
+    args = parser.parse_args(argv)
+    try:
+        corner, line = bench.corner_from_run(Path(args.run))
+        source = args.source or f"the model bench run in {args.run}"
+        Path(args.out).write_text(corner.include(source, line))
+    except (TableError, MeasError, OSError) as error:
+        print(f"model.tables: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

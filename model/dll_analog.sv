@@ -312,7 +312,8 @@ module dll_analog (
     end
 
     // line power: the line starts WAKE_PS after pdn falls and stops at once when it rises
-    // A pdn that is low from the start gives no event, so it is read once after time zero too.
+    // A pdn that is low from the start gives no event, and the line then runs from time zero, as
+    // from an operating point.
     always @(pdn)
         if (pdn !== 1'b0)
             awake = 1'b0;
@@ -322,7 +323,7 @@ module dll_analog (
     initial begin
         #0.001;
         if (pdn === 1'b0)
-            awake <= #(WAKE_PS) 1'b1;
+            awake = 1'b1;
     end
 
     // launch both edges of the reference into the line

@@ -190,9 +190,12 @@ module loop_bench;
         if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 0.0;
         band = band_number[2:0];
 
-        // start from the DAC's level, or from vc_start as a test fixture would set it
+        // start from the DAC's level, as the operating point of a transistor run with the preset on
+        // does, or from vc_start as a test fixture would set it
         if (code_number >= 0) begin
             dac_code = code_number[5:0];
+            #1;
+            dut.vc = dut.dac_level_v[dac_code];
         end else begin
             preset = 1'b0;
             #1;

@@ -49,8 +49,9 @@ def test_line_on_two_periods_trips_the_guard(built):
 
 
 def test_vc_past_the_table_trips_the_guard(built):
-    result = run.simulate(built["loop_bench"], fref="4.91e8", temp=27, band=5, vc_start=1.4, boost=1,
-                          release_cycle=5, cycles=200)
+    # tt band 7 is still 1.2 periods of 500 MHz at 1.4 V, so the pump drives vc past the table
+    result = run.simulate(built["loop_bench"], fref="5e8", temp=27, band=7, vc_start=1.3, boost=1,
+                          release_cycle=5, cycles=300)
     assert any("outside the line table" in line for line in result.assertions)
 
 

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from conftest import square_points, write_wrdata_file
+from meas.edges import MeasError
+from model import agreement
+
+PERIOD = 1.0 / agreement.FREF
+VDD = 1.8
+
+
+def test_period_step_in_the_reference():
+    rises = agreement.reference_rises(PERIOD, 50, 45, 50e-12)
+    assert np.allclose(np.diff(rises)[:44], PERIOD)
+    assert np.allclose(np.diff(rises)[44:], PERIOD + 50e-12)
+    assert rises[0] == pytest.approx(PERIOD / 4)
+
+
+def test_reference_legs_cross_at_the_rises():
+    text = agreement.reference_pwl(PERIOD, 6, +1, 3, 50e-12)
+    values = np.array([float(word) for word in text.replace("\n+ ", " ").split()]).reshape(-1, 2)
+    starts = np.flatnonzero(np.diff(values[:, 1]) > 0)
+    mids = 0.5 * (values[starts, 0] + values[starts + 1, 0])
+    expected = agreement.reference_rises(PERIOD, 6, 3, 50e-12)
+    assert np.allclose(mids[1:], expected[1:], atol=1e-15)
+    assert len(mids) == 6
+
+
+def loop_record(path, errors, levels, lag=300e-12, step_cycle=agreement.STEP_CYCLE):
+    """ref_buf edges lagging the reference by lag, phase15 edges errors later, and vc stepping
+    to levels[k] a quarter period after edge k."""
+    cycles = agreement.STOP_CYCLE
+    rises = agreement.reference_rises(PERIOD, cycles + 2, step_cycle, agreement.STEP_PS * 1e-12)[:cycles]
+    refs = rises + lag
+    phases = refs + np.array(errors) * 1e-12
+    stop = refs[-1] + PERIOD
+    t = np.linspace(0, stop, 200000)
+    ref_t, ref_v = square_points(refs, refs + PERIOD / 2, 0.0, VDD, 30e-12)
+    ph_t, ph_v = square_points(phases, phases + PERIOD / 2, 0.0, VDD, 30e-12)
+    vc = np.interp(t, np.repeat(refs + PERIOD / 4, 2)[1:], np.repeat(levels, 2)[:-1])
+    write_wrdata_file(path, {"time": t, "ref_buf": np.interp(t, ref_t, ref_v), "phase15": np.interp(t, ph_t, ph_v),
+                             "vc": vc})
+
+
+def test_transistor_cycles_number_each_edge(tmp_path):
+    count = agreement.STOP_CYCLE
+    errors = np.linspace(-20, 20, count)
+    levels = 0.8 + 0.001 * np.arange(count)
+    path = tmp_path / "loop.txt"
+    loop_record(path, errors, levels)
+    cycles, found, vc = agreement.transistor_cycles(path, VDD)
+    assert cycles[0] == 1 and np.all(np.diff(cycles) == 1)
+    assert np.allclose(found, errors[cycles - 1], atol=0.2)
+    assert np.allclose(vc, levels[cycles - 1], atol=1e-6)
+
+
+def test_transistor_cycles_need_phase15(tmp_path):
+    path = tmp_path / "loop.txt"
+    t = np.linspace(0, 1e-8, 100)
+    write_wrdata_file(path, {"time": t, "ref_buf": np.zeros(100), "vc": np.zeros(100)})
+    with pytest.raises(MeasError, match="phase15"):
+        agreement.transistor_cycles(path, VDD)
+
+
+def test_response_is_taken_from_the_cycle_before_the_step():
+    cycles = np.arange(40, 60)
+    levels = 0.8 + 0.01 * (cycles > 45)
+    after, change = agreement.response(cycles, levels, 45)
+    assert after[0] == 46 and np.allclose(change, 0.01)
+
+
+@pytest.mark.parametrize("where", [3, 25])
+def test_compare_takes_the_largest_difference(where):
+    cycles = np.arange(46, 96)
+    transistor = -0.02 * (1 - 0.8 ** np.arange(1, 51))
+    model = transistor.copy()
+    model[where] += 0.003
+    model[(where + 10) % 50] -= 0.001
+    error, settled = agreement.compare(cycles, model, cycles, transistor)
+    assert settled == pytest.approx(np.mean(transistor[-10:]))
+    assert error == pytest.approx(0.003 / abs(settled) * 100)
+
+
+def test_compare_refuses_no_settled_change():
+    cycles = np.arange(46, 96)
+    with pytest.raises(MeasError, match="settled"):
+        agreement.compare(cycles, np.zeros(50), cycles, np.zeros(50))
+    with pytest.raises(MeasError, match="common"):
+        agreement.compare(cycles[:5], np.zeros(5), cycles[:5], np.ones(5))

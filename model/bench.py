@@ -19,13 +19,13 @@ TEMP_RANGE = (-40.0, 125.0)
 FREQ_RANGE = (250e6, 500e6)
 SWEEP_STEP = 5e6
 DUTIES = (0.47, 0.53)
-COLD_CYCLES = 1200
+COLD_CYCLES = 800
 RELOCK_CYCLES = 300
 RELEASE_PHASES = 8
 BELOW_BOUNDARY_LSB = 0.3
 BANDWIDTH_STEP_PS = 50.0
 BANDWIDTH_STEP_CYCLE = 60
-BANDWIDTH_CYCLES = 200
+BANDWIDTH_CYCLES = 150
 WORKERS = 2
 
 
@@ -45,6 +45,7 @@ class Corner:
     preset_ohm: float
     comparator_offset_v: float
     loop_cap_ff: float
+    bias: tuple = (0.0, 0.0, 0.0)
     notes: list = field(default_factory=list)
 
     def parameters(self):
@@ -59,6 +60,9 @@ class Corner:
             "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
                                   "phase error where pd_late turns, both ramps"),
             "COMPARATOR_OFFSET_V": (self.comparator_offset_v, "vc less the DAC level where cmp_out turns"),
+            "BIAS_TAU1_PS": (self.bias[0] * 1000.0, f"line bias lag, band {blocks.BIAS_BAND}, vc {blocks.BIAS_FROM_V} "
+                                                    f"to {blocks.BIAS_TO_V} V, fit to {self.bias[2]:.3f} rms"),
+            "BIAS_TAU2_PS": (self.bias[1] * 1000.0, "second line bias lag, same run"),
         }
         for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1])):
             values[f"RAMP_{suffix}_UA"] = (fit["pump_ua"], f"mean static pulse current, {place}")
@@ -108,15 +112,17 @@ def measure_blocks(bench, bands=range(8)):
             raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
         bench.run("dac", blocks.dac_deck(bench))
         levels, preset_ohm, offset, _ = blocks.read_dac(bench.folder, bench.vdd)
-        return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder)
+        bench.run("bias", blocks.bias_deck(bench))
+        bias = blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
+        return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder), bias
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         lines = pool.submit(line_job)
         others = pool.submit(block_job)
         rows = lines.result()
-        pump, detector, levels, preset_ohm, offset, cap = others.result()
+        pump, detector, levels, preset_ohm, offset, cap, bias = others.result()
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
-                  offset, cap)
+                  offset, cap, bias)
 
 
 def corner_from_run(folder):
@@ -145,8 +151,9 @@ def corner_from_run(folder):
     pump = blocks.model_pump(blocks.read_pump(folder))
     detector = detector_fits(folder, pump, vdd)
     dac_levels, preset_ohm, offset, _ = blocks.read_dac(folder, vdd)
+    bias = blocks.fit_two_poles(*blocks.read_bias_step(folder))
     corner = Corner(vdd, temp, {key: value for key, value in line.items() if key[0] == temp}, pump, detector,
-                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder))
+                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder), bias)
     return corner, line
 
 
@@ -340,6 +347,11 @@ def loop_gain(corner, band, vc, boost):
     return slope * current * 1e-3 / corner.loop_cap_ff
 
 
+def lags(corner, fref):
+    """The line bias lags in reference cycles."""
+    return tuple(tau * 1e-9 * fref for tau in corner.bias[:2] if tau > 0.0)
+
+
 def check_point(corner, points):
     """The point with the highest unboosted loop gain, where the step settles soonest."""
     return max(points, key=lambda point: loop_gain(corner, point[0], point[2], False))
@@ -368,7 +380,7 @@ def judge_bandwidth(corner, points, results):
     for band, fref, vc in points:
         name = f"band {band} at {fref / 1e6:.1f} MHz, vc {vc:.3f} V"
         gain = loop_gain(corner, band, vc, True)
-        fraction = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
+        fraction = metrics.loop_bandwidth(gain, lags(corner, fref)) if gain > 0.0 else 0.0
         result = results[("dither", band, fref)]
         if isinstance(result, Exception):
             raise run.ModelError(f"dither run {name}: {result}")
@@ -385,19 +397,20 @@ def judge_bandwidth(corner, points, results):
         raise run.ModelError(f"step run at band {band}: {result}")
     simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
     gain = loop_gain(corner, band, vc, False)
-    linear = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
+    linear = metrics.loop_bandwidth(gain, lags(corner, fref)) if gain > 0.0 else 0.0
     log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
         f"model step response {simulated:.4f} of the reference")
     return worst, simulated
 
 
 def step_fraction(cycles, errors, step_cycle, step_ps):
-    """Bandwidth fraction from a per-cycle record with a reference step after step_cycle."""
+    """Bandwidth fraction, by the 10 to 90 % rise, from a per-cycle record with a period step after
+    step_cycle. The error before it is the mean over sixteen cycles, a limit cycle's length or more."""
     cycles, errors = np.asarray(cycles), np.asarray(errors)
-    before = errors[(cycles > step_cycle - 10) & (cycles <= step_cycle)]
-    if len(before) < 5:
-        raise metrics.MetricError("fewer than five edges in the ten cycles before the step")
-    return metrics.step_bandwidth(errors[cycles > step_cycle], float(np.mean(before)), step_ps)
+    before = errors[(cycles > step_cycle - 16) & (cycles <= step_cycle)]
+    if len(before) < 8:
+        raise metrics.MetricError("fewer than eight edges in the sixteen cycles before the step")
+    return metrics.rise_bandwidth(errors[cycles > step_cycle], float(np.mean(before)), step_ps)
 
 
 def cpu_minutes():
@@ -467,6 +480,8 @@ def describe(corner):
     parameters = corner.parameters()
     for name, (value, note) in parameters.items():
         log(f"{name} = {value:.6g} ({note})")
+    log(f"line bias: lags of {corner.bias[0]:.2f} and {corner.bias[1]:.2f} ns fit the delay after a vc step "
+        f"to {corner.bias[2]:.3f} of the step rms")
     for (band, vc), fit in zip(blocks.RAMP_POINTS, corner.detector):
         late = blocks.pump_at(corner.pump, "late", band, vc)
         early = blocks.pump_at(corner.pump, "early", band, vc)

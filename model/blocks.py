@@ -338,6 +338,102 @@ def fit_detector(cycles, late_ua, early_ua, margin_ps=5.0):
     }
 
 
+# Line bias response to vc
+
+BIAS_BAND = 0
+BIAS_FROM_V, BIAS_TO_V = 0.80, 0.85
+BIAS_STEP_NS = 10.0
+BIAS_STOP_NS = 40.0
+BIAS_PERIOD_NS = 2.0
+
+
+def bias_deck(bench):
+    """The model's short line clocked at 500 MHz from 50 ohm through clkbuf_4 gates, with vc stepped
+    after the line and its rail have settled to the running load. Every rising edge's delay then
+    shows how the cells' bias follows vc."""
+    from model import line_table
+    line, stages = line_table.short_line()
+    levels = band_levels(BIAS_BAND, bench.vdd)
+    half = BIAS_PERIOD_NS / 2 - 0.08
+    points = "\n".join([f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)] + [
+        f"tran 10p {BIAS_STOP_NS}n 0 50p",
+        "let vin = v(t0p) - v(t0n)",
+        "let vfirst = v(t1p) - v(t1n)",
+        f"let vinner = v(t{stages - 1}p) - v(t{stages - 1}n)",
+        f"let vout = v(t{stages}p) - v(t{stages}n)",
+        "wrdata bias_step.txt vin vfirst vinner vout"])
+    deck = line_table.DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=0.3,
+                                  launch_end=0.38, buffers=line_table.buffers(stages), line_include="",
+                                  points=points)
+    clock_p = f"vckp ckps 0 pulse(0 {{vdd}} 0.3n 80p 80p {half:.3f}n {BIAS_PERIOD_NS}n)"
+    clock_n = f"vckn ckns 0 pulse({{vdd}} 0 0.3n 80p 80p {half:.3f}n {BIAS_PERIOD_NS}n)"
+    deck = re.sub(r"^vckp .*$", clock_p, deck, flags=re.M)
+    deck = re.sub(r"^vckn .*$", clock_n, deck, flags=re.M)
+    step = f"vvc vc 0 pwl(0 {BIAS_FROM_V} {BIAS_STEP_NS}n {BIAS_FROM_V} {BIAS_STEP_NS + 0.05}n {BIAS_TO_V})"
+    return re.sub(r"^vvc vc 0 .*$", step, deck, flags=re.M)
+
+
+def read_bias_step(folder):
+    """(time after the step in ns, fraction of the final delay change) of each rising edge after the
+    step, its time taken at the middle of the edge's flight."""
+    from model import line_table
+    path = folder / "bias_step.txt"
+    data = read_wrdata(path)
+    for name in ("vin", "vfirst", "vinner", "vout"):
+        if name not in data:
+            raise MeasError(f"{path}: missing column {name}")
+    stages = line_table.SHORT_STAGES + 2
+    starts = crossings(data["time"], data["vin"], 0.0, rising=True)
+    marks = [crossings(data["time"], data[name], 0.0, rising=True) for name in ("vfirst", "vinner", "vout")]
+    edges = []
+    for start in starts:
+        times = [start]
+        for mark in marks:
+            later = mark[mark > times[-1]]
+            if not len(later):
+                break
+            times.append(later[0])
+        if len(times) == 4:
+            delay = (times[1] - times[0]) + (times[2] - times[1]) * (line_table.STAGES - 2) / (stages - 2) + \
+                (times[3] - times[2])
+            edges.append((start, delay, times[3] - start))
+    edges = np.array(edges)
+    step = (BIAS_STEP_NS + 0.025) * 1e-9
+    before = edges[edges[:, 0] + edges[:, 2] < step]
+    after = edges[edges[:, 0] > step]
+    if len(before) < 3 or len(after) < 10:
+        raise MeasError(f"{path}: {len(before)} edges before the vc step and {len(after)} after, too few")
+    start_delay, final_delay = before[-1, 1], np.mean(after[-3:, 1])
+    if not final_delay < start_delay:
+        raise MeasError(f"{path}: the delay did not fall when vc rose")
+    times = (after[:, 0] + after[:, 2] / 2 - step) * 1e9
+    return times, (after[:, 1] - start_delay) / (final_delay - start_delay)
+
+
+def two_poles(times, tau1, tau2):
+    """Step response of two first-order lags in series."""
+    times = np.asarray(times, dtype=float)
+    if abs(tau1 - tau2) < 1e-9:
+        return 1.0 - (1.0 + times / tau1) * np.exp(-times / tau1)
+    return 1.0 - (tau1 * np.exp(-times / tau1) - tau2 * np.exp(-times / tau2)) / (tau1 - tau2)
+
+
+def fit_two_poles(times, fractions, grid=np.arange(0.1, 15.0, 0.1)):
+    """(tau1, tau2, rms residual) of two lags, tau1 >= tau2, fitted to a step response over a grid."""
+    times, fractions = np.asarray(times, dtype=float), np.asarray(fractions, dtype=float)
+    if len(times) < 5 or not np.all(np.isfinite(fractions)):
+        raise MeasError("too few or non-finite points to fit the bias response")
+    best = None
+    for tau1 in grid:
+        for tau2 in grid[grid <= tau1 + 1e-9]:
+            residual = float(np.sqrt(np.mean((two_poles(times, tau1, tau2) - fractions) ** 2)))
+            if best is None or residual < best[2]:
+                best = (float(tau1), float(tau2), residual)
+    if best[2] > 0.05:
+        raise MeasError(f"two lags leave {best[2]:.3f} of the step unexplained")
+    return best
+
+
 # DAC and comparator
 
 CMP_CODES = (20, 44)

@@ -32,8 +32,11 @@ module dll_analog (
 );
     `include "dll_tables.svh"
 
-    // Observed by the benches. vc may be forced, as a test fixture would.
+    // Observed by the benches. vc may be forced, as a test fixture would; settle_bias then brings the
+    // line's bias to it at once.
     real    vc;
+    real    vc_bias;
+    real    vc_line;
     real    delay_ns;
     real    period_ns;
     real    error_ps;
@@ -181,6 +184,8 @@ module dll_analog (
         load_tables();
         prepare_line();
         vc = 0.0;
+        vc_bias = 0.0;
+        vc_line = 0.0;
         delay_ns = 0.0;
         period_ns = 0.0;
         error_ps = 0.0;
@@ -230,8 +235,38 @@ module dll_analog (
         return 0.5 * (pump_at(PUMP_MAIN_UP + boost, b, vc) + pump_at(PUMP_MAIN_DN + boost, b, vc));
     endfunction
 
+    // The cells' bias follows vc through two lags, so the line sees vc_line. Each interval is solved
+    // exactly for a constant input, the mean of vc over it.
+    task automatic follow_bias(input real input_v, input real dt);
+        real a, b, e1, e2;
+        if (BIAS_TAU1_PS <= 0.0) begin
+            vc_bias = input_v;
+            vc_line = input_v;
+            return;
+        end
+        a = vc_bias - input_v;
+        b = vc_line - input_v;
+        e1 = $exp(-dt / BIAS_TAU1_PS);
+        if (BIAS_TAU2_PS <= 0.0) begin
+            vc_bias = input_v + a * e1;
+            vc_line = vc_bias;
+            return;
+        end
+        e2 = $exp(-dt / BIAS_TAU2_PS);
+        vc_bias = input_v + a * e1;
+        if (BIAS_TAU1_PS - BIAS_TAU2_PS > 1.0e-3 || BIAS_TAU2_PS - BIAS_TAU1_PS > 1.0e-3)
+            vc_line = input_v + b * e2 + a * BIAS_TAU1_PS / (BIAS_TAU1_PS - BIAS_TAU2_PS) * (e1 - e2);
+        else
+            vc_line = input_v + b * e2 + a * dt / BIAS_TAU1_PS * e1;
+    endtask
+
+    task automatic settle_bias();
+        vc_bias = vc;
+        vc_line = vc;
+    endtask
+
     task automatic update_vc();
-        real dt, current_ua, level, pulse_ua;
+        real dt, current_ua, level, pulse_ua, start_vc;
         int boost;
         dt = $realtime - last_update_ps;
         last_update_ps = $realtime;
@@ -249,11 +284,13 @@ module dll_analog (
             end else begin
                 current_ua = pump_at(PUMP_OFF, held_band, vc);
             end
+            start_vc = vc;
             vc += current_ua * dt / LOOP_CAP_FF * 1.0e-3;
             if (held_preset) begin
                 level = dac_level_v[held_code];
                 vc = level + (vc - level) * $exp(-dt / (PRESET_OHM * LOOP_CAP_FF * 1.0e-3));
             end
+            follow_bias(0.5 * (start_vc + vc), dt);
         end
         held_up = up;
         held_dn = dn;
@@ -336,7 +373,7 @@ module dll_analog (
         if (!awake || pdn)
             return;
         update_vc();
-        delay = line_delay_ps(band, vc, temp_c);
+        delay = line_delay_ps(band, vc_line, temp_c);
         phase9 <= #(arrival(launched, delay * 10.0 / 16.0)) level;
         phase11 <= #(arrival(launched, delay * 12.0 / 16.0)) level;
         phase15 <= #(arrival(launched, delay)) level;
@@ -353,7 +390,7 @@ module dll_analog (
     always @(ref_clk) begin
         real launch_delay;
         update_vc();
-        launch_delay = line_delay_ps(band, vc, temp_c);
+        launch_delay = line_delay_ps(band, vc_line, temp_c);
         if (awake && !pdn) begin
             ref_buf <= #(BUFFER_PS) ref_clk;
             fork

@@ -85,3 +85,50 @@ def bandwidth_fraction(ratio):
     beta = 1.0 - ratio
     argument = 1.0 - beta * beta / (2.0 * (1.0 - beta))
     return math.acos(max(-1.0, argument)) / (2.0 * math.pi)
+
+
+def loop_bandwidth(beta, lags=(), points=20000):
+    """-3 dB bandwidth over the reference frequency of a sampled loop whose error falls by beta of
+    itself each cycle, with first-order lags (in reference cycles) between vc and the line. Without
+    lags it equals bandwidth_fraction(1 - beta)."""
+    if not 0.0 < beta < 2.0 or any(lag < 0.0 for lag in lags):
+        raise MetricError(f"loop gain {beta:.4g} or lags {lags} are not those of a loop")
+    omega = np.linspace(math.pi / points, math.pi, points)
+    z = np.exp(1j * omega)
+    lag = np.ones(points, dtype=complex)
+    for cycles in lags:
+        lag /= 1.0 + 1j * omega * cycles
+    gain = np.abs(beta * lag / (z - 1.0 + beta * lag))
+    below = np.flatnonzero(gain < 1.0 / math.sqrt(2.0))
+    if not len(below) or below[0] == 0:
+        raise MetricError("the phase transfer does not fall 3 dB below its low-frequency value in band")
+    first, level = below[0], 1.0 / math.sqrt(2.0)
+    fraction = (gain[first - 1] - level) / (gain[first - 1] - gain[first])
+    return float((omega[first - 1] + fraction * (omega[first] - omega[first - 1])) / (2.0 * math.pi))
+
+
+def rise_bandwidth(errors, before, step_ps):
+    """Bandwidth over the reference frequency of the first-order loop whose step response rises from
+    10 to 90 % in the same number of cycles. errors, before and step_ps are as for step_bandwidth.
+    Unlike the transfer function, the rise time is read before any limit cycle that follows."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 5 or not np.all(np.isfinite(errors)) or not math.isfinite(before) or step_ps == 0:
+        raise MetricError("the step response needs five or more finite errors and a nonzero step")
+    response = 1.0 + (errors - before) / step_ps
+    if abs(response[0]) > 0.5:
+        raise MetricError(f"the first edge after the step carries {1 - response[0]:.3f} of it, not the whole step")
+    times = []
+    for level in (0.1, 0.9):
+        above = np.flatnonzero(response >= level)
+        if not len(above):
+            raise MetricError(f"the output phase never reaches {level:.0%} of the step")
+        index = above[0]
+        if index == 0:
+            times.append(0.0)
+            continue
+        low, high = response[index - 1], response[index]
+        times.append(index - 1 + (level - low) / (high - low))
+    rise = times[1] - times[0]
+    if rise <= 0.0:
+        raise MetricError("the step response rises in no time")
+    return bandwidth_fraction(math.exp(-math.log(9.0) / rise))

@@ -196,10 +196,12 @@ module loop_bench;
             dac_code = code_number[5:0];
             #1;
             dut.vc = dut.dac_level_v[dac_code];
+            dut.settle_bias();
         end else begin
             preset = 1'b0;
             #1;
             dut.vc = vc_start;
+            dut.settle_bias();
         end
 
         // Release and step come a quarter period after their reference edge, so the step moves the

@@ -43,6 +43,8 @@ NOMINAL = {
     "OFFSET_CHARGE_LOW_FC": (0.0, "nominal, not measured"),
     "SAMPLER_OFFSET_PS": (0.0, "nominal, not measured"),
     "COMPARATOR_OFFSET_V": (0.0, "nominal, not measured"),
+    "BIAS_TAU1_PS": (0.0, "nominal, not measured"),
+    "BIAS_TAU2_PS": (0.0, "nominal, not measured"),
 }
 
 

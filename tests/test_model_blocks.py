@@ -250,3 +250,21 @@ def test_detector_slice_needs_dll_core(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     with pytest.raises(MeasError, match="no dll_core"):
         blocks.detector_slice()
+
+
+# line bias lags
+
+@pytest.mark.parametrize("tau1, tau2", [(4.0, 2.0), (3.5, 3.5), (6.0, 0.5)])
+def test_two_lags_are_found(tau1, tau2):
+    times = np.arange(0.7, 30, 2.0)
+    found = blocks.fit_two_poles(times, blocks.two_poles(times, tau1, tau2))
+    assert found[0] == pytest.approx(tau1, abs=0.06) and found[1] == pytest.approx(tau2, abs=0.06)
+    assert found[2] < 1e-3
+
+
+def test_two_lags_refuse_a_step_they_cannot_follow():
+    times = np.arange(0.7, 30, 2.0)
+    with pytest.raises(MeasError, match="unexplained"):
+        blocks.fit_two_poles(times, np.where(times > 10, 1.0, -0.5))
+    with pytest.raises(MeasError):
+        blocks.fit_two_poles(times[:3], blocks.two_poles(times[:3], 2.0, 1.0))

@@ -130,3 +130,47 @@ def test_bandwidth_refuses_a_growing_error():
         metrics.bandwidth_fraction(1.05)
     with pytest.raises(metrics.MetricError):
         metrics.bandwidth_fraction(0.0)
+
+
+def test_loop_bandwidth_without_lags_is_the_first_order_one():
+    for beta in (0.05, 0.2, 0.5):
+        assert metrics.loop_bandwidth(beta) == pytest.approx(metrics.bandwidth_fraction(1 - beta), rel=1e-3)
+
+
+def test_loop_bandwidth_peaks_with_a_lag():
+    # a lag of two cycles on a gain of 0.3 makes the loop ring, so |H| crosses 3 dB further out
+    plain, lagged = metrics.loop_bandwidth(0.3), metrics.loop_bandwidth(0.3, (2.0,))
+    assert lagged > plain
+    omega = np.linspace(1e-4, math.pi, 200000)
+    z = np.exp(1j * omega)
+    lag = 1 / (1 + 2j * omega)
+    gain = np.abs(0.3 * lag / (z - 1 + 0.3 * lag))
+    assert lagged == pytest.approx(omega[np.flatnonzero(gain < 1 / math.sqrt(2))[0]] / (2 * math.pi), rel=1e-3)
+
+
+def test_loop_bandwidth_refuses_no_loop():
+    with pytest.raises(metrics.MetricError):
+        metrics.loop_bandwidth(0.0)
+    with pytest.raises(metrics.MetricError):
+        metrics.loop_bandwidth(0.2, (-1.0,))
+
+
+@pytest.mark.parametrize("ratio", [0.9, 0.8])
+@pytest.mark.parametrize("step", [50.0, -40.0])
+def test_rise_bandwidth_of_a_first_order_loop(ratio, step):
+    # a first-order loop rises from 10 to 90 % in ln 9 / -ln r cycles
+    errors = first_order(ratio, step, before=3.0, cycles=100)
+    assert metrics.rise_bandwidth(errors, 3.0, step) == pytest.approx(metrics.bandwidth_fraction(ratio), rel=0.02)
+
+
+def test_rise_bandwidth_ignores_a_limit_cycle_after_the_rise():
+    errors = first_order(0.8, 50.0, cycles=100)
+    errors[30:] += 10.0 * np.sin(np.arange(70) * 2 * math.pi / 16)
+    assert metrics.rise_bandwidth(errors, 0.0, 50.0) == pytest.approx(metrics.bandwidth_fraction(0.8), rel=0.02)
+
+
+def test_rise_bandwidth_refuses_a_loop_that_does_not_follow():
+    with pytest.raises(metrics.MetricError, match="never reaches"):
+        metrics.rise_bandwidth(np.full(50, -50.0), 0.0, 50.0)
+    with pytest.raises(metrics.MetricError, match="first edge"):
+        metrics.rise_bandwidth(first_order(0.9, 50.0), 0.0, -50.0)

@@ -20,7 +20,8 @@ Times are in ps, currents in uA, charges in fC and capacitances in fF.
 | part | what the model does |
 |---|---|
 | reference | rising edges one period apart, the falling edge `duty` of a period later; a change of `ref_shift_ps` moves the next edges, `fref` = 0 or `ref_on` = 0 stops them |
-| line | an edge launched at time t reaches phase[k] at t + BUFFER_PS + (k+1)/16 D, with D = D(band, vc, temp) read at the middle of its flight |
+| line | an edge launched at time t reaches phase[k] at t + BUFFER_PS + (k+1)/16 D, with D = D(band, vc_line, temp) read at the middle of its flight |
+| line bias | vc_line follows vc through two first-order lags, BIAS_TAU1_PS and BIAS_TAU2_PS in series |
 | D(band, vc, temp) | monotone cubic (Fritsch-Carlson) in ln D over the table's vc levels, straight past its ends, and linear in ln D between table temperatures |
 | samplers | at each ref_buf rising edge: pd_late = phase[15] low at SAMPLER_OFFSET_PS after the edge, coarse_q = phase[11], coarse9_q = phase[9]; outputs SAMPLER_PS later |
 | pulse generator | up = ref_buf and not reset, dn = phase[15] and not reset; reset rises PULSE_T0_PS after both are high and falls when both are low, so each side gets t0 and the earlier edge's side t0 + abs(error) |
@@ -37,7 +38,11 @@ model takes them straight in the mean pulse current between the two and holds th
 decision currents I_late and I_early are the pump's steady extra current of the sampler's sign
 (about 1 % of the pump current) plus its leakage, so the loop settles where the sampler turns.
 
-Reading D at the middle of the flight matters. The pump moves vc within a few hundred ps of a
+Both the lags and reading D at the middle of the flight matter. The cells' tail bias follows vc
+through the line bias mirrors in about 4.6 and 2.9 ns at tt, two to four reference cycles, and
+with that delay the boosted loop rings before it settles, as the transistor loop does.
+
+Reading D at the middle of the flight matters too. The pump moves vc within a few hundred ps of a
 ref_buf edge, while the edge launched at that reference edge is still near the start of the line,
 so it sees the new vc over most of the line. A delay read at launch gives the loop a whole cycle
 of extra delay, and with it a limit cycle of 10 to 15 ps at 250 MHz that the transistors do not
@@ -57,6 +62,7 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | PRESET_OHM | DAC and preset switch resistance | DAC deck, vc held 50 mV either side of code 26 |
 | dac_level_v[code] | DAC output level of each code | DAC deck, operating point of each code |
 | COMPARATOR_OFFSET_V | vc less the DAC level where cmp_out turns | DAC deck, bisection at codes 20 and 44 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | lags from vc to the line's delay | bias deck: the short line clocked at 500 MHz in band 0, vc stepped from 0.80 to 0.85 V after 10 ns; the delay of each rising edge against the time of the middle of its flight is fitted by two lags in series |
 | SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
 | PULSE_UP_GAIN, PULSE_DN_GAIN | slope of the charge a cycle against the error, over the static current | detector deck |
@@ -94,7 +100,20 @@ band search in Icarus against such a table (dll_analog with the table and nomina
 and prints `band`, `code` (the DAC code that the loop starts from) and `cal_fail`. The supply
 defaults to $SIGNOFF_VDD.
 
-SHORT_LINE_TABLE
+`make model-line-check` times the same edges on the short line and on the whole delay_line, with
+the same sources and loads, in bands 0, 3 and 7 at 0.4 V, the level of code 26, 0.9 V and 1.4 V
+(benches/model_line_check.toml, python3 -m model.line_check). Source: schematic, at commit 97c5c87.
+
+| corner | largest error of the short line | its point | CPU |
+|---|---|---|---|
+| tt | 1.94 % | band 7 at 1.4 V | 2.5 min |
+| ss | 1.04 % | band 7 at 0.4 V | 2.4 min |
+| ff | 2.19 % | band 3 at 0.9 V | 5.7 min |
+
+The short line runs a little slow in the middle of the range and a little fast at its ends,
+because the two legs of the differential edge drift apart along the whole line and the short line
+only sees their first stages. Against the line bench's own figures at tt (README), band 0 at 1.4 V
+is 1.462 ns here against 1.46 ns, and band 7 at 0.4 V 9.21 ns against 9.29 ns.
 
 Note that both the line table and the line bench time isolated edges. A scratch run of the whole
 line at tt, band 0 and vc 0.9 V with a continuous clock at 562 MHz gave 1.881 ns against 1.782 ns
@@ -137,14 +156,20 @@ The relock frequencies are moved from 250 and 500 MHz to the nearest reference w
 0.3 LSB under a DAC code boundary, so that the held code is nearly one LSB low. At ss and ff only
 one direction of the 40 C step stays inside -40 to 125 C.
 
-The bandwidth is that of the model's linear loop: each cycle the error falls by
-beta = K I / C, with K the slope of the model's D(vc), I the mean of the up and down pulse
-currents times their gains, and C the loop capacitance, and the -3 dB point of beta / (z - 1 + beta)
-is taken. The sampler's steered current adds a fixed correction each cycle on top of that, which
-is not a bandwidth and is left out. The bench prints two more figures as a check: the bandwidth
-of the model's own response to a 50 ps step of the period without boost at the point of highest
-loop gain (step_bandwidth_fraction), and the number of cold starts that did not lock
-(unlocked_starts).
+The bandwidth is that of the model's linear loop. Each cycle the error falls by beta = K I / C,
+with K the slope of the model's D(vc), I the mean of the up and down pulse currents times their
+gains, and C the loop capacitance, and the line sees the change through the bias lags L(w). The
+figure is the first frequency where |beta L / (z - 1 + beta L)| falls below 1/sqrt(2), with
+z = exp(jw) and the lags counted in reference cycles. The sampler's steered current adds a fixed
+correction each cycle on top of that, which is not a bandwidth and is left out. For example, at tt
+in band 4 at 250 MHz (vc 0.698 V) with boost, K = 9.6 ns/V, I = 98 uA and C = 2.18 pF give
+beta = 0.43, and the lags of 1.15 and 0.73 cycles lift the bandwidth from 0.093 to 0.115 of the
+reference.
+
+The bench prints three more figures: the bandwidth of the model's own response to a 50 ps step of
+the period without boost at the point of highest loop gain (step_bandwidth_fraction), read from
+the 10 to 90 % rise as described below, the number of cold starts that did not lock
+(unlocked_starts), and the count of assertions over all runs (assertions).
 
 ## Agreement bench
 
@@ -163,14 +188,85 @@ was, which leaves no settled change to compare. A 50 ps longer period gives the 
 error every cycle until vc has moved the line by 50 ps. Note that this is our reading of the
 specification's "phase step".
 
-The bandwidth of a step response is read from its transfer function: with s[n] the normalised
-output phase after the step, h = diff(s) and the bandwidth is the first frequency where
-|sum h[n] exp(-j w n)| falls below 1/sqrt(2).
+The bandwidth of a step response is read from its rise. With s[n] = 1 + (e[n] - e0) / 50 ps the
+normalised output phase after the step (e0 the mean error over the sixteen cycles before it), the
+10 to 90 % rise of s in cycles is that of a first-order loop with ratio r = 9^(-1/rise), and the
+figure is that loop's bandwidth. The transistor loop rings into a limit cycle of about +-13 ps at
+tt after the step, which leaves a transfer function taken over the whole record meaningless, while
+the rise is over before the limit cycle starts.
 
 ## Results
 
-RESULTS_TABLE
+Source: model, with every parameter from the schematic at that corner. Runs: `make model-tables`
+at commit fc7234d (signoff sim signoff/dll.toml model at tt, ss and ff); the committed tables in
+tests/cases/model/ come from the same runs.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| relock_cycles | 40 | 85 | 301 (no band at 500 MHz) | 301 (no band at 250 MHz) |
+| cold_start_cycles | 400 | 280 | 801 (no band at 500 MHz) | 801 (no band at 250 MHz) |
+| false_locks | 0 | 0 | 0 | 0 |
+| bandwidth_fraction, boosted | 0.05 | 0.115 | 0.083 | 0.174 |
+| step_bandwidth_fraction, no boost | | 0.096 | 0.078 | 0.125 |
+| unlocked_starts, of 55 | | 0 | 15 | 22 |
+| assertions | | 0 | 0 | 4 |
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| LOOP_CAP_FF | 2177 | 2428 | 1936 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | 4600, 2900 | 5400, 5300 | 3800, 1400 |
+| SAMPLER_OFFSET_PS | +1.5 | -0.5 | +3.0 |
+| PULSE_T0_PS | 198 | 273 | 142 |
+
+The agreement bench at tt (run agree_tt3 at commit 4abf741) gives these, with the transistor
+figures from the whole transistor loop (schematic) and the model's from the same measurements:
+
+| figure | limit | tt |
+|---|---|---|
+| vc_error_pct | 20 | 37.4 |
+| bandwidth_fraction, transistors | 0.05 | 0.047 |
+| bandwidth of the model's own step response | | 0.035 |
+| vc before the step: transistors, model | | 0.859 V, 0.8185 V |
+| settled vc change: transistors, model | | -17.6 mV, -14.8 mV |
+
+Both loops ring after the step, the transistors to -24.6 mV at cycle 58 and the model to -21.8 mV
+at cycle 57, and the largest difference comes from the transistors' limit cycle of about +-13 ps,
+which the model has only in part, and from their 16 % larger settled change. The transistors lock
+41 mV higher than the model, where the line is flatter, because the running line is slower than
+the isolated edges of the table (doc/failures/model-isolated-edges.md). The ss and ff corners of
+the agreement bench have not been run.
+
+At ss every cold start from 440 to 500 MHz fails calibration: band 0 at code 26 is already 1.5
+periods of 500 MHz at 125 C, past the 4/3 that the search can read, and at code 50 it is still
+longer than 2 ns. At ff the same happens at 250 to 260 MHz with band 7, which is too fast at -40 C,
+and the cold starts from 265 to 355 MHz lock but hold a limit cycle of about -18 to +7 ps, so they
+never stay within 15 ps. At tt every cold start locks. The relock at tt takes 85 cycles at worst
+because the boosted loop rings through the bias lags (at 264 MHz with -40 C: 439 ps at the
+release, -179, +92, -60, +45 and -27 ps at the following extremes, then a limit cycle of +-12 ps).
+
+The four assertions at ff come from boosted runs held at band 0 to 3 at the bottom of the vc
+range, where the pump drives vc below the table at once; these runs only measure the error held
+in lock.
 
 ## CPU
 
-CPU_TABLE
+CPU time of each run, from `/usr/bin/time` around `signoff sim` (all of the bench's ngspice,
+Icarus and Python). Every run shared the eight cores with six to eight other simulations, and the
+same line table took 149 s at tt on a quieter machine early on against 184 s in the tt run below,
+so these are upper figures.
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| model bench (make model-tables at fc7234d) | 10.1 min | 8.2 min | 15.1 min |
+| agreement bench | 16.4 min, 11 of them the transistor loop | not run | not run |
+| short line against the whole line (make model-line-check) | 2.5 min | 2.4 min | 5.7 min |
+| model.line_table alone, 8 bands, 11 levels | 2.5 min | 2.5 min | |
+| model.search, one reference | under 1 s | | |
+
+At ff the line table at the corner temperature took 545 s of the model bench's 15.1 min: the
+circuit needs about eight Newton iterations a time point at -40 C against four at tt, and every
+operating point needs gmin stepping. The rest at ff was the pump deck (48 s), detector deck
+(95 s), DAC deck (40 s), bias deck (90 s), line table at 0 C for the relock band (38 s) and the
+model runs (about 60 s). The model bench is over its 10 minutes at ff. Gear integration
+(maxord 2) in the line table needs 39 % fewer iterations in a trial at ff, for a delay 0.3 %
+longer than with the trapezoidal rule; we have not adopted it.

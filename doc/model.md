@@ -38,15 +38,14 @@ model takes them straight in the mean pulse current between the two and holds th
 decision currents I_late and I_early are the pump's steady extra current of the sampler's sign
 (about 1 % of the pump current) plus its leakage, so the loop settles where the sampler turns.
 
-Both the lags and reading D at the middle of the flight matter. The cells' tail bias follows vc
-through the line bias mirrors in about 4.6 and 2.9 ns at tt, two to four reference cycles, and
-with that delay the boosted loop rings before it settles, as the transistor loop does.
+The lags matter. The cells' tail bias follows vc through the line bias mirrors in about 4.6 and
+2.9 ns at tt, two to four reference cycles, and with that delay the boosted loop rings before it
+settles, as the transistor loop does (doc/failures/model-bias-lag.md).
 
 Reading D at the middle of the flight matters too. The pump moves vc within a few hundred ps of a
 ref_buf edge, while the edge launched at that reference edge is still near the start of the line,
 so it sees the new vc over most of the line. A delay read at launch gives the loop a whole cycle
-of extra delay, and with it a limit cycle of 10 to 15 ps at 250 MHz that the transistors do not
-have (doc/failures/model-launch-delay.md).
+of extra delay that the circuit does not have (doc/failures/model-launch-delay.md).
 
 ## Parameters
 
@@ -65,8 +64,9 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | BIAS_TAU1_PS, BIAS_TAU2_PS | lags from vc to the line's delay | bias deck: the short line clocked at 500 MHz in band 0, vc stepped from 0.80 to 0.85 V after 10 ns; the delay of each rising edge against the time of the middle of its flight is fitted by two lags in series |
 | SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
-| PULSE_UP_GAIN, PULSE_DN_GAIN | slope of the charge a cycle against the error, over the static current | detector deck |
-| OFFSET_CHARGE_FC | charge a cycle at zero error beyond the pulses and the decision current | detector deck |
+| PULSE_UP_GAIN_HIGH, _LOW and PULSE_DN_GAIN_HIGH, _LOW | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
+| OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC | charge a cycle at zero error beyond the pulses and the decision current, at each ramp | detector deck |
+| RAMP_HIGH_UA, RAMP_LOW_UA | mean static pulse current at each ramp | pump deck |
 | SAMPLER_PS, BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
 
 The detector deck is dll_core with its line, buffers, receiver, divider, DAC, comparator and
@@ -79,9 +79,12 @@ is fitted by a straight line more than 5 ps from the sampler's threshold. The ch
 threshold should equal the difference of the static decision currents over a period, and the
 bench prints what is left over as a check.
 
-The timing parameters set only the order of events within a cycle. The synchronisers of dll_ctrl
-see pd_late about 250 ps after the reference edge and clk_div 300 ps after it, so each clk_div edge
-takes the decision of the reference edge that it follows.
+The timing parameters are not measured. SAMPLER_PS, BUFFER_PS, DIVIDER_PS and COMPARATOR_PS set
+only the order of events within a cycle: pd_late changes about 250 ps after the reference edge and
+clk_div 300 ps after it, so each clk_div edge takes the decision of the reference edge that it
+follows. WAKE_PS (20 ns) is shorter than the 16 reference cycles (32 ns at 500 MHz) that dll_ctrl
+takes to enable the pump after standby, and REF_LOST_PS (200 ns) lies in the 100 to 300 ns that
+the architecture gives ref_monitor.
 
 ## Line table
 
@@ -136,8 +139,8 @@ benches report every run that had one.
 
 ## Model bench
 
-The model bench runs the line table at the corner temperature beside the pump, detector and DAC
-decks, builds the model, runs the band search at 250 and 500 MHz to pick the relock cases, runs
+The model bench runs the line table at the corner temperature beside the pump, detector, DAC and
+bias decks, builds the model, runs the band search at 250 and 500 MHz to pick the relock cases, runs
 the line table again at 40 C either side (inside -40 to 125 C) for the bands those cases use, and
 then runs the model.
 
@@ -150,7 +153,7 @@ then runs the model.
 
 "Within 15 ps" means every later 360-degree edge stays within 15 ps of its ref_buf edge with the
 line below 1.5 periods, for at least 40 cycles to the end of the run. A run that never gets there
-counts as one cycle past its length (1201 for a cold start, 301 for a relock).
+counts as one cycle past its length (801 for a cold start, 301 for a relock).
 
 The relock frequencies are moved from 250 and 500 MHz to the nearest reference whose lock vc lies
 0.3 LSB under a DAC code boundary, so that the held code is nearly one LSB low. At ss and ff only

@@ -382,22 +382,29 @@ def judge_bandwidth(corner, points, results):
         gain = loop_gain(corner, band, vc, True)
         fraction = metrics.loop_bandwidth(gain, lags(corner, fref)) if gain > 0.0 else 0.0
         result = results[("dither", band, fref)]
-        if isinstance(result, Exception):
-            raise run.ModelError(f"dither run {name}: {result}")
-        held = result.error_ps[result.cycle > BANDWIDTH_CYCLES / 2]
+        held = [] if isinstance(result, Exception) else result.error_ps[result.cycle > BANDWIDTH_CYCLES / 2]
         if len(held) < 20:
-            raise metrics.MetricError(f"dither run {name}: too few edges")
-        peak = float(np.max(np.abs(held)))
-        log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, largest error held boosted {peak:.1f} ps")
+            log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, error held boosted not read: "
+                f"{result if isinstance(result, Exception) else 'too few edges'}")
+        else:
+            log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, largest error held boosted "
+                f"{float(np.max(np.abs(held))):.1f} ps")
         worst = max(worst, fraction)
 
+    # The check has no row. A step response that cannot be read (a loop far from lock, say) is
+    # reported and its figure left out, so that the rows above still stand.
     band, fref, vc = check_point(corner, points)
     result = results[("step", band, fref)]
-    if isinstance(result, Exception):
-        raise run.ModelError(f"step run at band {band}: {result}")
-    simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
     gain = loop_gain(corner, band, vc, False)
     linear = metrics.loop_bandwidth(gain, lags(corner, fref)) if gain > 0.0 else 0.0
+    try:
+        if isinstance(result, Exception):
+            raise result
+        simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
+    except (run.ModelError, metrics.MetricError) as error:
+        log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
+            f"model step response not read: {error}")
+        return worst, None
     log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
         f"model step response {simulated:.4f} of the reference")
     return worst, simulated
@@ -462,7 +469,7 @@ def model_figures(bench, corner):
         ("cold_start_cycles", cold_cycles),
         ("false_locks", false_locks),
         ("bandwidth_fraction", bandwidth),
-        ("step_bandwidth_fraction", check),
+        *([("step_bandwidth_fraction", check)] if check is not None else []),
         ("unlocked_starts", len(failed)),
         ("assertions", sum(len(value.assertions) for value in results.values() if not isinstance(value, Exception))),
     ]

@@ -170,9 +170,10 @@ beta = 0.43, and the lags of 1.15 and 0.73 cycles lift the bandwidth from 0.093 
 reference.
 
 The bench prints three more figures: the bandwidth of the model's own response to a 50 ps step of
-the period without boost at the point of highest loop gain (step_bandwidth_fraction), read from
-the 10 to 90 % rise as described below, the number of cold starts that did not lock
-(unlocked_starts), and the count of assertions over all runs (assertions).
+the period without boost at the point of highest loop gain (step_bandwidth_fraction, read from
+the 10 to 90 % rise as described below, and left out with a line in the log when the response
+cannot be read), the number of cold starts that did not lock (unlocked_starts), and the count of
+assertions over all runs (assertions).
 
 ## Agreement bench
 
@@ -197,6 +198,16 @@ normalised output phase after the step (e0 the mean error over the sixteen cycle
 figure is that loop's bandwidth. The transistor loop rings into a limit cycle of about +-13 ps at
 tt after the step, which leaves a transfer function taken over the whole record meaningless, while
 the rise is over before the limit cycle starts.
+
+## Fault
+
+tests/faults/model_pump_down_leg.patch draws the pump's down source XMn1 at a quarter of its width
+(w=4 in place of w=16), a slip that the model bench's pump and detector decks carry into the model.
+The [[fault]] entry in signoff/dll.toml expects it to fail the cold_start row. Planted in a copy of
+commit 76bb3e5 and run with `signoff sim signoff/dll.toml model --corner tt`, every one of the 55
+cold starts failed to lock (cold_start_cycles 801 against 280 without it; at 500 MHz the error
+settled at -247 ps), and relock_cycles went to 301. The fault check itself can catch it only once
+cold_start passes at ss and ff as well, since signoff judges the row over all three corners.
 
 ## Results
 

@@ -55,3 +55,15 @@ ci: test signoff
 
 clean:
 	rm -rf build
+
+.PHONY: logic logic-synth
+
+# logic bench and reset test (Icarus), and a Yosys synthesis check of the RTL
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic/sim
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/dll_sync.sv rtl/dll_sar.sv rtl/dll_ctrl.sv --top dll_ctrl; \
+		synth -top dll_ctrl; check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch; stat"
+	@grep -i "warning" build/logic/synth.log || echo "logic-synth: no warnings"

@@ -4,6 +4,8 @@
 // with pump boost. In the loop it digitises vc every 16 cycles to declare and watch lock. Standby
 // digitises vc, holds it through the DAC while the line is powered down, and restarts from the held
 // code and band.
+`timescale 1ns / 1ps
+
 module dll_ctrl (
     input  logic       clk_div,
     input  logic       rst_n,

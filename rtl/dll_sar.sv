@@ -3,6 +3,8 @@
 // cmp_out and sets the next, so the result is ready (done) on the sixth edge after start. The strobe
 // rises on each falling clk_div edge while busy and falls on the next rising edge, where cmp_out is
 // taken as a synchronous input. cmp_out must be held by the comparator's latch after the strobe falls.
+`timescale 1ns / 1ps
+
 module dll_sar (
     input  logic       clk,
     input  logic       reset_n,

@@ -1,4 +1,6 @@
 // Two-flop synchroniser into the clk_div domain
+`timescale 1ns / 1ps
+
 module dll_sync (
     input  logic clk,
     input  logic reset_n,

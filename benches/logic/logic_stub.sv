@@ -32,7 +32,7 @@ module logic_stub (
     function automatic real line_delay(input logic [2:0] b, input real v);
         real vv;
         vv = (v < 0.05) ? 0.05 : v;
-        return 1.46 * (1.25 ** b) * ((1.4 / vv) ** 0.553);
+        return 1.46 * (1.25 ** b) * ((1.4 / vv) ** 0.45);
     endfunction
 
     function automatic real wrap(input real x, input real period);

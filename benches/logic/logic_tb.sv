@@ -7,6 +7,8 @@
 module logic_tb;
     localparam real VDD = 1.8;
     localparam real LSB = VDD / 64.0;
+    localparam real WATCHDOG_NS = 5.0e6;
+    localparam int  LOCK_STEPS = 20000;
 
     real        fref = 500e6;
     logic       ref_on = 1'b1;
@@ -21,7 +23,6 @@ module logic_tb;
     logic_harness dut (.*);
 
     real   forced_vc;
-
     int    failures = 0;
     int    cases = 0;
     int    case_failures;
@@ -32,6 +33,7 @@ module logic_tb;
         case_name = name;
         case_failures = 0;
         cases++;
+        clear_monitors();
     endtask
 
     task automatic end_case();
@@ -46,15 +48,104 @@ module logic_tb;
         end
     endtask
 
+    initial begin
+        #(WATCHDOG_NS);
+        $fatal(1, "logic bench: watchdog at %.0f ns in case %s", WATCHDOG_NS, case_name);
+    end
+
+    // analog core
+    function automatic real period_ns();
+        return 1.0e9 / fref;
+    endfunction
+
+    function automatic real line_delay(input int band, input real code);
+        return `ANALOG.line_delay(band[2:0], code * LSB);
+    endfunction
+
+    function automatic real delay_ratio();
+        return `ANALOG.delay_ns / period_ns();
+    endfunction
+
+    function automatic bit at_one_period();
+        return delay_ratio() > 0.98 && delay_ratio() < 1.02;
+    endfunction
+
+    // monitors
+    // A lock flag on a line that is not at one period, and every boost, are watched in all cases.
+    int  lock_off_target;
+    int  boost_violations;
+    int  boosts;
+    int  boost_cycles;
+    bit  boost_late, boost_early;
+    int  boost_both_at;
+    logic [1:0] pd_sync;
+    logic [1:0] pd_powered;
+    int  pdn_low_edges;
+    bit  restarted;
+
+    task automatic clear_monitors();
+        lock_off_target = 0;
+        boost_violations = 0;
+        boosts = 0;
+        restarted = 1'b0;
+    endtask
+
+    always @(posedge `CTRL.pdn)
+        pdn_low_edges = 0;
+
+    always @(posedge clk_div) begin
+        if (lock && !(delay_ratio() > 0.95 && delay_ratio() < 1.05)) begin
+            lock_off_target++;
+            $display("  %s: lock high with the line at %.3f periods", case_name, delay_ratio());
+        end
+
+        // Boost ends at the first cycle whose synchronised pd_late has shown both signs, or after
+        // eight cycles. The bench keeps its own two-flop copy of the synchroniser, and a decision
+        // counts once the line has been powered for two clk_div edges before it was taken.
+        if (`CTRL.cp_boost) begin
+            if (boost_cycles == 0) begin
+                boost_late = 1'b0;
+                boost_early = 1'b0;
+                boost_both_at = -1;
+            end
+            boost_cycles++;
+            if (pd_powered[1]) begin
+                boost_late |= pd_sync[1];
+                boost_early |= !pd_sync[1];
+            end
+            if (boost_late && boost_early && boost_both_at < 0)
+                boost_both_at = boost_cycles;
+        end else if (boost_cycles > 0) begin
+            // A boost cut short by standby, a restart or a reset is not judged.
+            boosts++;
+            if (`CTRL.state == `CTRL.STATE_TRACK &&
+                (boost_cycles > 8 || (boost_both_at > 0 && boost_cycles > boost_both_at) ||
+                 (boost_cycles < 8 && boost_both_at < 0))) begin
+                boost_violations++;
+                $display("  %s: boost of %0d cycles, both signs seen at cycle %0d", case_name,
+                         boost_cycles, boost_both_at);
+            end
+            boost_cycles = 0;
+        end
+        pd_sync <= {pd_sync[0], `ANALOG.pd_late};
+        pd_powered <= {pd_powered[0], pdn_low_edges >= 2 && !`CTRL.pdn};
+        pdn_low_edges = `CTRL.pdn ? 0 : pdn_low_edges + 1;
+
+        if (`CTRL.state == `CTRL.STATE_PRESET)
+            restarted = 1'b1;
+    end
+
     // stimulus
     task automatic power_up(input real frequency);
+        rst_n = 1'b0;
+        #1;
         fref = frequency;
         ref_on = 1'b1;
         standby = 1'b0;
         reg_write = 1'b0;
-        rst_n = 1'b0;
         #100;
         rst_n = 1'b1;
+        repeat (3) @(posedge clk_div);
     endtask
 
     task automatic write_register(input logic [3:0] address, input logic [7:0] data);
@@ -74,7 +165,7 @@ module logic_tb;
         reg_addr = 4'd3;
     endtask
 
-    // Waits in steps of 1 ns up to a number of steps, so a hung loop ends the wait.
+    // Waits run in steps of 1 ns up to a count, so a hung loop ends the wait.
     task automatic wait_lock(input int steps, output bit locked);
         locked = 1'b0;
         for (int i = 0; i < steps && !locked; i++) begin
@@ -83,39 +174,137 @@ module logic_tb;
         end
     endtask
 
-    function automatic real period_ns();
-        return 1.0e9 / fref;
-    endfunction
+    task automatic wait_state(input int state, input int steps, output bit reached);
+        reached = 1'b0;
+        for (int i = 0; i < steps && !reached; i++) begin
+            #1;
+            reached = (`CTRL.state == state);
+        end
+    endtask
 
-    function automatic real delay_error();
-        return (`ANALOG.delay_ns - period_ns()) / period_ns();
-    endfunction
+    task automatic hold_time(input int steps, output bit lock_seen);
+        lock_seen = 1'b0;
+        for (int i = 0; i < steps; i++) begin
+            #1;
+            lock_seen |= lock;
+        end
+    endtask
 
-    // L1: cold starts across the reference range
-    task automatic case_cold_start(input real frequency);
+    task automatic check_locked_at_one_period(input string when);
         bit locked;
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, $sformatf("no lock %s", when));
+        if (locked) begin
+            #1000;
+            check(lock, $sformatf("lock dropped within 1 us %s", when));
+            check(at_one_period(), $sformatf("line delay %.3f ns against a period of %.3f ns %s",
+                                             `ANALOG.delay_ns, period_ns(), when));
+        end
+    endtask
+
+    task automatic check_monitors(input int lock_off_allowed);
+        check(lock_off_target <= lock_off_allowed,
+              $sformatf("lock high for %0d clk_div cycles with the line off one period", lock_off_target));
+        check(boost_violations == 0, $sformatf("%0d boosts broke the end rule", boost_violations));
+    endtask
+
+    // L1: cold start
+    task automatic case_cold_start(input real frequency);
         begin_case($sformatf("cold_start_%0dmhz", $rtoi(frequency / 1e6)));
         power_up(frequency);
-        wait_lock(20000, locked);
-        check(locked, "no lock within 20 us");
+        check_locked_at_one_period("after reset");
         check(`CTRL.cal_fail == 1'b0, "cal_fail set");
-        if (locked) begin
-            #2000;
-            check(lock, "lock dropped within 2 us");
-            check(delay_error() < 0.01 && delay_error() > -0.01,
-                  $sformatf("line delay %.3f ns at lock, period %.3f ns", `ANALOG.delay_ns, period_ns()));
+        check(boosts == 1, $sformatf("%0d boosts in one cold start", boosts));
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // band 0 past T at code 26, re-read at 38, 44 and 50
+    task automatic case_band0_reread(input int expected_code);
+        real frequency;
+        int previous_code;
+        int start_code;
+        bit reached;
+        previous_code = (expected_code == 38) ? 26 : expected_code - 6;
+        frequency = 1.0e9 / (0.5 * (line_delay(0, previous_code) + line_delay(0, expected_code)));
+        begin_case($sformatf("band0_reread_code%0d", expected_code));
+        power_up(frequency);
+        wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
+        start_code = `ANALOG.vc / LSB + 0.5;
+        check(reached, "loop never closed");
+        check(`CTRL.band == 3'd0, $sformatf("band %0d kept", `CTRL.band));
+        check(start_code == expected_code, $sformatf("loop started from code %0d", start_code));
+        check_locked_at_one_period("after the re-read");
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // a calibration that cannot succeed: too fast for band 0 at code 50, or too slow for band 7
+    task automatic case_calibration_fails(input string name, input real frequency);
+        bit lock_seen;
+        begin_case(name);
+        power_up(frequency);
+        hold_time(LOCK_STEPS, lock_seen);
+        check(!lock_seen, "lock asserted");
+        check(`CTRL.cal_fail == 1'b1, "cal_fail not set");
+        check(`CTRL.cp_en == 1'b0 && `CTRL.preset == 1'b0, "pump or preset left on after a failed calibration");
+        end_case();
+    endtask
+
+    // R1: the first band past T is at 1.24 T, and that band must be kept
+    task automatic case_band_search_1p24(input int first_past);
+        bit reached;
+        begin_case($sformatf("band_search_1p24_band%0d", first_past));
+        power_up(1.24e9 / line_delay(first_past, 26));
+        wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
+        check(reached, "loop never closed");
+        check(`CTRL.band == first_past, $sformatf("band %0d kept", `CTRL.band));
+        check_locked_at_one_period("after the search");
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // R5: references outside the range never lock at 2T
+    task automatic case_outside_range(input real frequency);
+        bit lock_seen;
+        bit reachable;
+        begin_case($sformatf("outside_range_%0dmhz", $rtoi(frequency / 1e6)));
+        power_up(frequency);
+        hold_time(LOCK_STEPS, lock_seen);
+        reachable = period_ns() > line_delay(0, 50) && period_ns() < line_delay(7, 26);
+        if (reachable) begin
+            check(lock && at_one_period(), "no lock at one period where the line reaches it");
+        end else begin
+            check(`CTRL.cal_fail == 1'b1, "cal_fail not set");
+            check(!lock_seen, "lock asserted");
         end
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // R9: boost ends at the first cycle with both decisions, or after 8 cycles
+    task automatic case_boost(input real frequency);
+        bit locked;
+        begin_case($sformatf("boost_end_%0dmhz", $rtoi(frequency / 1e6)));
+        power_up(frequency);
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock");
+        standby = 1'b1;
+        #2000;
+        standby = 1'b0;
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock after standby");
+        check(boosts == 2, $sformatf("%0d boosts seen, expected 2", boosts));
+        check_monitors(0);
         end_case();
     endtask
 
     // R2: vc at every code plus and minus a quarter LSB, held code through standby entry
     task automatic case_sar_codes();
-        bit locked;
+        bit locked, reached;
         int worst = 0;
         begin_case("sar_every_code");
         power_up(500e6);
-        wait_lock(20000, locked);
-        check(locked, "no lock before the SAR sweep");
         for (int code = 0; code < 64; code++) begin
             for (int side = -1; side <= 1; side += 2) begin
                 real level;
@@ -126,22 +315,22 @@ module logic_tb;
                     continue;
 
                 // vc is forced only once the SAR state is reached, so the loop never sees it
-                wait_lock(20000, locked);
+                wait_lock(LOCK_STEPS, locked);
                 check(locked, "no lock before standby");
                 standby = 1'b1;
-                for (int i = 0; i < 2000 && `CTRL.state != `CTRL.STATE_STANDBY_SAR; i++)
-                    #1;
+                wait_state(`CTRL.STATE_STANDBY_SAR, 2000, reached);
                 forced_vc = level;
                 force `ANALOG.vc = forced_vc;
-                for (int i = 0; i < 2000 && `CTRL.state != `CTRL.STATE_STANDBY_HOLD; i++)
-                    #1;
+                wait_state(`CTRL.STATE_STANDBY_HOLD, 2000, reached);
                 read_register(4'd2, vcode);
                 held = vcode[5:0];
                 error = (held > code) ? held - code : code - held;
-                if (error > worst) worst = error;
-                check(`CTRL.state == `CTRL.STATE_STANDBY_HOLD, "standby hold not reached");
+                if (error > worst)
+                    worst = error;
+                check(reached, "standby hold not reached");
                 check(vcode[7], "valid bit clear in standby");
                 check(error <= 1, $sformatf("vc %.4f V held as code %0d", level, held));
+                check(`CTRL.dac_code == held && `CTRL.preset, "held code not driven onto vc");
                 release `ANALOG.vc;
                 standby = 1'b0;
             end
@@ -152,17 +341,16 @@ module logic_tb;
 
     // R3: standby pin to cp_en at every phase of the reference within clk_div
     task automatic case_pin_to_cp_en();
-        bit locked;
+        bit locked, reached;
         real worst = 0.0;
         begin_case("standby_pin_to_cp_en");
         power_up(500e6);
-        wait_lock(20000, locked);
-        check(locked, "no lock before standby");
         for (int phase = 0; phase < 8; phase++) begin
             real released, delay;
+            wait_lock(LOCK_STEPS, locked);
+            check(locked, "no lock before standby");
             standby = 1'b1;
-            for (int i = 0; i < 2000 && `CTRL.state != `CTRL.STATE_STANDBY_HOLD; i++)
-                #1;
+            wait_state(`CTRL.STATE_STANDBY_HOLD, 2000, reached);
             check(`CTRL.pdn === 1'b1, "pdn not asserted in standby");
             check(`CTRL.cp_en === 1'b0, "pump enabled in standby");
             @(posedge clk_div);
@@ -174,25 +362,219 @@ module logic_tb;
             for (int i = 0; i < 100000 && `CTRL.cp_en !== 1'b1; i++)
                 #0.001;
             delay = ($realtime - released) / (8.0 * period_ns());
-            if (delay > worst) worst = delay;
+            if (delay > worst)
+                worst = delay;
             check(delay <= 2.0, $sformatf("pin to cp_en %.3f clk_div cycles", delay));
             check(`CTRL.cp_boost === 1'b1 && `CTRL.preset === 1'b0, "pump not boosted or preset still on");
-            wait_lock(20000, locked);
-            check(locked, "no lock after leaving standby");
         end
+        check_locked_at_one_period("after the last standby");
         $display("  pin to cp_en worst %.3f clk_div cycles", worst);
         end_case();
     endtask
 
+    // R4: the reference stops for 1 us while locked
+    task automatic case_reference_stops();
+        bit locked, lock_seen;
+        begin_case("reference_stops_1us");
+        power_up(500e6);
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock before the reference stops");
+        #1000;
+        restarted = 1'b0;
+        ref_on = 1'b0;
+        for (int i = 0; i < 1000 && !`ANALOG.ref_lost; i++)
+            #1;
+        #0.001;
+        check(`ANALOG.ref_lost, "ref_lost never asserted");
+        check(!lock && loss_of_lock, "lock not dropped at once on ref_lost");
+        hold_time(1000 - 300, lock_seen);
+        check(!lock_seen, "lock high while the reference is stopped");
+        ref_on = 1'b1;
+        check_locked_at_one_period("after the reference returns");
+        check(restarted, "no new search after the reference returned");
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // R4: no reference after reset
+    task automatic case_no_reference();
+        bit lock_seen;
+        begin_case("no_reference_after_reset");
+        ref_on = 1'b0;
+        rst_n = 1'b0;
+        #2000;
+        rst_n = 1'b1;
+        hold_time(5000, lock_seen);
+        check(!lock_seen, "lock asserted");
+        check(loss_of_lock || `CTRL.cal_fail, "neither loss_of_lock nor cal_fail set");
+        ref_on = 1'b1;
+        end_case();
+    endtask
+
+    // L2: 250 to 500 MHz while locked, and during standby
+    task automatic case_frequency_jump(input bit in_standby);
+        bit locked;
+        begin_case(in_standby ? "frequency_jump_in_standby" : "frequency_jump_locked");
+        power_up(250e6);
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock at 250 MHz");
+        #1000;
+        restarted = 1'b0;
+        if (in_standby) begin
+            standby = 1'b1;
+            #1000;
+            fref = 500e6;
+            #1000;
+            standby = 1'b0;
+        end else begin
+            fref = 500e6;
+        end
+        #2000;
+        check(restarted, "no new search after the jump");
+        check_locked_at_one_period("after the jump");
+        check_monitors(8);
+        end_case();
+    endtask
+
+    // L3: standby before the first lock ends in a full cold start
+    task automatic case_standby_before_lock();
+        bit reached;
+        logic [7:0] vcode;
+        begin_case("standby_before_lock");
+        power_up(400e6);
+        wait_state(`CTRL.STATE_SEARCH, LOCK_STEPS, reached);
+        check(reached, "search never started");
+        #100;
+        standby = 1'b1;
+        wait_state(`CTRL.STATE_STANDBY_HOLD, 2000, reached);
+        check(reached, "standby not entered during the search");
+        read_register(4'd2, vcode);
+        check(!vcode[7], "valid bit set before the first lock");
+        check(`CTRL.pdn && !`CTRL.preset && `CTRL.dac_code == 0, "standby without a valid code is not parked");
+        #1000;
+        restarted = 1'b0;
+        standby = 1'b0;
+        #200;
+        check(restarted, "no cold start after leaving standby");
+        check_locked_at_one_period("after the cold start");
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // L4: a ref_lost pulse that ends on the first returning reference edge
+    task automatic case_ref_lost_pulse();
+        bit locked;
+        begin_case("ref_lost_pulse");
+        power_up(500e6);
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock before the pulse");
+        restarted = 1'b0;
+        ref_on = 1'b0;
+        for (int i = 0; i < 1000 && !`ANALOG.ref_lost; i++)
+            #1;
+        #10;
+        ref_on = 1'b1;
+        for (int i = 0; i < 1000 && `ANALOG.ref_lost; i++)
+            #0.01;
+        check(!`ANALOG.ref_lost, "ref_lost never ended");
+        check(loss_of_lock && !lock, "the pulse was not latched");
+        check_locked_at_one_period("after the pulse");
+        check(restarted, "no new search after the pulse");
+        check_monitors(0);
+        end_case();
+    endtask
+
+    // L5: a manual band whose shortest delay is longer than T
+    task automatic case_manual_band_too_slow();
+        bit lock_seen;
+        int band = 7;
+        begin_case("manual_band_too_slow");
+        power_up(500e6);
+        while (band > 0 && line_delay(band - 1, 63) > period_ns())
+            band--;
+        write_register(4'd1, band);
+        write_register(4'd0, 8'b0000_0110);
+        write_register(4'd0, 8'b0000_0111);
+        hold_time(LOCK_STEPS, lock_seen);
+        check(`CTRL.band == band, $sformatf("band %0d on the line, manual band %0d", `CTRL.band, band));
+        check(!lock_seen, "lock asserted");
+        check(loss_of_lock, "loss_of_lock not set");
+        end_case();
+    endtask
+
+    // registers: reset values, read-back and STATUS clearing
+    task automatic case_registers();
+        logic [7:0] data;
+        bit locked;
+        begin_case("registers");
+        power_up(500e6);
+        #1;
+        read_register(4'd0, data);
+        check(data == 8'h03, $sformatf("CTRL reset value %h", data));
+        read_register(4'd4, data);
+        check(data == 8'h24, $sformatf("LOCKCFG reset value %h", data));
+        write_register(4'd4, 8'h31);
+        read_register(4'd4, data);
+        check(data == 8'h31, $sformatf("LOCKCFG read back %h", data));
+        write_register(4'd1, 8'h05);
+        read_register(4'd1, data);
+        check(data[2:0] == 3'd5, $sformatf("BAND manual field read back %h", data));
+        write_register(4'd9, 8'hff);
+        read_register(4'd9, data);
+        check(data == 8'h00, "unused address reads non-zero");
+        read_register(4'd0, data);
+        check(data == 8'h03, "write to an unused address changed CTRL");
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock with a lock count of 1");
+        read_register(4'd3, data);
+        check(data[0] && data[7:4] == `CTRL.STATE_TRACK, $sformatf("STATUS in lock %h", data));
+        read_register(4'd2, data);
+        check(data[7] && data[5:0] == `CTRL.held_code, $sformatf("VCODE in lock %h", data));
+        read_register(4'd5, data);
+        check(data[5:0] > 6'd12 && data[5:0] < 6'd53, $sformatf("READING in lock %h", data));
+        write_register(4'd0, 8'h0b);
+        #200;
+        check(`CTRL.cp_en == 1'b0 && lock, "hold did not stop the pump");
+        write_register(4'd0, 8'h00);
+        @(posedge clk_div);
+        #1;
+        check(`CTRL.pdn && !lock, "disable did not power down");
+        `CTRL.loss_reg = 1'b1;
+        write_register(4'd3, 8'h02);
+        check(!loss_of_lock, "STATUS write did not clear loss_of_lock");
+        end_case();
+    endtask
+
     initial begin
+        case_registers();
         case_cold_start(250e6);
         case_cold_start(300e6);
         case_cold_start(350e6);
         case_cold_start(400e6);
         case_cold_start(450e6);
         case_cold_start(500e6);
+        case_band0_reread(38);
+        case_band0_reread(44);
+        case_band0_reread(50);
+        case_calibration_fails("calibration_fails_too_fast", 1.1e9 / line_delay(0, 50));
+        case_calibration_fails("calibration_fails_too_slow", 0.9e9 / line_delay(7, 26));
+        case_band_search_1p24(1);
+        case_band_search_1p24(3);
+        case_outside_range(200e6);
+        case_outside_range(600e6);
+        case_outside_range(700e6);
+        case_outside_range(800e6);
+        case_boost(500e6);
+        case_boost(250e6);
         case_sar_codes();
         case_pin_to_cp_en();
+        case_reference_stops();
+        case_no_reference();
+        case_frequency_jump(1'b0);
+        case_frequency_jump(1'b1);
+        case_standby_before_lock();
+        case_ref_lost_pulse();
+        case_manual_band_too_slow();
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Logic bench: builds and runs the self-checking bench and the reset test in Icarus."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+RTL = ["rtl/dll_sync.sv", "rtl/dll_sar.sv", "rtl/dll_ctrl.sv"]
+BENCH = ["benches/logic/logic_tb.sv", "benches/logic/logic_stub.sv"]
+BENCH_INCLUDES = []
+RESET = ["benches/logic/reset_tb.sv"]
+RESET_SETTINGS = 3
+RESET_SAMPLES = 3
+
+CASE_LINE = re.compile(r"^case (\S+) (pass|fail)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    """Integer figures printed as 'name = N', each name once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            name = match.group(1)
+            if name in found:
+                raise BenchError(f"figure {name} printed twice")
+            found[name] = int(match.group(2))
+    return found
+
+
+def bench_result(text):
+    """Failed checks and cases run, from the self-checking bench's log."""
+    values = figures(text)
+    for name in ("failures", "cases"):
+        if name not in values:
+            raise BenchError(f"bench log has no '{name} =' line")
+    outcomes = []
+    for line in text.splitlines():
+        if line.startswith("case "):
+            match = CASE_LINE.match(line.strip())
+            if not match:
+                raise BenchError(f"unreadable case line: {line.strip()}")
+            outcomes.append(match.groups())
+    names = [name for name, _ in outcomes]
+    if len(set(names)) != len(names):
+        raise BenchError("a case name is printed twice")
+    if len(outcomes) != values["cases"]:
+        raise BenchError(f"{len(outcomes)} case lines but cases = {values['cases']}")
+    failed = sum(1 for _, outcome in outcomes if outcome == "fail")
+    if values["failures"] < failed or (failed == 0) != (values["failures"] == 0):
+        raise BenchError(f"{failed} failed cases but failures = {values['failures']}")
+    return values["failures"], values["cases"]
+
+
+def reset_result(texts):
+    """Unknown output bits summed over the reset test's settings."""
+    if len(texts) != RESET_SETTINGS:
+        raise BenchError(f"{len(texts)} reset runs, expected {RESET_SETTINGS}")
+    total = 0
+    for index, text in enumerate(texts):
+        values = figures(text)
+        if values.get("reset_samples") != RESET_SAMPLES or "reset_unknowns" not in values:
+            raise BenchError(f"reset setting {index} did not report {RESET_SAMPLES} samples")
+        if values["reset_unknowns"] < 0:
+            raise BenchError(f"reset setting {index} reports a negative count")
+        total += values["reset_unknowns"]
+    return total
+
+
+def run(command, log, root):
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} failed (exit {result.returncode}); see {log}")
+    return result.stdout
+
+
+def compile_bench(sources, includes, target, log, root):
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(target)]
+    command += [f"-I{path}" for path in includes]
+    command += sources
+    run(command, log, root)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic/run"))
+    parser.add_argument("--root", default=str(ROOT), help="project tree to build from")
+    args = parser.parse_args()
+    root = Path(args.root).resolve()
+    out = Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    try:
+        for path in RTL + BENCH + RESET + BENCH_INCLUDES:
+            if not (root / path).exists():
+                raise BenchError(f"missing {path}")
+
+        compile_bench(RESET + RTL, [], out / "reset.vvp", out / "reset_build.log", root)
+        reset_texts = []
+        for setting in range(RESET_SETTINGS):
+            reset_texts.append(run(["vvp", "-n", str(out / "reset.vvp"), f"+setting={setting}"],
+                                   out / f"reset_{setting}.log", root))
+        unknowns = reset_result(reset_texts)
+
+        compile_bench(BENCH + RTL, BENCH_INCLUDES, out / "logic.vvp", out / "logic_build.log", root)
+        text = run(["vvp", "-n", str(out / "logic.vvp")], out / "logic.log", root)
+        for line in text.splitlines():
+            if line.startswith("case ") or line.startswith("  "):
+                print(line)
+        failures, cases = bench_result(text)
+    except BenchError as error:
+        sys.exit(f"logic: {error}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    main()

@@ -66,4 +66,5 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang rtl/dll_sync.sv rtl/dll_sar.sv rtl/dll_ctrl.sv --top dll_ctrl; \
 		synth -top dll_ctrl; check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch; stat"
-	@grep -i "warning" build/logic/synth.log || echo "logic-synth: no warnings"
+	@if grep -i "warning:" build/logic/synth.log | grep -v "network is combinational"; then \
+		echo "logic-synth: warnings above"; exit 1; fi

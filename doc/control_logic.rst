@@ -1,73 +1,237 @@
 Control logic (dll_ctrl)
 ========================
 
-dll_ctrl is not built yet. This page holds the rules it must follow, including those added after
-the second reading of the plan, so that the RTL and its self-checking bench start from them.
-Every rule below has a case on signoff/pending until the logic bench runs it.
+dll_ctrl (rtl/dll_ctrl.sv, with rtl/dll_sar.sv and rtl/dll_sync.sv) runs the loop from outside the
+analog core. It presets the control voltage, finds the band, closes the loop with pump boost,
+watches lock through the comparator, and parks and restores the loop around standby. Everything runs
+on clk_div, the reference divided by 8 (62.5 MHz at most), so the logic stops whenever the reference
+stops. Two inputs are handled without clk_div for that reason: ref_lost and the falling edge of the
+standby pin.
 
-The logic runs from clk_div (the reference over 8, 62.5 MHz at most). pd_late and coarse_q reach
-it through two-flop synchronisers. cmp_out is read as a synchronous input: cmp_strobe rises on the
-falling clk_div edge and cmp_out is taken at the next rising edge. ref_lost is asynchronous.
+pd_late, coarse_q (the phase[11] sample), coarse9_q (the phase[9] sample), standby and the ref_lost
+latch each reach the state machine through a two-flop synchroniser. cmp_out is not synchronised. The
+SAR raises cmp_strobe on the falling clk_div edge and takes cmp_out on the next rising edge, so the
+comparator has half a clk_div cycle (8 ns at 500 MHz) to resolve. rst_n is asserted asynchronously
+and released through two flops on clk_div.
 
-Cold start
-----------
+Ports
+-----
 
-After reset, pdn is released and the DAC presets vc to code 26 (0.73 V at 1.8 V). The band search
-starts at band 0 (shortest delay) and steps upward, four clk_div cycles a step: set the band, one
-cycle to settle, two for the synchronisers, and the read on the fourth edge. A reading is "past T"
-when the detector reports late and coarse_q is 1, and "short of T" when the detector reports early
-and coarse_q is 1. A band is kept when it reads past T and the band before it read short of T.
+=============  ===  ========================================================================
+port           dir  use
+=============  ===  ========================================================================
+clk_div        in   reference over 8
+rst_n          in   asynchronous reset, released on clk_div
+standby        in   asynchronous pin; its falling edge releases pdn directly
+ref_lost       in   asynchronous, from ref_monitor; sets the reference-lost latch
+pd_late        in   phase[15] sample, 1 when the line is longer than one period
+coarse_q       in   phase[11] sample
+coarse9_q      in   phase[9] sample
+cmp_out        in   comparator, 1 when vc is above the DAC level; synchronous
+reg_addr       in   register address (4 bits)
+reg_wdata      in   register write data (8 bits)
+reg_write      in   write strobe, sampled on the rising clk_div edge
+reg_rdata      out  read data of reg_addr, combinational from registers
+band           out  band code (3 bits), 0 is the shortest delay
+dac_code       out  DAC code (6 bits), 0 outside a preset or a SAR conversion
+preset         out  DAC onto vc
+cp_en          out  pump enable
+cp_boost       out  pump boost
+pdn            out  power-down of the line, buffers, sampler and pump
+cmp_strobe     out  comparator strobe
+lock           out  lock flag, forced low while the reference-lost latch is set
+loss_of_lock   out  loss-of-lock flag, forced high while the reference-lost latch is set
+=============  ===  ========================================================================
 
-When band 0 already reads past T at code 26, the reference may still be inside band 0's range.
-We then re-read band 0 at codes 38, 44 and 50 in turn, and the loop starts from the first of these
-codes that reads short of T with coarse_q at 1. Only when all three read past T is the reference
-too fast. With a slow part at 417 MHz, band 0 is 2.45 ns at code 26 and T is 2.40 ns, so code 38
-already reads short of T and the loop locks near code 27 instead of failing calibration.
+States
+------
 
-If band 7 never reaches T, the reference is too slow. A failed calibration sets cal_fail in STATUS
-and keeps lock low.
+The state is readable in STATUS[7:4].
+
+=====  ============  ==================================================================
+code   state         outputs
+=====  ============  ==================================================================
+0      OFF           pdn high, everything else idle; after reset and while enable is 0
+1      PRESET        preset on at code 26, band 0 (or the manual band)
+2      SEARCH        preset on at code 26, band stepping up from 0
+3      REREAD        preset on at code 38, 44 or 50, band 0
+4      ACQUIRE       preset off, pump on with boost
+5      TRACK         pump on (off with CTRL.hold), SAR reading every 16 cycles
+6      FAIL          cal_fail set, pump and preset off, line powered
+7      STANDBY_SAR   pump off, SAR digitising vc
+8      STANDBY_HOLD  pdn high while the pin is high, DAC holding the code on vc
+=====  ============  ==================================================================
+
+Cold start and band search
+--------------------------
+
+After reset the logic spends one cycle in OFF and then enters PRESET, which releases pdn and puts
+the DAC on vc at code 26 (0.73 V) with band 0. PRESET lasts four cycles, and then the search starts
+on band 0. Each band gets four cycles: the band is set on the first edge, the line settles for one
+cycle, the synchronisers take two, and the reading is taken on the fourth edge, which also sets the
+next band. So band k is read 8 + 4k cycles after PRESET begins, and the sample behind the reading was
+taken by the first synchroniser flop two full cycles after the band changed.
+
+A reading is "past T" when pd_late and coarse_q are both 1, "short of T" when pd_late is 0 and
+coarse_q is 1, and "none" when coarse_q is 0 (the line is below 2T/3 or beyond 4T/3). The search
+keeps the first band that reads past T, provided the band before it read short of T. It fails
+calibration when
+
+- a band reads past T after a band that read none,
+- a band reads none after a band that read short of T (a step of more than a third of a period), or
+- band 7 reads anything but past T (the reference is too slow).
+
+Band 0 reading past T at code 26 means that the reference may still lie inside band 0's range. The
+search then stays on band 0 and reads again at codes 38, 44 and 50, eight cycles each because the DAC
+has a larger step to settle. The loop starts from the first of these codes that reads short of T.
+If all three read past T the reference is too fast, and any reading of none fails calibration.
+
+For example, a slow part at 417 MHz has band 0 at 2.45 ns at code 26 against a period of 2.40 ns, so
+band 0 reads past T. At code 38 it reads short of T, and the loop starts there and settles near code
+27 instead of failing calibration.
+
+A failed calibration stops in FAIL with cal_fail set in STATUS and lock low. It is left by a restart
+(CTRL.enable written 0 and then 1), by a standby cycle or by the reference-lost latch, each of which
+runs the cold start again.
+
+With CTRL.manual set the search is skipped. PRESET applies the manual band from BAND[2:0] and goes
+straight to ACQUIRE from code 26.
+
+Acquisition
+-----------
+
+When a band (or a re-read code) is kept, the preset opens and the pump starts with boost on the same
+edge. ACQUIRE watches the synchronised pd_late and ends boost on the first cycle that has seen both a
+late and an early decision, or after eight cycles, whichever comes first. The loop then stays in
+TRACK. After a standby exit the exit cycle counts as the first of the eight, and the decision taken
+in that cycle is not used, because it was sampled within one clk_div cycle of the line powering up.
 
 Lock and loss of lock
 ---------------------
 
-A second coarse sampler on phase[9] is added to the analog core. At D = T phase[9] is high at the
-ref_buf rising edge, and at D = 2T it is clearly low. Lock needs coarse_q (phase[11]) and the
-phase[9] sample both at 1, four SAR readings of vc taken 16 clk_div cycles apart that agree within
-one code, and the code inside the usable control range (codes 12 to 53). Loss of lock is flagged
-when either coarse sample reads 0 twice running, when a reading moves by three codes or more, when
-the code leaves 12 to 53, or at once when ref_lost asserts. A phase[9] sample at 0 restarts the
-search. This catches a reference that jumps from 250 to 500 MHz while the line sits at 2T, and a
-manual band whose shortest delay is still longer than T, where vc runs to its upper end.
+In TRACK the SAR digitises vc every 16 cycles (the conversion takes 7 of them) while the pump keeps
+running. Lock is declared when four readings in a row (LOCKCFG lock count) lie within one code of
+each other and inside codes 12 to 53, and coarse_q and coarse9_q have read 1 on every cycle since
+the first of them. At D = T phase[9] is high at the ref_buf edge, while at D = 2T it is clearly low,
+so coarse9_q rules out a lock on two periods that coarse_q alone might miss. The lock reading is
+stored as the held code and sets the valid bit.
 
-ref_lost sets an asynchronous latch in dll_ctrl. The latch gates lock and requests a new search,
-and it is cleared only from clk_div after that search has started. A ref_lost pulse that ends on
-the first returning reference edge is therefore never missed, although clk_div had stopped.
+Loss of lock is flagged in TRACK when
+
+- coarse_q or coarse9_q reads 0 on two cycles running (LOCKCFG loss count),
+- a reading leaves codes 12 to 53, locked or not,
+- a reading moves by three codes or more from the one before while locked, or
+- the reference-lost latch is set, at once and without clk_div.
+
+A coarse9_q run of zeros restarts the search, since the line can only be near 2T then. The other
+causes restart it when CTRL.auto is set, and otherwise only set the flag. With a manual band nothing
+restarts the search. loss_of_lock stays high until the next lock, or until 1 is written to
+STATUS[1].
+
+This catches a reference that jumps from 250 to 500 MHz while the line sits at 4 ns: phase[9] reads
+0, lock drops within four cycles and the search runs again. A manual band whose shortest delay is
+still longer than T drives vc to the top of its range, so the readings leave codes 12 to 53 and lock
+stays low.
+
+Reference-lost latch
+--------------------
+
+ref_lost comes from ref_monitor, which asserts it 100 to 300 ns after the last reference edge and
+drops it on the first returning edge. By then clk_div has stopped, so ref_lost is caught by a flop
+clocked by ref_lost itself and cleared asynchronously from a clk_div flop. The latch output is
+ORed with the live ref_lost level, which covers a ref_lost that is already high at reset release.
+While the latch is set, lock is forced low and loss_of_lock high through gates, not flops.
+
+The latch is synchronised like the other inputs. When it reaches the state machine, the logic sets
+loss_of_lock and restarts the cold start. The latch is cleared while the logic is in PRESET, and
+it stays set while ref_lost is still high, so PRESET starts over until the reference is back. A ref_lost
+pulse that ends on the first returning reference edge, before clk_div has run at all, is therefore
+never missed.
+
+Note for timing: ref_lost is used as a clock by one flop (lost_capture), and its clear is an
+asynchronous reset driven from clk_div.
+
+SAR
+---
+
+The SAR is shared by the lock readings and standby entry. A start loads trial code 32, and every
+following rising edge keeps or drops the current bit from cmp_out and sets the next bit, so the code
+is complete on the sixth edge after the start and used on the seventh. While the SAR is busy the DAC
+shows the trial code with the preset off. Outside a preset or a conversion the DAC is parked at code
+0, because its ladder draws up to 0.5 mW while it holds a code.
+
+cmp_strobe is the exclusive-or of a falling-edge flop and a rising-edge flop. The falling-edge flop
+toggles on each falling edge of a busy cycle and the rising-edge flop follows it on the next rising
+edge, so the strobe is high for the second half of each of the six cycles and cannot glitch.
+The comparator's latch must hold cmp_out after the strobe falls, because cmp_out is taken on that
+same rising edge.
 
 Standby
 -------
 
-A valid bit marks the held band and code. It is set only when lock is reached and cleared by reset
-and by the start of a search. Entering standby, the SAR digitises vc in 7 clk_div cycles, and the
-code and band are held only if the valid bit is set. The DAC drives vc with the held code for the
-whole standby, and the line, buffers, sampler and pump are powered down.
+A valid bit marks the held band and code. It is set when lock is declared and cleared by reset and
+at the start of every cold start.
 
-Leaving standby, the falling pin releases pdn of the line, buffers and sampler directly. With the
-valid bit set, cp_en and the preset release are decoded from the second synchroniser flop and the
-standby state, and the pump starts with boost. With the valid bit clear (standby before the first
-lock, or during a search) the controller runs the full cold start instead of closing the loop on an
-unsearched band.
+Entering standby (the synchronised pin seen high in any state from PRESET to FAIL), the logic drops
+lock and turns the pump off. With the valid bit set it goes to STANDBY_SAR, digitises vc, stores the
+result as the held code and moves to STANDBY_HOLD, where the DAC drives the held code onto vc and pdn
+goes high. That takes 11 cycles from the pin, or up to 17 when a lock reading is under way, because
+that conversion is finished before the standby one starts. The band is not changed. Without the valid
+bit (standby before the first lock or during a search) it goes to STANDBY_HOLD at once with the DAC
+parked.
 
-Cases for the logic bench
--------------------------
+pdn in standby is the AND of the pin and a flop set in STANDBY_HOLD, so the falling pin releases the
+line, buffers and sampler with no flop in the path. cp_en and cp_boost are raised, and preset
+dropped, by a decode of the second synchroniser flop, the STANDBY_HOLD flop and the valid bit, so the
+pump starts at most two clk_div cycles after the pin falls. On the next edge the state machine moves
+to ACQUIRE and its own flops take over. Without the valid bit, or with the reference-lost latch set,
+leaving standby runs the cold start instead.
 
-=====  ===========================================================================================
-case   what the bench must show
-=====  ===========================================================================================
-L1     cold starts across 250 to 500 MHz at slow, typical and fast delays all lock, including a
-       slow part at 417 MHz where band 0 reads past T at code 26
-L2     a reference change from 250 to 500 MHz while locked, and the same change during standby,
-       drops lock and reruns the search
-L3     standby entered before the first lock, or during the search, ends in a full cold start
-L4     ref_lost that clears on the first returning reference edge still starts a new search
-L5     a manual band whose shortest delay exceeds T keeps lock low and flags loss of lock
-=====  ===========================================================================================
+Registers
+---------
+
+The register port is synchronous to clk_div: a write takes effect on the rising edge where
+reg_write is high, and reg_rdata shows the register at reg_addr combinationally. Unused bits and
+addresses read 0 and ignore writes. CTRL.manual, CTRL.auto and BAND[2:0] are used from the next cold
+start on, which writing CTRL.enable 0 and then 1 starts.
+
+=======  =======  =====  ============  =====  ======  ===============================================
+address  name     bits   field         reset  access  meaning
+=======  =======  =====  ============  =====  ======  ===============================================
+0        CTRL     0      enable        1      RW      0 powers the line down and stops the logic in OFF
+0        CTRL     1      auto          1      RW      a loss of lock restarts the search
+0        CTRL     2      manual        0      RW      skip the search and use BAND[2:0]
+0        CTRL     3      hold          0      RW      pump off in TRACK, vc held on the capacitor
+1        BAND     2:0    manual band   0      RW      band used with CTRL.manual
+1        BAND     6:4    band          0      RO      band on the line
+2        VCODE    5:0    held code     0      RO      code held through standby
+2        VCODE    7      valid         0      RO      held band and code are usable
+3        STATUS   0      lock          0      RO      as the lock output
+3        STATUS   1      loss_of_lock  0      RO/W1C  as the output; write 1 to clear the sticky flag
+3        STATUS   2      cal_fail      0      RO      last calibration failed
+3        STATUS   3      ref_lost      0      RO      reference-lost latch
+3        STATUS   7:4    state         0      RO      state code (table above)
+4        LOCKCFG  2:0    lock count    4      RW      readings that must agree for lock (0 reads as 1)
+4        LOCKCFG  6:4    loss count    2      RW      zero coarse samples in a row for loss (0 as 1)
+5        READING  5:0    reading       0      RO      last SAR reading of vc in TRACK
+=======  =======  =====  ============  =====  ======  ===============================================
+
+Timing summary
+--------------
+
+=============================================  =================================
+step                                           clk_div cycles
+=============================================  =================================
+rst_n release to PRESET                        3
+PRESET                                         4
+each band of the search                        4
+each re-read of band 0                         8
+boost                                          8 at most
+SAR conversion                                 7
+lock readings                                  every 16, four to lock
+standby pin to pdn high (valid bit set)        17 at most
+standby pin low to cp_en                       2 at most
+=============================================  =================================
+
+The longest cold start keeps band 7: 3 + 4 + 8 x 4 cycles to ACQUIRE, 39 cycles or 312 reference
+cycles, plus up to 64 reference cycles of boost.

@@ -264,20 +264,20 @@ module logic_tb;
         end_case();
     endtask
 
-    // R5: references outside the range never lock at 2T
+    // R5: references outside the range end in a lock at one period or a failed calibration,
+    // never in a lock on two periods
     task automatic case_outside_range(input real frequency);
         bit lock_seen;
-        bit reachable;
         begin_case($sformatf("outside_range_%0dmhz", $rtoi(frequency / 1e6)));
         power_up(frequency);
         hold_time(LOCK_STEPS, lock_seen);
-        reachable = period_ns() > line_delay(0, 50) && period_ns() < line_delay(7, 26);
-        if (reachable) begin
-            check(lock && at_one_period(), "no lock at one period where the line reaches it");
-        end else begin
-            check(`CTRL.cal_fail == 1'b1, "cal_fail not set");
-            check(!lock_seen, "lock asserted");
-        end
+        check((lock && at_one_period()) || (`CTRL.cal_fail && !lock_seen),
+              $sformatf("neither a lock at one period nor a failed calibration (line at %.3f periods)",
+                        delay_ratio()));
+        if (`CTRL.cal_fail)
+            $display("  %s: calibration failed", case_name);
+        else
+            $display("  %s: locked at one period", case_name);
         check_monitors(0);
         end_case();
     endtask

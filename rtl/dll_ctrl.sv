@@ -158,6 +158,7 @@ module dll_ctrl (
     logic [1:0] reread_index;
     logic       seen_late;
     logic       seen_early;
+    logic       skip_decision;
     logic       sar_started;
     logic       valid;
     logic [5:0] held_code;
@@ -251,7 +252,7 @@ module dll_ctrl (
         preset_reg <= 1'b0;
     endtask
 
-    task automatic close_loop(input logic [3:0] start_count);
+    task automatic close_loop(input logic [3:0] start_count, input logic from_standby);
         state       <= STATE_ACQUIRE;
         timer       <= start_count;
         dac_reg     <= 6'd0;
@@ -260,8 +261,9 @@ module dll_ctrl (
         boost_reg   <= 1'b1;
         pdn_standby <= 1'b0;
         hold_state  <= 1'b0;
-        seen_late   <= 1'b0;
-        seen_early  <= 1'b0;
+        seen_late     <= 1'b0;
+        seen_early    <= 1'b0;
+        skip_decision <= from_standby;
     endtask
 
     task automatic enter_standby();
@@ -297,6 +299,7 @@ module dll_ctrl (
             reread_index     <= 2'd0;
             seen_late        <= 1'b0;
             seen_early       <= 1'b0;
+            skip_decision    <= 1'b0;
             sar_started      <= 1'b0;
             valid            <= 1'b0;
             held_code        <= 6'd0;
@@ -344,7 +347,7 @@ module dll_ctrl (
                     STATE_PRESET:
                         if (timer == PRESET_LAST) begin
                             if (ctrl_manual) begin
-                                close_loop(4'd0);
+                                close_loop(4'd0, 1'b0);
                             end else begin
                                 state <= STATE_SEARCH;
                                 timer <= 4'd0;
@@ -364,7 +367,7 @@ module dll_ctrl (
                                     reread_index <= 2'd0;
                                     dac_reg      <= reread_code(2'd0);
                                 end else if (prev_short) begin
-                                    close_loop(4'd0);
+                                    close_loop(4'd0, 1'b0);
                                 end else begin
                                     fail();
                                 end
@@ -383,7 +386,7 @@ module dll_ctrl (
                         if (timer == REREAD_READ) begin
                             timer <= 4'd0;
                             if (reading_short) begin
-                                close_loop(4'd0);
+                                close_loop(4'd0, 1'b0);
                             end else if (reading_past && reread_index != 2'd2) begin
                                 reread_index <= reread_index + 2'd1;
                                 dac_reg      <= reread_code(reread_index + 2'd1);
@@ -394,10 +397,14 @@ module dll_ctrl (
                             timer <= timer + 4'd1;
                         end
 
+                    // After standby the first decision used is the one sampled two cycles after
+                    // pdn fell, because the line and sampler may not be up before that.
                     STATE_ACQUIRE: begin
-                        seen_late  <= seen_late | pd_late_sync;
-                        seen_early <= seen_early | ~pd_late_sync;
-                        if ((seen_late | pd_late_sync) && (seen_early | ~pd_late_sync) ||
+                        skip_decision <= 1'b0;
+                        seen_late     <= seen_late | (pd_late_sync & ~skip_decision);
+                        seen_early    <= seen_early | (~pd_late_sync & ~skip_decision);
+                        if ((seen_late | (pd_late_sync & ~skip_decision)) &&
+                            (seen_early | (~pd_late_sync & ~skip_decision)) ||
                             timer == ACQUIRE_LAST) begin
                             state            <= STATE_TRACK;
                             timer            <= 4'd0;
@@ -479,7 +486,7 @@ module dll_ctrl (
                     STATE_STANDBY_HOLD:
                         if (!standby_sync) begin
                             if (valid && !lost_sync)
-                                close_loop(4'd1);
+                                close_loop(4'd1, 1'b1);
                             else
                                 restart();
                         end else if (lost_sync) begin

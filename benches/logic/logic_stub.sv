@@ -28,11 +28,17 @@ module logic_stub (
     real delay_ns;
     real last_edge = 0.0;
     integer edges = 0;
+    integer assertion_failures = 0;
+    real dac_level_v [0:63];
 
     function automatic real line_delay(input logic [2:0] b, input real v);
         real vv;
         vv = (v < 0.05) ? 0.05 : v;
         return 1.46 * (1.25 ** b) * ((1.4 / vv) ** 0.45);
+    endfunction
+
+    function automatic real line_delay_ps(input int b, input real v, input real temp);
+        return 1000.0 * line_delay(b[2:0], v);
     endfunction
 
     function automatic real wrap(input real x, input real period);
@@ -42,6 +48,8 @@ module logic_stub (
     endfunction
 
     initial begin
+        for (int code = 0; code < 64; code++)
+            dac_level_v[code] = VDD * code / 64.0;
         clk_div = 1'b0;
         pd_late = 1'b0;
         coarse_q = 1'b0;
@@ -98,7 +106,10 @@ endmodule
 // stand-in wired to dll_ctrl, with the ports the bench drives
 module logic_harness (
     input  real        fref,
+    input  real        duty,
     input  logic       ref_on,
+    input  real        temp_c,
+    input  real        ref_shift_ps,
     input  logic       rst_n,
     input  logic       standby,
     input  logic [3:0] reg_addr,
@@ -114,6 +125,7 @@ module logic_harness (
     logic preset, cp_en, cp_boost, pdn, cmp_strobe;
     logic pd_late, coarse_q, coarse9_q, cmp_out, ref_lost;
 
-    logic_stub analog (.*);
+    logic_stub analog (.fref, .ref_on, .band, .dac_code, .preset, .cp_en, .cp_boost, .pdn, .cmp_strobe,
+                       .clk_div, .pd_late, .coarse_q, .coarse9_q, .cmp_out, .ref_lost);
     dll_ctrl ctrl (.*);
 endmodule

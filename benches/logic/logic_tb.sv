@@ -20,9 +20,14 @@ module logic_tb;
     logic [7:0] reg_rdata;
     logic       clk_div, lock, loss_of_lock;
 
+    real        duty = 0.5;
+    real        temp_c = 27.0;
+    real        ref_shift_ps = 0.0;
+
     logic_harness dut (.*);
 
     real   forced_vc;
+    real   restore_vc;
     int    failures = 0;
     int    cases = 0;
     int    case_failures;
@@ -59,7 +64,11 @@ module logic_tb;
     endfunction
 
     function automatic real line_delay(input int band, input real code);
-        return `ANALOG.line_delay(band[2:0], code * LSB);
+        int low;
+        real level;
+        low = (code >= 63.0) ? 62 : $rtoi(code);
+        level = `ANALOG.dac_level_v[low] + (code - low) * (`ANALOG.dac_level_v[low + 1] - `ANALOG.dac_level_v[low]);
+        return `ANALOG.line_delay_ps(band, level, temp_c) / 1000.0;
     endfunction
 
     function automatic real delay_ratio();
@@ -72,6 +81,7 @@ module logic_tb;
 
     // monitors
     // A lock flag on a line that is not at one period, and every boost, are watched in all cases.
+    int  assertions_at_start;
     int  lock_off_target;
     int  boost_violations;
     int  boosts;
@@ -84,6 +94,7 @@ module logic_tb;
     bit  restarted;
 
     task automatic clear_monitors();
+        assertions_at_start = `ANALOG.assertion_failures;
         lock_off_target = 0;
         boost_violations = 0;
         boosts = 0;
@@ -202,7 +213,13 @@ module logic_tb;
         end
     endtask
 
-    task automatic check_monitors(input int lock_off_allowed);
+    // Model assertions count as failed checks, except in a case that drives the model past its
+    // tables on purpose.
+    task automatic check_monitors(input int lock_off_allowed, input bit assertions_allowed = 1'b0);
+        int assertions;
+        assertions = `ANALOG.assertion_failures - assertions_at_start;
+        if (!assertions_allowed)
+            check(assertions == 0, $sformatf("%0d model assertions", assertions));
         check(lock_off_target <= lock_off_allowed,
               $sformatf("lock high for %0d clk_div cycles with the line off one period", lock_off_target));
         check(boost_violations == 0, $sformatf("%0d boosts broke the end rule", boost_violations));
@@ -248,14 +265,23 @@ module logic_tb;
         check(!lock_seen, "lock asserted");
         check(`CTRL.cal_fail == 1'b1, "cal_fail not set");
         check(`CTRL.cp_en == 1'b0 && `CTRL.preset == 1'b0, "pump or preset left on after a failed calibration");
+        check_monitors(0);
         end_case();
     endtask
 
-    // R1: the first band past T is at 1.24 T, and that band must be kept
-    task automatic case_band_search_1p24(input int first_past);
+    // R1: the first band past T reads at up to 1.24 T, and that band must be kept. With band
+    // steps below 1.24 the band before would read past T too, so the period is then set 2 %
+    // above the band before.
+    task automatic case_band_search_first_past(input int first_past);
         bit reached;
-        begin_case($sformatf("band_search_1p24_band%0d", first_past));
-        power_up(1.24e9 / line_delay(first_past, 26));
+        real period;
+        period = line_delay(first_past, 26) / 1.24;
+        if (period < 1.02 * line_delay(first_past - 1, 26))
+            period = 1.02 * line_delay(first_past - 1, 26);
+        begin_case($sformatf("band_search_first_past_band%0d", first_past));
+        power_up(1.0e9 / period);
+        $display("  %s: band %0d at %.3f T, band %0d at %.3f T", case_name, first_past,
+                 line_delay(first_past, 26) / period, first_past - 1, line_delay(first_past - 1, 26) / period);
         wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
         check(reached, "loop never closed");
         check(`CTRL.band == first_past, $sformatf("band %0d kept", `CTRL.band));
@@ -305,6 +331,8 @@ module logic_tb;
         int worst = 0;
         begin_case("sar_every_code");
         power_up(500e6);
+        wait_lock(LOCK_STEPS, locked);
+        check(locked, "no lock before the first standby");
         for (int code = 0; code < 64; code++) begin
             for (int side = -1; side <= 1; side += 2) begin
                 real level;
@@ -314,11 +342,15 @@ module logic_tb;
                 if (level < 0.0)
                     continue;
 
-                // vc is forced only once the SAR state is reached, so the loop never sees it
-                wait_lock(LOCK_STEPS, locked);
-                check(locked, "no lock before standby");
+                // vc is forced only once the SAR state is reached, so the loop never sees the
+                // level, and it is forced back to its value before standby until the loop has
+                // closed again, so the loop never runs from it either.
+                wait_state(`CTRL.STATE_TRACK, LOCK_STEPS, reached);
+                check(reached, "loop not closed before standby");
+                #200;
                 standby = 1'b1;
                 wait_state(`CTRL.STATE_STANDBY_SAR, 2000, reached);
+                restore_vc = `ANALOG.vc;
                 forced_vc = level;
                 force `ANALOG.vc = forced_vc;
                 wait_state(`CTRL.STATE_STANDBY_HOLD, 2000, reached);
@@ -331,11 +363,15 @@ module logic_tb;
                 check(vcode[7], "valid bit clear in standby");
                 check(error <= 1, $sformatf("vc %.4f V held as code %0d", level, held));
                 check(`CTRL.dac_code == held && `CTRL.preset, "held code not driven onto vc");
-                release `ANALOG.vc;
+                forced_vc = restore_vc;
+                force `ANALOG.vc = forced_vc;
                 standby = 1'b0;
+                repeat (4) @(posedge clk_div);
+                release `ANALOG.vc;
             end
         end
         $display("  sar worst code error %0d LSB", worst);
+        check_monitors(0);
         end_case();
     endtask
 
@@ -369,6 +405,7 @@ module logic_tb;
         end
         check_locked_at_one_period("after the last standby");
         $display("  pin to cp_en worst %.3f clk_div cycles", worst);
+        check_monitors(0);
         end_case();
     endtask
 
@@ -407,6 +444,7 @@ module logic_tb;
         hold_time(5000, lock_seen);
         check(!lock_seen, "lock asserted");
         check(loss_of_lock || `CTRL.cal_fail, "neither loss_of_lock nor cal_fail set");
+        check_monitors(0);
         ref_on = 1'b1;
         end_case();
     endtask
@@ -499,6 +537,8 @@ module logic_tb;
         check(`CTRL.band == band, $sformatf("band %0d on the line, manual band %0d", `CTRL.band, band));
         check(!lock_seen, "lock asserted");
         check(loss_of_lock, "loss_of_lock not set");
+        // vc runs above the model's line table here, which the model flags
+        check_monitors(0, 1'b1);
         end_case();
     endtask
 
@@ -542,6 +582,7 @@ module logic_tb;
         `CTRL.loss_reg = 1'b1;
         write_register(4'd3, 8'h02);
         check(!loss_of_lock, "STATUS write did not clear loss_of_lock");
+        check_monitors(0);
         end_case();
     endtask
 
@@ -558,8 +599,8 @@ module logic_tb;
         case_band0_reread(50);
         case_calibration_fails("calibration_fails_too_fast", 1.1e9 / line_delay(0, 50));
         case_calibration_fails("calibration_fails_too_slow", 0.9e9 / line_delay(7, 26));
-        case_band_search_1p24(1);
-        case_band_search_1p24(3);
+        case_band_search_first_past(1);
+        case_band_search_first_past(3);
         case_outside_range(200e6);
         case_outside_range(600e6);
         case_outside_range(700e6);

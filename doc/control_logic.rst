@@ -103,8 +103,9 @@ Acquisition
 When a band (or a re-read code) is kept, the preset opens and the pump starts with boost on the same
 edge. ACQUIRE watches the synchronised pd_late and ends boost on the first cycle that has seen both a
 late and an early decision, or after eight cycles, whichever comes first. The loop then stays in
-TRACK. After a standby exit the exit cycle counts as the first of the eight, and the decision taken
-in that cycle is not used, because it was sampled within one clk_div cycle of the line powering up.
+TRACK. After a standby exit the exit cycle counts as the first of the eight, and decisions sampled
+less than two clk_div cycles after pdn fell are not used, because the line needs about 20 ns to
+start and the sampler holds its value from before standby until then.
 
 Lock and loss of lock
 ---------------------

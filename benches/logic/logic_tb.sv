@@ -586,6 +586,47 @@ module logic_tb;
         end_case();
     endtask
 
+    // random standby pulses, reference stops and frequency steps, then lock must come back
+    task automatic case_random_events(input int seed);
+        int unsigned state;
+        int jumps = 0;
+        begin_case($sformatf("random_events_seed%0d", seed));
+        state = $urandom(seed);
+        power_up(400e6);
+        for (int event_index = 0; event_index < 40; event_index++) begin
+            int kind, wait_ns, length_ns;
+            kind = $urandom % 4;
+            wait_ns = 50 + $urandom % 3000;
+            length_ns = 5 + $urandom % 1500;
+            #(wait_ns);
+            case (kind)
+                0: begin
+                    standby = 1'b1;
+                    #(length_ns);
+                    standby = 1'b0;
+                end
+                1: begin
+                    ref_on = 1'b0;
+                    #(length_ns);
+                    ref_on = 1'b1;
+                end
+                2: begin
+                    fref = 250e6 + 10e6 * ($urandom % 26);
+                    jumps++;
+                end
+                default: begin
+                    write_register(4'd0, 8'h02);
+                    #(length_ns);
+                    write_register(4'd0, 8'h03);
+                end
+            endcase
+        end
+        $display("  %s: last reference %.0f MHz", case_name, fref / 1e6);
+        check_locked_at_one_period("after the last event");
+        check_monitors(8 * jumps);
+        end_case();
+    endtask
+
     initial begin
         case_registers();
         case_cold_start(250e6);
@@ -616,6 +657,8 @@ module logic_tb;
         case_standby_before_lock();
         case_ref_lost_pulse();
         case_manual_band_too_slow();
+        case_random_events(1);
+        case_random_events(2);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

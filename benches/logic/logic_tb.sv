@@ -623,7 +623,10 @@ module logic_tb;
         end
         $display("  %s: last reference %.0f MHz", case_name, fref / 1e6);
         check_locked_at_one_period("after the last event");
-        check_monitors(8 * jumps);
+
+        // A frequency step that the band cannot follow runs vc past the model's line table (table
+        // ends plus 50 mV) before a reading leaves codes 12 to 53, and the model flags that.
+        check_monitors(8 * jumps, jumps > 0);
         end_case();
     endtask
 

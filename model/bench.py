@@ -1,0 +1,490 @@
+"""The model bench's steps: block measurements at the corner, the model's tables, and its runs."""
+
+import concurrent.futures
+import math
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from meas.edges import MeasError, read_wrdata
+from model import blocks, line_table, metrics, run, tables
+from model.spice import ROOT, Bench, SpiceError
+
+TEMP_STEP = 40.0
+TEMP_RANGE = (-40.0, 125.0)
+FREQ_RANGE = (250e6, 500e6)
+SWEEP_STEP = 5e6
+DUTIES = (0.47, 0.53)
+COLD_CYCLES = 1200
+RELOCK_CYCLES = 300
+RELEASE_PHASES = 8
+BELOW_BOUNDARY_LSB = 0.3
+BANDWIDTH_STEP_PS = 50.0
+BANDWIDTH_STEP_CYCLE = 60
+BANDWIDTH_CYCLES = 200
+WORKERS = 2
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Corner:
+    """What the block benches measured at one corner."""
+    vdd: float
+    temp: float
+    line: dict
+    pump: dict
+    detector: dict
+    dac_levels: list
+    preset_ohm: float
+    comparator_offset_v: float
+    loop_cap_ff: float
+    notes: list = field(default_factory=list)
+
+    def parameters(self):
+        """The model's scalar parameters. The detector ramp ran at a high and a low pump current, and
+        the pulse gains and the offset charge are given at both, for the model to follow the current."""
+        high, low = self.detector
+        where = [f"band {band}, vc {vc} V" for band, vc in blocks.RAMP_POINTS]
+        values = {
+            "LOOP_CAP_FF": (self.loop_cap_ff, "ac at 10 MHz on vc: pump, line bias, DAC and comparator"),
+            "PRESET_OHM": (self.preset_ohm, f"DAC and preset switch at code {blocks.PRESET_CODE}"),
+            "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, both ramps"),
+            "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
+                                  "phase error where pd_late turns, both ramps"),
+            "COMPARATOR_OFFSET_V": (self.comparator_offset_v, "vc less the DAC level where cmp_out turns"),
+        }
+        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1])):
+            values[f"RAMP_{suffix}_UA"] = (fit["pump_ua"], f"mean static pulse current, {place}")
+            values[f"PULSE_UP_GAIN_{suffix}"] = (fit["up_ua"] / fit["static_up_ua"], f"pulsed over static up current, {place}")
+            values[f"PULSE_DN_GAIN_{suffix}"] = (fit["dn_ua"] / fit["static_dn_ua"], f"pulsed over static down current, {place}")
+            values[f"OFFSET_CHARGE_{suffix}_FC"] = (fit["offset_fc"], f"charge a cycle at zero error beyond the pulses, {place}")
+        return values
+
+    def include(self, source, line=None):
+        return tables.render(line or self.line, self.vdd, source, self.parameters(), self.pump, self.dac_levels)
+
+
+def line_rows_to_table(rows):
+    """line_table rows to the {(temp, band): (levels, delays in ps)} form of tables.read_line_table."""
+    table = {}
+    for band, vc, temp, delay in rows:
+        table.setdefault((float(temp), band), ([], []))
+        table[(float(temp), band)][0].append(float(vc))
+        table[(float(temp), band)][1].append(float(delay) * 1000.0)
+    return table
+
+
+def detector_fits(folder, pump, vdd):
+    """The detector deck's two ramps, fitted, with the static currents at their points."""
+    detector = []
+    for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
+        cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
+        fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "late", band, vc), blocks.pump_at(pump, "early", band, vc))
+        fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
+        fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
+        fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])
+        detector.append(fit)
+    return detector
+
+
+def measure_blocks(bench, bands=range(8)):
+    """Line table at the corner temperature beside the pump, detector and DAC decks, two at a time."""
+    def line_job():
+        return line_table.measure(bench, [bench.temp], bands=bands)
+
+    def block_job():
+        bench.run("pump", blocks.pump_deck(bench))
+        pump = blocks.model_pump(blocks.read_pump(bench.folder))
+        bench.run("detector", blocks.detector_deck(bench))
+        detector = detector_fits(bench.folder, pump, bench.vdd)
+        if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
+            raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
+        bench.run("dac", blocks.dac_deck(bench))
+        levels, preset_ohm, offset, _ = blocks.read_dac(bench.folder, bench.vdd)
+        return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        lines = pool.submit(line_job)
+        others = pool.submit(block_job)
+        rows = lines.result()
+        pump, detector, levels, preset_ohm, offset, cap = others.result()
+    return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
+                  offset, cap)
+
+
+def corner_from_run(folder):
+    """The Corner and the line table (every temperature) of a finished model bench run folder, read
+    back from the files its decks wrote."""
+    header = (folder / "header.spice").read_text()
+    vdd = re.search(r"^\.param vdd=(\S+)", header, re.M)
+    temp = re.search(r"^\.temp (\S+)", header, re.M)
+    if not vdd or not temp:
+        raise MeasError(f"{folder / 'header.spice'}: no supply or temperature")
+    vdd, temp = float(vdd.group(1)), float(temp.group(1))
+    levels = line_table.control_levels(vdd)
+    rows = []
+    for path in sorted(folder.glob("line_*_t*_b*_v*.txt")):
+        found = re.fullmatch(r"(line_table|line_others)_t([-+]\d+)_b(\d)_v(\d+)\.txt", path.name)
+        if not found:
+            continue
+        band, index = int(found.group(3)), int(found.group(4))
+        rows.append((band, levels[index], float(found.group(2)), line_table.line_delay(path, line_table.SHORT_STAGES + 2) * 1e9))
+    if not rows:
+        raise MeasError(f"{folder}: no line table files")
+    line = line_rows_to_table(rows)
+    for (table_temp, band), (vcs, delays) in line.items():
+        if len(vcs) != len(levels) or np.any(np.diff(delays) >= 0):
+            raise MeasError(f"{folder}: band {band} at {table_temp:g} C is incomplete or does not fall with vc")
+    pump = blocks.model_pump(blocks.read_pump(folder))
+    detector = detector_fits(folder, pump, vdd)
+    dac_levels, preset_ohm, offset, _ = blocks.read_dac(folder, vdd)
+    corner = Corner(vdd, temp, {key: value for key, value in line.items() if key[0] == temp}, pump, detector,
+                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder))
+    return corner, line
+
+
+# relock points
+
+def lsb_levels(corner):
+    return np.array(corner.dac_levels)
+
+
+def relock_reference(corner, band, nominal):
+    """A reference near nominal whose lock vc on this band lies BELOW_BOUNDARY_LSB under a DAC code
+    boundary, so the held code is nearly one LSB low, and which stays inside 250 to 500 MHz."""
+    levels = lsb_levels(corner)
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    vc = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / nominal)
+    if vc is None:
+        return None
+    if nominal <= FREQ_RANGE[0]:
+        boundary = levels[levels > vc + BELOW_BOUNDARY_LSB * lsb]
+        boundary = boundary[0] if len(boundary) else None
+    else:
+        boundary = levels[levels - BELOW_BOUNDARY_LSB * lsb < vc]
+        boundary = boundary[-1] if len(boundary) else None
+    if boundary is None:
+        return None
+    target = boundary - BELOW_BOUNDARY_LSB * lsb
+    return 1e12 / tables.line_delay_ps(corner.line, band, target, corner.temp)
+
+
+# runs
+
+def run_many(jobs):
+    """jobs: [(key, vvp, plusargs)] run two at a time; {key: Result or ModelError}."""
+    results = {}
+
+    def one(job):
+        key, vvp, plusargs = job
+        try:
+            return key, run.simulate(vvp, **plusargs)
+        except run.ModelError as error:
+            return key, error
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for key, result in pool.map(one, jobs):
+            results[key] = result
+    return results
+
+
+def cold_jobs(built, temp):
+    jobs = []
+    count = int(round((FREQ_RANGE[1] - FREQ_RANGE[0]) / SWEEP_STEP)) + 1
+    for index in range(count):
+        fref = FREQ_RANGE[0] + index * SWEEP_STEP
+        jobs.append((("cold", fref, 0.5), built["model_bench"],
+                     dict(scenario="cold", fref=f"{fref:.6g}", duty=0.5, temp=f"{temp:g}", cycles=COLD_CYCLES)))
+    for fref in FREQ_RANGE:
+        for duty in DUTIES:
+            jobs.append((("cold", fref, duty), built["model_bench"],
+                         dict(scenario="cold", fref=f"{fref:.6g}", duty=duty, temp=f"{temp:g}", cycles=COLD_CYCLES)))
+    return jobs
+
+
+def judge_cold(results):
+    """cold_start_cycles (worst of the 250 and 500 MHz runs at 50 % duty), false_locks, and the runs
+    that failed calibration or did not lock, with a line for each on stderr."""
+    worst = 0.0
+    false_locks = 0
+    failed = []
+    for key, result in sorted(results.items()):
+        _, fref, duty = key
+        name = f"{fref / 1e6:.0f} MHz, duty {duty:g}"
+        if isinstance(result, Exception):
+            failed.append(name)
+            log(f"cold start at {name}: {result}")
+            if fref in FREQ_RANGE and duty == 0.5:
+                worst = max(worst, COLD_CYCLES + 1)
+            continue
+        ratio = result.delay_ns / result.period_ns
+        cycle = metrics.lock_cycle(result.cycle, result.error_ps, ratio) if len(result.trace) else None
+        # After a failed calibration the pump is off, and a line that sits near two periods is not held there.
+        two = (not result.events.get("cal_fail") and len(result.trace) >= metrics.HOLD_CYCLES
+               and metrics.two_period_lock(ratio, result.error_ps))
+        false_locks += two
+        if cycle is None:
+            failed.append(name)
+            state = "on two periods" if two else ("calibration failed" if result.events.get("cal_fail") else "no lock")
+            log(f"cold start at {name}: {state} within {COLD_CYCLES} cycles")
+        if fref in FREQ_RANGE and duty == 0.5:
+            worst = max(worst, COLD_CYCLES + 1 if cycle is None else cycle)
+    return worst, false_locks, failed
+
+
+def search_band(built, corner, fref):
+    found = run.simulate(built["model_bench"], scenario="search", fref=f"{fref:.6g}", temp=f"{corner.temp:g}",
+                         cycles=4000)
+    if found.assertions or found.values.get("cal_fail", 1) or "band" not in found.values:
+        return None
+    return int(found.values["band"])
+
+
+def relock_plan(corner, built):
+    """(fref, band, temp_change) of each relock case, from the band search at the corner. The
+    reference is moved to sit just below a code boundary on the band that the search picks there."""
+    cases = []
+    changes = [step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
+    for nominal in FREQ_RANGE:
+        band = search_band(built, corner, nominal)
+        fref = nominal
+        for _ in range(3):
+            if band is None:
+                break
+            fref = relock_reference(corner, band, nominal) or nominal
+            moved = search_band(built, corner, fref)
+            if moved == band:
+                break
+            band = moved
+        if band is None:
+            log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
+            cases.append((nominal, None, None))
+            continue
+        cases += [(fref, band, change) for change in changes]
+    return cases
+
+
+def relock_jobs(built, corner, cases):
+    jobs = []
+    for fref, band, change in cases:
+        if band is None:
+            continue
+        for phase in range(RELEASE_PHASES):
+            jobs.append((("relock", fref, change, phase), built["model_bench"],
+                         dict(scenario="relock", fref=f"{fref:.6g}", temp=f"{corner.temp:g}", temp_change=change,
+                              release_phase=phase, cycles=RELOCK_CYCLES)))
+    return jobs
+
+
+def judge_relock(results, cases):
+    worst = 0.0
+    if any(band is None for _, band, _ in cases):
+        worst = RELOCK_CYCLES + 1
+    for key, result in sorted(results.items()):
+        _, fref, change, phase = key
+        name = f"{fref / 1e6:.2f} MHz, {change:+.0f} C, release phase {phase}"
+        if isinstance(result, Exception):
+            log(f"relock at {name}: {result}")
+            worst = RELOCK_CYCLES + 1
+            continue
+        ratio = result.delay_ns / result.period_ns
+        cycle = metrics.lock_cycle(result.cycle, result.error_ps, ratio) if len(result.trace) else None
+        if cycle is None:
+            log(f"relock at {name}: not within 15 ps in {RELOCK_CYCLES} cycles")
+            worst = RELOCK_CYCLES + 1
+        else:
+            worst = max(worst, cycle)
+    return worst
+
+
+def bandwidth_points(corner):
+    """(band, fref, vc) at both ends of each band's reach inside 250 to 500 MHz."""
+    points = []
+    for band in range(8):
+        slow, fast = 1e12 / tables.line_delay_ps(corner.line, band, 0.4, corner.temp), \
+            1e12 / tables.line_delay_ps(corner.line, band, 1.4, corner.temp)
+        low, high = max(slow, FREQ_RANGE[0]), min(fast, FREQ_RANGE[1])
+        if low > high:
+            continue
+        for fref in (low, high):
+            vc = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / fref)
+            if vc is not None:
+                points.append((band, fref, vc))
+    return points
+
+
+def by_current(parameters, name, current_ua):
+    """A detector parameter at this pulse current, as dll_analog's by_current gives it."""
+    high, low = parameters["RAMP_HIGH_UA"][0], parameters["RAMP_LOW_UA"][0]
+    x = min(1.0, max(0.0, (current_ua - low) / (high - low)))
+    return parameters[f"{name}_LOW"][0] + (parameters[f"{name}_HIGH"][0] - parameters[f"{name}_LOW"][0]) * x
+
+
+def loop_gain(corner, band, vc, boost):
+    """Per-cycle loop gain of the model's linear part: line gain times the mean pulse current over C."""
+    parameters = corner.parameters()
+    suffix = "_boost" if boost else ""
+    up = blocks.pump_at(corner.pump, "main_up" + suffix, band, vc)
+    dn = blocks.pump_at(corner.pump, "main_dn" + suffix, band, vc)
+    mean = 0.5 * (up + dn)
+    current = 0.5 * (up * by_current(parameters, "PULSE_UP_GAIN", mean) + dn * by_current(parameters, "PULSE_DN_GAIN", mean))
+    slope = (tables.line_delay_ps(corner.line, band, vc - 0.002, corner.temp) -
+             tables.line_delay_ps(corner.line, band, vc + 0.002, corner.temp)) / 0.004
+    return slope * current * 1e-3 / corner.loop_cap_ff
+
+
+def check_point(corner, points):
+    """The point with the highest unboosted loop gain, where the step settles soonest."""
+    return max(points, key=lambda point: loop_gain(corner, point[0], point[2], False))
+
+
+def bandwidth_jobs(built, corner, points):
+    """Boosted runs held at each point, for the size of the sampler's dither, and one unboosted step
+    at the first point, to check the linear bandwidth against the model's own step response."""
+    jobs = []
+    for band, fref, vc in points:
+        jobs.append((("dither", band, fref), built["loop_bench"],
+                     dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=1,
+                          release_cycle=5, cycles=BANDWIDTH_CYCLES)))
+    band, fref, vc = check_point(corner, points)
+    jobs.append((("step", band, fref), built["loop_bench"],
+                 dict(fref=f"{fref:.6g}", temp=f"{corner.temp:g}", band=band, vc_start=f"{vc:.6f}", boost=0,
+                      release_cycle=5, step_cycle=BANDWIDTH_STEP_CYCLE, step_ps=BANDWIDTH_STEP_PS,
+                      cycles=BANDWIDTH_CYCLES)))
+    return jobs
+
+
+def judge_bandwidth(corner, points, results):
+    """Worst boosted linear bandwidth over the points, and the check on the model's step response.
+    The largest error in each boosted run held at its point goes to the log."""
+    worst = 0.0
+    for band, fref, vc in points:
+        name = f"band {band} at {fref / 1e6:.1f} MHz, vc {vc:.3f} V"
+        gain = loop_gain(corner, band, vc, True)
+        fraction = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
+        result = results[("dither", band, fref)]
+        if isinstance(result, Exception):
+            raise run.ModelError(f"dither run {name}: {result}")
+        held = result.error_ps[result.cycle > BANDWIDTH_CYCLES / 2]
+        if len(held) < 20:
+            raise metrics.MetricError(f"dither run {name}: too few edges")
+        peak = float(np.max(np.abs(held)))
+        log(f"{name}: boosted bandwidth {fraction:.4f} of the reference, largest error held boosted {peak:.1f} ps")
+        worst = max(worst, fraction)
+
+    band, fref, vc = check_point(corner, points)
+    result = results[("step", band, fref)]
+    if isinstance(result, Exception):
+        raise run.ModelError(f"step run at band {band}: {result}")
+    simulated = step_fraction(result.cycle, result.error_ps, BANDWIDTH_STEP_CYCLE, BANDWIDTH_STEP_PS)
+    gain = loop_gain(corner, band, vc, False)
+    linear = metrics.bandwidth_fraction(1.0 - gain) if gain > 0.0 else 0.0
+    log(f"check at band {band}, {fref / 1e6:.1f} MHz without boost: linear {linear:.4f}, "
+        f"model step response {simulated:.4f} of the reference")
+    return worst, simulated
+
+
+def step_fraction(cycles, errors, step_cycle, step_ps):
+    """Bandwidth fraction from a per-cycle record with a reference step after step_cycle."""
+    cycles, errors = np.asarray(cycles), np.asarray(errors)
+    before = errors[(cycles > step_cycle - 10) & (cycles <= step_cycle)]
+    if len(before) < 5:
+        raise metrics.MetricError("fewer than five edges in the ten cycles before the step")
+    return metrics.step_bandwidth(errors[cycles > step_cycle], float(np.mean(before)), step_ps)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60.0
+
+
+def source_text(bench, name="model"):
+    """Which run made the tables: corner, supply, temperature and the commit of the project."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=30)
+        commit = done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "an unknown commit"
+    except (OSError, subprocess.TimeoutExpired):
+        commit = "an unknown commit"
+    return (f"the {name} bench (signoff sim signoff/dll.toml {name} --corner {bench.corner}) at {bench.vdd:g} V and "
+            f"{bench.temp:g} C, commit {commit}")
+
+
+def model_figures(bench, corner):
+    """Tables for the relock bands at the other temperatures, then every run of the model."""
+    source = source_text(bench)
+    first = run.build(bench.folder / "model_t0", corner.include(source))
+    cases = relock_plan(corner, first)
+    others = [corner.temp + step for step in (-TEMP_STEP, TEMP_STEP)
+              if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
+    bands = sorted({band for _, band, _ in cases if band is not None})
+    line = dict(corner.line)
+    if bands and others:
+        rows = line_table.measure(bench, others, bands=bands, name="line_others")
+        line |= line_rows_to_table(rows)
+    text = corner.include(source, line)
+    (bench.folder / "dll_tables.svh").write_text(text)
+    built = run.build(bench.folder / "model", text)
+
+    points = bandwidth_points(corner)
+    results = run_many(cold_jobs(built, corner.temp) + relock_jobs(built, corner, cases) +
+                       bandwidth_jobs(built, corner, points))
+    for key, value in sorted(results.items(), key=str):
+        if not isinstance(value, Exception) and value.assertions:
+            log(f"run {key}: {len(value.assertions)} assertions, first: {value.assertions[0]}")
+    cold = {key: value for key, value in results.items() if key[0] == "cold"}
+    relock = {key: value for key, value in results.items() if key[0] == "relock"}
+    cold_cycles, false_locks, failed = judge_cold(cold)
+    bandwidth, check = judge_bandwidth(corner, points, results)
+    return [
+        ("relock_cycles", judge_relock(relock, cases)),
+        ("cold_start_cycles", cold_cycles),
+        ("false_locks", false_locks),
+        ("bandwidth_fraction", bandwidth),
+        ("step_bandwidth_fraction", check),
+        ("unlocked_starts", len(failed)),
+        ("assertions", sum(len(value.assertions) for value in results.values() if not isinstance(value, Exception))),
+    ]
+
+
+def print_figures(figures):
+    for name, value in figures:
+        value = float(value)
+        if not math.isfinite(value):
+            raise MeasError(f"{name} is not finite")
+        print(f"{name} = {int(value) if value.is_integer() else f'{value:.6g}'}", flush=True)
+
+
+def describe(corner):
+    parameters = corner.parameters()
+    for name, (value, note) in parameters.items():
+        log(f"{name} = {value:.6g} ({note})")
+    for (band, vc), fit in zip(blocks.RAMP_POINTS, corner.detector):
+        late = blocks.pump_at(corner.pump, "late", band, vc)
+        early = blocks.pump_at(corner.pump, "early", band, vc)
+        log(f"band {band}, vc {vc} V: static up {fit['static_up_ua']:.2f} uA, down {fit['static_dn_ua']:.2f} uA, "
+            f"idle {late:+.3f} uA when late and {early:+.3f} uA when early; ramp threshold "
+            f"{fit['threshold_ps']:+.2f} ps, t0 {fit['t0_ps']:.1f} ps, step at the threshold less the static "
+            f"decision currents {fit['extra_residual_fc']:+.3f} fC")
+
+
+def main_model():
+    try:
+        bench = Bench()
+        corner = measure_blocks(bench)
+        describe(corner)
+        figures = model_figures(bench, corner)
+        figures.append(("cpu_minutes", cpu_minutes()))
+        print_figures(figures)
+    except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,471 @@
+// Real-number model of dll_core, with the tables of one corner from dll_tables.svh.
+// Every reference edge launches its rising and falling edges down the line with the delay that the
+// tables give for the band, vc and temperature at launch. The pulse generator, samplers, pump, DAC,
+// comparator, divider and reference monitor act on those edges as the circuits do, and vc moves by
+// the pump charge on the loop capacitor.
+`timescale 1ps / 1fs
+
+module dll_analog (
+    // environment
+    input  real        fref,          // Hz, 0 stops the reference
+    input  real        duty,          // high time over period of the reference
+    input  logic       ref_on,
+    input  real        temp_c,
+    input  real        ref_shift_ps,  // a change moves the following reference edges by that much
+
+    // from dll_ctrl
+    input  logic [2:0] band,
+    input  logic [5:0] dac_code,
+    input  logic       preset,
+    input  logic       cp_en,
+    input  logic       cp_boost,
+    input  logic       pdn,
+    input  logic       cmp_strobe,
+
+    // to dll_ctrl
+    output logic       clk_div,
+    output logic       pd_late,
+    output logic       coarse_q,
+    output logic       coarse9_q,
+    output logic       cmp_out,
+    output logic       ref_lost
+);
+    `include "dll_tables.svh"
+
+    // Observed by the benches. vc may be forced, as a test fixture would.
+    real    vc;
+    real    delay_ns;
+    real    period_ns;
+    real    error_ps;
+    integer cycle;
+    integer assertion_failures;
+
+    // Hermite curves through the table points, with Fritsch-Carlson slopes so that a falling table
+    // stays falling between its points.
+    real line_slope [0:LINE_TEMPS-1][0:7][0:LINE_LEVELS-1];
+
+    function automatic real end_slope(input real h0, input real h1, input real d0, input real d1);
+        real s;
+        s = ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+        if (s * d0 <= 0.0)
+            return 0.0;
+        if (d0 * d1 <= 0.0 && s * s > 9.0 * d0 * d0)
+            return 3.0 * d0;
+        return s;
+    endfunction
+
+    task automatic prepare_line();
+        real h [0:LINE_LEVELS-2];
+        real d [0:LINE_LEVELS-2];
+        for (int t = 0; t < LINE_TEMPS; t++)
+            for (int b = 0; b < 8; b++) begin
+                if (!line_known[t][b])
+                    continue;
+                for (int k = 0; k < LINE_LEVELS - 1; k++) begin
+                    h[k] = line_vc[k + 1] - line_vc[k];
+                    d[k] = ($ln(line_ps[t][b][k + 1]) - $ln(line_ps[t][b][k])) / h[k];
+                end
+                for (int k = 1; k < LINE_LEVELS - 1; k++)
+                    if (d[k - 1] * d[k] <= 0.0)
+                        line_slope[t][b][k] = 0.0;
+                    else
+                        line_slope[t][b][k] = (3.0 * h[k - 1] + 3.0 * h[k]) /
+                            ((2.0 * h[k] + h[k - 1]) / d[k - 1] + (h[k] + 2.0 * h[k - 1]) / d[k]);
+                line_slope[t][b][0] = end_slope(h[0], h[1], d[0], d[1]);
+                line_slope[t][b][LINE_LEVELS - 1] =
+                    end_slope(h[LINE_LEVELS - 2], h[LINE_LEVELS - 3], d[LINE_LEVELS - 2], d[LINE_LEVELS - 3]);
+            end
+    endtask
+
+    // ln of the delay at one table temperature, straight past the ends of the vc range
+    function automatic real ln_delay_at(input int t, input int b, input real v);
+        int k;
+        real h, x, y0, y1;
+        if (v <= line_vc[0])
+            return $ln(line_ps[t][b][0]) + line_slope[t][b][0] * (v - line_vc[0]);
+        if (v >= line_vc[LINE_LEVELS - 1])
+            return $ln(line_ps[t][b][LINE_LEVELS - 1]) +
+                   line_slope[t][b][LINE_LEVELS - 1] * (v - line_vc[LINE_LEVELS - 1]);
+        k = 0;
+        while (line_vc[k + 1] < v)
+            k++;
+        h = line_vc[k + 1] - line_vc[k];
+        x = (v - line_vc[k]) / h;
+        y0 = $ln(line_ps[t][b][k]);
+        y1 = $ln(line_ps[t][b][k + 1]);
+        return (2.0 * x * x * x - 3.0 * x * x + 1.0) * y0 + (x * x * x - 2.0 * x * x + x) * h * line_slope[t][b][k] +
+               (-2.0 * x * x * x + 3.0 * x * x) * y1 + (x * x * x - x * x) * h * line_slope[t][b][k + 1];
+    endfunction
+
+    // Line delay in ps, linear in temperature between the table temperatures measured on this band.
+    function automatic real line_delay_ps(input int b, input real v, input real temp);
+        int below, above;
+        real weight;
+        below = -1;
+        above = -1;
+        for (int t = 0; t < LINE_TEMPS; t++)
+            if (line_known[t][b]) begin
+                if (line_temp[t] <= temp + 1e-6 && (below < 0 || line_temp[t] > line_temp[below]))
+                    below = t;
+                if (line_temp[t] >= temp - 1e-6 && (above < 0 || line_temp[t] < line_temp[above]))
+                    above = t;
+            end
+        if (below < 0 || above < 0) begin
+            flag($sformatf("band %0d has no line table around %.1f C", b, temp));
+            below = (below < 0) ? above : below;
+            above = (above < 0) ? below : above;
+            if (below < 0)
+                return 1.0e6;
+        end
+        if (below == above)
+            return $exp(ln_delay_at(below, b, v));
+        weight = (temp - line_temp[below]) / (line_temp[above] - line_temp[below]);
+        return $exp((1.0 - weight) * ln_delay_at(below, b, v) + weight * ln_delay_at(above, b, v));
+    endfunction
+
+    // linear in vc over the pump table, held at its ends
+    function automatic real pump_at(input int kind, input int b, input real v);
+        int k;
+        real x;
+        if (v <= pump_vc[0])
+            return pump_ua[kind][b][0];
+        if (v >= pump_vc[PUMP_LEVELS - 1])
+            return pump_ua[kind][b][PUMP_LEVELS - 1];
+        k = 0;
+        while (pump_vc[k + 1] < v)
+            k++;
+        x = (v - pump_vc[k]) / (pump_vc[k + 1] - pump_vc[k]);
+        return (1.0 - x) * pump_ua[kind][b][k] + x * pump_ua[kind][b][k + 1];
+    endfunction
+
+    // assertions
+    function automatic void flag(input string what);
+        assertion_failures++;
+        $display("model assertion at %.3f ns: %s", $realtime / 1000.0, what);
+    endfunction
+
+    // reference, receiver and replica buffer
+    logic ref_clk;
+    logic ref_buf;
+    logic awake;
+    real  last_rise_ps;
+    real  shift_done_ps;
+    real  last_buf_ps;
+    real  pending_phase_ps;
+    event compared;
+
+    // line taps, each an edge delayed by its share of the delay at launch
+    logic phase9;
+    logic phase11;
+    logic phase15;
+    real  phase15_change_ps;
+
+    // pulse generator and pump
+    logic       pulse_reset;
+    logic       up;
+    logic       dn;
+    real        last_update_ps;
+    logic       held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn;
+    logic [2:0] held_band;
+    logic [5:0] held_code;
+
+    // divider
+    integer div_count;
+
+    // guards
+    integer long_cycles;
+    logic   vc_outside;
+
+    initial begin
+        assertion_failures = 0;
+        load_tables();
+        prepare_line();
+        vc = 0.0;
+        delay_ns = 0.0;
+        period_ns = 0.0;
+        error_ps = 0.0;
+        cycle = 0;
+        long_cycles = 0;
+        vc_outside = 1'b0;
+        ref_clk = 1'b0;
+        ref_buf = 1'b0;
+        awake = 1'b0;
+        phase9 = 1'b0;
+        phase11 = 1'b0;
+        phase15 = 1'b0;
+        phase15_change_ps = -1.0e12;
+        pulse_reset = 1'b0;
+        {held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn} = 7'b0000001;
+        held_band = 3'd0;
+        held_code = 6'd0;
+        last_rise_ps = -1.0e12;
+        shift_done_ps = 0.0;
+        last_buf_ps = -1.0e12;
+        pending_phase_ps = -1.0e12;
+        last_update_ps = 0.0;
+        clk_div = 1'b0;
+        pd_late = 1'b0;
+        coarse_q = 1'b0;
+        coarse9_q = 1'b0;
+        cmp_out = 1'b0;
+        ref_lost = 1'b0;
+        if (!$value$plusargs("div_phase=%d", div_count))
+            div_count = 0;
+        div_count = div_count % 8;
+    end
+
+    // vc on the loop capacitor, brought up to now
+    // The pump current and the preset are constant between the events that call this, so each call
+    // integrates with the inputs as they were since the last call and then takes the new ones.
+    // A quantity measured at the detector ramps' high and low pump currents, straight in the current
+    // between them and held beyond.
+    function automatic real by_current(input real at_high, input real at_low, input real current_ua);
+        real x;
+        x = (current_ua - RAMP_LOW_UA) / (RAMP_HIGH_UA - RAMP_LOW_UA);
+        x = (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
+        return at_low + (at_high - at_low) * x;
+    endfunction
+
+    function automatic real pulse_current(input int b, input int boost);
+        return 0.5 * (pump_at(PUMP_MAIN_UP + boost, b, vc) + pump_at(PUMP_MAIN_DN + boost, b, vc));
+    endfunction
+
+    task automatic update_vc();
+        real dt, current_ua, level, pulse_ua;
+        int boost;
+        dt = $realtime - last_update_ps;
+        last_update_ps = $realtime;
+        if (dt > 0.0) begin
+            boost = held_boost ? 2 : 0;
+            if (held_en && !held_pdn) begin
+                current_ua = pump_at((held_late ? PUMP_LATE : PUMP_EARLY) + boost, held_band, vc);
+                pulse_ua = pulse_current(held_band, boost);
+                if (held_up)
+                    current_ua += pump_at(PUMP_MAIN_UP + boost, held_band, vc) *
+                                  by_current(PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_LOW, pulse_ua);
+                if (held_dn)
+                    current_ua -= pump_at(PUMP_MAIN_DN + boost, held_band, vc) *
+                                  by_current(PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_LOW, pulse_ua);
+            end else begin
+                current_ua = pump_at(PUMP_OFF, held_band, vc);
+            end
+            vc += current_ua * dt / LOOP_CAP_FF * 1.0e-3;
+            if (held_preset) begin
+                level = dac_level_v[held_code];
+                vc = level + (vc - level) * $exp(-dt / (PRESET_OHM * LOOP_CAP_FF * 1.0e-3));
+            end
+        end
+        held_up = up;
+        held_dn = dn;
+        held_late = (pd_late === 1'b1);
+        held_en = (cp_en === 1'b1);
+        held_boost = (cp_boost === 1'b1);
+        held_preset = (preset === 1'b1);
+        held_pdn = (pdn !== 1'b0);
+        held_band = (^band === 1'bx) ? 3'd0 : band;
+        held_code = (^dac_code === 1'bx) ? 6'd0 : dac_code;
+    endtask
+
+    always @(up or dn or pd_late or cp_en or cp_boost or preset or pdn or band or dac_code)
+        update_vc();
+
+    // Both may change in one time step, so the check waits a femtosecond for the other.
+    always @(posedge preset or posedge cp_en) begin
+        #0.001;
+        if (preset === 1'b1 && cp_en === 1'b1)
+            flag("pump enabled during a preset");
+    end
+
+    // reference edges
+    // The next rising edge is placed after the falling one, so a shift set while the reference is
+    // high moves the very next edge.
+    always begin
+        real period, target;
+        if (!ref_on || fref <= 0.0) begin
+            #1000.0;
+            if ($realtime - last_rise_ps > REF_LOST_PS)
+                ref_lost = 1'b1;
+            last_rise_ps = -1.0e12;
+        end else begin
+            period = 1.0e12 / fref;
+            target = (last_rise_ps < 0.0) ? $realtime : last_rise_ps + period + (ref_shift_ps - shift_done_ps);
+            shift_done_ps = ref_shift_ps;
+            if (target > $realtime)
+                #(target - $realtime);
+            last_rise_ps = $realtime;
+            period_ns = period / 1000.0;
+            cycle++;
+            ref_lost = 1'b0;
+            ref_clk = 1'b1;
+            #(duty * period);
+            ref_clk = 1'b0;
+        end
+    end
+
+    // divider, counting reference rising edges from its power-up state
+    always @(posedge ref_clk) begin
+        div_count = (div_count + 1) % 8;
+        if (div_count == 0)
+            clk_div <= #(DIVIDER_PS) 1'b1;
+        else if (div_count == 4)
+            clk_div <= #(DIVIDER_PS) 1'b0;
+    end
+
+    // line power: the line starts WAKE_PS after pdn falls and stops at once when it rises
+    // A pdn that is low from the start gives no event, so it is read once after time zero too.
+    always @(pdn)
+        if (pdn !== 1'b0)
+            awake = 1'b0;
+        else
+            awake <= #(WAKE_PS) 1'b1;
+
+    initial begin
+        #0.001;
+        if (pdn === 1'b0)
+            awake <= #(WAKE_PS) 1'b1;
+    end
+
+    // launch both edges of the reference into the line
+    // Each edge takes its delay from vc at the middle of its flight. The pump moves vc within a few
+    // hundred ps of a ref_buf edge, so the edge launched with it sees the new vc over most of the
+    // line, as the transistors do, and the loop has no whole cycle of delay.
+    task automatic fly(input logic level, input real launched, input real first_delay);
+        real delay;
+        #(BUFFER_PS + 0.5 * first_delay);
+        if (!awake || pdn)
+            return;
+        update_vc();
+        delay = line_delay_ps(band, vc, temp_c);
+        phase9 <= #(arrival(launched, delay * 10.0 / 16.0)) level;
+        phase11 <= #(arrival(launched, delay * 12.0 / 16.0)) level;
+        phase15 <= #(arrival(launched, delay)) level;
+        if (level)
+            delay_ns = delay / 1000.0;
+    endtask
+
+    function automatic real arrival(input real launched, input real delay);
+        real wait_ps;
+        wait_ps = launched + BUFFER_PS + delay - $realtime;
+        return (wait_ps > 0.0) ? wait_ps : 0.0;
+    endfunction
+
+    always @(ref_clk) begin
+        real launch_delay;
+        update_vc();
+        launch_delay = line_delay_ps(band, vc, temp_c);
+        if (awake && !pdn) begin
+            ref_buf <= #(BUFFER_PS) ref_clk;
+            fork
+                fly(ref_clk, $realtime, launch_delay);
+            join_none
+            if (ref_clk)
+                guard_cycle(launch_delay);
+        end else begin
+            ref_buf <= 1'b0;
+            phase9 <= 1'b0;
+            phase11 <= 1'b0;
+            phase15 <= 1'b0;
+        end
+    end
+
+    // guards, once an episode
+    // A pump running on a line delay past 1.5 periods heads for two periods. dll_ctrl needs some
+    // cycles to see a reference that jumped while locked, so only a run of LONG_PS of it counts.
+    task automatic guard_cycle(input real launch_delay);
+        if (cp_en === 1'b1 && launch_delay > 1.5e12 / fref) begin
+            long_cycles++;
+            if (long_cycles == LONG_CYCLES)
+                flag($sformatf("line delay %.3f ns for %0d cycles with the pump on, near two periods of %.3f ns",
+                               launch_delay / 1000.0, LONG_CYCLES, 1.0e9 / fref));
+        end else begin
+            long_cycles = 0;
+        end
+        if (cp_en === 1'b1 && (vc < line_vc[0] - 0.05 || vc > line_vc[LINE_LEVELS - 1] + 0.05)) begin
+            if (!vc_outside)
+                flag($sformatf("vc %.3f V with the pump on, outside the line table", vc));
+            vc_outside = 1'b1;
+        end else begin
+            vc_outside = 1'b0;
+        end
+    endtask
+
+    // phase error of each 360-degree edge against the nearest ref_buf edge
+    // A late edge is compared when it arrives, an early one when its ref_buf edge follows.
+    always @(posedge ref_buf) begin
+        last_buf_ps = $realtime;
+        if (pending_phase_ps > -1.0e11 && $realtime - pending_phase_ps <= 0.5e12 / fref) begin
+            error_ps = pending_phase_ps - $realtime;
+            -> compared;
+        end
+        pending_phase_ps = -1.0e12;
+    end
+
+    always @(posedge phase15)
+        if ($realtime - last_buf_ps <= 0.5e12 / fref) begin
+            error_ps = $realtime - last_buf_ps;
+            -> compared;
+        end else begin
+            pending_phase_ps = $realtime;
+        end
+
+    // detector sampler
+    // It decides on phase15 as it was SAMPLER_OFFSET_PS after the ref_buf edge, read back from its
+    // last edge when that instant is already past, and drives pd_late a clock-to-output later.
+    always @(phase15)
+        phase15_change_ps = $realtime;
+
+    always @(posedge ref_buf) begin
+        logic high;
+        real waited;
+        waited = 0.0;
+        if (SAMPLER_OFFSET_PS > 0.0) begin
+            #(SAMPLER_OFFSET_PS);
+            waited = SAMPLER_OFFSET_PS;
+        end
+        high = (phase15_change_ps > $realtime + SAMPLER_OFFSET_PS - waited) ? ~phase15 : phase15;
+        #(SAMPLER_PS - waited);
+        pd_late = ~high;
+    end
+
+    // coarse samplers
+    always @(posedge ref_buf) begin
+        coarse_q <= #(SAMPLER_PS) phase11;
+        coarse9_q <= #(SAMPLER_PS) phase9;
+    end
+
+    // pulse generator: reset t0 after both rising edges, held until both inputs are low
+    always @(ref_buf or phase15) begin
+        if (ref_buf && phase15 && !pulse_reset)
+            pulse_reset <= #(PULSE_T0_PS) 1'b1;
+        if (!ref_buf && !phase15)
+            pulse_reset <= 1'b0;
+    end
+
+    assign up = ref_buf & ~pulse_reset;
+    assign dn = phase15 & ~pulse_reset;
+
+    // charge left by the switches at the end of every pulse pair
+    always @(posedge pulse_reset) begin
+        update_vc();
+        if (cp_en && !pdn && !preset)
+            vc += by_current(OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_current(band, cp_boost ? 2 : 0)) /
+                  LOOP_CAP_FF;
+    end
+
+    // comparator, strobed by dll_ctrl, holding its result in the latch
+    always @(posedge cmp_strobe) begin
+        update_vc();
+        cmp_out <= #(COMPARATOR_PS) (vc > dac_level_v[dac_code] + COMPARATOR_OFFSET_V);
+    end
+
+    // out-of-order band search
+    logic [2:0] last_band;
+    always @(posedge preset)
+        last_band = band;
+    always @(band)
+        if (preset) begin
+            if (band != last_band + 3'd1 && band != 3'd0)
+                flag($sformatf("band search stepped from %0d to %0d", last_band, band));
+            last_band = band;
+        end
+endmodule

@@ -59,11 +59,11 @@ module dll_ctrl (
     localparam logic [3:0] REREAD_READ   = 4'd7;
     localparam logic [3:0] ACQUIRE_LAST  = 4'd7;
 
-    function automatic logic [5:0] reread_code(input logic [1:0] index);
+    function automatic logic [5:0] reread_code(input logic [1:0] index, input logic down);
         case (index)
-            2'd0:    return 6'd38;
-            2'd1:    return 6'd44;
-            default: return 6'd50;
+            2'd0:    return down ? 6'd24 : 6'd38;
+            2'd1:    return down ? 6'd22 : 6'd44;
+            default: return down ? 6'd20 : 6'd50;
         endcase
     endfunction
 
@@ -156,6 +156,7 @@ module dll_ctrl (
     logic [2:0] band_reg;
     logic       prev_short;
     logic [1:0] reread_index;
+    logic       reread_down;
     logic       seen_late;
     logic       seen_early;
     logic       skip_decision;
@@ -185,6 +186,7 @@ module dll_ctrl (
     // readings
     logic       reading_past;
     logic       reading_short;
+    logic       reading_long;
     logic [5:0] reading;
     logic       reading_in_range;
     logic [5:0] reading_step;
@@ -198,6 +200,7 @@ module dll_ctrl (
 
     assign reading_past  = pd_late_sync & coarse_sync;
     assign reading_short = ~pd_late_sync & coarse_sync;
+    assign reading_long  = ~coarse_sync & coarse9_sync;
 
     assign reading          = sar_code;
     assign reading_in_range = (reading >= CODE_LOW) && (reading <= CODE_HIGH);
@@ -243,6 +246,7 @@ module dll_ctrl (
         lock_reg     <= 1'b0;
         prev_short   <= 1'b0;
         reread_index <= 2'd0;
+        reread_down  <= 1'b0;
     endtask
 
     task automatic fail();
@@ -297,6 +301,7 @@ module dll_ctrl (
             band_reg         <= 3'd0;
             prev_short       <= 1'b0;
             reread_index     <= 2'd0;
+            reread_down      <= 1'b0;
             seen_late        <= 1'b0;
             seen_early       <= 1'b0;
             skip_decision    <= 1'b0;
@@ -361,16 +366,21 @@ module dll_ctrl (
                     STATE_SEARCH:
                         if (timer == SEARCH_READ) begin
                             timer <= 4'd0;
-                            if (reading_past) begin
-                                if (band_reg == 3'd0) begin
-                                    state        <= STATE_REREAD;
-                                    reread_index <= 2'd0;
-                                    dac_reg      <= reread_code(2'd0);
-                                end else if (prev_short) begin
+                            if (band_reg == 3'd0 && (reading_past || reading_long)) begin
+                                state        <= STATE_REREAD;
+                                reread_index <= 2'd0;
+                                reread_down  <= 1'b0;
+                                dac_reg      <= reread_code(2'd0, 1'b0);
+                            end else if (reading_past) begin
+                                if (prev_short)
                                     close_loop(4'd0, 1'b0);
-                                end else begin
+                                else
                                     fail();
-                                end
+                            end else if (band_reg == 3'd7 && reading_short) begin
+                                state        <= STATE_REREAD;
+                                reread_index <= 2'd0;
+                                reread_down  <= 1'b1;
+                                dac_reg      <= reread_code(2'd0, 1'b1);
                             end else if (band_reg == 3'd7 || (prev_short && !coarse_sync)) begin
                                 fail();
                             end else begin
@@ -381,15 +391,18 @@ module dll_ctrl (
                             timer <= timer + 4'd1;
                         end
 
-                    // band 0 past T at code 26, read again at 38, 44 and 50
+                    // Band 0 past T or beyond 4T/3 at code 26 is read again at codes 38, 44 and 50,
+                    // and band 7 short of T at codes 24, 22 and 20. The loop starts from the first
+                    // code that reads on the near side of T, so it starts inside the capture range.
                     STATE_REREAD:
                         if (timer == REREAD_READ) begin
                             timer <= 4'd0;
-                            if (reading_short) begin
+                            if (reread_down ? reading_past : reading_short) begin
                                 close_loop(4'd0, 1'b0);
-                            end else if (reading_past && reread_index != 2'd2) begin
+                            end else if ((reread_down ? reading_short : (reading_past || reading_long)) &&
+                                         reread_index != 2'd2) begin
                                 reread_index <= reread_index + 2'd1;
-                                dac_reg      <= reread_code(reread_index + 2'd1);
+                                dac_reg      <= reread_code(reread_index + 2'd1, reread_down);
                             end else begin
                                 fail();
                             end

@@ -21,11 +21,13 @@ def text(name):
 
 
 def test_counts_failed_checks_and_cases():
-    assert logic_run.bench_result(text("bench_two_failed.log")) == (3, 4)
+    failures, names = logic_run.bench_result(text("bench_two_failed.log"))
+    assert (failures, len(names)) == (3, 4)
 
 
 def test_clean_bench():
-    assert logic_run.bench_result(text("bench_clean.log")) == (0, 3)
+    failures, names = logic_run.bench_result(text("bench_clean.log"))
+    assert (failures, names) == (0, ["cold_start_250mhz", "cold_start_500mhz", "sar_every_code"])
 
 
 @pytest.mark.parametrize("name", [
@@ -67,7 +69,7 @@ def test_figure_printed_twice_fails():
 
 
 def copy_tree(destination):
-    for folder in ("rtl", "benches/logic"):
+    for folder in ("rtl", "benches/logic", "model", "tests/cases/model"):
         shutil.copytree(ROOT / folder, destination / folder)
 
 

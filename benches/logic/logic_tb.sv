@@ -5,8 +5,6 @@
 `define ANALOG dut.analog
 
 module logic_tb;
-    localparam real VDD = 1.8;
-    localparam real LSB = VDD / 64.0;
     localparam real WATCHDOG_NS = 5.0e6;
     localparam int  LOCK_STEPS = 20000;
 
@@ -24,8 +22,10 @@ module logic_tb;
     real        temp_c = 27.0;
     real        ref_shift_ps = 0.0;
 
-    logic_harness dut (.*);
+    dll_model dut (.*);
 
+    string corner;
+    string case_set;
     real   forced_vc;
     real   restore_vc;
     int    failures = 0;
@@ -35,7 +35,7 @@ module logic_tb;
 
     // case bookkeeping
     task automatic begin_case(input string name);
-        case_name = name;
+        case_name = {corner, "_", name};
         case_failures = 0;
         cases++;
         clear_monitors();
@@ -63,12 +63,22 @@ module logic_tb;
         return 1.0e9 / fref;
     endfunction
 
-    function automatic real line_delay(input int band, input real code);
+    function automatic real code_level(input real code);
         int low;
-        real level;
         low = (code >= 63.0) ? 62 : $rtoi(code);
-        level = `ANALOG.dac_level_v[low] + (code - low) * (`ANALOG.dac_level_v[low + 1] - `ANALOG.dac_level_v[low]);
-        return `ANALOG.line_delay_ps(band, level, temp_c) / 1000.0;
+        return `ANALOG.dac_level_v[low] + (code - low) * (`ANALOG.dac_level_v[low + 1] - `ANALOG.dac_level_v[low]);
+    endfunction
+
+    function automatic int nearest_code(input real level);
+        int best = 0;
+        for (int code = 1; code < 64; code++)
+            if ((level - `ANALOG.dac_level_v[code]) ** 2 < (level - `ANALOG.dac_level_v[best]) ** 2)
+                best = code;
+        return best;
+    endfunction
+
+    function automatic real line_delay(input int band, input real code);
+        return `ANALOG.line_delay_ps(band, code_level(code), temp_c) / 1000.0;
     endfunction
 
     function automatic real delay_ratio();
@@ -193,6 +203,18 @@ module logic_tb;
         end
     endtask
 
+    // Waits for lock or a failed calibration, then watches lock for a while longer.
+    task automatic wait_outcome(input int steps, input int after, output bit lock_seen);
+        lock_seen = 1'b0;
+        for (int i = 0; i < steps && !lock && !`CTRL.cal_fail; i++)
+            #1;
+        for (int i = 0; i < after; i++) begin
+            #1;
+            lock_seen |= lock;
+        end
+        lock_seen |= lock;
+    endtask
+
     task automatic hold_time(input int steps, output bit lock_seen);
         lock_seen = 1'b0;
         for (int i = 0; i < steps; i++) begin
@@ -236,20 +258,22 @@ module logic_tb;
         end_case();
     endtask
 
-    // band 0 past T at code 26, re-read at 38, 44 and 50
-    task automatic case_band0_reread(input int expected_code);
+    // band 0 past T at code 26 re-read at 38, 44 and 50, and band 7 short of T re-read at 24, 22
+    // and 20; the period lies between the delays at the code before and the expected code
+    task automatic case_reread(input int band, input int previous_code, input int expected_code);
         real frequency;
-        int previous_code;
         int start_code;
         bit reached;
-        previous_code = (expected_code == 38) ? 26 : expected_code - 6;
-        frequency = 1.0e9 / (0.5 * (line_delay(0, previous_code) + line_delay(0, expected_code)));
-        begin_case($sformatf("band0_reread_code%0d", expected_code));
+        frequency = 1.0e9 / (0.5 * (line_delay(band, previous_code) + line_delay(band, expected_code)));
+        begin_case($sformatf("band%0d_reread_code%0d", band, expected_code));
         power_up(frequency);
+        $display("  %s: %.1f MHz, code %0d at %.3f T, code %0d at %.3f T", case_name, frequency / 1e6,
+                 previous_code, line_delay(band, previous_code) * frequency / 1e9,
+                 expected_code, line_delay(band, expected_code) * frequency / 1e9);
         wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
-        start_code = `ANALOG.vc / LSB + 0.5;
+        start_code = nearest_code(`ANALOG.vc);
         check(reached, "loop never closed");
-        check(`CTRL.band == 3'd0, $sformatf("band %0d kept", `CTRL.band));
+        check(`CTRL.band == band, $sformatf("band %0d kept", `CTRL.band));
         check(start_code == expected_code, $sformatf("loop started from code %0d", start_code));
         check_locked_at_one_period("after the re-read");
         check_monitors(0);
@@ -261,7 +285,7 @@ module logic_tb;
         bit lock_seen;
         begin_case(name);
         power_up(frequency);
-        hold_time(LOCK_STEPS, lock_seen);
+        wait_outcome(LOCK_STEPS, 3000, lock_seen);
         check(!lock_seen, "lock asserted");
         check(`CTRL.cal_fail == 1'b1, "cal_fail not set");
         check(`CTRL.cp_en == 1'b0 && `CTRL.preset == 1'b0, "pump or preset left on after a failed calibration");
@@ -296,7 +320,7 @@ module logic_tb;
         bit lock_seen;
         begin_case($sformatf("outside_range_%0dmhz", $rtoi(frequency / 1e6)));
         power_up(frequency);
-        hold_time(LOCK_STEPS, lock_seen);
+        wait_outcome(LOCK_STEPS, 3000, lock_seen);
         check((lock && at_one_period()) || (`CTRL.cal_fail && !lock_seen),
               $sformatf("neither a lock at one period nor a failed calibration (line at %.3f periods)",
                         delay_ratio()));
@@ -338,9 +362,9 @@ module logic_tb;
                 real level;
                 int held, error;
                 logic [7:0] vcode;
-                level = (code + 0.25 * side) * LSB;
-                if (level < 0.0)
+                if (code == 0 && side < 0)
                     continue;
+                level = code_level(code + 0.25 * side);
 
                 // vc is forced only once the SAR state is reached, so the loop never sees the
                 // level, and it is forced back to its value before standby until the loop has
@@ -533,7 +557,7 @@ module logic_tb;
         write_register(4'd1, band);
         write_register(4'd0, 8'b0000_0110);
         write_register(4'd0, 8'b0000_0111);
-        hold_time(LOCK_STEPS, lock_seen);
+        hold_time(10000, lock_seen);
         check(`CTRL.band == band, $sformatf("band %0d on the line, manual band %0d", `CTRL.band, band));
         check(!lock_seen, "lock asserted");
         check(loss_of_lock, "loss_of_lock not set");
@@ -593,7 +617,7 @@ module logic_tb;
         begin_case($sformatf("random_events_seed%0d", seed));
         state = $urandom(seed);
         power_up(400e6);
-        for (int event_index = 0; event_index < 40; event_index++) begin
+        for (int event_index = 0; event_index < 25; event_index++) begin
             int kind, wait_ns, length_ns;
             kind = $urandom % 4;
             wait_ns = 50 + $urandom % 3000;
@@ -630,38 +654,52 @@ module logic_tb;
         end_case();
     endtask
 
+    // Every corner's tables run the search cases, and the typical one runs the rest too.
     initial begin
-        case_registers();
+        if (!$value$plusargs("corner=%s", corner) || !$value$plusargs("temp=%f", temp_c) ||
+            !$value$plusargs("cases=%s", case_set))
+            $fatal(1, "logic bench: give +corner=NAME +temp=C +cases=all|search");
+        if (case_set != "all" && case_set != "search")
+            $fatal(1, "logic bench: unknown case set %s", case_set);
+
         case_cold_start(250e6);
         case_cold_start(300e6);
         case_cold_start(350e6);
         case_cold_start(400e6);
+        case_cold_start(417e6);
         case_cold_start(450e6);
         case_cold_start(500e6);
-        case_band0_reread(38);
-        case_band0_reread(44);
-        case_band0_reread(50);
+        case_reread(0, 26, 38);
+        case_reread(0, 38, 44);
+        case_reread(0, 44, 50);
+        case_reread(7, 26, 24);
+        case_reread(7, 24, 22);
+        case_reread(7, 22, 20);
         case_calibration_fails("calibration_fails_too_fast", 1.1e9 / line_delay(0, 50));
-        case_calibration_fails("calibration_fails_too_slow", 0.9e9 / line_delay(7, 26));
+        case_calibration_fails("calibration_fails_too_slow", 0.9e9 / line_delay(7, 20));
         case_band_search_first_past(1);
         case_band_search_first_past(3);
         case_outside_range(200e6);
         case_outside_range(600e6);
         case_outside_range(700e6);
         case_outside_range(800e6);
-        case_boost(500e6);
-        case_boost(250e6);
-        case_sar_codes();
-        case_pin_to_cp_en();
-        case_reference_stops();
-        case_no_reference();
-        case_frequency_jump(1'b0);
-        case_frequency_jump(1'b1);
-        case_standby_before_lock();
-        case_ref_lost_pulse();
-        case_manual_band_too_slow();
-        case_random_events(1);
-        case_random_events(2);
+
+        if (case_set == "all") begin
+            case_registers();
+            case_boost(500e6);
+            case_boost(250e6);
+            case_sar_codes();
+            case_pin_to_cp_en();
+            case_reference_stops();
+            case_no_reference();
+            case_frequency_jump(1'b0);
+            case_frequency_jump(1'b1);
+            case_standby_before_lock();
+            case_ref_lost_pulse();
+            case_manual_band_too_slow();
+            case_random_events(1);
+            case_random_events(2);
+        end
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -10,9 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 
 RTL = ["rtl/dll_sync.sv", "rtl/dll_sar.sv", "rtl/dll_ctrl.sv"]
-BENCH = ["benches/logic/logic_tb.sv", "benches/logic/logic_stub.sv"]
-BENCH_INCLUDES = []
+MODEL = ["model/dll_analog.sv", "model/dll_model.sv"]
+BENCH = ["benches/logic/logic_tb.sv"]
 RESET = ["benches/logic/reset_tb.sv"]
+
+# The model's tables of each corner, at the corner's temperature. The typical corner runs every
+# case, the others the search cases.
+CORNERS = [("tt", 27.0, "all"), ("ss", 125.0, "search"), ("ff", -40.0, "search")]
+TABLES = "tests/cases/model/{corner}/dll_tables.svh"
 RESET_SETTINGS = 3
 RESET_SAMPLES = 3
 
@@ -38,7 +43,7 @@ def figures(text):
 
 
 def bench_result(text):
-    """Failed checks and cases run, from the self-checking bench's log."""
+    """Failed checks and the names of the cases run, from one run of the self-checking bench."""
     values = figures(text)
     for name in ("failures", "cases"):
         if name not in values:
@@ -58,7 +63,15 @@ def bench_result(text):
     failed = sum(1 for _, outcome in outcomes if outcome == "fail")
     if values["failures"] < failed or (failed == 0) != (values["failures"] == 0):
         raise BenchError(f"{failed} failed cases but failures = {values['failures']}")
-    return values["failures"], values["cases"]
+    return values["failures"], names
+
+
+def combined(results):
+    """Failed checks and cases over several runs, whose case names must all differ."""
+    names = [name for _, run_names in results for name in run_names]
+    if not results or len(set(names)) != len(names):
+        raise BenchError("no bench runs, or a case name appears in two runs")
+    return sum(failures for failures, _ in results), len(names)
 
 
 def reset_result(texts):
@@ -101,7 +114,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     try:
-        for path in RTL + BENCH + RESET + BENCH_INCLUDES:
+        tables = [TABLES.format(corner=corner) for corner, _, _ in CORNERS]
+        for path in RTL + MODEL + BENCH + RESET + tables:
             if not (root / path).exists():
                 raise BenchError(f"missing {path}")
 
@@ -112,12 +126,18 @@ def main():
                                    out / f"reset_{setting}.log", root))
         unknowns = reset_result(reset_texts)
 
-        compile_bench(BENCH + RTL, BENCH_INCLUDES, out / "logic.vvp", out / "logic_build.log", root)
-        text = run(["vvp", "-n", str(out / "logic.vvp")], out / "logic.log", root)
-        for line in text.splitlines():
-            if line.startswith("case ") or line.startswith("  "):
-                print(line)
-        failures, cases = bench_result(text)
+        results = []
+        for corner, temp, cases in CORNERS:
+            include = str(Path(TABLES.format(corner=corner)).parent)
+            target = out / f"logic_{corner}.vvp"
+            compile_bench(BENCH + MODEL + RTL, [include], target, out / f"logic_{corner}_build.log", root)
+            text = run(["vvp", "-n", str(target), f"+corner={corner}", f"+temp={temp:g}", f"+cases={cases}"],
+                       out / f"logic_{corner}.log", root)
+            for line in text.splitlines():
+                if line.startswith("case ") or line.startswith("  "):
+                    print(line)
+            results.append(bench_result(text))
+        failures, cases = combined(results)
     except BenchError as error:
         sys.exit(f"logic: {error}")
 

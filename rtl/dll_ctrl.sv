@@ -54,9 +54,10 @@ module dll_ctrl (
     localparam logic [5:0] CODE_PRESET   = 6'd26;
     localparam logic [5:0] CODE_LOW      = 6'd12;
     localparam logic [5:0] CODE_HIGH     = 6'd53;
-    localparam logic [3:0] PRESET_LAST   = 4'd3;
+    localparam logic [3:0] PRESET_LAST   = 4'd1;
     localparam logic [3:0] SEARCH_READ   = 4'd3;
-    localparam logic [3:0] REREAD_READ   = 4'd7;
+    localparam logic [3:0] REREAD_UP     = 4'd7;
+    localparam logic [3:0] REREAD_DOWN   = 4'd3;
     localparam logic [3:0] ACQUIRE_LAST  = 4'd7;
 
     function automatic logic [5:0] reread_code(input logic [1:0] index, input logic down);
@@ -256,7 +257,7 @@ module dll_ctrl (
         preset_reg <= 1'b0;
     endtask
 
-    task automatic close_loop(input logic [3:0] start_count, input logic from_standby);
+    task automatic close_loop(input logic [3:0] start_count, input logic skip_first);
         state       <= STATE_ACQUIRE;
         timer       <= start_count;
         dac_reg     <= 6'd0;
@@ -267,7 +268,7 @@ module dll_ctrl (
         hold_state  <= 1'b0;
         seen_late     <= 1'b0;
         seen_early    <= 1'b0;
-        skip_decision <= from_standby;
+        skip_decision <= skip_first;
     endtask
 
     task automatic enter_standby();
@@ -352,7 +353,7 @@ module dll_ctrl (
                     STATE_PRESET:
                         if (timer == PRESET_LAST) begin
                             if (ctrl_manual) begin
-                                close_loop(4'd0, 1'b0);
+                                close_loop(4'd0, 1'b1);
                             end else begin
                                 state <= STATE_SEARCH;
                                 timer <= 4'd0;
@@ -395,7 +396,7 @@ module dll_ctrl (
                     // and band 7 short of T at codes 24, 22 and 20. The loop starts from the first
                     // code that reads on the near side of T, so it starts inside the capture range.
                     STATE_REREAD:
-                        if (timer == REREAD_READ) begin
+                        if (timer == (reread_down ? REREAD_DOWN : REREAD_UP)) begin
                             timer <= 4'd0;
                             if (reread_down ? reading_past : reading_short) begin
                                 close_loop(4'd0, 1'b0);
@@ -410,8 +411,9 @@ module dll_ctrl (
                             timer <= timer + 4'd1;
                         end
 
-                    // After standby the first decision used is the one sampled two cycles after
-                    // pdn fell, because the line and sampler may not be up before that.
+                    // After standby, and after the short PRESET of a manual band, the first
+                    // decision is skipped, so the first one used was sampled two cycles after pdn
+                    // fell. The line and sampler may not be up before that.
                     STATE_ACQUIRE: begin
                         skip_decision <= 1'b0;
                         seen_late     <= seen_late | (pd_late_sync & ~skip_decision);

@@ -26,6 +26,7 @@ module logic_tb;
 
     string corner;
     string case_set;
+    int    release_cycle;
     real   forced_vc;
     real   restore_vc;
     int    failures = 0;
@@ -69,14 +70,6 @@ module logic_tb;
         return `ANALOG.dac_level_v[low] + (code - low) * (`ANALOG.dac_level_v[low + 1] - `ANALOG.dac_level_v[low]);
     endfunction
 
-    function automatic int nearest_code(input real level);
-        int best = 0;
-        for (int code = 1; code < 64; code++)
-            if ((level - `ANALOG.dac_level_v[code]) ** 2 < (level - `ANALOG.dac_level_v[best]) ** 2)
-                best = code;
-        return best;
-    endfunction
-
     function automatic real line_delay(input int band, input real code);
         return `ANALOG.line_delay_ps(band, code_level(code), temp_c) / 1000.0;
     endfunction
@@ -96,11 +89,12 @@ module logic_tb;
     int  boost_violations;
     int  boosts;
     int  boost_cycles;
-    bit  boost_late, boost_early;
-    int  boost_both_at;
+    bit  late_possible, early_possible, late_sure, early_sure;
+    int  boost_sure_at;
     logic [1:0] pd_sync;
-    logic [1:0] pd_powered;
-    int  pdn_low_edges;
+    logic [1:0] pd_possible;
+    logic [1:0] pd_sure;
+    real pdn_fall_ns;
     bit  restarted;
 
     task automatic clear_monitors();
@@ -111,8 +105,15 @@ module logic_tb;
         restarted = 1'b0;
     endtask
 
-    always @(posedge `CTRL.pdn)
-        pdn_low_edges = 0;
+    always @(negedge `CTRL.pdn)
+        pdn_fall_ns = $realtime;
+
+    // code of the last preset before the pump takes over
+    int preset_code;
+
+    always @(posedge clk_div)
+        if (`CTRL.preset)
+            preset_code <= `CTRL.dac_code;
 
     always @(posedge clk_div) begin
         if (lock && !(delay_ratio() > 0.95 && delay_ratio() < 1.05)) begin
@@ -121,36 +122,35 @@ module logic_tb;
         end
 
         // Boost ends at the first cycle whose synchronised pd_late has shown both signs, or after
-        // eight cycles. The bench keeps its own two-flop copy of the synchroniser, and a decision
-        // counts once the line has been powered for two clk_div edges before it was taken.
+        // eight cycles. The bench keeps its own two-flop copy of the synchroniser. A decision taken
+        // two clk_div periods after pdn fell may be used, and one taken three periods after must be.
         if (`CTRL.cp_boost) begin
             if (boost_cycles == 0) begin
-                boost_late = 1'b0;
-                boost_early = 1'b0;
-                boost_both_at = -1;
+                {late_possible, early_possible, late_sure, early_sure} = '0;
+                boost_sure_at = -1;
             end
             boost_cycles++;
-            if (pd_powered[1]) begin
-                boost_late |= pd_sync[1];
-                boost_early |= !pd_sync[1];
-            end
-            if (boost_late && boost_early && boost_both_at < 0)
-                boost_both_at = boost_cycles;
+            late_possible |= pd_possible[1] && pd_sync[1];
+            early_possible |= pd_possible[1] && !pd_sync[1];
+            late_sure |= pd_sure[1] && pd_sync[1];
+            early_sure |= pd_sure[1] && !pd_sync[1];
+            if (late_sure && early_sure && boost_sure_at < 0)
+                boost_sure_at = boost_cycles;
         end else if (boost_cycles > 0) begin
             // A boost cut short by standby, a restart or a reset is not judged.
             boosts++;
             if (`CTRL.state == `CTRL.STATE_TRACK &&
-                (boost_cycles > 8 || (boost_both_at > 0 && boost_cycles > boost_both_at) ||
-                 (boost_cycles < 8 && boost_both_at < 0))) begin
+                (boost_cycles > 8 || (boost_sure_at > 0 && boost_cycles > boost_sure_at) ||
+                 (boost_cycles < 8 && !(late_possible && early_possible)))) begin
                 boost_violations++;
-                $display("  %s: boost of %0d cycles, both signs seen at cycle %0d", case_name,
-                         boost_cycles, boost_both_at);
+                $display("  %s: boost of %0d cycles, both signs certain at cycle %0d, possible %b", case_name,
+                         boost_cycles, boost_sure_at, late_possible && early_possible);
             end
             boost_cycles = 0;
         end
         pd_sync <= {pd_sync[0], `ANALOG.pd_late};
-        pd_powered <= {pd_powered[0], pdn_low_edges >= 2 && !`CTRL.pdn};
-        pdn_low_edges = `CTRL.pdn ? 0 : pdn_low_edges + 1;
+        pd_possible <= {pd_possible[0], !`CTRL.pdn && $realtime - pdn_fall_ns >= 16.0 * period_ns() - 1.0};
+        pd_sure <= {pd_sure[0], !`CTRL.pdn && $realtime - pdn_fall_ns >= 24.0 * period_ns()};
 
         if (`CTRL.state == `CTRL.STATE_PRESET)
             restarted = 1'b1;
@@ -166,6 +166,7 @@ module logic_tb;
         reg_write = 1'b0;
         #100;
         rst_n = 1'b1;
+        release_cycle = `ANALOG.cycle;
         repeat (3) @(posedge clk_div);
     endtask
 
@@ -249,8 +250,15 @@ module logic_tb;
 
     // L1: cold start
     task automatic case_cold_start(input real frequency);
+        bit reached;
+        int start_code;
         begin_case($sformatf("cold_start_%0dmhz", $rtoi(frequency / 1e6)));
         power_up(frequency);
+        wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
+        start_code = preset_code;
+        check(reached, "loop never closed");
+        $display("  %s: band %0d, loop closed from code %0d after %0d reference cycles", case_name,
+                 `CTRL.band, start_code, `ANALOG.cycle - release_cycle);
         check_locked_at_one_period("after reset");
         check(`CTRL.cal_fail == 1'b0, "cal_fail set");
         check(boosts == 1, $sformatf("%0d boosts in one cold start", boosts));
@@ -271,7 +279,7 @@ module logic_tb;
                  previous_code, line_delay(band, previous_code) * frequency / 1e9,
                  expected_code, line_delay(band, expected_code) * frequency / 1e9);
         wait_state(`CTRL.STATE_ACQUIRE, LOCK_STEPS, reached);
-        start_code = nearest_code(`ANALOG.vc);
+        start_code = preset_code;
         check(reached, "loop never closed");
         check(`CTRL.band == band, $sformatf("band %0d kept", `CTRL.band));
         check(start_code == expected_code, $sformatf("loop started from code %0d", start_code));
@@ -561,7 +569,8 @@ module logic_tb;
         check(`CTRL.band == band, $sformatf("band %0d on the line, manual band %0d", `CTRL.band, band));
         check(!lock_seen, "lock asserted");
         check(loss_of_lock, "loss_of_lock not set");
-        // vc runs above the model's line table here, which the model flags
+        // The pump takes the line to two periods or vc past the model's table here, and the
+        // model flags either.
         check_monitors(0, 1'b1);
         end_case();
     endtask

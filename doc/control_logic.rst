@@ -54,7 +54,7 @@ code   state         outputs
 0      OFF           pdn high, everything else idle; after reset and while enable is 0
 1      PRESET        preset on at code 26, band 0 (or the manual band)
 2      SEARCH        preset on at code 26, band stepping up from 0
-3      REREAD        preset on at code 38, 44 or 50, band 0
+3      REREAD        preset on at code 38, 44 or 50 (band 0) or 24, 22 or 20 (band 7)
 4      ACQUIRE       preset off, pump on with boost
 5      TRACK         pump on (off with CTRL.hold), SAR reading every 16 cycles
 6      FAIL          cal_fail set, pump and preset off, line powered
@@ -66,29 +66,41 @@ Cold start and band search
 --------------------------
 
 After reset the logic spends one cycle in OFF and then enters PRESET, which releases pdn and puts
-the DAC on vc at code 26 (0.73 V) with band 0. PRESET lasts four cycles, and then the search starts
-on band 0. Each band gets four cycles: the band is set on the first edge, the line settles for one
-cycle, the synchronisers take two, and the reading is taken on the fourth edge, which also sets the
-next band. So band k is read 8 + 4k cycles after PRESET begins, and the sample behind the reading was
-taken by the first synchroniser flop two full cycles after the band changed.
+the DAC on vc at code 26 (0.73 V at 1.8 V) with band 0. PRESET lasts two cycles, and then the search
+starts on band 0. Each band gets four cycles: the band is set on the first edge, the line settles
+for one cycle, the synchronisers take two, and the reading is taken on the fourth edge, which also
+sets the next band. So band k is read 6 + 4k cycles after PRESET begins, and the sample behind the
+reading was taken by the first synchroniser flop two full cycles after the band changed.
 
-A reading is "past T" when pd_late and coarse_q are both 1, "short of T" when pd_late is 0 and
-coarse_q is 1, and "none" when coarse_q is 0 (the line is below 2T/3 or beyond 4T/3). The search
+A reading is "past T" when pd_late and coarse_q are both 1 and "short of T" when pd_late is 0 and
+coarse_q is 1. With coarse_q at 0 the line is below 2T/3 or beyond 4T/3, and coarse9_q tells the two
+apart near band 0: it reads 1 for a line between 4T/3 and 1.6T ("long") and 0 below 2T/3. The search
 keeps the first band that reads past T, provided the band before it read short of T. It fails
 calibration when
 
-- a band reads past T after a band that read none,
-- a band reads none after a band that read short of T (a step of more than a third of a period), or
-- band 7 reads anything but past T (the reference is too slow).
+- a band reads past T after a band whose coarse_q read 0,
+- a band's coarse_q reads 0 after a band that read short of T (a step of more than a third of a
+  period), or
+- band 7 reads neither past nor short of T.
 
-Band 0 reading past T at code 26 means that the reference may still lie inside band 0's range. The
-search then stays on band 0 and reads again at codes 38, 44 and 50, eight cycles each because the DAC
-has a larger step to settle. The loop starts from the first of these codes that reads short of T.
-If all three read past T the reference is too fast, and any reading of none fails calibration.
+Two cases are read again at other codes with the band held, eight cycles a code upward and four
+downward, because the upward steps are larger for the DAC to settle:
 
-For example, a slow part at 417 MHz has band 0 at 2.45 ns at code 26 against a period of 2.40 ns, so
-band 0 reads past T. At code 38 it reads short of T, and the loop starts there and settles near code
-27 instead of failing calibration.
+- Band 0 past T or long at code 26 means that the reference may still lie inside band 0's range.
+  Band 0 is read at codes 38, 44 and 50, and the loop starts from the first of these that reads
+  short of T. A reading past T or long moves on to the next code, and anything else, or code 50
+  still past T, fails calibration (the reference is too fast).
+- Band 7 short of T at code 26 is read at codes 24, 22 and 20, and the loop starts from the first
+  that reads past T. A reading short of T moves on, and anything else, or code 20 still short,
+  fails calibration (the reference is too slow).
+
+Either way the loop starts from a reading on the near side of T, inside the sampler's capture range.
+For example, the model at ss and 125 C has band 0 at 3.00 ns at code 26. A 417 MHz reference
+(2.40 ns) reads past T there and short of T at code 38 (2.18 ns), so the loop starts from code 38.
+At 500 MHz band 0 reads long at code 26, past at 38 and 44, and short at 50, where the loop starts.
+At ff and -40 C band 7 is 3.81 ns at code 26, and a 250 MHz reference starts from code 24 (4.45 ns).
+The search reads at code 26 alone cannot place these two, because the band bank's budgets are set
+at 27 C.
 
 A failed calibration stops in FAIL with cal_fail set in STATUS and lock low. It is left by a restart
 (CTRL.enable written 0 and then 1), by a standby cycle or by the reference-lost latch, each of which
@@ -103,9 +115,10 @@ Acquisition
 When a band (or a re-read code) is kept, the preset opens and the pump starts with boost on the same
 edge. ACQUIRE watches the synchronised pd_late and ends boost on the first cycle that has seen both a
 late and an early decision, or after eight cycles, whichever comes first. The loop then stays in
-TRACK. After a standby exit the exit cycle counts as the first of the eight, and decisions sampled
-less than two clk_div cycles after pdn fell are not used, because the line needs about 20 ns to
-start and the sampler holds its value from before standby until then.
+TRACK. After a standby exit the exit cycle counts as the first of the eight. After a standby exit,
+and after the two-cycle PRESET of a manual band, the first decision in ACQUIRE is skipped, so no
+decision sampled less than two clk_div cycles after pdn fell is used. The line needs about 20 ns to
+start, and the sampler holds its value from before the power-down until then.
 
 Lock and loss of lock
 ---------------------
@@ -131,8 +144,9 @@ STATUS[1].
 
 This catches a reference that jumps from 250 to 500 MHz while the line sits at 4 ns: phase[9] reads
 0, lock drops within four cycles and the search runs again. A manual band whose shortest delay is
-still longer than T drives vc to the top of its range, so the readings leave codes 12 to 53 and lock
-stays low.
+still longer than T either drives vc to the top of its range, where the readings leave codes 12 to
+53, or settles near 2T, where phase[9] reads 0. Lock stays low and loss_of_lock is set either way,
+and nothing restarts.
 
 Reference-lost latch
 --------------------
@@ -224,9 +238,10 @@ Timing summary
 step                                           clk_div cycles
 =============================================  =================================
 rst_n release to PRESET                        3
-PRESET                                         4
+PRESET                                         2
 each band of the search                        4
-each re-read of band 0                         8
+each re-read of band 0 (codes 38, 44, 50)      8
+each re-read of band 7 (codes 24, 22, 20)      4
 boost                                          8 at most
 SAR conversion                                 7
 lock readings                                  every 16, four to lock
@@ -234,5 +249,113 @@ standby pin to pdn high (valid bit set)        17 at most
 standby pin low to cp_en                       2 at most
 =============================================  =================================
 
-The longest cold start keeps band 7: 3 + 4 + 8 x 4 cycles to ACQUIRE, 39 cycles or 312 reference
-cycles, plus up to 64 reference cycles of boost.
+The longest cold start that calibrates keeps band 7 from code 20: 3 + 2 + 8 x 4 + 3 x 4 cycles, 49
+cycles or 392 reference cycles to the start of boost. At ff and 250 MHz the first downward re-read
+already reads past T, and the loop closes 41 cycles (328 reference cycles) after reset release.
+
+Verification
+------------
+
+The self-checking bench (benches/logic/logic_tb.sv) closes its loops around dll_model, the
+real-number model of dll_core wired to the unchanged dll_ctrl, with the model's tables of each
+corner (tests/cases/model/CORNER/dll_tables.svh, written by model/tables.py). benches/logic/run.py
+builds it three times: with the tt tables at 27 C it runs every case, and with the ss tables at
+125 C and the ff tables at -40 C it runs the search cases. It also runs the reset test and prints
+failures, cases and reset_unknowns. `make logic` runs it through the sign-off command, and
+`make logic-synth` runs the synthesis check.
+
+Every case prints its name (with its corner in front) and pass or fail, and failures counts the
+failed checks. Three monitors run through every case and count as checks at its end: lock high
+while the model's line is more than 5 % off one period (allowed for eight clk_div cycles after each
+frequency step), a boost that breaks the end rule above, and the model's own assertions (two periods
+with the pump on, vc off its table, pump on during a preset, an out-of-order band search). The
+assertions are not counted in the manual-band case, which drives the line to 2T on purpose, or in a
+random run with a frequency step that the band cannot follow, where vc runs past the model's table
+before a reading leaves codes 12 to 53. Every wait is a fixed count of 1 ns steps, and a wait that
+ends without its event fails its check. A watchdog at 5 ms of simulated time stops the bench, which
+the runner reports as a failure.
+
+=================================  =====================================================================
+case                               what it shows
+=================================  =====================================================================
+cold_start_F                       L1: lock at one period from reset at 250, 300, 350, 400, 417, 450 and
+                                   500 MHz, one boost, no cal_fail (every corner)
+band0_reread_codeC                 band 0 re-read: the loop starts from code 38, 44 or 50 with the
+                                   period set between the delays at the code before and code C
+band7_reread_codeC                 band 7 re-read: the loop starts from code 24, 22 or 20 likewise
+calibration_fails_too_fast         10 % above the frequency of band 0 at code 50: cal_fail, no lock
+calibration_fails_too_slow         10 % below the frequency of band 7 at code 20: cal_fail, no lock
+band_search_first_past_bandK       R1: the first band past T (band 1 or 3) is kept; its delay is 1.24 T
+                                   or, where the band step is smaller, the period is 2 % above the band
+                                   before
+outside_range_F                    R5: at 200, 600, 700 and 800 MHz the loop locks at one period or
+                                   calibration fails, and lock is never high off one period
+registers                          reset values, read-back, unused addresses, STATUS clearing, hold
+                                   and enable (tt)
+boost_end_F                        R9: cold start and standby exit at 500 and 250 MHz under the boost
+                                   monitor (tt)
+sar_every_code                     R2: vc forced to every code plus and minus a quarter LSB of the
+                                   model's DAC levels on standby entry; held code within one LSB and
+                                   driven onto vc (tt)
+standby_pin_to_cp_en               R3: pin low to cp_en at eight phases of the reference within
+                                   clk_div, pdn released by the pin itself (tt)
+reference_stops_1us                R4: ref_lost drops lock at once, no lock during the gap, new search
+                                   and lock at one period afterwards (tt)
+no_reference_after_reset           R4: no reference at all, lock never high, loss_of_lock set (tt)
+frequency_jump_locked, _in_standby L2: 250 to 500 MHz while locked and during standby; new search and
+                                   lock at one period (tt)
+standby_before_lock                L3: standby during the search leaves the DAC parked and ends in a
+                                   cold start (tt)
+ref_lost_pulse                     L4: a ref_lost pulse that ends on the first returning edge still
+                                   starts a new search (tt)
+manual_band_too_slow               L5: the lowest band whose shortest delay exceeds T, set by hand;
+                                   lock stays low and loss_of_lock is set (tt)
+random_events_seedN                25 standby pulses, reference stops, frequency steps and restarts
+                                   from a fixed seed, then lock at one period (tt)
+=================================  =====================================================================
+
+The R1 case cannot place the first band at 1.24 T with the measured tables, because their band step
+is about 1.14 (band 1 over band 0 at code 26). It reaches 1.12 T at band 1 and 1.10 T at band 3,
+and the fault below shows that it still catches a search that reads a band too early.
+
+Results
+~~~~~~~
+
+From `python3 benches/logic/run.py` on the model (source: model, with the tables named above):
+77 cases, 0 failures, and reset_unknowns 0. The cold starts closed the loop as follows.
+
+=========  ===========================  ===========================  ===========================
+fref       tt, 27 C                     ss, 125 C                    ff, -40 C
+=========  ===========================  ===========================  ===========================
+250 MHz    band 5, code 26, 231 cycles  band 3, code 26, 167 cycles  band 7, code 24, 327 cycles
+300 MHz    band 4, code 26, 200 cycles  band 1, code 26, 104 cycles  band 6, code 26, 264 cycles
+350 MHz    band 2, code 26, 129 cycles  band 0, code 38, 129 cycles  band 5, code 26, 225 cycles
+400 MHz    band 1, code 26, 98 cycles   band 0, code 38, 130 cycles  band 4, code 26, 194 cycles
+417 MHz    band 1, code 26, 102 cycles  band 0, code 38, 134 cycles  band 4, code 26, 198 cycles
+450 MHz    band 0, code 38, 130 cycles  band 0, code 38, 130 cycles  band 3, code 26, 162 cycles
+500 MHz    band 0, code 38, 132 cycles  band 0, code 50, 260 cycles  band 2, code 26, 132 cycles
+=========  ===========================  ===========================  ===========================
+
+The cycles are reference cycles from reset release to the start of boost. The model bench's
+cold_start row measures the whole cold start to a phase error within 15 ps.
+
+Other figures of the same run: the SAR held every forced level within one code; pin to cp_en took
+1.999 clk_div cycles at worst. Outside the range, tt locked at one period at 200 and 600 MHz and
+failed calibration at 700 and 800 MHz, ss locked at 200 MHz and failed at 600 to 800 MHz, and the
+fast ff line locked at one period at all four. The band 0 re-read at code 50 sits on the flat top of
+band 0 at tt and ff, where codes 44 and 50 are only 0.3 to 0.4 % of a period either side of T.
+
+The reset test (benches/logic/reset_tb.sv) powers dll_ctrl up in three simulations of its own, with
+the inputs at 0, at 1, and at x on pd_late, coarse_q, coarse9_q, cmp_out, reg_addr and reg_wdata
+(reg_write, standby and ref_lost at 0). It counts unknown output bits in reset and 4 and 64 cycles
+after it: 0 of 9 samples.
+
+The fault logic_short_search_step (tests/faults/logic_short_search_step.patch) reads each band two
+cycles after setting it. In a copy with the patch applied the bench gave 20 failed checks in 16
+cases, among them the first-past-T cases at every corner.
+
+`make logic-synth` reads the RTL with read_slang and runs Yosys synth and check: 942 generic cells
+with 109 flops, no latch and no warning apart from ABC's note that a network is combinational.
+Verilator 5 lint with -Wall reports only that reg_wdata[7] is unused.
+
+The bench took 98 s of CPU for all three corners, and the faulted copy 147 s.

@@ -95,3 +95,14 @@ def test_missing_source_exits_without_figures(tmp_path):
     assert result.returncode != 0
     assert "missing rtl/dll_sar.sv" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_runs_add_up_and_names_stay_apart():
+    tt = logic_run.bench_result(text("bench_two_failed.log"))
+    other = (1, ["ss_cold_start_250mhz", "ss_cold_start_500mhz"])
+    assert logic_run.combined([tt, other]) == (4, 6)
+    assert logic_run.combined([other, tt]) == (4, 6)
+    with pytest.raises(logic_run.BenchError):
+        logic_run.combined([tt, tt])
+    with pytest.raises(logic_run.BenchError):
+        logic_run.combined([])

@@ -1,4 +1,4 @@
-// Self-checking bench of dll_ctrl with its loops closed around the analog core
+// Self-checking bench of dll_ctrl with its loops closed around the real-number model (dll_model)
 `timescale 1ns / 1ps
 
 `define CTRL   dut.ctrl

@@ -358,4 +358,5 @@ cases, among them the first-past-T cases at every corner.
 with 109 flops, no latch and no warning apart from ABC's note that a network is combinational.
 Verilator 5 lint with -Wall reports only that reg_wdata[7] is unused.
 
-The bench took 98 s of CPU for all three corners, and the faulted copy 147 s.
+The bench took 98 s and 117 s of CPU for all three corners in two runs of the same sources on a
+shared machine, 121 s through `make logic`, and the faulted copy 147 s.

@@ -77,3 +77,16 @@ model-tables:
 		mkdir -p tests/cases/model/$$corner; \
 		cp $(RUNS).model.$$corner/spec/model/$$corner/dll_tables.svh tests/cases/model/$$corner/ || exit 1; \
 	done
+
+.PHONY: logic logic-synth
+
+# logic bench and reset test (Icarus), and a Yosys synthesis check of the RTL
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic/sim
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/dll_sync.sv rtl/dll_sar.sv rtl/dll_ctrl.sv --top dll_ctrl; \
+		synth -top dll_ctrl; check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch; stat"
+	@if grep -i "warning:" build/logic/synth.log | grep -v "network is combinational"; then \
+		echo "logic-synth: warnings above"; exit 1; fi

@@ -4,6 +4,8 @@
 // with pump boost. In the loop it digitises vc every 16 cycles to declare and watch lock. Standby
 // digitises vc, holds it through the DAC while the line is powered down, and restarts from the held
 // code and band.
+`timescale 1ns / 1ps
+
 module dll_ctrl (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -52,16 +54,17 @@ module dll_ctrl (
     localparam logic [5:0] CODE_PRESET   = 6'd26;
     localparam logic [5:0] CODE_LOW      = 6'd12;
     localparam logic [5:0] CODE_HIGH     = 6'd53;
-    localparam logic [3:0] PRESET_LAST   = 4'd3;
+    localparam logic [3:0] PRESET_LAST   = 4'd1;
     localparam logic [3:0] SEARCH_READ   = 4'd3;
-    localparam logic [3:0] REREAD_READ   = 4'd7;
+    localparam logic [3:0] REREAD_UP     = 4'd7;
+    localparam logic [3:0] REREAD_DOWN   = 4'd3;
     localparam logic [3:0] ACQUIRE_LAST  = 4'd7;
 
-    function automatic logic [5:0] reread_code(input logic [1:0] index);
+    function automatic logic [5:0] reread_code(input logic [1:0] index, input logic down);
         case (index)
-            2'd0:    return 6'd38;
-            2'd1:    return 6'd44;
-            default: return 6'd50;
+            2'd0:    return down ? 6'd24 : 6'd38;
+            2'd1:    return down ? 6'd22 : 6'd44;
+            default: return down ? 6'd20 : 6'd50;
         endcase
     endfunction
 
@@ -154,8 +157,10 @@ module dll_ctrl (
     logic [2:0] band_reg;
     logic       prev_short;
     logic [1:0] reread_index;
+    logic       reread_down;
     logic       seen_late;
     logic       seen_early;
+    logic       skip_decision;
     logic       sar_started;
     logic       valid;
     logic [5:0] held_code;
@@ -182,6 +187,7 @@ module dll_ctrl (
     // readings
     logic       reading_past;
     logic       reading_short;
+    logic       reading_long;
     logic [5:0] reading;
     logic       reading_in_range;
     logic [5:0] reading_step;
@@ -195,6 +201,7 @@ module dll_ctrl (
 
     assign reading_past  = pd_late_sync & coarse_sync;
     assign reading_short = ~pd_late_sync & coarse_sync;
+    assign reading_long  = ~coarse_sync & coarse9_sync;
 
     assign reading          = sar_code;
     assign reading_in_range = (reading >= CODE_LOW) && (reading <= CODE_HIGH);
@@ -240,6 +247,7 @@ module dll_ctrl (
         lock_reg     <= 1'b0;
         prev_short   <= 1'b0;
         reread_index <= 2'd0;
+        reread_down  <= 1'b0;
     endtask
 
     task automatic fail();
@@ -249,7 +257,7 @@ module dll_ctrl (
         preset_reg <= 1'b0;
     endtask
 
-    task automatic close_loop(input logic [3:0] start_count);
+    task automatic close_loop(input logic [3:0] start_count, input logic skip_first);
         state       <= STATE_ACQUIRE;
         timer       <= start_count;
         dac_reg     <= 6'd0;
@@ -258,8 +266,9 @@ module dll_ctrl (
         boost_reg   <= 1'b1;
         pdn_standby <= 1'b0;
         hold_state  <= 1'b0;
-        seen_late   <= 1'b0;
-        seen_early  <= 1'b0;
+        seen_late     <= 1'b0;
+        seen_early    <= 1'b0;
+        skip_decision <= skip_first;
     endtask
 
     task automatic enter_standby();
@@ -293,8 +302,10 @@ module dll_ctrl (
             band_reg         <= 3'd0;
             prev_short       <= 1'b0;
             reread_index     <= 2'd0;
+            reread_down      <= 1'b0;
             seen_late        <= 1'b0;
             seen_early       <= 1'b0;
+            skip_decision    <= 1'b0;
             sar_started      <= 1'b0;
             valid            <= 1'b0;
             held_code        <= 6'd0;
@@ -342,7 +353,7 @@ module dll_ctrl (
                     STATE_PRESET:
                         if (timer == PRESET_LAST) begin
                             if (ctrl_manual) begin
-                                close_loop(4'd0);
+                                close_loop(4'd0, 1'b1);
                             end else begin
                                 state <= STATE_SEARCH;
                                 timer <= 4'd0;
@@ -356,16 +367,21 @@ module dll_ctrl (
                     STATE_SEARCH:
                         if (timer == SEARCH_READ) begin
                             timer <= 4'd0;
-                            if (reading_past) begin
-                                if (band_reg == 3'd0) begin
-                                    state        <= STATE_REREAD;
-                                    reread_index <= 2'd0;
-                                    dac_reg      <= reread_code(2'd0);
-                                end else if (prev_short) begin
-                                    close_loop(4'd0);
-                                end else begin
+                            if (band_reg == 3'd0 && (reading_past || reading_long)) begin
+                                state        <= STATE_REREAD;
+                                reread_index <= 2'd0;
+                                reread_down  <= 1'b0;
+                                dac_reg      <= reread_code(2'd0, 1'b0);
+                            end else if (reading_past) begin
+                                if (prev_short)
+                                    close_loop(4'd0, 1'b0);
+                                else
                                     fail();
-                                end
+                            end else if (band_reg == 3'd7 && reading_short) begin
+                                state        <= STATE_REREAD;
+                                reread_index <= 2'd0;
+                                reread_down  <= 1'b1;
+                                dac_reg      <= reread_code(2'd0, 1'b1);
                             end else if (band_reg == 3'd7 || (prev_short && !coarse_sync)) begin
                                 fail();
                             end else begin
@@ -376,15 +392,18 @@ module dll_ctrl (
                             timer <= timer + 4'd1;
                         end
 
-                    // band 0 past T at code 26, read again at 38, 44 and 50
+                    // Band 0 past T or beyond 4T/3 at code 26 is read again at codes 38, 44 and 50,
+                    // and band 7 short of T at codes 24, 22 and 20. The loop starts from the first
+                    // code that reads on the near side of T, so it starts inside the capture range.
                     STATE_REREAD:
-                        if (timer == REREAD_READ) begin
+                        if (timer == (reread_down ? REREAD_DOWN : REREAD_UP)) begin
                             timer <= 4'd0;
-                            if (reading_short) begin
-                                close_loop(4'd0);
-                            end else if (reading_past && reread_index != 2'd2) begin
+                            if (reread_down ? reading_past : reading_short) begin
+                                close_loop(4'd0, 1'b0);
+                            end else if ((reread_down ? reading_short : (reading_past || reading_long)) &&
+                                         reread_index != 2'd2) begin
                                 reread_index <= reread_index + 2'd1;
-                                dac_reg      <= reread_code(reread_index + 2'd1);
+                                dac_reg      <= reread_code(reread_index + 2'd1, reread_down);
                             end else begin
                                 fail();
                             end
@@ -392,10 +411,15 @@ module dll_ctrl (
                             timer <= timer + 4'd1;
                         end
 
+                    // After standby, and after the short PRESET of a manual band, the first
+                    // decision is skipped, so the first one used was sampled two cycles after pdn
+                    // fell. The line and sampler may not be up before that.
                     STATE_ACQUIRE: begin
-                        seen_late  <= seen_late | pd_late_sync;
-                        seen_early <= seen_early | ~pd_late_sync;
-                        if ((seen_late | pd_late_sync) && (seen_early | ~pd_late_sync) ||
+                        skip_decision <= 1'b0;
+                        seen_late     <= seen_late | (pd_late_sync & ~skip_decision);
+                        seen_early    <= seen_early | (~pd_late_sync & ~skip_decision);
+                        if ((seen_late | (pd_late_sync & ~skip_decision)) &&
+                            (seen_early | (~pd_late_sync & ~skip_decision)) ||
                             timer == ACQUIRE_LAST) begin
                             state            <= STATE_TRACK;
                             timer            <= 4'd0;
@@ -477,7 +501,7 @@ module dll_ctrl (
                     STATE_STANDBY_HOLD:
                         if (!standby_sync) begin
                             if (valid && !lost_sync)
-                                close_loop(4'd1);
+                                close_loop(4'd1, 1'b1);
                             else
                                 restart();
                         end else if (lost_sync) begin

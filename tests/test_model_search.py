@@ -15,7 +15,8 @@ SMALL = ROOT + "/tests/cases/model/line_small.csv"
     (560e6, (0, 50, 1)),     # still past at 50: too fast
     (400e6, (1, 26, 0)),     # band 0 short, band 1 past
     (250e6, (5, 26, 0)),     # band 4 at 3.75 ns short, band 5 at 4.24 ns past
-    (150e6, (7, 26, 1)),     # band 7 never reaches T
+    (155e6, (7, 20, 0)),     # band 7 short of T at 26, 24 and 22, past at 20 (6.49 ns)
+    (150e6, (7, 20, 1)),     # band 7 still short of T at code 20
     (700e6, (2, 26, 1)),     # band 0 near 1.6 T reads neither, band 2 past 2 T
 ])
 def test_search_result(fref, expected):

@@ -211,14 +211,16 @@ cold_start passes at ss and ff as well, since signoff judges the row over all th
 
 ## Results
 
-Source: model, with every parameter from the schematic at that corner. Runs: `make model-tables`
-at commit fc7234d (signoff sim signoff/dll.toml model at tt, ss and ff); the committed tables in
-tests/cases/model/ come from the same runs.
+Source: model, with every parameter from the schematic at that corner. The tt and ff figures come
+from `signoff sim signoff/dll.toml model` at commit 62ff12a, with the dll_ctrl that re-reads band 7
+downward; the ss figures and the committed tables in tests/cases/model/ come from `make
+model-tables` at commit fc7234d, before that change to dll_ctrl. The measured parameters are the
+same in both.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| relock_cycles | 40 | 85 | 301 (no band at 500 MHz) | 301 (no band at 250 MHz) |
-| cold_start_cycles | 400 | 280 | 801 (no band at 500 MHz) | 801 (no band at 250 MHz) |
+| relock_cycles | 40 | 85 | 301 (no band at 500 MHz) | 301 (limit cycle at 257 MHz) |
+| cold_start_cycles | 400 | 264 | 801 (no band at 500 MHz) | 801 (limit cycle at 250 MHz) |
 | false_locks | 0 | 0 | 0 | 0 |
 | bandwidth_fraction, boosted | 0.05 | 0.115 | 0.083 | 0.174 |
 | step_bandwidth_fraction, no boost | | 0.096 | 0.078 | 0.125 |
@@ -252,9 +254,9 @@ the agreement bench have not been run.
 
 At ss every cold start from 440 to 500 MHz fails calibration: band 0 at code 26 is already 1.5
 periods of 500 MHz at 125 C, past the 4/3 that the search can read, and at code 50 it is still
-longer than 2 ns. At ff the same happens at 250 to 260 MHz with band 7, which is too fast at -40 C,
-and the cold starts from 265 to 355 MHz lock but hold a limit cycle of about -18 to +7 ps, so they
-never stay within 15 ps. At tt every cold start locks. The relock at tt takes 85 cycles at worst
+longer than 2 ns. At ff every cold start from 250 to 355 MHz finds its band (band 7 from a re-read
+at codes 24 to 20 at the low end) but holds a limit cycle larger than 15 ps, about -18 to +7 ps at
+300 MHz, so it never stays within 15 ps. At tt every cold start locks. The relock at tt takes 85 cycles at worst
 because the boosted loop rings through the bias lags (at 264 MHz with -40 C: 439 ps at the
 release, -179, +92, -60, +45 and -27 ps at the following extremes, then a limit cycle of +-12 ps).
 
@@ -266,18 +268,18 @@ in lock.
 
 CPU time of each run, from `/usr/bin/time` around `signoff sim` (all of the bench's ngspice,
 Icarus and Python). Every run shared the eight cores with six to eight other simulations, and the
-same line table took 149 s at tt on a quieter machine early on against 184 s in the tt run below,
-so these are upper figures.
+same line table took 149 s at tt on a quieter machine early on against 184 s in a model bench run
+at tt, so these are upper figures.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| model bench (make model-tables at fc7234d) | 10.1 min | 8.2 min | 15.1 min |
+| model bench (62ff12a at tt and ff, fc7234d at ss) | 9.6 min | 8.2 min | 14.3 min |
 | agreement bench | 16.4 min, 11 of them the transistor loop | not run | not run |
 | short line against the whole line (make model-line-check) | 2.5 min | 2.4 min | 5.7 min |
 | model.line_table alone, 8 bands, 11 levels | 2.5 min | 2.5 min | |
 | model.search, one reference | under 1 s | | |
 
-At ff the line table at the corner temperature took 545 s of the model bench's 15.1 min: the
+In the ff run at fc7234d the line table at the corner temperature took 545 s of 15.1 min: the
 circuit needs about eight Newton iterations a time point at -40 C against four at tt, and every
 operating point needs gmin stepping. The rest at ff was the pump deck (48 s), detector deck
 (95 s), DAC deck (40 s), bias deck (90 s), line table at 0 C for the relock band (38 s) and the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: fills benches/loop.sp for this corner and reference, runs ngspice, measures."""
+"""Closed-loop bench: band and code from the band search on this corner's line, then the loop."""
 import os
 import re
 import subprocess
@@ -7,26 +7,30 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-# Preset band and DAC code for each corner and reference frequency. The band is one whose
-# tuning curve at that corner (line bench) crosses one period inside the control range, and the
-# code starts the line 100 ps or more away from one period, inside the detector's linear range.
-PRESETS = {
-    ("tt", 500e6): (0, 40),
-    ("tt", 250e6): (5, 25),
-    ("ss", 500e6): (0, 38),
-    ("ss", 250e6): (4, 28),
-    ("ff", 500e6): (3, 25),
-    ("ff", 250e6): (7, 24),
-}
+from model import tables  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small", re.M)
 
-SETTLE_CYCLES = 20
-LOCK_CYCLES = 160
 SWING = 0.1
 COMMON_MODE = 0.9
 EDGE = 80e-12
+CODES = 64
+
+# Run length in reference cycles: the preset settling before release, then pull-in and hold.
+SETTLE_CYCLES = 8
+LOCK_CYCLES = {500e6: 70, 250e6: 60}
+
+# Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
+# as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
+MAX_STEP = 25e-12
+
+# The start error is estimated from the line table of a short line, so the bench keeps 150 ps
+# on the table to be sure of the row's 100 ps.
+START_ERROR_MIN = 150e-12
+FIRST_BANDS = (0, 1, 2, 3)
 
 
 def reference_pwl(period, cycles, sign):
@@ -67,19 +71,83 @@ def kit_cells(texts, defined):
     return "\n".join(found[name] for name in sorted(found)) + "\n"
 
 
+def tool(args, run_dir, name):
+    """Run one of the model's tools from the project's root, its output kept in the run folder."""
+    done = subprocess.run([sys.executable, "-m", *args], cwd=ROOT, capture_output=True, text=True)
+    (run_dir / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done
+
+
+def line_table(run_dir, bands, path):
+    done = tool(["model.line_table", "--out", str(path)] + [f"--band={band}" for band in bands], run_dir,
+                f"line_table_{bands[0]}")
+    if done.returncode != 0:
+        sys.exit(f"loop: model.line_table failed: {done.stderr.strip()}")
+
+
+def band_search(run_dir, fref):
+    """Band and code of the search, with the table measured on the lower bands first and on the
+    upper bands only when the search reaches them."""
+    first = run_dir / "line_table_low.csv"
+    line_table(run_dir, FIRST_BANDS, first)
+    table = run_dir / "line_table.csv"
+    table.write_text(first.read_text())
+    done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, "search")
+    if done.returncode != 0 and "has no line table" in done.stderr:
+        upper = run_dir / "line_table_high.csv"
+        line_table(run_dir, [band for band in range(8) if band not in FIRST_BANDS], upper)
+        table.write_text(first.read_text() + "".join(upper.read_text().splitlines(True)[1:]))
+        done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, "search")
+    if done.returncode != 0:
+        sys.exit(f"loop: model.search failed: {done.stderr.strip()}")
+    found = dict(re.findall(r"^(band|code|cal_fail) = (\d+)$", done.stdout, re.M))
+    if set(found) != {"band", "code", "cal_fail"}:
+        sys.exit(f"loop: model.search printed no band, code and cal_fail: {done.stdout.strip()}")
+    if found["cal_fail"] != "0":
+        sys.exit(f"loop: the band search fails calibration at {fref:g} Hz")
+    return int(found["band"]), int(found["code"]), tables.read_line_table(table)
+
+
+def start_code(line, band, code, vdd, temp, period):
+    """The search's code, or the nearest code away from lock whose table delay misses one period by
+    START_ERROR_MIN, as a relock after drift would start. Returns the code and the estimated error."""
+    def error(level):
+        return tables.line_delay_ps(line, band, level * vdd / CODES, temp) * 1e-12 - period
+
+    start = error(code)
+    if abs(start) >= START_ERROR_MIN:
+        return code, start, "the search's code"
+    # late means too much delay, so away from lock is a lower code
+    direction = -1 if start > 0 else 1
+    for step in range(1, CODES):
+        moved = code + direction * step
+        if not 0 <= moved < CODES:
+            break
+        if abs(error(moved)) >= START_ERROR_MIN:
+            return moved, error(moved), f"the search's code {code} moved {step} codes away from lock"
+    sys.exit(f"loop: no code from {code} away from lock gives {START_ERROR_MIN * 1e12:.0f} ps of start error")
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     fref = float(os.environ.get("SIGNOFF_FREF", "500e6"))
-    key = (corner, 500e6 if fref > 375e6 else 250e6)
-    if key not in PRESETS:
-        sys.exit(f"loop: no preset for corner {corner} at {fref:g} Hz")
-    band, code = PRESETS[key]
-
+    if not 250e6 <= fref <= 500e6:
+        sys.exit(f"loop: reference {fref:g} Hz is outside 250 to 500 MHz")
     period = 1.0 / fref
+
+    band, search_code, line = band_search(run_dir, fref)
+    code, estimate, how = start_code(line, band, search_code, vdd, temp, period)
+    print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
+          f"table start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
+
+    # the shorter reference's count for references in between
+    lock_cycles = LOCK_CYCLES[500e6] if fref > 375e6 else LOCK_CYCLES[250e6]
     t_release = SETTLE_CYCLES * period + period / 4
-    t_stop = t_release + LOCK_CYCLES * period
-    cycles = SETTLE_CYCLES + LOCK_CYCLES + 2
+    t_stop = t_release + lock_cycles * period
+    cycles = SETTLE_CYCLES + lock_cycles + 2
     fields = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
@@ -89,7 +157,7 @@ def main():
         "TREL": f"{t_release:.5e}",
         "TREL_END": f"{t_release + EDGE:.5e}",
         "TSTEP": f"{period / 200:.4e}",
-        "TMAX": f"{period / 50:.4e}",
+        "TMAX": f"{MAX_STEP:.4e}",
         "TSTOP": f"{t_stop:.5e}",
     }
     for bit in range(3):
@@ -107,11 +175,10 @@ def main():
     if "@" in deck.split(".control")[0].replace("$ROOT", ""):
         sys.exit("loop: unfilled field in the deck")
     (run_dir / "loop_run.sp").write_text(deck)
-    print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code}", file=sys.stderr)
 
     result = subprocess.run(["ngspice", "-b", "-o", "loop_run.log", "loop_run.sp"], cwd=run_dir)
     log = (run_dir / "loop_run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in log or not (run_dir / "loop.txt").exists():
+    if result.returncode != 0 or SPICE_ERROR.search(log) or not (run_dir / "loop.txt").exists():
         sys.exit(f"loop: ngspice failed (exit {result.returncode}); see {run_dir / 'loop_run.log'}")
 
     measured = subprocess.run([sys.executable, "-m", "meas.loop", str(run_dir)], cwd=ROOT)

@@ -5,7 +5,7 @@ loop: whole transistor DLL from a preset band and control voltage
 .include "kit_cells.spice"
 .include "@ROOT@/circuits/delay_line.spice"
 .include "@ROOT@/circuits/dll_core.spice"
-.option method=trap acct
+.option method=trap klu
 
 * supplies
 vdd vdd 0 {vdd}
@@ -103,6 +103,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
+rusage all
 let ref_buf = v(xdut.ref_buf)
 let vc = v(xdut.vc)
 let ivdd = -i(vdd)

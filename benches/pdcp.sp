@@ -34,7 +34,7 @@ cphtap phtap 0 3f
 
 * detector under test
 xsdet phtap reftap det_q late 0 vdds 0 sampler
-xpulse reftap phtap late up upb dn dnb xup xdn vddp 0 pulse_gen
+xpulse reftap phtap late vdd up upb dn dnb xup xdn vddp 0 pulse_gen
 xpump up upb dn dnb xup xdn vdd 0 ipump vc vddc 0 charge_pump
 
 * synchroniser input on late, gate load on the unused sampler output

@@ -10,26 +10,24 @@ Xbob boostn vss vss vdd vdd boosti sky130_fd_sc_hd__inv_1
 XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ four units, so the pump runs at a quarter of ipump
 Cipump ipump vss 3f $ wire, 20 um
 
-* mirror gates, switched so that no leg current flows while disabled
-XMt1 ipump en ngm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
-XMt2 ipump enb ngm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
-XMt3 ngm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
-XMt4 ngm boosti ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
-XMt5 ngm boostn ngb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+* mirror gates, always biased
+* Enable acts on the pulse generator and the extra legs, not on the mirrors. With the mirror gates
+* switched, the pmos diode had to slew from vdd on the pump current when the pump was enabled,
+* so the down side ran alone for several cycles and pulled vc the wrong way.
+XMt4 ipump boosti ngb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
+XMt5 ipump boostn ngb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
 XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
-Cngm ngm vss 2f $ wire, 15 um
 Cngb ngb vss 2f $ wire, 15 um
 
 * down source, 1x plus 1.5x in boost
-XMn1 sd ngm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
 XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
 
 * up source through a pmos mirror
-XMn2 pref ngm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
 XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
 XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ diode, vsg near 0.75 V at 40 uA
 XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=16.3 l=2 ad=4.727 as=4.727 pd=33.18 ps=33.18 m=4 $ 2 % over the diode, evens up and down at vc 0.9 V
-XMpe pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp, up off while disabled
 Cpref pref vss 2f $ wire, 15 um
 
 * steering switches
@@ -38,16 +36,24 @@ XMsu2 dum up su vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMsd1 vc dn sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 100 uA
 XMsd2 dum dnb sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsd1
 Csu su vss 1f $ wire, 6 um
+Cngx ngx vss 1f $ wire, 6 um
+Cprefx prefx vss 1f $ wire, 6 um
 Csd sd vss 1f $ wire, 6 um
 
 * extra charge of the sampler's sign
-* A steady current of about 1.2 % of the pump current goes to vc on the sampler's side, I_cp
-* for 20 to 30 ps a cycle at 500 MHz. It is larger than the pump's offset charge (up to 15 ps
-* of I_cp at ff), so the net charge turns sign where the sampler turns and not where up and
+* A steady current of about 0.9 % of the pump current goes to vc on the sampler's side, I_cp
+* for 16 to 22 ps a cycle at 500 MHz. It is meant to be larger than the pump's offset charge
+* (see doc/loop.md), so the net charge turns sign where the sampler turns and not where up and
 * down balance.
-XMxp xu pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.31 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
-XMxn xd ngm vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.1 against 8 for XMn1
-XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.15 against 12 for XMn1b
+XMt1 ipump en ngx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
+XMt2 ipump enb ngx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
+XMt3 ngx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
+XMt7 pref en prefx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
+XMt8 pref enb prefx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
+XMpe prefx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
+XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.23 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
+XMxn xd ngx vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.075 against 8 for XMn1
+XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.11 against 12 for XMn1b, off with en through boosti
 XMxu1 vc extra_dn xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
 XMxu2 dum extra_up xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
 XMxd1 vc extra_dn xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA

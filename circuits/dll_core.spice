@@ -84,7 +84,7 @@ xref_load ref_buf vss vss vdd vdd ref_load_out sky130_fd_sc_hd__clkbuf_4
 * phase detector and pump
 * tapref and tap15 carry the same loads: a sampler input, a pulse_gen input and a clkbuf_1.
 xsdet tap15 tapref det_q pd_late pdn vdd vss sampler
-xpulse tapref tap15 pd_late up upb dn dnb extra_up extra_dn vdd vss pulse_gen
+xpulse tapref tap15 pd_late cp_en up upb dn dnb extra_up extra_dn vdd vss pulse_gen
 xpump up upb dn dnb extra_up extra_dn cp_en cp_boost ipump vc vdd vss charge_pump
 xrefck tapref vss vss vdd vdd coarse_ck sky130_fd_sc_hd__clkbuf_1
 xph15_load tap15 vss vss vdd vdd ph15_load_out sky130_fd_sc_hd__clkbuf_1

@@ -1,5 +1,5 @@
 * pulse generator: up and dn pulses from the ref and ph rising edges
-.subckt pulse_gen ref ph late up upb dn dnb extra_up extra_dn vdd vss
+.subckt pulse_gen ref ph late en up upb dn dnb extra_up extra_dn vdd vss
 
 * input buffers, identical on both sides
 Xri ref vss vss vdd vdd refi sky130_fd_sc_hd__inv_1
@@ -18,9 +18,9 @@ Xrstb rst any last vss vss vdd vdd rstb sky130_fd_sc_hd__a21oi_1
 Xrst rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 Crstb rstb vss 3f $ wire, 20 um
 
-* edge-order pulses
-Xum refd rstb vss vss vdd vdd upm sky130_fd_sc_hd__nand2_1
-Xdm phd rstb vss vss vdd vdd dnm sky130_fd_sc_hd__nand2_1
+* edge-order pulses, both held off while the pump is disabled
+Xum refd rstb en vss vss vdd vdd upm sky130_fd_sc_hd__nand3_1
+Xdm phd rstb en vss vss vdd vdd dnm sky130_fd_sc_hd__nand3_1
 Xus upm vss vss vdd vdd upx sky130_fd_sc_hd__inv_1
 Xds dnm vss vss vdd vdd dnx sky130_fd_sc_hd__inv_1
 

@@ -1,0 +1,78 @@
+import importlib.util
+import math
+import os
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
+loop_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop_bench)
+
+VDD = 1.8
+TEMP = 27.0
+PERIOD = 2e-9
+LEVELS = [0.4, 0.5, 0.6, 0.73125, 0.9, 1.0, 1.15, 1.4]
+
+
+def table(delay_at_code, code, slope=1.0):
+    """One band whose delay falls as exp(-slope * vc) and equals delay_at_code (s) at that code."""
+    level = code * VDD / 64
+    delays = [delay_at_code * 1e12 * math.exp(-slope * (vc - level)) for vc in LEVELS]
+    return {(TEMP, 0): (LEVELS, delays)}
+
+
+def pick(line, code):
+    return loop_bench.start_code(line, 0, code, VDD, TEMP, PERIOD)
+
+
+# known tables
+
+def test_far_code_is_kept():
+    code, error, how = pick(table(2.3e-9, 26), 26)
+    assert code == 26
+    assert error == pytest.approx(300e-12, rel=1e-6)
+    assert how == "the search's code"
+
+
+def test_late_start_moves_down():
+    # 2.8 % a code near 2 ns: one code gives 108 ps, two give 168 ps
+    code, error, how = pick(table(2.05e-9, 26), 26)
+    assert code == 24
+    assert error == pytest.approx(2.05e-9 * math.exp(2 * VDD / 64) - PERIOD, rel=1e-6)
+    assert "moved 2 codes" in how
+
+
+def test_early_start_moves_up():
+    code, error, _ = pick(table(1.95e-9, 50), 50)
+    assert code == 52
+    assert error < -150e-12
+    assert error == pytest.approx(1.95e-9 * math.exp(-2 * VDD / 64) - PERIOD, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay, expected", [(2.0e-9 + 149e-12, 25), (2.0e-9 + 151e-12, 26)])
+def test_threshold_in_both_orders(delay, expected):
+    assert pick(table(delay, 26), 26)[0] == expected
+
+
+# no room
+
+def test_no_code_left_fails():
+    with pytest.raises(SystemExit):
+        pick(table(1.99e-9, 63, slope=0.01), 63)
+
+
+def test_missing_band_fails():
+    with pytest.raises(KeyError):
+        loop_bench.start_code(table(2.3e-9, 26), 3, 26, VDD, TEMP, PERIOD)
+
+
+def test_reference_pwl_edges():
+    text = loop_bench.reference_pwl(PERIOD, 3, +1)
+    values = np.array([float(field) for field in text.replace("\n+ ", " ").split()]).reshape(-1, 2)
+    assert values[0].tolist() == [0.0, 0.9]
+    rises = values[1:][np.isclose(values[1:, 1], 1.0)][:, 0]
+    assert rises[0] == pytest.approx(PERIOD / 4 + loop_bench.EDGE / 4)
+    assert np.all(np.diff(values[:, 0]) > 0)

@@ -8,6 +8,10 @@ mille for the up leg and 6.1 per mille for the down leg at 40 uA of ipump, and 1
 per mille at 290 uA. The narrow pfet sits in weak inversion with a lower threshold than the wide
 diode, so the ratio moved with the current too.
 
-The up leg is now a 2/13 um pfet. The same deck gives 5.4 to 7.5 per mille up and 4.5 to 8.3 per
-mille down over tt, ss and ff and 40 to 290 uA of ipump, which is 9 to 17 ps of pump current
-a cycle at 500 MHz.
+The up leg is now a 2 um wide pfet. At 2/13 um the same deck gave 5.4 to 7.5 per mille up and
+4.5 to 8.3 per mille down over tt, ss and ff and 40 to 290 uA of ipump. The pdcp runs with those
+legs then showed the pump's own offset near 15 ps of I_cp at ff (0.27 fC against an extra charge
+of 0.16 fC), with 3 wrong-sign steps, so both legs were doubled (pfet 2/6.5 um, nfet 1/10 um and
+1/6.7 um on the boost gate). The deck now gives 10.8 to 15.3 per mille up and 10.1 to 14.8 per
+mille down, the same 40 to 290 uA and three corners, which is 20 to 30 ps of pump current a cycle
+at 500 MHz.

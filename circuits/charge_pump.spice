@@ -38,22 +38,24 @@ XMsd2 dum dnb sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 Csu su vss 1f $ wire, 6 um
 Cngx ngx vss 1f $ wire, 6 um
 Cprefx prefx vss 1f $ wire, 6 um
+Cxh xh vss 0.5f $ wire, 3 um
 Csd sd vss 1f $ wire, 6 um
 
 * extra charge of the sampler's sign
-* A steady current of about 0.9 % of the pump current goes to vc on the sampler's side, I_cp
-* for 16 to 22 ps a cycle at 500 MHz. It is meant to be larger than the pump's offset charge
-* (see doc/loop.md), so the net charge turns sign where the sampler turns and not where up and
-* down balance.
+* A steady current of about 0.45 % of the pump current goes to vc on the sampler's side, the
+* pump current for 9 ps a cycle at 500 MHz and 18 ps at 250 MHz. Where it is larger than the
+* pump's own offset the loop settles where the sampler turns. A larger current makes the locked
+* error swing, because vc slews between decisions while the line bias lags (doc/loop.md).
 XMt1 ipump en ngx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMt2 ipump enb ngx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMt3 ngx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
 XMt7 pref en prefx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMt8 pref enb prefx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMpe prefx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
-XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.23 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
-XMxn xd ngx vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.075 against 8 for XMn1
-XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.11 against 12 for XMn1b, off with en through boosti
+XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=17.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.115 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
+XMxn xd ngx xh vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with XMxh a 1/26.6 um device, longer than the model's bins allow in one
+XMxh xh ngx vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the stack
+XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=17.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.056 against 12 for XMn1b, off with en through boosti
 XMxu1 vc extra_dn xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
 XMxu2 dum extra_up xu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA
 XMxd1 vc extra_dn xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sub-uA

@@ -12,6 +12,9 @@ The up leg is now a 2 um wide pfet. At 2/13 um the same deck gave 5.4 to 7.5 per
 4.5 to 8.3 per mille down over tt, ss and ff and 40 to 290 uA of ipump. The pdcp runs with those
 legs then showed the pump's own offset near 15 ps of I_cp at ff (0.27 fC against an extra charge
 of 0.16 fC), with 3 wrong-sign steps, so both legs were doubled (pfet 2/6.5 um, nfet 1/10 um and
-1/6.7 um on the boost gate). The deck now gives 10.8 to 15.3 per mille up and 10.1 to 14.8 per
-mille down, the same 40 to 290 uA and three corners, which is 20 to 30 ps of pump current a cycle
-at 500 MHz.
+1/6.7 um on the boost gate), which gave 10.8 to 15.3 per mille up and 10.1 to 14.8 per mille
+down. That made the locked error swing at 250 MHz (loop-limit-cycle-lag.md), and the legs went
+back to 0.9 % and then to 0.45 % (pfet 2/17.4 um, nfet 1/26.6 um as two 13.3 um devices in
+series because a single device that long is outside the model's bins, 1/17.8 um on the boost
+gate). The deck now gives 3.6 to 5.6 per mille over tt, ss and ff and 40 to 290 uA of ipump,
+up and down within 1.1 per mille of each other.

@@ -15,6 +15,15 @@ that at 500 MHz and the pump current only 2.7 times smaller, so beta and the sle
 An extra current of 1.2 % gave a swing of about 29 ps peak-to-peak (tt_250e6_b, which also had
 the late pump start).
 
-Still open. Ways forward are a smaller beta at 250 MHz (the line's gain table), a faster line
-bias, or an extra charge that is fixed per cycle rather than a steady current, which halves the
-slew at 250 MHz.
+Scratch copies of the bench at tt and 250 MHz, with everything else equal, settled as follows
+over their last cycles:
+
+| extra current | locked error | cycles held |
+|---|---|---|
+| none | -10.9 ps, smooth (the pump's own zero) | 34 |
+| 0.45 % | -14.5 to +1 ps | 32 |
+| 0.9 % | -18 to +6 ps | 8 |
+
+The extra current is now 0.45 %. The swing can shrink further with a faster line bias, a smaller
+beta at 250 MHz (the line's gain table) or an extra charge that is fixed per cycle rather than a
+steady current, which halves the slew at 250 MHz.

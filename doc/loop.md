@@ -1,0 +1,190 @@
+# Phase detector and loop
+
+The loop is a first-order charge-pump DLL. Every reference cycle the pulse generator gives both
+sides of the pump a minimum pulse t0, with the earlier edge's side longer by the error, so there
+is no dead zone. On top of that the master-slave clocked-inverter sampler decides whether
+phase[15] is late or early at the ref_buf rising edge, and a small steady current of that sign
+goes to vc for the whole cycle. Where that charge is larger than the pump's own offset, the loop
+settles where the sampler turns rather than where the up and down charges balance. It is kept
+small (0.45 % of the pump current), because a larger one makes the locked error swing at
+250 MHz, so at ff the pump's offset still sets the zero (see the open points).
+
+## Detector
+
+Every phase output and ref_buf drives one tap buffer (kit clkbuf_2) next to its external load, so
+no phase carries an extra load. The detector and the coarse samplers hang behind these buffers.
+ref_buf also carries a 20 fF wire and a clkbuf_4 input as a replica of the external load, so ref_buf
+and phase[15] are loaded alike and the buffer delay cancels.
+
+| net | loads behind the tap buffer |
+|---|---|
+| tapref | detector sampler clock, pulse generator ref input, clkbuf_1 that clocks the coarse samplers |
+| tap15 | detector sampler data, pulse generator ph input, clkbuf_1 as a dummy |
+| tap11, tap9 | data of the phase[11] sampler (coarse_q) and the phase[9] sampler (coarse9_q) |
+| other taps | 2 fF of wire |
+
+The sampler's decision point was moved onto zero error by sizing (doc/failures/pd-sampler-offset.md).
+The master's pull-down device on ckb is three times the data device, so the falling ckb does not
+hold back a rising data edge, and the pass gate that makes ckb is narrow, which slows ckb a little
+more at ss than at ff. A scratch sweep that walked the error by 0.5 ps a cycle gave these decision
+points (phase[15] later than ref_buf is positive; the two figures are the upward and downward
+sweep):
+
+| corner | decision point |
+|---|---|
+| tt | 0.25 to 1.25 ps |
+| ss | -3.25 to -0.25 ps |
+| ff | 1.75 to 2.25 ps |
+
+Clock to output is 270 to 400 ps (pdcp tcq figures), so the decision acts on the cycle after the
+edge that made it.
+
+## Pulse generator and pump
+
+The pulse generator is unchanged in its edge logic: a nor2 and a21oi latch sets the reset at the
+later rising edge, and t0 is 130 to 270 ps over the corners. Its pulses are held off by a nand3
+input while cp_en is low. The sampler's pd_late goes through two kit inverters to extra_dn and
+extra_up, which steer the extra legs of the pump.
+
+The pump's current sources mirror a quarter of ipump (one cell tail). The mirror gates stay
+biased while the pump is disabled (doc/failures/loop-pump-start.md). The extra legs are a 2/17.4 um
+pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in series) on the nmos diode,
+with 1/17.8 um on the boost gate, each switched to vc or to the dummy node by minimum switches.
+An operating-point run of the pump alone (scratch deck) gives these extra currents as a share of
+the pump current (up and down):
+
+| ipump | tt | ss | ff |
+|---|---|---|---|
+| 40 uA | 0.52 %, 0.46 % | 0.49 %, 0.38 % | 0.56 %, 0.54 % |
+| 290 uA | 0.42 %, 0.40 % | 0.40 %, 0.36 % | 0.44 %, 0.44 % |
+
+At 500 MHz that is the pump current for 7 to 11 ps a cycle, and at 250 MHz twice as long. The
+architecture's dither estimate for this charge, 2 beta t_c, is then about 2 ps peak-to-peak at
+500 MHz with beta 0.1.
+
+The detector bench (benches/pdcp.sp, errors from -20 to +20 ps in 2 ps steps, 500 MHz, vc held at
+0.9 V, a 40 uA bench ipump, so about 10 uA of pump current) gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| sign_errors | 0 | 1 | 4 |
+| min_step_ratio | 0.74 | 0.79 | 0.64 |
+| extra_fc (half the jump at zero) | 0.100 fC | 0.076 fC | 0.110 fC |
+| t0 up, down | 178, 173 ps | 226, 225 ps | 142, 130 ps |
+| up/down mismatch at vc 0.5, 0.9, 1.3 V | 3.4, 0.3, -0.7 % | 3.9, 1.5, 0.4 % | 3.5, -0.6, -2.0 % |
+
+The runs are build/loop/pdcp_tt_e, pdcp_ss_e and pdcp_ff_e. The pump's own offset, measured at
+-10 and +10 ps on the same circuit, is +0.116 fC at tt, -0.015 fC at ss and +0.318 fC at ff
+(toward up), that is the pump current for 11, -1.5 and 31 ps (doc/failures/cp-pump-offset.md).
+At ff it is larger than the extra charge, so the net charge turns where up and down balance,
+near -9 ps, which gives the four wrong-sign steps. At ss the curve turns at -3 ps, where the
+sampler turns (its decision point at ss lies between -3.25 and -0.25 ps), which gives one. With 1.2 % of extra current the ff curve turned at the sampler
+(build/loop/pdcp_ff_c, no wrong-sign step), but in lock that current made the error swing by
+24 ps peak-to-peak at tt and 250 MHz. Scratch copies of the tt 250 MHz point held 34 cycles with
+no extra current, 32 with 0.45 % and 8 with 0.9 % (doc/failures/loop-limit-cycle-lag.md), so the
+pump carries 0.45 %.
+
+## How the bench picks band and code
+
+benches/loop.py runs, in its own run folder, `python3 -m model.line_table` on bands 0 to 3 of
+this corner's line and `python3 -m model.search` on that table. When the search reaches a band
+above 3, the table of bands 4 to 7 is added and the search is run again. The band is the
+search's. The start code is the search's preset code, unless the table puts that code closer
+than 150 ps to one period. Then the code is moved away from lock, as a relock after drift would
+start, by the fewest codes that give 150 ps on the table. The bench prints which was done and
+the table's start error, for example:
+
+    loop: corner tt, fref 2.5e+08 Hz, band 5, code 26 (the search's code), table start error +204 ps
+
+The table comes from a short line scaled to sixteen cells, so it can differ from the loop. At tt
+and 500 MHz it gave -430 ps for band 0 at code 38 and the loop started at -301 ps, which is why
+the bench keeps 150 ps on the table for the row's 100 ps. A search that fails calibration fails
+the bench.
+
+The run has 8 cycles of preset settling and then 70 cycles at 500 MHz or 60 at 250 MHz (the
+shorter count for references in between). The line is still settling at the release, more so
+at 250 MHz, where the error grows from 355 to 398 ps in the three cycles after it at tt. The
+time step is at most 25 ps at every reference, and the solver is KLU.
+
+## Results
+
+Source: schematic (kit devices with junction areas and estimated wire loads). Each point is
+`signoff sim signoff/dll.toml loop --corner C --at fref=F --out build/loop/RUN`, with the run
+folder named in the table, and the tt point at 500 MHz is `make loop`. CPU is the user time of
+the whole bench (line table, search and loop) on this machine while other simulations ran.
+
+| corner, reference | band, code | start error | static phase error | cycles held | duty | power | run |
+|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 0, 38 | 300.9 ps | 3.7 ps | 48 | 49.14 to 50.06 % | 7.56 mW | build/signoff/dll.loop (`make loop`) |
+| tt, 250 MHz | 5, 26 | 355.2 ps | 5.5 ps | 32 | 49.66 to 49.88 % | 4.23 mW | build/loop/tt_250e6_d |
+| ss, 500 MHz | search fails calibration | | | | | | build/loop/ss_500e6_c |
+| ss, 250 MHz | 3, 26 | 337.2 ps | 5.5 ps | 30 | 49.70 to 50.10 % | 3.79 mW | build/loop/ss_250e6_d |
+| ff, 500 MHz | 2, 25 (the search's 26 moved one code) | 327.6 ps | 10.0 ps | 4 | 49.30 to 49.63 % | 8.30 mW | build/loop/ff_500e6_d |
+| ff, 250 MHz | search fails calibration | | | | | | build/loop/ff_250e6_c |
+
+The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
+15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. The two failed searches are the line's
+range at those corners (doc/failures/loop-search-cal-fail.md). They ran with the earlier 0.9 %
+extra current, which does not enter the search. At 500 MHz the error pulls in within about 25
+cycles and then stays within a few picoseconds. At 250 MHz it swings by about 15 ps
+peak-to-peak in lock. At ff and 500 MHz the loop settles near -10 ps, the pump's own zero,
+with a few picoseconds of change from cycle to cycle, and one cycle at -15.9 ps near the end
+leaves 4 cycles held. The same point with 0.9 % of extra current settled near -8 ps and held 34
+cycles (build/loop/ff_500e6_c), but that current fails the 250 MHz points.
+
+## Causes of F2 and F4
+
+The ff error that grew for 13 cycles after the release, and the same growth at tt and 250 MHz,
+came from the pump's enable (doc/failures/loop-pump-start.md). The pmos mirror gate was clamped
+to vdd while disabled and took tens of nanoseconds to come back on the pump current, so only the
+down current flowed at first. The mirror gates now stay biased, and enable holds the pulses off.
+
+The scatter at 250 MHz was numerical (doc/failures/loop-250-scatter.md). The bench let the time
+step grow to T/50, 80 ps at 250 MHz. The tt point at 250 MHz (band 5, code 26) run from a scratch
+copy of the bench with that step jumped by 10 to 25 ps between locked cycles at constant vc and
+sat 9.4 ps early on average. With 20 ps, a quarter of the old step (build/loop/tt_250e6_b), and
+with the bench's 25 ps (build/loop/tt_250e6_c) the error changes by a few picoseconds a cycle. The small step costs
+little CPU, because the 80 ps run took 10,307 time points against 11,760 and needed more
+iterations for each.
+
+With 0.9 % of extra current a slow swing of the locked error was left at 250 MHz, about 24 ps
+peak-to-peak with a period near 55 ns at tt (doc/failures/loop-limit-cycle-lag.md). The error
+follows vc about 8 ns late, which is the line bias settling, and the extra current slews vc
+steadily between decisions, so the loop overshoots by the slew times that lag. Halving the extra
+current halved the swing.
+
+The ff runs were slow because each time point took 13 Newton iterations at ff and -40 C against
+5 at tt. Short runs with one block at a time removed or held static, and blocks alone at ff -40 C
+and ff 27 C, traced it to the cross-coupled a/b pair of the phase buffer (doc/failures/loop-ff-cpu.md).
+The phase buffer is not changed in this branch. The loop bench now uses KLU, which took a 20 ns ff
+run from over 700 s to 464 s, and each run is trimmed to what it needs.
+
+## CPU
+
+| point | CPU (user) | ngspice analysis time of the loop transient |
+|---|---|---|
+| tt, 500 MHz | 10.7 min | 9.8 min, 7,229 time points |
+| tt, 250 MHz | 16.9 min | 13.9 min, 11,764 time points |
+| ss, 500 MHz | 1.3 min (line table and search only) | |
+| ss, 250 MHz | 14.0 min | 12.6 min, 11,756 time points |
+| ff, 500 MHz | 38.1 min | 35.4 min, 11,304 time points, 14.9 Newton iterations a point |
+| ff, 250 MHz | 6.4 min (line table and search only) | |
+| pdcp, each corner | 10.7 to 11.7 min | |
+
+The tt and ss points at 250 MHz take 60 cycles of 4 ns at a 25 ps step, about 12 s of CPU a
+cycle, and miss the 10 minute budget by half. Fewer cycles would cut into the held margin, and a
+larger step brings back the scatter without saving time. The line table and the search cost
+under a minute at tt for four bands, three minutes when the search needs all eight, and about
+three minutes at ff for four bands. The ff points are slow for the reason above.
+
+## Open points
+
+- The ss point at 500 MHz does not run: the band search fails calibration on this corner's line
+  (band 0 reaches 1.98 ns at code 50, short of 2.0 ns).
+- The ff point at 250 MHz does not run either: band 7 reaches only 3.79 ns at code 26.
+- The ff point at 500 MHz holds 4 cycles. The pump's offset at ff is larger than the extra
+  charge, so the loop settles at the pump's zero near -10 ps, and one cycle reaches -15.9 ps. The
+  switch drivers need up and down pulses that match over the corners.
+- The loop points take 10.7 to 38 CPU minutes against a budget of 10. The ff points stay slow
+  until the phase buffer is changed.
+- Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did.

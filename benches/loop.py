@@ -143,7 +143,7 @@ def main():
     print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
           f"table start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
 
-    # the shorter reference's count for references in between
+    # references above 375 MHz take the 500 MHz count
     lock_cycles = LOCK_CYCLES[500e6] if fref > 375e6 else LOCK_CYCLES[250e6]
     t_release = SETTLE_CYCLES * period + period / 4
     t_stop = t_release + lock_cycles * period

@@ -11,7 +11,7 @@ Cckn ckn vss 0.6f $ wire, 4 um
 
 * true and complement clocks, one stage each from ckn
 * The narrow pass gate slows ckb a little more at ss than at ff, which evens out the slower
-* data pull-down at ss, so the decision stays within about 2 ps of zero error at every corner.
+* data pull-down at ss, so the decision stays within about 3 ps of zero error at every corner.
 XMc5 cki ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives eight clock gates
 XMc6 cki ckn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 XMc7 ckn vss ckb vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ always on, trims the decision point

@@ -101,10 +101,10 @@ and 500 MHz it gave -430 ps for band 0 at code 38 and the loop started at -301 p
 the bench keeps 150 ps on the table for the row's 100 ps. A search that fails calibration fails
 the bench.
 
-The run has 8 cycles of preset settling and then 70 cycles at 500 MHz or 60 at 250 MHz (the
-shorter count for references in between). The line is still settling at the release, more so
-at 250 MHz, where the error grows from 355 to 398 ps in the three cycles after it at tt. The
-time step is at most 25 ps at every reference, and the solver is KLU.
+The run has 8 cycles of preset settling and then 70 cycles at 500 MHz or 60 at 250 MHz
+(references above 375 MHz take the 500 MHz count). The line is still settling at the release,
+more so at 250 MHz, where the error grows from 355 to 398 ps in the three cycles after it at tt.
+The time step is at most 25 ps at every reference, and the solver is KLU.
 
 ## Results
 

@@ -31,14 +31,20 @@ def band_curve(path):
     if len(inputs) < 2 or len(outputs) < 1:
         raise MeasError(f"{path}: too few edges ({len(inputs)} in, {len(outputs)} out)")
 
+    # The line passes every edge, so the n-th output edge belongs to the n-th input edge even
+    # when the delay is longer than the clock period. Both ends must start low and the record
+    # must end after the last output edge for that.
+    if vin[0] >= 0 or vout[0] >= 0:
+        raise MeasError(f"{path}: line input or output does not start low")
+    if len(outputs) != len(inputs):
+        raise MeasError(f"{path}: {len(inputs)} input edges but {len(outputs)} output edges")
+    if np.any(outputs <= inputs):
+        raise MeasError(f"{path}: an output edge comes before its input edge")
+
     # last flat edge of each step
     steps = {}
     counts = {}
-    for start in inputs:
-        later = outputs[outputs > start]
-        if not len(later):
-            continue
-        stop = later[0]
+    for start, stop in zip(inputs, outputs):
         inside = vc[(t > start) & (t < stop)]
         ends = np.interp([start, stop], t, vc)
         span = np.concatenate((ends, inside))

@@ -18,7 +18,7 @@ def linear_bands(gains, offsets=None):
 
 
 def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=None,
-               columns=("vin", "vout", "vc")):
+               columns=("vin", "vout", "vc"), tail=0.0, lose_edge=None):
     """Line bench record: the first edge on each step is 10 % slow, as if still settling."""
     period = period or max(law(v) for v in levels) / 0.6
     length = edges_per_step * period
@@ -35,7 +35,9 @@ def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=N
             in_falls.append(rise + period / 2)
             out_rises.append(rise + delay)
             out_falls.append(rise + period / 2 + 1.3 * delay)
-    stop = len(levels) * length
+    if lose_edge is not None:
+        del out_rises[lose_edge], out_falls[lose_edge]
+    stop = len(levels) * length + tail
     vin = square_points(in_rises, in_falls, -0.2, 0.2, 50e-12)
     vout = square_points(out_rises, out_falls, -0.3, 0.3, 80e-12)
     names = dict(zip(("vin", "vout", "vc"), columns))
@@ -138,7 +140,44 @@ def test_wide_gap_is_clipped(tmp_path):
     assert figures(tmp_path)["band_overlap_pct"] == -100
 
 
+def test_delay_longer_than_period(tmp_path):
+    """Edges are paired in order, so a delay of 1.1 periods is not read as a tenth of one."""
+    gains = [1.25 ** k for k in range(8)]
+    period = 4.0e-9
+    for band, gain in enumerate(gains):
+        law = (lambda vc, g=gain: 1.1 * period * g / gains[-1] * (2.0 - vc) / 1.6)
+        write_band(tmp_path / f"line_band{band}.txt", law, period=period, tail=2 * period)
+    result = figures(tmp_path)
+    assert result["max_delay_ns"] == pytest.approx(4.4, rel=1e-4)
+    assert result["min_delay_ns"] == pytest.approx(4.4 / 1.25 ** 7 * 0.6 / 1.6, rel=1e-4)
+
+
 # bad inputs
+
+def test_lost_edge_is_rejected(tmp_path):
+    laws = linear_bands([1.25 ** k for k in range(8)])
+    write_line(tmp_path, laws)
+    write_band(tmp_path / "line_band2.txt", laws[2], lose_edge=7)
+    with pytest.raises(MeasError, match="output edges"):
+        figures(tmp_path)
+
+
+def test_output_starting_high_is_rejected(tmp_path):
+    laws = linear_bands([1.25 ** k for k in range(8)])
+    write_line(tmp_path, laws)
+    path = tmp_path / "line_band5.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("vout")
+    flipped = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = f"{-float(fields[column]):.8e}"
+        flipped.append(" ".join(fields))
+    path.write_text("\n".join(flipped) + "\n")
+    with pytest.raises(MeasError, match="start low"):
+        figures(tmp_path)
+
 
 def test_rising_delay_is_rejected(tmp_path):
     laws = linear_bands([1.25 ** k for k in range(8)])

@@ -23,7 +23,7 @@ loop:
 
 line:
 	mkdir -p $(PLOTS)
-	$(SIGNOFF) sim $(CONFIG) line --corner tt,ss,ff -j 3; status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) line --corner tt,ss,ff -j 2; status=$$?; \
 	$(PYTHON) -m meas.plots tuning $(RUNS).sim.line/spec/line/tt/line_curves.csv \
 		$(RUNS).sim.line/spec/line/ss/line_curves.csv $(RUNS).sim.line/spec/line/ff/line_curves.csv \
 		--out $(PLOTS)/tuning_corners.png && exit $$status

@@ -1,14 +1,14 @@
 * line bench: tuning curves of the delay line over band and control voltage
 
-.param per=24n tedge=80p toff={0.3*per} step={2*per}
+.param tedge=80p vcstep=0.5 pfirst=9n pratio=1.14
 
 * supplies
 VDD vdd 0 {vdd}
 VBIAS vddb 0 {vdd}
 
 * differential clock from 50 ohm through kit buffers
-VCKP ckps 0 PULSE(0 {vdd} {toff-tedge/2} {tedge} {tedge} {per/2-tedge} {per})
-VCKN ckns 0 PULSE({vdd} 0 {toff-tedge/2} {tedge} {tedge} {per/2-tedge} {per})
+VCKP ckps 0 PULSE(0 {vdd} 1n {tedge} {tedge} 4n 10n)
+VCKN ckns 0 PULSE({vdd} 0 1n {tedge} {tedge} 4n 10n)
 RCKP ckps ckpi 50
 RCKN ckns ckni 50
 XCKP ckpi 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
@@ -16,8 +16,13 @@ XCKN ckni 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 CWCK clk 0 5f
 CWCKB clkb 0 5f
 
-* control voltage staircase, 0.4 to 1.4 V in 0.1 V steps of two periods
-VVC vc 0 PWL(0 0.4 {1*step} 0.4 {1*step+0.2n} 0.5 {2*step} 0.5 {2*step+0.2n} 0.6 {3*step} 0.6 {3*step+0.2n} 0.7 {4*step} 0.7 {4*step+0.2n} 0.8 {5*step} 0.8 {5*step+0.2n} 0.9 {6*step} 0.9 {6*step+0.2n} 1.0 {7*step} 1.0 {7*step+0.2n} 1.1 {8*step} 1.1 {8*step+0.2n} 1.2 {9*step} 1.2 {9*step+0.2n} 1.3 {10*step} 1.3 {10*step+0.2n} 1.4)
+* control voltage, a staircase written per band by the control block
+VVC vc 0 PWL(0 0.4 1n 0.4)
+
+* bench settings carried into the control block as node voltages
+VSTEP vcstep 0 {vcstep}
+VPFIRST pfirst 0 {pfirst * 1e9}
+VPRATIO pratio 0 {pratio}
 
 * band bits and power-down at CMOS levels
 VB0 b0s 0 {vdd}
@@ -91,17 +96,26 @@ XPB16 t16p t16n ph16 0 vdd 0 phase_buffer
 CWPH16 ph16 0 20f
 XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 
-* Loose LTE control (trtol=7) put the line delay 2 % off at 200 ps steps. trtol=1 with reltol=1e-3
-* stays within 0.3 % of a 5 ps fixed-step run at a third of the CPU of reltol=1e-4.
-.option method=trap klu trtol=1 reltol=1e-3
-.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump)
+* Device bypass with trtol=2, reltol=2e-3, vntol=1e-4 and abstol=1e-9 keeps the line delay within
+* 0.6 % of a run with 2 ps steps and reltol=1e-4 (band 0 and band 7 at tt and vc 1.0 V), at a
+* tenth of its CPU.
+.option method=trap klu bypass=1 trtol=2 reltol=2e-3 vntol=1e-4 abstol=1e-9
+.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let supply = v(vdd)
+let step = v(vcstep)
+let pfirst = v(pfirst) * 1n
+let pratio = v(pratio)
+let levels = 1 + floor(1.0 / step + 0.5)
 set supplylevel = "$&supply"
+set steplevel = "$&step"
+set firstperiod = "$&pfirst"
+set periodratio = "$&pratio"
+set levelcount = "$&levels"
 foreach band 0 1 2 3 4 5 6 7
   let code = $band
   let bit2 = floor(code / 4)
@@ -113,7 +127,27 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = $&level0
   alter vb1 dc = $&level1
   alter vb2 dc = $&level2
-  tran 20p 528n 0 200p
+
+  * clock period matched to the band's slowest delay, two periods a step
+  let period = $firstperiod * $periodratio ^ code
+  let delay = 0.3 * period
+  let width = period / 2 - 80p
+  alter @vckp[pulse] = [ 0 $supplylevel $&delay 80p 80p $&width $&period ]
+  alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
+  let segment = 2 * period
+  set points = ( 0 0.4 )
+  let k = 0
+  while k < $levelcount
+    let ramp = k * segment + 0.2n
+    let hold = (k + 1) * segment
+    let level = 0.4 + k * $steplevel
+    set points = ( $points $&ramp $&level $&hold $&level )
+    let k = k + 1
+  end
+  alter @vvc[pwl] = [ $points ]
+  let stop = $levelcount * segment
+  tran 20p $&stop 0 200p
+
   let vin = v(t0p) - v(t0n)
   let vout = v(t16p) - v(t16n)
   let vc = v(vc)

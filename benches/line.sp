@@ -96,6 +96,14 @@ XPB16 t16p t16n ph16 0 vdd 0 phase_buffer
 CWPH16 ph16 0 20f
 XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 
+* Each band's operating point starts from the end of the previous band's run, where an edge may
+* still be in the line. Without a nodeset it can land on the balanced state of the chain.
+.nodeset v(t0p)=0 v(t0n)=1.3 v(t1p)=0 v(t1n)=1.3 v(t2p)=0 v(t2n)=1.3 v(t3p)=0 v(t3n)=1.3
++ v(t4p)=0 v(t4n)=1.3 v(t5p)=0 v(t5n)=1.3 v(t6p)=0 v(t6n)=1.3 v(t7p)=0 v(t7n)=1.3
++ v(t8p)=0 v(t8n)=1.3 v(t9p)=0 v(t9n)=1.3 v(t10p)=0 v(t10n)=1.3 v(t11p)=0 v(t11n)=1.3
++ v(t12p)=0 v(t12n)=1.3 v(t13p)=0 v(t13n)=1.3 v(t14p)=0 v(t14n)=1.3 v(t15p)=0 v(t15n)=1.3
++ v(t16p)=0 v(t16n)=1.3
+
 * Device bypass with trtol=2, reltol=2e-3, vntol=1e-4 and abstol=1e-9 keeps the line delay within
 * 0.6 % of a run with 2 ps steps and reltol=1e-4 (band 0 and band 7 at tt and vc 1.0 V), at a
 * tenth of its CPU.

@@ -19,7 +19,7 @@ XCD4 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * vc to current
 XMVI ivi vc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ saturated to 1.5 V, sets the band 0 speed
 XMFL ivi vfl vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=1.6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ floor near 20 uA at tt, sets the low-vc delay
-XMSW0 ivi vss pref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the leg switches, under 50 mV at 300 uA
+XMSW0 ivi vss pref vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ keeps XMVI saturated up to 1.5 V
 XMP0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ 32 units, wide enough that pref leaves XMVI saturated
 
 * band decoder
@@ -38,21 +38,21 @@ XDEC7 b0 b1 b2 pdnb vss vss vdd vdd sel7 sky130_fd_sc_hd__nand4_1
 
 * geometric band legs, one on at a time
 XMLEG0 leg0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84 $ 84 units, band 0 under 2.5 ns at ss 27 C and 0.73 V
-XMSEL0 vbn sel0 leg0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL0 vbn sel0 leg0 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG1 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=53 $ 53 units, band 1
-XMSEL1 vbn sel1 leg1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL1 vbn sel1 leg1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG2 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38 $ 38 units, band 2
-XMSEL2 vbn sel2 leg2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL2 vbn sel2 leg2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG3 leg3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 units, band 3
-XMSEL3 vbn sel3 leg3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL3 vbn sel3 leg3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG4 leg4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 $ 22 units, band 4
-XMSEL4 vbn sel4 leg4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL4 vbn sel4 leg4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG5 leg5 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ 17 units, band 5
-XMSEL5 vbn sel5 leg5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL5 vbn sel5 leg5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG6 leg6 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14 $ 14 units, band 6
-XMSEL6 vbn sel6 leg6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL6 vbn sel6 leg6 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMLEG7 leg7 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ 11 units, band 7 over 4 ns at ff 27 C and 0.73 V
-XMSEL7 vbn sel7 leg7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSEL7 vbn sel7 leg7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * cell bias
 XMN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 8/14 of a tail, vbn settles within a few ns at band 0

@@ -34,7 +34,7 @@ def band_curve(path):
     # The line passes every edge, so the n-th output edge belongs to the n-th input edge even
     # when the delay is longer than the clock period. Both ends must start low and the record
     # must end after the last output edge for that.
-    if vin[0] >= 0 or vout[0] >= 0:
+    if vin[0] > 0.5 * vin.min() or vout[0] > 0.5 * vout.min():
         raise MeasError(f"{path}: line input or output does not start low")
     if len(outputs) != len(inputs):
         raise MeasError(f"{path}: {len(inputs)} input edges but {len(outputs)} output edges")

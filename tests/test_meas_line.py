@@ -154,6 +154,21 @@ def test_delay_longer_than_period(tmp_path):
 
 # bad inputs
 
+def test_balanced_start_is_rejected(tmp_path):
+    """A line whose operating point sits on the balanced state gives a false first output edge."""
+    laws = linear_bands([1.25 ** k for k in range(8)])
+    write_line(tmp_path, laws)
+    path = tmp_path / "line_band3.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("vout")
+    fields = lines[1].split()
+    fields[column] = f"{-1e-16:.8e}"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError, match="start low"):
+        figures(tmp_path)
+
+
 def test_lost_edge_is_rejected(tmp_path):
     laws = linear_bands([1.25 ** k for k in range(8)])
     write_line(tmp_path, laws)

@@ -24,8 +24,10 @@ vddl near 1.38 V the 3/0.15 um NMOS and 6/0.35 um PMOS pairs could not.
 
 ## Fix
 
-- The converter's switch XMSW0 and the leg switches are 16/0.35 um, and the mirror units are
-  1.0/0.5 um, so XMVI stays saturated to 1.5 V at every corner.
+- The converter's switch XMSW0 is 48/0.35 um, the leg switches 32/0.35 um and the mirror units
+  1.0/0.5 um, so XMVI stays saturated to 1.5 V at every corner. A 16/0.35 um switch was enough for
+  the first converter, but once XMVI was doubled for the larger bias diodes it dropped 0.39 V at
+  1.4 V and brought the knee back near 1.3 V.
 - The input pairs are twice as wide (6/0.15 um NMOS, 12/0.35 um PMOS) and the tails twice as
   wide, with the bias diodes scaled to keep their current density.
 - vddl is about 0.1 V higher: the follower's gate divider sits at 0.985 vdd, the native follower

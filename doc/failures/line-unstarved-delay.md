@@ -12,3 +12,8 @@ about a ninth of the current at 1.4 V. With the final bias, single-edge runs at 
 3.80 ns at 0.4 V to 1.48 ns at 1.4 V (ratio 2.57) and band 7 from 9.12 ns to 2.34 ns. The cell's own
 delay is still about 1.1 ns of the 17 stages at tt, which limits the band span (see
 line-k27-span.md).
+
+The 3/0.15 um NMOS and 6/0.35 um PMOS pairs still left starving at the band 0 currents, which
+flattened the curve tops (line-flat-top.md). The pairs are now 6/0.15 and 12/0.35 um with tails
+twice as wide, and vddl is 0.1 V higher. Fitting D = a + Q/I to the line bench at ss gives
+a near 1.0 ns, and the slope Q at the top of band 0 is about 80 % of its value in band 7.

@@ -1,6 +1,6 @@
 * line bench: tuning curves of the delay line over band and control voltage
 
-.param tedge=80p vcstep=0.5 pfirst=9n pratio=1.14
+.param tedge=80p vcstep=0.5 pfirst=9n pratio=1.14 lead=0
 
 * supplies
 VDD vdd 0 {vdd}
@@ -23,6 +23,7 @@ VVC vc 0 PWL(0 0.4 1n 0.4)
 VSTEP vcstep 0 {vcstep}
 VPFIRST pfirst 0 {pfirst * 1e9}
 VPRATIO pratio 0 {pratio}
+VLEAD lead 0 {lead}
 
 * band bits and power-down at CMOS levels
 VB0 b0s 0 {vdd}
@@ -96,8 +97,8 @@ XPB16 t16p t16n ph16 0 vdd 0 phase_buffer
 CWPH16 ph16 0 20f
 XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 
-* Each band's operating point starts from the end of the previous band's run, where an edge may
-* still be in the line. Without a nodeset it can land on the balanced state of the chain.
+* The operating point can land on the balanced state of the chain when Newton starts near it, so
+* every band's run starts from a reset and the taps get a nodeset.
 .nodeset v(t0p)=0 v(t0n)=1.3 v(t1p)=0 v(t1n)=1.3 v(t2p)=0 v(t2n)=1.3 v(t3p)=0 v(t3n)=1.3
 + v(t4p)=0 v(t4n)=1.3 v(t5p)=0 v(t5n)=1.3 v(t6p)=0 v(t6n)=1.3 v(t7p)=0 v(t7n)=1.3
 + v(t8p)=0 v(t8n)=1.3 v(t9p)=0 v(t9n)=1.3 v(t10p)=0 v(t10n)=1.3 v(t11p)=0 v(t11n)=1.3
@@ -108,7 +109,7 @@ XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 * 0.6 % of a run with 2 ps steps and reltol=1e-4 (band 0 and band 7 at tt and vc 1.0 V), at a
 * tenth of its CPU.
 .option method=trap klu bypass=1 trtol=2 reltol=2e-3 vntol=1e-4 abstol=1e-9
-.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio)
+.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio) v(lead)
 .control
 set num_threads=1
 set wr_singlescale
@@ -118,13 +119,16 @@ let supply = v(vdd)
 let step = v(vcstep)
 let pfirst = v(pfirst) * 1n
 let pratio = v(pratio)
+let leadin = v(lead)
 let levels = 1 + floor(1.0 / step + 0.5)
 set supplylevel = "$&supply"
 set steplevel = "$&step"
 set firstperiod = "$&pfirst"
 set periodratio = "$&pratio"
+set leadperiods = "$&leadin"
 set levelcount = "$&levels"
 foreach band 0 1 2 3 4 5 6 7
+  reset
   let code = $band
   let bit2 = floor(code / 4)
   let bit1 = floor((code - 4 * bit2) / 2)
@@ -142,18 +146,25 @@ foreach band 0 1 2 3 4 5 6 7
   let width = period / 2 - 80p
   alter @vckp[pulse] = [ 0 $supplylevel $&delay 80p 80p $&width $&period ]
   alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
+  * The first step can be held for extra lead periods, because at the lowest currents the bias
+  * takes several edges to move from the operating point to its level under switching.
   let segment = 2 * period
+  let offset = $leadperiods * period
   set points = ( 0 0.4 )
   let k = 0
   while k < $levelcount
-    let ramp = k * segment + 0.2n
-    let hold = (k + 1) * segment
+    let ramp = k * segment + offset + 0.2n
+    let hold = (k + 1) * segment + offset
     let level = 0.4 + k * $steplevel
-    set points = ( $points $&ramp $&level $&hold $&level )
+    if k > 0
+      set points = ( $points $&ramp $&level $&hold $&level )
+    else
+      set points = ( $points $&hold $&level )
+    end
     let k = k + 1
   end
   alter @vvc[pwl] = [ $points ]
-  let stop = $levelcount * segment
+  let stop = $levelcount * segment + offset
   tran 20p $&stop 0 200p
 
   let vin = v(t0p) - v(t0n)

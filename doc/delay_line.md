@@ -3,17 +3,23 @@
 The line is seventeen complementary current-starved differential cells on vddl. Cell 0 takes
 clk/clkb from the receiver and gives t0, the edge that the replica phase buffer sees. Cells 1 to 16
 are the counted stages, so the line delay D runs from t0 to t16. A dummy cell hangs on t16, which
-gives every tap the same load: the next cell's input pair and common-mode resistors, one phase
+gives every tap the same load: the next cell's input pairs and common-mode resistors, one phase
 buffer input and about 45 um of wire (7 fF a side). The bias rails vbn and vbp carry 60 fF of wire
 each.
 
 ## Cell
 
-Each cell has an NMOS pair (lvt, 3/0.15 um) over an NMOS tail on vbn and a PMOS pair (lvt, 6/0.35
-um) under a PMOS tail on vbp, with the two pairs' drains tied, so each output is pulled up by one
-tail and down by the other. The tails are 14 units (NMOS 2.5/0.25 um, PMOS 3.5/0.35 um), a 3.5:1 copy of the bias diodes. They
-are kept short because their gates load vbn and vbp, and with 5/0.5 um units the bias settled in
-more than 40 ns at low currents (failures/line-bias-settling.md).
+Each cell has an NMOS pair (lvt, 6/0.15 um) over an NMOS tail on vbn and a PMOS pair (lvt,
+12/0.35 um) under a PMOS tail on vbp, with the two pairs' drains tied, so each output is pulled
+up by one tail and down by the other. The tails are 14 units (NMOS 5/0.25 um, PMOS 7/0.35 um), a
+1.75:1 copy of the bias diodes.
+
+The output of a complementary cell only moves once the opposite pair has turned off, so each pair
+has to carry the full tail current with its input just past the middle of the swing. That, and
+not the tail, sets the fastest the line can go, and the first cut (3/0.15 and 6/0.35 um pairs)
+left starving at band 0 currents near 1.0 V (failures/line-flat-top.md). The pairs are now twice
+as wide. A wider pair adds its own gate to every tap, so this only pays while the fixed load
+(phase buffer input, wire, junctions) is a large part of the tap, which it still is.
 
 Following section 2.3 of "A 16-phase 20 to 110 MHz low-jitter DLL with a sensitive open-loop phase
 detector", the common mode of the previous stage is sensed at this cell's inputs through two
@@ -23,112 +29,224 @@ tail copies. A complementary cell inverts its input common mode, which is why bo
 equally strong: with the standard PMOS the chain latched at alternate rails (see
 failures/line-weak-pfet.md).
 
-The pairs are wider and shorter than the 2/4 um at twice the minimum length that the plan started
-from. At twice the minimum length the line could not reach 2 ns at the slow corner, because about
-1.2 ns of the line delay does not scale with the tail current (failures/line-unstarved-delay.md).
-The 3/0.15 um NMOS has 0.45 um2 of gate against 0.3 um2 for 2 um at minimum length, so the
-mismatch budget is no worse than the plan's small-geometry estimate, but flicker noise is higher
-than at 0.3 um.
+The 6/0.15 um NMOS pair has 0.9 um2 of gate, three times the 2/4 um pair at twice the minimum
+length of the spacing budget, so the cell's share of the spacing sigma is below the budget's
+1.0 ps by the kit's area law. Flicker noise is higher than at 0.3 um.
 
 ## Bias
 
 | part | content |
 |---|---|
-| vddl | native nfet_03v3_nvt follower, 40 x 10/0.7 um, gate on a 25/400 kohm res_high_po divider with 3.2 pF, 20 pF of MIM on vddl |
-| vc to current | lvt NMOS 3.4/2 um with vc on the gate, plus a floor device 1.68/1.6 um on a 0.4 vdd tap of the same divider |
-| band bank | 32-unit lvt PMOS diode (0.5/0.5 um units), 8 decoded legs of 52, 39, 31, 25, 20, 16, 13 and 11 units, one switched on by a NAND4 decoder |
-| vbn | NMOS diode at 2/7 of a tail |
-| vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 2/7 of a tail |
-| ipump | NMOS copy into an lvt PMOS diode on vdd and a 3.5x PMOS output, one tail current |
-| pdn | the decoder turns every leg off, vbn is opened from its diode and pulled to vss, vbp is pulled to vddl |
+| vddl | native nfet_03v3_nvt follower, 80 x 10/0.7 um, gate on a 25 kohm / 1.6 Mohm res_high_po divider (0.985 vdd) with 9.6 pF, 20 pF of MIM on vddl |
+| vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into a 32-unit lvt PMOS diode (1.0/0.5 um units) through a 48/0.35 um switch |
+| band bank | 8 decoded legs of 84, 53, 38, 28, 22, 17, 14 and 11 units, each behind a 32/0.35 um switch, one switched on by a NAND4 decoder |
+| vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail), fed directly by the selected leg |
+| vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
+| ipump | NMOS copy into an lvt PMOS diode on vdd and a 3.5x PMOS output, nominally one tail current |
+| pdn | the decoder turns every leg off, XMOFFN pulls vbn to vss and XMOFFP pulls vbp to vddl |
 
-The floor sets the delay at the bottom of the vc range. Without it the lvt device is in weak
-inversion below about 0.5 V and band 7 would run past any usable bench period. No tail current is
-set by a resistor; the divider only sets gate voltages.
+The switch between the converter and its diode used to be 4/0.35 um. With vsg near 1.05 V it
+saturated near 150 uA, so above 1.2 V the switch and not vc set the current. It is now 48/0.35 um,
+and XMVI stays saturated up to 1.5 V at every corner: at 1.4 V its drain sits at 0.87, 0.89 and
+0.93 V against a vdsat of 0.64, 0.70 and 0.54 V at tt, ss and ff (DC sweep of line_bias with
+2 mA on vddl, scratch deck, schematic). No tail current is set by
+a resistor. The divider only sets gate voltages.
 
-The follower's gate sits about 0.1 V below vdd so that the native device stays saturated. With the
-gate on the filtered vdd itself it ran in triode and passed the tone through (failures/
-line-follower-triode.md).
+vbn used to reach the cells through a power-down switch, whose on-resistance with 3 pF of tail
+gates made a pole of several nanoseconds. The switch is gone (failures/line-bias-settling.md).
 
-| corner | vddl, 1.2 mA load | attenuation of a 62.5 MHz tone on vdd |
-|---|---|---|
-| tt 1.8 V 27 C | 1.38 V | 9.7x |
-| ss 1.71 V 125 C | 1.33 V | 10.5x |
-| ff 1.89 V -40 C | 1.45 V | 9.0x |
+Note that ipump is not exactly one tail. The 0.25 um NMOS and 0.35 um PMOS mirrors see different
+drain voltages in the diode, the copy and the tails, and channel-length modulation puts ipump
+1.4 to 1.65 times above the tail current that the leg ratio gives (DC operating point at ss
+1.71 V 27 C and vc 0.73 V, band 0 and band 7). The loop gain below uses the measured ipump.
 
-These come from an AC run of line_bias alone with a DC load on vddl, not from the supply bench.
+The follower's gate sits 25 mV below vdd, which lifts vddl by about 0.1 V against the first cut
+and keeps the native device saturated. The native's gate-drain capacitance couples the supply tone
+into its gate, so the gate filter capacitor is 9.6 pF.
 
-## Band bank
+| corner | vddl, 2 mA load | attenuation of a 62.5 MHz tone on vdd, 2 mA | 3 mA |
+|---|---|---|---|
+| tt 1.8 V 27 C | 1.45 V | 10.0x | 9.7x |
+| ss 1.71 V 125 C | 1.40 V | 10.0x | 9.5x |
+| ff 1.89 V -40 C | 1.52 V | 9.9x | 9.8x |
 
-The legs are geometric, 1.18 to 1.26 apart in current and 4.36 from band 0 to band 7. The plan's
-rule is to use decoded geometric legs when k27 exceeds 1.72, and the measured k27 is about 1.95, so
-a binary bank was never an option. The delay steps are smaller than the current steps because part
-of the delay does not scale with the tail current, which also shrinks the delay span to about 2.2
-(1.10 to 1.15 per step at tt and vc 0.73 V).
+These come from an AC run of line_bias alone with a DC load on vddl (scratch deck, schematic),
+not from the supply bench.
+
+## Root cause of the flat curves
+
+Both causes are in failures/line-flat-top.md with the runs that showed them. In short, the
+converter's switch limited the current above 1.2 V, and the cells' pairs could not carry the band
+0 tail currents, so the tails dropped out of saturation. The table gives the sampled operating
+point of cell 8 at the peak of its tail currents (scratch transient of the whole line, tt, band 0,
+schematic). A tail is starving while its drain voltage stays above its vdsat.
+
+| cells | vc | ipump | NMOS tail vds / vdsat | PMOS tail vsd / vdsat | D |
+|---|---|---|---|---|---|
+| first cut | 1.0 V | 443 uA | 0.14 / 0.13 V | 0.21 / 0.29 V | 1.665 ns |
+| first cut | 1.4 V | 652 uA | 0.10 / 0.16 V | 0.15 / 0.35 V | 1.486 ns |
+| now | 1.0 V | 736 uA | 0.20 / 0.12 V | 0.24 / 0.26 V | 1.31 ns |
+
+A second way to see it is the delay against the inverse of ipump. In a starving line
+D = a + Q/I, where Q is the charge that the sixteen stages move. At ss and band 0 (scratch runs,
+vc 1.0, 1.2 and 1.4 V) the first cut gave a slope Q of about 220 ns uA at the top of the range
+against 380 ns uA in band 7, while the present cells give 410 ns uA at band 0 as well, so the
+line is still starving there. The fixed part a is about 1.0 ns at ss.
 
 ## Measured curves
 
-The line bench (benches/line.sp with meas.line) gives these figures from the schematic. The
-plot doc/plots/tuning_corners.png shows the curves of the same runs.
+The line bench (benches/line.sp with meas.line, schematic) gives these delays in ns, from the runs
+`signoff sim signoff/dll.toml line --corner C`, one corner at a time. tt and ss ran on commit
+523f963. The ff column comes from commit 835233c, whose converter and leg switches were narrower
+(16/0.35 um), without device bypass. That only changes band 0 and band 1 above 1.2 V, where the
+wider switches give more current. The ff run of the final deck failed (see Open points). The plot
+doc/plots/tuning_corners.png shows the same three runs.
 
-LINE_TABLE
+| band | tt 0.4 V | tt 0.9 V | tt 1.4 V | ss 0.4 V | ss 0.9 V | ss 1.4 V | ff 0.4 V | ff 0.9 V | ff 1.4 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.98 | 1.43 | 1.10 | 3.57 | 1.90 | 1.51 | 2.35 | 1.07 | 0.80 |
+| 1 | 4.14 | 1.69 | 1.17 | 4.64 | 2.22 | 1.61 | 3.23 | 1.29 | 0.86 |
+| 2 | 5.11 | 1.96 | 1.27 | 5.58 | 2.54 | 1.74 | 4.05 | 1.53 | 0.95 |
+| 3 | 6.14 | 2.28 | 1.39 | 6.52 | 2.93 | 1.89 | 4.97 | 1.83 | 1.05 |
+| 4 | 7.07 | 2.61 | 1.52 | 7.39 | 3.31 | 2.04 | 5.78 | 2.14 | 1.15 |
+| 5 | 8.06 | 3.13 | 1.68 | 8.34 | 3.84 | 2.25 | 6.74 | 2.54 | 1.29 |
+| 6 | 9.02 | 3.57 | 1.82 | 9.11 | 4.32 | 2.43 | 7.52 | 2.89 | 1.42 |
+| 7 | 10.36 | 4.21 | 2.03 | 10.04 | 5.02 | 2.70 | 8.54 | 3.38 | 1.62 |
 
-The single-edge runs below came earlier, from a scratch deck with the line bench's sources and
-loads (one rising edge per setting, vc held, bias settled from the operating point), on band 0 with
-48 units.
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| min_delay_ns (range_500mhz) | 1.096 | 1.509 | 0.798 | 2.0 or less |
+| max_delay_ns (range_250mhz) | 10.36 | 10.04 | 8.54 | 4.0 or more |
+| band_overlap_pct | 76.2 | 77.8 | 77.4 | 10 or more |
+| tuning_ratio_min | 2.72 | 2.36 | 2.95 | 2.0 or more (budget) |
+| band_step_max at 0.9 V | 1.198 | 1.170 | 1.204 | 1.25 or less (budget) |
 
-| corner | band 0, vc 0.4 V | band 0, vc 0.73 V | band 0, vc 1.4 V | band 7, vc 0.4 V | band 7, vc 0.73 V | band 7, vc 1.4 V |
-|---|---|---|---|---|---|---|
-| tt 1.8 V 27 C | 3.80 ns | 2.33 ns | 1.48 ns | 9.12 ns | 5.35 ns | 2.34 ns |
-| ss 1.71 V 125 C | | 2.93 ns | 2.00 ns | | | |
-| ff 1.89 V -40 C | | | | 6.68 ns | | |
+The slope Q = -dD/d(1/ipump) tells whether a band still starves. On the tt run it is 385 ns uA
+between 0.9 and 1.4 V in band 0 and 551 ns uA in band 7. On the first cut the same figure at
+ss fell to about 220 ns uA at the top of band 0.
 
-At tt the bands at vc 0.73 V are 2.33, 2.57, 2.88, 3.25, 3.71, 4.26, 4.83 and 5.35 ns. The tuning
-ratio over 0.4 to 1.4 V is 2.57 in band 0 and 3.89 in band 7.
+## Band plan and k27
+
+The legs are 84, 53, 38, 28, 22, 17, 14 and 11 units. The current steps are largest at the fast
+end (1.58 from band 0 to band 1) because there the fixed part a takes a larger share of the
+delay, so the delay steps come out between 1.15 and 1.23 everywhere. Band 0 is sized for the ss
+27 C budget and band 7 for the ff 27 C budget.
+
+The 27 C record is `make line-k27` (benches/line_k27.toml, 0.1 V steps, schematic). Its first run
+gave the ff27 curves but failed in the post at ss27 (failures/line-bench-balanced-start.md). The
+ss27 corner was rerun alone after the fix, and meas.k27 and the plot doc/plots/tuning_27c.png
+were made from the two runs with the commands of the make target. CPU: 28.6 min at ff27 and
+24.5 min at ss27.
 
 | figure | value | budget |
 |---|---|---|
-| k27, band 0 at 0.73 V (band 7 at 0.73 V) | 1.96 (2.20) | sets the span |
-| band span at 0.73 V, ss27 and ff27 | 2.55 and 2.27 | 1.6 k27 = 3.14 |
-| band 0 at ss27, 0.73 V | 3.43 ns | 2.5 ns or less |
-| band 7 at ff27, 0.73 V | 3.97 ns | 4.0 ns or more |
-| drift, ss 27 to 125 C, band 0, 0.73 V | -0.126 %/C | 0.12 %/C |
-| drift, ss 27 to 125 C, band 0, 1.4 V | -0.089 %/C | 0.12 %/C |
+| k27 (worst band at 0.73 V) | 1.79 | |
+| k27 of band 0 | 1.65 | |
+| band span at 0.73 V, worse of ss27 and ff27 | 3.11 | 1.6 k27 = 2.86 |
+| band 0 at ss27, 0.73 V | 2.42 ns | 2.5 ns or less |
+| band 7 at ff27, 0.73 V | 4.56 ns | 4.0 ns or more |
+| largest adjacent step at ss27, 0.73 V | 1.23 | 1.25 or less |
 
-The 27 C figures come from `make line-k27` (the line bench at ss 1.71 V and ff 1.89 V, 27 C,
-with band 0 at 48 units). At ss27 the bench's post failed: band 6 rose by 0.6 ps from 1.3 to
-1.4 V on its flat top, and meas.line refuses a curve that does not fall. Its steps near 0.7 V were
-also not settled within the two periods of a step (the bias pole, failures/line-bias-settling.md).
-The ratios above were therefore taken from the raw band files of that run with the same edge
-pairing in a scratch script, and meas.k27 has not printed a k27 record yet. The drift figures come
-from the earlier single-edge runs.
+At 0.73 V the ss27 bands read 2.42, 2.90, 3.35, 3.94, 4.62, 5.67, 6.72 and 8.15 ns, and the ff27
+bands 1.47, 1.86, 2.24, 2.67, 3.08, 3.57, 3.97 and 4.56 ns.
 
-Lock points at tt, with the band that the search keeps:
+The drift at fixed vc and band, from these 27 C curves and the corner runs above (ss 27 to
+125 C, ff 27 to -40 C), is small near the lock points but not at the ends of the range. At
+0.9 V it lies between -0.02 and +0.16 %/C, at 1.4 V between +0.03 and +0.18 %/C (ff, cold), and
+at 0.4 V it reaches -0.39 %/C, where the floor device sets the current. The budget is 0.12 %/C.
+Note that the ff corner run had no device bypass and the ff27 run had it, which can move these
+figures by a few hundredths of a percent per degree.
 
-| reference | band | vc | K_line = dD/dvc | ipump |
-|---|---|---|---|---|
-| 500 MHz, D = 2 ns | 0 (band 0 reads past T at code 26, the search starts from code 50) | 0.83 V | -2.5 ns/V | 290 uA |
-| 250 MHz, D = 4 ns | 5 | 0.76 V | -9.1 ns/V | 110 uA |
+## Loop gain at the lock points
 
-The product K_line times ipump is 0.73 ns mA/V at 500 MHz and 1.0 ns mA/V at 250 MHz, so the loop
-gain differs by about 1.4x between the two ends.
+The loop gain per cycle is beta = |K_line| I_cp / C_loop, with I_cp = ipump / 4 (the pump at a
+quarter of ipump, no boost) and C_loop = 2 pF. Since D = a + Q/I in a starving line and I_cp
+follows the tail current, beta at a lock point is about (1/4) Q (dI/dvc)/I / C_loop: the relative
+slope of the vc-to-current law sets its spread and the pump ratio its level.
 
-Power at tt with a 500 MHz input, band 0 and vc 0.833 V, is 2.88 mW from the vdd pin of line_bias
-(which feeds the line through vddl), of which 0.52 mW is the ipump copy that the pump sinks. vddl
-sits at 1.38 V under that load.
+The lock points follow the band search at each corner: the first band whose delay at 0.73 V is
+past T, with band 0 kept when it is past T already. For every lock point three operating-point
+started runs of the whole line (scratch, schematic, 15 ns clock, three edges, the bench's solver
+settings) at vc near the lock gave D and ipump, and a quadratic fit gave the lock vc and
+K_line = dD/dvc there.
+
+| corner | fref | band | lock vc | D | K_line | ipump | (dI/dvc)/I | beta, I_cp = ipump/4 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 500 MHz | 1 | 0.786 V | 2.00 ns | -3.58 ns/V | 347 uA | 2.47 /V | 0.156 |
+| tt | 250 MHz | 5 | 0.794 V | 4.00 ns | -10.1 ns/V | 163 uA | 2.57 /V | 0.206 |
+| ss | 500 MHz | 0 | 0.823 V | 2.00 ns | -2.14 ns/V | 407 uA | 2.11 /V | 0.109 |
+| ss | 250 MHz | 4 | 0.769 V | 4.00 ns | -7.43 ns/V | 151 uA | 2.01 /V | 0.140 |
+| ff | 500 MHz | 2 | 0.771 V | 2.00 ns | -5.30 ns/V | 378 uA | 2.47 /V | 0.251 |
+| ff | 250 MHz | 6 | 0.770 V | 4.00 ns | -10.3 ns/V | 191 uA | 2.67 /V | 0.244 |
+| ff | 250 MHz, drift from 27 C | 7 | 0.834 V | 4.00 ns | -10.0 ns/V | 191 uA | 2.55 /V | 0.238 |
+
+The relative slope of ipump stays between 2.0 and 2.7 /V at every lock point, a spread of 1.33.
+beta itself spreads by 2.3x, from 0.109 at ss 500 MHz to 0.251 at ff 500 MHz, because the
+charge per unit of ipump, |K_line| I / ((dI/dvc)/I), is not the same at every corner: 500 and
+640 ns uA at tt, 410 and 560 at ss, 810 and 730 at ff. ipump follows the tail current less well
+at ff and -40 C. A pump at about a sixth of ipump (0.69 of the present quarter) would put every
+row but the ff ones inside 0.07 to 0.15. With the ff rows the spread is 2.3x against the 2.14x
+of the window.
+
+At ss the band chosen at 27 C for 500 MHz is band 0 as well, so the ss 500 MHz row is also the
+hot end of the drift from a 27 C lock. At ff 27 C the search for 250 MHz keeps band 7 (band 6
+reads 3.97 ns at 0.73 V in the 27 C record, just short of T), and the line is slower at -40 C
+than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at ff, the last row.
+
+## Power
+
+At tt with a 500 MHz clock, band 1 and vc 0.815 V (near the 500 MHz lock point), the vdd pin of
+line_bias draws 2.60 mA, 4.69 mW, of which 0.67 mW is the ipump copy that the pump sinks (scratch
+run of the whole line, schematic). That is above the 4.0 mW of the power budget. The first cut drew
+2.88 mW at its own 500 MHz point, and the difference is the wider pairs and tails, which add about
+half again to the charge that every edge moves.
 
 ## Bench
 
-The bench drives clk/clkb through clkbuf_4 gates from 50 ohm sources, loads every tap with a
-phase buffer whose output carries 20 fF and a clkbuf_4, and steps vc from 0.4 to 1.4 V in 0.1 V
-steps of two 24 ns periods, band by band. It runs trap with trtol=1 and reltol=1e-3, which stayed
-within 0.3 % of a 5 ps fixed-step run on the line delay. It still takes about 3 minutes of CPU for
-each band at tt, so about 25 minutes a corner, six times the plan's 4 minutes, because every tap
-carries a full phase buffer and clkbuf_4 (about 600 of the deck's 900 transistors).
+The bench (benches/line.sp, figures by meas.line) drives clk/clkb through clkbuf_4 gates from
+50 ohm sources and loads every tap with a phase buffer whose output carries 20 fF and a clkbuf_4.
+For each band it steps vc over 0.4, 0.9 and 1.4 V (the `vcstep` parameter, 0.5 V by default),
+two clock periods a step, and the clock period is matched to the band's slowest delay
+(9 ns x 1.14^band by default, set by `pfirst` and `pratio`). meas.line takes the last of the two
+edges on each step, pairs input and output edges in order and refuses a record that loses an
+edge. The 27 C record of `make line-k27` uses 0.1 V steps and 12 ns x 1.14^band.
+
+The first edge after each step is only there to let the bias settle. At ss in band 0 it reads
+2.51 ns on the 0.9 V step against 1.90 ns for the second edge. A scratch run of the whole line at
+ss with a 0.9 to 1.4 V step and a 12 ns clock settled to 0.1 % by the second edge.
+
+The bench runs trap with device bypass, trtol=2, reltol=2e-3, vntol=1e-4 and abstol=1e-9. Against
+a run with 2 ps steps and reltol=1e-4 (scratch, tt, vc 1.0 V) the line delay was 0.5 % long in
+band 0 (1.309 against 1.302 ns) and 0.6 % short in band 7 (3.445 against 3.466 ns). At the
+bottom of the range bypass costs more accuracy: at ss, band 7 and vc 0.4 V a scratch run with it
+gave 10.39 ns on the second edge against 10.66 ns without it (2.5 %), and in that run the delay
+still grew by 3 % from the second to the third edge, because the bias is still moving under the
+switching at such low currents. The range rows have margins far larger than that.
+
+CPU time of the bench (user time of `signoff sim`, with the machine shared by five designers):
+
+| corner | CPU |
+|---|---|
+| tt | 7.0 min |
+| ss | 6.7 min |
+| ff | 12.9 min (final deck, post failed), 19.8 min (835233c, no bypass) |
+
+The phase buffers take most of it. A scratch run of band 0 without them took a tenth of the
+CPU. At ff (-40 C) the buffers need about 8 Newton iterations a time step against 4.5 at tt and
+ff27 (ngspice rusage of the same scratch run), which is why ff costs about twice as much.
+Neither dropping a cross-coupled pair nor the power-down switches of the buffer (scratch
+variants) changed that count, and looser vntol and abstol did not either.
 
 ## Open points
 
-- The 27 C coverage budgets and the span are missed (failures/line-k27-span.md), and the k27
-  record of `make line-k27` fails at ss27 as described above.
-- The bias settles slowly at low currents, which also limits the loop gain at 250 MHz.
+- The ff run of the final deck (bypass, reset and nodeset, on 523f963) failed in its post: the
+  operating point of band 3 at vc 0.4 V lands on the balanced state of the chain (t0 12 mV apart,
+  t16 0 V apart at time zero) even after a reset and with the nodeset, and meas.line refuses the
+  record (failures/line-bench-balanced-start.md). The bench needs a defined line state before the
+  first measured edge, for example a clock that starts high and falls first.
+- CPU at ff is over the 8 minutes a corner that the bench is allowed, because of the phase
+  buffers' Newton iterations at -40 C.
+- The bias still settles slowly below about 0.7 V in the slow bands (failures/line-bias-settling.md).
+- ipump is 1.4 to 1.65 times the nominal tail current, depending on band and vc.
+- The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
 - The pdn path and the common-mode trim have not been exercised by any run.

@@ -22,3 +22,10 @@ step in the slow bands. What is left to try is a vc-to-current converter whose d
 strong inversion at 0.73 V (a PMOS level shift ahead of the NMOS), a floor taken from a strongly
 inverted device rather than a vdd fraction, and a faster unstarved cell so that the tails set more
 of the delay.
+
+The repaired line meets these budgets. In `make line-k27` (ff27 from its first run, ss27 rerun
+after the bench fix of line-bench-balanced-start.md) k27 is 1.79 (1.65 in band 0), the band span
+at 0.73 V is 3.11 against 1.6 k27 = 2.86, band 0 at ss27 is 2.42 ns and band 7 at ff27 is
+4.56 ns. The wider pairs cut the part of the delay that does not follow the tail current, and
+band 0 got 84 units with larger current steps at the fast end of the bank. Band 0 at ss27 keeps
+only 3 % of margin.

@@ -87,6 +87,10 @@ schematic). A tail is starving while its drain voltage stays above its vdsat.
 | first cut | 1.4 V | 652 uA | 0.10 / 0.16 V | 0.15 / 0.35 V | 1.486 ns |
 | now | 1.0 V | 736 uA | 0.20 / 0.12 V | 0.24 / 0.26 V | 1.31 ns |
 
+In band 0 the PMOS tail still touches its vdsat at 1.0 V at tt, where ipump is twice its value at
+the 500 MHz lock point, so the top of band 0 is not starving in the strict sense. It keeps most of
+its gain, as the slope below shows.
+
 A second way to see it is the delay against the inverse of ipump. In a starving line
 D = a + Q/I, where Q is the charge that the sixteen stages move. At ss and band 0 (scratch runs,
 vc 1.0, 1.2 and 1.4 V) the first cut gave a slope Q of about 220 ns uA at the top of the range

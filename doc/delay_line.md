@@ -233,7 +233,7 @@ CPU time of the bench (user time of `signoff sim`, with the machine shared by fi
 |---|---|
 | tt | 7.0 min |
 | ss | 6.7 min |
-| ff | 12.9 min (final deck, post failed), 19.8 min (835233c, no bypass) |
+| ff | 12.1 min (final deck, post failed), 19.8 min (835233c, no bypass) |
 
 The phase buffers take most of it. A scratch run of band 0 without them took a tenth of the
 CPU. At ff (-40 C) the buffers need about 8 Newton iterations a time step against 4.5 at tt and

@@ -7,8 +7,12 @@ VDD vdd 0 {vdd}
 VBIAS vddb 0 {vdd}
 
 * differential clock from 50 ohm through kit buffers
-VCKP ckps 0 PULSE(0 {vdd} 1n {tedge} {tedge} 4n 10n)
-VCKN ckns 0 PULSE({vdd} 0 1n {tedge} {tedge} 4n 10n)
+* The clock starts high and falls one period before its first rising edge, so that a real edge
+* has set every tap before the first measured one, whatever state the operating point found.
+VCKP ckpx 0 PULSE(0 {vdd} 13n {tedge} {tedge} 4n 10n)
+VCKN ckny 0 PULSE({vdd} 0 13n {tedge} {tedge} 4n 10n)
+VSTARTP ckps ckpx PWL(0 {vdd} 3n {vdd} 3.08n 0)
+VSTARTN ckns ckny PWL(0 {-vdd} 3n {-vdd} 3.08n 0)
 RCKP ckps ckpi 50
 RCKN ckns ckni 50
 XCKP ckpi 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
@@ -97,13 +101,14 @@ XPB16 t16p t16n ph16 0 vdd 0 phase_buffer
 CWPH16 ph16 0 20f
 XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 
-* The operating point can land on the balanced state of the chain when Newton starts near it, so
-* every band's run starts from a reset and the taps get a nodeset.
-.nodeset v(t0p)=0 v(t0n)=1.3 v(t1p)=0 v(t1n)=1.3 v(t2p)=0 v(t2n)=1.3 v(t3p)=0 v(t3n)=1.3
-+ v(t4p)=0 v(t4n)=1.3 v(t5p)=0 v(t5n)=1.3 v(t6p)=0 v(t6n)=1.3 v(t7p)=0 v(t7n)=1.3
-+ v(t8p)=0 v(t8n)=1.3 v(t9p)=0 v(t9n)=1.3 v(t10p)=0 v(t10n)=1.3 v(t11p)=0 v(t11n)=1.3
-+ v(t12p)=0 v(t12n)=1.3 v(t13p)=0 v(t13n)=1.3 v(t14p)=0 v(t14n)=1.3 v(t15p)=0 v(t15n)=1.3
-+ v(t16p)=0 v(t16n)=1.3
+* The operating point can land on the balanced state of the chain when Newton starts near it.
+* Every band's run starts from a reset, the taps get a nodeset of the clock-high state, and the
+* first falling edge settles the line in any case.
+.nodeset v(t0p)=1.3 v(t0n)=0 v(t1p)=1.3 v(t1n)=0 v(t2p)=1.3 v(t2n)=0 v(t3p)=1.3 v(t3n)=0
++ v(t4p)=1.3 v(t4n)=0 v(t5p)=1.3 v(t5n)=0 v(t6p)=1.3 v(t6n)=0 v(t7p)=1.3 v(t7n)=0
++ v(t8p)=1.3 v(t8n)=0 v(t9p)=1.3 v(t9n)=0 v(t10p)=1.3 v(t10n)=0 v(t11p)=1.3 v(t11n)=0
++ v(t12p)=1.3 v(t12n)=0 v(t13p)=1.3 v(t13n)=0 v(t14p)=1.3 v(t14n)=0 v(t15p)=1.3 v(t15n)=0
++ v(t16p)=1.3 v(t16n)=0
 
 * Device bypass with trtol=2, reltol=2e-3, vntol=1e-4 and abstol=1e-9 keeps the line delay within
 * 0.6 % of a run with 2 ps steps and reltol=1e-4 (band 0 and band 7 at tt and vc 1.0 V), at a
@@ -141,15 +146,21 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb2 dc = $&level2
 
   * clock period matched to the band's slowest delay, two periods a step
+  * The falling start edge comes one period ahead of the first rising edge.
   let period = $firstperiod * $periodratio ^ code
-  let delay = 0.3 * period
+  let fall = 0.3 * period
+  let fallend = fall + 80p
+  let delay = 1.3 * period
   let width = period / 2 - 80p
+  let negative = -$supplylevel
   alter @vckp[pulse] = [ 0 $supplylevel $&delay 80p 80p $&width $&period ]
   alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
+  alter @vstartp[pwl] = [ 0 $supplylevel $&fall $supplylevel $&fallend 0 ]
+  alter @vstartn[pwl] = [ 0 $&negative $&fall $&negative $&fallend 0 ]
   * The first step can be held for extra lead periods, because at the lowest currents the bias
   * takes several edges to move from the operating point to its level under switching.
   let segment = 2 * period
-  let offset = $leadperiods * period
+  let offset = ($leadperiods + 1) * period
   set points = ( 0 0.4 )
   let k = 0
   while k < $levelcount

@@ -41,9 +41,14 @@ XM10 a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 XM11 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the restoring pfet
 XM12 b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the restoring nfet
 
-* output driver on b, dummy on a
+* output driver on b
 XM13 out b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 20 fF wire and clkbuf_4
 XM14 out b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 20 fF wire and clkbuf_4
-XM15 dummy a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ same load on a as on b
-XM16 dummy a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same load on a as on b
+
+* driver gates on a, as gate capacitors
+* These used to be a dummy inverter with nothing on its output. That node had only its own
+* junctions, so it switched in a few ps and set the simulator's step and Newton count at every
+* edge, three times over at ff and -40 C.
+XM15 vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ same gate as XM13
+XM16 vss a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same gate as XM14
 .ends phase_buffer

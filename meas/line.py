@@ -27,15 +27,22 @@ def band_curve(path):
     vc = column(data, "vc", path)
 
     inputs = crossings(t, vin, 0.0, rising=True)
-    outputs = crossings(t, vout, 0.0, rising=True)
-    if len(inputs) < 2 or len(outputs) < 1:
-        raise MeasError(f"{path}: too few edges ({len(inputs)} in, {len(outputs)} out)")
+    if len(inputs) < 2:
+        raise MeasError(f"{path}: too few input edges ({len(inputs)})")
 
-    # The line passes every edge, so the n-th output edge belongs to the n-th input edge even
-    # when the delay is longer than the clock period. Both ends must start low and the record
-    # must end after the last output edge for that.
-    if vin[0] > 0.5 * vin.min() or vout[0] > 0.5 * vout.min():
-        raise MeasError(f"{path}: line input or output does not start low")
+    # The line passes every edge, so the n-th output edge after the first rising input edge
+    # belongs to the n-th input edge even when the delay is longer than the clock period. Both
+    # ends must sit at a real low level at that first edge, not on the balanced state of the
+    # chain, and the record must end after the last output edge.
+    first = inputs[0]
+    if vin[t < first].min() > 0.5 * vin.min():
+        raise MeasError(f"{path}: line input never low before its first rising edge")
+    if np.interp(first, t, vout) > 0.5 * vout.min():
+        raise MeasError(f"{path}: line output not low at the first rising input edge")
+    outputs = crossings(t, vout, 0.0, rising=True)
+    outputs = outputs[outputs > first]
+    if len(outputs) < 1:
+        raise MeasError(f"{path}: no output edge after the first input edge")
     if len(outputs) != len(inputs):
         raise MeasError(f"{path}: {len(inputs)} input edges but {len(outputs)} output edges")
     if np.any(outputs <= inputs):

@@ -18,14 +18,19 @@ def linear_bands(gains, offsets=None):
 
 
 def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=None,
-               columns=("vin", "vout", "vc"), tail=0.0, lose_edge=None):
-    """Line bench record: the first edge on each step is 10 % slow, as if still settling."""
+               columns=("vin", "vout", "vc"), tail=0.0, lose_edge=None, start_high=False):
+    """Line bench record: the first edge on each step is 10 % slow, as if still settling. With
+    start_high, the clock starts high and falls one period ahead of the first rising edge."""
     period = period or max(law(v) for v in levels) / 0.6
     length = edges_per_step * period
+    lead = period if start_high else 0.0
     in_rises, out_rises, in_falls, out_falls = [], [], [], []
+    if start_high:
+        in_falls.append(0.2 * period)
+        out_falls.append(0.2 * period + 1.3 * law(levels[0]))
     vc_times, vc_values = [], []
     for step, level in enumerate(levels):
-        start = step * length
+        start = lead + step * length
         vc_times += [start + 0.1e-9, start + length - 0.1e-9]
         vc_values += [level, level]
         for edge in range(edges_per_step):
@@ -37,7 +42,7 @@ def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=N
             out_falls.append(rise + period / 2 + 1.3 * delay)
     if lose_edge is not None:
         del out_rises[lose_edge], out_falls[lose_edge]
-    stop = len(levels) * length + tail
+    stop = lead + len(levels) * length + tail
     vin = square_points(in_rises, in_falls, -0.2, 0.2, 50e-12)
     vout = square_points(out_rises, out_falls, -0.3, 0.3, 80e-12)
     names = dict(zip(("vin", "vout", "vc"), columns))
@@ -77,6 +82,30 @@ def test_linear_bands(tmp_path):
     assert result["band_overlap_pct"] == pytest.approx(68.0, abs=0.05)
     assert result["tuning_ratio_min"] == pytest.approx(1.6 / 0.6, rel=1e-4)
     assert result["band_step_max"] == pytest.approx(1.25, rel=1e-4)
+
+
+def test_start_high(tmp_path):
+    """The bench's clock starts high and falls before the first rising edge."""
+    gains = [1.25 ** k for k in range(8)]
+    write_line(tmp_path, linear_bands(gains), start_high=True)
+    result = figures(tmp_path)
+    assert result["min_delay_ns"] == pytest.approx(0.6, rel=1e-4)
+    assert result["max_delay_ns"] == pytest.approx(1.6 * 1.25 ** 7, rel=1e-4)
+    assert result["band_overlap_pct"] == pytest.approx(68.0, abs=0.05)
+
+
+def test_balanced_start_settled_by_first_fall(tmp_path):
+    """A balanced operating point is harmless once the falling start edge has set the line."""
+    gains = [1.25 ** k for k in range(8)]
+    write_line(tmp_path, linear_bands(gains), start_high=True)
+    path = tmp_path / "line_band3.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("vout")
+    fields = lines[1].split()
+    fields[column] = f"{-1e-16:.8e}"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert figures(tmp_path)["max_delay_ns"] == pytest.approx(1.6 * 1.25 ** 7, rel=1e-4)
 
 
 def test_curves_csv(tmp_path):
@@ -154,18 +183,45 @@ def test_delay_longer_than_period(tmp_path):
 
 # bad inputs
 
+def set_before_first_rise(path, name, value):
+    """Hold one column at value up to the first rising input edge of a record."""
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    time, column, vin = header.index("time"), header.index(name), header.index("vin")
+    rows = [line.split() for line in lines[1:]]
+    first = next(index for index in range(1, len(rows))
+                 if float(rows[index - 1][vin]) < 0 <= float(rows[index][vin]))
+    for row in rows[:first + 1]:
+        row[column] = f"{value:.8e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    return float(rows[first][time])
+
+
 def test_balanced_start_is_rejected(tmp_path):
-    """A line whose operating point sits on the balanced state gives a false first output edge."""
+    """A line whose operating point sits on the balanced state until the first rising input edge
+    gives a false first output edge."""
     laws = linear_bands([1.25 ** k for k in range(8)])
     write_line(tmp_path, laws)
-    path = tmp_path / "line_band3.txt"
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("vout")
-    fields = lines[1].split()
-    fields[column] = f"{-1e-16:.8e}"
-    lines[1] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasError, match="start low"):
+    set_before_first_rise(tmp_path / "line_band3.txt", "vout", -1e-16)
+    with pytest.raises(MeasError, match="not low at the first rising input edge"):
+        figures(tmp_path)
+
+
+def test_balanced_start_high_is_rejected(tmp_path):
+    laws = linear_bands([1.25 ** k for k in range(8)])
+    write_line(tmp_path, laws, start_high=True)
+    set_before_first_rise(tmp_path / "line_band6.txt", "vout", 1e-16)
+    with pytest.raises(MeasError, match="not low at the first rising input edge"):
+        figures(tmp_path)
+
+
+def test_balanced_input_is_rejected(tmp_path):
+    """An input that drifts up from the balanced state gives a rising crossing that is no clock edge."""
+    laws = linear_bands([1.25 ** k for k in range(8)])
+    write_line(tmp_path, laws, start_high=True)
+    path = tmp_path / "line_band1.txt"
+    set_before_first_rise(path, "vin", -1e-3)
+    with pytest.raises(MeasError, match="never low"):
         figures(tmp_path)
 
 
@@ -190,7 +246,7 @@ def test_output_starting_high_is_rejected(tmp_path):
         fields[column] = f"{-float(fields[column]):.8e}"
         flipped.append(" ".join(fields))
     path.write_text("\n".join(flipped) + "\n")
-    with pytest.raises(MeasError, match="start low"):
+    with pytest.raises(MeasError, match="not low"):
         figures(tmp_path)
 
 

@@ -1,0 +1,189 @@
+* Search for a cycle at which the buffered line delay crosses one period
+* Included in the .control section of the spacing and supply decks after they set period, vsup,
+* startband, startvc, settle0, settle_band, maxrate, settlerate, maxwait, tolerance, maxreads,
+* tstep, tstop and tmax. A negative startvc starts from the band rule at code 26.
+*
+* Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
+* phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
+* The line bias settles in 5 to 10 ns after a step of vc, and creeps for as long after the start,
+* far slower than a cycle. So the search reads every cycle and moves vc only once the delay has
+* nearly stopped (settlerate per cycle, or maxwait reads). It ends at a cycle that moves by
+* maxrate or less and either crosses one period or lies within tolerance of it.
+
+let vhalf = vsup / 2
+let vcode50 = 50 / 64 * vsup
+let band = 0
+let vcnow = 26 / 64 * vsup
+let stage = 0
+if startvc > 0
+  let band = startband
+  let vcnow = startvc
+  let stage = 1
+end
+let reads = 0
+let since = settle0
+let status = 0
+let adjacent = 0
+let delay1 = 0
+let delay2 = 0
+let delay3 = 0
+let vcbase = 0
+let delaybase = 0
+let slope = 0
+let tw = settle0 * period
+let tend = tw + 3.2 * period
+echo "period $&period" > search.log
+
+let level0 = vsup * (1 - (band - 2 * floor(band / 2)))
+let level1 = vsup * (1 - (floor(band / 2) - 2 * floor(band / 4)))
+let level2 = vsup * (1 - floor(band / 4))
+alter vb0 dc = $&level0
+alter vb1 dc = $&level1
+alter vb2 dc = $&level2
+alter vpre dc = $&vcnow
+stop when time > $&tend
+tran $&tstep $&tstop 0 $&tmax
+
+while status = 0
+
+  * one read: the edge launched at the first ref_buf rise after tw, followed through the phases
+  let tlaunch = 0
+  meas tran tlaunch when v(xdut.ref_buf)=$&vhalf rise=1 td=$&tw > meas.log
+  if tlaunch <= tw
+    echo "fail no ref_buf edge after $&tw" >> search.log
+    let status = 2
+    break
+  end
+  let tcur = tlaunch
+  foreach node phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
+    if status = 0
+      let tnext = 0
+      meas tran tnext when v($node)=$&vhalf rise=1 td=$&tcur > meas.log
+      if tnext <= tcur
+        echo "fail no $node edge after $&tcur" >> search.log
+        let status = 2
+      end
+      let tcur = tnext
+    end
+  end
+  if status > 0
+    break
+  end
+  let delay = tcur - tlaunch
+  let reads = reads + 1
+  echo "read $&reads $&band $&vcnow $&tlaunch $&delay" >> search.log
+  let delay1 = delay2
+  let delay2 = delay3
+  let delay3 = delay
+  let gap = 0
+  if slope = 0
+    let slope = -1.25 * delay
+  end
+
+  * band rule: the lowest band that reads past one period at code 26
+  if stage = 0
+    if delay < period
+      let band = band + 1
+      if band > 7
+        echo "fail band 7 is short of one period at code 26" >> search.log
+        let status = 2
+        break
+      end
+      let level0 = vsup * (1 - (band - 2 * floor(band / 2)))
+      let level1 = vsup * (1 - (floor(band / 2) - 2 * floor(band / 4)))
+      let level2 = vsup * (1 - floor(band / 4))
+      alter vb0 dc = $&level0
+      alter vb1 dc = $&level1
+      alter vb2 dc = $&level2
+      let gap = settle_band
+      let adjacent = 0
+    else
+      let stage = 1
+      let vcbase = vcnow
+      let delaybase = delay
+      let vcnow = vcnow + (period - delay) / slope
+      let since = 0
+    end
+  else
+    let since = since + 1
+
+    * done at a slow cycle that crosses one period or lies within tolerance of it
+    let slow = 0
+    let still = 0
+    if adjacent = 1
+      let change = delay3 - delay2
+      if abs(change) <= maxrate
+        let slow = 1
+        if (delay2 - period) * (delay3 - period) <= 0
+          let status = 1
+        end
+        if abs(delay3 - period) <= tolerance
+          let status = 1
+        end
+      end
+      if abs(change) <= settlerate
+        let still = 1
+      end
+    end
+    if status = 1
+      echo "done $&band $&vcnow $&tlaunch $&delay" >> search.log
+      break
+    end
+
+    * a new vc once the delay has nearly stopped moving, with the slope of the last move
+    if since >= maxwait
+      let still = 1
+    end
+    if still = 1
+      let moved = vcnow - vcbase
+      if vcbase > 0
+        if abs(moved) > 2e-3
+          let measured = (delay - delaybase) / moved
+          if measured < 0.4 * slope
+            if measured > 2.5 * slope
+              let slope = measured
+            end
+          end
+        end
+      end
+      let vcbase = vcnow
+      let delaybase = delay
+      let vcnow = vcnow + (period - delay) / slope
+      let since = 0
+    end
+  end
+
+  * limits of the search
+  if vcnow > vcode50
+    echo "fail one period needs more than code 50 on band $&band" >> search.log
+    let status = 2
+    break
+  end
+  if vcnow < 0.2
+    echo "fail one period needs less than 0.2 V on band $&band" >> search.log
+    let status = 2
+    break
+  end
+  if reads >= maxreads
+    echo "fail no crossing in $&maxreads reads" >> search.log
+    let status = 2
+    break
+  end
+
+  * next read, one cycle on unless the band changed
+  alter vpre dc = $&vcnow
+  let tw = tlaunch + (gap + 0.5) * period
+  let tend = tw + 0.5 * period + 1.3 * delay + 0.2 * period
+  let adjacent = 0
+  if gap = 0
+    let adjacent = 1
+  end
+  if tend > tstop
+    echo "fail run too short for the search" >> search.log
+    let status = 2
+    break
+  end
+  delete all
+  stop when time > $&tend
+  resume
+end

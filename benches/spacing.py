@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Spacing bench: dll_core at one period of line delay, buffered phase spacing against T/16."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+FREF = 500e6
+SWING = 0.1
+COMMON_MODE = 0.9
+EDGE = 80e-12
+START_OFFSET = 0.005
+RUN_CYCLES = 40
+
+# Band and vc at which the search starts, from the nominal run at each corner. A corner without
+# one starts from the band rule at code 26, which takes a few more cycles.
+START = {
+    "tt": (0, 0.857),
+    "ss": (0, 1.30),
+    "ff": (2, 0.825),
+}
+
+
+def reference_pwl(period, cycles, sign):
+    """Square wave around the common mode from 50 ohm. It starts 5 mV below the common mode
+    (above it on refn), close to the running average that the coupling capacitors settle to,
+    but far enough from balance that the receiver's latch has one operating point."""
+    rest = COMMON_MODE - sign * START_OFFSET
+    points = [(0.0, rest)]
+    start = period / 4
+    high, low = COMMON_MODE + sign * SWING, COMMON_MODE - sign * SWING
+    for k in range(cycles):
+        rise = start + k * period
+        fall = rise + period / 2
+        if k == 0:
+            points += [(rise - EDGE / 4, rest), (rise + EDGE / 4, high)]
+        else:
+            points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high)]
+        points += [(fall - EDGE / 2, high), (fall + EDGE / 2, low)]
+    pairs = [f"{t:.5e} {v:.4f}" for t, v in points]
+    return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+
+
+def kit_cells(texts, defined):
+    """Kit standard cells that the decks and parents call and the cell netlist lacks, since
+    signoff writes only those that the listed cells use."""
+    wanted = set()
+    for text in texts:
+        wanted |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", text))
+    wanted -= defined
+    found = {}
+    for match in re.finditer(r"^\.subckt (\S+) .*?^\.ends[^\n]*", KIT_CELLS.read_text(), re.M | re.S):
+        if match.group(1) in wanted:
+            found[match.group(1)] = match.group(0)
+    missing = wanted - set(found)
+    if missing:
+        raise SystemExit(f"kit cells not found: {', '.join(sorted(missing))}")
+    return "\n".join(found[name] for name in sorted(found)) + "\n"
+
+
+def fill(text, fields, name):
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise SystemExit(f"{name}: unfilled fields {', '.join(sorted(set(left)))}")
+    return text
+
+
+def common_fields(period, cycles):
+    fields = {
+        "HEADER": os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": str(ROOT),
+        "VDD": os.environ["SIGNOFF_VDD"],
+        "PERIOD": f"{period:.6e}",
+        "PWLP": reference_pwl(period, cycles + 2, +1),
+        "PWLN": reference_pwl(period, cycles + 2, -1),
+        "TSTEP": f"{period / 200:.4e}",
+        "TMAX": f"{period / 200:.4e}",
+        "TSTOP": f"{cycles * period:.5e}",
+        "START_BAND": "0",
+        "START_VC": "-1",
+    }
+    start = START.get(os.environ.get("SIGNOFF_CORNER"))
+    if start:
+        fields["START_BAND"], fields["START_VC"] = str(start[0]), f"{start[1]:.4f}"
+    return fields
+
+
+def write_deck(run_dir, template, fields, parents, extra=()):
+    """Fill a deck template and write it with the kit cells it needs into the run folder."""
+    netlist = Path(fields["NETLIST"]).read_text()
+    defined = set(re.findall(r"^\.subckt (\S+)", netlist, re.M | re.I))
+    deck = fill(template.read_text(), fields, template.name)
+    texts = [path.read_text() for path in parents] + list(extra) + [deck]
+    (run_dir / "kit_cells.spice").write_text(kit_cells(texts, defined))
+    name = template.stem + "_run.sp"
+    (run_dir / name).write_text(deck)
+    return name
+
+
+def run_ngspice(run_dir, deck, tag):
+    """Run one deck in batch mode with the kit's compatibility mode, as signoff's own runs use."""
+    log = f"{tag}_run.log"
+    result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", "-o", log, deck], cwd=run_dir,
+                            stdout=subprocess.DEVNULL)
+    text = (run_dir / log).read_text(errors="replace")
+    # A measure that misses its edge is the search's to report, in its own log.
+    errors = [line for line in re.findall(r"^\s*Error.*$", text, re.M) if "measure" not in line]
+    if result.returncode != 0 or errors:
+        raise SystemExit(f"{tag}: ngspice failed (exit {result.returncode}); see {run_dir / log}")
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    period = 1 / FREF
+    fields = common_fields(period, RUN_CYCLES)
+    parents = [ROOT / "circuits" / "delay_line.spice", ROOT / "circuits" / "dll_core.spice"]
+    deck = write_deck(run_dir, ROOT / "benches" / "spacing.sp", fields, parents)
+    print(f"spacing: corner {os.environ['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', '-')}",
+          file=sys.stderr)
+    run_ngspice(run_dir, deck, "spacing")
+    measured = subprocess.run([sys.executable, "-m", "meas.spacing", str(run_dir)], cwd=ROOT)
+    sys.exit(measured.returncode)
+
+
+if __name__ == "__main__":
+    main()

@@ -55,3 +55,31 @@ ci: test signoff
 
 clean:
 	rm -rf build
+
+.PHONY: spacing supply drift spacing-300 supply-rails
+
+# phase spacing, supply tone and drift at one corner (CORNER=tt by default)
+CORNER ?= tt
+
+spacing:
+	$(SIGNOFF) sim $(CONFIG) spacing --corner $(CORNER) --samples 0 --out $(RUNS).spacing
+
+supply:
+	$(SIGNOFF) sim $(CONFIG) supply --corner $(CORNER) --out $(RUNS).supply
+
+drift:
+	$(SIGNOFF) sim $(CONFIG) drift --corner $(CORNER) --out $(RUNS).drift
+
+# 300 mismatch samples of the spacing bench at tt and their summary (outside CI, about ten hours
+# of CPU). The summary is printed even when samples fail, and make then exits with signoff's status.
+spacing-300:
+	$(SIGNOFF) sim $(CONFIG) spacing --corner tt --samples 300 -j 2 --out $(RUNS).spacing300; status=$$?; \
+	$(PYTHON) -m meas.spacing summary $(RUNS).spacing300/spec/spacing && exit $$status
+
+# the supply tone on one rail at a time, and on none (outside CI, SUPPLY_CORNERS=ss by default)
+SUPPLY_CORNERS ?= ss
+
+supply-rails:
+	$(SIGNOFF) sim benches/supply.toml supply_rx supply_bias supply_buf supply_rest supply_none \
+		--corner $(SUPPLY_CORNERS) -j 2 --out build/signoff/supply_rails; status=$$?; \
+	grep -H "dj_pp_ps" build/signoff/supply_rails/spec/supply_*/*/command.log; exit $$status

@@ -86,8 +86,8 @@ def rail_nodes(toned):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rail", choices=("all",) + RAILS, default="all",
-                        help="rail that carries the tone (all of them by default)")
+    parser.add_argument("--rail", choices=("all", "none") + RAILS, default="all",
+                        help="rail that carries the tone: all of them (default), one, or none")
     args = parser.parse_args(argv)
 
     run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -96,7 +96,8 @@ def main(argv=None):
     (run_dir / "supply_core.spice").write_text(core)
 
     fields = spacing.common_fields(period, RUN_CYCLES)
-    fields.update(rail_nodes(RAILS if args.rail == "all" else (args.rail,)))
+    toned = {"all": RAILS, "none": ()}.get(args.rail, (args.rail,))
+    fields.update(rail_nodes(toned))
     fields.update({
         "FTONE": f"{spacing.FREF / TONE_CYCLES:.6e}",
         "TONE_CYCLES": str(TONE_CYCLES),

@@ -52,7 +52,7 @@ xdut refp refn
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
 + clk_div b0 b1 b2 d0 d1 d2 d3 d4 d5 preset cp_en cp_boost pdn cmp_strobe
-+ pd_late coarse_q cmp_out ref_lost vdd_rest 0 vdd_rx vdd_bias vdd_buf dll_core_rails
++ pd_late coarse_q coarse9_q cmp_out ref_lost vdd_rest 0 vdd_rx vdd_bias vdd_buf dll_core_rails
 
 * control voltage preset onto the loop capacitor through 50 ohm, set by the search
 vpre vpre 0 dc 0.9
@@ -100,6 +100,7 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 cwdiv clk_div 0 10f
 xsync_late clk_div pd_late 0 0 vload vload sync_late sky130_fd_sc_hd__dfxtp_1
 xsync_coarse clk_div coarse_q 0 0 vload vload sync_coarse sky130_fd_sc_hd__dfxtp_1
+xsync_coarse9 clk_div coarse9_q 0 0 vload vload sync_coarse9 sky130_fd_sc_hd__dfxtp_1
 xlcmp cmp_out 0 0 vload vload lo_cmp sky130_fd_sc_hd__inv_1
 xllost ref_lost 0 0 vload vload lo_lost sky130_fd_sc_hd__inv_1
 

@@ -190,7 +190,7 @@ def summary_main(argv):
         print("meas.spacing: error: summary needs the bench folder of a sample run", file=sys.stderr)
         return 1
     folders = sorted(os.path.join(argv[0], name) for name in os.listdir(argv[0])
-                     if os.path.isdir(os.path.join(argv[0], name)))
+                     if "_sample_" in name and os.path.isdir(os.path.join(argv[0], name)))
     try:
         lines, failed = summarise(folders)
     except (MeasError, OSError) as error:

@@ -1,0 +1,125 @@
+"""Lock control voltage over temperature on the band chosen at 27 C, from the drift bench."""
+
+import csv
+import math
+import os
+import re
+
+import numpy as np
+
+from meas.edges import MeasError, run
+
+FREQUENCIES = (250e6, 500e6)
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SEARCH_TEMP = 27.0
+COLUMNS = ("band", "vc_v", "temp_c", "delay_ns")
+
+
+def read_line_table(path):
+    """Curves D(vc) of the table, keyed by (band, temp), each sorted by vc."""
+    try:
+        with open(path, newline="", encoding="ascii") as handle:
+            rows = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise MeasError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise MeasError(f"{path}: not a text table") from None
+    rows = [row for row in rows if any(field.strip() for field in row)]
+    if not rows or tuple(field.strip() for field in rows[0]) != COLUMNS:
+        raise MeasError(f"{path}: header must be {','.join(COLUMNS)}")
+
+    curves = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(COLUMNS):
+            raise MeasError(f"{path}:{number}: {len(row)} fields, expected {len(COLUMNS)}")
+        try:
+            band, vc, temp, delay = (float(field) for field in row)
+        except ValueError:
+            raise MeasError(f"{path}:{number}: non-numeric field") from None
+        if not all(math.isfinite(value) for value in (band, vc, temp, delay)):
+            raise MeasError(f"{path}:{number}: non-finite field")
+        if not band.is_integer() or not 0 <= band <= 7 or delay <= 0:
+            raise MeasError(f"{path}:{number}: band {band:g} or delay {delay:g} ns out of range")
+        curves.setdefault((int(band), temp), []).append((vc, delay * 1e-9))
+    if not curves:
+        raise MeasError(f"{path}: no data rows")
+
+    table = {}
+    for key, points in curves.items():
+        points.sort()
+        levels = np.array([vc for vc, _ in points])
+        if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+            raise MeasError(f"{path}: band {key[0]} at {key[1]:g} C needs two or more distinct vc points")
+        table[key] = (levels, np.array([delay for _, delay in points]))
+    return table
+
+
+def lock_vc(levels, delays, target, where="curve"):
+    """Control voltage at which the curve's delay equals target, by linear interpolation between
+    the table's points. A target outside the curve's delays is an error, never a clipped value."""
+    above = delays - target
+    if np.all(above > 0):
+        raise MeasError(f"{where}: one period ({target * 1e9:.4g} ns) lies below the table's shortest "
+                        f"delay {delays.min() * 1e9:.4g} ns, so the lock vc is above {levels[-1]:.3f} V")
+    if np.all(above < 0):
+        raise MeasError(f"{where}: one period ({target * 1e9:.4g} ns) lies above the table's longest "
+                        f"delay {delays.max() * 1e9:.4g} ns, so the lock vc is below {levels[0]:.3f} V")
+    signs = np.sign(above)
+    changes = [index for index in range(len(signs) - 1) if signs[index] * signs[index + 1] < 0]
+    exact = [index for index in range(len(signs)) if signs[index] == 0]
+    if len(changes) + len(exact) != 1:
+        raise MeasError(f"{where}: the delay meets one period {len(changes) + len(exact)} times")
+    if exact:
+        return float(levels[exact[0]])
+    first = changes[0]
+    weight = above[first] / (above[first] - above[first + 1])
+    return float(levels[first] + weight * (levels[first + 1] - levels[first]))
+
+
+def read_search(path):
+    """Band and cal_fail that model.search printed."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise MeasError(f"{path}: file not found") from None
+    values = dict(re.findall(r"^\s*(band|code|cal_fail)\s*=\s*(-?\d+)\s*$", text, re.M))
+    missing = [name for name in ("band", "code", "cal_fail") if name not in values]
+    if missing:
+        raise MeasError(f"{path}: no {', '.join(missing)} in the search's output")
+    band, code, cal_fail = (int(values[name]) for name in ("band", "code", "cal_fail"))
+    if cal_fail not in (0, 1) or not 0 <= band <= 7 or not 0 <= code <= 63:
+        raise MeasError(f"{path}: band {band}, code {code} or cal_fail {cal_fail} out of range")
+    return band, cal_fail
+
+
+def search_file(fref):
+    return f"search_{fref / 1e6:.0f}mhz.txt"
+
+
+def measure(folder):
+    table = read_line_table(os.path.join(folder, "line_table.csv"))
+    figures = []
+    locks = []
+    for fref in FREQUENCIES:
+        band, cal_fail = read_search(os.path.join(folder, search_file(fref)))
+        if cal_fail:
+            raise MeasError(f"the band search at {fref / 1e6:.0f} MHz and {SEARCH_TEMP:g} C failed calibration")
+        figures.append((f"band_{fref / 1e6:.0f}mhz", band))
+        for temp in TEMPERATURES:
+            if (band, temp) not in table:
+                raise MeasError(f"the table has no band {band} at {temp:g} C")
+            levels, delays = table[(band, temp)]
+            where = f"band {band} at {temp:g} C and {fref / 1e6:.0f} MHz"
+            vc = lock_vc(levels, delays, 1 / fref, where)
+            locks.append(vc)
+            figures.append((f"vc_{fref / 1e6:.0f}mhz_{'m' if temp < 0 else ''}{abs(temp):.0f}c_v", vc))
+    return [("vc_min_v", min(locks)), ("vc_max_v", max(locks))] + figures
+
+
+def main(argv=None):
+    return run(measure, "meas.drift", argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

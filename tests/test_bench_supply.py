@@ -1,0 +1,56 @@
+import os
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import supply  # noqa: E402
+
+
+def core_text():
+    with open(os.path.join(ROOT, "circuits", "dll_core.spice")) as handle:
+        return handle.read()
+
+
+def instance(text, name):
+    lines = [line for line in text.splitlines() if line.split() and line.split()[0] == name]
+    assert len(lines) == 1, name
+    return lines[0].split()
+
+
+def test_rails_move_only_their_blocks():
+    text = supply.split_rails(core_text())
+    header = [line for line in text.splitlines() if line.startswith(".subckt")][0].split()
+    assert header[1] == "dll_core_rails"
+    assert header[-5:] == ["vdd", "vss", "vdd_rx", "vdd_bias", "vdd_buf"]
+    assert "vdd_rx" in instance(text, "xrx")
+    assert "vdd_bias" in instance(text, "xbias")
+    for name in ["xbref"] + [f"xb{index}" for index in range(16)]:
+        nodes = instance(text, name)
+        assert "vdd_buf" in nodes and "vdd" not in nodes
+    assert "vdd" in instance(text, "xdiv")
+    assert "vdd" in instance(text, "xpump")
+    assert not any("vdd_" in line for line in text.splitlines()
+                   if line.split() and line.split()[0] in ("xdiv", "xpump", "xsdet", "xcmp"))
+
+
+def test_missing_buffer_fails():
+    text = "\n".join(line for line in core_text().splitlines() if not line.startswith("xb5 "))
+    with pytest.raises(ValueError, match="xb5"):
+        supply.split_rails(text)
+
+
+def test_block_without_vdd_fails():
+    text = core_text().replace("xrx refp refn clk clkb vdd vss ref_receiver",
+                               "xrx refp refn clk clkb vddx vss ref_receiver")
+    with pytest.raises(ValueError, match="xrx has no vdd"):
+        supply.split_rails(text)
+
+
+@pytest.mark.parametrize("rail", supply.RAILS)
+def test_one_rail_carries_the_tone(rail):
+    nodes = supply.rail_nodes((rail,))
+    assert nodes[f"RAIL_{rail.upper()}"] == "vtoned"
+    assert sum(value == "vtoned" for value in nodes.values()) == 1

@@ -1,0 +1,23 @@
+# Spacing bench: the search outran the line bias
+
+The spacing and supply benches hold vc from a source and look for the vc at which the line delay
+is one period. The first search took a secant step after each read, one cycle after the vc change.
+At tt it read 2.311 ns at 0.731 V and then 2.333 ns at 0.839 V, so the delay seemed to rise with
+vc and the search stopped on a wrong slope. A second version extrapolated each step's response
+from three reads and oscillated with a period of about 12 cycles without settling (tt, 24 reads).
+
+A scratch run at tt with vc stepped from 0.73 to 0.83 V showed why. The delay starts to move one
+cycle after the step and is still 5 ps a cycle away from its end 18 ns later, because vbn and vbp
+carry the gates of 17 x 14 tail units behind diodes that run at 2/7 of a tail (vbp settles with
+about 8 ns). After the operating point the delay also creeps by about 40 ps over the first 15 ns:
+the switching line pulls vddl down by 140 mV, which kicks the follower gate's 80 ns filter, and
+vbp drifts by a few millivolts as the tails start to switch. Holding the follower gate at its
+operating point for the first 6 ns took the 80 ns part away but left the vbp creep.
+
+The search now reads the delay of every cycle and moves vc only when the delay has nearly stopped
+(3 ps a cycle, or ten reads). It ends at a cycle that moves by 10 ps or less and either crosses
+one period or lies within 15 ps of it. The spacing is taken between two cycles that straddle one
+period, or from the last cycle scaled by T/D. Each corner has a starting band and vc taken from its
+nominal run, so most runs end within three reads of the first one, about 12 ns after the start.
+The slow bias is the line's, and it also sets a pole near the loop bandwidth (see
+line-bias-settling.md).

@@ -2,6 +2,7 @@
 """Spacing bench: dll_core at one period of line delay, buffered phase spacing against T/16."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ RUN_CYCLES = 40
 START = {
     "tt": (0, 0.857),
     "ss": (0, 1.30),
-    "ff": (2, 0.825),
+    "ff": (2, 0.817),
 }
 
 
@@ -107,8 +108,12 @@ def write_deck(run_dir, template, fields, parents, extra=()):
 def run_ngspice(run_dir, deck, tag):
     """Run one deck in batch mode with the kit's compatibility mode, as signoff's own runs use."""
     log = f"{tag}_run.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", "-o", log, deck], cwd=run_dir,
                             stdout=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{tag}: ngspice used {used / 60:.1f} CPU minutes", file=sys.stderr)
     text = (run_dir / log).read_text(errors="replace")
     # A measure that misses its edge is the search's to report, in its own log.
     errors = [line for line in re.findall(r"^\s*Error.*$", text, re.M) if "measure" not in line]

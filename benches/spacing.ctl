@@ -1,14 +1,14 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
-* startband, startvc, settle0, settle_band, maxrate, settlerate, maxwait, tolerance, maxreads,
-* tstep, tstop and tmax. A negative startvc starts from the band rule at code 26.
+* startband, startvc, settle0, settle_band, maxrate, settlerate, minwait, maxwait, tolerance,
+* maxreads, tstep, tstop and tmax. A negative startvc starts from the band rule at code 26.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
 * The line bias settles in 5 to 10 ns after a step of vc, and creeps for as long after the start,
 * far slower than a cycle. So the search reads every cycle and moves vc only once the delay has
-* nearly stopped (settlerate per cycle, or maxwait reads). It ends at a cycle that moves by
-* maxrate or less and either crosses one period or lies within tolerance of it.
+* nearly stopped (settlerate per cycle after minwait reads, or maxwait reads). It ends at a cycle
+* that moves by maxrate or less and either crosses one period or lies within tolerance of it.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -131,6 +131,10 @@ while status = 0
     end
 
     * a new vc once the delay has nearly stopped moving, with the slope of the last move
+    * The delay answers a move a cycle late, so a still cycle right after one means nothing.
+    if since < minwait
+      let still = 0
+    end
     if since >= maxwait
       let still = 1
     end

@@ -108,10 +108,11 @@ let period = @PERIOD@
 let vsup = @VDD@
 let startband = @START_BAND@
 let startvc = @START_VC@
-let settle0 = 4
+let settle0 = 3
 let settle_band = 3
 let maxrate = 10e-12
 let settlerate = 3e-12
+let minwait = 4
 let maxwait = 10
 let tolerance = 15e-12
 let maxreads = 24

@@ -20,9 +20,9 @@ RUN_CYCLES = 40
 # Band and vc at which the search starts, from the nominal run at each corner. A corner without
 # one starts from the band rule at code 26, which takes a few more cycles.
 START = {
-    "tt": (0, 0.857),
-    "ss": (0, 1.30),
-    "ff": (2, 0.817),
+    "tt": (1, 0.845),
+    "ss": (0, 0.904),
+    "ff": (2, 0.806),
 }
 
 

@@ -17,7 +17,16 @@ operating point for the first 6 ns took the 80 ns part away but left the vbp cre
 The search now reads the delay of every cycle and moves vc only when the delay has nearly stopped
 (3 ps a cycle, or ten reads). It ends at a cycle that moves by 10 ps or less and either crosses
 one period or lies within 15 ps of it. The spacing is taken between two cycles that straddle one
-period, or from the last cycle scaled by T/D. Each corner has a starting band and vc taken from its
-nominal run, so most runs end within three reads of the first one, about 12 ns after the start.
-The slow bias is the line's, and it also sets a pole near the loop bandwidth (see
-line-bias-settling.md).
+period, or from the last cycle scaled by T/D.
+
+The first mismatch run with that rule (tt, seed 1) failed after 24 reads. The delay answers a move
+one cycle late, so the read right after a move looked still and the search moved again, ran 80 ps
+past one period and then crossed it at 14 ps a cycle, too fast to count. The search now waits four
+reads after a move before it may move again.
+
+Each corner has a starting band and vc taken from its nominal run, so a nominal run ends within a
+few reads, about 12 ns after the start. A mismatch sample can move the line delay by 80 ps at the
+same vc (seed 1 at tt), which points at the bias block's own mismatch, since that shifts every tail
+alike. Such a sample needs one or two moves: the first three samples of the first line at tt ended
+after 12, 2 and 19 reads. The slow bias is the line's, and it also sets a pole
+near the loop bandwidth (see line-bias-settling.md).

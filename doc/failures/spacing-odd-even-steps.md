@@ -1,18 +1,28 @@
 # Phase spacing alternates between odd and even steps
 
-The spacing bench misses the specification's 8 ps at every corner where it runs, and the errors
-alternate in sign from one step to the next. With dll_core after the tap buffers went in, tt gives
-+15.3, -12.5, +17.7, -14.9 ps for the first four steps and 19.5 ps at worst. At ff (band 2,
-0.814 V) the alternation grows along the line from about 12 ps to 44 ps. The delay line's sum is
-right, since the errors cancel in pairs.
+The spacing bench misses the specification's 8 ps at every corner, and the errors alternate in
+sign from one step to the next and grow along the line. The errors cancel in pairs, so the line's
+total delay is right while the phases in between are not.
+
+| line | corner | band, vc | step 0 | step 1 | step 13 | step 14 | worst |
+|---|---|---|---|---|---|---|---|
+| first line (main) | tt | 0, 0.857 V | +15.3 ps | -12.5 ps | -18.4 ps | +13.7 ps | 19.5 ps |
+| first line (main) | ff | 2, 0.814 V | +13.9 ps | -13.0 ps | -44.2 ps | +39.4 ps | 44.2 ps |
+| repaired line (523f963) | tt | 1, 0.841 V | +5.6 ps | -5.2 ps | -37.8 ps | +31.5 ps | 37.8 ps |
+| repaired line (523f963) | ss | 0, 0.904 V | +2.5 ps | -3.1 ps | -11.7 ps | +14.1 ps | 14.1 ps |
+| repaired line (523f963) | ff | 2, 0.809 V | -6.9 ps | +4.0 ps | +14.4 ps | -7.5 ps | 14.4 ps |
+
+All rows are `signoff sim signoff/dll.toml spacing --corner C --samples 0` with dll_core after the
+tap buffers went in. The first ff row used the earlier search.
 
 The line's own taps show the same pattern, so it does not come from the phase buffers. A scratch
-run of the spacing deck at tt (vc 0.85 V, band 0) that saved the taps gave differential crossing
-steps of 138.5, 119.8, 134.9 and 118.0 ps from t0 to t4. The common mode of the taps alternates
-between about 0.63 and 0.69 V, and the skew between the rising and falling legs of a tap grows from
-about 30 ps at t0 to about 80 ps at t16, with its sign alternating from tap to tap. Each
-complementary cell inverts its input common mode, and the common-mode trim (two 0.42/4 um devices,
-about 1 uA) does not pull the odd and even taps back to one crossing level.
+run of the spacing deck with the first line at tt (vc 0.85 V, band 0) that saved the taps gave
+differential crossing steps of 138.5, 119.8, 134.9 and 118.0 ps from t0 to t4. The common mode of
+the taps alternated between about 0.63 and 0.69 V, and the skew between the rising and falling legs
+of a tap grew from about 30 ps at t0 to about 80 ps at t16, with its sign alternating from tap to
+tap. Each complementary cell inverts its input common mode, and an error that grows from tap to tap
+means that the common-mode trim (two 0.42/4 um devices, about 1 uA) does not pull the odd and even
+taps back to one crossing level. The wider pairs of the repaired line made it grow faster at tt.
 
 Before the tap buffers, phase[15] also carried the detector, the pulse generator and a trim
 sampler, which added a 28 ps step from phase[14] to phase[15] at tt (F5). That step is gone.

@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.drift import FREQUENCIES, SEARCH_TEMP, TEMPERATURES, search_file  # noqa: E402
+from meas.drift import FREQUENCIES, SEARCH_TEMP, TABLES, TEMPERATURES, read_search, search_file  # noqa: E402
+from meas.edges import MeasError  # noqa: E402
 
 
 def step(command, run_dir, output=None):
@@ -21,18 +22,31 @@ def step(command, run_dir, output=None):
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    table = run_dir / "line_table.csv"
+    table = run_dir / TABLES[0]
 
-    # line delay at the corner's process and supply, at the three temperatures
-    command = [sys.executable, "-m", "model.line_table", "--out", str(table)]
-    for temp in TEMPERATURES:
-        command += ["--temp", f"{temp:g}"]
-    step(command, run_dir)
-
-    # band kept by the search at 27 C
+    # every band at 27 C, and the band that the search keeps there
+    step([sys.executable, "-m", "model.line_table", "--out", str(table), "--temp", f"{SEARCH_TEMP:g}"], run_dir)
+    bands = set()
     for fref in FREQUENCIES:
+        output = run_dir / search_file(fref)
         step([sys.executable, "-m", "model.search", "--table", str(table), "--fref", f"{fref:g}",
-              "--temp", f"{SEARCH_TEMP:g}"], run_dir, run_dir / search_file(fref))
+              "--temp", f"{SEARCH_TEMP:g}"], run_dir, output)
+        try:
+            band, cal_fail = read_search(output)
+        except MeasError as error:
+            sys.exit(f"drift: {error}")
+        if cal_fail:
+            sys.exit(f"drift: the band search at {fref / 1e6:.0f} MHz and {SEARCH_TEMP:g} C failed calibration")
+        bands.add(band)
+
+    # the kept bands at both ends of the temperature range
+    command = [sys.executable, "-m", "model.line_table", "--out", str(run_dir / TABLES[1])]
+    for temp in TEMPERATURES:
+        if temp != SEARCH_TEMP:
+            command += ["--temp", f"{temp:g}"]
+    for band in sorted(bands):
+        command += ["--band", str(band)]
+    step(command, run_dir)
 
     measured = subprocess.run([sys.executable, "-m", "meas.drift", str(run_dir)], cwd=ROOT)
     sys.exit(measured.returncode)

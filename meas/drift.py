@@ -13,6 +13,7 @@ FREQUENCIES = (250e6, 500e6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SEARCH_TEMP = 27.0
 COLUMNS = ("band", "vc_v", "temp_c", "delay_ns")
+TABLES = ("line_table.csv", "line_table_ends.csv")
 
 
 def read_line_table(path):
@@ -98,7 +99,14 @@ def search_file(fref):
 
 
 def measure(folder):
-    table = read_line_table(os.path.join(folder, "line_table.csv"))
+    table = {}
+    for name in TABLES:
+        part = read_line_table(os.path.join(folder, name))
+        repeated = set(part) & set(table)
+        if repeated:
+            band, temp = sorted(repeated)[0]
+            raise MeasError(f"{name}: band {band} at {temp:g} C is in two tables")
+        table.update(part)
     figures = []
     locks = []
     for fref in FREQUENCIES:

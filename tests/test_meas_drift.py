@@ -18,14 +18,21 @@ def curve(band, temp):
     return 1.2 ** band * (1 + 0.001 * (temp - 27)) / speed
 
 
-def write_table(path, bands=range(8), temps=drift.TEMPERATURES, skip=(), extra=""):
+def table_text(bands, temps, extra=""):
     lines = ["band,vc_v,temp_c,delay_ns"]
     for temp in temps:
         for band in bands:
             for vc, delay in zip(LEVELS, curve(band, temp)):
-                if (band, temp, vc) not in skip:
-                    lines.append(f"{band},{vc:.3f},{temp:g},{delay:.6f}")
-    path.write_text("\n".join(lines) + "\n" + extra)
+                lines.append(f"{band},{vc:.3f},{temp:g},{delay:.6f}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def write_table(path, bands=range(8), temps=drift.TEMPERATURES, extra=""):
+    """All bands at 27 C in the first table and the other temperatures in the second, as the
+    bench writes them."""
+    folder = path.parent
+    (folder / drift.TABLES[0]).write_text(table_text(bands, [t for t in temps if t == 27], extra))
+    (folder / drift.TABLES[1]).write_text(table_text(bands, [t for t in temps if t != 27]))
 
 
 def write_searches(folder, bands, cal_fail=(0, 0)):
@@ -65,7 +72,8 @@ def test_lock_vc_interpolates_between_points():
 
 
 def test_committed_case(tmp_path):
-    shutil.copy(os.path.join(CASES, "drift_table.csv"), tmp_path / "line_table.csv")
+    shutil.copy(os.path.join(CASES, "drift_table.csv"), tmp_path / drift.TABLES[0])
+    shutil.copy(os.path.join(CASES, "drift_table_ends.csv"), tmp_path / drift.TABLES[1])
     write_searches(tmp_path, (3, 0))
     done = run_module("meas.drift", str(tmp_path))
     assert done.returncode == 0, done.stderr
@@ -113,6 +121,22 @@ def test_missing_temperature_fails(tmp_path):
         drift.measure(str(tmp_path))
 
 
+def test_band_in_both_tables_fails(tmp_path):
+    write_table(tmp_path / "line_table.csv")
+    (tmp_path / drift.TABLES[1]).write_text(table_text(range(8), [27.0, 125.0]))
+    write_searches(tmp_path, (2, 0))
+    with pytest.raises(MeasError, match="two tables"):
+        drift.measure(str(tmp_path))
+
+
+def test_missing_end_table_fails(tmp_path):
+    write_table(tmp_path / "line_table.csv")
+    (tmp_path / drift.TABLES[1]).unlink()
+    write_searches(tmp_path, (2, 0))
+    with pytest.raises(MeasError, match="line_table_ends.csv"):
+        drift.measure(str(tmp_path))
+
+
 def test_missing_search_output_fails(tmp_path):
     write_table(tmp_path / "line_table.csv")
     done = run_module("meas.drift", str(tmp_path))
@@ -129,7 +153,7 @@ def test_missing_search_output_fails(tmp_path):
 def test_garbled_table_fails(tmp_path, extra, match):
     write_table(tmp_path / "line_table.csv", extra=extra)
     with pytest.raises(MeasError, match=match):
-        drift.read_line_table(str(tmp_path / "line_table.csv"))
+        drift.read_line_table(str(tmp_path / drift.TABLES[0]))
 
 
 def test_search_output_without_band_fails(tmp_path):

@@ -54,7 +54,7 @@ alterparam per=2n
 alterparam duty=0.5
 alterparam tone=0
 reset
-tran 5p 134n
+tran 5p 134n 0 10p
 set plain_plot = $curplot
 let vdiff = v(refp) - v(refn)
 let vmid = 0.5 * mean(v(xdut.vddf))
@@ -86,7 +86,7 @@ echo "vddf_500_v = $&vddf"
 
 alterparam tone=0.04
 reset
-tran 5p 134n
+tran 5p 134n 0 10p
 let vdiff = v(refp) - v(refn)
 let vmid = 0.5 * mean(v(xdut.vddf))
 let delays = vector(16)
@@ -107,7 +107,7 @@ alterparam per=4n
 alterparam duty=0.5
 alterparam tone=0
 reset
-tran 5p 113n
+tran 5p 113n 0 10p
 let vdiff = v(refp) - v(refn)
 let vmid = 0.5 * mean(v(xdut.vddf))
 meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
@@ -122,7 +122,7 @@ alterparam per=2n
 alterparam duty=0.47
 alterparam tone=0
 reset
-tran 5p 107n
+tran 5p 107n 0 10p
 let vdiff = v(refp) - v(refn)
 let vmid = 0.5 * mean(v(xdut.vddf))
 meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
@@ -137,7 +137,7 @@ alterparam per=2n
 alterparam duty=0.53
 alterparam tone=0
 reset
-tran 5p 107n
+tran 5p 107n 0 10p
 let vdiff = v(refp) - v(refn)
 let vmid = 0.5 * mean(v(xdut.vddf))
 meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log

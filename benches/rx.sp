@@ -47,6 +47,8 @@ Xmonb clkb lostb vload 0 ref_monitor
 set num_threads=1
 
 * The supply filter takes about 100 ns to settle, so every figure is taken after tsettle.
+* A measured time keeps seven digits, 0.1 ps at 100 ns, so the tone cycles take each delay as one
+* trig-targ interval.
 let tsettle = 100n
 
 * 500 MHz, 50 %, and the same cycles with a 40 mV tone
@@ -63,8 +65,8 @@ let k = 0
 while k < 16
   let tstart = tsettle + k * 2n
   meas tran tref when vdiff=0 rise=1 td=$&tstart > meas.log
-  meas tran tr when v(clk)=$&vmid rise=1 td=$&tref >> meas.log
-  let delays[k] = 1e12 * (tr - tref)
+  meas tran delay trig vdiff val=0 rise=1 td=$&tstart targ v(clk) val=$&vmid rise=1 td=$&tref >> meas.log
+  let delays[k] = 1e12 * delay
   let k = k + 1
 end
 meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
@@ -94,8 +96,8 @@ let k = 0
 while k < 16
   let tstart = tsettle + k * 2n
   meas tran tref when vdiff=0 rise=1 td=$&tstart > meas.log
-  meas tran tr when v(clk)=$&vmid rise=1 td=$&tref >> meas.log
-  let delays[k] = 1e12 * (tr - tref)
+  meas tran delay trig vdiff val=0 rise=1 td=$&tstart targ v(clk) val=$&vmid rise=1 td=$&tref >> meas.log
+  let delays[k] = 1e12 * delay
   let k = k + 1
 end
 let shift = delays - {$plain_plot}.delays

@@ -1,28 +1,28 @@
 * reference receiver: AC-coupled pair at an inverter-threshold bias, on a filtered supply
 .subckt ref_receiver refp refn clk clkb vdd vss
 
-* supply filter, 71 pF in all
-XRf vdd vddf vss sky130_fd_pr__res_high_po_1p41 l=3.5 $ about 800 ohm, corner near 2.8 MHz, drop near 0.2 V
-XCf0 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 1 of 20
-XCf1 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 2 of 20
-XCf2 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 3 of 20
-XCf3 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 4 of 20
-XCf4 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 5 of 20
-XCf5 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 6 of 20
-XCf6 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 7 of 20
-XCf7 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 8 of 20
-XCf8 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 9 of 20
-XCf9 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 10 of 20
-XCf10 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 11 of 20
-XCf11 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 12 of 20
-XCf12 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 13 of 20
-XCf13 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 14 of 20
-XCf14 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 15 of 20
-XCf15 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 16 of 20
-XCf16 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 17 of 20
-XCf17 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 18 of 20
-XCf18 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 19 of 20
-XCf19 vddf vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ filter cap, 20 of 20
+* supply filter, 108 pF in all
+XRf vdd vddf vss sky130_fd_pr__res_high_po_1p41 l=3.5 $ about 800 ohm, corner near 1.8 MHz, drop near 0.2 V
+XCf0 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 1 of 20
+XCf1 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 2 of 20
+XCf2 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 3 of 20
+XCf3 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 4 of 20
+XCf4 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 5 of 20
+XCf5 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 6 of 20
+XCf6 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 7 of 20
+XCf7 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 8 of 20
+XCf8 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 9 of 20
+XCf9 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 10 of 20
+XCf10 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 11 of 20
+XCf11 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 12 of 20
+XCf12 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 13 of 20
+XCf13 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 14 of 20
+XCf14 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 15 of 20
+XCf15 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 16 of 20
+XCf16 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 17 of 20
+XCf17 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 18 of 20
+XCf18 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 19 of 20
+XCf19 vddf vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52 $ filter cap, 20 of 20
 
 * inverter-threshold replica
 XMrp th th vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same ratio as the restoring inverters

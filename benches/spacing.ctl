@@ -1,14 +1,16 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
 * startband, startvc, settle0, settle_band, maxrate, settlerate, minwait, maxwait, tolerance,
-* maxreads, tstep, tstop and tmax. A negative startvc starts from the band rule at code 26.
+* minreads, maxreads, tstep, tstop and tmax. A negative startvc starts from the band rule at
+* code 26.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
 * The line bias settles in 5 to 10 ns after a step of vc, and creeps for as long after the start,
 * far slower than a cycle. So the search reads every cycle and moves vc only once the delay has
 * nearly stopped (settlerate per cycle after minwait reads, or maxwait reads). It ends at a cycle
-* that moves by maxrate or less and either crosses one period or lies within tolerance of it.
+* that moves by maxrate or less and either crosses one period or lies within tolerance of it, and
+* not before minreads reads, since the spacings themselves take about 10 ns to settle.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -124,6 +126,9 @@ while status = 0
       if abs(change) <= settlerate
         let still = 1
       end
+    end
+    if reads < minreads
+      let status = 0
     end
     if status = 1
       echo "done $&band $&vcnow $&tlaunch $&delay" >> search.log

@@ -114,6 +114,7 @@ let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
 let maxwait = 10
+let minreads = 4
 let tolerance = 15e-12
 let maxreads = 24
 let tstep = @TSTEP@

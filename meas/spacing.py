@@ -113,8 +113,11 @@ def measure(folder):
         errors = errors_before + weight * (errors_after - errors_before)
         scaled = 0
     elif abs(delay_after - period) <= TOLERANCE:
-        steps = errors_after + period / PHASES
-        errors = steps * period / delay_after - period / PHASES
+        # The line's delay and spacings carry a small pattern that repeats every two cycles, so
+        # both cycles are scaled and averaged.
+        scaled_errors = [(errors + period / PHASES) * period / delay - period / PHASES
+                         for delay, errors in cycles]
+        errors = (scaled_errors[0] + scaled_errors[1]) / 2
         scaled = 1
     else:
         raise MeasError(f"{path}: the final cycle's delay is {(delay_after - period) * 1e12:.2f} ps from "

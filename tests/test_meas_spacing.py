@@ -87,6 +87,18 @@ def test_within_tolerance_scales_to_one_period(tmp_path):
     assert result["delay_error_ps"] == pytest.approx(10.0, abs=0.01)
 
 
+def test_scaled_cycles_are_averaged(tmp_path):
+    first, second = pattern(), pattern() + 2.0 * PS
+    delays = [PERIOD + 10 * PS] * (CYCLES - 1) + [PERIOD + 12 * PS] * 3
+    write_run(tmp_path, delays, [first] * (CYCLES - 1) + [second] * 3)
+    result = figures(tmp_path)
+    assert result["scaled"] == 1
+    expected = ((PERIOD / 16 + first) * PERIOD / (PERIOD + 10 * PS)
+                + (PERIOD / 16 + second) * PERIOD / (PERIOD + 12 * PS)) / 2 - PERIOD / 16
+    assert result["step14_ps"] == pytest.approx(expected[14] / PS, abs=0.01)
+    assert result["step0_ps"] == pytest.approx(expected[0] / PS, abs=0.01)
+
+
 def test_sign_and_size_of_a_long_step(tmp_path):
     errors = np.zeros(15)
     errors[7] = 3 * PS

@@ -79,7 +79,7 @@ while status = 0
   let delay3 = delay
   let gap = 0
   if slope = 0
-    let slope = -1.25 * delay
+    let slope = -2 * delay
   end
 
   * band rule: the lowest band that reads past one period at code 26

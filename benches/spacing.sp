@@ -116,7 +116,7 @@ let minwait = 4
 let maxwait = 10
 let minreads = 4
 let tolerance = 15e-12
-let maxreads = 24
+let maxreads = 32
 let tstep = @TSTEP@
 let tstop = @TSTOP@
 let tmax = @TMAX@

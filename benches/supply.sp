@@ -122,7 +122,7 @@ let minwait = 4
 let maxwait = 10
 let minreads = 1
 let tolerance = 30e-12
-let maxreads = 24
+let maxreads = 32
 let tstep = @TSTEP@
 let tstop = @TSTOP@
 let tmax = @TMAX@

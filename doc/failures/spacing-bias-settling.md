@@ -24,6 +24,11 @@ one cycle late, so the read right after a move looked still and the search moved
 past one period and then crossed it at 14 ps a cycle, too fast to count. The search now waits four
 reads after a move before it may move again.
 
+In the 20-sample run on the repaired line (tt), sample 4 started 218 ps long and ran out of its 24
+reads: the first move, sized with a slope guess of 1.25 D per volt, overshot to 1.89 ns, and the
+later ones closed in slowly. The guess is now 2 D per volt and the search has 32 reads, and that
+sample's deck then ended after 13 reads.
+
 Each corner has a starting band and vc taken from its nominal run, so a nominal run ends within a
 few reads, about 12 ns after the start. A mismatch sample can move the line delay by 80 ps at the
 same vc (seed 1 at tt), which points at the bias block's own mismatch, since that shifts every tail

@@ -26,34 +26,37 @@ First reading
        decision belonged to the previous band. At tt, 500 MHz the search kept a band at 1.53 T and
        the loop settled at 2T.
      - Four clk_div cycles a step: set, settle, two synchroniser cycles, read on the fourth edge.
-     - Not built yet (logic bench, model false-lock sweep).
+     - Logic bench (logic_failures) and the model bench's cold starts from 250 to 500 MHz
+       (false_locks).
    * - R2
      - serious
      - A six-cycle SAR read cmp_out through a synchroniser, so bit k came from comparison k-2, and
        vc = 1.20 V was held as code 15.
      - cmp_strobe rises on the falling clk_div edge and cmp_out is read at the next rising edge as
        a synchronous input. The SAR takes seven cycles.
-     - Not built yet (logic bench SAR case, model standby run).
+     - Logic bench SAR and standby cases (logic_failures), model relock runs (relock).
    * - R3
      - serious
      - Relock counted from the pin took 44 to 52 cycles against 40, with 271 ps of start error at
        250 MHz.
      - The pin releases the line's power-down directly, pump enable and preset release are decoded
        from the second synchroniser flop, boosted beta at least 0.2, budget 32 cycles.
-     - Not built yet (model relock runs, logic bench pin-to-cp_en check).
+     - Model bench relock runs (relock) and the logic bench's standby cases (logic_failures).
    * - R4
      - serious
      - With the reference stopped, clk_div stops and dll_ctrl freezes with lock high.
      - ref_monitor, a missing-edge detector not clocked by the reference, gates the flags and forces
        a new search.
-     - ref_monitor is built (benches/refmon.sp, outside CI). The logic side is not built yet.
+     - ref_monitor is built (benches/refmon.sp, outside CI); the logic bench's reference-loss
+       cases (logic_failures).
    * - R5
      - moderate
      - A 180-degree coarse sample turns at 2(1-d)T, so duty error moved the decision, and an
        800 MHz reference passed band 0 and locked at 2T.
      - Decisions from rising edges only (detector late and phase[11] high), a band kept only after
        one that read short of T, band 0 re-read at a higher code.
-     - Not built yet (logic bench calibration-fail cases, model cold starts at 47 % and 53 % duty).
+     - Logic bench calibration-fail cases (logic_failures), model cold starts at 47 % and 53 %
+       duty (false_locks).
    * - R6
      - serious
      - The sampler compared the raw tap with the receiver output, so phase[15] trailed the
@@ -78,22 +81,21 @@ First reading
        error. Pump mismatch within 5 % is budgeted as 5 ps of static error.
      - Pulse generator and pump bench with the error stepped from -20 to +20 ps (rows pd_sign,
        pd_no_flat_zone) at tt, ss and ff. The pulse generator as built takes the sign from the
-       order of the two rising edges, and both sides still get t0. The sampler's decision drives
-       pd_late only, so steering by the sampler stays open on signoff/pending.
+       order of the two rising edges, and both sides still get t0. The sampler's decision also
+       switches a small extra current to its side of the pump (F3).
    * - R9
      - serious
      - Boost x4 on a beta spread of 0.035 to 0.2 gave a bandwidth of 0.127 of the reference and a
        limit cycle.
      - Pump current copies the line's tail current, beta 0.07 to 0.15 (0.2 to 0.3 boosted), boost
        ends at the first cycle with both decisions.
-     - Not built yet (model bandwidth runs, transistor step response).
+     - Model bench (bandwidth_model) and agreement bench (bandwidth_transistors).
    * - R10
      - serious
      - At ss a 40 mV tone at 62.5 MHz gave about 20 ps of jitter against 16.
      - vddl from a native follower with an RC-filtered gate (8x or more at 62.5 MHz), buffers
        budgeted at 0.15 ps/mV.
-     - Not built yet (supply bench). The follower's attenuation was measured in an AC run of
-       line_bias alone (doc/failures/line-follower-triode.md).
+     - Supply bench at tt, ss and ff (supply_jitter), make supply-rails for the tone on each rail.
    * - R11
      - moderate
      - Band coverage budgeted at ss 125 C and ff -40 C needed a band span the binary bank could
@@ -106,14 +108,14 @@ First reading
      - serious
      - Sizes for a 2.5 mW line gave a spacing sigma of 2.8 ps, 9.4 to 11.4 ps worst of 300 draws.
      - Spacing and power budgeted together: cell pairs near 2/4 um, buffer pairs near 3/6 um.
-     - Not built yet (spacing bench).
+     - Spacing bench over 20 mismatch samples (spacing_mismatch), make spacing-300.
 
 Second reading
 --------------
 
 A second reading of the plan, also by hand, found six more cases. Each held for the plan as it
-stood. The logic rules that answer cases 1, 2, 4, 5 and 6 are written into doc/control_logic.rst,
-and each case stays on signoff/pending until the logic bench runs it.
+stood. The logic rules that answer cases 1, 2, 4, 5 and 6 are in doc/control_logic.rst and rtl/dll_ctrl.sv,
+and the logic bench runs each of them.
 
 .. list-table::
    :header-rows: 1
@@ -131,14 +133,14 @@ and each case stays on signoff/pending until the logic bench runs it.
        code 27.
      - Re-read band 0 at codes 38, 44 and 50 in turn and start from the first that reads short of
        T with coarse_q at 1.
-     - Not built yet (logic bench case L1, cold starts across 250 to 500 MHz).
+     - Logic bench case L1 and the model's cold starts across 250 to 500 MHz.
    * - S2
      - serious
      - Locked at 250 MHz, the reference jumps to 500 MHz. The line sits at 2T, phase[15] still
        aligns, coarse_q reads 1 and lock stays high with phases spaced T/8.
      - A second coarse sampler on phase[9], high at T and low at 2T, required for lock. A low
        reading reruns the search.
-     - Not built yet (logic bench case L2). The phase[9] sampler is not in dll_core yet.
+     - Logic bench case L2; the phase[9] sampler is in dll_core.
    * - S3
      - serious
      - The port accepts a 47 % reference. Nothing in the plan corrects duty, so the phases start
@@ -153,22 +155,156 @@ and each case stays on signoff/pending until the logic bench runs it.
        A fast part at 250 MHz then runs vc to its upper end and never recovers.
      - A valid bit for the held band and code, set only by lock. With it clear, standby exit runs
        the full cold start.
-     - Not built yet (logic bench case L3).
+     - Logic bench case L3.
    * - S5
      - serious
      - ref_lost can clear on the first returning edge before the stopped logic sees it, so lock
        comes back high on a leaked vc and no search runs.
      - ref_lost sets an asynchronous latch that gates lock and requests the search, cleared from
        clk_div only after the search has started.
-     - Not built yet (logic bench case L4).
+     - Logic bench case L4.
    * - S6
      - moderate
      - A manual band whose shortest delay exceeds T lets vc run to its upper end. coarse_q reads 1
        and the stuck SAR readings agree, so lock asserts with 200 ps of phase error.
      - Lock also needs the SAR code inside 12 to 53, and loss of lock is flagged outside it.
-     - Not built yet (logic bench case L5).
+     - Logic bench case L5.
 
 The reviewers of the first reading found sound: the polarity chain (early tap, DN, lower vc, more
 delay), the unboosted loop gain and bandwidth, leakage of the loop capacitor, the pump's up-side
 headroom, the AC-coupling corner, the output load power, the TSPC divider at 500 MHz, the DAC levels,
 the comparator kickback budget, the DAC preset settling and the CPU estimate.
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop locked at tt and 500 MHz only. Its review found the faults below. F8 to
+F10 concern the duty corrector, which is not built yet, and stay on signoff/pending under
+case_reference_duty. The figures of each covering run are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - serious
+     - Every band's delay stopped falling above about 1.1 V, so band 0 at ss reached 1.98 ns only
+       at 1.4 V, where the gain is near zero, and the 500 MHz loop at ss held no cycle.
+     - Found at the device level: the vc-to-current converter's switch saturated near 150 uA and
+       the cell pairs could not carry band 0's tail current. Pairs of 6/0.15 and 12/0.35 um, tails
+       twice as wide, a 48 um converter switch and vddl 0.1 V higher keep every band starved to
+       1.4 V (doc/failures/line-flat-top.md, line-unstarved-delay.md).
+     - Line bench at tt, ss and ff (range_500mhz, range_250mhz, band_overlap); drift bench
+       (drift_low, drift_high); loop at ss and 500 MHz.
+   * - F2
+     - serious
+     - At tt and 250 MHz the error scattered by 15 ps from cycle to cycle; at ff and 500 MHz it
+       first grew after the preset release and then wandered.
+     - The scatter was numerical: a run at a quarter of the step showed none, and a 25 ps step cap
+       with the KLU solver removed it. The post-release error came from the pump mirrors, which
+       were unbiased while the pump was disabled; they are now biased throughout
+       (doc/failures/loop-250-scatter.md, loop-pump-start.md).
+     - Loop bench at 250 and 500 MHz at tt, ss and ff (lock_corners, static_phase_error).
+   * - F3
+     - serious
+     - The sampler did not steer the pump, so the zero of the net charge moved with pump mismatch.
+     - The sampler's decision now switches an extra current to its own side of the pump. It is a
+       steady current of 0.45 % of the pump current, not yet the fixed charge of F7.
+     - pdcp at tt, ss and ff (pd_sign, pd_no_flat_zone).
+   * - F4
+     - serious
+     - A loop point took 15 to 95 CPU minutes and CI sat near its time limit.
+     - Each loop row names its reference, so one run serves a point. At ff and -40 C a dummy
+       inverter with a bare output in every phase buffer tripled the Newton iterations; it is now
+       a pair of gate capacitors (doc/failures/pbuf-dummy-node.md). The loop runs are trimmed to
+       preset settling, pull-in and the held cycles.
+     - The CPU table in the README, from the CI run.
+   * - F5
+     - moderate
+     - phase[15], phase[11] and the pulse generator loaded some taps more than others.
+     - A kit clkbuf_2 on every phase output and on ref_buf; the samplers and the pulse generator
+       take their inputs behind those buffers, so every phase carries one clkbuf_2 input and its
+       external load.
+     - Spacing bench at tt, ss and ff and over 20 mismatch samples (spacing_corners,
+       spacing_mismatch).
+   * - F6
+     - moderate
+     - The loop bench held presets for 250 and 500 MHz only.
+     - The bench measures the line at its corner, runs dll_ctrl's band search on that measurement
+       in Icarus and starts from the band and code it gives, for any reference from 250 to 500 MHz.
+     - Loop bench at the six points.
+   * - F7
+     - serious
+     - With t0 on both sides, the net charge has its zero at -(dI/I) t0, not at the sampler's zero.
+     - A fixed extra charge of the sampler's sign each cycle, larger than the worst pump offset,
+       with its dither budgeted. The steady current of F3 stands in for it so far, and its charge
+       per cycle grows with the period.
+     - pdcp at tt, ss and ff (pd_sign); loop static_phase_error; agreement bench.
+   * - F11
+     - moderate
+     - The first wording of F1 placed the lock points at 1.1 V and 0.7 V, which did not follow
+       from the 27 C budgets.
+     - Lock points from the 27 C budgets (about 1.21 V for band 0 at ss, 0.61 V for band 7 at ff),
+       with beta 0.07 to 0.15 kept there.
+     - Line bench at ss and ff, make line-k27, drift bench.
+
+Review of the changes
+---------------------
+
+The changes made while building (band search re-reads in both directions, tap buffers, the steady
+extra current, the repaired line, the search-driven loop bench and the period step of the
+agreement bench) were read against the plan and the limits by a reviewer who worked each case by
+hand from the committed sources and the recorded runs. Findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - status
+   * - C-R1
+     - serious
+     - With two bias lags of two to four reference cycles and beta above 0.15, a relock takes more
+       than 40 cycles and can ring.
+     - Bias lags of 3 ns or less, beta at most 0.15, boost at most 2x, and the lags in the model.
+     - The lags are in the model; relock is unmet on signoff/pending.
+   * - C-R2
+     - moderate
+     - The steady extra current dithers the lock point by 7 to 18 ps peak-to-peak, more at
+       250 MHz.
+     - A fixed charge per cycle of about 7 ps of pump current.
+     - Open on signoff/pending (pd_sampler_fixed_charge).
+   * - C-R3
+     - serious
+     - Beta at a quarter of ipump spans 0.109 to 0.251 and the boosted bandwidth exceeds 0.05 of the
+       reference.
+     - Pump current that tracks the tail current, pump ratio and boost set for beta 0.07 to 0.15.
+     - Open on signoff/pending (bandwidth_model, beta_spread).
+   * - C-R4
+     - moderate
+     - The model tables in tests/cases/model were generated from the line before its repair.
+     - Regenerate them from the repaired line and rerun the logic bench.
+     - See doc/model.md.
+   * - C-R5
+     - moderate
+     - After standby the pump may run before the line has restarted.
+     - Hold the pulse generator until tap15 edges are seen.
+     - Open on signoff/pending (standby_pump_hold).
+   * - C-R6
+     - low
+     - The agreement bench steps the reference period by 50 ps rather than its phase.
+     - Kept: a phase step passes down a delay line in one cycle and leaves vc where it was, so the
+       period step is the one that moves vc. doc/model.md explains it.
+     - Kept as built.
+
+The reviewer found sound: no lock at 2T from the search, re-read steps that cannot jump the
+capture window, a cold start of about 363 cycles or less inside the range, the tap buffers, and the
+power estimate of about 9.6 mW at tt and 500 MHz.

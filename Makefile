@@ -118,3 +118,9 @@ supply-rails:
 	$(SIGNOFF) sim benches/supply.toml supply_rx supply_bias supply_buf supply_rest supply_none \
 		--corner $(SUPPLY_CORNERS) -j 2 --out build/signoff/supply_rails; status=$$?; \
 	grep -H "dj_pp_ps" build/signoff/supply_rails/spec/supply_*/*/command.log; exit $$status
+
+.PHONY: run-times
+
+# minutes of each bench run of the last sign-off run
+run-times:
+	$(PYTHON) -m meas.run_times $(RUNS)

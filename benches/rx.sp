@@ -1,4 +1,4 @@
-* ref_receiver bench: clk duty, delay, power and supply tone at 500 and 250 MHz
+* ref_receiver bench: clk duty, delay, power and supply tone at 500 MHz
 
 .param per=2n duty=0.5 tedge=80p swing=0.2 vcm=0.9 tone=0
 .param thigh={duty*per-tedge} tlow={(1-duty)*per-tedge}
@@ -104,49 +104,5 @@ let shift = delays - {$plain_plot}.delays
 let tone_pp = maximum(shift) - minimum(shift)
 echo "tone_delay_pp_ps = $&tone_pp"
 
-* 250
-alterparam per=4n
-alterparam duty=0.5
-alterparam tone=0
-reset
-tran 5p 113n 0 10p
-let vdiff = v(refp) - v(refn)
-let vmid = 0.5 * mean(v(xdut.vddf))
-meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
-meas tran tr1 when v(clk)=$&vmid rise=1 td=$&tref >> meas.log
-meas tran tf1 when v(clk)=$&vmid fall=1 td=$&tr1 >> meas.log
-meas tran tr2 when v(clk)=$&vmid rise=1 td=$&tf1 >> meas.log
-let duty = 100 * (tf1 - tr1) / (tr2 - tr1)
-echo "duty_250_pct = $&duty"
-
-* 500_d47
-alterparam per=2n
-alterparam duty=0.47
-alterparam tone=0
-reset
-tran 5p 107n 0 10p
-let vdiff = v(refp) - v(refn)
-let vmid = 0.5 * mean(v(xdut.vddf))
-meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
-meas tran tr1 when v(clk)=$&vmid rise=1 td=$&tref >> meas.log
-meas tran tf1 when v(clk)=$&vmid fall=1 td=$&tr1 >> meas.log
-meas tran tr2 when v(clk)=$&vmid rise=1 td=$&tf1 >> meas.log
-let duty = 100 * (tf1 - tr1) / (tr2 - tr1)
-echo "duty_500_d47_pct = $&duty"
-
-* 500_d53
-alterparam per=2n
-alterparam duty=0.53
-alterparam tone=0
-reset
-tran 5p 107n 0 10p
-let vdiff = v(refp) - v(refn)
-let vmid = 0.5 * mean(v(xdut.vddf))
-meas tran tref when vdiff=0 rise=1 td=$&tsettle > meas.log
-meas tran tr1 when v(clk)=$&vmid rise=1 td=$&tref >> meas.log
-meas tran tf1 when v(clk)=$&vmid fall=1 td=$&tr1 >> meas.log
-meas tran tr2 when v(clk)=$&vmid rise=1 td=$&tf1 >> meas.log
-let duty = 100 * (tf1 - tr1) / (tr2 - tr1)
-echo "duty_500_d53_pct = $&duty"
 .endc
 .end

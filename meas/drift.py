@@ -4,6 +4,7 @@ import csv
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -14,6 +15,14 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 SEARCH_TEMP = 27.0
 COLUMNS = ("band", "vc_v", "temp_c", "delay_ns")
 TABLES = ("line_table.csv", "line_table_ends.csv")
+
+
+class OutsideTable(MeasError):
+    """One period lies beyond the table's delays at one end of the control range."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
 def read_line_table(path):
@@ -60,11 +69,11 @@ def lock_vc(levels, delays, target, where="curve"):
     the table's points. A target outside the curve's delays is an error, never a clipped value."""
     above = delays - target
     if np.all(above > 0):
-        raise MeasError(f"{where}: one period ({target * 1e9:.4g} ns) lies below the table's shortest "
-                        f"delay {delays.min() * 1e9:.4g} ns, so the lock vc is above {levels[-1]:.3f} V")
+        raise OutsideTable(f"{where}: one period ({target * 1e9:.4g} ns) lies below the table's shortest "
+                        f"delay {delays.min() * 1e9:.4g} ns, so the lock vc is above {levels[-1]:.3f} V", "above")
     if np.all(above < 0):
-        raise MeasError(f"{where}: one period ({target * 1e9:.4g} ns) lies above the table's longest "
-                        f"delay {delays.max() * 1e9:.4g} ns, so the lock vc is below {levels[0]:.3f} V")
+        raise OutsideTable(f"{where}: one period ({target * 1e9:.4g} ns) lies above the table's longest "
+                        f"delay {delays.max() * 1e9:.4g} ns, so the lock vc is below {levels[0]:.3f} V", "below")
     signs = np.sign(above)
     changes = [index for index in range(len(signs) - 1) if signs[index] * signs[index + 1] < 0]
     exact = [index for index in range(len(signs)) if signs[index] == 0]
@@ -98,6 +107,20 @@ def search_file(fref):
     return f"search_{fref / 1e6:.0f}mhz.txt"
 
 
+def rail_for(side):
+    """Rail at which a point outside the table is given: vss when the lock vc lies below the
+    table, vdd when it lies above, so that the drift rows fail."""
+    if side == "below":
+        return 0.0
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasError("a lock vc lies above the table and SIGNOFF_VDD gives no supply to place it at") from None
+    if not math.isfinite(supply) or supply <= 0:
+        raise MeasError(f"SIGNOFF_VDD {supply:g} is not a supply")
+    return supply
+
+
 def measure(folder):
     table = {}
     for name in TABLES:
@@ -109,6 +132,7 @@ def measure(folder):
         table.update(part)
     figures = []
     locks = []
+    outside = 0
     for fref in FREQUENCIES:
         band, cal_fail = read_search(os.path.join(folder, search_file(fref)))
         if cal_fail:
@@ -119,10 +143,17 @@ def measure(folder):
                 raise MeasError(f"the table has no band {band} at {temp:g} C")
             levels, delays = table[(band, temp)]
             where = f"band {band} at {temp:g} C and {fref / 1e6:.0f} MHz"
-            vc = lock_vc(levels, delays, 1 / fref, where)
+
+            # A real miss of the line still gives a figure, one that fails its row.
+            try:
+                vc = lock_vc(levels, delays, 1 / fref, where)
+            except OutsideTable as miss:
+                vc = rail_for(miss.side)
+                outside += 1
+                print(f"meas.drift: {miss}; this point is given as {vc:g} V", file=sys.stderr)
             locks.append(vc)
             figures.append((f"vc_{fref / 1e6:.0f}mhz_{'m' if temp < 0 else ''}{abs(temp):.0f}c_v", vc))
-    return [("vc_min_v", min(locks)), ("vc_max_v", max(locks))] + figures
+    return [("vc_min_v", min(locks)), ("vc_max_v", max(locks)), ("points_outside", outside)] + figures
 
 
 def main(argv=None):

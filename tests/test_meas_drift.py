@@ -98,6 +98,45 @@ def test_period_past_the_slowest_point_fails():
         drift.lock_vc(levels, delays, 4e-9)
 
 
+def test_point_below_the_table_is_given_at_vss(tmp_path):
+    # band 1 reaches 4 ns at 0.4 V and 27 C only, so at -40 C the 250 MHz lock lies below 0.4 V
+    write_table(tmp_path / "line_table.csv")
+    write_searches(tmp_path, (1, 0))
+    done = run_module("meas.drift", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in figure_lines(done.stdout))}
+    assert values["vc_250mhz_m40c_v"] == 0
+    assert values["vc_250mhz_27c_v"] == pytest.approx(0.4, abs=1e-6)
+    assert values["vc_250mhz_125c_v"] == pytest.approx(expected_vc(1, 125, 250e6), abs=1e-6)
+    assert values["vc_min_v"] == 0
+    assert values["points_outside"] == 1
+    assert "band 1 at -40 C and 250 MHz" in done.stderr
+    assert "below 0.400 V" in done.stderr
+
+
+def test_point_above_the_table_is_given_at_vdd(tmp_path):
+    # band 4 is slower than 2 ns even at 1.4 V, so every 500 MHz lock lies above the table
+    write_table(tmp_path / "line_table.csv")
+    write_searches(tmp_path, (4, 4))
+    done = run_module("meas.drift", str(tmp_path), env={"SIGNOFF_VDD": "1.71"})
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in figure_lines(done.stdout))}
+    assert values["vc_max_v"] == pytest.approx(1.71)
+    assert values["vc_500mhz_27c_v"] == pytest.approx(1.71)
+    assert values["points_outside"] == 3
+    assert values["vc_min_v"] == pytest.approx(expected_vc(4, -40, 250e6), abs=1e-6)
+    assert done.stderr.count("above 1.400 V") == 3
+
+
+def test_point_above_the_table_without_supply_fails(tmp_path):
+    write_table(tmp_path / "line_table.csv")
+    write_searches(tmp_path, (4, 4))
+    done = run_module("meas.drift", str(tmp_path), env={"SIGNOFF_VDD": ""})
+    assert done.returncode == 1
+    assert "SIGNOFF_VDD" in done.stderr
+    assert not figure_lines(done.stdout)
+
+
 def test_curve_that_meets_the_period_twice_fails():
     levels = np.array([0.4, 0.8, 1.2, 1.4])
     delays = np.array([3e-9, 1.9e-9, 2.1e-9, 1.8e-9])

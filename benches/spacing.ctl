@@ -1,16 +1,18 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
-* startband, startvc, settle0, settle_band, maxrate, settlerate, minwait, maxwait, tolerance,
-* minreads, maxreads, tstep, tstop and tmax. A negative startvc starts from the band rule at
-* code 26.
+* startband, startvc, startslope, creep, settle0, settle_band, needslow, maxrate, settlerate,
+* minwait, maxwait, tolerance, minreads, maxreads, tstep, tstop and tmax. A negative startvc starts from
+* the band rule at code 26.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
-* The line bias settles in 5 to 10 ns after a step of vc, and creeps for as long after the start,
-* far slower than a cycle. So the search reads every cycle and moves vc only once the delay has
-* nearly stopped (settlerate per cycle after minwait reads, or maxwait reads). It ends at a cycle
-* that moves by maxrate or less and either crosses one period or lies within tolerance of it, and
-* not before minreads reads, since the spacings themselves take about 10 ns to settle.
+* The line bias settles in 5 to 10 ns after a step of vc, far slower than a cycle, so after the
+* first move the search moves vc only once the delay has nearly stopped (settlerate per cycle
+* after minwait reads, or maxwait reads). The first read from a corner's start point is already
+* within creep of its settled delay, so a start that misses one period moves at once. The search
+* ends at a cycle that moves by maxrate or less and either crosses one period or lies within
+* tolerance of it (any cycle within tolerance when needslow is 0), no earlier than minreads reads, since the spacings take about 10 ns to settle
+* after the start, and no earlier than minwait reads after a move.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -31,9 +33,13 @@ let delay2 = 0
 let delay3 = 0
 let vcbase = 0
 let delaybase = 0
-let slope = 0
+let slope = startslope
+let moves = 0
 let tw = settle0 * period
 let tend = tw + 3.2 * period
+if stage = 1
+  let tend = tw + 2.2 * period
+end
 echo "period $&period" > search.log
 
 let level0 = vsup * (1 - (band - 2 * floor(band / 2)))
@@ -81,6 +87,7 @@ while status = 0
   if slope = 0
     let slope = -2 * delay
   end
+  let margin = 1.1
 
   * band rule: the lowest band that reads past one period at code 26
   if stage = 0
@@ -98,6 +105,7 @@ while status = 0
       alter vb1 dc = $&level1
       alter vb2 dc = $&level2
       let gap = settle_band
+      let margin = 1.6
       let adjacent = 0
     else
       let stage = 1
@@ -105,6 +113,7 @@ while status = 0
       let delaybase = delay
       let vcnow = vcnow + (period - delay) / slope
       let since = 0
+      let moves = 1
     end
   else
     let since = since + 1
@@ -112,6 +121,19 @@ while status = 0
     * done at a slow cycle that crosses one period or lies within tolerance of it
     let slow = 0
     let still = 0
+    let near = 0
+    let expected = delay3
+    if moves = 0
+      if reads = 1
+        let expected = delay3 + creep
+      end
+    end
+    if abs(expected - period) <= tolerance
+      let near = 1
+    end
+    if needslow = 0
+      let status = near
+    end
     if adjacent = 1
       let change = delay3 - delay2
       if abs(change) <= maxrate
@@ -119,7 +141,7 @@ while status = 0
         if (delay2 - period) * (delay3 - period) <= 0
           let status = 1
         end
-        if abs(delay3 - period) <= tolerance
+        if near = 1
           let status = 1
         end
       end
@@ -130,12 +152,17 @@ while status = 0
     if reads < minreads
       let status = 0
     end
+    if moves > 0
+      if since < minwait
+        let status = 0
+      end
+    end
     if status = 1
       echo "done $&band $&vcnow $&tlaunch $&delay" >> search.log
       break
     end
 
-    * a new vc once the delay has nearly stopped moving, with the slope of the last move
+    * a new vc, with the slope of the last move once there is one
     * The delay answers a move a cycle late, so a still cycle right after one means nothing.
     if since < minwait
       let still = 0
@@ -143,15 +170,26 @@ while status = 0
     if since >= maxwait
       let still = 1
     end
+    if near = 1
+      let still = 0
+    end
+    if moves = 0
+      if near = 0
+        let vcbase = vcnow
+        let delaybase = delay
+        let vcnow = vcnow + (period - creep - delay) / slope
+        let since = 0
+        let moves = 1
+        let still = 0
+      end
+    end
     if still = 1
       let moved = vcnow - vcbase
-      if vcbase > 0
-        if abs(moved) > 2e-3
-          let measured = (delay - delaybase) / moved
-          if measured < 0.4 * slope
-            if measured > 2.5 * slope
-              let slope = measured
-            end
+      if abs(moved) > 2e-3
+        let measured = (delay - delaybase) / moved
+        if measured < 0.4 * slope
+          if measured > 2.5 * slope
+            let slope = measured
           end
         end
       end
@@ -159,6 +197,7 @@ while status = 0
       let delaybase = delay
       let vcnow = vcnow + (period - delay) / slope
       let since = 0
+      let moves = moves + 1
     end
   end
 
@@ -182,7 +221,7 @@ while status = 0
   * next read, one cycle on unless the band changed
   alter vpre dc = $&vcnow
   let tw = tlaunch + (gap + 0.5) * period
-  let tend = tw + 0.5 * period + 1.3 * delay + 0.2 * period
+  let tend = tw + 0.5 * period + margin * delay + 0.1 * period
   let adjacent = 0
   if gap = 0
     let adjacent = 1

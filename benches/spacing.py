@@ -17,12 +17,13 @@ EDGE = 80e-12
 START_OFFSET = 0.005
 RUN_CYCLES = 40
 
-# Band and vc at which the search starts, from the nominal run at each corner. A corner without
-# one starts from the band rule at code 26, which takes a few more cycles.
+# Where the search starts at each corner: band, vc, slope of the line delay in s/V, and how much
+# the delay still rises after the first read (about 5 ns in). From the nominal runs of each corner.
+# A corner without an entry starts from the band rule at code 26, which takes a few more cycles.
 START = {
-    "tt": (1, 0.845),
-    "ss": (0, 0.904),
-    "ff": (2, 0.806),
+    "tt": (1, 0.8434, -2.75e-9, 15e-12),
+    "ss": (0, 0.9027, -3e-9, 17e-12),
+    "ff": (2, 0.8105, -3e-9, 59e-12),
 }
 
 
@@ -81,15 +82,19 @@ def common_fields(period, cycles):
         "PERIOD": f"{period:.6e}",
         "PWLP": reference_pwl(period, cycles + 2, +1),
         "PWLN": reference_pwl(period, cycles + 2, -1),
-        "TSTEP": f"{period / 200:.4e}",
-        "TMAX": f"{period / 200:.4e}",
+        "TSTEP": f"{period / 160:.4e}",
+        "TMAX": f"{period / 160:.4e}",
         "TSTOP": f"{cycles * period:.5e}",
         "START_BAND": "0",
         "START_VC": "-1",
+        "START_SLOPE": "0",
+        "CREEP": "0",
     }
     start = START.get(os.environ.get("SIGNOFF_CORNER"))
     if start:
-        fields["START_BAND"], fields["START_VC"] = str(start[0]), f"{start[1]:.4f}"
+        band, vc, slope, creep = start
+        fields.update({"START_BAND": str(band), "START_VC": f"{vc:.4f}", "START_SLOPE": f"{slope:.4e}",
+                       "CREEP": f"{creep:.4e}"})
     return fields
 
 

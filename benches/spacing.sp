@@ -108,13 +108,16 @@ let period = @PERIOD@
 let vsup = @VDD@
 let startband = @START_BAND@
 let startvc = @START_VC@
-let settle0 = 3
+let startslope = @START_SLOPE@
+let creep = @CREEP@
+let settle0 = 2
 let settle_band = 3
+let needslow = 1
 let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
 let maxwait = 10
-let minreads = 4
+let minreads = 5
 let tolerance = 15e-12
 let maxreads = 32
 let tstep = @TSTEP@

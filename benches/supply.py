@@ -13,7 +13,7 @@ import spacing  # noqa: E402
 ROOT = spacing.ROOT
 RAILS = ("rx", "bias", "buf", "rest")
 TONE_CYCLES = 8
-TONE_PERIODS = 3
+TONE_EDGES = 12
 TONE_PP = 0.04
 RUN_CYCLES = 76
 
@@ -101,7 +101,7 @@ def main(argv=None):
     fields.update({
         "FTONE": f"{spacing.FREF / TONE_CYCLES:.6e}",
         "TONE_CYCLES": str(TONE_CYCLES),
-        "TONE_PERIODS": str(TONE_PERIODS),
+        "TONE_EDGES": str(TONE_EDGES),
         "TONE_AMPLITUDE": f"{TONE_PP / 2:.4f}",
     })
     parents = [ROOT / "circuits" / "delay_line.spice"]

@@ -114,8 +114,11 @@ let period = @PERIOD@
 let vsup = @VDD@
 let startband = @START_BAND@
 let startvc = @START_VC@
-let settle0 = 3
+let startslope = @START_SLOPE@
+let creep = @CREEP@
+let settle0 = 2
 let settle_band = 3
+let needslow = 0
 let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
@@ -134,7 +137,7 @@ if status = 1
   let ton = tend
   let tonecycles = @TONE_CYCLES@
   let tonestart = ton + period
-  let tonestop = tonestart + (@TONE_PERIODS@ * tonecycles + 0.75) * period
+  let tonestop = tonestart + (@TONE_EDGES@ + 0.75) * period
   alter @vtone[sin] = [ 0 @TONE_AMPLITUDE@ @FTONE@ $&ton ]
   delete all
   if tonestop > tstop

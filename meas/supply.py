@@ -8,8 +8,8 @@ import numpy as np
 from meas.edges import MeasError, column, crossings, read_wrdata, run
 from meas.spacing import parse_search
 
-MIN_TONE_PERIODS = 2
-TREND_ORDER = 3
+MIN_EDGES = 12
+TREND_ORDER = 2
 
 
 def parse_tone(path):
@@ -56,7 +56,7 @@ def edge_offsets(reference, last, period):
 
 
 def tone_pattern(offsets, cycles):
-    """Split the offsets into a smooth trend (a cubic over the window) and a pattern that repeats
+    """Split the offsets into a smooth trend (a quadratic over the window) and a pattern that repeats
     every tone period. Returns the pattern at each cycle of one tone period, the trend and the
     residual."""
     count = len(offsets)
@@ -93,9 +93,8 @@ def measure(folder):
         raise MeasError(f"{path}: vdd column is not a positive supply")
     reference = crossings(t, column(data, "refd", path), 0.0, rising=True)
     reference = reference[(reference >= tone["start"]) & (reference < tone["stop"] - period / 2)]
-    need = MIN_TONE_PERIODS * tone["cycles"]
-    if len(reference) < need:
-        raise MeasError(f"{path}: {len(reference)} reference edges in the tone window, need {need}")
+    if len(reference) < MIN_EDGES:
+        raise MeasError(f"{path}: {len(reference)} reference edges in the tone window, need {MIN_EDGES}")
     spacing = np.diff(reference)
     if np.max(np.abs(spacing - period)) > 0.01 * period:
         raise MeasError(f"{path}: reference edges are not one period apart")

@@ -22,8 +22,8 @@ def drift(count, size=12 * PS):
     return size * np.exp(-np.arange(count) / 14.0)
 
 
-def write_run(folder, offsets, periods=3, log=None, drop=()):
-    count = periods * CYCLES + 3
+def write_run(folder, offsets, edges=12, log=None, drop=()):
+    count = edges + 3
     reference = TONE_ON + 0.6 * PERIOD + PERIOD * np.arange(count)
     last = reference + 0.45 * PERIOD + np.resize(offsets, count)
     signals = {
@@ -38,7 +38,7 @@ def write_run(folder, offsets, periods=3, log=None, drop=()):
     start = TONE_ON + PERIOD / 2
     (folder / "search.log").write_text(
         f"period {PERIOD:.6E}\nread 1 0 0.85 1.1E-08 2.01E-09\ndone 0 0.85 1.1E-08 2.01E-09\n")
-    text = log if log is not None else f"tone {TONE_ON:.6E} {start:.6E} {start + (periods * CYCLES + 0.75) * PERIOD:.6E} {CYCLES}\n"
+    text = log if log is not None else f"tone {TONE_ON:.6E} {start:.6E} {start + (edges + 0.75) * PERIOD:.6E} {CYCLES}\n"
     (folder / "tone.log").write_text(text)
 
 
@@ -54,7 +54,7 @@ def figures(folder):
     [0, 1, 1, 9, 1, 1, 0, -1],
 ])
 def test_pattern_peak_to_peak_under_a_drift(tmp_path, values):
-    count = 3 * CYCLES + 3
+    count = 15
     offsets = tone(np.array(values) * PS, count) + drift(count)
     write_run(tmp_path, offsets)
     result = figures(tmp_path)
@@ -63,7 +63,7 @@ def test_pattern_peak_to_peak_under_a_drift(tmp_path, values):
 
 
 def test_drift_alone_gives_no_jitter(tmp_path):
-    count = 3 * CYCLES + 3
+    count = 15
     write_run(tmp_path, drift(count, 20 * PS))
     result = figures(tmp_path)
     assert result["dj_pp_ps"] < 0.5
@@ -71,14 +71,14 @@ def test_drift_alone_gives_no_jitter(tmp_path):
 
 
 def test_offsets_near_a_whole_period_do_not_wrap(tmp_path):
-    count = 3 * CYCLES + 3
+    count = 15
     offsets = 0.55 * PERIOD - 3 * PS + tone(np.array([0, 2, 4, 2, 0, -2, -4, -2]) * PS, count)
     write_run(tmp_path, offsets)
     assert figures(tmp_path)["dj_pp_ps"] == pytest.approx(8.0, abs=0.3)
 
 
 def test_command_line_prints_figures(tmp_path):
-    count = 3 * CYCLES + 3
+    count = 15
     write_run(tmp_path, tone(np.array([0, 3, 6, 3, 0, -3, -6, -3]) * PS, count))
     done = run_module("meas.supply", str(tmp_path))
     assert done.returncode == 0, done.stderr
@@ -88,14 +88,13 @@ def test_command_line_prints_figures(tmp_path):
 # runs that must not give a figure
 
 def test_too_few_edges_fail(tmp_path):
-    count = CYCLES + 3
-    write_run(tmp_path, np.zeros(count), periods=1)
-    with pytest.raises(MeasError, match="need 16"):
+    write_run(tmp_path, np.zeros(11), edges=8)
+    with pytest.raises(MeasError, match="need 12"):
         figures(tmp_path)
 
 
 def test_missing_tone_log_fails(tmp_path):
-    write_run(tmp_path, np.zeros(3 * CYCLES + 3))
+    write_run(tmp_path, np.zeros(15))
     (tmp_path / "tone.log").unlink()
     done = run_module("meas.supply", str(tmp_path))
     assert done.returncode == 1
@@ -105,13 +104,13 @@ def test_missing_tone_log_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["tone 1 2\n", "tone a b c d\n", "tone 2e-8 1e-8 9e-8 8\n", ""])
 def test_garbled_tone_log_fails(tmp_path, text):
-    write_run(tmp_path, np.zeros(3 * CYCLES + 3), log=text)
+    write_run(tmp_path, np.zeros(15), log=text)
     with pytest.raises(MeasError):
         figures(tmp_path)
 
 
 def test_missing_column_fails(tmp_path):
-    write_run(tmp_path, np.zeros(3 * CYCLES + 3), drop=("phase15",))
+    write_run(tmp_path, np.zeros(15), drop=("phase15",))
     done = run_module("meas.supply", str(tmp_path))
     assert done.returncode == 1
     assert "phase15" in done.stderr

@@ -1,6 +1,7 @@
 """Line delay D(band, vc) on transistors at the bench's corner, written as a CSV table.
 
 Run from a command bench: python3 -m model.line_table --out FILE [--temp C ...] [--band N ...]
+[--code C ...] [--point BAND:CODE ...]
 """
 
 import argparse
@@ -14,6 +15,7 @@ from meas.edges import MeasError, crossings, read_wrdata
 from model.spice import ROOT, Bench, SpiceError
 
 BANDS = 8
+CODES = 64
 STAGES = 16
 SHORT_STAGES = 2
 DAC_CODES = (26, 38, 44, 50)
@@ -21,6 +23,9 @@ VC_GRID = (0.40, 0.50, 0.60, 0.82, 0.90, 1.00, 1.15, 1.40)
 MERGE_V = 0.015
 STOP_NS = 15.0
 LAUNCH_NS = 0.3
+LONGER_RUNS = 3
+MISSED_ARRIVAL = (r"^Error: measure\s+arrival\s+when\(WHEN\) : out of interval$",
+                  r"^\s*meas tran arrival when vout=0 rise=1 failed!$")
 
 DECK = """line table: delay of the line, one edge a point
 .include "{header}"
@@ -76,13 +81,14 @@ alter vb0 dc={level0:.4f}
 alter vb1 dc={level1:.4f}
 alter vb2 dc={level2:.4f}
 tran 10p {stop} 0 100p
+let arrival = 0
 let vin = v(t0p) - v(t0n)
 let vfirst = v(t1p) - v(t1n)
 let vinner = v({inner}p) - v({inner}n)
 let vout = v({last}p) - v({last}n)
 wrdata {name} vin vfirst vinner vout
 meas tran arrival when vout=0 rise=1
-let stop_value = arrival * 1.25 + 0.2n
+let stop_value = arrival * 1.05 + 0.1n
 set next_stop = "$&stop_value"
 destroy all"""
 
@@ -171,38 +177,84 @@ def check_temperatures(log, temps):
         raise SpiceError(f"the line table ran at {sorted(used)} C, asked for {sorted(asked)} C")
 
 
-def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table"):
-    """Rows (band, vc, temp, delay in ns) from one ngspice run, whose files start with name."""
-    levels = control_levels(bench.vdd) if levels is None else levels
-    line, stages = full_line() if full else short_line()
+def code_level(code, vdd):
+    return round(code * vdd / CODES, 5)
+
+
+def first_stop(stages, longer):
+    """Stop time of a band's first, slowest point: the launch, the input cell and the counted
+    stages at STOP_NS for sixteen, and a nanosecond, doubled on each longer run."""
+    return (LAUNCH_NS + STOP_NS * (stages + 1) / STAGES + 1.0) * 2 ** longer
+
+
+def control_script(plan, name, stages, vdd, longer):
+    """The .control lines for plan {(temp, band): levels}, in temperature order."""
     parts = []
-    for temp in temps:
-        parts.append(f"option temp={temp:g}")
-        for band in bands:
-            bits = [(band >> bit) & 1 for bit in range(3)]
-            for index, vc in enumerate(levels):
-                # Each band starts at its slowest point, and every later point stops
-                # a quarter past the previous arrival, since the quiet tail costs as much as the edge.
-                stop = f"{STOP_NS * stages / STAGES + 1:.2f}n" if index == 0 else "$next_stop"
-                parts.append(POINT.format(
-                    vc=vc, stop=stop, inner=f"t{stages - 1}",
-                    last=f"t{stages}", name=point_name(name, temp, band, index),
-                    level0=bench.vdd * (1 - bits[0]), level1=bench.vdd * (1 - bits[1]),
-                    level2=bench.vdd * (1 - bits[2])))
-    deck = DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=LAUNCH_NS,
-                       launch_end=LAUNCH_NS + 0.08, buffers=buffers(stages), points="\n".join(parts),
-                       line_include=f'.include "{ROOT}/circuits/delay_line.spice"' if full else "")
+    temp_now = None
+    for (temp, band), levels in plan.items():
+        if temp != temp_now:
+            parts.append(f"option temp={temp:g}")
+            temp_now = temp
+        bits = [(band >> bit) & 1 for bit in range(3)]
+        for index, vc in enumerate(levels):
+            # Each band starts at its slowest point, and every later point is faster, so it
+            # stops just past the previous arrival since the quiet tail costs as much as the edge.
+            stop = f"{first_stop(stages, longer[(temp, band)]):.2f}n" if index == 0 else "$next_stop"
+            parts.append(POINT.format(
+                vc=vc, stop=stop, inner=f"t{stages - 1}",
+                last=f"t{stages}", name=point_name(name, temp, band, index),
+                level0=vdd * (1 - bits[0]), level1=vdd * (1 - bits[1]), level2=vdd * (1 - bits[2])))
+    return "\n".join(parts)
+
+
+def band_delays(bench, name, temp, band, levels, stages):
+    return [line_delay(bench.folder / point_name(name, temp, band, index), stages)
+            for index in range(len(levels))]
+
+
+def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table", plan=None):
+    """Rows (band, vc, temp, delay in ns) from ngspice runs whose files start with name. plan
+    {band: levels} measures other levels on each band, in place of bands and levels.
+
+    A band whose slowest point has not arrived by its stop time is run again with the stop
+    doubled, up to LONGER_RUNS times."""
+    if plan is None:
+        levels = control_levels(bench.vdd) if levels is None else levels
+        plan = {band: levels for band in bands}
+    plan = {(float(temp), band): sorted(plan[band]) for temp in temps for band in sorted(plan)}
+    line, stages = full_line() if full else short_line()
     texts = [(ROOT / "circuits" / "delay_line.spice").read_text()] if full else []
-    check_temperatures(bench.run(name, deck, texts), temps)
+    longer = {key: 0 for key in plan}
+    delays = {}
+    waiting = dict(plan)
+    for attempt in range(LONGER_RUNS + 1):
+        deck = DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=LAUNCH_NS,
+                           launch_end=LAUNCH_NS + 0.08, buffers=buffers(stages),
+                           points=control_script(waiting, name, stages, bench.vdd, longer),
+                           line_include=f'.include "{ROOT}/circuits/delay_line.spice"' if full else "")
+        run_name = name if attempt == 0 else f"{name}_longer{attempt}"
+        check_temperatures(bench.run(run_name, deck, texts, may_fail=MISSED_ARRIVAL),
+                           sorted({temp for temp, _ in waiting}))
+        missed = {}
+        for (temp, band), band_levels in waiting.items():
+            try:
+                delays[(temp, band)] = band_delays(bench, name, temp, band, band_levels, stages)
+            except MeasError as error:
+                if attempt == LONGER_RUNS:
+                    raise MeasError(f"band {band} at {temp:g} C, stopped at "
+                                    f"{first_stop(stages, longer[(temp, band)]):.1f} ns: {error}") from None
+                longer[(temp, band)] += 1
+                missed[(temp, band)] = band_levels
+        if not missed:
+            break
+        waiting = missed
 
     rows = []
-    for temp in temps:
-        for band in bands:
-            delays = [line_delay(bench.folder / point_name(name, temp, band, index), stages)
-                      for index in range(len(levels))]
-            if np.any(np.diff(delays) >= 0):
-                raise MeasError(f"band {band} at {temp:g} C: the delay does not fall with vc")
-            rows += [(band, vc, temp, delay * 1e9) for vc, delay in zip(levels, delays)]
+    for (temp, band), band_levels in plan.items():
+        band_delay = delays[(temp, band)]
+        if np.any(np.diff(band_delay) >= 0):
+            raise MeasError(f"band {band} at {temp:g} C: the delay does not fall with vc")
+        rows += [(band, vc, temp, delay * 1e9) for vc, delay in zip(band_levels, band_delay)]
     return rows
 
 
@@ -214,6 +266,26 @@ def write_table(path, rows):
             writer.writerow([band, f"{vc:.5f}", f"{temp:g}", f"{delay:.6f}"])
 
 
+def parse_point(text):
+    found = re.fullmatch(r"(\d+):(\d+)", text)
+    if not found or not 0 <= int(found.group(1)) < BANDS or not 0 <= int(found.group(2)) < CODES:
+        raise argparse.ArgumentTypeError(f"{text!r} is not BAND:CODE with a band 0 to 7 and a code 0 to 63")
+    return int(found.group(1)), int(found.group(2))
+
+
+def build_plan(vdd, bands, codes, points):
+    """{band: levels} of the command line. Points alone measure only themselves; bands and codes
+    add every code (or the default levels) on every band (or all eight)."""
+    plan = {}
+    if bands or codes or not points:
+        levels = [code_level(code, vdd) for code in codes] if codes else control_levels(vdd)
+        for band in bands or range(BANDS):
+            plan.setdefault(band, set()).update(levels)
+    for band, code in points or ():
+        plan.setdefault(band, set()).add(code_level(code, vdd))
+    return {band: sorted(levels) for band, levels in sorted(plan.items())}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.line_table", description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True, help="CSV file to write")
@@ -221,6 +293,11 @@ def main(argv=None):
                         help="temperature in C, repeatable (default: the corner's)")
     parser.add_argument("--band", type=int, action="append", choices=range(BANDS),
                         help="band, repeatable (default: all eight)")
+    parser.add_argument("--code", type=int, action="append", choices=range(CODES), metavar="CODE",
+                        help="DAC code whose level is measured on every band, repeatable "
+                             "(default: the table's levels)")
+    parser.add_argument("--point", type=parse_point, action="append", metavar="BAND:CODE",
+                        help="one band at one code's level, repeatable; alone it measures only these")
     parser.add_argument("--full", action="store_true",
                         help="simulate all 16 cells in place of the short line (slow, for checking it)")
     args = parser.parse_args(argv)
@@ -229,7 +306,8 @@ def main(argv=None):
         temps = args.temp or [bench.temp]
         if any(not -40 <= temp <= 125 for temp in temps):
             raise SpiceError(f"temperatures {temps} leave -40 to 125 C")
-        rows = measure(bench, temps, sorted(set(args.band or range(BANDS))), full=args.full)
+        plan = build_plan(bench.vdd, sorted(set(args.band or [])), sorted(set(args.code or [])), args.point)
+        rows = measure(bench, temps, full=args.full, plan=plan)
         write_table(args.out, rows)
     except (SpiceError, MeasError, OSError) as error:
         print(f"model.line_table: error: {error}", file=sys.stderr)

@@ -56,10 +56,11 @@ class Bench:
             raise SpiceError(f"kit cells not found: {', '.join(sorted(wanted - set(found)))}")
         return "\n".join(found[name] for name in sorted(found)) + "\n"
 
-    def run(self, name, deck, texts=()):
+    def run(self, name, deck, texts=(), may_fail=()):
         """Write NAME.sp into the run folder, simulate it, and return the log text. The deck's
         include of kit_cells.spice becomes NAME.kit.spice, with the kit cells that the deck and texts
-        call, so that decks can run side by side in one folder."""
+        call, so that decks can run side by side in one folder. Log lines that match a may_fail
+        pattern are left out of the error search, and the caller must then check their results."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         kit = f"{name}.kit.spice"
@@ -69,7 +70,10 @@ class Bench:
         done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=self.folder,
                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
-        found = ERROR.search(text)
+        checked = text
+        for pattern in may_fail:
+            checked = re.sub(pattern, "", checked, flags=re.M)
+        found = ERROR.search(checked)
         if done.returncode != 0 or found:
             where = found.group(0).strip() if found else f"exit {done.returncode}"
             raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")

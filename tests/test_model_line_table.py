@@ -1,4 +1,6 @@
 import csv
+import os
+import re
 
 import numpy as np
 import pytest
@@ -6,7 +8,7 @@ import pytest
 from conftest import ROOT, run_module, write_wrdata_file
 from meas.edges import MeasError
 from model import line_table
-from model.spice import SpiceError
+from model.spice import Bench, SpiceError
 
 EDGE = 40e-12
 
@@ -151,3 +153,137 @@ def test_line_check_needs_matching_points():
         line_check.compare([(0, 0.4, 27.0, 3.0)], [(0, 0.5, 27.0, 3.0)])
     with pytest.raises(MeasError):
         line_check.compare([(0, 0.4, 27.0, 3.0)], [(0, 0.4, 27.0, 3.0), (0, 0.9, 27.0, 2.0)])
+
+
+# subsets of bands and codes
+
+def test_points_alone_measure_only_themselves():
+    plan = line_table.build_plan(1.8, [], [], [(0, 38), (7, 20), (0, 50)])
+    assert plan == {0: [38 * 1.8 / 64, 50 * 1.8 / 64], 7: [20 * 1.8 / 64]}
+
+
+def test_codes_apply_to_every_asked_band():
+    plan = line_table.build_plan(1.71, [3, 5], [26], [(7, 24)])
+    assert plan == {3: [pytest.approx(0.69469)], 5: [pytest.approx(0.69469)], 7: [pytest.approx(0.64125)]}
+    assert list(line_table.build_plan(1.8, [], [44], None)) == list(range(8))
+
+
+def test_no_subset_is_the_whole_table():
+    plan = line_table.build_plan(1.8, [], [], None)
+    assert list(plan) == list(range(8))
+    assert plan[7] == line_table.control_levels(1.8)
+
+
+def test_point_on_a_default_level_is_measured_once():
+    plan = line_table.build_plan(1.8, [2], [], [(2, 26)])
+    assert len(plan[2]) == len(line_table.control_levels(1.8))
+
+
+@pytest.mark.parametrize("text", ["7", "8:20", "0:64", "a:b", "1:2:3", ""])
+def test_garbled_point_fails(text):
+    import argparse
+    with pytest.raises(argparse.ArgumentTypeError):
+        line_table.parse_point(text)
+
+
+def test_garbled_point_on_the_command_line_fails(tmp_path):
+    done = run_module("model.line_table", "--out", str(tmp_path / "table.csv"), "--point", "9:20")
+    assert done.returncode == 2
+    assert "BAND:CODE" in done.stderr
+
+
+# stop times and longer runs
+
+def test_first_stop_covers_the_input_cell_and_doubles():
+    assert line_table.first_stop(4, 0) == pytest.approx(0.3 + 15 * 5 / 16 + 1)
+    assert line_table.first_stop(4, 2) == pytest.approx(4 * line_table.first_stop(4, 0))
+    assert line_table.first_stop(16, 0) > 2.5 * line_table.first_stop(4, 0)
+
+
+def test_later_points_stop_after_the_previous_arrival():
+    script = line_table.control_script({(27.0, 0): [0.4, 0.9], (-40.0, 0): [0.4]}, "x", 4, 1.8,
+                                       {(27.0, 0): 1, (-40.0, 0): 0})
+    trans = [line for line in script.splitlines() if line.startswith("tran")]
+    assert trans[0] == f"tran 10p {line_table.first_stop(4, 1):.2f}n 0 100p"
+    assert trans[1] == "tran 10p $next_stop 0 100p"
+    assert trans[2] == f"tran 10p {line_table.first_stop(4, 0):.2f}n 0 100p"
+    assert [line for line in script.splitlines() if line.startswith("option")] == ["option temp=27", "option temp=-40"]
+
+
+class SlowBench:
+    """Stands in for spice.Bench: each point's output edge arrives at arrival_ns after the launch,
+    and only when the point's stop time is later than that."""
+
+    def __init__(self, folder, arrival_ns):
+        self.folder = folder
+        self.vdd = 1.8
+        self.temp = 27.0
+        self.header = self.netlist = folder / "header.spice"
+        self.arrival_ns = arrival_ns
+        self.runs = []
+
+    def run(self, name, deck, texts=(), may_fail=()):
+        self.runs.append(name)
+        assert may_fail == line_table.MISSED_ARRIVAL
+        stop = None
+        for line in deck.splitlines():
+            if line.startswith("tran"):
+                field = line.split()[2]
+                stop = float(field[:-1]) if field != "$next_stop" else stop
+            if line.startswith("wrdata"):
+                vc = float(re.search(r"_v(\d+)", line).group(1))
+                arrival = (self.arrival_ns - 0.1 * vc) * 1e-9
+                times = np.linspace(0, stop * 1e-9, 801)
+                crossing = arrival if arrival * 1e9 < stop else 2 * stop * 1e-9
+                columns = {"time": times, "vin": ramp(times, 0, times[-1], 0.4e-9),
+                           "vfirst": ramp(times, 0, times[-1], 0.5e-9),
+                           "vinner": ramp(times, 0, times[-1], 0.6e-9),
+                           "vout": ramp(times, 0, 4 * stop * 1e-9, crossing)}
+                write_wrdata_file(self.folder / line.split()[1], columns)
+        return "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+
+
+def test_slow_band_is_run_again_longer(tmp_path):
+    bench = SlowBench(tmp_path, 8.0)
+    rows = line_table.measure(bench, [27.0], plan={7: [0.4, 0.9]})
+    assert bench.runs == ["line_table", "line_table_longer1"]
+    assert [row[0] for row in rows] == [7, 7]
+    assert rows[0][3] > rows[1][3]
+
+
+def test_band_that_never_arrives_fails(tmp_path):
+    bench = SlowBench(tmp_path, 200.0)
+    with pytest.raises(MeasError, match="band 7 at 27 C"):
+        line_table.measure(bench, [27.0], plan={7: [0.4]})
+    assert len(bench.runs) == line_table.LONGER_RUNS + 1
+
+
+# expected measure failures in the ngspice log
+
+def fake_ngspice(tmp_path, monkeypatch, log_text):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\ncat > \"$3\" <<'END'\n" + log_text + "END\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return Bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path),
+                  "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"})
+
+
+MISSED = ("Error: measure  arrival  when(WHEN) : out of interval\n"
+          " meas tran arrival when vout=0 rise=1 failed!\n")
+
+
+def test_missed_arrival_is_left_to_the_caller(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, MISSED)
+    assert "failed!" in bench.run("point", "* deck\n", may_fail=line_table.MISSED_ARRIVAL)
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        bench.run("point", "* deck\n")
+
+
+def test_other_errors_still_fail_with_may_fail(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, MISSED + "Error: measure  delay  when(WHEN) : out of interval\n")
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        bench.run("point", "* deck\n", may_fail=line_table.MISSED_ARRIVAL)

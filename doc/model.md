@@ -88,15 +88,33 @@ the architecture gives ref_monitor.
 
 ## Line table
 
-`python3 -m model.line_table --out FILE [--temp C ...] [--band N ...]` runs from a command bench
-and writes band, vc_v, temp_c and delay_ns. Each point is one rising edge from the operating point
-with vc held, so the bias is settled. The line is the input cell, four counted cells and the
+`python3 -m model.line_table --out FILE [--temp C ...] [--band N ...] [--code C ...] [--point
+BAND:CODE ...]` runs from a command bench and writes band, vc_v, temp_c and delay_ns. Each point is
+one rising edge from the operating point with vc held, so the bias is settled. The line is the input cell, four counted cells and the
 dummy, wired as in delay_line with every tap loaded by a phase buffer, 20 fF and a clkbuf_4 on its
 output and the clkbuf_2 tap buffer. The other eleven cells of the line are held still on vddl,
 because each cell fed from vddl draws about 14 uA through its common-mode resistors and without
 them vddl sits 35 mV higher. The first and last counted stages are taken as measured and the two
 inner ones are scaled to fourteen. The levels are 0.4, 0.5, 0.6, 0.82, 0.9, 1.0, 1.15 and 1.4 V
 and the DAC levels of codes 26, 38, 44 and 50 at the corner's supply.
+
+A bench that needs only a few points can ask for them. `--code` measures the levels of the given
+DAC codes (code times vdd/64) in place of the levels above, on every band asked for with `--band`
+or on all eight. `--point` adds one band at one code, and given alone it measures only its points.
+For example, `--point 0:38 --point 0:44 --point 7:24 --code 26 --band 3` measures band 0 at codes
+38 and 44, band 7 at code 24 and band 3 at code 26. Every point costs about 1.5 s of CPU at tt, and
+each ngspice run about 12 s more to read the kit models and expand the cells, so one call with
+all its points is much cheaper than several.
+
+Each band starts at its slowest level, and its first point stops at 15 ns a sixteen-stage line
+(scaled to the short line) plus the launch, the input cell and 1 ns. Every later point is faster,
+so it stops 5 % and 0.1 ns past the previous arrival. A band whose slowest point has not arrived
+by then (band 7 at the bottom of the range at ss, where the line is slower than 15 ns) is run again
+in a second deck with its first stop doubled, up to three times, and only then does the tool fail.
+The stop times change only how long each point runs. A whole table at tt (8 bands, 11 levels)
+came out the same to the last digit with the old stop times and with these, and took 178 s of CPU
+against 194 s (python3 -m model.line_table from a command bench at tt, on commit 0a5c58d and with
+this change, on a shared machine).
 
 `python3 -m model.search --table FILE --fref HZ [--temp C] [--duty 0.5] [--vdd V]` runs dll_ctrl's
 band search in Icarus against such a table (dll_analog with the table and nominal pump values)

@@ -1,18 +1,18 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
 * startband, startvc, startslope, creep, settle0, settle_band, needslow, maxrate, settlerate,
-* minwait, maxwait, tolerance, minreads, maxreads, tstep, tstop and tmax. A negative startvc starts from
-* the band rule at code 26.
+* minwait, maxwait, tolerance, minreads, maxreads, tstep, tstop and tmax. A negative startvc
+* starts from the band rule at code 26.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
-* The line bias settles in 5 to 10 ns after a step of vc, far slower than a cycle, so after the
-* first move the search moves vc only once the delay has nearly stopped (settlerate per cycle
-* after minwait reads, or maxwait reads). The first read from a corner's start point is already
-* within creep of its settled delay, so a start that misses one period moves at once. The search
-* ends at a cycle that moves by maxrate or less and either crosses one period or lies within
-* tolerance of it (any cycle within tolerance when needslow is 0), no earlier than minreads reads, since the spacings take about 10 ns to settle
-* after the start, and no earlier than minwait reads after a move.
+* The first read from a corner's start point lies within creep of its settled delay, so a start
+* that misses one period moves at once. The line bias then takes 5 to 10 ns to follow, so later
+* moves wait until the delay has nearly stopped (settlerate per cycle after minwait reads, or
+* maxwait reads). The search ends at a cycle that moves by maxrate or less and either crosses one
+* period or lies within tolerance of it (any cycle within tolerance when needslow is 0), no earlier
+* than minreads reads, since the spacings take about 10 ns to settle after the start, and no
+* earlier than minwait reads after a move.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -173,23 +173,31 @@ while status = 0
     if near = 1
       let still = 0
     end
+    * The first move takes the start's slope at one period, steeper with the square of the delay
+    * as the line slows, because a mismatch sample's curve sits above or below the corner's.
+    let first = 0
     if moves = 0
-      if near = 0
-        let vcbase = vcnow
-        let delaybase = delay
-        let vcnow = vcnow + (period - creep - delay) / slope
-        let since = 0
-        let moves = 1
-        let still = 0
+      if reads = 1
+        let first = 1 - near
       end
+    end
+    if first = 1
+      let vcbase = vcnow
+      let delaybase = expected
+      let vcnow = vcnow + (period - expected) / (slope * expected * expected / (period * period))
+      let since = 0
+      let moves = 1
+      let still = 0
     end
     if still = 1
       let moved = vcnow - vcbase
-      if abs(moved) > 2e-3
-        let measured = (delay - delaybase) / moved
-        if measured < 0.4 * slope
-          if measured > 2.5 * slope
-            let slope = measured
+      if moves > 0
+        if abs(moved) > 2e-3
+          let measured = (delay - delaybase) / moved
+          if measured < 0.4 * slope
+            if measured > 2.5 * slope
+              let slope = measured
+            end
           end
         end
       end

@@ -27,6 +27,32 @@ START = {
 }
 
 
+# dll_core's blocks that hang only on vc, which the bench holds through 50 ohm, or on the tap
+# buffers' outputs, which no phase sees. Leaving them out takes a sixth of the devices and about
+# 15 % of the CPU, and at tt it moved no spacing by more than 0.01 ps.
+IDLE_BLOCKS = ("xscoarse", "xscoarse9", "xrefck", "ccoarse_ck", "xdac", "xcmp")
+
+
+def trim_core(text):
+    """dll_core without IDLE_BLOCKS, every other line as it stands."""
+    kept = []
+    dropped = set()
+    skipping = False
+    for line in text.splitlines():
+        words = line.split()
+        if skipping and line.startswith("+"):
+            continue
+        skipping = bool(words) and words[0].lower() in IDLE_BLOCKS
+        if skipping:
+            dropped.add(words[0].lower())
+            continue
+        kept.append(line)
+    missing = set(IDLE_BLOCKS) - dropped
+    if missing:
+        raise ValueError(f"dll_core lacks {', '.join(sorted(missing))}")
+    return "\n".join(kept) + "\n"
+
+
 def reference_pwl(period, cycles, sign):
     """Square wave around the common mode from 50 ohm. It starts 5 mV below the common mode
     (above it on refn), close to the running average that the coupling capacitors settle to,
@@ -130,8 +156,10 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / FREF
     fields = common_fields(period, RUN_CYCLES)
-    parents = [ROOT / "circuits" / "delay_line.spice", ROOT / "circuits" / "dll_core.spice"]
-    deck = write_deck(run_dir, ROOT / "benches" / "spacing.sp", fields, parents)
+    core = trim_core((ROOT / "circuits" / "dll_core.spice").read_text())
+    (run_dir / "spacing_core.spice").write_text(core)
+    parents = [ROOT / "circuits" / "delay_line.spice"]
+    deck = write_deck(run_dir, ROOT / "benches" / "spacing.sp", fields, parents, extra=[core])
     print(f"spacing: corner {os.environ['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', '-')}",
           file=sys.stderr)
     run_ngspice(run_dir, deck, "spacing")

@@ -92,7 +92,7 @@ def main(argv=None):
 
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / spacing.FREF
-    core = split_rails((ROOT / "circuits" / "dll_core.spice").read_text())
+    core = split_rails(spacing.trim_core((ROOT / "circuits" / "dll_core.spice").read_text()))
     (run_dir / "supply_core.spice").write_text(core)
 
     fields = spacing.common_fields(period, RUN_CYCLES)

@@ -99,9 +99,6 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 * logic inputs
 cwdiv clk_div 0 10f
 xsync_late clk_div pd_late 0 0 vload vload sync_late sky130_fd_sc_hd__dfxtp_1
-xsync_coarse clk_div coarse_q 0 0 vload vload sync_coarse sky130_fd_sc_hd__dfxtp_1
-xsync_coarse9 clk_div coarse9_q 0 0 vload vload sync_coarse9 sky130_fd_sc_hd__dfxtp_1
-xlcmp cmp_out 0 0 vload vload lo_cmp sky130_fd_sc_hd__inv_1
 xllost ref_lost 0 0 vload vload lo_lost sky130_fd_sc_hd__inv_1
 
 .control

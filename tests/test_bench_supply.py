@@ -54,3 +54,30 @@ def test_one_rail_carries_the_tone(rail):
     nodes = supply.rail_nodes((rail,))
     assert nodes[f"RAIL_{rail.upper()}"] == "vtoned"
     assert sum(value == "vtoned" for value in nodes.values()) == 1
+
+
+# the spacing and supply decks' dll_core without its idle blocks
+
+def test_trim_drops_only_the_idle_blocks():
+    text = core_text()
+    trimmed = supply.spacing.trim_core(text)
+    names = {line.split()[0].lower() for line in trimmed.splitlines() if line.split()}
+    assert not names & set(supply.spacing.IDLE_BLOCKS)
+    for name in ("xrx", "xbias", "xline", "xbref", "xb15", "xtap9", "xsdet", "xpulse", "xpump", "xdiv", "xmon"):
+        assert name in names
+    dropped = [line for line in text.splitlines() if line not in trimmed.splitlines()]
+    assert len(dropped) == len(supply.spacing.IDLE_BLOCKS)
+
+
+def test_trim_drops_continuation_lines():
+    text = "xdac d0 d1 d2\n+ d3 d4 d5 preset vc vdac vdd vss vc_dac\nxb0 t1p t1n phase0 pdn vdd vss phase_buffer\n"
+    text += "\n".join(f"{name} a b c" for name in supply.spacing.IDLE_BLOCKS if name != "xdac")
+    trimmed = supply.spacing.trim_core(text)
+    assert "vc_dac" not in trimmed
+    assert trimmed.splitlines()[0].startswith("xb0")
+
+
+def test_trim_of_a_core_without_an_idle_block_fails():
+    text = "\n".join(line for line in core_text().splitlines() if not line.startswith("xcmp "))
+    with pytest.raises(ValueError, match="xcmp"):
+        supply.spacing.trim_core(text)

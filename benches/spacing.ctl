@@ -12,7 +12,7 @@
 * maxwait reads). The search ends at a cycle that moves by maxrate or less and either crosses one
 * period or lies within tolerance of it (any cycle within tolerance when needslow is 0), no earlier
 * than minreads reads, since the spacings take about 10 ns to settle after the start, and no
-* earlier than minwait reads after a move.
+* earlier than minwait reads after a move of more than twice the tolerance.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -35,6 +35,7 @@ let vcbase = 0
 let delaybase = 0
 let slope = startslope
 let moves = 0
+let stepsize = 0
 let tw = settle0 * period
 let tend = tw + 3.2 * period
 if stage = 1
@@ -112,6 +113,7 @@ while status = 0
       let vcbase = vcnow
       let delaybase = delay
       let vcnow = vcnow + (period - delay) / slope
+      let stepsize = period - delay
       let since = 0
       let moves = 1
     end
@@ -152,9 +154,15 @@ while status = 0
     if reads < minreads
       let status = 0
     end
+    * A small move (within twice the tolerance) may end the search two reads after it.
     if moves > 0
-      if since < minwait
+      if since < 2
         let status = 0
+      end
+      if since < minwait
+        if abs(stepsize) > 2 * tolerance
+          let status = 0
+        end
       end
     end
     if status = 1
@@ -185,6 +193,7 @@ while status = 0
       let vcbase = vcnow
       let delaybase = expected
       let vcnow = vcnow + (period - expected) / (slope * expected * expected / (period * period))
+      let stepsize = period - expected
       let since = 0
       let moves = 1
       let still = 0
@@ -204,6 +213,7 @@ while status = 0
       let vcbase = vcnow
       let delaybase = delay
       let vcnow = vcnow + (period - delay) / slope
+      let stepsize = period - delay
       let since = 0
       let moves = moves + 1
     end

@@ -34,6 +34,8 @@ let delay3 = 0
 let vcbase = 0
 let delaybase = 0
 let slope = startslope
+let slope0 = startslope
+let slopeknown = 0
 let moves = 0
 let stepsize = 0
 let tw = settle0 * period
@@ -87,6 +89,9 @@ while status = 0
   let gap = 0
   if slope = 0
     let slope = -2 * delay
+  end
+  if slope0 = 0
+    let slope0 = slope
   end
   let margin = 1.1
 
@@ -192,27 +197,34 @@ while status = 0
     if first = 1
       let vcbase = vcnow
       let delaybase = expected
-      let vcnow = vcnow + (period - expected) / (slope * expected * expected / (period * period))
+      let vcnow = vcnow + (period - expected) / (slope0 * expected * expected / (period * period))
       let stepsize = period - expected
       let since = 0
       let moves = 1
       let still = 0
     end
+    * A move's slope is measured only from a read, so never from the first move, whose base is
+    * a guess of the creep. Until one is measured, the start's slope is scaled as above.
     if still = 1
       let moved = vcnow - vcbase
-      if moves > 0
+      if moves > 1
         if abs(moved) > 2e-3
           let measured = (delay - delaybase) / moved
-          if measured < 0.4 * slope
-            if measured > 2.5 * slope
+          if measured < 0.4 * slope0
+            if measured > 2.5 * slope0
               let slope = measured
+              let slopeknown = 1
             end
           end
         end
       end
+      let useslope = slope
+      if slopeknown = 0
+        let useslope = slope0 * delay * delay / (period * period)
+      end
       let vcbase = vcnow
       let delaybase = delay
-      let vcnow = vcnow + (period - delay) / slope
+      let vcnow = vcnow + (period - delay) / useslope
       let stepsize = period - delay
       let since = 0
       let moves = moves + 1

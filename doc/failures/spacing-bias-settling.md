@@ -35,3 +35,12 @@ same vc (seed 1 at tt), which points at the bias block's own mismatch, since tha
 alike. Such a sample needs one or two moves: the first three samples of the first line at tt ended
 after 12, 2 and 19 reads. The slow bias is the line's, and it also sets a pole
 near the loop bandwidth (see line-bias-settling.md).
+
+In this round the search was cut to fit the CI budget (doc/corners.md). It now reads first at
+about 5 ns and moves a mismatch sample at once, aiming past the creep that the nominal run of the
+corner showed. Sample 2 at tt then showed how slowly the bias follows a move of 32 mV: the delay
+read 2086, 2076, 2034, 2008, 1994 and 1992 ps in the six cycles after it, so it barely moved for
+two cycles and settled about 10 ns on. Samples still need one or two moves, because the line's
+slope at one period differs from the nominal one by up to about 20 % from sample to sample (tt,
+samples 1 and 2: -2.3 and -3.3 ns/V against -2.75 ns/V at the nominal point).
+

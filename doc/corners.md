@@ -77,17 +77,17 @@ jitter hardly depends on the last few picoseconds of D. The bench then opens the
 (alter to 1e12 ohm), so vc is held on the loop capacitor with the pump off, and starts a 40 mV
 peak-to-peak sine at 62.5 MHz (an eighth of the reference) on vtoned from zero phase.
 
-meas.supply takes the 12 reference edges after the first cycle of the tone (one and a half tone
-periods) and the phase15 rising edge nearest to each, at a common offset. The offsets are fitted
+meas.supply takes the reference edges of the 12.75 cycles after the first cycle of the tone (13
+edges, about one and a half tone periods) and the phase15 rising edge nearest to each, at a common offset. The offsets are fitted
 with a quadratic trend over the window and a pattern that repeats every eight cycles. The trend
 takes up the settling of the receiver's supply filter and of the line bias, and dj_pp_ps is the
 peak-to-peak of the pattern. trend_ps and residual_rms_ps show how much the fit took out and left.
 
-The window was 24 edges with a cubic trend until this round. Refitted on the stored waveforms of
-the last 24-edge runs (tt, ss and ff, repaired line), the first 12 edges with a quadratic trend
-gave 35.06, 28.03 and 39.82 ps against 34.89, 28.13 and 40.00 ps, so the shorter window moves the
-figure by 0.2 ps at most. Taking in the first cycle of the tone as well would move it by 0.4 to
-1.3 ps, so that cycle stays out.
+The window was 25 edges with a cubic trend until this round. Refitted on the stored waveforms of
+the last such runs (tt, ss and ff, repaired line of 523f963), the first 13 edges with a quadratic
+trend gave 34.62, 28.03 and 39.88 ps against the runs' 34.87, 28.13 and 40.00 ps, so the shorter
+window moves the figure by 0.3 ps at most. Taking in the first cycle of the tone as well would move
+it by 0.4 to 1.3 ps, so that cycle stays out.
 
 With no tone on any pin the bench still found a pattern of 1.9 ps at tt on the first line. It has
 the period of clk_div, so the divider's load on clk is its likely source, and it is part of every
@@ -121,23 +121,25 @@ since the deck runs the same two transients as before.
 ## Results
 
 The runs below are `signoff sim signoff/dll.toml BENCH --corner C -j 1` (spacing with
-`--samples 0`) on the line of 7f5d884 (after the phase buffer repair) and commit RESULTS_COMMIT of
-this branch. CPU is the user time of the whole `signoff sim` call on a shared machine, and the
-benches also print the CPU of their own ngspice run to their log.
+`--samples 0`) on the line and phase buffer of 7f5d884. The benches are those of e80778a, except
+that the tt spacing and supply runs used the search one or two commits earlier, which differs only
+after a move, and no nominal run moves. The rx runs used d85e6ec and the drift runs the line table
+tool of 3411c3b. CPU is the user time of the whole `signoff sim` call on a shared machine, and the
+spacing and supply benches also print the CPU of their own ngspice run to their log.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| spacing_corners, worst spacing error | 8 ps or less | SP_TT | SP_SS | SP_FF |
-| supply_jitter, dj_pp at phase[15] | 16 ps or less | SU_TT | SU_SS | SU_FF |
-| drift_low, lowest lock vc | 0.4 V or more | 0.612 V | DR_SS_LOW | DR_FF_LOW |
-| drift_high, highest lock vc | 1.4 V or less | 0.817 V | DR_SS_HIGH | DR_FF_HIGH |
+| spacing_corners, worst spacing error | 8 ps or less | 36.1 ps | 14.5 ps | 8.9 ps |
+| supply_jitter, dj_pp at phase[15] | 16 ps or less | 35.1 ps | 28.1 ps | 38.0 ps |
+| drift_low, lowest lock vc | 0.4 V or more | 0.612 V | 0.615 V | 0 V (band 7 short of 4 ns at 125 C) |
+| drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V |
 | rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps |
 
 | bench | tt | ss | ff | budget a run |
 |---|---|---|---|---|
-| spacing | SPC_TT | SPC_SS | SPC_FF | 1.5 min |
-| supply | SUC_TT | SUC_SS | SUC_FF | 4 min |
-| drift | bands 5 and 1, 4.2 min | DRC_SS | DRC_FF | 5 min |
+| spacing | band 1, 0.8434 V, 5 reads, 1.3 min | band 0, 0.9027 V, 5 reads, 1.1 min | band 2, 0.8105 V, 5 reads, 1.7 min | 1.5 min |
+| supply | 2.6 min | 2.3 min | 3.7 min | 4 min |
+| drift | bands 5 and 1, 4.2 min | bands 2 and 0, 4.9 min | bands 7 and 2, 3.2 min | 5 min |
 | rx | 2.4 min | 2.3 min | 2.2 min | 3 min |
 
 Before this round the same rows cost 3.5 to 8 minutes a spacing run, 6.2 to 8.0 minutes a supply
@@ -160,11 +162,15 @@ Each drift lock point at tt:
 | 250 MHz | 5 | 0.797 V | 0.781 V | 0.612 V |
 | 500 MHz | 1 | 0.817 V | 0.806 V | 0.769 V |
 
-DRIFT_TEXT
+At ss the search keeps bands 2 and 0, and the six points lie from 0.615 to 0.880 V. At ff it keeps
+bands 7 and 2, and band 7 reaches only 2.801 ns at 0.4 V and 125 C, so the 250 MHz point at 125 C
+is given as 0 V and drift_low fails (failures/drift-ff-hot.md). The other five points at ff lie
+from 0.573 to 0.811 V. The ss run used the line table tool's new first stop, which lets band 7
+arrive at the bottom of the range (failures/drift-ss-table.md).
 
 The spacing errors alternate in sign from step to step and grow along the line at every corner
 (failures/spacing-odd-even-steps.md), which the delay line has to repair. The phase buffer repair
-took the ff figure from 14.4 to SP_FF, and the supply tone is above its limit at every corner,
+took the ff figure from 14.4 to 8.9 ps, and the supply tone is above its limit at every corner,
 mostly through line_bias (failures/supply-follower-tone.md).
 
 ## Mismatch

@@ -15,5 +15,11 @@ converter (XMVI) is near or below its threshold, where its current rises steeply
 and the floor device sets the rest. The tt run shows the same direction on a smaller scale (lock vc
 0.781 V at 27 C and 0.613 V at 125 C on band 5 at 250 MHz).
 
-This is open and belongs to the line bias. The table comes from the model's short line, not from
-a run of all sixteen cells.
+The bench now gives figures that fail the row in place of no figure. On the line of 7f5d884 with
+the line table tool of 3411c3b (`signoff sim signoff/dll.toml drift --corner ff`, 3.2 CPU minutes)
+the search again keeps bands 7 and 2, band 7 reaches only 2.801 ns at 0.4 V and 125 C, and that
+point is given as 0 V, so drift_low reads 0 V and fails. The log names the point and the delay.
+The other five points lie from 0.573 to 0.811 V.
+
+This is open and belongs to the line bias, which is frozen in this round. The table comes from the
+model's short line, not from a run of all sixteen cells.

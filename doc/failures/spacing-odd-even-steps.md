@@ -11,9 +11,16 @@ total delay is right while the phases in between are not.
 | repaired line (523f963) | tt | 1, 0.841 V | +5.6 ps | -5.2 ps | -37.8 ps | +31.5 ps | 37.8 ps |
 | repaired line (523f963) | ss | 0, 0.904 V | +2.5 ps | -3.1 ps | -11.7 ps | +14.1 ps | 14.1 ps |
 | repaired line (523f963) | ff | 2, 0.809 V | -6.9 ps | +4.0 ps | +14.4 ps | -7.5 ps | 14.4 ps |
+| repaired line and phase buffer (7f5d884) | tt | 1, 0.8434 V | +5.3 ps | -5.9 ps | -36.1 ps | +32.7 ps | 36.1 ps |
+| repaired line and phase buffer (7f5d884) | ss | 0, 0.9027 V | +2.7 ps | -3.5 ps | -11.7 ps | +14.5 ps | 14.5 ps |
+| repaired line and phase buffer (7f5d884) | ff | 2, 0.8105 V | -5.0 ps | +1.4 ps | +8.9 ps | -0.8 ps | 8.9 ps |
 
 All rows are `signoff sim signoff/dll.toml spacing --corner C --samples 0` with dll_core after the
-tap buffers went in. The first ff row used the earlier search.
+tap buffers went in. The first ff row used the earlier search, and the last three rows this
+round's cheaper bench (doc/corners.md). The phase buffer repair (pbuf-dummy-node.md) took the ff
+figure from 14.4 to 8.9 ps, just above the specification's 8 ps. The tt and ss figures hardly
+moved (37.8 to 36.1 ps and 14.1 to 14.5 ps), though those runs also differ in vc and in the
+bench.
 
 The line's own taps show the same pattern, so it does not come from the phase buffers. A scratch
 run of the spacing deck with the first line at tt (vc 0.85 V, band 0) that saved the taps gave
@@ -27,4 +34,14 @@ taps back to one crossing level. The wider pairs of the repaired line made it gr
 Before the tap buffers, phase[15] also carried the detector, the pulse generator and a trim
 sampler, which added a 28 ps step from phase[14] to phase[15] at tt (F5). That step is gone.
 
-This is open and belongs to the delay line. The spacing rows stay pending until it is repaired.
+Attempts so far:
+
+| change | run | worst error |
+|---|---|---|
+| tap buffers between the phases and the detector (F5) | spacing bench at tt, first line | 28 ps step at phase[15] gone, 19.5 ps left |
+| wider cell pairs (the line repair, F1) | spacing bench, 523f963 | tt 37.8 ps, ss 14.1 ps, ff 14.4 ps |
+| phase buffer without its bare dummy node | spacing bench, 7f5d884 | tt 36.1 ps, ss 14.5 ps, ff 8.9 ps |
+
+None of these touched the cause, which is the cells' common-mode trim. The line is frozen in this
+round, so this is open and belongs to the delay line. The spacing rows stay pending until it is
+repaired.

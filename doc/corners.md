@@ -82,6 +82,10 @@ edges, about one and a half tone periods) and the phase15 rising edge nearest to
 with a quadratic trend over the window and a pattern that repeats every eight cycles. The trend
 takes up the settling of the receiver's supply filter and of the line bias, and dj_pp_ps is the
 peak-to-peak of the pattern. trend_ps and residual_rms_ps show how much the fit took out and left.
+The tt run's own deck, rerun at 200 steps a cycle in a scratch folder, gave 35.25 ps against the
+35.08 ps of 160 steps a cycle. The ff run's deck with its first read at 11 ns, so that the tone
+started at 14.4 ns as with the old search, gave 38.29 ps against 37.99 ps, so the earlier start
+moves the figure by 0.3 ps, although the trend that the fit takes out grows from 2.9 to 10.8 ps.
 
 The window was 25 edges with a cubic trend until this round. Refitted on the stored waveforms of
 the last such runs (tt, ss and ff, repaired line of 523f963), the first 13 edges with a quadratic

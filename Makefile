@@ -105,7 +105,7 @@ supply:
 drift:
 	$(SIGNOFF) sim $(CONFIG) drift --corner $(CORNER) --out $(RUNS).drift
 
-# 300 mismatch samples of the spacing bench at tt and their summary (outside CI, about 18 hours
+# 300 mismatch samples of the spacing bench at tt and their summary (outside CI, about 9 hours
 # of CPU). The summary is printed even when samples fail, and make then exits with signoff's status.
 spacing-300:
 	$(SIGNOFF) sim $(CONFIG) spacing --corner tt --samples 300 -j 2 --out $(RUNS).spacing300; status=$$?; \

@@ -35,9 +35,10 @@ a band, vc, slope and creep taken from its nominal runs:
 
 The first read comes at about 5 ns. D still rises by the creep after it, as the line and its bias
 settle from an operating point taken with the reference still. Setting vddl, vbp and the follower
-gate to their running values with `.ic` did not shorten this at tt. When D plus the creep misses T by more
-than 15 ps, which is the case for nearly every mismatch sample, vc moves at once. That move takes
-the corner's slope scaled by the square of D over T, since the line's slope steepens as it slows.
+gate to their running values with `.ic` did not shorten this at tt. When D plus the creep misses T
+by more than 15 ps, which is the case for nearly every mismatch sample, vc moves at once. That move
+takes the corner's slope scaled by the square of D over T, since the line's slope steepens as it
+slows.
 The line bias then needs 5 to 10 ns to follow (failures/spacing-bias-settling.md), so a later move
 waits for a cycle that moves by 3 ps or less, at least four reads on. The search ends at a cycle
 that moves by 10 ps or less and either crosses T or lies within 15 ps of it. It reads at least
@@ -78,13 +79,15 @@ jitter hardly depends on the last few picoseconds of D. The bench then opens the
 peak-to-peak sine at 62.5 MHz (an eighth of the reference) on vtoned from zero phase.
 
 meas.supply takes the reference edges of the 12.75 cycles after the first cycle of the tone (13
-edges, about one and a half tone periods) and the phase15 rising edge nearest to each, at a common offset. The offsets are fitted
-with a quadratic trend over the window and a pattern that repeats every eight cycles. The trend
-takes up the settling of the receiver's supply filter and of the line bias, and dj_pp_ps is the
-peak-to-peak of the pattern. trend_ps and residual_rms_ps show how much the fit took out and left.
+edges, about one and a half tone periods) and the phase15 rising edge nearest to each, at a common
+offset. The offsets are fitted with a quadratic trend over the window and a pattern that repeats
+every eight cycles. The trend takes up the settling of the receiver's supply filter and of the line
+bias, and dj_pp_ps is the peak-to-peak of the pattern. trend_ps and residual_rms_ps show how much
+the fit took out and left.
+
 The tt run's own deck, rerun at 200 steps a cycle in a scratch folder, gave 35.25 ps against the
 35.08 ps of 160 steps a cycle. The ff run's deck with its first read at 11 ns, so that the tone
-started at 14.4 ns as with the old search, gave 38.29 ps against 37.99 ps, so the earlier start
+started at 14.4 ns as with the old search, gave 38.29 ps against 37.99 ps. So the earlier start
 moves the figure by 0.3 ps, although the trend that the fit takes out grows from 2.9 to 10.8 ps.
 
 The window was 25 edges with a cubic trend until this round. Refitted on the stored waveforms of
@@ -147,7 +150,9 @@ spacing and supply benches also print the CPU of their own ngspice run to their 
 | rx | 2.4 min | 2.3 min | 2.2 min | 3 min |
 
 Before this round the same rows cost 3.5 to 8 minutes a spacing run, 6.2 to 8.0 minutes a supply
-run, 2.9 to 6.0 minutes a drift run and 4.8 to 6.4 minutes an rx run.
+run, 2.9 to 6.0 minutes a drift run and 4.8 to 6.4 minutes an rx run. The same spacing run at ss
+took 1.1 and 1.2 minutes in two runs of this round, so the machine's load moves these figures by
+about a tenth.
 
 The receiver's other figures at 500 MHz:
 
@@ -173,17 +178,39 @@ from 0.573 to 0.811 V. The ss run used the line table tool's new first stop, whi
 arrive at the bottom of the range (failures/drift-ss-table.md).
 
 The spacing errors alternate in sign from step to step and grow along the line at every corner
-(failures/spacing-odd-even-steps.md), which the delay line has to repair. The phase buffer repair
-took the ff figure from 14.4 to 8.9 ps, and the supply tone is above its limit at every corner,
-mostly through line_bias (failures/supply-follower-tone.md).
+(failures/spacing-odd-even-steps.md), which the delay line has to repair. The ff figure fell from
+14.4 to 8.9 ps since the last round, in which time the phase buffer lost its bare dummy node and the
+receiver's filter went from 71 to 108 pF. We have not run the two changes apart. The supply tone is
+above its limit at every corner, mostly through line_bias (failures/supply-follower-tone.md).
 
 ## Mismatch
 
-MISMATCH_TEXT
+`signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1` (seeds 1 to 20, commit
+e80778a) took 34.9 CPU minutes for the nominal run and the twenty samples, against 74 minutes in
+the last round. Every sample gave a figure:
 
-`make spacing-300` has not been run. At the CPU of the samples above it would take about
-SP300_HOURS CPU hours, and with every nominal corner above the specification's 8 ps it would only
-confirm the failure.
+| figure over the twenty samples | value |
+|---|---|
+| worst error_max_ps | 58.2 ps (sample 16) |
+| best error_max_ps | 28.0 ps (sample 15) |
+| largest sigma of one step over the samples | 25.1 ps |
+| largest mean of one step over the samples | 23.2 ps |
+| CPU a sample (ngspice) | 1.1 to 3.5 minutes, 1.71 on average |
+| reads a sample | 5 to 20, 9 or fewer in 16 samples |
+
+The summary comes from `python3 -m meas.spacing summary` on the run's folder, as in
+`make spacing-300`. The sigma of a step is as large as its mean because the sign of the odd and
+even pattern changes from sample to sample. The nominal run in the same job gave 36.1 ps.
+
+The average sample is above the 1.5 minutes that a CI run may take. A sample needs at least one
+move, and the bias then takes about 10 ns to follow it. The thirteen samples that landed within
+15 ps of one period on their first move took five to eight reads (1.1 to 1.7 minutes). Six samples
+whose slope differs most from the nominal one needed a second move (1.5 to 2.5 minutes), and
+sample 4, whose delay rises by 65 ps after the first read, needed three moves and 20 reads.
+
+`make spacing-300` has not been run. At the CPU of the samples above it would take about 8.6 CPU
+hours (300 samples at 1.71 minutes), and with every nominal corner above the specification's 8 ps
+it would only confirm the failure.
 
 ## Supply tone by rail
 

@@ -44,3 +44,12 @@ two cycles and settled about 10 ns on. Samples still need one or two moves, beca
 slope at one period differs from the nominal one by up to about 20 % from sample to sample (tt,
 samples 1 and 2: -2.3 and -3.3 ns/V against -2.75 ns/V at the nominal point).
 
+
+The first 20-sample run with this search (tt) lost sample 4 again. Its delay rose by about 65 ps
+after the first read, where the nominal run rises by 15 ps, so the first move was too small, and
+the slope measured from that move against the guessed creep came out at -1.41 ns/V. The next move
+then overshot to 1.91 ns, the true slope of -3.5 ns/V fell outside the bounds around the wrong one,
+and the search swung between 1.91 and 2.14 ns until it ran out of its 32 reads. A move's slope is
+now measured only between two reads and bounded around the start's slope, and until one has been
+measured the start's slope is scaled with the square of the delay. Sample 4 then ended after 20
+reads, in 3.5 CPU minutes.

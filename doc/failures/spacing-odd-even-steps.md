@@ -17,10 +17,11 @@ total delay is right while the phases in between are not.
 
 All rows are `signoff sim signoff/dll.toml spacing --corner C --samples 0` with dll_core after the
 tap buffers went in. The first ff row used the earlier search, and the last three rows this
-round's cheaper bench (doc/corners.md). The phase buffer repair (pbuf-dummy-node.md) took the ff
-figure from 14.4 to 8.9 ps, just above the specification's 8 ps. The tt and ss figures hardly
-moved (37.8 to 36.1 ps and 14.1 to 14.5 ps), though those runs also differ in vc and in the
-bench.
+round's cheaper bench (doc/corners.md). Between the second and third groups of rows the phase
+buffer lost its bare dummy node (pbuf-dummy-node.md) and the receiver's filter went from 71 to
+108 pF. The ff figure fell from 14.4 to 8.9 ps, just above the specification's 8 ps, and the tt and
+ss figures hardly moved (37.8 to 36.1 ps and 14.1 to 14.5 ps), though those runs also differ in vc
+and in the bench. We have not run the two changes apart.
 
 The line's own taps show the same pattern, so it does not come from the phase buffers. A scratch
 run of the spacing deck with the first line at tt (vc 0.85 V, band 0) that saved the taps gave
@@ -40,7 +41,7 @@ Attempts so far:
 |---|---|---|
 | tap buffers between the phases and the detector (F5) | spacing bench at tt, first line | 28 ps step at phase[15] gone, 19.5 ps left |
 | wider cell pairs (the line repair, F1) | spacing bench, 523f963 | tt 37.8 ps, ss 14.1 ps, ff 14.4 ps |
-| phase buffer without its bare dummy node | spacing bench, 7f5d884 | tt 36.1 ps, ss 14.5 ps, ff 8.9 ps |
+| phase buffer without its bare dummy node, receiver filter at 108 pF | spacing bench, 7f5d884 | tt 36.1 ps, ss 14.5 ps, ff 8.9 ps |
 
 None of these touched the cause, which is the cells' common-mode trim. The line is frozen in this
 round, so this is open and belongs to the delay line. The spacing rows stay pending until it is

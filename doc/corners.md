@@ -96,9 +96,11 @@ trend gave 34.62, 28.03 and 39.88 ps against the runs' 34.87, 28.13 and 40.00 ps
 window moves the figure by 0.3 ps at most. Taking in the first cycle of the tone as well would move
 it by 0.4 to 1.3 ps, so that cycle stays out.
 
-With no tone on any pin the bench still found a pattern of 1.9 ps at tt on the first line. It has
-the period of clk_div, so the divider's load on clk is its likely source, and it is part of every
-figure below.
+With no tone on any pin the bench still finds a pattern of 4.3 ps at tt (1.9 ps on the first
+line). It has the period of clk_div, so the divider's load on clk is its likely source, and it is
+part of every figure below. The same tone-free deck gave 3.8 ps with the tone window started 6 ns
+later and 4.0 ps with the old 25-edge window and cubic trend, so the rise from 1.9 ps comes from
+the circuits and not from the shorter window.
 
 ## Drift bench
 
@@ -214,22 +216,24 @@ it would only confirm the failure.
 
 ## Supply tone by rail
 
-`make supply-rails SUPPLY_CORNERS=tt` on the first line (8382397, receiver at 71 pF, the 24-edge
-window) put the tone on one pin of dll_core_rails at a time, the others on clean vdd:
+`signoff sim benches/supply.toml supply_rx supply_bias supply_buf supply_rest supply_none
+--corner tt -j 2` (as `make supply-rails SUPPLY_CORNERS=tt`, this round's bench, line of 7f5d884,
+12.3 CPU minutes for the five runs) put the tone on one pin of dll_core_rails at a time, the others
+on clean vdd. The first line's figures (8382397, receiver at 71 pF, the 25-edge window) are given
+beside them:
 
-| tone on | dj_pp at phase[15] | plan's share at ss |
-|---|---|---|
-| receiver (vdd_rx) | 2.2 ps | 2 ps |
-| line_bias and so vddl (vdd_bias) | 12.0 ps | 4.7 ps |
-| phase buffers (vdd_buf) | 7.9 ps | 6 ps |
-| every other block (vdd) | 1.6 ps | |
-| none | 1.9 ps | |
-| all four (the row) | 15.4 ps | 13 ps |
+| tone on | dj_pp at phase[15] | first line | plan's share at ss |
+|---|---|---|---|
+| receiver (vdd_rx) | 4.4 ps | 2.2 ps | 2 ps |
+| line_bias and so vddl (vdd_bias) | 29.4 ps | 12.0 ps | 4.7 ps |
+| phase buffers (vdd_buf) | 10.5 ps | 7.9 ps | 6 ps |
+| every other block (vdd) | 4.6 ps | 1.6 ps | |
+| none | 4.3 ps | 1.9 ps | |
+| all four (the row, supply bench) | 35.1 ps | 15.4 ps | 13 ps |
 
 The shares do not add, since each is a peak-to-peak of an eight-cycle pattern with its own phase.
-On the repaired line (523f963) the line_bias pin alone gave 29.9 ps at tt (6.6 min), which is most
-of the 34.9 ps that all four pins gave then. The other rails have not been rerun on the repaired
-line, and none of these runs has been repeated with this round's bench.
+The receiver's and the other blocks' pins give no more than the tone-free pattern, so line_bias
+sets the figure, and the phase buffers come second at about twice their share.
 
 ## Running the benches
 

@@ -28,8 +28,8 @@ START = {
 
 
 # dll_core's blocks that hang only on vc, which the bench holds through 50 ohm, or on the tap
-# buffers' outputs, which no phase sees. Leaving them out takes a sixth of the devices and about
-# 15 % of the CPU, and at tt it moved no spacing by more than 0.01 ps.
+# buffers' outputs, which no phase sees. Leaving them out (and their loads in the decks) saves about
+# 15 % of the transistors and of the CPU, and at tt it moved no spacing by more than 0.01 ps.
 IDLE_BLOCKS = ("xscoarse", "xscoarse9", "xrefck", "ccoarse_ck", "xdac", "xcmp")
 
 

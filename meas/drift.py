@@ -70,10 +70,12 @@ def lock_vc(levels, delays, target, where="curve"):
     above = delays - target
     if np.all(above > 0):
         raise OutsideTable(f"{where}: one period ({target * 1e9:.4g} ns) lies below the table's shortest "
-                        f"delay {delays.min() * 1e9:.4g} ns, so the lock vc is above {levels[-1]:.3f} V", "above")
+                           f"delay {delays.min() * 1e9:.4g} ns, so the lock vc is above {levels[-1]:.3f} V",
+                           "above")
     if np.all(above < 0):
         raise OutsideTable(f"{where}: one period ({target * 1e9:.4g} ns) lies above the table's longest "
-                        f"delay {delays.max() * 1e9:.4g} ns, so the lock vc is below {levels[0]:.3f} V", "below")
+                           f"delay {delays.max() * 1e9:.4g} ns, so the lock vc is below {levels[0]:.3f} V",
+                           "below")
     signs = np.sign(above)
     changes = [index for index in range(len(signs) - 1) if signs[index] * signs[index + 1] < 0]
     exact = [index for index in range(len(signs)) if signs[index] == 0]

@@ -118,3 +118,8 @@ supply-rails:
 	$(SIGNOFF) sim benches/supply.toml supply_rx supply_bias supply_buf supply_rest supply_none \
 		--corner $(SUPPLY_CORNERS) -j 2 --out build/signoff/supply_rails; status=$$?; \
 	grep -H "dj_pp_ps" build/signoff/supply_rails/spec/supply_*/*/command.log; exit $$status
+
+# receiver clk duty at 250 MHz and for 47 and 53 % references at one corner (outside CI)
+.PHONY: rx-duty
+rx-duty:
+	$(SIGNOFF) sim benches/rx_duty.toml rx_duty --corner $(CORNER) --out build/signoff/rx_duty

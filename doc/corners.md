@@ -123,9 +123,11 @@ benches/rx.sp runs ref_receiver alone with the line's input cell, the divider an
 loads, at 500 MHz. It gives the clk duty, delay, clk to clkb skew and power, and the peak-to-peak
 change of the clk delay over 16 cycles under the 40 mV tone against the same cycles without it.
 Both transients settle for 100 ns first, because the receiver's supply filter has a time constant
-of about 86 ns. The runs at 250 MHz and at 47 and 53 % reference duty are no longer part of the
-bench. Their figures are in failures/rx-reference-duty.md, and the 500 MHz figures are unchanged,
-since the deck runs the same two transients as before.
+of about 86 ns. The runs at 250 MHz and at 47 and 53 % reference duty moved out of the CI bench
+into benches/rx_duty.sp with the same circuit, which `make rx-duty CORNER=tt` runs through
+benches/rx_duty.toml. The 500 MHz figures are unchanged, since the rx deck runs the same two
+transients as before, and the ss duty figures of the new deck match the last round's rx run to the
+last digit.
 
 ## Results
 
@@ -165,6 +167,12 @@ The receiver's other figures at 500 MHz:
 | clk to clkb skew | -27.3 ps | -13.6 ps | -40.3 ps |
 | power | 371 uW | 348 uW | 456 uW |
 | filtered rail vddf | 1.580 V | 1.448 V | 1.677 V |
+| clk duty at 250 MHz (rx_duty) | 49.3 % | 49.6 % | 49.1 % |
+| clk duty for a 47 % reference (rx_duty) | 46.5 % | 47.5 % | 45.7 % |
+| clk duty for a 53 % reference (rx_duty) | 50.7 % | 51.1 % | 50.2 % |
+
+The rx_duty rows are `signoff sim benches/rx_duty.toml rx_duty --corner C -j 1`, 2.7, 2.5 and
+2.7 CPU minutes at tt, ss and ff.
 
 Each drift lock point at tt:
 

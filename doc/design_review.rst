@@ -147,8 +147,8 @@ and the logic bench runs each of them.
        near 47 % and the circuit's own error takes them under 47.5 %.
      - Duty correction in the receiver, or each output built from the rising edges of opposite
        taps.
-     - Receiver bench at tt with 47 % and 53 % references (benches/rx.sp). Still open, see
-       signoff/pending.
+     - Receiver duty runs with 47 % and 53 % references at tt, ss and ff (make rx-duty, outside
+       CI). Still open until the duty corrector is built, see signoff/pending.
    * - S4
      - serious
      - Standby before the first lock holds an unsearched band, and the exit closes the loop on it.

@@ -20,15 +20,15 @@ EDGE = 80e-12
 CODES = 64
 
 # Run length in reference cycles: the preset settling before release, then pull-in and hold.
-SETTLE_CYCLES = 8
-LOCK_CYCLES = {500e6: 70, 250e6: 60}
+SETTLE_CYCLES = {500e6: 4, 250e6: 6}
+LOCK_CYCLES = {500e6: 48, 250e6: 40}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
 MAX_STEP = 25e-12
 
-# The start error is estimated from the line table of a short line, so the bench keeps 150 ps
-# on the table to be sure of the row's 100 ps.
+# The start error is estimated from the line table of a short line, so the bench keeps 150 ps on
+# the table to be sure of the row's 100 ps.
 START_ERROR_MIN = 150e-12
 FIRST_BANDS = (0, 1, 2, 3)
 
@@ -103,28 +103,32 @@ def band_search(run_dir, fref):
     found = dict(re.findall(r"^(band|code|cal_fail) = (\d+)$", done.stdout, re.M))
     if set(found) != {"band", "code", "cal_fail"}:
         sys.exit(f"loop: model.search printed no band, code and cal_fail: {done.stdout.strip()}")
-    if found["cal_fail"] != "0":
-        sys.exit(f"loop: the band search fails calibration at {fref:g} Hz")
-    return int(found["band"]), int(found["code"]), tables.read_line_table(table)
+    return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", tables.read_line_table(table)
 
 
 def start_code(line, band, code, vdd, temp, period):
-    """The search's code, or the nearest code away from lock whose table delay misses one period by
-    START_ERROR_MIN, as a relock after drift would start. Returns the code and the estimated error."""
+    """The code on the search code's side of lock whose table delay misses one period by at least
+    START_ERROR_MIN and by the least. Returns the code, the estimated error and how it was found."""
     def error(level):
         return tables.line_delay_ps(line, band, level * vdd / CODES, temp) * 1e-12 - period
 
     start = error(code)
+    # late means too much delay, so toward lock is a higher code
+    toward = 1 if start > 0 else -1
     if abs(start) >= START_ERROR_MIN:
-        return code, start, "the search's code"
-    # late means too much delay, so away from lock is a lower code
-    direction = -1 if start > 0 else 1
+        moved = code
+        while 0 <= moved + toward < CODES and abs(error(moved + toward)) >= START_ERROR_MIN \
+                and (error(moved + toward) > 0) == (start > 0):
+            moved += toward
+        if moved == code:
+            return code, start, "the search's code"
+        return moved, error(moved), f"the search's code {code} moved {moved - code:+d} toward lock"
     for step in range(1, CODES):
-        moved = code + direction * step
+        moved = code - toward * step
         if not 0 <= moved < CODES:
             break
         if abs(error(moved)) >= START_ERROR_MIN:
-            return moved, error(moved), f"the search's code {code} moved {step} codes away from lock"
+            return moved, error(moved), f"the search's code {code} moved {moved - code:+d} away from lock"
     sys.exit(f"loop: no code from {code} away from lock gives {START_ERROR_MIN * 1e12:.0f} ps of start error")
 
 
@@ -138,16 +142,22 @@ def main():
         sys.exit(f"loop: reference {fref:g} Hz is outside 250 to 500 MHz")
     period = 1.0 / fref
 
-    band, search_code, line = band_search(run_dir, fref)
+    band, search_code, cal_fail, line = band_search(run_dir, fref)
+    # A failed search still names the band it stopped on. The loop runs there, so the rows judge
+    # what the loop does rather than leaving the point without figures.
+    if cal_fail:
+        print(f"loop: the band search fails calibration at {fref:g} Hz and stops on band {band}",
+              file=sys.stderr)
     code, estimate, how = start_code(line, band, search_code, vdd, temp, period)
     print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
           f"table start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
 
-    # references above 375 MHz take the 500 MHz count
-    lock_cycles = LOCK_CYCLES[500e6] if fref > 375e6 else LOCK_CYCLES[250e6]
-    t_release = SETTLE_CYCLES * period + period / 4
+    # references above 375 MHz take the 500 MHz counts
+    count = 500e6 if fref > 375e6 else 250e6
+    settle_cycles, lock_cycles = SETTLE_CYCLES[count], LOCK_CYCLES[count]
+    t_release = settle_cycles * period + period / 4
     t_stop = t_release + lock_cycles * period
-    cycles = SETTLE_CYCLES + lock_cycles + 2
+    cycles = settle_cycles + lock_cycles + 2
     fields = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],

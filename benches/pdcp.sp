@@ -1,7 +1,7 @@
 pdcp: sampler, pulse generator and charge pump, charge per cycle against phase error
 .param err=0
 .param tper=2n
-.param phdel=0.5n
+.param phdel=0.1n
 .param phper=2n
 
 * supplies, one per block under test
@@ -11,7 +11,7 @@ vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
 
 * ref and ph from 50 ohm sources through clkbuf_4, as the phase buffers drive them
-vref refs 0 pulse(0 {vdd} 0.5n 80p 80p {tper/2-80p} {tper})
+vref refs 0 pulse(0 {vdd} 0.1n 80p 80p {tper/2-80p} {tper})
 rref refs refin 50
 xbref refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 vph phs 0 pulse(0 {vdd} {phdel+err} 80p 80p {phper/2-80p} {phper})
@@ -50,59 +50,87 @@ xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * vc held by a fixture, so its current is the pump output
 vhold vc 0 0.9
 
-* static pumps: up on, down on, and idle for the dummy follower
-* The extra charge goes with each static side, so both currents carry it alike.
-xmpi ipi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xpumpi 0 vdd 0 vdd vdd 0 vdd 0 ipi vci vdd 0 charge_pump
-vci vci 0 0.9
-xmpu ipu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmpd ipd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xpumpu vdd 0 0 vdd vdd 0 vdd bst ipu vcu vdd 0 charge_pump
-xpumpd 0 vdd vdd 0 0 vdd vdd bst ipd vcd vdd 0 charge_pump
-vbst bst 0 0
+* static pump, its switches set from sources for each operating point
+xmps ips pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xpumps su sub sd sdb sxu sxd vdd sbst ips vcs vdd 0 charge_pump
+vsu su 0 0
+vsub sub 0 {vdd}
+vsd sd 0 0
+vsdb sdb 0 {vdd}
+vsxu sxu 0 {vdd}
+vsxd sxd 0 0
+vsbst sbst 0 0
+vcs vcs 0 0.9
 
-* extra charge alone: main switches idle, extra current up or down into vc
-xmpx ipx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xmpy ipy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xpumpx 0 vdd 0 vdd vdd 0 vdd 0 ipx vcx vdd 0 charge_pump
-xpumpy 0 vdd 0 vdd 0 vdd vdd 0 ipy vcy vdd 0 charge_pump
-vcx vcx 0 0.9
-vcy vcy 0 0.9
-vcu vcu 0 0.9
-vcd vcd 0 0.9
-
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+op
+let vhigh_dc = v(vdd)
+set vh = $&vhigh_dc
+
 * pump currents and dummy tracking over the control range
+* The extra current goes with each static side, so both currents carry it alike.
 set dum_err = 0
 foreach v 0.35 0.5 0.9 1.3 1.45
-  alter vcu dc=$v
-  alter vcd dc=$v
-  alter vci dc=$v
+  alter vcs dc=$v
+
+  * idle, extra current up: dummy error and the extra up current
+  alter vsu dc=0
+  alter vsub dc=$vh
+  alter vsd dc=0
+  alter vsdb dc=$vh
+  alter vsxu dc=$vh
+  alter vsxd dc=0
   op
-  let iup = i(vcu)*1e6
-  let idn = -i(vcd)*1e6
-  let mis = 200*(iup - idn)/(iup + idn)
-  let dum = abs(v(xpumpi.dum) - $v)*1e3
+  let dum = abs(v(xpumps.dum) - $v)*1e3
   if dum > $dum_err
     set dum_err = $&dum
   end
-  echo "Pump at vc $v V: up $&iup uA, down $&idn uA, idle dummy off by $&dum mV"
+  set dum = $&dum
+  let xup = i(vcs)*1e9
+  set xup = $&xup
+
+  * idle, extra current down
+  alter vsxu dc=0
+  alter vsxd dc=$vh
+  op
+  let xdn = -i(vcs)*1e9
+  set xdn = $&xdn
+
+  * down on
+  alter vsd dc=$vh
+  alter vsdb dc=0
+  op
+  let idn = -i(vcs)*1e6
+  set idn = $&idn
+
+  * up on
+  alter vsd dc=0
+  alter vsdb dc=$vh
+  alter vsu dc=$vh
+  alter vsub dc=0
+  alter vsxu dc=$vh
+  alter vsxd dc=0
+  op
+  let iup = i(vcs)*1e6
+  set iup = $&iup
+
+  * Every op is a plot of its own, so the figures are carried in variables.
+  let mis = 200*($iup - $idn)/($iup + $idn)
+  echo "Pump at vc $v V: up $iup uA, down $idn uA, idle dummy off by $dum mV"
   if $v = 0.5
     set mis_0p5 = $&mis
   end
   if $v = 0.9
-    let xup = i(vcx)*1e9
-    let xdn = -i(vcy)*1e9
-    set extra_up_na = $&xup
-    set extra_dn_na = $&xdn
+    set extra_up_na = $xup
+    set extra_dn_na = $xdn
     set mis_0p9 = $&mis
-    set iup_0p9 = $&iup
-    set idn_0p9 = $&idn
+    set iup_0p9 = $iup
+    set idn_0p9 = $idn
   end
   if $v = 1.3
     set mis_1p3 = $&mis
@@ -110,26 +138,39 @@ foreach v 0.35 0.5 0.9 1.3 1.45
 end
 
 * boosted currents at vc 0.9 V
-alter vcu dc=0.9
-alter vcd dc=0.9
-let vboost = v(vdd)
-alter vbst dc=$&vboost
+alter vcs dc=0.9
+alter vsbst dc=$vh
 op
-let boost_up = i(vcu)*1e6/$iup_0p9
-let boost_dn = -i(vcd)*1e6/$idn_0p9
+let boost_up = i(vcs)*1e6/$iup_0p9
 set boost_up = $&boost_up
+alter vsu dc=0
+alter vsub dc=$vh
+alter vsd dc=$vh
+alter vsdb dc=0
+alter vsxu dc=0
+alter vsxd dc=$vh
+op
+let boost_dn = -i(vcs)*1e6/$idn_0p9
 set boost_dn = $&boost_dn
-alter vbst dc=0
 
-* charge per cycle over the fourth cycle, errors -20 to +20 ps
+* static pump back to idle without boost for the transients
+alter vsbst dc=0
+alter vsd dc=0
+alter vsdb dc=$vh
+alter vsxu dc=$vh
+alter vsxd dc=0
+
+* charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps
+* The second cycle still carries the extra charge of the decision made at the first edge after
+* the operating point, so it is not used.
 set qlist = ( )
 foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
   alterparam err = {$e*1e-12}
   reset
-  tran 1p 8.1n 0 4p
+  tran 1p 5.6n 0 5p
   linearize i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
   let ivc = i(vhold)
-  let window = ivc[6000,7999]
+  let window = ivc[3600,5599]
   let q = mean(window)*2e-9*1e15
   set qlist = ( $qlist $&q )
   echo "Offset $e ps: charge $&q fC"
@@ -137,22 +178,16 @@ foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
     let isam = i(vdds)
     let ipg = i(vddp)
     let icp = i(vddc)
-    let p_sampler = -mean(isam[6000,7999])*v(vdd)[0]*1e6
-    let p_pulse = -mean(ipg[6000,7999])*v(vdd)[0]*1e6
-    let p_pump = -mean(icp[6000,7999])*v(vdd)[0]*1e6
+    let p_sampler = -mean(isam[3600,5599])*v(vdd)[0]*1e6
+    let p_pulse = -mean(ipg[3600,5599])*v(vdd)[0]*1e6
+    let p_pump = -mean(icp[3600,5599])*v(vdd)[0]*1e6
     set p_sampler = $&p_sampler
     set p_pulse = $&p_pulse
     set p_pump = $&p_pump
     let vhalf = v(vdd)[0]/2
     set vhalf = $&vhalf
-    meas tran t0_dn_s trig v(dn) val=$vhalf rise=1 td=6n targ v(dn) val=$vhalf fall=1 td=6n
-    meas tran t0_upb_s trig v(upb) val=$vhalf fall=1 td=6n targ v(upb) val=$vhalf rise=1 td=6n
-    let vlow = v(vdd)[0]*0.1
-    let vhigh = v(vdd)[0]*0.9
-    set vlow = $&vlow
-    set vhigh = $&vhigh
-    meas tran rise_dn_s trig v(dn) val=$vlow rise=1 td=6n targ v(dn) val=$vhigh rise=1 td=6n
-    meas tran fall_upb_s trig v(upb) val=$vhigh fall=1 td=6n targ v(upb) val=$vlow fall=1 td=6n
+    meas tran t0_dn_s trig v(dn) val=$vhalf rise=1 td=3.6n targ v(dn) val=$vhalf fall=1 td=3.6n
+    meas tran t0_upb_s trig v(upb) val=$vhalf fall=1 td=3.6n targ v(upb) val=$vhalf rise=1 td=3.6n
     let t0_dn = t0_dn_s*1e12
     let t0_up = t0_upb_s*1e12
     set t0_dn = $&t0_dn
@@ -162,13 +197,12 @@ end
 
 * clock to output, data toggling every cycle
 alterparam err = 0
-alterparam phdel = 1.5n
+alterparam phdel = 1.1n
 alterparam phper = 4n
 reset
-tran 1p 10.5n 0 4p
-meas tran tcq_fall_s trig v(ref) val=$vhalf rise=4 targ v(late) val=$vhalf fall=1 td=6.5n
-meas tran tcq_rise_s trig v(ref) val=$vhalf rise=5 targ v(late) val=$vhalf rise=1 td=8.5n
-
+tran 1p 5.6n 0 5p
+meas tran tcq_fall_s trig v(ref) val=$vhalf rise=2 targ v(late) val=$vhalf fall=1 td=2.1n
+meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=1 td=4.1n
 setplot new
 let err_ps = vector(21)
 let q_fc = vector(21)

@@ -81,5 +81,5 @@ XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds dum while th
 Cdum dum vss 3f $ wire, 20 um
 
 * loop capacitor
-XCloop vc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF
+XCloop vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ about 3 pF, a loop gain near 0.1 to 0.15 a cycle against the bias lag of three cycles
 .ends charge_pump

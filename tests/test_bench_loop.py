@@ -30,19 +30,33 @@ def pick(line, code):
 
 # known tables
 
-def test_far_code_is_kept():
+def test_far_late_code_moves_toward_lock():
+    # 2.8 % a code near 2 ns: 300 ps at code 26, then 236, 174 and 114 ps a code up each
     code, error, how = pick(table(2.3e-9, 26), 26)
+    assert code == 28
+    assert error == pytest.approx(2.3e-9 * math.exp(-2 * VDD / 64) - PERIOD, rel=1e-6)
+    assert "moved +2 toward lock" in how
+
+
+def test_far_early_code_moves_toward_lock():
+    code, error, _ = pick(table(1.6e-9, 50), 50)
+    assert code == 45
+    assert error == pytest.approx(1.6e-9 * math.exp(5 * VDD / 64) - PERIOD, rel=1e-6)
+
+
+def test_code_just_past_the_minimum_is_kept():
+    code, error, how = pick(table(2.16e-9, 26), 26)
     assert code == 26
-    assert error == pytest.approx(300e-12, rel=1e-6)
+    assert error == pytest.approx(160e-12, rel=1e-6)
     assert how == "the search's code"
 
 
 def test_late_start_moves_down():
-    # 2.8 % a code near 2 ns: one code gives 108 ps, two give 168 ps
+    # 50 ps at code 26, 108 and 169 ps one and two codes down
     code, error, how = pick(table(2.05e-9, 26), 26)
     assert code == 24
     assert error == pytest.approx(2.05e-9 * math.exp(2 * VDD / 64) - PERIOD, rel=1e-6)
-    assert "moved 2 codes" in how
+    assert "moved -2 away from lock" in how
 
 
 def test_early_start_moves_up():
@@ -55,6 +69,10 @@ def test_early_start_moves_up():
 @pytest.mark.parametrize("delay, expected", [(2.0e-9 + 149e-12, 25), (2.0e-9 + 151e-12, 26)])
 def test_threshold_in_both_orders(delay, expected):
     assert pick(table(delay, 26), 26)[0] == expected
+
+
+def test_toward_lock_stops_at_the_last_code():
+    assert pick(table(3.0e-9, 62, slope=0.01), 62)[0] == 63
 
 
 # no room

@@ -21,16 +21,23 @@ CODES = 64
 
 # Run length in reference cycles: the preset settling before release, then pull-in and hold.
 SETTLE_CYCLES = {500e6: 4, 250e6: 6}
-LOCK_CYCLES = {500e6: 48, 250e6: 40}
+LOCK_CYCLES = {500e6: 48, 250e6: 48}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
 MAX_STEP = 25e-12
 
 # The start error is estimated from the line table of a short line, so the bench keeps 150 ps on
-# the table to be sure of the row's 100 ps.
+# the estimate to be sure of the row's 100 ps. At the release the loop's line ran later than the
+# table by 5 to 8 % of the period (tt, ss and ff at 500 MHz, tt at 250 MHz), so the estimate adds 5 %.
 START_ERROR_MIN = 150e-12
+LINE_LATE = 0.05
 FIRST_BANDS = (0, 1, 2, 3)
+
+# The search reads every band at the preset code, so a table of the codes around it serves both
+# the search and the start code for a third of the table's CPU.
+PRESET_CODE = 26
+NEAR_CODES = tuple(range(23, 30))
 
 
 def reference_pwl(period, cycles, sign):
@@ -78,39 +85,57 @@ def tool(args, run_dir, name):
     return done
 
 
-def line_table(run_dir, bands, path):
-    done = tool(["model.line_table", "--out", str(path)] + [f"--band={band}" for band in bands], run_dir,
-                f"line_table_{bands[0]}")
+def line_table(run_dir, bands, path, codes):
+    """Table of the given bands at the given DAC codes' levels, or at the tool's full grid."""
+    levels = [f"--code={code}" for code in codes] if codes else []
+    done = tool(["model.line_table", "--out", str(path)] + [f"--band={band}" for band in bands] + levels,
+                run_dir, path.stem)
     if done.returncode != 0:
         sys.exit(f"loop: model.line_table failed: {done.stderr.strip()}")
 
 
-def band_search(run_dir, fref):
-    """Band and code of the search, with the table measured on the lower bands first and on the
-    upper bands only when the search reaches them."""
-    first = run_dir / "line_table_low.csv"
-    line_table(run_dir, FIRST_BANDS, first)
-    table = run_dir / "line_table.csv"
+def search_on(run_dir, fref, codes, name):
+    """The search on a table measured on the lower bands first and on the upper bands only when
+    the search reaches them. Returns the search's output and the table's path."""
+    first = run_dir / f"line_table_{name}_low.csv"
+    line_table(run_dir, FIRST_BANDS, first, codes)
+    table = run_dir / f"line_table_{name}.csv"
     table.write_text(first.read_text())
-    done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, "search")
+    done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, f"search_{name}")
     if done.returncode != 0 and "has no line table" in done.stderr:
-        upper = run_dir / "line_table_high.csv"
-        line_table(run_dir, [band for band in range(8) if band not in FIRST_BANDS], upper)
+        upper = run_dir / f"line_table_{name}_high.csv"
+        line_table(run_dir, [band for band in range(8) if band not in FIRST_BANDS], upper, codes)
         table.write_text(first.read_text() + "".join(upper.read_text().splitlines(True)[1:]))
-        done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, "search")
+        done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, f"search_{name}")
     if done.returncode != 0:
         sys.exit(f"loop: model.search failed: {done.stderr.strip()}")
     found = dict(re.findall(r"^(band|code|cal_fail) = (\d+)$", done.stdout, re.M))
     if set(found) != {"band", "code", "cal_fail"}:
         sys.exit(f"loop: model.search printed no band, code and cal_fail: {done.stdout.strip()}")
-    return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", tables.read_line_table(table)
+    return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", table
 
 
-def start_code(line, band, code, vdd, temp, period):
-    """The code on the search code's side of lock whose table delay misses one period by at least
-    START_ERROR_MIN and by the least. Returns the code, the estimated error and how it was found."""
+def band_search(run_dir, fref, vdd, temp, period):
+    """Band, start code and table of the loop. The table first holds only the codes near the
+    search's preset code. A search that re-reads other codes or fails, or a start code outside
+    those codes, takes the full table instead, because the model would extrapolate."""
+    band, code, cal_fail, table = search_on(run_dir, fref, NEAR_CODES, "near")
+    line = tables.read_line_table(table)
+    if code == PRESET_CODE and not cal_fail:
+        start, estimate, how = start_code(line, band, code, vdd, temp, period)
+        if NEAR_CODES[0] <= start <= NEAR_CODES[-1]:
+            return band, cal_fail, start, estimate, how
+    band, code, cal_fail, table = search_on(run_dir, fref, None, "full")
+    start, estimate, how = start_code(tables.read_line_table(table), band, code, vdd, temp, period)
+    return band, cal_fail, start, estimate, how
+
+
+def start_code(line, band, code, vdd, temp, period, late=LINE_LATE):
+    """The code on the search code's side of lock whose estimated delay misses one period by at
+    least START_ERROR_MIN and by the least. Returns the code, the estimated error and how it was
+    found."""
     def error(level):
-        return tables.line_delay_ps(line, band, level * vdd / CODES, temp) * 1e-12 - period
+        return tables.line_delay_ps(line, band, level * vdd / CODES, temp) * 1e-12 - (1 - late) * period
 
     start = error(code)
     # late means too much delay, so toward lock is a higher code
@@ -142,15 +167,14 @@ def main():
         sys.exit(f"loop: reference {fref:g} Hz is outside 250 to 500 MHz")
     period = 1.0 / fref
 
-    band, search_code, cal_fail, line = band_search(run_dir, fref)
+    band, cal_fail, code, estimate, how = band_search(run_dir, fref, vdd, temp, period)
     # A failed search still names the band it stopped on. The loop runs there, so the rows judge
     # what the loop does rather than leaving the point without figures.
     if cal_fail:
         print(f"loop: the band search fails calibration at {fref:g} Hz and stops on band {band}",
               file=sys.stderr)
-    code, estimate, how = start_code(line, band, search_code, vdd, temp, period)
     print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
-          f"table start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
+          f"estimated start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
 
     # references above 375 MHz take the 500 MHz counts
     count = 500e6 if fref > 375e6 else 250e6

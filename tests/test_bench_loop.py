@@ -24,8 +24,8 @@ def table(delay_at_code, code, slope=1.0):
     return {(TEMP, 0): (LEVELS, delays)}
 
 
-def pick(line, code):
-    return loop_bench.start_code(line, 0, code, VDD, TEMP, PERIOD)
+def pick(line, code, late=0.0):
+    return loop_bench.start_code(line, 0, code, VDD, TEMP, PERIOD, late)
 
 
 # known tables
@@ -69,6 +69,14 @@ def test_early_start_moves_up():
 @pytest.mark.parametrize("delay, expected", [(2.0e-9 + 149e-12, 25), (2.0e-9 + 151e-12, 26)])
 def test_threshold_in_both_orders(delay, expected):
     assert pick(table(delay, 26), 26)[0] == expected
+
+
+def test_late_line_allowance():
+    # 5 % of the period added: 56 ps on the table reads as 156 ps, and 114 ps as 214 ps
+    code, error, how = pick(table(2.3e-9, 26), 26, late=0.05)
+    assert code == 30
+    assert error == pytest.approx(2.3e-9 * math.exp(-4 * VDD / 64) - 0.95 * PERIOD, rel=1e-6)
+    assert pick(table(2.3e-9, 26), 26)[0] == 28
 
 
 def test_toward_lock_stops_at_the_last_code():

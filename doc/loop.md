@@ -47,7 +47,11 @@ input while cp_en is low. The sampler's pd_late goes through two kit inverters t
 extra_up, which steer the extra legs of the pump.
 
 The pump's current sources mirror a quarter of ipump (one cell tail). The mirror gates stay
-biased while the pump is disabled (doc/failures/loop-pump-start.md). The extra legs are a 2/17.4 um
+biased while the pump is disabled (doc/failures/loop-pump-start.md). The loop capacitor is a
+39 by 39 um MIM capacitor, about 3 pF. With the 2 pF of the first loop the repaired line's points
+at ff and 250 MHz pulled in by up to 100 ps a cycle, a loop gain near 0.24, and rang for many
+cycles against the three cycles of bias lag. With 3 pF the gain is about 0.15 at tt and 500 MHz
+and the pull-in overshoots by 18 ps at most there (doc/failures/loop-ff-500-hold.md). The extra legs are a 2/17.4 um
 pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in series) on the nmos diode,
 with 1/17.8 um on the boost gate, each switched to vc or to the dummy node by minimum switches.
 An operating-point run of the pump alone (scratch deck) gives these extra currents as a share of
@@ -68,43 +72,63 @@ The detector bench (benches/pdcp.sp, errors from -20 to +20 ps in 2 ps steps, 50
 | figure | tt | ss | ff |
 |---|---|---|---|
 | sign_errors | 0 | 1 | 4 |
-| min_step_ratio | 0.74 | 0.79 | 0.64 |
-| extra_fc (half the jump at zero) | 0.100 fC | 0.076 fC | 0.110 fC |
+| min_step_ratio | 0.71 | 0.66 | 0.61 |
+| extra_fc (half the jump at zero) | 0.101 fC | 0.080 fC | 0.109 fC |
 | t0 up, down | 178, 173 ps | 226, 225 ps | 142, 130 ps |
 | up/down mismatch at vc 0.5, 0.9, 1.3 V | 3.4, 0.3, -0.7 % | 3.9, 1.5, 0.4 % | 3.5, -0.6, -2.0 % |
+| CPU | 2.6 min | 2.8 min | 2.8 min |
 
-The runs are build/loop/pdcp_tt_e, pdcp_ss_e and pdcp_ff_e. The pump's own offset, measured at
--10 and +10 ps on the same circuit, is +0.116 fC at tt, -0.015 fC at ss and +0.318 fC at ff
-(toward up), that is the pump current for 11, -1.5 and 31 ps (doc/failures/cp-pump-offset.md).
-At ff it is larger than the extra charge, so the net charge turns where up and down balance,
-near -9 ps, which gives the four wrong-sign steps. At ss the curve turns at -3 ps, where the
-sampler turns (its decision point at ss lies between -3.25 and -0.25 ps), which gives one. With 1.2 % of extra current the ff curve turned at the sampler
-(build/loop/pdcp_ff_c, no wrong-sign step), but in lock that current made the error swing by
-24 ps peak-to-peak at tt and 250 MHz. Scratch copies of the tt 250 MHz point held 34 cycles with
-no extra current, 32 with 0.45 % and 8 with 0.9 % (doc/failures/loop-limit-cycle-lag.md), so the
-pump carries 0.45 %.
+Each corner is `signoff sim signoff/dll.toml pdcp --corner C -j 1 --out build/loop3/pdcp_C_d` on
+commit 83399bb. Every step is a transient of 5.6 ns from its own operating point, and the charge
+is taken over the third cycle. The bench keeps one static pump for the mismatch, dummy and extra
+current figures, whose switch inputs are set from sources between the operating points. Its cost
+and the ways we tried to cut it are in doc/failures/pd-bench-cpu.md. Against the earlier bench
+(four cycles, a 4 ps step) the charges moved by up to 0.005 fC and min_step_ratio by 4 % at tt.
+
+The pump's own offset, measured at -10 and +10 ps with the earlier bench, is +0.116 fC at tt,
+-0.015 fC at ss and +0.318 fC at ff (toward up), that is the pump current for 11, -1.5 and 31 ps
+(doc/failures/cp-pump-offset.md). At ff it is larger than the extra charge, so the net charge
+turns where up and down balance, near -9 ps, which gives the four wrong-sign steps. At ss the
+sampler already reads late at -2 ps, which gives one. With 1.2 % of extra current the ff curve
+turned at the sampler (build/loop/pdcp_ff_c, no wrong-sign step), but in lock that current made
+the error swing by 24 ps peak-to-peak at tt and 250 MHz. Scratch copies of the tt 250 MHz point
+held 34 cycles with no extra current, 32 with 0.45 % and 8 with 0.9 %
+(doc/failures/loop-limit-cycle-lag.md), so the pump carries 0.45 %. A pulsed extra leg in place
+of the steady current, and drivers with standard-vt pfets against the width difference of the up
+and dn pulses, did not close the ff offset (doc/failures/cp-pulsed-extra.md).
 
 ## How the bench picks band and code
 
 benches/loop.py runs, in its own run folder, `python3 -m model.line_table` on bands 0 to 3 of
-this corner's line and `python3 -m model.search` on that table. When the search reaches a band
-above 3, the table of bands 4 to 7 is added and the search is run again. The band is the
-search's. The start code is the search's preset code, unless the table puts that code closer
-than 150 ps to one period. Then the code is moved away from lock, as a relock after drift would
-start, by the fewest codes that give 150 ps on the table. The bench prints which was done and
-the table's start error, for example:
+this corner's line at the levels of DAC codes 23 to 29, and `python3 -m model.search` on that
+table. When the search reaches a band above 3, bands 4 to 7 are added at the same codes and the
+search is run again. The search reads every band at its preset code 26, so these seven codes
+serve both the search and the start code, for about half the CPU of the full table (49 s against
+95 s at tt). When the search re-reads other codes (band 0 past one period, as at ss and
+500 MHz), or fails, or the start code falls outside codes 23 to 29, the bench measures the full
+table and runs the search again, because the model would otherwise extrapolate.
 
-    loop: corner tt, fref 2.5e+08 Hz, band 5, code 26 (the search's code), table start error +204 ps
+The band is the search's. The start error is estimated from the table with 5 % of the period
+added, because the loop's own line was later than the table by 5 to 8 % of the period at the
+release (doc/failures/loop-start-estimate.md). The start code is the code on the search code's
+side of lock whose estimate is 150 ps or more from one period and the nearest to it. When the
+search's code is nearer than that, the code moves away from lock, as a relock after drift would
+start. The bench prints what it did, for example:
 
-The table comes from a short line scaled to sixteen cells, so it can differ from the loop. At tt
-and 500 MHz it gave -430 ps for band 0 at code 38 and the loop started at -301 ps, which is why
-the bench keeps 150 ps on the table for the row's 100 ps. A search that fails calibration fails
-the bench.
+    loop: corner tt, fref 5e+08 Hz, band 1, code 28 (the search's code 26 moved +2 toward lock), estimated start error +155 ps
 
-The run has 8 cycles of preset settling and then 70 cycles at 500 MHz or 60 at 250 MHz
-(references above 375 MHz take the 500 MHz count). The line is still settling at the release,
-more so at 250 MHz, where the error grows from 355 to 398 ps in the three cycles after it at tt.
-The time step is at most 25 ps at every reference, and the solver is KLU.
+Moving toward lock keeps the pull-in short, and with it the run. A search that fails calibration
+no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
+and prints every figure, so the rows judge what the loop does.
+
+The run has 4 cycles of preset settling at 500 MHz and 6 at 250 MHz, then 48 cycles after the
+release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line is still
+settling at the release, and the error grows by about 80 ps in the three cycles after it. With
+4 cycles there the first edge after the release read 104 ps and the next 451 ps, so the line had
+not started properly (build/loop3/tt_250_a). The time step is at most 25 ps at every reference,
+and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected 1,164 time
+points (build/loop3/tt_250_s40), and reltol 3e-3 saved 4 % (build/loop3/tt_250_r3), so neither
+is used.
 
 ## Results
 

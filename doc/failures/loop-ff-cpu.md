@@ -32,3 +32,7 @@ line and spacing benches. The loop bench uses KLU (`.option klu`), which gave th
 run in 464 s against more than 700 s with the default solver, and the loop runs are trimmed to
 what each point needs. Still open: the ff points stay above the 10 minute budget until the
 buffer's a/b pair is weakened.
+
+Closed by the phase buffer change (pbuf-dummy-node.md). On the repaired line and buffer the ff
+point at 500 MHz took 5.9 Newton iterations a time point and 8.6 CPU minutes in all, line table
+and search included (build/loop3/ff_500_b).

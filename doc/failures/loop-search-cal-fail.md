@@ -8,3 +8,8 @@ search finds no band that reads past T (build/loop/ff_250e6_c).
 
 Both are the line's range at those corners, and the bench fails as it should. Still open until
 the line is changed.
+
+After the line's band 0 repair the search calibrates at both points. At ss and 500 MHz it
+re-reads band 0 and keeps code 38, and at ff and 250 MHz it keeps band 7 at code 26
+(build/loop3/ss_500_e, ff_250_e). The bench no longer stops on a failed search: it runs the loop
+on the band the search stopped on and prints the figures, so the rows judge the loop.

@@ -1,0 +1,23 @@
+# Loop at ff and 500 MHz does not hold within 15 ps
+
+On the repaired line the search at ff and 500 MHz keeps band 2, and the bench starts one code
+below the search's code 26 (code 25, about 300 ps late). The loop pulls in, but the error does
+not stay within 15 ps for 20 cycles. Three loop capacitors were run with the same bench (4 cycles
+of preset, 48 after the release, schematic):
+
+| loop capacitor | run | error after the pull-in | held | static phase error | CPU |
+|---|---|---|---|---|---|
+| 2 pF | build/loop3/ff_500_a | swings between -52 and +34 ps, period about 11 cycles | 2 | 9.8 ps | 7.5 min |
+| 3 pF | build/loop3/ff_500_b | swings between -26 and +15 ps around -8 ps | 7 | 8.3 ps | 8.6 min |
+| 4.5 pF | build/loop3/ff_500_c | drifts between 0 and -17 ps, ends near -15 ps | 1 | 11.3 ps | 7.3 min |
+
+(The 2 pF run started 440 ps late from code 24, the other two 302 ps late from code 25.)
+
+The pull-in moved the error by up to 100 ps a cycle at 2 pF, a loop gain near 0.24 a cycle.
+With the line bias lagging vc by about three cycles that is poorly damped, and the sampler's
+extra charge, which changes sign only when the error passes about +2 ps, kicks the ringing at
+every positive peak. The larger capacitor damps the ringing, but the loop then sits at the
+pump's own zero near -12 ps (cp-pulsed-extra.md), and the dither around it crosses -15 ps.
+
+The pump's offset at ff has to come down before this point can hold. The loop capacitor is
+3 pF, which holds 26 cycles at tt and 34 at ss at 500 MHz. Still open.

@@ -81,5 +81,5 @@ XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds dum while th
 Cdum dum vss 3f $ wire, 20 um
 
 * loop capacitor
-XCloop vc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ about 3 pF, a loop gain near 0.1 to 0.15 a cycle against the bias lag of three cycles
+XCloop vc vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ about 4.5 pF, a loop gain near 0.1 a cycle against the bias lag of three cycles
 .ends charge_pump

@@ -21,7 +21,7 @@ CODES = 64
 
 # Run length in reference cycles: the preset settling before release, then pull-in and hold.
 SETTLE_CYCLES = {500e6: 4, 250e6: 6}
-LOCK_CYCLES = {500e6: 48, 250e6: 48}
+LOCK_CYCLES = {500e6: 48, 250e6: 52}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).

@@ -48,14 +48,16 @@ extra_up, which steer the extra legs of the pump.
 
 The pump's current sources mirror a quarter of ipump (one cell tail). The mirror gates stay
 biased while the pump is disabled (doc/failures/loop-pump-start.md). The loop capacitor is a
-39 by 39 um MIM capacitor, about 3 pF. With the 2 pF of the first loop the repaired line's points
-at ff and 250 MHz pulled in by up to 100 ps a cycle, a loop gain near 0.24, and rang for many
-cycles against the three cycles of bias lag. With 3 pF the gain is about 0.15 at tt and 500 MHz
-and the pull-in overshoots by 18 ps at most there (doc/failures/loop-ff-500-hold.md). The extra legs are a 2/17.4 um
-pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in series) on the nmos diode,
-with 1/17.8 um on the boost gate, each switched to vc or to the dummy node by minimum switches.
-An operating-point run of the pump alone (scratch deck) gives these extra currents as a share of
-the pump current (up and down):
+47 by 47 um MIM capacitor, about 4.5 pF. With the 2 pF of the first loop the repaired line's
+points at ff pulled in by up to 100 ps a cycle, a loop gain near 0.24, and rang for many cycles
+against the three cycles of bias lag. With 3 pF the ff point at 250 MHz still swung between -16
+and +11 ps, and with 4.5 pF it holds (doc/failures/loop-ff-250-hold.md). The gain is then about
+0.1 a cycle at tt and 500 MHz, where the pull-in from 172 ps takes about 17 cycles.
+
+The extra legs are a 2/17.4 um pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in
+series) on the nmos diode, with 1/17.8 um on the boost gate, each switched to vc or to the dummy
+node by minimum switches. An operating-point run of the pump alone (scratch deck) gives these extra
+currents as a share of the pump current (up and down):
 
 | ipump | tt | ss | ff |
 |---|---|---|---|
@@ -132,29 +134,32 @@ is used.
 
 ## Results
 
-Source: schematic (kit devices with junction areas and estimated wire loads). Each point is
-`signoff sim signoff/dll.toml loop --corner C --at fref=F --out build/loop/RUN`, with the run
-folder named in the table, and the tt point at 500 MHz is `make loop`. CPU is the user time of
-the whole bench (line table, search and loop) on this machine while other simulations ran.
+Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
+phase buffer, 4.5 pF loop capacitor. Each point is `signoff sim signoff/dll.toml loop --corner C
+--at fref=F -j 1 --out build/loop3/RUN`, with the run folder named in the table, on commit
+b60c2d8 at 500 MHz and 2268f83 at 250 MHz (52 cycles after the release in place of 48). The tt
+point at 500 MHz is `make loop`, which also draws doc/plots/lock_tt.png. CPU is the user time of the whole
+bench (line table, search and loop) on this machine while other simulations ran.
 
-| corner, reference | band, code | start error | static phase error | cycles held | duty | power | run |
-|---|---|---|---|---|---|---|---|
-| tt, 500 MHz | 0, 38 | 300.9 ps | 3.7 ps | 48 | 49.14 to 50.06 % | 7.56 mW | build/signoff/dll.loop (`make loop`) |
-| tt, 250 MHz | 5, 26 | 355.2 ps | 5.5 ps | 32 | 49.66 to 49.88 % | 4.23 mW | build/loop/tt_250e6_d |
-| ss, 500 MHz | search fails calibration | | | | | | build/loop/ss_500e6_c |
-| ss, 250 MHz | 3, 26 | 337.2 ps | 5.5 ps | 30 | 49.70 to 50.10 % | 3.79 mW | build/loop/ss_250e6_d |
-| ff, 500 MHz | 2, 25 (the search's 26 moved one code) | 327.6 ps | 10.0 ps | 4 | 49.30 to 49.63 % | 8.30 mW | build/loop/ff_500e6_d |
-| ff, 250 MHz | search fails calibration | | | | | | build/loop/ff_250e6_c |
+| corner, reference | band, code | start error | static phase error | cycles held | duty | power | CPU | run |
+|---|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 5.2 min | build/signoff/dll.loop |
+| tt, 250 MHz | 5, 27 (the search's 26 moved +1) | 375.2 ps | 3.2 ps | 26 | 49.63 to 49.74 % | 5.25 mW | 12.3 min | build/loop3/tt_250_h |
+| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 5.5 min | build/loop3/ss_500_g |
+| ss, 250 MHz | 4, 28 (the search's 26 moved +2) | 295.6 ps | 4.8 ps | 22 | 49.73 to 49.87 % | 4.64 mW | 11.8 min | build/loop3/ss_250_h |
+| ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 11.3 ps | 1 | 49.18 to 49.35 % | 10.52 mW | 7.2 min | build/loop3/ff_500_g |
+| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 360.4 ps | 2.4 ps | 30 | 49.64 to 49.68 % | 6.22 mW | 14.5 min | build/loop3/ff_250_h |
 
 The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
-15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. The two failed searches are the line's
-range at those corners (doc/failures/loop-search-cal-fail.md). They ran with the earlier 0.9 %
-extra current, which does not enter the search. At 500 MHz the error pulls in within about 25
-cycles and then stays within a few picoseconds. At 250 MHz it swings by about 15 ps
-peak-to-peak in lock. At ff and 500 MHz the loop settles near -10 ps, the pump's own zero,
-with a few picoseconds of change from cycle to cycle, and one cycle at -15.9 ps near the end
-leaves 4 cycles held. The same point with 0.9 % of extra current settled near -8 ps and held 34
-cycles (build/loop/ff_500e6_c), but that current fails the 250 MHz points.
+15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. Every search calibrates now, and every
+row passes at tt and ss and at ff and 250 MHz. At tt and 500 MHz the error pulls in within about
+17 cycles with no overshoot past -10 ps, and then dithers between -1 and -5 ps (lock_tt.png). At
+250 MHz the error first grows by about 80 ps while the line finishes settling, pulls in within
+about 20 to 24 cycles, overshoots by about 20 ps and then stays within 8 ps at tt and ss and
+13 ps at ff.
+
+The ff point at 500 MHz fails lock_corners. The loop sits near the pump's own zero at about
+-12 ps, and its dither around it crosses -15 ps (doc/failures/loop-ff-500-hold.md).
 
 ## Causes of F2 and F4
 
@@ -180,35 +185,39 @@ current halved the swing.
 The ff runs were slow because each time point took 13 Newton iterations at ff and -40 C against
 5 at tt. Short runs with one block at a time removed or held static, and blocks alone at ff -40 C
 and ff 27 C, traced it to the cross-coupled a/b pair of the phase buffer (doc/failures/loop-ff-cpu.md).
-The phase buffer is not changed in this branch. The loop bench now uses KLU, which took a 20 ns ff
-run from over 700 s to 464 s, and each run is trimmed to what it needs.
+The phase buffer's dummy node has since been removed (doc/failures/pbuf-dummy-node.md), and the
+ff points now take 5.6 to 5.9 iterations a point.
 
 ## CPU
 
 | point | CPU (user) | ngspice analysis time of the loop transient |
 |---|---|---|
-| tt, 500 MHz | 10.7 min | 9.8 min, 7,229 time points |
-| tt, 250 MHz | 16.9 min | 13.9 min, 11,764 time points |
-| ss, 500 MHz | 1.3 min (line table and search only) | |
-| ss, 250 MHz | 14.0 min | 12.6 min, 11,756 time points |
-| ff, 500 MHz | 38.1 min | 35.4 min, 11,304 time points, 14.9 Newton iterations a point |
-| ff, 250 MHz | 6.4 min (line table and search only) | |
-| pdcp, each corner | 10.7 to 11.7 min | |
+| tt, 500 MHz | 5.2 min | 4.3 min, 4,826 time points, 5.1 iterations a point |
+| tt, 250 MHz | 12.3 min | 10.5 min, 10,036 time points, 4.9 iterations a point |
+| ss, 500 MHz | 5.5 min (full table after the re-read) | 4.0 min, 4,825 time points, 4.7 iterations a point |
+| ss, 250 MHz | 11.8 min | 10.2 min, 10,036 time points, 4.5 iterations a point |
+| ff, 500 MHz | 7.2 min | 6.2 min, 4,849 time points, 5.9 iterations a point |
+| ff, 250 MHz | 14.5 min | 12.2 min, 10,064 time points, 5.6 iterations a point |
+| pdcp, each corner | 2.6 to 2.8 min | |
 
-The tt and ss points at 250 MHz take 60 cycles of 4 ns at a 25 ps step, about 12 s of CPU a
-cycle, and miss the 10 minute budget by half. Fewer cycles would cut into the held margin, and a
-larger step brings back the scatter without saving time. The line table and the search cost
-under a minute at tt for four bands, three minutes when the search needs all eight, and about
-three minutes at ff for four bands. The ff points are slow for the reason above.
+The line table and search take about 50 s at tt on codes 23 to 29 and about 95 s when the full
+table is needed. The points at 250 MHz cost about twice those at 500 MHz for the same cycle
+count, because the 25 ps step sets almost every time point, and they need 58 cycles. They are
+over the 10 minute budget by 18 to 45 %, and the six points come to 56.5 CPU minutes
+(doc/failures/loop-250-cpu.md). The figures were taken
+with three or four of our own runs and other designers' runs on the 8 cores. The tt point at
+250 MHz took 10.4 minutes with 48 cycles after the release (build/loop3/tt_250_g) and
+12.3 minutes with 52, about 70 s more than the four cycles account for, so the figures carry
+some spread from the load.
 
 ## Open points
 
-- The ss point at 500 MHz does not run: the band search fails calibration on this corner's line
-  (band 0 reaches 1.98 ns at code 50, short of 2.0 ns).
-- The ff point at 250 MHz does not run either: band 7 reaches only 3.79 ns at code 26.
-- The ff point at 500 MHz holds 4 cycles. The pump's offset at ff is larger than the extra
-  charge, so the loop settles at the pump's zero near -10 ps, and one cycle reaches -15.9 ps. The
-  switch drivers need up and down pulses that match over the corners.
-- The loop points take 10.7 to 38 CPU minutes against a budget of 10. The ff points stay slow
-  until the phase buffer is changed.
+- The ff point at 500 MHz fails lock_corners: the loop settles at the pump's own offset, 11.3 ps
+  early on average, and dithers past 15 ps (doc/failures/loop-ff-500-hold.md).
+- pd_sign fails at ss (1 step, the sampler turns below -2 ps) and ff (4 steps, the pump's own
+  offset of about 32 ps of pump current). Neither a pulsed extra leg nor standard-vt switch
+  drivers closed it (doc/failures/cp-pulsed-extra.md).
+- The start error at ss and 500 MHz is 120.7 ps, close to the 100 ps row, because the table at the
+  top of band 0 is the least accurate (doc/failures/loop-start-estimate.md).
+- The points at 250 MHz are over the 10 minute budget.
 - Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did.

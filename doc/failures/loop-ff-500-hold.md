@@ -11,6 +11,9 @@ of preset, 48 after the release, schematic):
 | 3 pF | build/loop3/ff_500_b | swings between -26 and +15 ps around -8 ps | 7 | 8.3 ps | 8.6 min |
 | 4.5 pF | build/loop3/ff_500_c | drifts between 0 and -17 ps, ends near -15 ps | 1 | 11.3 ps | 7.3 min |
 
+The 3 pF run was repeated on the final bench with the same result (build/loop3/ff_500_f, 7.3 CPU
+minutes).
+
 (The 2 pF run started 440 ps late from code 24, the other two 302 ps late from code 25.)
 
 The pull-in moved the error by up to 100 ps a cycle at 2 pF, a loop gain near 0.24 a cycle.
@@ -19,5 +22,7 @@ extra charge, which changes sign only when the error passes about +2 ps, kicks t
 every positive peak. The larger capacitor damps the ringing, but the loop then sits at the
 pump's own zero near -12 ps (cp-pulsed-extra.md), and the dither around it crosses -15 ps.
 
-The pump's offset at ff has to come down before this point can hold. The loop capacitor is
-3 pF, which holds 26 cycles at tt and 34 at ss at 500 MHz. Still open.
+The pump's offset at ff has to come down before this point can hold. The loop capacitor is now
+4.5 pF for the ff point at 250 MHz (loop-ff-250-hold.md), so this point stands as in the
+4.5 pF run, repeated on the final bench with the same trace (build/loop3/ff_500_g, held 1,
+static phase error 11.3 ps, 7.2 CPU minutes). Still open.

@@ -96,7 +96,7 @@ def line_table(run_dir, bands, path, codes):
 
 def search_on(run_dir, fref, codes, name):
     """The search on a table measured on the lower bands first and on the upper bands only when
-    the search reaches them. Returns the search's output and the table's path."""
+    the search reaches them. Returns band, code, cal_fail and the table's path."""
     first = run_dir / f"line_table_{name}_low.csv"
     line_table(run_dir, FIRST_BANDS, first, codes)
     table = run_dir / f"line_table_{name}.csv"
@@ -116,8 +116,8 @@ def search_on(run_dir, fref, codes, name):
 
 
 def band_search(run_dir, fref, vdd, temp, period):
-    """Band, start code and table of the loop. The table first holds only the codes near the
-    search's preset code. A search that re-reads other codes or fails, or a start code outside
+    """Band, cal_fail, start code, estimated start error and how the code was found. The table
+    first holds only the codes near the search's preset code. A search that re-reads other codes or fails, or a start code outside
     those codes, takes the full table instead, because the model would extrapolate."""
     band, code, cal_fail, table = search_on(run_dir, fref, NEAR_CODES, "near")
     line = tables.read_line_table(table)

@@ -102,3 +102,96 @@ def test_reference_pwl_edges():
     rises = values[1:][np.isclose(values[1:, 1], 1.0)][:, 0]
     assert rises[0] == pytest.approx(PERIOD / 4 + loop_bench.EDGE / 4)
     assert np.all(np.diff(values[:, 0]) > 0)
+
+
+# band search on the near codes, and the full table as fallback
+
+class Done:
+    def __init__(self, stdout="", stderr="", returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def fake_tools(monkeypatch, searches):
+    """model.line_table writes bands falling as exp(-vc) from 2.2 ns at code 26 in band 0, 10 %
+    faster a band; model.search answers from the list, one answer a call."""
+    calls = []
+
+    def tool(args, run_dir, name):
+        calls.append(args)
+        if args[0] == "model.line_table":
+            out = args[args.index("--out") + 1]
+            bands = [int(arg.split("=")[1]) for arg in args if arg.startswith("--band=")]
+            codes = [int(arg.split("=")[1]) for arg in args if arg.startswith("--code=")]
+            levels = [code * VDD / 64 for code in codes] or LEVELS
+            rows = ["band,vc_v,temp_c,delay_ns"]
+            for band in bands:
+                for vc in levels:
+                    delay = 2.2 * 0.9 ** band * math.exp(-(vc - 26 * VDD / 64))
+                    rows.append(f"{band},{vc:.5f},{TEMP:g},{delay:.6f}")
+            with open(out, "w") as handle:
+                handle.write("\n".join(rows) + "\n")
+            return Done()
+        return searches.pop(0)
+
+    monkeypatch.setattr(loop_bench, "tool", tool)
+    return calls
+
+
+def answer(band, code, cal_fail=0):
+    return Done(f"band = {band}\ncode = {code}\ncal_fail = {cal_fail}\n")
+
+
+def test_near_codes_serve_the_search(tmp_path, monkeypatch):
+    # 300, 239, 180 and 123 ps with 5 % of the period added, from code 26 up
+    calls = fake_tools(monkeypatch, [answer(0, 26)])
+    band, cal_fail, code, error, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    assert (band, cal_fail, code) == (0, False, 28)
+    assert error == pytest.approx(2.2e-9 * math.exp(-2 * VDD / 64) - 0.95 * PERIOD, rel=1e-4)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 1
+    assert "--code=23" in tables_run[0] and "--code=29" in tables_run[0]
+
+
+def test_start_past_the_near_codes_takes_the_full_table(tmp_path, monkeypatch):
+    # 473 ps late at code 26 on a 1.8 ns period: the start lies at code 31, past the near codes
+    period = 1.818e-9
+    calls = fake_tools(monkeypatch, [answer(0, 26), answer(0, 26)])
+    band, _, code, error, _ = loop_bench.band_search(tmp_path, 550e6, VDD, TEMP, period)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 2
+    assert not any(arg.startswith("--code=") for arg in tables_run[1])
+    assert (band, code) == (0, 31)
+    assert error == pytest.approx(2.2e-9 * math.exp(-5 * VDD / 64) - 0.95 * period, rel=2e-3)
+
+
+def test_reread_code_takes_the_full_table(tmp_path, monkeypatch):
+    calls = fake_tools(monkeypatch, [answer(0, 38), answer(0, 38)])
+    band, cal_fail, code, _, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 2
+    assert not any(arg.startswith("--code=") for arg in tables_run[1])
+    assert (band, cal_fail) == (0, False)
+    assert code < 38
+
+
+def test_failed_search_still_gives_a_start(tmp_path, monkeypatch):
+    fake_tools(monkeypatch, [answer(3, 26, cal_fail=1), answer(3, 26, cal_fail=1)])
+    band, cal_fail, code, _, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    assert (band, cal_fail) == (3, True)
+    assert 0 <= code < 64
+
+
+def test_upper_bands_measured_when_reached(tmp_path, monkeypatch):
+    missing = Done(stderr="band 5 has no line table", returncode=1)
+    calls = fake_tools(monkeypatch, [missing, answer(5, 26), missing, answer(5, 26)])
+    band, _, _, _, _ = loop_bench.band_search(tmp_path, 250e6, VDD, TEMP, 2 * PERIOD)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert band == 5
+    assert [arg for arg in tables_run[1] if arg.startswith("--band=")] == [f"--band={b}" for b in range(4, 8)]
+
+
+@pytest.mark.parametrize("reply", [Done("band = 1\ncode = 26\n"), Done("", "model.search: error: no table", 1)])
+def test_garbled_search_fails(tmp_path, monkeypatch, reply):
+    fake_tools(monkeypatch, [reply])
+    with pytest.raises(SystemExit):
+        loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)

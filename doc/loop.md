@@ -36,8 +36,8 @@ sweep):
 | ss | -3.25 to -0.25 ps |
 | ff | 1.75 to 2.25 ps |
 
-Clock to output is 270 to 400 ps (pdcp tcq figures), so the decision acts on the cycle after the
-edge that made it.
+Clock to output is 274 to 531 ps over the corners (pdcp tcq figures, the tt run 356 and 397 ps),
+so the decision acts on the cycle after the edge that made it.
 
 ## Pulse generator and pump
 
@@ -80,8 +80,9 @@ The detector bench (benches/pdcp.sp, errors from -20 to +20 ps in 2 ps steps, 50
 | up/down mismatch at vc 0.5, 0.9, 1.3 V | 3.4, 0.3, -0.7 % | 3.9, 1.5, 0.4 % | 3.5, -0.6, -2.0 % |
 | CPU | 2.6 min | 2.8 min | 2.8 min |
 
-Each corner is `signoff sim signoff/dll.toml pdcp --corner C -j 1 --out build/loop3/pdcp_C_d` on
-commit 83399bb. Every step is a transient of 5.6 ns from its own operating point, and the charge
+Each corner is `signoff sim signoff/dll.toml pdcp --corner C -j 1 --out build/loop3/pdcp_C_d` with
+the deck of commit 83399bb. The loop capacitor, changed since, does not enter this bench, because
+vc is held. Every step is a transient of 5.6 ns from its own operating point, and the charge
 is taken over the third cycle. The bench keeps one static pump for the mismatch, dummy and extra
 current figures, whose switch inputs are set from sources between the operating points. Its cost
 and the ways we tried to cut it are in doc/failures/pd-bench-cpu.md. Against the earlier bench

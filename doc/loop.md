@@ -124,8 +124,8 @@ Moving toward lock keeps the pull-in short, and with it the run. A search that f
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 
-The run has 4 cycles of preset settling at 500 MHz and 6 at 250 MHz, then 48 cycles after the
-release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line is still
+The run has 4 cycles of preset settling at 500 MHz and 6 at 250 MHz, then 48 and 52 cycles after
+the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line is still
 settling at the release, and the error grows by about 80 ps in the three cycles after it. With
 4 cycles there the first edge after the release read 104 ps and the next 451 ps, so the line had
 not started properly (build/loop3/tt_250_a). The time step is at most 25 ps at every reference,
@@ -205,8 +205,8 @@ The line table and search take about 50 s at tt on codes 23 to 29 and about 95 s
 table is needed. The points at 250 MHz cost about twice those at 500 MHz for the same cycle
 count, because the 25 ps step sets almost every time point, and they need 58 cycles. They are
 over the 10 minute budget by 18 to 45 %, and the six points come to 56.5 CPU minutes
-(doc/failures/loop-250-cpu.md). The figures were taken
-with three or four of our own runs and other designers' runs on the 8 cores. The tt point at
+(doc/failures/loop-250-cpu.md). The figures were taken with three or four of our own runs and
+other designers' runs on the 8 cores. The tt point at
 250 MHz took 10.4 minutes with 48 cycles after the release (build/loop3/tt_250_g) and
 12.3 minutes with 52, about 70 s more than the four cycles account for, so the figures carry
 some spread from the load.

@@ -24,25 +24,39 @@ def table(delay_at_code, code, slope=1.0):
     return {(TEMP, 0): (LEVELS, delays)}
 
 
-def pick(line, code):
-    return loop_bench.start_code(line, 0, code, VDD, TEMP, PERIOD)
+def pick(line, code, late=0.0):
+    return loop_bench.start_code(line, 0, code, VDD, TEMP, PERIOD, late)
 
 
 # known tables
 
-def test_far_code_is_kept():
+def test_far_late_code_moves_toward_lock():
+    # 2.8 % a code near 2 ns: 300 ps at code 26, then 236, 174 and 114 ps a code up each
     code, error, how = pick(table(2.3e-9, 26), 26)
+    assert code == 28
+    assert error == pytest.approx(2.3e-9 * math.exp(-2 * VDD / 64) - PERIOD, rel=1e-6)
+    assert "moved +2 toward lock" in how
+
+
+def test_far_early_code_moves_toward_lock():
+    code, error, _ = pick(table(1.6e-9, 50), 50)
+    assert code == 45
+    assert error == pytest.approx(1.6e-9 * math.exp(5 * VDD / 64) - PERIOD, rel=1e-6)
+
+
+def test_code_just_past_the_minimum_is_kept():
+    code, error, how = pick(table(2.16e-9, 26), 26)
     assert code == 26
-    assert error == pytest.approx(300e-12, rel=1e-6)
+    assert error == pytest.approx(160e-12, rel=1e-6)
     assert how == "the search's code"
 
 
 def test_late_start_moves_down():
-    # 2.8 % a code near 2 ns: one code gives 108 ps, two give 168 ps
+    # 50 ps at code 26, 108 and 169 ps one and two codes down
     code, error, how = pick(table(2.05e-9, 26), 26)
     assert code == 24
     assert error == pytest.approx(2.05e-9 * math.exp(2 * VDD / 64) - PERIOD, rel=1e-6)
-    assert "moved 2 codes" in how
+    assert "moved -2 away from lock" in how
 
 
 def test_early_start_moves_up():
@@ -55,6 +69,18 @@ def test_early_start_moves_up():
 @pytest.mark.parametrize("delay, expected", [(2.0e-9 + 149e-12, 25), (2.0e-9 + 151e-12, 26)])
 def test_threshold_in_both_orders(delay, expected):
     assert pick(table(delay, 26), 26)[0] == expected
+
+
+def test_late_line_allowance():
+    # 5 % of the period added: 56 ps on the table reads as 156 ps, and 114 ps as 214 ps
+    code, error, how = pick(table(2.3e-9, 26), 26, late=0.05)
+    assert code == 30
+    assert error == pytest.approx(2.3e-9 * math.exp(-4 * VDD / 64) - 0.95 * PERIOD, rel=1e-6)
+    assert pick(table(2.3e-9, 26), 26)[0] == 28
+
+
+def test_toward_lock_stops_at_the_last_code():
+    assert pick(table(3.0e-9, 62, slope=0.01), 62)[0] == 63
 
 
 # no room
@@ -76,3 +102,96 @@ def test_reference_pwl_edges():
     rises = values[1:][np.isclose(values[1:, 1], 1.0)][:, 0]
     assert rises[0] == pytest.approx(PERIOD / 4 + loop_bench.EDGE / 4)
     assert np.all(np.diff(values[:, 0]) > 0)
+
+
+# band search on the near codes, and the full table as fallback
+
+class Done:
+    def __init__(self, stdout="", stderr="", returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def fake_tools(monkeypatch, searches):
+    """model.line_table writes bands falling as exp(-vc) from 2.2 ns at code 26 in band 0, 10 %
+    faster a band; model.search answers from the list, one answer a call."""
+    calls = []
+
+    def tool(args, run_dir, name):
+        calls.append(args)
+        if args[0] == "model.line_table":
+            out = args[args.index("--out") + 1]
+            bands = [int(arg.split("=")[1]) for arg in args if arg.startswith("--band=")]
+            codes = [int(arg.split("=")[1]) for arg in args if arg.startswith("--code=")]
+            levels = [code * VDD / 64 for code in codes] or LEVELS
+            rows = ["band,vc_v,temp_c,delay_ns"]
+            for band in bands:
+                for vc in levels:
+                    delay = 2.2 * 0.9 ** band * math.exp(-(vc - 26 * VDD / 64))
+                    rows.append(f"{band},{vc:.5f},{TEMP:g},{delay:.6f}")
+            with open(out, "w") as handle:
+                handle.write("\n".join(rows) + "\n")
+            return Done()
+        return searches.pop(0)
+
+    monkeypatch.setattr(loop_bench, "tool", tool)
+    return calls
+
+
+def answer(band, code, cal_fail=0):
+    return Done(f"band = {band}\ncode = {code}\ncal_fail = {cal_fail}\n")
+
+
+def test_near_codes_serve_the_search(tmp_path, monkeypatch):
+    # 300, 239, 180 and 123 ps with 5 % of the period added, from code 26 up
+    calls = fake_tools(monkeypatch, [answer(0, 26)])
+    band, cal_fail, code, error, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    assert (band, cal_fail, code) == (0, False, 28)
+    assert error == pytest.approx(2.2e-9 * math.exp(-2 * VDD / 64) - 0.95 * PERIOD, rel=1e-4)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 1
+    assert "--code=23" in tables_run[0] and "--code=29" in tables_run[0]
+
+
+def test_start_past_the_near_codes_takes_the_full_table(tmp_path, monkeypatch):
+    # 473 ps late at code 26 on a 1.8 ns period: the start lies at code 31, past the near codes
+    period = 1.818e-9
+    calls = fake_tools(monkeypatch, [answer(0, 26), answer(0, 26)])
+    band, _, code, error, _ = loop_bench.band_search(tmp_path, 550e6, VDD, TEMP, period)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 2
+    assert not any(arg.startswith("--code=") for arg in tables_run[1])
+    assert (band, code) == (0, 31)
+    assert error == pytest.approx(2.2e-9 * math.exp(-5 * VDD / 64) - 0.95 * period, rel=2e-3)
+
+
+def test_reread_code_takes_the_full_table(tmp_path, monkeypatch):
+    calls = fake_tools(monkeypatch, [answer(0, 38), answer(0, 38)])
+    band, cal_fail, code, _, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert len(tables_run) == 2
+    assert not any(arg.startswith("--code=") for arg in tables_run[1])
+    assert (band, cal_fail) == (0, False)
+    assert code < 38
+
+
+def test_failed_search_still_gives_a_start(tmp_path, monkeypatch):
+    fake_tools(monkeypatch, [answer(3, 26, cal_fail=1), answer(3, 26, cal_fail=1)])
+    band, cal_fail, code, _, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    assert (band, cal_fail) == (3, True)
+    assert 0 <= code < 64
+
+
+def test_upper_bands_measured_when_reached(tmp_path, monkeypatch):
+    missing = Done(stderr="band 5 has no line table", returncode=1)
+    calls = fake_tools(monkeypatch, [missing, answer(5, 26), missing, answer(5, 26)])
+    band, _, _, _, _ = loop_bench.band_search(tmp_path, 250e6, VDD, TEMP, 2 * PERIOD)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert band == 5
+    assert [arg for arg in tables_run[1] if arg.startswith("--band=")] == [f"--band={b}" for b in range(4, 8)]
+
+
+@pytest.mark.parametrize("reply", [Done("band = 1\ncode = 26\n"), Done("", "model.search: error: no table", 1)])
+def test_garbled_search_fails(tmp_path, monkeypatch, reply):
+    fake_tools(monkeypatch, [reply])
+    with pytest.raises(SystemExit):
+        loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)

@@ -14,8 +14,8 @@ from model.spice import ROOT, Bench, SpiceError
 FREF = 500e6
 STEP_PS = 50.0
 RELEASE_CYCLE = 8
-STEP_CYCLE = 45
-STOP_CYCLE = 90
+STEP_CYCLE = 36
+STOP_CYCLE = 66
 SWING = 0.1
 COMMON_MODE = 0.9
 EDGE = 80e-12

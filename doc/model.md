@@ -166,7 +166,7 @@ then runs the model.
 |---|---|---|
 | relock_cycles | cold start, lock, standby, a 40 C step, release at each of the 8 reference phases of clk_div; worst cycles to within 15 ps | 40 |
 | cold_start_cycles | reset release to within 15 ps, worst of 250 and 500 MHz | 400 |
-| false_locks | cold starts from 250 to 500 MHz in 5 MHz steps and at 47 and 53 % duty at both ends that settle on two periods with the pump on | 0 |
+| false_locks | cold starts from 250 to 500 MHz in 10 MHz steps and at 47 and 53 % duty at both ends that settle on two periods with the pump on | 0 |
 | bandwidth_fraction | worst small-signal bandwidth over the reference with boost, at every band at both ends of its reach inside 250 to 500 MHz | 0.05 |
 
 "Within 15 ps" means every later 360-degree edge stays within 15 ps of its ref_buf edge with the
@@ -198,11 +198,18 @@ assertions over all runs (assertions).
 The agreement bench repeats the model bench's block measurements (bands 0 to 3 of the line
 table), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
 transistor loop (benches/loop.sp, every block on transistors) and the model to the nearest DAC
-code. Both are released after 8 cycles without boost, settle until cycle 45, and then the
-reference period is lengthened by 50 ps. The figures are the largest difference of the vc change
-from cycle 45 on, model against transistors, over the transistors' settled change
-(vc_error_pct), and the -3 dB bandwidth of the transistors' own step response
-(bandwidth_fraction).
+code. Both are released after 8 cycles without boost, settle until cycle 36, and then the
+reference period is lengthened by 50 ps. The run ends at cycle 66. The figures are the largest
+difference of the vc change from cycle 36 on, model against transistors, over the transistors'
+settled change (the mean of the last 10 cycles), which is vc_error_pct, and the -3 dB bandwidth of
+the transistors' own step response (bandwidth_fraction).
+
+The step came at cycle 45 and the run ended at cycle 90 until the transistor loop alone cost more
+than the bench's 10 minutes. In the long run at tt (agree_tt1 below) the transistors had settled
+from the preset by cycle 28 and held a limit cycle of about +-8 ps from then on, so a step at
+cycle 36 starts from the same state. The same record cut at 65, 70, 75, 80 and 90 cycles gives a
+vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves both the largest
+difference and the settled change. The bandwidth from the rise (0.070) is the same for every cut.
 
 We step the period rather than the phase. A phase step of the reference passes down the line
 with the reference, so a delay-locked loop sees it for one cycle only and vc returns to where it

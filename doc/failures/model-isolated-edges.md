@@ -9,3 +9,8 @@ The model therefore puts the lock vc at the top of the reference range lower tha
 loop does, where the line's gain is higher. This is still open: a table taken on a running line
 would need a continuous clock at each point and about 25 ns to settle, over ten times the CPU of
 the isolated edges. The agreement bench measures what the difference costs.
+
+On the repaired line the agreement bench at tt (agree_tt2, commit 97d66cc) preset both loops to
+code 29 in band 1. Before the step the transistors sat at 0.850 V and the model at 0.805 V, 44 mV
+apart, and the transistors' settled change after the 50 ps step was -17.3 mV against the model's
+-14.2 mV. vc_error_pct came to 48.8 % (54.1 % in the 90-cycle run agree_tt1 at commit 3411c3b).

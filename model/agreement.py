@@ -132,6 +132,23 @@ def compare(model_cycles, model_change, transistor_cycles_, transistor_change):
     return float(np.max(np.abs(model - transistor)) / abs(settled) * 100.0), settled
 
 
+def step_figures(transistors, model):
+    """bandwidth_fraction from the transistors' (cycles, errors in ps) record, with the model's own
+    logged beside it. A step response that cannot be read (a limit cycle that swamps the step, say)
+    is logged and its figure left out, so that its row fails as not measured."""
+    figures = []
+    for name, (cycles, errors) in (("transistors", transistors), ("model", model)):
+        try:
+            fraction = model_bench.step_fraction(cycles, errors, STEP_CYCLE, STEP_PS)
+        except metrics.MetricError as error:
+            log(f"bandwidth from the step, {name}: not read: {error}")
+            continue
+        log(f"bandwidth from the step, {name}: {fraction:.4f} of the reference")
+        if name == "transistors":
+            figures.append(("bandwidth_fraction", fraction))
+    return figures
+
+
 def main_agreement():
     try:
         bench = Bench()
@@ -174,11 +191,8 @@ def main_agreement():
             log(f"cycle {cycle}: transistors {transistor_change[transistor_after == cycle][0] * 1e3:+.2f} mV, "
                 f"model {mine[0] * 1e3 if len(mine) else math.nan:+.2f} mV")
 
-        fraction = model_bench.step_fraction(cycles, errors, STEP_CYCLE, STEP_PS)
-        model_fraction = model_bench.step_fraction(model.cycle, model.error_ps, STEP_CYCLE, STEP_PS)
-        log(f"bandwidth from the step: transistors {fraction:.4f}, model {model_fraction:.4f} of the reference")
-        model_bench.print_figures([("vc_error_pct", error_pct), ("bandwidth_fraction", fraction),
-                                   ("cpu_minutes", model_bench.cpu_minutes())])
+        figures = [("vc_error_pct", error_pct)] + step_figures((cycles, errors), (model.cycle, model.error_ps))
+        model_bench.print_figures(figures + [("cpu_minutes", model_bench.cpu_minutes())])
     except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:
         print(f"agreement: error: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import square_points, write_wrdata_file
 from meas.edges import MeasError
-from model import agreement
+from model import agreement, metrics
 
 PERIOD = 1.0 / agreement.FREF
 VDD = 1.8
@@ -87,3 +87,31 @@ def test_compare_refuses_no_settled_change():
         agreement.compare(cycles, np.zeros(50), cycles, np.zeros(50))
     with pytest.raises(MeasError, match="common"):
         agreement.compare(cycles[:5], np.zeros(5), cycles[:5], np.ones(5))
+
+
+# bandwidth from the step records
+
+def first_order_record(ratio, swing=0.0):
+    """Errors (ps) of a first-order loop that takes the 50 ps period step at STEP_CYCLE + 1 and
+    falls by ratio each cycle, on top of a limit cycle of swing ps and eleven cycles."""
+    cycles = np.arange(1, agreement.STOP_CYCLE + 1)
+    errors = np.where(cycles > agreement.STEP_CYCLE,
+                      -agreement.STEP_PS * ratio ** (cycles - agreement.STEP_CYCLE - 1), 0.0)
+    return cycles, errors + swing * np.sin(2 * np.pi * cycles / 11.0)
+
+
+def test_step_figures_read_the_transistors_rise():
+    fast, slow = first_order_record(0.5), first_order_record(0.8)
+    figures = dict(agreement.step_figures(fast, slow))
+    assert figures["bandwidth_fraction"] == pytest.approx(metrics.bandwidth_fraction(0.5), rel=0.05)
+    figures = dict(agreement.step_figures(slow, fast))
+    assert figures["bandwidth_fraction"] == pytest.approx(metrics.bandwidth_fraction(0.8), rel=0.05)
+
+
+def test_step_swamped_by_a_limit_cycle_gives_no_figure():
+    assert agreement.step_figures(first_order_record(0.5, swing=60.0), first_order_record(0.5)) == []
+
+
+def test_unreadable_model_step_leaves_the_transistor_figure():
+    figures = agreement.step_figures(first_order_record(0.5), first_order_record(0.5, swing=60.0))
+    assert [name for name, _ in figures] == ["bandwidth_fraction"]

@@ -98,12 +98,15 @@ them vddl sits 35 mV higher. The first and last counted stages are taken as meas
 inner ones are scaled to fourteen. The levels are 0.4, 0.5, 0.6, 0.82, 0.9, 1.0, 1.15 and 1.4 V
 and the DAC levels of codes 26, 38, 44 and 50 at the corner's supply.
 
-A bench that needs only a few points can ask for them. `--code` measures the levels of the given
-DAC codes (code times vdd/64) in place of the levels above, on every band asked for with `--band`
-or on all eight. `--point` adds one band at one code, and given alone it measures only its points.
-For example, `--point 0:38 --point 0:44 --point 7:24 --code 26 --band 3` measures band 0 at codes
-38 and 44, band 7 at code 24 and band 3 at code 26. Every point costs about 1.5 s of CPU at tt, and
-each ngspice run about 12 s more to read the kit models and expand the cells, so one call with
+A bench that needs only a few points can ask for them. `--code` measures the levels of the given DAC
+codes (code times vdd/64) in place of the levels above, on every band asked for with `--band` or on
+all eight. `--point` adds one band at one code, and given alone it measures only its points. For
+example, `--point 0:38 --point 0:44 --point 7:24 --code 26 --band 3` measures band 0 at codes 38 and
+44, band 7 at code 24 and band 3 at code 26. model.search and the model read a table only when every
+band has the same three or more levels, so a table for them is asked with `--band` and `--code`
+alone (for example codes 20, 22, 24, 26, 38, 44 and 50 on the bands the search reaches), and
+`--point` serves a bench that reads the delays itself. Every point costs about 1.5 s of CPU at tt,
+and each ngspice run about 12 s more to expand its subcircuits and device models, so one call with
 all its points is much cheaper than several.
 
 Each band starts at its slowest level, and its first point stops at 15 ns a sixteen-stage line
@@ -226,88 +229,111 @@ the rise is over before the limit cycle starts.
 
 ## Fault
 
-tests/faults/model_pump_down_leg.patch draws the pump's down source XMn1 at a quarter of its width
-(w=4 in place of w=16), a slip that the model bench's pump and detector decks carry into the model.
-The [[fault]] entry in signoff/dll.toml expects it to fail the cold_start row. Planted in a copy of
-commit 76bb3e5 and run with `signoff sim signoff/dll.toml model --corner tt`, every one of the 55
-cold starts failed to lock (cold_start_cycles 801 against 280 without it; at 500 MHz the error
-settled at -247 ps), and relock_cycles went to 301. The fault check itself can catch it only once
-cold_start passes at ss and ff as well, since signoff judges the row over all three corners.
+tests/faults/model_pump_down_leg.patch draws the pump's 1x down source XMn1 at a quarter of its
+width (w=4 in place of w=16), a slip that the model bench's pump and detector decks carry into the
+model. The patch is one hunk on that device line, so it is easy to remake when the pump changes.
+The [[fault]] entry in signoff/dll.toml expects it to fail the cold_start row. signoff holds a row
+to one item over all its corners (cold_start/schematic until there is a layout), and a fault must
+turn a passing item into a failing one, so a fault on a row that fails clean at any corner can
+never be caught. On the repaired line cold_start passes at tt, ss and ff (268, 257 and 322
+cycles), and so does false_locks. The fault is aimed at cold_start, because a weak down leg makes
+cold starts settle far from zero error but gives no reason for a loop on two periods.
+
+Planted in a copy of commit 0dd81c2 and run with `signoff sim signoff/dll.toml model --corner tt
+-j 1` (run fault_tt, the copy's model bench on one worker), every one of the 30 cold starts failed
+to lock and cold_start_cycles went to 801 against 268 clean, relock_cycles to 301, and the
+unboosted step bandwidth fell to 0.015. The patched run at ss and ff was not made. The patched
+run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at all three corners.
 
 ## Results
 
-Source: model, with every parameter from the schematic at that corner. The tt and ff figures come
-from `signoff sim signoff/dll.toml model` at commit 62ff12a, with the dll_ctrl that re-reads band 7
-downward; the ss figures and the committed tables in tests/cases/model/ come from `make
-model-tables` at commit fc7234d, before that change to dll_ctrl. The measured parameters are the
-same in both.
+Source: model, with every parameter from the schematic at that corner. The figures come from
+`signoff sim signoff/dll.toml model --corner C -j 1` on the repaired line: model_tt1 at commit
+3411c3b (with cold starts every 5 MHz), model_ss1 and model_ff1 at commit 97d66cc (every 10 MHz).
+The tables in tests/cases/model/ are the dll_tables.svh of these three runs, and their first line
+names the run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| relock_cycles | 40 | 85 | 301 (no band at 500 MHz) | 301 (limit cycle at 257 MHz) |
-| cold_start_cycles | 400 | 264 | 801 (no band at 500 MHz) | 801 (limit cycle at 250 MHz) |
+| relock_cycles | 40 | 68 | 70 | 52 |
+| cold_start_cycles | 400 | 268 | 257 | 322 |
 | false_locks | 0 | 0 | 0 | 0 |
-| bandwidth_fraction, boosted | 0.05 | 0.115 | 0.083 | 0.174 |
-| step_bandwidth_fraction, no boost | | 0.096 | 0.078 | 0.125 |
-| unlocked_starts, of 55 | | 0 | 15 | 22 |
-| assertions | | 0 | 0 | 4 |
+| bandwidth_fraction, boosted | 0.05 | 0.260 | 0.209 | 0.342 |
+| step_bandwidth_fraction, no boost | | 0.113 | 0.132 | 0.133 |
+| unlocked_starts | | 0 of 55 | 0 of 30 | 0 of 30 |
+| assertions | | 0 | 0 | 2 |
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| LOOP_CAP_FF | 2177 | 2428 | 1936 |
-| BIAS_TAU1_PS, BIAS_TAU2_PS | 4600, 2900 | 5400, 5300 | 3800, 1400 |
+| LOOP_CAP_FF | 2236 | 2482 | 2003 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | 2100, 1400 | 2500, 2400 | 1300, 1200 |
 | SAMPLER_OFFSET_PS | +1.5 | -0.5 | +3.0 |
-| PULSE_T0_PS | 198 | 273 | 142 |
+| PULSE_T0_PS | 173 | 226 | 129 |
+| PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 2.35, 1.79 | 2.97, 2.67 | 2.35, 1.61 |
+| RAMP_HIGH_UA | 156 | 119 | 213 |
 
-The agreement bench at tt (run agree_tt3 at commit 4abf741) gives these, with the transistor
-figures from the whole transistor loop (schematic) and the model's from the same measurements:
+Every cold start now finds its band and locks at every corner, where the old line left 15 of 55
+unlocked at ss and 22 at ff. The relock row misses because the boosted loop rings through the bias
+lags after a wait of about ten cycles (doc/failures/model-relock-ringing.md), and the bandwidth row
+misses because the merged pump makes the loop about five times faster than the row allows
+(doc/failures/model-boosted-bandwidth.md). The two assertions at ff come from boosted runs held at
+bands 0 and 1 at the bottom of the vc range, where the pump drives vc below the table at once;
+those runs only measure the error held in lock.
 
-| figure | limit | tt |
-|---|---|---|
-| vc_error_pct | 20 | 37.4 |
-| bandwidth_fraction, transistors | 0.05 | 0.047 |
-| bandwidth of the model's own step response | | 0.035 |
-| vc before the step: transistors, model | | 0.859 V, 0.8185 V |
-| settled vc change: transistors, model | | -17.6 mV, -14.8 mV |
+The agreement bench gives these, with the transistor figures from the whole transistor loop
+(schematic) and the model's from the same measurements:
 
-Both loops ring after the step, the transistors to -24.6 mV at cycle 58 and the model to -21.8 mV
-at cycle 57, and the largest difference comes from the transistors' limit cycle of about +-13 ps,
-which the model has only in part, and from their 16 % larger settled change. The transistors lock
-41 mV higher than the model, where the line is flatter, because the running line is slower than
-the isolated edges of the table (doc/failures/model-isolated-edges.md). The ss and ff corners of
-the agreement bench have not been run.
+Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, agree_tt2 at commit 97d66cc, agree_ss1
+at 97d66cc with the new tables, agree_ff2 at e96d7de. All step at cycle 36 and end at cycle 66.
 
-At ss every cold start from 440 to 500 MHz fails calibration: band 0 at code 26 is already 1.5
-periods of 500 MHz at 125 C, past the 4/3 that the search can read, and at code 50 it is still
-longer than 2 ns. At ff every cold start from 250 to 355 MHz finds its band (band 7 from a re-read
-at codes 24 to 20 at the low end) but holds a limit cycle larger than 15 ps, about -18 to +7 ps at
-300 MHz, so it never stays within 15 ps. At tt every cold start locks. The relock at tt takes 85 cycles at worst
-because the boosted loop rings through the bias lags (at 264 MHz with -40 C: 439 ps at the
-release, -179, +92, -60, +45 and -27 ps at the following extremes, then a limit cycle of +-12 ps).
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| vc_error_pct | 20 | 48.8 | 87.1 | FF_ERR |
+| bandwidth_fraction, transistors | 0.05 | 0.070 | 0.070 | FF_BW |
+| bandwidth of the model's own step response | | 0.084 | 0.073 | FF_MBW |
+| band, preset code | | 1, 29 | 0, 31 | 2, 26 |
+| vc before the step: transistors, model | | 0.850 V, 0.805 V | 0.913 V, 0.823 V | FF_VC |
+| settled vc change: transistors, model | | -17.3 mV, -14.2 mV | -31.8 mV, -21.5 mV | FF_SETTLED |
 
-The four assertions at ff come from boosted runs held at band 0 to 3 at the bottom of the vc
-range, where the pump drives vc below the table at once; these runs only measure the error held
-in lock.
+At tt the transistors lock 44 mV higher than the model, where the line is flatter, because the
+running line is slower than the isolated edges of the table (doc/failures/model-isolated-edges.md),
+and their settled change is 22 % larger than the model's. The transistors also hold a limit cycle
+of about +-8 ps at tt that the model does not have. The largest difference comes from both.
+
+The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt -j 1`,
+commit 5ac6264) ran 77 cases with 6 failed checks in 5 cases, all band 0
+re-reads above the specified reference range (doc/failures/model-tables-band0-reread.md), and
+reset_unknowns 0. It took 2.0 CPU minutes.
 
 ## CPU
 
 CPU time of each run, from `/usr/bin/time` around `signoff sim` (all of the bench's ngspice,
-Icarus and Python). Every run shared the eight cores with six to eight other simulations, and the
-same line table took 149 s at tt on a quieter machine early on against 184 s in a model bench run
-at tt, so these are upper figures.
+Icarus and Python), which agrees with the cpu_minutes figure that the benches print. Every run
+shared the eight cores with four to six other simulations.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| model bench (62ff12a at tt and ff, fc7234d at ss) | 9.6 min | 8.2 min | 14.3 min |
-| agreement bench | 16.4 min, 11 of them the transistor loop | not run | not run |
-| short line against the whole line (make model-line-check) | 2.5 min | 2.4 min | 5.7 min |
-| model.line_table alone, 8 bands, 11 levels | 2.5 min | 2.5 min | |
-| model.search, one reference | under 1 s | | |
+| model bench | 7.7 min | 6.6 min | 9.0 min |
+| agreement bench | AGREE_CPU |
+| logic bench | 2.0 min | | |
+| model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 
-In the ff run at fc7234d the line table at the corner temperature took 545 s of 15.1 min: the
-circuit needs about eight Newton iterations a time point at -40 C against four at tt, and every
-operating point needs gmin stepping. The rest at ff was the pump deck (48 s), detector deck
-(95 s), DAC deck (40 s), bias deck (90 s), line table at 0 C for the relock band (38 s) and the
-model runs (about 60 s). The model bench is over its 10 minutes at ff. Gear integration
-(maxord 2) in the line table needs 39 % fewer iterations in a trial at ff, for a delay 0.3 %
-longer than with the trapezoidal rule; we have not adopted it.
+The model bench runs two decks at a time. Its parts at tt, in wall seconds of each deck, were the
+line table at the corner (148 s), pump (35 s), detector (71 s), DAC (17 s), bias (34 s), the line
+table at the two other temperatures for the relock bands (87 s) and the model's runs (34 s on two
+workers). At ff the line table took 240 s (545 s on the old line), the detector 86 s and the other
+temperature 54 s. The bench is over its 6 minutes at tt and ff. Two cuts that would change the
+figures were measured but not taken. Dropping the table levels 0.82 and 1.15 V saves 18 % of the
+line table, and the model's curve then moves by 0.3 % at most but its slope by up to 7 % near the
+top of band 0 (from the tt table). A detector deck with a 20 ps step in place of 10 ps halves its
+CPU but moves the pulse gains by a third (doc/failures/model-detector-step.md).
+
+The agreement bench spends about 3 minutes on its block decks and the rest on the transistor loop.
+The loop ran 90 cycles until this round and now runs 66 (step at cycle 36), which cut the bench at
+tt from 13.6 to 10.9 CPU minutes (runs agree_tt1 and agree_tt2).
+
+The line table's own cost is set by the transient of each point (about 1.5 s at tt) and by reading
+and expanding the deck (about 12 s a run). Looser tolerances were tried on bands 0 and 7 at tt and
+each moved the delays by more than the short line's own error allows: reltol 6e-3 saved 8 % for up
+to 2.0 %, trtol 3 saved 23 % for up to 3.6 %, bypass saved 8 % for 0.8 %, Gear (maxord 2) was 28 %
+slower at tt, and leaving out noopiter was 16 % slower.

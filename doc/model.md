@@ -239,7 +239,7 @@ never be caught. On the repaired line cold_start passes at tt, ss and ff (268, 2
 cycles), and so does false_locks. The fault is aimed at cold_start, because a weak down leg makes
 cold starts settle far from zero error but gives no reason for a loop on two periods.
 
-Planted in a copy of commit 0dd81c2 and run with `signoff sim signoff/dll.toml model --corner tt
+Planted in a copy of commit 42b6a08 and run with `signoff sim signoff/dll.toml model --corner tt
 -j 1` (run fault_tt, the copy's model bench on one worker), every one of the 30 cold starts failed
 to lock and cold_start_cycles went to 801 against 268 clean, relock_cycles to 301, and the
 unboosted step bandwidth fell to 0.015. The patched run at ss and ff was not made. The patched

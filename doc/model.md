@@ -284,21 +284,29 @@ The agreement bench gives these, with the transistor figures from the whole tran
 (schematic) and the model's from the same measurements:
 
 Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, agree_tt2 at commit 97d66cc, agree_ss1
-at 97d66cc with the new tables, agree_ff2 at e96d7de. All step at cycle 36 and end at cycle 66.
+at 97d66cc with the new tables, agree_ff2 at 888aa83. All step at cycle 36 and end at cycle 66.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | 48.8 | 87.1 | FF_ERR |
-| bandwidth_fraction, transistors | 0.05 | 0.070 | 0.070 | FF_BW |
-| bandwidth of the model's own step response | | 0.084 | 0.073 | FF_MBW |
+| vc_error_pct | 20 | 48.8 | 87.1 | 478.6 |
+| bandwidth_fraction, transistors | 0.05 | 0.070 | 0.070 | not read |
+| bandwidth of the model's own step response | | 0.084 | 0.073 | 0.130 |
 | band, preset code | | 1, 29 | 0, 31 | 2, 26 |
-| vc before the step: transistors, model | | 0.850 V, 0.805 V | 0.913 V, 0.823 V | FF_VC |
-| settled vc change: transistors, model | | -17.3 mV, -14.2 mV | -31.8 mV, -21.5 mV | FF_SETTLED |
+| vc before the step: transistors, model | | 0.850 V, 0.805 V | 0.913 V, 0.823 V | 0.805 V, 0.775 V |
+| settled vc change: transistors, model | | -17.3 mV, -14.2 mV | -31.8 mV, -21.5 mV | -3.4 mV, -10.6 mV |
 
 At tt the transistors lock 44 mV higher than the model, where the line is flatter, because the
 running line is slower than the isolated edges of the table (doc/failures/model-isolated-edges.md),
 and their settled change is 22 % larger than the model's. The transistors also hold a limit cycle
-of about +-8 ps at tt that the model does not have. The largest difference comes from both.
+of about +-8 ps at tt that the model does not have. The largest difference comes from both. At ss
+the gap in vc is 90 mV and the settled change 48 % larger, which gives 87 %.
+
+At ff the transistor loop never settles. From cycle 16 on it swings between about -47 and +25 ps
+with a period of about 11 cycles, before the step and after it, so the step moves its first edge
+by only a tenth of the 50 ps, its mean change over the last ten cycles is 3.4 mV, and the rise
+cannot be read. The bench then prints vc_error_pct (478.6 %, over that small settled change) and
+leaves bandwidth_fraction out with the reason on its log, so the row fails as not measured
+(doc/failures/model-agreement-transistor-loop.md).
 
 The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt -j 1`,
 commit 5ac6264) ran 77 cases with 6 failed checks in 5 cases, all band 0
@@ -314,7 +322,7 @@ shared the eight cores with four to six other simulations.
 | run | tt | ss | ff |
 |---|---|---|---|
 | model bench | 7.7 min | 6.6 min | 9.0 min |
-| agreement bench | AGREE_CPU |
+| agreement bench | 10.9 min | 7.7 min | 12.1 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 

@@ -301,7 +301,7 @@ and their settled change is 22 % larger than the model's. The transistors also h
 of about +-8 ps at tt that the model does not have. The largest difference comes from both. At ss
 the gap in vc is 90 mV and the settled change 48 % larger, which gives 87 %.
 
-At ff the transistor loop never settles. From cycle 16 on it swings between about -47 and +25 ps
+At ff the transistor loop never settles. From cycle 25 on it swings between about -47 and +25 ps
 with a period of about 11 cycles, before the step and after it, so the step moves its first edge
 by only a tenth of the 50 ps, its mean change over the last ten cycles is 3.4 mV, and the rise
 cannot be read. The bench then prints vc_error_pct (478.6 %, over that small settled change) and

@@ -10,7 +10,7 @@ the unboosted loop is too fast for the row with today's pump current
 
 At ff (agree_ff1 at commit 97d66cc and agree_ff2 at 888aa83, the same figures) the transistor loop
 in band 2 holds a limit cycle of about -47 to +25 ps with a period of about 11 cycles from cycle
-16 to the end of the run, and the 50 ps step is lost in it. The first run stopped with an error
+25 to the end of the run, and the 50 ps step is lost in it. The first run stopped with an error
 when the rise could not be read, which took vc_error_pct down with it. The bench now prints
 vc_error_pct and leaves bandwidth_fraction out with the reason on its log, so the row fails as not
 measured instead of crashing the bench.

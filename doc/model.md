@@ -248,10 +248,10 @@ run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at a
 ## Results
 
 Source: model, with every parameter from the schematic at that corner. The figures come from
-`signoff sim signoff/dll.toml model --corner C -j 1` on the repaired line: model_tt1 at commit
-3411c3b (with cold starts every 5 MHz), model_ss1 and model_ff1 at commit 97d66cc (every 10 MHz).
-The tables in tests/cases/model/ are the dll_tables.svh of these three runs, and their first line
-names the run.
+`signoff sim signoff/dll.toml model --corner C -j 1` on the repaired line: model_tt2 at commit
+e03b88b, model_ss1 and model_ff1 at commit 97d66cc. An earlier tt run with cold starts every 5 MHz
+(model_tt1, commit 3411c3b) gave the same figures over 55 cold starts. The tables in
+tests/cases/model/ are the dll_tables.svh of these three runs, and their first line names the run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -260,7 +260,7 @@ names the run.
 | false_locks | 0 | 0 | 0 | 0 |
 | bandwidth_fraction, boosted | 0.05 | 0.260 | 0.209 | 0.342 |
 | step_bandwidth_fraction, no boost | | 0.113 | 0.132 | 0.133 |
-| unlocked_starts | | 0 of 55 | 0 of 30 | 0 of 30 |
+| unlocked_starts | | 0 of 30 | 0 of 30 | 0 of 30 |
 | assertions | | 0 | 0 | 2 |
 
 | parameter | tt | ss | ff |
@@ -321,12 +321,12 @@ shared the eight cores with four to six other simulations.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| model bench | 7.7 min | 6.6 min | 9.0 min |
+| model bench | 7.6 min | 6.6 min | 9.0 min |
 | agreement bench | 10.9 min | 7.7 min | 12.1 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 
-The model bench runs two decks at a time. Its parts at tt, in wall seconds of each deck, were the
+The model bench runs two decks at a time. Its parts at tt (model_tt1), in wall seconds of each deck, were the
 line table at the corner (148 s), pump (35 s), detector (71 s), DAC (17 s), bias (34 s), the line
 table at the two other temperatures for the relock bands (87 s) and the model's runs (34 s on two
 workers). At ff the line table took 240 s (545 s on the old line), the detector 86 s and the other

@@ -326,11 +326,11 @@ shared the eight cores with four to six other simulations.
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 
-The model bench runs two decks at a time. Its parts at tt (model_tt1), in wall seconds of each deck, were the
-line table at the corner (148 s), pump (35 s), detector (71 s), DAC (17 s), bias (34 s), the line
-table at the two other temperatures for the relock bands (87 s) and the model's runs (34 s on two
-workers). At ff the line table took 240 s (545 s on the old line), the detector 86 s and the other
-temperature 54 s. The bench is over its 6 minutes at tt and ff. Two cuts that would change the
+The model bench runs two decks at a time. Its parts at tt (model_tt1), in wall seconds of each deck,
+were the line table at the corner (148 s), pump (35 s), detector (71 s), DAC (17 s), bias (34 s),
+the line table at the two other temperatures for the relock bands (87 s) and the model's runs (34 s
+on two workers). At ff the line table took 240 s (545 s on the old line), the detector 86 s and the
+other temperature 54 s. The bench is over its 6 minutes at tt and ff. Two cuts that would change the
 figures were measured but not taken. Dropping the table levels 0.82 and 1.15 V saves 18 % of the
 line table, and the model's curve then moves by 0.3 % at most but its slope by up to 7 % near the
 top of band 0 (from the tt table). A detector deck with a 20 ps step in place of 10 ps halves its

@@ -90,13 +90,13 @@ the architecture gives ref_monitor.
 
 `python3 -m model.line_table --out FILE [--temp C ...] [--band N ...] [--code C ...] [--point
 BAND:CODE ...]` runs from a command bench and writes band, vc_v, temp_c and delay_ns. Each point is
-one rising edge from the operating point with vc held, so the bias is settled. The line is the input cell, four counted cells and the
-dummy, wired as in delay_line with every tap loaded by a phase buffer, 20 fF and a clkbuf_4 on its
-output and the clkbuf_2 tap buffer. The other eleven cells of the line are held still on vddl,
-because each cell fed from vddl draws about 14 uA through its common-mode resistors and without
-them vddl sits 35 mV higher. The first and last counted stages are taken as measured and the two
-inner ones are scaled to fourteen. The levels are 0.4, 0.5, 0.6, 0.82, 0.9, 1.0, 1.15 and 1.4 V
-and the DAC levels of codes 26, 38, 44 and 50 at the corner's supply.
+one rising edge from the operating point with vc held, so the bias is settled. The line is the input
+cell, four counted cells and the dummy, wired as in delay_line with every tap loaded by a phase
+buffer, 20 fF and a clkbuf_4 on its output and the clkbuf_2 tap buffer. The other eleven cells of
+the line are held still on vddl, because each cell fed from vddl draws about 14 uA through its
+common-mode resistors and without them vddl sits 35 mV higher. The first and last counted stages are
+taken as measured and the two inner ones are scaled to fourteen. The levels are 0.4, 0.5, 0.6, 0.82,
+0.9, 1.0, 1.15 and 1.4 V and the DAC levels of codes 26, 38, 44 and 50 at the corner's supply.
 
 A bench that needs only a few points can ask for them. `--code` measures the levels of the given DAC
 codes (code times vdd/64) in place of the levels above, on every band asked for with `--band` or on
@@ -283,8 +283,9 @@ those runs only measure the error held in lock.
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, agree_tt2 at commit 97d66cc, agree_ss1
-at 97d66cc with the new tables, agree_ff2 at 888aa83. All step at cycle 36 and end at cycle 66.
+Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, agree_tt2 at commit 97d66cc,
+agree_ss1 at 97d66cc with the new tables, agree_ff2 at 888aa83. All step at cycle 36 and end at
+cycle 66.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

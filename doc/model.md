@@ -126,18 +126,19 @@ defaults to $SIGNOFF_VDD.
 
 `make model-line-check` times the same edges on the short line and on the whole delay_line, with
 the same sources and loads, in bands 0, 3 and 7 at 0.4 V, the level of code 26, 0.9 V and 1.4 V
-(benches/model_line_check.toml, python3 -m model.line_check). Source: schematic, at commit 97c5c87.
+(benches/model_line_check.toml, python3 -m model.line_check). Source: schematic, the repaired line,
+`signoff sim benches/model_line_check.toml line_check --corner C -j 1` at commit d36d886.
 
 | corner | largest error of the short line | its point | CPU |
 |---|---|---|---|
-| tt | 1.94 % | band 7 at 1.4 V | 2.5 min |
-| ss | 1.04 % | band 7 at 0.4 V | 2.4 min |
-| ff | 2.19 % | band 3 at 0.9 V | 5.7 min |
+| tt | +3.38 % | band 7 at 1.4 V | 2.6 min |
+| ss | +2.49 % | band 7 at 0.4 V | 2.4 min |
+| ff | +2.93 % | band 7 at 0.4 V | 2.9 min |
 
-The short line runs a little slow in the middle of the range and a little fast at its ends,
-because the two legs of the differential edge drift apart along the whole line and the short line
-only sees their first stages. Against the line bench's own figures at tt (README), band 0 at 1.4 V
-is 1.462 ns here against 1.46 ns, and band 7 at 0.4 V 9.21 ns against 9.29 ns.
+On the line before its repair the same check gave 1.94, 1.04 and 2.19 % (commit 97c5c87). The short
+line now runs slow by up to 3.4 %, and by more than 1 % at 7 of the 12 points at tt, so the model's
+delays are a few percent long and its lock points a little high. Against the line bench's own
+figures at tt (README), band 0 at 1.4 V is 1.087 ns on the whole line here against 1.095 ns.
 
 Note that both the line table and the line bench time isolated edges. A scratch run of the whole
 line at tt, band 0 and vc 0.9 V with a continuous clock at 562 MHz gave 1.881 ns against 1.782 ns

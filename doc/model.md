@@ -38,9 +38,10 @@ model takes them straight in the mean pulse current between the two and holds th
 decision currents I_late and I_early are the pump's steady extra current of the sampler's sign
 (about 1 % of the pump current) plus its leakage, so the loop settles where the sampler turns.
 
-The lags matter. The cells' tail bias follows vc through the line bias mirrors in about 4.6 and
-2.9 ns at tt, two to four reference cycles, and with that delay the boosted loop rings before it
-settles, as the transistor loop does (doc/failures/model-bias-lag.md).
+The lags matter. The cells' tail bias follows vc through the line bias mirrors in about 2.1 and
+1.4 ns at tt on the repaired line (4.6 and 2.9 ns before its repair), half a cycle to a cycle at
+250 to 500 MHz, and with that delay the boosted loop rings before it settles, as the transistor
+loop does (doc/failures/model-bias-lag.md).
 
 Reading D at the middle of the flight matters too. The pump moves vc within a few hundred ps of a
 ref_buf edge, while the edge launched at that reference edge is still near the start of the line,
@@ -141,10 +142,10 @@ delays are a few percent long and its lock points a little high. Against the lin
 figures at tt (README), band 0 at 1.4 V is 1.087 ns on the whole line here against 1.095 ns.
 
 Note that both the line table and the line bench time isolated edges. A scratch run of the whole
-line at tt, band 0 and vc 0.9 V with a continuous clock at 562 MHz gave 1.881 ns against 1.782 ns
-for an isolated edge, because the switching current pulls vddl down from 1.456 to 1.371 V. The
-model takes the isolated-edge delay, so it locks at a lower vc than the transistors at the high end
-of the reference range. The agreement bench shows what that costs.
+line before its repair at tt, band 0 and vc 0.9 V with a continuous clock at 562 MHz gave 1.881 ns
+against 1.782 ns for an isolated edge, because the switching current pulls vddl down from 1.456 to
+1.371 V. The model takes the isolated-edge delay, so it locks at a lower vc than the transistors at
+the high end of the reference range. The agreement bench shows what that costs.
 
 ## Assertions
 
@@ -187,9 +188,9 @@ gains, and C the loop capacitance, and the line sees the change through the bias
 figure is the first frequency where |beta L / (z - 1 + beta L)| falls below 1/sqrt(2), with
 z = exp(jw) and the lags counted in reference cycles. The sampler's steered current adds a fixed
 correction each cycle on top of that, which is not a bandwidth and is left out. For example, at tt
-in band 4 at 250 MHz (vc 0.698 V) with boost, K = 9.6 ns/V, I = 98 uA and C = 2.18 pF give
-beta = 0.43, and the lags of 1.15 and 0.73 cycles lift the bandwidth from 0.093 to 0.115 of the
-reference.
+in band 5 at 251 MHz (vc 0.779 V) with boost, beta = 0.90 (model_tt1). Without lags such a loop
+would pass everything up to half the reference, and the lags of 0.53 and 0.35 cycles bring its
+bandwidth down to 0.246 of the reference.
 
 The bench prints three more figures: the bandwidth of the model's own response to a 50 ps step of
 the period without boost at the point of highest loop gain (step_bandwidth_fraction, read from

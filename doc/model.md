@@ -210,11 +210,12 @@ settled change (the mean of the last 10 cycles), which is vc_error_pct, and the 
 the transistors' own step response (bandwidth_fraction).
 
 The step came at cycle 45 and the run ended at cycle 90 until the transistor loop alone cost more
-than the bench's 10 minutes. In the long run at tt (agree_tt1 below) the transistors had settled
-from the preset by cycle 28 and held a limit cycle of about +-8 ps from then on, so a step at
-cycle 36 starts from the same state. The same record cut at 65, 70, 75, 80 and 90 cycles gives a
-vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves both the largest
-difference and the settled change. The bandwidth from the rise (0.070) is the same for every cut.
+than the 10 CPU minutes that CI gives the bench. In that long run at tt (agree_tt1, commit 3411c3b)
+the transistors had settled from the preset by cycle 28 and held a limit cycle of about +-8 ps from
+then on, so a step at cycle 36 starts from the same state. The same record cut at 65, 70, 75, 80 and
+90 cycles gives a vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves
+both the largest difference and the settled change. The bandwidth from the rise (0.070) is the same
+for every cut.
 
 We step the period rather than the phase. A phase step of the reference passes down the line
 with the reference, so a delay-locked loop sees it for one cycle only and vc returns to where it
@@ -225,9 +226,12 @@ specification's "phase step".
 The bandwidth of a step response is read from its rise. With s[n] = 1 + (e[n] - e0) / 50 ps the
 normalised output phase after the step (e0 the mean error over the sixteen cycles before it), the
 10 to 90 % rise of s in cycles is that of a first-order loop with ratio r = 9^(-1/rise), and the
-figure is that loop's bandwidth. The transistor loop rings into a limit cycle of about +-13 ps at
-tt after the step, which leaves a transfer function taken over the whole record meaningless, while
-the rise is over before the limit cycle starts.
+figure is that loop's bandwidth. The transistor loop rings into a limit cycle after the step
+(about +-8 ps at tt), which leaves a transfer function taken over the whole record meaningless,
+while the rise is over before the limit cycle starts. When the first edge after the step does not
+carry most of the step, or the response never reaches 90 %, the rise cannot be read, and the bench
+logs why and leaves bandwidth_fraction out, so that its row fails as not measured while
+vc_error_pct still stands.
 
 ## Fault
 

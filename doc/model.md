@@ -228,8 +228,8 @@ normalised output phase after the step (e0 the mean error over the sixteen cycle
 10 to 90 % rise of s in cycles is that of a first-order loop with ratio r = 9^(-1/rise), and the
 figure is that loop's bandwidth. The transistor loop rings into a limit cycle after the step
 (about +-8 ps at tt), which leaves a transfer function taken over the whole record meaningless,
-while the rise is over before the limit cycle starts. When the first edge after the step does not
-carry most of the step, or the response never reaches 90 %, the rise cannot be read, and the bench
+while the rise is over before the limit cycle starts. When the first edge after the step carries less than
+half of the step, or the response never reaches 90 %, the rise cannot be read, and the bench
 logs why and leaves bandwidth_fraction out, so that its row fails as not measured while
 vc_error_pct still stands.
 

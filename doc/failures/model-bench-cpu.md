@@ -12,14 +12,14 @@ What was tried, with its effect:
 | line table points stop 5 % and 0.1 ns past the previous arrival, not 25 % and 0.2 ns | whole table at tt 194 to 178 s, delays unchanged | yes |
 | line table with reltol 6e-3, trtol 3, bypass, Gear or without noopiter (bands 0 and 7 at tt) | 8 to 23 % faster for delay errors of 0.8 to 3.6 %, or slower | no |
 | detector deck with a 20 ps step cap in place of 10 ps | half the CPU, pulse gains a third higher | no |
-| cold starts every 10 MHz in place of 5 MHz | 55 to 30 cold starts, about 20 s at tt, same figures at tt | yes |
+| cold starts every 10 MHz in place of 5 MHz | 55 to 30 cold starts, about 10 s at tt, same figures at tt | yes |
 | agreement step at cycle 36 and end at 66, not 45 and 90 | agreement at tt 13.6 to 10.9 minutes | yes |
 | table levels 0.82 and 1.15 V dropped (from the tt table, not run) | 18 % of the line table, model curve within 0.3 % but its slope up to 7 % off near the top of band 0 | no |
 
 The rest of the model bench is the line table at the corner (148 s at tt, 240 s at ff), the
 detector deck (71 to 86 s), the line table at the other temperature for the relock bands (41 to
 87 s) and the pump, DAC and bias decks (about 90 s together). The agreement bench spends about 3
-minutes on the same block decks and 4.5 to 9 minutes on the transistor loop.
+minutes on the same block decks and 4 to 9 minutes on the transistor loop.
 
 Open. Each remaining cut moves the model's parameters, and we did not take one without a run that
 shows the figures stay where they are.

@@ -14,3 +14,11 @@ On the repaired line the agreement bench at tt (agree_tt2, commit 97d66cc) prese
 code 29 in band 1. Before the step the transistors sat at 0.850 V and the model at 0.805 V, 44 mV
 apart, and the transistors' settled change after the 50 ps step was -17.3 mV against the model's
 -14.2 mV. vc_error_pct came to 48.8 % (54.1 % in the 90-cycle run agree_tt1 at commit 3411c3b).
+
+The model bench's own bias deck shows the same thing on the short line. Its edges in band 0 at
+0.80 V, clocked at 500 MHz for 10 ns before the vc step, take 1680, 2120 and 1272 ps at tt, ss and
+ff (model_tt2, model_ss1, model_ff1), against 1638, 2053 and 1247 ps for the isolated edges of
+the same run's line table at that level, 2.6, 3.3 and 2.0 % longer, and still growing when the
+step comes. A table taken on a running line at the reference, or a correction for the running
+rail fitted from such a deck, would move the model's lock points towards the transistors'. Neither
+is built, and either changes every model figure, so it needs its own runs at the three corners.

@@ -198,7 +198,7 @@ def control_script(plan, name, stages, vdd, longer):
         bits = [(band >> bit) & 1 for bit in range(3)]
         for index, vc in enumerate(levels):
             # Each band starts at its slowest point, and every later point is faster, so it
-            # stops just past the previous arrival since the quiet tail costs as much as the edge.
+            # stops just past the previous arrival and runs no quiet tail.
             stop = f"{first_stop(stages, longer[(temp, band)]):.2f}n" if index == 0 else "$next_stop"
             parts.append(POINT.format(
                 vc=vc, stop=stop, inner=f"t{stages - 1}",

@@ -105,7 +105,7 @@ supply:
 drift:
 	$(SIGNOFF) sim $(CONFIG) drift --corner $(CORNER) --out $(RUNS).drift
 
-# 300 mismatch samples of the spacing bench at tt and their summary (outside CI, about 18 hours
+# 300 mismatch samples of the spacing bench at tt and their summary (outside CI, about 9 hours
 # of CPU). The summary is printed even when samples fail, and make then exits with signoff's status.
 spacing-300:
 	$(SIGNOFF) sim $(CONFIG) spacing --corner tt --samples 300 -j 2 --out $(RUNS).spacing300; status=$$?; \
@@ -118,3 +118,14 @@ supply-rails:
 	$(SIGNOFF) sim benches/supply.toml supply_rx supply_bias supply_buf supply_rest supply_none \
 		--corner $(SUPPLY_CORNERS) -j 2 --out build/signoff/supply_rails; status=$$?; \
 	grep -H "dj_pp_ps" build/signoff/supply_rails/spec/supply_*/*/command.log; exit $$status
+
+.PHONY: run-times
+
+# minutes of each bench run of the last sign-off run
+run-times:
+	$(PYTHON) -m meas.run_times $(RUNS)
+
+# receiver clk duty at 250 MHz and for 47 and 53 % references at one corner (outside CI)
+.PHONY: rx-duty
+rx-duty:
+	$(SIGNOFF) sim benches/rx_duty.toml rx_duty --corner $(CORNER) --out build/signoff/rx_duty

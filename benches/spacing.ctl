@@ -1,16 +1,18 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
-* startband, startvc, settle0, settle_band, maxrate, settlerate, minwait, maxwait, tolerance,
-* minreads, maxreads, tstep, tstop and tmax. A negative startvc starts from the band rule at
-* code 26.
+* startband, startvc, startslope, creep, settle0, settle_band, needslow, maxrate, settlerate,
+* minwait, maxwait, tolerance, minreads, maxreads, tstep, tstop and tmax. A negative startvc
+* starts from the band rule at code 26.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
-* The line bias settles in 5 to 10 ns after a step of vc, and creeps for as long after the start,
-* far slower than a cycle. So the search reads every cycle and moves vc only once the delay has
-* nearly stopped (settlerate per cycle after minwait reads, or maxwait reads). It ends at a cycle
-* that moves by maxrate or less and either crosses one period or lies within tolerance of it, and
-* not before minreads reads, since the spacings themselves take about 10 ns to settle.
+* The first read from a corner's start point lies within creep of its settled delay, so a start
+* that misses one period moves at once. The line bias then takes 5 to 10 ns to follow, so later
+* moves wait until the delay has nearly stopped (settlerate per cycle after minwait reads, or
+* maxwait reads). The search ends at a cycle that moves by maxrate or less and either crosses one
+* period or lies within tolerance of it (any cycle within tolerance when needslow is 0), no earlier
+* than minreads reads, since the spacings take about 10 ns to settle after the start, and no
+* earlier than minwait reads after a move of more than twice the tolerance.
 
 let vhalf = vsup / 2
 let vcode50 = 50 / 64 * vsup
@@ -31,9 +33,16 @@ let delay2 = 0
 let delay3 = 0
 let vcbase = 0
 let delaybase = 0
-let slope = 0
+let slope = startslope
+let slope0 = startslope
+let slopeknown = 0
+let moves = 0
+let stepsize = 0
 let tw = settle0 * period
 let tend = tw + 3.2 * period
+if stage = 1
+  let tend = tw + 2.2 * period
+end
 echo "period $&period" > search.log
 
 let level0 = vsup * (1 - (band - 2 * floor(band / 2)))
@@ -81,6 +90,10 @@ while status = 0
   if slope = 0
     let slope = -2 * delay
   end
+  if slope0 = 0
+    let slope0 = slope
+  end
+  let margin = 1.1
 
   * band rule: the lowest band that reads past one period at code 26
   if stage = 0
@@ -98,13 +111,16 @@ while status = 0
       alter vb1 dc = $&level1
       alter vb2 dc = $&level2
       let gap = settle_band
+      let margin = 1.6
       let adjacent = 0
     else
       let stage = 1
       let vcbase = vcnow
       let delaybase = delay
       let vcnow = vcnow + (period - delay) / slope
+      let stepsize = period - delay
       let since = 0
+      let moves = 1
     end
   else
     let since = since + 1
@@ -112,6 +128,19 @@ while status = 0
     * done at a slow cycle that crosses one period or lies within tolerance of it
     let slow = 0
     let still = 0
+    let near = 0
+    let expected = delay3
+    if moves = 0
+      if reads = 1
+        let expected = delay3 + creep
+      end
+    end
+    if abs(expected - period) <= tolerance
+      let near = 1
+    end
+    if needslow = 0
+      let status = near
+    end
     if adjacent = 1
       let change = delay3 - delay2
       if abs(change) <= maxrate
@@ -119,7 +148,7 @@ while status = 0
         if (delay2 - period) * (delay3 - period) <= 0
           let status = 1
         end
-        if abs(delay3 - period) <= tolerance
+        if near = 1
           let status = 1
         end
       end
@@ -130,12 +159,23 @@ while status = 0
     if reads < minreads
       let status = 0
     end
+    * A small move (within twice the tolerance) may end the search two reads after it.
+    if moves > 0
+      if since < 2
+        let status = 0
+      end
+      if since < minwait
+        if abs(stepsize) > 2 * tolerance
+          let status = 0
+        end
+      end
+    end
     if status = 1
       echo "done $&band $&vcnow $&tlaunch $&delay" >> search.log
       break
     end
 
-    * a new vc once the delay has nearly stopped moving, with the slope of the last move
+    * a new vc, with the slope of the last move once there is one
     * The delay answers a move a cycle late, so a still cycle right after one means nothing.
     if since < minwait
       let still = 0
@@ -143,22 +183,51 @@ while status = 0
     if since >= maxwait
       let still = 1
     end
+    if near = 1
+      let still = 0
+    end
+    * The first move takes the start's slope at one period, steeper with the square of the delay
+    * as the line slows, because a mismatch sample's curve sits above or below the corner's.
+    let first = 0
+    if moves = 0
+      if reads = 1
+        let first = 1 - near
+      end
+    end
+    if first = 1
+      let vcbase = vcnow
+      let delaybase = expected
+      let vcnow = vcnow + (period - expected) / (slope0 * expected * expected / (period * period))
+      let stepsize = period - expected
+      let since = 0
+      let moves = 1
+      let still = 0
+    end
+    * A move's slope is measured only from a read, so never from the first move, whose base is
+    * a guess of the creep. Until one is measured, the start's slope is scaled as above.
     if still = 1
       let moved = vcnow - vcbase
-      if vcbase > 0
+      if moves > 1
         if abs(moved) > 2e-3
           let measured = (delay - delaybase) / moved
-          if measured < 0.4 * slope
-            if measured > 2.5 * slope
+          if measured < 0.4 * slope0
+            if measured > 2.5 * slope0
               let slope = measured
+              let slopeknown = 1
             end
           end
         end
       end
+      let useslope = slope
+      if slopeknown = 0
+        let useslope = slope0 * delay * delay / (period * period)
+      end
       let vcbase = vcnow
       let delaybase = delay
-      let vcnow = vcnow + (period - delay) / slope
+      let vcnow = vcnow + (period - delay) / useslope
+      let stepsize = period - delay
       let since = 0
+      let moves = moves + 1
     end
   end
 
@@ -182,7 +251,7 @@ while status = 0
   * next read, one cycle on unless the band changed
   alter vpre dc = $&vcnow
   let tw = tlaunch + (gap + 0.5) * period
-  let tend = tw + 0.5 * period + 1.3 * delay + 0.2 * period
+  let tend = tw + 0.5 * period + margin * delay + 0.1 * period
   let adjacent = 0
   if gap = 0
     let adjacent = 1

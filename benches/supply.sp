@@ -99,9 +99,6 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 * logic inputs
 cwdiv clk_div 0 10f
 xsync_late clk_div pd_late 0 0 vload vload sync_late sky130_fd_sc_hd__dfxtp_1
-xsync_coarse clk_div coarse_q 0 0 vload vload sync_coarse sky130_fd_sc_hd__dfxtp_1
-xsync_coarse9 clk_div coarse9_q 0 0 vload vload sync_coarse9 sky130_fd_sc_hd__dfxtp_1
-xlcmp cmp_out 0 0 vload vload lo_cmp sky130_fd_sc_hd__inv_1
 xllost ref_lost 0 0 vload vload lo_lost sky130_fd_sc_hd__inv_1
 
 .control
@@ -114,8 +111,11 @@ let period = @PERIOD@
 let vsup = @VDD@
 let startband = @START_BAND@
 let startvc = @START_VC@
-let settle0 = 3
+let startslope = @START_SLOPE@
+let creep = @CREEP@
+let settle0 = 2
 let settle_band = 3
+let needslow = 0
 let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
@@ -134,7 +134,7 @@ if status = 1
   let ton = tend
   let tonecycles = @TONE_CYCLES@
   let tonestart = ton + period
-  let tonestop = tonestart + (@TONE_PERIODS@ * tonecycles + 0.75) * period
+  let tonestop = tonestart + (@TONE_EDGES@ + 0.75) * period
   alter @vtone[sin] = [ 0 @TONE_AMPLITUDE@ @FTONE@ $&ton ]
   delete all
   if tonestop > tstop

@@ -66,10 +66,10 @@ Cold start and band search
 --------------------------
 
 After reset the logic spends one cycle in OFF and then enters PRESET, which releases pdn and puts
-the DAC on vc at code 26 (0.73 V at 1.8 V) with band 0. PRESET lasts two cycles, and then the search
+the DAC on vc at code 26 (0.73 V at 1.8 V) with band 0. PRESET lasts six cycles, and then the search
 starts on band 0. Each band gets four cycles: the band is set on the first edge, the line settles
 for one cycle, the synchronisers take two, and the reading is taken on the fourth edge, which also
-sets the next band. So band k is read 6 + 4k cycles after PRESET begins, and the sample behind the
+sets the next band. So band k is read 10 + 4k cycles after PRESET begins, and the sample behind the
 reading was taken by the first synchroniser flop two full cycles after the band changed.
 
 A reading is "past T" when pd_late and coarse_q are both 1 and "short of T" when pd_late is 0 and
@@ -116,7 +116,7 @@ When a band (or a re-read code) is kept, the preset opens and the pump starts wi
 edge. ACQUIRE watches the synchronised pd_late and ends boost on the first cycle that has seen both a
 late and an early decision, or after eight cycles, whichever comes first. The loop then stays in
 TRACK. After a standby exit the exit cycle counts as the first of the eight. After a standby exit,
-and after the two-cycle PRESET of a manual band, the first decision in ACQUIRE is skipped, so no
+and after the six-cycle PRESET of a manual band, the first decision in ACQUIRE is skipped, so no
 decision sampled less than two clk_div cycles after pdn fell is used. The line needs about 20 ns to
 start, and the sampler holds its value from before the power-down until then.
 
@@ -238,7 +238,7 @@ Timing summary
 step                                           clk_div cycles
 =============================================  =================================
 rst_n release to PRESET                        3
-PRESET                                         2
+PRESET                                         6
 each band of the search                        4
 each re-read of band 0 (codes 38, 44, 50)      8
 each re-read of band 7 (codes 24, 22, 20)      4

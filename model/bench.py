@@ -17,7 +17,7 @@ from model.spice import ROOT, Bench, SpiceError
 TEMP_STEP = 40.0
 TEMP_RANGE = (-40.0, 125.0)
 FREQ_RANGE = (250e6, 500e6)
-SWEEP_STEP = 10e6
+SWEEP_STEP = 5e6
 DUTIES = (0.47, 0.53)
 COLD_CYCLES = 800
 RELOCK_CYCLES = 300

@@ -54,7 +54,9 @@ module dll_ctrl (
     localparam logic [5:0] CODE_PRESET   = 6'd26;
     localparam logic [5:0] CODE_LOW      = 6'd12;
     localparam logic [5:0] CODE_HIGH     = 6'd53;
-    localparam logic [3:0] PRESET_LAST   = 4'd1;
+    // The preset path (DAC and switch, about 7 kohm) charges the 4.5 pF loop capacitor with a
+    // 32 ns time constant, so PRESET holds six cycles before the first band is read.
+    localparam logic [3:0] PRESET_LAST   = 4'd5;
     localparam logic [3:0] SEARCH_READ   = 4'd3;
     localparam logic [3:0] REREAD_UP     = 4'd7;
     localparam logic [3:0] REREAD_DOWN   = 4'd3;

@@ -171,7 +171,7 @@ then runs the model.
 |---|---|---|
 | relock_cycles | cold start, lock, standby, a 40 C step, release at each of the 8 reference phases of clk_div; worst cycles to within 15 ps | 40 |
 | cold_start_cycles | reset release to within 15 ps, worst of 250 and 500 MHz | 400 |
-| false_locks | cold starts from 250 to 500 MHz in 10 MHz steps and at 47 and 53 % duty at both ends that settle on two periods with the pump on | 0 |
+| false_locks | cold starts from 250 to 500 MHz in 5 MHz steps and at 47 and 53 % duty at both ends that settle on two periods with the pump on | 0 |
 | bandwidth_fraction | worst small-signal bandwidth over the reference with boost, at every band at both ends of its reach inside 250 to 500 MHz | 0.05 |
 
 "Within 15 ps" means every later 360-degree edge stays within 15 ps of its ref_buf edge with the

@@ -321,29 +321,33 @@ and the fault below shows that it still catches a search that reads a band too e
 Results
 ~~~~~~~
 
-From `python3 benches/logic/run.py` on the model (source: model, with the tables named above):
-77 cases, 0 failures, and reset_unknowns 0. The cold starts closed the loop as follows.
+From `signoff sim signoff/dll.toml logic --corner tt` at commit 8625b25 (source: model, with the
+tables of the repaired line and the 4.5 pF loop capacitor in tests/cases/model): 77 cases, 6 failed
+checks in 5 cases, and reset_unknowns 0. The five cases that fail are band 0 re-reads above
+500 MHz (tt at codes 44 and 50, ss at 50, ff at 44 and 50). Each finds the right band and code,
+but the loop then settles 2.5 to 6 % of a period late, where the pump's up and down currents part
+at the top of vc, and at ff and code 50 lock stays high with the line off one period
+(doc/failures/model-tables-band0-reread.md). The cold starts closed the loop as follows.
 
 =========  ===========================  ===========================  ===========================
 fref       tt, 27 C                     ss, 125 C                    ff, -40 C
 =========  ===========================  ===========================  ===========================
-250 MHz    band 5, code 26, 231 cycles  band 3, code 26, 167 cycles  band 7, code 24, 327 cycles
-300 MHz    band 4, code 26, 200 cycles  band 1, code 26, 104 cycles  band 6, code 26, 264 cycles
-350 MHz    band 2, code 26, 129 cycles  band 0, code 38, 129 cycles  band 5, code 26, 225 cycles
-400 MHz    band 1, code 26, 98 cycles   band 0, code 38, 130 cycles  band 4, code 26, 194 cycles
-417 MHz    band 1, code 26, 102 cycles  band 0, code 38, 134 cycles  band 4, code 26, 198 cycles
-450 MHz    band 0, code 38, 130 cycles  band 0, code 38, 130 cycles  band 3, code 26, 162 cycles
-500 MHz    band 0, code 38, 132 cycles  band 0, code 50, 260 cycles  band 2, code 26, 132 cycles
+250 MHz    band 5, code 26, 263 cycles  band 4, code 26, 231 cycles  band 7, code 26, 327 cycles
+300 MHz    band 4, code 26, 232 cycles  band 2, code 26, 168 cycles  band 5, code 26, 264 cycles
+350 MHz    band 3, code 26, 193 cycles  band 1, code 26, 129 cycles  band 5, code 26, 257 cycles
+400 MHz    band 2, code 26, 162 cycles  band 1, code 26, 130 cycles  band 4, code 26, 226 cycles
+417 MHz    band 2, code 26, 166 cycles  band 1, code 26, 134 cycles  band 3, code 26, 198 cycles
+450 MHz    band 1, code 26, 130 cycles  band 0, code 38, 162 cycles  band 3, code 26, 194 cycles
+500 MHz    band 1, code 26, 132 cycles  band 0, code 38, 164 cycles  band 2, code 26, 164 cycles
 =========  ===========================  ===========================  ===========================
 
 The cycles are reference cycles from reset release to the start of boost. The model bench's
 cold_start row measures the whole cold start to a phase error within 15 ps.
 
 Other figures of the same run: the SAR held every forced level within one code; pin to cp_en took
-1.999 clk_div cycles at worst. Outside the range, tt locked at one period at 200 and 600 MHz and
-failed calibration at 700 and 800 MHz, ss locked at 200 MHz and failed at 600 to 800 MHz, and the
-fast ff line locked at one period at all four. The band 0 re-read at code 50 sits on the flat top of
-band 0 at tt and ff, where codes 44 and 50 are only 0.3 to 0.4 % of a period either side of T.
+1.999 clk_div cycles at worst. Outside the range, tt locked at one period at 200 to 800 MHz, ss
+locked at 200 and 600 MHz and failed calibration at 700 and 800 MHz, and the fast ff line locked
+at one period at all four.
 
 The reset test (benches/logic/reset_tb.sv) powers dll_ctrl up in three simulations of its own, with
 the inputs at 0, at 1, and at x on pd_late, coarse_q, coarse9_q, cmp_out, reg_addr and reg_wdata

@@ -275,7 +275,7 @@ hand from the committed sources and the recorded runs. Findings:
      - With two bias lags of two to four reference cycles and beta above 0.15, a relock takes more
        than 40 cycles and can ring.
      - Bias lags of 3 ns or less, beta at most 0.15, boost at most 2x, and the lags in the model.
-     - The lags are in the model; relock is unmet on signoff/pending.
+     - The lags are in the model. Relock is met at tt and ff and unmet at ss (signoff/pending).
    * - C-R2
      - moderate
      - The steady extra current dithers the lock point by 7 to 18 ps peak-to-peak, more at
@@ -292,7 +292,8 @@ hand from the committed sources and the recorded runs. Findings:
      - moderate
      - The model tables in tests/cases/model were generated from the line before its repair.
      - Regenerate them from the repaired line and rerun the logic bench.
-     - See doc/model.md.
+     - Done: tables regenerated from the model bench on the repaired line with the 4.5 pF loop
+       capacitor, and the logic bench rerun (doc/control_logic.rst, Results).
    * - C-R5
      - moderate
      - After standby the pump may run before the line has restarted.

@@ -2,70 +2,103 @@
 
 This IP takes a differential reference of 250 to 500 MHz and gives 16 buffered phases spaced T/16
 to the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to
-125 C). Seventeen current-starved differential cells span one reference period. A pulse generator on the
-rising edges of the replica reference buffer and phase[15] drives a charge pump that locks the
-360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead zone,
-and a master-slave clocked-inverter sampler gives the sign of the error (pd_late) to the logic. A 3-bit band bank sets the coarse range, and a 6-bit R-2R DAC with a
-clocked comparator presets and digitises the control voltage. Every analog block is a hand-written
-SPICE subcircuit on the kit's devices. The control logic, the real-number model and the drawn delay
-line come next (see signoff/pending).
+125 C). Seventeen current-starved differential cells span one reference period. A pulse generator
+on the rising edges of the replica reference buffer and phase[15] drives a charge pump that locks
+the 360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead
+zone, and a master-slave clocked-inverter sampler gives the sign of the error, which steers a small
+extra current to its side of the pump and goes to the logic as pd_late. A 3-bit band bank sets the
+coarse range, and a 6-bit R-2R DAC with a clocked comparator presets and digitises the control
+voltage. The control logic dll_ctrl (SystemVerilog, on clk_div) searches the band, presets the
+loop, detects lock and its loss and runs standby. Every analog block is a hand-written SPICE
+subcircuit on the kit's devices, and a real-number SystemVerilog model of the loop around the
+unchanged dll_ctrl carries the runs that are too long for transistors. The drawn delay line and the
+duty corrector come next (signoff/pending).
 
 ## Block diagram
 
 ```
- refp/refn ─► ref_receiver ─► clk/clkb ─┬─► delay_line (cell 0 .. cell 16, on vddl) ─► t1..t16 ─► phase_buffer x16 ─► phase[15:0]
-                                        │        ▲ vbn, vbp, vddl          │ t0                       │ phase[15]   │ phase[11]
-                                        │        │                         ▼                          ▼             ▼
-                                        │   line_bias ◄── vc, band    phase_buffer ─► ref_buf ─► sampler (det)  sampler (coarse) ─► coarse_q
-                                        │        │ ipump                                    │              │
-                                        │        ▼                                          ▼              ▼ pd_late
-                                        │   charge_pump ◄──────────── up/dn ◄──────── pulse_gen ◄─ ref_buf, phase[15]
-                                        │        │ vc (2 pF MIM)
-                                        │        ├──► vc_comparator ◄── vdac ◄── vc_dac (preset switch onto vc)
-                                        ├─► divider (TSPC /8) ─► clk_div
-                                        └─► ref_monitor ─► ref_lost
+ refp/refn ─► ref_receiver ─► clk/clkb ─┬─► delay_line (cell 0 .. cell 16, on vddl) ─► t1..t16 ─► phase_buffer x16 ─► clkbuf_2 taps ─► phase[15:0]
+                                        │        ▲ vbn, vbp, vddl          │ t0                            │ phase[15], phase[11], phase[9]
+                                        │        │                         ▼                               ▼
+                                        │   line_bias ◄── vc, b[2:0]  phase_buffer ─► ref_buf ─► sampler (detector, phase[15]) ─► pd_late
+                                        │        │ ipump                                 │       sampler (coarse, phase[11]) ─► coarse_q
+                                        │        ▼                                       │       sampler (coarse, phase[9])  ─► coarse9_q
+                                        │   charge_pump ◄── up/dn, extra ◄── pulse_gen ◄─┴── phase[15]
+                                        │        │ vc (MIM loop capacitor)
+                                        │        ├──► vc_comparator ◄── vdac ◄── vc_dac ◄── d[5:0] (preset switch onto vc)
+                                        ├─► divider (TSPC /8) ─► clk_div ─► dll_ctrl (rtl/) ─► b[2:0], d[5:0], preset, cp_en, cp_boost, pdn, cmp_strobe
+                                        └─► ref_monitor ─► ref_lost ─────────────► dll_ctrl ◄── pd_late, coarse_q, coarse9_q, cmp_out
 ```
 
-dll_core (circuits/dll_core.spice) wires the blocks as drawn. phase[k] is the buffered output of
-cell k+1, and ref_buf is a replica phase buffer on the line input t0, so the buffer delay cancels
-in the detector. The design notes are in doc/, starting with doc/delay_line.md.
+dll_core (circuits/dll_core.spice) wires the analog blocks as drawn, and dll_ctrl drives its
+control pins. phase[k] is the buffered output of cell k+1, and ref_buf is a replica phase buffer on
+the line input t0, so the buffer delay cancels in the detector. Every phase and ref_buf drive a kit
+clkbuf_2, and the samplers and the pulse generator sit behind those, so every phase output carries
+the same load. The design notes are in doc/, starting with doc/delay_line.md; doc/control_logic.rst
+describes dll_ctrl and doc/model.md the model.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire
-loads), in the run named beside it. Rows of the specification that are not listed here are not
-measured yet and stand on signoff/pending.
+Every figure below is from the schematic (kit devices with junction areas and estimated wire
+loads) or from the real-number model whose every parameter was measured on the schematic at that
+corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
+-40 C. Each run is `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]` on the commit
+named, and `.ci/run` repeats all of them as `signoff run signoff/dll.toml`. Bold figures miss
+their limit and stand on signoff/pending with their reasons.
 
-The runs are `.ci/run` on a clean clone of commit 2d9bb31, which runs `signoff run
-signoff/dll.toml` (bench and, where set, fref named in each row), and `make line-k27` for the 27 C
-record. The same figures came out of an earlier development run of the sign-off on these circuits.
-Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C.
+| row | limit | tt | ss | ff | bench, commit | source |
+|---|---|---|---|---|---|---|
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.095 ns | 1.512 ns | 0.791 ns | line, 7f5d884 | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 10.49 ns | 10.11 ns | 7.95 ns | line, 7f5d884 | schematic |
+| band_overlap | 10 % or more | 77.0 % | 77.5 % | 78.0 % | line, 7f5d884 | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.612 V | 0.615 V | **0 V** (band 7 out of range at 125 C) | drift, benches3 5b821d3 | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift, 5b821d3 | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 33 | | | loop, b60c2d8 | schematic |
+| lock_corners, 500 MHz | 20 or more | 33 | 27 | **1** | loop, b60c2d8 | schematic |
+| lock_corners, 250 MHz | 20 or more | 26 | 22 | 30 | loop, 2268f83 | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 302.2 ps | loop, b60c2d8 | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 375.2 ps | 295.6 ps | 360.4 ps | loop, 2268f83 | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 3.7 ps | 3.2 ps | 11.3 ps | loop, b60c2d8 | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 3.2 ps | 4.8 ps | 2.4 ps | loop, 2268f83 | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.31 to 49.73 % | 49.43 to 49.67 % | 49.18 to 49.35 % | loop, b60c2d8 | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.74 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop, 2268f83 | schematic |
+| power, in lock at 500 MHz | 10 mW or less | 9.27 mW | | | loop, b60c2d8 | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing, 5b821d3 | schematic |
+| spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing, 5b821d3 | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.1 ps** | **28.1 ps** | **38.0 ps** | supply, 5b821d3 | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | 34 | **85** | 26 | model, 8625b25 | model |
+| cold_start | 400 cycles or less | 273 | 242 | 336 | model, 8625b25 | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model, 8625b25 | model |
+| bandwidth_model, boosted | 0.05 of fref or less | **0.158** | **0.133** | **0.214** | model, 8625b25 | model |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | **26.3 %** | **61.6 %** | **32.7 %** | agreement, 8625b25 | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.037 | **0.060** | **0.062** | agreement, 8625b25 | schematic |
+| random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
+| logic_failures, logic_cases | 0, 8 or more | **6**, 77 | | | logic, 8625b25 | RTL on the model |
+| reset_unknowns | 0 | 0 | | | logic, 8625b25 | RTL |
+| route_violations, slack_slow, slack_fast | | not built | | | | |
+| pd_sign (project row, R8) | 0 | 0 | **1** | **4** | pdcp, 8625b25 | schematic |
+| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.71 | 0.66 | 0.61 | pdcp, 8625b25 | schematic |
+| sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp, 8625b25 | schematic |
+| rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.93 ps | 1.45 ps | rx, 5b821d3 | schematic |
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.46 ns | 1.98 ns | 1.04 ns | line |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 9.29 ns | 10.56 ns | 6.95 ns | line |
-| band_overlap | 10 % or more | 70.9 % | 72.4 % | 75.3 % | line |
-| lock_typical, cycles held within 15 ps at 500 MHz | 20 or more | 138 | | | loop |
-| lock_corners at 500 MHz | 20 or more | 138 | 0 | not yet read | loop, fref 500e6 |
-| lock_corners at 250 MHz | 20 or more | 2 | 66 | not yet read | loop, fref 250e6 |
-| lock_start_error | 100 ps or more | 348 ps | 389 ps | not yet read | loop |
-| static_phase_error | 15 ps or less | 5.0 ps | 158.7 ps | not yet read | loop |
-| duty_low | 47.5 % or more | 49.08 % | 49.23 % | not yet read | loop |
-| duty_high | 52.5 % or less | 50.05 % | 50.20 % | not yet read | loop |
-| power, in lock at 500 MHz | 10 mW or less | 7.20 mW | | | loop |
-| pd_sign (project row, R8) | 0 | 0 | 4 | 5 | pdcp |
-| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.94 | 0.95 | 0.85 | pdcp |
-| sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp |
+Five of the six loop points hold every loop row. At ff and 500 MHz the loop settles near the
+pump's own zero, about -12 ps, and its dither crosses -15 ps, because the pump's offset at ff is
+larger than the sampler's extra current (doc/failures/loop-ff-500-hold.md). The phase spacing
+misses at every corner from an odd and even pattern of the cells' common mode, and the supply tone
+misses mostly through line_bias's vddl follower; both belong to the line, which is redrawn next.
+The model locks every cold start from 250 to 500 MHz without a false lock, but its boosted
+bandwidth is about three times the limit and relock at ss rings through the line-bias lags. The
+logic bench fails only band 0 re-read cases above 500 MHz, where the pump's up and down currents
+part at high vc (doc/failures/model-tables-band0-reread.md). The agreement bench's transistor loop settles 26 to 62 % of the vc step away from the model,
+because a running line is slower than the isolated edges of the model's line table
+(doc/failures/model-agreement-transistor-loop.md). Random jitter has no estimate yet.
 
-At 27 C the line gives k27 = 1.96 (band 0 at 0.73 V, ss 1.71 V over ff 1.89 V), which is why the
-band bank has decoded geometric legs. The 27 C band span of 2.3 to 2.6 is short of the 1.6 k27
-that full coverage needs, and the ss27 run's own post failed on a flat curve top
-(doc/delay_line.md). Phase spacing, supply jitter, drift, the model's rows and the logic's rows
-have no bench yet. The loop at ss and 500 MHz does not lock because band 0 only reaches 1.98 ns
-at the top of the control range, where the line's gain is nearly zero. At 250 MHz and tt the loop
-settles 15 to 35 ps early and scatters by about 15 ps from cycle to cycle. Each open point is on
-signoff/pending with its reason.
+| fault planted by signoff/dll.toml | caught by |
+|---|---|
+| model_pump_down_leg: the pump's down source at a quarter of its width | cold_start (model bench) |
+| circuit_rx_stage_on_vdd: a receiver stage on vdd in place of its filtered rail | rx_supply_tone (rx bench) |
+| logic_boost_without_reset: the boost flop left out of the sequencer's reset | reset_unknowns (logic bench) |
+| logic_short_search_step: the band search reads two cycles after a band step | logic_failures; pending while that row fails clean |
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -74,17 +107,70 @@ signoff/pending with its reason.
 ## Running it
 
 Setup (Python packages for the measurement code, plots and tests) and the main job, the closed
-loop at tt with its lock-transient plot:
+loop at tt and 500 MHz with its lock-transient plot:
 
     make setup && make loop
 
-The tests of the measurement code:
+The tests of the measurement code, the model tools and the benches' scripts:
 
     make test
 
 `make line` runs the tuning curves at tt, ss and ff with their plot, `make line-k27` records the
-27 C curves at ss 1.71 V and ff 1.89 V with k27, `make pdcp` and `make cmp` run the detector and
-comparator benches at tt, and `make ci` runs the tests and the whole sign-off as CI does.
+27 C curves with k27, `make pdcp`, `make cmp`, `make model`, `make agreement` and `make logic` run
+one bench at tt, `make spacing`, `make supply` and `make drift` take CORNER=tt, ss or ff, and
+`make ci` runs the tests and the whole sign-off as CI does. Longer sweeps outside CI are `make
+spacing-300` (300 mismatch samples), `make supply-rails` (the tone on one rail at a time), `make
+rx-duty` (receiver duty with 47 and 53 % references), `make model-line-check` and `make
+logic-synth` (Yosys synthesis of dll_ctrl).
+
+## Registers of dll_ctrl
+
+The register port is synchronous to clk_div (62.5 MHz at most). doc/control_logic.rst gives the
+states and timing.
+
+| address | name | bits | field | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | 1 | RW | 0 powers the line down and stops the logic in OFF |
+| 0 | CTRL | 1 | auto | 1 | RW | a loss of lock restarts the search |
+| 0 | CTRL | 2 | manual | 0 | RW | skip the search and use BAND[2:0] |
+| 0 | CTRL | 3 | hold | 0 | RW | pump off in TRACK, vc held on the capacitor |
+| 1 | BAND | 2:0 | manual band | 0 | RW | band used with CTRL.manual |
+| 1 | BAND | 6:4 | band | 0 | RO | band on the line |
+| 2 | VCODE | 5:0 | held code | 0 | RO | code held through standby |
+| 2 | VCODE | 7 | valid | 0 | RO | held band and code are usable |
+| 3 | STATUS | 0 | lock | 0 | RO | as the lock output |
+| 3 | STATUS | 1 | loss_of_lock | 0 | RO/W1C | as the output; write 1 to clear the sticky flag |
+| 3 | STATUS | 2 | cal_fail | 0 | RO | last calibration failed |
+| 3 | STATUS | 3 | ref_lost | 0 | RO | reference-lost latch |
+| 3 | STATUS | 7:4 | state | 0 | RO | state code |
+| 4 | LOCKCFG | 2:0 | lock count | 4 | RW | readings that must agree for lock (0 reads as 1) |
+| 4 | LOCKCFG | 6:4 | loss count | 2 | RW | zero coarse samples in a row for loss (0 as 1) |
+| 5 | READING | 5:0 | reading | 0 | RO | last SAR reading of vc in TRACK |
+
+## CPU of each bench
+
+CPU minutes of one run, from the development runs named in the results table (one core a run,
+on a shared machine, so they carry some spread from its load). CI runs every bench at tt, ss and
+ff, the loop at both references, the spacing bench also for 20 mismatch samples at tt, and each
+fault's bench again at every corner.
+
+| bench | tt | ss | ff | budget a run |
+|---|---|---|---|---|
+| line | 6.0 | 5.5 | 7.0 | 8 |
+| loop, 500 MHz | 5.2 | 5.5 | 7.2 | 10 |
+| loop, 250 MHz | 12.3 | 11.8 | 14.5 | 10 |
+| pdcp | 3.5 | 2.8 | 2.8 | 3 |
+| cmp | 10.8 | 10.6 | 10.7 | 2 |
+| model | 8.1 | 7.0 | 8.5 | 6 |
+| agreement | 11.0 | 8.8 | 14.9 | 10 |
+| drift | 4.2 | 4.9 | 3.2 | 5 |
+| spacing | 1.3 | 1.1 | 1.7 | 1.5 (20 samples at tt: 1.71 on average) |
+| supply | 2.6 | 2.3 | 3.7 | 4 |
+| rx | 2.4 | 2.3 | 2.2 | 3 |
+| logic (no corners) | 2.5 | | | 2 |
+
+`.ci/run` prints the minutes of every run of its own sign-off (`make run-times` after a
+`make signoff`) and the CPU of the whole script.
 
 ## Required tools
 
@@ -92,6 +178,7 @@ comparator benches at tt, and `make ci` runs the tests and the whole sign-off as
   configuration in signoff/. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed is on signoff/pending, which CI prints.
 - ngspice 45 with the SKY130 kit under $PDK_ROOT (sky130A).
+- Icarus Verilog 13 for dll_ctrl, the model and the logic bench, and Yosys for `make logic-synth`.
 - Python 3.11 with the packages in requirements.txt.
 
 ## Layout of the project
@@ -99,8 +186,10 @@ comparator benches at tt, and `make ci` runs the tests and the whole sign-off as
 | folder | content |
 |---|---|
 | circuits/ | one subcircuit a block, dll_core and delay_line as parents |
-| benches/ | ngspice decks, and the loop bench's script |
+| rtl/ | dll_ctrl and its SAR and synchroniser |
+| model/ | the real-number model of dll_core, its tables and the line-table and band-search tools |
+| benches/ | ngspice decks, the command benches' scripts and the logic bench |
 | meas/ | measurement code that turns bench output into figures |
-| tests/ | tests of the measurement code (tests/cases holds inputs the project wrote) |
+| tests/ | tests of the measurement code and tools (tests/cases holds inputs the project wrote, tests/faults the planted bugs) |
 | signoff/ | dll.toml, the locked limits and the pending list |
 | doc/ | design notes, the design review, measurement definitions and design failures |

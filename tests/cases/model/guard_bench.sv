@@ -38,10 +38,11 @@ module guard_bench;
                 #20000 band = 3'd2;
                 #20000;
             end
-            // pump enabled while the preset is still on
+            // pump enabled while the preset is still on, once vc has settled into the table
+            // (the preset path has a 32 ns time constant on the 4.5 pF loop capacitor)
             2: begin
                 preset = 1'b1;
-                #20000 cp_en = 1'b1;
+                #200000 cp_en = 1'b1;
                 #20000;
             end
             // a table temperature that the band does not have

@@ -29,7 +29,7 @@ def run_minutes(folder):
 
 
 def collect(root):
-    """{(group, bench): {run: minutes}} for root/spec/BENCH/RUN and root/faults/NAME/.../BENCH/RUN."""
+    """{(group, bench): {run: minutes}} for root/spec/BENCH/RUN and root/faults/NAME/.../spec/BENCH/RUN."""
     table = {}
     spec = os.path.join(root, "spec")
     if not os.path.isdir(spec):
@@ -44,7 +44,9 @@ def collect(root):
     if os.path.isdir(faults):
         for fault in sorted(os.listdir(faults)):
             for base, folders, files in os.walk(os.path.join(faults, fault)):
-                if any(name.endswith(".log.cmd") for name in files):
+                # the fault's own folder logs its patch and its nested sign-off run as a whole
+                spec_folder = os.path.dirname(os.path.dirname(base))
+                if os.path.basename(spec_folder) == "spec" and any(name.endswith(".log.cmd") for name in files):
                     bench = os.path.basename(os.path.dirname(base))
                     table.setdefault((f"fault {fault}", bench), {})[os.path.basename(base)] = run_minutes(base)
     if not table:

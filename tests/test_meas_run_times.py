@@ -40,7 +40,8 @@ def test_table_in_both_orders(tmp_path):
     make_run(tmp_path / "spec" / "line" / "tt", 0.0, 120.0)
     make_run(tmp_path / "spec" / "line" / "ss", 0.0, 480.0)
     make_run(tmp_path / "spec" / "cmp" / "tt", 0.0, 60.0)
-    make_run(tmp_path / "faults" / "f1" / "spec" / "cmp" / "ff", 0.0, 30.0)
+    make_run(tmp_path / "faults" / "f1" / "run" / "spec" / "cmp" / "ff", 0.0, 30.0)
+    make_run(tmp_path / "faults" / "f1", 0.0, 600.0)
     table = collect(tmp_path)
     assert table[("spec", "line")] == {"tt": pytest.approx(2.0), "ss": pytest.approx(8.0)}
     assert table[("fault f1", "cmp")] == {"ff": pytest.approx(0.5)}

@@ -42,9 +42,10 @@ describes dll_ctrl and doc/model.md the model.
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
--40 C. Each run is `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]` on the commit
-named, and `.ci/run` repeats all of them as `signoff run signoff/dll.toml`. Bold figures miss
-their limit and stand on signoff/pending with their reasons.
+-40 C. Each figure was first made by `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]`
+on the commit named, and `.ci/run` on a clean clone of commit efae588 (`signoff run
+signoff/dll.toml`, last line SIGNOFF OPEN) gave every figure of the table again, to the digits
+shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | bench, commit | source |
 |---|---|---|---|---|---|---|
@@ -65,7 +66,7 @@ their limit and stand on signoff/pending with their reasons.
 | power, in lock at 500 MHz | 10 mW or less | 9.27 mW | | | loop, b60c2d8 | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing, 5b821d3 | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing, 5b821d3 | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.1 ps** | **28.1 ps** | **38.0 ps** | supply, 5b821d3 | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.2 ps** | supply, efae588 | schematic |
 | relock after standby and a 40 C change | 40 cycles or less | 34 | **85** | 26 | model, 8625b25 | model |
 | cold_start | 400 cycles or less | 273 | 242 | 336 | model, 8625b25 | model |
 | false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model, 8625b25 | model |
@@ -149,28 +150,35 @@ states and timing.
 
 ## CPU of each bench
 
-CPU minutes of one run, from the development runs named in the results table (one core a run,
-on a shared machine, so they carry some spread from its load). CI runs every bench at tt, ss and
-ff, the loop at both references, the spacing bench also for 20 mismatch samples at tt, and each
-fault's bench again at every corner.
+Minutes of each run in `.ci/run` on a clean clone of commit efae588, with 8 cores and an empty
+HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core
+and each run is one simulator process at a time (the model and agreement benches run two Icarus
+jobs at once for a part of their time), so these are close to CPU minutes. The whole script took
+49.8 minutes and 298 CPU minutes (user and system time of the script and its children), against
+the 45 minutes and 240 CPU minutes that CI is meant to take; signoff/pending lists the benches over
+their budgets.
 
-| bench | tt | ss | ff | budget a run |
-|---|---|---|---|---|
-| line | 6.0 | 5.5 | 7.0 | 8 |
-| loop, 500 MHz | 5.2 | 5.5 | 7.2 | 10 |
-| loop, 250 MHz | 12.3 | 11.8 | 14.5 | 10 |
-| pdcp | 3.5 | 2.8 | 2.8 | 3 |
-| cmp | 10.8 | 10.6 | 10.7 | 2 |
-| model | 8.1 | 7.0 | 8.5 | 6 |
-| agreement | 11.0 | 8.8 | 14.9 | 10 |
-| drift | 4.2 | 4.9 | 3.2 | 5 |
-| spacing | 1.3 | 1.1 | 1.7 | 1.5 (20 samples at tt: 1.71 on average) |
-| supply | 2.6 | 2.3 | 3.7 | 4 |
-| rx | 2.4 | 2.3 | 2.2 | 3 |
-| logic (no corners) | 2.5 | | | 2 |
+| bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
+|---|---|---|---|---|---|---|
+| line | 7.6 | 7.0 | 8.8 | 3 | 23.4 | 8 |
+| loop, 500 MHz | 7.0 | 7.4 | 7.5 | 3 | 21.9 | 10 |
+| loop, 250 MHz | 13.3 | 12.0 | 17.0 | 3 | 42.3 | 10 |
+| pdcp | 3.7 | 3.4 | 4.0 | 3 | 11.1 | 3 |
+| cmp | 10.1 | 9.9 | 10.8 | 3 | 30.7 | 2 |
+| drift | 5.1 | 5.4 | 5.0 | 3 | 15.5 | 5 |
+| spacing, corners and 20 samples at tt | 1.4 | 1.5 | 2.9 | 23 | 43.6 | 1.5 |
+| supply | 4.0 | 3.5 | 6.2 | 3 | 13.7 | 4 |
+| model | 7.7 | 6.6 | 7.8 | 3 | 22.1 | 6 |
+| agreement | 12.8 | 10.0 | 15.7 | 3 | 38.5 | 10 |
+| rx | 2.9 | 2.9 | 2.8 | 3 | 8.6 | 3 |
+| logic (no corners) | 2.8 | | | 1 | 2.8 | 2 |
+| fault model_pump_down_leg, model | 5.4 | 4.4 | 4.7 | 3 | 14.6 | |
+| fault circuit_rx_stage_on_vdd, rx | 2.6 | 2.5 | 2.3 | 3 | 7.4 | |
+| fault logic_boost_without_reset, logic | 2.2 | | | 1 | 2.2 | |
 
-`.ci/run` prints the minutes of every run of its own sign-off (`make run-times` after a
-`make signoff`) and the CPU of the whole script.
+The run of the fault logic_short_search_step did not start in that CI run, because its patch no
+longer applied to rtl/dll_ctrl.sv after the PRESET change; the patch has since been remade on the
+current file. `make run-times` prints the same table for the last `make signoff`.
 
 ## Required tools
 

@@ -43,9 +43,9 @@ Every figure below is from the schematic (kit devices with junction areas and es
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. Each figure was first made by `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]`
-on the commit named, and `.ci/run` on a clean clone of commit efae588 (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN) gave every figure of the table again, to the digits
-shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
+on the commit named, and `.ci/run` on clean clones of commits efae588 and c57f7c6 (`signoff run
+signoff/dll.toml`, last line SIGNOFF OPEN both times) gave every figure of the table again, to
+the digits shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | bench, commit | source |
 |---|---|---|---|---|---|---|
@@ -150,35 +150,35 @@ states and timing.
 
 ## CPU of each bench
 
-Minutes of each run in `.ci/run` on a clean clone of commit efae588, with 8 cores and an empty
+Minutes of each run in `.ci/run` on a clean clone of commit c57f7c6, with 8 cores and an empty
 HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core
 and each run is one simulator process at a time (the model and agreement benches run two Icarus
 jobs at once for a part of their time), so these are close to CPU minutes. The whole script took
-49.8 minutes and 298 CPU minutes (user and system time of the script and its children), against
-the 45 minutes and 240 CPU minutes that CI is meant to take; signoff/pending lists the benches over
-their budgets.
+45.0 minutes and 277 CPU minutes (user and system time of the script and its children), against
+the 30 minutes and 240 CPU minutes that CI aims at; signoff/pending lists the benches over their
+budgets. An earlier run of the same benches on commit efae588, with other work on the machine,
+took 49.8 minutes and 298 CPU minutes.
 
 | bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
 |---|---|---|---|---|---|---|
-| line | 7.6 | 7.0 | 8.8 | 3 | 23.4 | 8 |
-| loop, 500 MHz | 7.0 | 7.4 | 7.5 | 3 | 21.9 | 10 |
-| loop, 250 MHz | 13.3 | 12.0 | 17.0 | 3 | 42.3 | 10 |
-| pdcp | 3.7 | 3.4 | 4.0 | 3 | 11.1 | 3 |
-| cmp | 10.1 | 9.9 | 10.8 | 3 | 30.7 | 2 |
-| drift | 5.1 | 5.4 | 5.0 | 3 | 15.5 | 5 |
-| spacing, corners and 20 samples at tt | 1.4 | 1.5 | 2.9 | 23 | 43.6 | 1.5 |
-| supply | 4.0 | 3.5 | 6.2 | 3 | 13.7 | 4 |
-| model | 7.7 | 6.6 | 7.8 | 3 | 22.1 | 6 |
-| agreement | 12.8 | 10.0 | 15.7 | 3 | 38.5 | 10 |
-| rx | 2.9 | 2.9 | 2.8 | 3 | 8.6 | 3 |
-| logic (no corners) | 2.8 | | | 1 | 2.8 | 2 |
-| fault model_pump_down_leg, model | 5.4 | 4.4 | 4.7 | 3 | 14.6 | |
-| fault circuit_rx_stage_on_vdd, rx | 2.6 | 2.5 | 2.3 | 3 | 7.4 | |
-| fault logic_boost_without_reset, logic | 2.2 | | | 1 | 2.2 | |
+| line | 6.0 | 5.5 | 6.8 | 3 | 18.4 | 8 |
+| loop, 500 MHz | 5.9 | 6.8 | 7.1 | 3 | 19.8 | 10 |
+| loop, 250 MHz | 12.0 | 11.0 | 14.9 | 3 | 37.9 | 10 |
+| pdcp | 3.2 | 3.1 | 3.5 | 3 | 9.7 | 3 |
+| cmp | 8.5 | 8.5 | 9.4 | 3 | 26.4 | 2 |
+| drift | 3.9 | 4.4 | 3.9 | 3 | 12.1 | 5 |
+| spacing, corners and 20 samples at tt (1.2 to 3.4 a sample) | 1.2 | 1.2 | 2.2 | 23 | 38.8 | 1.5 |
+| supply | 3.5 | 3.5 | 5.9 | 3 | 12.9 | 4 |
+| model | 6.9 | 5.9 | 7.0 | 3 | 19.8 | 6 |
+| agreement | 11.8 | 9.0 | 13.9 | 3 | 34.7 | 10 |
+| rx | 2.6 | 2.2 | 2.4 | 3 | 7.2 | 3 |
+| logic (no corners) | 2.7 | | | 1 | 2.7 | 2 |
+| fault model_pump_down_leg, model | 5.1 | 4.2 | 5.4 | 3 | 14.7 | |
+| fault circuit_rx_stage_on_vdd, rx | 2.4 | 2.3 | 2.2 | 3 | 7.0 | |
+| fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
+| fault logic_short_search_step, logic | 2.6 | | | 1 | 2.6 | |
 
-The run of the fault logic_short_search_step did not start in that CI run, because its patch no
-longer applied to rtl/dll_ctrl.sv after the PRESET change; the patch has since been remade on the
-current file. `make run-times` prints the same table for the last `make signoff`.
+`make run-times` prints the same table for the last `make signoff`.
 
 ## Required tools
 

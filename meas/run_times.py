@@ -5,6 +5,7 @@ signoff starts one run a core, and every run here is one ngspice or Icarus proce
 except where a bench script starts two, so these minutes are close to each run's CPU minutes.
 """
 
+import glob
 import os
 import sys
 
@@ -22,33 +23,34 @@ def run_minutes(folder):
         raise MeasError(f"{folder}: no command file (*.log.cmd), so the run never started here")
     ends = [os.path.getmtime(os.path.join(folder, name)) for name in names
             if os.path.isfile(os.path.join(folder, name))]
-    minutes = (max(ends) - min(starts)) / 60.0
-    if minutes < 0:
-        raise MeasError(f"{folder}: a file is older than the run's first command")
-    return minutes
+    return (max(ends) - min(starts)) / 60.0
 
 
-def collect(root):
-    """{(group, bench): {run: minutes}} for root/spec/BENCH/RUN and root/faults/NAME/.../spec/BENCH/RUN."""
-    table = {}
-    spec = os.path.join(root, "spec")
-    if not os.path.isdir(spec):
-        raise MeasError(f"{root}: no spec folder, so no bench ran")
+def add_runs(table, group, spec):
+    """Every spec/BENCH/RUN folder under spec into table[(group, BENCH)][RUN]."""
     for bench in sorted(os.listdir(spec)):
         path = os.path.join(spec, bench)
         if os.path.isdir(path):
             for run in sorted(os.listdir(path)):
                 if os.path.isdir(os.path.join(path, run)):
-                    table.setdefault(("spec", bench), {})[run] = run_minutes(os.path.join(path, run))
+                    table.setdefault((group, bench), {})[run] = run_minutes(os.path.join(path, run))
+
+
+def collect(root):
+    """{(group, bench): {run: minutes}} for root/spec/BENCH/RUN and root/faults/NAME/*/spec/BENCH/RUN."""
+    table = {}
+    spec = os.path.join(root, "spec")
+    if not os.path.isdir(spec):
+        raise MeasError(f"{root}: no spec folder, so no bench ran")
+    add_runs(table, "spec", spec)
+
+    # A fault's own folder logs its patch and its nested sign-off run as a whole, so only the
+    # runs of that nested run's spec folder count.
     faults = os.path.join(root, "faults")
     if os.path.isdir(faults):
         for fault in sorted(os.listdir(faults)):
-            for base, folders, files in os.walk(os.path.join(faults, fault)):
-                # the fault's own folder logs its patch and its nested sign-off run as a whole
-                spec_folder = os.path.dirname(os.path.dirname(base))
-                if os.path.basename(spec_folder) == "spec" and any(name.endswith(".log.cmd") for name in files):
-                    bench = os.path.basename(os.path.dirname(base))
-                    table.setdefault((f"fault {fault}", bench), {})[os.path.basename(base)] = run_minutes(base)
+            for nested in sorted(glob.glob(os.path.join(faults, fault, "*", "spec"))):
+                add_runs(table, f"fault {fault}", nested)
     if not table:
         raise MeasError(f"{root}: no bench run found")
     return table

@@ -1,6 +1,6 @@
 * vc_comparator and vc_dac bench: 6-step successive approximation of vc from 0.35 to 1.45 V
 
-.param tstrobe=2n
+.param tstrobe=0.5n
 .csparam vdd_v={vdd}
 
 Vdd vdd 0 {vdd}
@@ -67,8 +67,8 @@ while index < 45
       alter vb$k dc = $&level
     end
 
-    * one strobe edge at 2 ns, result read at 8 ns
-    tran 10p 8n
+    * one strobe edge at 0.5 ns, result read at 3.5 ns
+    tran 10p 3.5n
     let last = length(time) - 1
     let outv = v(out)[last]
     * A trial whose selected latch has not split by vdd/2 is counted, because the SR latch

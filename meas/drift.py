@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from meas.edges import MeasError, run
+from meas.edges import MeasError, read_text, run
 
 FREQUENCIES = (250e6, 500e6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -27,13 +27,7 @@ class OutsideTable(MeasError):
 
 def read_line_table(path):
     """Curves D(vc) of the table, keyed by (band, temp), each sorted by vc."""
-    try:
-        with open(path, newline="", encoding="ascii") as handle:
-            rows = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise MeasError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text table") from None
+    rows = list(csv.reader(read_text(path).splitlines()))
     rows = [row for row in rows if any(field.strip() for field in row)]
     if not rows or tuple(field.strip() for field in rows[0]) != COLUMNS:
         raise MeasError(f"{path}: header must be {','.join(COLUMNS)}")
@@ -90,11 +84,7 @@ def lock_vc(levels, delays, target, where="curve"):
 
 def read_search(path):
     """Band and cal_fail that model.search printed."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise MeasError(f"{path}: file not found") from None
+    text = read_text(path)
     values = dict(re.findall(r"^\s*(band|code|cal_fail)\s*=\s*(-?\d+)\s*$", text, re.M))
     missing = [name for name in ("band", "code", "cal_fail") if name not in values]
     if missing:

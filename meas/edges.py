@@ -31,14 +31,19 @@ def _parse_rows(path, lines, width):
     return np.array(rows, dtype=float)
 
 
-def _read_lines(path):
+def read_text(path, missing="file not found"):
+    """The whole of an ASCII file, or a MeasError that says why it can't be read."""
     try:
         with open(path, encoding="ascii") as handle:
-            text = handle.read()
+            return handle.read()
     except FileNotFoundError:
-        raise MeasError(f"{path}: file not found") from None
+        raise MeasError(f"{path}: {missing}") from None
     except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text table") from None
+        raise MeasError(f"{path}: not a text file") from None
+
+
+def _read_lines(path):
+    text = read_text(path)
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise MeasError(f"{path}: empty file")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas.edges import MeasError, column, crossings, read_wrdata, run
+from meas.edges import MeasError, column, crossings, read_text, read_wrdata, run
 
 PHASES = 16
 LOG_AGREEMENT = 0.5e-12
@@ -17,13 +17,7 @@ TOLERANCE = 15e-12
 
 def parse_search(path):
     """Period, reads and end of the search log that benches/spacing.ctl writes."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except FileNotFoundError:
-        raise MeasError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text log") from None
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
 
     period = None
     reads = []

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from meas.edges import MeasError, column, crossings, read_wrdata, run
+from meas.edges import MeasError, column, crossings, read_text, read_wrdata, run
 from meas.spacing import parse_search
 
 MIN_EDGES = 12
@@ -14,13 +14,8 @@ TREND_ORDER = 2
 
 def parse_tone(path):
     """Tone start, window and cycles per tone period from the line the supply deck writes."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except FileNotFoundError:
-        raise MeasError(f"{path}: file not found (the tone window never ran)") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text log") from None
+    text = read_text(path, missing="file not found (the tone window never ran)")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) != 1 or len(lines[0]) != 5 or lines[0][0] != "tone":
         raise MeasError(f"{path}: expected one line 'tone ON START STOP CYCLES'")
     try:

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES, write_wrdata_file
 from meas.edges import (MeasError, column, crossings, duty_cycles, format_figures, mean_over,
-                        read_table, read_wrdata, run_folder)
+                        read_table, read_text, read_wrdata, run_folder)
 
 SAMPLE = os.path.join(CASES, "wrdata_sample.txt")
 
@@ -95,6 +95,24 @@ def test_wrdata_keeps_later_of_equal_times(tmp_path):
 def test_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasError, match="not found"):
         read_wrdata(tmp_path / "none.txt")
+
+
+def test_read_text_whole_file(tmp_path):
+    path = tmp_path / "log.txt"
+    path.write_text("read 1 0 0.9\ndone 0 0.9\n")
+    assert read_text(path) == "read 1 0 0.9\ndone 0 0.9\n"
+
+
+def test_read_text_missing_says_why(tmp_path):
+    with pytest.raises(MeasError, match="none.txt: the window never ran"):
+        read_text(tmp_path / "none.txt", missing="the window never ran")
+
+
+def test_read_text_rejects_binary(tmp_path):
+    path = tmp_path / "log.txt"
+    path.write_bytes(b"read \xff\xfe\n")
+    with pytest.raises(MeasError, match="not a text file"):
+        read_text(path)
 
 
 def test_missing_column_names_it():

@@ -20,8 +20,10 @@ EDGE = 80e-12
 CODES = 64
 
 # Run length in reference cycles: the preset settling before release, then pull-in and hold.
-SETTLE_CYCLES = {500e6: 4, 250e6: 6}
-LOCK_CYCLES = {500e6: 48, 250e6: 52}
+# At 250 MHz the line bias needs about eight cycles to settle after the reference starts, and a
+# release on a settled line lets the start estimate pick a code nearer 150 ps.
+SETTLE_CYCLES = {500e6: 4, 250e6: 8}
+LOCK_CYCLES = {500e6: 48, 250e6: 50}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
@@ -29,14 +31,16 @@ MAX_STEP = 25e-12
 
 # The start error is estimated from the line table of a short line, so the bench keeps 150 ps on
 # the estimate to be sure of the row's 100 ps. At the release the loop's line ran later than the
-# table by 5 to 8 % of the period (tt, ss and ff at 500 MHz, tt at 250 MHz), so the estimate adds 5 %.
+# table by 5 to 8 % of the period at 500 MHz after 4 cycles of preset, and by 6.1 to 7.8 % at
+# 250 MHz after 8 cycles, so the estimate adds 5 and 6.5 %.
 START_ERROR_MIN = 150e-12
-LINE_LATE = 0.05
+LINE_LATE = {500e6: 0.05, 250e6: 0.065}
 FIRST_BANDS = (0, 1, 2, 3)
 
-# The search reads every band at the preset code, so a table of the codes around it serves both
-# the search and the start code for a third of the table's CPU.
+# The search reads every band at the preset code alone, and a table needs three levels a band.
+# The start code is then found on the search's band at the codes around the preset code.
 PRESET_CODE = 26
+SEARCH_CODES = (25, 26, 27)
 NEAR_CODES = tuple(range(23, 30))
 
 
@@ -115,22 +119,41 @@ def search_on(run_dir, fref, codes, name):
     return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", table
 
 
+def near_table(run_dir, band, table):
+    """The search's band at NEAR_CODES, from the search table's rows of that band and the other
+    codes measured now."""
+    others = run_dir / "line_table_start_others.csv"
+    line_table(run_dir, [band], others, [code for code in NEAR_CODES if code not in SEARCH_CODES])
+    header, *rows = table.read_text().splitlines()
+    rows = [row for row in rows if row.split(",")[0] == str(band)] + others.read_text().splitlines()[1:]
+    rows.sort(key=lambda row: float(row.split(",")[1]))
+    path = run_dir / "line_table_start.csv"
+    path.write_text("\n".join([header] + rows) + "\n")
+    return tables.read_line_table(path)
+
+
+def counts_for(fref):
+    """The key of the run counts: references above 375 MHz take the 500 MHz ones."""
+    return 500e6 if fref > 375e6 else 250e6
+
+
 def band_search(run_dir, fref, vdd, temp, period):
-    """Band, cal_fail, start code, estimated start error and how the code was found. The table
-    first holds only the codes near the search's preset code. A search that re-reads other codes or fails, or a start code outside
-    those codes, takes the full table instead, because the model would extrapolate."""
-    band, code, cal_fail, table = search_on(run_dir, fref, NEAR_CODES, "near")
-    line = tables.read_line_table(table)
+    """Band, cal_fail, start code, estimated start error and how the code was found. The search
+    runs on SEARCH_CODES and the start code on NEAR_CODES of the band found. A search that re-reads
+    other codes or fails, or a start code outside NEAR_CODES, takes the full table instead, because
+    the model would extrapolate."""
+    late = LINE_LATE[counts_for(fref)]
+    band, code, cal_fail, table = search_on(run_dir, fref, SEARCH_CODES, "near")
     if code == PRESET_CODE and not cal_fail:
-        start, estimate, how = start_code(line, band, code, vdd, temp, period)
+        start, estimate, how = start_code(near_table(run_dir, band, table), band, code, vdd, temp, period, late)
         if NEAR_CODES[0] <= start <= NEAR_CODES[-1]:
             return band, cal_fail, start, estimate, how
     band, code, cal_fail, table = search_on(run_dir, fref, None, "full")
-    start, estimate, how = start_code(tables.read_line_table(table), band, code, vdd, temp, period)
+    start, estimate, how = start_code(tables.read_line_table(table), band, code, vdd, temp, period, late)
     return band, cal_fail, start, estimate, how
 
 
-def start_code(line, band, code, vdd, temp, period, late=LINE_LATE):
+def start_code(line, band, code, vdd, temp, period, late):
     """The code on the search code's side of lock whose estimated delay misses one period by at
     least START_ERROR_MIN and by the least. Returns the code, the estimated error and how it was
     found."""
@@ -176,9 +199,7 @@ def main():
     print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
           f"estimated start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
 
-    # references above 375 MHz take the 500 MHz counts
-    count = 500e6 if fref > 375e6 else 250e6
-    settle_cycles, lock_cycles = SETTLE_CYCLES[count], LOCK_CYCLES[count]
+    settle_cycles, lock_cycles = SETTLE_CYCLES[counts_for(fref)], LOCK_CYCLES[counts_for(fref)]
     t_release = settle_cycles * period + period / 4
     t_stop = t_release + lock_cycles * period
     cycles = settle_cycles + lock_cycles + 2

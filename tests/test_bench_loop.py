@@ -92,7 +92,7 @@ def test_no_code_left_fails():
 
 def test_missing_band_fails():
     with pytest.raises(KeyError):
-        loop_bench.start_code(table(2.3e-9, 26), 3, 26, VDD, TEMP, PERIOD)
+        loop_bench.start_code(table(2.3e-9, 26), 3, 26, VDD, TEMP, PERIOD, 0.05)
 
 
 def test_reference_pwl_edges():
@@ -148,8 +148,13 @@ def test_near_codes_serve_the_search(tmp_path, monkeypatch):
     assert (band, cal_fail, code) == (0, False, 28)
     assert error == pytest.approx(2.2e-9 * math.exp(-2 * VDD / 64) - 0.95 * PERIOD, rel=1e-4)
     tables_run = [args for args in calls if args[0] == "model.line_table"]
-    assert len(tables_run) == 1
-    assert "--code=23" in tables_run[0] and "--code=29" in tables_run[0]
+    assert len(tables_run) == 2
+    assert [arg for arg in tables_run[0] if arg.startswith("--code=")] == ["--code=25", "--code=26", "--code=27"]
+    assert [arg for arg in tables_run[1] if arg.startswith("--")] == \
+        ["--out", "--band=0", "--code=23", "--code=24", "--code=28", "--code=29"]
+    start = loop_bench.tables.read_line_table(tmp_path / "line_table_start.csv")
+    assert list(start) == [(TEMP, 0)]
+    assert start[(TEMP, 0)][0] == pytest.approx([code * VDD / 64 for code in range(23, 30)], abs=1e-5)
 
 
 def test_start_past_the_near_codes_takes_the_full_table(tmp_path, monkeypatch):
@@ -158,8 +163,8 @@ def test_start_past_the_near_codes_takes_the_full_table(tmp_path, monkeypatch):
     calls = fake_tools(monkeypatch, [answer(0, 26), answer(0, 26)])
     band, _, code, error, _ = loop_bench.band_search(tmp_path, 550e6, VDD, TEMP, period)
     tables_run = [args for args in calls if args[0] == "model.line_table"]
-    assert len(tables_run) == 2
-    assert not any(arg.startswith("--code=") for arg in tables_run[1])
+    assert len(tables_run) == 3
+    assert not any(arg.startswith("--code=") for arg in tables_run[2])
     assert (band, code) == (0, 31)
     assert error == pytest.approx(2.2e-9 * math.exp(-5 * VDD / 64) - 0.95 * period, rel=2e-3)
 
@@ -195,3 +200,17 @@ def test_garbled_search_fails(tmp_path, monkeypatch, reply):
     fake_tools(monkeypatch, [reply])
     with pytest.raises(SystemExit):
         loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+
+
+@pytest.mark.parametrize("fref, late", [(500e6, 0.05), (400e6, 0.05), (250e6, 0.065), (300e6, 0.065)])
+def test_allowance_follows_the_reference(tmp_path, monkeypatch, fref, late):
+    fake_tools(monkeypatch, [answer(0, 26)])
+    seen = []
+
+    def start(line, band, code, vdd, temp, period, allowance):
+        seen.append(allowance)
+        return code, 200e-12, "the search's code"
+
+    monkeypatch.setattr(loop_bench, "start_code", start)
+    loop_bench.band_search(tmp_path, fref, VDD, TEMP, 1 / fref)
+    assert seen == [late]

@@ -103,17 +103,18 @@ and dn pulses, did not close the ff offset (doc/failures/cp-pulsed-extra.md).
 ## How the bench picks band and code
 
 benches/loop.py runs, in its own run folder, `python3 -m model.line_table` on bands 0 to 3 of
-this corner's line at the levels of DAC codes 23 to 29, and `python3 -m model.search` on that
+this corner's line at the levels of DAC codes 25 to 27, and `python3 -m model.search` on that
 table. When the search reaches a band above 3, bands 4 to 7 are added at the same codes and the
-search is run again. The search reads every band at its preset code 26, so these seven codes
-serve both the search and the start code, for about half the CPU of the full table (49 s against
-95 s at tt). When the search re-reads other codes (band 0 past one period, as at ss and
-500 MHz), or fails, or the start code falls outside codes 23 to 29, the bench measures the full
-table and runs the search again, because the model would otherwise extrapolate.
+search is run again. The search reads every band at its preset code 26 alone, and three levels a
+band are the least that the table reader accepts. The band found is then measured at codes 23,
+24, 28 and 29 as well, and the start code is chosen on those seven codes. When the search
+re-reads other codes (band 0 past one period, as at ss and 500 MHz), or fails, or the start code
+falls outside codes 23 to 29, the bench measures the full table and runs the search again,
+because the model would otherwise extrapolate.
 
 The band is the search's. The start error is estimated from the table with 5 % of the period
-added, because the loop's own line was later than the table by 5 to 8 % of the period at the
-release (doc/failures/loop-start-estimate.md). The start code is the code on the search code's
+added at 500 MHz and 6.5 % at 250 MHz, because the loop's own line was later than the table by 5
+to 8 % of the period at the release (doc/failures/loop-start-estimate.md). The start code is the code on the search code's
 side of lock whose estimate is 150 ps or more from one period and the nearest to it. When the
 search's code is nearer than that, the code moves away from lock, as a relock after drift would
 start. The bench prints what it did, for example:
@@ -124,40 +125,43 @@ Moving toward lock keeps the pull-in short, and with it the run. A search that f
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 
-The run has 4 cycles of preset settling at 500 MHz and 6 at 250 MHz, then 48 and 52 cycles after
-the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line is still
-settling at the release, and the error grows by about 80 ps in the three cycles after it. With
-4 cycles there the first edge after the release read 104 ps and the next 451 ps, so the line had
-not started properly (build/loop3/tt_250_a). The time step is at most 25 ps at every reference,
-and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected 1,164 time
-points (build/loop3/tt_250_s40), and reltol 3e-3 saved 4 % (build/loop3/tt_250_r3), so neither
-is used.
+The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 50 cycles after
+the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
+about eight cycles to settle after the reference starts. On a settled line the estimate is
+closer, so the code can come nearer 150 ps, and the ss point now starts 154 ps late in place of
+296 ps. The loop holds from about the 30th edge whatever the start error, because the approach
+overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). The time step is at
+most 25 ps at every reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the
+CPU and rejected 1,164 time points (build/loop3/tt_250_s40), and reltol 3e-3 saved 4 %
+(build/loop3/tt_250_r3), so neither is used.
 
 ## Results
 
 Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
 phase buffer, 4.5 pF loop capacitor. Each point is `signoff sim signoff/dll.toml loop --corner C
---at fref=F -j 1 --out build/loop3/RUN`, with the run folder named in the table, on commit
-b60c2d8 at 500 MHz and 2268f83 at 250 MHz (52 cycles after the release in place of 48). The tt
-point at 500 MHz is `make loop`, which also draws doc/plots/lock_tt.png. CPU is the user time of the whole
-bench (line table, search and loop) on this machine while other simulations ran.
+--at fref=F -j 1 --out RUN`, with the run folder named in the table. The ss and ff points at
+500 MHz ran on commit b60c2d8. The tt point at 500 MHz and the points at 250 MHz ran with the
+bench as it is now (8 cycles of preset and 50 after the release at 250 MHz), and the tt point at
+500 MHz gave the same figures and time points as before. `make loop` also draws
+doc/plots/lock_tt.png. CPU is the user and system time of the whole bench (line table, search and
+loop) on this machine while other simulations ran.
 
 | corner, reference | band, code | start error | static phase error | cycles held | duty | power | CPU | run |
 |---|---|---|---|---|---|---|---|---|
-| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 5.2 min | build/signoff/dll.loop |
-| tt, 250 MHz | 5, 27 (the search's 26 moved +1) | 375.2 ps | 3.2 ps | 26 | 49.63 to 49.74 % | 5.25 mW | 12.3 min | build/loop3/tt_250_h |
+| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 6.4 min | build/signoff/lc_tt500 |
+| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 198.1 ps | 2.7 ps | 28 | 49.63 to 49.74 % | 5.13 mW | 12.9 min | build/signoff/lc_tt250 |
 | ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 5.5 min | build/loop3/ss_500_g |
-| ss, 250 MHz | 4, 28 (the search's 26 moved +2) | 295.6 ps | 4.8 ps | 22 | 49.73 to 49.87 % | 4.64 mW | 11.8 min | build/loop3/ss_250_h |
+| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 4.7 ps | 26 | 49.73 to 49.87 % | 4.71 mW | 12.0 min | build/signoff/lc_ss250_x |
 | ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 11.3 ps | 1 | 49.18 to 49.35 % | 10.52 mW | 7.2 min | build/loop3/ff_500_g |
-| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 360.4 ps | 2.4 ps | 30 | 49.64 to 49.68 % | 6.22 mW | 14.5 min | build/loop3/ff_250_h |
+| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.2 ps | 2.4 ps | 28 | 49.64 to 49.68 % | 6.22 mW | 14.3 min | build/signoff/lc_ff250_x |
 
 The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
 15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. Every search calibrates now, and every
 row passes at tt and ss and at ff and 250 MHz. At tt and 500 MHz the error pulls in within about
 17 cycles with no overshoot past -10 ps, and then dithers between -1 and -5 ps (lock_tt.png). At
-250 MHz the error first grows by about 80 ps while the line finishes settling, pulls in within
-about 20 to 24 cycles, overshoots by about 20 ps and then stays within 8 ps at tt and ss and
-13 ps at ff.
+250 MHz the error grows by another 9 to 21 ps in the two cycles after the release while the line
+finishes settling, pulls in, overshoots to -19 to -22 ps and is held from the 29th to 31st edge,
+within 13 ps at tt and ss and between -13 and +8 ps at ff.
 
 The ff point at 500 MHz fails lock_corners. The loop sits near the pump's own zero at about
 -12 ps, and its dither around it crosses -15 ps (doc/failures/loop-ff-500-hold.md).
@@ -191,25 +195,24 @@ ff points now take 5.6 to 5.9 iterations a point.
 
 ## CPU
 
-| point | CPU (user) | ngspice analysis time of the loop transient |
-|---|---|---|
-| tt, 500 MHz | 5.2 min | 4.3 min, 4,826 time points, 5.1 iterations a point |
-| tt, 250 MHz | 12.3 min | 10.5 min, 10,036 time points, 4.9 iterations a point |
-| ss, 500 MHz | 5.5 min (full table after the re-read) | 4.0 min, 4,825 time points, 4.7 iterations a point |
-| ss, 250 MHz | 11.8 min | 10.2 min, 10,036 time points, 4.5 iterations a point |
-| ff, 500 MHz | 7.2 min | 6.2 min, 4,849 time points, 5.9 iterations a point |
-| ff, 250 MHz | 14.5 min | 12.2 min, 10,064 time points, 5.6 iterations a point |
-| pdcp, each corner | 2.6 to 2.8 min | |
+| point | CPU (user and system) | ngspice analysis time of the loop transient | run |
+|---|---|---|---|
+| tt, 500 MHz | 6.4 min | 5.9 min, 4,826 time points, 5.1 iterations a point | build/signoff/lc_tt500 |
+| tt, 250 MHz, 6 and 52 cycles | 11.1 min | 9.2 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250_base |
+| tt, 250 MHz | 12.9 min | 12.0 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250 |
+| ss, 500 MHz | 5.5 min (full table after the re-read) | 4.0 min, 4,825 time points, 4.7 iterations a point | build/loop3/ss_500_g |
+| ss, 250 MHz | 12.0 min | 10.7 min, 10,036 time points, 4.5 iterations a point | build/signoff/lc_ss250_x |
+| ff, 500 MHz | 7.2 min | 6.2 min, 4,849 time points, 5.9 iterations a point | build/loop3/ff_500_g |
+| ff, 250 MHz | 14.3 min | 13.0 min, 10,064 time points, 5.6 iterations a point | build/signoff/lc_ff250_x |
+| pdcp, each corner | 2.6 to 2.8 min | | |
 
-The line table and search take about 50 s at tt on codes 23 to 29 and about 95 s when the full
-table is needed. The points at 250 MHz cost about twice those at 500 MHz for the same cycle
-count, because the 25 ps step sets almost every time point, and they need 58 cycles. They are
-over the 10 minute budget by 18 to 45 %, and the six points come to 56.5 CPU minutes
-(doc/failures/loop-250-cpu.md). The figures were taken with three or four of our own runs and
-other designers' runs on the 8 cores. The tt point at
-250 MHz took 10.4 minutes with 48 cycles after the release (build/loop3/tt_250_g) and
-12.3 minutes with 52, about 70 s more than the four cycles account for, so the figures carry
-some spread from the load.
+The line table now holds the search's three codes on every band that the search needs (24 points
+at 250 MHz, 12 at 500 MHz) and four more codes on the band found, in place of seven codes (56 and
+28 points). At tt and 250 MHz the table and search take about 60 s in place of 100 s. The points at 250 MHz cost about twice those at 500 MHz for the same
+cycle count, because the 25 ps step sets almost every time point, and they need 58 cycles
+(doc/failures/loop-250-cpu.md). The two tt runs at 250 MHz have the same count of time points and
+iterations, yet the second took 30 % more CPU, because more runs shared the 8 cores then. The
+CPU figures therefore carry a spread of that size from the load.
 
 ## Open points
 
@@ -220,5 +223,8 @@ some spread from the load.
   drivers closed it (doc/failures/cp-pulsed-extra.md).
 - The start error at ss and 500 MHz is 120.7 ps, close to the 100 ps row, because the table at the
   top of band 0 is the least accurate (doc/failures/loop-start-estimate.md).
-- The points at 250 MHz are over the 10 minute budget.
-- Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did.
+- The points at 250 MHz are over the 10 minute budget. They need about 30 edges to lock and 25
+  held cycles, at 11 to 15 s a cycle.
+- Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did. A
+  scratch run at tt and 250 MHz with boost driven as dll_ctrl's ACQUIRE state drives it rang to
+  -99 ps and was held two edges later (doc/failures/loop-250-cpu.md).

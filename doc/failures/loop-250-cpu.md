@@ -1,16 +1,64 @@
 # Loop points at 250 MHz over their CPU budget
 
-A loop point may take 10 CPU minutes, line table and search included. At 500 MHz the trimmed
-bench takes 5.2 to 7.2 minutes, but at 250 MHz it took 11.8 to 14.5 minutes in the final runs
-(build/loop3/tt_250_h, ss_250_h, ff_250_h).
+A loop point may take 10 CPU minutes, line table and search included. At 500 MHz the bench takes
+about 6 to 7 minutes, but at 250 MHz it took 12.0, 11.0 and 14.9 minutes at tt, ss and ff in the
+last CI run, and the ss point held only 22 cycles against the 25 that we want as margin.
 
-A cycle at 250 MHz costs about 11 s of CPU against 5.5 s at 500 MHz. The 25 ps step limit sets
-almost every time point (10,036 points for 58 cycles of 4 ns), and each takes 4.5 to 5.6 Newton
-iterations. The run cannot be much shorter either. The line still settles for about ten cycles
-after the preset starts it, the start error at the release is 300 to 450 ps, the pull-in with the
-4.5 pF loop capacitor takes 20 to 24 cycles, and 20 held cycles must follow.
+## Where the CPU goes
 
-What we tried, at tt and 250 MHz unless named:
+The tt point at 250 MHz on commit 3475496 (build/signoff/lc_tt250_base, 11.1 CPU minutes) spent
+100 s on the line table and search and 554 s in the loop deck. The loop deck has 10,036 time
+points for 58 cycles of 4 ns, no rejected point and 4.9 Newton iterations a point. Loading the
+devices took 417 s of the 554, factoring 47 s and solving 15 s. The 25 ps step limit sets almost
+every point, so the cost is about 11 s a cycle at tt and 15 s at ff, and nothing in the deck that
+no row reads is large enough to matter (the biggest static block, the DAC, has 29 devices).
+
+The run length is set by the loop, not by the start error. The error trace at tt shows three
+parts. The line bias settles for about eight cycles after the reference starts, and the line's
+error keeps growing for three cycles after the release (375, 424, 450 and 458 ps). The pull-in
+then runs at up to 45 ps a cycle. Last, the approach overshoots to -20 to -22 ps, because the
+sampler's extra current slews vc against the bias lag (loop-limit-cycle-lag.md), and takes about
+eight cycles to come back within 15 ps. Scratch decks made from the bench's deck (band 5, tt)
+locked at the same edge whatever we changed at the start:
+
+| change | run | start error | first held edge |
+|---|---|---|---|
+| none (code 27, 6 cycles of preset) | build/signoff/lc_tt250_base | 375 ps | 31 |
+| 4 cycles of preset | build/scratch/tt250_s4 | 179 ps | 31 |
+| code 28, 8 cycles of preset | build/scratch/tt250_c28 | 198 ps | 29 |
+| boost until the first late and early decisions, as dll_ctrl's ACQUIRE state does (a second synchroniser flop, two flops and a nand2 from the kit) | build/scratch/tt250_boost | 375 ps | 33 |
+
+The boosted pull-in reached zero ten cycles sooner but rang to -99 ps, so boost is not used in
+the bench. A run that stops once enough cycles are held was not used either, because
+held_cycles would then read the bench's own stop rule.
+
+## What was changed
+
+- The band search now runs on a table of codes 25 to 27 (three levels a band are the least the
+  table reader accepts, and the search reads code 26 alone), and the start code on codes 23 to
+  29 of the band found. At tt the table and search took 73 s in place of 100 s, with more
+  load on the machine (build/signoff/lc_tt250), and the search found the same band at every
+  corner.
+- At 250 MHz the preset runs 8 cycles, so the line has settled at the release, and the start
+  estimate adds 6.5 % of the period. The loop's line was then later than the table by 7.4 % (tt),
+  6.1 % (ss) and 7.8 % (ff) of the period. The code comes nearer 150 ps where the DAC step
+  allows it. The ss point starts 154 ps late in place of 296 ps and holds 26 cycles in place of
+  22 with the same 58 cycles in all (8 and 50 in place of 6 and 52).
+
+| corner | band, code | start error | held | CPU | run |
+|---|---|---|---|---|---|
+| tt | 5, 28 | 198.1 ps | 28 | 12.9 min | build/signoff/lc_tt250 |
+| ss | 4, 29 | 153.9 ps | 26 | 12.0 min | build/signoff/lc_ss250_x |
+| ff | 7, 27 | 441.2 ps | 28 | 14.3 min | build/signoff/lc_ff250_x |
+
+CPU times on this machine moved by up to 30 % with the load of other runs. The tt loop deck took
+554 s of analysis in the first run and 717 s in the last, for the same 10,036 time points and
+48,900 iterations, so the counts are the firmer figures. At equal load the cut is the line table
+(about 40 s a point at 250 MHz and 15 s at 500 MHz), and the run length stays at 58 cycles.
+
+## Earlier attempts
+
+At tt and 250 MHz unless named, on older loops:
 
 | change | run | CPU | result |
 |---|---|---|---|
@@ -23,7 +71,6 @@ What we tried, at tt and 250 MHz unless named:
 | 4.5 pF loop capacitor, 48 cycles after | build/loop3/tt_250_g | 10.4 min | held 22, ss held 18 (build/loop3/ss_250_g) |
 | 52 cycles after the release | build/loop3/tt_250_h | 12.3 min | held 26, ss held 22 |
 
-The table subset saved 84 s. The larger loop capacitor, which the ff point at 250 MHz needs
-(loop-ff-250-hold.md), slows the pull-in, so the bench runs 52 cycles after the release at
-250 MHz. The three points at 250 MHz are then 18 to 45 % over the budget, and the six points
-come to about 56.5 CPU minutes against the 60 that six points at 10 minutes allow. Still open.
+Open. About 30 edges to lock and 25 held cycles at 11 to 15 s a cycle put the three points at 250
+MHz at 10 to 14 CPU minutes. Shorter runs need a faster approach without the -20 ps overshoot,
+which belongs to the pump's extra current and the bias lag.

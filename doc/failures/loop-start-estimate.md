@@ -20,3 +20,15 @@ Part of the difference is the line still settling at the release (the error grow
 cycles after it at 250 MHz), and part is the short line itself. The bench now adds 5 % of the
 period to the table's delay before it applies the 150 ps rule. At ss and 500 MHz that keeps the
 search's code 38, which the corrected table puts at -204 ps.
+
+At 250 MHz the preset now runs 8 cycles, and the line is then later than the table by more:
+
+| run | band, code | table | loop at release | difference |
+|---|---|---|---|---|
+| tt, 250 MHz (build/scratch/tt250_c28, a scratch deck of the bench) | 5, 28 | -97 ps | +198 ps | 7.4 % of T |
+| ss, 250 MHz (build/signoff/lc_ss250_x) | 4, 29 | -89 ps | +154 ps | 6.1 % of T |
+| ff, 250 MHz (build/signoff/lc_ff250_x) | 7, 27 | +129 ps | +441 ps | 7.8 % of T |
+
+The estimate adds 6.5 % of the period at 250 MHz. The loop then started 17 ps earlier than the
+estimate at ss and 35 and 52 ps later at tt and ff. Only an earlier start eats into the 50 ps
+between the bench's 150 ps and the row's 100 ps.

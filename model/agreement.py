@@ -8,7 +8,7 @@ import numpy as np
 
 from meas.edges import MeasError, crossings, read_wrdata
 from model import bench as model_bench
-from model import blocks, metrics, run, tables
+from model import blocks, line_table, metrics, run, tables
 from model.spice import ROOT, Bench, SpiceError
 
 FREF = 500e6
@@ -21,6 +21,7 @@ COMMON_MODE = 0.9
 EDGE = 80e-12
 SETTLED_CYCLES = 10
 BANDS = range(4)
+FIRST_BANDS = (0, 1)
 
 
 def log(text):
@@ -149,21 +150,34 @@ def step_figures(transistors, model):
     return figures
 
 
-def main_agreement():
-    try:
-        bench = Bench()
-        corner = model_bench.measure_blocks(bench, bands=BANDS)
-        model_bench.describe(corner)
+def search_band(bench, corner):
+    """The model's band search at FREF and the model built for it. The line table starts with
+    FIRST_BANDS and gains the next band each time the search reaches a band that it lacks."""
+    while True:
         text = corner.include(model_bench.source_text(bench, "agreement"))
         (bench.folder / "dll_tables.svh").write_text(text)
         built = run.build(bench.folder / "model", text)
-
         found = run.simulate(built["model_bench"], scenario="search", fref=f"{FREF:.6g}", temp=f"{corner.temp:g}",
                              cycles=4000)
+        measured = sorted(band for temp, band in corner.line if temp == corner.temp)
+        if any("has no line table" in message for message in found.assertions) and measured[-1] < BANDS[-1]:
+            band = measured[-1] + 1
+            log(f"the search reached band {band}, which is measured now")
+            rows = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
+            corner.line |= model_bench.line_rows_to_table(rows)
+            continue
         if found.assertions or found.values.get("cal_fail", 1):
             raise run.ModelError(f"the model's band search over bands {BANDS[0]} to {BANDS[-1]} fails at "
                                  f"{FREF / 1e6:.0f} MHz, so there is no lock point to start from")
-        band = int(found.values["band"])
+        return int(found.values["band"]), built
+
+
+def main_agreement():
+    try:
+        bench = Bench()
+        corner = model_bench.measure_blocks(bench, bands=FIRST_BANDS)
+        model_bench.describe(corner)
+        band, built = search_band(bench, corner)
         vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
         if vc_lock is None:
             raise run.ModelError(f"band {band} does not reach one period at {FREF / 1e6:.0f} MHz")

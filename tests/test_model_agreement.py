@@ -3,7 +3,7 @@ import pytest
 
 from conftest import square_points, write_wrdata_file
 from meas.edges import MeasError
-from model import agreement, metrics
+from model import agreement, metrics, run
 
 PERIOD = 1.0 / agreement.FREF
 VDD = 1.8
@@ -115,3 +115,52 @@ def test_step_swamped_by_a_limit_cycle_gives_no_figure():
 def test_unreadable_model_step_leaves_the_transistor_figure():
     figures = agreement.step_figures(first_order_record(0.5), first_order_record(0.5, swing=60.0))
     assert [name for name, _ in figures] == ["bandwidth_fraction"]
+
+
+# band search on a line table that grows
+
+class FakeCorner:
+    def __init__(self, bands):
+        self.temp = 27.0
+        self.line = {(27.0, band): ([0.5, 0.9, 1.4], [3000.0, 2000.0, 1000.0]) for band in bands}
+
+    def include(self, source):
+        return "tables"
+
+
+def fake_search(monkeypatch, tmp_path, reached):
+    """The model's search stops on band reached and flags every band it reads that the table lacks."""
+    measured = []
+
+    def simulate(vvp, **arguments):
+        held = {band for _, band in corner.line}
+        flags = [f"band {band} has no line table around 27.0 C" for band in range(reached + 1) if band not in held]
+        return run.Result(values={"band": reached, "code": 26, "cal_fail": 0}, assertions=flags)
+
+    def measure(bench, temps, bands, name):
+        measured.append(list(bands))
+        return [(band, vc, 27.0, 2.0) for band in bands for vc in (0.5, 0.9, 1.4)]
+
+    corner = FakeCorner(agreement.FIRST_BANDS)
+    monkeypatch.setattr(agreement.run, "build", lambda folder, text: {"model_bench": "model_bench.vvp"})
+    monkeypatch.setattr(agreement.run, "simulate", simulate)
+    monkeypatch.setattr(agreement.line_table, "measure", measure)
+    monkeypatch.setattr(agreement.model_bench, "source_text", lambda bench, name: name)
+    monkeypatch.setattr(agreement.model_bench, "line_rows_to_table",
+                        lambda rows: {(27.0, band): ([0.5, 0.9, 1.4], [3000.0, 2000.0, 1000.0]) for band, *_ in rows})
+    bench = type("FakeBench", (), {"folder": tmp_path, "temp": 27.0})()
+    return bench, corner, measured
+
+
+@pytest.mark.parametrize("reached, added", [(0, []), (1, []), (2, [[2]]), (3, [[2], [3]])])
+def test_search_measures_the_bands_it_reaches(monkeypatch, tmp_path, reached, added):
+    bench, corner, measured = fake_search(monkeypatch, tmp_path, reached)
+    band, _ = agreement.search_band(bench, corner)
+    assert band == reached
+    assert measured == added
+
+
+def test_search_past_the_last_band_fails(monkeypatch, tmp_path):
+    bench, corner, _ = fake_search(monkeypatch, tmp_path, agreement.BANDS[-1] + 1)
+    with pytest.raises(run.ModelError):
+        agreement.search_band(bench, corner)

@@ -200,8 +200,8 @@ assertions over all runs (assertions).
 
 ## Agreement bench
 
-The agreement bench repeats the model bench's block measurements (bands 0 to 3 of the line
-table), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
+The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
+1 at first, and on each further band up to 3 that the model's search reaches), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
 transistor loop (benches/loop.sp, every block on transistors) and the model to the nearest DAC
 code. Both are released after 8 cycles without boost, settle until cycle 36, and then the
 reference period is lengthened by 50 ps. The run ends at cycle 66. The figures are the largest
@@ -346,6 +346,18 @@ CPU but moves the pulse gains by a third (doc/failures/model-detector-step.md).
 The agreement bench spends about 3 minutes on its block decks and the rest on the transistor loop.
 The loop ran 90 cycles until this round and now runs 66 (step at cycle 36), which cut the bench at
 tt from 13.6 to 10.9 CPU minutes (runs agree_tt1 and agree_tt2).
+
+On commit 3475496 at tt (build/signoff/lc_agr_tt_base, 9.8 CPU minutes) the line table on bands
+0 to 3 took 66 s, the pump deck 30 s, the detector 63 s, the DAC 21 s and the bias 32 s. The
+transistor loop took 375 s for 4,838 accepted and 1,324 rejected time points at 5.1 Newton
+iterations a point, and the model's runs took a few seconds. The search needs the line only up
+to the band it keeps (band 1 at tt, 0 at ss and 2 at ff), so the bench now measures bands 0 and 1
+and adds one band at a time when the search reaches a band that it lacks. At tt the table then
+took 30 s and the figures stayed exactly the same (build/signoff/lc_agr_tt). A release at cycle 4
+and a step at cycle 32 would have saved four cycles of the transistor loop, but at ff the loop
+still rang at the step (an overshoot to -38 ps after a start 213 ps late, and vc still rising by
+1 mV a cycle at cycle 32), and the figures moved from 32.7 to 39.5 % and from 0.062 to 0.058
+(build/signoff/lc_agr_ff), so the release and step stay at cycles 8 and 36.
 
 The line table's own cost is set by the transient of each point (about 1.5 s at tt) and by reading
 and expanding the deck (about 12 s a run). Looser tolerances were tried on bands 0 and 7 at tt and

@@ -15,6 +15,8 @@ What was tried, with its effect:
 | cold starts every 10 MHz in place of 5 MHz | 55 to 30 cold starts, about 10 s at tt, same figures at tt | yes |
 | agreement step at cycle 36 and end at 66, not 45 and 90 | agreement at tt 13.6 to 10.9 minutes | yes |
 | table levels 0.82 and 1.15 V dropped (from the tt table, not run) | 18 % of the line table, model curve within 0.3 % but its slope up to 7 % off near the top of band 0 | no |
+| agreement line table on bands 0 and 1, then each band the model's search reaches | table at tt 66 to 30 s, figures exactly the same (lc_agr_tt_base, lc_agr_tt) | yes |
+| agreement released at cycle 4 and stepped at 32 (same 28 cycles between) | four cycles less, but at ff the loop still rang at the step and the figures moved to 39.5 % and 0.058 (lc_agr_ff) | no |
 
 The rest of the model bench is the line table at the corner (148 s at tt, 240 s at ff), the
 detector deck (71 to 86 s), the line table at the other temperature for the relock bands (41 to

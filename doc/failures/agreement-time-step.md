@@ -9,6 +9,7 @@ far more than the step should allow:
 |---|---|---|---|---|---|---|
 | tt | 40 ps | 26.25 | 0.0365 | 6,162 (1,324) | 31,681 | build/signoff/lc_agr_tt |
 | tt | 25 ps | 9.09 | 0.0282 | 6,222 (1) | 31,575 | build/signoff/lc_agr_tt_s25 |
+| tt | 15 ps | 15.62 | 0.0327 | 9,755 (0) | 44,701 | build/scratch/agr_tt_s15 (the 25 ps deck with the cap changed, figures from its model) |
 | ff | 40 ps | 32.71 | 0.0620 | 8,136 (2,120) | 46,906 | build/signoff/lc_agr_ff2 |
 | ff | 25 ps | 46.85 | 0.0775 | 6,264 (26) | 36,771 | build/signoff/lc_agr_ff_s25 |
 
@@ -20,7 +21,14 @@ the numerical scatter that the loop bench showed at 250 MHz with a T/50 step
 (loop-250-scatter.md), here at 500 MHz. The model is the same in both runs, so the whole change
 comes from the transistor loop.
 
-The bench keeps the 40 ps cap, because a new cap moves both rows (at tt vc_error_pct would drop
-below its 20 % limit) and needs a run at a smaller cap to show which figures have converged.
+The figures do not converge as the cap shrinks. At 15 ps the locked error at tt still dithers
+by about 4 ps between cycles (-6 to -10 ps), the settled change is -16.67 mV against -15.35 mV at
+25 ps, and vc_error_pct lands between the two other runs. A difference of a few percent of a
+15 mV change is a fraction of a millivolt, so the row's figure is as sensitive to the cycle-level
+dither and the time grid as to the loop's response.
+
+The bench keeps the 40 ps cap, because a new cap moves both rows (at tt vc_error_pct falls below
+its 20 % limit at 25 and 15 ps) and the figure needs a definition that is stable to the time step
+first, for example the change averaged over pairs of cycles, or a larger step of the reference.
 
 Open.

@@ -139,10 +139,10 @@ CPU and rejected 1,164 time points (build/loop3/tt_250_s40), and reltol 3e-3 sav
 
 Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
 phase buffer, 4.5 pF loop capacitor. Each point is `signoff sim signoff/dll.toml loop --corner C
---at fref=F -j 1 --out RUN`, with the run folder named in the table. The ss and ff points at
-500 MHz ran on commit b60c2d8. The tt point at 500 MHz and the points at 250 MHz ran with the
-bench as it is now (8 cycles of preset and 50 after the release at 250 MHz), and the tt point at
-500 MHz gave the same figures and time points as before. `make loop` also draws
+--at fref=F -j 1 --out RUN`, with the run folder named in the table. The ff point at 500 MHz
+ran on commit b60c2d8. The other points ran with the bench as it is now (8 cycles of preset and
+50 after the release at 250 MHz), and the tt and ss points at 500 MHz gave the same figures and
+time points as on b60c2d8. `make loop` also draws
 doc/plots/lock_tt.png. CPU is the user and system time of the whole bench (line table, search and
 loop) on this machine while other simulations ran.
 
@@ -150,7 +150,7 @@ loop) on this machine while other simulations ran.
 |---|---|---|---|---|---|---|---|---|
 | tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 6.4 min | build/signoff/lc_tt500 |
 | tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 198.1 ps | 2.7 ps | 28 | 49.63 to 49.74 % | 5.13 mW | 12.9 min | build/signoff/lc_tt250 |
-| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 5.5 min | build/loop3/ss_500_g |
+| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 7.9 min | build/signoff/lc_ss500 |
 | ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 4.7 ps | 26 | 49.73 to 49.87 % | 4.71 mW | 12.0 min | build/signoff/lc_ss250_x |
 | ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 11.3 ps | 1 | 49.18 to 49.35 % | 10.52 mW | 7.2 min | build/loop3/ff_500_g |
 | ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.2 ps | 2.4 ps | 28 | 49.64 to 49.68 % | 6.22 mW | 14.3 min | build/signoff/lc_ff250_x |
@@ -200,7 +200,7 @@ ff points now take 5.6 to 5.9 iterations a point.
 | tt, 500 MHz | 6.4 min | 5.9 min, 4,826 time points, 5.1 iterations a point | build/signoff/lc_tt500 |
 | tt, 250 MHz, 6 and 52 cycles | 11.1 min | 9.2 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250_base |
 | tt, 250 MHz | 12.9 min | 12.0 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250 |
-| ss, 500 MHz | 5.5 min (full table after the re-read) | 4.0 min, 4,825 time points, 4.7 iterations a point | build/loop3/ss_500_g |
+| ss, 500 MHz | 7.9 min (full table after the re-read) | 5.9 min, 4,825 time points, 4.7 iterations a point | build/signoff/lc_ss500 |
 | ss, 250 MHz | 12.0 min | 10.7 min, 10,036 time points, 4.5 iterations a point | build/signoff/lc_ss250_x |
 | ff, 500 MHz | 7.2 min | 6.2 min, 4,849 time points, 5.9 iterations a point | build/loop3/ff_500_g |
 | ff, 250 MHz | 14.3 min | 13.0 min, 10,064 time points, 5.6 iterations a point | build/signoff/lc_ff250_x |

@@ -121,7 +121,7 @@ start. The bench prints what it did, for example:
 
     loop: corner tt, fref 5e+08 Hz, band 1, code 28 (the search's code 26 moved +2 toward lock), estimated start error +155 ps
 
-Moving toward lock keeps the pull-in short, and with it the run. A search that fails calibration
+Moving toward lock keeps the pull-in short. A search that fails calibration
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 

@@ -1,0 +1,34 @@
+# Agreement figures move with the time step
+
+The agreement bench caps the transistor loop's time step at T/50, 40 ps at 500 MHz. That run
+rejects a fifth to a quarter of its time points (1,324 of 6,162 at tt, 2,120 of 8,136 at ff), so
+we tried the loop bench's 25 ps cap to save CPU. The CPU fell as expected, but both figures moved
+far more than the step should allow:
+
+| corner | step cap | vc_error_pct | bandwidth_fraction | time points (rejected) | iterations | run |
+|---|---|---|---|---|---|---|
+| tt | 40 ps | 26.25 | 0.0365 | 6,162 (1,324) | 31,681 | build/signoff/lc_agr_tt |
+| tt | 25 ps | 9.09 | 0.0282 | 6,222 (1) | 31,575 | build/signoff/lc_agr_tt_s25 |
+| tt | 15 ps | 15.62 | 0.0327 | 9,755 (0) | 44,701 | build/scratch/agr_tt_s15 (the 25 ps deck with the cap changed, figures from its model) |
+| ff | 40 ps | 32.71 | 0.0620 | 8,136 (2,120) | 46,906 | build/signoff/lc_agr_ff2 |
+| ff | 25 ps | 46.85 | 0.0775 | 6,264 (26) | 36,771 | build/signoff/lc_agr_ff_s25 |
+
+With the 40 ps cap the locked error at tt alternates by 4 to 9 ps from one cycle to the next
+(-12.9, -5.6, -12.1, -3.0 ps before the step), and after the step vc moves faster than with the
+25 ps cap (-5.08 against -4.51 mV three cycles after the step, -13.96 against -11.04 mV eight
+cycles after it) and overshoots its settled change, which the 25 ps run does not. This is
+the numerical scatter that the loop bench showed at 250 MHz with a T/50 step
+(loop-250-scatter.md), here at 500 MHz. The model is the same in both runs, so the whole change
+comes from the transistor loop.
+
+The figures do not converge as the cap shrinks. At 15 ps the locked error at tt still dithers
+by about 4 ps between cycles (-6 to -10 ps), the settled change is -16.67 mV against -15.35 mV at
+25 ps, and vc_error_pct lands between the two other runs. A difference of a few percent of a
+15 mV change is a fraction of a millivolt, so the row's figure is as sensitive to the cycle-level
+dither and the time grid as to the loop's response.
+
+The bench keeps the 40 ps cap, because a new cap moves both rows (at tt vc_error_pct falls below
+its 20 % limit at 25 and 15 ps) and the figure needs a definition that is stable to the time step
+first, for example the change averaged over pairs of cycles, or a larger step of the reference.
+
+Open.

@@ -14,4 +14,5 @@ deck of model_tt1). The loop then settles where a longer up pulse makes up the d
 at code 38 and the band 7 re-reads, which work lower on vc, pass.
 
 Open. It follows the pump's headroom at high vc, not the control logic or its bench, and neither was
-changed.
+changed. Two pump repairs and their logic bench runs (1 and 2 failures left) are in
+cp-headroom.md; neither was taken.

@@ -43,9 +43,9 @@ Every figure below is from the schematic (kit devices with junction areas and es
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. Each figure was first made by `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]`
-on the commit named, and `.ci/run` on clean clones of commits efae588 and c57f7c6 (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN both times) gave every figure of the table again, to
-the digits shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
+on the commit named, and `.ci/run` on a clean clone of commit a7d7632 (`signoff run
+signoff/dll.toml`, last line SIGNOFF OPEN) gave every figure of the table again, to the digits
+shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | bench, commit | source |
 |---|---|---|---|---|---|---|
@@ -56,13 +56,13 @@ the digits shown. Bold figures miss their limit and stand on signoff/pending wit
 | drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift, 5b821d3 | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 33 | | | loop, b60c2d8 | schematic |
 | lock_corners, 500 MHz | 20 or more | 33 | 27 | **1** | loop, b60c2d8 | schematic |
-| lock_corners, 250 MHz | 20 or more | 26 | 22 | 30 | loop, 2268f83 | schematic |
+| lock_corners, 250 MHz | 20 or more | 28 | 26 | 28 | loop, abf4dd3 | schematic |
 | lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 302.2 ps | loop, b60c2d8 | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 375.2 ps | 295.6 ps | 360.4 ps | loop, 2268f83 | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 198.1 ps | 153.9 ps | 441.2 ps | loop, abf4dd3 | schematic |
 | static_phase_error, 500 MHz | 15 ps or less | 3.7 ps | 3.2 ps | 11.3 ps | loop, b60c2d8 | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 3.2 ps | 4.8 ps | 2.4 ps | loop, 2268f83 | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 2.7 ps | 4.7 ps | 2.4 ps | loop, abf4dd3 | schematic |
 | duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.31 to 49.73 % | 49.43 to 49.67 % | 49.18 to 49.35 % | loop, b60c2d8 | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.74 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop, 2268f83 | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.74 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop, abf4dd3 | schematic |
 | power, in lock at 500 MHz | 10 mW or less | 9.27 mW | | | loop, b60c2d8 | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing, 5b821d3 | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing, 5b821d3 | schematic |
@@ -90,7 +90,9 @@ misses mostly through line_bias's vddl follower; both belong to the line, which 
 The model locks every cold start from 250 to 500 MHz without a false lock, but its boosted
 bandwidth is about three times the limit and relock at ss rings through the line-bias lags. The
 logic bench fails only band 0 re-read cases above 500 MHz, where the pump's up and down currents
-part at high vc (doc/failures/model-tables-band0-reread.md). The agreement bench's transistor loop settles 26 to 62 % of the vc step away from the model,
+part at high vc (doc/failures/model-tables-band0-reread.md). Two pump repairs, a replica-trimmed
+up source and a wide plain mirror, left 1 and 2 of those failures but cost CPU or loop damping, and
+neither was taken (doc/failures/cp-headroom.md). The agreement bench's transistor loop settles 26 to 62 % of the vc step away from the model,
 because a running line is slower than the isolated edges of the model's line table
 (doc/failures/model-agreement-transistor-loop.md). Random jitter has no estimate yet.
 
@@ -150,33 +152,41 @@ states and timing.
 
 ## CPU of each bench
 
-Minutes of each run in `.ci/run` on a clean clone of commit c57f7c6, with 8 cores and an empty
-HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core
-and each run is one simulator process at a time (the model and agreement benches run two Icarus
-jobs at once for a part of their time), so these are close to CPU minutes. The whole script took
-45.0 minutes and 277 CPU minutes (user and system time of the script and its children), against
-the 30 minutes and 240 CPU minutes that CI aims at; signoff/pending lists the benches over their
-budgets. An earlier run of the same benches on commit efae588, with other work on the machine,
-took 49.8 minutes and 298 CPU minutes.
+Minutes of each run in `.ci/run` on a clean clone of commit a7d7632, with 8 cores and an empty
+HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core.
+Each run is one simulator process at a time, except that the model and agreement benches run two
+ngspice or Icarus processes at once for part of their time, so their CPU is higher than their
+minutes. The whole script took 53.5 minutes and 314.6 CPU minutes (user and system time of the
+script and its children), against the 30 minutes and 240 CPU minutes that CI aims at. The run of
+commit c57f7c6 took 45.0 minutes and 277 CPU minutes. Runs whose decks did not change took 25 to
+45 % longer in this run than in that one (line at ff 10.0 against 6.8 minutes), and the same decks
+run with fewer runs beside them take less again (the loop at tt and 250 MHz 12.9 CPU minutes
+against 14.4 here),
+so each run's minutes depend on how busy the machine's cores are. signoff/pending lists the
+benches over their budgets.
 
 | bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
 |---|---|---|---|---|---|---|
-| line | 6.0 | 5.5 | 6.8 | 3 | 18.4 | 8 |
-| loop, 500 MHz | 5.9 | 6.8 | 7.1 | 3 | 19.8 | 10 |
-| loop, 250 MHz | 12.0 | 11.0 | 14.9 | 3 | 37.9 | 10 |
-| pdcp | 3.2 | 3.1 | 3.5 | 3 | 9.7 | 3 |
-| cmp | 8.5 | 8.5 | 9.4 | 3 | 26.4 | 2 |
-| drift | 3.9 | 4.4 | 3.9 | 3 | 12.1 | 5 |
-| spacing, corners and 20 samples at tt (1.2 to 3.4 a sample) | 1.2 | 1.2 | 2.2 | 23 | 38.8 | 1.5 |
-| supply | 3.5 | 3.5 | 5.9 | 3 | 12.9 | 4 |
-| model | 6.9 | 5.9 | 7.0 | 3 | 19.8 | 6 |
-| agreement | 11.8 | 9.0 | 13.9 | 3 | 34.7 | 10 |
-| rx | 2.6 | 2.2 | 2.4 | 3 | 7.2 | 3 |
-| logic (no corners) | 2.7 | | | 1 | 2.7 | 2 |
-| fault model_pump_down_leg, model | 5.1 | 4.2 | 5.4 | 3 | 14.7 | |
-| fault circuit_rx_stage_on_vdd, rx | 2.4 | 2.3 | 2.2 | 3 | 7.0 | |
-| fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
-| fault logic_short_search_step, logic | 2.6 | | | 1 | 2.6 | |
+| line | 8.3 | 7.6 | 10.0 | 3 | 25.9 | 8 |
+| loop, 500 MHz | 7.4 | 8.4 | 8.9 | 3 | 24.7 | 10 |
+| loop, 250 MHz | 14.4 | 13.5 | 17.6 | 3 | 45.5 | 10 |
+| pdcp | 4.1 | 3.7 | 3.5 | 3 | 11.3 | 3 |
+| cmp | 6.8 | 6.7 | 8.0 | 3 | 21.5 | 2 |
+| drift | 5.5 | 6.2 | 5.6 | 3 | 17.3 | 5 |
+| spacing, corners and 20 samples at tt (1.4 to 4.7 a sample) | 1.5 | 1.5 | 3.1 | 23 | 51.4 | 1.5 |
+| supply | 4.1 | 3.7 | 6.8 | 3 | 14.6 | 4 |
+| model | 8.4 | 6.8 | 8.1 | 3 | 23.3 | 6 |
+| agreement | 13.4 | 10.8 | 17.8 | 3 | 41.9 | 10 |
+| rx | 3.4 | 3.1 | 3.8 | 3 | 10.2 | 3 |
+| logic (no corners) | 2.9 | | | 1 | 2.9 | 2 |
+| fault model_pump_down_leg, model | 7.3 | 5.5 | 6.0 | 3 | 18.8 | |
+| fault circuit_rx_stage_on_vdd, rx | 3.5 | 3.5 | 3.1 | 3 | 10.1 | |
+| fault logic_boost_without_reset, logic | 3.2 | | | 1 | 3.2 | |
+| fault logic_short_search_step, logic | 3.5 | | | 1 | 3.5 | |
+
+The comparator bench has strobed at 0.5 ns and read at 3.5 ns since commit 581d1d9. Run one corner
+at a time that took it from 8.5 to 9.4 CPU minutes a corner to 3.5 to 5.1, with the same codes at
+every corner, but in this CI run it still took 6.7 to 8.0 minutes.
 
 `make run-times` prints the same table for the last `make signoff`.
 

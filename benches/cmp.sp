@@ -67,8 +67,13 @@ while index < 45
       alter vb$k dc = $&level
     end
 
-    * one strobe edge at 0.5 ns, result read at 3.5 ns
-    tran 10p 3.5n
+    * One strobe edge at 0.5 ns, result read at 2.5 ns. At ss the last output edge comes at
+    * 1.96 ns. The trials of the first point run to 3.5 ns, where static_power_uw is taken.
+    let tread = 2.5e-9
+    if index = 0
+      let tread = 3.5e-9
+    end
+    tran 10p $&tread
     let last = length(time) - 1
     let outv = v(out)[last]
     * A trial whose selected latch has not split by vdd/2 is counted, because the SR latch

@@ -98,6 +98,11 @@ xsync_coarse9 clk_div coarse9_q 0 0 vload vload sync_coarse9 sky130_fd_sc_hd__df
 xlcmp cmp_out 0 0 vload vload lo_cmp sky130_fd_sc_hd__inv_1
 xllost ref_lost 0 0 vload vload lo_lost sky130_fd_sc_hd__inv_1
 
+* Only what meas.loop reads is stored, which saves the memory and time of some 8,400 vectors.
+.save v(xdut.ref_buf) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6)
++ v(phase7) v(phase8) v(phase9) v(phase10) v(phase11) v(phase12) v(phase13) v(phase14) v(phase15)
++ v(preset) i(vdd) v(vdd) v(xdut.vc)
+
 .control
 set num_threads=1
 set wr_singlescale

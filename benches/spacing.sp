@@ -95,6 +95,12 @@ cwdiv clk_div 0 10f
 xsync_late clk_div pd_late 0 0 vload vload sync_late sky130_fd_sc_hd__dfxtp_1
 xllost ref_lost 0 0 vload vload lo_lost sky130_fd_sc_hd__inv_1
 
+* Only what the search and meas.spacing read is stored, which saves the memory and time of
+* some 7,000 vectors.
+.save v(xdut.ref_buf) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6)
++ v(phase7) v(phase8) v(phase9) v(phase10) v(phase11) v(phase12) v(phase13) v(phase14) v(phase15)
++ v(xdut.vc) v(vdd)
+
 .control
 set num_threads=1
 set wr_singlescale

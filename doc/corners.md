@@ -18,7 +18,10 @@ off, the preset switch is open, and the bench sets vc through 50 ohm onto the lo
 The deck takes dll_core from the product file at run time and leaves out the comparator, the DAC
 and the two coarse samplers with the clock buffer that feeds them. They hang only on vc, which the
 bench holds, and on the tap buffers' outputs, which no phase sees. At tt the same 16 ns run with and
-without them gave the same delay and spacings to 0.01 ps and took 15 % less CPU. The transient
+without them gave the same delay and spacings to 0.01 ps and took 15 % less CPU. The detector,
+pulse generator and pump stay in, because leaving them out changes the mismatch draw of every
+later device and moved samples by up to 1.0 ps (failures/spacing-cpu.md). The deck stores only
+ref_buf, the phases, vc and vdd, which is all that the search and meas.spacing read. The transient
 runs at 160 steps a cycle (12.5 ps). Against 200 steps a cycle the same run moved the line delay by
 0.5 ps and no spacing by more than 0.23 ps.
 

@@ -4,8 +4,8 @@ The comparator bench has a budget of 2 CPU minutes a corner, and in the CI run o
 took 6.7 to 8.0. It runs 45 points of vc with six trials each, and every trial is a transient of
 its own from the operating point, so the bench is 270 transients of 3.5 ns. A single trial at tt
 (scratch copy of the tt deck, vc at 0.9 V) took 1.3 s of transient analysis for 364 time points
-and 3 Newton iterations a point. The operating point and the deck's setup are about 1 s in all, so
-the cost is the length of the transient.
+and 3 Newton iterations a point. Reading the deck takes about 1.4 s once, and each trial's
+operating point about 25 iterations, so the cost is the length of the transients.
 
 The strobe edge comes at 0.5 ns, and the result was read at 3.5 ns. A scratch copy of the deck
 that also measured, for each trial, when the selected latch split by vdd/2 and when `out` last

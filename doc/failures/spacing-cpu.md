@@ -17,13 +17,15 @@ parts:
 
 So a run costs about 7 s plus 4.3 s for every nanosecond that it simulates, and it simulates up to
 2.4 ns past the launch of its last read. The first read launches at 5.2 ns. A nominal run ends
-with its fifth read (launched at 13.3 ns), and a sample that moves vc once ends at its sixth to ninth read
-(15 to 21 ns), because the bias takes 5 to 10 ns to follow a move
-(spacing-bias-settling.md). The ff runs cost about twice as much a nanosecond as tt.
+with its fifth read (launched at 13.3 ns), and a sample that moves vc once ends with its sixth or
+seventh read (launched at 15 to 17 ns), because the bias takes 5 to 10 ns to follow a move
+(spacing-bias-settling.md). Each further move costs at least two reads, and four after a move of
+more than 30 ps. The ff runs cost about twice as much a nanosecond as tt.
 
 Sample 4 took 20 reads. Its first read gave 2094 ps at 0.8434 V, and the first move (35.7 mV)
 allowed for the corner's 15 ps of creep. The delay then rose to 2176 ps over two reads and settled
-at 2059 ps only eight reads later, so this sample crept by about 97 ps. The second move (20.1 mV,
+at 2059 ps only eight reads later. Against the slope measured later, this sample crept by about
+95 ps. The second move (20.1 mV,
 on a slope now measured at -3.67 ns/V) settled at 1984.85 ps, 15.15 ps from one period and just
 outside the 15 ps tolerance. A third move of 4.1 mV and four more reads followed, and the run
 ended at 45.6 ns.

@@ -125,35 +125,38 @@ Moving toward lock keeps the pull-in short. A search that fails calibration
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 
-The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 50 cycles after
+The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 49 cycles after
 the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
 about eight cycles to settle after the reference starts. On a settled line the estimate is
 closer, so the code can come nearer 150 ps, and the ss point now starts 154 ps late in place of
 296 ps. The loop holds from about the 30th edge whatever the start error, because the approach
-overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). The time step is at
-most 25 ps at every reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the
-CPU and rejected 1,164 time points (build/loop3/tt_250_s40), and reltol 3e-3 saved 4 %
-(build/loop3/tt_250_r3), so neither is used.
+overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). At ss it is held from
+the 25th edge after the release, so 49 cycles leave 25 held. The time step is at most 25 ps at
+every reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected
+1,164 time points (build/loop3/tt_250_s40), a 30 ps step left a 10 ps swing in the locked error
+(scratch/loop/save30), and reltol 3e-3 saved 4 % (build/loop3/tt_250_r3), so none is used. The
+deck stores only the 21 vectors that meas.loop reads.
 
 ## Results
 
 Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
 phase buffer, 4.5 pF loop capacitor. Each point is `signoff sim signoff/dll.toml loop --corner C
 --at fref=F -j 1 --out RUN`, with the run folder named in the table. The ff point at 500 MHz
-ran on commit b60c2d8. The other points ran with the bench as it is now (8 cycles of preset and
-50 after the release at 250 MHz), and the tt and ss points at 500 MHz gave the same figures and
-time points as on b60c2d8. `make loop` also draws
+ran on commit b60c2d8 and the ss point at 500 MHz on the bench of abf4dd3. The points at 250 MHz
+and tt at 500 MHz ran with the bench as it is now (8 cycles of preset and 49 after the release at
+250 MHz, only the vectors that are read stored), and the tt and ss points at 500 MHz gave the same
+figures and time points as on b60c2d8. `make loop` also draws
 doc/plots/lock_tt.png. CPU is the user and system time of the whole bench (line table, search and
 loop) on this machine while other simulations ran.
 
 | corner, reference | band, code | start error | static phase error | cycles held | duty | power | CPU | run |
 |---|---|---|---|---|---|---|---|---|
-| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 6.4 min | build/signoff/lc_tt500 |
-| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 198.1 ps | 2.7 ps | 28 | 49.63 to 49.74 % | 5.13 mW | 12.9 min | build/signoff/lc_tt250 |
+| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 7.5 min | build/signoff/a_loop_tt500 |
+| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 198.1 ps | 2.7 ps | 27 | 49.63 to 49.74 % | 5.13 mW | 11.4 min | build/signoff/a_loop_tt250 |
 | ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 7.9 min | build/signoff/lc_ss500 |
-| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 4.7 ps | 26 | 49.73 to 49.87 % | 4.71 mW | 12.0 min | build/signoff/lc_ss250_x |
+| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 5.0 ps | 25 | 49.73 to 49.87 % | 4.71 mW | 10.9 min | build/signoff/a_loop_ss250 |
 | ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 11.3 ps | 1 | 49.18 to 49.35 % | 10.52 mW | 7.2 min | build/loop3/ff_500_g |
-| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.2 ps | 2.4 ps | 28 | 49.64 to 49.68 % | 6.22 mW | 14.3 min | build/signoff/lc_ff250_x |
+| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.2 ps | 2.3 ps | 27 | 49.64 to 49.68 % | 6.22 mW | 15.5 min | build/signoff/a_loop_ff250 |
 
 The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
 15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. Every search calibrates now, and every
@@ -197,22 +200,26 @@ ff points now take 5.6 to 5.9 iterations a point.
 
 | point | CPU (user and system) | ngspice analysis time of the loop transient | run |
 |---|---|---|---|
-| tt, 500 MHz | 6.4 min | 5.9 min, 4,826 time points, 5.1 iterations a point | build/signoff/lc_tt500 |
+| tt, 500 MHz | 7.5 min | 6.6 min, 4,826 time points, 5.1 iterations a point | build/signoff/a_loop_tt500 |
 | tt, 250 MHz, 6 and 52 cycles | 11.1 min | 9.2 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250_base |
-| tt, 250 MHz | 12.9 min | 12.0 min, 10,036 time points, 4.9 iterations a point | build/signoff/lc_tt250 |
+| tt, 250 MHz, 8 and 50 cycles, every vector stored | 12.2 min | 11.2 min, 10,036 time points, 4.9 iterations a point | build/signoff/b_loop_tt250 |
+| tt, 250 MHz | 11.4 min | 9.9 min, 9,864 time points, 4.9 iterations a point | build/signoff/a_loop_tt250 |
 | ss, 500 MHz | 7.9 min (full table after the re-read) | 5.9 min, 4,825 time points, 4.7 iterations a point | build/signoff/lc_ss500 |
-| ss, 250 MHz | 12.0 min | 10.7 min, 10,036 time points, 4.5 iterations a point | build/signoff/lc_ss250_x |
+| ss, 250 MHz | 10.9 min | 9.5 min, 9,864 time points, 4.5 iterations a point | build/signoff/a_loop_ss250 |
 | ff, 500 MHz | 7.2 min | 6.2 min, 4,849 time points, 5.9 iterations a point | build/loop3/ff_500_g |
-| ff, 250 MHz | 14.3 min | 13.0 min, 10,064 time points, 5.6 iterations a point | build/signoff/lc_ff250_x |
+| ff, 250 MHz, 8 and 50 cycles, every vector stored | 14.3 min | 13.0 min, 10,064 time points, 5.6 iterations a point | build/signoff/lc_ff250_x |
+| ff, 250 MHz | 15.5 min | 13.9 min, 9,892 time points, 5.6 iterations a point | build/signoff/a_loop_ff250 |
 | pdcp, each corner | 2.6 to 2.8 min | | |
 
 The line table now holds the search's three codes on every band that the search needs (24 points
 at 250 MHz, 12 at 500 MHz) and four more codes on the band found, in place of seven codes (56 and
 28 points). At tt and 250 MHz the table and search take about 60 s in place of 100 s. The points at 250 MHz cost about twice those at 500 MHz for the same
-cycle count, because the 25 ps step sets almost every time point, and they need 58 cycles
-(doc/failures/loop-250-cpu.md). The two tt runs at 250 MHz have the same count of time points and
-iterations, yet the second took 30 % more CPU, because more runs shared the 8 cores then. The
-CPU figures therefore carry a spread of that size from the load.
+cycle count, because the 25 ps step sets almost every time point, and they need 57 cycles
+(doc/failures/loop-250-cpu.md). Storing only the vectors that are read took the time outside the
+device load, factoring, solving and truncation error from 64 to 38 s at tt and 250 MHz. The ff
+run at 250 MHz took more CPU than the previous round's for fewer time points, because more runs
+shared the 8 cores (12.1 ms a device load against 10.1 ms at ss). The CPU figures therefore carry
+a spread of up to 30 % from the load, and the counts are the firmer figures.
 
 ## Open points
 
@@ -223,7 +230,7 @@ CPU figures therefore carry a spread of that size from the load.
   drivers closed it (doc/failures/cp-pulsed-extra.md).
 - The start error at ss and 500 MHz is 120.7 ps, close to the 100 ps row, because the table at the
   top of band 0 is the least accurate (doc/failures/loop-start-estimate.md).
-- The points at 250 MHz are over the 10 minute budget. They need about 30 edges to lock and 25
+- The points at 250 MHz are over the 10 minute budget. They need about 32 edges to lock and 25
   held cycles, at 11 to 15 s a cycle.
 - Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did. A
   scratch run at tt and 250 MHz with boost driven as dll_ctrl's ACQUIRE state drives it rang to

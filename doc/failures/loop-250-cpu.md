@@ -71,6 +71,51 @@ At tt and 250 MHz unless named, on older loops:
 | 4.5 pF loop capacitor, 48 cycles after | build/loop3/tt_250_g | 10.4 min | held 22, ss held 18 (build/loop3/ss_250_g) |
 | 52 cycles after the release | build/loop3/tt_250_h | 12.3 min | held 26, ss held 22 |
 
-Open. About 30 edges to lock and 25 held cycles at 11 to 15 s a cycle put the three points at 250
-MHz at 10 to 14 CPU minutes. Shorter runs need a faster approach without the -20 ps overshoot,
-which belongs to the pump's extra current and the bias lag.
+## Stored vectors, run length and step
+
+This round looked again at what the tt point at 250 MHz pays for, with the ngspice counts
+that the deck prints (`rusage all`). The run on the bench of c620a49 (build/signoff/b_loop_tt250,
+12.2 CPU minutes) spent 671 s in the loop transient: 508 s loading the devices, 62 s factoring,
+19 s solving, 18 s in the truncation error, and 64 s on the rest, most of it storing all 8,413
+vectors at every time point. The preset phase holds 1,429 of the 9,864 time points of the new
+run, so about 15 % of the transient.
+
+| change | run | time points | iterations | figures | taken |
+|---|---|---|---|---|---|
+| none | build/signoff/b_loop_tt250 | 10,036 | 48,853 | 198.1 ps, 2.66 ps, held 28 | |
+| store only the 21 vectors that meas.loop reads, and 49 cycles after the release | build/signoff/a_loop_tt250 | 9,864 | 48,013 | every error the same to the printed 0.001 ps, 2.71 ps, held 27 | yes |
+| stored vectors only, 50 cycles, ngspice run by hand without the kit's compatibility mode | scratch/loop/save | 10,036 | 48,848 | 197.8 ps, 2.66 ps, held 28 | |
+| as the last, with a 30 ps step cap | scratch/loop/save30 | 8,567, 27 rejected | 43,349 | 198.4 ps, 3.95 ps, held 26 | no |
+| as a_loop_tt250, Gear in place of trap, run by hand | scratch/loop/gear | 12,160, 1,662 rejected | 56,345 | 212.0 ps, 4.14 ps, held 28 | no |
+
+Storing only what is read left every time point and iteration as it was and cut the rest from
+64 s to 38 s. The 30 ps step cut the iterations by 11 %, but the locked error then swung between
+-0.1 and -10.9 ps with a period of about ten cycles, where the 25 ps run dithers between -1.3 and
+-4.0 ps, so the step is still part of the result. Gear rejected 1,662 time points, needed 17 %
+more iterations than trap and moved the start and static errors.
+
+The run is as long as the latest lock needs. At ss the error is within 15 ps from the 25th edge
+after the release, so 49 cycles hold 25, the row's 20 and five more. At tt every error of the 49
+cycles is the same as with 50, and one cycle fewer is held.
+
+| corner | before | held | CPU | after | held | CPU |
+|---|---|---|---|---|---|---|
+| tt | build/signoff/b_loop_tt250 | 28 | 12.2 min | build/signoff/a_loop_tt250 | 27 | 11.4 min |
+| ss | build/signoff/lc_ss250_x | 26 | 12.0 min | build/signoff/a_loop_ss250 | 25 | 10.9 min |
+| ff | build/signoff/lc_ff250_x | 28 | 14.3 min | build/signoff/a_loop_ff250 | 27 | 15.5 min |
+
+The ss and ff before runs are the previous round's, on the same bench. The start errors are as
+before (198.1, 153.9 and 441.2 ps), the static errors 2.71, 4.95 and 2.30 ps against 2.7, 4.7 and
+2.4 ps, because the 20-cycle mean now ends a cycle earlier, and the duties and powers are the
+same to 0.01. The ff run shared the machine with more runs than the others (12.1 ms a device load
+against 10.1 ms at ss), and its counts fell as at tt, by one cycle of time points (9,892 against
+10,064) and 5.55 iterations a point as before. The tt point at 500 MHz on the new deck
+(build/signoff/a_loop_tt500) gave the same 4,826 time points and the same figures as before
+(171.7 ps, 3.7 ps, 33 held, 9.27 mW).
+
+Open. About 32 edges to lock and 25 held cycles at 11 to 15 s a cycle put the three points at 250
+MHz at 10.9 to 15.5 CPU minutes on this shared machine, above the 10 that a point may take. The lock comes at about the
+same edge whatever the start error, and the DAC step at band 5 is about 250 ps at tt, so a code
+nearer 100 ps is not there to choose. Shorter runs need a faster approach without the -20 ps
+overshoot, which belongs to the pump's extra current and the bias lag, or a cheaper device
+evaluation.

@@ -21,10 +21,9 @@ CODES = 64
 
 # Run length in reference cycles: the preset settling before release, then pull-in and hold.
 # At 250 MHz the line bias needs about eight cycles to settle after the reference starts, and a
-# release on a settled line lets the start estimate pick a code nearer 150 ps. At ss the loop is
-# held from the 25th edge after the release, so 49 cycles leave 25 held, five over the row.
+# release on a settled line lets the start estimate pick a code nearer 150 ps.
 SETTLE_CYCLES = {500e6: 4, 250e6: 8}
-LOCK_CYCLES = {500e6: 48, 250e6: 49}
+LOCK_CYCLES = {500e6: 48, 250e6: 50}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).

@@ -125,13 +125,13 @@ Moving toward lock keeps the pull-in short. A search that fails calibration
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 
-The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 49 cycles after
+The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 50 cycles after
 the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
 about eight cycles to settle after the reference starts. On a settled line the estimate is
 closer, so the code can come nearer 150 ps, and the ss point now starts 154 ps late in place of
 296 ps. The loop holds from about the 30th edge whatever the start error, because the approach
-overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). At ss it is held from
-the 25th edge after the release, so 49 cycles leave 25 held. The time step is at most 25 ps at
+overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). With the pump at a sixth
+of ipump the tt and ff points hold 24 and 23 of the 50 cycles, so the run keeps its 50. The time step is at most 25 ps at
 every reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected
 1,164 time points (build/loop3/tt_250_s40), a 30 ps step left a 10 ps swing in the locked error
 (scratch/loop/save30), and reltol 3e-3 saved 4 % (build/loop3/tt_250_r3), so none is used. The
@@ -140,34 +140,37 @@ deck stores only the 21 vectors that meas.loop reads.
 ## Results
 
 Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
-phase buffer, 4.5 pF loop capacitor. Each point is `signoff sim signoff/dll.toml loop --corner C
---at fref=F -j 1 --out RUN`, with the run folder named in the table. The ff point at 500 MHz
-ran on commit b60c2d8 and the ss point at 500 MHz on the bench of abf4dd3. The points at 250 MHz
-and tt at 500 MHz ran with the bench as it is now (8 cycles of preset and 49 after the release at
-250 MHz, only the vectors that are read stored), and the tt and ss points at 500 MHz gave the same
-figures and time points as on b60c2d8. `make loop` also draws
+phase buffer, 4.5 pF loop capacitor, the pump at a sixth of ipump with its wide up mirror
+(doc/failures/cp-headroom.md, third attempt). Each point is `signoff sim signoff/dll.toml loop
+--corner C --at fref=F -j 1 --out RUN`, with the run folder named in the table, on the bench with
+50 cycles after the release at 250 MHz. The p3 runs stored every vector and the p4 runs only those
+that meas.loop reads, which leaves the time points and figures as they were. `make loop` also draws
 doc/plots/lock_tt.png. CPU is the user and system time of the whole bench (line table, search and
 loop) on this machine while other simulations ran.
 
 | corner, reference | band, code | start error | static phase error | cycles held | duty | power | CPU | run |
 |---|---|---|---|---|---|---|---|---|
-| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 3.7 ps | 33 | 49.31 to 49.73 % | 9.27 mW | 7.5 min | build/signoff/a_loop_tt500 |
-| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 198.1 ps | 2.7 ps | 27 | 49.63 to 49.74 % | 5.13 mW | 11.4 min | build/signoff/a_loop_tt250 |
-| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 3.2 ps | 27 | 49.43 to 49.67 % | 9.15 mW | 7.9 min | build/signoff/lc_ss500 |
-| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 5.0 ps | 25 | 49.73 to 49.87 % | 4.71 mW | 10.9 min | build/signoff/a_loop_ss250 |
-| ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 11.3 ps | 1 | 49.18 to 49.35 % | 10.52 mW | 7.2 min | build/loop3/ff_500_g |
-| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.2 ps | 2.3 ps | 27 | 49.64 to 49.68 % | 6.22 mW | 15.5 min | build/signoff/a_loop_ff250 |
+| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 4.1 ps | 29 | 49.31 to 49.73 % | 9.20 mW | 6.7 min | build/signoff/p3_loop_tt500 |
+| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 197.8 ps | 5.2 ps | 24 | 49.64 to 49.75 % | 5.09 mW | 12.4 min | build/signoff/p4_loop_tt250 |
+| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 5.1 ps | 24 | 49.43 to 49.68 % | 9.10 mW | 7.6 min | build/signoff/p4_loop_ss500 |
+| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 5.3 ps | 33 | 49.73 to 49.87 % | 4.68 mW | 11.1 min | build/signoff/p3_loop_ss250 |
+| ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 10.4 ps | 11 | 49.14 to 49.37 % | 10.44 mW | 8.4 min | build/signoff/p3_loop_ff500 |
+| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.3 ps | 2.0 ps | 23 | 49.64 to 49.68 % | 6.18 mW | 14.6 min | build/signoff/p3_loop_ff250 |
+
+With the pump at a quarter of ipump the same points held 33, 27 (49 cycles), 27, 25 (49 cycles),
+1 and 27 (49 cycles) cycles (build/signoff/a_loop_tt500, a_loop_tt250, lc_ss500, a_loop_ss250,
+build/loop3/ff_500_g and a_loop_ff250).
 
 The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
 15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. Every search calibrates now, and every
 row passes at tt and ss and at ff and 250 MHz. At tt and 500 MHz the error pulls in within about
-17 cycles with no overshoot past -10 ps, and then dithers between -1 and -5 ps (lock_tt.png). At
-250 MHz the error grows by another 9 to 21 ps in the two cycles after the release while the line
-finishes settling, pulls in, overshoots to -19 to -22 ps and is held from the 29th to 31st edge,
-within 13 ps at tt and ss and between -13 and +8 ps at ff.
+21 cycles with no overshoot past -7 ps, and then dithers between -1 and -7 ps (lock_tt.png). At
+250 MHz the error grows by another 5 to 7 ps in the two cycles after the release while the line
+finishes settling, pulls in and overshoots, to -16 ps at tt, and is held from about the 27th edge.
 
-The ff point at 500 MHz fails lock_corners. The loop sits near the pump's own zero at about
--12 ps, and its dither around it crosses -15 ps (doc/failures/loop-ff-500-hold.md).
+The ff point at 500 MHz fails lock_corners. The error overshoots to -23 ps, comes back to 0 near
+the 28th edge and then drifts down to -11 to -16 ps, near the pump's own zero, so the dither
+crosses -15 ps (doc/failures/loop-ff-500-hold.md).
 
 ## Causes of F2 and F4
 

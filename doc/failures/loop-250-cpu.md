@@ -119,3 +119,8 @@ same edge whatever the start error, and the DAC step at band 5 is about 250 ps a
 nearer 100 ps is not there to choose. Shorter runs need a faster approach without the -20 ps
 overshoot, which belongs to the pump's extra current and the bias lag, or a cheaper device
 evaluation.
+
+The 49-cycle run was not kept. With the pump at a sixth of ipump (cp-headroom.md, third attempt)
+the tt and ff points at 250 MHz hold 24 and 23 of 50 cycles (build/signoff/p4_loop_tt250,
+build/signoff/p3_loop_ff250), so a cycle fewer would leave too little over the row's 20. The bench
+runs 50 cycles after the release again, with the stored vectors cut as above.

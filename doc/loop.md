@@ -54,6 +54,17 @@ against the three cycles of bias lag. With 3 pF the ff point at 250 MHz still sw
 and +11 ps, and with 4.5 pF it holds (doc/failures/loop-ff-250-hold.md). The gain is then about
 0.1 a cycle at tt and 500 MHz, where the pull-in from 172 ps takes about 17 cycles.
 
+The dummy switches do not open fully on the t0 pulses. Their gates are three (up) and four (dn)
+stages after the nand3 outputs, one more than the vc switch gates. Within t0 the up dummy's gate
+peaks at 1.08 V at -30 ps of error and 1.69 V at zero error at ss (vdd 1.71 V), and the dn dummy's
+gate falls only to 1.30 V at zero error at ff (vdd 1.89 V). Part of the pump current then goes to
+the dummy during the short pulse, by an amount that follows the pulse width steeply. That is why the
+model bench's detector fit gives pulse gains of 2 to 3 rather than 1 (PULSE_UP_GAIN and
+PULSE_DN_GAIN in doc/model.md), and it likely adds to the pump's own offset toward up at ff. In a
+scratch deck with t0 lengthened by a buf_1 in the reset path, the ff gains came to 1.24 and 1.26.
+The scratch runs and the pump variants that trade these gains against the headroom at high vc are in
+doc/failures/cp-headroom.md.
+
 The extra legs are a 2/17.4 um pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in
 series) on the nmos diode, with 1/17.8 um on the boost gate, each switched to vc or to the dummy
 node by minimum switches. An operating-point run of the pump alone (scratch deck) gives these extra
@@ -225,6 +236,9 @@ CPU figures therefore carry a spread of that size from the load.
   top of band 0 is the least accurate (doc/failures/loop-start-estimate.md).
 - The points at 250 MHz are over the 10 minute budget. They need about 30 edges to lock and 25
   held cycles, at 11 to 15 s a cycle.
+- The dummy switch gates do not reach full swing within t0 at ss (up) and ff (dn), which gives the
+  detector its pulse gains of 2 to 3 and keeps a wider up switch, needed for the pump's match at
+  high vc, out of reach (doc/failures/cp-headroom.md).
 - Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did. A
   scratch run at tt and 250 MHz with boost driven as dll_ctrl's ACQUIRE state drives it rang to
   -99 ps and was held two edges later (doc/failures/loop-250-cpu.md).

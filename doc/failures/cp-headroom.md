@@ -80,6 +80,122 @@ from 26 to 74 cycles. At ss the model's detector fit gives a pulsed down gain of
 an offset charge of +74 fC a cycle (-4.9 fC now), which we have not explained, and the logic bench's
 ss cases then settle late. It was not taken either.
 
-Open. The pump needs its up/down match at high vc and a lower loop gain together, that is the
-match of the second attempt with a smaller pump ratio (beta_spread and bandwidth_model on
-signoff/pending), and the ss detector fit of the wide switches needs a look before that.
+## Why the detector fit of the wide switches went wrong at ss
+
+The detector deck's ramp at ss (band 0, vc 0.9 V) shows it. With the second attempt the up and dn
+pulses at the pulse generator's nand3 outputs follow the error one for one (upm is 161, 171 and 192
+ps wide at -30, 0 and +30 ps), but at the switch gates upb is low for 179, 263 and 302 ps. The dummy
+switches are the reason. The up dummy's gate (up) comes three stages after the nand3 through two
+inv_1 and an inv_2, and at ss and 125 C that chain cannot lift an 8 um pfet gate within the up
+side's t0 pulse. Its peak was 0.74 V at -30 ps and 1.28 V at zero error, so the dummy stays partly
+on and takes part of the up current for the whole pulse. How much it takes depends steeply on the
+few picoseconds by which that t0 pulse shortens as the error grows, so on the early side the charge
+falls six times faster than the down current alone would give. The fit reads that slope as the down
+gain, and its lines, taken out to zero error, leave a large offset that cancels the difference of
+the two gains only at the fit's own current.
+
+Scratch reruns of the model bench's detector deck (ramp at band 0 and vc 0.9 V, the pump at a
+sixth of ipump with the 60/1 mirror) separate the two switch widths:
+
+| up / down switch | ss: up gain, down gain, offset | ff: up gain, down gain, offset |
+|---|---|---|
+| 8 / 2 um | 3.48, 5.85, +47.5 fC | 2.65, 2.43, -2.4 fC |
+| 8 / 1 um | 3.25, 5.88, +50.0 fC | |
+| 6 / 1.5 um | 3.18, 5.12, +39.5 fC | 2.46, 1.92, -7.8 fC |
+| 6 / 1 um | 3.05, 5.14, +40.8 fC | 2.40, 1.87, -8.5 fC |
+| 4 / 2 um | | 2.38, 1.82, -6.4 fC |
+| 4 / 1 um | 2.95, 3.42, +9.7 fC | 2.29, 1.66, -9.3 fC (model bench) |
+| 3 / 1 um | 2.92, 2.99, +2.3 fC | |
+| 2 / 1 um | 2.92, 2.73, -1.9 fC | |
+| the present pump (quarter, 2 / 1 um) | 3.01, 2.70, -5.4 fC | 2.30, 1.69, -5.5 fC |
+
+The down gain at ss follows the width of the up switches and not that of the down switches. The
+peak of the up dummy gate at -30, 0 and +30 ps was 0.74, 1.28 and 1.62 V with 8 um switches, 0.94,
+1.58 and 1.76 V with 4 um, and 1.08, 1.69 and 1.80 V with the present 2 um (vdd 1.71 V). The down
+dummy has the same trouble at ff, where its gate (dnb, four stages after the nand3) falls only to
+1.30 V at zero error in the present pump (vdd 1.89 V). The down dummy then takes part of the down
+current during the dn t0 pulse, which fits the pump's own offset toward up at ff
+(cp-pump-offset.md), although we have not run that comparison. So every corner has pulse gains of
+2 to 3 from this, and what differs between the corners is which side the effect is larger on.
+
+Three changes to the pulse generator were tried in the scratch deck, each with a pump at a sixth of
+ipump and the 60/1 mirror. Every driver stage at twice its size (inv_2, inv_4, nor2_4) loaded the
+nand3_1 outputs so much that the pulses died in the chain at all but the largest errors. The two up
+dummy stages alone at twice their size (inv_2, inv_4) lost the up pulse at -30 ps. A buf_1 between
+rstb and the nand3 inputs lengthened t0 (199 against 129 ps at ff), and every dummy gate then swung
+fully. At ff the fit gave 1.24 up, 1.26 down and +3.4 fC. At ss the pulse widths at the switch gates
+followed the error at about 1.2 to 1, but the pulses ended 980 to 1,025 ps after ref_buf, past the
+half period that the detector deck's cycle window allows at 500 MHz, so the fit could not be read
+there.
+
+In the pump itself, driving each dummy gate from its own vc switch gate through an inv_2 (up from
+upb, down from dn) brought the ss gains together (3.83 up, 3.56 down, -7.4 fC with 4 and 1 um
+switches) but raised both, because the low time of upb and the high time of dn already follow the
+error by more than one for one.
+
+## Third attempt: the wide mirror at a sixth of ipump
+
+XMn0 became six units, so the pump runs at a sixth of ipump and the loop gain falls to 2/3 of the
+second attempt's. The dummy followers' tails went to 12/2 um to stay at an eighth of ipump, and the
+line table's stand-in for the pump diode (model/line_table.py) went to six units as well. The
+60/1 um mirror was kept. The up switches became 4 um, the widest that kept the ss fit near the
+present one (table above), and the down switches went back to 1 um, because the down side has
+room at high vc and a wider switch only raises its current there. The extra legs were not
+changed. They hang on the same gates as the sources, so they keep their share of the pump
+current (0.37 to 0.58 % over tt, ss, ff, bands 0 and 7 and vc 0.5 to 1.3 V in the scratch sweep).
+
+Static match over vc 0.35 to 1.45 V, largest difference of up from down over bands 0, 3 and 7
+(scratch sweep as above):
+
+| corner | normal | boost |
+|---|---|---|
+| tt | -4.5 % (band 0, 1.4 V) | -17.3 % (band 0, 1.4 V) |
+| ss | +5.8 % (band 0, 1.3 V) | +29.5 % (band 0, 1.1 V) |
+| ff | -5.4 % (band 0, 1.4 V) | -18.2 % (band 0, 1.4 V) |
+
+In boost the 1 um down switch limits the down current in band 0 at ss. The benches, run one
+corner at a time with `signoff sim` on this circuit (run folders under build/signoff/):
+
+| bench | now | third attempt | run |
+|---|---|---|---|
+| model relock cycles at tt, ss, ff | 34, 85, 26 | 30, 36, 28 | p3_model_tt, _ss, _ff |
+| model cold_start cycles at tt, ss, ff | 273, 242, 336 | 273, 243, 333 | same |
+| model false_locks | 0, 0, 0 | 0, 0, 0 | same |
+| model boosted bandwidth at tt, ss, ff | 0.158, 0.133, 0.214 | 0.106, 0.105, 0.137 | same |
+| ss fit: PULSE_DN_GAIN_HIGH, OFFSET_CHARGE_HIGH_FC | 2.7, -4.9 fC | 3.35, +9.5 fC | p3_model_ss |
+| ff fit: PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | | 2.29, 1.66 | p3_model_ff |
+| logic failures | 6 | 1 (ff_band0_reread_code44, 2.7 % early) | p3_logic |
+| pdcp sign_errors at tt, ss, ff | 0, 1, 4 | 1, 0, 5 | p3_pdcp_tt, _ss, _ff |
+| pdcp min_step_ratio at tt, ss, ff | 0.71, 0.66, 0.61 | 0.72, 0.60, 0.62 | same |
+| loop tt 500 MHz: held, static error, power | 33, 3.7 ps, 9.27 mW | 29, 4.1 ps, 9.20 mW | p3_loop_tt500 |
+| loop ff 500 MHz: held, static error | 1, 11.3 ps | 11, 10.4 ps | p3_loop_ff500 |
+| loop ss 250 MHz: held, static error | 26, 4.7 ps | 33, 5.3 ps | p3_loop_ss250 |
+| loop ff 250 MHz: held, static error | 28, 2.4 ps | 23, 2.0 ps | p3_loop_ff250 |
+
+The model bench ran with 2 workers, 8.6, 8.1 and 10.8 CPU minutes at tt, ss and ff. The ff run
+had 3 assertions, all in the boosted runs held at the bottom of vc in bands 0 to 2, as before.
+
+The ss relock came inside its row, and the other model rows stayed where they were. pd_sign at tt
+went from 0 to 1, because the pdcp bench's 40 uA ipump now gives 6.8 uA of pump current and an
+extra charge of 0.073 fC (0.101 fC now), while the pump's own offset in fC stayed, so the step at
+-2 ps reads +0.010 fC. With the extra legs scaled back to their present current (XMxp 3/2.3 um,
+XMxn and XMxh 1/8.87 um each, XMxnb 1/11.9 um, that is 0.63 and 0.71 % of the sixth), pdcp at tt
+gave sign_errors 0, min_step_ratio 0.68 and extra_fc 0.095 fC (p3_pdcp_tt_x15). No other bench
+ran with those legs.
+
+What keeps the attempt from being taken is the ff case at code 44, which settles 23 ps early
+(0.815 against 0.838 ns), outside the bench's 2 %. At ff the fitted up gain is 0.6 above the down
+gain, and the model multiplies that difference by the pulse current and t0 while it holds the
+offset charge at the fit's value. At 300 uA, about twice the fit's current, that gives about
++14 fC a cycle at zero error. A scratch ramp at vc 1.3 V (304 uA) fitted 2.19 and 1.71 with an
+offset of -11.7 fC, about +6 fC at zero error, and its charge crossed zero near -5 ps, so the model
+puts this case further from lock than the ramp at its own current does. The ff gains come closer
+with wider up switches (8 um in the table above), which is the direction the ss fit cannot take,
+so no width serves both.
+
+Open. The pump's match at high vc and the lower loop gain work together (third attempt), but the
+pulse gains they hand to the model depend on how far the dummy switch gates swing within t0, and
+that is set by the pulse generator, not by the pump. The lead for the next attempt is a longer t0
+(the buf_1 above took the ff gains to 1.24 and 1.26), with the detector deck's cycle window moved
+to hold pulses that end up to about 1.1 ns after ref_buf at ss, and then the third attempt's pump
+on top of it, with the extra legs at their present current.

@@ -7,7 +7,7 @@ Xboa en boost vss vss vdd vdd boostn sky130_fd_sc_hd__nand2_1
 Xbob boostn vss vss vdd vdd boosti sky130_fd_sc_hd__inv_1
 
 * ipump sink
-XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ four units, so the pump runs at a quarter of ipump
+XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 $ six units, so the pump runs at a sixth of ipump
 Cipump ipump vss 3f $ wire, 20 um
 
 * mirror gates, always biased
@@ -20,20 +20,20 @@ XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Cngb ngb vss 2f $ wire, 15 um
 
 * down source, 1x plus 1.5x in boost
-XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
 XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
 
 * up source through a pmos mirror
-XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a quarter of ipump
+XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
 XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ boost leg, 2.5x in all
-XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ diode, vsg near 0.75 V at 40 uA
-XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=16.3 l=2 ad=4.727 as=4.727 pd=33.18 ps=33.18 m=4 $ 2 % over the diode, evens up and down at vc 0.9 V
+XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ wide and short for a low vsd in band 0 at the top of vc
+XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ as the diode
 Cpref pref vss 2f $ wire, 15 um
 
 * steering switches
-XMsu1 vc upb su vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 100 uA
-XMsu2 dum up su vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMsu1
-XMsd1 vc dn sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 100 uA
+XMsu1 vc upb su vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom in band 0, narrow for the pulse generator's drive of XMsu2
+XMsu2 dum up su vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMsu1
+XMsd1 vc dn sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the down side has room at high vc, where its current is large
 XMsd2 dum dnb sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMsd1
 Csu su vss 1f $ wire, 6 um
 Cngx ngx vss 1f $ wire, 6 um
@@ -52,7 +52,7 @@ XMt3 ngx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMt7 pref en prefx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMt8 pref enb prefx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, small gate behind it
 XMpe prefx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
-XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=17.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.115 against 32.6 for XMp1, wide to keep clear of the narrow-width shift
+XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.87 against 240 for XMp1, the same share of the up current as XMxn of the down current
 XMxn xd ngx xh vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with XMxh a 1/26.6 um device, longer than the model's bins allow in one
 XMxh xh ngx vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the stack
 XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=17.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost, W/L 0.056 against 12 for XMn1b, off with en through boosti
@@ -69,13 +69,13 @@ XMa1 na vc nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 XMa2 dum dum nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide pair, gm sets the dummy error
 XMa3 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
 XMa4 dum na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
-XMa5 nt ipump vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit, an eighth of ipump
+XMa5 nt ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ an eighth of ipump
 XMb1 pa vc pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
 XMb2 dum dum pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
 XMb3 pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
 XMb4 dum pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
 XMb5 pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors XMp3, an eighth of ipump
-XMn3 pb ipump vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half unit
+XMn3 pb ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ an eighth of ipump
 XMp3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the pmos tail
 XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds dum while the pump kicks it
 Cdum dum vss 3f $ wire, 20 um

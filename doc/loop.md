@@ -46,13 +46,18 @@ later rising edge, and t0 is 130 to 270 ps over the corners. Its pulses are held
 input while cp_en is low. The sampler's pd_late goes through two kit inverters to extra_dn and
 extra_up, which steer the extra legs of the pump.
 
-The pump's current sources mirror a quarter of ipump (one cell tail). The mirror gates stay
-biased while the pump is disabled (doc/failures/loop-pump-start.md). The loop capacitor is a
+The pump's current sources mirror a sixth of ipump. The up side is a 4 x 60/1 um pfet mirror
+behind 4 um switches, wide and short, so it keeps about 0.2 V of overdrive in band 0 at the top of
+vc, where the pump carries up to 200 uA with only 0.3 V left under vdd at ss. Up and down then
+match within 6 % in normal mode over vc 0.35 to 1.45 V at every corner (doc/failures/cp-headroom.md,
+third attempt). The mirror gates stay biased while the pump is disabled
+(doc/failures/loop-pump-start.md). The loop capacitor is a
 47 by 47 um MIM capacitor, about 4.5 pF. With the 2 pF of the first loop the repaired line's
 points at ff pulled in by up to 100 ps a cycle, a loop gain near 0.24, and rang for many cycles
 against the three cycles of bias lag. With 3 pF the ff point at 250 MHz still swung between -16
 and +11 ps, and with 4.5 pF it holds (doc/failures/loop-ff-250-hold.md). The gain is then about
-0.1 a cycle at tt and 500 MHz, where the pull-in from 172 ps takes about 17 cycles.
+0.1 a cycle at tt and 500 MHz with the pump at a quarter of ipump, where the pull-in from 172 ps
+took about 17 cycles. At a sixth the gain is two thirds of that.
 
 The dummy switches do not open fully on the t0 pulses. Their gates are three (up) and four (dn)
 stages after the nand3 outputs, one more than the vc switch gates. Within t0 the up dummy's gate

@@ -156,7 +156,7 @@ Static match over vc 0.35 to 1.45 V, largest difference of up from down over ban
 In boost the 1 um down switch limits the down current in band 0 at ss. The benches, run one
 corner at a time with `signoff sim` on this circuit (run folders under build/signoff/):
 
-| bench | now | third attempt | run |
+| bench | before (a quarter of ipump) | third attempt | run |
 |---|---|---|---|
 | model relock cycles at tt, ss, ff | 34, 85, 26 | 30, 36, 28 | p3_model_tt, _ss, _ff |
 | model cold_start cycles at tt, ss, ff | 273, 242, 336 | 273, 243, 333 | same |
@@ -177,25 +177,31 @@ had 3 assertions, all in the boosted runs held at the bottom of vc in bands 0 to
 
 The ss relock came inside its row, and the other model rows stayed where they were. pd_sign at tt
 went from 0 to 1, because the pdcp bench's 40 uA ipump now gives 6.8 uA of pump current and an
-extra charge of 0.073 fC (0.101 fC now), while the pump's own offset in fC stayed, so the step at
--2 ps reads +0.010 fC. With the extra legs scaled back to their present current (XMxp 3/2.3 um,
+extra charge of 0.073 fC (0.101 fC before), while the pump's own offset in fC stayed, so the step at
+-2 ps reads +0.010 fC. With the extra legs scaled back to their earlier current (XMxp 3/2.3 um,
 XMxn and XMxh 1/8.87 um each, XMxnb 1/11.9 um, that is 0.63 and 0.71 % of the sixth), pdcp at tt
 gave sign_errors 0, min_step_ratio 0.68 and extra_fc 0.095 fC (p3_pdcp_tt_x15). No other bench
 ran with those legs.
 
-What keeps the attempt from being taken is the ff case at code 44, which settles 23 ps early
-(0.815 against 0.838 ns), outside the bench's 2 %. At ff the fitted up gain is 0.6 above the down
-gain, and the model multiplies that difference by the pulse current and t0 while it holds the
-offset charge at the fit's value. At 300 uA, about twice the fit's current, that gives about
-+14 fC a cycle at zero error. A scratch ramp at vc 1.3 V (304 uA) fitted 2.19 and 1.71 with an
-offset of -11.7 fC, about +6 fC at zero error, and its charge crossed zero near -5 ps, so the model
-puts this case further from lock than the ramp at its own current does. The ff gains come closer
-with wider up switches (8 um in the table above), which is the direction the ss fit cannot take,
-so no width serves both.
+The attempt was taken, with the extra legs as they were. It leaves one logic case,
+ff_band0_reread_code44, which settles 23 ps early (0.815 against 0.838 ns, a reference near
+1.2 GHz, far above the specified range), outside the bench's 2 %. At ff the fitted up gain is 0.6
+above the down gain, and the model multiplies that difference by the pulse current and t0 while it
+holds the offset charge at the fit's value. At 300 uA, about twice the fit's current, that gives
+about +14 fC a cycle at zero error. A scratch ramp at vc 1.3 V (304 uA) fitted 2.19 and 1.71 with
+an offset of -11.7 fC, about +6 fC at zero error, and its charge crossed zero near -5 ps, so the
+model puts this case further from lock than the ramp at its own current does. The ff gains come
+closer with wider up switches (8 um in the table above), which is the direction the ss fit cannot
+take, so no width serves both. We took the attempt over the present pump because it brings relock
+at ss inside its row (36 cycles), lowers the boosted bandwidth by a third at every corner, holds
+the ff loop at 500 MHz for 11 cycles instead of 1 and leaves 1 logic failure instead of 6. What it
+costs is held cycles at ff and 250 MHz (23 against 28) and at tt and 500 MHz (29 against 33), both
+still above 20, and one wrong-sign step in the detector bench at tt, where its 40 uA ipump now
+gives a smaller extra charge (pd_sign stays on signoff/pending).
 
 Open. The pump's match at high vc and the lower loop gain work together (third attempt), but the
 pulse gains they hand to the model depend on how far the dummy switch gates swing within t0, and
 that is set by the pulse generator, not by the pump. The lead for the next attempt is a longer t0
 (the buf_1 above took the ff gains to 1.24 and 1.26), with the detector deck's cycle window moved
 to hold pulses that end up to about 1.1 ns after ref_buf at ss, and then the third attempt's pump
-on top of it, with the extra legs at their present current.
+on top of it, with the extra legs at their earlier current.

@@ -13,10 +13,13 @@ There the pump's static currents part: in band 0 at tt the up current falls from
 deck of model_tt1). The loop then settles where a longer up pulse makes up the difference. The cases
 at code 38 and the band 7 re-reads, which work lower on vc, pass.
 
-Open. It follows the pump's headroom at high vc, not the control logic or its bench, and neither was
-changed. Three pump repairs and their logic bench runs are in cp-headroom.md, and none was taken.
-The third (the wide mirror at a sixth of ipump, 4 um up switches) left one case,
-ff_band0_reread_code44, 2.7 % early (0.815 against 0.838 ns, build/signoff/p3_logic on tables from
-p3_model_tt, _ss and _ff). We trace it to the pulse gains of the detector fit at ff (2.29 up, 1.66
-down), which the model carries to twice the fit's pulse current with the fit's offset charge. The
-gains come from the pump's dummy switches, whose gates do not swing fully within t0.
+It follows the pump's headroom at high vc, not the control logic or its bench, and neither was
+changed. Three pump repairs and their logic bench runs are in cp-headroom.md. The third (the wide
+mirror at a sixth of ipump, 4 um up switches) was taken, and the tables in tests/cases/model come
+from its model bench runs (p3_model_tt, _ss and _ff). It leaves one case, ff_band0_reread_code44,
+2.7 % early (0.815 against 0.838 ns, build/signoff/p3_logic). We trace it to the pulse gains of the
+detector fit at ff (2.29 up, 1.66 down), which the model carries to twice the fit's pulse current
+with the fit's offset charge. The gains come from the pump's dummy switches, whose gates do not
+swing fully within t0.
+
+Open, on signoff/pending (logic_failures).

@@ -2,13 +2,16 @@
 reference near lock at 500 MHz, compared on their control-voltage responses."""
 
 import math
+import re
 import sys
+import threading
 
 import numpy as np
 
 from meas.edges import MeasError, crossings, read_wrdata
 from model import bench as model_bench
 from model import blocks, line_table, metrics, run, tables
+from model.jobs import Jobs
 from model.spice import ROOT, Bench, SpiceError
 
 FREF = 500e6
@@ -22,6 +25,7 @@ EDGE = 80e-12
 SETTLED_CYCLES = 10
 BANDS = range(4)
 FIRST_BANDS = (0, 1)
+SAVED = ("v(xdut.ref_buf)", "v(phase15)", "v(xdut.vc)", "i(vdd)")
 
 
 def log(text):
@@ -74,10 +78,19 @@ def transistor_deck(bench, band, code):
         deck = deck.replace(f"@{name}@", value)
 
     # KLU takes 40 % less CPU than the default solver on the whole loop (20 ns at tt: 74 s against 123 s).
-    deck = deck.replace("\n.control", "\n.option klu\n.control", 1)
+    # Only the nodes that transistor_cycles reads are kept, which leaves the solution as it is and
+    # saves about a gigabyte of vectors at ff.
+    deck = deck.replace("\n.control", f"\n.option klu\n.save {' '.join(SAVED)}\n.control", 1)
+    deck, count = re.subn(r"^wrdata loop\.txt .*$", "wrdata loop.txt ref_buf phase15 vc", deck, count=1, flags=re.M)
+    if count != 1:
+        raise SpiceError("benches/loop.sp has no wrdata line for loop.txt")
     if "@" in deck.split(".control")[0].replace("$ROOT", ""):
         raise SpiceError("benches/loop.sp has a field that the agreement bench does not fill")
     return deck
+
+
+def loop_texts():
+    return [(ROOT / "circuits" / name).read_text() for name in ("delay_line.spice", "dll_core.spice")]
 
 
 def transistor_cycles(path, vdd):
@@ -150,9 +163,19 @@ def step_figures(transistors, model):
     return figures
 
 
-def search_band(bench, corner):
+def lock_code(corner, band):
+    """The DAC code nearest the lock vc of this band in the model's table."""
+    vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
+    if vc_lock is None:
+        raise run.ModelError(f"band {band} does not reach one period at {FREF / 1e6:.0f} MHz")
+    return int(np.argmin(np.abs(np.array(corner.dac_levels) - vc_lock))), vc_lock
+
+
+def search_band(bench, corner, grown=None):
     """The model's band search at FREF and the model built for it. The line table starts with
-    FIRST_BANDS and gains the next band each time the search reaches a band that it lacks."""
+    FIRST_BANDS and gains the next band each time the search reaches a band that it lacks, from
+    grown {band: rows} where the first search measured it already."""
+    grown = grown or {}
     while True:
         text = corner.include(model_bench.source_text(bench, "agreement"))
         (bench.folder / "dll_tables.svh").write_text(text)
@@ -162,8 +185,11 @@ def search_band(bench, corner):
         measured = sorted(band for temp, band in corner.line if temp == corner.temp)
         if any("has no line table" in message for message in found.assertions) and measured[-1] < BANDS[-1]:
             band = measured[-1] + 1
-            log(f"the search reached band {band}, which is measured now")
-            rows = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
+            if band in grown:
+                rows = grown[band]
+            else:
+                log(f"the search reached band {band}, which is measured now")
+                rows = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
             corner.line |= model_bench.line_rows_to_table(rows)
             continue
         if found.assertions or found.values.get("cal_fail", 1):
@@ -172,26 +198,114 @@ def search_band(bench, corner):
         return int(found.values["band"]), built
 
 
+def first_search(bench, rows, dac):
+    """((band, code) or None, grown {band: rows}) from the band search on the line table and the
+    DAC alone. The line table grows as search_band would grow it."""
+    rows = list(rows)
+    grown = {}
+    while True:
+        try:
+            corner, built = model_bench.line_only_model(bench, rows, dac, bench.folder / "model_first")
+            found = run.simulate(built["model_bench"], scenario="search", fref=f"{FREF:.6g}",
+                                 temp=f"{corner.temp:g}", cycles=4000)
+        except (run.ModelError, tables.TableError) as error:
+            log(f"no first band search on the line table alone: {error}")
+            return None, grown
+        measured = sorted(band for temp, band in corner.line if temp == corner.temp)
+        if any("has no line table" in message for message in found.assertions) and measured[-1] < BANDS[-1]:
+            band = measured[-1] + 1
+            log(f"the first search reached band {band}, which is measured now")
+            grown[band] = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
+            rows += grown[band]
+            continue
+        if found.assertions or found.values.get("cal_fail", 1):
+            log("the first band search on the line table alone fails")
+            return None, grown
+        band = int(found.values["band"])
+        try:
+            return (band, lock_code(corner, band)[0]), grown
+        except run.ModelError as error:
+            log(f"no first lock code: {error}")
+            return None, grown
+
+
+class EarlyLoop:
+    """The transistor loop started on the band and code of the first search. It is stopped when
+    the full search picks another band or code, or when a job fails."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.lock = threading.Lock()
+        self.process = None
+        self.cancelled = False
+        self.key = None
+        self.error = None
+
+    def run(self, band, code):
+        with self.lock:
+            if self.cancelled:
+                return
+            self.key = (band, code)
+            log(f"transistor loop started on band {band}, code {code} of the first search")
+            self.process = self.bench.start("loop_step", transistor_deck(self.bench, band, code), loop_texts())
+        try:
+            self.process.wait()
+        except SpiceError as error:
+            if not self.cancelled:
+                self.error = error
+
+    def cancel(self):
+        with self.lock:
+            self.cancelled = True
+            if self.process is not None:
+                self.process.stop()
+
+    def holds(self, band, code):
+        """True when the finished run is the one for this band and code; a failed run's error is raised."""
+        if self.cancelled or self.key != (band, code):
+            return False
+        if self.error is not None:
+            raise self.error
+        return True
+
+
 def main_agreement():
     try:
         bench = Bench()
-        corner = model_bench.measure_blocks(bench, bands=FIRST_BANDS)
-        model_bench.describe(corner)
-        band, built = search_band(bench, corner)
-        vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
-        if vc_lock is None:
-            raise run.ModelError(f"band {band} does not reach one period at {FREF / 1e6:.0f} MHz")
-        code = int(np.argmin(np.abs(np.array(corner.dac_levels) - vc_lock)))
-        log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
+        jobs = Jobs(model_bench.WORKERS)
+        early = EarlyLoop(bench)
+        jobs.on_error.append(early.cancel)
 
-        model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band, code=code,
-                             boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE, step_ps=STEP_PS,
-                             cycles=STOP_CYCLE)
-        if model.assertions:
-            raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
+        def guess(rows, dac):
+            found, grown = first_search(bench, rows, dac)
+            if found is not None:
+                jobs.add("early_loop", lambda: early.run(*found), first=True)
+            return found, grown
 
-        texts = [(ROOT / "circuits" / name).read_text() for name in ("delay_line.spice", "dll_core.spice")]
-        bench.run("loop_step", transistor_deck(bench, band, code), texts)
+        names = model_bench.add_block_jobs(jobs, bench, [(band,) for band in FIRST_BANDS], guess)
+
+        # full search and the model's step run, beside the transistor loop
+        def finish(*found):
+            results = dict(zip(names + ["guess"], found))
+            corner = model_bench.corner_from_jobs(bench, results, names)
+            model_bench.describe(corner)
+            band, built = search_band(bench, corner, results["guess"][1])
+            code, vc_lock = lock_code(corner, band)
+            log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
+            if results["guess"][0] != (band, code):
+                log(f"the first search gave {results['guess'][0]}, so the transistor loop runs again")
+                early.cancel()
+            model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
+                                 code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,
+                                 step_ps=STEP_PS, cycles=STOP_CYCLE)
+            if model.assertions:
+                raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
+            return corner, band, code, model
+
+        jobs.add("finish", finish, needs=names + ["guess"])
+        corner, band, code, model = jobs.run()["finish"]
+        if not early.holds(band, code):
+            bench.run("loop_step", transistor_deck(bench, band, code), loop_texts())
         cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd)
 
         model_after, model_change = response(model.samples[:, 0].astype(int), model.samples[:, 1], STEP_CYCLE)

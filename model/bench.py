@@ -12,6 +12,7 @@ import numpy as np
 
 from meas.edges import MeasError, read_wrdata
 from model import blocks, line_table, metrics, run, tables
+from model.jobs import Jobs
 from model.spice import ROOT, Bench, SpiceError
 
 TEMP_STEP = 40.0
@@ -27,6 +28,8 @@ BANDWIDTH_STEP_PS = 50.0
 BANDWIDTH_STEP_CYCLE = 60
 BANDWIDTH_CYCLES = 150
 WORKERS = 2
+# bands of each line table deck, so that the two halves take about as long
+LINE_GROUPS = ((0, 2, 4, 6), (1, 3, 5, 7))
 
 
 def log(text):
@@ -98,31 +101,66 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
-def measure_blocks(bench, bands=range(8)):
-    """Line table at the corner temperature beside the pump, detector and DAC decks, two at a time."""
-    def line_job():
-        return line_table.measure(bench, [bench.temp], bands=bands)
+def add_block_jobs(jobs, bench, line_groups=LINE_GROUPS, guess=None):
+    """The corner's block decks as jobs: the line table in one deck for each group of bands, the
+    DAC, pump, detector and bias decks. guess(line rows, DAC results) is added after the DAC, so
+    that it runs on the line table and the DAC while the other decks still run."""
+    lines = []
+    for index, bands in enumerate(line_groups):
+        lines.append(f"line{index}")
+        jobs.add(lines[-1], lambda bands=bands, index=index: line_table.measure(
+            bench, [bench.temp], bands=bands, deck="line_table" if len(line_groups) == 1 else f"line_table_{index + 1}"))
 
-    def block_job():
-        bench.run("pump", blocks.pump_deck(bench))
-        pump = blocks.model_pump(blocks.read_pump(bench.folder))
-        bench.run("detector", blocks.detector_deck(bench))
-        detector = detector_fits(bench.folder, pump, bench.vdd)
-        if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
-            raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
+    def dac_job():
         bench.run("dac", blocks.dac_deck(bench))
-        levels, preset_ohm, offset, _ = blocks.read_dac(bench.folder, bench.vdd)
-        bench.run("bias", blocks.bias_deck(bench))
-        bias = blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
-        return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder), bias
+        return blocks.read_dac(bench.folder, bench.vdd)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        lines = pool.submit(line_job)
-        others = pool.submit(block_job)
-        rows = lines.result()
-        pump, detector, levels, preset_ohm, offset, cap, bias = others.result()
+    def pump_job():
+        bench.run("pump", blocks.pump_deck(bench))
+        return blocks.model_pump(blocks.read_pump(bench.folder))
+
+    def bias_job():
+        bench.run("bias", blocks.bias_deck(bench))
+        return blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
+
+    jobs.add("dac", dac_job)
+    if guess is not None:
+        jobs.add("guess", lambda *found: guess([row for rows in found[:-1] for row in rows], found[-1]),
+                 needs=lines + ["dac"])
+    jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
+    jobs.add("pump", pump_job)
+    jobs.add("bias", bias_job)
+    return lines + ["dac", "detector", "pump", "bias"]
+
+
+def corner_from_jobs(bench, results, names):
+    """The Corner from the results of add_block_jobs's jobs (names as it returned them)."""
+    rows = [row for name in names if name.startswith("line") for row in results[name]]
+    pump, bias = results["pump"], results["bias"]
+    levels, preset_ohm, offset, _ = results["dac"]
+    detector = detector_fits(bench.folder, pump, bench.vdd)
+    if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
+        raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
-                  offset, cap, bias)
+                  offset, blocks.read_loop_cap(bench.folder), bias)
+
+
+def measure_blocks(bench, line_groups=LINE_GROUPS):
+    """Every block deck at the corner, WORKERS at a time, read into a Corner."""
+    jobs = Jobs(WORKERS)
+    names = add_block_jobs(jobs, bench, line_groups)
+    return corner_from_jobs(bench, jobs.run(), names)
+
+
+def line_only_model(bench, rows, dac, folder):
+    """A Corner of the line table and the DAC alone and the model built on it, for a band search
+    before the other decks are in. The model runs on its nominal pump, detector and bias."""
+    levels, preset_ohm, offset, _ = dac
+    corner = Corner(bench.vdd, bench.temp, line_rows_to_table(rows), None, None, levels, preset_ohm, offset, None)
+    measured = {"PRESET_OHM": (preset_ohm, "DAC deck"), "COMPARATOR_OFFSET_V": (offset, "DAC deck")}
+    text = tables.render(corner.line, bench.vdd, "the line table and DAC alone, for a first band search",
+                         measured, None, levels)
+    return corner, run.build(folder, text)
 
 
 def corner_from_run(folder):
@@ -254,7 +292,7 @@ def search_band(built, corner, fref):
     return int(found.values["band"])
 
 
-def relock_plan(corner, built):
+def relock_plan(corner, built, quiet=False):
     """(fref, band, temp_change) of each relock case, from the band search at the corner. The
     reference is moved to sit just below a code boundary on the band that the search picks there."""
     cases = []
@@ -271,7 +309,8 @@ def relock_plan(corner, built):
                 break
             band = moved
         if band is None:
-            log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
+            if not quiet:
+                log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
             cases.append((nominal, None, None))
             continue
         cases += [(fref, band, change) for change in changes]
@@ -438,18 +477,76 @@ def source_text(bench, name="model"):
             f"{bench.temp:g} C, commit {commit}")
 
 
-def model_figures(bench, corner):
-    """Tables for the relock bands at the other temperatures, then every run of the model."""
+def other_temps(temp):
+    return [temp + step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= temp + step <= TEMP_RANGE[1]]
+
+
+def others_groups(temps, bands):
+    """(temps, bands) of the line_others decks: one a temperature, or one a band at one temperature."""
+    if len(temps) > 1:
+        return [([temp], list(bands)) for temp in temps]
+    return [(list(temps), [band]) for band in bands]
+
+
+def add_others_jobs(jobs, bench, bands, temps):
+    """line_others decks for these bands at the other temperatures, as jobs; their names."""
+    names = []
+    for temps_, bands_ in others_groups(temps, bands):
+        names.append("others_" + "_".join(f"t{temp:+.0f}" for temp in temps_) + "_" + "".join(f"b{b}" for b in bands_))
+        jobs.add(names[-1], lambda temps_=temps_, bands_=bands_, name=names[-1]: line_table.measure(
+            bench, temps_, bands=bands_, name="line_others", deck=f"line_{name}"))
+    return names
+
+
+def relock_guess(bench, jobs):
+    """The guess job of the model bench: the relock plan on the line table and the DAC alone, whose
+    bands at the other temperatures are then measured beside the remaining block decks."""
+    def guess(rows, dac):
+        temps = other_temps(bench.temp)
+        try:
+            corner, built = line_only_model(bench, rows, dac, bench.folder / "model_guess")
+            bands = sorted({band for _, band, _ in relock_plan(corner, built, quiet=True) if band is not None})
+        except (run.ModelError, tables.TableError) as error:
+            log(f"no first relock plan on the line table alone: {error}")
+            return []
+        if not bands or not temps:
+            return []
+        log(f"first relock plan on the line table alone: bands {', '.join(map(str, bands))}")
+        return add_others_jobs(jobs, bench, bands, temps)
+    return guess
+
+
+def other_rows(bench, bands, temps, measured):
+    """Line rows of these bands at the other temperatures. Rows that the guess measured are taken
+    and the rest measured now. Point files of bands that the relock cases do not use are removed,
+    so that the run folder holds exactly the tables the model was built on."""
+    wanted = {(float(temp), band) for temp in temps for band in bands}
+    rows = [row for row in measured if (float(row[2]), row[0]) in wanted]
+    for temp, band in sorted({(float(row[2]), row[0]) for row in measured} - wanted):
+        log(f"band {band} at {temp:g} C, measured for the first relock plan, is not used")
+        for path in bench.folder.glob(f"line_others_t{temp:+.0f}_b{band}_v*.txt"):
+            path.unlink()
+    have = {(float(row[2]), row[0]) for row in rows}
+    for temp in temps:
+        missing = [band for band in bands if (float(temp), band) not in have]
+        if missing:
+            log(f"bands {', '.join(map(str, missing))} at {temp:g} C are measured after the relock plan")
+            rows += line_table.measure(bench, [temp], bands=missing, name="line_others",
+                                       deck=f"line_others_rest_t{temp:+.0f}")
+    return rows
+
+
+def model_figures(bench, corner, measured=()):
+    """Tables for the relock bands at the other temperatures, then every run of the model. measured
+    holds line rows at the other temperatures that are already in."""
     source = source_text(bench)
     first = run.build(bench.folder / "model_t0", corner.include(source))
     cases = relock_plan(corner, first)
-    others = [corner.temp + step for step in (-TEMP_STEP, TEMP_STEP)
-              if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
+    others = other_temps(corner.temp)
     bands = sorted({band for _, band, _ in cases if band is not None})
     line = dict(corner.line)
     if bands and others:
-        rows = line_table.measure(bench, others, bands=bands, name="line_others")
-        line |= line_rows_to_table(rows)
+        line |= line_rows_to_table(other_rows(bench, bands, others, measured))
     text = corner.include(source, line)
     (bench.folder / "dll_tables.svh").write_text(text)
     built = run.build(bench.folder / "model", text)
@@ -501,9 +598,13 @@ def describe(corner):
 def main_model():
     try:
         bench = Bench()
-        corner = measure_blocks(bench)
+        jobs = Jobs(WORKERS)
+        names = add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
+        results = jobs.run()
+        corner = corner_from_jobs(bench, results, names)
         describe(corner)
-        figures = model_figures(bench, corner)
+        measured = [row for name in results["guess"] for row in results[name]]
+        figures = model_figures(bench, corner, measured)
         figures.append(("cpu_minutes", cpu_minutes()))
         print_figures(figures)
     except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:

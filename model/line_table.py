@@ -212,9 +212,10 @@ def band_delays(bench, name, temp, band, levels, stages):
             for index in range(len(levels))]
 
 
-def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table", plan=None):
-    """Rows (band, vc, temp, delay in ns) from ngspice runs whose files start with name. plan
-    {band: levels} measures other levels on each band, in place of bands and levels.
+def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table", plan=None, deck=None):
+    """Rows (band, vc, temp, delay in ns) from ngspice runs whose point files start with name and
+    whose decks are named deck (default name). plan {band: levels} measures other levels on each
+    band, in place of bands and levels.
 
     A band whose slowest point has not arrived by its stop time is run again with the stop
     doubled, up to LONGER_RUNS times."""
@@ -228,12 +229,12 @@ def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="lin
     delays = {}
     waiting = dict(plan)
     for attempt in range(LONGER_RUNS + 1):
-        deck = DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=LAUNCH_NS,
+        text = DECK.format(header=bench.header, netlist=bench.netlist, line=line, launch=LAUNCH_NS,
                            launch_end=LAUNCH_NS + 0.08, buffers=buffers(stages),
                            points=control_script(waiting, name, stages, bench.vdd, longer),
                            line_include=f'.include "{ROOT}/circuits/delay_line.spice"' if full else "")
-        run_name = name if attempt == 0 else f"{name}_longer{attempt}"
-        check_temperatures(bench.run(run_name, deck, texts, may_fail=MISSED_ARRIVAL),
+        run_name = (deck or name) if attempt == 0 else f"{deck or name}_longer{attempt}"
+        check_temperatures(bench.run(run_name, text, texts, may_fail=MISSED_ARRIVAL),
                            sorted({temp for temp, _ in waiting}))
         missed = {}
         for (temp, band), band_levels in waiting.items():

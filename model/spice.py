@@ -61,20 +61,46 @@ class Bench:
         include of kit_cells.spice becomes NAME.kit.spice, with the kit cells that the deck and texts
         call, so that decks can run side by side in one folder. Log lines that match a may_fail
         pattern are left out of the error search, and the caller must then check their results."""
+        return self.start(name, deck, texts, may_fail).wait()
+
+    def start(self, name, deck, texts=(), may_fail=()):
+        """Bench.run's deck started in the background, as a Run to wait for or stop."""
         path = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
         kit = f"{name}.kit.spice"
         (self.folder / kit).write_text(self.kit_cells([deck, *texts]))
         deck = deck.replace('.include "kit_cells.spice"', f'.include "{kit}"')
         path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=self.folder,
-                              stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
-        text = log.read_text(errors="replace") if log.exists() else ""
+        return Run(self.folder, name, may_fail)
+
+
+class Run:
+    """One ngspice process of a bench."""
+
+    def __init__(self, folder, name, may_fail=()):
+        self.name = name
+        self.log = folder / f"{name}.log"
+        self.may_fail = may_fail
+        self.stopped = False
+        self.process = subprocess.Popen(["ngspice", "-b", "-o", self.log.name, f"{name}.sp"], cwd=folder,
+                                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+    def stop(self):
+        self.stopped = True
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+    def wait(self):
+        """The log text, or SpiceError for a run that failed or was stopped."""
+        code = self.process.wait()
+        if self.stopped:
+            raise SpiceError(f"{self.name}: stopped")
+        text = self.log.read_text(errors="replace") if self.log.exists() else ""
         checked = text
-        for pattern in may_fail:
+        for pattern in self.may_fail:
             checked = re.sub(pattern, "", checked, flags=re.M)
         found = ERROR.search(checked)
-        if done.returncode != 0 or found:
-            where = found.group(0).strip() if found else f"exit {done.returncode}"
-            raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
+        if code != 0 or found:
+            where = found.group(0).strip() if found else f"exit {code}"
+            raise SpiceError(f"{self.name}: ngspice failed ({where}); see {self.log}")
         return text

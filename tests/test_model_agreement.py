@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -164,3 +166,87 @@ def test_search_past_the_last_band_fails(monkeypatch, tmp_path):
     bench, corner, _ = fake_search(monkeypatch, tmp_path, agreement.BANDS[-1] + 1)
     with pytest.raises(run.ModelError):
         agreement.search_band(bench, corner)
+
+
+# first search and the transistor loop started on it
+
+def test_first_search_grows_the_table_as_the_full_search(monkeypatch, tmp_path):
+    bench, corner, measured = fake_search(monkeypatch, tmp_path, 2)
+
+    def line_only_model(bench, rows, dac, folder):
+        corner.line = FakeCorner(sorted({row[0] for row in rows})).line
+        return corner, {"model_bench": "model_first.vvp"}
+
+    monkeypatch.setattr(agreement.model_bench, "line_only_model", line_only_model)
+    monkeypatch.setattr(agreement, "lock_code", lambda corner, band: (30 + band, 0.9))
+    rows = [(band, vc, 27.0, 2.0) for band in agreement.FIRST_BANDS for vc in (0.5, 0.9, 1.4)]
+    found, grown = agreement.first_search(bench, rows, None)
+    assert found == (2, 32)
+    assert sorted(grown) == [2] and measured == [[2]]
+
+    # the full search then takes band 2 from the first search and measures nothing more
+    corner.line = FakeCorner(agreement.FIRST_BANDS).line
+    band, _ = agreement.search_band(bench, corner, grown)
+    assert band == 2 and measured == [[2]]
+
+
+def test_failed_first_search_gives_no_band(monkeypatch, tmp_path):
+    bench, _, _ = fake_search(monkeypatch, tmp_path, 1)
+    monkeypatch.setattr(agreement.model_bench, "line_only_model",
+                        lambda bench, rows, dac, folder: (FakeCorner([0, 1]), {"model_bench": "x"}))
+    monkeypatch.setattr(agreement.run, "simulate",
+                        lambda vvp, **arguments: run.Result(values={"band": 1, "cal_fail": 1}))
+    assert agreement.first_search(bench, [], None) == (None, {})
+
+
+class FakeRun:
+    def __init__(self, fails=False):
+        self.fails, self.stopped = fails, False
+
+    def wait(self):
+        if self.fails or self.stopped:
+            raise agreement.SpiceError("loop_step: ngspice failed")
+
+    def stop(self):
+        self.stopped = True
+
+
+def early_loop(monkeypatch, process):
+    bench = type("FakeBench", (), {"start": lambda self, name, deck, texts: process})()
+    monkeypatch.setattr(agreement, "transistor_deck", lambda bench, band, code: "deck")
+    monkeypatch.setattr(agreement, "loop_texts", lambda: [])
+    return agreement.EarlyLoop(bench)
+
+
+def test_early_loop_holds_only_its_own_band_and_code(monkeypatch):
+    early = early_loop(monkeypatch, FakeRun())
+    early.run(2, 30)
+    assert early.holds(2, 30)
+    assert not early.holds(2, 31)
+    assert not early.holds(3, 30)
+
+
+def test_cancelled_early_loop_is_not_held(monkeypatch):
+    early = early_loop(monkeypatch, FakeRun())
+    early.cancel()
+    early.run(2, 30)
+    assert not early.holds(2, 30)
+
+
+def test_failed_early_loop_raises_when_it_is_the_one(monkeypatch):
+    early = early_loop(monkeypatch, FakeRun(fails=True))
+    early.run(2, 30)
+    assert not early.holds(1, 30)
+    with pytest.raises(agreement.SpiceError):
+        early.holds(2, 30)
+
+
+def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
+    bench = type("FakeBench", (), {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"})()
+    deck = agreement.transistor_deck(bench, 2, 30)
+    head, control = deck.split("\n.control", 1)
+    saved = re.search(r"^\.save (.*)$", head, re.M).group(1).split()
+    assert sorted(saved) == sorted(agreement.SAVED)
+    read = set(re.findall(r"\b[vi]\([\w.]+\)", control))
+    assert read and read <= set(saved)
+    assert re.search(r"^wrdata loop\.txt ref_buf phase15 vc$", control, re.M)

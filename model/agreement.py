@@ -282,18 +282,20 @@ def main_agreement():
                 jobs.add("early_loop", lambda: early.run(*found), first=True)
             return found, grown
 
-        names = model_bench.add_block_jobs(jobs, bench, [(band,) for band in FIRST_BANDS], guess)
+        names = model_bench.add_block_jobs(jobs, bench, FIRST_BANDS, guess)
 
         # full search and the model's step run, beside the transistor loop
         def finish(*found):
             results = dict(zip(names + ["guess"], found))
-            corner = model_bench.corner_from_jobs(bench, results, names)
+            corner = model_bench.corner_from_jobs(bench, results)
             model_bench.describe(corner)
             band, built = search_band(bench, corner, results["guess"][1])
             code, vc_lock = lock_code(corner, band)
             log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
-            if results["guess"][0] != (band, code):
-                log(f"the first search gave {results['guess'][0]}, so the transistor loop runs again")
+            first = results["guess"][0]
+            if first is not None and first != (band, code):
+                log(f"the first search gave band {first[0]}, code {first[1]}, so that transistor loop is stopped")
+            if first != (band, code):
                 early.cancel()
             model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
                                  code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,

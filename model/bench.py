@@ -28,8 +28,6 @@ BANDWIDTH_STEP_PS = 50.0
 BANDWIDTH_STEP_CYCLE = 60
 BANDWIDTH_CYCLES = 150
 WORKERS = 2
-# bands of each line table deck, so that the two halves take about as long
-LINE_GROUPS = ((0, 2, 4, 6), (1, 3, 5, 7))
 
 
 def log(text):
@@ -101,15 +99,11 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
-def add_block_jobs(jobs, bench, line_groups=LINE_GROUPS, guess=None):
-    """The corner's block decks as jobs: the line table in one deck for each group of bands, the
-    DAC, pump, detector and bias decks. guess(line rows, DAC results) is added after the DAC, so
-    that it runs on the line table and the DAC while the other decks still run."""
-    lines = []
-    for index, bands in enumerate(line_groups):
-        lines.append(f"line{index}")
-        jobs.add(lines[-1], lambda bands=bands, index=index: line_table.measure(
-            bench, [bench.temp], bands=bands, deck="line_table" if len(line_groups) == 1 else f"line_table_{index + 1}"))
+def add_block_jobs(jobs, bench, bands=range(8), guess=None):
+    """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
+    bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
+    table and the DAC while the other decks still run."""
+    jobs.add("line", lambda: line_table.measure(bench, [bench.temp], bands=bands))
 
     def dac_job():
         bench.run("dac", blocks.dac_deck(bench))
@@ -125,17 +119,16 @@ def add_block_jobs(jobs, bench, line_groups=LINE_GROUPS, guess=None):
 
     jobs.add("dac", dac_job)
     if guess is not None:
-        jobs.add("guess", lambda *found: guess([row for rows in found[:-1] for row in rows], found[-1]),
-                 needs=lines + ["dac"])
+        jobs.add("guess", guess, needs=("line", "dac"))
     jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
     jobs.add("pump", pump_job)
     jobs.add("bias", bias_job)
-    return lines + ["dac", "detector", "pump", "bias"]
+    return ["line", "dac", "detector", "pump", "bias"]
 
 
-def corner_from_jobs(bench, results, names):
-    """The Corner from the results of add_block_jobs's jobs (names as it returned them)."""
-    rows = [row for name in names if name.startswith("line") for row in results[name]]
+def corner_from_jobs(bench, results):
+    """The Corner from the results of add_block_jobs's jobs."""
+    rows = results["line"]
     pump, bias = results["pump"], results["bias"]
     levels, preset_ohm, offset, _ = results["dac"]
     detector = detector_fits(bench.folder, pump, bench.vdd)
@@ -143,13 +136,6 @@ def corner_from_jobs(bench, results, names):
         raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
                   offset, blocks.read_loop_cap(bench.folder), bias)
-
-
-def measure_blocks(bench, line_groups=LINE_GROUPS):
-    """Every block deck at the corner, WORKERS at a time, read into a Corner."""
-    jobs = Jobs(WORKERS)
-    names = add_block_jobs(jobs, bench, line_groups)
-    return corner_from_jobs(bench, jobs.run(), names)
 
 
 def line_only_model(bench, rows, dac, folder):
@@ -481,21 +467,11 @@ def other_temps(temp):
     return [temp + step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= temp + step <= TEMP_RANGE[1]]
 
 
-def others_groups(temps, bands):
-    """(temps, bands) of the line_others decks: one a temperature, or one a band at one temperature."""
-    if len(temps) > 1:
-        return [([temp], list(bands)) for temp in temps]
-    return [(list(temps), [band]) for band in bands]
-
-
-def add_others_jobs(jobs, bench, bands, temps):
-    """line_others decks for these bands at the other temperatures, as jobs; their names."""
-    names = []
-    for temps_, bands_ in others_groups(temps, bands):
-        names.append("others_" + "_".join(f"t{temp:+.0f}" for temp in temps_) + "_" + "".join(f"b{b}" for b in bands_))
-        jobs.add(names[-1], lambda temps_=temps_, bands_=bands_, name=names[-1]: line_table.measure(
-            bench, temps_, bands=bands_, name="line_others", deck=f"line_{name}"))
-    return names
+def add_others_job(jobs, bench, bands, temps):
+    """The line_others deck for these bands at the other temperatures, as a job at the head of the
+    queue; its name."""
+    jobs.add("others", lambda: line_table.measure(bench, temps, bands=bands, name="line_others"), first=True)
+    return "others"
 
 
 def relock_guess(bench, jobs):
@@ -512,7 +488,7 @@ def relock_guess(bench, jobs):
         if not bands or not temps:
             return []
         log(f"first relock plan on the line table alone: bands {', '.join(map(str, bands))}")
-        return add_others_jobs(jobs, bench, bands, temps)
+        return [add_others_job(jobs, bench, bands, temps)]
     return guess
 
 
@@ -599,9 +575,9 @@ def main_model():
     try:
         bench = Bench()
         jobs = Jobs(WORKERS)
-        names = add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
+        add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
         results = jobs.run()
-        corner = corner_from_jobs(bench, results, names)
+        corner = corner_from_jobs(bench, results)
         describe(corner)
         measured = [row for name in results["guess"] for row in results[name]]
         figures = model_figures(bench, corner, measured)

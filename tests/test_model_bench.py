@@ -138,11 +138,6 @@ def test_step_fraction_reads_the_edges_around_the_step():
 
 # line tables at the other temperatures
 
-def test_others_split_by_temperature_then_by_band():
-    assert bench.others_groups([-13.0, 67.0], [1, 5]) == [([-13.0], [1, 5]), ([67.0], [1, 5])]
-    assert bench.others_groups([85.0], [0, 3]) == [([85.0], [0]), ([85.0], [3])]
-
-
 def test_other_rows_take_the_guess_and_measure_the_rest(monkeypatch, tmp_path):
     measured = []
 

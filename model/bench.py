@@ -209,21 +209,17 @@ def relock_reference(corner, band, nominal):
 
 # runs
 
-def run_many(jobs):
-    """jobs: [(key, vvp, plusargs)] run two at a time; {key: Result or ModelError}."""
-    results = {}
-
-    def one(job):
-        key, vvp, plusargs = job
+def add_run_jobs(jobs, results, runs):
+    """Each (key, vvp, plusargs) of runs as a job that puts its Result, or its ModelError, in
+    results[key]."""
+    def one(key, vvp, plusargs):
         try:
-            return key, run.simulate(vvp, **plusargs)
+            results[key] = run.simulate(vvp, **plusargs)
         except run.ModelError as error:
-            return key, error
+            results[key] = error
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for key, result in pool.map(one, jobs):
-            results[key] = result
-    return results
+    for key, vvp, plusargs in runs:
+        jobs.add(f"run {key}", lambda key=key, vvp=vvp, plusargs=plusargs: one(key, vvp, plusargs))
 
 
 def cold_jobs(built, temp):
@@ -512,24 +508,41 @@ def other_rows(bench, bands, temps, measured):
     return rows
 
 
-def model_figures(bench, corner, measured=()):
-    """Tables for the relock bands at the other temperatures, then every run of the model. measured
-    holds line rows at the other temperatures that are already in."""
-    source = source_text(bench)
-    first = run.build(bench.folder / "model_t0", corner.include(source))
-    cases = relock_plan(corner, first)
-    others = other_temps(corner.temp)
-    bands = sorted({band for _, band, _ in cases if band is not None})
-    line = dict(corner.line)
-    if bands and others:
-        line |= line_rows_to_table(other_rows(bench, bands, others, measured))
-    text = corner.include(source, line)
-    (bench.folder / "dll_tables.svh").write_text(text)
-    built = run.build(bench.folder / "model", text)
+def add_model_jobs(jobs, bench, runs):
+    """After the block decks: the relock plan on the full model, the cold starts and bandwidth runs,
+    and, once the line table at the other temperatures is in, the relock runs. The plan job returns
+    (corner, relock cases, bandwidth points); every run's result goes into runs."""
+    def plan(line, dac, detector, pump, bias, guess):
+        corner = corner_from_jobs(bench, {"line": line, "dac": dac, "pump": pump, "bias": bias})
+        describe(corner)
+        source = source_text(bench)
+        first = run.build(bench.folder / "model_t0", corner.include(source))
+        cases = relock_plan(corner, first)
+        points = bandwidth_points(corner)
 
-    points = bandwidth_points(corner)
-    results = run_many(cold_jobs(built, corner.temp) + relock_jobs(built, corner, cases) +
-                       bandwidth_jobs(built, corner, points))
+        # Cold starts and bandwidth runs stay at the corner temperature, where the model built on the
+        # corner's table alone gives the same delays as the full one, so they start now.
+        add_run_jobs(jobs, runs, cold_jobs(first, corner.temp) + bandwidth_jobs(first, corner, points))
+        jobs.add("relock", lambda *found: relock_runs(corner, cases, source, [row for rows in found for row in rows]),
+                 needs=guess, first=True)
+        return corner, cases, points
+
+    def relock_runs(corner, cases, source, measured):
+        others = other_temps(corner.temp)
+        bands = sorted({band for _, band, _ in cases if band is not None})
+        line = dict(corner.line)
+        if bands and others:
+            line |= line_rows_to_table(other_rows(bench, bands, others, measured))
+        text = corner.include(source, line)
+        (bench.folder / "dll_tables.svh").write_text(text)
+        built = run.build(bench.folder / "model", text)
+        add_run_jobs(jobs, runs, relock_jobs(built, corner, cases))
+
+    jobs.add("plan", plan, needs=("line", "dac", "detector", "pump", "bias", "guess"))
+
+
+def model_figures(corner, cases, points, results):
+    """The bench's figures from the results of every run of the model."""
     for key, value in sorted(results.items(), key=str):
         if not isinstance(value, Exception) and value.assertions:
             log(f"run {key}: {len(value.assertions)} assertions, first: {value.assertions[0]}")
@@ -575,12 +588,10 @@ def main_model():
     try:
         bench = Bench()
         jobs = Jobs(WORKERS)
+        runs = {}
         add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
-        results = jobs.run()
-        corner = corner_from_jobs(bench, results)
-        describe(corner)
-        measured = [row for name in results["guess"] for row in results[name]]
-        figures = model_figures(bench, corner, measured)
+        add_model_jobs(jobs, bench, runs)
+        figures = model_figures(*jobs.run()["plan"], runs)
         figures.append(("cpu_minutes", cpu_minutes()))
         print_figures(figures)
     except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:

@@ -156,3 +156,18 @@ def test_other_rows_take_the_guess_and_measure_the_rest(monkeypatch, tmp_path):
 
     # the guessed band that no relock case uses leaves no table file behind
     assert sorted(path.name for path in tmp_path.iterdir()) == ["line_others_t+67_b1_v00.txt"]
+
+
+def test_run_jobs_keep_each_result_or_error(monkeypatch):
+    def simulate(vvp, **plusargs):
+        if plusargs["fref"] == "bad":
+            raise run.ModelError("vvp exit 1")
+        return run.Result(values={"fref": float(plusargs["fref"])})
+
+    monkeypatch.setattr(bench.run, "simulate", simulate)
+    jobs = bench.Jobs(2)
+    results = {}
+    bench.add_run_jobs(jobs, results, [(("cold", 1), "x.vvp", {"fref": "250e6"}), (("cold", 2), "x.vvp", {"fref": "bad"})])
+    jobs.run()
+    assert results[("cold", 1)].values["fref"] == 250e6
+    assert isinstance(results[("cold", 2)], run.ModelError)

@@ -10,7 +10,7 @@ import numpy as np
 
 from meas.edges import MeasError, crossings, read_wrdata
 from model import bench as model_bench
-from model import blocks, line_table, metrics, run, tables
+from model import line_table, metrics, run, tables
 from model.jobs import Jobs
 from model.spice import ROOT, Bench, SpiceError
 

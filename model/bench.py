@@ -1,6 +1,5 @@
 """The model bench's steps: block measurements at the corner, the model's tables, and its runs."""
 
-import concurrent.futures
 import math
 import re
 import resource

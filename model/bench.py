@@ -1,6 +1,5 @@
 """The model bench's steps: block measurements at the corner, the model's tables, and its runs."""
 
-import concurrent.futures
 import math
 import re
 import resource
@@ -12,6 +11,7 @@ import numpy as np
 
 from meas.edges import MeasError, read_wrdata
 from model import blocks, line_table, metrics, run, tables
+from model.jobs import Jobs
 from model.spice import ROOT, Bench, SpiceError
 
 TEMP_STEP = 40.0
@@ -98,31 +98,54 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
-def measure_blocks(bench, bands=range(8)):
-    """Line table at the corner temperature beside the pump, detector and DAC decks, two at a time."""
-    def line_job():
-        return line_table.measure(bench, [bench.temp], bands=bands)
+def add_block_jobs(jobs, bench, bands=range(8), guess=None):
+    """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
+    bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
+    table and the DAC while the other decks still run."""
+    jobs.add("line", lambda: line_table.measure(bench, [bench.temp], bands=bands))
 
-    def block_job():
-        bench.run("pump", blocks.pump_deck(bench))
-        pump = blocks.model_pump(blocks.read_pump(bench.folder))
-        bench.run("detector", blocks.detector_deck(bench))
-        detector = detector_fits(bench.folder, pump, bench.vdd)
-        if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
-            raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
+    def dac_job():
         bench.run("dac", blocks.dac_deck(bench))
-        levels, preset_ohm, offset, _ = blocks.read_dac(bench.folder, bench.vdd)
-        bench.run("bias", blocks.bias_deck(bench))
-        bias = blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
-        return pump, detector, levels, preset_ohm, offset, blocks.read_loop_cap(bench.folder), bias
+        return blocks.read_dac(bench.folder, bench.vdd)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        lines = pool.submit(line_job)
-        others = pool.submit(block_job)
-        rows = lines.result()
-        pump, detector, levels, preset_ohm, offset, cap, bias = others.result()
+    def pump_job():
+        bench.run("pump", blocks.pump_deck(bench))
+        return blocks.model_pump(blocks.read_pump(bench.folder))
+
+    def bias_job():
+        bench.run("bias", blocks.bias_deck(bench))
+        return blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
+
+    jobs.add("dac", dac_job)
+    if guess is not None:
+        jobs.add("guess", guess, needs=("line", "dac"))
+    jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
+    jobs.add("pump", pump_job)
+    jobs.add("bias", bias_job)
+    return ["line", "dac", "detector", "pump", "bias"]
+
+
+def corner_from_jobs(bench, results):
+    """The Corner from the results of add_block_jobs's jobs."""
+    rows = results["line"]
+    pump, bias = results["pump"], results["bias"]
+    levels, preset_ohm, offset, _ = results["dac"]
+    detector = detector_fits(bench.folder, pump, bench.vdd)
+    if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
+        raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
-                  offset, cap, bias)
+                  offset, blocks.read_loop_cap(bench.folder), bias)
+
+
+def line_only_model(bench, rows, dac, folder):
+    """A Corner of the line table and the DAC alone and the model built on it, for a band search
+    before the other decks are in. The model runs on its nominal pump, detector and bias."""
+    levels, preset_ohm, offset, _ = dac
+    corner = Corner(bench.vdd, bench.temp, line_rows_to_table(rows), None, None, levels, preset_ohm, offset, None)
+    measured = {"PRESET_OHM": (preset_ohm, "DAC deck"), "COMPARATOR_OFFSET_V": (offset, "DAC deck")}
+    text = tables.render(corner.line, bench.vdd, "the line table and DAC alone, for a first band search",
+                         measured, None, levels)
+    return corner, run.build(folder, text)
 
 
 def corner_from_run(folder):
@@ -185,21 +208,17 @@ def relock_reference(corner, band, nominal):
 
 # runs
 
-def run_many(jobs):
-    """jobs: [(key, vvp, plusargs)] run two at a time; {key: Result or ModelError}."""
-    results = {}
-
-    def one(job):
-        key, vvp, plusargs = job
+def add_run_jobs(jobs, results, runs):
+    """Each (key, vvp, plusargs) of runs as a job that puts its Result, or its ModelError, in
+    results[key]."""
+    def one(key, vvp, plusargs):
         try:
-            return key, run.simulate(vvp, **plusargs)
+            results[key] = run.simulate(vvp, **plusargs)
         except run.ModelError as error:
-            return key, error
+            results[key] = error
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for key, result in pool.map(one, jobs):
-            results[key] = result
-    return results
+    for key, vvp, plusargs in runs:
+        jobs.add(f"run {key}", lambda key=key, vvp=vvp, plusargs=plusargs: one(key, vvp, plusargs))
 
 
 def cold_jobs(built, temp):
@@ -254,7 +273,7 @@ def search_band(built, corner, fref):
     return int(found.values["band"])
 
 
-def relock_plan(corner, built):
+def relock_plan(corner, built, quiet=False):
     """(fref, band, temp_change) of each relock case, from the band search at the corner. The
     reference is moved to sit just below a code boundary on the band that the search picks there."""
     cases = []
@@ -271,7 +290,8 @@ def relock_plan(corner, built):
                 break
             band = moved
         if band is None:
-            log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
+            if not quiet:
+                log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
             cases.append((nominal, None, None))
             continue
         cases += [(fref, band, change) for change in changes]
@@ -438,25 +458,90 @@ def source_text(bench, name="model"):
             f"{bench.temp:g} C, commit {commit}")
 
 
-def model_figures(bench, corner):
-    """Tables for the relock bands at the other temperatures, then every run of the model."""
-    source = source_text(bench)
-    first = run.build(bench.folder / "model_t0", corner.include(source))
-    cases = relock_plan(corner, first)
-    others = [corner.temp + step for step in (-TEMP_STEP, TEMP_STEP)
-              if TEMP_RANGE[0] <= corner.temp + step <= TEMP_RANGE[1]]
-    bands = sorted({band for _, band, _ in cases if band is not None})
-    line = dict(corner.line)
-    if bands and others:
-        rows = line_table.measure(bench, others, bands=bands, name="line_others")
-        line |= line_rows_to_table(rows)
-    text = corner.include(source, line)
-    (bench.folder / "dll_tables.svh").write_text(text)
-    built = run.build(bench.folder / "model", text)
+def other_temps(temp):
+    return [temp + step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= temp + step <= TEMP_RANGE[1]]
 
-    points = bandwidth_points(corner)
-    results = run_many(cold_jobs(built, corner.temp) + relock_jobs(built, corner, cases) +
-                       bandwidth_jobs(built, corner, points))
+
+def add_others_job(jobs, bench, bands, temps):
+    """The line_others deck for these bands at the other temperatures, as a job at the head of the
+    queue; its name."""
+    jobs.add("others", lambda: line_table.measure(bench, temps, bands=bands, name="line_others"), first=True)
+    return "others"
+
+
+def relock_guess(bench, jobs):
+    """The guess job of the model bench: the relock plan on the line table and the DAC alone, whose
+    bands at the other temperatures are then measured beside the remaining block decks."""
+    def guess(rows, dac):
+        temps = other_temps(bench.temp)
+        try:
+            corner, built = line_only_model(bench, rows, dac, bench.folder / "model_guess")
+            bands = sorted({band for _, band, _ in relock_plan(corner, built, quiet=True) if band is not None})
+        except (run.ModelError, tables.TableError) as error:
+            log(f"no first relock plan on the line table alone: {error}")
+            return []
+        if not bands or not temps:
+            return []
+        log(f"first relock plan on the line table alone: bands {', '.join(map(str, bands))}")
+        return [add_others_job(jobs, bench, bands, temps)]
+    return guess
+
+
+def other_rows(bench, bands, temps, measured):
+    """Line rows of these bands at the other temperatures. Rows that the guess measured are taken
+    and the rest measured now. Point files of bands that the relock cases do not use are removed,
+    so that the run folder holds exactly the tables the model was built on."""
+    wanted = {(float(temp), band) for temp in temps for band in bands}
+    rows = [row for row in measured if (float(row[2]), row[0]) in wanted]
+    for temp, band in sorted({(float(row[2]), row[0]) for row in measured} - wanted):
+        log(f"band {band} at {temp:g} C, measured for the first relock plan, is not used")
+        for path in bench.folder.glob(f"line_others_t{temp:+.0f}_b{band}_v*.txt"):
+            path.unlink()
+    have = {(float(row[2]), row[0]) for row in rows}
+    for temp in temps:
+        missing = [band for band in bands if (float(temp), band) not in have]
+        if missing:
+            log(f"bands {', '.join(map(str, missing))} at {temp:g} C are measured after the relock plan")
+            rows += line_table.measure(bench, [temp], bands=missing, name="line_others",
+                                       deck=f"line_others_rest_t{temp:+.0f}")
+    return rows
+
+
+def add_model_jobs(jobs, bench, runs):
+    """After the block decks: the relock plan on the full model, the cold starts and bandwidth runs,
+    and, once the line table at the other temperatures is in, the relock runs. The plan job returns
+    (corner, relock cases, bandwidth points); every run's result goes into runs."""
+    def plan(line, dac, detector, pump, bias, guess):
+        corner = corner_from_jobs(bench, {"line": line, "dac": dac, "pump": pump, "bias": bias})
+        describe(corner)
+        source = source_text(bench)
+        first = run.build(bench.folder / "model_t0", corner.include(source))
+        cases = relock_plan(corner, first)
+        points = bandwidth_points(corner)
+
+        # Cold starts and bandwidth runs stay at the corner temperature, where the model built on the
+        # corner's table alone gives the same delays as the full one, so they start now.
+        add_run_jobs(jobs, runs, cold_jobs(first, corner.temp) + bandwidth_jobs(first, corner, points))
+        jobs.add("relock", lambda *found: relock_runs(corner, cases, source, [row for rows in found for row in rows]),
+                 needs=guess, first=True)
+        return corner, cases, points
+
+    def relock_runs(corner, cases, source, measured):
+        others = other_temps(corner.temp)
+        bands = sorted({band for _, band, _ in cases if band is not None})
+        line = dict(corner.line)
+        if bands and others:
+            line |= line_rows_to_table(other_rows(bench, bands, others, measured))
+        text = corner.include(source, line)
+        (bench.folder / "dll_tables.svh").write_text(text)
+        built = run.build(bench.folder / "model", text)
+        add_run_jobs(jobs, runs, relock_jobs(built, corner, cases))
+
+    jobs.add("plan", plan, needs=("line", "dac", "detector", "pump", "bias", "guess"))
+
+
+def model_figures(corner, cases, points, results):
+    """The bench's figures from the results of every run of the model."""
     for key, value in sorted(results.items(), key=str):
         if not isinstance(value, Exception) and value.assertions:
             log(f"run {key}: {len(value.assertions)} assertions, first: {value.assertions[0]}")
@@ -501,9 +586,11 @@ def describe(corner):
 def main_model():
     try:
         bench = Bench()
-        corner = measure_blocks(bench)
-        describe(corner)
-        figures = model_figures(bench, corner)
+        jobs = Jobs(WORKERS)
+        runs = {}
+        add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
+        add_model_jobs(jobs, bench, runs)
+        figures = model_figures(*jobs.run()["plan"], runs)
         figures.append(("cpu_minutes", cpu_minutes()))
         print_figures(figures)
     except (SpiceError, MeasError, run.ModelError, tables.TableError, metrics.MetricError, OSError) as error:

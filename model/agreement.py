@@ -80,6 +80,8 @@ def transistor_deck(bench, band, code):
     # KLU takes 40 % less CPU than the default solver on the whole loop (20 ns at tt: 74 s against 123 s).
     # Only the nodes that transistor_cycles reads are kept, which leaves the solution as it is and
     # saves about a gigabyte of vectors at ff.
+    # The loop bench's own .save, for meas.loop, is replaced by this one.
+    deck = re.sub(r"^\.save .*\n(?:\+.*\n)*", "", deck, flags=re.M)
     deck = deck.replace("\n.control", f"\n.option klu\n.save {' '.join(SAVED)}\n.control", 1)
     deck, count = re.subn(r"^wrdata loop\.txt .*$", "wrdata loop.txt ref_buf phase15 vc", deck, count=1, flags=re.M)
     if count != 1:

@@ -49,9 +49,9 @@ class Corner:
     notes: list = field(default_factory=list)
 
     def parameters(self):
-        """The model's scalar parameters. The detector ramp ran at a high and a low pump current, and
-        the pulse gains and the offset charge are given at both, for the model to follow the current."""
-        high, low = self.detector
+        """The model's scalar parameters. The detector ramp ran at a low, a high and a top pump current,
+        and the pulse gains and the offset charge are given at each, for the model to follow the current."""
+        high, low, top = self.detector
         where = [f"band {band}, vc {vc} V" for band, vc in blocks.RAMP_POINTS]
         values = {
             "LOOP_CAP_FF": (self.loop_cap_ff, "ac at 10 MHz on vc: pump, line bias, DAC and comparator"),
@@ -64,7 +64,7 @@ class Corner:
                                                     f"to {blocks.BIAS_TO_V} V, fit to {self.bias[2]:.3f} rms"),
             "BIAS_TAU2_PS": (self.bias[1] * 1000.0, "second line bias lag, same run"),
         }
-        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1])):
+        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1]), ("TOP", top, where[2])):
             values[f"RAMP_{suffix}_UA"] = (fit["pump_ua"], f"mean static pulse current, {place}")
             values[f"PULSE_UP_GAIN_{suffix}"] = (fit["up_ua"] / fit["static_up_ua"], f"pulsed over static up current, {place}")
             values[f"PULSE_DN_GAIN_{suffix}"] = (fit["dn_ua"] / fit["static_dn_ua"], f"pulsed over static down current, {place}")
@@ -85,8 +85,17 @@ def line_rows_to_table(rows):
     return table
 
 
+def check_ramp_currents(detector):
+    """The low, high and top ramps must run at rising pump currents, far enough apart to follow it."""
+    high, low, top = (fit["pump_ua"] for fit in detector)
+    if not high > 1.5 * low:
+        raise MeasError("the high and low detector ramps ran at pump currents too close to follow the current")
+    if not top > 1.2 * high:
+        raise MeasError("the top detector ramp ran at a pump current too close to the high ramp's")
+
+
 def detector_fits(folder, pump, vdd):
-    """The detector deck's two ramps, fitted, with the static currents at their points."""
+    """The detector deck's ramps, fitted, with the static currents at their points."""
     detector = []
     for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
         cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
@@ -131,8 +140,7 @@ def corner_from_jobs(bench, results):
     pump, bias = results["pump"], results["bias"]
     levels, preset_ohm, offset, _ = results["dac"]
     detector = detector_fits(bench.folder, pump, bench.vdd)
-    if not detector[0]["pump_ua"] > 1.5 * detector[1]["pump_ua"]:
-        raise MeasError("the two detector ramps ran at pump currents too close to follow the current")
+    check_ramp_currents(detector)
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
                   offset, blocks.read_loop_cap(bench.folder), bias)
 
@@ -349,9 +357,9 @@ def bandwidth_points(corner):
 
 def by_current(parameters, name, current_ua):
     """A detector parameter at this pulse current, as dll_analog's by_current gives it."""
-    high, low = parameters["RAMP_HIGH_UA"][0], parameters["RAMP_LOW_UA"][0]
-    x = min(1.0, max(0.0, (current_ua - low) / (high - low)))
-    return parameters[f"{name}_LOW"][0] + (parameters[f"{name}_HIGH"][0] - parameters[f"{name}_LOW"][0]) * x
+    currents = [parameters[f"RAMP_{point}_UA"][0] for point in ("LOW", "HIGH", "TOP")]
+    values = [parameters[f"{name}_{point}"][0] for point in ("LOW", "HIGH", "TOP")]
+    return float(np.interp(current_ua, currents, values))
 
 
 def loop_gain(corner, band, vc, boost):

@@ -169,8 +169,9 @@ def detector_slice():
 RAMP_ERRORS = (-30, -15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15, 30)
 RAMP_SETTLE = 2
 RAMP_PERIOD_NS = 2.0
-# a high and a low pump current, so that what the ramp finds can follow the current
-RAMP_POINTS = ((0, 0.9), (7, 0.7))
+# a high and a low pump current, so that what the ramp finds can follow the current, and the top
+# of band 0, where the pulse currents are twice the high point's and the gains no longer hold
+RAMP_POINTS = ((0, 0.9), (7, 0.7), (0, 1.3))
 RAMP_VC = 0.9
 RAMP_EDGE = 80e-12
 AC_HZ = 1e7

@@ -222,13 +222,19 @@ module dll_analog (
     // vc on the loop capacitor, brought up to now
     // The pump current and the preset are constant between the events that call this, so each call
     // integrates with the inputs as they were since the last call and then takes the new ones.
-    // A quantity measured at the detector ramps' high and low pump currents, straight in the current
-    // between them and held beyond.
-    function automatic real by_current(input real at_high, input real at_low, input real current_ua);
+    // A quantity measured at the detector ramps' low, high and top pump currents, straight in the
+    // current between them and held beyond.
+    function automatic real by_current(input real at_top, input real at_high, input real at_low,
+                                       input real current_ua);
         real x;
-        x = (current_ua - RAMP_LOW_UA) / (RAMP_HIGH_UA - RAMP_LOW_UA);
-        x = (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
-        return at_low + (at_high - at_low) * x;
+        if (current_ua <= RAMP_HIGH_UA) begin
+            x = (current_ua - RAMP_LOW_UA) / (RAMP_HIGH_UA - RAMP_LOW_UA);
+            x = (x < 0.0) ? 0.0 : x;
+            return at_low + (at_high - at_low) * x;
+        end
+        x = (current_ua - RAMP_HIGH_UA) / (RAMP_TOP_UA - RAMP_HIGH_UA);
+        x = (x > 1.0) ? 1.0 : x;
+        return at_high + (at_top - at_high) * x;
     endfunction
 
     function automatic real pulse_current(input int b, input int boost);
@@ -277,10 +283,10 @@ module dll_analog (
                 pulse_ua = pulse_current(held_band, boost);
                 if (held_up)
                     current_ua += pump_at(PUMP_MAIN_UP + boost, held_band, vc) *
-                                  by_current(PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_LOW, pulse_ua);
+                                  by_current(PULSE_UP_GAIN_TOP, PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_LOW, pulse_ua);
                 if (held_dn)
                     current_ua -= pump_at(PUMP_MAIN_DN + boost, held_band, vc) *
-                                  by_current(PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_LOW, pulse_ua);
+                                  by_current(PULSE_DN_GAIN_TOP, PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_LOW, pulse_ua);
             end else begin
                 current_ua = pump_at(PUMP_OFF, held_band, vc);
             end
@@ -486,7 +492,7 @@ module dll_analog (
     always @(posedge pulse_reset) begin
         update_vc();
         if (cp_en && !pdn && !preset)
-            vc += by_current(OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_current(band, cp_boost ? 2 : 0)) /
+            vc += by_current(OFFSET_CHARGE_TOP_FC, OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_current(band, cp_boost ? 2 : 0)) /
                   LOOP_CAP_FF;
     end
 

@@ -245,6 +245,7 @@ def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
     bench = type("FakeBench", (), {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"})()
     deck = agreement.transistor_deck(bench, 2, 30)
     head, control = deck.split("\n.control", 1)
+    assert len(re.findall(r"^\.save ", head, re.M)) == 1
     saved = re.search(r"^\.save (.*)$", head, re.M).group(1).split()
     assert sorted(saved) == sorted(agreement.SAVED)
     read = set(re.findall(r"\b[vi]\([\w.]+\)", control))

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from meas.edges import MeasError
 from model import bench, metrics, run, tables
 
 SMALL = ROOT + "/tests/cases/model/line_small.csv"
@@ -22,7 +23,9 @@ def small_corner(cap_ff=2000.0, up=100.0, dn=100.0, boost=2.5):
     fit = {"threshold_ps": 1.0, "t0_ps": 200.0, "up_ua": up, "dn_ua": dn, "offset_fc": 0.0,
            "static_up_ua": up, "static_dn_ua": dn, "pump_ua": 0.5 * (up + dn)}
     low = dict(fit, pump_ua=0.25 * (up + dn))
-    return bench.Corner(VDD, 27.0, line, pump, [fit, low], [c * VDD / 64 for c in range(64)], 7000.0, 0.0, cap_ff)
+    top = dict(fit, pump_ua=0.75 * (up + dn))
+    return bench.Corner(VDD, 27.0, line, pump, [fit, low, top], [c * VDD / 64 for c in range(64)], 7000.0, 0.0,
+                        cap_ff)
 
 
 # loop gain and bandwidth
@@ -171,3 +174,30 @@ def test_run_jobs_keep_each_result_or_error(monkeypatch):
     jobs.run()
     assert results[("cold", 1)].values["fref"] == 250e6
     assert isinstance(results[("cold", 2)], run.ModelError)
+
+
+def ramp_parameters(low, high, top):
+    parameters = {"RAMP_LOW_UA": (25.0, ""), "RAMP_HIGH_UA": (150.0, ""), "RAMP_TOP_UA": (300.0, "")}
+    parameters |= {"GAIN_LOW": (low, ""), "GAIN_HIGH": (high, ""), "GAIN_TOP": (top, "")}
+    return parameters
+
+
+def test_by_current_follows_the_three_ramps_and_holds_beyond():
+    parameters = ramp_parameters(2.0, 3.0, 1.0)
+    assert bench.by_current(parameters, "GAIN", 10.0) == pytest.approx(2.0)
+    assert bench.by_current(parameters, "GAIN", 87.5) == pytest.approx(2.5)
+    assert bench.by_current(parameters, "GAIN", 150.0) == pytest.approx(3.0)
+    assert bench.by_current(parameters, "GAIN", 225.0) == pytest.approx(2.0)
+    assert bench.by_current(parameters, "GAIN", 600.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("currents", [(25.0, 150.0, 300.0)])
+def test_ramp_currents_in_order_pass(currents):
+    bench.check_ramp_currents([{"pump_ua": currents[1]}, {"pump_ua": currents[0]}, {"pump_ua": currents[2]}])
+
+
+@pytest.mark.parametrize("high, low, top", [(30.0, 25.0, 300.0), (150.0, 25.0, 160.0), (150.0, 25.0, 100.0),
+                                            (25.0, 150.0, 300.0)])
+def test_ramp_currents_out_of_order_fail(high, low, top):
+    with pytest.raises(MeasError):
+        bench.check_ramp_currents([{"pump_ua": high}, {"pump_ua": low}, {"pump_ua": top}])

@@ -65,20 +65,27 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | BIAS_TAU1_PS, BIAS_TAU2_PS | lags from vc to the line's delay | bias deck: the short line clocked at 500 MHz in band 0, vc stepped from 0.80 to 0.85 V after 10 ns; the delay of each rising edge against the time of the middle of its flight is fitted by two lags in series |
 | SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
-| PULSE_UP_GAIN_HIGH, _LOW and PULSE_DN_GAIN_HIGH, _LOW | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
-| OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC | charge a cycle at zero error beyond the pulses and the decision current, at each ramp | detector deck |
-| RAMP_HIGH_UA, RAMP_LOW_UA | mean static pulse current at each ramp | pump deck |
+| PULSE_UP_GAIN_LOW, _HIGH, _TOP and PULSE_DN_GAIN_LOW, _HIGH, _TOP | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
+| OFFSET_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the decision current, at each ramp | detector deck |
+| RAMP_LOW_UA, RAMP_HIGH_UA, RAMP_TOP_UA | mean static pulse current at each ramp | pump deck |
 | SAMPLER_PS, BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
 
 The detector deck is dll_core with its line, buffers, receiver, divider, DAC, comparator and
 monitor taken out (blocks.detector_slice reads circuits/dll_core.spice, so it follows the core as
 it changes). ref_buf and phase[15] come from 50 ohm sources through clkbuf_4 gates with 80 ps
 edges, vc is held, and the phase error is walked from -30 to +30 ps, one step a cycle at 500 MHz,
-at band 0 and vc 0.9 V and again at band 7 and vc 0.7 V. The charge into vc is integrated over
+at band 0 and vc 0.9 V, at band 7 and vc 0.7 V, and at band 0 and vc 1.3 V. The charge into vc is integrated over
 each cycle, and the error is read from the ref_buf and phase[15] crossings themselves. Each side
 is fitted by a straight line more than 5 ps from the sampler's threshold. The charge step at the
 threshold should equal the difference of the static decision currents over a period, and the
 bench prints what is left over as a check.
+
+The model takes each gain and offset charge straight in the pulse current between the ramps and
+holds it beyond the outer ones. The third ramp, at the top of band 0, was added because the pulse
+gains are not the same at twice the high ramp's current. With two ramps the model held the offset
+charge of 0.9 V up to 300 uA while the gain difference grew with the current, and put the ff band 0
+re-read case at code 44 23 ps early where a scratch ramp at vc 1.3 V crossed zero near -5 ps
+(doc/failures/cp-headroom.md).
 
 The timing parameters are not measured. SAMPLER_PS, BUFFER_PS, DIVIDER_PS and COMPARATOR_PS set
 only the order of events within a cycle: pd_late changes about 250 ps after the reference edge and

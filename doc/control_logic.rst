@@ -321,13 +321,12 @@ and the fault below shows that it still catches a search that reads a band too e
 Results
 ~~~~~~~
 
-From `signoff sim signoff/dll.toml logic --corner tt` at commit 8625b25 (source: model, with the
-tables of the repaired line and the 4.5 pF loop capacitor in tests/cases/model): 77 cases, 6 failed
-checks in 5 cases, and reset_unknowns 0. The five cases that fail are band 0 re-reads above
-500 MHz (tt at codes 44 and 50, ss at 50, ff at 44 and 50). Each finds the right band and code,
-but the loop then settles 2.5 to 6 % of a period late, where the pump's up and down currents part
-at the top of vc, and at ff and code 50 lock stays high with the line off one period
-(doc/failures/model-tables-band0-reread.md). The cold starts closed the loop as follows.
+From `signoff sim signoff/dll.toml logic --corner tt` (run r_logic, source: model, with the tables
+in tests/cases/model from model bench runs on the pump at a sixth of ipump and the model's three
+detector ramps, commit 2166b69): 77 cases, 0 failed checks, and reset_unknowns 0. The band 0
+re-read cases above 500 MHz had settled 2.5 to 6 % late on the earlier pump, where its up and down
+currents parted at the top of vc, and one had stayed 2.7 % early on the new pump while the model
+still held the offset charge of its 0.9 V ramp (doc/failures/model-tables-band0-reread.md). The cold starts closed the loop as follows.
 
 =========  ===========================  ===========================  ===========================
 fref       tt, 27 C                     ss, 125 C                    ff, -40 C
@@ -356,7 +355,8 @@ after it: 0 of 9 samples.
 
 The fault logic_short_search_step (tests/faults/logic_short_search_step.patch) reads each band two
 cycles after setting it. In a copy with the patch applied the bench gave 20 failed checks in 16
-cases, among them the first-past-T cases at every corner.
+cases, among them the first-past-T cases at every corner, and 13 failed checks on the current
+tables (run r_fault_logic, a copy of commit 2166b69 with the patch applied).
 
 `make logic-synth` reads the RTL with read_slang and runs Yosys synth and check: 942 generic cells
 with 109 flops, no latch and no warning apart from ABC's note that a network is combinational.

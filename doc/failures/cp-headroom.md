@@ -199,6 +199,10 @@ costs is held cycles at ff and 250 MHz (23 against 28) and at tt and 500 MHz (29
 still above 20, and one wrong-sign step in the detector bench at tt, where its 40 uA ipump now
 gives a smaller extra charge (pd_sign stays on signoff/pending).
 
+The ff case was then closed in the model, not the pump. The model had held the offset charge of
+the 0.9 V ramp up to 300 uA, and with a third detector ramp at band 0 and 1.3 V it follows the
+current there. On those tables the logic bench has no failure (model-tables-band0-reread.md).
+
 Open. The pump's match at high vc and the lower loop gain work together (third attempt), but the
 pulse gains they hand to the model depend on how far the dummy switch gates swing within t0, and
 that is set by the pulse generator, not by the pump. The lead for the next attempt is a longer t0

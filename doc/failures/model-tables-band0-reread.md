@@ -22,4 +22,7 @@ detector fit at ff (2.29 up, 1.66 down), which the model carries to twice the fi
 with the fit's offset charge. The gains come from the pump's dummy switches, whose gates do not
 swing fully within t0.
 
-Open, on signoff/pending (logic_failures).
+Fixed in the model. The detector deck now runs a third ramp at band 0 and vc 1.3 V, and the
+model takes the pulse gains and the offset charge by current over the three ramps (doc/model.md).
+At ff that ramp fits 2.14 up, 1.65 down and -12.4 fC at 304 uA. On tables from the model bench runs
+r_model_tt, _ss and _ff the logic bench gives 0 failures in 77 cases (build/signoff/r_logic).

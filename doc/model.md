@@ -162,10 +162,21 @@ benches report every run that had one.
 
 ## Model bench
 
-The model bench runs the line table at the corner temperature beside the pump, detector, DAC and
+The model bench runs the line table at the corner temperature beside the DAC, detector, pump and
 bias decks, builds the model, runs the band search at 250 and 500 MHz to pick the relock cases, runs
 the line table again at 40 C either side (inside -40 to 125 C) for the bands those cases use, and
 then runs the model.
+
+Two decks or model runs are in flight at a time, and the order keeps both workers busy. As soon as
+the line table and the DAC are in, the relock plan is made once on a model of those two alone
+(nominal pump, detector and bias), and the line table at the other temperatures starts on its
+bands while the other decks finish. The plan is then made again on the full model, and that plan
+alone sets the cases. A band that the first plan missed is measured then, and the tables of a band
+that it picked in vain are deleted, so the run folder holds exactly the tables that the model was
+built on. The cold starts and the bandwidth runs stay at the corner temperature, where a model
+built on the corner's table alone (model_t0) gives the same delays as the full one, so they start
+on that build while the other temperatures are still being measured. The first plan has picked
+the same bands as the full one at tt, ss and ff so far.
 
 | figure | what the model runs | limit |
 |---|---|---|
@@ -203,7 +214,13 @@ assertions over all runs (assertions).
 The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
 1 at first, and on each further band up to 3 that the model's search reaches), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
 transistor loop (benches/loop.sp, every block on transistors) and the model to the nearest DAC
-code. Both are released after 8 cycles without boost, settle until cycle 36, and then the
+code. The transistor loop takes most of the run, so it is started early, on the band and code of
+a first search on a model of the line table and the DAC alone, while the detector, pump and bias
+decks still run. The full search follows on the complete model. If it picks another band or code,
+the early run is stopped and the loop runs again on the full search's choice, so the figures
+always come from the full search. The loop deck keeps only ref_buf, phase15, vc and the supply
+current, which leaves the solution unchanged (the same time points and iterations at ff) and saves
+about 250 MB. Both are released after 8 cycles without boost, settle until cycle 36, and then the
 reference period is lengthened by 50 ps. The run ends at cycle 66. The figures are the largest
 difference of the vc change from cycle 36 on, model against transistors, over the transistors'
 settled change (the mean of the last 10 cycles), which is vc_error_pct, and the -3 dB bandwidth of
@@ -332,6 +349,10 @@ shared the eight cores with four to six other simulations.
 | agreement bench | 10.9 min | 7.7 min | 12.1 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
+
+Run alone, the model bench at tt now takes 4.2 minutes of wall time and the agreement bench at ff
+11.2 minutes (c_model_tt, c_agreement_ff), against 5.6 and 16.3 minutes in the old order of the decks.
+The runs of every corner are compared in doc/failures/model-bench-cpu.md.
 
 The model bench runs two decks at a time. Its parts at tt (model_tt1), in wall seconds of each deck,
 were the line table at the corner (148 s), pump (35 s), detector (71 s), DAC (17 s), bias (34 s),

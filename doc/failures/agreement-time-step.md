@@ -31,4 +31,9 @@ The bench keeps the 40 ps cap, because a new cap moves both rows (at tt vc_error
 its 20 % limit at 25 and 15 ps) and the figure needs a definition that is stable to the time step
 first, for example the change averaged over pairs of cycles, or a larger step of the reference.
 
+The deck now saves only the vectors that the bench reads (ref_buf, phase15, vc and the supply
+current). This leaves the step control alone: the ff run kept its 8,136 time points, 2,120 of them
+rejected, and its 49,421 iterations, and both figures stayed the same (c_agreement_ff against
+a_agreement_ff).
+
 Open.

@@ -25,3 +25,73 @@ minutes on the same block decks and 4 to 9 minutes on the transistor loop.
 
 Open. Each remaining cut moves the model's parameters, and we did not take one without a run that
 shows the figures stay where they are.
+
+## Wall time with both workers busy
+
+CI runs the agreement bench at ff for the longest time of any run, and the fault on the pump's
+down leg runs the model bench twice in a row, so we also cut the wall time of one run. Each bench
+runs two decks at a time, but the old order left a worker idle for long stretches. At tt the model
+bench ran the line table (157 s) on one worker and the pump, detector, DAC and bias decks (198 s)
+on the other. The line table at the other temperatures (85 s) then ran alone, and the model's runs
+(49 s) came last. The agreement bench at ff ran its line table on bands 0 and 1 (53 s) and waited
+four minutes for the other decks before the search asked for band 2 and the transistor loop could
+start, 5.0 minutes into a 16.3 minute run (a_model_tt, a_agreement_ff).
+
+The benches now hand their decks and model runs to a queue that starts each one as soon as a
+worker is free and its inputs are in (model/jobs.py):
+
+- The relock plan is made first on a model of the line table and the DAC alone, and the line table
+  at the other temperatures starts on its bands beside the remaining block decks. The plan made
+  later on the full model decides, and its bands are measured if the first plan missed them.
+- The cold starts and the bandwidth runs start on the corner-temperature build as soon as the
+  blocks are in, while the other temperatures are still running.
+- The agreement bench runs the DAC beside its line table, grows the table as the first search on
+  the line table and the DAC asks, and starts the transistor loop on that search's band and code.
+  The full search later stops and reruns the loop if it picks another band or code. At ff the loop
+  now starts 79 s into the run.
+- The agreement loop deck saves only the four vectors it reads. Its time points and iterations are
+  unchanged (8,136 and 49,421 at ff), and it needs 1.07 GB in place of 1.32 GB.
+
+Every figure stayed exactly the same, and the first plan and search picked the same bands and codes
+as the full ones at every corner. Runs are `signoff sim signoff/dll.toml BENCH --corner C -j 1`
+under `/usr/bin/time`, before on commit c620a49 (build/signoff/a_BENCH_C) and after on commit
+9b52455, or 79024d2 for the agreement bench at ss and the model bench at ss and ff, which only drops
+unused imports (build/signoff/c_BENCH_C). Four to six other simulations shared the eight cores.
+
+| bench | corner | run | relock_cycles | cold_start_cycles | false_locks | bandwidth_fraction | step_bandwidth_fraction | CPU | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| model | tt | a_model_tt | 34 | 273 | 0 | 0.157885 | 0.0379253 | 8.6 min | 5.6 min |
+| model | tt | c_model_tt | 34 | 273 | 0 | 0.157885 | 0.0379253 | 8.1 min | 4.2 min |
+| model | ss | a_model_ss | 85 | 242 | 0 | 0.133152 | 0.055846 | 8.2 min | 4.8 min |
+| model | ss | c_model_ss | 85 | 242 | 0 | 0.133152 | 0.055846 | 7.3 min | 4.0 min |
+| model | ff | a_model_ff | 26 | 336 | 0 | 0.213716 | 0.0467279 | 10.8 min | 6.2 min |
+| model | ff | c_model_ff | 26 | 336 | 0 | 0.213716 | 0.0467279 | 9.8 min | 5.4 min |
+
+| bench | corner | run | vc_error_pct | bandwidth_fraction | CPU | wall |
+|---|---|---|---|---|---|---|
+| agreement | tt | a_agreement_tt | 26.25 | 0.0365108 | 11.6 min | 11.2 min |
+| agreement | tt | c_agreement_tt | 26.25 | 0.0365108 | 13.5 min | 10.3 min |
+| agreement | ss | a_agreement_ss | 61.5762 | 0.0596125 | 8.9 min | 8.3 min |
+| agreement | ss | c_agreement_ss | 61.5762 | 0.0596125 | 8.7 min | 5.5 min |
+| agreement | ff | a_agreement_ff | 32.7084 | 0.0619525 | 16.8 min | 16.3 min |
+| agreement | ff | c_agreement_ff | 32.7084 | 0.0619525 | 14.9 min | 11.2 min |
+
+The CPU moved both ways, although every deck and its iteration count stayed the same. The
+transistor loop at tt took 464 s before and 567 s after for the same 32,623 iterations, and at ff
+674 s before and 596 s after for the same 49,421, so these differences come from the load of the
+other simulations on the machine and are neither a saving nor a cost. The loop now runs beside the
+detector, pump and bias decks, which also slows it a little.
+
+Two other cuts were measured and not taken. A line table split into two decks of four bands
+(b_model_tt, commit 32e9971) kept the figures but cost about 9 s of reading the models for each extra deck and ran
+each half slower beside the other, so the model bench at tt took 302 s and 9.4 CPU minutes. A
+detector deck that saves only its six vectors wrote the same files but took 78 s in place of 73 s
+(build/scratch/det), because vectors cost little on a deck of this size.
+
+Open. The model bench still takes more than 4 minutes (254, 242 and 321 s at tt, ss and ff), because
+the line table at the corner and the line table at the other temperatures follow each other (157 and
+75 s at tt, 247 and 59 s at ff) while the other worker has run out of decks. Splitting the line
+table at ff, or the line table at the other temperature by band, would shorten that path for about 9
+s of CPU a deck, and was not run. The agreement bench at ff misses 11 minutes by 0.2, and it is set
+by the transistor loop itself (596 s), whose time step cannot change without moving its figures
+(agreement-time-step.md).

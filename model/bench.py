@@ -56,9 +56,9 @@ class Corner:
         values = {
             "LOOP_CAP_FF": (self.loop_cap_ff, "ac at 10 MHz on vc: pump, line bias, DAC and comparator"),
             "PRESET_OHM": (self.preset_ohm, f"DAC and preset switch at code {blocks.PRESET_CODE}"),
-            "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, both ramps"),
+            "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, high and low ramps"),
             "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
-                                  "phase error where pd_late turns, both ramps"),
+                                  "phase error where pd_late turns, high and low ramps"),
             "COMPARATOR_OFFSET_V": (self.comparator_offset_v, "vc less the DAC level where cmp_out turns"),
             "BIAS_TAU1_PS": (self.bias[0] * 1000.0, f"line bias lag, band {blocks.BIAS_BAND}, vc {blocks.BIAS_FROM_V} "
                                                     f"to {blocks.BIAS_TO_V} V, fit to {self.bias[2]:.3f} rms"),

@@ -33,8 +33,8 @@ Times are in ps, currents in uA, charges in fC and capacitances in fF.
 | reference monitor | ref_lost rises REF_LOST_PS after the last reference edge and falls at the next one |
 | power-down | pdn high holds every phase and ref_buf low; the line restarts WAKE_PS after pdn falls |
 
-The pulse gains G_up and G_dn, and Q_off, were measured at a high and a low pump current, and the
-model takes them straight in the mean pulse current between the two and holds them beyond. The
+The pulse gains G_up and G_dn, and Q_off, were measured at a low, a high and a top pump current,
+and the model takes them straight in the mean pulse current between them and holds them beyond. The
 decision currents I_late and I_early are the pump's steady extra current of the sampler's sign
 (about 1 % of the pump current) plus its leakage, so the loop settles where the sampler turns.
 

@@ -275,7 +275,8 @@ hand from the committed sources and the recorded runs. Findings:
      - With two bias lags of two to four reference cycles and beta above 0.15, a relock takes more
        than 40 cycles and can ring.
      - Bias lags of 3 ns or less, beta at most 0.15, boost at most 2x, and the lags in the model.
-     - The lags are in the model. Relock is met at tt and ff and unmet at ss (signoff/pending).
+     - The lags are in the model. With the pump at a sixth of ipump relock is 28, 31 and 28 cycles
+       at tt, ss and ff (model bench runs r_model_tt, _ss and _ff).
    * - C-R2
      - moderate
      - The steady extra current dithers the lock point by 7 to 18 ps peak-to-peak, more at
@@ -287,7 +288,9 @@ hand from the committed sources and the recorded runs. Findings:
      - Beta at a quarter of ipump spans 0.109 to 0.251 and the boosted bandwidth exceeds 0.05 of the
        reference.
      - Pump current that tracks the tail current, pump ratio and boost set for beta 0.07 to 0.15.
-     - Open on signoff/pending (bandwidth_model, beta_spread).
+     - The pump went from a quarter to a sixth of ipump with a wide up mirror
+       (doc/failures/cp-headroom.md), which took the boosted model bandwidth to 0.106, 0.105 and
+       0.137. Still open on signoff/pending (bandwidth_model, beta_spread).
    * - C-R4
      - moderate
      - The model tables in tests/cases/model were generated from the line before its repair.

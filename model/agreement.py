@@ -17,8 +17,10 @@ from model.spice import ROOT, Bench, SpiceError
 FREF = 500e6
 STEP_PS = 50.0
 RELEASE_CYCLE = 8
-STEP_CYCLE = 36
-STOP_CYCLE = 66
+# At ss the loop pulls in from about 140 ps until the 38th edge, and the error before the step is
+# the mean over the sixteen edges ahead of it, so the step comes at the 52nd.
+STEP_CYCLE = 52
+STOP_CYCLE = 82
 SWING = 0.1
 COMMON_MODE = 0.9
 EDGE = 80e-12

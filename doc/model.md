@@ -227,16 +227,20 @@ decks still run. The full search follows on the complete model. If it picks anot
 the early run is stopped and the loop runs again on the full search's choice, so the figures
 always come from the full search. The loop deck keeps only ref_buf, phase15, vc and the supply
 current, which leaves the solution unchanged (the same time points and iterations at ff) and saves
-about 250 MB. Both are released after 8 cycles without boost, settle until cycle 36, and then the
-reference period is lengthened by 50 ps. The run ends at cycle 66. The figures are the largest
-difference of the vc change from cycle 36 on, model against transistors, over the transistors'
+about 250 MB. Both are released after 8 cycles without boost, settle until cycle 52, and then the
+reference period is lengthened by 50 ps. The run ends at cycle 82. The figures are the largest
+difference of the vc change from cycle 52 on, model against transistors, over the transistors'
 settled change (the mean of the last 10 cycles), which is vc_error_pct, and the -3 dB bandwidth of
 the transistors' own step response (bandwidth_fraction).
 
 The step came at cycle 45 and the run ended at cycle 90 until the transistor loop alone cost more
 than the 10 CPU minutes that CI gives the bench. In that long run at tt (agree_tt1, commit 3411c3b)
 the transistors had settled from the preset by cycle 28 and held a limit cycle of about +-8 ps from
-then on, so a step at cycle 36 starts from the same state. The same record cut at 65, 70, 75, 80 and
+then on, so a step at cycle 36 starts from the same state. With the pump at a sixth of ipump the
+ss loop still pulled in at cycle 36 (from 140 ps, through zero near the 29th edge and on to -10 ps),
+so the error before the step was not yet settled, the response settled at 0.64 of the step and
+never reached 90 % of it (CI run of commit 24c777c). The step now comes at cycle 52 and the run
+ends at cycle 82. The same record cut at 65, 70, 75, 80 and
 90 cycles gives a vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves
 both the largest difference and the settled change. The bandwidth from the rise (0.070) is the same
 for every cut.

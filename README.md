@@ -42,66 +42,69 @@ describes dll_ctrl and doc/model.md the model.
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
--40 C. Each figure was first made by `signoff sim signoff/dll.toml BENCH --corner C [--at fref=F]`
-on the commit named, and `.ci/run` on a clean clone of commit a7d7632 (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN) gave every figure of the table again, to the digits
-shown. Bold figures miss their limit and stand on signoff/pending with their reasons.
+-40 C. The figures are those of `.ci/run` on a clean clone of commit 24c777c (`signoff run
+signoff/dll.toml`, last line SIGNOFF OPEN), except the two agreement rows, which come from
+`signoff sim signoff/dll.toml agreement --corner C` runs (f_agr_tt, f_agr_ss, f_agr_ff) on commit
+b1fe4a7, where the agreement bench's step moved from cycle 36 to 52. Bold figures miss their limit
+and stand on signoff/pending with their reasons.
 
-| row | limit | tt | ss | ff | bench, commit | source |
+| row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.095 ns | 1.512 ns | 0.791 ns | line, 7f5d884 | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 10.49 ns | 10.11 ns | 7.95 ns | line, 7f5d884 | schematic |
-| band_overlap | 10 % or more | 77.0 % | 77.5 % | 78.0 % | line, 7f5d884 | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.612 V | 0.615 V | **0 V** (band 7 out of range at 125 C) | drift, benches3 5b821d3 | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift, 5b821d3 | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 33 | | | loop, b60c2d8 | schematic |
-| lock_corners, 500 MHz | 20 or more | 33 | 27 | **1** | loop, b60c2d8 | schematic |
-| lock_corners, 250 MHz | 20 or more | 28 | 26 | 28 | loop, abf4dd3 | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 302.2 ps | loop, b60c2d8 | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 198.1 ps | 153.9 ps | 441.2 ps | loop, abf4dd3 | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 3.7 ps | 3.2 ps | 11.3 ps | loop, b60c2d8 | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 2.7 ps | 4.7 ps | 2.4 ps | loop, abf4dd3 | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.31 to 49.73 % | 49.43 to 49.67 % | 49.18 to 49.35 % | loop, b60c2d8 | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.74 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop, abf4dd3 | schematic |
-| power, in lock at 500 MHz | 10 mW or less | 9.27 mW | | | loop, b60c2d8 | schematic |
-| spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing, 5b821d3 | schematic |
-| spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing, 5b821d3 | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.2 ps** | supply, efae588 | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 34 | **85** | 26 | model, 8625b25 | model |
-| cold_start | 400 cycles or less | 273 | 242 | 336 | model, 8625b25 | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model, 8625b25 | model |
-| bandwidth_model, boosted | 0.05 of fref or less | **0.158** | **0.133** | **0.214** | model, 8625b25 | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | **26.3 %** | **61.6 %** | **32.7 %** | agreement, 8625b25 | model and schematic |
-| bandwidth_transistors | 0.05 of fref or less | 0.037 | **0.060** | **0.062** | agreement, 8625b25 | schematic |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.095 ns | 1.512 ns | 0.791 ns | line | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 10.49 ns | 10.11 ns | 7.95 ns | line | schematic |
+| band_overlap | 10 % or more | 77.0 % | 77.5 % | 78.0 % | line | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.612 V | 0.615 V | **0 V** (band 7 out of range at 125 C) | drift | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 29 | | | loop | schematic |
+| lock_corners, 500 MHz | 20 or more | 29 | 24 | **11** | loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 24 | 33 | 23 | loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 302.2 ps | loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 197.8 ps | 153.9 ps | 441.3 ps | loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 4.1 ps | 5.1 ps | 10.4 ps | loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 5.2 ps | 5.3 ps | 2.0 ps | loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.31 to 49.73 % | 49.43 to 49.68 % | 49.14 to 49.37 % | loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.64 to 49.75 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | 9.20 mW | | | loop | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing | schematic |
+| spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.4 ps** | supply | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | 28 | 31 | 28 | model | model |
+| cold_start | 400 cycles or less | 273 | 243 | 333 | model | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | **0.106** | **0.105** | **0.137** | model | model |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | **29.2 %** | **45.3 %** | **25.4 %** | agreement | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.022 | 0.049 | 0.046 | agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
-| logic_failures, logic_cases | 0, 8 or more | **6**, 77 | | | logic, 8625b25 | RTL on the model |
-| reset_unknowns | 0 | 0 | | | logic, 8625b25 | RTL |
+| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | logic | RTL on the model |
+| reset_unknowns | 0 | 0 | | | logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row, R8) | 0 | 0 | **1** | **4** | pdcp, 8625b25 | schematic |
-| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.71 | 0.66 | 0.61 | pdcp, 8625b25 | schematic |
-| sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp, 8625b25 | schematic |
-| rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.93 ps | 1.45 ps | rx, 5b821d3 | schematic |
+| pd_sign (project row, R8) | 0 | **1** | 0 | **5** | pdcp | schematic |
+| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.72 | 0.60 | 0.62 | pdcp | schematic |
+| sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp | schematic |
+| rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | rx | schematic |
 
-Five of the six loop points hold every loop row. At ff and 500 MHz the loop settles near the
-pump's own zero, about -12 ps, and its dither crosses -15 ps, because the pump's offset at ff is
-larger than the sampler's extra current (doc/failures/loop-ff-500-hold.md). The phase spacing
-misses at every corner from an odd and even pattern of the cells' common mode, and the supply tone
-misses mostly through line_bias's vddl follower; both belong to the line, which is redrawn next.
-The model locks every cold start from 250 to 500 MHz without a false lock, but its boosted
-bandwidth is about three times the limit and relock at ss rings through the line-bias lags. The
-logic bench fails only band 0 re-read cases above 500 MHz, where the pump's up and down currents
-part at high vc (doc/failures/model-tables-band0-reread.md). Two pump repairs, a replica-trimmed
-up source and a wide plain mirror, left 1 and 2 of those failures but cost CPU or loop damping, and
-neither was taken (doc/failures/cp-headroom.md). The agreement bench's transistor loop settles 26 to 62 % of the vc step away from the model,
-because a running line is slower than the isolated edges of the model's line table
-(doc/failures/model-agreement-transistor-loop.md). Random jitter has no estimate yet.
+Five of the six loop points hold every loop row. The pump now runs at a sixth of ipump behind a
+wide up mirror, which keeps up and down within 6 % of each other up to vc 1.45 V in normal mode
+(doc/failures/cp-headroom.md). At ff and 500 MHz the loop overshoots to -23 ps, comes back to zero
+and drifts down to -11 to -16 ps near the pump's own zero, so it holds only 11 cycles
+(doc/failures/loop-ff-500-hold.md). The phase spacing misses at every corner from an odd and even
+pattern of the cells' common mode, and the supply tone misses mostly through line_bias's vddl
+follower; both belong to the line, which is redrawn next. The model locks every cold start from
+250 to 500 MHz without a false lock and relocks within 31 cycles at every corner, but its boosted
+bandwidth is still about twice the limit, partly from pulse gains of 2 to 3 that come from dummy
+switch gates which do not swing fully within t0. The logic bench passes all 77 cases on tables
+from the model with a third detector ramp at the top of band 0 (doc/model.md). The agreement bench's
+transistor loop settles 25 to 45 % of the vc step away from the model, because a running line is
+slower than the isolated edges of the model's line table (doc/failures/model-agreement-transistor-loop.md),
+while its own step response gives a bandwidth inside the limit at every corner.
+Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|
 | model_pump_down_leg: the pump's down source at a quarter of its width | cold_start (model bench) |
 | circuit_rx_stage_on_vdd: a receiver stage on vdd in place of its filtered rail | rx_supply_tone (rx bench) |
 | logic_boost_without_reset: the boost flop left out of the sequencer's reset | reset_unknowns (logic bench) |
-| logic_short_search_step: the band search reads two cycles after a band step | logic_failures; pending while that row fails clean |
+| logic_short_search_step: the band search reads two cycles after a band step | logic_failures (logic bench) |
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -152,41 +155,41 @@ states and timing.
 
 ## CPU of each bench
 
-Minutes of each run in `.ci/run` on a clean clone of commit a7d7632, with 8 cores and an empty
+Minutes of each run in `.ci/run` on a clean clone of commit 24c777c, with 8 cores and an empty
 HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core.
 Each run is one simulator process at a time, except that the model and agreement benches run two
 ngspice or Icarus processes at once for part of their time, so their CPU is higher than their
-minutes. The whole script took 53.5 minutes and 314.6 CPU minutes (user and system time of the
+minutes. The whole script took 36.9 minutes and 241.6 CPU minutes (user and system time of the
 script and its children), against the 30 minutes and 240 CPU minutes that CI aims at. The run of
-commit c57f7c6 took 45.0 minutes and 277 CPU minutes. Runs whose decks did not change took 25 to
-45 % longer in this run than in that one (line at ff 10.0 against 6.8 minutes), and the same decks
-run with fewer runs beside them take less again (the loop at tt and 250 MHz 12.9 CPU minutes
-against 14.4 here),
-so each run's minutes depend on how busy the machine's cores are. signoff/pending lists the
-benches over their budgets.
+commit a7d7632 took 53.5 minutes and 314.6 CPU minutes. Part of the difference is the benches'
+own (stored vectors, the comparator's read time, the model and agreement job queue) and part is
+the machine: the line bench, whose deck did not change, took 5.4 to 7.5 minutes here against 7.6
+to 10.0 there. Each run's minutes therefore depend on how busy the machine's cores are.
+signoff/pending lists the benches over their budgets. The agreement bench now steps at cycle 52
+in place of 36, which its runs alone (f_agr_tt, f_agr_ss, f_agr_ff) took 7.8, 5.7 and 10.9 minutes (11.4, 9.0 and 14.9 CPU minutes) with the three
+running at once.
 
 | bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
 |---|---|---|---|---|---|---|
-| line | 8.3 | 7.6 | 10.0 | 3 | 25.9 | 8 |
-| loop, 500 MHz | 7.4 | 8.4 | 8.9 | 3 | 24.7 | 10 |
-| loop, 250 MHz | 14.4 | 13.5 | 17.6 | 3 | 45.5 | 10 |
-| pdcp | 4.1 | 3.7 | 3.5 | 3 | 11.3 | 3 |
-| cmp | 6.8 | 6.7 | 8.0 | 3 | 21.5 | 2 |
-| drift | 5.5 | 6.2 | 5.6 | 3 | 17.3 | 5 |
-| spacing, corners and 20 samples at tt (1.4 to 4.7 a sample) | 1.5 | 1.5 | 3.1 | 23 | 51.4 | 1.5 |
-| supply | 4.1 | 3.7 | 6.8 | 3 | 14.6 | 4 |
-| model | 8.4 | 6.8 | 8.1 | 3 | 23.3 | 6 |
-| agreement | 13.4 | 10.8 | 17.8 | 3 | 41.9 | 10 |
-| rx | 3.4 | 3.1 | 3.8 | 3 | 10.2 | 3 |
-| logic (no corners) | 2.9 | | | 1 | 2.9 | 2 |
-| fault model_pump_down_leg, model | 7.3 | 5.5 | 6.0 | 3 | 18.8 | |
-| fault circuit_rx_stage_on_vdd, rx | 3.5 | 3.5 | 3.1 | 3 | 10.1 | |
-| fault logic_boost_without_reset, logic | 3.2 | | | 1 | 3.2 | |
-| fault logic_short_search_step, logic | 3.5 | | | 1 | 3.5 | |
+| line | 5.8 | 5.4 | 7.5 | 3 | 18.7 | 8 |
+| loop, 500 MHz | 5.6 | 6.2 | 6.3 | 3 | 18.1 | 10 |
+| loop, 250 MHz | 10.9 | 9.5 | 12.6 | 3 | 33.0 | 10 |
+| pdcp | 2.5 | 2.3 | 2.5 | 3 | 7.2 | 3 |
+| cmp | 4.7 | 4.0 | 4.7 | 3 | 13.4 | 2 |
+| drift | 3.6 | 4.1 | 3.8 | 3 | 11.5 | 5 |
+| spacing, corners and 20 samples at tt (1.0 to 2.9 a sample) | 1.0 | 1.0 | 1.9 | 23 | 32.9 | 1.5 |
+| supply | 2.7 | 2.9 | 5.9 | 3 | 11.5 | 4 |
+| model | 6.9 | 6.2 | 7.5 | 3 | 20.5 | 6 |
+| agreement, step at cycle 36 | 9.8 | 7.5 | 13.0 | 3 | 30.3 | 10 |
+| rx | 2.7 | 2.1 | 2.1 | 3 | 6.9 | 3 |
+| logic (no corners) | 3.6 | | | 1 | 3.6 | 2 |
+| fault model_pump_down_leg, model | 4.1 | 3.9 | 3.4 | 3 | 11.4 | |
+| fault circuit_rx_stage_on_vdd, rx | 2.3 | 2.3 | 1.6 | 3 | 6.2 | |
+| fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
+| fault logic_short_search_step, logic | 2.6 | | | 1 | 2.6 | |
 
-The comparator bench has strobed at 0.5 ns and read at 3.5 ns since commit 581d1d9. Run one corner
-at a time that took it from 8.5 to 9.4 CPU minutes a corner to 3.5 to 5.1, with the same codes at
-every corner, but in this CI run it still took 6.7 to 8.0 minutes.
+The comparator bench strobes at 0.5 ns and reads each trial at 2.5 ns, and its first point at
+3.5 ns, where the static power is taken (doc/failures/cmp-bench-cpu.md).
 
 `make run-times` prints the same table for the last `make signoff`.
 

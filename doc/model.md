@@ -281,72 +281,61 @@ run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at a
 
 ## Results
 
-Source: model, with every parameter from the schematic at that corner. The figures come from
-`signoff sim signoff/dll.toml model --corner C -j 1` on the repaired line: model_tt2 at commit
-e03b88b, model_ss1 and model_ff1 at commit 97d66cc. An earlier tt run with cold starts every 5 MHz
-(model_tt1, commit 3411c3b) gave the same figures over 55 cold starts. The tables in
-tests/cases/model/ are the dll_tables.svh of these three runs, and their first line names the run.
+Source: model, with every parameter from the schematic at that corner. The figures come from the
+model bench runs of `.ci/run` on a clean clone of commit 24c777c, with the pump at a sixth of ipump
+and three detector ramps. The tables in tests/cases/model/ are the dll_tables.svh of the bench runs
+r_model_tt, r_model_ss and r_model_ff on the same sources before they were committed, and their
+first line names the run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| relock_cycles | 40 | 68 | 70 | 52 |
-| cold_start_cycles | 400 | 268 | 257 | 322 |
+| relock_cycles | 40 | 28 | 31 | 28 |
+| cold_start_cycles | 400 | 273 | 243 | 333 |
 | false_locks | 0 | 0 | 0 | 0 |
-| bandwidth_fraction, boosted | 0.05 | 0.260 | 0.209 | 0.342 |
-| step_bandwidth_fraction, no boost | | 0.113 | 0.132 | 0.133 |
-| unlocked_starts | | 0 of 30 | 0 of 30 | 0 of 30 |
-| assertions | | 0 | 0 | 2 |
+| bandwidth_fraction, boosted | 0.05 | 0.106 | 0.105 | 0.137 |
+| step_bandwidth_fraction, no boost | | 0.026 | 0.051 | 0.032 |
+| unlocked_starts | | 0 | 0 | 0 |
+| assertions | | 0 | 0 | 3 |
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| LOOP_CAP_FF | 2236 | 2482 | 2003 |
-| BIAS_TAU1_PS, BIAS_TAU2_PS | 2100, 1400 | 2500, 2400 | 1300, 1200 |
+| LOOP_CAP_FF | 4609 | 5138 | 4104 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | 1700, 1700 | 2500, 2400 | 1300, 1200 |
 | SAMPLER_OFFSET_PS | +1.5 | -0.5 | +3.0 |
 | PULSE_T0_PS | 173 | 226 | 129 |
-| PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 2.35, 1.79 | 2.97, 2.67 | 2.35, 1.61 |
-| RAMP_HIGH_UA | 156 | 119 | 213 |
+| PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 2.29, 1.92 | 2.90, 3.35 | 2.29, 1.66 |
+| PULSE_UP_GAIN_TOP, PULSE_DN_GAIN_TOP | 2.18, 1.84 | 2.74, 3.36 | 2.14, 1.65 |
+| RAMP_HIGH_UA, RAMP_TOP_UA | 114, 217 | 88, 152 | 157, 304 |
 
-Every cold start now finds its band and locks at every corner, where the old line left 15 of 55
-unlocked at ss and 22 at ff. The relock row misses because the boosted loop rings through the bias
-lags after a wait of about ten cycles (doc/failures/model-relock-ringing.md), and the bandwidth row
-misses because the merged pump makes the loop about five times faster than the row allows
-(doc/failures/model-boosted-bandwidth.md). The two assertions at ff come from boosted runs held at
-bands 0 and 1 at the bottom of the vc range, where the pump drives vc below the table at once;
-those runs only measure the error held in lock.
+Every cold start finds its band and locks at every corner, and relock is inside its row at every
+corner since the pump went to a sixth of ipump (doc/failures/model-relock-ringing.md). The
+bandwidth row misses by about twice (doc/failures/model-boosted-bandwidth.md). The three
+assertions at ff come from boosted runs held at bands 0 to 2 at the bottom of the vc range, where
+the pump drives vc below the table at once; those runs only measure the error held in lock.
 
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, agree_tt2 at commit 97d66cc,
-agree_ss1 at 97d66cc with the new tables, agree_ff2 at 888aa83. All step at cycle 36 and end at
-cycle 66.
+Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, f_agr_tt, f_agr_ss and f_agr_ff on
+commit b1fe4a7. All step at cycle 52 and end at cycle 82.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | 48.8 | 87.1 | 478.6 |
-| bandwidth_fraction, transistors | 0.05 | 0.070 | 0.070 | not read |
-| bandwidth of the model's own step response | | 0.084 | 0.073 | 0.130 |
+| vc_error_pct | 20 | 29.2 | 45.3 | 25.4 |
+| bandwidth_fraction, transistors | 0.05 | 0.022 | 0.049 | 0.046 |
+| bandwidth of the model's own step response | | 0.022 | 0.034 | 0.042 |
 | band, preset code | | 1, 29 | 0, 31 | 2, 26 |
-| vc before the step: transistors, model | | 0.850 V, 0.805 V | 0.913 V, 0.823 V | 0.805 V, 0.775 V |
-| settled vc change: transistors, model | | -17.3 mV, -14.2 mV | -31.8 mV, -21.5 mV | -3.4 mV, -10.6 mV |
+| vc before the step: transistors, model | | 0.848 V, 0.803 V | 0.909 V, 0.823 V | 0.811 V, 0.773 V |
+| settled vc change: transistors, model | | -16.7 mV, -13.6 mV | -26.4 mV, -21.6 mV | -10.5 mV, -10.3 mV |
 
-At tt the transistors lock 44 mV higher than the model, where the line is flatter, because the
-running line is slower than the isolated edges of the table (doc/failures/model-isolated-edges.md),
-and their settled change is 22 % larger than the model's. The transistors also hold a limit cycle
-of about +-8 ps at tt that the model does not have. The largest difference comes from both. At ss
-the gap in vc is 90 mV and the settled change 48 % larger, which gives 87 %.
+The transistors lock 45 mV above the model at tt and 86 mV at ss, where the line is flatter,
+because the running line is slower than the isolated edges of the table
+(doc/failures/model-isolated-edges.md), and their settled change is 23 % larger at tt and 22 % at
+ss. The largest difference comes from both. At ff the gap is 38 mV and the settled changes agree
+within 2 %, and the figure comes mostly from the path to them.
 
-At ff the transistor loop never settles. From cycle 25 on it swings between about -47 and +25 ps
-with a period of about 11 cycles, before the step and after it, so the step moves its first edge
-by only a tenth of the 50 ps, its mean change over the last ten cycles is 3.4 mV, and the rise
-cannot be read. The bench then prints vc_error_pct (478.6 %, over that small settled change) and
-leaves bandwidth_fraction out with the reason on its log, so the row fails as not measured
-(doc/failures/model-agreement-transistor-loop.md).
-
-The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt -j 1`,
-commit 5ac6264) ran 77 cases with 6 failed checks in 5 cases, all band 0
-re-reads above the specified reference range (doc/failures/model-tables-band0-reread.md), and
-reset_unknowns 0. It took 2.0 CPU minutes.
+The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
+r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
 
 ## CPU
 

@@ -42,10 +42,9 @@ describes dll_ctrl and doc/model.md the model.
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
--40 C. The figures are those of `.ci/run` on a clean clone of commit 24c777c (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN), except the two agreement rows, which come from
-`signoff sim signoff/dll.toml agreement --corner C` runs (f_agr_tt, f_agr_ss, f_agr_ff) on commit
-b1fe4a7, where the agreement bench's step moved from cycle 36 to 52. Bold figures miss their limit
+-40 C. The figures are those of `.ci/run` on a clean clone of commit 4ec37fd (`signoff run
+signoff/dll.toml`, last line SIGNOFF OPEN); the one-corner runs named in doc/ gave the same figures.
+Bold figures miss their limit
 and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | bench | source |
@@ -155,38 +154,36 @@ states and timing.
 
 ## CPU of each bench
 
-Minutes of each run in `.ci/run` on a clean clone of commit 24c777c, with 8 cores and an empty
+Minutes of each run in `.ci/run` on a clean clone of commit 4ec37fd, with 8 cores and an empty
 HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core.
 Each run is one simulator process at a time, except that the model and agreement benches run two
 ngspice or Icarus processes at once for part of their time, so their CPU is higher than their
-minutes. The whole script took 36.9 minutes and 241.6 CPU minutes (user and system time of the
+minutes. The whole script took 38.5 minutes and 245.7 CPU minutes (user and system time of the
 script and its children), against the 30 minutes and 240 CPU minutes that CI aims at. The run of
 commit a7d7632 took 53.5 minutes and 314.6 CPU minutes. Part of the difference is the benches'
 own (stored vectors, the comparator's read time, the model and agreement job queue) and part is
-the machine: the line bench, whose deck did not change, took 5.4 to 7.5 minutes here against 7.6
+the machine: the line bench, whose deck did not change, took 5.3 to 6.7 minutes here against 7.6
 to 10.0 there. Each run's minutes therefore depend on how busy the machine's cores are.
-signoff/pending lists the benches over their budgets. The agreement bench now steps at cycle 52
-in place of 36, which its runs alone (f_agr_tt, f_agr_ss, f_agr_ff) took 7.8, 5.7 and 10.9 minutes (11.4, 9.0 and 14.9 CPU minutes) with the three
-running at once.
+signoff/pending lists the benches over their budgets.
 
 | bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
 |---|---|---|---|---|---|---|
-| line | 5.8 | 5.4 | 7.5 | 3 | 18.7 | 8 |
-| loop, 500 MHz | 5.6 | 6.2 | 6.3 | 3 | 18.1 | 10 |
-| loop, 250 MHz | 10.9 | 9.5 | 12.6 | 3 | 33.0 | 10 |
-| pdcp | 2.5 | 2.3 | 2.5 | 3 | 7.2 | 3 |
-| cmp | 4.7 | 4.0 | 4.7 | 3 | 13.4 | 2 |
-| drift | 3.6 | 4.1 | 3.8 | 3 | 11.5 | 5 |
-| spacing, corners and 20 samples at tt (1.0 to 2.9 a sample) | 1.0 | 1.0 | 1.9 | 23 | 32.9 | 1.5 |
-| supply | 2.7 | 2.9 | 5.9 | 3 | 11.5 | 4 |
-| model | 6.9 | 6.2 | 7.5 | 3 | 20.5 | 6 |
-| agreement, step at cycle 36 | 9.8 | 7.5 | 13.0 | 3 | 30.3 | 10 |
-| rx | 2.7 | 2.1 | 2.1 | 3 | 6.9 | 3 |
-| logic (no corners) | 3.6 | | | 1 | 3.6 | 2 |
-| fault model_pump_down_leg, model | 4.1 | 3.9 | 3.4 | 3 | 11.4 | |
-| fault circuit_rx_stage_on_vdd, rx | 2.3 | 2.3 | 1.6 | 3 | 6.2 | |
+| line | 5.6 | 5.3 | 6.7 | 3 | 17.6 | 8 |
+| loop, 500 MHz | 5.6 | 5.9 | 6.7 | 3 | 18.2 | 10 |
+| loop, 250 MHz | 10.7 | 9.9 | 13.1 | 3 | 33.7 | 10 |
+| pdcp | 2.0 | 1.9 | 2.3 | 3 | 6.2 | 3 |
+| cmp | 4.2 | 4.1 | 4.5 | 3 | 12.7 | 2 |
+| drift | 3.8 | 4.3 | 3.8 | 3 | 12.0 | 5 |
+| spacing, corners and 20 samples at tt (1.0 to 2.9 a sample) | 1.0 | 0.9 | 1.8 | 23 | 34.8 | 1.5 |
+| supply | 3.1 | 2.8 | 6.5 | 3 | 12.4 | 4 |
+| model | 6.6 | 6.3 | 7.5 | 3 | 20.4 | 6 |
+| agreement | 10.7 | 8.2 | 14.0 | 3 | 32.9 | 10 |
+| rx | 2.7 | 2.1 | 1.9 | 3 | 6.6 | 3 |
+| logic (no corners) | 3.5 | | | 1 | 3.5 | 2 |
+| fault model_pump_down_leg, model | 4.3 | 3.8 | 3.5 | 3 | 11.6 | |
+| fault circuit_rx_stage_on_vdd, rx | 2.3 | 2.2 | 2.0 | 3 | 6.6 | |
 | fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
-| fault logic_short_search_step, logic | 2.6 | | | 1 | 2.6 | |
+| fault logic_short_search_step, logic | 2.7 | | | 1 | 2.7 | |
 
 The comparator bench strobes at 0.5 ns and reads each trial at 2.5 ns, and its first point at
 3.5 ns, where the static power is taken (doc/failures/cmp-bench-cpu.md).

@@ -205,7 +205,7 @@ current there. On those tables the logic bench has no failure (model-tables-band
 
 Open. The pump's match at high vc and the lower loop gain work together (third attempt), but the
 pulse gains they hand to the model depend on how far the dummy switch gates swing within t0, and
-that is set by the pulse generator, not by the pump. The lead for the next attempt is a longer t0
+that is set by the pulse generator, not by the pump. The next attempt to try is a longer t0
 (the buf_1 above took the ff gains to 1.24 and 1.26), with the detector deck's cycle window moved
 to hold pulses that end up to about 1.1 ns after ref_buf at ss, and then the third attempt's pump
 on top of it, with the extra legs at their earlier current.

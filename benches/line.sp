@@ -36,7 +36,7 @@ VB1 b1s 0 {vdd}
 XIB1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
 VB2 b2s 0 {vdd}
 XIB2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
-VPD pds 0 {vdd}
+VPD pds 0 PWL(0 {vdd} 1 {vdd})
 XIPD pds 0 0 vdd vdd pdn sky130_fd_sc_hd__inv_1
 
 * bias and line
@@ -115,6 +115,7 @@ XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 * tenth of its CPU.
 .option method=trap klu bypass=1 trtol=2 reltol=2e-3 vntol=1e-4 abstol=1e-9
 .save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio) v(lead)
+.save v(clk) v(clkb) v(t4p) v(t4n) v(vddl) i(vbias)
 .control
 set num_threads=1
 set wr_singlescale
@@ -186,5 +187,42 @@ foreach band 0 1 2 3 4 5 6 7
   wrdata line_ipump{$band}.txt vc ipump
   destroy all
 end
+
+* leg skew, band 1 at vc 0.9 V with a 3 ns clock
+* The second run delays clkb's source by 20 ps. Both legs keep their 50 ohm and clkbuf_4.
+let period = 3n
+let fall = 0.3 * period
+let delay = 1.3 * period
+let width = period / 2 - 80p
+let stop = 1.3 * period + 5 * period
+let negative = -$supplylevel
+foreach late 0 20
+  reset
+  alter vb0 dc = 0
+  alter vb1 dc = $supplylevel
+  alter vb2 dc = $supplylevel
+  alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
+  let shift = $late * 1p
+  let delayn = delay + shift
+  let falln = fall + shift
+  let fallendn = falln + 80p
+  let fallend = fall + 80p
+  alter @vckp[pulse] = [ 0 $supplylevel $&delay 80p 80p $&width $&period ]
+  alter @vckn[pulse] = [ $supplylevel 0 $&delayn 80p 80p $&width $&period ]
+  alter @vstartp[pwl] = [ 0 $supplylevel $&fall $supplylevel $&fallend 0 ]
+  alter @vstartn[pwl] = [ 0 $&negative $&falln $&negative $&fallendn 0 ]
+  tran 5p $&stop 0 20p
+  let vddl = v(vddl)
+  wrdata line_skew{$late}.txt v(clk) v(clkb) v(t4p) v(t4n) vddl
+  destroy all
+end
+
+* power-down current of the line_bias pin with the clock running
+* pdn rises during the run, because an operating point in power-down leaves the taps floating.
+reset
+alter @vpd[pwl] = [ 0 $supplylevel 5n $supplylevel 5.1n 0 ]
+tran 20p 60n 0 200p
+let ibias = -i(vbias)
+wrdata line_pdn.txt ibias
 .endc
 .end

@@ -8,12 +8,32 @@ XMP1 outn inp tailp vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 XMP2 outp inn tailp vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt minimum length, twice the nmos width to match its pull
 
 * tails
-XMTN tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 $ 1.75x the vbn diode, 5 um units keep vdsat near 0.1 V at band 0
-XMTP tailp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=14 $ 1.75x the vbp diode, 7 um units for headroom under the pair
+XMTN tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 $ 2.5x the vbn diode, buys back the speed that the latch takes at band 0
+XMTP tailp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=20 $ 2.5x the vbp diode
 
-* common mode of the previous stage
-XRCMA inp cm vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 50 kohm
-XRCMB inn cm vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 50 kohm
-XMCN tailn cm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA trim of the n tail
-XMCP tailp cm vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA trim of the p tail
+* cross-coupled pair on the outputs
+* The latch has its own starved tails. On the input pairs' tails it held the outputs against
+* every edge and took more speed for less coupling of the legs.
+XMXUN xtn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ a fifth of the tail bounds the fight at each edge
+XMXUP xtp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 $ a fifth of the tail
+XMXN1 outp outn xtn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the input pair's W/L, no stuck state
+XMXN2 outn outp xtn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the input pair's W/L
+XMXP1 outp outn xtp vddl sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the input pair's W/L
+XMXP2 outn outp xtp vddl sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the input pair's W/L
+
+* level of the outputs, sensed where the next cell takes them
+XRCMA outp cm vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 50 kohm
+XRCMB outn cm vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 50 kohm
+XRRA vddl ref vss sky130_fd_pr__res_high_po_0p35 l=323 $ vddl/2, about 2.4 uA
+XRRB ref vss vss sky130_fd_pr__res_high_po_0p35 l=323
+
+* level trim, a fixed share of the tail
+* A high level steals from the pull-up tail and lets more of the pull-down tail through, so the
+* trim pulls the level toward vddl/2. Both units sit on vbn and vbp and stop with pdn.
+XMUN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ quarter unit, about 1/80 of the tail
+XMSNA tailp cm sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSNB vddl ref sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUP sp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ quarter unit
+XMSPA tailn cm sp vddl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSPB vss ref sp vddl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends delay_cell

@@ -5,13 +5,17 @@ import os
 
 import numpy as np
 
-from meas.edges import MeasError, column, crossings, read_wrdata, run
+from meas.edges import MeasError, column, crossings, mean_over, read_wrdata, run
 
 BANDS = 8
 VC_LOW = 0.4
 VC_MID = 0.9
 VC_HIGH = 1.4
 FLAT_TOLERANCE = 1e-3  # V of vc change allowed while one edge is in flight
+INJECTED_SKEW = 20e-12
+SKEW_TOLERANCE = 5e-12  # how far the skew seen at clk/clkb may sit from the injected 20 ps
+SKEW_EDGES = 2  # last edges of each direction that are read
+LEG_WINDOW = 0.5e-9  # each leg crosses this close to the differential crossing of its edge
 
 
 def step_key(vc):
@@ -102,6 +106,75 @@ def overlap_pct(fast, slow):
     return 100 * min(on_fast, on_slow) / (VC_HIGH - VC_LOW)
 
 
+def leg_edges(t, plus, minus, level):
+    """Skew of the minus leg against the plus leg, minus time less plus time at level, for the
+    last SKEW_EDGES rising and falling edges of plus - minus."""
+    skews = {}
+    for rising in (True, False):
+        found = []
+        for edge in crossings(t, plus - minus, 0.0, rising):
+            ups = crossings(t, plus, level, rising)
+            downs = crossings(t, minus, level, not rising)
+            ups = ups[np.abs(ups - edge) < LEG_WINDOW]
+            downs = downs[np.abs(downs - edge) < LEG_WINDOW]
+            if len(ups) == 1 and len(downs) == 1:
+                found.append(downs[0] - ups[0])
+        if len(found) < SKEW_EDGES:
+            name = "rising" if rising else "falling"
+            raise MeasError(f"only {len(found)} clean {name} edges with both legs")
+        skews[rising] = np.mean(found[-SKEW_EDGES:])
+    return skews
+
+
+def skew_record(path):
+    """Leg skews at the line input (clk, clkb) and at t4, by edge direction."""
+    data = read_wrdata(path)
+    t = data["time"]
+    clk, clkb = column(data, "clk", path), column(data, "clkb", path)
+    tap_p, tap_n = column(data, "t4p", path), column(data, "t4n", path)
+    vddl = column(data, "vddl", path)
+    late = t > 0.5 * t[-1]
+    if vddl[late].min() < 0.5:
+        raise MeasError(f"{path}: vddl is {vddl[late].min():.3f} V, the line is not powered")
+    middle = 0.5 * (clk[late].max() + clk[late].min())
+    try:
+        inputs = leg_edges(t, clk, clkb, middle)
+        taps = leg_edges(t, tap_p, tap_n, 0.5 * vddl[late].mean())
+    except MeasError as error:
+        raise MeasError(f"{path}: {error}") from None
+    return inputs, taps
+
+
+def leg_skew(folder):
+    """Skew left at t4 from a 20 ps leg skew injected at the line input, and the skew seen at
+    the input itself, both against the run without it."""
+    even_in, even_tap = skew_record(os.path.join(folder, "line_skew0.txt"))
+    late_in, late_tap = skew_record(os.path.join(folder, "line_skew20.txt"))
+    injected = [late_in[edge] - even_in[edge] for edge in (True, False)]
+    for value in injected:
+        if abs(value - INJECTED_SKEW) > SKEW_TOLERANCE:
+            raise MeasError(f"skew injected at clk/clkb reads {value * 1e12:.1f} ps, not 20 ps")
+    left = max(abs(late_tap[edge] - even_tap[edge]) for edge in (True, False))
+    return min(injected), left
+
+
+def powerdown_current(folder):
+    """Mean current into the line_bias pin over the second half of the power-down run, which
+    must have settled to within a tenth between its third and last quarters."""
+    path = os.path.join(folder, "line_pdn.txt")
+    data = read_wrdata(path)
+    t = data["time"]
+    current = column(data, "ibias", path)
+    value = mean_over(t, current, 0.5 * t[-1], t[-1])
+    third = mean_over(t, current, 0.5 * t[-1], 0.75 * t[-1])
+    last = mean_over(t, current, 0.75 * t[-1], t[-1])
+    if abs(third - last) > 0.1 * abs(last):
+        raise MeasError(f"{path}: current still moving ({third:.3g} then {last:.3g} A)")
+    if value < 0:
+        raise MeasError(f"{path}: the line_bias pin gives current back ({value:.3g} A)")
+    return value
+
+
 def measure(folder):
     curves = [band_curve(os.path.join(folder, f"line_band{band}.txt")) for band in range(BANDS)]
 
@@ -121,12 +194,16 @@ def measure(folder):
             for level, delay in zip(levels, delays):
                 writer.writerow([band, f"{level:.4f}", f"{delay * 1e9:.6f}"])
 
+    injected, left = leg_skew(folder)
     return [
         ("min_delay_ns", min(high) * 1e9),
         ("max_delay_ns", max(low) * 1e9),
         ("band_overlap_pct", max(overlap, -100.0)),
         ("tuning_ratio_min", min(l / h for l, h in zip(low, high))),
         ("band_step_max", max(middle[band + 1] / middle[band] for band in range(BANDS - 1))),
+        ("leg_skew_in_ps", injected * 1e12),
+        ("leg_skew_t4_ps", left * 1e12),
+        ("pdn_current_ua", powerdown_current(folder) * 1e6),
     ]
 
 

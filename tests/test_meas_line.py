@@ -51,9 +51,45 @@ def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=N
     write_wrdata_file(path, merge_signals(signals, stop))
 
 
+def leg_pair(rises, falls, rise_skew, fall_skew, low, high, edge):
+    """Two legs whose differential edges fall at rises and falls, the minus leg later than the
+    plus leg by rise_skew on rising edges and by fall_skew on falling ones."""
+    plus = square_points([r - rise_skew / 2 for r in rises], [f - fall_skew / 2 for f in falls],
+                         low, high, edge)
+    minus = square_points([f + fall_skew / 2 for f in falls], [r + rise_skew / 2 for r in rises],
+                          low, high, edge)
+    return plus, minus
+
+
+def write_skew(path, injected, rise, fall, period=3e-9, cycles=5, vddl=1.45, drop=()):
+    """Skew run record: clk/clkb carry the injected leg skew, t4p/t4n the given skews."""
+    rises = [(k + 1.3) * period for k in range(cycles)]
+    falls = [r + period / 2 for r in rises]
+    clk, clkb = leg_pair(rises, falls, injected, injected, 0.0, 1.8, 60e-12)
+    tap_p, tap_n = leg_pair([r + 0.6e-9 for r in rises], [f + 0.6e-9 for f in falls], rise, fall,
+                            0.0, vddl, 150e-12)
+    signals = merge_signals({"v(clk)": clk, "v(clkb)": clkb, "v(t4p)": tap_p, "v(t4n)": tap_n,
+                             "vddl": vddl}, (cycles + 1.5) * period)
+    for name in drop:
+        del signals[name]
+    write_wrdata_file(path, signals)
+
+
+def write_pdn(path, current=12.5e-6):
+    time = np.linspace(0, 30e-9, 61)
+    write_wrdata_file(path, {"time": time, "ibias": current + 1e-6 * np.sin(time / 30e-9 * 8 * np.pi)})
+
+
+def write_extras(folder):
+    write_skew(folder / "line_skew0.txt", 0.0, 3e-12, -2e-12)
+    write_skew(folder / "line_skew20.txt", 20e-12, 4.5e-12, -2.8e-12)
+    write_pdn(folder / "line_pdn.txt")
+
+
 def write_line(folder, laws, **options):
     for band, law in enumerate(laws):
         write_band(folder / f"line_band{band}.txt", law, **options)
+    write_extras(folder)
 
 
 def expected_overlap(gains, offsets):
@@ -176,9 +212,90 @@ def test_delay_longer_than_period(tmp_path):
     for band, gain in enumerate(gains):
         law = (lambda vc, g=gain: 1.1 * period * g / gains[-1] * (2.0 - vc) / 1.6)
         write_band(tmp_path / f"line_band{band}.txt", law, period=period, tail=2 * period)
+    write_extras(tmp_path)
     result = figures(tmp_path)
     assert result["max_delay_ns"] == pytest.approx(4.4, rel=1e-4)
     assert result["min_delay_ns"] == pytest.approx(4.4 / 1.25 ** 7 * 0.6 / 1.6, rel=1e-4)
+
+
+# leg skew and power-down current
+
+def test_leg_skew_known(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    result = figures(tmp_path)
+    assert result["leg_skew_in_ps"] == pytest.approx(20.0, abs=0.05)
+    assert result["leg_skew_t4_ps"] == pytest.approx(1.5, abs=0.05)
+    assert result["pdn_current_ua"] == pytest.approx(12.5, abs=0.05)
+
+
+@pytest.mark.parametrize("rise, fall, left", [(3.0, 0.8, 3.0), (0.8, 3.0, 3.0), (-3.0, 0.8, 3.0),
+                                              (0.8, -1.5, 1.5)])
+def test_leg_skew_worst_edge_and_sign(tmp_path, rise, fall, left):
+    """The larger change of the two edge directions, whatever its sign, and twice the change
+    reads twice the figure."""
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew20.txt", 20e-12, 3e-12 + rise * 1e-12, -2e-12 + fall * 1e-12)
+    assert figures(tmp_path)["leg_skew_t4_ps"] == pytest.approx(left, abs=0.05)
+
+
+def test_leg_skew_without_injection_is_rejected(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew20.txt", 0.0, 3e-12, -2e-12)
+    with pytest.raises(MeasError, match="injected"):
+        figures(tmp_path)
+
+
+def test_leg_skew_on_the_wrong_leg_is_rejected(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew20.txt", -20e-12, 3e-12, -2e-12)
+    with pytest.raises(MeasError, match="injected"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["line_skew0.txt", "line_skew20.txt", "line_pdn.txt"])
+def test_missing_skew_or_pdn_record(tmp_path, name):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasError, match=name):
+        figures(tmp_path)
+
+
+def test_skew_record_without_tap_leg(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew0.txt", 0.0, 3e-12, -2e-12, drop=("v(t4n)",))
+    with pytest.raises(MeasError, match="t4n"):
+        figures(tmp_path)
+
+
+def test_skew_record_with_too_few_edges(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew20.txt", 20e-12, 4.5e-12, -2.8e-12, cycles=1)
+    with pytest.raises(MeasError, match="clean"):
+        figures(tmp_path)
+
+
+def test_garbled_skew_record(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    path = tmp_path / "line_skew0.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasError, match="non-numeric"):
+        figures(tmp_path)
+
+
+def test_unpowered_line_is_rejected(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_skew(tmp_path / "line_skew0.txt", 0.0, 3e-12, -2e-12, vddl=0.0)
+    with pytest.raises(MeasError, match="not powered"):
+        figures(tmp_path)
+
+
+def test_pdn_current_given_back_is_rejected(tmp_path):
+    write_line(tmp_path, linear_bands([1.25 ** k for k in range(8)]))
+    write_pdn(tmp_path / "line_pdn.txt", current=-5e-6)
+    with pytest.raises(MeasError, match="gives current back"):
+        figures(tmp_path)
 
 
 # bad inputs
@@ -307,7 +424,7 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [entry.split(" = ")[0] for entry in figure_lines(result.stdout)]
     assert names == ["min_delay_ns", "max_delay_ns", "band_overlap_pct", "tuning_ratio_min",
-                     "band_step_max"]
+                     "band_step_max", "leg_skew_in_ps", "leg_skew_t4_ps", "pdn_current_ua"]
 
 
 def test_command_line_fails_without_figures(tmp_path):

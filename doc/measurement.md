@@ -25,6 +25,8 @@ long run can print alike. The reader keeps the later row of such a pair.
 | module | file | columns |
 |---|---|---|
 | `meas.line` | `line_band0.txt` .. `line_band7.txt` | time, vin, vout, vc |
+| `meas.line` | `line_skew0.txt`, `line_skew20.txt` | time, clk, clkb, t4p, t4n, vddl |
+| `meas.line` | `line_pdn.txt` | time, ibias (current into the line_bias pin, positive) |
 | `meas.loop` | `loop.txt` | time, ref_buf, phase0 .. phase15, preset, ivdd, vdd (vc optional, for the plot) |
 | `meas.pdcp` | `pdcp.txt` | err_ps, q_fc (plain table, 21 rows from -20 to +20 ps) |
 | `meas.sar` | `cmp.txt` | vc_v, code, vdd_v (plain table) |
@@ -59,6 +61,30 @@ that pair's overlap, and the figure is the minimum over the seven pairs. Two ban
 overlap at all give a negative figure, which is clipped at -100. For example, with D = 1.6 ns at
 0.4 V and 0.6 ns at 1.4 V on band k, linear in vc, and band k+1 1.25 times slower throughout, the
 two spans are 0.85 V and 0.68 V and the overlap is 68 %.
+
+### Leg skew and power-down current
+
+The leg skew of a differential pair of nodes is the time at which the minus leg crosses its mid
+level less the time at which the plus leg crosses it, on the same edge of the differential signal.
+On a rising edge of t4p - t4n, for example, it is the fall of t4n through vddl/2 less the rise of
+t4p through vddl/2. clk and clkb are taken at the middle of clk's swing. Each leg must cross
+within 0.5 ns of the differential crossing. The module averages the last two rising and the last
+two falling edges of each record, separately.
+
+The bench runs band 1 at vc 0.9 V with a 3 ns clock twice, once as it is and once with clkb's
+source 20 ps late. Both legs keep their 50 ohm source and clkbuf_4, so the skew that reaches clk
+and clkb is the buffers' own. The clkbuf_4 pair has a rise and fall skew of its own (about
+20 ps of opposite sign on the two edges at tt), so every skew is read against the run without
+the delay.
+
+| figure | definition |
+|---|---|
+| leg_skew_in_ps | change of the skew at clk/clkb between the two runs, smaller of the two edge directions; it must lie within 5 ps of 20 ps or the record is refused |
+| leg_skew_t4_ps | change of the skew at t4 between the two runs, larger magnitude of the two edge directions |
+| pdn_current_ua | mean current into the line_bias pin from 30 to 60 ns of a run in which pdn rises at 5 ns with the clock running; the means from 30 to 45 ns and from 45 to 60 ns must agree within 10 % |
+
+Five cells (0 to 4) lie between clk and t4, so leg_skew_t4_ps / 20 ps is the fifth power of the
+skew gain of one cell. The project row skew_gain holds it to 2 ps, a gain of 0.63 a cell or less.
 
 ## Closed loop
 

@@ -217,11 +217,26 @@ foreach late 0 20
   destroy all
 end
 
-* power-down current of the line_bias pin with the clock running
+* power-down current of the line_bias pin, band 1 at vc 0.9 V, clock running with a 20 ns period
 * pdn rises during the run, because an operating point in power-down leaves the taps floating.
+* vddl then creeps up for about 100 ns as the follower unloads.
 reset
+let period = 20n
+let negative = -$supplylevel
+let fall = 0.3 * period
+let fallend = fall + 80p
+let delay = 1.3 * period
+let width = period / 2 - 80p
+alter @vckp[pulse] = [ 0 $supplylevel $&delay 80p 80p $&width $&period ]
+alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
+alter @vstartp[pwl] = [ 0 $supplylevel $&fall $supplylevel $&fallend 0 ]
+alter @vstartn[pwl] = [ 0 $&negative $&fall $&negative $&fallend 0 ]
 alter @vpd[pwl] = [ 0 $supplylevel 5n $supplylevel 5.1n 0 ]
-tran 20p 60n 0 200p
+alter vb0 dc = 0
+alter vb1 dc = $supplylevel
+alter vb2 dc = $supplylevel
+alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
+tran 100p 200n 0 1n
 let ibias = -i(vbias)
 wrdata line_pdn.txt ibias
 .endc

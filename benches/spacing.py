@@ -21,8 +21,8 @@ RUN_CYCLES = 40
 # the delay still rises after the first read (about 5 ns in). From the nominal runs of each corner.
 # A corner without an entry starts from the band rule at code 26, which takes a few more cycles.
 START = {
-    "tt": (1, 0.8434, -2.75e-9, 15e-12),
-    "ss": (0, 0.9027, -3e-9, 17e-12),
+    "tt": (0, 0.7808, -2.0e-9, 45e-12),
+    "ss": (0, 1.1412, -0.9e-9, -10e-12),
     "ff": (2, 0.8105, -3e-9, 59e-12),
 }
 

@@ -9,25 +9,60 @@ each.
 
 ## Cell
 
-Each cell has an NMOS pair (lvt, 6/0.15 um) over an NMOS tail on vbn and a PMOS pair (lvt,
-12/0.35 um) under a PMOS tail on vbp, with the two pairs' drains tied, so each output is pulled
-up by one tail and down by the other. The tails are 14 units (NMOS 5/0.25 um, PMOS 7/0.35 um), a
-1.75:1 copy of the bias diodes.
+Each cell is a pair of starved inverters, one a leg, with a weak latch between the legs and a
+level trim. The NMOS pair (lvt, 6/0.15 um) sits over an NMOS tail on vbn and the PMOS pair (lvt,
+12/0.35 um) under a PMOS tail on vbp, with the two pairs' drains tied, so each output is pulled up
+by one tail and down by the other.
+
+| part | devices | why |
+|---|---|---|
+| input pairs | nfet_01v8_lvt 6/0.15 um, pfet_01v8_lvt 12/0.35 um | carry the band 0 tail current with the input just past mid swing |
+| tails | 20 units on vbn (5/0.25 um) and on vbp (7/0.35 um), 2.5x the bias diodes | buy back the speed that the latch takes at the top of band 0 |
+| latch | nfet_01v8_lvt 1.5/0.15 um and pfet_01v8_lvt 3/0.35 um, cross-coupled on the outputs | a quarter of the input pairs' W/L, so it has no stuck state |
+| latch tails | 4 units on vbn and on vbp | bound the current with which the latch holds the old state |
+| level sense | two 50 kohm res_high_po from outp and outn to cm | the level of the cell's own outputs, where the next cell takes them |
+| reference | two 300 kohm res_high_po from vddl to vss | vddl/2 |
+| level trim | a quarter unit on vbn and on vbp, each steered by a pair (4/0.5 um nfet, 8/0.5 um pfet) between cm and the reference | a fixed share of the tail that follows band and vc and stops with pdn |
 
 The output of a complementary cell only moves once the opposite pair has turned off, so each pair
 has to carry the full tail current with its input just past the middle of the swing. That, and
-not the tail, sets the fastest the line can go, and the first cut (3/0.15 and 6/0.35 um pairs)
-left starving at band 0 currents near 1.0 V (failures/line-flat-top.md). The pairs are now twice
-as wide. A wider pair adds its own gate to every tap, so this only pays while the fixed load
-(phase buffer input, wire, junctions) is a large part of the tap, which it still is.
+not the tail, sets the fastest the line can go (failures/line-flat-top.md).
 
-Following section 2.3 of "A 16-phase 20 to 110 MHz low-jitter DLL with a sensitive open-loop phase
-detector", the common mode of the previous stage is sensed at this cell's inputs through two
-50 kohm res_high_po resistors, and the midpoint drives two small trim devices (0.42/4 um) in
-parallel with the tails. They add about 1 uA, so the crossing level is held mainly by the matched
-tail copies. A complementary cell inverts its input common mode, which is why both halves must be
-equally strong: with the standard PMOS the chain latched at alternate rails (see
-failures/line-weak-pfet.md).
+### Leg coupling
+
+In a complementary cell, outn is driven by inp alone and outp by inn alone, so a skew between the
+legs at the input reaches the output inverted. Without coupling it even grew slightly, by about
+1.1 a cell, and the clock buffers and each cell's own rise and fall difference kept feeding it.
+On the old cell the skew between the legs of a tap grew from 30 ps at t0 to 80 ps at t16 with
+alternating sign, and the taps' crossing level alternated between 0.63 and 0.69 V. The phase
+steps alternated with them, up to 36 ps from T/16 at tt.
+
+The latch makes the two legs switch together: once one output starts to move, the latch device
+that it drives pulls the other output the same way. It sits on tails of its own (4 units), not on
+the input pairs' tails. On shared tails the latch device that holds the old state has its gate at
+a rail while the input pair takes over with its gate near mid swing, so it took a large share of
+the starved current at the start of every edge, and the line slowed by half before the skew gain
+fell to 0.85 a cell. On its own tails it can take no more than its own units
+(failures/cell-leg-coupling.md gives the attempts). The skew gain of the cell is now about 0.7 a
+cell, so a 20 ps skew injected at clk/clkb leaves 3.8 ps at t4 at tt, and the alternation of the
+crossing level dies out within a few cells.
+
+### Level trim
+
+Following section 2.3 of "A 16-phase 20 to 110 MHz low-jitter DLL with a sensitive open-loop
+phase detector", the level of a cell's outputs, sensed by the resistor pair where the next cell
+takes them, trims the tails of the cell that drives them. The dummy cell on t16 closes the same
+loop for cell 16. A quarter unit on vbn is steered by an NMOS pair: the side on cm draws from the
+PMOS tail node, the side on the reference goes to vddl. A quarter unit on vbp is steered by a PMOS
+pair: the side on cm feeds the NMOS tail node, the side on the reference goes to vss. A level
+above vddl/2 therefore takes current from the pull-up and leaves more of the pull-down, which
+pulls the level back toward vddl/2. The trim is a fixed share of the tail (about 1/80 a side), so
+it follows band and vc and turns off with pdn, when vbn goes to vss and vbp to vddl.
+
+The trim does little for the spacing. The mean level of a tap moves by only about 10 mV for 30 ps
+of leg skew, and a trim of a few units costs DC current at every cell. Without the trim the
+scratch line gave the same spacing and skew and drew 0.19 mA less at the 500 MHz point
+(failures/cell-leg-coupling.md).
 
 The 6/0.15 um NMOS pair has 0.9 um2 of gate, three times the 2/4 um pair at twice the minimum
 length of the spacing budget, so the cell's share of the spacing sigma is below the budget's

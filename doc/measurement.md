@@ -81,7 +81,7 @@ the delay.
 |---|---|
 | leg_skew_in_ps | change of the skew at clk/clkb between the two runs, smaller of the two edge directions; it must lie within 5 ps of 20 ps or the record is refused |
 | leg_skew_t4_ps | change of the skew at t4 between the two runs, larger magnitude of the two edge directions |
-| pdn_current_ua | mean current into the line_bias pin from 30 to 60 ns of a run in which pdn rises at 5 ns with the clock running; the means from 30 to 45 ns and from 45 to 60 ns must agree within 10 % |
+| pdn_current_ua | mean current into the line_bias pin over the second half of a 200 ns run in which pdn rises at 5 ns with a 20 ns clock running; the means of its two quarters must agree within 10 % |
 
 Five cells (0 to 4) lie between clk and t4, so leg_skew_t4_ps / 20 ps is the fifth power of the
 skew gain of one cell. The project row skew_gain holds it to 2 ps, a gain of 0.63 a cell or less.

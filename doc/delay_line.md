@@ -59,6 +59,15 @@ above vddl/2 therefore takes current from the pull-up and leaves more of the pul
 pulls the level back toward vddl/2. The trim is a fixed share of the tail (about 1/80 a side), so
 it follows band and vc and turns off with pdn, when vbn goes to vss and vbp to vddl.
 
+A DC sweep of one cell with both outputs forced to the same level confirms the sign (scratch deck
+sign_tt, tt, band 1, vc 0.9 V, schematic, reference at 0.757 V):
+
+| level | taken from the pull-up tail | fed into the pull-down tail |
+|---|---|---|
+| 0.60 V | 0.09 uA | 5.66 uA |
+| 0.75 V | 1.75 uA | 2.60 uA |
+| 0.90 V | 4.02 uA | 0.38 uA |
+
 The trim does little for the spacing. The mean level of a tap moves by only about 10 mV for 30 ps
 of leg skew, and a trim of a few units costs DC current at every cell. Without the trim the
 scratch line gave the same spacing and skew and drew 0.19 mA less at the 500 MHz point
@@ -234,11 +243,18 @@ than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at
 
 ## Power
 
-At tt with a 500 MHz clock, band 1 and vc 0.815 V (near the 500 MHz lock point), the vdd pin of
-line_bias draws 2.60 mA, 4.69 mW, of which 0.67 mW is the ipump copy that the pump sinks (scratch
-run of the whole line, schematic). That is above the 4.0 mW of the power budget. The first cut drew
-2.88 mW at its own 500 MHz point, and the difference is the wider pairs and tails, which add about
-half again to the charge that every edge moves.
+The coupled cell costs current. At tt with a 500 MHz clock on band 1 and the same line delay
+(1.96 ns), the line_bias pin draws 3.84 mA (6.9 mW) with the coupled cell at vc 0.92 V against
+2.51 mA (4.5 mW) with the old cell at vc 0.78 V (scratch runs pw_new_tt and pw_base_tt of the
+whole line, schematic). In cell 5 the main tails average 123 uA, the latch tails 20 uA and the
+two trim units 4 and 6 uA. ipump at that point is 468 uA against 323 uA. The old cell's pin drew
+4.69 mW at its 500 MHz point, above the 4.0 mW budget, and the loop's power row (9.20 mW of
+10 mW in the last CI run) has not been rerun with the coupled cell. By the difference above it
+would land near 11.6 mW.
+
+In power-down the line_bias pin draws 154 uA at tt and 130 uA at ss (pdn_current_ua, band 1 at
+vc 0.9 V). The cells' vddl/2 dividers take about 41 uA of it (seventeen 600 kohm pairs on
+1.45 V). The rest is line_bias, whose vc converter and dividers stay on with pdn.
 
 ## Bench
 
@@ -249,6 +265,10 @@ two clock periods a step, and the clock period is matched to the band's slowest 
 (9 ns x 1.14^band by default, set by `pfirst` and `pratio`). meas.line takes the last of the two
 edges on each step, pairs input and output edges in order and refuses a record that loses an
 edge. The 27 C record of `make line-k27` uses 0.1 V steps and 12 ns x 1.14^band.
+
+After the bands the bench runs the leg skew twice (band 1, vc 0.9 V, 3 ns clock, clkb's source
+0 and 20 ps late) and then a 200 ns run in which pdn rises at 5 ns, for the current of the
+line_bias pin in power-down (doc/measurement.md defines the figures).
 
 The first edge after each step is only there to let the bias settle. At ss in band 0 it reads
 2.51 ns on the 0.9 V step against 1.90 ns for the second edge. A scratch run of the whole line at
@@ -278,14 +298,18 @@ variants) changed that count, and looser vntol and abstol did not either.
 
 ## Open points
 
-- The ff run of the final deck (bypass, reset and nodeset, on 523f963) failed in its post: the
-  operating point of band 3 at vc 0.4 V lands on the balanced state of the chain (t0 12 mV apart,
-  t16 0 V apart at time zero) even after a reset and with the nodeset, and meas.line refuses the
-  record (failures/line-bench-balanced-start.md). The bench needs a defined line state before the
-  first measured edge, for example a clock that starts high and falls first.
-- CPU at ff is over the 8 minutes a corner that the bench is allowed, because of the phase
-  buffers' Newton iterations at -40 C.
-- The bias still settles slowly below about 0.7 V in the slow bands (failures/line-bias-settling.md).
-- ipump is 1.4 to 1.65 times the nominal tail current, depending on band and vc.
+- skew_gain misses: 20 ps at clk/clkb leaves 3.8 ps at t4 at tt and 3.6 ps at ss (limit 2 ps).
+  A latch of 2/0.15 and 4/0.35 um on 6-unit tails reaches 1.4 ps in a scratch run but reads
+  2.01 ns at ss on band 0 at 1.4 V, against the 2.0 ns of range_500mhz
+  (failures/cell-leg-coupling.md).
+- The coupled cell draws about half again the current of the old one at the same delay, and the
+  loop's power row has not been rerun with it (see Power).
+- Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now
+  about 0.7 of a tail instead of one (20 tail units against the 8-unit diodes), which moves the
+  loop gain and slows the bias. The loop, agreement, drift and model benches have not been rerun
+  with the coupled cell, and the 27 C record (`make line-k27`) predates it.
+- The bench is over its CPU budget (see Bench), and the second edge of a step was not checked
+  against a third for the coupled cell (failures/line-bench-short-periods.md).
+- line_bias keeps its vc converter on with pdn, which sets most of the power-down current.
+- ipump is 1.4 to 1.65 times the nominal copy of the leg current, depending on band and vc.
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
-- The pdn path and the common-mode trim have not been exercised by any run.

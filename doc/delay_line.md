@@ -143,35 +143,58 @@ line is still starving there. The fixed part a is about 1.0 ns at ss.
 
 ## Measured curves
 
-The line bench (benches/line.sp with meas.line, schematic) gives these delays in ns, from the runs
-`signoff sim signoff/dll.toml line --corner C`, one corner at a time. tt and ss ran on commit
-523f963. The ff column comes from commit 835233c, whose converter and leg switches were narrower
-(16/0.35 um), without device bypass. That only changes band 0 and band 1 above 1.2 V, where the
-wider switches give more current. The ff run of the final deck failed (see Open points). The plot
-doc/plots/tuning_corners.png shows the same three runs.
+The line bench (benches/line.sp with meas.line, schematic) gives these delays in ns with the
+coupled cell, from the runs `signoff sim signoff/dll.toml line --corner C --out
+build/signoff/cell_line_C`, one corner at a time, on the deck and cell of this commit.
 
 | band | tt 0.4 V | tt 0.9 V | tt 1.4 V | ss 0.4 V | ss 0.9 V | ss 1.4 V | ff 0.4 V | ff 0.9 V | ff 1.4 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.98 | 1.43 | 1.10 | 3.57 | 1.90 | 1.51 | 2.35 | 1.07 | 0.80 |
-| 1 | 4.14 | 1.69 | 1.17 | 4.64 | 2.22 | 1.61 | 3.23 | 1.29 | 0.86 |
-| 2 | 5.11 | 1.96 | 1.27 | 5.58 | 2.54 | 1.74 | 4.05 | 1.53 | 0.95 |
-| 3 | 6.14 | 2.28 | 1.39 | 6.52 | 2.93 | 1.89 | 4.97 | 1.83 | 1.05 |
-| 4 | 7.07 | 2.61 | 1.52 | 7.39 | 3.31 | 2.04 | 5.78 | 2.14 | 1.15 |
-| 5 | 8.06 | 3.13 | 1.68 | 8.34 | 3.84 | 2.25 | 6.74 | 2.54 | 1.29 |
-| 6 | 9.02 | 3.57 | 1.82 | 9.11 | 4.32 | 2.43 | 7.52 | 2.89 | 1.42 |
-| 7 | 10.36 | 4.21 | 2.03 | 10.04 | 5.02 | 2.70 | 8.54 | 3.38 | 1.62 |
+| 0 | 3.40 | 1.70 | 1.33 | 3.98 | 2.27 | 1.82 | 2.55 | 1.20 | 0.91 |
+| 1 | 4.50 | 2.03 | 1.40 | 4.98 | 2.68 | 1.92 | 3.47 | 1.52 | 1.02 |
+| 2 | 5.50 | 2.36 | 1.50 | 5.94 | 3.08 | 2.04 | 4.20 | 1.73 | 1.06 |
+| 3 | 6.63 | 2.76 | 1.64 | 6.95 | 3.53 | 2.20 | 5.01 | 2.05 | 1.17 |
+| 4 | 7.67 | 3.16 | 1.78 | 7.90 | 3.98 | 2.37 | 5.73 | 2.37 | 1.29 |
+| 5 | 8.93 | 3.67 | 1.97 | 9.02 | 4.60 | 2.60 | 6.61 | 2.77 | 1.45 |
+| 6 | 9.96 | 4.17 | 2.14 | 9.85 | 5.08 | 2.80 | 7.34 | 3.13 | 1.60 |
+| 7 | 11.39 | 4.91 | 2.39 | 10.95 | 5.90 | 3.11 | 8.44 | 3.69 | 1.81 |
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| min_delay_ns (range_500mhz) | 1.096 | 1.509 | 0.798 | 2.0 or less |
-| max_delay_ns (range_250mhz) | 10.36 | 10.04 | 8.54 | 4.0 or more |
-| band_overlap_pct | 76.2 | 77.8 | 77.4 | 10 or more |
-| tuning_ratio_min | 2.72 | 2.36 | 2.95 | 2.0 or more (budget) |
-| band_step_max at 0.9 V | 1.198 | 1.170 | 1.204 | 1.25 or less (budget) |
+| min_delay_ns (range_500mhz) | 1.328 | 1.825 | 0.911 | 2.0 or less |
+| max_delay_ns (range_250mhz) | 11.39 | 10.95 | 8.44 | 4.0 or more |
+| band_overlap_pct | 77.7 | 78.3 | 76.5 | 10 or more |
+| tuning_ratio_min | 2.56 | 2.18 | 2.80 | 2.0 or more (budget) |
+| band_step_max at 0.9 V | 1.196 | 1.182 | 1.268 | 1.25 or less (budget) |
+| leg_skew_in_ps | 19.2 | 20.4 | 19.5 | within 5 of 20, or refused |
+| leg_skew_t4_ps (skew_gain) | 3.84 | 3.56 | 4.83 | 2 or less |
+| pdn_current_ua | 154 | 130 | 198 |  |
 
-The slope Q = -dD/d(1/ipump) tells whether a band still starves. On the tt run it is 385 ns uA
-between 0.9 and 1.4 V in band 0 and 551 ns uA in band 7. On the first cut the same figure at
-ss fell to about 220 ns uA at the top of band 0.
+The line is slower than with the old cell at the same vc (band 0 at 1.4 V read 1.10, 1.51 and
+0.80 ns at tt, ss and ff), so range_500mhz has less margin at ss, 1.82 ns against 2.0 ns.
+band_step_max at ff is now above its 1.25 budget, between bands 0 and 1, and the loop's lock
+points move up in vc: the spacing bench finds one period at band 0 and 0.781 V at tt and at
+band 0 and 1.141 V at ss (runs cell_spacing_tt and cell_spacing_ss). The plot
+doc/plots/tuning_corners.png still shows the old cell.
+
+The slope Q = -dD/d(1/ipump) and the loop-gain table below were measured on the old cell.
+
+## Phase spacing
+
+The spacing bench (`signoff sim signoff/dll.toml spacing --corner C --samples 0 --out
+build/signoff/cell_spacing_C`, dll_core on the schematic) gives these worst steps against T/16
+with the coupled cell, against 36.1, 14.5 and 8.9 ps with the old one.
+
+| corner | band, vc at one period | spacing_corners | search reads | CPU |
+|---|---|---|---|---|
+| tt | 0, 0.781 V | 1.24 ps | 6 | 1.0 min |
+| ss | 0, 1.141 V | 0.89 ps | 5 | 0.9 min |
+| ff | 2, 0.855 V | 3.08 ps | 23 | 3.8 min |
+
+At ff the search started at 0.80 V and the bias took about eight cycles to settle after each
+move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
+above. The ff entry has not been run yet.
+
+Mismatch is not met. MISMATCH
 
 ## Band plan and k27
 
@@ -282,13 +305,16 @@ gave 10.39 ns on the second edge against 10.66 ns without it (2.5 %), and in tha
 still grew by 3 % from the second to the third edge, because the bias is still moving under the
 switching at such low currents. The range rows have margins far larger than that.
 
-CPU time of the bench (user time of `signoff sim`, with the machine shared by five designers):
+CPU time of the bench with the coupled cell (user time of `signoff sim`, runs cell_line_C):
 
 | corner | CPU |
 |---|---|
-| tt | 7.0 min |
-| ss | 6.7 min |
-| ff | 12.1 min (final deck, post failed), 19.8 min (835233c, no bypass) |
+| tt | 8.4 min |
+| ss | 6.5 min |
+| ff | 8.9 min |
+
+With the old cell the band runs took 7.0 and 6.7 minutes at tt and ss. In scratch runs of the
+same lengths the two skew runs took about 30 s each and a 300 ns power-down run 43 s.
 
 The phase buffers take most of it. A scratch run of band 0 without them took a tenth of the
 CPU. At ff (-40 C) the buffers need about 8 Newton iterations a time step against 4.5 at tt and

@@ -42,7 +42,8 @@ Attempts so far:
 | tap buffers between the phases and the detector (F5) | spacing bench at tt, first line | 28 ps step at phase[15] gone, 19.5 ps left |
 | wider cell pairs (the line repair, F1) | spacing bench, 523f963 | tt 37.8 ps, ss 14.1 ps, ff 14.4 ps |
 | phase buffer without its bare dummy node, receiver filter at 108 pF | spacing bench, 7f5d884 | tt 36.1 ps, ss 14.5 ps, ff 8.9 ps |
+| coupled cell: latch on its own tails, level sensed at the outputs (doc/delay_line.md) | spacing bench, runs cell_spacing_tt, _ss, _ff | tt 1.24 ps, ss 0.89 ps, ff 3.08 ps |
 
-None of these touched the cause, which is the cells' common-mode trim. The line is frozen in this
-round, so this is open and belongs to the delay line. The spacing rows stay pending until it is
-repaired.
+The first three did not touch the cause. The coupled cell did: its latch makes the two legs of a
+cell switch together, so the leg skew no longer grows along the line, and spacing_corners is met
+at every corner. spacing_mismatch is still open (doc/delay_line.md).

@@ -194,7 +194,24 @@ At ff the search started at 0.80 V and the bias took about eight cycles to settl
 move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
 above. The ff entry has not been run yet.
 
-Mismatch is not met. MISMATCH
+Mismatch is not met. The first seven samples of `signoff sim signoff/dll.toml spacing --corner tt
+--samples 20 -j 1 --out build/signoff/cell_spacing_mc` gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4
+and 12.8 ps, each on single steps with no odd and even pattern, and took 1.1 to 3.7 CPU minutes
+a sample because the search needs up to 27 reads. We reran sample 4 with the taps saved (scratch
+copy of its deck in build/scratch/mc4, same seed, same buffered steps to 0.1 ps) to split the
+error between the line and the phase buffers:
+
+| part | sample 4 at tt |
+|---|---|
+| worst buffered step against T/16 | 17.7 ps |
+| line's own steps t1 to t16 against their mean | sigma 3.3 ps, worst 7.1 ps |
+| phase buffer delays, tap crossing to phase | 211.7 to 232.8 ps, sigma 5.4 ps |
+| leg skew of the taps | -8 to -33 ps, settling to about -20 ps along the line |
+
+Step 0 of that sample (-16.7 ps) is a buffer that is 16.7 ps faster than the one before it, on a
+line step of +0.5 ps, and step 3 (+17.7 ps) the same the other way. The phase buffers' mismatch
+is therefore the larger part, and the line's own 3.3 ps is also more than the 8 ps row allows
+over twenty samples of fifteen steps (failures/spacing-mismatch.md).
 
 ## Band plan and k27
 

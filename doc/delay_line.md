@@ -3,8 +3,8 @@
 The line is seventeen complementary current-starved differential cells on vddl. Cell 0 takes
 clk/clkb from the receiver and gives t0, the edge that the replica phase buffer sees. Cells 1 to 16
 are the counted stages, so the line delay D runs from t0 to t16. A dummy cell hangs on t16, which
-gives every tap the same load: the next cell's input pairs and common-mode resistors, one phase
-buffer input and about 45 um of wire (7 fF a side). The bias rails vbn and vbp carry 60 fF of wire
+gives every tap the same load: the next cell's input pairs, the driving cell's latch and level
+resistors, one phase buffer input and about 45 um of wire (7 fF a side). The bias rails vbn and vbp carry 60 fF of wire
 each.
 
 ## Cell
@@ -51,8 +51,9 @@ crossing level dies out within a few cells.
 
 Following section 2.3 of "A 16-phase 20 to 110 MHz low-jitter DLL with a sensitive open-loop
 phase detector", the level of a cell's outputs, sensed by the resistor pair where the next cell
-takes them, trims the tails of the cell that drives them. The dummy cell on t16 closes the same
-loop for cell 16. A quarter unit on vbn is steered by an NMOS pair: the side on cm draws from the
+takes them, trims the tails of the cell that drives them. In the netlist the resistor pair and
+the trim belong to the driving cell, so cell 16 closes its own loop on t16 and the dummy only
+gives t16 the same input load as the other taps. A quarter unit on vbn is steered by an NMOS pair: the side on cm draws from the
 PMOS tail node, the side on the reference goes to vddl. A quarter unit on vbp is steered by a PMOS
 pair: the side on cm feeds the NMOS tail node, the side on the reference goes to vss. A level
 above vddl/2 therefore takes current from the pull-up and leaves more of the pull-down, which
@@ -354,5 +355,6 @@ variants) changed that count, and looser vntol and abstol did not either.
 - The bench is over its CPU budget (see Bench), and the second edge of a step was not checked
   against a third for the coupled cell (failures/line-bench-short-periods.md).
 - line_bias keeps its vc converter on with pdn, which sets most of the power-down current.
-- ipump is 1.4 to 1.65 times the nominal copy of the leg current, depending on band and vc.
+- ipump ran 1.4 to 1.65 times its nominal ratio to the leg current on the old cell, depending on
+  band and vc.
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.

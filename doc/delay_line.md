@@ -44,8 +44,10 @@ a rail while the input pair takes over with its gate near mid swing, so it took 
 the starved current at the start of every edge, and the line slowed by half before the skew gain
 fell to 0.85 a cell. On its own tails it can take no more than its own units
 (failures/cell-leg-coupling.md gives the attempts). The skew gain of the cell is now about 0.7 a
-cell, so a 20 ps skew injected at clk/clkb leaves 3.8 ps at t4 at tt, and the alternation of the
-crossing level dies out within a few cells.
+cell, so a 20 ps skew injected at clk/clkb leaves 3.8 ps at t4 at tt. The leg skew of the taps
+no longer alternates but settles within a few cells to about -20 ps, the same on every tap, so
+the steps stay even (scratch run pw_new_tt: -51, -3, -33, -26 and -22 ps at t0, t1, t2, t4 and
+t8).
 
 ### Level trim
 
@@ -53,8 +55,8 @@ Following section 2.3 of "A 16-phase 20 to 110 MHz low-jitter DLL with a sensiti
 phase detector", the level of a cell's outputs, sensed by the resistor pair where the next cell
 takes them, trims the tails of the cell that drives them. In the netlist the resistor pair and
 the trim belong to the driving cell, so cell 16 closes its own loop on t16 and the dummy only
-gives t16 the same input load as the other taps. A quarter unit on vbn is steered by an NMOS pair: the side on cm draws from the
-PMOS tail node, the side on the reference goes to vddl. A quarter unit on vbp is steered by a PMOS
+gives t16 the same input load as the other taps. A quarter unit on vbn is steered by an NMOS
+pair: the side on cm draws from the PMOS tail node, the side on the reference goes to vddl. A quarter unit on vbp is steered by a PMOS
 pair: the side on cm feeds the NMOS tail node, the side on the reference goes to vss. A level
 above vddl/2 therefore takes current from the pull-up and leaves more of the pull-down, which
 pulls the level back toward vddl/2. The trim is a fixed share of the tail (about 1/80 a side), so
@@ -75,8 +77,9 @@ scratch line gave the same spacing and skew and drew 0.19 mA less at the 500 MHz
 (failures/cell-leg-coupling.md).
 
 The 6/0.15 um NMOS pair has 0.9 um2 of gate, three times the 2/4 um pair at twice the minimum
-length of the spacing budget, so the cell's share of the spacing sigma is below the budget's
-1.0 ps by the kit's area law. Flicker noise is higher than at 0.3 um.
+length of the spacing budget, which by the kit's area law was to keep the cell's share of the
+spacing sigma below the budget's 1.0 ps. The mismatch run shows 3.3 ps a step for the line (see
+Phase spacing). Flicker noise is higher than at 0.3 um.
 
 ## Bias
 

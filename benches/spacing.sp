@@ -90,6 +90,15 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 * point in gmin and source stepping. This is one consistent state of theirs with clk low.
 .ic v(xdut.xdiv.q1)=0 v(xdut.xdiv.a2)={vdd} v(xdut.xdiv.q3)=0
 
+* Every cell holds a latch, so the line has many operating points. Mismatch sample 8 at tt failed
+* gmin and source stepping without a guess; the taps get the state of clk low, as the reference
+* starts 5 mV below its common mode.
+.nodeset v(xdut.t0p)=0 v(xdut.t0n)=1.4 v(xdut.t1p)=0 v(xdut.t1n)=1.4 v(xdut.t2p)=0 v(xdut.t2n)=1.4 v(xdut.t3p)=0 v(xdut.t3n)=1.4
++ v(xdut.t4p)=0 v(xdut.t4n)=1.4 v(xdut.t5p)=0 v(xdut.t5n)=1.4 v(xdut.t6p)=0 v(xdut.t6n)=1.4 v(xdut.t7p)=0 v(xdut.t7n)=1.4
++ v(xdut.t8p)=0 v(xdut.t8n)=1.4 v(xdut.t9p)=0 v(xdut.t9n)=1.4 v(xdut.t10p)=0 v(xdut.t10n)=1.4 v(xdut.t11p)=0 v(xdut.t11n)=1.4
++ v(xdut.t12p)=0 v(xdut.t12n)=1.4 v(xdut.t13p)=0 v(xdut.t13n)=1.4 v(xdut.t14p)=0 v(xdut.t14n)=1.4 v(xdut.t15p)=0 v(xdut.t15n)=1.4
++ v(xdut.t16p)=0 v(xdut.t16n)=1.4
+
 * logic inputs
 cwdiv clk_div 0 10f
 xsync_late clk_div pd_late 0 0 vload vload sync_late sky130_fd_sc_hd__dfxtp_1

@@ -78,8 +78,8 @@ scratch line gave the same spacing and skew and drew 0.19 mA less at the 500 MHz
 
 The 6/0.15 um NMOS pair has 0.9 um2 of gate, three times the 2/4 um pair at twice the minimum
 length of the spacing budget, which by the kit's area law was to keep the cell's share of the
-spacing sigma below the budget's 1.0 ps. The mismatch run shows 3.3 ps a step for the line (see
-Phase spacing). Flicker noise is higher than at 0.3 um.
+spacing sigma below the budget's 1.0 ps. One sample of the mismatch run shows 3.3 ps a step for
+the line (see Phase spacing). Flicker noise is higher than at 0.3 um.
 
 ## Bias
 
@@ -217,6 +217,12 @@ line step of +0.5 ps, and step 3 (+17.7 ps) the same the other way. The phase bu
 is therefore the larger part, and the line's own 3.3 ps is also more than the 8 ps row allows
 over twenty samples of fifteen steps (failures/spacing-mismatch.md).
 
+Sample 8 of that run gave no figure: its operating point failed gmin and source stepping, and
+the transient's own operating point did not finish before the bench's time-out. Every cell now
+holds a latch, so the line has many operating points. The spacing deck now gives the taps a
+nodeset of the clk-low state, and a scratch copy of sample 8 with it found its operating point by
+true gmin stepping (build/scratch/mc8). The nominal runs above were made before the nodeset.
+
 ## Band plan and k27
 
 The legs are 84, 53, 38, 28, 22, 17, 14 and 11 units. The current steps are largest at the fast
@@ -292,9 +298,12 @@ The coupled cell costs current. At tt with a 500 MHz clock on band 1 and the sam
 2.51 mA (4.5 mW) with the old cell at vc 0.78 V (scratch runs pw_new_tt and pw_base_tt of the
 whole line, schematic). In cell 5 the main tails average 123 uA, the latch tails 20 uA and the
 two trim units 4 and 6 uA. ipump at that point is 468 uA against 323 uA. The old cell's pin drew
-4.69 mW at its 500 MHz point, above the 4.0 mW budget, and the loop's power row (9.20 mW of
-10 mW in the last CI run) has not been rerun with the coupled cell. By the difference above it
-would land near 11.6 mW.
+4.69 mW at its 500 MHz point, above the 4.0 mW budget. The loop bench at tt and 500 MHz
+(`signoff sim signoff/dll.toml loop --corner tt --at fref=500e6 --out
+build/signoff/cell_loop_tt500`, schematic) gives 11.08 mW with the coupled cell against 9.20 mW
+in the last CI run, so the power row misses its 10 mW. The same run locks on band 0 and holds
+20 cycles within 15 ps (29 before), with a static phase error of 8.5 ps (4.1 ps before) and a
+start error of 165.7 ps.
 
 In power-down the line_bias pin draws 154 uA at tt and 130 uA at ss (pdn_current_ua, band 1 at
 vc 0.9 V). The cells' vddl/2 dividers take about 41 uA of it (seventeen 600 kohm pairs on
@@ -350,11 +359,12 @@ variants) changed that count, and looser vntol and abstol did not either.
   2.01 ns at ss on band 0 at 1.4 V, against the 2.0 ns of range_500mhz
   (failures/cell-leg-coupling.md).
 - The coupled cell draws about half again the current of the old one at the same delay, and the
-  loop's power row has not been rerun with it (see Power).
+  loop's power row misses at tt and 500 MHz, 11.08 mW against 10 mW (see Power).
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now
   about 0.7 of a tail instead of one (20 tail units against the 8-unit diodes), which moves the
-  loop gain and slows the bias. The loop, agreement, drift and model benches have not been rerun
-  with the coupled cell, and the 27 C record (`make line-k27`) predates it.
+  loop gain and slows the bias. Only the loop at tt and 500 MHz has been rerun with the coupled
+  cell. The other loop points and the agreement, drift, supply and model benches have not, and
+  the 27 C record (`make line-k27`) predates it.
 - The bench is over its CPU budget (see Bench), and the second edge of a step was not checked
   against a third for the coupled cell (failures/line-bench-short-periods.md).
 - line_bias keeps its vc converter on with pdn, which sets most of the power-down current.

@@ -198,10 +198,11 @@ At ff the search started at 0.80 V and the bias took about eight cycles to settl
 move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
 above. The ff entry has not been run yet.
 
-Mismatch is not met. The first seven samples of `signoff sim signoff/dll.toml spacing --corner tt
---samples 20 -j 1 --out build/signoff/cell_spacing_mc` gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4
-and 12.8 ps, each on single steps with no odd and even pattern, and took 1.1 to 3.7 CPU minutes
-a sample because the search needs up to 27 reads. We reran sample 4 with the taps saved (scratch
+Mismatch is not met. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
+build/signoff/cell_spacing_mc` was stopped after thirteen samples for lack of time. Samples 1 to
+7 and 9 to 13 gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4, 12.8, 15.7, 9.1, 14.3, 10.3 and 5.7 ps,
+each on single steps with no odd and even pattern, and took 1.1 to 4.4 CPU minutes a sample
+because the search needs up to 27 reads. We reran sample 4 with the taps saved (scratch
 copy of its deck in build/scratch/mc4, same seed, same buffered steps to 0.1 ps) to split the
 error between the line and the phase buffers:
 
@@ -221,7 +222,8 @@ Sample 8 of that run gave no figure: its operating point failed gmin and source 
 the transient's own operating point did not finish before the bench's time-out. Every cell now
 holds a latch, so the line has many operating points. The spacing deck now gives the taps a
 nodeset of the clk-low state, and a scratch copy of sample 8 with it found its operating point by
-true gmin stepping (build/scratch/mc8). The nominal runs above were made before the nodeset.
+true gmin stepping and read 12.6 ps (build/scratch/mc8). The nominal runs above were made before
+the nodeset.
 
 ## Band plan and k27
 

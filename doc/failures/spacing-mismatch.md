@@ -2,9 +2,10 @@
 
 With the coupled cell the nominal spacing is 1.24, 0.89 and 3.08 ps at tt, ss and ff (runs
 cell_spacing_tt, cell_spacing_ss, cell_spacing_ff), but mismatch samples at tt still miss the
-specification's 8 ps. The first seven samples of run cell_spacing_mc gave 11.9, 6.4, 11.6, 17.4,
-14.9, 14.4 and 12.8 ps. The errors sit on single steps, not in the odd and even pattern of the
-old cell.
+specification's 8 ps. Run cell_spacing_mc, stopped after thirteen samples, gave 11.9, 6.4, 11.6,
+17.4, 14.9, 14.4, 12.8, 15.7, 9.1, 14.3, 10.3 and 5.7 ps for samples 1 to 7 and 9 to 13. Sample 8
+failed its operating point (doc/delay_line.md) and read 12.6 ps in a scratch copy with a nodeset.
+The errors sit on single steps, not in the odd and even pattern of the old cell.
 
 Sample 4 was rerun from its own deck and seed with the taps saved (build/scratch/mc4), and its
 buffered steps came out within 0.1 ps of the sign-off run. Against the differential crossings of

@@ -17,10 +17,16 @@ XCD3 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD4 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * vc to current
-XMVI ivi vc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ saturated to 1.5 V, sets the band 0 speed
-XMFL ivi vfl vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=1.6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ floor near 20 uA at tt, sets the low-vc delay
-XMSW0 ivi vss pref vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ keeps XMVI saturated up to 1.5 V
-XMP0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ 32 units, wide enough that pref leaves XMVI saturated
+XMVI pref vc vss vss sky130_fd_pr__nfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ sets the band 0 speed
+XMFL pref vfl vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=1.6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ floor near 20 uA at tt, sets the low-vc delay
+XMP0 pref pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ 32 units
+
+* cascode bias
+XMPM nd pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ XMP0 / 8
+XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMNS pcas nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMPC prefc prefc vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ XMP0 / 8
+XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 $ a quarter of the legs' cascode density
 
 * band decoder
 XIB0 b0 vss vss vdd vdd b0b sky130_fd_sc_hd__inv_1
@@ -36,23 +42,57 @@ XDEC5 b0 b1b b2 pdnb vss vss vdd vdd sel5 sky130_fd_sc_hd__nand4_1
 XDEC6 b0b b1 b2 pdnb vss vss vdd vdd sel6 sky130_fd_sc_hd__nand4_1
 XDEC7 b0 b1 b2 pdnb vss vss vdd vdd sel7 sky130_fd_sc_hd__nand4_1
 
-* geometric band legs, one on at a time
-XMLEG0 leg0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84 $ 84 units, band 0 under 2.5 ns at ss 27 C and 0.73 V
-XMSEL0 vbn sel0 leg0 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG1 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=53 $ 53 units, band 1
-XMSEL1 vbn sel1 leg1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG2 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38 $ 38 units, band 2
-XMSEL2 vbn sel2 leg2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG3 leg3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 units, band 3
-XMSEL3 vbn sel3 leg3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG4 leg4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 $ 22 units, band 4
-XMSEL4 vbn sel4 leg4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG5 leg5 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 $ 17 units, band 5
-XMSEL5 vbn sel5 leg5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG6 leg6 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14 $ 14 units, band 6
-XMSEL6 vbn sel6 leg6 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLEG7 leg7 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ 11 units, band 7 over 4 ns at ff 27 C and 0.73 V
-XMSEL7 vbn sel7 leg7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* switch drivers on the filtered rail, so the selected switch gate carries no tone
+XISEL0 sel0 vss vss vf vf on0 sky130_fd_sc_hd__inv_1
+XISEL1 sel1 vss vss vf vf on1 sky130_fd_sc_hd__inv_1
+XISEL2 sel2 vss vss vf vf on2 sky130_fd_sc_hd__inv_1
+XISEL3 sel3 vss vss vf vf on3 sky130_fd_sc_hd__inv_1
+XISEL4 sel4 vss vss vf vf on4 sky130_fd_sc_hd__inv_1
+XISEL5 sel5 vss vss vf vf on5 sky130_fd_sc_hd__inv_1
+XISEL6 sel6 vss vss vf vf on6 sky130_fd_sc_hd__inv_1
+XISEL7 sel7 vss vss vf vf on7 sky130_fd_sc_hd__inv_1
+
+* band legs, one on at a time
+XMLEG0 leg0 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=231
+XMCAS0 cn0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=336
+XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=588
+XMSEL0 cn0 on0 vbn vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8 w=73.5 l=0.15 ad=21.31 as=21.31 pd=147.6 ps=147.6
+XMLEG1 leg1 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=146
+XMCAS1 cn1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=212
+XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=371
+XMSEL1 cn1 on1 vbn vss sky130_fd_pr__nfet_01v8 w=26.5 l=0.15 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8 w=46.375 l=0.15 ad=13.45 as=13.45 pd=93.33 ps=93.33
+XMLEG2 leg2 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=104
+XMCAS2 cn2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=152
+XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=266
+XMSEL2 cn2 on2 vbn vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
+XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8 w=33.25 l=0.15 ad=9.643 as=9.643 pd=67.08 ps=67.08
+XMLEG3 leg3 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=77
+XMCAS3 cn3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=112
+XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=196
+XMSEL3 cn3 on3 vbn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8 w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58
+XMLEG4 leg4 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
+XMCAS4 cn4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88
+XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=154
+XMSEL4 cn4 on4 vbn vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8 w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
+XMLEG5 leg5 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=47
+XMCAS5 cn5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68
+XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=119
+XMSEL5 cn5 on5 vbn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8 w=14.875 l=0.15 ad=4.314 as=4.314 pd=30.33 ps=30.33
+XMLEG6 leg6 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
+XMCAS6 cn6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=56
+XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=98
+XMSEL6 cn6 on6 vbn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8 w=12.25 l=0.15 ad=3.552 as=3.552 pd=25.08 ps=25.08
+XMLEG7 leg7 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
+XMCAS7 cn7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=44
+XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=77
+XMSEL7 cn7 on7 vbn vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8 w=9.625 l=0.15 ad=2.791 as=2.791 pd=19.83 ps=19.83
 
 * cell bias
 XMN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 8/14 of a tail, vbn settles within a few ns at band 0
@@ -63,8 +103,5 @@ XMPD vbp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd
 XMOFFP vbp pdnb vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVBP vbp vddl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vbp against the cells' switching
 
-* pump reference, one cell tail
-XMNI pin vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ half the n diode
-XMPI pin pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4
-XMPO ipump pin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=14 $ 3.5x, one cell tail
+
 .ends line_bias

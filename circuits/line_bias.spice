@@ -26,7 +26,7 @@ XMPM nd pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 p
 XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XMNS pcas nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XMPC prefc prefc vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ XMP0 / 8
-XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 $ a quarter of the legs' cascode density
+XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 $ a fifth of the legs' cascode density, which keeps pcas off the floor at ss
 
 * band decoder
 XIB0 b0 vss vss vdd vdd b0b sky130_fd_sc_hd__inv_1
@@ -53,46 +53,46 @@ XISEL6 sel6 vss vss vf vf on6 sky130_fd_sc_hd__inv_1
 XISEL7 sel7 vss vss vf vf on7 sky130_fd_sc_hd__inv_1
 
 * band legs, one on at a time
-XMLEG0 leg0 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=231
+XMLEG0 leg0 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=286
 XMCAS0 cn0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=336
 XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=588
-XMSEL0 cn0 on0 vbn vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8 w=73.5 l=0.15 ad=21.31 as=21.31 pd=147.6 ps=147.6
-XMLEG1 leg1 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=146
+XMSEL0 cn0 on0 vbn vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 ad=24.36 as=24.36 pd=168.6 ps=168.6
+XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8_lvt w=147 l=0.15 ad=42.63 as=42.63 pd=294.6 ps=294.6
+XMLEG1 leg1 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=180
 XMCAS1 cn1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=212
 XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=371
-XMSEL1 cn1 on1 vbn vss sky130_fd_pr__nfet_01v8 w=26.5 l=0.15 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8 w=46.375 l=0.15 ad=13.45 as=13.45 pd=93.33 ps=93.33
-XMLEG2 leg2 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=104
+XMSEL1 cn1 on1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.15 ad=15.37 as=15.37 pd=106.6 ps=106.6
+XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8_lvt w=92.75 l=0.15 ad=26.9 as=26.9 pd=186.1 ps=186.1
+XMLEG2 leg2 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=129
 XMCAS2 cn2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=152
 XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=266
-XMSEL2 cn2 on2 vbn vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58
-XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8 w=33.25 l=0.15 ad=9.643 as=9.643 pd=67.08 ps=67.08
-XMLEG3 leg3 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=77
+XMSEL2 cn2 on2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8_lvt w=66.5 l=0.15 ad=19.29 as=19.29 pd=133.6 ps=133.6
+XMLEG3 leg3 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=95
 XMCAS3 cn3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=112
 XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=196
-XMSEL3 cn3 on3 vbn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8 w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58
-XMLEG4 leg4 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
+XMSEL3 cn3 on3 vbn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8_lvt w=49 l=0.15 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XMLEG4 leg4 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=75
 XMCAS4 cn4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=88
 XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=154
-XMSEL4 cn4 on4 vbn vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8 w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
-XMLEG5 leg5 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=47
+XMSEL4 cn4 on4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8_lvt w=38.5 l=0.15 ad=11.16 as=11.16 pd=77.58 ps=77.58
+XMLEG5 leg5 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58
 XMCAS5 cn5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=68
 XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=119
-XMSEL5 cn5 on5 vbn vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8 w=14.875 l=0.15 ad=4.314 as=4.314 pd=30.33 ps=30.33
-XMLEG6 leg6 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
+XMSEL5 cn5 on5 vbn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8_lvt w=29.75 l=0.15 ad=8.627 as=8.627 pd=60.08 ps=60.08
+XMLEG6 leg6 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48
 XMCAS6 cn6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=56
 XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=98
-XMSEL6 cn6 on6 vbn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8 w=12.25 l=0.15 ad=3.552 as=3.552 pd=25.08 ps=25.08
-XMLEG7 leg7 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
+XMSEL6 cn6 on6 vbn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58
+XMLEG7 leg7 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37
 XMCAS7 cn7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=44
 XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=77
-XMSEL7 cn7 on7 vbn vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8 w=9.625 l=0.15 ad=2.791 as=2.791 pd=19.83 ps=19.83
+XMSEL7 cn7 on7 vbn vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
 
 * cell bias
 XMN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 8/14 of a tail, vbn settles within a few ns at band 0

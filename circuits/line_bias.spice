@@ -49,18 +49,22 @@ XDEC5 b0 b1b b2 pdnb vss vss vdd vdd sel5 sky130_fd_sc_hd__nand4_1
 XDEC6 b0b b1 b2 pdnb vss vss vdd vdd sel6 sky130_fd_sc_hd__nand4_1
 XDEC7 b0 b1 b2 pdnb vss vss vdd vdd sel7 sky130_fd_sc_hd__nand4_1
 
-* switch drivers on the filtered rail
-* The selected switch's gate sits at vf, so it carries no tone into vbn. An off switch has its
+* switch drivers on their own filtered rail
+* The selected switch's gate sits at vsw, so it carries no tone into vbn. An off switch has its
 * gate at 0 and its source at vbn or ipump. The lvt PMOS switches that were here leaked 5 to
-* 10 uA each at ff and 125 C with vgs = 0.
-XISEL0 sel0 vss vss vf vf on0 sky130_fd_sc_hd__inv_1
-XISEL1 sel1 vss vss vf vf on1 sky130_fd_sc_hd__inv_1
-XISEL2 sel2 vss vss vf vf on2 sky130_fd_sc_hd__inv_1
-XISEL3 sel3 vss vss vf vf on3 sky130_fd_sc_hd__inv_1
-XISEL4 sel4 vss vss vf vf on4 sky130_fd_sc_hd__inv_1
-XISEL5 sel5 vss vss vf vf on5 sky130_fd_sc_hd__inv_1
-XISEL6 sel6 vss vss vf vf on6 sky130_fd_sc_hd__inv_1
-XISEL7 sel7 vss vss vf vf on7 sky130_fd_sc_hd__inv_1
+* 10 uA each at ff and 125 C with vgs = 0. vsw is kept apart from vf and stiff, because drivers
+* on vf (25 kohm) or on 100 kohm pulled their rail, and with vf also vddl, to ground in the line
+* bench's operating point at ff.
+XRSW vdd vsw vss sky130_fd_pr__res_high_po_0p35 l=5.4 $ 5 kohm
+XCSW vsw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, corner near 6 MHz
+XISEL0 sel0 vss vss vsw vsw on0 sky130_fd_sc_hd__inv_1
+XISEL1 sel1 vss vss vsw vsw on1 sky130_fd_sc_hd__inv_1
+XISEL2 sel2 vss vss vsw vsw on2 sky130_fd_sc_hd__inv_1
+XISEL3 sel3 vss vss vsw vsw on3 sky130_fd_sc_hd__inv_1
+XISEL4 sel4 vss vss vsw vsw on4 sky130_fd_sc_hd__inv_1
+XISEL5 sel5 vss vss vsw vsw on5 sky130_fd_sc_hd__inv_1
+XISEL6 sel6 vss vss vsw vsw on6 sky130_fd_sc_hd__inv_1
+XISEL7 sel7 vss vss vsw vsw on7 sky130_fd_sc_hd__inv_1
 
 * band legs, one on at a time
 * Each leg is 3.4 units of XMP0 a unit of vbn current. Two cascodes on one source split it 4 to 7

@@ -35,34 +35,47 @@ length of the spacing budget, so the cell's share of the spacing sigma is below 
 
 ## Bias
 
+line_bias turns vc into the tail bias of the cells (vbn, vbp), makes the cells' rail vddl and
+gives the pump its reference current ipump. Its ports are unchanged.
+
 | part | content |
 |---|---|
 | vddl | native nfet_03v3_nvt follower, 80 x 10/0.7 um, gate on a 25 kohm / 1.6 Mohm res_high_po divider (0.985 vdd) with 9.6 pF, 20 pF of MIM on vddl |
-| vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into a 32-unit lvt PMOS diode (1.0/0.5 um units) through a 48/0.35 um switch |
-| band bank | 8 decoded legs of 84, 53, 38, 28, 22, 17, 14 and 11 units, each behind a 32/0.35 um switch, one switched on by a NAND4 decoder |
-| vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail), fed directly by the selected leg |
+| vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
+| band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/1 um units) 4 to 7 between vbn and ipump |
+| band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven by inverters on vf from a NAND4 decoder |
+| cascode bias | pcas from an eighth of the reference current through a copy of XMP0 and a 64-unit cascode diode, sunk through an NMOS mirror |
+| vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
-| ipump | NMOS copy into an lvt PMOS diode on vdd and a 3.5x PMOS output, nominally one tail current |
-| pdn | the decoder turns every leg off, XMOFFN pulls vbn to vss and XMOFFP pulls vbp to vddl |
+| ipump | 7/4 of the vbn diode current, one cell tail |
+| pdn | the decoder turns every switch off, XMOFFN pulls vbn to vss and XMOFFP pulls vbp to vddl |
 
-The switch between the converter and its diode used to be 4/0.35 um. With vsg near 1.05 V it
-saturated near 150 uA, so above 1.2 V the switch and not vc set the current. It is now 48/0.35 um,
-and XMVI stays saturated up to 1.5 V at every corner: at 1.4 V its drain sits at 0.87, 0.89 and
-0.93 V against a vdsat of 0.64, 0.70 and 0.54 V at tt, ss and ff (DC sweep of line_bias with
-2 mA on vddl, scratch deck, schematic). No tail current is set by
-a resistor. The divider only sets gate voltages.
+The band currents are 84, 53, 38, 28, 22, 17, 14 and 11 units of vbn current, as before. A leg
+carries 3.4 XMP0 units a vbn unit, because 7/11 of it goes to ipump and the rest sets the band
+current, which the old legs took partly from channel-length modulation. No tail current is set by
+a resistor, and the divider only sets gate voltages.
 
-vbn used to reach the cells through a power-down switch, whose on-resistance with 3 pF of tail
-gates made a pole of several nanoseconds. The switch is gone (failures/line-bias-settling.md).
+### Supply tone
 
-Note that ipump is not exactly one tail. The 0.25 um NMOS and 0.35 um PMOS mirrors see different
-drain voltages in the diode, the copy and the tails, and channel-length modulation puts ipump
-1.4 to 1.65 times above the tail current that the leg ratio gives (DC operating point at ss
-1.71 V 27 C and vc 0.73 V, band 0 and band 7). The loop gain below uses the measured ipump.
+The reference and the legs sit on vddl, not on vdd. On vdd every PMOS drain on vbn had its junction
+to an n-well on the toned rail, and every gate that follows vdd coupled into vbn through its
+overlap. At low frequency the converter's drain on pref added channel-length modulation. Cascoding
+the legs on vdd did not help, because the cascode gates then carry the tone into vbn. The whole
+story, with the runs, is in failures/supply-follower-tone.md. In short:
 
-The follower's gate sits 25 mV below vdd, which lifts vddl by about 0.1 V against the first cut
-and keeps the native device saturated. The native's gate-drain capacitance couples the supply tone
-into its gate, so the gate filter capacitor is 9.6 pF.
+| figure (tt) | old bias | now |
+|---|---|---|
+| line_bias pin alone, supply bench | 29.4 ps | 7.3 ps (sup_bias_c6) |
+| no tone, same bench | 4.3 ps | 4.55 ps (sup_none_c6) |
+| vbn per volt on vdd at 62.5 MHz, vddl held still (AC, scratch) | 48.8 mV/V | 0.21 mV/V |
+| vbn per volt on vddl at 62.5 MHz (AC, scratch) | 1.7 mV/V | 12.3 mV/V |
+
+The AC figures are line_bias alone with the line held still, band 1, vc 0.84 V and 2 mA on vddl
+(schematic). The supply-bench figures of the last row of runs are in the results below.
+
+The follower keeps its gate 25 mV below vdd. At ss and 125 C with 2.8 mA it has 0.33 V across it
+against a vdsat of 0.18 V (scratch operating point), so it is saturated, and a lower gate would
+take headroom from the bias on vddl. Its 10x attenuation is as measured before:
 
 | corner | vddl, 2 mA load | attenuation of a 62.5 MHz tone on vdd, 2 mA | 3 mA |
 |---|---|---|---|
@@ -70,8 +83,51 @@ into its gate, so the gate filter capacitor is 9.6 pF.
 | ss 1.71 V 125 C | 1.40 V | 10.0x | 9.5x |
 | ff 1.89 V -40 C | 1.52 V | 9.9x | 9.8x |
 
-These come from an AC run of line_bias alone with a DC load on vddl (scratch deck, schematic),
-not from the supply bench.
+### Temperature
+
+The band switches used to be lvt PMOS devices on the legs' drains. An off switch sat at vgs = 0
+with 1.3 V across it, and at ff and 125 C (lvt threshold about 40 mV) the seven off legs leaked
+51.6 uA into vbn against the 16.5 uA of band 7's own leg at vc 0.4 V, which made band 7 2.4 times
+faster than at 27 C (failures/drift-ff-hot.md). The NMOS switches are off at vgs = -0.5 V or lower.
+Band 7's vbn current at ff and vc 0.4 V now moves from 11.33 uA at 27 C to 11.66 uA at 125 C
+(scratch operating point, schematic).
+
+The cascodes hold each leg's drain near XMP0's, which also matters with temperature. With its drain
+at vbn, band 7's old leg ran 1.46 (27 C) to 1.63 (125 C) times its ratio to XMP0 at ff and 0.4 V,
+from drain-induced barrier lowering in weak inversion.
+
+### ipump
+
+ipump is split from the selected leg by the same cascodes that feed vbn, so its ratio to the vbn
+diode current is the cascodes' 7 to 4, one cell tail (14 units against the diode's 8), as long as
+the cascodes and switches keep their headroom. The table gives ipump over 7/4 of the diode current
+(scratch operating points of line_bias with the pump's own 6 x 16/2 um diode on ipump and 2 mA on
+vddl, schematic).
+
+| corner | band | vc 0.5 V | vc 0.8 V | vc 1.0 V | vc 1.2 V |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 0 | 1.000 | 0.954 | 0.778 | 0.669 |
+| tt 1.8 V 27 C | 7 | 1.005 | 1.004 | 1.004 | 0.992 |
+| ss 1.71 V 125 C | 0 | 1.000 | 0.970 | 0.824 | 0.695 |
+| ss 1.71 V 125 C | 7 | 1.004 | 1.003 | 1.002 | 0.996 |
+| ff 1.89 V -40 C | 0 | 0.999 | 0.951 | 0.771 | 0.669 |
+| ff 1.89 V -40 C | 7 | 1.005 | 1.004 | 1.001 | 0.984 |
+
+At the 500 MHz lock points of band 0 and 1 (0.81 to 0.90 V) the ratio is 0.95 to 0.99, and in
+band 7 it holds within 1.6 % over the whole range.
+
+The old copy (an NMOS on vbn into a PMOS mirror on vdd) gave 1.4 to 1.65 times the tail at the
+lock points and up to 5 times at the slow end of band 7. The new ipump is therefore 0.6 to 0.7 of
+the old one at the lock points, and the pump's ratio must be set again from it. Above about 0.9 V
+band 0's cascodes run out of headroom on vddl against the pump's diode (near 0.85 V at 500 uA),
+and ipump falls behind the tail.
+
+### Settling
+
+pcas carries the gates of every leg's cascodes, about 1200 um2 of gate, and is driven by an eighth
+of the reference current, so it takes tens of nanoseconds to follow a step of vc. The line bench,
+which steps vc every two periods, reads band 0 at ss and 0.9 V as 2.40 ns, where a scratch run of
+the whole line held at 0.9 V settles to 1.95 ns (ss, 125 C, band 0, 4 ns clock, schematic).
 
 ## Root cause of the flat curves
 
@@ -131,6 +187,9 @@ ss fell to about 220 ns uA at the top of band 0.
 
 ## Band plan and k27
 
+The 27 C record and the figures of this section predate the bias on vddl (they ran on 523f963)
+and have not been rerun.
+
 The legs are 84, 53, 38, 28, 22, 17, 14 and 11 units. The current steps are largest at the fast
 end (1.58 from band 0 to band 1) because there the fixed part a takes a larger share of the
 delay, so the delay steps come out between 1.15 and 1.23 everywhere. Band 0 is sized for the ss
@@ -162,6 +221,9 @@ Note that the ff corner run had no device bypass and the ff27 run had it, which 
 figures by a few hundredths of a percent per degree.
 
 ## Loop gain at the lock points
+
+This section was measured with the old ipump copy, 1.4 to 1.65 times the tail, and has not been
+rerun on the bias on vddl, whose ipump is one tail.
 
 The loop gain per cycle is beta = |K_line| I_cp / C_loop, with I_cp = ipump / 4 (the pump at a
 quarter of ipump, no boost) and C_loop = 2 pF. Since D = a + Q/I in a starving line and I_cp
@@ -251,6 +313,9 @@ variants) changed that count, and looser vntol and abstol did not either.
 - CPU at ff is over the 8 minutes a corner that the bench is allowed, because of the phase
   buffers' Newton iterations at -40 C.
 - The bias still settles slowly below about 0.7 V in the slow bands (failures/line-bias-settling.md).
-- ipump is 1.4 to 1.65 times the nominal tail current, depending on band and vc.
+- ipump is one tail up to about 0.9 V, and falls to 0.67 to 0.82 of it in band 0 above 1.0 V.
+- pcas settles in tens of nanoseconds after a vc step (see Settling).
+- The 27 C record and the loop-gain table have not been rerun on the bias on vddl.
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
-- The pdn path and the common-mode trim have not been exercised by any run.
+- The pdn path, the band switches' change-over and the common-mode trim have not been exercised
+  by any run.

@@ -44,8 +44,9 @@ still, vbn now moves 0.16 mV per volt of vdd, and a tone on vddl itself moves it
 | no tone, same line | sup_none_c6 | 4.55 ps |
 
 The whole supply bench on efdabc8 meets supply_jitter at every corner: 13.2 ps at tt
-(sup_tt_c6), 13.2 ps at ss (sup_ss_c6) and 7.5 ps at ff (sup_ff_c6). The line_bias pin's share,
-7.3 ps, is still above the 5 ps aimed at. The no-tone run already reads 4.55 ps, because the
+(sup_tt_c6), 13.2 ps at ss (sup_ss_c6) and 7.5 ps at ff (sup_ff_c6). With the lvt band switches
+and larger legs of 030126c it gives 13.9, 12.9 and 9.3 ps (sup_tt_c7, sup_ss_c7, sup_ff_c7). The
+line_bias pin's share is still above the 5 ps aimed at. The no-tone run already reads 4.55 ps, because the
 measurement fits three trend and seven tone terms to twelve edges and so takes part of the line's
 own settling into the pattern. What is left of the tone comes through vddl: the cells' own vddl
 sensitivity (about 3 ps in sup_held) and the bias' 11.7 mV/V of vddl.

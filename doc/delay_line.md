@@ -43,7 +43,7 @@ gives the pump its reference current ipump. Its ports are unchanged.
 | vddl | native nfet_03v3_nvt follower, 80 x 10/0.7 um, gate on a 25 kohm / 1.6 Mohm res_high_po divider (0.985 vdd) with 9.6 pF, 20 pF of MIM on vddl |
 | vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
 | band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/1 um units) 4 to 7 between vbn and ipump |
-| band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven by inverters on vf from a NAND4 decoder |
+| band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
 | cascode bias | pcas from an eighth of the reference current through a copy of XMP0 and a 64-unit cascode diode, sunk through an NMOS mirror |
 | vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
@@ -54,6 +54,40 @@ The band currents are 84, 53, 38, 28, 22, 17, 14 and 11 units of vbn current, as
 carries 3.4 XMP0 units a vbn unit, because 7/11 of it goes to ipump and the rest sets the band
 current, which the old legs took partly from channel-length modulation. No tail current is set by
 a resistor, and the divider only sets gate voltages.
+
+### Rows
+
+The rows that the bias moves, from `signoff sim signoff/dll.toml BENCH --corner C --out
+build/signoff/NAME` on the schematic. The runs named c7 ran on 030126c and those named c8 on
+00fd81a, which only moved the switch drivers from vf onto their own rail (see Settling).
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| supply_jitter | 16 ps or less | 13.8 ps (sup_tt_c8) | 12.8 ps (sup_ss_c8) | 9.3 ps (sup_ff_c7), SUPFF |
+| drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.783 V (drift_ff_c7) |
+| drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
+| range_500mhz | 2.0 ns or less | LINETT_MIN | 1.911 ns (line_ss_c7) | not measured (line_ff_c8) |
+| range_250mhz | 4.0 ns or more | LINETT_MAX | 13.55 ns | not measured |
+| band_overlap | 10 % or more | LINETT_OVL | 65.5 % | not measured |
+
+The ff line bench failed in its post on both 030126c and 00fd81a: band 0 starts on the balanced
+state of the chain with ipump at 7.2 uA instead of about 150 uA, and the line hardly swings
+through the run, so meas.line refuses the record. A plain transient of the same deck from its
+own operating point starts with ipump at 148 uA and vbn at 0.72 V (scratch), so the bias has a
+second, nearly dead state that the bench's operating point can find at ff. This is open.
+
+At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the drift
+runs' tables). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold
+side: there XMVI is near its threshold and its current falls steeply at -40 C.
+
+| corner | point | 27 to 125 C | 27 to -40 C |
+|---|---|---|---|
+| tt | 500 MHz, band 1 at 0.812 V | +0.051 %/C | -0.019 %/C |
+| tt | 250 MHz, band 5 at 0.791 V | +0.031 %/C | -0.047 %/C |
+| ss | 500 MHz, band 0 at 0.844 V | +0.007 %/C | -0.101 %/C |
+| ss | 250 MHz, band 2 at 0.709 V | -0.115 %/C | -0.448 %/C |
+| ff | 500 MHz, band 2 at 0.807 V | +0.095 %/C | +0.087 %/C |
+| ff | 250 MHz, band 7 at 0.841 V | +0.028 %/C | +0.055 %/C |
 
 ### Supply tone
 
@@ -123,6 +157,13 @@ band 0's cascodes run out of headroom on vddl against the pump's diode (near 0.8
 and ipump falls behind the tail.
 
 ### Settling
+
+The switch drivers first ran on vf. In the line bench's operating point at ff that state had the
+band inputs between the rails, the drivers pulled vf through its 25 kohm to ground, vddl followed
+and the line did not run in any band (line_ff_c7). On a 100 kohm rail of their own the same deck's
+operating point still failed (scratch). On 5 kohm with 5 pF it is normal, and the tone on the
+switch gates is still cut about tenfold (2.3 %/V of tail current per volt on vdd at 62.5 MHz, AC
+run as above, against 18.6 %/V with the drivers on vdd).
 
 pcas carries the gates of every leg's cascodes, about 1200 um2 of gate, and is driven by an eighth
 of the reference current, so it takes tens of nanoseconds to follow a step of vc. The line bench,

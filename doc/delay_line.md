@@ -63,18 +63,21 @@ build/signoff/NAME` on the schematic. The runs named c7 ran on 030126c and those
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| supply_jitter | 16 ps or less | 13.8 ps (sup_tt_c8) | 12.8 ps (sup_ss_c8) | 9.3 ps (sup_ff_c7), SUPFF |
+| supply_jitter | 16 ps or less | 13.8 ps (sup_tt_c8) | 12.8 ps (sup_ss_c8) | 9.0 ps (sup_ff_c8) |
 | drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.783 V (drift_ff_c7) |
 | drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
-| range_500mhz | 2.0 ns or less | LINETT_MIN | 1.911 ns (line_ss_c7) | not measured (line_ff_c8) |
-| range_250mhz | 4.0 ns or more | LINETT_MAX | 13.55 ns | not measured |
-| band_overlap | 10 % or more | LINETT_OVL | 65.5 % | not measured |
+| range_500mhz | 2.0 ns or less | 1.285 ns (line_tt_c8) | 1.911 ns (line_ss_c7) | not measured (line_ff_c8) |
+| range_250mhz | 4.0 ns or more | 11.61 ns | 13.55 ns | not measured |
+| band_overlap | 10 % or more | 71.9 % | 65.5 % | not measured |
 
 The ff line bench failed in its post on both 030126c and 00fd81a: band 0 starts on the balanced
 state of the chain with ipump at 7.2 uA instead of about 150 uA, and the line hardly swings
-through the run, so meas.line refuses the record. A plain transient of the same deck from its
-own operating point starts with ipump at 148 uA and vbn at 0.72 V (scratch), so the bias has a
-second, nearly dead state that the bench's operating point can find at ff. This is open.
+through the run, so meas.line refuses the record. With the ngspice settings that signoff uses
+(ngbehavior=hsa) the first operating point of the bench's deck lands with the band inputs at
+0.70 V, vddl at 0.80 V and vbn near 0. Without those settings it is normal (vddl 1.58 V, vbn
+0.72 V, ipump 148 uA), and with them it is normal for the old bias and for this bias with the
+switch drivers on vdd (scratch runs of the bench's deck). This is open
+(failures/line-ff-bias-start.md).
 
 At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the drift
 runs' tables). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold

@@ -13,8 +13,12 @@ same way. The bench itself (line_ff_c8) still starts band 0 with ipump at 7.2 uA
 (10.7 mV), ipump stays below 1.1 uA for the first 20 ns, t16 swings about 0.9 V, and meas.line
 refuses the record: "line output not low at the first rising input edge".
 
-So the bias has a second, nearly dead DC state that the bench's per-band operating point can find
-at ff, and we have not found which loop holds it. The ff line bench also failed on the old bias
-for a balanced start (line-bench-balanced-start.md), but there the bias itself was running. This
-is open. A start-up aid in line_bias (a device that forces current into pref while vbn is low)
-is the next thing to try, followed by a rerun of the line bench at every corner.
+The scratch runs above ran without the ngspice settings that signoff gives its runs. With them
+(ngbehavior=hsa, from the run's .spiceinit) the first operating point of the bench's deck lands
+with the band inputs at 0.70 V, vddl at 0.80 V, vbn near 0 and ipump at 7.2 uA, as in the run.
+With the same settings the old bias and this bias with its switch drivers on vdd give a normal
+operating point (vddl 1.58 to 1.60 V, vbn 0.73 V). Drivers on vdd through 20 kohm and 1 pF a
+gate did not (scratch). So the state comes from the filtered drive of the switch gates, but we
+have not found why it holds. Drivers on vdd would bring back the tone on the selected gates:
+18.6 %/V of tail current per volt on vdd at 62.5 MHz in the AC run against 2.3 %/V now. This is
+open.

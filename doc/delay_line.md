@@ -108,7 +108,7 @@ story, with the runs, is in failures/supply-follower-tone.md. In short:
 | vbn per volt on vddl at 62.5 MHz (AC, scratch) | 1.7 mV/V | 12.3 mV/V |
 
 The AC figures are line_bias alone with the line held still, band 1, vc 0.84 V and 2 mA on vddl
-(schematic). The supply-bench figures of the last row of runs are in the results below.
+(schematic).
 
 The follower keeps its gate 25 mV below vdd. At ss and 125 C with 2.8 mA it has 0.33 V across it
 against a vdsat of 0.18 V (scratch operating point), so it is saturated, and a lower gate would
@@ -199,7 +199,10 @@ line is still starving there. The fixed part a is about 1.0 ns at ss.
 
 ## Measured curves
 
-The line bench (benches/line.sp with meas.line, schematic) gives these delays in ns, from the runs
+The curves below predate the bias on vddl. Its range figures are under Bias, Rows, and its
+curves are in line_curves.csv of the runs named there.
+
+The line bench (benches/line.sp with meas.line, schematic) gave these delays in ns, from the runs
 `signoff sim signoff/dll.toml line --corner C`, one corner at a time. tt and ss ran on commit
 523f963. The ff column comes from commit 835233c, whose converter and leg switches were narrower
 (16/0.35 um), without device bypass. That only changes band 0 and band 1 above 1.2 V, where the
@@ -304,6 +307,10 @@ reads 3.97 ns at 0.73 V in the 27 C record, just short of T), and the line is sl
 than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at ff, the last row.
 
 ## Power
+
+This was measured on the old bias and has not been repeated on the bias on vddl. The ipump copy
+is gone and the legs now carry 3.4 XMP0 units a vbn unit from vddl, which is drawn through the
+follower from vdd.
 
 At tt with a 500 MHz clock, band 1 and vc 0.815 V (near the 500 MHz lock point), the vdd pin of
 line_bias draws 2.60 mA, 4.69 mW, of which 0.67 mW is the ipump copy that the pump sinks (scratch

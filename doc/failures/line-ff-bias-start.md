@@ -20,5 +20,6 @@ With the same settings the old bias and this bias with its switch drivers on vdd
 operating point (vddl 1.58 to 1.60 V, vbn 0.73 V). Drivers on vdd through 20 kohm and 1 pF a
 gate did not (scratch). So the state comes from the filtered drive of the switch gates, but we
 have not found why it holds. Drivers on vdd would bring back the tone on the selected gates:
-18.6 %/V of tail current per volt on vdd at 62.5 MHz in the AC run against 2.3 %/V now. This is
-open.
+18.6 %/V of tail current per volt on vdd at 62.5 MHz in the AC run against 2.3 %/V now, and the
+supply bench at tt gave 18.3 ps with them (sup_tt_gv, a scratch copy), over the 16 ps limit.
+This is open.

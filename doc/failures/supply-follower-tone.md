@@ -43,6 +43,10 @@ still, vbn now moves 0.16 mV per volt of vdd, and a tone on vddl itself moves it
 | 0.42 um cascode units, a third less overlap into vbn (efdabc8) | sup_bias_c6 | 7.32 ps |
 | no tone, same line | sup_none_c6 | 4.55 ps |
 
+The switch drivers matter as well. On 00fd81a they sit on a 5 kohm / 5 pF rail. With them on vdd
+(a scratch copy of 00fd81a, for the ff line bench's sake, line-ff-bias-start.md) the whole
+supply bench gives 18.3 ps at tt (sup_tt_gv) against 13.8 ps (sup_tt_c8), and the row fails.
+
 The whole supply bench on efdabc8 meets supply_jitter at every corner: 13.2 ps at tt
 (sup_tt_c6), 13.2 ps at ss (sup_ss_c6) and 7.5 ps at ff (sup_ff_c6). With the lvt band switches
 and larger legs of 030126c it gives 13.9, 12.9 and 9.3 ps (sup_tt_c7, sup_ss_c7, sup_ff_c7). The

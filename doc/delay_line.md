@@ -154,8 +154,10 @@ At the 500 MHz lock points of band 0 and 1 (0.81 to 0.90 V) the ratio is 0.95 to
 band 7 it holds within 1.6 % over the whole range.
 
 The old copy (an NMOS on vbn into a PMOS mirror on vdd) gave 1.4 to 1.65 times the tail at the
-lock points and up to 5 times at the slow end of band 7. The new ipump is therefore 0.6 to 0.7 of
-the old one at the lock points, and the pump's ratio must be set again from it. Above about 0.9 V
+lock points and up to 5 times at the slow end of band 7. The new ipump is therefore about 0.7 of the
+old one at the 500 MHz lock points: 238 uA at tt, band 1 and 0.8 V against 347 uA at 0.786 V,
+and 294 uA at ss, band 0 and 0.8 V against 407 uA at 0.823 V (old figures from the loop-gain table
+below). The pump's ratio must be set again from it. Above about 0.9 V
 band 0's cascodes run out of headroom on vddl against the pump's diode (near 0.85 V at 500 uA),
 and ipump falls behind the tail.
 

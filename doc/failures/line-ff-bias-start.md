@@ -22,4 +22,11 @@ gate did not (scratch). So the state comes from the filtered drive of the switch
 have not found why it holds. Drivers on vdd would bring back the tone on the selected gates:
 18.6 %/V of tail current per volt on vdd at 62.5 MHz in the AC run against 2.3 %/V now, and the
 supply bench at tt gave 18.3 ps with them (sup_tt_gv, a scratch copy), over the 16 ps limit.
-This is open.
+
+Nor do drivers on vdd cure the line bench. The same scratch copy's ff run (line_ff_gv) passes
+band 0 (ipump 148 uA at time zero, full swing) but fails in band 1: bands 1 to 7 start at time
+zero with ipump at 344 uA, band 0's value at 1.4 V, which no band reaches at 0.4 V, and ipump
+then falls to about 0 within the first step while t0 and t16 sit balanced. So after the `reset`
+of each band the bench's operating point at ff does not reconverge on the bias on vddl, and the
+transient that starts from it settles into a state with no band current. The old bias did not
+do this. We have not found which part of the bias holds that state, and this is open.

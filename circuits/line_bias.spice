@@ -25,14 +25,14 @@ XMP0 pref pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29
 CWPREF pref vss 15f $ wire, 100 um
 
 * cascode bias
-* An eighth of the reference current runs through a copy of XMP0 and a cascode diode, so pcas
+* Half the reference current runs through a copy of XMP0 and a cascode diode, so pcas
 * follows pref and vddl. The copy is sunk through its own NMOS mirror, which keeps working when
 * pcas nears the floor at the top of band 0.
-XMPM nd pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ XMP0 / 8
-XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ long, so XMNS copies it at any pcas
-XMNS pcas nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMPC prefc prefc vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ XMP0 / 8
-XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 $ a fifth of the legs' cascode density, keeps pcas off the floor at ss
+XMPM nd pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ XMP0 / 2, so pcas moves within tens of ns
+XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ long, so XMNS copies it at any pcas
+XMNS pcas nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XMPC prefc prefc vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ XMP0 / 2
+XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 $ a fifth of the legs' cascode density, keeps pcas off the floor at ss
 CWPCAS pcas vss 15f $ wire, 100 um
 
 * band decoder

@@ -58,8 +58,10 @@ a resistor, and the divider only sets gate voltages.
 ### Rows
 
 The rows that the bias moves, from `signoff sim signoff/dll.toml BENCH --corner C --out
-build/signoff/NAME` on the schematic. The runs named c7 ran on 030126c and those named c8 on
-00fd81a, which only moved the switch drivers from vf onto their own rail (see Settling).
+build/signoff/NAME` on the schematic. The runs named c7 ran on 030126c, c8 on 00fd81a, which
+moved the switch drivers from vf onto their own rail, and c9 on 00985b0, which runs the cascode
+bias branch at half the reference current (see Settling). Neither change moves the legs' DC
+operating point, from which the drift bench's tables are taken.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -70,14 +72,11 @@ build/signoff/NAME` on the schematic. The runs named c7 ran on 030126c and those
 | range_250mhz | 4.0 ns or more | 11.61 ns | 13.55 ns | not measured |
 | band_overlap | 10 % or more | 71.9 % | 65.5 % | not measured |
 
-The ff line bench failed in its post on both 030126c and 00fd81a: band 0 starts on the balanced
-state of the chain with ipump at 7.2 uA instead of about 150 uA, and the line hardly swings
-through the run, so meas.line refuses the record. With the ngspice settings that signoff uses
-(ngbehavior=hsa) the first operating point of the bench's deck lands with the band inputs at
-0.70 V, vddl at 0.80 V and vbn near 0. Without those settings it is normal (vddl 1.58 V, vbn
-0.72 V, ipump 148 uA), and with them it is normal for the old bias and for this bias with the
-switch drivers on vdd (scratch runs of the bench's deck). This is open
-(failures/line-ff-bias-start.md).
+The ff line bench fails in its post on 030126c, 00fd81a and 00985b0. On the last, band 0 passes
+and every band swings fully within its run, but bands 1 to 7 start from an operating point with
+ipump at 7.0 uA and the taps balanced, so meas.line refuses band 1 (line_ff_c9). The first
+operating point of the same deck is normal (vddl 1.58 V, vbn 0.73 V, ipump 148 uA, scratch run
+under signoff's ngspice settings). This is open (failures/line-ff-bias-start.md).
 
 At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the drift
 runs' tables). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold

@@ -29,4 +29,12 @@ zero with ipump at 344 uA, band 0's value at 1.4 V, which no band reaches at 0.4
 then falls to about 0 within the first step while t0 and t16 sit balanced. So after the `reset`
 of each band the bench's operating point at ff does not reconverge on the bias on vddl, and the
 transient that starts from it settles into a state with no band current. The old bias did not
-do this. We have not found which part of the bias holds that state, and this is open.
+do this. We have not found which part of the bias holds that state.
+
+On 00985b0 the cascode bias branch runs at half the reference current in place of an eighth, so
+pcas, which carries about 1200 um2 of cascode gate, moves four times faster. The ff run
+(line_ff_c9) now passes band 0 and every band swings fully within its run, with ipump back at 50
+to 97 uA by the middle of the run. Bands 1 to 7 still start from an operating point with ipump
+at 7.0 uA and the taps balanced, and the post fails on band 1: "line input never low before its
+first rising edge". This is open. What is left is the operating point of the bench after each
+band's `reset` at ff, under signoff's ngspice settings; the transient now recovers from it.

@@ -44,7 +44,7 @@ gives the pump its reference current ipump. Its ports are unchanged.
 | vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
 | band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/1 um units) 4 to 7 between vbn and ipump |
 | band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
-| cascode bias | pcas from an eighth of the reference current through a copy of XMP0 and a 64-unit cascode diode, sunk through an NMOS mirror |
+| cascode bias | pcas from half the reference current through a copy of XMP0 and a 256-unit cascode diode, sunk through an NMOS mirror |
 | vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
 | ipump | 7/4 of the vbn diode current, one cell tail |
@@ -65,12 +65,12 @@ operating point, from which the drift bench's tables are taken.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| supply_jitter | 16 ps or less | 13.8 ps (sup_tt_c8) | 12.8 ps (sup_ss_c8) | 9.0 ps (sup_ff_c8) |
+| supply_jitter | 16 ps or less | 13.9 ps (sup_tt_c9) | 12.8 ps (sup_ss_c9) | 9.0 ps (sup_ff_c8) |
 | drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.783 V (drift_ff_c7) |
 | drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
-| range_500mhz | 2.0 ns or less | 1.285 ns (line_tt_c8) | 1.911 ns (line_ss_c7) | not measured (line_ff_c8) |
+| range_500mhz | 2.0 ns or less | 1.285 ns (line_tt_c8) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
 | range_250mhz | 4.0 ns or more | 11.61 ns | 13.55 ns | not measured |
-| band_overlap | 10 % or more | 71.9 % | 65.5 % | not measured |
+| band_overlap | 10 % or more | 71.9 % | 73.5 % | not measured |
 
 The ff line bench fails in its post on 030126c, 00fd81a and 00985b0. On the last, band 0 passes
 and every band swings fully within its run, but bands 1 to 7 start from an operating point with
@@ -164,15 +164,19 @@ and ipump falls behind the tail.
 
 The switch drivers first ran on vf. In the line bench's operating point at ff that state had the
 band inputs between the rails, the drivers pulled vf through its 25 kohm to ground, vddl followed
-and the line did not run in any band (line_ff_c7). On a 100 kohm rail of their own the same deck's
-operating point still failed (scratch). On 5 kohm with 5 pF it is normal, and the tone on the
-switch gates is still cut about tenfold (2.3 %/V of tail current per volt on vdd at 62.5 MHz, AC
-run as above, against 18.6 %/V with the drivers on vdd).
+and the line did not run in any band (line_ff_c7). They now have a 5 kohm / 5 pF rail of their
+own, which still cuts the tone on the switch gates about tenfold (2.3 %/V of tail current per
+volt on vdd at 62.5 MHz, AC run as above, against 18.6 %/V with the drivers on vdd). The ff line
+bench still starts bands 1 to 7 from a poor operating point (Rows above).
 
-pcas carries the gates of every leg's cascodes, about 1200 um2 of gate, and is driven by an eighth
-of the reference current, so it takes tens of nanoseconds to follow a step of vc. The line bench,
-which steps vc every two periods, reads band 0 at ss and 0.9 V as 2.40 ns, where a scratch run of
-the whole line held at 0.9 V settles to 1.95 ns (ss, 125 C, band 0, 4 ns clock, schematic).
+pcas carries the gates of every leg's cascodes, about 1200 um2 of gate. With an eighth of the
+reference current it took hundreds of nanoseconds to come back when it started high, so the
+cascode bias branch now runs at half the reference current. The line bench, which steps vc every
+two periods, reads band 0 at ss and 0.9 V as 2.38 ns (line_ss_c9, 2.40 ns on 030126c), where a
+scratch run of the whole line held at 0.9 V from its operating point settles to 1.95 ns
+(030126c, ss, 125 C, band 0, 4 ns clock). The old bias read 1.90 ns on the bench. We have not
+found which node is still moving two periods after the step, and the range rows keep their
+margin.
 
 ## Root cause of the flat curves
 
@@ -366,7 +370,7 @@ variants) changed that count, and looser vntol and abstol did not either.
   buffers' Newton iterations at -40 C.
 - The bias still settles slowly below about 0.7 V in the slow bands (failures/line-bias-settling.md).
 - ipump is one tail up to about 0.9 V, and falls to 0.67 to 0.82 of it in band 0 above 1.0 V.
-- pcas settles in tens of nanoseconds after a vc step (see Settling).
+- Band 0 at ss reads 2.38 ns on the line bench at 0.9 V against 1.95 ns settled (see Settling).
 - The 27 C record and the loop-gain table have not been rerun on the bias on vddl.
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
 - The pdn path, the band switches' change-over and the common-mode trim have not been exercised

@@ -49,8 +49,10 @@ supply bench gives 18.3 ps at tt (sup_tt_gv) against 13.8 ps (sup_tt_c8), and th
 
 The whole supply bench on efdabc8 meets supply_jitter at every corner: 13.2 ps at tt
 (sup_tt_c6), 13.2 ps at ss (sup_ss_c6) and 7.5 ps at ff (sup_ff_c6). With the lvt band switches
-and larger legs of 030126c it gives 13.9, 12.9 and 9.3 ps (sup_tt_c7, sup_ss_c7, sup_ff_c7). The
-line_bias pin's share is still above the 5 ps aimed at. The no-tone run already reads 4.55 ps, because the
+and larger legs of 030126c it gives 13.9, 12.9 and 9.3 ps (sup_tt_c7, sup_ss_c7, sup_ff_c7), and
+on 00985b0, with the switch drivers on their own rail and the faster cascode bias, 13.9, 12.8 and
+9.1 ps (sup_tt_c9, sup_ss_c9, sup_ff_c9). The line_bias pin's share is still above the 5 ps aimed
+at. The no-tone run already reads 4.55 ps, because the
 measurement fits three trend and seven tone terms to twelve edges and so takes part of the line's
 own settling into the pattern. What is left of the tone comes through vddl: the cells' own vddl
 sensitivity (about 3 ps in sup_held) and the bias' 11.7 mV/V of vddl.

@@ -101,7 +101,7 @@ story, with the runs, is in failures/supply-follower-tone.md. In short:
 
 | figure (tt) | old bias | now |
 |---|---|---|
-| line_bias pin alone, supply bench | 29.4 ps | 7.3 ps (sup_bias_c6) |
+| line_bias pin alone, supply bench | 29.4 ps | 7.6 ps (sup_bias_c9) |
 | no tone, same bench | 4.3 ps | 4.55 ps (sup_none_c6) |
 | vbn per volt on vdd at 62.5 MHz, vddl held still (AC, scratch) | 48.8 mV/V | 0.21 mV/V |
 | vbn per volt on vddl at 62.5 MHz (AC, scratch) | 1.7 mV/V | 12.3 mV/V |
@@ -111,7 +111,8 @@ The AC figures are line_bias alone with the line held still, band 1, vc 0.84 V a
 
 The follower keeps its gate 25 mV below vdd. At ss and 125 C with 2.8 mA it has 0.33 V across it
 against a vdsat of 0.18 V (scratch operating point), so it is saturated, and a lower gate would
-take headroom from the bias on vddl. Its 10x attenuation is as measured before:
+take headroom from the bias on vddl. The AC run above still gives 104 mV/V on vddl at tt, and the
+earlier AC runs of the follower alone gave:
 
 | corner | vddl, 2 mA load | attenuation of a 62.5 MHz tone on vdd, 2 mA | 3 mA |
 |---|---|---|---|

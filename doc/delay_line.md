@@ -68,9 +68,9 @@ operating point, from which the drift bench's tables are taken.
 | supply_jitter | 16 ps or less | 13.9 ps (sup_tt_c9) | 12.8 ps (sup_ss_c9) | 9.1 ps (sup_ff_c9) |
 | drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.783 V (drift_ff_c7) |
 | drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
-| range_500mhz | 2.0 ns or less | 1.285 ns (line_tt_c8) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
-| range_250mhz | 4.0 ns or more | 11.61 ns | 13.55 ns | not measured |
-| band_overlap | 10 % or more | 71.9 % | 73.5 % | not measured |
+| range_500mhz | 2.0 ns or less | 1.190 ns (line_tt_c9) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
+| range_250mhz | 4.0 ns or more | 11.65 ns | 13.55 ns | not measured |
+| band_overlap | 10 % or more | 74.9 % | 73.5 % | not measured |
 
 The ff line bench fails in its post on 030126c, 00fd81a and 00985b0. On the last, band 0 passes
 and every band swings fully within its run, but bands 1 to 7 start from an operating point with

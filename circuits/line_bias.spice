@@ -50,7 +50,7 @@ XDEC6 b0b b1 b2 pdnb vss vss vdd vdd sel6 sky130_fd_sc_hd__nand4_1
 XDEC7 b0 b1 b2 pdnb vss vss vdd vdd sel7 sky130_fd_sc_hd__nand4_1
 
 * switch drivers on their own filtered rail
-* The selected switch's gate sits at vsw, so it carries no tone into vbn. An off switch has its
+* The selected switch's gate sits at vsw, which carries a tenth of the tone. An off switch has its
 * gate at 0 and its source at vbn or ipump. The lvt PMOS switches that were here leaked 5 to
 * 10 uA each at ff and 125 C with vgs = 0. vsw is kept apart from vf and stiff, because drivers
 * on vf (25 kohm) or on 100 kohm pulled their rail, and with vf also vddl, to ground in the line

@@ -102,7 +102,7 @@ story, with the runs, is in failures/supply-follower-tone.md. In short:
 | figure (tt) | old bias | now |
 |---|---|---|
 | line_bias pin alone, supply bench | 29.4 ps | 7.6 ps (sup_bias_c9) |
-| no tone, same bench | 4.3 ps | 4.55 ps (sup_none_c6) |
+| no tone, same bench | 4.3 ps | 4.41 ps (sup_none_c9) |
 | vbn per volt on vdd at 62.5 MHz, vddl held still (AC, scratch) | 48.8 mV/V | 0.21 mV/V |
 | vbn per volt on vddl at 62.5 MHz (AC, scratch) | 1.7 mV/V | 12.3 mV/V |
 

@@ -42,6 +42,7 @@ still, vbn now moves 0.16 mV per volt of vdd, and a tone on vddl itself moves it
 | reference and legs on vddl, 1 um cascode units (2ab0cfb) | sup_bias_c5 | 7.67 ps |
 | 0.42 um cascode units, a third less overlap into vbn (efdabc8) | sup_bias_c6 | 7.32 ps |
 | lvt switches, drivers on their own rail, faster cascode bias (00985b0) | sup_bias_c9 | 7.56 ps |
+| no tone, 00985b0 | sup_none_c9 | 4.41 ps |
 | no tone, same line | sup_none_c6 | 4.55 ps |
 
 The switch drivers matter as well. On 00fd81a they sit on a 5 kohm / 5 pF rail. With them on vdd

@@ -66,7 +66,7 @@ operating point, from which the drift bench's tables are taken.
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | supply_jitter | 16 ps or less | 13.9 ps (sup_tt_c9) | 12.8 ps (sup_ss_c9) | 9.1 ps (sup_ff_c9) |
-| drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.783 V (drift_ff_c7) |
+| drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.784 V (drift_ff_c9) |
 | drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
 | range_500mhz | 2.0 ns or less | 1.190 ns (line_tt_c9) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
 | range_250mhz | 4.0 ns or more | 11.65 ns | 13.55 ns | not measured |

@@ -66,8 +66,8 @@ operating point, from which the drift bench's tables are taken.
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | supply_jitter | 16 ps or less | 13.9 ps (sup_tt_c9) | 12.8 ps (sup_ss_c9) | 9.1 ps (sup_ff_c9) |
-| drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c7) | 0.659 V (drift_ss_c7) | 0.784 V (drift_ff_c9) |
-| drift_high, highest lock vc | 1.4 V or less | 0.850 V | 0.874 V | 0.876 V |
+| drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c9) | 0.659 V (drift_ss_c9) | 0.784 V (drift_ff_c9) |
+| drift_high, highest lock vc | 1.4 V or less | 0.851 V | 0.876 V | 0.876 V |
 | range_500mhz | 2.0 ns or less | 1.190 ns (line_tt_c9) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
 | range_250mhz | 4.0 ns or more | 11.65 ns | 13.55 ns | not measured |
 | band_overlap | 10 % or more | 74.9 % | 73.5 % | not measured |
@@ -78,8 +78,8 @@ ipump at 7.0 uA and the taps balanced, so meas.line refuses band 1 (line_ff_c9).
 operating point of the same deck is normal (vddl 1.58 V, vbn 0.73 V, ipump 148 uA, scratch run
 under signoff's ngspice settings). This is open (failures/line-ff-bias-start.md).
 
-At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the drift
-runs' tables). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold
+At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the tables
+of the c7 drift runs, whose lock points lie within 2 mV of the c9 runs'). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold
 side: there XMVI is near its threshold and its current falls steeply at -40 C.
 
 | corner | point | 27 to 125 C | 27 to -40 C |

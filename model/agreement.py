@@ -2,6 +2,7 @@
 reference near lock at 500 MHz, compared on their control-voltage responses."""
 
 import math
+import os
 import re
 import sys
 import threading
@@ -25,6 +26,15 @@ SWING = 0.1
 COMMON_MODE = 0.9
 EDGE = 80e-12
 SETTLED_CYCLES = 10
+# The locked loop alternates from cycle to cycle, so vc is compared in means over pairs of cycles,
+# from the step on, against its mean over the eight cycles up to the step.
+PAIR_CYCLES = 2
+BEFORE_CYCLES = 8
+# The line's running delay in the core is read while the preset holds vc, after the bias has settled.
+PRESET_CYCLES = (5, 8)
+# The time step is capped at a fiftieth of the period; AGREEMENT_MAX_STEP_PS overrides it for a
+# convergence run.
+STEP_CAP_FRACTION = 50
 BANDS = range(4)
 FIRST_BANDS = (0, 1)
 SAVED = ("v(xdut.ref_buf)", "v(phase15)", "v(xdut.vc)", "i(vdd)")
@@ -60,6 +70,20 @@ def reference_pwl(period, cycles, sign, step_cycle, step):
     return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
 
 
+def max_step(period, environ=None):
+    environ = os.environ if environ is None else environ
+    text = environ.get("AGREEMENT_MAX_STEP_PS")
+    if not text:
+        return period / STEP_CAP_FRACTION
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        raise SpiceError(f"AGREEMENT_MAX_STEP_PS={text!r} is not a number of ps") from None
+    if not 1e-12 <= value <= period / 10:
+        raise SpiceError(f"AGREEMENT_MAX_STEP_PS={text} ps lies outside 1 ps to a tenth of the period")
+    return value
+
+
 def transistor_deck(bench, band, code):
     """benches/loop.sp filled for a preset band and code, released mid-cycle after RELEASE_CYCLE,
     with the reference stepped from STEP_CYCLE + 1 on."""
@@ -70,7 +94,7 @@ def transistor_deck(bench, band, code):
         "PWLP": reference_pwl(period, STOP_CYCLE + 2, +1, STEP_CYCLE, STEP_PS * 1e-12),
         "PWLN": reference_pwl(period, STOP_CYCLE + 2, -1, STEP_CYCLE, STEP_PS * 1e-12),
         "TREL": f"{release:.6e}", "TREL_END": f"{release + EDGE:.6e}",
-        "TSTEP": f"{period / 200:.4e}", "TMAX": f"{period / 50:.4e}",
+        "TSTEP": f"{period / 200:.4e}", "TMAX": f"{max_step(period):.4e}",
         "TSTOP": f"{reference_rises(period, STOP_CYCLE + 1, STEP_CYCLE, STEP_PS * 1e-12)[-1] + period / 2:.6e}",
     }
     fields |= {f"B{bit}": str((band >> bit) & 1) for bit in range(3)}
@@ -128,26 +152,59 @@ def transistor_cycles(path, vdd):
 
 
 def response(cycles, levels, step_cycle):
-    """vc change from its value in the cycle before the step, cycles from the step on."""
-    before = levels[cycles == step_cycle]
-    if len(before) != 1:
-        raise MeasError(f"no single vc sample in cycle {step_cycle} before the step")
-    after = cycles > step_cycle
-    return cycles[after], levels[after] - before[0]
+    """vc change, as the mean over each pair of cycles from the step on, from its mean over the
+    BEFORE_CYCLES cycles up to the step. Returns the first cycle of each whole pair and its change."""
+    cycles, levels = np.asarray(cycles), np.asarray(levels, dtype=float)
+    before = levels[(cycles > step_cycle - BEFORE_CYCLES) & (cycles <= step_cycle)]
+    if len(before) != BEFORE_CYCLES or len(np.unique(cycles[(cycles > step_cycle - BEFORE_CYCLES) & (cycles <= step_cycle)])) != BEFORE_CYCLES:
+        raise MeasError(f"{len(before)} vc samples in the {BEFORE_CYCLES} cycles up to the step, expected one each")
+    base = float(np.mean(before))
+    starts, changes = [], []
+    start = step_cycle + 1
+    while start + PAIR_CYCLES - 1 <= cycles.max():
+        pair = levels[(cycles >= start) & (cycles < start + PAIR_CYCLES)]
+        if len(pair) == PAIR_CYCLES:
+            starts.append(start)
+            changes.append(float(np.mean(pair)) - base)
+        start += PAIR_CYCLES
+    return np.array(starts), np.array(changes)
 
 
 def compare(model_cycles, model_change, transistor_cycles_, transistor_change):
-    """Largest difference of the model's vc change from the transistors', over the cycles both hold,
-    as a percentage of the transistors' settled change (mean of the last SETTLED_CYCLES)."""
+    """Largest difference of the model's vc change from the transistors', over the pairs both hold,
+    as a percentage of the transistors' settled change (mean of the pairs in the last SETTLED_CYCLES)."""
     common = np.intersect1d(model_cycles, transistor_cycles_)
-    if len(common) < SETTLED_CYCLES * 2:
-        raise MeasError(f"only {len(common)} cycles in common after the step")
+    settled_pairs = SETTLED_CYCLES // PAIR_CYCLES
+    if len(common) < settled_pairs * 2:
+        raise MeasError(f"only {len(common)} pairs of cycles in common after the step")
     model = np.array([model_change[model_cycles == c][0] for c in common])
     transistor = np.array([transistor_change[transistor_cycles_ == c][0] for c in common])
-    settled = float(np.mean(transistor[-SETTLED_CYCLES:]))
+    settled = float(np.mean(transistor[-settled_pairs:]))
     if abs(settled) < 1e-4:
         raise MeasError(f"the transistors' vc settled only {settled * 1e3:.3f} mV from the step")
     return float(np.max(np.abs(model - transistor)) / abs(settled) * 100.0), settled
+
+
+def preset_ratio(corner, band, cycles, errors, levels):
+    """The transistors' line delay over the model's at the preset vc: the delay is the period plus
+    the mean error over PRESET_CYCLES (whole pairs, so the alternation cancels), from ref_buf to
+    phase[15] as the loop sees it, and vc is the mean over the same cycles."""
+    first, last = PRESET_CYCLES
+    held = (cycles >= first) & (cycles <= last)
+    if len(np.unique(cycles[held])) != last - first + 1 or np.count_nonzero(held) != last - first + 1:
+        raise MeasError(f"the transistor record lacks an edge in the preset cycles {first} to {last}")
+    delay_ps = 1e12 / FREF + float(np.mean(errors[held]))
+    vc = float(np.mean(levels[held]))
+    model_ps = tables.line_delay_ps(corner.line, band, vc, corner.temp)
+    return delay_ps / model_ps, delay_ps, vc
+
+
+def scale_band(line, band, temp, ratio):
+    """line with this band's delays at this temperature multiplied by ratio."""
+    levels, delays = line[(temp, band)]
+    scaled = dict(line)
+    scaled[(temp, band)] = (list(levels), [delay * ratio for delay in delays])
+    return scaled
 
 
 def step_figures(transistors, model):
@@ -293,7 +350,7 @@ def main_agreement():
             results = dict(zip(names + ["guess"], found))
             corner = model_bench.corner_from_jobs(bench, results)
             model_bench.describe(corner)
-            band, built = search_band(bench, corner, results["guess"][1])
+            band, _ = search_band(bench, corner, results["guess"][1])
             code, vc_lock = lock_code(corner, band)
             log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
             first = results["guess"][0]
@@ -301,29 +358,45 @@ def main_agreement():
                 log(f"the first search gave band {first[0]}, code {first[1]}, so that transistor loop is stopped")
             if first != (band, code):
                 early.cancel()
-            model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
-                                 code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,
-                                 step_ps=STEP_PS, cycles=STOP_CYCLE)
-            if model.assertions:
-                raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
-            return corner, band, code, model
+            return corner, band, code
 
         jobs.add("finish", finish, needs=names + ["guess"])
-        corner, band, code, model = jobs.run()["finish"]
+        corner, band, code = jobs.run()["finish"]
         if not early.holds(band, code):
             bench.run("loop_step", transistor_deck(bench, band, code), loop_texts())
         cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd)
+
+        # the model's band scaled to the line running in the core at the preset
+        ratio, delay_ps, vc_preset = preset_ratio(corner, band, cycles, errors, levels)
+        log(f"running line in the core at the preset, {vc_preset:.4f} V: {delay_ps:.1f} ps, "
+            f"{ratio:.4f} of the isolated edges' table")
+        corner.line = scale_band(corner.line, band, corner.temp, ratio)
+        text = corner.include(model_bench.source_text(bench, "agreement"))
+        (bench.folder / "dll_tables.svh").write_text(text)
+        built = run.build(bench.folder / "model_running", text)
+        vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
+        log(f"lock vc of the scaled table {vc_lock:.4f} V" if vc_lock is not None
+            else "the scaled table does not reach one period")
+        model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
+                             code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,
+                             step_ps=STEP_PS, cycles=STOP_CYCLE)
+        if model.assertions:
+            raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
 
         model_after, model_change = response(model.samples[:, 0].astype(int), model.samples[:, 1], STEP_CYCLE)
         transistor_after, transistor_change = response(cycles, levels, STEP_CYCLE)
         error_pct, settled = compare(model_after, model_change, transistor_after, transistor_change)
         log(f"vc before the step: transistors {levels[cycles == STEP_CYCLE][0]:.4f} V, "
             f"model {model.samples[model.samples[:, 0] == STEP_CYCLE][0, 1]:.4f} V")
-        log(f"settled change: transistors {settled * 1e3:.2f} mV, model {np.mean(model_change[-SETTLED_CYCLES:]) * 1e3:.2f} mV")
-        for cycle in transistor_after[:30]:
+        log(f"settled change: transistors {settled * 1e3:.2f} mV, "
+            f"model {np.mean(model_change[-SETTLED_CYCLES // PAIR_CYCLES:]) * 1e3:.2f} mV")
+        for cycle in transistor_after:
             mine = model_change[model_after == cycle]
-            log(f"cycle {cycle}: transistors {transistor_change[transistor_after == cycle][0] * 1e3:+.2f} mV, "
+            log(f"cycles {cycle} and {cycle + 1}: transistors {transistor_change[transistor_after == cycle][0] * 1e3:+.2f} mV, "
                 f"model {mine[0] * 1e3 if len(mine) else math.nan:+.2f} mV")
+        for cycle, error, level in zip(cycles, errors, levels):
+            if cycle > RELEASE_CYCLE:
+                log(f"transistors, cycle {cycle}: error {error:+.1f} ps, vc {level:.4f} V")
 
         figures = [("vc_error_pct", error_pct)] + step_figures((cycles, errors), (model.cycle, model.error_ps))
         model_bench.print_figures(figures + [("cpu_minutes", model_bench.cpu_minutes())])

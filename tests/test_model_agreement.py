@@ -64,22 +64,42 @@ def test_transistor_cycles_need_phase15(tmp_path):
         agreement.transistor_cycles(path, VDD)
 
 
-def test_response_is_taken_from_the_cycle_before_the_step():
-    cycles = np.arange(40, 60)
+def test_response_is_taken_from_the_cycles_before_the_step():
+    cycles = np.arange(36, 60)
     levels = 0.8 + 0.01 * (cycles > 45)
     after, change = agreement.response(cycles, levels, 45)
-    assert after[0] == 46 and np.allclose(change, 0.01)
+    assert list(after) == [46, 48, 50, 52, 54, 56, 58] and np.allclose(change, 0.01)
 
 
-@pytest.mark.parametrize("where", [3, 25])
+def test_response_cancels_a_period_two_ripple():
+    cycles = np.arange(30, 70)
+    ripple = 0.004 * (-1.0) ** cycles
+    levels = 0.8 + ripple - 0.02 * (cycles > 52)
+    after, change = agreement.response(cycles, levels, 52)
+    assert after[0] == 53 and np.allclose(change, -0.02)
+
+
+def test_response_needs_every_cycle_before_the_step():
+    cycles = np.delete(np.arange(30, 70), 20)
+    with pytest.raises(MeasError, match="up to the step"):
+        agreement.response(cycles, np.full(len(cycles), 0.8), 52)
+
+
+def test_response_skips_a_broken_pair():
+    cycles = np.delete(np.arange(30, 70), 25)
+    after, change = agreement.response(cycles, np.full(len(cycles), 0.8), 52)
+    assert 55 not in after and 53 in after and 57 in after
+
+
+@pytest.mark.parametrize("where", [3, 18])
 def test_compare_takes_the_largest_difference(where):
-    cycles = np.arange(46, 96)
-    transistor = -0.02 * (1 - 0.8 ** np.arange(1, 51))
+    cycles = np.arange(53, 93, 2)
+    transistor = -0.02 * (1 - 0.6 ** np.arange(1, 21))
     model = transistor.copy()
     model[where] += 0.003
-    model[(where + 10) % 50] -= 0.001
+    model[(where + 7) % 20] -= 0.001
     error, settled = agreement.compare(cycles, model, cycles, transistor)
-    assert settled == pytest.approx(np.mean(transistor[-10:]))
+    assert settled == pytest.approx(np.mean(transistor[-5:]))
     assert error == pytest.approx(0.003 / abs(settled) * 100)
 
 
@@ -251,3 +271,50 @@ def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
     read = set(re.findall(r"\b[vi]\([\w.]+\)", control))
     assert read and read <= set(saved)
     assert re.search(r"^wrdata loop\.txt ref_buf phase15 vc$", control, re.M)
+
+
+# the model's band scaled to the running line in the core
+
+class TableCorner:
+    temp = 27.0
+    line = {(27.0, 0): ([0.6, 0.8, 1.0], [2400.0, 2000.0, 1700.0]),
+            (27.0, 1): ([0.6, 0.8, 1.0], [2900.0, 2400.0, 2050.0])}
+
+
+def preset_record(errors_ps, vc=0.8):
+    cycles = np.arange(1, 13)
+    errors = np.resize(np.asarray(errors_ps, dtype=float), len(cycles))
+    return cycles, errors, np.full(len(cycles), vc)
+
+
+def test_preset_ratio_is_the_core_delay_over_the_table():
+    ratio, delay, vc = agreement.preset_ratio(TableCorner, 0, *preset_record([+150.0, +130.0]))
+    assert delay == pytest.approx(2140.0) and vc == pytest.approx(0.8)
+    assert ratio == pytest.approx(1.07)
+
+
+def test_preset_ratio_reads_its_own_band():
+    ratio, _, _ = agreement.preset_ratio(TableCorner, 1, *preset_record([-400.0, -400.0]))
+    assert ratio == pytest.approx(1600.0 / 2400.0)
+
+
+def test_preset_ratio_cancels_the_alternation():
+    cycles, errors, levels = preset_record([0.0])
+    errors[cycles % 2 == 0] = +6.0
+    errors[cycles % 2 == 1] = -2.0
+    _, delay, _ = agreement.preset_ratio(TableCorner, 0, cycles, errors, levels)
+    assert delay == pytest.approx(2002.0)
+
+
+def test_preset_ratio_needs_every_preset_cycle():
+    cycles, errors, levels = preset_record([0.0])
+    keep = cycles != 6
+    with pytest.raises(MeasError, match="preset cycles"):
+        agreement.preset_ratio(TableCorner, 0, cycles[keep], errors[keep], levels[keep])
+
+
+def test_scale_band_leaves_the_other_bands():
+    scaled = agreement.scale_band(TableCorner.line, 1, 27.0, 1.05)
+    assert scaled[(27.0, 1)][1] == pytest.approx([3045.0, 2520.0, 2152.5])
+    assert scaled[(27.0, 0)] == TableCorner.line[(27.0, 0)]
+    assert TableCorner.line[(27.0, 1)][1] == [2900.0, 2400.0, 2050.0]

@@ -30,8 +30,10 @@ SETTLED_CYCLES = 10
 # from the step on, against its mean over the eight cycles up to the step.
 PAIR_CYCLES = 2
 BEFORE_CYCLES = 8
-# The line's running delay in the core is read while the preset holds vc, after the bias has settled.
+# The line's running delay in the core is read while the preset holds vc, after the bias has
+# settled, and again locked before the step.
 PRESET_CYCLES = (5, 8)
+MERGE_V = 0.005
 # The time step is capped at a fiftieth of the period; AGREEMENT_MAX_STEP_PS overrides it for a
 # convergence run.
 STEP_CAP_FRACTION = 50
@@ -185,25 +187,37 @@ def compare(model_cycles, model_change, transistor_cycles_, transistor_change):
     return float(np.max(np.abs(model - transistor)) / abs(settled) * 100.0), settled
 
 
-def preset_ratio(corner, band, cycles, errors, levels):
-    """The transistors' line delay over the model's at the preset vc: the delay is the period plus
-    the mean error over PRESET_CYCLES (whole pairs, so the alternation cancels), from ref_buf to
-    phase[15] as the loop sees it, and vc is the mean over the same cycles."""
-    first, last = PRESET_CYCLES
-    held = (cycles >= first) & (cycles <= last)
-    if len(np.unique(cycles[held])) != last - first + 1 or np.count_nonzero(held) != last - first + 1:
-        raise MeasError(f"the transistor record lacks an edge in the preset cycles {first} to {last}")
-    delay_ps = 1e12 / FREF + float(np.mean(errors[held]))
-    vc = float(np.mean(levels[held]))
-    model_ps = tables.line_delay_ps(corner.line, band, vc, corner.temp)
-    return delay_ps / model_ps, delay_ps, vc
+def core_delays(cycles, errors, levels):
+    """[(vc, delay in ps)] of the line as the transistor loop runs it: over PRESET_CYCLES, while the
+    preset holds vc, and over the BEFORE_CYCLES up to the step, locked. The delay is the period plus
+    the mean error from ref_buf to phase[15], and each window holds whole pairs of cycles, so that
+    the alternation cancels."""
+    points = []
+    for first, last in (PRESET_CYCLES, (STEP_CYCLE - BEFORE_CYCLES + 1, STEP_CYCLE)):
+        held = (cycles >= first) & (cycles <= last)
+        if len(np.unique(cycles[held])) != last - first + 1 or np.count_nonzero(held) != last - first + 1:
+            raise MeasError(f"the transistor record lacks an edge in cycles {first} to {last}")
+        points.append((float(np.mean(levels[held])), 1e12 / FREF + float(np.mean(errors[held]))))
+    return points
 
 
-def scale_band(line, band, temp, ratio):
-    """line with this band's delays at this temperature multiplied by ratio."""
-    levels, delays = line[(temp, band)]
+def core_ratios(corner, band, points):
+    """(levels, ratios) of the core's delays over the model's table at their vc, rising in vc. Points
+    closer than MERGE_V are merged into one."""
+    points = sorted(points)
+    if points[-1][0] - points[0][0] < MERGE_V:
+        points = [tuple(np.mean(points, axis=0))]
+    levels = [vc for vc, _ in points]
+    ratios = [delay / tables.line_delay_ps(corner.line, band, vc, corner.temp) for vc, delay in points]
+    return levels, ratios
+
+
+def scale_band(line, band, temp, levels, ratios):
+    """line with this band's delays at this temperature multiplied by the ratio, linear in vc between
+    the given levels and held beyond them."""
+    vcs, delays = line[(temp, band)]
     scaled = dict(line)
-    scaled[(temp, band)] = (list(levels), [delay * ratio for delay in delays])
+    scaled[(temp, band)] = (list(vcs), [delay * float(np.interp(vc, levels, ratios)) for vc, delay in zip(vcs, delays)])
     return scaled
 
 
@@ -366,11 +380,13 @@ def main_agreement():
             bench.run("loop_step", transistor_deck(bench, band, code), loop_texts())
         cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd)
 
-        # the model's band scaled to the line running in the core at the preset
-        ratio, delay_ps, vc_preset = preset_ratio(corner, band, cycles, errors, levels)
-        log(f"running line in the core at the preset, {vc_preset:.4f} V: {delay_ps:.1f} ps, "
-            f"{ratio:.4f} of the isolated edges' table")
-        corner.line = scale_band(corner.line, band, corner.temp, ratio)
+        # the model's band scaled to the line running in the core, at the preset and locked
+        core = core_delays(cycles, errors, levels)
+        scale = core_ratios(corner, band, core)
+        for vc, delay in core:
+            log(f"line in the core at {vc:.4f} V: {delay:.1f} ps")
+        log("model's band scaled by " + ", ".join(f"{ratio:.4f} at {vc:.4f} V" for vc, ratio in zip(*scale)))
+        corner.line = scale_band(corner.line, band, corner.temp, *scale)
         text = corner.include(model_bench.source_text(bench, "agreement"))
         (bench.folder / "dll_tables.svh").write_text(text)
         built = run.build(bench.folder / "model_running", text)

@@ -281,40 +281,53 @@ class TableCorner:
             (27.0, 1): ([0.6, 0.8, 1.0], [2900.0, 2400.0, 2050.0])}
 
 
-def preset_record(errors_ps, vc=0.8):
-    cycles = np.arange(1, 13)
-    errors = np.resize(np.asarray(errors_ps, dtype=float), len(cycles))
-    return cycles, errors, np.full(len(cycles), vc)
+def core_record(preset_error, preset_vc, locked_error, locked_vc):
+    cycles = np.arange(1, agreement.STOP_CYCLE + 1)
+    errors = np.where(cycles <= agreement.RELEASE_CYCLE, preset_error, locked_error).astype(float)
+    levels = np.where(cycles <= agreement.RELEASE_CYCLE, preset_vc, locked_vc).astype(float)
+    return cycles, errors, levels
 
 
-def test_preset_ratio_is_the_core_delay_over_the_table():
-    ratio, delay, vc = agreement.preset_ratio(TableCorner, 0, *preset_record([+150.0, +130.0]))
-    assert delay == pytest.approx(2140.0) and vc == pytest.approx(0.8)
-    assert ratio == pytest.approx(1.07)
+def test_core_delays_at_the_preset_and_locked():
+    points = agreement.core_delays(*core_record(+140.0, 0.78, -4.0, 0.83))
+    assert points[0] == pytest.approx((0.78, 2140.0))
+    assert points[1] == pytest.approx((0.83, 1996.0))
 
 
-def test_preset_ratio_reads_its_own_band():
-    ratio, _, _ = agreement.preset_ratio(TableCorner, 1, *preset_record([-400.0, -400.0]))
-    assert ratio == pytest.approx(1600.0 / 2400.0)
+def test_core_delays_cancel_the_alternation():
+    cycles, errors, levels = core_record(0.0, 0.8, 0.0, 0.85)
+    errors += np.where(cycles % 2 == 0, +4.0, -4.0)
+    points = agreement.core_delays(cycles, errors, levels)
+    assert [delay for _, delay in points] == pytest.approx([2000.0, 2000.0])
 
 
-def test_preset_ratio_cancels_the_alternation():
-    cycles, errors, levels = preset_record([0.0])
-    errors[cycles % 2 == 0] = +6.0
-    errors[cycles % 2 == 1] = -2.0
-    _, delay, _ = agreement.preset_ratio(TableCorner, 0, cycles, errors, levels)
-    assert delay == pytest.approx(2002.0)
+def test_core_delays_need_every_cycle():
+    cycles, errors, levels = core_record(0.0, 0.8, 0.0, 0.85)
+    for missing in (6, agreement.STEP_CYCLE - 2):
+        keep = cycles != missing
+        with pytest.raises(MeasError, match="lacks an edge"):
+            agreement.core_delays(cycles[keep], errors[keep], levels[keep])
 
 
-def test_preset_ratio_needs_every_preset_cycle():
-    cycles, errors, levels = preset_record([0.0])
-    keep = cycles != 6
-    with pytest.raises(MeasError, match="preset cycles"):
-        agreement.preset_ratio(TableCorner, 0, cycles[keep], errors[keep], levels[keep])
+def test_core_ratios_over_the_table_in_either_order():
+    expected = ([0.6, 0.8], [2600.0 / 2400.0, 2100.0 / 2000.0])
+    for points in ([(0.8, 2100.0), (0.6, 2600.0)], [(0.6, 2600.0), (0.8, 2100.0)]):
+        levels, ratios = agreement.core_ratios(TableCorner, 0, points)
+        assert levels == pytest.approx(expected[0]) and ratios == pytest.approx(expected[1])
 
 
-def test_scale_band_leaves_the_other_bands():
-    scaled = agreement.scale_band(TableCorner.line, 1, 27.0, 1.05)
-    assert scaled[(27.0, 1)][1] == pytest.approx([3045.0, 2520.0, 2152.5])
+def test_core_ratios_read_their_own_band():
+    _, ratios = agreement.core_ratios(TableCorner, 1, [(0.8, 2520.0), (1.0, 2050.0)])
+    assert ratios == pytest.approx([1.05, 1.0])
+
+
+def test_close_core_points_merge():
+    levels, ratios = agreement.core_ratios(TableCorner, 0, [(0.8, 2100.0), (0.802, 2100.0)])
+    assert len(levels) == 1 and levels[0] == pytest.approx(0.801)
+
+
+def test_scale_band_between_the_points_and_held_beyond():
+    scaled = agreement.scale_band(TableCorner.line, 1, 27.0, [0.7, 0.9], [1.10, 1.00])
+    assert scaled[(27.0, 1)][1] == pytest.approx([2900.0 * 1.10, 2400.0 * 1.05, 2050.0])
     assert scaled[(27.0, 0)] == TableCorner.line[(27.0, 0)]
     assert TableCorner.line[(27.0, 1)][1] == [2900.0, 2400.0, 2050.0]

@@ -219,31 +219,39 @@ assertions over all runs (assertions).
 ## Agreement bench
 
 The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
-1 at first, and on each further band up to 3 that the model's search reaches), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
-transistor loop (benches/loop.sp, every block on transistors) and the model to the nearest DAC
-code. The transistor loop takes most of the run, so it is started early, on the band and code of
-a first search on a model of the line table and the DAC alone, while the detector, pump and bias
-decks still run. The full search follows on the complete model. If it picks another band or code,
-the early run is stopped and the loop runs again on the full search's choice, so the figures
-always come from the full search. The loop deck keeps only ref_buf, phase15, vc and the supply
-current, which leaves the solution unchanged (the same time points and iterations at ff) and saves
-about 250 MB. Both are released after 8 cycles without boost, settle until cycle 52, and then the
-reference period is lengthened by 50 ps. The run ends at cycle 82. The figures are the largest
-difference of the vc change from cycle 52 on, model against transistors, over the transistors'
-settled change (the mean of the last 10 cycles), which is vc_error_pct, and the -3 dB bandwidth of
-the transistors' own step response (bandwidth_fraction).
+1 at first, and on each further band up to 3 that the model's search reaches), finds the band and
+the lock vc of 500 MHz in the model, and presets both the whole transistor loop (benches/loop.sp,
+every block on transistors) and the model to the nearest DAC code. The transistor loop takes most
+of the run, so it is started early, on the band and code of a first search on a model of the line
+table and the DAC alone, while the detector, pump and bias decks still run. The full search follows
+on the complete model. If it picks another band or code, the early run is stopped and the loop runs
+again on the full search's choice, so the figures always come from the full search. The loop deck
+keeps only ref_buf, phase15, vc and the supply current. Both loops are released after 8 cycles
+without boost, settle until cycle 52, and then the reference period is lengthened by 50 ps. The run
+ends at cycle 82. The step came at cycle 36 until the ss loop, with the pump at a sixth of ipump,
+was found still pulling in there (CI run of commit 24c777c).
 
-The step came at cycle 45 and the run ended at cycle 90 until the transistor loop alone cost more
-than the 10 CPU minutes that CI gives the bench. In that long run at tt (agree_tt1, commit 3411c3b)
-the transistors had settled from the preset by cycle 28 and held a limit cycle of about +-8 ps from
-then on, so a step at cycle 36 starts from the same state. With the pump at a sixth of ipump the
-ss loop still pulled in at cycle 36 (from 140 ps, through zero near the 29th edge and on to -10 ps),
-so the error before the step was not yet settled, the response settled at 0.64 of the step and
-never reached 90 % of it (CI run of commit 24c777c). The step now comes at cycle 52 and the run
-ends at cycle 82. The same record cut at 65, 70, 75, 80 and
-90 cycles gives a vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves
-both the largest difference and the settled change. The bandwidth from the rise (0.070) is the same
-for every cut.
+The model's band is then scaled to the line as the transistor loop runs it. The line in the core
+runs 7 to 9 % slower than the table's isolated edges, because it is running, because the receiver
+drives it with slower and smaller edges than the table's kit buffers, and because the divider loads
+clk (doc/failures/model-isolated-edges.md). The bench reads the core's delay, ref_buf to phase[15]
+as the loop sees it, at two points of the transistor record: over cycles 5 to 8, while the preset
+holds vc at the code's level, and over the eight cycles up to the step, locked. Each is the period
+plus the mean error over whole pairs of cycles. The ratio of each to the model's table at its vc
+scales the band, linear in vc between the two points and held beyond them. For example, at tt
+(h_agr_tt) the core gave 2084.3 ps at 0.8166 V and 1996.6 ps at 0.8486 V, 1.066 and 1.076 of the
+table. The step moves vc down from the locked point towards the preset's, so the response stays
+between the two points. Both points are static readings of the running line taken before the step,
+and nothing from the step response goes into the model.
+
+The figures compare vc in means over pairs of cycles. The locked loop alternates from cycle to cycle
+(doc/failures/loop-period-two-ripple.md), and a single sample of each cycle takes the phase of that
+ripple with it. Each pair from the step on, (53, 54), (55, 56) and so on, is compared against the
+mean over the eight cycles up to the step. vc_error_pct is the largest difference of the change,
+model against transistors, over the transistors' settled change (the mean of the last five pairs).
+bandwidth_fraction is the -3 dB bandwidth of the transistors' own step response. The time step is
+capped at a fiftieth of the period (40 ps), and AGREEMENT_MAX_STEP_PS in the environment sets
+another cap for a convergence run.
 
 We step the period rather than the phase. A phase step of the reference passes down the line
 with the reference, so a delay-locked loop sees it for one cycle only and vc returns to where it
@@ -316,23 +324,34 @@ the pump drives vc below the table at once; those runs only measure the error he
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, f_agr_tt, f_agr_ss and f_agr_ff on
-commit b1fe4a7. All step at cycle 52 and end at cycle 82.
+Runs: `signoff sim signoff/dll.toml agreement --corner C`, h_agr_tt, h_agr_ss and h_agr_ff on
+commit a8c41f8, with the model's band scaled to the line in the core and vc compared over pairs of
+cycles.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | 29.2 | 45.3 | 25.4 |
+| vc_error_pct | 20 | 18.6 | 30.9 | 30.0 |
 | bandwidth_fraction, transistors | 0.05 | 0.022 | 0.049 | 0.046 |
-| bandwidth of the model's own step response | | 0.022 | 0.034 | 0.042 |
+| bandwidth of the model's own step response | | 0.021 | 0.026 | 0.039 |
 | band, preset code | | 1, 29 | 0, 31 | 2, 26 |
-| vc before the step: transistors, model | | 0.848 V, 0.803 V | 0.909 V, 0.823 V | 0.811 V, 0.773 V |
-| settled vc change: transistors, model | | -16.7 mV, -13.6 mV | -26.4 mV, -21.6 mV | -10.5 mV, -10.3 mV |
+| line in the core at the preset | | 2084.3 ps at 0.8166 V | 2138.9 ps at 0.8348 V | 2198.6 ps at 0.7654 V |
+| the same, locked before the step | | 1996.6 ps at 0.8486 V | 2000.6 ps at 0.9080 V | 1996.6 ps at 0.8111 V |
+| scale of the model's band | | 1.066 to 1.076 | 1.083 to 1.087 | 1.079 to 1.088 |
+| vc before the step: transistors, model | | 0.8484 V, 0.8438 V | 0.9087 V, 0.9089 V | 0.8107 V, 0.8094 V |
+| settled vc change: transistors, model | | -17.0 mV, -15.5 mV | -25.6 mV, -28.3 mV | -10.9 mV, -11.9 mV |
+| vc change at cycles 57 and 58: transistors, model | | -6.9 mV, -7.8 mV | -18.6 mV, -14.7 mV | -8.0 mV, -7.8 mV |
+| CPU | | 8.4 min | 6.8 min | 10.9 min |
 
-The transistors lock 45 mV above the model at tt and 86 mV at ss, where the line is flatter,
-because the running line is slower than the isolated edges of the table
-(doc/failures/model-isolated-edges.md), and their settled change is 23 % larger at tt and 22 % at
-ss. The largest difference comes from both. At ff the gap is 38 mV and the settled changes agree
-within 2 %, and the figure comes mostly from the path to them.
+Before this change the same bench gave 29.2, 45.3 and 25.4 % (f_agr_tt, f_agr_ss and f_agr_ff on
+commit b1fe4a7), with the transistors locked 45, 86 and 38 mV above the model. Scaled to the line in
+the core, the model now locks within 5 mV of the transistors at every corner, and the row is met at
+tt. What is left at ss and ff is the loop's dynamics. At ss the transistors' pump moves vc 1.26
+times as far as the model's in the first six cycles after the step, while the error is near -50 ps, their step response is twice as fast
+(0.049 against 0.026 of the reference), and it overshoots the settled change by 5 mV at cycles 63
+and 64, which the model does not. At ff the transistor loop rings with a period of about 11 cycles,
+as it does before the step (the error wanders from -8.5 to +1.2 ps over cycles 40 to 52), and the
+largest difference falls on that ring at cycles 67 and 68 (-9.0 against -12.3 mV). Both lie in the
+pump and detector representation (doc/failures/model-agreement-transistor-loop.md).
 
 The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
 r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
@@ -346,7 +365,7 @@ shared the eight cores with four to six other simulations.
 | run | tt | ss | ff |
 |---|---|---|---|
 | model bench | 7.6 min | 6.6 min | 9.0 min |
-| agreement bench | 10.9 min | 7.7 min | 12.1 min |
+| agreement bench (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 

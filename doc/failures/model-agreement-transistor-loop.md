@@ -17,3 +17,27 @@ measured instead of crashing the bench.
 
 Open. The limit cycle and the bandwidth belong to the loop's pump and detector, and the model
 reproduces neither the limit cycle nor the 30 mV higher lock point at ff.
+
+## With the model's band scaled to the line in the core
+
+Once the model's band was scaled to the line as the core runs it (doc/model.md), both loops lock
+within 5 mV of each other at every corner, and vc_error_pct came to 18.6, 30.9 and 30.0 % at tt, ss
+and ff (h_agr_tt, h_agr_ss and h_agr_ff on commit a8c41f8). The higher lock point at ff is
+explained and gone. What is left is dynamic and belongs to the pump and detector representation:
+
+| corner | transistors | model |
+|---|---|---|
+| ss, step bandwidth | 0.049 | 0.026 |
+| ss, vc change at cycles 57 and 58 | -18.6 mV | -14.7 mV |
+| ss, deepest pair against the settled change | -30.8 against -25.6 mV | no overshoot |
+| ff, vc change at cycles 61 and 62, then 67 and 68 | -12.6, then -9.0 mV | -10.7, then -12.3 mV |
+
+At ss the transistors move vc about 1.26 times as far as the model in the first six cycles after
+the step, while the error is near -50 ps. The model's pulse gains were fitted over -30 to +30 ps
+only, so the pump's charge at larger errors is not measured. At ff the transistor loop
+rings with a period of about 11 cycles before and after the step, and the model settles without
+it. A detector ramp out to -60 ps at the ss lock point would show whether the pulse gain grows past
+the fitted range.
+
+Open.
+

@@ -34,9 +34,10 @@ BEFORE_CYCLES = 8
 # settled, and again locked before the step.
 PRESET_CYCLES = (5, 8)
 MERGE_V = 0.005
-# The time step is capped at a fiftieth of the period; AGREEMENT_MAX_STEP_PS overrides it for a
-# convergence run.
-STEP_CAP_FRACTION = 50
+# The time step is capped at a hundredth of the period. At a fiftieth the loop rejected a fifth of
+# its time points and vc_error_pct at tt moved from 18.6 to 5.3 % when the cap was halved.
+# AGREEMENT_MAX_STEP_PS overrides the cap for a convergence run.
+STEP_CAP_FRACTION = 100
 BANDS = range(4)
 FIRST_BANDS = (0, 1)
 SAVED = ("v(xdut.ref_buf)", "v(phase15)", "v(xdut.vc)", "i(vdd)")

@@ -331,3 +331,17 @@ def test_scale_band_between_the_points_and_held_beyond():
     assert scaled[(27.0, 1)][1] == pytest.approx([2900.0 * 1.10, 2400.0 * 1.05, 2050.0])
     assert scaled[(27.0, 0)] == TableCorner.line[(27.0, 0)]
     assert TableCorner.line[(27.0, 1)][1] == [2900.0, 2400.0, 2050.0]
+
+
+def test_step_cap_is_a_hundredth_of_the_period():
+    assert agreement.max_step(PERIOD, {}) == pytest.approx(20e-12)
+
+
+def test_step_cap_from_the_environment():
+    assert agreement.max_step(PERIOD, {"AGREEMENT_MAX_STEP_PS": "10"}) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("text", ["ten", "0", "500"])
+def test_garbled_step_cap_fails(text):
+    with pytest.raises(agreement.SpiceError, match="AGREEMENT_MAX_STEP_PS"):
+        agreement.max_step(PERIOD, {"AGREEMENT_MAX_STEP_PS": text})

@@ -33,8 +33,12 @@ explained and gone. What is left is dynamic and belongs to the pump and detector
 | ff, vc change at cycles 61 and 62, then 67 and 68 | -12.6, then -9.0 mV | -10.7, then -12.3 mV |
 
 At ss the transistors move vc about 1.26 times as far as the model in the first six cycles after
-the step, while the error is near -50 ps. The model's pulse gains were fitted over -30 to +30 ps
-only, so the pump's charge at larger errors is not measured. At ff the transistor loop
+the step, while the error is near -50 ps. Read from the transistors' vc record (the change from one
+cycle to the next times LOOP_CAP_FF, 5138 fF), their charge a cycle falls from -2.6 fC at -7 ps to
+about -19 fC at -50 ps, about 0.38 fC per ps. The model's down side at that current gives about
+0.30 fC per ps (RAMP_HIGH_UA 88 uA times PULSE_DN_GAIN_HIGH 3.35, from the same run). The
+pulse gains were fitted over -30 to +30 ps only, so the pump's charge at larger errors is not
+measured. At ff the transistor loop
 rings with a period of about 11 cycles before and after the step, and the model settles without
 it. A detector ramp out to -60 ps at the ss lock point would show whether the pulse gain grows past
 the fitted range.

@@ -239,8 +239,8 @@ as the loop sees it, at two points of the transistor record: over cycles 5 to 8,
 holds vc at the code's level, and over the eight cycles up to the step, locked. Each is the period
 plus the mean error over whole pairs of cycles. The ratio of each to the model's table at its vc
 scales the band, linear in vc between the two points and held beyond them. For example, at tt
-(h_agr_tt) the core gave 2084.3 ps at 0.8166 V and 1996.6 ps at 0.8486 V, 1.066 and 1.076 of the
-table. The step moves vc down from the locked point towards the preset's, so the response stays
+(h_agr_tt_s20) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
+the table. The step moves vc down from the locked point towards the preset's, so the response stays
 between the two points. Both points are static readings of the running line taken before the step,
 and nothing from the step response goes into the model.
 
@@ -250,8 +250,9 @@ ripple with it. Each pair from the step on, (53, 54), (55, 56) and so on, is com
 mean over the eight cycles up to the step. vc_error_pct is the largest difference of the change,
 model against transistors, over the transistors' settled change (the mean of the last five pairs).
 bandwidth_fraction is the -3 dB bandwidth of the transistors' own step response. The time step is
-capped at a fiftieth of the period (40 ps), and AGREEMENT_MAX_STEP_PS in the environment sets
-another cap for a convergence run.
+capped at a hundredth of the period (20 ps), because at a fiftieth the figure moved by 13 points
+when the cap was halved (doc/failures/agreement-time-step.md). AGREEMENT_MAX_STEP_PS in the
+environment sets another cap for a convergence run.
 
 We step the period rather than the phase. A phase step of the reference passes down the line
 with the reference, so a delay-locked loop sees it for one cycle only and vc returns to where it

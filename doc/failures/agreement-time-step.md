@@ -36,4 +36,26 @@ current). This leaves the step control alone: the ff run kept its 8,136 time poi
 rejected, and its 49,421 iterations, and both figures stayed the same (c_agreement_ff against
 a_agreement_ff).
 
-Open.
+## Pairs of cycles and a 20 ps cap
+
+The bench now compares vc in means over pairs of cycles and scales the model's band to the line in
+the core (doc/model.md). The pairs take out the loop's period-2 ripple
+(loop-period-two-ripple.md), but not the grid's own error. With the same deck at tt, halving the
+cap from 40 to 20 ps still moved the figure by 13 points:
+
+| cap | vc_error_pct | bandwidth_fraction | time points (rejected) | loop analysis | bench CPU | run |
+|---|---|---|---|---|---|---|
+| 40 ps | 18.58 | 0.0220 | 7,692 (1,676) | 325 s | 8.4 min | h_agr_tt (commit a8c41f8) |
+| 20 ps | 5.32 | 0.0244 | 9,345 (0) | 424 s | 10.1 min | h_agr_tt_s20 (a8c41f8, AGREEMENT_MAX_STEP_PS=20) |
+
+At 40 ps the transistors' vc overshot its settled change (-17.7 mV at cycles 69 and 70, then back
+to -16.3 mV), and the locked error before the step wandered between -2 and -6 ps. At 20 ps the
+response rises without overshoot to -16.1 mV, and the locked error alternates cleanly between about -8
+and -4 ps, the period-2 ripple of the circuit. The line in the core read 2084.3 and 1996.6 ps at
+40 ps against 2078.2 and 1994.3 ps at 20 ps, so the table's scale moved by 0.3 % only. The rest of the
+change is in the loop's dynamics, most likely because with a 40 ps step the pump's pulses of about 180 ps are covered by
+four or five points, and the charge that each puts into vc is not resolved.
+
+The bench's cap is therefore a hundredth of the period (20 ps at 500 MHz). The convergence run at
+10 ps is given in doc/model.md.
+

@@ -31,7 +31,8 @@ stages 1 to 8, 2.1 ps in stages 8 to 15 and 0.8 ps in the last stage. Without th
 alternation is gone, and the line is also 18 ps faster, so the divider's load on clk slows the
 line by about 1 %.
 
-The ripple is a property of the circuit, not of the time grid. The 10 ps runs show it as cleanly
+The ripple is a property of the circuit, not of the time grid. The agreement bench's loop at tt
+with a 20 ps cap (h_agr_tt_s20) alternates between about -8 and -4 ps from cycle 40 to the step. The 10 ps runs show it as cleanly
 as the 40 ps ones, and the whole line clocked from kit buffers shows none at either cap. The grid
 does add scatter of its own: at the 40 ps cap the same held line runs 4.6 ps slower (1836.0 against
 1831.4 ps) and wanders by 0.2 ps, and ref_buf's period in the loop wanders by 1.5 ps around the

@@ -154,6 +154,12 @@ against 1.782 ns for an isolated edge, because the switching current pulls vddl 
 1.371 V. The model takes the isolated-edge delay, so it locks at a lower vc than the transistors at
 the high end of the reference range. The agreement bench shows what that costs.
 
+The table's edges are isolated and come from kit clock buffers, and the line in the core is slower
+than that. At tt in band 1 near 0.85 V it runs 7 to 9 % slower, from its own switching current on
+vddl, from the receiver's 1.6 V edges at its input and from the divider's load on clk
+(doc/failures/model-isolated-edges.md). The agreement bench scales the band it runs to the core's
+delay, read from the transistor loop itself. The model bench does not yet (signoff/pending).
+
 ## Assertions
 
 Each prints a line that starts with `model assertion` and counts in `assertion_failures`; the
@@ -325,34 +331,33 @@ the pump drives vc below the table at once; those runs only measure the error he
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C`, h_agr_tt, h_agr_ss and h_agr_ff on
-commit a8c41f8, with the model's band scaled to the line in the core and vc compared over pairs of
+Runs: `signoff sim signoff/dll.toml agreement --corner C` with the 20 ps cap, k_agr_ss and k_agr_ff
+on commit 83c3370, and h_agr_tt_s20 on commit a8c41f8 with AGREEMENT_MAX_STEP_PS=20, which gives
+the same deck. The model's band is scaled to the line in the core and vc is compared over pairs of
 cycles.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | 18.6 | 30.9 | 30.0 |
-| bandwidth_fraction, transistors | 0.05 | 0.022 | 0.049 | 0.046 |
-| bandwidth of the model's own step response | | 0.021 | 0.026 | 0.039 |
+| vc_error_pct | 20 | 5.3 | 14.2 | 14.3 |
+| bandwidth_fraction, transistors | 0.05 | 0.024 | 0.036 | 0.037 |
+| bandwidth of the model's own step response | | 0.021 | 0.027 | 0.040 |
 | band, preset code | | 1, 29 | 0, 31 | 2, 26 |
-| line in the core at the preset | | 2084.3 ps at 0.8166 V | 2138.9 ps at 0.8348 V | 2198.6 ps at 0.7654 V |
-| the same, locked before the step | | 1996.6 ps at 0.8486 V | 2000.6 ps at 0.9080 V | 1996.6 ps at 0.8111 V |
-| scale of the model's band | | 1.066 to 1.076 | 1.083 to 1.087 | 1.079 to 1.088 |
-| vc before the step: transistors, model | | 0.8484 V, 0.8438 V | 0.9087 V, 0.9089 V | 0.8107 V, 0.8094 V |
-| settled vc change: transistors, model | | -17.0 mV, -15.5 mV | -25.6 mV, -28.3 mV | -10.9 mV, -11.9 mV |
-| vc change at cycles 57 and 58: transistors, model | | -6.9 mV, -7.8 mV | -18.6 mV, -14.7 mV | -8.0 mV, -7.8 mV |
-| CPU | | 8.4 min | 6.8 min | 10.9 min |
+| line in the core at the preset | | 2078.2 ps at 0.8166 V | 2134.4 ps at 0.8347 V | 2194.5 ps at 0.7654 V |
+| the same, locked before the step | | 1994.3 ps at 0.8477 V | 1994.9 ps at 0.9062 V | 1992.4 ps at 0.8104 V |
+| scale of the model's band | | 1.063 to 1.074 | 1.081 to 1.082 | 1.077 to 1.084 |
+| vc before the step: transistors, model | | 0.8475 V, 0.8419 V | 0.9058 V, 0.9041 V | 0.8105 V, 0.8078 V |
+| settled vc change: transistors, model | | -16.1 mV, -15.4 mV | -30.3 mV, -27.8 mV | -10.4 mV, -11.7 mV |
+| largest difference, at cycles | | 73 and 74 | 63 and 64 | 75 and 76 |
+| CPU | | 10.1 min | 9.0 min | 11.8 min |
 
-Before this change the same bench gave 29.2, 45.3 and 25.4 % (f_agr_tt, f_agr_ss and f_agr_ff on
+Before these changes the same bench gave 29.2, 45.3 and 25.4 % (f_agr_tt, f_agr_ss and f_agr_ff on
 commit b1fe4a7), with the transistors locked 45, 86 and 38 mV above the model. Scaled to the line in
-the core, the model now locks within 5 mV of the transistors at every corner, and the row is met at
-tt. What is left at ss and ff is the loop's dynamics. At ss the transistors' pump moves vc 1.26
-times as far as the model's in the first six cycles after the step, while the error is near -50 ps, their step response is twice as fast
-(0.049 against 0.026 of the reference), and it overshoots the settled change by 5 mV at cycles 63
-and 64, which the model does not. At ff the transistor loop rings with a period of about 11 cycles,
-as it does before the step (the error wanders from -8.5 to +1.2 ps over cycles 40 to 52), and the
-largest difference falls on that ring at cycles 67 and 68 (-9.0 against -12.3 mV). Both lie in the
-pump and detector representation (doc/failures/model-agreement-transistor-loop.md).
+the core, the model locks within 6 mV of the transistors at every corner. With the 40 ps cap the
+scaled model gave 18.6, 30.9 and 30.0 % (h_agr_tt, h_agr_ss and h_agr_ff on commit a8c41f8), and
+most of what separated the loops there was the grid's (doc/failures/agreement-time-step.md). What
+is left is a little dynamics. At ss the transistors' step response is faster than the model's
+(0.036 against 0.027 of the reference) and at ff a little slower (0.037 against 0.040), and their
+settled changes differ by 8 and 12 %.
 
 The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
 r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
@@ -366,7 +371,8 @@ shared the eight cores with four to six other simulations.
 | run | tt | ss | ff |
 |---|---|---|---|
 | model bench | 7.6 min | 6.6 min | 9.0 min |
-| agreement bench (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
+| agreement bench, 20 ps cap (h_agr_tt_s20, k_agr_ss, k_agr_ff) | 10.1 min | 9.0 min | 11.8 min |
+| agreement bench, 40 ps cap (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 

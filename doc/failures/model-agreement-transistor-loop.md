@@ -21,27 +21,16 @@ reproduces neither the limit cycle nor the 30 mV higher lock point at ff.
 ## With the model's band scaled to the line in the core
 
 Once the model's band was scaled to the line as the core runs it (doc/model.md), both loops lock
-within 5 mV of each other at every corner, and vc_error_pct came to 18.6, 30.9 and 30.0 % at tt, ss
-and ff (h_agr_tt, h_agr_ss and h_agr_ff on commit a8c41f8). The higher lock point at ff is
-explained and gone. What is left is dynamic and belongs to the pump and detector representation:
+within 6 mV of each other at every corner, and the 30 mV higher lock point at ff is explained. With
+the 40 ps cap vc_error_pct still came to 18.6, 30.9 and 30.0 % at tt, ss and ff (h_agr_tt,
+h_agr_ss and h_agr_ff on commit a8c41f8). There the transistors at ss overshot their settled change
+by 5 mV at cycles 63 and 64 and moved vc 1.26 times as far as the model in the first six cycles
+after the step, and at ff they rang with a period of about 11 cycles.
 
-| corner | transistors | model |
-|---|---|---|
-| ss, step bandwidth | 0.049 | 0.026 |
-| ss, vc change at cycles 57 and 58 | -18.6 mV | -14.7 mV |
-| ss, deepest pair against the settled change | -30.8 against -25.6 mV | no overshoot |
-| ff, vc change at cycles 61 and 62, then 67 and 68 | -12.6, then -9.0 mV | -10.7, then -12.3 mV |
+Both went with the grid. With a 20 ps cap the same decks gave 5.3, 14.2 and 14.3 % (h_agr_tt_s20,
+k_agr_ss and k_agr_ff), neither loop overshoots, and the transistors' step bandwidth is 0.024, 0.036
+and 0.037 of the reference against the model's 0.021, 0.027 and 0.040. The row is met at every
+corner, and what is left is the ss transistors' faster rise (4.3 mV ahead of the model at cycles 63
+and 64) and settled changes 8 and 12 % apart at ss and ff.
 
-At ss the transistors move vc about 1.26 times as far as the model in the first six cycles after
-the step, while the error is near -50 ps. Read from the transistors' vc record (the change from one
-cycle to the next times LOOP_CAP_FF, 5138 fF), their charge a cycle falls from -2.6 fC at -7 ps to
-about -19 fC at -50 ps, about 0.38 fC per ps. The model's down side at that current gives about
-0.30 fC per ps (RAMP_HIGH_UA 88 uA times PULSE_DN_GAIN_HIGH 3.35, from the same run). The
-pulse gains were fitted over -30 to +30 ps only, so the pump's charge at larger errors is not
-measured. At ff the transistor loop
-rings with a period of about 11 cycles before and after the step, and the model settles without
-it. A detector ramp out to -60 ps at the ss lock point would show whether the pulse gain grows past
-the fitted range.
-
-Open.
-
+Closed: met at tt, ss and ff with the 20 ps cap.

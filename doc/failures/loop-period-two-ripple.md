@@ -13,8 +13,9 @@ the internal nodes saved. The source is the divider's load on clk, not the pump 
 | p2_nodiv | as p2_div, divider taken out of dll_core | 1960.6 rising smoothly to 1961.2 ps, no alternation |
 | run_tt_full_1_0.8485_2.0_10p | the whole line alone at a held vc, clocked from kit buffers at 500 MHz | 1831.4 ps, flat to 0.05 ps |
 
-In the closed loop vc, sampled half a period after each edge, moves by 0.05 mV or less from cycle to
-cycle, which is worth about 0.15 ps of line delay, while the error alternates by 4 to 5 ps. The pump
+In the closed loop vc, sampled half a period after each edge, drifts by 0.3 mV a cycle or less with
+no steady alternation, while the error alternates by 4 to 5 ps, which would take about 1.5 mV at
+the line's slope of about 2.8 ps/mV near lock. The pump
 is not needed for the ripple at all: with the preset holding vc and the pump off, the line still
 alternates by 3.5 ps. vbn alternates by 0.04 mV and vbp and vddl by about 0.1 mV, together worth
 well under 1 ps, so the bias is not the path either. The pump's dummy node and the sampler (pd_late

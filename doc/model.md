@@ -359,6 +359,12 @@ is left is a little dynamics. At ss the transistors' step response is faster tha
 (0.036 against 0.027 of the reference) and at ff a little slower (0.037 against 0.040), and their
 settled changes differ by 8 and 12 %.
 
+The convergence run at tt halves the cap to 10 ps (k_agr_tt_s10, commit 83c3370,
+AGREEMENT_MAX_STEP_PS=10, 13.7 CPU minutes). vc_error_pct moves from 5.3 to 7.9 %, 2.6 points,
+with the largest difference then at cycles 57 and 58 (-6.6 against -7.8 mV). The transistors'
+settled change moves from -16.1 to -15.1 mV and their step bandwidth from 0.024 to 0.021, and the
+line in the core at the preset from 2078.2 to 2076.4 ps.
+
 The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
 r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
 

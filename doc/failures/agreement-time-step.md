@@ -47,6 +47,7 @@ cap from 40 to 20 ps still moved the figure by 13 points:
 |---|---|---|---|---|---|---|
 | 40 ps | 18.58 | 0.0220 | 7,692 (1,676) | 325 s | 8.4 min | h_agr_tt (commit a8c41f8) |
 | 20 ps | 5.32 | 0.0244 | 9,345 (0) | 424 s | 10.1 min | h_agr_tt_s20 (a8c41f8, AGREEMENT_MAX_STEP_PS=20) |
+| 10 ps | 7.92 | 0.0214 | 17,680 (0) | 627 s | 13.7 min | k_agr_tt_s10 (83c3370, AGREEMENT_MAX_STEP_PS=10) |
 
 At 40 ps the transistors' vc overshot its settled change (-17.7 mV at cycles 69 and 70, then back
 to -16.3 mV), and the locked error before the step wandered between -2 and -6 ps. At 20 ps the
@@ -56,6 +57,8 @@ and -4 ps, the period-2 ripple of the circuit. The line in the core read 2084.3 
 change is in the loop's dynamics, most likely because with a 40 ps step the pump's pulses of about 180 ps are covered by
 four or five points, and the charge that each puts into vc is not resolved.
 
-The bench's cap is therefore a hundredth of the period (20 ps at 500 MHz). The convergence run at
-10 ps is given in doc/model.md.
+The bench's cap is therefore a hundredth of the period (20 ps at 500 MHz). Halving it again to
+10 ps moved vc_error_pct by 2.6 points (5.3 to 7.9 %), the transistors' settled change by 6 %
+(-16.1 to -15.1 mV) and the line in the core at the preset by 0.1 % (2078.2 to 2076.4 ps). At
+10 ps the locked error alternates between -7.0 and -3.1 ps, the same ripple as at 20 ps.
 

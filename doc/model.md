@@ -248,7 +248,9 @@ scales the band, linear in vc between the two points and held beyond them. For e
 (h_agr_tt_s20) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
 the table. The step moves vc down from the locked point towards the preset's, so the response stays
 between the two points. Both points are static readings of the running line taken before the step,
-and nothing from the step response goes into the model.
+and nothing from the step response goes into the model. Note that the second point makes the model
+lock where the transistors do by construction, so the lock vc itself is no test of the model here,
+while the change after the step is.
 
 The figures compare vc in means over pairs of cycles. The locked loop alternates from cycle to cycle
 (doc/failures/loop-period-two-ripple.md), and a single sample of each cycle takes the phase of that

@@ -245,7 +245,7 @@ as the loop sees it, at two points of the transistor record: over cycles 5 to 8,
 holds vc at the code's level, and over the eight cycles up to the step, locked. Each is the period
 plus the mean error over whole pairs of cycles. The ratio of each to the model's table at its vc
 scales the band, linear in vc between the two points and held beyond them. For example, at tt
-(h_agr_tt_s20) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
+(k_agr_tt) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
 the table. The step moves vc down from the locked point towards the preset's, so the response stays
 between the two points. Both points are static readings of the running line taken before the step,
 and nothing from the step response goes into the model. Note that the second point makes the model
@@ -333,9 +333,10 @@ the pump drives vc below the table at once; those runs only measure the error he
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C` with the 20 ps cap, k_agr_ss and k_agr_ff
-on commit 83c3370, and h_agr_tt_s20 on commit a8c41f8 with AGREEMENT_MAX_STEP_PS=20, which gives
-the same deck. The model's band is scaled to the line in the core and vc is compared over pairs of
+Runs: `signoff sim signoff/dll.toml agreement --corner C` with the 20 ps cap, k_agr_tt on commit
+792ec32 and k_agr_ss and k_agr_ff on the code of commit 83c3370 (the same bench code). h_agr_tt_s20,
+on commit a8c41f8 with AGREEMENT_MAX_STEP_PS=20, gave the same deck and the same figures as
+k_agr_tt. The model's band is scaled to the line in the core and vc is compared over pairs of
 cycles.
 
 | figure | limit | tt | ss | ff |
@@ -350,7 +351,7 @@ cycles.
 | vc before the step: transistors, model | | 0.8475 V, 0.8419 V | 0.9058 V, 0.9041 V | 0.8105 V, 0.8078 V |
 | settled vc change: transistors, model | | -16.1 mV, -15.4 mV | -30.3 mV, -27.8 mV | -10.4 mV, -11.7 mV |
 | largest difference, at cycles | | 73 and 74 | 63 and 64 | 75 and 76 |
-| CPU | | 10.1 min | 9.0 min | 11.8 min |
+| CPU | | 10.6 min | 9.0 min | 11.8 min |
 
 Before these changes the same bench gave 29.2, 45.3 and 25.4 % (f_agr_tt, f_agr_ss and f_agr_ff on
 commit b1fe4a7), with the transistors locked 45, 86 and 38 mV above the model. Scaled to the line in
@@ -379,7 +380,7 @@ shared the eight cores with four to six other simulations.
 | run | tt | ss | ff |
 |---|---|---|---|
 | model bench | 7.6 min | 6.6 min | 9.0 min |
-| agreement bench, 20 ps cap (h_agr_tt_s20, k_agr_ss, k_agr_ff) | 10.1 min | 9.0 min | 11.8 min |
+| agreement bench, 20 ps cap (k_agr_tt, k_agr_ss, k_agr_ff) | 10.6 min | 9.0 min | 11.8 min |
 | agreement bench, 40 ps cap (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |

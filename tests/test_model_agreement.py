@@ -64,22 +64,42 @@ def test_transistor_cycles_need_phase15(tmp_path):
         agreement.transistor_cycles(path, VDD)
 
 
-def test_response_is_taken_from_the_cycle_before_the_step():
-    cycles = np.arange(40, 60)
+def test_response_is_taken_from_the_cycles_before_the_step():
+    cycles = np.arange(36, 60)
     levels = 0.8 + 0.01 * (cycles > 45)
     after, change = agreement.response(cycles, levels, 45)
-    assert after[0] == 46 and np.allclose(change, 0.01)
+    assert list(after) == [46, 48, 50, 52, 54, 56, 58] and np.allclose(change, 0.01)
 
 
-@pytest.mark.parametrize("where", [3, 25])
+def test_response_cancels_a_period_two_ripple():
+    cycles = np.arange(30, 70)
+    ripple = 0.004 * (-1.0) ** cycles
+    levels = 0.8 + ripple - 0.02 * (cycles > 52)
+    after, change = agreement.response(cycles, levels, 52)
+    assert after[0] == 53 and np.allclose(change, -0.02)
+
+
+def test_response_needs_every_cycle_before_the_step():
+    cycles = np.delete(np.arange(30, 70), 20)
+    with pytest.raises(MeasError, match="up to the step"):
+        agreement.response(cycles, np.full(len(cycles), 0.8), 52)
+
+
+def test_response_skips_a_broken_pair():
+    cycles = np.delete(np.arange(30, 70), 25)
+    after, change = agreement.response(cycles, np.full(len(cycles), 0.8), 52)
+    assert 55 not in after and 53 in after and 57 in after
+
+
+@pytest.mark.parametrize("where", [3, 18])
 def test_compare_takes_the_largest_difference(where):
-    cycles = np.arange(46, 96)
-    transistor = -0.02 * (1 - 0.8 ** np.arange(1, 51))
+    cycles = np.arange(53, 93, 2)
+    transistor = -0.02 * (1 - 0.6 ** np.arange(1, 21))
     model = transistor.copy()
     model[where] += 0.003
-    model[(where + 10) % 50] -= 0.001
+    model[(where + 7) % 20] -= 0.001
     error, settled = agreement.compare(cycles, model, cycles, transistor)
-    assert settled == pytest.approx(np.mean(transistor[-10:]))
+    assert settled == pytest.approx(np.mean(transistor[-5:]))
     assert error == pytest.approx(0.003 / abs(settled) * 100)
 
 
@@ -251,3 +271,77 @@ def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
     read = set(re.findall(r"\b[vi]\([\w.]+\)", control))
     assert read and read <= set(saved)
     assert re.search(r"^wrdata loop\.txt ref_buf phase15 vc$", control, re.M)
+
+
+# the model's band scaled to the running line in the core
+
+class TableCorner:
+    temp = 27.0
+    line = {(27.0, 0): ([0.6, 0.8, 1.0], [2400.0, 2000.0, 1700.0]),
+            (27.0, 1): ([0.6, 0.8, 1.0], [2900.0, 2400.0, 2050.0])}
+
+
+def core_record(preset_error, preset_vc, locked_error, locked_vc):
+    cycles = np.arange(1, agreement.STOP_CYCLE + 1)
+    errors = np.where(cycles <= agreement.RELEASE_CYCLE, preset_error, locked_error).astype(float)
+    levels = np.where(cycles <= agreement.RELEASE_CYCLE, preset_vc, locked_vc).astype(float)
+    return cycles, errors, levels
+
+
+def test_core_delays_at_the_preset_and_locked():
+    points = agreement.core_delays(*core_record(+140.0, 0.78, -4.0, 0.83))
+    assert points[0] == pytest.approx((0.78, 2140.0))
+    assert points[1] == pytest.approx((0.83, 1996.0))
+
+
+def test_core_delays_cancel_the_alternation():
+    cycles, errors, levels = core_record(0.0, 0.8, 0.0, 0.85)
+    errors += np.where(cycles % 2 == 0, +4.0, -4.0)
+    points = agreement.core_delays(cycles, errors, levels)
+    assert [delay for _, delay in points] == pytest.approx([2000.0, 2000.0])
+
+
+def test_core_delays_need_every_cycle():
+    cycles, errors, levels = core_record(0.0, 0.8, 0.0, 0.85)
+    for missing in (6, agreement.STEP_CYCLE - 2):
+        keep = cycles != missing
+        with pytest.raises(MeasError, match="lacks an edge"):
+            agreement.core_delays(cycles[keep], errors[keep], levels[keep])
+
+
+def test_core_ratios_over_the_table_in_either_order():
+    expected = ([0.6, 0.8], [2600.0 / 2400.0, 2100.0 / 2000.0])
+    for points in ([(0.8, 2100.0), (0.6, 2600.0)], [(0.6, 2600.0), (0.8, 2100.0)]):
+        levels, ratios = agreement.core_ratios(TableCorner, 0, points)
+        assert levels == pytest.approx(expected[0]) and ratios == pytest.approx(expected[1])
+
+
+def test_core_ratios_read_their_own_band():
+    _, ratios = agreement.core_ratios(TableCorner, 1, [(0.8, 2520.0), (1.0, 2050.0)])
+    assert ratios == pytest.approx([1.05, 1.0])
+
+
+def test_close_core_points_merge():
+    levels, ratios = agreement.core_ratios(TableCorner, 0, [(0.8, 2100.0), (0.802, 2100.0)])
+    assert len(levels) == 1 and levels[0] == pytest.approx(0.801)
+
+
+def test_scale_band_between_the_points_and_held_beyond():
+    scaled = agreement.scale_band(TableCorner.line, 1, 27.0, [0.7, 0.9], [1.10, 1.00])
+    assert scaled[(27.0, 1)][1] == pytest.approx([2900.0 * 1.10, 2400.0 * 1.05, 2050.0])
+    assert scaled[(27.0, 0)] == TableCorner.line[(27.0, 0)]
+    assert TableCorner.line[(27.0, 1)][1] == [2900.0, 2400.0, 2050.0]
+
+
+def test_step_cap_is_a_hundredth_of_the_period():
+    assert agreement.max_step(PERIOD, {}) == pytest.approx(20e-12)
+
+
+def test_step_cap_from_the_environment():
+    assert agreement.max_step(PERIOD, {"AGREEMENT_MAX_STEP_PS": "10"}) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("text", ["ten", "0", "500"])
+def test_garbled_step_cap_fails(text):
+    with pytest.raises(agreement.SpiceError, match="AGREEMENT_MAX_STEP_PS"):
+        agreement.max_step(PERIOD, {"AGREEMENT_MAX_STEP_PS": text})

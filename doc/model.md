@@ -154,6 +154,12 @@ against 1.782 ns for an isolated edge, because the switching current pulls vddl 
 1.371 V. The model takes the isolated-edge delay, so it locks at a lower vc than the transistors at
 the high end of the reference range. The agreement bench shows what that costs.
 
+The table's edges are isolated and come from kit clock buffers, and the line in the core is slower
+than that. At tt in band 1 near 0.85 V it runs 7 to 9 % slower, from its own switching current on
+vddl, from the receiver's 1.6 V edges at its input and from the divider's load on clk
+(doc/failures/model-isolated-edges.md). The agreement bench scales the band it runs to the core's
+delay, read from the transistor loop itself. The model bench does not yet (signoff/pending).
+
 ## Assertions
 
 Each prints a line that starts with `model assertion` and counts in `assertion_failures`; the
@@ -219,31 +225,42 @@ assertions over all runs (assertions).
 ## Agreement bench
 
 The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
-1 at first, and on each further band up to 3 that the model's search reaches), finds the band and the lock vc of 500 MHz in the model, and presets both the whole
-transistor loop (benches/loop.sp, every block on transistors) and the model to the nearest DAC
-code. The transistor loop takes most of the run, so it is started early, on the band and code of
-a first search on a model of the line table and the DAC alone, while the detector, pump and bias
-decks still run. The full search follows on the complete model. If it picks another band or code,
-the early run is stopped and the loop runs again on the full search's choice, so the figures
-always come from the full search. The loop deck keeps only ref_buf, phase15, vc and the supply
-current, which leaves the solution unchanged (the same time points and iterations at ff) and saves
-about 250 MB. Both are released after 8 cycles without boost, settle until cycle 52, and then the
-reference period is lengthened by 50 ps. The run ends at cycle 82. The figures are the largest
-difference of the vc change from cycle 52 on, model against transistors, over the transistors'
-settled change (the mean of the last 10 cycles), which is vc_error_pct, and the -3 dB bandwidth of
-the transistors' own step response (bandwidth_fraction).
+1 at first, and on each further band up to 3 that the model's search reaches), finds the band and
+the lock vc of 500 MHz in the model, and presets both the whole transistor loop (benches/loop.sp,
+every block on transistors) and the model to the nearest DAC code. The transistor loop takes most
+of the run, so it is started early, on the band and code of a first search on a model of the line
+table and the DAC alone, while the detector, pump and bias decks still run. The full search follows
+on the complete model. If it picks another band or code, the early run is stopped and the loop runs
+again on the full search's choice, so the figures always come from the full search. The loop deck
+keeps only ref_buf, phase15, vc and the supply current. Both loops are released after 8 cycles
+without boost, settle until cycle 52, and then the reference period is lengthened by 50 ps. The run
+ends at cycle 82. The step came at cycle 36 until the ss loop, with the pump at a sixth of ipump,
+was found still pulling in there (CI run of commit 24c777c).
 
-The step came at cycle 45 and the run ended at cycle 90 until the transistor loop alone cost more
-than the 10 CPU minutes that CI gives the bench. In that long run at tt (agree_tt1, commit 3411c3b)
-the transistors had settled from the preset by cycle 28 and held a limit cycle of about +-8 ps from
-then on, so a step at cycle 36 starts from the same state. With the pump at a sixth of ipump the
-ss loop still pulled in at cycle 36 (from 140 ps, through zero near the 29th edge and on to -10 ps),
-so the error before the step was not yet settled, the response settled at 0.64 of the step and
-never reached 90 % of it (CI run of commit 24c777c). The step now comes at cycle 52 and the run
-ends at cycle 82. The same record cut at 65, 70, 75, 80 and
-90 cycles gives a vc_error_pct of 46.6, 45.8, 47.6, 50.8 and 54.1 %, because the limit cycle moves
-both the largest difference and the settled change. The bandwidth from the rise (0.070) is the same
-for every cut.
+The model's band is then scaled to the line as the transistor loop runs it. The line in the core
+runs 7 to 9 % slower than the table's isolated edges, because it is running, because the receiver
+drives it with slower and smaller edges than the table's kit buffers, and because the divider loads
+clk (doc/failures/model-isolated-edges.md). The bench reads the core's delay, ref_buf to phase[15]
+as the loop sees it, at two points of the transistor record: over cycles 5 to 8, while the preset
+holds vc at the code's level, and over the eight cycles up to the step, locked. Each is the period
+plus the mean error over whole pairs of cycles. The ratio of each to the model's table at its vc
+scales the band, linear in vc between the two points and held beyond them. For example, at tt
+(k_agr_tt) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
+the table. The step moves vc down from the locked point towards the preset's, so the response stays
+between the two points. Both points are static readings of the running line taken before the step,
+and nothing from the step response goes into the model. Note that the second point makes the model
+lock where the transistors do by construction, so the lock vc itself is no test of the model here,
+while the change after the step is.
+
+The figures compare vc in means over pairs of cycles. The locked loop alternates from cycle to cycle
+(doc/failures/loop-period-two-ripple.md), and a single sample of each cycle takes the phase of that
+ripple with it. Each pair from the step on, (53, 54), (55, 56) and so on, is compared against the
+mean over the eight cycles up to the step. vc_error_pct is the largest difference of the change,
+model against transistors, over the transistors' settled change (the mean of the last five pairs).
+bandwidth_fraction is the -3 dB bandwidth of the transistors' own step response. The time step is
+capped at a hundredth of the period (20 ps), because at a fiftieth the figure moved by 13 points
+when the cap was halved (doc/failures/agreement-time-step.md). AGREEMENT_MAX_STEP_PS in the
+environment sets another cap for a convergence run.
 
 We step the period rather than the phase. A phase step of the reference passes down the line
 with the reference, so a delay-locked loop sees it for one cycle only and vc returns to where it
@@ -316,23 +333,40 @@ the pump drives vc below the table at once; those runs only measure the error he
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
 
-Runs: `signoff sim signoff/dll.toml agreement --corner C -j 1`, f_agr_tt, f_agr_ss and f_agr_ff on
-commit b1fe4a7. All step at cycle 52 and end at cycle 82.
+Runs: `signoff sim signoff/dll.toml agreement --corner C` with the 20 ps cap, k_agr_tt on commit
+792ec32 and k_agr_ss and k_agr_ff on the code of commit 83c3370 (the same bench code). h_agr_tt_s20,
+on commit a8c41f8 with AGREEMENT_MAX_STEP_PS=20, gave the same deck and the same figures as
+k_agr_tt. The model's band is scaled to the line in the core and vc is compared over pairs of
+cycles.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | 29.2 | 45.3 | 25.4 |
-| bandwidth_fraction, transistors | 0.05 | 0.022 | 0.049 | 0.046 |
-| bandwidth of the model's own step response | | 0.022 | 0.034 | 0.042 |
+| vc_error_pct | 20 | 5.3 | 14.2 | 14.3 |
+| bandwidth_fraction, transistors | 0.05 | 0.024 | 0.036 | 0.037 |
+| bandwidth of the model's own step response | | 0.021 | 0.027 | 0.040 |
 | band, preset code | | 1, 29 | 0, 31 | 2, 26 |
-| vc before the step: transistors, model | | 0.848 V, 0.803 V | 0.909 V, 0.823 V | 0.811 V, 0.773 V |
-| settled vc change: transistors, model | | -16.7 mV, -13.6 mV | -26.4 mV, -21.6 mV | -10.5 mV, -10.3 mV |
+| line in the core at the preset | | 2078.2 ps at 0.8166 V | 2134.4 ps at 0.8347 V | 2194.5 ps at 0.7654 V |
+| the same, locked before the step | | 1994.3 ps at 0.8477 V | 1994.9 ps at 0.9062 V | 1992.4 ps at 0.8104 V |
+| scale of the model's band | | 1.063 to 1.074 | 1.081 to 1.082 | 1.077 to 1.084 |
+| vc before the step: transistors, model | | 0.8475 V, 0.8419 V | 0.9058 V, 0.9041 V | 0.8105 V, 0.8078 V |
+| settled vc change: transistors, model | | -16.1 mV, -15.4 mV | -30.3 mV, -27.8 mV | -10.4 mV, -11.7 mV |
+| largest difference, at cycles | | 73 and 74 | 63 and 64 | 75 and 76 |
+| CPU | | 10.6 min | 9.0 min | 11.8 min |
 
-The transistors lock 45 mV above the model at tt and 86 mV at ss, where the line is flatter,
-because the running line is slower than the isolated edges of the table
-(doc/failures/model-isolated-edges.md), and their settled change is 23 % larger at tt and 22 % at
-ss. The largest difference comes from both. At ff the gap is 38 mV and the settled changes agree
-within 2 %, and the figure comes mostly from the path to them.
+Before these changes the same bench gave 29.2, 45.3 and 25.4 % (f_agr_tt, f_agr_ss and f_agr_ff on
+commit b1fe4a7), with the transistors locked 45, 86 and 38 mV above the model. Scaled to the line in
+the core, the model locks within 6 mV of the transistors at every corner. With the 40 ps cap the
+scaled model gave 18.6, 30.9 and 30.0 % (h_agr_tt, h_agr_ss and h_agr_ff on commit a8c41f8), and
+most of what separated the loops there was the grid's (doc/failures/agreement-time-step.md). What
+is left is a little dynamics. At ss the transistors' step response is faster than the model's
+(0.036 against 0.027 of the reference) and at ff a little slower (0.037 against 0.040), and their
+settled changes differ by 8 and 12 %.
+
+The convergence run at tt halves the cap to 10 ps (k_agr_tt_s10, commit 83c3370,
+AGREEMENT_MAX_STEP_PS=10, 13.7 CPU minutes). vc_error_pct moves from 5.3 to 7.9 %, 2.6 points,
+with the largest difference then at cycles 57 and 58 (-6.6 against -7.8 mV). The transistors'
+settled change moves from -16.1 to -15.1 mV and their step bandwidth from 0.024 to 0.021, and the
+line in the core at the preset from 2078.2 to 2076.4 ps.
 
 The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
 r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
@@ -346,7 +380,8 @@ shared the eight cores with four to six other simulations.
 | run | tt | ss | ff |
 |---|---|---|---|
 | model bench | 7.6 min | 6.6 min | 9.0 min |
-| agreement bench | 10.9 min | 7.7 min | 12.1 min |
+| agreement bench, 20 ps cap (k_agr_tt, k_agr_ss, k_agr_ff) | 10.6 min | 9.0 min | 11.8 min |
+| agreement bench, 40 ps cap (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
 

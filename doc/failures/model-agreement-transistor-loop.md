@@ -17,3 +17,20 @@ measured instead of crashing the bench.
 
 Open. The limit cycle and the bandwidth belong to the loop's pump and detector, and the model
 reproduces neither the limit cycle nor the 30 mV higher lock point at ff.
+
+## With the model's band scaled to the line in the core
+
+Once the model's band was scaled to the line as the core runs it (doc/model.md), both loops lock
+within 6 mV of each other at every corner, and the 30 mV higher lock point at ff is explained. With
+the 40 ps cap vc_error_pct still came to 18.6, 30.9 and 30.0 % at tt, ss and ff (h_agr_tt,
+h_agr_ss and h_agr_ff on commit a8c41f8). There the transistors at ss overshot their settled change
+by 5 mV at cycles 63 and 64 and moved vc 1.26 times as far as the model in the first six cycles
+after the step, and at ff they rang with a period of about 11 cycles.
+
+Both went with the grid. With a 20 ps cap the same decks gave 5.3, 14.2 and 14.3 % (h_agr_tt_s20,
+k_agr_ss and k_agr_ff), neither loop overshoots, and the transistors' step bandwidth is 0.024, 0.036
+and 0.037 of the reference against the model's 0.021, 0.027 and 0.040. The row is met at every
+corner, and what is left is the ss transistors' faster rise (4.3 mV ahead of the model at cycles 63
+and 64) and settled changes 8 and 12 % apart at ss and ff.
+
+Closed: met at tt, ss and ff with the 20 ps cap.

@@ -42,8 +42,9 @@ clate late 0 10f
 xlsync late 0 0 vdd vdd late_sync sky130_fd_sc_hd__inv_1
 xqdet det_q 0 0 vdd vdd det_q_load sky130_fd_sc_hd__inv_1
 
-* ipump from a 40 uA bench current through a pmos mirror
-ibias pbias 0 40u
+* ipump through a pmos mirror, at the lowest and then the highest lock-point ipump (151 and
+* 407 uA over tt, ss and ff at 250 and 500 MHz), so about 25 and 68 uA of pump current
+ibias pbias 0 151u
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
@@ -73,7 +74,7 @@ let vhigh_dc = v(vdd)
 set vh = $&vhigh_dc
 
 * pump currents and dummy tracking over the control range
-* The extra current goes with each static side, so both currents carry it alike.
+* Both extra legs run into the dummy while the up and down currents are read.
 set dum_err = 0
 foreach v 0.35 0.5 0.9 1.3 1.45
   alter vcs dc=$v
@@ -102,6 +103,7 @@ foreach v 0.35 0.5 0.9 1.3 1.45
   set xdn = $&xdn
 
   * down on
+  alter vsxd dc=0
   alter vsd dc=$vh
   alter vsdb dc=0
   op
@@ -113,7 +115,7 @@ foreach v 0.35 0.5 0.9 1.3 1.45
   alter vsdb dc=$vh
   alter vsu dc=$vh
   alter vsub dc=0
-  alter vsxu dc=$vh
+  alter vsxu dc=0
   alter vsxd dc=0
   op
   let iup = i(vcs)*1e6
@@ -148,7 +150,7 @@ alter vsub dc=$vh
 alter vsd dc=$vh
 alter vsdb dc=0
 alter vsxu dc=0
-alter vsxd dc=$vh
+alter vsxd dc=0
 op
 let boost_dn = -i(vcs)*1e6/$idn_0p9
 set boost_dn = $&boost_dn
@@ -160,9 +162,15 @@ alter vsdb dc=$vh
 alter vsxu dc=$vh
 alter vsxd dc=0
 
-* charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps
+* charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps, at both currents
 * The second cycle still carries the extra charge of the decision made at the first edge after
 * the operating point, so it is not used.
+set table = pdcp_low.txt
+foreach level 1 2
+if $level = 2
+  alter ibias dc=407u
+  set table = pdcp_high.txt
+end
 set qlist = ( )
 foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
   alterparam err = {$e*1e-12}
@@ -173,8 +181,9 @@ foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
   let window = ivc[3600,5599]
   let q = mean(window)*2e-9*1e15
   set qlist = ( $qlist $&q )
-  echo "Offset $e ps: charge $&q fC"
+  echo "Offset $e ps, $table: charge $&q fC"
   if $e = 0
+  if $level = 1
     let isam = i(vdds)
     let ipg = i(vddp)
     let icp = i(vddc)
@@ -193,16 +202,9 @@ foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
     set t0_dn = $&t0_dn
     set t0_up = $&t0_up
   end
+  end
 end
 
-* clock to output, data toggling every cycle
-alterparam err = 0
-alterparam phdel = 1.1n
-alterparam phper = 4n
-reset
-tran 1p 5.6n 0 5p
-meas tran tcq_fall_s trig v(ref) val=$vhalf rise=2 targ v(late) val=$vhalf fall=1 td=2.1n
-meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=1 td=4.1n
 setplot new
 let err_ps = vector(21)
 let q_fc = vector(21)
@@ -213,7 +215,18 @@ foreach q $qlist
   let k = k + 1
 end
 setscale err_ps
-wrdata pdcp.txt q_fc
+wrdata $table q_fc
+end
+
+* clock to output, data toggling every cycle
+alter ibias dc=151u
+alterparam err = 0
+alterparam phdel = 1.1n
+alterparam phper = 4n
+reset
+tran 1p 5.6n 0 5p
+meas tran tcq_fall_s trig v(ref) val=$vhalf rise=2 targ v(late) val=$vhalf fall=1 td=2.1n
+meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=1 td=4.1n
 
 echo "mismatch_pct_0p5 = $mis_0p5"
 echo "mismatch_pct_0p9 = $mis_0p9"

@@ -11,8 +11,11 @@ ERROR_SPAN_PS = 20.0
 BRANCH_PS = 6.0
 
 
-def measure(folder):
-    path = os.path.join(folder, "pdcp.txt")
+# the bench's two ipump levels, the lowest and the highest of the lock points
+LEVELS = ("low", "high")
+
+
+def measure_table(path):
     table = read_table(path, ["err_ps", "q_fc"])
     order = np.argsort(table["err_ps"], kind="stable")
     error, charge = table["err_ps"][order], table["q_fc"][order]
@@ -40,12 +43,18 @@ def measure(folder):
     late, early = error >= BRANCH_PS, error <= -BRANCH_PS
     jump = np.polyval(np.polyfit(error[late], charge[late], 1), 0.0) \
         - np.polyval(np.polyfit(error[early], charge[early], 1), 0.0)
-    return [
-        ("sign_errors", int(np.count_nonzero(wrong))),
-        ("min_step_ratio", step_ratio),
-        ("gain_fc_per_ps", gain),
-        ("extra_fc", jump / 2),
-    ]
+    return int(np.count_nonzero(wrong)), step_ratio, gain, jump / 2
+
+
+def measure(folder):
+    """Wrong-sign steps over both currents, the smaller step ratio, then gain and extra charge at
+    each current."""
+    found = {level: measure_table(os.path.join(folder, f"pdcp_{level}.txt")) for level in LEVELS}
+    figures = [("sign_errors", sum(found[level][0] for level in LEVELS)),
+               ("min_step_ratio", min(found[level][1] for level in LEVELS))]
+    for level in LEVELS:
+        figures += [(f"gain_fc_per_ps_{level}", found[level][2]), (f"extra_fc_{level}", found[level][3])]
+    return figures
 
 
 def main(argv=None):

@@ -69,6 +69,7 @@ class Corner:
             values[f"PULSE_UP_GAIN_{suffix}"] = (fit["up_ua"] / fit["static_up_ua"], f"pulsed over static up current, {place}")
             values[f"PULSE_DN_GAIN_{suffix}"] = (fit["dn_ua"] / fit["static_dn_ua"], f"pulsed over static down current, {place}")
             values[f"OFFSET_CHARGE_{suffix}_FC"] = (fit["offset_fc"], f"charge a cycle at zero error beyond the pulses, {place}")
+            values[f"EXTRA_CHARGE_{suffix}_FC"] = (fit["extra_fc"], f"sampler's extra charge a cycle, {place}")
         return values
 
     def include(self, source, line=None):
@@ -99,7 +100,7 @@ def detector_fits(folder, pump, vdd):
     detector = []
     for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
         cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
-        fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "late", band, vc), blocks.pump_at(pump, "early", band, vc))
+        fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "off", band, vc))
         fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
         fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
         fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])
@@ -587,8 +588,7 @@ def describe(corner):
         early = blocks.pump_at(corner.pump, "early", band, vc)
         log(f"band {band}, vc {vc} V: static up {fit['static_up_ua']:.2f} uA, down {fit['static_dn_ua']:.2f} uA, "
             f"idle {late:+.3f} uA when late and {early:+.3f} uA when early; ramp threshold "
-            f"{fit['threshold_ps']:+.2f} ps, t0 {fit['t0_ps']:.1f} ps, step at the threshold less the static "
-            f"decision currents {fit['extra_residual_fc']:+.3f} fC")
+            f"{fit['threshold_ps']:+.2f} ps, t0 {fit['t0_ps']:.1f} ps, extra charge {fit['extra_fc']:+.3f} fC a cycle")
 
 
 def main_model():

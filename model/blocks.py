@@ -298,12 +298,12 @@ def cycle_charges(data, vdd):
     return cycles
 
 
-def fit_detector(cycles, late_ua, early_ua, margin_ps=5.0):
-    """Model parameters from the ramp: sampler threshold, t0, pulse currents and the charge a cycle
-    beyond the pulses and the idle current. Each side is fitted where the edge order and the
-    sampler agree on the sign. late_ua and early_ua are the static idle currents into vc under
-    either decision. The step at the threshold less their difference over a period is returned as
-    extra_residual_fc, a check that the static decision currents explain the step."""
+def fit_detector(cycles, idle_ua, margin_ps=5.0):
+    """Model parameters from the ramp: sampler threshold, t0, pulse currents, the charge a cycle
+    beyond the pulses and the idle current, and the sampler's extra charge a cycle. Each side is
+    fitted where the edge order and the sampler agree on the sign. idle_ua is the static current
+    into vc with both pulses and both extra legs off. The pump adds its extra charge only while
+    both pulses are on, so half the step between the two sides at zero error is that charge."""
     errors = np.array([cycle[0] for cycle in cycles], dtype=float)
     charges = np.array([cycle[1] for cycle in cycles])
     late = np.array([cycle[2] for cycle in cycles])
@@ -327,15 +327,13 @@ def fit_detector(cycles, late_ua, early_ua, margin_ps=5.0):
     t0 = cycles[zero][4]
     period_ps = RAMP_PERIOD_NS * 1000.0
     pulses = (slope_up - slope_dn) * t0
-    offset_late = intercept_up - late_ua * 1e-3 * period_ps - pulses
-    offset_early = intercept_dn - early_ua * 1e-3 * period_ps - pulses
     return {
         "threshold_ps": threshold,
         "t0_ps": t0,
         "up_ua": slope_up * 1000.0,
         "dn_ua": slope_dn * 1000.0,
-        "offset_fc": 0.5 * (offset_late + offset_early),
-        "extra_residual_fc": offset_late - offset_early,
+        "offset_fc": 0.5 * (intercept_up + intercept_dn) - idle_ua * 1e-3 * period_ps - pulses,
+        "extra_fc": 0.5 * (intercept_up - intercept_dn),
     }
 
 

@@ -279,7 +279,8 @@ module dll_analog (
         if (dt > 0.0) begin
             boost = held_boost ? 2 : 0;
             if (held_en && !held_pdn) begin
-                current_ua = pump_at((held_late ? PUMP_LATE : PUMP_EARLY) + boost, held_band, vc);
+                // the extra legs run into the dummy between pulses, see the charge at pulse_reset
+                current_ua = pump_at(PUMP_OFF, held_band, vc);
                 pulse_ua = pulse_current(held_band, boost);
                 if (held_up)
                     current_ua += pump_at(PUMP_MAIN_UP + boost, held_band, vc) *
@@ -488,12 +489,18 @@ module dll_analog (
     assign up = ref_buf & ~pulse_reset;
     assign dn = phase15 & ~pulse_reset;
 
-    // charge left by the switches at the end of every pulse pair
+    // charge left by the switches at the end of every pulse pair, and the extra charge of the
+    // sampler's side that the pump adds while both pulses are on
     always @(posedge pulse_reset) begin
+        real pulse_ua;
         update_vc();
-        if (cp_en && !pdn && !preset)
-            vc += by_current(OFFSET_CHARGE_TOP_FC, OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_current(band, cp_boost ? 2 : 0)) /
+        if (cp_en && !pdn && !preset) begin
+            pulse_ua = pulse_current(band, cp_boost ? 2 : 0);
+            vc += by_current(OFFSET_CHARGE_TOP_FC, OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_ua) /
                   LOOP_CAP_FF;
+            vc += (held_late ? 1.0 : -1.0) *
+                  by_current(EXTRA_CHARGE_TOP_FC, EXTRA_CHARGE_HIGH_FC, EXTRA_CHARGE_LOW_FC, pulse_ua) / LOOP_CAP_FF;
+        end
     end
 
     // comparator, strobed by dll_ctrl, holding its result in the latch

@@ -8,9 +8,11 @@ from meas.edges import MeasError
 ERRORS = np.arange(-20, 21, 2.0)
 
 
-def write_table(folder, errors, charges, header="err_ps q_fc"):
-    lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errors, charges)]
-    (folder / "pdcp.txt").write_text("\n".join(lines) + "\n")
+def write_table(folder, errors, charges, header="err_ps q_fc", high=None):
+    """Both current levels get the same curve unless the high one is given."""
+    for level, values in (("low", charges), ("high", charges if high is None else high)):
+        lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errors, values)]
+        (folder / f"pdcp_{level}.txt").write_text("\n".join(lines) + "\n")
 
 
 def figures(folder):
@@ -22,15 +24,18 @@ def figures(folder):
 def test_linear_gain(tmp_path):
     write_table(tmp_path, ERRORS, 0.5 * ERRORS)
     assert figures(tmp_path) == {"sign_errors": 0, "min_step_ratio": pytest.approx(1.0),
-                                 "gain_fc_per_ps": pytest.approx(0.5),
-                                 "extra_fc": pytest.approx(0.0, abs=1e-9)}
+                                 "gain_fc_per_ps_low": pytest.approx(0.5),
+                                 "extra_fc_low": pytest.approx(0.0, abs=1e-9),
+                                 "gain_fc_per_ps_high": pytest.approx(0.5),
+                                 "extra_fc_high": pytest.approx(0.0, abs=1e-9)}
 
 
 def test_wrdata_layout(tmp_path):
     lines = [" err_ps           q_fc            "]
     lines += [f"{error: .9e} {0.5 * error: .9e} " for error in ERRORS]
-    (tmp_path / "pdcp.txt").write_text("\n".join(lines) + "\n")
-    assert figures(tmp_path)["gain_fc_per_ps"] == pytest.approx(0.5)
+    for level in ("low", "high"):
+        (tmp_path / f"pdcp_{level}.txt").write_text("\n".join(lines) + "\n")
+    assert figures(tmp_path)["gain_fc_per_ps_high"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("extra", [0.48, -0.48])
@@ -39,15 +44,15 @@ def test_extra_charge(tmp_path, extra):
     charges = 0.04 * ERRORS + extra * np.where(ERRORS > 3, 1.0, -1.0) + 0.1
     write_table(tmp_path, ERRORS, charges)
     result = figures(tmp_path)
-    assert result["extra_fc"] == pytest.approx(extra)
-    assert result["sign_errors"] == (1 if extra > 0 else 10)
+    assert result["extra_fc_low"] == pytest.approx(extra)
+    assert result["sign_errors"] == 2 * (1 if extra > 0 else 10)
 
 
 def test_swapped_sign(tmp_path):
     write_table(tmp_path, ERRORS, -0.5 * ERRORS)
     result = figures(tmp_path)
-    assert result["sign_errors"] == 20
-    assert result["gain_fc_per_ps"] == pytest.approx(-0.5)
+    assert result["sign_errors"] == 40
+    assert result["gain_fc_per_ps_low"] == pytest.approx(-0.5)
     assert result["min_step_ratio"] == pytest.approx(-1.0)
 
 
@@ -56,7 +61,32 @@ def test_dead_zone_and_wrong_sign(tmp_path):
     charges[ERRORS == 2] = 0.0
     charges[ERRORS == -2] = 0.1
     write_table(tmp_path, ERRORS, charges)
-    assert figures(tmp_path)["sign_errors"] == 2
+    assert figures(tmp_path)["sign_errors"] == 4
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_current_counts(tmp_path, swap):
+    # a wrong step and a flat step at one current only, in either order
+    good = 0.5 * ERRORS
+    bad = 0.5 * ERRORS + 0.05 * np.where(ERRORS > 0, 1.0, -1.0)
+    bad[ERRORS == -2] = 0.2
+    low, high = (bad, good) if swap else (good, bad)
+    write_table(tmp_path, ERRORS, low, high=high)
+    result = figures(tmp_path)
+    assert result["sign_errors"] == 1
+    mean_step = (bad[-1] - bad[0]) / 20
+    assert result["min_step_ratio"] == pytest.approx((-0.05 - 0.2) / mean_step)
+    level = "low" if swap else "high"
+    assert result[f"extra_fc_{level}"] == pytest.approx(0.05)
+    other = "high" if swap else "low"
+    assert result[f"extra_fc_{other}"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_high_table(tmp_path):
+    write_table(tmp_path, ERRORS, 0.5 * ERRORS)
+    (tmp_path / "pdcp_high.txt").unlink()
+    with pytest.raises(MeasError, match="not found"):
+        figures(tmp_path)
 
 
 @pytest.mark.parametrize("flat", [1, 18])
@@ -74,7 +104,7 @@ def test_shuffled_rows(tmp_path):
     charges = 0.5 * ERRORS + 0.01 * ERRORS ** 2
     write_table(tmp_path, ERRORS[order], charges[order])
     result = figures(tmp_path)
-    assert result["gain_fc_per_ps"] == pytest.approx(0.5)
+    assert result["gain_fc_per_ps_low"] == pytest.approx(0.5)
     assert result["min_step_ratio"] == pytest.approx(1.0 - 0.01 * 76)
 
 
@@ -109,7 +139,8 @@ def test_flat_charge(tmp_path):
 @pytest.mark.parametrize("text", ["", "err_ps q\n-20 1\n", "err_ps q_fc\n-20 -1\n-18\n",
                                   "err_ps q_fc\n-20 x\n"])
 def test_garbled(tmp_path, text):
-    (tmp_path / "pdcp.txt").write_text(text)
+    write_table(tmp_path, ERRORS, 0.5 * ERRORS)
+    (tmp_path / "pdcp_high.txt").write_text(text)
     with pytest.raises(MeasError):
         figures(tmp_path)
 
@@ -126,8 +157,8 @@ def test_command_line(tmp_path):
     result = run_module("meas.pdcp", str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figure_lines(result.stdout)[:3] == ["sign_errors = 0", "min_step_ratio = 1",
-                                               "gain_fc_per_ps = 0.5"]
-    assert figure_lines(result.stdout)[3].startswith("extra_fc = ")
+                                               "gain_fc_per_ps_low = 0.5"]
+    assert figure_lines(result.stdout)[3].startswith("extra_fc_low = ")
 
 
 def test_command_line_fails_without_figures(tmp_path):

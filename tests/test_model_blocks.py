@@ -8,57 +8,62 @@ from model import blocks
 VDD = 1.8
 UP_FC_PS, DN_FC_PS = 0.12, 0.10        # 120 and 100 uA
 T0, OFFSET, THRESHOLD = 200.0, 1.0, -3.0
-LATE_UA, EARLY_UA = 0.6, -0.4          # idle current into vc under either decision
+IDLE_UA, EXTRA = 0.2, 0.8             # idle current into vc, and the extra charge a cycle (fC)
 PERIOD_PS = blocks.RAMP_PERIOD_NS * 1000.0
 
 
-def ramp_charge(error, late_ua=LATE_UA, early_ua=EARLY_UA):
+def ramp_charge(error, extra=EXTRA):
     late = error > THRESHOLD
     charge = UP_FC_PS * (T0 + max(error, 0.0)) - DN_FC_PS * (T0 + max(-error, 0.0))
-    return charge + (late_ua if late else early_ua) * 1e-3 * PERIOD_PS + OFFSET
+    return charge + IDLE_UA * 1e-3 * PERIOD_PS + (extra if late else -extra) + OFFSET
 
 
-def synthetic_cycles(errors=blocks.RAMP_ERRORS, **currents):
-    return [(float(e), ramp_charge(e, **currents), e > THRESHOLD, T0 + max(e, 0), T0 + max(-e, 0)) for e in errors]
+def synthetic_cycles(errors=blocks.RAMP_ERRORS, **extra):
+    return [(float(e), ramp_charge(e, **extra), e > THRESHOLD, T0 + max(e, 0), T0 + max(-e, 0)) for e in errors]
 
 
 # detector fit
 
 def test_fit_recovers_the_detector():
-    fit = blocks.fit_detector(synthetic_cycles(), LATE_UA, EARLY_UA)
+    fit = blocks.fit_detector(synthetic_cycles(), IDLE_UA)
     assert fit["threshold_ps"] == pytest.approx(-3.0)
     assert fit["t0_ps"] == pytest.approx(T0)
     assert fit["up_ua"] == pytest.approx(120.0)
     assert fit["dn_ua"] == pytest.approx(100.0)
     assert fit["offset_fc"] == pytest.approx(OFFSET)
-    assert fit["extra_residual_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert fit["extra_fc"] == pytest.approx(EXTRA)
 
 
-def test_fit_shows_a_decision_step_that_the_static_currents_miss():
-    cycles = synthetic_cycles(late_ua=1.6)
-    fit = blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
-    assert fit["extra_residual_fc"] == pytest.approx(1.0 * 1e-3 * PERIOD_PS)
-    fit = blocks.fit_detector(synthetic_cycles(early_ua=-1.4), LATE_UA, EARLY_UA)
-    assert fit["extra_residual_fc"] == pytest.approx(1.0 * 1e-3 * PERIOD_PS)
+@pytest.mark.parametrize("extra", [0.3, -0.5])
+def test_fit_gives_the_extra_charge_with_its_sign(extra):
+    fit = blocks.fit_detector(synthetic_cycles(extra=extra), IDLE_UA)
+    assert fit["extra_fc"] == pytest.approx(extra)
+    assert fit["offset_fc"] == pytest.approx(OFFSET)
+
+
+def test_fit_takes_the_idle_current_off_the_offset():
+    fit = blocks.fit_detector(synthetic_cycles(), IDLE_UA + 0.5)
+    assert fit["offset_fc"] == pytest.approx(OFFSET - 0.5 * 1e-3 * PERIOD_PS)
+    assert fit["extra_fc"] == pytest.approx(EXTRA)
 
 
 def test_fit_refuses_a_reversed_sampler():
     cycles = [(e, q, not late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
     with pytest.raises(MeasError, match="early"):
-        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
+        blocks.fit_detector(cycles, IDLE_UA)
 
 
 def test_fit_refuses_a_chattering_sampler():
     cycles = synthetic_cycles()
     cycles[1] = (cycles[1][0], cycles[1][1], True, cycles[1][3], cycles[1][4])
     with pytest.raises(MeasError, match="changes 3 times"):
-        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
+        blocks.fit_detector(cycles, IDLE_UA)
 
 
 def test_fit_refuses_a_charge_of_the_wrong_sign():
     cycles = [(e, -q, late, up, dn) for e, q, late, up, dn in synthetic_cycles()]
     with pytest.raises(MeasError, match="does not rise"):
-        blocks.fit_detector(cycles, LATE_UA, EARLY_UA)
+        blocks.fit_detector(cycles, IDLE_UA)
 
 
 # detector waveforms

@@ -25,6 +25,18 @@ CODES = 64
 SETTLE_CYCLES = {500e6: 4, 250e6: 8}
 LOCK_CYCLES = {500e6: 48, 250e6: 50}
 
+# Reference cycles of boost from the release, as dll_ctrl keeps cp_boost in ACQUIRE in the model's
+# cold start at the same corner and reference (model bench tables of this pump, run with a probe on
+# cp_boost). The logic ends boost at the first clk_div cycle with both decisions, or after eight.
+BOOST_CYCLES = {
+    ("tt", 500e6): 48, ("tt", 250e6): 40,
+    ("ss", 500e6): 56, ("ss", 250e6): 48,
+    ("ff", 500e6): 24, ("ff", 250e6): 32,
+}
+
+# The run goes on at least this long after boost ends, for the 20 held cycles and their approach.
+HELD_AFTER_BOOST = 24
+
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
 MAX_STEP = 25e-12
@@ -197,10 +209,16 @@ def main():
         print(f"loop: the band search fails calibration at {fref:g} Hz and stops on band {band}",
               file=sys.stderr)
     print(f"loop: corner {corner}, fref {fref:g} Hz, band {band}, code {code} ({how}), "
-          f"estimated start error {estimate * 1e12:+.0f} ps", file=sys.stderr)
+          f"estimated start error {estimate * 1e12:+.0f} ps, boost for {BOOST_CYCLES.get((corner, counts_for(fref)))} "
+          f"cycles", file=sys.stderr)
 
     settle_cycles, lock_cycles = SETTLE_CYCLES[counts_for(fref)], LOCK_CYCLES[counts_for(fref)]
+    boost_cycles = BOOST_CYCLES.get((corner, counts_for(fref)))
+    if boost_cycles is None:
+        sys.exit(f"loop: no boost length for corner {corner}")
+    lock_cycles = max(lock_cycles, boost_cycles + HELD_AFTER_BOOST)
     t_release = settle_cycles * period + period / 4
+    t_boost_end = t_release + boost_cycles * period
     t_stop = t_release + lock_cycles * period
     cycles = settle_cycles + lock_cycles + 2
     fields = {
@@ -227,6 +245,10 @@ def main():
     (run_dir / "kit_cells.spice").write_text(kit_cells(parents + [deck], defined))
     for name, value in fields.items():
         deck = deck.replace(f"@{name}@", value)
+    boost_window = ".param t_boost_on=1n t_boost_off=1.2n"
+    if boost_window not in deck:
+        sys.exit("loop: the deck has no boost window to set")
+    deck = deck.replace(boost_window, f".param t_boost_on={t_release:.5e} t_boost_off={t_boost_end:.5e}")
     if "@" in deck.split(".control")[0].replace("$ROOT", ""):
         sys.exit("loop: unfilled field in the deck")
     (run_dir / "loop_run.sp").write_text(deck)

@@ -44,8 +44,13 @@ vpreset preset_n 0 pwl(0 0 @TREL@ 0 @TREL_END@ {vdd})
 xipreset preset_n 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
 vcpen cp_en_n 0 pwl(0 {vdd} @TREL@ {vdd} @TREL_END@ 0)
 xicpen cp_en_n 0 0 vdd vdd cp_en sky130_fd_sc_hd__inv_1
+* cp_boost from the release for as many cycles as dll_ctrl boosts in the model's cold start at this
+* corner and reference, since the logic does not act in this bench yet. benches/loop.py sets the
+* window. Decks that leave it as it is get a boost at 1 ns, while cp_en is still low.
+.param t_boost_on=1n t_boost_off=1.2n
+vboost boost_n 0 pwl(0 {vdd} {t_boost_on} {vdd} {t_boost_on+80p} 0 {t_boost_off} 0 {t_boost_off+80p} {vdd})
+xiboost boost_n 0 0 vdd vdd cp_boost sky130_fd_sc_hd__inv_1
 vlow low_n 0 {vdd}
-xiboost low_n 0 0 vdd vdd cp_boost sky130_fd_sc_hd__inv_1
 xipdn low_n 0 0 vdd vdd pdn sky130_fd_sc_hd__inv_1
 xistrobe low_n 0 0 vdd vdd cmp_strobe sky130_fd_sc_hd__inv_1
 

@@ -18,13 +18,13 @@ XMt5 ipump boostn ngb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
 Cngb ngb vss 2f $ wire, 15 um
 
-* down source, 1x plus 0.5x in boost
+* down source, 1x plus 1x in boost
 XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
-XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost leg, 1.5x in all
+XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
 
 * up source through a pmos mirror
 XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
-XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost leg, 1.5x in all
+XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
 XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ wide and short for a low vsd in band 0 at the top of vc
 XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ as the diode
 Cpref pref vss 10f $ wire, 70 um across the up mirror
@@ -51,7 +51,7 @@ XMt8 pref enb prefx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMpe prefx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
 XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a quarter of XMp1
 XMxn xd ngx vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMn1
-XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of XMn1b
+XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMn1b
 Xxub extra_up vss vss vdd vdd xub sky130_fd_sc_hd__inv_1
 Xxdb extra_dn vss vss vdd vdd xdb sky130_fd_sc_hd__inv_1
 XMxu1 vc xub xu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMsu1

@@ -214,3 +214,13 @@ def test_allowance_follows_the_reference(tmp_path, monkeypatch, fref, late):
     monkeypatch.setattr(loop_bench, "start_code", start)
     loop_bench.band_search(tmp_path, fref, VDD, TEMP, 1 / fref)
     assert seen == [late]
+
+
+# boost lengths
+
+def test_boost_length_for_every_point():
+    for corner in ("tt", "ss", "ff"):
+        for fref in (500e6, 250e6):
+            cycles = loop_bench.BOOST_CYCLES[(corner, fref)]
+            # dll_ctrl ends boost after at most eight clk_div cycles of eight reference cycles
+            assert 1 <= cycles <= 64

@@ -3,11 +3,10 @@
 The loop is a first-order charge-pump DLL. Every reference cycle the pulse generator gives both
 sides of the pump a minimum pulse t0, with the earlier edge's side longer by the error, so there
 is no dead zone. On top of that the master-slave clocked-inverter sampler decides whether
-phase[15] is late or early at the ref_buf rising edge, and a small steady current of that sign
-goes to vc for the whole cycle. Where that charge is larger than the pump's own offset, the loop
-settles where the sampler turns rather than where the up and down charges balance. It is kept
-small (0.45 % of the pump current), because a larger one makes the locked error swing at
-250 MHz, so at ff the pump's offset still sets the zero (see the open points).
+phase[15] is late or early at the ref_buf rising edge, and while both pulses are on the pump adds
+a quarter of its current on the sampler's side. That is a fixed charge a cycle, about t0/4 of pump
+current, whatever the period. It is larger than the pump's own offset, so the loop settles where
+the sampler turns.
 
 ## Detector
 
@@ -41,48 +40,33 @@ so the decision acts on the cycle after the edge that made it.
 
 ## Pulse generator and pump
 
-The pulse generator is unchanged in its edge logic: a nor2 and a21oi latch sets the reset at the
-later rising edge, and t0 is 130 to 270 ps over the corners. Its pulses are held off by a nand3
-input while cp_en is low. The sampler's pd_late goes through two kit inverters to extra_dn and
-extra_up, which steer the extra legs of the pump.
+The pulse generator's input buffers (inv_2) drive a nor2 and a21oi latch that sets the reset at
+the later rising edge and holds it until both inputs are low, as before. The reset now reaches the
+two nand3_4 pulse gates through an inv_2 and an inv_4, so both pulses end on one sharp edge, and
+each vc switch gate is an inverter after its nand3 (one for dn, two for upb, the last an inv_4)
+with its dummy gate one inverter further on. Every switch gate swings fully within t0, and the up
+and dn windows match within 3 ps at tt, ss and ff (scratch deck build/scratch/pg.py). t0 is about
+170 ps at tt, 225 ps at ss and 135 ps at ff. Shorter t0 was tried and left the pulses without a
+flat top at ss (doc/failures/pg-short-t0.md).
 
-The pump's current sources mirror a sixth of ipump. The up side is a 4 x 60/1 um pfet mirror
-behind 4 um switches, wide and short, so it keeps about 0.2 V of overdrive in band 0 at the top of
-vc, where the pump carries up to 200 uA with only 0.3 V left under vdd at ss. Up and down then
-match within 6 % in normal mode over vc 0.35 to 1.45 V at every corner (doc/failures/cp-headroom.md,
-third attempt). The mirror gates stay biased while the pump is disabled
-(doc/failures/loop-pump-start.md). The loop capacitor is a
-47 by 47 um MIM capacitor, about 4.5 pF. With the 2 pF of the first loop the repaired line's
-points at ff pulled in by up to 100 ps a cycle, a loop gain near 0.24, and rang for many cycles
-against the three cycles of bias lag. With 3 pF the ff point at 250 MHz still swung between -16
-and +11 ps, and with 4.5 pF it holds (doc/failures/loop-ff-250-hold.md). The gain is then about
-0.1 a cycle at tt and 500 MHz with the pump at a quarter of ipump, where the pull-in from 172 ps
-took about 17 cycles. At a sixth the gain is two thirds of that.
+The pulses start only after the first phase[15] edge that follows cp_en, through a dfrtp flop
+reset by cp_en, so after standby the pump waits for the restarted line (a twin flop loads the
+ref side alike).
 
-The dummy switches do not open fully on the t0 pulses. Their gates are three (up) and four (dn)
-stages after the nand3 outputs, one more than the vc switch gates. Within t0 the up dummy's gate
-peaks at 1.08 V at -30 ps of error and 1.69 V at zero error at ss (vdd 1.71 V), and the dn dummy's
-gate falls only to 1.30 V at zero error at ff (vdd 1.89 V). Part of the pump current then goes to
-the dummy during the short pulse, by an amount that follows the pulse width steeply. That is why the
-model bench's detector fit gives pulse gains of 2 to 3 rather than 1 (PULSE_UP_GAIN and
-PULSE_DN_GAIN in doc/model.md), and it likely adds to the pump's own offset toward up at ff. In a
-scratch deck with t0 lengthened by a buf_1 in the reset path, the ff gains came to 1.24 and 1.26.
-The scratch runs and the pump variants that trade these gains against the headroom at high vc are in
-doc/failures/cp-headroom.md.
+The pump's sources mirror a sixth of ipump, 1.5 times that in boost. The up side is a 4 x 60/1 um
+pfet mirror behind 4 um switches. The down switches are 1 um lvt nfets. With standard-vt devices
+the dummy switch, its gate at vdd, held the common source at 0.71 V at ss, so the vc switch took
+the current only near the top of the dn pulse. The extra legs are a quarter of each source (a
+60/1 um pfet on the diode and 4/2 um plus 2/2 um in boost on the nmos side, their mirror gates
+switched off with cp_en), steered to vc by extra_up or extra_dn and to the dummy otherwise. The
+pulse generator raises extra_up or extra_dn, by the sampler's decision, only while both vc
+switch gates are on.
 
-The extra legs are a 2/17.4 um pfet on the pmos diode and a 1/26.6 um nfet (two 13.3 um devices in
-series) on the nmos diode, with 1/17.8 um on the boost gate, each switched to vc or to the dummy
-node by minimum switches. An operating-point run of the pump alone (scratch deck) gives these extra
-currents as a share of the pump current (up and down):
-
-| ipump | tt | ss | ff |
-|---|---|---|---|
-| 40 uA | 0.52 %, 0.46 % | 0.49 %, 0.38 % | 0.56 %, 0.54 % |
-| 290 uA | 0.42 %, 0.40 % | 0.40 %, 0.36 % | 0.44 %, 0.44 % |
-
-At 500 MHz that is the pump current for 7 to 11 ps a cycle, and at 250 MHz twice as long. The
-architecture's dither estimate for this charge, 2 beta t_c, is then about 2 ps peak-to-peak at
-500 MHz with beta 0.1.
+The pump ratio is set against the cell tail current. ipump runs at 1.4 to 1.65 times one tail in
+the present line_bias, so the six units of XMn0 give about a quarter of a tail in the pump. When
+ipump becomes an exact copy of one tail, XMn0 (and xmpump in model/line_table.py) must go to four
+units to keep the same pump current. The boost of 1.5 times and that ratio give a boosted
+bandwidth of 0.03 of the reference or less in the model at every corner (table below).
 
 The detector bench (benches/pdcp.sp, errors from -20 to +20 ps in 2 ps steps, 500 MHz, vc held at
 0.9 V, a 40 uA bench ipump, so about 10 uA of pump current) gives:

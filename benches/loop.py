@@ -23,7 +23,7 @@ CODES = 64
 # At 250 MHz the line bias needs about eight cycles to settle after the reference starts, and a
 # release on a settled line lets the start estimate pick a code nearer 150 ps.
 SETTLE_CYCLES = {500e6: 4, 250e6: 8}
-LOCK_CYCLES = {500e6: 48, 250e6: 50}
+LOCK_CYCLES = {500e6: 56, 250e6: 50}
 
 # Reference cycles of boost from the release, as dll_ctrl keeps cp_boost in ACQUIRE in the model's
 # cold start at the same corner and reference (model bench tables of this pump, run with a probe on

@@ -67,10 +67,10 @@ and stand on signoff/pending with their reasons.
 | spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.4 ps** | supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 28 | 31 | 28 | model | model |
-| cold_start | 400 cycles or less | 273 | 243 | 333 | model | model |
+| relock after standby and a 40 C change | 40 cycles or less | 28 | 35 | 27 | model | model |
+| cold_start | 400 cycles or less | 280 | 259 | 341 | model | model |
 | false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | **0.106** | **0.105** | **0.137** | model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.0278 | 0.0159 | 0.0459 | model | model |
 | model_agreement, vc error on a 50 ps period step | 20 % or less | **29.2 %** | **45.3 %** | **25.4 %** | agreement | model and schematic |
 | bandwidth_transistors | 0.05 of fref or less | 0.022 | 0.049 | 0.046 | agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |

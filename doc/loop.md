@@ -125,6 +125,21 @@ Moving toward lock keeps the pull-in short. A search that fails calibration
 no longer stops the bench: it prints that it failed, runs the loop on the band it stopped on
 and prints every figure, so the rows judge what the loop does.
 
+The loop pulls in with boost, as dll_ctrl does in ACQUIRE, which ends boost at the first clk_div
+cycle that has seen both decisions, or after eight clk_div cycles. The logic does not act in this
+bench yet, so the bench raises cp_boost through its kit inverter at the release and drops it after
+as many reference cycles as the logic kept boost on in the model's cold start at the same corner
+and reference. Those counts were read with a probe on cp_boost in scratch runs of the model bench's
+top (build/scratch/boost) on the tables of r_model_tt, r_model_ss and r_model_ff:
+
+| corner | 500 MHz | 250 MHz |
+|---|---|---|
+| tt | 48 | 40 |
+| ss | 56 | 48 |
+| ff | 24 | 32 |
+
+The run then goes on for at least 24 cycles after boost ends, for the 20 held cycles.
+
 The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 50 cycles after
 the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
 about eight cycles to settle after the reference starts. On a settled line the estimate is

@@ -25,18 +25,20 @@ Times are in ps, currents in uA, charges in fC and capacitances in fF.
 | D(band, vc, temp) | monotone cubic (Fritsch-Carlson) in ln D over the table's vc levels, straight past its ends, and linear in ln D between table temperatures |
 | samplers | at each ref_buf rising edge: pd_late = phase[15] low at SAMPLER_OFFSET_PS after the edge, coarse_q = phase[11], coarse9_q = phase[9]; outputs SAMPLER_PS later |
 | pulse generator | up = ref_buf and not reset, dn = phase[15] and not reset; reset rises PULSE_T0_PS after both are high and falls when both are low, so each side gets t0 and the earlier edge's side t0 + abs(error) |
-| pump | with cp_en and pdn low: I = I_late or I_early (pd_late's) + up G_up I_up - dn G_dn I_dn, from the boosted tables when cp_boost is high; otherwise I = I_off |
-| offset charge | Q_off at the end of each pulse pair, with the pump on |
+| pump | with cp_en and pdn low: I = I_off + up G_up I_up - dn G_dn I_dn, from the boosted tables when cp_boost is high; otherwise I = I_off |
+| offset and extra charge | Q_off at the end of each pulse pair, with the pump on, and Q_extra of pd_late's sign (plus when late) |
 | vc | dvc = I dt / C between events; with preset high, vc relaxes to the DAC level with tau = PRESET_OHM C |
 | comparator | on the rising cmp_strobe: cmp_out = vc > V_dac(code) + COMPARATOR_OFFSET_V, COMPARATOR_PS later, held until the next strobe |
 | divider | clk_div rises on every eighth reference rising edge, DIVIDER_PS later; `+div_phase=N` sets its power-up state |
 | reference monitor | ref_lost rises REF_LOST_PS after the last reference edge and falls at the next one |
 | power-down | pdn high holds every phase and ref_buf low; the line restarts WAKE_PS after pdn falls |
 
-The pulse gains G_up and G_dn, and Q_off, were measured at a low, a high and a top pump current,
-and the model takes them straight in the mean pulse current between them and holds them beyond. The
-decision currents I_late and I_early are the pump's steady extra current of the sampler's sign
-(about 1 % of the pump current) plus its leakage, so the loop settles where the sampler turns.
+The pulse gains G_up and G_dn, Q_off and Q_extra were measured at a low, a high and a top pump
+current, and the model takes them straight in the mean pulse current between them and holds them
+beyond. The pump adds a quarter of its current on the sampler's side only while both pulses are
+on, so Q_extra is a fixed charge a cycle, and between pulses both extra legs run into the dummy,
+which is why the idle current is I_off. Q_extra is larger than the pump's own offset, so the loop
+settles where the sampler turns.
 
 The lags matter. The cells' tail bias follows vc through the line bias mirrors in about 2.1 and
 1.4 ns at tt on the repaired line (4.6 and 2.9 ns before its repair), half a cycle to a cycle at
@@ -66,7 +68,8 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
 | PULSE_UP_GAIN_LOW, _HIGH, _TOP and PULSE_DN_GAIN_LOW, _HIGH, _TOP | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
-| OFFSET_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the decision current, at each ramp | detector deck |
+| OFFSET_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the idle current, the mean of the two sides' fits at zero error, at each ramp | detector deck |
+| EXTRA_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | half the step between the two sides' fits at zero error, at each ramp | detector deck |
 | RAMP_LOW_UA, RAMP_HIGH_UA, RAMP_TOP_UA | mean static pulse current at each ramp | pump deck |
 | SAMPLER_PS, BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
 

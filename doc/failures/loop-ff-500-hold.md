@@ -26,3 +26,16 @@ The pump's offset at ff has to come down before this point can hold. The loop ca
 4.5 pF for the ff point at 250 MHz (loop-ff-250-hold.md), so this point stands as in the
 4.5 pF run, repeated on the final bench with the same trace (build/loop3/ff_500_g, held 1,
 static phase error 11.3 ps, 7.2 CPU minutes). Still open.
+
+## With the pulse generator and pump of the fixed extra charge
+
+With full-swing switch drivers, lvt down switches and a fixed extra charge of about 30 ps of pump
+current, the loop no longer sits at the pump's own zero. In build/signoff/r_loop_ff500 (boost for
+24 cycles from the release, 48 cycles in all) it started 337 ps late, grew to 366 ps in the three
+cycles after the release while the line settled, then pulled in by 8 to 10 % a cycle, was at
+42 ps when boost ended and within 15 ps from the 30th edge. It then dithered between -2 and
++8 ps (static phase error 5.7 ps) and held the last 18 cycles, which misses the 20 only because
+the run ended. The boost count comes from the model's cold start at ff, which starts 37 ps from
+lock, while the bench starts 337 ps away, and the transistor loop pulls in about three times more
+slowly than the model's boosted bandwidth of 0.046 would give. The bench now runs 56 cycles at
+500 MHz (build/signoff/s_loop_ff500).

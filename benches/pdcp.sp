@@ -165,14 +165,21 @@ alter vsxd dc=0
 * charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps, at both currents
 * The second cycle still carries the extra charge of the decision made at the first edge after
 * the operating point, so it is not used.
+* The high current runs only -10 to +10 ps, so that the bench stays inside its time.
 set table = pdcp_low.txt
+set errors = ( -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 )
+set first = -20
+set count = 21
 foreach level 1 2
 if $level = 2
   alter ibias dc=407u
   set table = pdcp_high.txt
+  set errors = ( -10 -8 -6 -4 -2 0 2 4 6 8 10 )
+  set first = -10
+  set count = 11
 end
 set qlist = ( )
-foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
+foreach e $errors
   alterparam err = {$e*1e-12}
   reset
   tran 1p 5.6n 0 5p
@@ -206,12 +213,12 @@ foreach e -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20
 end
 
 setplot new
-let err_ps = vector(21)
-let q_fc = vector(21)
+let err_ps = vector($count)
+let q_fc = vector($count)
 let k = 0
 foreach q $qlist
   let q_fc[k] = $q
-  let err_ps[k] = 2*k - 20
+  let err_ps[k] = 2*k + $first
   let k = k + 1
 end
 setscale err_ps

@@ -6,26 +6,27 @@ import numpy as np
 
 from meas.edges import MeasError, read_table, run
 
-ROWS = 21
-ERROR_SPAN_PS = 20.0
 BRANCH_PS = 6.0
 
 
-# the bench's two ipump levels, the lowest and the highest of the lock points
-LEVELS = ("low", "high")
+# the bench's two ipump levels, the lowest and the highest of the lock points, with the span of
+# their error steps in ps; the high level runs only +-10 ps to keep the bench inside its time
+LEVELS = {"low": 20.0, "high": 10.0}
+STEP_PS = 2.0
 
 
-def measure_table(path):
+def measure_table(path, span):
+    rows = int(round(2 * span / STEP_PS)) + 1
     table = read_table(path, ["err_ps", "q_fc"])
     order = np.argsort(table["err_ps"], kind="stable")
     error, charge = table["err_ps"][order], table["q_fc"][order]
 
-    if len(error) != ROWS:
-        raise MeasError(f"{path}: {len(error)} rows, need {ROWS}")
+    if len(error) != rows:
+        raise MeasError(f"{path}: {len(error)} rows, need {rows}")
     if np.any(np.diff(error) <= 0):
         raise MeasError(f"{path}: repeated phase error")
-    if not np.isclose(error[0], -ERROR_SPAN_PS) or not np.isclose(error[-1], ERROR_SPAN_PS):
-        raise MeasError(f"{path}: errors must run from {-ERROR_SPAN_PS} to {ERROR_SPAN_PS} ps")
+    if not np.isclose(error[0], -span) or not np.isclose(error[-1], span):
+        raise MeasError(f"{path}: errors must run from {-span:g} to {span:g} ps")
 
     nonzero = error != 0
     wrong = np.sign(charge[nonzero]) != np.sign(error[nonzero])
@@ -49,7 +50,7 @@ def measure_table(path):
 def measure(folder):
     """Wrong-sign steps over both currents, the smaller step ratio, then gain and extra charge at
     each current."""
-    found = {level: measure_table(os.path.join(folder, f"pdcp_{level}.txt")) for level in LEVELS}
+    found = {level: measure_table(os.path.join(folder, f"pdcp_{level}.txt"), span) for level, span in LEVELS.items()}
     figures = [("sign_errors", sum(found[level][0] for level in LEVELS)),
                ("min_step_ratio", min(found[level][1] for level in LEVELS))]
     for level in LEVELS:

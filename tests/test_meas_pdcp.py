@@ -6,12 +6,16 @@ from meas import pdcp
 from meas.edges import MeasError
 
 ERRORS = np.arange(-20, 21, 2.0)
+MIDDLE = np.arange(-10, 11, 2.0)
 
 
 def write_table(folder, errors, charges, header="err_ps q_fc", high=None):
-    """Both current levels get the same curve unless the high one is given."""
-    for level, values in (("low", charges), ("high", charges if high is None else high)):
-        lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errors, values)]
+    """The low level gets the curve, and the high level its middle (+-10 ps) unless given."""
+    errors, charges = np.asarray(errors), np.asarray(charges)
+    middle = np.abs(errors) <= 10
+    high_errors, high = (errors[middle], charges[middle]) if high is None else high
+    for level, errs, values in (("low", errors, charges), ("high", high_errors, high)):
+        lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errs, values)]
         (folder / f"pdcp_{level}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -31,9 +35,9 @@ def test_linear_gain(tmp_path):
 
 
 def test_wrdata_layout(tmp_path):
-    lines = [" err_ps           q_fc            "]
-    lines += [f"{error: .9e} {0.5 * error: .9e} " for error in ERRORS]
-    for level in ("low", "high"):
+    for level, errors in (("low", ERRORS), ("high", MIDDLE)):
+        lines = [" err_ps           q_fc            "]
+        lines += [f"{error: .9e} {0.5 * error: .9e} " for error in errors]
         (tmp_path / f"pdcp_{level}.txt").write_text("\n".join(lines) + "\n")
     assert figures(tmp_path)["gain_fc_per_ps_high"] == pytest.approx(0.5)
 
@@ -45,13 +49,15 @@ def test_extra_charge(tmp_path, extra):
     write_table(tmp_path, ERRORS, charges)
     result = figures(tmp_path)
     assert result["extra_fc_low"] == pytest.approx(extra)
-    assert result["sign_errors"] == 2 * (1 if extra > 0 else 10)
+    assert result["extra_fc_high"] == pytest.approx(extra)
+    # the high table holds the steps from -10 to +10 ps only
+    assert result["sign_errors"] == (1 + 1 if extra > 0 else 10 + 8)
 
 
 def test_swapped_sign(tmp_path):
     write_table(tmp_path, ERRORS, -0.5 * ERRORS)
     result = figures(tmp_path)
-    assert result["sign_errors"] == 40
+    assert result["sign_errors"] == 30
     assert result["gain_fc_per_ps_low"] == pytest.approx(-0.5)
     assert result["min_step_ratio"] == pytest.approx(-1.0)
 
@@ -67,14 +73,18 @@ def test_dead_zone_and_wrong_sign(tmp_path):
 @pytest.mark.parametrize("swap", [False, True])
 def test_each_current_counts(tmp_path, swap):
     # a wrong step and a flat step at one current only, in either order
-    good = 0.5 * ERRORS
-    bad = 0.5 * ERRORS + 0.05 * np.where(ERRORS > 0, 1.0, -1.0)
-    bad[ERRORS == -2] = 0.2
-    low, high = (bad, good) if swap else (good, bad)
-    write_table(tmp_path, ERRORS, low, high=high)
+    def curves(errors):
+        good = 0.5 * errors
+        bad = 0.5 * errors + 0.05 * np.where(errors > 0, 1.0, -1.0)
+        bad[errors == -2] = 0.2
+        return good, bad
+
+    (good, bad), (good_high, bad_high) = curves(ERRORS.copy()), curves(MIDDLE.copy())
+    low, high = (bad, good_high) if swap else (good, bad_high)
+    write_table(tmp_path, ERRORS, low, high=(MIDDLE, high))
     result = figures(tmp_path)
     assert result["sign_errors"] == 1
-    mean_step = (bad[-1] - bad[0]) / 20
+    mean_step = (bad[-1] - bad[0]) / 20 if swap else (bad_high[-1] - bad_high[0]) / 10
     assert result["min_step_ratio"] == pytest.approx((-0.05 - 0.2) / mean_step)
     level = "low" if swap else "high"
     assert result[f"extra_fc_{level}"] == pytest.approx(0.05)

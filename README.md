@@ -43,7 +43,9 @@ Every figure below is from the schematic (kit devices with junction areas and es
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. The figures are those of `.ci/run` on a clean clone of commit 4ec37fd (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN); the one-corner runs named in doc/ gave the same figures.
+signoff/dll.toml`, last line SIGNOFF OPEN), except the loop, model and pdcp rows, which come from
+one-corner `signoff sim` runs of the present pulse generator and pump (named in doc/loop.md). The
+loop points at 250 MHz have not been run on this pump yet.
 Bold figures miss their limit
 and stand on signoff/pending with their reasons.
 
@@ -54,16 +56,16 @@ and stand on signoff/pending with their reasons.
 | band_overlap | 10 % or more | 77.0 % | 77.5 % | 78.0 % | line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.612 V | 0.615 V | **0 V** (band 7 out of range at 125 C) | drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 29 | | | loop | schematic |
-| lock_corners, 500 MHz | 20 or more | 29 | 24 | **11** | loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 24 | 33 | 23 | loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 302.2 ps | loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 197.8 ps | 153.9 ps | 441.3 ps | loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 4.1 ps | 5.1 ps | 10.4 ps | loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 5.2 ps | 5.3 ps | 2.0 ps | loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.31 to 49.73 % | 49.43 to 49.68 % | 49.14 to 49.37 % | loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.64 to 49.75 % | 49.73 to 49.87 % | 49.64 to 49.68 % | loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | 9.20 mW | | | loop | schematic |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | **16** | | | loop | schematic |
+| lock_corners, 500 MHz | 20 or more | **16** | 44 | 37 | loop | schematic |
+| lock_corners, 250 MHz | 20 or more | **not run** | **not run** | **not run** | loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 336.8 ps | loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | **not run** | **not run** | **not run** | loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 4.3 ps | 2.8 ps | 3.6 ps | loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | **not run** | **not run** | **not run** | loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.32 to 49.71 % | 49.46 to 49.71 % | 49.22 to 49.40 % | loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | **not run** | **not run** | **not run** | loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | 9.36 mW | | | loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.4 ps** | supply | schematic |
@@ -82,16 +84,18 @@ and stand on signoff/pending with their reasons.
 | sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp | schematic |
 | rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | rx | schematic |
 
-Five of the six loop points hold every loop row. The pump now runs at a sixth of ipump behind a
-wide up mirror, which keeps up and down within 6 % of each other up to vc 1.45 V in normal mode
-(doc/failures/cp-headroom.md). At ff and 500 MHz the loop overshoots to -23 ps, comes back to zero
-and drifts down to -11 to -16 ps near the pump's own zero, so it holds only 11 cycles
-(doc/failures/loop-ff-500-hold.md). The phase spacing misses at every corner from an odd and even
+The pulse generator now drives every switch gate to full swing within t0, the pump's down
+switches are lvt, and the sampler's correction is a fixed charge a cycle (a quarter of the pump
+current while both pulses are on), larger than the pump's own offset. The model's fitted pulse
+gains are 0.87 to 1.19 at every corner, the boosted model bandwidth is 0.016 to 0.046 of the
+reference with a 2x boost, and the loop bench pulls in with boost for as many cycles as dll_ctrl
+boosts in the model's cold start (doc/loop.md). The ss and ff points at 500 MHz hold 44 and 37
+cycles, but at tt the up mirror lags the end of boost and the point holds 16
+(doc/failures/loop-boost-release.md). pd_sign now turns on the sampler's own decision point,
+which lies between -4 and -2 ps at ss (doc/failures/pd-sign-sampler-threshold.md). The phase spacing misses at every corner from an odd and even
 pattern of the cells' common mode, and the supply tone misses mostly through line_bias's vddl
 follower; both belong to the line, which is redrawn next. The model locks every cold start from
-250 to 500 MHz without a false lock and relocks within 31 cycles at every corner, but its boosted
-bandwidth is still about twice the limit, partly from pulse gains of 2 to 3 that come from dummy
-switch gates which do not swing fully within t0. The logic bench passes all 77 cases on tables
+250 to 500 MHz without a false lock and relocks within 35 cycles at every corner. The logic bench passes all 77 cases on tables
 from the model with a third detector ramp at the top of band 0 (doc/model.md). The agreement bench's
 transistor loop settles 25 to 45 % of the vc step away from the model, because a running line is
 slower than the isolated edges of the model's line table (doc/failures/model-agreement-transistor-loop.md),

@@ -140,8 +140,8 @@ top (build/scratch/boost) on the tables of r_model_tt, r_model_ss and r_model_ff
 
 The run then goes on for at least 24 cycles after boost ends, for the 20 held cycles.
 
-The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 48 and 50 cycles after
-the release (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
+The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 56 and 50 cycles after
+the release, or boost and 24 more where that is longer (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
 about eight cycles to settle after the reference starts. On a settled line the estimate is
 closer, so the code can come nearer 150 ps, and the ss point now starts 154 ps late in place of
 296 ps. The loop holds from about the 30th edge whatever the start error, because the approach
@@ -155,37 +155,30 @@ deck stores only the 21 vectors that meas.loop reads.
 ## Results
 
 Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
-phase buffer, 4.5 pF loop capacitor, the pump at a sixth of ipump with its wide up mirror
-(doc/failures/cp-headroom.md, third attempt). Each point is `signoff sim signoff/dll.toml loop
---corner C --at fref=F -j 1 --out RUN`, with the run folder named in the table, on the bench with
-50 cycles after the release at 250 MHz. The p3 runs stored every vector and the p4 runs only those
-that meas.loop reads, which leaves the time points and figures as they were. `make loop` also draws
-doc/plots/lock_tt.png. CPU is the user and system time of the whole bench (line table, search and
-loop) on this machine while other simulations ran.
+phase buffer, 4.5 pF loop capacitor, the present pulse generator and pump with a 2x boost, and
+boost driven from the release as above. Each point is `signoff sim signoff/dll.toml loop --corner C
+--at fref=F -j 1 --out RUN`. CPU is ngspice's own elapsed time for the loop transient on this
+machine while other simulations ran.
 
-| corner, reference | band, code | start error | static phase error | cycles held | duty | power | CPU | run |
-|---|---|---|---|---|---|---|---|---|
-| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 171.7 ps | 4.1 ps | 29 | 49.31 to 49.73 % | 9.20 mW | 6.7 min | build/signoff/p3_loop_tt500 |
-| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 197.8 ps | 5.2 ps | 24 | 49.64 to 49.75 % | 5.09 mW | 12.4 min | build/signoff/p4_loop_tt250 |
-| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 120.7 ps | 5.1 ps | 24 | 49.43 to 49.68 % | 9.10 mW | 7.6 min | build/signoff/p4_loop_ss500 |
-| ss, 250 MHz | 4, 29 (the search's 26 moved +3) | 153.9 ps | 5.3 ps | 33 | 49.73 to 49.87 % | 4.68 mW | 11.1 min | build/signoff/p3_loop_ss250 |
-| ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 302.2 ps | 10.4 ps | 11 | 49.14 to 49.37 % | 10.44 mW | 8.4 min | build/signoff/p3_loop_ff500 |
-| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 441.3 ps | 2.0 ps | 23 | 49.64 to 49.68 % | 6.18 mW | 14.6 min | build/signoff/p3_loop_ff250 |
+| corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 48 of 72 cycles | 171.7 ps | 4.3 ps | 16 | 49.32 to 49.71 % | 9.36 mW | 6.3 min | build/signoff/s_loop_tt500 |
+| ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 56 of 80 cycles | 120.7 ps | 2.8 ps | 44 | 49.46 to 49.71 % | 9.23 mW | 6.2 min | build/signoff/r_loop_ss500 |
+| ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 24 of 56 cycles | 336.8 ps | 3.6 ps | 37 | 49.22 to 49.40 % | 10.61 mW | 7.0 min | build/signoff/s_loop_ff500 |
 
-With the pump at a quarter of ipump the same points held 33, 27 (49 cycles), 27, 25 (49 cycles),
-1 and 27 (49 cycles) cycles (build/signoff/a_loop_tt500, a_loop_tt250, lc_ss500, a_loop_ss250,
-build/loop3/ff_500_g and a_loop_ff250).
+The 250 MHz points have not been run on this pump. The ss point ran on the bench with 48 cycles
+at 500 MHz, which gives it the same 80 cycles as the present bench. An ff run with 48 cycles
+(build/signoff/r_loop_ff500) held 18, because it was still pulling in when boost ended
+(doc/failures/loop-ff-500-hold.md).
 
-The limits are 100 ps or more of start error, 15 ps of static phase error, 20 cycles held within
-15 ps, 47.5 to 52.5 % duty, and 10 mW at tt and 500 MHz. Every search calibrates now, and every
-row passes at tt and ss and at ff and 250 MHz. At tt and 500 MHz the error pulls in within about
-21 cycles with no overshoot past -7 ps, and then dithers between -1 and -7 ps (lock_tt.png). At
-250 MHz the error grows by another 5 to 7 ps in the two cycles after the release while the line
-finishes settling, pulls in and overshoots, to -16 ps at tt, and is held from about the 27th edge.
+At ss and ff the loop pulls in during boost by 8 to 10 % of the error a cycle and then dithers
+within -2 to +8 ps, where the sampler turns. At tt it is within 5 ps after 22 cycles, dithers
+between -11 and +7 ps in boost, and goes to -17 ps five cycles after boost ends, because the up
+mirror's diode lags the end of boost (doc/failures/loop-boost-release.md). It then comes back
+within 5 ps over about ten cycles.
 
-The ff point at 500 MHz fails lock_corners. The error overshoots to -23 ps, comes back to 0 near
-the 28th edge and then drifts down to -11 to -16 ps, near the pump's own zero, so the dither
-crosses -15 ps (doc/failures/loop-ff-500-hold.md).
+With the earlier pump (a steady extra current, boost not driven) the points held 29, 24 and 11
+cycles at 500 MHz and 24, 33 and 23 at 250 MHz (tt, ss, ff).
 
 ## Causes of F2 and F4
 
@@ -241,18 +234,13 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 
 ## Open points
 
-- The ff point at 500 MHz fails lock_corners: the loop settles at the pump's own offset, 11.3 ps
-  early on average, and dithers past 15 ps (doc/failures/loop-ff-500-hold.md).
-- pd_sign fails at ss (1 step, the sampler turns below -2 ps) and ff (4 steps, the pump's own
-  offset of about 32 ps of pump current). Neither a pulsed extra leg nor standard-vt switch
-  drivers closed it (doc/failures/cp-pulsed-extra.md).
-- The start error at ss and 500 MHz is 120.7 ps, close to the 100 ps row, because the table at the
-  top of band 0 is the least accurate (doc/failures/loop-start-estimate.md).
-- The points at 250 MHz are over the 10 minute budget. They need about 32 edges to lock and 25
-  held cycles, at 11 to 15 s a cycle.
-- The dummy switch gates do not reach full swing within t0 at ss (up) and ff (dn), which gives the
-  detector its pulse gains of 2 to 3 and keeps a wider up switch, needed for the pump's match at
-  high vc, out of reach (doc/failures/cp-headroom.md).
-- Boost is not exercised by the loop bench, which holds cp_boost low as the first loop did. A
-  scratch run at tt and 250 MHz with boost driven as dll_ctrl's ACQUIRE state drives it rang to
-  -99 ps and was held two edges later (doc/failures/loop-250-cpu.md).
+- The tt point at 500 MHz holds 16 cycles: the up mirror lags the end of boost
+  (doc/failures/loop-boost-release.md).
+- The 250 MHz points have not been run with this pump and the boosted pull-in.
+- pd_sign misses at ss, where the sampler turns between -4 and -2 ps
+  (doc/failures/pd-sign-sampler-threshold.md).
+- The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,
+  against a budget of 6 ps, and t0 is 231 ps at ss rather than near 100 ps
+  (doc/failures/pg-short-t0.md). The extra charge covers the offset.
+- In band 0 at the top of vc the up current falls 9 to 13 % below the down current in normal mode
+  and about 29 % in boost.

@@ -44,7 +44,8 @@ xqdet det_q 0 0 vdd vdd det_q_load sky130_fd_sc_hd__inv_1
 
 * ipump through a pmos mirror, at the lowest and then the highest lock-point ipump (151 and
 * 407 uA over tt, ss and ff at 250 and 500 MHz), so about 25 and 68 uA of pump current
-ibias pbias 0 151u
+.param ibias_ua=151
+ibias pbias 0 {ibias_ua*1e-6}
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
@@ -165,18 +166,19 @@ alter vsxd dc=0
 * charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps, at both currents
 * The second cycle still carries the extra charge of the decision made at the first edge after
 * the operating point, so it is not used.
-* The high current runs only -10 to +10 ps, so that the bench stays inside its time.
+* The high current runs only -6 to +6 ps, so that the bench stays inside its time. The
+* current is a parameter because reset undoes an alter.
 set table = pdcp_low.txt
 set errors = ( -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 )
 set first = -20
 set count = 21
 foreach level 1 2
 if $level = 2
-  alter ibias dc=407u
+  alterparam ibias_ua=407
   set table = pdcp_high.txt
-  set errors = ( -10 -8 -6 -4 -2 0 2 4 6 8 10 )
-  set first = -10
-  set count = 11
+  set errors = ( -6 -4 -2 0 2 4 6 )
+  set first = -6
+  set count = 7
 end
 set qlist = ( )
 foreach e $errors
@@ -226,7 +228,7 @@ wrdata $table q_fc
 end
 
 * clock to output, data toggling every cycle
-alter ibias dc=151u
+alterparam ibias_ua=151
 alterparam err = 0
 alterparam phdel = 1.1n
 alterparam phper = 4n

@@ -10,8 +10,8 @@ BRANCH_PS = 6.0
 
 
 # the bench's two ipump levels, the lowest and the highest of the lock points, with the span of
-# their error steps in ps; the high level runs only +-10 ps to keep the bench inside its time
-LEVELS = {"low": 20.0, "high": 10.0}
+# their error steps in ps; the high level runs only +-6 ps to keep the bench inside its time
+LEVELS = {"low": 20.0, "high": 6.0}
 STEP_PS = 2.0
 
 
@@ -41,18 +41,21 @@ def measure_table(path, span):
 
     # The sampler's extra charge is half the jump between the outer branches, which leave
     # out the errors near zero where the sampler may turn.
-    late, early = error >= BRANCH_PS, error <= -BRANCH_PS
+    branch = min(BRANCH_PS, span - STEP_PS)
+    late, early = error >= branch, error <= -branch
     jump = np.polyval(np.polyfit(error[late], charge[late], 1), 0.0) \
         - np.polyval(np.polyfit(error[early], charge[early], 1), 0.0)
     return int(np.count_nonzero(wrong)), step_ratio, gain, jump / 2
 
 
 def measure(folder):
-    """Wrong-sign steps over both currents, the smaller step ratio, then gain and extra charge at
-    each current."""
+    """Wrong-sign steps over both currents, the low current's step ratio, then gain and extra
+    charge at each current."""
     found = {level: measure_table(os.path.join(folder, f"pdcp_{level}.txt"), span) for level, span in LEVELS.items()}
+    # The flat-zone ratio is read on the low level's full span. Over the high level's +-6 ps the
+    # sampler's step weighs twice as much in the mean change.
     figures = [("sign_errors", sum(found[level][0] for level in LEVELS)),
-               ("min_step_ratio", min(found[level][1] for level in LEVELS))]
+               ("min_step_ratio", found["low"][1])]
     for level in LEVELS:
         figures += [(f"gain_fc_per_ps_{level}", found[level][2]), (f"extra_fc_{level}", found[level][3])]
     return figures

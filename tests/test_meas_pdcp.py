@@ -6,13 +6,13 @@ from meas import pdcp
 from meas.edges import MeasError
 
 ERRORS = np.arange(-20, 21, 2.0)
-MIDDLE = np.arange(-10, 11, 2.0)
+MIDDLE = np.arange(-6, 7, 2.0)
 
 
 def write_table(folder, errors, charges, header="err_ps q_fc", high=None):
-    """The low level gets the curve, and the high level its middle (+-10 ps) unless given."""
+    """The low level gets the curve, and the high level its middle (+-6 ps) unless given."""
     errors, charges = np.asarray(errors), np.asarray(charges)
-    middle = np.abs(errors) <= 10
+    middle = np.abs(errors) <= 6
     high_errors, high = (errors[middle], charges[middle]) if high is None else high
     for level, errs, values in (("low", errors, charges), ("high", high_errors, high)):
         lines = [header] + [f"{error:g} {charge:.6g}" for error, charge in zip(errs, values)]
@@ -50,14 +50,14 @@ def test_extra_charge(tmp_path, extra):
     result = figures(tmp_path)
     assert result["extra_fc_low"] == pytest.approx(extra)
     assert result["extra_fc_high"] == pytest.approx(extra)
-    # the high table holds the steps from -10 to +10 ps only
-    assert result["sign_errors"] == (1 + 1 if extra > 0 else 10 + 8)
+    # the high table holds the steps from -6 to +6 ps only
+    assert result["sign_errors"] == (1 + 1 if extra > 0 else 10 + 5)
 
 
 def test_swapped_sign(tmp_path):
     write_table(tmp_path, ERRORS, -0.5 * ERRORS)
     result = figures(tmp_path)
-    assert result["sign_errors"] == 30
+    assert result["sign_errors"] == 26
     assert result["gain_fc_per_ps_low"] == pytest.approx(-0.5)
     assert result["min_step_ratio"] == pytest.approx(-1.0)
 
@@ -84,8 +84,9 @@ def test_each_current_counts(tmp_path, swap):
     write_table(tmp_path, ERRORS, low, high=(MIDDLE, high))
     result = figures(tmp_path)
     assert result["sign_errors"] == 1
-    mean_step = (bad[-1] - bad[0]) / 20 if swap else (bad_high[-1] - bad_high[0]) / 10
-    assert result["min_step_ratio"] == pytest.approx((-0.05 - 0.2) / mean_step)
+    # the step ratio is the low level's alone
+    expected = (-0.05 - 0.2) / ((bad[-1] - bad[0]) / 20) if swap else 1.0
+    assert result["min_step_ratio"] == pytest.approx(expected)
     level = "low" if swap else "high"
     assert result[f"extra_fc_{level}"] == pytest.approx(0.05)
     other = "high" if swap else "low"

@@ -68,37 +68,26 @@ ipump becomes an exact copy of one tail, XMn0 (and xmpump in model/line_table.py
 units to keep the same pump current. The boost of 1.5 times and that ratio give a boosted
 bandwidth of 0.03 of the reference or less in the model at every corner (table below).
 
-The detector bench (benches/pdcp.sp, errors from -20 to +20 ps in 2 ps steps, 500 MHz, vc held at
-0.9 V, a 40 uA bench ipump, so about 10 uA of pump current) gives:
+The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
+highest lock-point ipump, 151 and 407 uA (delay_line.md, loop gain at the lock points), so about
+25 and 68 uA of pump current. The low current steps the error from -20 to +20 ps and the high one
+from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
+counts both, and min_step_ratio is read on the low current's full span.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sign_errors | 0 | 1 | 4 |
-| min_step_ratio | 0.71 | 0.66 | 0.61 |
-| extra_fc (half the jump at zero) | 0.101 fC | 0.080 fC | 0.109 fC |
-| t0 up, down | 178, 173 ps | 226, 225 ps | 142, 130 ps |
-| up/down mismatch at vc 0.5, 0.9, 1.3 V | 3.4, 0.3, -0.7 % | 3.9, 1.5, 0.4 % | 3.5, -0.6, -2.0 % |
-| CPU | 2.6 min | 2.8 min | 2.8 min |
+| sign_errors (low, high) | 0 (0, 0) | @SSS@ | 0 (0, 0), read from the run's log |
+| min_step_ratio | 0.358 | @SSR@ | 0.392, from the log |
+| extra_fc, low and high current | 0.708, 1.973 fC | @SSX@ | 0.545 fC (low, from the log) |
+| t0 up, down | 173, 174 ps | @SST@ | not read |
+| up/down mismatch at vc 0.5, 0.9, 1.3 V | 1.6, -1.2, -3.2 % | @SSM@ | not read |
+| run | build/signoff/v_pdcp_tt | build/signoff/v_pdcp_ss | build/signoff/v_pdcp_ff (timed out in the last transient) |
 
-Each corner is `signoff sim signoff/dll.toml pdcp --corner C -j 1 --out build/loop3/pdcp_C_d` with
-the deck of commit 83399bb. The loop capacitor, changed since, does not enter this bench, because
-vc is held. Every step is a transient of 5.6 ns from its own operating point, and the charge
-is taken over the third cycle. The bench keeps one static pump for the mismatch, dummy and extra
-current figures, whose switch inputs are set from sources between the operating points. Its cost
-and the ways we tried to cut it are in doc/failures/pd-bench-cpu.md. Against the earlier bench
-(four cycles, a 4 ps step) the charges moved by up to 0.005 fC and min_step_ratio by 4 % at tt.
-
-The pump's own offset, measured at -10 and +10 ps with the earlier bench, is +0.116 fC at tt,
--0.015 fC at ss and +0.318 fC at ff (toward up), that is the pump current for 11, -1.5 and 31 ps
-(doc/failures/cp-pump-offset.md). At ff it is larger than the extra charge, so the net charge
-turns where up and down balance, near -9 ps, which gives the four wrong-sign steps. At ss the
-sampler already reads late at -2 ps, which gives one. With 1.2 % of extra current the ff curve
-turned at the sampler (build/loop/pdcp_ff_c, no wrong-sign step), but in lock that current made
-the error swing by 24 ps peak-to-peak at tt and 250 MHz. Scratch copies of the tt 250 MHz point
-held 34 cycles with no extra current, 32 with 0.45 % and 8 with 0.9 %
-(doc/failures/loop-limit-cycle-lag.md), so the pump carries 0.45 %. A pulsed extra leg in place
-of the steady current, and drivers with standard-vt pfets against the width difference of the up
-and dn pulses, did not close the ff offset (doc/failures/cp-pulsed-extra.md).
+The extra charge is about 35 ps of pump current, so the sign of the net charge near zero follows
+the sampler. The wrong-sign steps at ss are the -2 ps steps, where the sampler already reads late
+(doc/failures/pd-sign-sampler-threshold.md). min_step_ratio now falls short at ss, because the
+mean change over the span carries the sampler's step (1.82 of the 2.80 fC rise at the low current)
+and the early side flattens to 0.028 fC a step between -6 and -4 ps.
 
 ## How the bench picks band and code
 

@@ -79,8 +79,8 @@ and stand on signoff/pending with their reasons.
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | logic | RTL on the model |
 | reset_unknowns | 0 | 0 | | | logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row, R8) | 0 | **1** | 0 | **5** | pdcp | schematic |
-| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.72 | 0.60 | 0.62 | pdcp | schematic |
+| pd_sign (project row, R8) | 0 | 0 | **2** | 0 (read from the log of a run that timed out) | pdcp | schematic |
+| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.36 | **0.197** | 0.39 (same run) | pdcp | schematic |
 | sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp | schematic |
 | rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | rx | schematic |
 
@@ -92,7 +92,8 @@ reference with a 2x boost, and the loop bench pulls in with boost for as many cy
 boosts in the model's cold start (doc/loop.md). The ss and ff points at 500 MHz hold 44 and 37
 cycles, but at tt the up mirror lags the end of boost and the point holds 16
 (doc/failures/loop-boost-release.md). pd_sign now turns on the sampler's own decision point,
-which lies between -4 and -2 ps at ss (doc/failures/pd-sign-sampler-threshold.md). The phase spacing misses at every corner from an odd and even
+which lies between -4 and -2 ps at ss (doc/failures/pd-sign-sampler-threshold.md), and
+pd_no_flat_zone misses at ss because the sampler's step dominates the mean change. The phase spacing misses at every corner from an odd and even
 pattern of the cells' common mode, and the supply tone misses mostly through line_bias's vddl
 follower; both belong to the line, which is redrawn next. The model locks every cold start from
 250 to 500 MHz without a false lock and relocks within 35 cycles at every corner. The logic bench passes all 77 cases on tables
@@ -188,6 +189,12 @@ signoff/pending lists the benches over their budgets.
 | fault circuit_rx_stage_on_vdd, rx | 2.3 | 2.2 | 2.0 | 3 | 6.6 | |
 | fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
 | fault logic_short_search_step, logic | 2.7 | | | 1 | 2.7 | |
+
+The table is of the CI run before the present pulse generator and pump. Since then the detector
+bench runs two pump currents and takes about 5 minutes at tt and ss and more than its 6 at ff
+(v_pdcp_tt, v_pdcp_ss, v_pdcp_ff), the model bench reported 5.4, 5.2 and 7.6 CPU minutes at tt,
+ss and ff (r_model_tt, r_model_ss, r_model_ff), and the loop transients at 500 MHz, now 56 to 80
+cycles long, took 6.2 to 7.0 minutes (doc/loop.md).
 
 The comparator bench strobes at 0.5 ns and reads each trial at 2.5 ns, and its first point at
 3.5 ns, where the static power is taken (doc/failures/cmp-bench-cpu.md).

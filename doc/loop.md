@@ -76,11 +76,11 @@ counts both, and min_step_ratio is read on the low current's full span.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sign_errors (low, high) | 0 (0, 0) | @SSS@ | 0 (0, 0), read from the run's log |
-| min_step_ratio | 0.358 | @SSR@ | 0.392, from the log |
-| extra_fc, low and high current | 0.708, 1.973 fC | @SSX@ | 0.545 fC (low, from the log) |
-| t0 up, down | 173, 174 ps | @SST@ | not read |
-| up/down mismatch at vc 0.5, 0.9, 1.3 V | 1.6, -1.2, -3.2 % | @SSM@ | not read |
+| sign_errors (low, high) | 0 (0, 0) | **2** (1, 1) | 0 (0, 0), read from the run's log |
+| min_step_ratio | 0.358 | **0.197** | 0.392, from the log |
+| extra_fc, low and high current | 0.708, 1.973 fC | 0.874, 2.453 fC | 0.545 fC (low, from the log) |
+| t0 up, down | 173, 174 ps | 229, 231 ps | not read |
+| up/down mismatch at vc 0.5, 0.9, 1.3 V | 1.6, -1.2, -3.2 % | 2.4, 0.0, -2.0 % | not read |
 | run | build/signoff/v_pdcp_tt | build/signoff/v_pdcp_ss | build/signoff/v_pdcp_ff (timed out in the last transient) |
 
 The extra charge is about 35 ps of pump current, so the sign of the net charge near zero follows

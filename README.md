@@ -87,7 +87,7 @@ and stand on signoff/pending with their reasons.
 The pulse generator now drives every switch gate to full swing within t0, the pump's down
 switches are lvt, and the sampler's correction is a fixed charge a cycle (a quarter of the pump
 current while both pulses are on), larger than the pump's own offset. The model's fitted pulse
-gains are 0.87 to 1.19 at every corner, the boosted model bandwidth is 0.016 to 0.046 of the
+gains are 0.87 to 1.17 at every corner, the boosted model bandwidth is 0.016 to 0.046 of the
 reference with a 2x boost, and the loop bench pulls in with boost for as many cycles as dll_ctrl
 boosts in the model's cold start (doc/loop.md). The ss and ff points at 500 MHz hold 44 and 37
 cycles, but at tt the up mirror lags the end of boost and the point holds 16

@@ -46,18 +46,18 @@ two nand3_4 pulse gates through an inv_2 and an inv_4, so both pulses end on one
 each vc switch gate is an inverter after its nand3 (one for dn, two for upb, the last an inv_4)
 with its dummy gate one inverter further on. Every switch gate swings fully within t0, and the up
 and dn windows match within 3 ps at tt, ss and ff (scratch deck build/scratch/pg.py). t0 is about
-170 ps at tt, 225 ps at ss and 135 ps at ff. Shorter t0 was tried and left the pulses without a
+174 ps at tt, 231 ps at ss and 135 ps at ff (the model bench's detector fits). Shorter t0 was tried and left the pulses without a
 flat top at ss (doc/failures/pg-short-t0.md).
 
 The pulses start only after the first phase[15] edge that follows cp_en, through a dfrtp flop
 reset by cp_en, so after standby the pump waits for the restarted line (a twin flop loads the
 ref side alike).
 
-The pump's sources mirror a sixth of ipump, 1.5 times that in boost. The up side is a 4 x 60/1 um
+The pump's sources mirror a sixth of ipump, twice that in boost. The up side is a 4 x 60/1 um
 pfet mirror behind 4 um switches. The down switches are 1 um lvt nfets. With standard-vt devices
 the dummy switch, its gate at vdd, held the common source at 0.71 V at ss, so the vc switch took
 the current only near the top of the dn pulse. The extra legs are a quarter of each source (a
-60/1 um pfet on the diode and 4/2 um plus 2/2 um in boost on the nmos side, their mirror gates
+60/1 um pfet on the diode and 4/2 um plus 4/2 um in boost on the nmos side, their mirror gates
 switched off with cp_en), steered to vc by extra_up or extra_dn and to the dummy otherwise. The
 pulse generator raises extra_up or extra_dn, by the sampler's decision, only while both vc
 switch gates are on.
@@ -65,8 +65,24 @@ switch gates are on.
 The pump ratio is set against the cell tail current. ipump runs at 1.4 to 1.65 times one tail in
 the present line_bias, so the six units of XMn0 give about a quarter of a tail in the pump. When
 ipump becomes an exact copy of one tail, XMn0 (and xmpump in model/line_table.py) must go to four
-units to keep the same pump current. The boost of 1.5 times and that ratio give a boosted
-bandwidth of 0.03 of the reference or less in the model at every corner (table below).
+units to keep the same pump current. With that ratio the model bench gives these figures (one
+corner each, `signoff sim signoff/dll.toml model --corner C --out build/signoff/r_model_C`):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_model, boosted worst point | 0.0278 | 0.0159 | 0.0459 |
+| relock cycles | 28 | 35 | 27 |
+| cold_start cycles | 280 | 259 | 341 |
+| false_locks | 0 | 0 | 0 |
+| pulse gains (up, down) at the low, high and top ramps | 1.14, 0.99; 1.11, 1.03; 1.05, 1.02 | 0.99, 1.01; 0.98, 1.01; 0.87, 1.00 | 1.17, 0.94; 1.14, 1.10; 1.09, 1.11 |
+| offset charge at the low, high and top ramps | -0.31, -1.39, -3.02 fC | +0.36, +1.05, +2.58 fC | -0.88, -1.42, -0.05 fC |
+| extra charge at the same ramps | 0.48, 3.52, 6.43 fC | 0.49, 3.29, 5.19 fC | 0.52, 3.66, 6.93 fC |
+| ramp currents (low, high, top) | 16.8, 114, 222 uA | 15.2, 88.5, 158 uA | 23.2, 157, 308 uA |
+
+With a 1.5x boost the ss relock took 42 cycles (q_model_ss),
+so the boost went to 2x. The offset charge is 12 to 24 ps of pump current at tt and ss and up to
+-38 ps at ff in band 7, against the 6 ps aimed at. The extra charge, 29 to 37 ps of pump current,
+covers it, so the loop settles where the sampler turns (doc/failures/pg-short-t0.md).
 
 The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
 highest lock-point ipump, 151 and 407 uA (delay_line.md, loop gain at the lock points), so about

@@ -170,7 +170,7 @@ machine while other simulations ran.
 | tt, 500 MHz | 1, 28 (the search's 26 moved +2) | 48 of 72 cycles | 171.7 ps | 4.3 ps | 16 | 49.32 to 49.71 % | 9.36 mW | 6.3 min | build/signoff/s_loop_tt500 |
 | ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 56 of 80 cycles | 120.7 ps | 2.8 ps | 44 | 49.46 to 49.71 % | 9.23 mW | 6.2 min | build/signoff/r_loop_ss500 |
 | ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 24 of 56 cycles | 336.8 ps | 3.6 ps | 37 | 49.22 to 49.40 % | 10.61 mW | 7.0 min | build/signoff/s_loop_ff500 |
-| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 40 of 64 cycles | 197.7 ps | 0.1 ps | 45 | 49.63 to 49.73 % | 5.17 mW | see run | build/signoff/v_loop_tt250 |
+| tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 40 of 64 cycles | 197.7 ps | 0.1 ps | 45 | 49.63 to 49.73 % | 5.17 mW | 11.9 min | build/signoff/v_loop_tt250 |
 
 Of the 250 MHz points only tt has been run on this pump. The ss point ran on the bench with 48 cycles
 at 500 MHz, which gives it the same 80 cycles as the present bench. An ff run with 48 cycles

@@ -45,7 +45,7 @@ corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, f
 -40 C. The figures are those of `.ci/run` on a clean clone of commit 4ec37fd (`signoff run
 signoff/dll.toml`, last line SIGNOFF OPEN), except the loop, model and pdcp rows, which come from
 one-corner `signoff sim` runs of the present pulse generator and pump (named in doc/loop.md). Of the
-loop points at 250 MHz only tt has been run on this pump.
+loop points at 250 MHz ss has not been run on this pump.
 Bold figures miss their limit
 and stand on signoff/pending with their reasons.
 
@@ -58,13 +58,13 @@ and stand on signoff/pending with their reasons.
 | drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | **16** | | | loop | schematic |
 | lock_corners, 500 MHz | 20 or more | **16** | 44 | 37 | loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 45 | **not run** | **not run** | loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 45 | **not run** | **19** | loop | schematic |
 | lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 336.8 ps | loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 197.7 ps | **not run** | **not run** | loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 197.7 ps | **not run** | 440.8 ps | loop | schematic |
 | static_phase_error, 500 MHz | 15 ps or less | 4.3 ps | 2.8 ps | 3.6 ps | loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 0.1 ps | **not run** | **not run** | loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 0.1 ps | **not run** | 1.7 ps | loop | schematic |
 | duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.32 to 49.71 % | 49.46 to 49.71 % | 49.22 to 49.40 % | loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.73 % | **not run** | **not run** | loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.73 % | **not run** | 49.64 to 49.67 % | loop | schematic |
 | power, in lock at 500 MHz | 10 mW or less | 9.36 mW | | | loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing | schematic |
@@ -90,7 +90,8 @@ current while both pulses are on), larger than the pump's own offset. The model'
 gains are 0.87 to 1.17 at every corner, the boosted model bandwidth is 0.016 to 0.046 of the
 reference with a 2x boost, and the loop bench pulls in with boost for as many cycles as dll_ctrl
 boosts in the model's cold start (doc/loop.md). The ss and ff points at 500 MHz hold 44 and 37
-cycles, but at tt the up mirror lags the end of boost and the point holds 16
+cycles, but at tt and 500 MHz and at ff and 250 MHz the up mirror lags the end of boost and the
+points hold 16 and 19
 (doc/failures/loop-boost-release.md). pd_sign now turns on the sampler's own decision point,
 which lies between -4 and -2 ps at ss (doc/failures/pd-sign-sampler-threshold.md), and
 pd_no_flat_zone misses at ss because the sampler's step dominates the mean change. The phase spacing misses at every corner from an odd and even

@@ -171,8 +171,11 @@ machine while other simulations ran.
 | ss, 500 MHz | 0, 37 (the search's re-read code 38 moved -1) | 56 of 80 cycles | 120.7 ps | 2.8 ps | 44 | 49.46 to 49.71 % | 9.23 mW | 6.2 min | build/signoff/r_loop_ss500 |
 | ff, 500 MHz | 2, 25 (the search's 26 moved -1) | 24 of 56 cycles | 336.8 ps | 3.6 ps | 37 | 49.22 to 49.40 % | 10.61 mW | 7.0 min | build/signoff/s_loop_ff500 |
 | tt, 250 MHz | 5, 28 (the search's 26 moved +2) | 40 of 64 cycles | 197.7 ps | 0.1 ps | 45 | 49.63 to 49.73 % | 5.17 mW | 11.9 min | build/signoff/v_loop_tt250 |
+| ff, 250 MHz | 7, 27 (the search's 26 moved +1) | 32 of 56 cycles | 440.8 ps | 1.7 ps | 19 | 49.64 to 49.67 % | 6.27 mW | | build/signoff/v_loop_ff250 |
 
-Of the 250 MHz points only tt has been run on this pump. The ss point ran on the bench with 48 cycles
+The ss point at 250 MHz has not been run on this pump. At ff and 250 MHz the error was within 10 ps
+20 cycles after the release and went to -16 ps two to five cycles after boost ended, as at tt and
+500 MHz, so it holds 19. The ss point ran on the bench with 48 cycles
 at 500 MHz, which gives it the same 80 cycles as the present bench. An ff run with 48 cycles
 (build/signoff/r_loop_ff500) held 18, because it was still pulling in when boost ended
 (doc/failures/loop-ff-500-hold.md).
@@ -242,7 +245,8 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 
 - The tt point at 500 MHz holds 16 cycles: the up mirror lags the end of boost
   (doc/failures/loop-boost-release.md).
-- The ss and ff points at 250 MHz have not been run with this pump and the boosted pull-in.
+- The ss point at 250 MHz has not been run with this pump, and the ff point holds 19 cycles after
+  the same dip at the end of boost.
 - pd_sign misses at ss, where the sampler turns between -4 and -2 ps
   (doc/failures/pd-sign-sampler-threshold.md).
 - The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,

@@ -6,7 +6,7 @@ Xboa en boost vss vss vdd vdd boostn sky130_fd_sc_hd__nand2_1
 Xbob boostn vss vss vdd vdd boosti sky130_fd_sc_hd__inv_1
 
 * ipump sink
-XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 $ six units, so the pump runs at a sixth of ipump
+XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ four units, so the pump runs at a quarter of ipump, near a fifth of a cell tail
 Cipump ipump vss 3f $ wire, 20 um
 
 * mirror gates, always biased
@@ -19,11 +19,11 @@ XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Cngb ngb vss 2f $ wire, 15 um
 
 * down source, 1x plus 1x in boost
-XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
+XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
 XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
 
 * up source through a pmos mirror
-XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a sixth of ipump
+XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
 XMn2b pref ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
 XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ wide and short for a low vsd in band 0 at the top of vc
 XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ as the diode

@@ -53,20 +53,24 @@ The pulses start only after the first phase[15] edge that follows cp_en, through
 reset by cp_en, so after standby the pump waits for the restarted line (a twin flop loads the
 ref side alike).
 
-The pump's sources mirror a sixth of ipump, twice that in boost. The up side is a 4 x 60/1 um
-pfet mirror behind 4 um switches. The down switches are 1 um lvt nfets. With standard-vt devices
+The pump's sources mirror a quarter of ipump, twice that in boost. The up side is a 4 x 60/1 um
+pfet mirror behind 4 um switches. Boost adds a leg on each side whose gate is switched, a 16/2 um
+nfet on the down side and a 4 x 18/0.5 um pfet beside the up mirror's output, so the mirror's
+diode never carries the boost current and both sides leave boost within about a nanosecond
+(doc/failures/loop-boost-release.md). The down switches are 1 um lvt nfets. With standard-vt devices
 the dummy switch, its gate at vdd, held the common source at 0.71 V at ss, so the vc switch took
 the current only near the top of the dn pulse. The extra legs are a quarter of each source (a
-60/1 um pfet on the diode and 4/2 um plus 4/2 um in boost on the nmos side, their mirror gates
+60/1 um pfet on the diode plus 18/0.5 um on the boost gate, and 4/2 um plus 4/2 um in boost on the nmos side, their mirror gates
 switched off with cp_en), steered to vc by extra_up or extra_dn and to the dummy otherwise. The
 pulse generator raises extra_up or extra_dn, by the sampler's decision, only while both vc
 switch gates are on.
 
-The pump ratio is set against the cell tail current. ipump runs at 1.4 to 1.65 times one tail in
-the present line_bias, so the six units of XMn0 give about a quarter of a tail in the pump. When
-ipump becomes an exact copy of one tail, XMn0 (and xmpump in model/line_table.py) must go to four
-units to keep the same pump current. With that ratio the model bench gives these figures (one
-corner each, `signoff sim signoff/dll.toml model --corner C --out build/signoff/r_model_C`):
+The pump ratio is set against the cell tail current. line_bias now gives ipump at 7/4 of the vbn
+diode current, one cell tail, about 0.7 of the old copy at the lock points, so XMn0 (and xmpump in
+model/line_table.py) went from six units to four and the pump runs at a quarter of ipump. The
+model figures below are from the old line with six units, and the model bench has not been rerun
+on the present line (one corner each, `signoff sim signoff/dll.toml model --corner C --out
+build/signoff/r_model_C`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -159,11 +163,28 @@ deck stores only the 21 vectors that meas.loop reads.
 
 ## Results
 
-Source: schematic (kit devices with junction areas and estimated wire loads), repaired line and
-phase buffer, 4.5 pF loop capacitor, the present pulse generator and pump with a 2x boost, and
-boost driven from the release as above. Each point is `signoff sim signoff/dll.toml loop --corner C
---at fref=F -j 1 --out RUN`. CPU is ngspice's own elapsed time for the loop transient on this
-machine while other simulations ran.
+Source: schematic (kit devices with junction areas and estimated wire loads), 4.5 pF loop
+capacitor, the present pulse generator and pump with a 2x boost, and boost driven from the release
+as above. Each point is `signoff sim signoff/dll.toml loop --corner C --at fref=F -j 1 --out RUN`.
+CPU is ngspice's own analysis time for the loop transient on this machine while other simulations
+ran.
+
+The line with 20-unit tails, ipump at one tail and the pump at a quarter of ipump with the
+boost leg beside the up mirror give these points:
+
+| corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 0, 30 (the search's 38 moved -8) | 48 of 72 cycles | 239.0 ps | 2.5 ps | 22 | 49.34 to 49.37 % | **10.69 mW** | 6.5 min | build/signoff/x_loop_tt500 |
+
+The tt point no longer dips at the end of boost. It rings with a period of about 40 cycles from
+the pull-in onwards (+69, -22, +20 and -10 ps at the peaks), in and out of boost, and the ring sets
+the held count. The first gate-switched leg, as long as XMp1, held 27 cycles in the same point
+(build/signoff/w_loop_tt500, 0.7 ps static error, 10.69 mW) after a pull-in that overshot to
++305 ps. The power is over the specification's 10 mW because of the line's coupled cell, whose
+line_bias pin draws about half again the old current.
+
+The points below ran on the old line (14-unit tails, the old ipump copy) with the pump at a sixth
+of that ipump and boost through the up mirror's diode.
 
 | corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -243,10 +264,8 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 
 ## Open points
 
-- The tt point at 500 MHz holds 16 cycles: the up mirror lags the end of boost
-  (doc/failures/loop-boost-release.md).
-- The ss point at 250 MHz has not been run with this pump, and the ff point holds 19 cycles after
-  the same dip at the end of boost.
+- On the present line the loop rings with a period of about 40 cycles after the pull-in, which
+  sets the held count at tt and 500 MHz (22 cycles).
 - pd_sign misses at ss, where the sampler turns between -4 and -2 ps
   (doc/failures/pd-sign-sampler-threshold.md).
 - The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,

@@ -89,8 +89,11 @@ so the boost went to 2x. The offset charge is 12 to 24 ps of pump current at tt 
 covers it, so the loop settles where the sampler turns (doc/failures/pg-short-t0.md).
 
 The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
-highest lock-point ipump, 151 and 407 uA (delay_line.md, loop gain at the lock points), so about
-25 and 68 uA of pump current. The low current steps the error from -20 to +20 ps and the high one
+highest lock-point ipump of the present line, 98 uA (ff, 250 MHz, band 6 at 0.836 V) and 335 uA
+(tt, 500 MHz, band 0 at 0.774 V), so about 25 and 84 uA of pump current. The lock points are those
+of x_loop_ff250 and x_loop_tt500, and ipump at them comes from operating points of line_bias with
+the line and the pump's diode on ipump (build/scratch/ipump/ip_C.sp). The same decks give 107 uA
+at ss and 250 MHz (band 2, 0.732 V) and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to +20 ps and the high one
 from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
 counts both, and min_step_ratio is read on the low current's full span.
 
@@ -139,7 +142,9 @@ cycle that has seen both decisions, or after eight clk_div cycles. The logic doe
 bench yet, so the bench raises cp_boost through its kit inverter at the release and drops it after
 as many reference cycles as the logic kept boost on in the model's cold start at the same corner
 and reference. Those counts were read with a probe on cp_boost in scratch runs of the model bench's
-top (build/scratch/boost) on the tables of r_model_tt, r_model_ss and r_model_ff:
+top (build/scratch/boost) on the tables of r_model_tt, r_model_ss and r_model_ff, which were
+measured on the old line (14-unit tails, the old ipump copy, the pump at a sixth of it). They
+have not been read again on the present line:
 
 | corner | 500 MHz | 250 MHz |
 |---|---|---|
@@ -175,6 +180,9 @@ boost leg beside the up mirror give these points:
 | corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 500 MHz | 0, 30 (the search's 38 moved -8) | 48 of 72 cycles | 239.0 ps | 2.5 ps | 22 | 49.34 to 49.37 % | **10.69 mW** | 6.5 min | build/signoff/x_loop_tt500 |
+| tt, 250 MHz | not run | | | | | | | | |
+| ss, 250 MHz | 2, 26 (the search's code) | 48 of 72 cycles | 291.9 ps | 5.8 ps | **16** | 49.78 to 49.80 % | 5.34 mW | **12.2 min** | build/signoff/x_loop_ss250 |
+| ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 32 of 56 cycles | 430.9 ps | 0.2 ps | 21 | 49.65 to 49.69 % | 7.08 mW | **12.3 min** | build/signoff/x_loop_ff250 |
 
 The tt point no longer dips at the end of boost. It rings with a period of about 40 cycles from
 the pull-in onwards (+69, -22, +20 and -10 ps at the peaks), in and out of boost, and the ring sets
@@ -182,6 +190,12 @@ the held count. The first gate-switched leg, as long as XMp1, held 27 cycles in 
 (build/signoff/w_loop_tt500, 0.7 ps static error, 10.69 mW) after a pull-in that overshot to
 +305 ps. The power is over the specification's 10 mW because of the line's coupled cell, whose
 line_bias pin draws about half again the old current.
+
+At ss and 250 MHz the pull-in overshoots to -61 ps at cycle 33 and comes back at about 1.5 to
+2.5 ps a cycle, in and out of boost, so the error is inside 15 ps only from cycle 56 of 72
+(doc/failures/loop-ss250-slow-tail.md). The ff point at 250 MHz overshoots to -48 ps and holds
+the last 21 cycles. Neither shows a step at the end of boost. Both 250 MHz points took more than
+the 10 minutes of CPU a point, with ten simulations sharing the 8 cores.
 
 The points below ran on the old line (14-unit tails, the old ipump copy) with the pump at a sixth
 of that ipump and boost through the up mirror's diode.

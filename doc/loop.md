@@ -97,20 +97,24 @@ at ss and 250 MHz (band 2, 0.732 V) and 293 uA at ss in band 0 at 0.8 V. The low
 from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
 counts both, and min_step_ratio is read on the low current's full span.
 
+On the present line and pump both runs at 98 and 335 uA ran past the bench's 6 minutes, with
+ten simulations sharing the 8 cores, so the figures below are read from the charge steps in the
+runs' logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven
+steps and x_pdcp_ss in the clock-to-output transient after every step.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sign_errors (low, high) | 0 (0, 0) | **2** (1, 1) | 0 (0, 0), read from the run's log |
-| min_step_ratio | 0.358 | **0.197** | 0.392, from the log |
-| extra_fc, low and high current | 0.708, 1.973 fC | 0.874, 2.453 fC | 0.545 fC (low, from the log) |
-| t0 up, down | 173, 174 ps | 229, 231 ps | not read |
-| up/down mismatch at vc 0.5, 0.9, 1.3 V | 1.6, -1.2, -3.2 % | 2.4, 0.0, -2.0 % | not read |
-| run | build/signoff/v_pdcp_tt | build/signoff/v_pdcp_ss | build/signoff/v_pdcp_ff (timed out in the last transient) |
+| sign_errors (low, high) | 0 (0, 0 in the three steps run) | **2** (1, 1) | FF_SIGN |
+| min_step_ratio | 0.360 | **0.215** | FF_RATIO |
+| extra_fc, low current | 0.685 fC | 0.846 fC | FF_EXTRA |
+| run | build/signoff/x_pdcp_tt | build/signoff/x_pdcp_ss | build/signoff/x_pdcp_ff |
 
-The extra charge is about 35 ps of pump current, so the sign of the net charge near zero follows
-the sampler. The wrong-sign steps at ss are the -2 ps steps, where the sampler already reads late
-(doc/failures/pd-sign-sampler-threshold.md). min_step_ratio now falls short at ss, because the
-mean change over the span carries the sampler's step (1.82 of the 2.80 fC rise at the low current)
-and the early side flattens to 0.028 fC a step between -6 and -4 ps.
+The wrong-sign steps at ss are still the -2 ps steps of both currents (+1.22 fC at the low current,
++3.38 fC at the high one), where the sampler already reads late, and the early side flattens to
+0.029 fC a step between -6 and -4 ps at the low current, against a mean of 0.137 fC that carries
+the sampler's step (doc/failures/pd-sign-sampler-threshold.md). The figures of the old line at
+151 and 407 uA were 0, 2 and 0 wrong-sign steps and ratios of 0.358, 0.197 and 0.392 at tt, ss
+and ff (v_pdcp_tt, v_pdcp_ss, v_pdcp_ff).
 
 ## How the bench picks band and code
 

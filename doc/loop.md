@@ -89,18 +89,20 @@ so the boost went to 2x. The offset charge is 12 to 24 ps of pump current at tt 
 covers it, so the loop settles where the sampler turns (doc/failures/pg-short-t0.md).
 
 The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
-highest lock-point ipump of the present line, 98 uA (ff, 250 MHz, band 6 at 0.836 V) and 335 uA
-(tt, 500 MHz, band 0 at 0.774 V), so about 25 and 84 uA of pump current. The lock points are those
-of x_loop_ff250 and x_loop_tt500, and ipump at them comes from operating points of line_bias with
-the line and the pump's diode on ipump (build/scratch/ipump/ip_C.sp). The same decks give 107 uA
-at ss and 250 MHz (band 2, 0.732 V) and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to +20 ps and the high one
+highest lock-point ipump of the present line, 98 uA (ff, 250 MHz, band 6 at 0.836 V) and 526 uA
+(ss, 500 MHz, band 0 at 1.169 V), so about 25 and 131 uA of pump current. The lock points are the
+final vc of x_loop_ff250 and x_loop_ss500, and ipump at them comes from operating points of
+line_bias with the line and the pump's diode on ipump (build/scratch/ipump/ip_C.sp). The same
+decks give 335 uA at tt and 500 MHz (band 0, 0.774 V), 107 uA at ss and 250 MHz (band 2, 0.732 V)
+and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to +20 ps and the high one
 from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
 counts both, and min_step_ratio is read on the low current's full span.
 
-On the present line and pump both runs at 98 and 335 uA ran past the bench's 6 minutes, with
-ten simulations sharing the 8 cores, so the figures below are read from the charge steps in the
-runs' logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven
-steps and x_pdcp_ss in the clock-to-output transient after every step.
+The x_pdcp runs below used 335 uA for the high current, before the ss point at 500 MHz was
+found to lock at 1.17 V, and y_pdcp_ss used 526 uA. The runs went past the bench's 6 minutes, with
+ten simulations sharing the 8 cores, so the figures are read from the charge steps in the runs'
+logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven steps
+and x_pdcp_ss in the clock-to-output transient after every step.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -184,6 +186,7 @@ boost leg beside the up mirror give these points:
 | corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 500 MHz | 0, 30 (the search's 38 moved -8) | 48 of 72 cycles | 239.0 ps | 2.5 ps | 22 | 49.34 to 49.37 % | **10.69 mW** | 6.5 min | build/signoff/x_loop_tt500 |
+| ss, 500 MHz | 0, 35 (the search's 38 moved -3) | 56 of 80 cycles | 177.8 ps | 10.8 ps | 35 | 49.52 to 49.59 % | **11.92 mW** | 8.1 min | build/signoff/x_loop_ss500 |
 | tt, 250 MHz | not run | | | | | | | | |
 | ss, 250 MHz | 2, 26 (the search's code) | 48 of 72 cycles | 291.9 ps | 5.8 ps | **16** | 49.78 to 49.80 % | 5.34 mW | **12.2 min** | build/signoff/x_loop_ss250 |
 | ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 32 of 56 cycles | 430.9 ps | 0.2 ps | 21 | 49.65 to 49.69 % | 7.08 mW | **12.3 min** | build/signoff/x_loop_ff250 |
@@ -200,6 +203,12 @@ At ss and 250 MHz the pull-in overshoots to -61 ps at cycle 33 and comes back at
 (doc/failures/loop-ss250-slow-tail.md). The ff point at 250 MHz overshoots to -48 ps and holds
 the last 21 cycles. Neither shows a step at the end of boost. Both 250 MHz points took more than
 the 10 minutes of CPU a point, with ten simulations sharing the 8 cores.
+
+At ss and 500 MHz the loop locks in band 0 at vc 1.17 V, near the top of the band, and settles
+11 to 12 ps early with a period-2 ripple of 1 ps. The sampler turns within a few ps of zero at
+ss, so the pump's own offset must be larger than its extra charge there, which is what the
+headroom of the up side in band 0 at high vc would give (pump_headroom on the pending list). It
+was not measured at this operating point.
 
 The points below ran on the old line (14-unit tails, the old ipump copy) with the pump at a sixth
 of that ipump and boost through the up mirror's diode.

@@ -101,14 +101,14 @@ counts both, and min_step_ratio is read on the low current's full span.
 The x_pdcp runs below used 335 uA for the high current, before the ss point at 500 MHz was
 found to lock at 1.17 V, and y_pdcp_ss used 526 uA. The runs went past the bench's 6 minutes, with
 ten simulations sharing the 8 cores, so the figures are read from the charge steps in the runs'
-logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven steps
-and x_pdcp_ss in the clock-to-output transient after every step.
+logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven steps,
+x_pdcp_ff after five, and x_pdcp_ss in the clock-to-output transient after every step.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sign_errors (low, high) | 0 (0, 0 in the three steps run) | **2** (1, 1) | FF_SIGN |
-| min_step_ratio | 0.360 | **0.215** | FF_RATIO |
-| extra_fc, low current | 0.685 fC | 0.846 fC | FF_EXTRA |
+| sign_errors (low, high) | 0 (0, 0 in the three steps run) | **2** (1, 1) | 0 (0, 0 in the five steps run) |
+| min_step_ratio | 0.360 | **0.215** | 0.393 |
+| extra_fc, low current | 0.685 fC | 0.846 fC | 0.528 fC |
 | run | build/signoff/x_pdcp_tt | build/signoff/x_pdcp_ss | build/signoff/x_pdcp_ff |
 
 The wrong-sign steps at ss are still the -2 ps steps of both currents (+1.22 fC at the low current,

@@ -111,6 +111,10 @@ x_pdcp_ff after five, and x_pdcp_ss in the clock-to-output transient after every
 | extra_fc, low current | 0.685 fC | 0.846 fC | 0.528 fC |
 | run | build/signoff/x_pdcp_tt | build/signoff/x_pdcp_ss | build/signoff/x_pdcp_ff |
 
+y_pdcp_ss at 98 and 526 uA finished inside the bench's time and gave pd_sign 2 (the -2 ps steps
+of both currents), pd_no_flat_zone 0.215, an extra charge of 0.846 and 4.66 fC, t0 of 229 and
+231 ps, and boost ratios of 2.18 on the up side and 1.99 on the down side at 98 uA.
+
 The wrong-sign steps at ss are still the -2 ps steps of both currents (+1.22 fC at the low current,
 +3.38 fC at the high one), where the sampler already reads late, and the early side flattens to
 0.029 fC a step between -6 and -4 ps at the low current, against a mean of 0.137 fC that carries
@@ -187,6 +191,7 @@ boost leg beside the up mirror give these points:
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 500 MHz | 0, 30 (the search's 38 moved -8) | 48 of 72 cycles | 239.0 ps | 2.5 ps | 22 | 49.34 to 49.37 % | **10.69 mW** | 6.5 min | build/signoff/x_loop_tt500 |
 | ss, 500 MHz | 0, 35 (the search's 38 moved -3) | 56 of 80 cycles | 177.8 ps | 10.8 ps | 35 | 49.52 to 49.59 % | **11.92 mW** | 8.1 min | build/signoff/x_loop_ss500 |
+| ff, 500 MHz | 2, 27 (the search's 26 moved +1) | 24 of 56 cycles | 262.0 ps | 1.3 ps | **18** | 49.30 to 49.35 % | **12.02 mW** | 8.3 min | build/signoff/x_loop_ff500 |
 | tt, 250 MHz | not run | | | | | | | | |
 | ss, 250 MHz | 2, 26 (the search's code) | 48 of 72 cycles | 291.9 ps | 5.8 ps | **16** | 49.78 to 49.80 % | 5.34 mW | **12.2 min** | build/signoff/x_loop_ss250 |
 | ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 32 of 56 cycles | 430.9 ps | 0.2 ps | 21 | 49.65 to 49.69 % | 7.08 mW | **12.3 min** | build/signoff/x_loop_ff250 |
@@ -201,7 +206,8 @@ line_bias pin draws about half again the old current.
 At ss and 250 MHz the pull-in overshoots to -61 ps at cycle 33 and comes back at about 1.5 to
 2.5 ps a cycle, in and out of boost, so the error is inside 15 ps only from cycle 56 of 72
 (doc/failures/loop-ss250-slow-tail.md). The ff point at 250 MHz overshoots to -48 ps and holds
-the last 21 cycles. Neither shows a step at the end of boost. Both 250 MHz points took more than
+the last 21 cycles, and the ff point at 500 MHz overshoots to -44 ps at cycle 25, one cycle after
+boost ends, and holds the last 18. Neither shows a step at the end of boost. Both 250 MHz points took more than
 the 10 minutes of CPU a point, with ten simulations sharing the 8 cores.
 
 At ss and 500 MHz the loop locks in band 0 at vc 1.17 V, near the top of the band, and settles

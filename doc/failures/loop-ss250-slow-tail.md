@@ -14,7 +14,8 @@ by the pump would be exponential, with a rate that halves when boost ends, and t
 to linear at the same rate in and out of boost. That points at the line following vc late, as
 the bias settling seen in the line bench at ss (the line reads 2.38 ns two periods after a vc step
 against 1.95 ns settled). It has not been separated at device level. The tt point at 500 MHz on
-the same line shows the same kind of lag as a ring of about 40 cycles (x_loop_tt500).
+the same line shows the same kind of lag as a ring of about 40 cycles (x_loop_tt500), and the ff
+point at 500 MHz overshoots to -44 ps at cycle 25 and holds 18 cycles of 56 (x_loop_ff500).
 
 The point needs either a faster line bias or a run long enough to hold 20 cycles after the tail,
 which at 250 MHz would take the run further over its 10 CPU minutes (12.2 minutes here).

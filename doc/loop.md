@@ -298,7 +298,10 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 ## Open points
 
 - On the present line the loop rings with a period of about 40 cycles after the pull-in, which
-  sets the held count at tt and 500 MHz (22 cycles).
+  sets the held count at tt and 500 MHz (22 cycles), and at ss and 250 MHz and ff and 500 MHz it
+  overshoots and comes back at about 2 ps a cycle, so those points hold 16 and 18
+  (doc/failures/loop-ss250-slow-tail.md).
+- The model bench and the boost counts have not been rerun on the present line and pump.
 - pd_sign misses at ss, where the sampler turns between -4 and -2 ps
   (doc/failures/pd-sign-sampler-threshold.md).
 - The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,

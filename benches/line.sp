@@ -30,11 +30,11 @@ VPRATIO pratio 0 {pratio}
 VLEAD lead 0 {lead}
 
 * band bits and power-down at CMOS levels
-VB0 b0s 0 {vdd}
+VB0 b0s 0 PWL(0 {vdd} 1 {vdd})
 XIB0 b0s 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
-VB1 b1s 0 {vdd}
+VB1 b1s 0 PWL(0 {vdd} 1 {vdd})
 XIB1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
-VB2 b2s 0 {vdd}
+VB2 b2s 0 PWL(0 {vdd} 1 {vdd})
 XIB2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
 VPD pds 0 PWL(0 {vdd} 1 {vdd})
 XIPD pds 0 0 vdd vdd pdn sky130_fd_sc_hd__inv_1
@@ -104,6 +104,9 @@ XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 * The operating point can land on the balanced state of the chain when Newton starts near it.
 * Every band's run starts from a reset, the taps get a nodeset of the clock-high state, and the
 * first falling edge settles the line in any case.
+* Every run takes its operating point in band 0 and switches the band bits at 0.2 ns. At ff the
+* operating point of bands 1 to 7 does not converge, and true gmin stepping ends on a point with
+* the logic at mid-rail and vddl near 0.6 V, which is no solution of the circuit.
 .nodeset v(t0p)=1.3 v(t0n)=0 v(t1p)=1.3 v(t1n)=0 v(t2p)=1.3 v(t2n)=0 v(t3p)=1.3 v(t3n)=0
 + v(t4p)=1.3 v(t4n)=0 v(t5p)=1.3 v(t5n)=0 v(t6p)=1.3 v(t6n)=0 v(t7p)=1.3 v(t7n)=0
 + v(t8p)=1.3 v(t8n)=0 v(t9p)=1.3 v(t9n)=0 v(t10p)=1.3 v(t10n)=0 v(t11p)=1.3 v(t11n)=0
@@ -114,6 +117,10 @@ XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 * 0.6 % of a run with 2 ps steps and reltol=1e-4 (band 0 and band 7 at tt and vc 1.0 V), at a
 * tenth of its CPU.
 .option method=trap klu bypass=1 trtol=2 reltol=2e-3 vntol=1e-4 abstol=1e-9
+* A 10 Gohm shunt on every node lets the operating point converge at ff, where gmin stepping
+* otherwise ends on a point with vddl near 0.6 V and the logic at mid-rail. It adds 0.15 nA at
+* 1.5 V, against the microamps of the smallest bias branch.
+.option rshunt=1e10
 .save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio) v(lead)
 .save v(clk) v(clkb) v(t4p) v(t4n) v(vddl) i(vbias)
 .control
@@ -142,9 +149,9 @@ foreach band 0 1 2 3 4 5 6 7
   let level0 = $supplylevel * (1 - bit0)
   let level1 = $supplylevel * (1 - bit1)
   let level2 = $supplylevel * (1 - bit2)
-  alter vb0 dc = $&level0
-  alter vb1 dc = $&level1
-  alter vb2 dc = $&level2
+  alter @vb0[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n $&level0 ]
+  alter @vb1[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n $&level1 ]
+  alter @vb2[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n $&level2 ]
 
   * clock period matched to the band's slowest delay, two periods a step
   * The falling start edge comes one period ahead of the first rising edge.
@@ -198,9 +205,9 @@ let stop = 1.3 * period + 5 * period
 let negative = -$supplylevel
 foreach late 0 20
   reset
-  alter vb0 dc = 0
-  alter vb1 dc = $supplylevel
-  alter vb2 dc = $supplylevel
+  alter @vb0[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n 0 ]
+  alter @vb1[pwl] = [ 0 $supplylevel 1 $supplylevel ]
+  alter @vb2[pwl] = [ 0 $supplylevel 1 $supplylevel ]
   alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
   let shift = $late * 1p
   let delayn = delay + shift
@@ -232,9 +239,9 @@ alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
 alter @vstartp[pwl] = [ 0 $supplylevel $&fall $supplylevel $&fallend 0 ]
 alter @vstartn[pwl] = [ 0 $&negative $&fall $&negative $&fallend 0 ]
 alter @vpd[pwl] = [ 0 $supplylevel 5n $supplylevel 5.1n 0 ]
-alter vb0 dc = 0
-alter vb1 dc = $supplylevel
-alter vb2 dc = $supplylevel
+alter @vb0[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n 0 ]
+alter @vb1[pwl] = [ 0 $supplylevel 1 $supplylevel ]
+alter @vb2[pwl] = [ 0 $supplylevel 1 $supplylevel ]
 alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
 tran 100p 200n 0 1n
 let ibias = -i(vbias)

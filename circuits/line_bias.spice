@@ -32,8 +32,17 @@ XMPM nd pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 p
 XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ long, so XMNS copies it at any pcas
 XMNS pcas nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
 XMPC prefc prefc vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ XMP0 / 2
-XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 $ a fifth of the legs' cascode density, keeps pcas off the floor at ss
+XMCB pcas pcas prefc prefc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 $ a fifth of the legs' cascode density, keeps pcas off the floor at ss
 CWPCAS pcas vss 15f $ wire, 100 um
+
+* start-up of the cascode bias
+* With no current in the copy, XMPC and XMCB leave pcas near vddl and every cascode off, and a
+* fast rise of vddl couples pcas up through the cascode gates. XMNS then pulls it down at half
+* the reference current, which took hundreds of ns at ff. While vbn is starved, st rises and XMSU
+* pulls pcas down until the legs run. In power-down vbn is at vss, so XMSU holds pcas low.
+XMSD st vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so band 7's vbn at -40 C still holds st low
+XMSL st vss vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
+XMSU pcas st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves pcas within a few ns
 
 * band decoder
 XIB0 b0 vss vss vdd vdd b0b sky130_fd_sc_hd__inv_1
@@ -71,44 +80,48 @@ XISEL7 sel7 vss vss vsw vsw on7 sky130_fd_sc_hd__inv_1
 * between the vbn diode and ipump, so ipump is 7/4 of the diode current, one cell tail. The
 * cascode gates and n-wells follow the leg's source, so the legs' drain-source does not carry
 * vddl's ripple, and the 0.42 um units keep their overlap into vbn small.
+* The cascodes are 0.42/0.5 um, half as many as the 0.42/1 um units they replace, which cuts the
+* gate on pcas to a quarter. With 0.42/1 um units pcas lagged a vc step by tens of ns at half the
+* reference current, and the line bench read band 0 at ss and 1.4 V as 2.10 ns against 1.88 ns
+* settled. Bands 1, 5 and 7 round the ipump cascode down by half a unit.
 XMLEG0 leg0 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=286 $ 286 units, 84 to vbn, band 0 for 500 MHz at 27 C
-XMCAS0 cn0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=336
-XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=588
+XMCAS0 cn0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=168
+XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=294
 XMSEL0 cn0 on0 vbn vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ 1 um a vbn unit, lvt so band 0 keeps rising to 1.4 V at ss 27 C
 XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8_lvt w=147 l=0.15 ad=42.63 as=42.63 pd=294.6 ps=294.6 $ 1.75 um a vbn unit, as XMSEL0
 XMLEG1 leg1 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=180 $ 180 units, 53 to vbn
-XMCAS1 cn1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=212
-XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=371
+XMCAS1 cn1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=106
+XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=185
 XMSEL1 cn1 on1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.15 ad=15.37 as=15.37 pd=106.6 ps=106.6
 XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8_lvt w=92.75 l=0.15 ad=26.9 as=26.9 pd=186.1 ps=186.1
 XMLEG2 leg2 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=129 $ 129 units, 38 to vbn
-XMCAS2 cn2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=152
-XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=266
+XMCAS2 cn2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=76
+XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=133
 XMSEL2 cn2 on2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
 XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8_lvt w=66.5 l=0.15 ad=19.29 as=19.29 pd=133.6 ps=133.6
 XMLEG3 leg3 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=95 $ 95 units, 28 to vbn
-XMCAS3 cn3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=112
-XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=196
+XMCAS3 cn3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=56
+XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=98
 XMSEL3 cn3 on3 vbn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8_lvt w=49 l=0.15 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XMLEG4 leg4 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=75 $ 75 units, 22 to vbn
-XMCAS4 cn4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=88
-XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=154
+XMCAS4 cn4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=44
+XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=77
 XMSEL4 cn4 on4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8_lvt w=38.5 l=0.15 ad=11.16 as=11.16 pd=77.58 ps=77.58
 XMLEG5 leg5 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 $ 58 units, 17 to vbn
-XMCAS5 cn5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=68
-XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=119
+XMCAS5 cn5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=34
+XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=59
 XMSEL5 cn5 on5 vbn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8_lvt w=29.75 l=0.15 ad=8.627 as=8.627 pd=60.08 ps=60.08
 XMLEG6 leg6 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ 48 units, 14 to vbn
-XMCAS6 cn6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=56
-XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=98
+XMCAS6 cn6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=28
+XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=49
 XMSEL6 cn6 on6 vbn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58
 XMLEG7 leg7 pref vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 $ 37 units, 11 to vbn, band 7 for 250 MHz at ff 27 C
-XMCAS7 cn7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=44
-XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=77
+XMCAS7 cn7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=22
+XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=38
 XMSEL7 cn7 on7 vbn vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
 CWON vbn vss 10f $ wire, 60 um

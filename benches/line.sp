@@ -197,18 +197,20 @@ end
 
 * leg skew, band 1 at vc 0.9 V with a 3 ns clock
 * The second run delays clkb's source by 20 ps. Both legs keep their 50 ohm and clkbuf_4.
+* Both runs start from band 0 at vc 0.4 V, the one operating point that converges at ff, and
+* get three more periods for the bias to follow the step.
 let period = 3n
 let fall = 0.3 * period
 let delay = 1.3 * period
 let width = period / 2 - 80p
-let stop = 1.3 * period + 5 * period
+let stop = 1.3 * period + 8 * period
 let negative = -$supplylevel
 foreach late 0 20
   reset
   alter @vb0[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n 0 ]
   alter @vb1[pwl] = [ 0 $supplylevel 1 $supplylevel ]
   alter @vb2[pwl] = [ 0 $supplylevel 1 $supplylevel ]
-  alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
+  alter @vvc[pwl] = [ 0 0.4 0.2n 0.4 0.3n 0.9 ]
   let shift = $late * 1p
   let delayn = delay + shift
   let falln = fall + shift
@@ -242,7 +244,7 @@ alter @vpd[pwl] = [ 0 $supplylevel 5n $supplylevel 5.1n 0 ]
 alter @vb0[pwl] = [ 0 $supplylevel 0.2n $supplylevel 0.3n 0 ]
 alter @vb1[pwl] = [ 0 $supplylevel 1 $supplylevel ]
 alter @vb2[pwl] = [ 0 $supplylevel 1 $supplylevel ]
-alter @vvc[pwl] = [ 0 0.9 1n 0.9 ]
+alter @vvc[pwl] = [ 0 0.4 0.2n 0.4 0.3n 0.9 ]
 tran 100p 200n 0 1n
 let ibias = -i(vbias)
 wrdata line_pdn.txt ibias

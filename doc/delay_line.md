@@ -90,9 +90,10 @@ gives the pump its reference current ipump. Its ports are unchanged.
 |---|---|
 | vddl | native nfet_03v3_nvt follower, 80 x 10/0.7 um, gate on a 25 kohm / 1.6 Mohm res_high_po divider (0.985 vdd) with 9.6 pF, 20 pF of MIM on vddl |
 | vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
-| band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/1 um units) 4 to 7 between vbn and ipump |
+| band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/0.5 um units, 2 and 3.5 a vbn unit) 4 to 7 between vbn and ipump |
 | band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
-| cascode bias | pcas from half the reference current through a copy of XMP0 and a 256-unit cascode diode, sunk through an NMOS mirror |
+| cascode bias | pcas from half the reference current through a copy of XMP0 and a 128-unit cascode diode, sunk through an NMOS mirror |
+| start-up | XMSU (2/0.5 um) pulls pcas down while vbn is below about 0.3 V, sensed by an lvt NMOS 8/1 um against a 0.42/8 um PMOS load |
 | vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
 | ipump | 7/4 of the vbn diode current, one cell tail |
@@ -218,14 +219,35 @@ own, which still cuts the tone on the switch gates about tenfold (2.3 %/V of tai
 volt on vdd at 62.5 MHz, AC run as above, against 18.6 %/V with the drivers on vdd). The ff line
 bench still starts bands 1 to 7 from a poor operating point (Rows above).
 
-pcas carries the gates of every leg's cascodes, about 1200 um2 of gate. With an eighth of the
-reference current it took hundreds of nanoseconds to come back when it started high, so the
-cascode bias branch now runs at half the reference current. The line bench, which steps vc every
-two periods, reads band 0 at ss and 0.9 V as 2.38 ns (line_ss_c9, 2.40 ns on 030126c), where a
-scratch run of the whole line held at 0.9 V from its operating point settles to 1.95 ns
-(030126c, ss, 125 C, band 0, 4 ns clock). The old bias read 1.90 ns on the bench. We have not
-found which node is still moving two periods after the step, and the range rows keep their
-margin.
+pcas carries the gates of every leg's cascodes. When vc rises, prefc falls and XMCB's drop grows,
+so pcas has to move down by more than pref (0.35 V for a step from 0.4 to 0.9 V at ss), and only
+XMNS pulls it down, at half the reference current. With the 0.42/1 um cascodes (about 1200 um2 of
+gate) pcas was the node still moving two periods after a step. A scratch run of the bench's
+staircase at ss in band 0 (0.4, 0.9 and 1.4 V, 9 ns clock, scratch run stair) read 2.90 and
+2.09 ns on the second edges of the 0.9 and 1.4 V steps, while the same line held at 1.4 V settles
+to 1.88 ns. The table gives the same staircase with the cascode bias changed (schematic, ss).
+
+| variant | 0.9 V step | 1.4 V step |
+|---|---|---|
+| 0.42/1 um cascodes, half the reference current (v0) | 2.899 ns | 2.090 ns |
+| the same at the full reference current (v1) | 2.851 ns | 1.988 ns |
+| 0.42/0.5 um cascodes, half as many units (v2) | 2.776 ns | 1.925 ns |
+| both (v3) | 2.636 ns | 1.912 ns |
+
+v2 is the bias now. It quarters the gate on pcas and costs no current. The 0.9 V step is still far
+from settled (2.03 ns held), which the range rows do not read.
+
+A fast rise of vddl also couples pcas up through the cascode gates, and with no current in the
+copy XMPC and XMCB leave pcas near vddl, so every cascode is off and no band current flows. In a
+power-up of line_bias and the line at ff (vdd ramped over 200 ns, band 1, vc 0.4 V, scratch run
+pu) pcas sat at 1.44 V with vddl at 1.46 V 540 ns into the run, and vbn was still 0.16 V with no
+ipump at 700 ns. The start-up branch holds pcas low while vbn is starved: in the same run with it
+(pu2) pcas stays between 0.06 and 0.2 V, st falls once vbn passes about 0.65 V, and the line runs
+from 610 ns. The reference current arrives late in both runs because the floor device waits on vf,
+whose filter has a 240 ns time constant. In normal operation st stays below 15 mV (operating
+points at ff and -40 C in band 0, ss and 125 C in bands 0 and 7, vc 0.4 V). In power-down vbn is
+at vss, so XMSU holds pcas low, which turns the cascodes on with every switch off and draws no
+extra current.
 
 ## Root cause of the flat curves
 
@@ -454,6 +476,14 @@ edge. The 27 C record of `make line-k27` uses 0.1 V steps and 12 ns x 1.14^band.
 After the bands the bench runs the leg skew twice (band 1, vc 0.9 V, 3 ns clock, clkb's source
 0 and 20 ps late) and then a 200 ns run in which pdn rises at 5 ns, for the current of the
 line_bias pin in power-down (doc/measurement.md defines the figures).
+
+Every run takes its operating point in band 0 and switches the band bits at 0.2 ns, and the deck
+adds a 10 Gohm shunt to every node. At ff the operating point of bands 1 to 7, and with the
+start-up branch also of band 0, does not converge, and true gmin stepping stops on a point that
+is no solution of the circuit (failures/line-ff-bias-start.md). The band switch settles within
+the first step at 0.4 V only in part: at ss in band 1 the two edges of that step read 5.06 and
+5.40 ns (line_ss_b), so the low end of each curve reads short, which errs on the safe side for
+range_250mhz and band_overlap.
 
 The first edge after each step is only there to let the bias settle. At ss in band 0 it reads
 2.51 ns on the 0.9 V step against 1.90 ns for the second edge. A scratch run of the whole line at

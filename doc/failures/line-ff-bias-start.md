@@ -38,3 +38,28 @@ to 97 uA by the middle of the run. Bands 1 to 7 still start from an operating po
 at 7.0 uA and the taps balanced, and the post fails on band 1: "line input never low before its
 first rising edge". This is open. What is left is the operating point of the bench after each
 band's `reset` at ff, under signoff's ngspice settings; the transient now recovers from it.
+
+## Cause
+
+The state of bands 1 to 7 is not an operating point of the circuit. In a scratch operating point
+of the bench's deck at ff (schematic, signoff's ngspice settings, band 1 after `reset`) the band
+bits' inverters sit at 0.95 and 0.70 V with their inputs at the rails and only gates behind them,
+clk is 0.93 V with its buffer's input at 1.89 V, vsw is 0.08 V, and the follower sources 128 mA
+into vddl at 0.62 V. No loop of pref, pcas, the cascodes or vbn holds it: Newton does not
+converge for band 1 even from band 0's solution, dynamic gmin stepping fails, and true gmin
+stepping stops on this point and reports success. Without the line the same bias converges by
+source stepping to vddl 1.61 V and ipump 95 uA. A 10 Gohm shunt on every node makes band 0
+converge but not band 7.
+
+The transient that starts from it found a real weakness. vddl jumps from 0.6 to 1.55 V within a
+nanosecond and couples pcas up through the cascode gates, and with the copy starved XMPC and XMCB
+leave pcas near vddl, so every cascode is off. Only XMNS pulls pcas back, at half the reference
+current, which is why ipump stayed near 7 uA for tens of nanoseconds. A power-up of the bias and
+line at ff showed the same (scratch run pu: pcas 1.44 V, vbn 0.16 V and no ipump 700 ns into the
+run).
+
+## Repair
+
+line_bias has a start-up branch that pulls pcas down while vbn is starved, and the line bench takes
+every operating point in band 0 with the node shunt and switches the band bits at 0.2 ns. The ff
+line bench then gives every figure (doc/delay_line.md, Rows).

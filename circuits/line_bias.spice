@@ -39,11 +39,11 @@ CWPCAS pcas vss 15f $ wire, 100 um
 * With no current in the copy, XMPC and XMCB leave pcas near vddl and every cascode off, and a
 * fast rise of vddl couples pcas up through the cascode gates. XMNS then pulls it down at half
 * the reference current, which took hundreds of ns at ff. While vbn is starved, st rises and XMSU
-* pulls pcas down until the legs run. In power-down XMSU must stay off, because with pcas pulled
-* low XMPC and XMCB are two diodes across vddl and drew about 100 uA.
+* pulls pcas down until the legs run. In power-down vbn is at vss, so XMSU holds pcas low, and
+* XMPC and XMCB then draw about 100 uA as two diodes across vddl. Gating st with pdn cost the
+* operating point of band 0 at ff.
 XMSD st vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so band 7's vbn at -40 C still holds st low
-XMSL st pdn vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
-XMSP st pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps XMSU off in power-down
+XMSL st vss vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA
 XMSU pcas st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves pcas within a few ns
 
 * band decoder

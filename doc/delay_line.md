@@ -246,8 +246,10 @@ ipump at 700 ns. The start-up branch holds pcas low while vbn is starved: in the
 from 610 ns. The reference current arrives late in both runs because the floor device waits on vf,
 whose filter has a 240 ns time constant. In normal operation st stays below 15 mV (operating
 points at ff and -40 C in band 0, ss and 125 C in bands 0 and 7, vc 0.4 V). In power-down vbn is
-at vss, so XMSU holds pcas low, which turns the cascodes on with every switch off and draws no
-extra current.
+at vss, so XMSU holds pcas low, and XMPC and XMCB then conduct as two diodes across vddl: the
+power-down current of the line_bias pin rose from 260 to 360 uA at tt and from 208 to 293 uA at
+ss (line_tt_b and line_ss_b against the merged tree). Gating st with pdn removed that, but then
+the line bench's operating point of band 0 at ff no longer converged (line_ff_c), so it is open.
 
 ## Root cause of the flat curves
 

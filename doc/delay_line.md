@@ -117,15 +117,16 @@ operating point, from which the drift bench's tables are taken.
 | supply_jitter | 16 ps or less | 13.9 ps (sup_tt_c9) | 12.8 ps (sup_ss_c9) | 9.1 ps (sup_ff_c9) |
 | drift_low, lowest lock vc | 0.4 V or more | 0.791 V (drift_tt_c9) | 0.659 V (drift_ss_c9) | 0.784 V (drift_ff_c9) |
 | drift_high, highest lock vc | 1.4 V or less | 0.851 V | 0.876 V | 0.876 V |
-| range_500mhz | 2.0 ns or less | 1.190 ns (line_tt_c9) | 1.764 ns (line_ss_c9) | not measured (line_ff_c9) |
-| range_250mhz | 4.0 ns or more | 11.65 ns | 13.55 ns | not measured |
-| band_overlap | 10 % or more | 74.9 % | 73.5 % | not measured |
+| range_500mhz | 2.0 ns or less | 1.377 ns (line_tt_d) | 1.924 ns (line_ss_d) | 0.987 ns (line_ff_d) |
+| range_250mhz | 4.0 ns or more | 11.34 ns | 11.16 ns | 9.79 ns |
+| band_overlap | 10 % or more | 77.1 % | 74.3 % | 77.1 % |
 
-The ff line bench fails in its post on 030126c, 00fd81a and 00985b0. On the last, band 0 passes
-and every band swings fully within its run, but bands 1 to 7 start from an operating point with
-ipump at 7.0 uA and the taps balanced, so meas.line refuses band 1 (line_ff_c9). The first
-operating point of the same deck is normal (vddl 1.58 V, vbn 0.73 V, ipump 148 uA, scratch run
-under signoff's ngspice settings). This is open (failures/line-ff-bias-start.md).
+The runs named d ran on 3c0313d, which adds the start-up branch and the 0.42/0.5 um cascodes
+(see Settling) and takes every operating point of the line bench in band 0 (see Bench). The
+other rows of the table have not been rerun on it. The same runs give a leg skew at t4 of 4.62,
+4.26 and 4.37 ps, band_step_max of 1.257, 1.274 and 1.247 and a power-down current of 359, 293
+and 478 uA at tt, ss and ff. The spacing bench on the same commit gives 1.22 ps at tt (band 0 at
+0.774 V, spacing_tt_d) and 0.96 ps at ss (band 0 at 1.219 V, spacing_ss_d).
 
 At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the tables
 of the c7 drift runs, whose lock points lie within 2 mV of the c9 runs'). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold

@@ -126,7 +126,8 @@ The runs named d ran on 3c0313d, which adds the start-up branch and the 0.42/0.5
 other rows of the table have not been rerun on it. The same runs give a leg skew at t4 of 4.62,
 4.26 and 4.37 ps, band_step_max of 1.257, 1.274 and 1.247 and a power-down current of 359, 293
 and 478 uA at tt, ss and ff. The spacing bench on the same commit gives 1.22 ps at tt (band 0 at
-0.774 V, spacing_tt_d) and 0.96 ps at ss (band 0 at 1.219 V, spacing_ss_d).
+0.774 V, spacing_tt_d) and 0.96 ps at ss (band 0 at 1.219 V, spacing_ss_d) and 2.88 ps at ff (band 2 at 0.860 V,
+spacing_ff_d).
 
 At the 27 C lock points the line drifts as follows (delay at the 27 C lock vc, from the tables
 of the c7 drift runs, whose lock points lie within 2 mV of the c9 runs'). The ss 250 MHz point, band 2 at 0.71 V, is outside the 0.12 %/C budget on the cold

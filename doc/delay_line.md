@@ -244,7 +244,8 @@ copy XMPC and XMCB leave pcas near vddl, so every cascode is off and no band cur
 power-up of line_bias and the line at ff (vdd ramped over 200 ns, band 1, vc 0.4 V, scratch run
 pu) pcas sat at 1.44 V with vddl at 1.46 V 540 ns into the run, and vbn was still 0.16 V with no
 ipump at 700 ns. The start-up branch holds pcas low while vbn is starved: in the same run with it
-(pu2) pcas stays between 0.06 and 0.2 V, st falls once vbn passes about 0.65 V, and the line runs
+(pu2) pcas stays between 0.06 and 0.2 V, st falls once vbn passes about 0.65 V (that run had a 4/1 um regular NMOS as the sensor, the
+bias now has an lvt 8/1 um one, which has not been run through a power-up), and the line runs
 from 610 ns. The reference current arrives late in both runs because the floor device waits on vf,
 whose filter has a 240 ns time constant. In normal operation st stays below 15 mV (operating
 points at ff and -40 C in band 0, ss and 125 C in bands 0 and 7, vc 0.4 V). In power-down vbn is

@@ -92,6 +92,7 @@ gives the pump its reference current ipump. Its ports are unchanged.
 | vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
 | band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/0.5 um units, 2 and 3.5 a vbn unit) 4 to 7 between vbn and ipump |
 | band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
+| leg gates | each leg's gate reaches pref through an lvt NMOS 8/0.15 um and an lvt PMOS 8/0.35 um switch, closed for the selected band, and an off leg's gate is held at vddl by a 0.42/0.35 um PMOS |
 | cascode bias | pcas from half the reference current through a copy of XMP0 and a 128-unit cascode diode, sunk through an NMOS mirror |
 | start-up | XMSU (2/0.5 um) pulls pcas down while vbn is below about 0.3 V, sensed by an lvt NMOS 8/1 um against a 0.42/8 um PMOS load |
 | vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
@@ -183,6 +184,18 @@ Band 7's vbn current at ff and vc 0.4 V now moves from 11.33 uA at 27 C to 11.66
 The cascodes hold each leg's drain near XMP0's, which also matters with temperature. With its drain
 at vbn, band 7's old leg ran 1.46 (27 C) to 1.63 (125 C) times its ratio to XMP0 at ff and 0.4 V,
 from drain-induced barrier lowering in weak inversion.
+
+### Leg gates
+
+With every leg's gate on pref, the reference diode XMP0 (32 units) carried 908 units of leg gate,
+and pref followed a vc step with a lag of about 3.5 ns at tt. The model bench fits the delay after
+a step from 0.8 to 0.85 V in band 0 with two lags, and they came out at 4.3 and 4.2 ns (run
+i2_model_tt, against 1.7 and 1.7 ns on the old bias), which put relock at 55 cycles. Now only the
+selected leg's gate is switched onto pref. In a scratch copy of the model bench's bias step (tt,
+band 0, schematic) pref reached 59 % of its step 2 ns after the step and 91 % after 6 ns, against
+31 % and 72 % before, and the model bench's fit gave lags of 5.0 and 2.6 ns with relock at 49
+cycles (run l_model_tt). What is left is vbn, whose diode of 8 units now drives 24 units of tail
+gate in each of 18 cells, and pcas.
 
 ### ipump
 

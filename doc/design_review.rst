@@ -312,3 +312,101 @@ hand from the committed sources and the recorded runs. Findings:
 The reviewer found sound: no lock at 2T from the search, re-read steps that cannot jump the
 capture window, a cold start of about 363 cycles or less inside the range, the tap buffers, and the
 power estimate of about 9.6 mW at tt and 500 MHz.
+
+Review of the logic, model and corners work
+--------------------------------------------
+
+The logic, model and corners work was read as a design review: its netlists, the loop's error
+traces at the six points, the model's fitted parameters, the pending list and a clean-clone CI run.
+One reviewer then checked each proposed fix device by device and broke four of them (F18 to F21).
+The fixes below are the corrected ones. They changed the cell and the bias of the line, so they
+came before the line is drawn. Figures are from schematic runs named in the last column, or from
+the CI run that the README's table of results quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F12
+     - serious
+     - Spacing 36.1 / 14.5 / 8.9 ps at tt / ss / ff. The cell's trim sensed its own inputs and
+       trimmed its own tails, which reinforced the odd and even pattern of a complementary cell,
+       and nothing pulled a cell's two legs together.
+     - The resistor pair senses each cell's outputs where the next cell takes them and trims the
+       driving cell's tails by a quarter tail unit steered against a vddl/2 divider. A weak
+       cross-coupled pair on its own 4-unit tails couples the legs; the main tails went from 14 to
+       20 units to keep band 0's speed (doc/failures/cell-leg-coupling.md).
+     - Spacing bench at tt, ss, ff (spacing_corners met); line bench skew run (skew_gain, still
+       open); spacing_mismatch still open (doc/failures/spacing-mismatch.md).
+   * - F13
+     - serious
+     - 29.4 ps of supply tone at phase[15] from the line_bias pin alone at tt.
+     - Measured apart first: with vddl held still the pin still gave 26.7 ps, so the legs' drains
+       and the reference on vdd, not vddl, were the path. The reference and the band legs now sit
+       on vddl behind cascodes, and the band switches are NMOS driven from a filtered rail
+       (doc/failures/supply-follower-tone.md).
+     - Supply bench at tt, ss, ff (supply_jitter met); the pin's share, 7.6 ps at tt, stays
+       open as supply_bias_share.
+   * - F14
+     - serious
+     - At ff and 500 MHz the loop settled at the pump's own zero (-11 to -16 ps) and held 11
+       cycles. Pulsed currents were 1.7 to 3.4 times the static ones.
+     - A buffered reset edge and full-swing switch drivers bring the fitted pulse gains to 0.87 to
+       1.17. The sampler's correction is a fixed charge each cycle, a quarter of the pump current
+       while both pulses are on. t0 stays at 135 to 231 ps, since shorter pulses had no flat top at
+       ss (doc/failures/pg-short-t0.md).
+     - pdcp at tt, ss, ff at the lowest and highest lock-point ipump; loop at the six points;
+       pd_sign at ss stays open (doc/failures/pd-sign-sampler-threshold.md).
+   * - F15
+     - serious
+     - The boosted model bandwidth was 0.106 / 0.105 / 0.137 of the reference.
+     - Pulse gains near 1 (F14), ipump a cascoded 7/4 copy of the vbn diode current, the pump at a
+       quarter of ipump and boost at 2x.
+     - Model bench at tt, ss, ff (bandwidth_model).
+   * - F16
+     - serious
+     - At ff band 7 fell from 6.73 to 2.80 ns at 0.4 V between 27 and 125 C.
+     - The steep term was leakage of the seven off lvt PMOS band switches (51.6 uA at 125 C against
+       16.5 uA in band 7's own leg). The switches are NMOS with their gates driven to 0.
+     - Drift bench at tt, ss, ff (drift_low, drift_high).
+   * - F17
+     - moderate
+     - model_agreement 29.2 / 45.3 / 25.4 % against the isolated-edge line table.
+     - The agreement bench scales the model's band to the line delay that the transistor loop runs
+       at, read at the preset and in lock before the step. The model bench's own table is still
+       from isolated edges (model_line_running).
+     - Agreement bench at tt, ss, ff (model_agreement).
+   * - F18
+     - serious
+     - A trim gated by the sensed level carries a current no band sets and pushes band 7 at ff
+       below 4 ns.
+     - The trim is a quarter tail unit on vbn and vbp, steered by a pair against a vddl/2 divider,
+       so it follows band and vc and stops with pdn.
+     - Line bench at tt, ss, ff (range rows); DC sweep of the trim's sign in doc/delay_line.md.
+   * - F19
+     - serious
+     - A 6 ps offset budget does not close at the old t0, and switch charge does not scale with
+       the pump current.
+     - Switches and drivers resized; the pump's own offset is still 12 to 38 ps of pump current,
+       which the larger fixed extra charge covers.
+     - pdcp at 98 and 526 uA of ipump; open as pump_offset_budget.
+   * - F20
+     - serious
+     - The unboosted transistor pull-in needs 29 to 60 cycles with the lower loop gain.
+     - The loop bench drives cp_boost for as many cycles as dll_ctrl boosts in the model's cold
+       start at that corner and reference. The up side's boost is a separate leg on the mirror's
+       output, so both sides leave boost within 1.5 fC (doc/failures/loop-boost-release.md).
+     - Loop at the six points (lock_typical, lock_corners, lock_start_error).
+   * - F21
+     - moderate
+     - The agreement figure moved with the time step, and the tt 500 MHz lock alternated by 4 to
+       6 ps from cycle to cycle.
+     - vc is compared as means over pairs of cycles with the step capped at a hundredth of the
+       period (halving it moved the settled vc change by 6 %). The alternation is the divider's
+       first stage loading clk differently on alternate cycles (doc/failures/loop-period-two-ripple.md).
+     - Agreement bench at tt, ss, ff; convergence run k_agr_tt_s10; divider_clock_load stays open.

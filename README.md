@@ -5,8 +5,8 @@ to the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.7
 125 C). Seventeen current-starved differential cells span one reference period. A pulse generator
 on the rising edges of the replica reference buffer and phase[15] drives a charge pump that locks
 the 360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead
-zone, and a master-slave clocked-inverter sampler gives the sign of the error, which steers a small
-extra current to its side of the pump and goes to the logic as pd_late. A 3-bit band bank sets the
+zone, and a master-slave clocked-inverter sampler gives the sign of the error, which steers a fixed
+extra charge each cycle to its side of the pump and goes to the logic as pd_late. A 3-bit band bank sets the
 coarse range, and a 6-bit R-2R DAC with a clocked comparator presets and digitises the control
 voltage. The control logic dll_ctrl (SystemVerilog, on clk_div) searches the band, presets the
 loop, detects lock and its loss and runs standby. Every analog block is a hand-written SPICE
@@ -42,67 +42,64 @@ describes dll_ctrl and doc/model.md the model.
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
--40 C. The figures are those of `.ci/run` on a clean clone of commit 4ec37fd (`signoff run
-signoff/dll.toml`, last line SIGNOFF OPEN), except the loop, model and pdcp rows, which come from
-one-corner `signoff sim` runs of the present pulse generator and pump (named in doc/loop.md). Of the
-loop points at 250 MHz ss has not been run on this pump.
-Bold figures miss their limit
-and stand on signoff/pending with their reasons.
+-40 C. The figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml
+BENCH --corner C --out build/signoff/z_BENCH_C`, named z_ below), except the mismatch samples,
+whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending
+with their reasons.
 
-| row | limit | tt | ss | ff | bench | source |
+| row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.095 ns | 1.512 ns | 0.791 ns | line | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 10.49 ns | 10.11 ns | 7.95 ns | line | schematic |
-| band_overlap | 10 % or more | 77.0 % | 77.5 % | 78.0 % | line | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.612 V | 0.615 V | **0 V** (band 7 out of range at 125 C) | drift | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.817 V | 0.880 V | 0.811 V | drift | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | **16** | | | loop | schematic |
-| lock_corners, 500 MHz | 20 or more | **16** | 44 | 37 | loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 45 | **not run** | **19** | loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 171.7 ps | 120.7 ps | 336.8 ps | loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 197.7 ps | **not run** | 440.8 ps | loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 4.3 ps | 2.8 ps | 3.6 ps | loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 0.1 ps | **not run** | 1.7 ps | loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.32 to 49.71 % | 49.46 to 49.71 % | 49.22 to 49.40 % | loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.63 to 49.73 % | **not run** | 49.64 to 49.67 % | loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | 9.36 mW | | | loop | schematic |
-| spacing_corners, worst step against T/16 | 8 ps or less | **36.1 ps** | **14.5 ps** | **8.9 ps** | spacing | schematic |
-| spacing_mismatch, 20 samples at tt | 8 ps or less | **28.0 to 58.2 ps** | | | spacing | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | **35.2 ps** | **28.1 ps** | **38.4 ps** | supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 28 | 35 | 27 | model | model |
-| cold_start | 400 cycles or less | 280 | 259 | 341 | model | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.0278 | 0.0159 | 0.0459 | model | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | **29.2 %** | **45.3 %** | **25.4 %** | agreement | model and schematic |
-| bandwidth_transistors | 0.05 of fref or less | 0.022 | 0.049 | 0.046 | agreement | schematic |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.19 ns | 11.19 ns | 9.73 ns | z_line | schematic |
+| band_overlap | 10 % or more | 78.9 % | 78.9 % | 78.1 % | z_line | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | **not measured** | 0.804 V | z_drift | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.790 V | **not measured** | 0.962 V | z_drift | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 26 | | | z_loop | schematic |
+| lock_corners, 500 MHz | 20 or more | 26 | 35 | 37 | z_loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 30 | 26 | 27 | z_loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 230.3 ps | 195.5 ps | 256.3 ps | z_loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 382.0 ps | 307.9 ps | 438.7 ps | z_loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 0.8 ps | 3.8 ps | 3.5 ps | z_loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 4.1 ps | 4.5 ps | 1.8 ps | z_loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.40 % | z_loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.69 % | z_loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.67 mW** | | | z_loop | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
+| spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | 38 | 37 | 29 | z_model | model |
+| cold_start | 400 cycles or less | 248 | 275 | 310 | z_model | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | z_model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.037 | 0.019 | **0.051** | z_model | model |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | **24.9 %** | **115.6 %** | **23.4 %** | z_agreement | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.040 | **not measured** | 0.043 | z_agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
-| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | logic | RTL on the model |
-| reset_unknowns | 0 | 0 | | | logic | RTL |
+| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
+| reset_unknowns | 0 | 0 | | | v_logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row, R8) | 0 | 0 | **2** | 0 (read from the log of a run that timed out) | pdcp | schematic |
-| pd_no_flat_zone (project row, R8) | 0.25 or more | 0.36 | **0.197** | 0.39 (same run) | pdcp | schematic |
-| sar_code (project row, R7) | 1 LSB or less | 1 | 1 | 1 | cmp | schematic |
-| rx_supply_tone (project row, R10) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | rx | schematic |
+| pd_sign (project row) | 0 | 0 | **2** | **timed out** | z_pdcp | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.36 | **0.215** | **timed out** | z_pdcp | schematic |
+| sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
+| rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
 
-The pulse generator now drives every switch gate to full swing within t0, the pump's down
-switches are lvt, and the sampler's correction is a fixed charge a cycle (a quarter of the pump
-current while both pulses are on), larger than the pump's own offset. The model's fitted pulse
-gains are 0.87 to 1.17 at every corner, the boosted model bandwidth is 0.016 to 0.046 of the
-reference with a 2x boost, and the loop bench pulls in with boost for as many cycles as dll_ctrl
-boosts in the model's cold start (doc/loop.md). The ss and ff points at 500 MHz hold 44 and 37
-cycles, but at tt and 500 MHz and at ff and 250 MHz the up mirror lags the end of boost and the
-points hold 16 and 19
-(doc/failures/loop-boost-release.md). pd_sign now turns on the sampler's own decision point,
-which lies between -4 and -2 ps at ss (doc/failures/pd-sign-sampler-threshold.md), and
-pd_no_flat_zone misses at ss because the sampler's step dominates the mean change. The phase spacing misses at every corner from an odd and even
-pattern of the cells' common mode, and the supply tone misses mostly through line_bias's vddl
-follower; both belong to the line, which is redrawn next. The model locks every cold start from
-250 to 500 MHz without a false lock and relocks within 35 cycles at every corner. The logic bench passes all 77 cases on tables
-from the model with a third detector ramp at the top of band 0 (doc/model.md). The agreement bench's
-transistor loop settles 25 to 45 % of the vc step away from the model, because a running line is
-slower than the isolated edges of the model's line table (doc/failures/model-agreement-transistor-loop.md),
-while its own step response gives a bandwidth inside the limit at every corner.
-Random jitter has no estimate yet.
+The line now has the coupled cell: the level of each cell's outputs trims that cell's own tails by
+a quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own
+tails pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.3 ps at tt,
+but the legs' skew still falls only to about 0.7 a cell (skew_gain), the 13 mismatch samples run so
+far give 5.7 to 17.4 ps with the phase buffers' delays as the larger part, and the latch and the
+20-unit tails put the power at tt over 10 mW. line_bias now keeps its reference and band legs on
+vddl behind cascodes, switches the bands with NMOS devices, hangs only the selected leg's gate on
+pref, and gives ipump as a fixed 7/4 of the vbn diode current, which met supply_jitter and the
+drift rows at tt and ff. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
+band 0, which the table tool refuses, so the drift rows there have no figure. The pulse generator
+has a buffered reset and full-swing switch drivers, which brings the pump's pulse gains to 0.87 to
+1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
+boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
+that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point now
+holds 26 to 37 cycles. The model's boosted bandwidth is 0.051 at ff, and the agreement bench
+misses because the transistor loop at ss is still pulling in slowly when the step comes
+(bias_step_settling). Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|
@@ -169,7 +166,10 @@ script and its children), against the 30 minutes and 240 CPU minutes that CI aim
 commit a7d7632 took 53.5 minutes and 314.6 CPU minutes. Part of the difference is the benches'
 own (stored vectors, the comparator's read time, the model and agreement job queue) and part is
 the machine: the line bench, whose deck did not change, took 5.3 to 6.7 minutes here against 7.6
-to 10.0 there. Each run's minutes therefore depend on how busy the machine's cores are.
+to 10.0 there. Each run's minutes therefore depend on how busy the machine's cores are. Since that run the
+line, loop, detector, model and agreement benches have changed (the coupled cell, the skew and
+power-down runs, the longer boosted pull-in, two detector currents, a 20 ps step cap), so their
+minutes now are larger; bench_cpu and ci_time on signoff/pending give the present figures.
 signoff/pending lists the benches over their budgets.
 
 | bench | tt | ss | ff | runs in CI | minutes in all | budget a run |

@@ -5,7 +5,7 @@ CONFIG := signoff/dll.toml
 RUNS := build/signoff/dll
 PLOTS := doc/plots
 
-.PHONY: setup test loop loop-250 line line-k27 pdcp cmp signoff ci clean
+.PHONY: setup test loop loop-250 line tuning line-k27 pdcp cmp signoff ci clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -22,10 +22,14 @@ loop:
 		--out $(PLOTS)/lock_tt.png && exit $$status
 
 line:
+	$(SIGNOFF) sim $(CONFIG) line --corner tt,ss,ff -j 2
+
+# tuning curves at tt, ss and ff with eleven control voltages a band, and their plot (outside CI)
+tuning:
 	mkdir -p $(PLOTS)
-	$(SIGNOFF) sim $(CONFIG) line --corner tt,ss,ff -j 2; status=$$?; \
-	$(PYTHON) -m meas.plots tuning $(RUNS).sim.line/spec/line/tt/line_curves.csv \
-		$(RUNS).sim.line/spec/line/ss/line_curves.csv $(RUNS).sim.line/spec/line/ff/line_curves.csv \
+	$(SIGNOFF) sim benches/line_fine.toml line --corner tt,ss,ff -j 3 --out build/signoff/line_fine; status=$$?; \
+	$(PYTHON) -m meas.plots tuning build/signoff/line_fine/spec/line/tt/line_curves.csv \
+		build/signoff/line_fine/spec/line/ss/line_curves.csv build/signoff/line_fine/spec/line/ff/line_curves.csv \
 		--out $(PLOTS)/tuning_corners.png && exit $$status
 
 # 27 C tuning curves at the slow and fast process and supply corners, and k27 (outside CI)

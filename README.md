@@ -123,8 +123,9 @@ The tests of the measurement code, the model tools and the benches' scripts:
 
     make test
 
-`make line` runs the tuning curves at tt, ss and ff with their plot, `make line-k27` records the
-27 C curves with k27, `make pdcp`, `make cmp`, `make model`, `make agreement` and `make logic` run
+`make line` runs the line bench at tt, ss and ff, `make tuning` draws the tuning curves with eleven
+control voltages a band at the same corners (outside CI), `make line-k27` records the 27 C curves
+with k27, `make pdcp`, `make cmp`, `make model`, `make agreement` and `make logic` run
 one bench at tt, `make spacing`, `make supply` and `make drift` take CORNER=tt, ss or ff, and
 `make ci` runs the tests and the whole sign-off as CI does. Longer sweeps outside CI are `make
 spacing-300` (300 mismatch samples), `make supply-rails` (the tone on one rail at a time), `make

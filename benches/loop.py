@@ -47,7 +47,10 @@ MAX_STEP = 25e-12
 # 250 MHz after 8 cycles, so the estimate adds 5 and 6.5 %.
 START_ERROR_MIN = 150e-12
 LINE_LATE = {500e6: 0.05, 250e6: 0.065}
-FIRST_BANDS = (0, 1, 2, 3)
+
+# dll_ctrl's search reads the bands upward from band 0, and at 500 MHz it stops on band 0 at tt and
+# ss, so the table grows a group of bands at a time as far as the search reaches.
+BAND_GROUPS = ((0,), (1, 2, 3), (4, 5, 6, 7))
 
 # The search reads every band at the preset code alone, and a table needs three levels a band.
 # The start code is then found on the search's band at the codes around the preset code.
@@ -111,24 +114,30 @@ def line_table(run_dir, bands, path, codes):
 
 
 def search_on(run_dir, fref, codes, name):
-    """The search on a table measured on the lower bands first and on the upper bands only when
-    the search reaches them. Returns band, code, cal_fail and the table's path."""
-    first = run_dir / f"line_table_{name}_low.csv"
-    line_table(run_dir, FIRST_BANDS, first, codes)
+    """The search on a table that gains the next group of bands each time the search reaches a
+    band that it lacks. Returns band, code, cal_fail and the table's path."""
     table = run_dir / f"line_table_{name}.csv"
-    table.write_text(first.read_text())
-    done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, f"search_{name}")
-    if done.returncode != 0 and "has no line table" in done.stderr:
-        upper = run_dir / f"line_table_{name}_high.csv"
-        line_table(run_dir, [band for band in range(8) if band not in FIRST_BANDS], upper, codes)
-        table.write_text(first.read_text() + "".join(upper.read_text().splitlines(True)[1:]))
+    lines = []
+    measured = []
+    for index, group in enumerate(BAND_GROUPS):
+        part = run_dir / f"line_table_{name}_{index}.csv"
+        line_table(run_dir, group, part, codes)
+        new_lines = part.read_text().splitlines(True)
+        lines += new_lines[1:] if lines else new_lines
+        measured += group
+        table.write_text("".join(lines))
         done = tool(["model.search", "--table", str(table), "--fref", f"{fref:.6g}"], run_dir, f"search_{name}")
-    if done.returncode != 0:
-        sys.exit(f"loop: model.search failed: {done.stderr.strip()}")
-    found = dict(re.findall(r"^(band|code|cal_fail) = (\d+)$", done.stdout, re.M))
-    if set(found) != {"band", "code", "cal_fail"}:
-        sys.exit(f"loop: model.search printed no band, code and cal_fail: {done.stdout.strip()}")
-    return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", table
+        if done.returncode != 0 and "has no line table" in done.stderr:
+            continue
+        if done.returncode != 0:
+            sys.exit(f"loop: model.search failed: {done.stderr.strip()}")
+        found = dict(re.findall(r"^(band|code|cal_fail) = (\d+)$", done.stdout, re.M))
+        if set(found) != {"band", "code", "cal_fail"}:
+            sys.exit(f"loop: model.search printed no band, code and cal_fail: {done.stdout.strip()}")
+        # a search that stops on a band it was not given is read again on the next group
+        if int(found["band"]) in measured:
+            return int(found["band"]), int(found["code"]), found["cal_fail"] != "0", table
+    sys.exit(f"loop: model.search reached past the bands of the table: {done.stderr.strip() or done.stdout.strip()}")
 
 
 def near_table(run_dir, band, table):

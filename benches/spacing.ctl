@@ -1,15 +1,19 @@
 * Search for a cycle at which the buffered line delay crosses one period
 * Included in the .control section of the spacing and supply decks after they set period, vsup,
 * startband, startvc, startslope, creep, settle0, settle_band, needslow, maxrate, settlerate,
-* minwait, maxwait, tolerance, minreads, maxreads, tstep, tstop and tmax. A negative startvc
-* starts from the band rule at code 26.
+* minwait, maxwait, tailwait, tailgain, tolerance, minreads, maxreads, tstep, tstop and tmax. A
+* negative startvc starts from the band rule at code 26, and tailwait 0 turns the tail rule off.
 *
 * Each read follows the edge launched at one ref_buf rising edge through phase0 .. phase15, each
 * phase's first rising edge after the one before, and the delay runs from ref_buf to phase15.
 * The first read from a corner's start point lies within creep of its settled delay, so a start
 * that misses one period moves at once. The line bias then takes 5 to 10 ns to follow, so later
 * moves wait until the delay has nearly stopped (settlerate per cycle after minwait reads, or
-* maxwait reads). The search ends at a cycle that moves by maxrate or less and either crosses one
+* maxwait reads), or until the tail of the last move shows that the delay will settle outside
+* the tolerance. After a move the delay stands still for a cycle or two and then closes on its
+* settled value by about 0.6 a cycle, so from tailwait reads after a move (two fewer after a move
+* within twice the tolerance) the settled delay is taken as the last read plus tailgain times its
+* change. The search ends at a cycle that moves by maxrate or less and either crosses one
 * period or lies within tolerance of it (any cycle within tolerance when needslow is 0), no earlier
 * than minreads reads, since the spacings take about 10 ns to settle after the start, and no
 * earlier than minwait reads after a move of more than twice the tolerance.
@@ -186,6 +190,23 @@ while status = 0
     if near = 1
       let still = 0
     end
+    let predicted = delay3
+    if adjacent = 1
+      let predicted = delay3 + tailgain * (delay3 - delay2)
+    end
+    let tailfrom = tailwait
+    if abs(stepsize) <= 2 * tolerance
+      let tailfrom = tailwait - 2
+    end
+    if tailwait * moves > 0
+      if adjacent = 1
+        if since >= tailfrom
+          if abs(predicted - period) > tolerance
+            let still = 1
+          end
+        end
+      end
+    end
     * The first move takes the start's slope at one period, steeper with the square of the delay
     * as the line slows, because a mismatch sample's curve sits above or below the corner's.
     let first = 0
@@ -206,10 +227,13 @@ while status = 0
     * A move's slope is measured only from a read, so never from the first move, whose base is
     * a guess of the creep. Until one is measured, the start's slope is scaled as above.
     if still = 1
+      if tailwait = 0
+        let predicted = delay
+      end
       let moved = vcnow - vcbase
       if moves > 1
         if abs(moved) > 2e-3
-          let measured = (delay - delaybase) / moved
+          let measured = (predicted - delaybase) / moved
           if measured < 0.4 * slope0
             if measured > 2.5 * slope0
               let slope = measured
@@ -220,12 +244,12 @@ while status = 0
       end
       let useslope = slope
       if slopeknown = 0
-        let useslope = slope0 * delay * delay / (period * period)
+        let useslope = slope0 * predicted * predicted / (period * period)
       end
       let vcbase = vcnow
-      let delaybase = delay
-      let vcnow = vcnow + (period - delay) / useslope
-      let stepsize = period - delay
+      let delaybase = predicted
+      let vcnow = vcnow + (period - predicted) / useslope
+      let stepsize = period - predicted
       let since = 0
       let moves = moves + 1
     end

@@ -18,9 +18,19 @@ START_OFFSET = 0.005
 RUN_CYCLES = 40
 
 # Where the search starts at each corner: band, vc, slope of the line delay in s/V, and how much
-# the delay still rises after the first read (about 5 ns in). From the nominal runs of each corner.
-# A corner without an entry starts from the band rule at code 26, which takes a few more cycles.
+# the delay still rises after the first read (about 5 ns in). A corner without an entry starts from
+# the band rule at code 26, which takes a few more cycles.
+# The tt and ff points are the settled lock points of the nominal runs z_spacing_tt and z_spacing_ff.
+# At tt the slope is the one that best places the first move of the 20 mismatch samples of the CI
+# run of ae3bceb, whose lock points lie 3 to 10 mV from where that slope sends them.
 START = {
+    "tt": (0, 0.7750, -3.5e-9, 0.0),
+    "ss": (0, 1.1412, -0.9e-9, -10e-12),
+    "ff": (2, 0.8520, -3.9e-9, 30e-12),
+}
+
+# The supply bench still starts where its figures were taken.
+SUPPLY_START = {
     "tt": (0, 0.7808, -2.0e-9, 45e-12),
     "ss": (0, 1.1412, -0.9e-9, -10e-12),
     "ff": (2, 0.8554, -3.7e-9, 0.0),
@@ -99,7 +109,7 @@ def fill(text, fields, name):
     return text
 
 
-def common_fields(period, cycles):
+def common_fields(period, cycles, starts=START):
     fields = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
@@ -116,7 +126,7 @@ def common_fields(period, cycles):
         "START_SLOPE": "0",
         "CREEP": "0",
     }
-    start = START.get(os.environ.get("SIGNOFF_CORNER"))
+    start = starts.get(os.environ.get("SIGNOFF_CORNER"))
     if start:
         band, vc, slope, creep = start
         fields.update({"START_BAND": str(band), "START_VC": f"{vc:.4f}", "START_SLOPE": f"{slope:.4e}",

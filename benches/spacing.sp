@@ -129,6 +129,8 @@ let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
 let maxwait = 10
+let tailwait = 6
+let tailgain = 1.5
 let minreads = 5
 let tolerance = 15e-12
 let maxreads = 32

@@ -95,7 +95,7 @@ def main(argv=None):
     core = split_rails(spacing.trim_core((ROOT / "circuits" / "dll_core.spice").read_text()))
     (run_dir / "supply_core.spice").write_text(core)
 
-    fields = spacing.common_fields(period, RUN_CYCLES)
+    fields = spacing.common_fields(period, RUN_CYCLES, spacing.SUPPLY_START)
     toned = {"all": RAILS, "none": ()}.get(args.rail, (args.rail,))
     fields.update(rail_nodes(toned))
     fields.update({

@@ -120,6 +120,8 @@ let maxrate = 10e-12
 let settlerate = 3e-12
 let minwait = 4
 let maxwait = 10
+let tailwait = 0
+let tailgain = 0
 let minreads = 1
 let tolerance = 30e-12
 let maxreads = 32

@@ -180,19 +180,40 @@ def test_reread_code_takes_the_full_table(tmp_path, monkeypatch):
 
 
 def test_failed_search_still_gives_a_start(tmp_path, monkeypatch):
-    fake_tools(monkeypatch, [answer(3, 26, cal_fail=1), answer(3, 26, cal_fail=1)])
+    fake_tools(monkeypatch, [answer(3, 26, cal_fail=1)] * 4)
     band, cal_fail, code, _, _ = loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
     assert (band, cal_fail) == (3, True)
     assert 0 <= code < 64
 
 
+def bands_of(args):
+    return [int(arg.split("=")[1]) for arg in args if arg.startswith("--band=")]
+
+
+def test_band_zero_alone_serves_a_search_that_stays_there(tmp_path, monkeypatch):
+    calls = fake_tools(monkeypatch, [answer(0, 26)])
+    loop_bench.band_search(tmp_path, 500e6, VDD, TEMP, PERIOD)
+    tables_run = [args for args in calls if args[0] == "model.line_table"]
+    assert bands_of(tables_run[0]) == [0]
+    assert [bands_of(args) for args in tables_run[1:]] == [[0]]
+
+
 def test_upper_bands_measured_when_reached(tmp_path, monkeypatch):
-    missing = Done(stderr="band 5 has no line table", returncode=1)
-    calls = fake_tools(monkeypatch, [missing, answer(5, 26), missing, answer(5, 26)])
+    reached = [Done(stderr=f"band {band} has no line table around 27.0 C", returncode=1) for band in (1, 4)]
+    calls = fake_tools(monkeypatch, (reached + [answer(5, 26)]) * 2)
     band, _, _, _, _ = loop_bench.band_search(tmp_path, 250e6, VDD, TEMP, 2 * PERIOD)
     tables_run = [args for args in calls if args[0] == "model.line_table"]
     assert band == 5
-    assert [arg for arg in tables_run[1] if arg.startswith("--band=")] == [f"--band={b}" for b in range(4, 8)]
+    assert [bands_of(args) for args in tables_run[:3]] == [[0], [1, 2, 3], [4, 5, 6, 7]]
+    searched = loop_bench.tables.read_line_table(tmp_path / "line_table_near.csv")
+    assert sorted(band for _, band in searched) == list(range(8))
+
+
+def test_search_past_band_seven_fails(tmp_path, monkeypatch):
+    reached = [Done(stderr=f"band {band} has no line table around 27.0 C", returncode=1) for band in (1, 4, 7)]
+    fake_tools(monkeypatch, reached)
+    with pytest.raises(SystemExit):
+        loop_bench.band_search(tmp_path, 250e6, VDD, TEMP, 2 * PERIOD)
 
 
 @pytest.mark.parametrize("reply", [Done("band = 1\ncode = 26\n"), Done("", "model.search: error: no table", 1)])

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Drift bench: lock vc at -40, 27 and 125 C on the band that the search keeps at 27 C."""
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -49,6 +50,8 @@ def main():
     step(command, run_dir)
 
     measured = subprocess.run([sys.executable, "-m", "meas.drift", str(run_dir)], cwd=ROOT)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"drift: used {sum(use.ru_utime + use.ru_stime for use in used) / 60:.1f} CPU minutes", file=sys.stderr)
     sys.exit(measured.returncode)
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench: band and code from the band search on this corner's line, then the loop."""
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -268,6 +269,8 @@ def main():
         sys.exit(f"loop: ngspice failed (exit {result.returncode}); see {run_dir / 'loop_run.log'}")
 
     measured = subprocess.run([sys.executable, "-m", "meas.loop", str(run_dir)], cwd=ROOT)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"loop: used {sum(use.ru_utime + use.ru_stime for use in used) / 60:.1f} CPU minutes", file=sys.stderr)
     sys.exit(measured.returncode)
 
 

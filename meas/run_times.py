@@ -1,12 +1,14 @@
 """Minutes of each bench run in a sign-off run folder, as a Markdown table.
 
 A run's time is from its first command file (*.log.cmd) to the last file written in its folder.
-signoff starts one run a core, and every run here is one ngspice or Icarus process at a time
-except where a bench script starts two, so these minutes are close to each run's CPU minutes.
+Its CPU minutes are those that the bench's script reports in command.log, where it does: the model
+and agreement benches print cpu_minutes, and the other scripts a line "... used N CPU minutes".
+Deck benches report none, and their wall minutes stand for their CPU on a core of their own.
 """
 
 import glob
 import os
+import re
 import sys
 
 from meas.edges import MeasError
@@ -26,14 +28,41 @@ def run_minutes(folder):
     return (max(ends) - min(starts)) / 60.0
 
 
+CPU_FIGURE = re.compile(r"^cpu_minutes = (\S+)\s*$", re.M)
+CPU_LINE = re.compile(r"\bused (\S+) CPU minutes\b")
+
+
+def run_cpu(folder):
+    """CPU minutes that the run's script reported in command.log, or None when it reported none.
+    cpu_minutes counts the script and all its children, so it wins over the per-step lines."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        return None
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    figures = CPU_FIGURE.findall(text)
+    found = figures[-1:] if figures else CPU_LINE.findall(text)
+    if not found:
+        return None
+    try:
+        values = [float(value) for value in found]
+    except ValueError:
+        raise MeasError(f"{path}: CPU minutes {found} are not numbers") from None
+    if any(not value >= 0 for value in values):
+        raise MeasError(f"{path}: CPU minutes {found} are not positive")
+    return sum(values)
+
+
 def add_runs(table, group, spec):
-    """Every spec/BENCH/RUN folder under spec into table[(group, BENCH)][RUN]."""
+    """Every spec/BENCH/RUN folder under spec into table[(group, BENCH)][RUN] as (minutes, CPU
+    minutes or None)."""
     for bench in sorted(os.listdir(spec)):
         path = os.path.join(spec, bench)
         if os.path.isdir(path):
             for run in sorted(os.listdir(path)):
-                if os.path.isdir(os.path.join(path, run)):
-                    table.setdefault((group, bench), {})[run] = run_minutes(os.path.join(path, run))
+                folder = os.path.join(path, run)
+                if os.path.isdir(folder):
+                    table.setdefault((group, bench), {})[run] = (run_minutes(folder), run_cpu(folder))
 
 
 def collect(root):
@@ -57,14 +86,21 @@ def collect(root):
 
 
 def markdown(table):
-    lines = ["| run of | bench | runs | minutes a run, each | minutes in all |", "|---|---|---|---|---|"]
-    total = 0.0
+    """One row a bench: each run's minutes, with its CPU minutes in parentheses where reported,
+    and the bench's sums. A CPU sum covers only the runs that reported their CPU."""
+    lines = ["| run of | bench | runs | minutes a run, each (CPU) | minutes in all | CPU minutes reported |",
+             "|---|---|---|---|---|---|"]
+    total = cpu_total = 0.0
     for (group, bench), runs in sorted(table.items()):
-        each = ", ".join(f"{name} {minutes:.1f}" for name, minutes in sorted(runs.items()))
-        subtotal = sum(runs.values())
+        each = ", ".join(f"{name} {minutes:.1f}" + (f" ({cpu:.1f})" if cpu is not None else "")
+                         for name, (minutes, cpu) in sorted(runs.items()))
+        subtotal = sum(minutes for minutes, _ in runs.values())
+        cpus = [cpu for _, cpu in runs.values() if cpu is not None]
         total += subtotal
-        lines.append(f"| {group} | {bench} | {len(runs)} | {each} | {subtotal:.1f} |")
-    lines.append(f"| all | | {sum(len(runs) for runs in table.values())} | | {total:.1f} |")
+        cpu_total += sum(cpus)
+        reported = f"{sum(cpus):.1f} ({len(cpus)} runs)" if cpus else ""
+        lines.append(f"| {group} | {bench} | {len(runs)} | {each} | {subtotal:.1f} | {reported} |")
+    lines.append(f"| all | | {sum(len(runs) for runs in table.values())} | | {total:.1f} | {cpu_total:.1f} |")
     return "\n".join(lines)
 
 

@@ -39,7 +39,8 @@ MERGE_V = 0.005
 # AGREEMENT_MAX_STEP_PS overrides the cap for a convergence run.
 STEP_CAP_FRACTION = 100
 BANDS = range(4)
-FIRST_BANDS = (0, 1)
+# At 500 MHz the search stops on band 0 at tt and ss, so band 1 is measured only when it is reached.
+FIRST_BANDS = (0,)
 SAVED = ("v(xdut.ref_buf)", "v(phase15)", "v(xdut.vc)", "i(vdd)")
 
 

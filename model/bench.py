@@ -26,7 +26,9 @@ BELOW_BOUNDARY_LSB = 0.3
 BANDWIDTH_STEP_PS = 50.0
 BANDWIDTH_STEP_CYCLE = 60
 BANDWIDTH_CYCLES = 150
-WORKERS = 2
+# One simulator at a time: signoff already keeps a run on every core, where a second process of
+# this bench only takes time from the others.
+WORKERS = 1
 
 
 def log(text):

@@ -174,7 +174,7 @@ def fake_search(monkeypatch, tmp_path, reached):
     return bench, corner, measured
 
 
-@pytest.mark.parametrize("reached, added", [(0, []), (1, []), (2, [[2]]), (3, [[2], [3]])])
+@pytest.mark.parametrize("reached, added", [(0, []), (1, [[1]]), (2, [[1], [2]]), (3, [[1], [2], [3]])])
 def test_search_measures_the_bands_it_reaches(monkeypatch, tmp_path, reached, added):
     bench, corner, measured = fake_search(monkeypatch, tmp_path, reached)
     band, _ = agreement.search_band(bench, corner)
@@ -202,12 +202,12 @@ def test_first_search_grows_the_table_as_the_full_search(monkeypatch, tmp_path):
     rows = [(band, vc, 27.0, 2.0) for band in agreement.FIRST_BANDS for vc in (0.5, 0.9, 1.4)]
     found, grown = agreement.first_search(bench, rows, None)
     assert found == (2, 32)
-    assert sorted(grown) == [2] and measured == [[2]]
+    assert sorted(grown) == [1, 2] and measured == [[1], [2]]
 
-    # the full search then takes band 2 from the first search and measures nothing more
+    # the full search then takes bands 1 and 2 from the first search and measures nothing more
     corner.line = FakeCorner(agreement.FIRST_BANDS).line
     band, _ = agreement.search_band(bench, corner, grown)
-    assert band == 2 and measured == [[2]]
+    assert band == 2 and measured == [[1], [2]]
 
 
 def test_failed_first_search_gives_no_band(monkeypatch, tmp_path):

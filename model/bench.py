@@ -1,11 +1,16 @@
 """The model bench's steps: block measurements at the corner, the model's tables, and its runs."""
 
+import fcntl
+import hashlib
 import math
+import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -110,6 +115,96 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
+# block decks shared between benches
+
+# The model and agreement benches run the same DAC, detector, pump and bias decks at a corner. A
+# deck's output files are kept under its key, and a bench that meets the same key takes them in
+# place of a second simulation.
+DECK_CACHE = ROOT / "build" / "cache" / "decks"
+DECK_OUTPUT = re.compile(r"(?:\bwrdata\s+|>>?\s*)([\w.+-]+\.txt)\b")
+
+
+def called_subcircuits(text):
+    """Names that the instance lines of text call, in lower case."""
+    names = set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def used_subcircuits(deck, netlist):
+    """Texts of the netlist's subcircuits that the deck calls, directly or through others. A name
+    defined twice counts with its first definition, as ngspice takes it."""
+    defined = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I):
+        defined.setdefault(match.group(1).lower(), match.group(0))
+    wanted = {}
+    waiting = list(called_subcircuits(deck))
+    while waiting:
+        name = waiting.pop()
+        if name in wanted or name not in defined:
+            continue
+        wanted[name] = defined[name]
+        waiting += called_subcircuits(defined[name].split("\n", 1)[-1])
+    return [wanted[name] for name in sorted(wanted)]
+
+
+def deck_key(bench, name, deck, environ=None):
+    """Hash of everything that the simulation of this deck depends on: the deck with the run folder's
+    paths taken out, the corner's header and the files that it includes, the subcircuits that the deck
+    calls, the kit cells, the simulator and the .spiceinit that it reads."""
+    environ = os.environ if environ is None else environ
+    header = bench.header.read_text()
+    text = deck.replace(str(bench.header), "@HEADER@").replace(str(bench.netlist), "@NETLIST@")
+    parts = [name, text.replace(str(bench.folder), "@FOLDER@"), header, bench.kit_cells([deck]),
+             *used_subcircuits(deck, bench.netlist.read_text())]
+    files = re.findall(r"^\.(?:include|lib)\s+\"?([^\"\s]+)", header, re.M | re.I)
+    files.append(shutil.which("ngspice") or "ngspice")
+    for path in files:
+        try:
+            stat = os.stat(path)
+            parts.append(f"{path} {stat.st_size} {stat.st_mtime_ns}")
+        except OSError:
+            parts.append(f"{path} missing")
+    init = Path(environ.get("HOME", "/nonexistent")) / ".spiceinit"
+    parts.append(init.read_text() if init.is_file() else "no .spiceinit")
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()[:32]
+
+
+def shared_run(bench, name, deck, cache=None):
+    """bench.run(name, deck), unless a bench of this tree has run the same deck: its output files and
+    log are then copied into the run folder. A deck that is running elsewhere is waited for."""
+    cache = DECK_CACHE if cache is None else cache
+    files = sorted(set(DECK_OUTPUT.findall(deck))) + [f"{name}.log"]
+    if len(files) == 1:
+        raise SpiceError(f"{name}: the deck writes no files, so there is nothing to share")
+    key = deck_key(bench, name, deck)
+    cache.mkdir(parents=True, exist_ok=True)
+    kept = cache / key
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if all((kept / file).is_file() for file in files):
+            for file in files:
+                shutil.copy2(kept / file, bench.folder / file)
+            (bench.folder / f"{name}.sp").write_text(deck)
+            source = (kept / "source").read_text().strip() if (kept / "source").is_file() else "another run"
+            log(f"{name}: the same deck ran in {source}, whose outputs are taken")
+            return
+        bench.run(name, deck)
+        staging = cache / f"{key}.part"
+        shutil.rmtree(staging, ignore_errors=True)
+        shutil.rmtree(kept, ignore_errors=True)
+        staging.mkdir()
+        for file in files:
+            shutil.copy2(bench.folder / file, staging / file)
+        (staging / "source").write_text(f"{bench.folder}\n")
+        staging.rename(kept)
+
+
 def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
     bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
@@ -117,21 +212,21 @@ def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     jobs.add("line", lambda: line_table.measure(bench, [bench.temp], bands=bands))
 
     def dac_job():
-        bench.run("dac", blocks.dac_deck(bench))
+        shared_run(bench, "dac", blocks.dac_deck(bench))
         return blocks.read_dac(bench.folder, bench.vdd)
 
     def pump_job():
-        bench.run("pump", blocks.pump_deck(bench))
+        shared_run(bench, "pump", blocks.pump_deck(bench))
         return blocks.model_pump(blocks.read_pump(bench.folder))
 
     def bias_job():
-        bench.run("bias", blocks.bias_deck(bench))
+        shared_run(bench, "bias", blocks.bias_deck(bench))
         return blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
 
     jobs.add("dac", dac_job)
     if guess is not None:
         jobs.add("guess", guess, needs=("line", "dac"))
-    jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
+    jobs.add("detector", lambda: shared_run(bench, "detector", blocks.detector_deck(bench)))
     jobs.add("pump", pump_job)
     jobs.add("bias", bias_job)
     return ["line", "dac", "detector", "pump", "bias"]

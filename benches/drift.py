@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas.drift import FREQUENCIES, SEARCH_TEMP, TABLES, TEMPERATURES, read_search, search_file  # noqa: E402
 from meas.edges import MeasError  # noqa: E402
+from model import line_table  # noqa: E402
+from model.bench import SharedBench, line_by_band  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
 
 
 def step(command, run_dir, output=None):
@@ -21,12 +24,23 @@ def step(command, run_dir, output=None):
         sys.exit(f"drift: {command[2]} failed (exit {result.returncode}) in {run_dir}")
 
 
+def tables(path, temps, bands):
+    """A line table written to path, one deck a temperature and band, each shared with the model
+    bench where it runs the same band at its own corner's temperature."""
+    print(f"drift: line table of bands {', '.join(map(str, bands))} at {', '.join(f'{temp:g}' for temp in temps)} C",
+          file=sys.stderr)
+    try:
+        line_table.write_table(path, line_by_band(SharedBench(), temps, bands))
+    except (SpiceError, MeasError, OSError) as error:
+        sys.exit(f"drift: line table failed: {error}")
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     table = run_dir / TABLES[0]
 
     # every band at 27 C, and the band that the search keeps there
-    step([sys.executable, "-m", "model.line_table", "--out", str(table), "--temp", f"{SEARCH_TEMP:g}"], run_dir)
+    tables(table, [SEARCH_TEMP], range(line_table.BANDS))
     bands = set()
     for fref in FREQUENCIES:
         output = run_dir / search_file(fref)
@@ -41,13 +55,7 @@ def main():
         bands.add(band)
 
     # the kept bands at both ends of the temperature range
-    command = [sys.executable, "-m", "model.line_table", "--out", str(run_dir / TABLES[1])]
-    for temp in TEMPERATURES:
-        if temp != SEARCH_TEMP:
-            command += ["--temp", f"{temp:g}"]
-    for band in sorted(bands):
-        command += ["--band", str(band)]
-    step(command, run_dir)
+    tables(run_dir / TABLES[1], [temp for temp in TEMPERATURES if temp != SEARCH_TEMP], sorted(bands))
 
     measured = subprocess.run([sys.executable, "-m", "meas.drift", str(run_dir)], cwd=ROOT)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -13,7 +13,7 @@ from meas.edges import MeasError, crossings, read_wrdata
 from model import bench as model_bench
 from model import line_table, metrics, run, tables
 from model.jobs import Jobs
-from model.spice import ROOT, Bench, SpiceError
+from model.spice import ROOT, SpiceError
 
 FREF = 500e6
 STEP_PS = 50.0
@@ -266,7 +266,7 @@ def search_band(bench, corner, grown=None):
                 rows = grown[band]
             else:
                 log(f"the search reached band {band}, which is measured now")
-                rows = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
+                rows = model_bench.line_by_band(bench, [bench.temp], [band])
             corner.line |= model_bench.line_rows_to_table(rows)
             continue
         if found.assertions or found.values.get("cal_fail", 1):
@@ -292,7 +292,7 @@ def first_search(bench, rows, dac):
         if any("has no line table" in message for message in found.assertions) and measured[-1] < BANDS[-1]:
             band = measured[-1] + 1
             log(f"the first search reached band {band}, which is measured now")
-            grown[band] = line_table.measure(bench, [bench.temp], bands=[band], name=f"line_table_b{band}")
+            grown[band] = model_bench.line_by_band(bench, [bench.temp], [band])
             rows += grown[band]
             continue
         if found.assertions or found.values.get("cal_fail", 1):
@@ -348,7 +348,7 @@ class EarlyLoop:
 
 def main_agreement():
     try:
-        bench = Bench()
+        bench = model_bench.SharedBench()
         jobs = Jobs(model_bench.WORKERS)
         early = EarlyLoop(bench)
         jobs.on_error.append(early.cancel)

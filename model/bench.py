@@ -115,11 +115,11 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
-# block decks shared between benches
+# decks shared between benches
 
-# The model and agreement benches run the same DAC, detector, pump and bias decks at a corner. A
-# deck's output files are kept under its key, and a bench that meets the same key takes them in
-# place of a second simulation.
+# The model, agreement and drift benches run some of the same decks at a corner: the DAC, detector,
+# pump and bias decks, and line tables of one band at one temperature. A deck's output files are
+# kept under its key, and a bench that meets the same key takes them in place of a second run.
 DECK_CACHE = ROOT / "build" / "cache" / "decks"
 DECK_OUTPUT = re.compile(r"(?:\bwrdata\s+|>>?\s*)([\w.+-]+\.txt)\b")
 
@@ -136,12 +136,14 @@ def called_subcircuits(text):
     return names
 
 
-def used_subcircuits(deck, netlist):
-    """Texts of the netlist's subcircuits that the deck calls, directly or through others. A name
-    defined twice counts with its first definition, as ngspice takes it."""
+def used_subcircuits(deck, library):
+    """Texts of the library's subcircuits that the deck calls, directly or through others, with
+    their .ends lines bare. A name defined twice counts with its first definition, as ngspice
+    takes it."""
     defined = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I):
-        defined.setdefault(match.group(1).lower(), match.group(0))
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", library, re.M | re.S | re.I):
+        body = match.group(0).rsplit("\n", 1)[0] + "\n.ends"
+        defined.setdefault(match.group(1).lower(), body)
     wanted = {}
     waiting = list(called_subcircuits(deck))
     while waiting:
@@ -153,15 +155,15 @@ def used_subcircuits(deck, netlist):
     return [wanted[name] for name in sorted(wanted)]
 
 
-def deck_key(bench, name, deck, environ=None):
+def deck_key(bench, name, deck, texts=(), environ=None):
     """Hash of everything that the simulation of this deck depends on: the deck with the run folder's
     paths taken out, the corner's header and the files that it includes, the subcircuits that the deck
-    calls, the kit cells, the simulator and the .spiceinit that it reads."""
+    calls from the cell netlist and the kit, the simulator and the .spiceinit that it reads."""
     environ = os.environ if environ is None else environ
     header = bench.header.read_text()
     text = deck.replace(str(bench.header), "@HEADER@").replace(str(bench.netlist), "@NETLIST@")
-    parts = [name, text.replace(str(bench.folder), "@FOLDER@"), header, bench.kit_cells([deck]),
-             *used_subcircuits(deck, bench.netlist.read_text())]
+    library = bench.netlist.read_text() + "\n" + bench.kit_cells([deck, *texts])
+    parts = [name, text.replace(str(bench.folder), "@FOLDER@"), header, *texts, *used_subcircuits(deck, library)]
     files = re.findall(r"^\.(?:include|lib)\s+\"?([^\"\s]+)", header, re.M | re.I)
     files.append(shutil.which("ngspice") or "ngspice")
     for path in files:
@@ -175,14 +177,16 @@ def deck_key(bench, name, deck, environ=None):
     return hashlib.sha256("\0".join(parts).encode()).hexdigest()[:32]
 
 
-def shared_run(bench, name, deck, cache=None):
-    """bench.run(name, deck), unless a bench of this tree has run the same deck: its output files and
-    log are then copied into the run folder. A deck that is running elsewhere is waited for."""
+def shared_run(bench, name, deck, texts=(), may_fail=(), cache=None, runner=None):
+    """runner(name, deck, texts, may_fail) (bench.run by default) and its log text, unless a bench of
+    this tree has run the same deck: its output files and log are then copied into the run folder.
+    A deck that is running elsewhere is waited for."""
     cache = DECK_CACHE if cache is None else cache
+    runner = bench.run if runner is None else runner
     files = sorted(set(DECK_OUTPUT.findall(deck))) + [f"{name}.log"]
     if len(files) == 1:
         raise SpiceError(f"{name}: the deck writes no files, so there is nothing to share")
-    key = deck_key(bench, name, deck)
+    key = deck_key(bench, name, deck, texts)
     cache.mkdir(parents=True, exist_ok=True)
     kept = cache / key
     with open(cache / f"{key}.lock", "w") as lock:
@@ -193,40 +197,59 @@ def shared_run(bench, name, deck, cache=None):
             (bench.folder / f"{name}.sp").write_text(deck)
             source = (kept / "source").read_text().strip() if (kept / "source").is_file() else "another run"
             log(f"{name}: the same deck ran in {source}, whose outputs are taken")
-            return
-        bench.run(name, deck)
+            return (bench.folder / f"{name}.log").read_text(errors="replace")
+        text = runner(name, deck, texts, may_fail)
         staging = cache / f"{key}.part"
         shutil.rmtree(staging, ignore_errors=True)
         shutil.rmtree(kept, ignore_errors=True)
         staging.mkdir()
         for file in files:
-            shutil.copy2(bench.folder / file, staging / file)
+            if (bench.folder / file).is_file():
+                shutil.copy2(bench.folder / file, staging / file)
         (staging / "source").write_text(f"{bench.folder}\n")
         staging.rename(kept)
+        return text
+
+
+class SharedBench(Bench):
+    """A Bench whose decks go through shared_run."""
+
+    def run(self, name, deck, texts=(), may_fail=()):
+        return shared_run(self, name, deck, texts, may_fail, runner=super().run)
+
+
+def line_by_band(bench, temps, bands, name="line_table"):
+    """line_table.measure's rows, one deck for each temperature and band, so that each deck can be
+    shared with another bench that needs the same band."""
+    rows = []
+    for temp in temps:
+        for band in bands:
+            rows += line_table.measure(bench, [temp], bands=[band], name=name, deck=f"{name}_t{temp:+.0f}_b{band}")
+    return rows
 
 
 def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
     bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
     table and the DAC while the other decks still run."""
-    jobs.add("line", lambda: line_table.measure(bench, [bench.temp], bands=bands))
+    jobs.add("line", lambda: line_by_band(bench, [bench.temp], bands))
 
     def dac_job():
-        shared_run(bench, "dac", blocks.dac_deck(bench))
+        bench.run("dac", blocks.dac_deck(bench))
         return blocks.read_dac(bench.folder, bench.vdd)
 
     def pump_job():
-        shared_run(bench, "pump", blocks.pump_deck(bench))
+        bench.run("pump", blocks.pump_deck(bench))
         return blocks.model_pump(blocks.read_pump(bench.folder))
 
     def bias_job():
-        shared_run(bench, "bias", blocks.bias_deck(bench))
+        bench.run("bias", blocks.bias_deck(bench))
         return blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
 
     jobs.add("dac", dac_job)
     if guess is not None:
         jobs.add("guess", guess, needs=("line", "dac"))
-    jobs.add("detector", lambda: shared_run(bench, "detector", blocks.detector_deck(bench)))
+    jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
     jobs.add("pump", pump_job)
     jobs.add("bias", bias_job)
     return ["line", "dac", "detector", "pump", "bias"]
@@ -690,7 +713,7 @@ def describe(corner):
 
 def main_model():
     try:
-        bench = Bench()
+        bench = SharedBench()
         jobs = Jobs(WORKERS)
         runs = {}
         add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))

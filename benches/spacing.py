@@ -22,7 +22,7 @@ RUN_CYCLES = 40
 # the band rule at code 26, which takes a few more cycles.
 # The tt and ff points are the settled lock points of the nominal runs z_spacing_tt and z_spacing_ff.
 # At tt the slope is the one that best places the first move of the 20 mismatch samples of the CI
-# run of ae3bceb, whose lock points lie 3 to 10 mV from where that slope sends them.
+# run of ae3bceb, which it sends within 10 mV of their lock points.
 START = {
     "tt": (0, 0.7750, -3.5e-9, 0.0),
     "ss": (0, 1.1412, -0.9e-9, -10e-12),

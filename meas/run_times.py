@@ -98,7 +98,7 @@ def markdown(table):
         cpus = [cpu for _, cpu in runs.values() if cpu is not None]
         total += subtotal
         cpu_total += sum(cpus)
-        reported = f"{sum(cpus):.1f} ({len(cpus)} runs)" if cpus else ""
+        reported = f"{sum(cpus):.1f} ({len(cpus)} run{'s' if len(cpus) > 1 else ''})" if cpus else ""
         lines.append(f"| {group} | {bench} | {len(runs)} | {each} | {subtotal:.1f} | {reported} |")
     lines.append(f"| all | | {sum(len(runs) for runs in table.values())} | | {total:.1f} | {cpu_total:.1f} |")
     return "\n".join(lines)

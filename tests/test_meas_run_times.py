@@ -49,7 +49,7 @@ def test_table_in_both_orders(tmp_path):
     assert table[("spec", "line")] == {"tt": (pytest.approx(2.0), None), "ss": (pytest.approx(8.0), 7.5)}
     assert table[("fault f1", "cmp")] == {"ff": (pytest.approx(0.5), None)}
     text = markdown(table)
-    assert "| spec | line | 2 | ss 8.0 (7.5), tt 2.0 | 10.0 | 7.5 (1 runs) |" in text
+    assert "| spec | line | 2 | ss 8.0 (7.5), tt 2.0 | 10.0 | 7.5 (1 run) |" in text
     assert text.splitlines()[-1] == "| all | | 4 | | 11.5 | 7.5 |"
 
 

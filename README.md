@@ -157,50 +157,64 @@ states and timing.
 
 ## CPU of each bench
 
-Minutes of each run in `.ci/run` on a clean clone of commit 4ec37fd, with 8 cores and an empty
-HOME, as `python3 -m meas.run_times` read them from the run folders. signoff starts one run a core.
-Each run is one simulator process at a time, except that the model and agreement benches run two
-ngspice or Icarus processes at once for part of their time, so their CPU is higher than their
-minutes. The whole script took 38.5 minutes and 245.7 CPU minutes (user and system time of the
-script and its children), against the 30 minutes and 240 CPU minutes that CI aims at. The run of
-commit a7d7632 took 53.5 minutes and 314.6 CPU minutes. Part of the difference is the benches'
-own (stored vectors, the comparator's read time, the model and agreement job queue) and part is
-the machine: the line bench, whose deck did not change, took 5.3 to 6.7 minutes here against 7.6
-to 10.0 there. Each run's minutes therefore depend on how busy the machine's cores are. Since that run the
-line, loop, detector, model and agreement benches have changed (the coupled cell, the skew and
-power-down runs, the longer boosted pull-in, two detector currents, a 20 ps step cap), so their
-minutes now are larger; bench_cpu and ci_time on signoff/pending give the present figures.
-signoff/pending lists the benches over their budgets.
+signoff keeps one run on every core, and every bench now runs one simulator process at a time, so a
+run's CPU is about its minutes on a core of its own. The figures below are CPU minutes a run. The
+c_ runs were made on this tree one or two benches at a time (`signoff sim signoff/dll.toml BENCH
+--corner C --out build/signoff/c_...`), while the other designers' simulations kept four to six of
+the 8 cores busy. The rest are the minutes of the CI run of ae3bceb (eight runs at once), for
+benches whose decks have not changed since, and the ss and ff figures of the model and agreement
+benches are estimates from their tt runs. The scripts report their own CPU in command.log, and
+`make run-times` (`python3 -m meas.run_times FOLDER`) tabulates it beside each run's minutes.
 
-| bench | tt | ss | ff | runs in CI | minutes in all | budget a run |
-|---|---|---|---|---|---|---|
-| line | 5.6 | 5.3 | 6.7 | 3 | 17.6 | 8 |
-| loop, 500 MHz | 5.6 | 5.9 | 6.7 | 3 | 18.2 | 10 |
-| loop, 250 MHz | 10.7 | 9.9 | 13.1 | 3 | 33.7 | 10 |
-| pdcp | 2.0 | 1.9 | 2.3 | 3 | 6.2 | 3 |
-| cmp | 4.2 | 4.1 | 4.5 | 3 | 12.7 | 2 |
-| drift | 3.8 | 4.3 | 3.8 | 3 | 12.0 | 5 |
-| spacing, corners and 20 samples at tt (1.0 to 2.9 a sample) | 1.0 | 0.9 | 1.8 | 23 | 34.8 | 1.5 |
-| supply | 3.1 | 2.8 | 6.5 | 3 | 12.4 | 4 |
-| model | 6.6 | 6.3 | 7.5 | 3 | 20.4 | 6 |
-| agreement | 10.7 | 8.2 | 14.0 | 3 | 32.9 | 10 |
-| rx | 2.7 | 2.1 | 1.9 | 3 | 6.6 | 3 |
-| logic (no corners) | 3.5 | | | 1 | 3.5 | 2 |
-| fault model_pump_down_leg, model | 4.3 | 3.8 | 3.5 | 3 | 11.6 | |
-| fault circuit_rx_stage_on_vdd, rx | 2.3 | 2.2 | 2.0 | 3 | 6.6 | |
-| fault logic_boost_without_reset, logic | 2.4 | | | 1 | 2.4 | |
-| fault logic_short_search_step, logic | 2.7 | | | 1 | 2.7 | |
+| bench | runs in CI | CPU a run | source | CPU in all | budget a run |
+|---|---|---|---|---|---|
+| spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
+| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, CI, c_spacing_ff | 4.6 | 1.5 |
+| loop, 500 MHz | 3 | tt 8.4, ss about 10, ff 12.0 | c_loop_tt_500e6, CI less the band search, CI | 30.3 | 10 |
+| loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
+| agreement | 3 | tt 10.5, ss about 9.5, ff about 16 | c_modag_tt | 36.0 | 10 |
+| model | 3 | tt 14.6, ss about 13, ff about 15 | c_modag_tt | 42.6 | 6 |
+| line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
+| drift | 3 | 6.8 to 9.9 | CI | 25.5 | 5 |
+| pdcp | 3 | 5.4 to 6.7 | CI | 18.1 | 3 |
+| cmp | 3 | 5.4 to 6.2 | CI | 17.1 | 2 |
+| rx | 3 | 2.7 to 4.9 | CI | 11.8 | 3 |
+| supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
+| logic | 1 | 3.7 | CI | 3.7 | 2 |
+| faults | 6 | | CI | 2.1 | |
+| all | 60 | | | 321.8 | |
 
-The table is of the CI run before the present pulse generator and pump. Since then the detector
-bench runs two pump currents and takes about 5 minutes at tt and ss and more than its 6 at ff
-(v_pdcp_tt, v_pdcp_ss, v_pdcp_ff), the model bench reported 5.4, 5.2 and 7.6 CPU minutes at tt,
-ss and ff (r_model_tt, r_model_ss, r_model_ff), and the loop transients at 500 MHz, now 56 to 80
-cycles long, took 6.2 to 7.0 minutes (doc/loop.md).
+The whole run therefore needs about 320 CPU minutes, against the 180 that CI aims at and the 240
+it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
+benches first, the detector bench last), these runs end after about 42 minutes, and the tests
+and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
+runs 420 minutes.
 
-The comparator bench strobes at 0.5 ns and reads each trial at 2.5 ns, and its first point at
-3.5 ns, where the static power is taken (doc/failures/cmp-bench-cpu.md).
+The cuts of this round, each with the bench's figures unchanged:
 
-`make run-times` prints the same table for the last `make signoff`.
+- The spacing search starts from the settled lock points of the nominal runs, sizes its first move
+  with the slope that fits the twenty samples, and moves again as soon as the tail of a move shows
+  a miss (doc/corners.md). The samples took 5 to 20 reads against 5 to 32, and all twenty gave a
+  figure, where six failed in the CI run. The fourteen that gave one in both runs agree to 0.23 ps,
+  except sample 13 (0.48 ps), whose last cycle was rising here and falling there.
+- The model and agreement benches run one simulator at a time. Their DAC, detector, pump and bias
+  decks and the line table's decks (one a band and temperature) are kept under a hash of what
+  they simulate, so that the second bench at a corner takes the first one's outputs in place of a
+  second run. The drift bench's line tables go through the same decks. In c_modag_tt the agreement
+  bench took the model bench's line table, detector, pump and bias (10.5 CPU minutes against 18.6
+  in z_agreement_tt, same vc_error_pct 24.93 % and bandwidth 0.0398), and c_drift_tt took its
+  27 C table from the model bench's (3.1 minutes, same lock points as z_drift_tt).
+- The agreement bench measures band 1 only when its search reaches it.
+- The loop bench's band search grows its line table from band 0, a group of bands at a time, and
+  took 57 s at tt and 500 MHz against 224 s in z_loop_tt_500e6, with the same band, code and
+  figures.
+
+What is left is set by what the benches measure: the loop transients by the held cycles after
+boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at
+a 20 ps cap (10 minutes at tt), the model bench by its line table (88 points at about 4 s, each
+from its own operating point with gmin stepping) and its detector deck, and the line, drift,
+detector and comparator benches by decks that this round did not change. The loop runs at ff also
+spend about 4 minutes on the operating point (doc/failures/signoff-run-cpu.md).
 
 ## Required tools
 

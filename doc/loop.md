@@ -284,10 +284,14 @@ ff points now take 5.6 to 5.9 iterations a point.
 | ff, 250 MHz, 8 and 50 cycles, every vector stored | 14.3 min | 13.0 min, 10,064 time points, 5.6 iterations a point | build/signoff/lc_ff250_x |
 | ff, 250 MHz | 15.5 min | 13.9 min, 9,892 time points, 5.6 iterations a point | build/signoff/a_loop_ff250 |
 | pdcp, each corner | 2.6 to 2.8 min | | |
+| tt, 500 MHz, present line | 8.4 min | 7.0 min, 7,043 time points | build/signoff/c_loop_tt_500e6 |
+| tt, 250 MHz, present line | 15.3 min | 13.1 min, 12,456 time points | build/signoff/c_loop_tt_250e6 |
 
-The line table now holds the search's three codes on every band that the search needs (24 points
-at 250 MHz, 12 at 500 MHz) and four more codes on the band found, in place of seven codes (56 and
-28 points). At tt and 250 MHz the table and search take about 60 s in place of 100 s. The points at 250 MHz cost about twice those at 500 MHz for the same
+The line table now holds the search's three codes on every band that the search reaches and four
+more codes on the band found. It starts with band 0 and gains bands 1 to 3 and then 4 to 7 only
+when the search reads a band that it lacks, so at tt and 500 MHz, where the search stays on band 0,
+the table and search took 57 s against 224 s in z_loop_tt_500e6, with the same band, code and
+figures (c_loop_tt_500e6). At tt and 250 MHz the table and search take about 60 s in place of 100 s. The points at 250 MHz cost about twice those at 500 MHz for the same
 cycle count, because the 25 ps step sets almost every time point, and they need 57 cycles
 (doc/failures/loop-250-cpu.md). Storing only the vectors that are read took the time outside the
 device load, factoring, solving and truncation error from 64 to 38 s at tt and 250 MHz. The ff

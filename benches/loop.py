@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Closed-loop bench: band and code from the band search on this corner's line, then the loop."""
 import os
-import resource
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path

@@ -183,7 +183,11 @@ bias decks, builds the model, runs the band search at 250 and 500 MHz to pick th
 the line table again at 40 C either side (inside -40 to 125 C) for the bands those cases use, and
 then runs the model.
 
-Two decks or model runs are in flight at a time, and the order keeps both workers busy. As soon as
+One deck or model run is in flight at a time, because signoff already keeps a run on every core.
+The DAC, detector, pump and bias decks and the line table's decks (one a band and temperature) are
+kept under build/cache/decks, keyed by a hash of the deck, the corner's header and the subcircuits
+that the deck calls, and the agreement and drift benches take a deck's outputs from there when they
+meet the same deck at the same corner, or wait for it while it runs. As soon as
 the line table and the DAC are in, the relock plan is made once on a model of those two alone
 (nominal pump, detector and bias), and the line table at the other temperatures starts on its
 bands while the other decks finish. The plan is then made again on the full model, and that plan

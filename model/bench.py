@@ -1,11 +1,16 @@
 """The model bench's steps: block measurements at the corner, the model's tables, and its runs."""
 
+import fcntl
+import hashlib
 import math
+import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -26,7 +31,9 @@ BELOW_BOUNDARY_LSB = 0.3
 BANDWIDTH_STEP_PS = 50.0
 BANDWIDTH_STEP_CYCLE = 60
 BANDWIDTH_CYCLES = 150
-WORKERS = 2
+# One simulator at a time: signoff already keeps a run on every core, where a second process of
+# this bench only takes time from the others.
+WORKERS = 1
 
 
 def log(text):
@@ -108,11 +115,124 @@ def detector_fits(folder, pump, vdd):
     return detector
 
 
+# decks shared between benches
+
+# The model, agreement and drift benches run some of the same decks at a corner: the DAC, detector,
+# pump and bias decks, and line tables of one band at one temperature. A deck's output files are
+# kept under its key, and a bench that meets the same key takes them in place of a second run.
+DECK_CACHE = ROOT / "build" / "cache" / "decks"
+DECK_OUTPUT = re.compile(r"(?:\bwrdata\s+|>>?\s*)([\w.+-]+\.txt)\b")
+
+
+def called_subcircuits(text):
+    """Names that the instance lines of text call, in lower case."""
+    names = set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def used_subcircuits(deck, library):
+    """Texts of the library's subcircuits that the deck calls, directly or through others, with
+    their .ends lines bare. A name defined twice counts with its first definition, as ngspice
+    takes it."""
+    defined = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", library, re.M | re.S | re.I):
+        body = match.group(0).rsplit("\n", 1)[0] + "\n.ends"
+        defined.setdefault(match.group(1).lower(), body)
+    wanted = {}
+    waiting = list(called_subcircuits(deck))
+    while waiting:
+        name = waiting.pop()
+        if name in wanted or name not in defined:
+            continue
+        wanted[name] = defined[name]
+        waiting += called_subcircuits(defined[name].split("\n", 1)[-1])
+    return [wanted[name] for name in sorted(wanted)]
+
+
+def deck_key(bench, name, deck, texts=(), environ=None):
+    """Hash of everything that the simulation of this deck depends on: the deck with the run folder's
+    paths taken out, the corner's header and the files that it includes, the subcircuits that the deck
+    calls from the cell netlist and the kit, the simulator and the .spiceinit that it reads."""
+    environ = os.environ if environ is None else environ
+    header = bench.header.read_text()
+    text = deck.replace(str(bench.header), "@HEADER@").replace(str(bench.netlist), "@NETLIST@")
+    library = bench.netlist.read_text() + "\n" + bench.kit_cells([deck, *texts])
+    parts = [name, text.replace(str(bench.folder), "@FOLDER@"), header, *texts, *used_subcircuits(deck, library)]
+    files = re.findall(r"^\.(?:include|lib)\s+\"?([^\"\s]+)", header, re.M | re.I)
+    files.append(shutil.which("ngspice") or "ngspice")
+    for path in files:
+        try:
+            stat = os.stat(path)
+            parts.append(f"{path} {stat.st_size} {stat.st_mtime_ns}")
+        except OSError:
+            parts.append(f"{path} missing")
+    init = Path(environ.get("HOME", "/nonexistent")) / ".spiceinit"
+    parts.append(init.read_text() if init.is_file() else "no .spiceinit")
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()[:32]
+
+
+def shared_run(bench, name, deck, texts=(), may_fail=(), cache=None, runner=None):
+    """runner(name, deck, texts, may_fail) (bench.run by default) and its log text, unless a bench of
+    this tree has run the same deck: its output files and log are then copied into the run folder.
+    A deck that is running elsewhere is waited for."""
+    cache = DECK_CACHE if cache is None else cache
+    runner = bench.run if runner is None else runner
+    files = sorted(set(DECK_OUTPUT.findall(deck))) + [f"{name}.log"]
+    if len(files) == 1:
+        raise SpiceError(f"{name}: the deck writes no files, so there is nothing to share")
+    key = deck_key(bench, name, deck, texts)
+    cache.mkdir(parents=True, exist_ok=True)
+    kept = cache / key
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if all((kept / file).is_file() for file in files):
+            for file in files:
+                shutil.copy2(kept / file, bench.folder / file)
+            (bench.folder / f"{name}.sp").write_text(deck)
+            source = (kept / "source").read_text().strip() if (kept / "source").is_file() else "another run"
+            log(f"{name}: the same deck ran in {source}, whose outputs are taken")
+            return (bench.folder / f"{name}.log").read_text(errors="replace")
+        text = runner(name, deck, texts, may_fail)
+        staging = cache / f"{key}.part"
+        shutil.rmtree(staging, ignore_errors=True)
+        shutil.rmtree(kept, ignore_errors=True)
+        staging.mkdir()
+        for file in files:
+            if (bench.folder / file).is_file():
+                shutil.copy2(bench.folder / file, staging / file)
+        (staging / "source").write_text(f"{bench.folder}\n")
+        staging.rename(kept)
+        return text
+
+
+class SharedBench(Bench):
+    """A Bench whose decks go through shared_run."""
+
+    def run(self, name, deck, texts=(), may_fail=()):
+        return shared_run(self, name, deck, texts, may_fail, runner=super().run)
+
+
+def line_by_band(bench, temps, bands, name="line_table"):
+    """line_table.measure's rows, one deck for each temperature and band, so that each deck can be
+    shared with another bench that needs the same band."""
+    rows = []
+    for temp in temps:
+        for band in bands:
+            rows += line_table.measure(bench, [temp], bands=[band], name=name, deck=f"{name}_t{temp:+.0f}_b{band}")
+    return rows
+
+
 def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
     bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
     table and the DAC while the other decks still run."""
-    jobs.add("line", lambda: line_table.measure(bench, [bench.temp], bands=bands))
+    jobs.add("line", lambda: line_by_band(bench, [bench.temp], bands))
 
     def dac_job():
         bench.run("dac", blocks.dac_deck(bench))
@@ -593,7 +713,7 @@ def describe(corner):
 
 def main_model():
     try:
-        bench = Bench()
+        bench = SharedBench()
         jobs = Jobs(WORKERS)
         runs = {}
         add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))

@@ -40,7 +40,8 @@ def main():
         bands.add(band)
 
     # the kept bands at both ends of the temperature range
-    command = [sys.executable, "-m", "model.line_table", "--out", str(run_dir / TABLES[1])]
+    # meas.drift checks the slope around each lock point, so a flat end of a band is kept here
+    command = [sys.executable, "-m", "model.line_table", "--out", str(run_dir / TABLES[1]), "--any-slope"]
     for temp in TEMPERATURES:
         if temp != SEARCH_TEMP:
             command += ["--temp", f"{temp:g}"]

@@ -16,6 +16,10 @@ SEARCH_TEMP = 27.0
 COLUMNS = ("band", "vc_v", "temp_c", "delay_ns")
 TABLES = ("line_table.csv", "line_table_ends.csv")
 
+# A segment whose delay falls by less than 10 % of one period a volt counts as flat. The lock
+# point is read only where the segments around it fall faster than that.
+MIN_FALL_PER_V = 0.10
+
 
 class OutsideTable(MeasError):
     """One period lies beyond the table's delays at one end of the control range."""
@@ -60,7 +64,8 @@ def read_line_table(path):
 
 def lock_vc(levels, delays, target, where="curve"):
     """Control voltage at which the curve's delay equals target, by linear interpolation between
-    the table's points. A target outside the curve's delays is an error, never a clipped value."""
+    the table's points. A target outside the curve's delays is an error, never a clipped value,
+    and so is a curve that is flat or rising on the segment of the crossing or next to it."""
     above = delays - target
     if np.all(above > 0):
         raise OutsideTable(f"{where}: one period ({target * 1e9:.4g} ns) lies below the table's shortest "
@@ -76,10 +81,26 @@ def lock_vc(levels, delays, target, where="curve"):
     if len(changes) + len(exact) != 1:
         raise MeasError(f"{where}: the delay meets one period {len(changes) + len(exact)} times")
     if exact:
+        low, high = exact[0] - 1, exact[0]
+    else:
+        low, high = changes[0] - 1, changes[0] + 1
+    check_falling(levels, delays, target, range(max(low, 0), min(high, len(levels) - 2) + 1), where)
+    if exact:
         return float(levels[exact[0]])
     first = changes[0]
     weight = above[first] / (above[first] - above[first + 1])
     return float(levels[first] + weight * (levels[first + 1] - levels[first]))
+
+
+def check_falling(levels, delays, target, segments, where):
+    """The delay must fall on every given segment, by MIN_FALL_PER_V of one period a volt or more.
+    A flat or rising stretch elsewhere in the curve is left alone."""
+    for index in segments:
+        fall = (delays[index] - delays[index + 1]) / (levels[index + 1] - levels[index]) / target
+        if fall < MIN_FALL_PER_V:
+            raise MeasError(f"{where}: the delay falls {fall * 100:.1f} % of one period a volt from "
+                            f"{levels[index]:.3f} to {levels[index + 1]:.3f} V, at the lock point, "
+                            f"against {MIN_FALL_PER_V * 100:.0f} % or more")
 
 
 def read_search(path):

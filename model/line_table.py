@@ -1,7 +1,7 @@
 """Line delay D(band, vc) on transistors at the bench's corner, written as a CSV table.
 
 Run from a command bench: python3 -m model.line_table --out FILE [--temp C ...] [--band N ...]
-[--code C ...] [--point BAND:CODE ...]
+[--code C ...] [--point BAND:CODE ...] [--any-slope]
 """
 
 import argparse
@@ -212,10 +212,12 @@ def band_delays(bench, name, temp, band, levels, stages):
             for index in range(len(levels))]
 
 
-def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table", plan=None, deck=None):
+def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="line_table", plan=None, deck=None,
+            falling=True):
     """Rows (band, vc, temp, delay in ns) from ngspice runs whose point files start with name and
     whose decks are named deck (default name). plan {band: levels} measures other levels on each
-    band, in place of bands and levels.
+    band, in place of bands and levels. With falling, a band whose delay does not fall over the
+    whole range is an error; without it the reader must check the slope where it uses the table.
 
     A band whose slowest point has not arrived by its stop time is run again with the stop
     doubled, up to LONGER_RUNS times."""
@@ -253,7 +255,7 @@ def measure(bench, temps, bands=range(BANDS), levels=None, full=False, name="lin
     rows = []
     for (temp, band), band_levels in plan.items():
         band_delay = delays[(temp, band)]
-        if np.any(np.diff(band_delay) >= 0):
+        if falling and np.any(np.diff(band_delay) >= 0):
             raise MeasError(f"band {band} at {temp:g} C: the delay does not fall with vc")
         rows += [(band, vc, temp, delay * 1e9) for vc, delay in zip(band_levels, band_delay)]
     return rows
@@ -299,6 +301,8 @@ def main(argv=None):
                              "(default: the table's levels)")
     parser.add_argument("--point", type=parse_point, action="append", metavar="BAND:CODE",
                         help="one band at one code's level, repeatable; alone it measures only these")
+    parser.add_argument("--any-slope", action="store_true",
+                        help="write bands whose delay does not fall over the whole range")
     parser.add_argument("--full", action="store_true",
                         help="simulate all 16 cells in place of the short line (slow, for checking it)")
     args = parser.parse_args(argv)
@@ -308,7 +312,7 @@ def main(argv=None):
         if any(not -40 <= temp <= 125 for temp in temps):
             raise SpiceError(f"temperatures {temps} leave -40 to 125 C")
         plan = build_plan(bench.vdd, sorted(set(args.band or [])), sorted(set(args.code or [])), args.point)
-        rows = measure(bench, temps, full=args.full, plan=plan)
+        rows = measure(bench, temps, full=args.full, plan=plan, falling=not args.any_slope)
         write_table(args.out, rows)
     except (SpiceError, MeasError, OSError) as error:
         print(f"model.line_table: error: {error}", file=sys.stderr)

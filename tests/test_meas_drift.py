@@ -82,6 +82,67 @@ def test_committed_case(tmp_path):
     assert float(values["vc_max_v"]) == pytest.approx(1.10, abs=1e-3)
 
 
+# slope around the lock point
+
+STEP_LEVELS = np.array([0.4, 0.6, 0.8, 1.0, 1.2, 1.4])
+
+
+def test_flat_top_away_from_the_crossing_passes():
+    # flat and slightly rising from 1.2 to 1.4 V, as band 0 at ss and -40 C
+    delays = np.array([6e-9, 4e-9, 2.5e-9, 1.8e-9, 1.7e-9, 1.7001e-9])
+    assert drift.lock_vc(STEP_LEVELS, delays, 3e-9) == pytest.approx(0.6 + 0.2 * 1 / 1.5)
+
+
+def test_flat_bottom_away_from_the_crossing_passes():
+    delays = np.array([6e-9, 6e-9, 4e-9, 2.5e-9, 1.8e-9, 1.5e-9])
+    assert drift.lock_vc(STEP_LEVELS, delays, 2e-9) == pytest.approx(1.0 + 0.2 * 0.5 / 0.7)
+
+
+@pytest.mark.parametrize("delays, target", [
+    ([6e-9, 4e-9, 2.01e-9, 1.99e-9, 1.7e-9, 1.5e-9], 2e-9),   # flat across the crossing
+    ([6e-9, 4e-9, 2.5e-9, 1.8e-9, 1.85e-9, 1.5e-9], 2e-9),    # rising just past it
+    ([6e-9, 4e-9, 4e-9, 1.8e-9, 1.7e-9, 1.5e-9], 3e-9),       # flat just before it
+    ([6e-9, 4e-9, 3e-9, 2.999e-9, 1.7e-9, 1.5e-9], 3e-9),     # on a point with a flat side
+])
+def test_flat_or_rising_at_the_crossing_fails(delays, target):
+    with pytest.raises(MeasError, match="at the lock point"):
+        drift.lock_vc(STEP_LEVELS, np.array(delays), target, "band 0 at -40 C")
+
+
+@pytest.mark.parametrize("fall, passes", [(0.05, False), (0.2, True)])
+def test_flat_bound_is_ten_percent_a_volt(fall, passes):
+    # fall is the segment's fall in periods a volt, on the segment next to the crossing
+    target = 2e-9
+    delays = np.array([6e-9, 4e-9, 2.5e-9, 1.9e-9, 1.9e-9 - fall * target * 0.2, 1.0e-9])
+    if passes:
+        assert drift.lock_vc(STEP_LEVELS, delays, target) == pytest.approx(0.8 + 0.2 * 0.5 / 0.6)
+    else:
+        with pytest.raises(MeasError, match="at the lock point"):
+            drift.lock_vc(STEP_LEVELS, delays, target)
+
+
+def test_flat_top_in_the_end_table_passes_through_measure(tmp_path):
+    write_table(tmp_path / "line_table.csv")
+    lines = (tmp_path / drift.TABLES[1]).read_text().splitlines()
+    flat = [line for line in lines if line.startswith("0,1.400,-40,")]
+    assert len(flat) == 1
+    top = [line for line in lines if line.startswith("0,1.200,-40,")][0].split(",")[3]
+    (tmp_path / drift.TABLES[1]).write_text("\n".join(
+        f"0,1.400,-40,{top}" if line == flat[0] else line for line in lines) + "\n")
+    write_searches(tmp_path, (2, 0))
+    result = dict(drift.measure(str(tmp_path)))
+    assert result["vc_500mhz_m40c_v"] == pytest.approx(expected_vc(0, -40, 500e6), abs=1e-6)
+
+
+def test_garbled_end_table_fails(tmp_path):
+    write_table(tmp_path / "line_table.csv")
+    with open(tmp_path / drift.TABLES[1], "a") as handle:
+        handle.write("0,1.3,-40,flat\n")
+    write_searches(tmp_path, (2, 0))
+    with pytest.raises(MeasError, match="non-numeric"):
+        drift.measure(str(tmp_path))
+
+
 # lock points outside the table and broken inputs
 
 def test_period_past_the_fastest_point_fails():

@@ -214,8 +214,9 @@ class SlowBench:
     """Stands in for spice.Bench: each point's output edge arrives at arrival_ns after the launch,
     and only when the point's stop time is later than that."""
 
-    def __init__(self, folder, arrival_ns):
+    def __init__(self, folder, arrival_ns, step_ns=0.1):
         self.folder = folder
+        self.step_ns = step_ns
         self.vdd = 1.8
         self.temp = 27.0
         self.header = self.netlist = folder / "header.spice"
@@ -232,7 +233,7 @@ class SlowBench:
                 stop = float(field[:-1]) if field != "$next_stop" else stop
             if line.startswith("wrdata"):
                 vc = float(re.search(r"_v(\d+)", line).group(1))
-                arrival = (self.arrival_ns - 0.1 * vc) * 1e-9
+                arrival = (self.arrival_ns - self.step_ns * vc) * 1e-9
                 times = np.linspace(0, stop * 1e-9, 801)
                 crossing = arrival if arrival * 1e9 < stop else 2 * stop * 1e-9
                 columns = {"time": times, "vin": ramp(times, 0, times[-1], 0.4e-9),
@@ -256,6 +257,23 @@ def test_band_that_never_arrives_fails(tmp_path):
     with pytest.raises(MeasError, match="band 7 at 27 C"):
         line_table.measure(bench, [27.0], plan={7: [0.4]})
     assert len(bench.runs) == line_table.LONGER_RUNS + 1
+
+
+# bands that do not fall everywhere
+
+def test_flat_band_fails_unless_any_slope(tmp_path):
+    bench = SlowBench(tmp_path, 3.0, step_ns=0.0)
+    with pytest.raises(MeasError, match="band 0 at 27 C: the delay does not fall"):
+        line_table.measure(bench, [27.0], plan={0: [1.2, 1.4]})
+    rows = line_table.measure(bench, [27.0], plan={0: [1.2, 1.4]}, falling=False)
+    assert [row[1] for row in rows] == [1.2, 1.4]
+    assert rows[0][3] == pytest.approx(rows[1][3])
+
+
+def test_rising_band_is_kept_with_any_slope(tmp_path):
+    bench = SlowBench(tmp_path, 3.0, step_ns=-0.05)
+    rows = line_table.measure(bench, [27.0], plan={0: [1.2, 1.4]}, falling=False)
+    assert rows[1][3] > rows[0][3]
 
 
 # expected measure failures in the ngspice log

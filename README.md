@@ -39,13 +39,14 @@ describes dll_ctrl and doc/model.md the model.
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads) or from the real-number model whose every parameter was measured on the schematic at that
-corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
--40 C. The figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml
-BENCH --corner C --out build/signoff/z_BENCH_C`, named z_ below), except the mismatch samples,
-whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending
-with their reasons.
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads)
+or from the real-number model whose every parameter was measured on the schematic at that corner by
+the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C. The
+figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
+--corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
+made in the same way after the drift measurement was changed to check the slope only around each
+lock point) and the mismatch samples, whose figure is from the runs named. Bold figures miss their
+limit and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -53,8 +54,8 @@ with their reasons.
 | range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.19 ns | 11.19 ns | 9.73 ns | z_line | schematic |
 | band_overlap | 10 % or more | 78.9 % | 78.9 % | 78.1 % | z_line | schematic |
 | skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | **not measured** | 0.804 V | z_drift | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.790 V | **not measured** | 0.962 V | z_drift | schematic line tables |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 26 | | | z_loop | schematic |
 | lock_corners, 500 MHz | 20 or more | 26 | 35 | 37 | z_loop | schematic |
 | lock_corners, 250 MHz | 20 or more | 30 | 26 | 27 | z_loop | schematic |

@@ -120,6 +120,15 @@ shorter than the fastest, so that its row fails, and meas.drift names the point 
 end delay on the log. points_outside counts them. A curve that meets T twice or a failed
 calibration gives no figure.
 
+The table at -40 and 125 C is written with `--any-slope`, because a band may go flat at one end of
+the range without any bearing on its lock points. meas.drift instead checks the curve where it
+reads it: the segment that holds the crossing and the segment on each side of it must each fall by
+at least 10 % of T a volt, or the point gives no figure. At ss and -40 C, band 0 falls by only
+0.98, 0.84 and -0.06 ps over its last three segments from 1.15 to 1.4 V (run a_drift_ss,
+schematic), while its 500 MHz lock point sits at 0.889 V on a segment that falls 345 ps from 0.82 to 0.9 V,
+216 % of T a volt. The 27 C table still has to fall over the whole range, since the band
+search interpolates all of it.
+
 ## Receiver bench
 
 benches/rx.sp runs ref_receiver alone with the line's input cell, the divider and the monitor as

@@ -21,9 +21,11 @@ and that step is what the table tool refused.
 
 An operating-point sweep of line_bias with the whole line held still (scratch biasop_b0.sp, ss,
 1.71 V, band 0, schematic) shows why. At -40 C XMVI keeps rising from 161 to 305 uA between 1.05
-and 1.4 V, but the vbn diode current only goes from 555 to 616 uA and ipump from 461 to 478 uA,
-because pref falls to 0.35 V and pcas to 12 mV and the band 0 leg and its cascodes run out of
-headroom on vddl (1.31 V). At 27 and 125 C the same leg still gains 19 % and 35 % over that span.
+and 1.4 V, but the vbn diode current only goes from 555 to 616 uA and ipump from 461 to 478 uA.
+The vbn diode sits at 0.87 V at that current and vddl at 1.31 V, which leaves 0.43 V for the leg,
+its cascode and the band switch. At 1.4 V the leg has 0.105 V across it against a vdsat of
+0.317 V and the cascode 0.121 V against 0.450 V (scratch legop.sp), so both are in triode. At 27
+and 125 C the vbn current still grows by 44 % and 69 % over the same span.
 
 The lock points are well away from it. The same table gives band 0 at 500 MHz at 0.889, 0.891
 and 0.989 V and band 2 at 250 MHz at 0.799, 0.754 and 0.706 V at -40, 27 and 125 C. At 0.89 V

@@ -45,8 +45,9 @@ the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 
 figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
 --corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
 made in the same way after the drift measurement was changed to check the slope only around each
-lock point) and the mismatch samples, whose figure is from the runs named. Bold figures miss their
-limit and stand on signoff/pending with their reasons.
+lock point), the detector rows (runs b_pdcp_C, on the resized sampler) and the mismatch samples,
+whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending with
+their reasons.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -79,8 +80,8 @@ limit and stand on signoff/pending with their reasons.
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
 | reset_unknowns | 0 | 0 | | | v_logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row) | 0 | 0 | **2** | **timed out** | z_pdcp | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.36 | **0.215** | **timed out** | z_pdcp | schematic |
+| pd_sign (project row) | 0 | 0 | 0 | 0 | b_pdcp | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.317 | **0.240** | 0.392 | b_pdcp | schematic |
 | sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
 | rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
 

@@ -22,21 +22,25 @@ and phase[15] are loaded alike and the buffer delay cancels.
 | tap11, tap9 | data of the phase[11] sampler (coarse_q) and the phase[9] sampler (coarse9_q) |
 | other taps | 2 fF of wire |
 
-The sampler's decision point was moved onto zero error by sizing (doc/failures/pd-sampler-offset.md).
-The master's pull-down device on ckb is three times the data device, so the falling ckb does not
-hold back a rising data edge, and the pass gate that makes ckb is narrow, which slows ckb a little
-more at ss than at ff. A scratch sweep that walked the error by 0.5 ps a cycle gave these decision
-points (phase[15] later than ref_buf is positive; the two figures are the upward and downward
-sweep):
+The sampler's decision point is set by a race inside it. A rising ck reaches ckb through the
+clock NOR and a minimum pass gate, and ckb then cuts the master's pull-down, while a rising d has to
+pull m down through the same stack and past the keeper inverter's threshold. At ss both paths take
+about 105 ps from the tap edge, so a few percent of difference in how they scale with the corner
+is several picoseconds. The minimum pass gate slows ckb more at ss than at ff, in step with the
+data path, and the keeper inverter (0.78/0.78 um) then places all three corners near zero
+(failures/pd-sampler-corner-spread.md, failures/pd-sampler-offset.md). Bisection on the error in
+the detector bench's circuit (scratch, 0.25 ps brackets, phase[15] later than ref_buf is positive)
+gives:
 
 | corner | decision point |
 |---|---|
-| tt | 0.25 to 1.25 ps |
-| ss | -3.25 to -0.25 ps |
-| ff | 1.75 to 2.25 ps |
+| tt | +0.25 to +0.5 ps |
+| ss | -0.75 to -0.5 ps |
+| ff | +1.0 to +1.25 ps |
 
-Clock to output is 274 to 531 ps over the corners (pdcp tcq figures, the tt run 356 and 397 ps),
-so the decision acts on the cycle after the edge that made it.
+Clock to output is 284 to 568 ps over the corners (pdcp tcq figures of b_pdcp_tt, b_pdcp_ss and
+b_pdcp_ff, 365 and 421 ps at tt), so the decision acts on the cycle after the edge that made it.
+The narrower pass gate and the larger keeper inverter added about 25 to 40 ps to it.
 
 ## Pulse generator and pump
 
@@ -98,29 +102,28 @@ and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to
 from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
 counts both, and min_step_ratio is read on the low current's full span.
 
-The x_pdcp runs below used 335 uA for the high current, before the ss point at 500 MHz was
-found to lock at 1.17 V, and y_pdcp_ss used 526 uA. The runs went past the bench's 6 minutes, with
-ten simulations sharing the 8 cores, so the figures are read from the charge steps in the runs'
-logs with the bench's own rules. x_pdcp_tt stopped after three of the high current's seven steps,
-x_pdcp_ff after five, and x_pdcp_ss in the clock-to-output transient after every step.
+With the resized sampler the bench gives the figures below (`signoff sim signoff/dll.toml pdcp
+--corner C --out build/signoff/b_pdcp_C`, schematic). Each run took about 7 minutes of wall time
+with other runs on the machine.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sign_errors (low, high) | 0 (0, 0 in the three steps run) | **2** (1, 1) | 0 (0, 0 in the five steps run) |
-| min_step_ratio | 0.360 | **0.215** | 0.393 |
-| extra_fc, low current | 0.685 fC | 0.846 fC | 0.528 fC |
-| run | build/signoff/x_pdcp_tt | build/signoff/x_pdcp_ss | build/signoff/x_pdcp_ff |
+| sign_errors (both currents) | 0 | 0 | 0 |
+| min_step_ratio | 0.317 | **0.240** | 0.392 |
+| extra_fc, low and high current | 0.685, 3.82 fC | 0.842, 4.66 fC | 0.528, 2.91 fC |
+| gain, low and high current | 0.076, 0.954 fC/ps | 0.087, 1.128 fC/ps | 0.065, 0.758 fC/ps |
+| t0, dn and up | 174, 173 ps | 231, 229 ps | 135, 136 ps |
+| clock to output, fall and rise | 421, 365 ps | 568, 505 ps | 325, 284 ps |
 
-y_pdcp_ss at 98 and 526 uA finished inside the bench's time and gave pd_sign 2 (the -2 ps steps
-of both currents), pd_no_flat_zone 0.215, an extra charge of 0.846 and 4.66 fC, t0 of 229 and
-231 ps, and boost ratios of 2.18 on the up side and 1.99 on the down side at 98 uA.
-
-The wrong-sign steps at ss are still the -2 ps steps of both currents (+1.22 fC at the low current,
-+3.38 fC at the high one), where the sampler already reads late, and the early side flattens to
-0.029 fC a step between -6 and -4 ps at the low current, against a mean of 0.137 fC that carries
-the sampler's step (doc/failures/pd-sign-sampler-threshold.md). The figures of the old line at
-151 and 407 uA were 0, 2 and 0 wrong-sign steps and ratios of 0.358, 0.197 and 0.392 at tt, ss
-and ff (v_pdcp_tt, v_pdcp_ss, v_pdcp_ff).
+Before the change the sampler turned at -3.25 ps at ss, so both -2 ps steps read late and
+pd_sign was 2 (z_pdcp_ss). min_step_ratio still misses at ss. Its smallest step is 0.033 fC
+between -6 and -4 ps at the low current, against a mean change of 0.137 fC that carries the
+sampler's step of 1.76 fC, so 0.034 fC would be needed. Scratch runs of the same circuit show two
+parts to it (failures/pd-flat-zone-ss.md). The charge read of the bench scatters by about 0.01 fC
+a point, and near zero error the early side's slope is lower than further out, about 0.041 fC a
+step from -8 to -2 ps against 0.05 fC from -20 to -8 ps. The switch gates' windows stay linear there
+(their width difference moves 1.06 ps a picosecond), so the lower slope comes from the pump's side
+of the switches, which has not been traced further.
 
 ## How the bench picks band and code
 
@@ -302,8 +305,7 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
   overshoots and comes back at about 2 ps a cycle, so those points hold 16 and 18
   (doc/failures/loop-ss250-slow-tail.md).
 - The model bench and the boost counts have not been rerun on the present line and pump.
-- pd_sign misses at ss, where the sampler turns between -4 and -2 ps
-  (doc/failures/pd-sign-sampler-threshold.md).
+- pd_no_flat_zone misses at ss, 0.240 against 0.25 (failures/pd-flat-zone-ss.md).
 - The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,
   against a budget of 6 ps, and t0 is 231 ps at ss rather than near 100 ps
   (doc/failures/pg-short-t0.md). The extra charge covers the offset.

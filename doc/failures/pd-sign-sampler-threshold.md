@@ -16,3 +16,7 @@ well inside the extra charge of 36 ps.
 The sampler's decision point moves by about 4 to 5 ps from ss to ff (doc/loop.md, Detector), so a
 plain shift of it cannot put every corner inside the 4 ps window. It needs a sampler whose
 decision point spreads less over the corners. Not done yet.
+
+The spread was cut by a minimum pass gate for ckb and a larger master keeper inverter, which put
+the decision point at +0.4, -0.6 and +1.1 ps at tt, ss and ff (failures/pd-sampler-corner-spread.md),
+and pd_sign then read 0 at every corner (b_pdcp_tt, b_pdcp_ss, b_pdcp_ff).

@@ -143,6 +143,15 @@ side: there XMVI is near its threshold and its current falls steeply at -40 C.
 | ff | 500 MHz, band 2 at 0.807 V | +0.095 %/C | +0.087 %/C |
 | ff | 250 MHz, band 7 at 0.841 V | +0.028 %/C | +0.055 %/C |
 
+On the present line (coupled cell, bias with the start-up branch) the ss 250 MHz point sits at
+0.754 V in band 2 (a_drift_ss), and short-line runs at that vc (scratch budget.sp, schematic) give
+3.900 ns at 27 C, 4.590 ns at -40 C and 3.620 ns at 125 C, or -0.264 and -0.073 %/C. The cold
+figure has three parts of similar size. The vbn diode current falls from 64.4 to 58.9 uA, mostly
+in the floor device XMFL (11.2 to 8.9 uA), which is worth about 5 %. vddl falls by 43 mV, from
+1.415 to 1.372 V, because the native follower's threshold rises, which is worth about 5.5 %
+(4.137 ns at -40 C with vddl held at 1.415 V and the vbn current matched, against 4.366 ns on
+the follower). The cells at the same vddl and current are 7.1 % slower (4.137 against 3.862 ns).
+
 ### Supply tone
 
 The reference and the legs sit on vddl, not on vdd. On vdd every PMOS drain on vbn had its junction

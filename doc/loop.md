@@ -122,8 +122,9 @@ sampler's step of 1.76 fC, so 0.034 fC would be needed. Scratch runs of the same
 parts to it (failures/pd-flat-zone-ss.md). The charge read of the bench scatters by about 0.01 fC
 a point, and near zero error the early side's slope is lower than further out, about 0.041 fC a
 step from -8 to -2 ps against 0.05 fC from -20 to -8 ps. The switch gates' windows stay linear there
-(their width difference moves 1.06 ps a picosecond), so the lower slope comes from the pump's side
-of the switches, which has not been traced further.
+(their width difference moves 1.06 ps a picosecond), but both pulses end later as the two edges
+close in, which widens the one-sided extra charge's window by about 0.26 ps a picosecond. That is
+a third of the lower slope, and the rest, on the pump's side of the switches, has not been traced.
 
 ## How the bench picks band and code
 

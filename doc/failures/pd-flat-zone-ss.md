@@ -31,9 +31,11 @@ ps read 0.043, 0.042 and 0.050 fC, a slope of 0.045 fC a step, inside the same s
 At the gate level the switch windows stay linear (waveforms at -8, -4 and -2 ps): the up window
 less the dn window is -10.45, -6.22 and -4.11 ps. Both pulses end 1.6 ps later at -4 ps than at
 -8 ps, since the later-edge detection (nor2 and nand2 on refi and phi) slows as the two edges
-close in, and the extra charge's window grows from 178.2 to 179.8 ps, about 0.006 fC of extra
-down charge over the span. Neither accounts for the lower slope, which therefore comes from the
-pump's side of the switches and has not been traced further. The sampler did not cause it: its
+close in. The main up and down charges cancel that shift, but the extra charge flows on one side
+only, and its window grows from 178.2 ps at -8 ps to 179.2 ps at -4 ps and 179.8 ps at -2 ps.
+At 5.5 uA of extra down current that is about 0.003 fC a step, a third of the 0.009 fC by which
+the slope near zero falls short. The rest comes from the pump's side of the switches and has not
+been traced further. The sampler did not cause it: its
 output stays within 3 mV of ground through the pulses at all three errors.
 
 Not fixed. A tighter solver on the bench's charge transients would take out the scatter, but the

@@ -12,7 +12,7 @@ Cckn ckn vss 0.6f $ wire, 4 um
 * true and complement clocks, one stage each from ckn
 * The decision is a race of two paths near 100 ps long at ss, ckb falling through the pass gate
 * and the data pulling m down through the master's stack. The minimum pass gate slows ckb more
-* at ss than at ff, in step with the data path, which keeps the decision point within 1.1 ps of
+* at ss than at ff, in step with the data path, which keeps the decision point within 1.25 ps of
 * zero error at tt, ss and ff.
 XMc5 cki ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives eight clock gates
 XMc6 cki ckn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
@@ -28,7 +28,7 @@ XMm3 m ckb mb vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 p
 XMm4 mb d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data outside, clock next to the node
 
 * master keeper, on while ck is high
-XMk1 mf m vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ its threshold and m's load set the decision point, centred at tt
+XMk1 mf m vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ its threshold and its load on m shift the decision point at every corner alike
 XMk2 mf m vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ as XMk1
 XMk3 ka mf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, master input must win
 XMk4 m ckb ka vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak

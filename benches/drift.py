@@ -24,13 +24,14 @@ def step(command, run_dir, output=None):
         sys.exit(f"drift: {command[2]} failed (exit {result.returncode}) in {run_dir}")
 
 
-def tables(path, temps, bands):
+def tables(path, temps, bands, falling=True):
     """A line table written to path, one deck a temperature and band, each shared with the model
-    bench where it runs the same band at its own corner's temperature."""
+    bench where it runs the same band at its own corner's temperature. Without falling, a band
+    whose delay does not fall over its whole range is kept."""
     print(f"drift: line table of bands {', '.join(map(str, bands))} at {', '.join(f'{temp:g}' for temp in temps)} C",
           file=sys.stderr)
     try:
-        line_table.write_table(path, line_by_band(SharedBench(), temps, bands))
+        line_table.write_table(path, line_by_band(SharedBench(), temps, bands, falling=falling))
     except (SpiceError, MeasError, OSError) as error:
         sys.exit(f"drift: line table failed: {error}")
 
@@ -55,7 +56,8 @@ def main():
         bands.add(band)
 
     # the kept bands at both ends of the temperature range
-    tables(run_dir / TABLES[1], [temp for temp in TEMPERATURES if temp != SEARCH_TEMP], sorted(bands))
+    # meas.drift checks the slope around each lock point, so a flat end of a band is kept here
+    tables(run_dir / TABLES[1], [temp for temp in TEMPERATURES if temp != SEARCH_TEMP], sorted(bands), falling=False)
 
     measured = subprocess.run([sys.executable, "-m", "meas.drift", str(run_dir)], cwd=ROOT)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -218,13 +218,14 @@ class SharedBench(Bench):
         return shared_run(self, name, deck, texts, may_fail, runner=super().run)
 
 
-def line_by_band(bench, temps, bands, name="line_table"):
+def line_by_band(bench, temps, bands, name="line_table", falling=True):
     """line_table.measure's rows, one deck for each temperature and band, so that each deck can be
-    shared with another bench that needs the same band."""
+    shared with another bench that needs the same band. falling as in line_table.measure."""
     rows = []
     for temp in temps:
         for band in bands:
-            rows += line_table.measure(bench, [temp], bands=[band], name=name, deck=f"{name}_t{temp:+.0f}_b{band}")
+            rows += line_table.measure(bench, [temp], bands=[band], name=name, deck=f"{name}_t{temp:+.0f}_b{band}",
+                                       falling=falling)
     return rows
 
 

@@ -159,7 +159,7 @@ def fake_search(monkeypatch, tmp_path, reached):
         flags = [f"band {band} has no line table around 27.0 C" for band in range(reached + 1) if band not in held]
         return run.Result(values={"band": reached, "code": 26, "cal_fail": 0}, assertions=flags)
 
-    def measure(bench, temps, bands, name, deck):
+    def measure(bench, temps, bands, name, deck, falling=True):
         measured.append(list(bands))
         return [(band, vc, 27.0, 2.0) for band in bands for vc in (0.5, 0.9, 1.4)]
 

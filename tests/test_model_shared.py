@@ -120,7 +120,7 @@ def test_ends_line_with_or_without_the_name_is_the_same_subcircuit():
 def test_line_by_band_runs_a_deck_a_temperature_and_band(monkeypatch):
     calls = []
 
-    def measure(bench, temps, bands, name, deck):
+    def measure(bench, temps, bands, name, deck, falling=True):
         calls.append((temps, bands, name, deck))
         return [(bands[0], 0.9, temps[0], 2.0)]
 

@@ -115,6 +115,17 @@ with other runs on the machine.
 | t0, dn and up | 174, 173 ps | 231, 229 ps | 135, 136 ps |
 | clock to output, fall and rise | 421, 365 ps | 568, 505 ps | 325, 284 ps |
 
+The loop bench on the resized sampler (b_loop_C_F runs, schematic) gives:
+
+| point | static phase error | held cycles | before (z_loop) |
+|---|---|---|---|
+| tt, 500 MHz | 1.3 ps | 26 | 0.8 ps, 26 |
+| ss, 500 MHz | 3.0 ps | 35 | 3.8 ps, 35 |
+| ff, 500 MHz | 3.5 ps | 32 | 3.5 ps, 37 |
+| ss, 250 MHz | 2.4 ps | 26 | 4.5 ps, 26 |
+
+The points at 250 MHz at tt and ff have not been rerun.
+
 Before the change the sampler turned at -3.25 ps at ss, so both -2 ps steps read late and
 pd_sign was 2 (z_pdcp_ss). min_step_ratio still misses at ss. Its smallest step is 0.033 fC
 between -6 and -4 ps at the low current, against a mean change of 0.137 fC that carries the

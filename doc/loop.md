@@ -122,9 +122,9 @@ The loop bench on the resized sampler (b_loop_C_F runs, schematic) gives:
 | tt, 500 MHz | 1.3 ps | 26 | 0.8 ps, 26 |
 | ss, 500 MHz | 3.0 ps | 35 | 3.8 ps, 35 |
 | ff, 500 MHz | 3.5 ps | 32 | 3.5 ps, 37 |
+| tt, 250 MHz | 4.5 ps | 29 | 4.1 ps, 30 |
 | ss, 250 MHz | 2.4 ps | 26 | 4.5 ps, 26 |
-
-The points at 250 MHz at tt and ff have not been rerun.
+| ff, 250 MHz | 1.2 ps | 27 | 1.8 ps, 27 |
 
 Before the change the sampler turned at -3.25 ps at ss, so both -2 ps steps read late and
 pd_sign was 2 (z_pdcp_ss). min_step_ratio still misses at ss. Its smallest step is 0.033 fC

@@ -162,8 +162,7 @@ run's CPU is about its minutes on a core of its own. The figures below are CPU m
 c_ runs were made on this tree one or two benches at a time (`signoff sim signoff/dll.toml BENCH
 --corner C --out build/signoff/c_...`), while the other designers' simulations kept four to six of
 the 8 cores busy. The rest are the minutes of the CI run of ae3bceb (eight runs at once), for
-benches whose decks have not changed since, and the ss and ff figures of the model and agreement
-benches are estimates from their tt runs. The scripts report their own CPU in command.log, and
+benches whose decks have not changed since. The scripts report their own CPU in command.log, and
 `make run-times` (`python3 -m meas.run_times FOLDER`) tabulates it beside each run's minutes.
 
 | bench | runs in CI | CPU a run | source | CPU in all | budget a run |
@@ -172,8 +171,8 @@ benches are estimates from their tt runs. The scripts report their own CPU in co
 | spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, CI, c_spacing_ff | 4.6 | 1.5 |
 | loop, 500 MHz | 3 | tt 8.4, ss about 10, ff 12.0 | c_loop_tt_500e6, CI less the band search, CI | 30.3 | 10 |
 | loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
-| agreement | 3 | tt 10.5, ss about 9.5, ff about 16 | c_modag_tt | 36.0 | 10 |
-| model | 3 | tt 14.6, ss about 13, ff about 15 | c_modag_tt | 42.6 | 6 |
+| agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
+| model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
 | line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
 | drift | 3 | 6.8 to 9.9 | CI | 25.5 | 5 |
 | pdcp | 3 | 5.4 to 6.7 | CI | 18.1 | 3 |
@@ -182,11 +181,11 @@ benches are estimates from their tt runs. The scripts report their own CPU in co
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 321.8 | |
+| all | 60 | | | 323.6 | |
 
-The whole run therefore needs about 320 CPU minutes, against the 180 that CI aims at and the 240
+The whole run therefore needs about 324 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
-benches first, the detector bench last), these runs end after about 42 minutes, and the tests
+benches first, the detector bench last), these runs end after about 43 minutes, and the tests
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
 runs 420 minutes.
 
@@ -201,9 +200,10 @@ The cuts of this round, each with the bench's figures unchanged:
   decks and the line table's decks (one a band and temperature) are kept under a hash of what
   they simulate, so that the second bench at a corner takes the first one's outputs in place of a
   second run. The drift bench's line tables go through the same decks. In c_modag_tt the agreement
-  bench took the model bench's line table, detector, pump and bias (10.5 CPU minutes against 18.6
-  in z_agreement_tt, same vc_error_pct 24.93 % and bandwidth 0.0398), and c_drift_tt took its
-  27 C table from the model bench's (3.1 minutes, same lock points as z_drift_tt).
+  bench took the model bench's line table, detector, pump and bias (10.5, 10.3 and 16.0 CPU
+  minutes at tt, ss and ff against 18.6, 17.0 and 24.4 in the z_ runs), and c_drift_tt took its
+  27 C table from the model bench's (3.1 minutes). Every figure of the two benches at the three
+  corners and of the drift bench at tt came out as in the z_ runs to the last digit.
 - The agreement bench measures band 1 only when its search reaches it.
 - The loop bench's band search grows its line table from band 0, a group of bands at a time, and
   took 57 s at tt and 500 MHz against 224 s in z_loop_tt_500e6, with the same band, code and

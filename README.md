@@ -189,20 +189,22 @@ benches first, the detector bench last), these runs end after about 43 minutes, 
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
 runs 420 minutes.
 
-The cuts of this round, each with the bench's figures unchanged:
+The cuts of this round:
 
 - The spacing search starts from the settled lock points of the nominal runs, sizes its first move
   with the slope that fits the twenty samples, and moves again as soon as the tail of a move shows
   a miss (doc/corners.md). The samples took 5 to 20 reads against 5 to 32, and all twenty gave a
-  figure, where six failed in the CI run. The fourteen that gave one in both runs agree to 0.23 ps,
-  except sample 13 (0.48 ps), whose last cycle was rising here and falling there.
+  figure, where six failed in the CI run. The searches end on other cycles, so the figures move a
+  little: the fourteen samples that gave one in both runs agree to 0.23 ps, except sample 13
+  (0.48 ps), whose last cycle was rising here and falling there, and the nominal runs moved by
+  0.02 ps at tt and 0.04 ps at ff.
 - The model and agreement benches run one simulator at a time. Their DAC, detector, pump and bias
   decks and the line table's decks (one a band and temperature) are kept under a hash of what
   they simulate, so that the second bench at a corner takes the first one's outputs in place of a
-  second run. The drift bench's line tables go through the same decks. In c_modag_tt the agreement
-  bench took the model bench's line table, detector, pump and bias (10.5, 10.3 and 16.0 CPU
-  minutes at tt, ss and ff against 18.6, 17.0 and 24.4 in the z_ runs), and c_drift_tt took its
-  27 C table from the model bench's (3.1 minutes). Every figure of the two benches at the three
+  second run. The drift bench's line tables go through the same decks. In c_modag_tt, c_modag_ss
+  and c_modag_ff the agreement bench took the model bench's line table, detector, pump and bias
+  (10.5, 10.3 and 16.0 CPU minutes at tt, ss and ff against 18.6, 17.0 and 24.4 in the z_ runs),
+  and c_drift_tt took its 27 C table from the model bench's (3.1 minutes). Every figure of the two benches at the three
   corners and of the drift bench at tt came out as in the z_ runs to the last digit.
 - The agreement bench measures band 1 only when its search reaches it.
 - The loop bench's band search grows its line table from band 0, a group of bands at a time, and

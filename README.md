@@ -168,7 +168,7 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | bench | runs in CI | CPU a run | source | CPU in all | budget a run |
 |---|---|---|---|---|---|
 | spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
-| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, CI, c_spacing_ff | 4.6 | 1.5 |
+| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, c_spacing_ss, c_spacing_ff | 4.6 | 1.5 |
 | loop, 500 MHz | 3 | tt 8.4, ss about 10, ff 12.0 | c_loop_tt_500e6, CI less the band search, CI | 30.3 | 10 |
 | loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
 | agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |

@@ -169,7 +169,7 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 |---|---|---|---|---|---|
 | spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
 | spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, c_spacing_ss, c_spacing_ff | 4.6 | 1.5 |
-| loop, 500 MHz | 3 | tt 8.4, ss about 10, ff 12.0 | c_loop_tt_500e6, CI less the band search, CI | 30.3 | 10 |
+| loop, 500 MHz | 3 | tt 8.4, ss 8.7, ff 12.0 | c_loop_tt_500e6, c_loop_ss_500e6, CI | 29.1 | 10 |
 | loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
 | agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
 | model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
@@ -181,9 +181,9 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 323.6 | |
+| all | 60 | | | 322.4 | |
 
-The whole run therefore needs about 324 CPU minutes, against the 180 that CI aims at and the 240
+The whole run therefore needs about 322 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
 benches first, the detector bench last), these runs end after about 43 minutes, and the tests
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
@@ -208,8 +208,8 @@ The cuts of this round:
   corners and of the drift bench at tt came out as in the z_ runs to the last digit.
 - The agreement bench measures band 1 only when its search reaches it.
 - The loop bench's band search grows its line table from band 0, a group of bands at a time, and
-  took 57 s at tt and 500 MHz against 224 s in z_loop_tt_500e6, with the same band, code and
-  figures.
+  took 57 and 56 s at tt and ss and 500 MHz against 224 and 222 s in z_loop_tt_500e6 and
+  z_loop_ss_500e6, with the same band, code and figures (c_loop_tt_500e6, c_loop_ss_500e6).
 
 What is left is set by what the benches measure: the loop transients by the held cycles after
 boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at

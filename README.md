@@ -170,7 +170,7 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
 | spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, c_spacing_ss, c_spacing_ff | 4.6 | 1.5 |
 | loop, 500 MHz | 3 | tt 8.4, ss 8.7, ff 12.0 | c_loop_tt_500e6, c_loop_ss_500e6, CI | 29.1 | 10 |
-| loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
+| loop, 250 MHz | 3 | tt 15.3, ss 14.7, ff 17.2 | c_loop_tt_250e6, c_loop_ss_250e6, c_loop_ff_250e6b | 47.2 | 10 |
 | agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
 | model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
 | line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
@@ -181,11 +181,11 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 322.4 | |
+| all | 60 | | | 319.6 | |
 
-The whole run therefore needs about 322 CPU minutes, against the 180 that CI aims at and the 240
+The whole run therefore needs about 320 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
-benches first, the detector bench last), these runs end after about 43 minutes, and the tests
+benches first, the detector bench last), these runs end after about 42 minutes, and the tests
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
 runs 420 minutes.
 

@@ -286,6 +286,9 @@ ff points now take 5.6 to 5.9 iterations a point.
 | pdcp, each corner | 2.6 to 2.8 min | | |
 | tt, 500 MHz, present line | 8.4 min | 7.0 min, 7,043 time points | build/signoff/c_loop_tt_500e6 |
 | tt, 250 MHz, present line | 15.3 min | 13.1 min, 12,456 time points | build/signoff/c_loop_tt_250e6 |
+| ss, 500 MHz, present line | 8.7 min | | build/signoff/c_loop_ss_500e6 |
+| ss, 250 MHz, present line | 14.7 min | | build/signoff/c_loop_ss_250e6 |
+| ff, 250 MHz, present line | 17.2 min | | build/signoff/c_loop_ff_250e6b |
 
 The line table now holds the search's three codes on every band that the search reaches and four
 more codes on the band found. It starts with band 0 and gains bands 1 to 3 and then 4 to 7 only

@@ -165,18 +165,17 @@ run's CPU is about its minutes on a core of its own. The figures below are CPU m
 c_ runs were made on this tree one or two benches at a time (`signoff sim signoff/dll.toml BENCH
 --corner C --out build/signoff/c_...`), while the other designers' simulations kept four to six of
 the 8 cores busy. The rest are the minutes of the CI run of ae3bceb (eight runs at once), for
-benches whose decks have not changed since, and the ss and ff figures of the model and agreement
-benches are estimates from their tt runs. The scripts report their own CPU in command.log, and
+benches whose decks have not changed since. The scripts report their own CPU in command.log, and
 `make run-times` (`python3 -m meas.run_times FOLDER`) tabulates it beside each run's minutes.
 
 | bench | runs in CI | CPU a run | source | CPU in all | budget a run |
 |---|---|---|---|---|---|
 | spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
-| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, CI, c_spacing_ff | 4.6 | 1.5 |
-| loop, 500 MHz | 3 | tt 8.4, ss about 10, ff 12.0 | c_loop_tt_500e6, CI less the band search, CI | 30.3 | 10 |
-| loop, 250 MHz | 3 | tt 15.3, ss 15.5, ff 19.2 | c_loop_tt_250e6, CI | 50.0 | 10 |
-| agreement | 3 | tt 10.5, ss about 9.5, ff about 16 | c_modag_tt | 36.0 | 10 |
-| model | 3 | tt 14.6, ss about 13, ff about 15 | c_modag_tt | 42.6 | 6 |
+| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, c_spacing_ss, c_spacing_ff | 4.6 | 1.5 |
+| loop, 500 MHz | 3 | tt 8.4, ss 8.7, ff 12.0 | c_loop_tt_500e6, c_loop_ss_500e6, CI | 29.1 | 10 |
+| loop, 250 MHz | 3 | tt 15.3, ss 14.7, ff 17.2 | c_loop_tt_250e6, c_loop_ss_250e6, c_loop_ff_250e6b | 47.2 | 10 |
+| agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
+| model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
 | line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
 | drift | 3 | 6.8 to 9.9 | CI | 25.5 | 5 |
 | pdcp | 3 | 5.4 to 6.7 | CI | 18.1 | 3 |
@@ -185,7 +184,7 @@ benches are estimates from their tt runs. The scripts report their own CPU in co
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 321.8 | |
+| all | 60 | | | 319.6 | |
 
 The whole run therefore needs about 320 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
@@ -193,24 +192,27 @@ benches first, the detector bench last), these runs end after about 42 minutes, 
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
 runs 420 minutes.
 
-The cuts of this round, each with the bench's figures unchanged:
+The cuts of this round:
 
 - The spacing search starts from the settled lock points of the nominal runs, sizes its first move
   with the slope that fits the twenty samples, and moves again as soon as the tail of a move shows
   a miss (doc/corners.md). The samples took 5 to 20 reads against 5 to 32, and all twenty gave a
-  figure, where six failed in the CI run. The fourteen that gave one in both runs agree to 0.23 ps,
-  except sample 13 (0.48 ps), whose last cycle was rising here and falling there.
+  figure, where six failed in the CI run. The searches end on other cycles, so the figures move a
+  little: the fourteen samples that gave one in both runs agree to 0.23 ps, except sample 13
+  (0.48 ps), whose last cycle was rising here and falling there, and the nominal runs moved by
+  0.02 ps at tt and 0.04 ps at ff.
 - The model and agreement benches run one simulator at a time. Their DAC, detector, pump and bias
   decks and the line table's decks (one a band and temperature) are kept under a hash of what
   they simulate, so that the second bench at a corner takes the first one's outputs in place of a
-  second run. The drift bench's line tables go through the same decks. In c_modag_tt the agreement
-  bench took the model bench's line table, detector, pump and bias (10.5 CPU minutes against 18.6
-  in z_agreement_tt, same vc_error_pct 24.93 % and bandwidth 0.0398), and c_drift_tt took its
-  27 C table from the model bench's (3.1 minutes, same lock points as z_drift_tt).
+  second run. The drift bench's line tables go through the same decks. In c_modag_tt, c_modag_ss
+  and c_modag_ff the agreement bench took the model bench's line table, detector, pump and bias
+  (10.5, 10.3 and 16.0 CPU minutes at tt, ss and ff against 18.6, 17.0 and 24.4 in the z_ runs),
+  and c_drift_tt took its 27 C table from the model bench's (3.1 minutes). Every figure of the two benches at the three
+  corners and of the drift bench at tt came out as in the z_ runs to the last digit.
 - The agreement bench measures band 1 only when its search reaches it.
 - The loop bench's band search grows its line table from band 0, a group of bands at a time, and
-  took 57 s at tt and 500 MHz against 224 s in z_loop_tt_500e6, with the same band, code and
-  figures.
+  took 57 and 56 s at tt and ss and 500 MHz against 224 and 222 s in z_loop_tt_500e6 and
+  z_loop_ss_500e6, with the same band, code and figures (c_loop_tt_500e6, c_loop_ss_500e6).
 
 What is left is set by what the benches measure: the loop transients by the held cycles after
 boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at

@@ -49,6 +49,8 @@ lock point), the detector rows (runs b_pdcp_C, on the resized sampler) and the m
 whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending with
 their reasons.
 
+The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss on the resized sampler, whose extra charge the model bench at ss measures as 0.068 fC in band 7; both rows now stand on signoff/pending, and the table below still gives the runs named in it.
+
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
 | range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |

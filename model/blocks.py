@@ -199,7 +199,7 @@ def detector_deck(bench):
     subckt, ports = detector_slice()
     refs, phases, _ = ramp_times()
     period = RAMP_PERIOD_NS * 1e-9
-    stop = refs[-1] + period / 2
+    stop = refs[-1] + period
     connect = {"vdd": "vdd", "vss": "0", "refp": "nc_refp", "refn": "nc_refn", "clk_div": "nc_clk_div",
                "cmp_out": "nc_cmp_out", "ref_lost": "nc_ref_lost", "phase15": "phase15", "pd_late": "pd_late",
                "coarse_q": "coarse_q", "coarse9_q": "coarse9_q", "pdn": "pdn"}
@@ -273,13 +273,19 @@ def cycle_charges(data, vdd):
     cycles = []
     for ref in refs[RAMP_SETTLE:]:
         start, stop = ref - period / 2, ref + period / 2
-        inside = (t >= start) & (t <= stop)
-        if np.count_nonzero(inside) < 10:
-            raise MeasError(f"too few points in the cycle at {ref:.4g} s")
         edges = [edges[(edges > start) & (edges < stop)] for edges in (ref_edges, phase_edges)]
         if any(len(found) != 1 for found in edges):
             raise MeasError(f"ref_buf or phase15 does not rise once in the cycle at {ref:.4g} s")
         error = (edges[1][0] - edges[0][0]) * 1e12
+        # The pump acts from the later edge for t0 and its switch drivers' delays, which at ss
+        # reaches past half a period after ref_buf. Each cycle's charge and decision are therefore
+        # read from a quarter period before its ref_buf edge to three quarters after it.
+        start, stop = edges[0][0] - period / 4, edges[0][0] + 3 * period / 4
+        if stop > t[-1]:
+            raise MeasError(f"the record ends before the cycle at {ref:.4g} s does")
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise MeasError(f"too few points in the cycle at {ref:.4g} s")
         charge = np.trapezoid(into_vc[inside], t[inside]) * 1e15
         late = float(np.interp(stop, t, data["late"])) > vdd / 2
         # the vc switches close while upb is low and while dn is high

@@ -68,9 +68,10 @@ def test_fit_refuses_a_charge_of_the_wrong_sign():
 
 # detector waveforms
 
-def detector_record(errors, charges, lates):
-    """ref_buf and phase15 edges with the given errors, a current pulse of the given charge each
-    cycle, pd_late held from each cycle's edge, and t0 pulses on upb (low) and dn (high)."""
+def detector_record(errors, charges, lates, pulse_at=0.5e-9):
+    """ref_buf and phase15 edges with the given errors, a 100 ps current pulse of the given charge
+    pulse_at after each ref_buf edge, pd_late held from each cycle's edge, and t0 pulses on upb
+    (low) and dn (high)."""
     refs, _, _ = blocks.ramp_times()
     refs = refs[blocks.RAMP_SETTLE:]
     period = blocks.RAMP_PERIOD_NS * 1e-9
@@ -86,7 +87,8 @@ def detector_record(errors, charges, lates):
     for ref, charge in zip(refs, charges):
         width = 100e-12
         level = charge * 1e-15 / width
-        pulse_times += [ref + 0.5e-9, ref + 0.5e-9 + 1e-15, ref + 0.5e-9 + width, ref + 0.5e-9 + width + 1e-15]
+        begin = ref + pulse_at
+        pulse_times += [begin, begin + 1e-15, begin + width, begin + width + 1e-15]
         pulse_values += [0.0, level, level, 0.0]
     signals["ivc"] = (np.array(pulse_times), np.array(pulse_values))
     late_times, late_values = [], []
@@ -113,6 +115,24 @@ def test_cycle_charges_read_error_charge_and_decision():
         assert late == l
         assert upb == pytest.approx(300.0, abs=0.5)
         assert dn == pytest.approx(200.0, abs=0.5)
+
+
+def test_cycle_charges_keep_a_pulse_that_crosses_half_a_period():
+    # at ss the pump acts from about 0.45 to 0.95 ns after ref_buf in a 2 ns ramp period
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    charges = [3.0 if e > 0 else -2.0 for e in errors]
+    data = detector_record(errors, charges, [e > 0 for e in errors], pulse_at=0.95e-9)
+    cycles = blocks.cycle_charges(data, VDD)
+    assert [cycle[1] for cycle in cycles] == pytest.approx(charges, abs=1e-3)
+
+
+def test_cycle_charges_need_the_whole_last_cycle():
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    data = detector_record(errors, [0.0] * len(errors), [True] * len(errors))
+    end = data["time"] <= data["time"][-1] - 0.6e-9
+    data = {name: values[end] for name, values in data.items()}
+    with pytest.raises(MeasError, match="record ends"):
+        blocks.cycle_charges(data, VDD)
 
 
 def test_cycle_charges_need_every_edge():

@@ -49,7 +49,7 @@ lock point), the detector rows (runs b_pdcp_C, on the resized sampler) and the m
 whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending with
 their reasons.
 
-The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss on the resized sampler, whose extra charge the model bench at ss measures as 0.068 fC in band 7; both rows now stand on signoff/pending, and the table below still gives the runs named in it.
+The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The table below still gives the runs named in it.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|

@@ -18,11 +18,11 @@ XMt5 ipump boostn ngb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
 Cngb ngb vss 2f $ wire, 15 um
 
-* down source, 1x plus 1x in boost
+* down source, 1x plus 0.8x in boost
 XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
-XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
+XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ boost leg, 1.8x in all, so the boosted bandwidth at ff stays under a twentieth
 
-* up source through a pmos mirror, 1x plus 1x in boost
+* up source through a pmos mirror, 1x plus 0.8x in boost
 * The boost leg has its own gate, switched between pref and vdd, so the diode's gate never moves
 * with boost. Boost through the diode left the up current lagging the end of boost by the diode's
 * own time constant (about 2 pF of gate). The leg is short because its channel charge leaves
@@ -30,7 +30,7 @@ XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
 XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ wide and short for a low vsd in band 0 at the top of vc
 XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ as the diode
-XMp1b su pgb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=4 $ boost leg, width for 1x of XMp1 at tt (1.2x at ss, 0.93x at ff)
+XMp1b su pgb vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.176 as=4.176 pd=29.38 ps=29.38 m=4 $ boost leg, 0.8 of XMp1 at tt and 500 MHz in band 0, as XMn1b
 XMt9 pref boosti pgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
 XMt10 pref boostn pgb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
 XMt11 pgb boosti vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, lifts pgb within about a nanosecond, as XMt6 drops ngb
@@ -58,9 +58,9 @@ XMt7 pref en prefx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMt8 pref enb prefx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, no dc current
 XMpe prefx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static clamp
 XMxp xu prefx vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a quarter of XMp1
-XMxpb xu pgb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ a quarter of XMp1b, off with en through boostn
+XMxpb xu pgb vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ a quarter of XMp1b, off with en through boostn
 XMxn xd ngx vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMn1
-XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of XMn1b
+XMxnb xd ngb vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ a quarter of XMn1b
 Xxub extra_up vss vss vdd vdd xub sky130_fd_sc_hd__inv_1
 Xxdb extra_dn vss vss vdd vdd xdb sky130_fd_sc_hd__inv_1
 XMxu1 vc xub xu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMsu1

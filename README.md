@@ -45,11 +45,13 @@ the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 
 figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
 --corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
 made in the same way after the drift measurement was changed to check the slope only around each
-lock point), the detector rows (runs b_pdcp_C, on the resized sampler) and the mismatch samples,
-whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending with
-their reasons.
+lock point), the detector rows (runs b_pdcp_C, on the resized sampler), the model rows (runs
+f_model_C, with the pump's boost at 1.8x) and the mismatch samples, whose figure is from the runs
+named. The loop and agreement rows were run with the boost at 2x, and the loop points run since
+on 1.8x are in doc/loop.md. Bold figures miss their limit and stand on signoff/pending with their
+reasons.
 
-The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The table below still gives the runs named in it.
+The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The model rows below are from the later runs with the boost at 1.8x.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -72,10 +74,10 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 38 | 37 | 29 | z_model | model |
-| cold_start | 400 cycles or less | 248 | 275 | 310 | z_model | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | z_model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.037 | 0.019 | **0.051** | z_model | model |
+| relock after standby and a 40 C change | 40 cycles or less | 31 | 33 | 30 | f_model | model |
+| cold_start | 400 cycles or less | 250 | 276 | 311 | f_model | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | f_model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.033 | 0.018 | 0.044 | f_model | model |
 | model_agreement, vc error on a 50 ps period step | 20 % or less | **24.9 %** | **115.6 %** | **23.4 %** | z_agreement | model and schematic |
 | bandwidth_transistors | 0.05 of fref or less | 0.040 | **not measured** | 0.043 | z_agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
@@ -101,9 +103,10 @@ has a buffered reset and full-swing switch drivers, which brings the pump's puls
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
 that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point now
-holds 26 to 37 cycles. The model's boosted bandwidth is 0.051 at ff, and the agreement bench
-misses because the transistor loop at ss is still pulling in slowly when the step comes
-(bias_step_settling). Random jitter has no estimate yet.
+holds 26 to 37 cycles. The pump's boost legs are now 0.8 of its 1x sources, which brings the
+model's boosted bandwidth at ff from 0.051 to 0.044 and relock at tt from 38 to 31 cycles
+(doc/loop.md). The agreement bench misses because the transistor loop at ss is still pulling in
+slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|

@@ -57,40 +57,97 @@ The pulses start only after the first phase[15] edge that follows cp_en, through
 reset by cp_en, so after standby the pump waits for the restarted line (a twin flop loads the
 ref side alike).
 
-The pump's sources mirror a quarter of ipump, twice that in boost. The up side is a 4 x 60/1 um
-pfet mirror behind 4 um switches. Boost adds a leg on each side whose gate is switched, a 16/2 um
-nfet on the down side and a 4 x 18/0.5 um pfet beside the up mirror's output, so the mirror's
+The pump's sources mirror a quarter of ipump, 1.8 times that in boost. The up side is a 4 x 60/1 um
+pfet mirror behind 4 um switches. Boost adds a leg on each side whose gate is switched, a 12.8/2 um
+nfet on the down side and a 4 x 14.4/0.5 um pfet beside the up mirror's output, so the mirror's
 diode never carries the boost current and both sides leave boost within about a nanosecond
 (doc/failures/loop-boost-release.md). The down switches are 1 um lvt nfets. With standard-vt devices
 the dummy switch, its gate at vdd, held the common source at 0.71 V at ss, so the vc switch took
 the current only near the top of the dn pulse. The extra legs are a quarter of each source (a
-60/1 um pfet on the diode plus 18/0.5 um on the boost gate, and 4/2 um plus 4/2 um in boost on the nmos side, their mirror gates
+60/1 um pfet on the diode plus 14.4/0.5 um on the boost gate, and 4/2 um plus 3.2/2 um in boost on the nmos side, their mirror gates
 switched off with cp_en), steered to vc by extra_up or extra_dn and to the dummy otherwise. The
 pulse generator raises extra_up or extra_dn, by the sampler's decision, only while both vc
 switch gates are on.
 
 The pump ratio is set against the cell tail current. line_bias now gives ipump at 7/4 of the vbn
 diode current, one cell tail, about 0.7 of the old copy at the lock points, so XMn0 (and xmpump in
-model/line_table.py) went from six units to four and the pump runs at a quarter of ipump. The
-model figures below are from the old line with six units, and the model bench has not been rerun
-on the present line (one corner each, `signoff sim signoff/dll.toml model --corner C --out
-build/signoff/r_model_C`):
+model/line_table.py) went from six units to four and the pump runs at a quarter of ipump. With the
+boost at 1.8x the model bench gives these figures (model with every parameter from the schematic,
+`signoff sim signoff/dll.toml model --corner C --out build/signoff/f_model_C`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth_model, boosted worst point | 0.0278 | 0.0159 | 0.0459 |
-| relock cycles | 28 | 35 | 27 |
-| cold_start cycles | 280 | 259 | 341 |
+| bandwidth_model, boosted worst point | 0.0333 | 0.0177 | 0.0442 |
+| relock cycles | 31 | 33 | 30 |
+| cold_start cycles | 250 | 276 | 311 |
 | false_locks | 0 | 0 | 0 |
-| pulse gains (up, down) at the low, high and top ramps | 1.14, 0.99; 1.11, 1.03; 1.05, 1.02 | 0.99, 1.01; 0.98, 1.01; 0.87, 1.00 | 1.17, 0.94; 1.14, 1.10; 1.09, 1.11 |
-| offset charge at the low, high and top ramps | -0.31, -1.39, -3.02 fC | +0.36, +1.05, +2.58 fC | -0.88, -1.42, -0.05 fC |
-| extra charge at the same ramps | 0.48, 3.52, 6.43 fC | 0.49, 3.29, 5.19 fC | 0.52, 3.66, 6.93 fC |
-| ramp currents (low, high, top) | 16.8, 114, 222 uA | 15.2, 88.5, 158 uA | 23.2, 157, 308 uA |
+| step_bandwidth_fraction, no boost | 0.035 | 0.028 | 0.030 |
+| pulse gains (up, down) at the low, high and top ramps | 1.09, 0.99; 1.11, 1.04; 1.03, 1.02 | 0.97, 1.07; 1.12, 1.02; 0.84, 1.01 | 1.17, 0.92; 1.14, 1.09; 1.09, 1.10 |
+| offset charge at the low, high and top ramps | -0.00, -1.27, -2.05 fC | +0.41, -1.65, +2.75 fC | -0.39, -1.50, -0.95 fC |
+| extra charge at the same ramps | 0.24, 3.65, 5.65 fC | 0.24, 3.50, 4.72 fC | 0.24, 3.68, 6.45 fC |
+| ramp currents (low, high, top) | 8.2, 119, 196 uA | 6.9, 92.5, 135 uA | 10.5, 159, 287 uA |
 
-With a 1.5x boost the ss relock took 42 cycles (q_model_ss),
-so the boost went to 2x. The offset charge is 12 to 24 ps of pump current at tt and ss and up to
--38 ps at ff in band 7, against the 6 ps aimed at. The extra charge, 29 to 37 ps of pump current,
-covers it, so the loop settles where the sampler turns (doc/failures/pg-short-t0.md).
+In picoseconds of pump current the offset charge is -10.6 to -0.2 ps at tt, -17.8 to +58.9 ps at
+ss and -37.2 to -3.3 ps at ff, and the extra charge is 23 to 38 ps. At the high and top ramps the
+extra charge is the larger, so the loop settles where the sampler turns
+(doc/failures/pg-short-t0.md). At the low ramp (band 7, vc 0.7 V, under 11 uA) the offset is the
+larger at ss and ff, +58.9 against 34.9 ps and -37.2 against 23.1 ps. It was so with the 2x
+boost as well (+63.1 against 34.6 ps in e_model_ss, -31.7 against 22.6 ps in e_model_ff) and has
+not been traced.
+
+### Boost and the loop bandwidth
+
+The bandwidth row is read from the boosted loop gain a cycle, beta = K I / C, where K is the line's
+gain at the lock point (ps of delay per volt of vc), I is the mean pulsed pump current in boost (the
+static current times the pulse gain) and C is the loop capacitance on vc. The bench turns beta and
+the two bias lags into a -3 dB point at both ends of the reference range in every band and keeps
+the worst. With the boost at 2x (runs e_model_tt, e_model_ss and e_model_ff on the same tree
+before the change) the worst points were:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| worst point | band 0, 500 MHz, vc 0.755 V | band 1, 250 MHz, vc 0.623 V | band 1, 500 MHz, vc 0.751 V |
+| static boosted current, mean of up and down | 152.2 uA | 50.3 uA | 127.2 uA |
+| pulse gain | 1.058 | 1.043 | 1.104 |
+| line gain K | 3943 ps/V | 9227 ps/V | 5308 ps/V |
+| loop capacitance C | 4616 fF | 5146 fF | 4110 fF |
+| beta | 0.138 | 0.094 | 0.181 |
+| bias lags | 3.6 and 2.3 ns | 4.4 and 4.3 ns | 2.6 and 1.8 ns |
+| bandwidth | 0.0377 | 0.0205 | 0.0511 |
+
+Against tt, the ff point has 1.35 times the line gain, 0.84 of the static current, 1.04 times the
+pulse gain and 0.89 of the capacitance, which makes 1.32 times the loop gain. The line gain is what
+puts ff on top. At ff the line reaches two periods at 500 MHz low in band 1, where its delay falls
+steeply with vc, and the pump current, which follows the cell tails through ipump, takes back only
+part of that. The MIM capacitor, about 11 % smaller at ff than at tt, adds the rest. The shorter
+bias lags at ff hardly matter: the ff loop gain with the tt lags gives 0.0514. At both corners the
+lags peak the response and raise the -3 dB point by about 1.6 over a loop without lags.
+
+The worst relock at tt with the 2x boost was the 496.55 MHz case with a -40 C change, released
+just after a clk_div edge. The pump came on 16 cycles after the release, the 104 ps error crossed
+zero 9 cycles later, and the boosted loop then rang through -23.6 ps at cycle 29 and +15.9 ps at
+cycle 37, so the error stayed within 15 ps only from cycle 38. Boost ended at cycle 48 in every
+relock case, after lock, so the hold after boost played no part. A smaller boost damps that ring
+and shortens the tt relock, while the 250 MHz cases, which pull in without an overshoot and are
+the worst at ss and ff, get slower. These counts come from the bench's relock cases rerun on the
+tables of e_model_tt, e_model_ss and e_model_ff with the boost legs' share of the boosted pump
+tables scaled in a scratch copy (build/scratch/relock, model only):
+
+| boost leg against the 1x source | tt bandwidth, relock | ss bandwidth, relock | ff bandwidth, relock |
+|---|---|---|---|
+| 1.0 (2x, as measured) | 0.0377, 38 | 0.0205, 31 | 0.0511, 28 |
+| 0.9 | 0.0355, 31 | | 0.0477, 29 |
+| 0.8 | 0.0333, 31 | 0.0176, 33 | 0.0441, 30 |
+| 0.7 | 0.0311, 32 | 0.0162, 35 | 0.0406, 31 |
+| 0.5 | 0.0263, 34 | | 0.0337, 34 |
+
+The boost legs went to 0.8 of the 1x source (XMn1b 12.8/2 um, XMp1b 4 x 14.4/0.5 um, and the
+extra legs' boost parts at a quarter of those). Both sides are cut alike, because a boost leg
+cut on one side only would leave a mismatch of the two pulse currents over t0 in boost. The
+unboosted loop is unchanged. The bench on the resized legs (f_model runs, table above) gives the
+trial's bandwidths to within 0.0001 and the same relock counts. On the old line a 1.5x boost had
+given 0.030 at ff but a 42-cycle relock at ss (q_model_ss), before the model's detector window
+was repaired (doc/failures/model-detector-window-ss.md).
 
 The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
 highest lock-point ipump of the present line, 98 uA (ff, 250 MHz, band 6 at 0.836 V) and 526 uA
@@ -323,7 +380,7 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
   sets the held count at tt and 500 MHz (22 cycles), and at ss and 250 MHz and ff and 500 MHz it
   overshoots and comes back at about 2 ps a cycle, so those points hold 16 and 18
   (doc/failures/loop-ss250-slow-tail.md).
-- The model bench and the boost counts have not been rerun on the present line and pump.
+- The boost counts of the loop bench have not been read again on the present line and pump.
 - pd_no_flat_zone misses at ss, 0.240 against 0.25 (failures/pd-flat-zone-ss.md).
 - The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,
   against a budget of 6 ps, and t0 is 231 ps at ss rather than near 100 ps

@@ -13,3 +13,10 @@ linear bandwidth is still 0.130 at tt.
 The model-only trials in doc/failures/model-relock-ringing.md show that the row needs about 0.3
 of today's pump current with boost at half of that (0.031 boosted, 0.024 plain at tt), and that
 such a pump relocks slowly at the top of the range. Open, and it belongs to the pump's sizing.
+
+Since then the pump went to a quarter of ipump on the present line, and the row missed only at ff,
+0.0511 against 0.05 with the boost at 2x (run e_model_ff, band 1 at 500 MHz). Against tt the ff
+point has 1.35 times the line gain at its lock point and 0.89 of the loop capacitance, which the
+lower pump current there only partly offsets (doc/loop.md). Met by boost legs at 0.8 of the 1x
+sources: 0.0333, 0.0177 and 0.0442 at tt, ss and ff, with relock 31, 33 and 30 cycles and
+cold_start 250, 276 and 311 (runs f_model_tt, f_model_ss and f_model_ff).

@@ -45,11 +45,11 @@ the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 
 figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
 --corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
 made in the same way after the drift measurement was changed to check the slope only around each
-lock point), the detector rows (runs b_pdcp_C, on the resized sampler), the model rows (runs
-f_model_C, with the pump's boost at 1.8x) and the mismatch samples, whose figure is from the runs
-named. The loop and agreement rows were run with the boost at 2x, and the loop points run since
-on 1.8x are in doc/loop.md. Bold figures miss their limit and stand on signoff/pending with their
-reasons.
+lock point), the detector rows (runs b_pdcp_C, on the resized sampler), the model and loop rows
+(runs f_model_C and f_loop_C_F, with the pump's boost at 1.8x) and the mismatch samples, whose
+figure is from the runs named. The agreement, spacing and supply rows, whose benches carry the
+pump in dll_core, were run before the boost went to 1.8x. Bold figures miss their limit and stand
+on signoff/pending with their reasons.
 
 The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The model rows below are from the later runs with the boost at 1.8x.
 
@@ -61,16 +61,16 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 26 | | | z_loop | schematic |
-| lock_corners, 500 MHz | 20 or more | 26 | 35 | 37 | z_loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 30 | 26 | 27 | z_loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 230.3 ps | 195.5 ps | 256.3 ps | z_loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 382.0 ps | 307.9 ps | 438.7 ps | z_loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 0.8 ps | 3.8 ps | 3.5 ps | z_loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 4.1 ps | 4.5 ps | 1.8 ps | z_loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.40 % | z_loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.69 % | z_loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.67 mW** | | | z_loop | schematic |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 42 | | | f_loop | schematic |
+| lock_corners, 500 MHz | 20 or more | 42 | 31 | 36 | f_loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 30 | 26 | 28 | f_loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 230.2 ps | 195.4 ps | 270.3 ps | f_loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 381.9 ps | 307.8 ps | 442.8 ps | f_loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 1.1 ps | 0.2 ps | 3.5 ps | f_loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 3.7 ps | 1.9 ps | 2.0 ps | f_loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.38 % | f_loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.65 to 49.69 % | f_loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.67 mW** | | | f_loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
@@ -103,7 +103,7 @@ has a buffered reset and full-swing switch drivers, which brings the pump's puls
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
 that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point now
-holds 26 to 37 cycles. The pump's boost legs are now 0.8 of its 1x sources, which brings the
+holds 26 to 42 cycles. The pump's boost legs are now 0.8 of its 1x sources, which brings the
 model's boosted bandwidth at ff from 0.051 to 0.044 and relock at tt from 38 to 31 cycles
 (doc/loop.md). The agreement bench misses because the transistor loop at ss is still pulling in
 slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.

@@ -126,10 +126,10 @@ lags peak the response and raise the -3 dB point by about 1.6 over a loop withou
 The worst relock at tt with the 2x boost was the 496.55 MHz case with a -40 C change, released
 just after a clk_div edge. The pump came on 16 cycles after the release, the 104 ps error crossed
 zero 9 cycles later, and the boosted loop then rang through -23.6 ps at cycle 29 and +15.9 ps at
-cycle 37, so the error stayed within 15 ps only from cycle 38. Boost ended at cycle 48 in every
-relock case, after lock, so the hold after boost played no part. A smaller boost damps that ring
-and shortens the tt relock, while the 250 MHz cases, which pull in without an overshoot and are
-the worst at ss and ff, get slower. These counts come from the bench's relock cases rerun on the
+cycle 37, so the error stayed within 15 ps only from cycle 38. Boost ended between cycles 41 and
+65 in every relock case, after lock, so the hold after boost played no part. A smaller boost damps
+that ring and shortens the tt relock, while the cases at the low end of the range (256 to 272 MHz),
+which pull in without an overshoot and are the worst at ss and ff, get slower. These counts come from the bench's relock cases rerun on the
 tables of e_model_tt, e_model_ss and e_model_ff with the boost legs' share of the boosted pump
 tables scaled in a scratch copy (build/scratch/relock, model only):
 
@@ -251,13 +251,32 @@ deck stores only the 21 vectors that meas.loop reads.
 ## Results
 
 Source: schematic (kit devices with junction areas and estimated wire loads), 4.5 pF loop
-capacitor, the present pulse generator and pump with a 2x boost, and boost driven from the release
-as above. Each point is `signoff sim signoff/dll.toml loop --corner C --at fref=F -j 1 --out RUN`.
-CPU is ngspice's own analysis time for the loop transient on this machine while other simulations
-ran.
+capacitor, the present pulse generator and pump, and boost driven from the release as above.
+Each point is `signoff sim signoff/dll.toml loop --corner C --at fref=F --out RUN`.
 
-The line with 20-unit tails, ipump at one tail and the pump at a quarter of ipump with the
-boost leg beside the up mirror give these points:
+With the boost legs at 0.8 of the 1x sources (1.8x boost) the bench gives these points. CPU is
+what the bench reports for the whole run, with three to eight other simulations on the machine.
+
+| corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | CPU | run | with 2x (b_loop) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 0, 30 (the search's 38 moved -8) | 48 of 72 cycles | 230.2 ps | 1.1 ps | 42 | 49.35 to 49.37 % | **10.67 mW** | 7.2 min | f_loop_tt_500e6 | 1.3 ps, 26 |
+| ss, 500 MHz | 0, 35 (the search's 38 moved -3) | 56 of 80 cycles | 195.4 ps | 0.2 ps | 31 | 49.53 to 49.59 % | **11.82 mW** | 5.7 min | f_loop_ss_500e6 | 3.0 ps, 35 |
+| ff, 500 MHz | 2, 27 (the search's 26 moved +1) | 24 of 56 cycles | 270.3 ps | 3.5 ps | 36 | 49.28 to 49.38 % | **12.01 mW** | 9.2 min | f_loop_ff_500e6 | 3.5 ps, 32 |
+| tt, 250 MHz | 4, 27 (the search's 26 moved +1) | 40 of 64 cycles | 381.9 ps | 3.7 ps | 30 | 49.66 to 49.68 % | 5.99 mW | **10.3 min** | f_loop_tt_250e6 | 4.5 ps, 29 |
+| ss, 250 MHz | 2, 26 (the search's code) | 48 of 72 cycles | 307.8 ps | 1.9 ps | 26 | 49.78 to 49.80 % | 5.34 mW | 9.7 min | f_loop_ss_250e6 | 2.4 ps, 26 |
+| ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 32 of 56 cycles | 442.8 ps | 2.0 ps | 28 | 49.65 to 49.69 % | 7.09 mW | **11.7 min** | f_loop_ff_250e6 | 1.2 ps, 27 |
+
+At tt and 500 MHz the ring after the pull-in is smaller than with the 2x boost, with peaks of
++32.0, -17.3, +14.1 and -13.1 ps against +69, -22, +20 and -10 ps in x_loop_tt500, and the error
+stays within 15 ps from cycle 30. At ff and 500 MHz the pull-in from 332 ps overshoots to -13.5 ps
+at cycle 23 and holds from cycle 20. At ss the pull-in is slower. At 500 MHz the error comes down
+by about 4 ps a cycle and is within 15 ps from cycle 49 of 80, and at 250 MHz it overshoots to
+-34.8 ps at cycle 31 and comes back by about 1.5 ps a cycle, within 15 ps from cycle 46 of 72.
+The 250 MHz points at tt and ff overshoot to -23.4 and -16.3 ps and hold from cycles 34 and 28.
+
+The points below ran with the 2x boost, and their CPU is ngspice's own analysis time for the loop
+transient. The line with 20-unit tails, ipump at one tail and the pump at a quarter of ipump with
+the boost leg beside the up mirror give these points:
 
 | corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | loop transient | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -376,14 +395,14 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 
 ## Open points
 
-- On the present line the loop rings with a period of about 40 cycles after the pull-in, which
-  sets the held count at tt and 500 MHz (22 cycles), and at ss and 250 MHz and ff and 500 MHz it
-  overshoots and comes back at about 2 ps a cycle, so those points hold 16 and 18
-  (doc/failures/loop-ss250-slow-tail.md).
+- At ss the loop still pulls in slowly, and at 250 MHz it overshoots to -35 ps and comes back at
+  about 1.5 ps a cycle, so that point holds 26 of its 72 cycles (f_loop_ss_250e6,
+  doc/failures/loop-ss250-slow-tail.md).
 - The boost counts of the loop bench have not been read again on the present line and pump.
 - pd_no_flat_zone misses at ss, 0.240 against 0.25 (failures/pd-flat-zone-ss.md).
-- The pump's own offset is 12 to 24 ps of pump current at tt and ss and larger at ff in band 7,
-  against a budget of 6 ps, and t0 is 231 ps at ss rather than near 100 ps
-  (doc/failures/pg-short-t0.md). The extra charge covers the offset.
-- In band 0 at the top of vc the up current falls 9 to 13 % below the down current in normal mode
-  and about 29 % in boost.
+- The pump's own offset is up to 20 ps of pump current at the high and top ramps and 59 and
+  -37 ps at the low ramp at ss and ff, against a budget of 6 ps, and t0 is 231 ps at ss rather
+  than near 100 ps (doc/failures/pg-short-t0.md). At the low ramp at ss and ff the offset is larger
+  than the extra charge.
+- In band 0 at the top of vc the up current falls 6 to 8 % below the down current in normal mode
+  and 20 to 23 % in boost (f_model runs).

@@ -1,6 +1,6 @@
 * vc_comparator and vc_dac bench: 6-step successive approximation of vc from 0.35 to 1.45 V
 
-.param tstrobe=0.5n
+.param tstrobe=0.1n
 .csparam vdd_v={vdd}
 
 Vdd vdd 0 {vdd}
@@ -43,9 +43,10 @@ Xff ckff out 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 Vckff ckff 0 0
 Cq ffq 0 1f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
+save v(out) v(xcmp.opq) v(xcmp.onq) v(xcmp.op) v(xcmp.on) v(xcmp.seln) v(vc) i(vcmp)
 let vh = 0.5 * vdd_v
 let kick_max = 0
 let undecided = 0
@@ -67,11 +68,11 @@ while index < 45
       alter vb$k dc = $&level
     end
 
-    * One strobe edge at 0.5 ns, result read at 2.5 ns. At ss the last output edge comes at
-    * 1.96 ns. The trials of the first point run to 3.5 ns, where static_power_uw is taken.
-    let tread = 2.5e-9
-    if index = 0
-      let tread = 3.5e-9
+    * One strobe edge at 0.1 ns, result read 2 ns later. At ss the last output edge comes 1.46 ns
+    * after the strobe edge. The last trial of the first point runs 1 ns longer for static_power_uw.
+    let tread = 2.1e-9
+    if index = 0 & $weight = 1
+      let tread = 3.1e-9
     end
     tran 10p $&tread
     let last = length(time) - 1
@@ -86,8 +87,11 @@ while index < 45
       let undecided = undecided + 1
       echo "undecided strobe at vc $&vcin V, trial code $&trial, op-on split $&split V"
     end
-    if index = 0
-      let static_uw = -i(vcmp)[last] * vdd_v * 1e6
+    * Trap rings on the supply current from one time point to the next, so the static current
+    * is the integral mean over the last nanosecond, not its last sample.
+    if index = 0 & $weight = 1
+      meas tran icmp_static avg i(vcmp) from=2.1n to=3.1n > meas.log
+      let static_uw = -icmp_static * vdd_v * 1e6
     end
     if outv > vh
       let code = trial

@@ -166,15 +166,17 @@ alter vsxd dc=0
 * charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps, at both currents
 * The second cycle still carries the extra charge of the decision made at the first edge after
 * the operating point, so it is not used.
-* The high current runs only -6 to +6 ps, so that the bench stays inside its time. The
-* current is a parameter because reset undoes an alter.
+* The high current runs only -6 to +6 ps, so that the bench stays inside its time.
+* ph and ibias are set with alter, not with alterparam and reset, because every reset parses the
+* whole deck again. Every transient still starts from its own operating point.
+save i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
 set table = pdcp_low.txt
 set errors = ( -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 )
 set first = -20
 set count = 21
 foreach level 1 2
 if $level = 2
-  alterparam ibias_ua=526
+  alter ibias dc=526e-6
   set table = pdcp_high.txt
   set errors = ( -6 -4 -2 0 2 4 6 )
   set first = -6
@@ -182,8 +184,9 @@ if $level = 2
 end
 set qlist = ( )
 foreach e $errors
-  alterparam err = {$e*1e-12}
-  reset
+  let ph_delay = 0.1e-9 + $e*1e-12
+  let ph_high = 1e-9 - 80e-12
+  alter @vph[pulse] = [ 0 $vh $&ph_delay 80e-12 80e-12 $&ph_high 2e-9 ]
   tran 1p 5.6n 0 5p
   linearize i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
   let ivc = i(vhold)
@@ -228,11 +231,9 @@ wrdata $table q_fc
 end
 
 * clock to output, data toggling every cycle
-alterparam ibias_ua=98
-alterparam err = 0
-alterparam phdel = 1.1n
-alterparam phper = 4n
-reset
+alter ibias dc=98e-6
+let ph_high = 2e-9 - 80e-12
+alter @vph[pulse] = [ 0 $vh 1.1e-9 80e-12 80e-12 $&ph_high 4e-9 ]
 tran 1p 5.6n 0 5p
 meas tran tcq_fall_s trig v(ref) val=$vhalf rise=2 targ v(late) val=$vhalf fall=1 td=2.1n
 meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=1 td=4.1n

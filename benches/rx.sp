@@ -42,7 +42,9 @@ Xmon clk lost vload 0 ref_monitor
 Xdivb clkb divb vload 0 divider
 Xmonb clkb lostb vload 0 ref_monitor
 
-.option method=trap
+* Only what the measures read is kept, because each run stores about 14000 time points.
+.save v(refp) v(refn) v(clk) v(clkb) v(xdut.vddf) i(vtone) v(vdd_base)
+.option method=trap klu
 .control
 set num_threads=1
 

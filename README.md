@@ -180,15 +180,15 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
 | line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
 | drift | 3 | 6.8 to 9.9 | CI | 25.5 | 5 |
-| pdcp | 3 | 5.4 to 6.7 | CI | 18.1 | 3 |
-| cmp | 3 | 5.4 to 6.2 | CI | 17.1 | 2 |
-| rx | 3 | 2.7 to 4.9 | CI | 11.8 | 3 |
+| pdcp | 3 | about 4.4 to 5.5 | CI, times 0.82 (pt_b0, pt_n1) | 14.8 | 3 |
+| cmp | 3 | about 3.5 to 4.0 | CI, times 0.65 (ct_base, ct_new) | 11.1 | 2 |
+| rx | 3 | about 2.5 to 4.6 | CI, times 0.93 (rt_b0, rt_new) | 11.0 | 3 |
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 319.6 | |
+| all | 60 | | | 309.5 | |
 
-The whole run therefore needs about 320 CPU minutes, against the 180 that CI aims at and the 240
+The whole run therefore needs about 310 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
 benches first, the detector bench last), these runs end after about 42 minutes, and the tests
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
@@ -216,11 +216,41 @@ The cuts of this round:
   took 57 and 56 s at tt and ss and 500 MHz against 224 and 222 s in z_loop_tt_500e6 and
   z_loop_ss_500e6, with the same band, code and figures (c_loop_tt_500e6, c_loop_ss_500e6).
 
+The comparator, detector and receiver decks were cut without moving a time point of what they
+measure. We ran the sign-off deck of each before and after at tt as a pair, two at a time, while
+other simulations kept six or seven of the 8 cores busy, and scaled the CI figures by the ratio.
+These scratch runs (build/scratch) give ngspice's user CPU:
+
+| bench | before | after | ratio | runs |
+|---|---|---|---|---|
+| cmp, tt | 135.2 s | 87.9 s | 0.65 | ct_base, ct_new |
+| pdcp, tt | 211.5 s | 173.1 s | 0.82 | pt_b0, pt_n1 |
+| rx, tt | 119.7 s | 111.8 s | 0.93 | rt_b0, rt_new |
+
+- The comparator's strobe comes at 0.1 ns in place of 0.5 ns, with the read still 2 ns after
+  it, so every trial drops 40 idle points before the edge. The deck uses KLU and keeps only the
+  vectors that it reads. The codes at all 45 points, the undecided count and kickback_max_mv are
+  as before at tt, ss and ff (f_cmp_tt, f_cmp_ss and scratch kA against b0_cmp_tt, b0_cmp_ss and
+  b0_cmp_ff). static_power_uw changed, because it was the last sample of a supply current on which
+  trap rings from one time point to the next (32.2 and 19.2 uA on the last two points of the old
+  deck at tt). It is now the integral mean over the last nanosecond: 45.1, 43.3 and 58.9 uW at tt,
+  ss and ff, where the old deck gave 57.9, 40.8 and 49.3. The same mean taken on the old deck at
+  tt gives 45.1 uW (scratch cmpstat). A 25 ps step cap would have halved the rest, but it reads
+  the kickback peak low (doc/failures/cmp-step-cap.md).
+- The detector bench sets ph and ibias with alter in place of alterparam and reset, since every
+  reset parsed the whole deck again, and saves only the vectors that it reads. Every transient
+  still starts from its own operating point, and the charge tables and every printed figure are
+  the same to the last digit at tt and ss (n1_pdcp_tt, n1_pdcp_ss against b0_pdcp_tt, b0_pdcp_ss).
+- The receiver deck uses KLU and saves only what its measures read, with every figure the same
+  at tt and ss (n1_rx_tt, n1_rx_ss against b0_rx_tt, b0_rx_ss).
+
 What is left is set by what the benches measure: the loop transients by the held cycles after
 boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at
 a 20 ps cap (10 minutes at tt), the model bench by its line table (88 points at about 4 s, each
-from its own operating point with gmin stepping) and its detector deck, and the line, drift,
-detector and comparator benches by decks that this round did not change. The loop runs at ff also
+from its own operating point with gmin stepping) and its detector deck, the comparator bench by
+its 270 trials at a 10 ps cap, the detector bench by its 29 transients at a 5 ps cap, of which the
+first two cycles are lead-in, and the receiver bench by the 100 ns that its supply filter takes to
+settle, twice. The line and drift decks did not change in this round. The loop runs at ff also
 spend about 4 minutes on the operating point (doc/failures/signoff-run-cpu.md).
 
 ## Required tools

@@ -179,16 +179,16 @@ benches whose decks have not changed since. The scripts report their own CPU in 
 | agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
 | model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
 | line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
-| drift | 3 | 6.8 to 9.9 | CI | 25.5 | 5 |
+| drift | 3 | about 6.3 on average | CI, times 0.55, 0.73 and 0.94 at ss, tt and ff (drift pairs below) | 18.9 | 5 |
 | pdcp | 3 | about 4.4 to 5.5 | CI, times 0.82 (pt_b0, pt_n1) | 14.8 | 3 |
 | cmp | 3 | about 3.5 to 4.0 | CI, times 0.65 (ct_base, ct_new) | 11.1 | 2 |
 | rx | 3 | about 2.5 to 4.6 | CI, times 0.93 (rt_b0, rt_new) | 11.0 | 3 |
 | supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
 | logic | 1 | 3.7 | CI | 3.7 | 2 |
 | faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 309.5 | |
+| all | 60 | | | 302.9 | |
 
-The whole run therefore needs about 310 CPU minutes, against the 180 that CI aims at and the 240
+The whole run therefore needs about 300 CPU minutes, against the 180 that CI aims at and the 240
 it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
 benches first, the detector bench last), these runs end after about 42 minutes, and the tests
 and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
@@ -217,7 +217,7 @@ The cuts of this round:
   z_loop_ss_500e6, with the same band, code and figures (c_loop_tt_500e6, c_loop_ss_500e6).
 
 The comparator, detector and receiver decks were cut without moving a time point of what they
-measure. We ran the sign-off deck of each before and after at tt as a pair, two at a time, while
+measure, and the drift bench no longer measures the bands that its searches do not reach. We ran the sign-off deck of each before and after at tt as a pair, two at a time, while
 other simulations kept six or seven of the 8 cores busy, and scaled the CI figures by the ratio.
 These scratch runs (build/scratch) give ngspice's user CPU:
 
@@ -243,6 +243,19 @@ These scratch runs (build/scratch) give ngspice's user CPU:
   the same to the last digit at tt and ss (n1_pdcp_tt, n1_pdcp_ss against b0_pdcp_tt, b0_pdcp_ss).
 - The receiver deck uses KLU and saves only what its measures read, with every figure the same
   at tt and ss (n1_rx_tt, n1_rx_ss against b0_rx_tt, b0_rx_ss).
+- The drift bench grows its 27 C line table one band at a time and runs each band search again
+  only until it keeps a band that the table holds, in place of measuring all eight bands first.
+  The searches keep bands 2 and 0 at ss (250 and 500 MHz), 4 and 0 at tt and 6 and 2 at ff, so
+  the table stops after band 2, 4 and 6. Its own CPU report (command.log) gave these, each pair
+  run side by side with an empty deck cache:
+
+  | corner | before | after | runs |
+  |---|---|---|---|
+  | ss | 5.8 min | 3.2 min | b1_drift_ss, n2_drift_ss |
+  | tt | 5.1 min | 3.7 min | b1_drift_tt, n2_drift_tt |
+  | ff | 3.6 min | 3.4 min | b0_drift_ff, n2_drift_ff |
+
+  Every figure and both line tables' rows of the kept bands are the same at the three corners.
 
 What is left is set by what the benches measure: the loop transients by the held cycles after
 boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at
@@ -250,8 +263,10 @@ a 20 ps cap (10 minutes at tt), the model bench by its line table (88 points at 
 from its own operating point with gmin stepping) and its detector deck, the comparator bench by
 its 270 trials at a 10 ps cap, the detector bench by its 29 transients at a 5 ps cap, of which the
 first two cycles are lead-in, and the receiver bench by the 100 ns that its supply filter takes to
-settle, twice. The line and drift decks did not change in this round. The loop runs at ff also
-spend about 4 minutes on the operating point (doc/failures/signoff-run-cpu.md).
+settle, twice. The drift bench is set by the line table's decks (about half a minute a band and
+temperature), of which it needs up to eight at 27 C and four at the ends, and the line bench did
+not change in this round. The loop runs at ff also spend about 4 minutes on the operating point
+(doc/failures/signoff-run-cpu.md).
 
 ## Required tools
 

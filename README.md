@@ -230,7 +230,7 @@ These scratch runs (build/scratch) give ngspice's user CPU:
 - The comparator's strobe comes at 0.1 ns in place of 0.5 ns, with the read still 2 ns after
   it, so every trial drops 40 idle points before the edge. The deck uses KLU and keeps only the
   vectors that it reads. The codes at all 45 points, the undecided count and kickback_max_mv are
-  as before at tt, ss and ff (f_cmp_tt, f_cmp_ss and scratch kA against b0_cmp_tt, b0_cmp_ss and
+  as before at tt, ss and ff (f_cmp_tt, f_cmp_ss and f_cmp_ff against b0_cmp_tt, b0_cmp_ss and
   b0_cmp_ff). static_power_uw changed, because it was the last sample of a supply current on which
   trap rings from one time point to the next (32.2 and 19.2 uA on the last two points of the old
   deck at tt). It is now the integral mean over the last nanosecond: 45.1, 43.3 and 58.9 uW at tt,

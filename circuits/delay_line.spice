@@ -2,7 +2,7 @@
 .subckt delay_line inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n vbn vbp vddl vss
 
 * input cell
-X0 inp inn t0p t0n vbn vbp vddl vss input_cell
+X0 inp inn t0p t0n vbn vbp vddl vss delay_cell
 
 * counted stages
 X1 t0p t0n t1p t1n vbn vbp vddl vss delay_cell

@@ -103,7 +103,7 @@ def short_line():
     wired as in delay_line."""
     cells = SHORT_STAGES + 2
     lines = ["* short line",
-             "x0 clk clkb t0p t0n vbn vbp vddl 0 input_cell"]
+             "x0 clk clkb t0p t0n vbn vbp vddl 0 delay_cell"]
     lines += [f"x{cell} t{cell - 1}p t{cell - 1}n t{cell}p t{cell}n vbn vbp vddl 0 delay_cell"
               for cell in range(1, cells + 1)]
     lines += [f"xdummy t{cells}p t{cells}n dump dumn vbn vbp vddl 0 delay_cell",

@@ -43,7 +43,7 @@ Every figure below is from the schematic (kit devices with junction areas and es
 or from the real-number model whose every parameter was measured on the schematic at that corner by
 the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C. The
 figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
---corner C --out build/signoff/z_BENCH_C`, named z_ below), except the line rows (runs s2_line_C, made in the same way on the input cell), the drift rows (runs a_drift_C,
+--corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
 made in the same way after the drift measurement was changed to check the slope only around each
 lock point), the detector rows (runs b_pdcp_C, on the resized sampler) and the mismatch samples,
 whose figure is from the runs named. Bold figures miss their limit and stand on signoff/pending with
@@ -53,10 +53,10 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.376 ns | 1.902 ns | 0.990 ns | s2_line | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.30 ns | 11.41 ns | 9.66 ns | s2_line | schematic |
-| band_overlap | 10 % or more | 79.4 % | 78.1 % | 78.9 % | s2_line | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | 1.06 ps | 1.06 ps | 1.22 ps | s2_line | schematic |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.19 ns | 11.19 ns | 9.73 ns | z_line | schematic |
+| band_overlap | 10 % or more | 78.9 % | 78.9 % | 78.1 % | z_line | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 26 | | | z_loop | schematic |
@@ -90,9 +90,7 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 The line now has the coupled cell: the level of each cell's outputs trims that cell's own tails by
 a quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own
 tails pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.3 ps at tt,
-but the legs' skew falls only to about 0.7 a cell, so the input cell has a second latch of three
-times the strength, which takes most of a skew at clk/clkb out before t0 and meets skew_gain at
-no cost in range, because cell 0 is outside the counted span. The 13 mismatch samples run so
+but the legs' skew still falls only to about 0.7 a cell (skew_gain), the 13 mismatch samples run so
 far give 5.7 to 17.4 ps with the phase buffers' delays as the larger part, and the latch and the
 20-unit tails put the power at tt over 10 mW. line_bias now keeps its reference and band legs on
 vddl behind cascodes, switches the bands with NMOS devices, hangs only the selected leg's gate on

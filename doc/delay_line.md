@@ -1,8 +1,7 @@
 # Delay line
 
-The line is seventeen complementary current-starved differential cells on vddl. Cell 0, the input
-cell, takes clk/clkb from the receiver and gives t0, the edge that the replica phase buffer sees.
-It is a delay cell with a second latch (see Input cell). Cells 1 to 16
+The line is seventeen complementary current-starved differential cells on vddl. Cell 0 takes
+clk/clkb from the receiver and gives t0, the edge that the replica phase buffer sees. Cells 1 to 16
 are the counted stages, so the line delay D runs from t0 to t16. A dummy cell hangs on t16, which
 gives every tap the same load: the next cell's input pairs, the driving cell's latch and level
 resistors, one phase buffer input and about 45 um of wire (7 fF a side). The bias rails vbn and vbp carry 60 fF of wire
@@ -44,61 +43,11 @@ the input pairs' tails. On shared tails the latch device that holds the old stat
 a rail while the input pair takes over with its gate near mid swing, so it took a large share of
 the starved current at the start of every edge, and the line slowed by half before the skew gain
 fell to 0.85 a cell. On its own tails it can take no more than its own units
-(failures/cell-leg-coupling.md gives the attempts). The skew gain of the cell is about 0.7 a
-cell, so with plain cells all along, a 20 ps skew injected at clk/clkb left 3.68 ps at t4 at tt
-(z_line_tt). The input cell now takes most of it out before t0. The leg skew of the taps
+(failures/cell-leg-coupling.md gives the attempts). The skew gain of the cell is now about 0.7 a
+cell, so a 20 ps skew injected at clk/clkb leaves 3.8 ps at t4 at tt. The leg skew of the taps
 no longer alternates but settles within a few cells to about -20 ps, the same on every tap, so
 the steps stay even (scratch run pw_new_tt: -51, -3, -33, -26 and -22 ps at t0, t1, t2, t4 and
 t8).
-
-### Input cell
-
-The input cell (circuits/input_cell.spice) is delay_cell with a second cross-coupled pair on its
-outputs, three times the cell's own latch (4.5/0.15 um lvt NMOS, 9/0.35 um lvt PMOS) on 6 tail
-units of its own on vbn and on vbp. With both latches the cell holds 10 latch units against the
-20 of its input pairs, so the inputs still win every edge. A latch this strong on every cell
-would cost range (the k3 latch on every cell already put band 0 at ss over 2.0 ns), but cell 0 is
-outside the counted span: meas.line takes the range rows from t0 to t16, the spacing rows start
-at phase0, the buffer of t1, and the loop locks t16 to t0 through ref_buf. Only the skew row reads
-through cell 0, from clk/clkb to t4.
-
-The table gives the 20 ps leg skew that each tap keeps, rising and falling edges, from the
-line bench's skew runs (band 1, vc 0.9 V, 3 ns clock) in scratch copies of the deck that save
-the inner taps (tt, schematic, runs s_base_tt and s_r1_tt, the second with the same devices as
-the input cell).
-
-| cell 0 | t0 | t1 | t2 | t4 | line_bias pin |
-|---|---|---|---|---|---|
-| delay_cell | -17.9 / -15.2 ps | +13.1 / +11.3 ps | -8.3 / -6.9 ps | -3.68 / -3.03 ps | 2.983 mA |
-| input_cell | -6.9 / -6.1 ps | +3.3 / +2.7 ps | -2.3 / -1.7 ps | -1.06 / -0.68 ps | 3.051 mA |
-
-The second latch costs 68 uA on the line_bias pin at a 3 ns clock (the mean over the last two
-periods of the same runs), and 106 uA at a 2 ns clock (3.778 against 3.672 mA, scratch runs
-pw_in_tt and pw_base_tt), which is about 0.19 mW at 500 MHz.
-
-The line bench on the input cell (`signoff sim signoff/dll.toml line --corner C --out
-build/signoff/s2_line_C`, schematic) gives:
-
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| skew_gain | 2 ps or less | 1.06 ps | 1.06 ps | 1.22 ps |
-| range_500mhz | 2.0 ns or less | 1.376 ns | 1.902 ns | 0.990 ns |
-| range_250mhz | 4.0 ns or more | 11.30 ns | 11.41 ns | 9.66 ns |
-| band_overlap | 10 % or more | 79.4 % | 78.1 % | 78.9 % |
-
-The same runs give band_step_max of 1.195, 1.214 and 1.219 and a power-down current of 359, 294
-and 478 uA. Against z_line the range figures move by 5 ps or less at the fast end.
-
-The spacing bench's nominal run at tt (s2_spacing_tt) gives 1.54 ps on step 9, against 1.28 ps
-on step 2 for the same bench on the line before the input cell (b0_spacing_tt, a copy of the
-previous commit). Steps moved by up to 2 ps in either direction, step 9 by 1.2 ps. A change at
-the far end of the line moved no step by more than 0.2 ps in the same bench (the dummy, below),
-so the moves come from the input cell. Step 9 lies past the few cells in which the taps' skew
-settles, and we have not traced how cell 0 reaches it. The row's limit is 8 ps.
-
-Most sizes of the second latch moved the line bench's operating point at ff onto the false point
-of failures/line-ff-bias-start.md, so the size was also picked for a start that converges
-(failures/input-cell-ff-start.md).
 
 ### Level trim
 
@@ -594,10 +543,15 @@ variants) changed that count, and looser vntol and abstol did not either.
 
 ## Open points
 
-- The input cell's operating point at ff converges in the line bench only by the luck of the
-  solver's path (failures/input-cell-ff-start.md). The loop, spacing, supply, drift and model
-  benches at ff, and the rx benches, whose load is still a plain delay_cell, have not been run
-  on it.
+- skew_gain misses: 20 ps at clk/clkb leaves 3.8 ps at t4 at tt and 3.6 ps at ss (limit 2 ps).
+  A latch of 2/0.15 and 4/0.35 um on 6-unit tails reaches 1.4 ps in a scratch run but reads
+  2.01 ns at ss on band 0 at 1.4 V, against the 2.0 ns of range_500mhz
+  (failures/cell-leg-coupling.md). The same coupling in cell 0 alone met skew_gain without
+  costing range, but it hands t0 to cell 1 far from the taps' settled leg skew, and the spacing
+  bench at ff read 8.75 ps against 2.70 ps (failures/input-cell.md).
+- The dummy on t16 still runs on full tails. A dummy of the input pairs on 4 tail units saves
+  about 57 uA and leaves t16 alone, but it moves the line bench's operating point at ff onto the
+  false point (failures/dummy-cell-tails.md).
 - The coupled cell draws about half again the current of the old one at the same delay, and the
   loop's power row misses at tt and 500 MHz, 11.08 mW against 10 mW (see Power).
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now

@@ -35,12 +35,11 @@ against 0.709 V for vddl/2).
 
 k3 meets the skew target but is too slow at the top of band 0: at ss, vc 1.4 V and band 0 the
 line reads 2.01 ns (k3b_ss), and 1.94 ns with 24-unit tails (k4b_ss), against the 2.0 ns of
-range_500mhz. k2 reads 1.87 ns there (k2b_ss). k2 became the cell, and it missed skew_gain
-(3.68, 3.71 and 4.15 ps at tt, ss and ff, runs z_line_tt, z_line_ss and z_line_ff). A stronger
-latch in the input cell alone now meets it, because cell 0 lies outside the span that the range
-rows read: a second latch of 4.5/0.15 and 9/0.35 um on 6-unit tails gives 1.06, 1.06 and 1.22 ps
-with range_500mhz at 1.902 ns at ss (runs s2_line_tt, s2_line_ss and s2_line_ff, doc/delay_line.md,
-Input cell).
+range_500mhz. k2 reads 1.87 ns there (k2b_ss). k2 became the cell, and it misses skew_gain
+(line bench, doc/delay_line.md). A second latch in the input cell alone, outside the counted
+span, met skew_gain at 1.06, 1.06 and 1.22 ps with the range rows kept (s2_line_tt, s2_line_ss,
+s2_line_ff), but took spacing_corners at ff to 8.75 ps (s3_spacing_ff), so it is not in the
+design either (input-cell.md).
 
 Every coupled cell costs current. At the same line delay (1.96 ns, band 1, tt, 500 MHz clock)
 the line_bias pin draws 3.84 mA with k2 against 2.51 mA with the old cell (pw_new_tt at

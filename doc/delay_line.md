@@ -546,7 +546,12 @@ variants) changed that count, and looser vntol and abstol did not either.
 - skew_gain misses: 20 ps at clk/clkb leaves 3.8 ps at t4 at tt and 3.6 ps at ss (limit 2 ps).
   A latch of 2/0.15 and 4/0.35 um on 6-unit tails reaches 1.4 ps in a scratch run but reads
   2.01 ns at ss on band 0 at 1.4 V, against the 2.0 ns of range_500mhz
-  (failures/cell-leg-coupling.md).
+  (failures/cell-leg-coupling.md). The same coupling in cell 0 alone met skew_gain without
+  costing range, but it hands t0 to cell 1 far from the taps' settled leg skew, and the spacing
+  bench at ff read 8.75 ps against 2.70 ps (failures/input-cell.md).
+- The dummy on t16 still runs on full tails. A dummy of the input pairs on 4 tail units saves
+  about 57 uA and leaves t16 alone, but it moves the line bench's operating point at ff onto the
+  false point (failures/dummy-cell-tails.md).
 - The coupled cell draws about half again the current of the old one at the same delay, and the
   loop's power row misses at tt and 500 MHz, 11.08 mW against 10 mW (see Power).
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now

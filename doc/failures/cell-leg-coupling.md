@@ -36,7 +36,10 @@ against 0.709 V for vddl/2).
 k3 meets the skew target but is too slow at the top of band 0: at ss, vc 1.4 V and band 0 the
 line reads 2.01 ns (k3b_ss), and 1.94 ns with 24-unit tails (k4b_ss), against the 2.0 ns of
 range_500mhz. k2 reads 1.87 ns there (k2b_ss). k2 became the cell, and it misses skew_gain
-(line bench, doc/delay_line.md).
+(line bench, doc/delay_line.md). A second latch in the input cell alone, outside the counted
+span, met skew_gain at 1.06, 1.06 and 1.22 ps with the range rows kept (s2_line_tt, s2_line_ss,
+s2_line_ff), but took spacing_corners at ff to 8.75 ps (s3_spacing_ff), so it is not in the
+design either (input-cell.md).
 
 Every coupled cell costs current. At the same line delay (1.96 ns, band 1, tt, 500 MHz clock)
 the line_bias pin draws 3.84 mA with k2 against 2.51 mA with the old cell (pw_new_tt at

@@ -46,7 +46,7 @@ XLINE clk clkb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t
 
 * pump input stand-in, a diode like the pump's own
 VIPUMP ipump ipx 0
-XMPUMP ipx ipx 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XMPUMP ipx ipx 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * phase buffers on every tap, each with 20 fF of wire and a clkbuf_4
 XPB0 t0p t0n ph0 0 vdd 0 phase_buffer

@@ -40,7 +40,7 @@ Xckn ckni 0 0 vload vload lclkb sky130_fd_sc_hd__clkbuf_4
 Vvc vc 0 0.9
 Vlpdn lpdn 0 0
 Xbias vc 0 0 0 lpdn vbn vbp vddl ipump vload 0 line_bias
-XMpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XMpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xc0 lclk lclkb l0p l0n vbn vbp vddl 0 delay_cell
 Xc1 l0p l0n l1p l1n vbn vbp vddl 0 delay_cell
 Xc2 l1p l1n l2p l2n vbn vbp vddl 0 delay_cell

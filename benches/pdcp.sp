@@ -42,9 +42,9 @@ clate late 0 10f
 xlsync late 0 0 vdd vdd late_sync sky130_fd_sc_hd__inv_1
 xqdet det_q 0 0 vdd vdd det_q_load sky130_fd_sc_hd__inv_1
 
-* ipump through a pmos mirror, at the lowest and then the highest lock-point ipump (98 uA at ff
-* and 250 MHz, 526 uA at ss and 500 MHz), so about 25 and 131 uA of pump current
-.param ibias_ua=98
+* ipump through a pmos mirror, at the lowest and then the highest lock-point pump current (24.5 uA
+* at ff and 250 MHz, 131.5 uA at ss and 500 MHz), which the pump's one-unit diode passes on whole
+.param ibias_ua=24.5
 ibias pbias 0 {ibias_ua*1e-6}
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
@@ -174,7 +174,7 @@ set first = -20
 set count = 21
 foreach level 1 2
 if $level = 2
-  alterparam ibias_ua=526
+  alterparam ibias_ua=131.5
   set table = pdcp_high.txt
   set errors = ( -6 -4 -2 0 2 4 6 )
   set first = -6
@@ -228,7 +228,7 @@ wrdata $table q_fc
 end
 
 * clock to output, data toggling every cycle
-alterparam ibias_ua=98
+alterparam ibias_ua=24.5
 alterparam err = 0
 alterparam phdel = 1.1n
 alterparam phper = 4n

@@ -28,7 +28,7 @@ Xdut refp refn clk clkb vdd 0 ref_receiver
 Vvc vc 0 0.9
 Vpdn pdn 0 0
 Xbias vc 0 0 0 pdn vbn vbp vddl ipump vload 0 line_bias
-XMpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XMpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xcell clk clkb t0p t0n vbn vbp vddl 0 delay_cell
 Xnext t0p t0n t1p t1n vbn vbp vddl 0 delay_cell
 Ct0p t0p 0 7f $ wire, 45 um

@@ -6,7 +6,7 @@ Xboa en boost vss vss vdd vdd boostn sky130_fd_sc_hd__nand2_1
 Xbob boostn vss vss vdd vdd boosti sky130_fd_sc_hd__inv_1
 
 * ipump sink
-XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ four units, so the pump runs at a quarter of ipump, near a fifth of a cell tail
+XMn0 ipump ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, so the pump runs at ipump, near a fifth of a cell tail
 Cipump ipump vss 3f $ wire, 20 um
 
 * mirror gates, always biased
@@ -19,7 +19,7 @@ XMt6 ngb boostn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Cngb ngb vss 2f $ wire, 15 um
 
 * down source, 1x plus 1x in boost
-XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
+XMn1 sd ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, as XMn0
 XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost leg, 2x in all
 
 * up source through a pmos mirror, 1x plus 1x in boost
@@ -27,7 +27,7 @@ XMn1b sd ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 * with boost. Boost through the diode left the up current lagging the end of boost by the diode's
 * own time constant (about 2 pF of gate). The leg is short because its channel charge leaves
 * through su when the gate is switched off, and a leg as long as XMp1 gave 13 fC to vc.
-XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, a quarter of ipump
+XMn2 pref ipump vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, as XMn0
 XMp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ wide and short for a low vsd in band 0 at the top of vc
 XMp1 su pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 $ as the diode
 XMp1b su pgb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=4 $ boost leg, width for 1x of XMp1 at tt (1.2x at ss, 0.93x at ff)
@@ -80,13 +80,13 @@ XMa1 na vc nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 XMa2 dum dum nt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide pair, gm sets the dummy error
 XMa3 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
 XMa4 dum na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair saturated at vc 1.45 V
-XMa5 nt ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ an eighth of ipump
+XMa5 nt ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the pump current
 XMb1 pa vc pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
 XMb2 dum dum pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair, gm sets the dummy error
 XMb3 pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
 XMb4 dum pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
-XMb5 pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors XMp3, an eighth of ipump
-XMn3 pb ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ an eighth of ipump
+XMb5 pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors XMp3
+XMn3 pb ipump vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the pump current
 XMp3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for the pmos tail
 XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds dum while the pump kicks it
 Cdum dum vss 3f $ wire, 20 um

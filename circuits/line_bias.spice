@@ -107,54 +107,59 @@ XMGP7 g7 sel7 pref vddl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 XMGU7 g7 on7 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band legs, one on at a time
-* Each leg is 3.4 units of XMP0 a unit of vbn current. Two cascodes on one source split it 4 to 7
-* between the vbn diode and ipump, so ipump is 7/4 of the diode current, one cell tail. The
-* cascode gates and n-wells follow the leg's source, so the legs' drain-source does not carry
+* Two cascodes on one source split each leg 16 to 7 between the vbn diode and ipump while both are
+* saturated, so ipump is 7/16 of the diode current, and the pump's one-unit diode takes it whole.
+* The cascode gates and n-wells follow the leg's source, so the legs' drain-source does not carry
 * vddl's ripple, and the 0.42 um units keep their overlap into vbn small.
 * The cascodes are 0.42/0.5 um, half as many as the 0.42/1 um units they replace, which cuts the
 * gate on pcas to a quarter. With 0.42/1 um units pcas lagged a vc step by tens of ns at half the
 * reference current, and the line bench read band 0 at ss and 1.4 V as 2.10 ns against 1.88 ns
-* settled. Bands 1, 5 and 7 round the ipump cascode down by half a unit.
-XMLEG0 leg0 g0 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=286 $ 286 units, 84 to vbn, band 0 for 500 MHz at 27 C
+* settled. The ipump side is rounded to whole units.
+* Near the top of a band the ipump cascodes lose headroom against the pump's diode and pass their
+* shortfall on to vbn. With the ipump side four times as large that gave band 0 about 13 % of its
+* tail at 1.4 V, so bands 0 and 1 carry about 10 and 5 % more leg than the split needs. Band 0 then
+* stays within 6 % of its old tail at 1.4 V, where it sets range_500mhz at ss, and has up to 9 %
+* more at the bottom of the band (DC sweeps against the old bias, scratch dc).
+XMLEG0 leg0 g0 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=164 $ 164 units, 84 to vbn, band 0 for 500 MHz at 27 C
 XMCAS0 cn0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=168
-XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=294
+XMCAP0 cp0 pcas leg0 leg0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=73
 XMSEL0 cn0 on0 vbn vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ 1 um a vbn unit, lvt so band 0 keeps rising to 1.4 V at ss 27 C
-XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8_lvt w=147 l=0.15 ad=42.63 as=42.63 pd=294.6 ps=294.6 $ 1.75 um a vbn unit, as XMSEL0
-XMLEG1 leg1 g1 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=180 $ 180 units, 53 to vbn
+XMSEP0 cp0 on0 ipump vss sky130_fd_pr__nfet_01v8_lvt w=36.75 l=0.15 ad=10.657 as=10.657 pd=74.08 ps=74.08 $ 0.44 um a vbn unit, as XMSEL0
+XMLEG1 leg1 g1 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=99 $ 99 units, 53 to vbn
 XMCAS1 cn1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=106
-XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=185
+XMCAP1 cp1 pcas leg1 leg1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=46
 XMSEL1 cn1 on1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=53 l=0.15 ad=15.37 as=15.37 pd=106.6 ps=106.6
-XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8_lvt w=92.75 l=0.15 ad=26.9 as=26.9 pd=186.1 ps=186.1
-XMLEG2 leg2 g2 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=129 $ 129 units, 38 to vbn
+XMSEP1 cp1 on1 ipump vss sky130_fd_pr__nfet_01v8_lvt w=23.1875 l=0.15 ad=6.7244 as=6.7244 pd=46.955 ps=46.955
+XMLEG2 leg2 g2 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 $ 68 units, 38 to vbn
 XMCAS2 cn2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=76
-XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=133
+XMCAP2 cp2 pcas leg2 leg2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=33
 XMSEL2 cn2 on2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8_lvt w=66.5 l=0.15 ad=19.29 as=19.29 pd=133.6 ps=133.6
-XMLEG3 leg3 g3 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=95 $ 95 units, 28 to vbn
+XMSEP2 cp2 on2 ipump vss sky130_fd_pr__nfet_01v8_lvt w=16.625 l=0.15 ad=4.8213 as=4.8213 pd=33.83 ps=33.83
+XMLEG3 leg3 g3 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 $ 50 units, 28 to vbn
 XMCAS3 cn3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=56
-XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=98
+XMCAP3 cp3 pcas leg3 leg3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25
 XMSEL3 cn3 on3 vbn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8_lvt w=49 l=0.15 ad=14.21 as=14.21 pd=98.58 ps=98.58
-XMLEG4 leg4 g4 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=75 $ 75 units, 22 to vbn
+XMSEP3 cp3 on3 ipump vss sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.15 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+XMLEG4 leg4 g4 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=39 $ 39 units, 22 to vbn
 XMCAS4 cn4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=44
-XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=77
+XMCAP4 cp4 pcas leg4 leg4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19
 XMSEL4 cn4 on4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8_lvt w=38.5 l=0.15 ad=11.16 as=11.16 pd=77.58 ps=77.58
-XMLEG5 leg5 g5 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 $ 58 units, 17 to vbn
+XMSEP4 cp4 on4 ipump vss sky130_fd_pr__nfet_01v8_lvt w=9.625 l=0.15 ad=2.7912 as=2.7912 pd=19.83 ps=19.83
+XMLEG5 leg5 g5 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 $ 30 units, 17 to vbn
 XMCAS5 cn5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=34
-XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=59
+XMCAP5 cp5 pcas leg5 leg5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 XMSEL5 cn5 on5 vbn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8_lvt w=29.75 l=0.15 ad=8.627 as=8.627 pd=60.08 ps=60.08
-XMLEG6 leg6 g6 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ 48 units, 14 to vbn
+XMSEP5 cp5 on5 ipump vss sky130_fd_pr__nfet_01v8_lvt w=7.4375 l=0.15 ad=2.1569 as=2.1569 pd=15.455 ps=15.455
+XMLEG6 leg6 g6 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 $ 25 units, 14 to vbn
 XMCAS6 cn6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=28
-XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=49
+XMCAP6 cp6 pcas leg6 leg6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
 XMSEL6 cn6 on6 vbn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=0.15 ad=7.105 as=7.105 pd=49.58 ps=49.58
-XMLEG7 leg7 g7 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 $ 37 units, 11 to vbn, band 7 for 250 MHz at ff 27 C
+XMSEP6 cp6 on6 ipump vss sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.15 ad=1.7762 as=1.7762 pd=12.83 ps=12.83
+XMLEG7 leg7 g7 vddl vddl sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 20 units, 11 to vbn, band 7 for 250 MHz at ff 27 C
 XMCAS7 cn7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=22
-XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=38
+XMCAP7 cp7 pcas leg7 leg7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
 XMSEL7 cn7 on7 vbn vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8_lvt w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
+XMSEP7 cp7 on7 ipump vss sky130_fd_pr__nfet_01v8_lvt w=4.8125 l=0.15 ad=1.3956 as=1.3956 pd=10.205 ps=10.205
 CWON vbn vss 10f $ wire, 60 um
 CWIP ipump vss 10f $ wire, 60 um
 

@@ -62,7 +62,7 @@ xbias vc b0 b1 b2 pdn vbn vbp vddl ipump vddb 0 line_bias
 {line}
 
 * pump input, the charge pump's own diode
-xmpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+xmpump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 {buffers}
 

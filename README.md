@@ -51,6 +51,11 @@ their reasons.
 
 The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The table below still gives the runs named in it.
 
+The ipump side of line_bias is now a quarter of what it was, and the pump's diode one unit, so the
+pump runs at the same current from 0.35 mW less at the tt 500 MHz lock point (doc/delay_line.md,
+ipump at a quarter). Runs named q1_ (q1_loop_tt_500e6, q1_loop_ss_250e6, q1_loop_ff_250e6,
+q1_pdcp_tt) are on it. Every other figure in the table is from the bias before that change.
+
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
 | range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |
@@ -59,16 +64,16 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 26 | | | z_loop | schematic |
-| lock_corners, 500 MHz | 20 or more | 26 | 35 | 37 | z_loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 30 | 26 | 27 | z_loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 230.3 ps | 195.5 ps | 256.3 ps | z_loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 382.0 ps | 307.9 ps | 438.7 ps | z_loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 0.8 ps | 3.8 ps | 3.5 ps | z_loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 4.1 ps | 4.5 ps | 1.8 ps | z_loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.40 % | z_loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.69 % | z_loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.67 mW** | | | z_loop | schematic |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 39 | | | q1_loop | schematic |
+| lock_corners, 500 MHz | 20 or more | 39 | 35 | 37 | q1_loop at tt, z_loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 30 | 26 | 25 | q1_loop at ss and ff, z_loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 173.6 ps | 195.5 ps | 256.3 ps | q1_loop at tt, z_loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 382.0 ps | 291.4 ps | 434.3 ps | q1_loop at ss and ff, z_loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 0.5 ps | 3.8 ps | 3.5 ps | q1_loop at tt, z_loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 4.1 ps | 2.8 ps | 1.3 ps | q1_loop at ss and ff, z_loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.34 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.40 % | q1_loop at tt, z_loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.68 % | q1_loop at ss and ff, z_loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | | | q1_loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
@@ -82,8 +87,8 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
 | reset_unknowns | 0 | 0 | | | v_logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row) | 0 | 0 | 0 | 0 | b_pdcp | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.317 | **0.240** | 0.392 | b_pdcp | schematic |
+| pd_sign (project row) | 0 | 0 | 0 | 0 | q1_pdcp at tt, b_pdcp | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.320 | **0.240** | 0.392 | q1_pdcp at tt, b_pdcp | schematic |
 | sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
 | rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
 
@@ -94,14 +99,14 @@ but the legs' skew still falls only to about 0.7 a cell (skew_gain), the 13 mism
 far give 5.7 to 17.4 ps with the phase buffers' delays as the larger part, and the latch and the
 20-unit tails put the power at tt over 10 mW. line_bias now keeps its reference and band legs on
 vddl behind cascodes, switches the bands with NMOS devices, hangs only the selected leg's gate on
-pref, and gives ipump as a fixed 7/4 of the vbn diode current, which met supply_jitter and the
-drift rows at tt and ff. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
+pref, and gives ipump as a fixed ratio of the vbn diode current, which met supply_jitter and the
+drift rows at tt and ff. That ratio is now 7/16, and the pump passes ipump on whole. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
 band 0, which the table tool refuses, so the drift rows there have no figure. The pulse generator
 has a buffered reset and full-swing switch drivers, which brings the pump's pulse gains to 0.87 to
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
-that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point now
-holds 26 to 37 cycles. The model's boosted bandwidth is 0.051 at ff, and the agreement bench
+that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point
+holds 25 to 39 cycles (q1_loop and z_loop runs). The model's boosted bandwidth is 0.051 at ff, and the agreement bench
 misses because the transistor loop at ss is still pulling in slowly when the step comes
 (bias_step_settling). Random jitter has no estimate yet.
 

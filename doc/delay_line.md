@@ -90,20 +90,20 @@ gives the pump its reference current ipump. Its ports are unchanged.
 |---|---|
 | vddl | native nfet_03v3_nvt follower, 80 x 10/0.7 um, gate on a 25 kohm / 1.6 Mohm res_high_po divider (0.985 vdd) with 9.6 pF, 20 pF of MIM on vddl |
 | vc to current | lvt NMOS 6.8/2 um with vc on the gate, plus a floor device 3.36/1.6 um on a 0.4 vdd tap of the same divider, into XMP0, a 32-unit lvt PMOS diode (1.0/0.5 um units) on vddl |
-| band bank | 8 legs of 286, 180, 129, 95, 75, 58, 48 and 37 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/0.5 um units, 2 and 3.5 a vbn unit) 4 to 7 between vbn and ipump |
-| band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 1.75 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
+| band bank | 8 legs of 164, 99, 68, 50, 39, 30, 25 and 20 units on vddl, one a band, each split by two lvt PMOS cascodes (0.42/0.5 um units, 2 and 0.875 a vbn unit, the latter rounded to whole units) 16 to 7 between vbn and ipump |
+| band switches | lvt NMOS between the cascodes and vbn or ipump, 1 and 0.44 um a vbn unit, driven from a NAND4 decoder by inverters on vsw, a 5 kohm / 5 pF rail from vdd |
 | leg gates | each leg's gate reaches pref through an lvt NMOS 8/0.15 um and an lvt PMOS 8/0.35 um switch, closed for the selected band, and an off leg's gate is held at vddl by a 0.42/0.35 um PMOS |
 | cascode bias | pcas from half the reference current through a copy of XMP0 and a 128-unit cascode diode, sunk through an NMOS mirror |
 | start-up | XMSU (2/0.5 um) pulls pcas down while vbn is below about 0.3 V, sensed by an lvt NMOS 8/1 um against a 0.42/8 um PMOS load |
 | vbn | NMOS diode, 8 units of 5/0.25 um (8/14 of a tail) |
 | vbp | NMOS copy of vbn into an lvt PMOS diode on vddl, 8 units of 7/0.35 um |
-| ipump | 7/4 of the vbn diode current, one cell tail |
+| ipump | 7/16 of the vbn diode current, a quarter of a cell tail, into the pump's one-unit diode |
 | pdn | the decoder turns every switch off, XMOFFN pulls vbn to vss and XMOFFP pulls vbp to vddl |
 
 The band currents are 84, 53, 38, 28, 22, 17, 14 and 11 units of vbn current, as before. A leg
-carries 3.4 XMP0 units a vbn unit, because 7/11 of it goes to ipump and the rest sets the band
-current, which the old legs took partly from channel-length modulation. No tail current is set by
-a resistor, and the divider only sets gate voltages.
+carries about 1.78 XMP0 units a vbn unit, because 7/23 of it goes to ipump and the rest sets the
+band current. Bands 0 and 1 carry about 10 and 5 % more, for the reason given under ipump. No tail
+current is set by a resistor, and the divider only sets gate voltages.
 
 ### Rows
 
@@ -209,8 +209,9 @@ gate in each of 18 cells, and pcas.
 ### ipump
 
 ipump is split from the selected leg by the same cascodes that feed vbn, so its ratio to the vbn
-diode current is the cascodes' 7 to 4, one cell tail (14 units against the diode's 8), as long as
-the cascodes and switches keep their headroom. The table gives ipump over 7/4 of the diode current
+diode current is set by the cascodes, as long as they and the switches keep their headroom. Before
+the ipump side went to a quarter (next section) the ratio was 7 to 4, one cell tail (14 units
+against the diode's 8). The table gives that ipump over 7/4 of the diode current
 (scratch operating points of line_bias with the pump's own 6 x 16/2 um diode on ipump and 2 mA on
 vddl, schematic).
 
@@ -233,6 +234,57 @@ and 294 uA at ss, band 0 and 0.8 V against 407 uA at 0.823 V (old figures from t
 below). The pump's ratio must be set again from it. Above about 0.9 V
 band 0's cascodes run out of headroom on vddl against the pump's diode (near 0.85 V at 500 uA),
 and ipump falls behind the tail.
+
+### ipump at a quarter
+
+The pump used to sink ipump in a four-unit diode and mirror one unit into each of its sources, so
+three quarters of ipump, about 212 uA at the tt 500 MHz lock point, only fed that diode. The ipump
+side of every leg (cascode and switch) is now a quarter of what it was and the pump's diode XMn0 is
+one unit, so the pump's sources run at the same current from a quarter of the leg current. The
+ipump node sits at the same voltage, and the ipump cascodes run at the same current density with
+the same headroom.
+
+The legs could not simply follow the nominal split. At the top of each band the old ipump cascodes
+lost headroom and passed their shortfall on to vbn, which gave band 0 about 13 % of its tail at
+1.4 V. With a quarter of the ipump side that share is gone. Band 0 on 149 leg units (the nominal
+split) kept the tail at low vc but lost 3 % of it at 0.8 V and 11 % at 1.4 V at tt, and 11 % at
+1.4 V at ss, where band 0's top sets range_500mhz. Band 0 therefore has 164 units and band 1 99,
+and the other bands follow the nominal split. The table gives the new bias over the old one (DC
+sweeps of line_bias with the pump's diode and one pump unit as a probe, kit process corners at
+1.8 V and 27 C, scratch dc, schematic).
+
+| process | band | tail, vc 0.4 / 0.8 / 1.0 / 1.4 V | pump current, same points |
+|---|---|---|---|
+| tt | 0 | 1.089 / 1.059 / 0.971 / 0.940 | 1.081 / 1.055 / 0.989 / 0.970 |
+| tt | 1 | 1.048 / 1.035 / 0.985 / 0.944 | 1.043 / 1.032 / 0.994 / 0.962 |
+| tt | 2 | 1.010 / 1.003 / 0.973 / 0.938 | 1.003 / 0.997 / 0.977 / 0.950 |
+| tt | 6 | 1.003 / 1.001 / 0.995 / 0.979 | 0.984 / 0.982 / 0.978 / 0.966 |
+| tt | 7 | 1.014 / 1.012 / 1.009 / 0.999 | 1.065 / 1.064 / 1.059 / 1.041 |
+| ss | 0 | 1.092 / 1.046 / 0.961 / 0.946 | 1.085 / 1.045 / 0.977 / 0.983 |
+| ss | 2 | 1.011 / 1.001 / 0.966 / 0.951 | 1.004 / 0.997 / 0.970 / 0.961 |
+| ff | 0 | 1.084 / 1.064 / 0.993 / 0.939 | 1.077 / 1.057 / 1.007 / 0.964 |
+| ff | 6 | 1.002 / 1.000 / 0.997 / 0.976 | 0.983 / 0.981 / 0.978 / 0.964 |
+
+Band 7's pump current is 6 % high because its ipump cascode is rounded from 9.6 to 10 units. So
+band 0 now runs up to 9 % faster at the bottom of its range and up to 6 % slower at the top, and
+the line bench has not been run on it (bias_quarter_rerun on signoff/pending).
+
+A transient of line_bias and the whole pump at tt (vbn and vbp loaded with 2 pF each in place of the
+cells, vc stepped 0.8 to 0.9 V in band 1, then band 1 to band 0, then 0.9 to 0.8 V, the extra legs
+pulsed every other 2 ns; scratch settle) gave these pump currents, and the time to settle within
+2 % of each step:
+
+| | old bias, down / up | new bias, down / up |
+|---|---|---|
+| band 1, 0.8 V | 58.7 / 58.0 uA | 60.6 / 59.8 uA |
+| band 0, 0.8 V | 90.2 / 89.0 uA | 95.1 / 93.8 uA |
+| settling after the vc step up | 7.9 / 13.3 ns | 8.1 / 13.2 ns |
+| settling after the band switch | 12.3 / 16.8 ns | 9.6 / 14.2 ns |
+| settling after the vc step down | 9.8 / 13.7 ns | 8.4 / 12.4 ns |
+
+The extra legs stay at 0.233 of the main sources on both (22.15 uA against 95.1 uA in band 0 at
+0.8 V). The ipump node has a quarter of the diode's gate but the same mirror gates, so it settles
+no slower than before.
 
 ### Settling
 
@@ -465,6 +517,29 @@ than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at
 
 ## Power
 
+The loop bench at tt and 500 MHz draws 10.32 mW with the ipump side at a quarter (run
+q1_loop_tt_500e6, schematic) against 10.67 mW before (z_loop_tt_500e6), so the power row still
+misses its 10 mW by 0.32 mW. The split by block has not been measured again. Before the change it
+was 6.45 mW on the line_bias pin, 2.23 mW in the 17 phase buffers, 0.56 in the pump, 0.34 in the
+receiver, 0.29 in the pulse generator, 0.28 in the DAC, 0.29 in the tap loads, 0.12 in the samplers
+and 0.12 mW in the comparator, monitor and divider (scratch split_tt on the old bias). The pump's
+own currents are unchanged, so the 0.35 mW comes off the line_bias pin, which is now near 6.1 mW.
+A transient of line_bias and the pump alone (scratch settle) drew 225 uA less from vdd in band 0 at
+0.8 V, 1.097 against 1.322 mA.
+
+The bench holds the DAC at its start code after the release, code 29 at tt. A DC operating point
+of the DAC alone at tt (scratch dac) gives 360 uW at code 29, 335 uW at code 26 and 0.01 uW at code
+0. dll_ctrl enters TRACK when boost ends and starts its first SAR conversion on the next clk_div
+edge. A conversion shows trial codes for 7 of every 16 clk_div cycles, 56 reference cycles, so the
+last 24 cycles of the bench, where the power is read, fall inside the first one. There the logic
+would show codes 32, 16 and 24 on the way to 29 (129, 160 and 233 uW), and it would strobe the
+comparator in each cycle of the conversion, which the bench does not do. Averaged over whole 16-cycle SAR
+periods the ladder draws about 0.11 mW (seven cycles at codes 32, 16, 24, 28, 30, 29 and 29, 256 uW
+on average), so the IP in steady TRACK draws about 0.25 mW less than the bench reads, near
+10.07 mW plus the comparator's strobes. Matching the bench to the logic would need the SAR's
+trial codes and strobes and a run past a whole SAR period, more than twice the present length, so
+the bench is unchanged and its figure stands.
+
 The coupled cell costs current. At tt with a 500 MHz clock on band 1 and the same line delay
 (1.96 ns), the line_bias pin draws 3.84 mA (6.9 mW) with the coupled cell at vc 0.92 V against
 2.51 mA (4.5 mW) with the old cell at vc 0.78 V (scratch runs pw_new_tt and pw_base_tt of the
@@ -548,7 +623,10 @@ variants) changed that count, and looser vntol and abstol did not either.
   2.01 ns at ss on band 0 at 1.4 V, against the 2.0 ns of range_500mhz
   (failures/cell-leg-coupling.md).
 - The coupled cell draws about half again the current of the old one at the same delay, and the
-  loop's power row misses at tt and 500 MHz, 11.08 mW against 10 mW (see Power).
+  loop's power row misses at tt and 500 MHz, 10.32 mW against 10 mW with the ipump side at a
+  quarter (q1_loop_tt_500e6, see Power).
+- The line bench has not been run with the ipump side at a quarter, which moves band 0's tail by
+  +9 to -6 % over its range (see ipump at a quarter).
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now
   about 0.7 of a tail instead of one (20 tail units against the 8-unit diodes), which moves the
   loop gain and slows the bias. Only the loop at tt and 500 MHz has been rerun with the coupled
@@ -568,7 +646,8 @@ variants) changed that count, and looser vntol and abstol did not either.
 - CPU at ff is over the 8 minutes a corner that the bench is allowed, because of the phase
   buffers' Newton iterations at -40 C.
 - The bias still settles slowly below about 0.7 V in the slow bands (failures/line-bias-settling.md).
-- ipump is one tail up to about 0.9 V, and falls to 0.67 to 0.82 of it in band 0 above 1.0 V.
+- ipump was one tail up to about 0.9 V and fell to 0.67 to 0.82 of it in band 0 above 1.0 V. At a
+  quarter it keeps the same current density and headroom.
 - Band 0 at ss reads 2.38 ns on the line bench at 0.9 V against 1.95 ns settled (see Settling).
 - The 27 C record and the loop-gain table have not been rerun on the bias on vddl.
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.

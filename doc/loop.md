@@ -57,7 +57,7 @@ The pulses start only after the first phase[15] edge that follows cp_en, through
 reset by cp_en, so after standby the pump waits for the restarted line (a twin flop loads the
 ref side alike).
 
-The pump's sources mirror a quarter of ipump, twice that in boost. The up side is a 4 x 60/1 um
+The pump's sources mirror ipump one to one, twice that in boost. The up side is a 4 x 60/1 um
 pfet mirror behind 4 um switches. Boost adds a leg on each side whose gate is switched, a 16/2 um
 nfet on the down side and a 4 x 18/0.5 um pfet beside the up mirror's output, so the mirror's
 diode never carries the boost current and both sides leave boost within about a nanosecond
@@ -69,9 +69,12 @@ switched off with cp_en), steered to vc by extra_up or extra_dn and to the dummy
 pulse generator raises extra_up or extra_dn, by the sampler's decision, only while both vc
 switch gates are on.
 
-The pump ratio is set against the cell tail current. line_bias now gives ipump at 7/4 of the vbn
-diode current, one cell tail, about 0.7 of the old copy at the lock points, so XMn0 (and xmpump in
-model/line_table.py) went from six units to four and the pump runs at a quarter of ipump. The
+The pump ratio is set against the cell tail current. line_bias gave ipump at 7/4 of the vbn diode
+current, one cell tail, about 0.7 of the old copy at the lock points, so XMn0 (and xmpump in
+model/line_table.py) went from six units to four and the pump ran at a quarter of ipump. Three
+quarters of ipump then only fed XMn0, so the ipump side of line_bias is now a quarter of what it
+was and XMn0 and xmpump are one unit, with the pump's currents where they were (doc/delay_line.md,
+ipump at a quarter). The
 model figures below are from the old line with six units, and the model bench has not been rerun
 on the present line (one corner each, `signoff sim signoff/dll.toml model --corner C --out
 build/signoff/r_model_C`):
@@ -94,7 +97,10 @@ covers it, so the loop settles where the sampler turns (doc/failures/pg-short-t0
 
 The detector bench (benches/pdcp.sp, 500 MHz, vc held at 0.9 V) runs at the lowest and the
 highest lock-point ipump of the present line, 98 uA (ff, 250 MHz, band 6 at 0.836 V) and 526 uA
-(ss, 500 MHz, band 0 at 1.169 V), so about 25 and 131 uA of pump current. The lock points are the
+(ss, 500 MHz, band 0 at 1.169 V) on the ipump side before it went to a quarter, so about 25 and
+131 uA of pump current. The bench now feeds those pump currents, 24.5 and 131.5 uA, into the
+pump's one-unit diode, and the new bias's pump current at those points is within 4 % of the old in DC
+sweeps of line_bias at 1.8 V and 27 C (doc/delay_line.md, ipump at a quarter). The lock points are the
 final vc of x_loop_ff250 and x_loop_ss500, and ipump at them comes from operating points of
 line_bias with the line and the pump's diode on ipump (build/scratch/ipump/ip_C.sp). The same
 decks give 335 uA at tt and 500 MHz (band 0, 0.774 V), 107 uA at ss and 250 MHz (band 2, 0.732 V)

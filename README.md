@@ -53,42 +53,43 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 
 The ipump side of line_bias is now a quarter of what it was, and the pump's diode one unit, so the
 pump runs at the same current from 0.35 mW less at the tt 500 MHz lock point (doc/delay_line.md,
-ipump at a quarter). Runs named q1_ (q1_loop_tt_500e6, q1_loop_ss_250e6, q1_loop_ff_250e6,
-q1_pdcp_tt) are on it. Every other figure in the table is from the bias before that change.
+ipump at a quarter). The runs named q1_ are on it: the loop at every corner and reference, the line
+bench at every corner, the detector bench at tt and ss and the model bench at ss. Every other
+figure in the table is from the bias before that change.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.19 ns | 11.19 ns | 9.73 ns | z_line | schematic |
-| band_overlap | 10 % or more | 78.9 % | 78.9 % | 78.1 % | z_line | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.892 ns | 0.986 ns | q1_line | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.07 ns | 11.12 ns | 9.70 ns | q1_line | schematic |
+| band_overlap | 10 % or more | 78.4 % | 79.8 % | 76.8 % | q1_line | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.86 ps** | **3.55 ps** | **4.37 ps** | q1_line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 39 | | | q1_loop | schematic |
-| lock_corners, 500 MHz | 20 or more | 39 | 35 | 37 | q1_loop at tt, z_loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 30 | 26 | 25 | q1_loop at ss and ff, z_loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 173.6 ps | 195.5 ps | 256.3 ps | q1_loop at tt, z_loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 382.0 ps | 291.4 ps | 434.3 ps | q1_loop at ss and ff, z_loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 0.5 ps | 3.8 ps | 3.5 ps | q1_loop at tt, z_loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 4.1 ps | 2.8 ps | 1.3 ps | q1_loop at ss and ff, z_loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.34 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.40 % | q1_loop at tt, z_loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.68 % | q1_loop at ss and ff, z_loop | schematic |
+| lock_corners, 500 MHz | 20 or more | 39 | 33 | 35 | q1_loop | schematic |
+| lock_corners, 250 MHz | 20 or more | 28 | 26 | 25 | q1_loop | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 173.6 ps | 228.5 ps | 236.6 ps | q1_loop | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 391.7 ps | 291.4 ps | 434.3 ps | q1_loop | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 0.5 ps | 0.9 ps | 4.1 ps | q1_loop | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 4.7 ps | 2.8 ps | 1.3 ps | q1_loop | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.34 to 49.37 % | 49.52 to 49.58 % | 49.29 to 49.38 % | q1_loop | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.68 % | q1_loop | schematic |
 | power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | | | q1_loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 38 | 37 | 29 | z_model | model |
-| cold_start | 400 cycles or less | 248 | 275 | 310 | z_model | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | z_model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.037 | 0.019 | **0.051** | z_model | model |
+| relock after standby and a 40 C change | 40 cycles or less | 38 | 31 | 29 | q1_model at ss, z_model | model |
+| cold_start | 400 cycles or less | 248 | 277 | 310 | q1_model at ss, z_model | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | q1_model at ss, z_model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.037 | 0.018 | **0.051** | q1_model at ss, z_model | model |
 | model_agreement, vc error on a 50 ps period step | 20 % or less | **24.9 %** | **115.6 %** | **23.4 %** | z_agreement | model and schematic |
 | bandwidth_transistors | 0.05 of fref or less | 0.040 | **not measured** | 0.043 | z_agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
 | reset_unknowns | 0 | 0 | | | v_logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row) | 0 | 0 | 0 | 0 | q1_pdcp at tt, b_pdcp | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.320 | **0.240** | 0.392 | q1_pdcp at tt, b_pdcp | schematic |
+| pd_sign (project row) | 0 | 0 | 0 | 0 | q1_pdcp at tt and ss, b_pdcp | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.320 | **0.242** | 0.392 | q1_pdcp at tt and ss, b_pdcp | schematic |
 | sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
 | rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
 
@@ -106,7 +107,7 @@ has a buffered reset and full-swing switch drivers, which brings the pump's puls
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
 that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point
-holds 25 to 39 cycles (q1_loop and z_loop runs). The model's boosted bandwidth is 0.051 at ff, and the agreement bench
+holds 25 to 39 cycles (q1_loop runs). The model's boosted bandwidth is 0.051 at ff, and the agreement bench
 misses because the transistor loop at ss is still pulling in slowly when the step comes
 (bias_step_settling). Random jitter has no estimate yet.
 

@@ -266,8 +266,20 @@ sweeps of line_bias with the pump's diode and one pump unit as a probe, kit proc
 | ff | 6 | 1.002 / 1.000 / 0.997 / 0.976 | 0.983 / 0.981 / 0.978 / 0.964 |
 
 Band 7's pump current is 6 % high because its ipump cascode is rounded from 9.6 to 10 units. So
-band 0 now runs up to 9 % faster at the bottom of its range and up to 6 % slower at the top, and
-the line bench has not been run on it (bias_quarter_rerun on signoff/pending).
+band 0 now runs up to 9 % faster at the bottom of its range and up to 6 % slower at the top. The
+line bench gives these rows on it (schematic):
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| range_500mhz | 1.371 ns (1.371) | 1.892 ns (1.896) | 0.986 ns (0.987) |
+| range_250mhz | 11.07 ns (11.19) | 11.12 ns (11.19) | 9.70 ns (9.73) |
+| band_overlap | 78.4 % (78.9) | 79.8 % (78.9) | 76.8 % (78.1) |
+| skew_gain | 3.86 ps (3.68) | 3.55 ps (3.71) | 4.37 ps (4.15) |
+
+The runs are q1_line_tt, q1_line_ss and q1_line_ff, with the figures of z_line_tt, z_line_ss and
+z_line_ff in brackets. The ff run took its operating point in every band. The drift, spacing,
+supply and agreement benches have not been run on this bias (bias_quarter_rerun on
+signoff/pending).
 
 A transient of line_bias and the whole pump at tt (vbn and vbp loaded with 2 pF each in place of the
 cells, vc stepped 0.8 to 0.9 V in band 1, then band 1 to band 0, then 0.9 to 0.8 V, the extra legs
@@ -285,6 +297,12 @@ pulsed every other 2 ns; scratch settle) gave these pump currents, and the time 
 The extra legs stay at 0.233 of the main sources on both (22.15 uA against 95.1 uA in band 0 at
 0.8 V). The ipump node has a quarter of the diode's gate but the same mirror gates, so it settles
 no slower than before.
+
+The loop bench on this bias holds 39, 33 and 35 cycles at 500 MHz at tt, ss and ff and 28, 26 and
+25 cycles at 250 MHz (q1_loop runs, schematic), against 26, 35, 37, 30, 26 and 27 before (z_loop
+runs). At ff and 250 MHz the trimmed bias of failures/bias-trim-slow-bands.md held only 16
+cycles, because its halved vbn diode settled slowly in the slow bands. Here the vbn diode and the
+vbp branch are unchanged.
 
 ### Settling
 
@@ -625,8 +643,9 @@ variants) changed that count, and looser vntol and abstol did not either.
 - The coupled cell draws about half again the current of the old one at the same delay, and the
   loop's power row misses at tt and 500 MHz, 10.32 mW against 10 mW with the ipump side at a
   quarter (q1_loop_tt_500e6, see Power).
-- The line bench has not been run with the ipump side at a quarter, which moves band 0's tail by
-  +9 to -6 % over its range (see ipump at a quarter).
+- The ipump side at a quarter moves band 0's tail by +9 to -6 % over its range. The line bench
+  keeps its rows, but the drift, spacing, supply and agreement benches have not been run on it
+  (see ipump at a quarter).
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now
   about 0.7 of a tail instead of one (20 tail units against the 8-unit diodes), which moves the
   loop gain and slows the bias. Only the loop at tt and 500 MHz has been rerun with the coupled

@@ -54,7 +54,7 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 The ipump side of line_bias is now a quarter of what it was, and the pump's diode one unit, so the
 pump runs at the same current from 0.35 mW less at the tt 500 MHz lock point (doc/delay_line.md,
 ipump at a quarter). The runs named q1_ are on it: the loop at every corner and reference, the line
-bench at every corner, the detector bench at tt and ss and the model bench at ss. Every other
+bench at every corner, the detector bench at tt and ss and the model bench at every corner. Every other
 figure in the table is from the bias before that change.
 
 | row | limit | tt | ss | ff | run | source |
@@ -78,10 +78,10 @@ figure in the table is from the bias before that change.
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 38 | 31 | 29 | q1_model at ss, z_model | model |
-| cold_start | 400 cycles or less | 248 | 277 | 310 | q1_model at ss, z_model | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | q1_model at ss, z_model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.037 | 0.018 | **0.051** | q1_model at ss, z_model | model |
+| relock after standby and a 40 C change | 40 cycles or less | 30 | 31 | 29 | q1_model | model |
+| cold_start | 400 cycles or less | 248 | 277 | 310 | q1_model | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | q1_model | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.033 | 0.018 | **0.048** (two runs stopped on an assertion) | q1_model | model |
 | model_agreement, vc error on a 50 ps period step | 20 % or less | **24.9 %** | **115.6 %** | **23.4 %** | z_agreement | model and schematic |
 | bandwidth_transistors | 0.05 of fref or less | 0.040 | **not measured** | 0.043 | z_agreement | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
@@ -107,7 +107,8 @@ has a buffered reset and full-swing switch drivers, which brings the pump's puls
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
 that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point
-holds 25 to 39 cycles (q1_loop runs). The model's boosted bandwidth is 0.051 at ff, and the agreement bench
+holds 25 to 39 cycles (q1_loop runs). The model's boosted bandwidth reads 0.048 at ff, but two of
+that run's dither runs left the line table (bandwidth_model on signoff/pending), and the agreement bench
 misses because the transistor loop at ss is still pulling in slowly when the step comes
 (bias_step_settling). Random jitter has no estimate yet.
 

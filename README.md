@@ -53,12 +53,18 @@ on signoff/pending with their reasons.
 
 The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The model rows below are from the later runs with the boost at 1.8x.
 
+The ipump side of line_bias is now a quarter of what it was, and the pump's diode one unit, so the
+pump runs at the same current from 0.35 mW less at the tt 500 MHz lock point (doc/delay_line.md,
+ipump at a quarter). The runs named q1_ are on it: the loop at every corner and reference, the line
+bench at every corner, the detector bench at tt and ss and the model bench at every corner. Every other
+figure in the table is from the bias before that change.
+
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.896 ns | 0.987 ns | z_line | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.19 ns | 11.19 ns | 9.73 ns | z_line | schematic |
-| band_overlap | 10 % or more | 78.9 % | 78.9 % | 78.1 % | z_line | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.68 ps** | **3.71 ps** | **4.15 ps** | z_line | schematic |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.892 ns | 0.986 ns | q1_line | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.07 ns | 11.12 ns | 9.70 ns | q1_line | schematic |
+| band_overlap | 10 % or more | 78.4 % | 79.8 % | 76.8 % | q1_line | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.86 ps** | **3.55 ps** | **4.37 ps** | q1_line | schematic |
 | drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
 | drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
 | lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 42 | | | f_loop | schematic |
@@ -70,7 +76,7 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | static_phase_error, 250 MHz | 15 ps or less | 3.7 ps | 1.9 ps | 2.0 ps | f_loop | schematic |
 | duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.38 % | f_loop | schematic |
 | duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.65 to 49.69 % | f_loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.67 mW** | | | f_loop | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | | | q1_loop | schematic |
 | spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
 | spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
@@ -84,8 +90,8 @@ The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minute
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
 | reset_unknowns | 0 | 0 | | | v_logic | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row) | 0 | 0 | 0 | 0 | b_pdcp | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.317 | **0.240** | 0.392 | b_pdcp | schematic |
+| pd_sign (project row) | 0 | 0 | 0 | 0 | q1_pdcp at tt and ss, b_pdcp | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.320 | **0.242** | 0.392 | q1_pdcp at tt and ss, b_pdcp | schematic |
 | sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
 | rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
 
@@ -96,17 +102,19 @@ but the legs' skew still falls only to about 0.7 a cell (skew_gain), the 13 mism
 far give 5.7 to 17.4 ps with the phase buffers' delays as the larger part, and the latch and the
 20-unit tails put the power at tt over 10 mW. line_bias now keeps its reference and band legs on
 vddl behind cascodes, switches the bands with NMOS devices, hangs only the selected leg's gate on
-pref, and gives ipump as a fixed 7/4 of the vbn diode current, which met supply_jitter and the
-drift rows at tt and ff. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
+pref, and gives ipump as a fixed ratio of the vbn diode current, which met supply_jitter and the
+drift rows at tt and ff. That ratio is now 7/16, and the pump passes ipump on whole. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
 band 0, which the table tool refuses, so the drift rows there have no figure. The pulse generator
 has a buffered reset and full-swing switch drivers, which brings the pump's pulse gains to 0.87 to
 1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
 boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
-that dll_ctrl boosts in the model's cold start (boost_counts_old_line), and every loop point now
-holds 26 to 42 cycles. The pump's boost legs are now 0.8 of its 1x sources, which brings the
-model's boosted bandwidth at ff from 0.051 to 0.044 and relock at tt from 38 to 31 cycles
-(doc/loop.md). The agreement bench misses because the transistor loop at ss is still pulling in
-slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.
+that dll_ctrl boosts in the model's cold start (boost_counts_old_line). The pump's boost legs are
+now 0.8 of its 1x sources, which brings the model's boosted bandwidth at ff from 0.051 to 0.044
+and relock at tt from 38 to 31 cycles (doc/loop.md), and the ipump side of line_bias is now a
+quarter of what it was, with the pump's diode at one unit, which brings the power at tt from
+10.67 to 10.32 mW (q1_loop_tt_500e6, doc/delay_line.md). The agreement bench misses because the
+transistor loop at ss is still pulling in slowly when the step comes (bias_step_settling).
+Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|

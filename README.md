@@ -39,82 +39,71 @@ describes dll_ctrl and doc/model.md the model.
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads)
-or from the real-number model whose every parameter was measured on the schematic at that corner by
-the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C. The
-figures come from one-bench runs on the tree that CI runs (`signoff sim signoff/dll.toml BENCH
---corner C --out build/signoff/z_BENCH_C`, named z_ below), except the drift rows (runs a_drift_C,
-made in the same way after the drift measurement was changed to check the slope only around each
-lock point), the detector rows (runs b_pdcp_C, on the resized sampler), the model and loop rows
-(runs f_model_C and f_loop_C_F, with the pump's boost at 1.8x) and the mismatch samples, whose
-figure is from the runs named. The agreement, spacing and supply rows, whose benches carry the
-pump in dll_core, were run before the boost went to 1.8x. Bold figures miss their limit and stand
-on signoff/pending with their reasons.
+Every figure below is from the CI run of 19142d1 (`.ci/run` on a clean clone with an empty HOME,
+37.5 minutes and 220 CPU minutes on 8 cores, SIGNOFF OPEN), read from its run folders
+(build/signoff/dll/spec/BENCH/CORNER), except the spacing_mismatch figure, which is from the run
+named. Each is from the schematic (kit devices with junction areas and estimated wire loads) or
+from the real-number model whose every parameter was measured on the schematic at that corner by
+the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C.
+Bold figures miss their limit and stand on signoff/pending with their reasons.
 
-The CI run of bafd1d0 (.ci/run on a clean clone, 52.7 minutes and 375 CPU minutes on 8 cores) read relock 301 cycles and cold_start 801 cycles at ss. The cause was the model's detector ramp, which cut off the part of the pump's charge that falls past half a period at ss (doc/failures/model-detector-window-ss.md). On the repaired ramp the model bench at ss (run d_model_ss, model) gives relock 31 and cold_start 272 cycles. The model rows below are from the later runs with the boost at 1.8x.
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.892 ns | 0.986 ns | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.07 ns | 11.12 ns | 9.70 ns | schematic |
+| band_overlap | 10 % or more | 78.4 % | 79.8 % | 76.8 % | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.86 ps** | **3.55 ps** | **4.37 ps** | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.738 V | 0.703 V | 0.804 V | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.789 V | 0.973 V | 0.961 V | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 53 | | | schematic |
+| lock_corners, 500 MHz | 20 or more | 53 | 27 | 35 | schematic |
+| lock_corners, 250 MHz | 20 or more | 28 | 26 | 32 | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 173.6 ps | 228.5 ps | 269.4 ps | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 391.7 ps | 291.4 ps | 439.8 ps | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 0.1 ps | 1.6 ps | 4.1 ps | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 4.0 ps | 2.0 ps | 1.7 ps | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.52 to 49.58 % | 49.28 to 49.37 % | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.68 % | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | (10.95 mW) | (11.65 mW) | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | 1.24 ps | 0.87 ps | 2.74 ps | schematic |
+| spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples, run cell_spacing_mc) | | | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.96 ps | 13.98 ps | 9.62 ps | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | 31 | 33 | 30 | model |
+| cold_start | 400 cycles or less | 251 | 277 | 312 | model |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.016 | 0.041 | model |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | **32.7 %** | **81.1 %** | **23.2 %** | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.025 | **not measured** | 0.035 | schematic |
+| random_jitter (stretch row) | 1 ps rms or less | not built | | | |
+| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | RTL on the model |
+| reset_unknowns | 0 | 0 | | | RTL |
+| route_violations, slack_slow, slack_fast | | not built | | | |
+| pd_sign (project row) | 0 | 0 | 0 | 0 | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.323 | **0.229** | 0.384 | schematic |
+| sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | schematic |
+| rx_supply_tone (project row) | 2 ps or less | 1.24 ps | 0.94 ps | 1.24 ps | schematic |
 
-The ipump side of line_bias is now a quarter of what it was, and the pump's diode one unit, so the
-pump runs at the same current from 0.35 mW less at the tt 500 MHz lock point (doc/delay_line.md,
-ipump at a quarter). The runs named q1_ are on it: the loop at every corner and reference, the line
-bench at every corner, the detector bench at tt and ss and the model bench at every corner. Every other
-figure in the table is from the bias before that change.
+The power row is judged at tt only; the figures in brackets are the same bench's reading at the
+other corners. In the same run, mismatch sample 3 of the spacing bench did not finish its
+operating point within the 20-minute time-out, and the other 19 samples are on signoff/pending
+with the row.
 
-| row | limit | tt | ss | ff | run | source |
-|---|---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.892 ns | 0.986 ns | q1_line | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.07 ns | 11.12 ns | 9.70 ns | q1_line | schematic |
-| band_overlap | 10 % or more | 78.4 % | 79.8 % | 76.8 % | q1_line | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.86 ps** | **3.55 ps** | **4.37 ps** | q1_line | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.758 V | 0.706 V | 0.804 V | a_drift | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.790 V | 0.989 V | 0.962 V | a_drift | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 42 | | | f_loop | schematic |
-| lock_corners, 500 MHz | 20 or more | 42 | 31 | 36 | f_loop | schematic |
-| lock_corners, 250 MHz | 20 or more | 30 | 26 | 28 | f_loop | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 230.2 ps | 195.4 ps | 270.3 ps | f_loop | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 381.9 ps | 307.8 ps | 442.8 ps | f_loop | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 1.1 ps | 0.2 ps | 3.5 ps | f_loop | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 3.7 ps | 1.9 ps | 2.0 ps | f_loop | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.53 to 49.59 % | 49.28 to 49.38 % | f_loop | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.65 to 49.69 % | f_loop | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | | | q1_loop | schematic |
-| spacing_corners, worst step against T/16 | 8 ps or less | 1.26 ps | 0.86 ps | 2.70 ps | z_spacing | schematic |
-| spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples) | | | cell_spacing_mc | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.62 ps | 14.33 ps | 8.74 ps | z_supply | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 31 | 33 | 30 | f_model | model |
-| cold_start | 400 cycles or less | 250 | 276 | 311 | f_model | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | f_model | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.033 | 0.018 | 0.044 | f_model | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | **24.9 %** | **115.6 %** | **23.4 %** | z_agreement | model and schematic |
-| bandwidth_transistors | 0.05 of fref or less | 0.040 | **not measured** | 0.043 | z_agreement | schematic |
-| random_jitter (stretch row) | 1 ps rms or less | not built | | | | |
-| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | v_logic (pump runs) | RTL on the model |
-| reset_unknowns | 0 | 0 | | | v_logic | RTL |
-| route_violations, slack_slow, slack_fast | | not built | | | | |
-| pd_sign (project row) | 0 | 0 | 0 | 0 | q1_pdcp at tt and ss, b_pdcp | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.320 | **0.242** | 0.392 | q1_pdcp at tt and ss, b_pdcp | schematic |
-| sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | CI run of 4ec37fd (blocks unchanged) | schematic |
-| rx_supply_tone (project row) | 2 ps or less | 1.31 ps | 0.92 ps | 1.45 ps | CI run of 4ec37fd (blocks unchanged) | schematic |
-
-The line now has the coupled cell: the level of each cell's outputs trims that cell's own tails by
-a quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own
-tails pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.3 ps at tt,
-but the legs' skew still falls only to about 0.7 a cell (skew_gain), the 13 mismatch samples run so
-far give 5.7 to 17.4 ps with the phase buffers' delays as the larger part, and the latch and the
-20-unit tails put the power at tt over 10 mW. line_bias now keeps its reference and band legs on
-vddl behind cascodes, switches the bands with NMOS devices, hangs only the selected leg's gate on
-pref, and gives ipump as a fixed ratio of the vbn diode current, which met supply_jitter and the
-drift rows at tt and ff. That ratio is now 7/16, and the pump passes ipump on whole. At ss the drift bench's line table at -40 C is flat from 0.4 to 0.5 V in
-band 0, which the table tool refuses, so the drift rows there have no figure. The pulse generator
-has a buffered reset and full-swing switch drivers, which brings the pump's pulse gains to 0.87 to
-1.17, the sampler's correction is a fixed charge each cycle, and the pump's up side has its own
-boost leg, so both sides leave boost together. The loop bench pulls in with boost for the cycles
-that dll_ctrl boosts in the model's cold start (boost_counts_old_line). The pump's boost legs are
-now 0.8 of its 1x sources, which brings the model's boosted bandwidth at ff from 0.051 to 0.044
-and relock at tt from 38 to 31 cycles (doc/loop.md), and the ipump side of line_bias is now a
-quarter of what it was, with the pump's diode at one unit, which brings the power at tt from
-10.67 to 10.32 mW (q1_loop_tt_500e6, doc/delay_line.md). The agreement bench misses because the
-transistor loop at ss is still pulling in slowly when the step comes (bias_step_settling).
-Random jitter has no estimate yet.
+The line has the coupled cell: the level of each cell's outputs trims that cell's own tails by a
+quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own tails
+pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.2 ps at tt, but the
+legs' skew still falls only to about 0.7 a cell (skew_gain), and the 13 mismatch samples run so far
+give 5.7 to 17.4 ps with the phase buffers' delays as the larger part. A stronger latch in the
+input cell alone met skew_gain but moved the spacing at ff to 8.75 ps, so it is not in the design
+(doc/failures/input-cell.md). line_bias keeps its reference and band legs on vddl behind cascodes,
+switches the bands with NMOS devices, hangs only the selected leg's gate on pref, and gives ipump at
+7/16 of the vbn diode current, which the pump's one-unit diode passes on whole. That ipump side at
+a quarter of its old size brought the power at tt from 10.67 to 10.32 mW, still over the limit
+(doc/delay_line.md). The pulse generator has a buffered reset and full-swing switch drivers, the
+sampler's correction is a fixed charge each cycle, and each side of the pump has a boost leg of 0.8
+of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of the reference
+(doc/loop.md). The loop bench pulls in with boost for the cycles that dll_ctrl boosts in the model's
+cold start (boost_counts_old_line). The agreement bench misses because the transistor loop at ss is
+still pulling in slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|
@@ -173,37 +162,34 @@ states and timing.
 
 ## CPU of each bench
 
-signoff keeps one run on every core, and every bench now runs one simulator process at a time, so a
-run's CPU is about its minutes on a core of its own. The figures below are CPU minutes a run. The
-c_ runs were made on this tree one or two benches at a time (`signoff sim signoff/dll.toml BENCH
---corner C --out build/signoff/c_...`), while the other designers' simulations kept four to six of
-the 8 cores busy. The rest are the minutes of the CI run of ae3bceb (eight runs at once), for
-benches whose decks have not changed since. The scripts report their own CPU in command.log, and
-`make run-times` (`python3 -m meas.run_times FOLDER`) tabulates it beside each run's minutes.
+signoff keeps one run on every core, and every bench runs one simulator process at a time, so a
+run's CPU is about its minutes on a core of its own. The table gives the minutes of each run in the
+CI run of 19142d1 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
+FOLDER`) tabulates them from the run folders. The command benches report their own CPU in
+command.log, and it agrees with the minutes to within 0.4 a run.
 
-| bench | runs in CI | CPU a run | source | CPU in all | budget a run |
-|---|---|---|---|---|---|
-| spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.8 on average | c_spacing_mc | 36.4 | 1.5 |
-| spacing, nominal | 3 | tt 1.3, ss 1.4, ff 1.9 | c_spacing_tt, c_spacing_ss, c_spacing_ff | 4.6 | 1.5 |
-| loop, 500 MHz | 3 | tt 8.4, ss 8.7, ff 12.0 | c_loop_tt_500e6, c_loop_ss_500e6, CI | 29.1 | 10 |
-| loop, 250 MHz | 3 | tt 15.3, ss 14.7, ff 17.2 | c_loop_tt_250e6, c_loop_ss_250e6, c_loop_ff_250e6b | 47.2 | 10 |
-| agreement | 3 | tt 10.5, ss 10.3, ff 16.0 | c_modag_tt, c_modag_ss, c_modag_ff | 36.8 | 10 |
-| model | 3 | tt 14.6, ss 12.1, ff 16.9 | c_modag_tt, c_modag_ss, c_modag_ff | 43.6 | 6 |
-| line | 3 | 10.1 to 11.9 | CI | 32.5 | 8 |
-| drift | 3 | about 6.3 on average | CI, times 0.55, 0.73 and 0.94 at ss, tt and ff (drift pairs below) | 18.9 | 5 |
-| pdcp | 3 | about 4.4 to 5.5 | CI, times 0.82 (pt_b0, pt_n1) | 14.8 | 3 |
-| cmp | 3 | about 3.5 to 4.0 | CI, times 0.65 (ct_base, ct_new) | 11.1 | 2 |
-| rx | 3 | about 2.5 to 4.6 | CI, times 0.93 (rt_b0, rt_new) | 11.0 | 3 |
-| supply | 3 | tt 3.3, ss 4.5, ff 3.3 | c_supply_tt, CI | 11.1 | 4 |
-| logic | 1 | 3.7 | CI | 3.7 | 2 |
-| faults | 6 | | CI | 2.1 | |
-| all | 60 | | | 302.9 | |
+| bench | runs in CI | minutes a run | minutes in all | budget a run |
+|---|---|---|---|---|
+| spacing, 20 samples at tt | 20 | 0.8 to 2.0, 1.3 on average (sample 3 stopped at its time-out) | 25.7 | 1.5 |
+| spacing, nominal | 3 | tt 0.9, ss 0.7, ff 0.8 | 2.4 | 1.5 |
+| loop, 500 MHz | 3 | tt 5.9, ss 6.2, ff 6.9 | 19.0 | 10 |
+| loop, 250 MHz | 3 | tt 10.4, ss 10.0, ff 11.2 | 31.6 | 10 |
+| agreement | 3 | tt 11.5, ss 11.0, ff 14.3 | 36.8 | 10 |
+| model | 3 | tt 10.0, ss 8.9, ff 10.6 | 29.4 | 6 |
+| line | 3 | tt 5.0, ss 4.7, ff 5.6 | 15.3 | 8 |
+| drift | 3 | tt 3.3, ss 3.6, ff 4.1 | 11.0 | 5 |
+| pdcp | 3 | tt 3.5, ss 3.6, ff 3.5 | 10.6 | 3 |
+| cmp | 3 | tt 2.0, ss 2.2, ff 2.6 | 6.8 | 2 |
+| rx | 3 | tt 2.5, ss 2.3, ff 2.5 | 7.3 | 3 |
+| supply | 3 | tt 1.4, ss 1.7, ff 4.2 | 7.2 | 4 |
+| logic | 1 | 1.7 | 1.7 | 2 |
+| faults | 8 | 1.5 to 4.8 | 19.2 | |
+| all | 62 | | 224.1 | |
 
-The whole run therefore needs about 300 CPU minutes, against the 180 that CI aims at and the 240
-it allows. Laid on 8 cores in the order in which signoff starts the runs (the drift, line and loop
-benches first, the detector bench last), these runs end after about 42 minutes, and the tests
-and signoff's own steps add one or two, against 45. The CI run of ae3bceb took 77 minutes and its
-runs 420 minutes.
+The whole .ci/run took 37.5 minutes and 220 CPU minutes (user) against 45 and 240. The loop at
+250 MHz at tt and ff, the agreement and model benches, the detector bench and the comparator at ss
+and ff, and the supply bench at ff are still over their budgets a run (bench_cpu on
+signoff/pending).
 
 The cuts of this round:
 

@@ -278,8 +278,8 @@ line bench gives these rows on it (schematic):
 
 The runs are q1_line_tt, q1_line_ss and q1_line_ff, with the figures of z_line_tt, z_line_ss and
 z_line_ff in brackets. The ff run took its operating point in every band. The drift, spacing,
-supply and agreement benches have not been run on this bias (bias_quarter_rerun on
-signoff/pending).
+supply and agreement benches first ran on this bias, with the pump's 1.8x boost, in the CI run of
+19142d1, whose figures are in the README.
 
 A transient of line_bias and the whole pump at tt (vbn and vbp loaded with 2 pF each in place of the
 cells, vc stepped 0.8 to 0.9 V in band 1, then band 1 to band 0, then 0.9 to 0.8 V, the extra legs

@@ -1,5 +1,4 @@
 pdcp: sampler, pulse generator and charge pump, charge per cycle against phase error
-.param err=0
 .param tper=2n
 .param phdel=0.1n
 .param phper=2n
@@ -14,7 +13,7 @@ vddc vddc 0 {vdd}
 vref refs 0 pulse(0 {vdd} 0.1n 80p 80p {tper/2-80p} {tper})
 rref refs refin 50
 xbref refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
-vph phs 0 pulse(0 {vdd} {phdel+err} 80p 80p {phper/2-80p} {phper})
+vph phs 0 pulse(0 {vdd} {phdel} 80p 80p {phper/2-80p} {phper})
 rph phs phin 50
 xbph phin 0 0 vdd vdd ph sky130_fd_sc_hd__clkbuf_4
 
@@ -45,6 +44,9 @@ xqdet det_q 0 0 vdd vdd det_q_load sky130_fd_sc_hd__inv_1
 * ipump through a pmos mirror, at the lowest and then the highest lock-point pump current (24.5 uA
 * at ff and 250 MHz, 131.5 uA at ss and 500 MHz), which the pump's one-unit diode passes on whole
 .param ibias_ua=24.5
+.csparam ibias_low_a={ibias_ua*1e-6}
+.csparam ph_delay_s={phdel}
+.csparam ph_period_s={phper}
 ibias pbias 0 {ibias_ua*1e-6}
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 xmpo ipump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
@@ -184,9 +186,10 @@ if $level = 2
 end
 set qlist = ( )
 foreach e $errors
-  let ph_delay = 0.1e-9 + $e*1e-12
-  let ph_high = 1e-9 - 80e-12
-  alter @vph[pulse] = [ 0 $vh $&ph_delay 80e-12 80e-12 $&ph_high 2e-9 ]
+  let ph_delay = ph_delay_s + $e*1e-12
+  let ph_period = ph_period_s
+  let ph_high = ph_period/2 - 80e-12
+  alter @vph[pulse] = [ 0 $vh $&ph_delay 80e-12 80e-12 $&ph_high $&ph_period ]
   tran 1p 5.6n 0 5p
   linearize i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
   let ivc = i(vhold)
@@ -231,7 +234,7 @@ wrdata $table q_fc
 end
 
 * clock to output, data toggling every cycle
-alter ibias dc=24.5e-6
+alter ibias dc=$&ibias_low_a
 let ph_high = 2e-9 - 80e-12
 alter @vph[pulse] = [ 0 $vh 1.1e-9 80e-12 80e-12 $&ph_high 4e-9 ]
 tran 1p 5.6n 0 5p

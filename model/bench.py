@@ -403,7 +403,7 @@ def search_band(built, corner, fref):
     return int(found.values["band"])
 
 
-def relock_plan(corner, built, quiet=False):
+def relock_plan(corner, built):
     """(fref, band, temp_change) of each relock case, from the band search at the corner. The
     reference is moved to sit just below a code boundary on the band that the search picks there."""
     cases = []
@@ -420,8 +420,7 @@ def relock_plan(corner, built, quiet=False):
                 break
             band = moved
         if band is None:
-            if not quiet:
-                log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
+            log(f"relock at {nominal / 1e6:.0f} MHz: the band search fails at {corner.temp:g} C")
             cases.append((nominal, None, None))
             continue
         cases += [(fref, band, change) for change in changes]
@@ -592,56 +591,14 @@ def other_temps(temp):
     return [temp + step for step in (-TEMP_STEP, TEMP_STEP) if TEMP_RANGE[0] <= temp + step <= TEMP_RANGE[1]]
 
 
-def add_others_job(jobs, bench, bands, temps):
-    """The line_others deck for these bands at the other temperatures, as a job at the head of the
-    queue; its name."""
-    jobs.add("others", lambda: line_table.measure(bench, temps, bands=bands, name="line_others"), first=True)
-    return "others"
-
-
-def relock_guess(bench, jobs):
-    """The guess job of the model bench: the relock plan on the line table and the DAC alone, whose
-    bands at the other temperatures are then measured beside the remaining block decks."""
-    def guess(rows, dac):
-        temps = other_temps(bench.temp)
-        try:
-            corner, built = line_only_model(bench, rows, dac, bench.folder / "model_guess")
-            bands = sorted({band for _, band, _ in relock_plan(corner, built, quiet=True) if band is not None})
-        except (run.ModelError, tables.TableError) as error:
-            log(f"no first relock plan on the line table alone: {error}")
-            return []
-        if not bands or not temps:
-            return []
-        log(f"first relock plan on the line table alone: bands {', '.join(map(str, bands))}")
-        return [add_others_job(jobs, bench, bands, temps)]
-    return guess
-
-
-def other_rows(bench, bands, temps, measured):
-    """Line rows of these bands at the other temperatures. Rows that the guess measured are taken
-    and the rest measured now. Point files of bands that the relock cases do not use are removed,
-    so that the run folder holds exactly the tables the model was built on."""
-    wanted = {(float(temp), band) for temp in temps for band in bands}
-    rows = [row for row in measured if (float(row[2]), row[0]) in wanted]
-    for temp, band in sorted({(float(row[2]), row[0]) for row in measured} - wanted):
-        log(f"band {band} at {temp:g} C, measured for the first relock plan, is not used")
-        for path in bench.folder.glob(f"line_others_t{temp:+.0f}_b{band}_v*.txt"):
-            path.unlink()
-    have = {(float(row[2]), row[0]) for row in rows}
-    for temp in temps:
-        missing = [band for band in bands if (float(temp), band) not in have]
-        if missing:
-            log(f"bands {', '.join(map(str, missing))} at {temp:g} C are measured after the relock plan")
-            rows += line_table.measure(bench, [temp], bands=missing, name="line_others",
-                                       deck=f"line_others_rest_t{temp:+.0f}")
-    return rows
-
-
 def add_model_jobs(jobs, bench, runs):
     """After the block decks: the relock plan on the full model, the cold starts and bandwidth runs,
     and, once the line table at the other temperatures is in, the relock runs. The plan job returns
-    (corner, relock cases, bandwidth points); every run's result goes into runs."""
-    def plan(line, dac, detector, pump, bias, guess):
+    (corner, relock cases, bandwidth points); every run's result goes into runs.
+
+    The line table at the other temperatures waits for the plan, which names its bands. With one
+    worker a start on an earlier guess of the plan gains no time, and a wrong guess costs decks."""
+    def plan(line, dac, detector, pump, bias):
         corner = corner_from_jobs(bench, {"line": line, "dac": dac, "pump": pump, "bias": bias})
         describe(corner)
         source = source_text(bench)
@@ -652,22 +609,21 @@ def add_model_jobs(jobs, bench, runs):
         # Cold starts and bandwidth runs stay at the corner temperature, where the model built on the
         # corner's table alone gives the same delays as the full one, so they start now.
         add_run_jobs(jobs, runs, cold_jobs(first, corner.temp) + bandwidth_jobs(first, corner, points))
-        jobs.add("relock", lambda *found: relock_runs(corner, cases, source, [row for rows in found for row in rows]),
-                 needs=guess, first=True)
+        jobs.add("relock", lambda: relock_runs(corner, cases, source), first=True)
         return corner, cases, points
 
-    def relock_runs(corner, cases, source, measured):
+    def relock_runs(corner, cases, source):
         others = other_temps(corner.temp)
         bands = sorted({band for _, band, _ in cases if band is not None})
         line = dict(corner.line)
         if bands and others:
-            line |= line_rows_to_table(other_rows(bench, bands, others, measured))
+            line |= line_rows_to_table(line_table.measure(bench, others, bands=bands, name="line_others"))
         text = corner.include(source, line)
         (bench.folder / "dll_tables.svh").write_text(text)
         built = run.build(bench.folder / "model", text)
         add_run_jobs(jobs, runs, relock_jobs(built, corner, cases))
 
-    jobs.add("plan", plan, needs=("line", "dac", "detector", "pump", "bias", "guess"))
+    jobs.add("plan", plan, needs=("line", "dac", "detector", "pump", "bias"))
 
 
 def model_figures(corner, cases, points, results):
@@ -717,7 +673,7 @@ def main_model():
         bench = SharedBench()
         jobs = Jobs(WORKERS)
         runs = {}
-        add_block_jobs(jobs, bench, guess=relock_guess(bench, jobs))
+        add_block_jobs(jobs, bench)
         add_model_jobs(jobs, bench, runs)
         figures = model_figures(*jobs.run()["plan"], runs)
         figures.append(("cpu_minutes", cpu_minutes()))

@@ -143,7 +143,20 @@ def hermite_slopes(x, y):
 def vc_for_delay(table, band, temp, delay_ps):
     """Control voltage at which the model's curve reaches delay_ps, by bisection over 0.3 to 1.6 V."""
     low, high = 0.3, 1.6
-    if not line_delay_ps(table, band, high, temp) <= delay_ps <= line_delay_ps(table, band, low, temp):
+
+    # A curve whose end slope comes out at zero is flat past that end level, where every vc gives
+    # the end's delay. Search only up to the end level then, so that the end's own delay is found
+    # on the table and not at the far end of the flat part.
+    levels, delays = table[(temp, band)]
+    slopes = hermite_slopes(np.asarray(levels), np.log(delays))
+    if slopes[0] == 0.0:
+        low = max(low, levels[0])
+    if slopes[-1] == 0.0:
+        high = min(high, levels[-1])
+
+    # An end's own delay, handed back through a frequency, may differ from it in the last digit.
+    if not line_delay_ps(table, band, high, temp) * (1 - 1e-12) <= delay_ps <= \
+            line_delay_ps(table, band, low, temp) * (1 + 1e-12):
         return None
     for _ in range(60):
         middle = 0.5 * (low + high)

@@ -106,3 +106,25 @@ def test_runs_add_up_and_names_stay_apart():
         logic_run.combined([tt, tt])
     with pytest.raises(logic_run.BenchError):
         logic_run.combined([])
+
+
+def test_listed_miss_leaves_failures_with_its_checks():
+    log = text("bench_two_failed.log")
+    failures, names = logic_run.bench_result(log)
+    assert logic_run.without_misses(failures, names, log, {"band_search_1p24": "why"}) == (2, ["band_search_1p24"])
+    assert logic_run.without_misses(failures, names, log, {"sar_every_code": "why"}) == (1, ["sar_every_code"])
+    assert logic_run.without_misses(failures, names, log, {"ss_band_search_1p24": "why"}) == (3, [])
+
+
+def test_listed_miss_that_passes_fails():
+    log = text("bench_two_failed.log")
+    failures, names = logic_run.bench_result(log)
+    with pytest.raises(logic_run.BenchError, match="passes"):
+        logic_run.without_misses(failures, names, log, {"cold_start_250mhz": "why"})
+
+
+def test_listed_misses_beyond_the_count_fail():
+    log = text("bench_two_failed.log").replace("failures = 3", "failures = 1")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.without_misses(1, ["band_search_1p24", "sar_every_code"], log,
+                                 {"band_search_1p24": "why", "sar_every_code": "why"})

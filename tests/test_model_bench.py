@@ -58,6 +58,16 @@ def test_bandwidth_points_cover_both_ends_inside_the_range():
                for band, _, vc in points)
 
 
+def test_slow_end_point_sits_on_the_first_level_of_a_flat_ended_band():
+    corner = small_corner()
+    levels = corner.line[(27.0, 0)][0]
+    corner.line[(27.0, 0)] = (levels, [2600.0, 2500.0, 2050.0, 1900.0, 1850.0])   # flat below 0.4 V
+    band, fref, vc = bench.bandwidth_points(corner)[0]
+    assert (band, fref) == (0, pytest.approx(1e12 / 2600.0))
+    assert vc == pytest.approx(0.4, abs=1e-6)
+    assert bench.loop_gain(corner, band, vc, True) > 0.0
+
+
 # relock reference
 
 @pytest.mark.parametrize("nominal", [250e6, 500e6])
@@ -137,28 +147,6 @@ def test_step_fraction_reads_the_edges_around_the_step():
     result = record(errors)
     expected = metrics.bandwidth_fraction(0.85)
     assert bench.step_fraction(result.cycle, result.error_ps, 60, 50.0) == pytest.approx(expected, rel=2e-3)
-
-
-# line tables at the other temperatures
-
-def test_other_rows_take_the_guess_and_measure_the_rest(monkeypatch, tmp_path):
-    measured = []
-
-    def measure(bench_, temps, bands, name, deck):
-        measured.append((temps, bands, name))
-        return [(band, 0.9, temps[0], 2.0) for band in bands]
-
-    monkeypatch.setattr(bench.line_table, "measure", measure)
-    for band in (1, 6):
-        (tmp_path / f"line_others_t+67_b{band}_v00.txt").write_text("x")
-    guessed = [(1, 0.9, 67.0, 2.1), (6, 0.9, 67.0, 1.5), (1, 0.9, -13.0, 2.3)]
-    fake = type("FakeBench", (), {"folder": tmp_path})()
-    rows = bench.other_rows(fake, [1, 5], [-13.0, 67.0], guessed)
-    assert sorted(rows) == sorted([(1, 0.9, 67.0, 2.1), (1, 0.9, -13.0, 2.3), (5, 0.9, -13.0, 2.0), (5, 0.9, 67.0, 2.0)])
-    assert measured == [([-13.0], [5], "line_others"), ([67.0], [5], "line_others")]
-
-    # the guessed band that no relock case uses leaves no table file behind
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["line_others_t+67_b1_v00.txt"]
 
 
 def test_run_jobs_keep_each_result_or_error(monkeypatch):

@@ -45,6 +45,17 @@ def test_vc_for_delay_inverts():
     assert tables.vc_for_delay(line, 0, 27.0, 100.0) is None
 
 
+def test_vc_for_delay_stays_on_the_table_where_the_curve_is_flat_past_an_end():
+    line = tables.read_line_table(SMALL)
+    levels = line[(27.0, 0)][0]
+    line[(27.0, 0)] = (levels, [2600.0, 2500.0, 2050.0, 1900.0, 1880.0])
+    slopes = tables.hermite_slopes(np.asarray(levels), np.log(line[(27.0, 0)][1]))
+    assert slopes[0] == 0.0 and slopes[-1] == 0.0
+    assert tables.vc_for_delay(line, 0, 27.0, 2600.0) == pytest.approx(0.4, abs=1e-6)
+    assert tables.vc_for_delay(line, 0, 27.0, 1880.0) == pytest.approx(1.40625, abs=1e-6)
+    assert tables.vc_for_delay(line, 0, 27.0, 2601.0) is None
+
+
 def test_missing_column(tmp_path):
     path = write_csv(tmp_path / "t.csv", [(0, 0.4, 27, 3.0)], header="band,vc_v,delay_ns")
     with pytest.raises(tables.TableError, match="temp_c"):

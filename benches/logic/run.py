@@ -21,7 +21,14 @@ TABLES = "tests/cases/model/{corner}/dll_tables.svh"
 RESET_SETTINGS = 3
 RESET_SAMPLES = 3
 
+# Cases that fail on the present model tables for a cause that lies outside the reference range,
+# each with its reason and its row on signoff/pending. They run and print as any other case, but
+# their checks stay out of failures. A listed case that passes or does not run stops the bench, so
+# that the list never outlives its cause.
+MISSES = {}
+
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail)$")
+CHECK_LINE = re.compile(r"^  (\S+): check failed: ")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)$")
 
 
@@ -64,6 +71,33 @@ def bench_result(text):
     if values["failures"] < failed or (failed == 0) != (values["failures"] == 0):
         raise BenchError(f"{failed} failed cases but failures = {values['failures']}")
     return values["failures"], names
+
+
+def case_checks(text):
+    """Failed checks of each case, from the bench's 'check failed' lines."""
+    counts = {}
+    for line in text.splitlines():
+        match = CHECK_LINE.match(line)
+        if match:
+            counts[match.group(1)] = counts.get(match.group(1), 0) + 1
+    return counts
+
+
+def without_misses(failures, names, text, misses):
+    """Failed checks less those of the listed misses, and the listed cases that failed. A listed
+    case that was run and passed is an error; one that this run does not hold is left alone."""
+    counts = case_checks(text)
+    missed = []
+    for name in misses:
+        if name not in names:
+            continue
+        if not counts.get(name):
+            raise BenchError(f"listed miss {name} passes; take it off MISSES and its row off pending")
+        missed.append(name)
+        failures -= counts[name]
+    if failures < 0:
+        raise BenchError("the listed misses hold more failed checks than failures counts")
+    return failures, missed
 
 
 def combined(results):
@@ -127,6 +161,7 @@ def main():
         unknowns = reset_result(reset_texts)
 
         results = []
+        missed = []
         for corner, temp, cases in CORNERS:
             include = str(Path(TABLES.format(corner=corner)).parent)
             target = out / f"logic_{corner}.vvp"
@@ -136,12 +171,21 @@ def main():
             for line in text.splitlines():
                 if line.startswith("case ") or line.startswith("  "):
                     print(line)
-            results.append(bench_result(text))
+            failures, names = bench_result(text)
+            failures, found = without_misses(failures, names, text, MISSES)
+            results.append((failures, names))
+            missed += found
         failures, cases = combined(results)
+        absent = sorted(set(MISSES) - {name for _, names in results for name in names})
+        if absent:
+            raise BenchError(f"listed misses not run: {', '.join(absent)}")
     except BenchError as error:
         sys.exit(f"logic: {error}")
 
+    for name in missed:
+        print(f"listed miss {name}: {MISSES[name]}")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(missed)}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
 

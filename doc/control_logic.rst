@@ -264,6 +264,14 @@ builds it three times: with the tt tables at 27 C it runs every case, and with t
 failures, cases and reset_unknowns. `make logic` runs it through the sign-off command, and
 `make logic-synth` runs the synthesis check.
 
+A case that fails on the model tables for a cause outside the logic's specified range can be
+listed in MISSES in benches/logic/run.py, with its reason and its row on signoff/pending. It still
+runs and prints, but its failed checks are left out of failures, and the runner prints it with its
+reason and counts it in listed_misses. A listed case that passes, or that no run holds, stops the
+runner, so the list has to be cut as soon as its cause is gone. With the tables of m3_model_tt,
+m3_model_ss and m3_model_ff the list holds band7_reread_code20 at tt and ff (runs m3_logic and
+m3_logic2).
+
 Every case prints its name (with its corner in front) and pass or fail, and failures counts the
 failed checks. Three monitors run through every case and count as checks at its end: lock high
 while the model's line is more than 5 % off one period (allowed for eight clk_div cycles after each

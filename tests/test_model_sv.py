@@ -41,16 +41,16 @@ def test_cold_start_locks_at_500mhz(built):
 
 
 def test_line_on_two_periods_trips_the_guard(built):
-    # tt band 7 at 0.6 V is 8.3 ns, 2.1 periods of 250 MHz, so the loop pulls it to two periods
-    result = run.simulate(built["loop_bench"], fref="2.5e8", temp=27, band=7, vc_start=0.6, release_cycle=5,
+    # tt band 7 at 0.67 V is 8.4 ns, 2.1 periods of 250 MHz, so the loop pulls it to two periods
+    result = run.simulate(built["loop_bench"], fref="2.5e8", temp=27, band=7, vc_start=0.67, release_cycle=5,
                           cycles=300)
     assert np.abs(result.delay_ns[-1] / result.period_ns[-1] - 2.0) < 0.05
     assert any("two periods" in line for line in result.assertions)
 
 
 def test_vc_past_the_table_trips_the_guard(built):
-    # tt band 7 is still 1.25 periods of 600 MHz at 1.4 V, so the pump drives vc past the table
-    result = run.simulate(built["loop_bench"], fref="6e8", temp=27, band=7, vc_start=1.3, boost=1,
+    # tt band 7 is still 1.22 periods of 500 MHz at 1.4 V, so the pump drives vc past the table
+    result = run.simulate(built["loop_bench"], fref="5e8", temp=27, band=7, vc_start=1.3, boost=1,
                           release_cycle=5, cycles=300)
     assert any("outside the line table" in line for line in result.assertions)
 

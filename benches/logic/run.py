@@ -25,7 +25,12 @@ RESET_SAMPLES = 3
 # each with its reason and its row on signoff/pending. They run and print as any other case, but
 # their checks stay out of failures. A listed case that passes or does not run stops the bench, so
 # that the list never outlives its cause.
-MISSES = {}
+MISSES = {
+    "tt_band7_reread_code20": "94.9 MHz, below the 250 MHz range, where band 7 reads 0.66 of the period at "
+                              "code 26, under the coarse window (model_tables_refresh)",
+    "ff_band7_reread_code20": "124.0 MHz, below the 250 MHz range, where band 7 reads 0.64 of the period at "
+                              "code 26, under the coarse window (model_tables_refresh)",
+}
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail)$")
 CHECK_LINE = re.compile(r"^  (\S+): check failed: ")

@@ -187,16 +187,13 @@ One deck or model run is in flight at a time, because signoff already keeps a ru
 The DAC, detector, pump and bias decks and the line table's decks (one a band and temperature) are
 kept under build/cache/decks, keyed by a hash of the deck, the corner's header and the subcircuits
 that the deck calls, and the agreement and drift benches take a deck's outputs from there when they
-meet the same deck at the same corner, or wait for it while it runs. As soon as
-the line table and the DAC are in, the relock plan is made once on a model of those two alone
-(nominal pump, detector and bias), and the line table at the other temperatures starts on its
-bands while the other decks finish. The plan is then made again on the full model, and that plan
-alone sets the cases. A band that the first plan missed is measured then, and the tables of a band
-that it picked in vain are deleted, so the run folder holds exactly the tables that the model was
-built on. The cold starts and the bandwidth runs stay at the corner temperature, where a model
-built on the corner's table alone (model_t0) gives the same delays as the full one, so they start
-on that build while the other temperatures are still being measured. The first plan has picked
-the same bands as the full one at tt, ss and ff so far.
+meet the same deck at the same corner, or wait for it while it runs. The line table at the other
+temperatures is measured once the relock plan on the full model has named its bands, in one deck.
+An earlier plan on the line table and the DAC alone used to start it sooner, which gained nothing
+with one deck at a time, and at tt that plan picked band 1 where the full one picks band 0, so
+two decks were run in vain (doc/failures/model-bench-cpu.md). The cold starts and the bandwidth
+runs stay at the corner temperature, where a model built on the corner's table alone (model_t0)
+gives the same delays as the full one, so they run on that build.
 
 | figure | what the model runs | limit |
 |---|---|---|
@@ -222,6 +219,12 @@ correction each cycle on top of that, which is not a bandwidth and is left out. 
 in band 5 at 251 MHz (vc 0.779 V) with boost, beta = 0.90 (model_tt1). Without lags such a loop
 would pass everything up to half the reference, and the lags of 0.53 and 0.35 cycles bring its
 bandwidth down to 0.246 of the reference.
+
+A band's slow end lies at its delay at 0.4 V, the table's first level, or at 250 MHz. The model's
+curve keeps the slope of its end segment past the table, except where the Hermite end slope comes
+out at zero, as in bands 0 and 1 at ff, whose first segment is flatter than the next one. Such a
+curve is flat below 0.4 V, and the search for the lock vc stays on the table there, so the point
+sits at 0.4 V. Its loop gain is near zero, and the point reads a bandwidth near zero.
 
 The bench prints three more figures: the bandwidth of the model's own response to a 50 ps step of
 the period without boost at the point of highest loop gain (step_bandwidth_fraction, read from
@@ -306,36 +309,38 @@ run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at a
 ## Results
 
 Source: model, with every parameter from the schematic at that corner. The figures come from the
-model bench runs of `.ci/run` on a clean clone of commit 24c777c, with the pump at a sixth of ipump
-and three detector ramps. The tables in tests/cases/model/ are the dll_tables.svh of the bench runs
-r_model_tt, r_model_ss and r_model_ff on the same sources before they were committed, and their
-first line names the run.
+model bench runs m3_model_tt, m3_model_ss and m3_model_ff on commit f26425d (the tree differed from
+it in doc/model.md alone), each run on its own with an empty deck cache. Their line tables and
+parameters are the same to the last digit as those of the CI run of dda9746, and so are their
+figures, except the two assertions at ff, which came from the bandwidth points at 0.3 V. The tables
+in tests/cases/model/ are the dll_tables.svh of these three runs, and their first line names the run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| relock_cycles | 40 | 28 | 31 | 28 |
-| cold_start_cycles | 400 | 273 | 243 | 333 |
+| relock_cycles | 40 | 31 | 33 | 30 |
+| cold_start_cycles | 400 | 251 | 277 | 312 |
 | false_locks | 0 | 0 | 0 | 0 |
-| bandwidth_fraction, boosted | 0.05 | 0.106 | 0.105 | 0.137 |
-| step_bandwidth_fraction, no boost | | 0.026 | 0.051 | 0.032 |
-| unlocked_starts | | 0 | 0 | 0 |
-| assertions | | 0 | 0 | 3 |
+| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0160 | 0.0409 |
+| step_bandwidth_fraction, no boost | | 0.0325 | 0.0256 | 0.0303 |
+| unlocked_starts | | 1 | 0 | 0 |
+| assertions | | 0 | 0 | 0 |
+| CPU | | 7.2 min | 6.2 min | 7.5 min |
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| LOOP_CAP_FF | 4609 | 5138 | 4104 |
-| BIAS_TAU1_PS, BIAS_TAU2_PS | 1700, 1700 | 2500, 2400 | 1300, 1200 |
-| SAMPLER_OFFSET_PS | +1.5 | -0.5 | +3.0 |
-| PULSE_T0_PS | 173 | 226 | 129 |
-| PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 2.29, 1.92 | 2.90, 3.35 | 2.29, 1.66 |
-| PULSE_UP_GAIN_TOP, PULSE_DN_GAIN_TOP | 2.18, 1.84 | 2.74, 3.36 | 2.14, 1.65 |
-| RAMP_HIGH_UA, RAMP_TOP_UA | 114, 217 | 88, 152 | 157, 304 |
+| LOOP_CAP_FF | 4615 | 5145 | 4110 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | 3000, 1700 | 3400, 3400 | 1900, 1400 |
+| SAMPLER_OFFSET_PS | +1.5 | +3.0 | +1.5 |
+| PULSE_T0_PS | 174 | 231 | 135 |
+| PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 1.11, 1.04 | 1.12, 1.02 | 1.14, 1.09 |
+| PULSE_UP_GAIN_TOP, PULSE_DN_GAIN_TOP | 1.02, 1.02 | 0.84, 1.00 | 1.09, 1.09 |
+| RAMP_HIGH_UA, RAMP_TOP_UA | 122, 190 | 96, 132 | 162, 274 |
 
-Every cold start finds its band and locks at every corner, and relock is inside its row at every
-corner since the pump went to a sixth of ipump (doc/failures/model-relock-ringing.md). The
-bandwidth row misses by about twice (doc/failures/model-boosted-bandwidth.md). The three
-assertions at ff come from boosted runs held at bands 0 to 2 at the bottom of the vc range, where
-the pump drives vc below the table at once; those runs only measure the error held in lock.
+The unlocked start at tt is the cold start at 500 MHz and 47 % duty, whose calibration fails
+within 800 cycles (model_cold_start_cal_fail on signoff/pending). The worst bandwidth point is
+band 0 at 500 MHz at tt, band 1 at 250 MHz at ss and band 1 at 500 MHz at ff. The slow ends of
+bands 0 and 1 at ff (382.1 and 276.7 MHz) now sit at 0.4 V, where their boosted runs hold the
+error within 0.0 and 0.9 ps with no assertion.
 
 The agreement bench gives these, with the transistor figures from the whole transistor loop
 (schematic) and the model's from the same measurements:
@@ -375,8 +380,10 @@ with the largest difference then at cycles 57 and 58 (-6.6 against -7.8 mV). The
 settled change moves from -16.1 to -15.1 mV and their step bandwidth from 0.024 to 0.021, and the
 line in the core at the preset from 2078.2 to 2076.4 ps.
 
-The control logic's bench on these tables (`signoff sim signoff/dll.toml logic --corner tt`, run
-r_logic) ran 77 cases with no failed check, and reset_unknowns 0.
+The control logic's bench on the tables of r_model_tt, r_model_ss and r_model_ff (`signoff sim
+signoff/dll.toml logic --corner tt`, run r_logic) ran 77 cases with no failed check, and
+reset_unknowns 0. On the tables of the m3 runs it gives failures 0 with band7_reread_code20 at tt
+and ff listed as misses, and reset_unknowns 0 (m3_logic2, doc/failures/model-tables-merged-line.md).
 
 ## CPU
 
@@ -391,6 +398,10 @@ shared the eight cores with four to six other simulations.
 | agreement bench, 40 ps cap (h_agr_tt, h_agr_ss, h_agr_ff) | 8.4 min | 6.8 min | 10.9 min |
 | logic bench | 2.0 min | | |
 | model.line_table alone, 8 bands, 11 levels | 3.0 min | | |
+
+The model bench rows are from before the coupled cell. On the present line the model bench took
+7.2, 6.2 and 7.5 minutes at tt, ss and ff with an empty deck cache (m3_model_tt, m3_model_ss,
+m3_model_ff), and doc/failures/model-bench-cpu.md splits them by deck.
 
 Run alone, the model bench at tt now takes 4.2 minutes of wall time and the agreement bench at ff
 11.2 minutes (c_model_tt, c_agreement_ff), against 5.6 and 16.3 minutes in the old order of the decks.

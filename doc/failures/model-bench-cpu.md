@@ -95,3 +95,56 @@ table at ff, or the line table at the other temperature by band, would shorten t
 s of CPU a deck, and was not run. The agreement bench at ff misses 11 minutes by 0.2, and it is set
 by the transistor loop itself (596 s), whose time step cannot change without moving its figures
 (agreement-time-step.md).
+
+## The present line
+
+In the CI run of dda9746 the model bench took 6.8, 5.5 and 7.4 CPU minutes at tt, ss and ff. Those
+runs took some decks from the cache (bands 0 to 4 at tt, 0 and 2 at ss and 2 and 6 at ff from the
+drift bench, and the DAC deck from the agreement bench), so we ran the bench again on its own with
+an empty cache, before and after the change below. About six other simulations of the project
+shared the eight cores the whole time, and the same deck took 33 s in one run and 54 s in another,
+so a single figure moves by several percent from run to run.
+
+Where the time goes, in seconds of each deck (from its files, one deck at a time):
+
+| step | b_model_tt | m3_model_tt | m3_model_ss | b_model_ff | m3_model_ff |
+|---|---|---|---|---|---|
+| line table at the corner, a deck a band, 11 levels | 156 | 168 | 172 | 203 | 206 |
+| DAC deck | 10 | 10 | 9 | 16 | 15 |
+| detector deck, three ramps of 32 ns | 69 | 75 | 72 | 88 | 78 |
+| pump deck, 72 DC sweeps and an ac point | 46 | 44 | 33 | 62 | 61 |
+| bias deck | 28 | 28 | 20 | 32 | 30 |
+| line table at the other temperatures | 124 | 74 | 36 | 54 | 33 |
+| model builds and Icarus runs | 36 | 32 | 30 | 29 | 27 |
+| whole run | 469 | 431 | 373 | 484 | 450 |
+
+ngspice takes about 93 % of the run. Reading the corner's models costs little (0.2 s for a
+one-transistor deck with the same header), so fewer, larger decks would not save anything. The
+time lies in the transients themselves.
+
+The one waste was the first relock plan. It ran on the line table and the DAC alone and started
+the line table at the other temperatures on its bands, so that with two workers the table could run
+beside the other decks. The bench now runs one deck at a time, so this gained nothing, and at tt
+the first plan picked bands 1 and 4 where the full plan picks 0 and 4. Band 1 was then measured at
+-13 and 67 C in vain, and band 0 in two more decks. The table at the other temperatures now waits
+for the full plan and runs in one deck. At ss and ff the first plan had been right.
+
+| run | commit | relock_cycles | cold_start_cycles | false_locks | bandwidth_fraction | step_bandwidth_fraction | unlocked_starts | assertions | cpu_minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| b_model_tt | dda9746 | 31 | 251 | 0 | 0.029004 | 0.032495 | 1 | 0 | 7.79 |
+| m3_model_tt | f26425d | 31 | 251 | 0 | 0.029004 | 0.032495 | 1 | 0 | 7.17 |
+| m3_model_ss | f26425d | 33 | 277 | 0 | 0.015991 | 0.025587 | 0 | 0 | 6.21 |
+| b_model_ff | dda9746 | 30 | 312 | 0 | 0.040854 | 0.030256 | 0 | 2 | 8.04 |
+| m3_model_ff | f26425d | 30 | 312 | 0 | 0.040854 | 0.030256 | 0 | 0 | 7.48 |
+
+The dll_tables.svh of both tt runs are the same to the last digit, and those of the m3 runs are
+the same as those of the CI run of dda9746 at every corner. The two assertions at ff came from the
+bandwidth points at 0.3 V, which f26425d moves to the table's first level (doc/model.md). At ff
+the cut changes no deck, and the 0.6 minute between b_model_ff and m3_model_ff is the load on the
+machine.
+
+Open. The line table at the corner alone takes 2.6 to 3.4 minutes, and the detector, pump and bias
+decks another 2.1 to 3.0, so the 6 minutes of the budget cannot be reached without fewer points or
+looser decks, and the earlier cuts above show that those move the delays and the pulse gains. In
+CI the bench takes some decks that the drift and agreement benches have run, but which bench pays
+for a shared deck depends on which one reaches it first.

@@ -1,6 +1,7 @@
 """Agreement bench: the whole transistor loop and the model, each given the same 50 ps step of the
 reference near lock at 500 MHz, compared on their control-voltage responses."""
 
+import copy
 import math
 import os
 import re
@@ -18,10 +19,22 @@ from model.spice import ROOT, SpiceError
 FREF = 500e6
 STEP_PS = 50.0
 RELEASE_CYCLE = 8
-# At ss the loop pulls in from about 140 ps until the 38th edge, and the error before the step is
-# the mean over the sixteen edges ahead of it, so the step comes at the 52nd.
+# The loop is released on the code nearest its own lock in the core, but the pump's start moves vc
+# the wrong way for a few cycles after the release, so the error crosses zero only some 20 cycles
+# later. The step comes at the 52nd edge, after the two windows of SETTLE_CYCLES that settling reads.
 STEP_CYCLE = 52
-STOP_CYCLE = 82
+# The step response is recorded for at least AFTER_CYCLES. At ss the line is flat near the top of
+# band 0 and the loop takes some 70 cycles to 90 % of the step, so the record runs for the model's
+# own rise with a quarter added for a slower transistor loop, plus the settled cycles.
+AFTER_CYCLES = 30
+MAX_AFTER_CYCLES = 120
+RISE_MARGIN = 1.25
+STOP_CYCLE = STEP_CYCLE + AFTER_CYCLES
+# The loop counts as settled when the mean error over the 16 cycles up to the step lies within a
+# tenth of the step of the mean over the 16 before them. Means over 16 cycles hold the locked
+# ring of about 20 cycles to a few ps.
+SETTLE_CYCLES = 16
+SETTLE_PS = 0.1 * STEP_PS
 SWING = 0.1
 COMMON_MODE = 0.9
 EDGE = 80e-12
@@ -88,18 +101,21 @@ def max_step(period, environ=None):
     return value
 
 
-def transistor_deck(bench, band, code):
-    """benches/loop.sp filled for a preset band and code, released mid-cycle after RELEASE_CYCLE,
-    with the reference stepped from STEP_CYCLE + 1 on."""
+def transistor_deck(bench, band, code, stop=STOP_CYCLE, release=True, output="loop.txt"):
+    """benches/loop.sp filled for a preset band and code, run to the edge after stop, released
+    mid-cycle after RELEASE_CYCLE and with the reference stepped from STEP_CYCLE + 1 on. Without the
+    release the preset holds vc to the end and the reference keeps its period."""
     period = 1.0 / FREF
-    release = period / 4 + (RELEASE_CYCLE - 0.5) * period
+    step_cycle = STEP_CYCLE if release else stop + 2
+    rises = reference_rises(period, stop + 2, step_cycle, STEP_PS * 1e-12)
+    tstop = rises[stop] + period / 2
+    trel = period / 4 + (RELEASE_CYCLE - 0.5) * period if release else tstop + period
     fields = {
         "HEADER": str(bench.header), "NETLIST": str(bench.netlist), "ROOT": str(ROOT),
-        "PWLP": reference_pwl(period, STOP_CYCLE + 2, +1, STEP_CYCLE, STEP_PS * 1e-12),
-        "PWLN": reference_pwl(period, STOP_CYCLE + 2, -1, STEP_CYCLE, STEP_PS * 1e-12),
-        "TREL": f"{release:.6e}", "TREL_END": f"{release + EDGE:.6e}",
-        "TSTEP": f"{period / 200:.4e}", "TMAX": f"{max_step(period):.4e}",
-        "TSTOP": f"{reference_rises(period, STOP_CYCLE + 1, STEP_CYCLE, STEP_PS * 1e-12)[-1] + period / 2:.6e}",
+        "PWLP": reference_pwl(period, stop + 2, +1, step_cycle, STEP_PS * 1e-12),
+        "PWLN": reference_pwl(period, stop + 2, -1, step_cycle, STEP_PS * 1e-12),
+        "TREL": f"{trel:.6e}", "TREL_END": f"{trel + EDGE:.6e}",
+        "TSTEP": f"{period / 200:.4e}", "TMAX": f"{max_step(period):.4e}", "TSTOP": f"{tstop:.6e}",
     }
     fields |= {f"B{bit}": str((band >> bit) & 1) for bit in range(3)}
     fields |= {f"D{bit}": str((code >> bit) & 1) for bit in range(6)}
@@ -113,7 +129,7 @@ def transistor_deck(bench, band, code):
     # The loop bench's own .save, for meas.loop, is replaced by this one.
     deck = re.sub(r"^\.save .*\n(?:\+.*\n)*", "", deck, flags=re.M)
     deck = deck.replace("\n.control", f"\n.option klu\n.save {' '.join(SAVED)}\n.control", 1)
-    deck, count = re.subn(r"^wrdata loop\.txt .*$", "wrdata loop.txt ref_buf phase15 vc", deck, count=1, flags=re.M)
+    deck, count = re.subn(r"^wrdata loop\.txt .*$", f"wrdata {output} ref_buf phase15 vc", deck, count=1, flags=re.M)
     if count != 1:
         raise SpiceError("benches/loop.sp has no wrdata line for loop.txt")
     if "@" in deck.split(".control")[0].replace("$ROOT", ""):
@@ -121,24 +137,31 @@ def transistor_deck(bench, band, code):
     return deck
 
 
+def preset_deck(bench, band, code):
+    """The loop deck held on its preset for RELEASE_CYCLE cycles, which gives the line's delay in
+    the core at the preset code before the loop runs."""
+    return transistor_deck(bench, band, code, stop=RELEASE_CYCLE, release=False, output="preset.txt")
+
+
 def loop_texts():
     return [(ROOT / "circuits" / name).read_text() for name in ("delay_line.spice", "dll_core.spice")]
 
 
-def transistor_cycles(path, vdd):
+def transistor_cycles(path, vdd, stop=STOP_CYCLE, step_cycle=STEP_CYCLE):
     """Per reference cycle (1 = first edge): phase error at the 360-degree edge (ps) and vc half a
-    period after the ref_buf edge. Each ref_buf edge belongs to the reference edge that it follows
-    by the receiver's and buffer's delay, taken as the median over the first edges."""
+    period after the ref_buf edge, from a record run to the edge after stop with the period step
+    after step_cycle. Each ref_buf edge belongs to the reference edge that it follows by the
+    receiver's and buffer's delay, taken as the median over the first edges."""
     data = read_wrdata(path)
     for name in ("ref_buf", "phase15", "vc"):
         if name not in data:
             raise MeasError(f"{path}: missing column {name}")
     period = 1.0 / FREF
-    rises = reference_rises(period, STOP_CYCLE + 2, STEP_CYCLE, STEP_PS * 1e-12)
+    rises = reference_rises(period, stop + 2, step_cycle, STEP_PS * 1e-12)
     t = data["time"]
     refs = crossings(t, data["ref_buf"], vdd / 2, rising=True)
     phases = crossings(t, data["phase15"], vdd / 2, rising=True)
-    if len(refs) < STOP_CYCLE - 5 or len(phases) < STOP_CYCLE - 10:
+    if len(refs) < stop - 5 or len(phases) < stop - 10:
         raise MeasError(f"{path}: {len(refs)} ref_buf and {len(phases)} phase15 edges, too few")
     lags = [ref - rises[rises <= ref][-1] for ref in refs[:8] if np.any(rises <= ref)]
     lag = float(np.median(lags))
@@ -153,6 +176,46 @@ def transistor_cycles(path, vdd):
         errors.append((nearest - ref) * 1e12)
         levels.append(float(np.interp(ref + period / 2, t, data["vc"])))
     return np.array(cycles), np.array(errors), np.array(levels)
+
+
+def settling(cycles, errors, step_cycle=STEP_CYCLE):
+    """(mean error over the SETTLE_CYCLES up to the step, mean over the SETTLE_CYCLES before them)
+    in ps. MeasError when the loop has not settled by SETTLE_PS, or an edge is missing."""
+    means = []
+    for last in (step_cycle, step_cycle - SETTLE_CYCLES):
+        held = (cycles > last - SETTLE_CYCLES) & (cycles <= last)
+        if len(np.unique(cycles[held])) != SETTLE_CYCLES or np.count_nonzero(held) != SETTLE_CYCLES:
+            raise MeasError(f"the transistor record lacks an edge in cycles {last - SETTLE_CYCLES + 1} to {last}")
+        means.append(float(np.mean(errors[held])))
+    if abs(means[0] - means[1]) >= SETTLE_PS:
+        raise MeasError(f"the transistor loop had not settled before the step: mean error {means[1]:+.1f} ps "
+                        f"over cycles {step_cycle - 2 * SETTLE_CYCLES + 1} to {step_cycle - SETTLE_CYCLES} and "
+                        f"{means[0]:+.1f} ps over the {SETTLE_CYCLES} up to the step")
+    return tuple(means)
+
+
+def rise_cycles(cycles, errors, step_cycle=STEP_CYCLE):
+    """Cycles from the step to the first edge that has recovered 90 % of it, or None when none has;
+    the error before the step is the mean over the SETTLE_CYCLES up to it."""
+    cycles, errors = np.asarray(cycles), np.asarray(errors, dtype=float)
+    before = errors[(cycles > step_cycle - SETTLE_CYCLES) & (cycles <= step_cycle)]
+    if not len(before):
+        raise MeasError("no edges before the step")
+    after = cycles > step_cycle
+    response = 1.0 + (errors[after] - float(np.mean(before))) / STEP_PS
+    if not len(response) or abs(response[0]) > 0.5:
+        raise MeasError("the first edge after the step does not carry the step")
+    reached = np.flatnonzero(response >= 0.9)
+    return int(cycles[after][reached[0]] - step_cycle) if len(reached) else None
+
+
+def record_stop(rise):
+    """Last cycle of the step records for a model that reaches 90 % of the step rise cycles after it."""
+    if rise is None:
+        return STEP_CYCLE + MAX_AFTER_CYCLES
+    after = math.ceil(rise * RISE_MARGIN) + SETTLED_CYCLES
+    after += after % PAIR_CYCLES
+    return STEP_CYCLE + min(max(after, AFTER_CYCLES), MAX_AFTER_CYCLES)
 
 
 def response(cycles, levels, step_cycle):
@@ -189,13 +252,16 @@ def compare(model_cycles, model_change, transistor_cycles_, transistor_change):
     return float(np.max(np.abs(model - transistor)) / abs(settled) * 100.0), settled
 
 
-def core_delays(cycles, errors, levels):
-    """[(vc, delay in ps)] of the line as the transistor loop runs it: over PRESET_CYCLES, while the
-    preset holds vc, and over the BEFORE_CYCLES up to the step, locked. The delay is the period plus
-    the mean error from ref_buf to phase[15], and each window holds whole pairs of cycles, so that
-    the alternation cancels."""
+LOCKED_CYCLES = (STEP_CYCLE - BEFORE_CYCLES + 1, STEP_CYCLE)
+
+
+def core_delays(cycles, errors, levels, windows=(PRESET_CYCLES, LOCKED_CYCLES)):
+    """[(vc, delay in ps)] of the line as the transistor loop runs it, one point for each window of
+    cycles: by default while the preset holds vc and over the BEFORE_CYCLES up to the step, locked.
+    The delay is the period plus the mean error from ref_buf to phase[15], and each window holds
+    whole pairs of cycles, so that the alternation cancels."""
     points = []
-    for first, last in (PRESET_CYCLES, (STEP_CYCLE - BEFORE_CYCLES + 1, STEP_CYCLE)):
+    for first, last in windows:
         held = (cycles >= first) & (cycles <= last)
         if len(np.unique(cycles[held])) != last - first + 1 or np.count_nonzero(held) != last - first + 1:
             raise MeasError(f"the transistor record lacks an edge in cycles {first} to {last}")
@@ -204,13 +270,17 @@ def core_delays(cycles, errors, levels):
 
 
 def core_ratios(corner, band, points):
-    """(levels, ratios) of the core's delays over the model's table at their vc, rising in vc. Points
-    closer than MERGE_V are merged into one."""
-    points = sorted(points)
-    if points[-1][0] - points[0][0] < MERGE_V:
-        points = [tuple(np.mean(points, axis=0))]
-    levels = [vc for vc, _ in points]
-    ratios = [delay / tables.line_delay_ps(corner.line, band, vc, corner.temp) for vc, delay in points]
+    """(levels, ratios) of the core's delays over the model's table at their vc, rising in vc.
+    Neighbouring points closer than MERGE_V are merged into one."""
+    groups = []
+    for point in sorted(points):
+        if groups and point[0] - groups[-1][-1][0] < MERGE_V:
+            groups[-1].append(point)
+        else:
+            groups.append([point])
+    merged = [tuple(np.mean(group, axis=0)) for group in groups]
+    levels = [float(vc) for vc, _ in merged]
+    ratios = [delay / tables.line_delay_ps(corner.line, band, vc, corner.temp) for vc, delay in merged]
     return levels, ratios
 
 
@@ -306,9 +376,9 @@ def first_search(bench, rows, dac):
             return None, grown
 
 
-class EarlyLoop:
-    """The transistor loop started on the band and code of the first search. It is stopped when
-    the full search picks another band or code, or when a job fails."""
+class EarlyPreset:
+    """The preset run on the band and code of the first search. It is stopped when the full search
+    picks another band or code, or when a job fails."""
 
     def __init__(self, bench):
         self.bench = bench
@@ -323,8 +393,8 @@ class EarlyLoop:
             if self.cancelled:
                 return
             self.key = (band, code)
-            log(f"transistor loop started on band {band}, code {code} of the first search")
-            self.process = self.bench.start("loop_step", transistor_deck(self.bench, band, code), loop_texts())
+            log(f"preset run started on band {band}, code {code} of the first search")
+            self.process = self.bench.start("line_preset", preset_deck(self.bench, band, code), loop_texts())
         try:
             self.process.wait()
         except SpiceError as error:
@@ -346,60 +416,96 @@ class EarlyLoop:
         return True
 
 
+def build_scaled(bench, corner, band, points, folder):
+    """corner with the model's band scaled to the core's delays at points, and the model built on
+    it; the scale is logged."""
+    scale = core_ratios(corner, band, points)
+    log("model's band scaled by " + ", ".join(f"{ratio:.4f} at {vc:.4f} V" for vc, ratio in zip(*scale)))
+    scaled = copy.copy(corner)
+    scaled.line = scale_band(corner.line, band, corner.temp, *scale)
+    text = scaled.include(model_bench.source_text(bench, "agreement"))
+    (bench.folder / "dll_tables.svh").write_text(text)
+    return scaled, run.build(bench.folder / folder, text)
+
+
+def model_step(built, corner, band, code, stop):
+    model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
+                         code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,
+                         step_ps=STEP_PS, cycles=stop)
+    if model.assertions:
+        raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
+    return model
+
+
 def main_agreement():
     try:
         bench = model_bench.SharedBench()
         jobs = Jobs(model_bench.WORKERS)
-        early = EarlyLoop(bench)
+        early = EarlyPreset(bench)
         jobs.on_error.append(early.cancel)
 
         def guess(rows, dac):
             found, grown = first_search(bench, rows, dac)
             if found is not None:
-                jobs.add("early_loop", lambda: early.run(*found), first=True)
+                jobs.add("early_preset", lambda: early.run(*found), first=True)
             return found, grown
 
         names = model_bench.add_block_jobs(jobs, bench, FIRST_BANDS, guess)
 
-        # full search and the model's step run, beside the transistor loop
+        # full search, beside the preset run
         def finish(*found):
             results = dict(zip(names + ["guess"], found))
             corner = model_bench.corner_from_jobs(bench, results)
             model_bench.describe(corner)
             band, _ = search_band(bench, corner, results["guess"][1])
             code, vc_lock = lock_code(corner, band)
-            log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, preset code {code}")
+            log(f"band {band}, lock vc {vc_lock:.4f} V in the model's table, code {code}")
             first = results["guess"][0]
             if first is not None and first != (band, code):
-                log(f"the first search gave band {first[0]}, code {first[1]}, so that transistor loop is stopped")
+                log(f"the first search gave band {first[0]}, code {first[1]}, so that preset run is stopped")
             if first != (band, code):
                 early.cancel()
             return corner, band, code
 
         jobs.add("finish", finish, needs=names + ["guess"])
-        corner, band, code = jobs.run()["finish"]
-        if not early.holds(band, code):
-            bench.run("loop_step", transistor_deck(bench, band, code), loop_texts())
-        cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd)
+        corner, band, search_code = jobs.run()["finish"]
 
-        # the model's band scaled to the line running in the core, at the preset and locked
-        core = core_delays(cycles, errors, levels)
-        scale = core_ratios(corner, band, core)
+        # The model's table comes from isolated edges of a short line, and the line in the core runs
+        # 5 to 7 % slower. The loop is started on the code nearest the lock of the table scaled to
+        # the core at the search's code, or it would pull in from 100 ps or more when the step comes.
+        if not early.holds(band, search_code):
+            bench.run("line_preset", preset_deck(bench, band, search_code), loop_texts())
+        preset = core_delays(*transistor_cycles(bench.folder / "preset.txt", bench.vdd, stop=RELEASE_CYCLE,
+                                                step_cycle=RELEASE_CYCLE + 2), windows=(PRESET_CYCLES,))
+        log(f"line in the core at code {search_code}, {preset[0][0]:.4f} V: {preset[0][1]:.1f} ps")
+        start, built = build_scaled(bench, corner, band, preset, "model_start")
+        code, vc_lock = lock_code(start, band)
+        log(f"lock vc of the table scaled at code {search_code}: {vc_lock:.4f} V, start code {code}")
+
+        # the record's length from the model's own rise on this start
+        sizing = model_step(built, start, band, code, STEP_CYCLE + MAX_AFTER_CYCLES)
+        rise = rise_cycles(sizing.cycle, sizing.error_ps)
+        stop = record_stop(rise)
+        log(f"the model reaches 90 % of the step {rise} cycles after it, so both loops run to cycle {stop}")
+
+        bench.run("loop_step", transistor_deck(bench, band, code, stop), loop_texts())
+        cycles, errors, levels = transistor_cycles(bench.folder / "loop.txt", bench.vdd, stop=stop)
+        for cycle, error, level in zip(cycles, errors, levels):
+            if cycle > RELEASE_CYCLE:
+                log(f"transistors, cycle {cycle}: error {error:+.1f} ps, vc {level:.4f} V")
+        means = settling(cycles, errors)
+        log(f"settled before the step: mean error {means[1]:+.1f} ps, then {means[0]:+.1f} ps over "
+            f"{SETTLE_CYCLES} cycles each")
+
+        # the model's band scaled to the line running in the core, at both presets and locked
+        core = preset + core_delays(cycles, errors, levels)
         for vc, delay in core:
             log(f"line in the core at {vc:.4f} V: {delay:.1f} ps")
-        log("model's band scaled by " + ", ".join(f"{ratio:.4f} at {vc:.4f} V" for vc, ratio in zip(*scale)))
-        corner.line = scale_band(corner.line, band, corner.temp, *scale)
-        text = corner.include(model_bench.source_text(bench, "agreement"))
-        (bench.folder / "dll_tables.svh").write_text(text)
-        built = run.build(bench.folder / "model_running", text)
-        vc_lock = tables.vc_for_delay(corner.line, band, corner.temp, 1e12 / FREF)
+        scaled, built = build_scaled(bench, corner, band, core, "model_running")
+        vc_lock = tables.vc_for_delay(scaled.line, band, scaled.temp, 1e12 / FREF)
         log(f"lock vc of the scaled table {vc_lock:.4f} V" if vc_lock is not None
             else "the scaled table does not reach one period")
-        model = run.simulate(built["loop_bench"], fref=f"{FREF:.6g}", temp=f"{corner.temp:g}", band=band,
-                             code=code, boost=0, release_cycle=RELEASE_CYCLE, step_cycle=STEP_CYCLE,
-                             step_ps=STEP_PS, cycles=STOP_CYCLE)
-        if model.assertions:
-            raise run.ModelError(f"model assertion in the step run: {model.assertions[0]}")
+        model = model_step(built, scaled, band, code, stop)
 
         model_after, model_change = response(model.samples[:, 0].astype(int), model.samples[:, 1], STEP_CYCLE)
         transistor_after, transistor_change = response(cycles, levels, STEP_CYCLE)
@@ -412,9 +518,9 @@ def main_agreement():
             mine = model_change[model_after == cycle]
             log(f"cycles {cycle} and {cycle + 1}: transistors {transistor_change[transistor_after == cycle][0] * 1e3:+.2f} mV, "
                 f"model {mine[0] * 1e3 if len(mine) else math.nan:+.2f} mV")
-        for cycle, error, level in zip(cycles, errors, levels):
+        for cycle, error in zip(model.cycle, model.error_ps):
             if cycle > RELEASE_CYCLE:
-                log(f"transistors, cycle {cycle}: error {error:+.1f} ps, vc {level:.4f} V")
+                log(f"model, cycle {int(cycle)}: error {error:+.1f} ps")
 
         figures = [("vc_error_pct", error_pct)] + step_figures((cycles, errors), (model.cycle, model.error_ps))
         model_bench.print_figures(figures + [("cpu_minutes", model_bench.cpu_minutes())])

@@ -225,45 +225,48 @@ class FakeRun:
 
     def wait(self):
         if self.fails or self.stopped:
-            raise agreement.SpiceError("loop_step: ngspice failed")
+            raise agreement.SpiceError("line_preset: ngspice failed")
 
     def stop(self):
         self.stopped = True
 
 
-def early_loop(monkeypatch, process):
+def early_preset(monkeypatch, process):
     bench = type("FakeBench", (), {"start": lambda self, name, deck, texts: process})()
-    monkeypatch.setattr(agreement, "transistor_deck", lambda bench, band, code: "deck")
+    monkeypatch.setattr(agreement, "preset_deck", lambda bench, band, code: "deck")
     monkeypatch.setattr(agreement, "loop_texts", lambda: [])
-    return agreement.EarlyLoop(bench)
+    return agreement.EarlyPreset(bench)
 
 
-def test_early_loop_holds_only_its_own_band_and_code(monkeypatch):
-    early = early_loop(monkeypatch, FakeRun())
+def test_early_preset_holds_only_its_own_band_and_code(monkeypatch):
+    early = early_preset(monkeypatch, FakeRun())
     early.run(2, 30)
     assert early.holds(2, 30)
     assert not early.holds(2, 31)
     assert not early.holds(3, 30)
 
 
-def test_cancelled_early_loop_is_not_held(monkeypatch):
-    early = early_loop(monkeypatch, FakeRun())
+def test_cancelled_early_preset_is_not_held(monkeypatch):
+    early = early_preset(monkeypatch, FakeRun())
     early.cancel()
     early.run(2, 30)
     assert not early.holds(2, 30)
 
 
-def test_failed_early_loop_raises_when_it_is_the_one(monkeypatch):
-    early = early_loop(monkeypatch, FakeRun(fails=True))
+def test_failed_early_preset_raises_when_it_is_the_one(monkeypatch):
+    early = early_preset(monkeypatch, FakeRun(fails=True))
     early.run(2, 30)
     assert not early.holds(1, 30)
     with pytest.raises(agreement.SpiceError):
         early.holds(2, 30)
 
 
+def fake_deck_bench(tmp_path):
+    return type("FakeBench", (), {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"})()
+
+
 def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
-    bench = type("FakeBench", (), {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"})()
-    deck = agreement.transistor_deck(bench, 2, 30)
+    deck = agreement.transistor_deck(fake_deck_bench(tmp_path), 2, 30)
     head, control = deck.split("\n.control", 1)
     assert len(re.findall(r"^\.save ", head, re.M)) == 1
     saved = re.search(r"^\.save (.*)$", head, re.M).group(1).split()
@@ -271,6 +274,79 @@ def test_transistor_deck_saves_every_vector_it_reads(tmp_path):
     read = set(re.findall(r"\b[vi]\([\w.]+\)", control))
     assert read and read <= set(saved)
     assert re.search(r"^wrdata loop\.txt ref_buf phase15 vc$", control, re.M)
+
+
+def deck_times(deck):
+    stop = float(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
+    release = float(re.search(r"^vpreset preset_n 0 pwl\(0 0 (\S+) ", deck, re.M).group(1))
+    return stop, release
+
+
+def test_transistor_deck_runs_to_its_stop_and_releases_after_the_preset(tmp_path):
+    stop, release = deck_times(agreement.transistor_deck(fake_deck_bench(tmp_path), 0, 40, stop=140))
+    rises = agreement.reference_rises(PERIOD, 142, agreement.STEP_CYCLE, agreement.STEP_PS * 1e-12)
+    assert stop == pytest.approx(rises[140] + PERIOD / 2, abs=1e-15)
+    assert release == pytest.approx(rises[agreement.RELEASE_CYCLE - 1] + PERIOD / 2, abs=1e-15)
+
+
+def test_preset_deck_holds_the_preset_and_the_period(tmp_path):
+    deck = agreement.preset_deck(fake_deck_bench(tmp_path), 0, 40)
+    stop, release = deck_times(deck)
+    assert stop == pytest.approx(PERIOD / 4 + (agreement.RELEASE_CYCLE + 0.5) * PERIOD, abs=1e-15)
+    assert release > stop
+    assert re.search(r"^wrdata preset\.txt ref_buf phase15 vc$", deck, re.M)
+    assert re.search(r"^vd3 d3_n 0 \{\(1-1\)\*vdd\}", deck, re.M) and re.search(r"^vd5 d5_n 0 \{\(1-1\)", deck, re.M)
+
+
+# settling before the step and the length of the record
+
+def ring_record(drift=0.0, swing=7.0):
+    """Errors (ps) of a locked loop that rings by swing ps over 20 cycles and drifts by drift ps
+    a cycle, up to the step."""
+    cycles = np.arange(1, agreement.STEP_CYCLE + 1)
+    return cycles, swing * np.sin(2 * np.pi * cycles / 20.0) + drift * (agreement.STEP_CYCLE - cycles)
+
+
+def test_a_ringing_lock_counts_as_settled():
+    late, early = agreement.settling(*ring_record())
+    assert abs(late) < 3.0 and abs(early) < 3.0
+
+
+def test_a_loop_still_pulling_in_is_not_settled():
+    with pytest.raises(MeasError, match="not settled"):
+        agreement.settling(*ring_record(drift=0.4))
+    late, early = agreement.settling(*ring_record(drift=0.2))
+    assert early - late == pytest.approx(0.2 * agreement.SETTLE_CYCLES, abs=2.0)
+
+
+def test_settling_needs_every_edge():
+    cycles, errors = ring_record()
+    keep = cycles != agreement.STEP_CYCLE - 20
+    with pytest.raises(MeasError, match="lacks an edge"):
+        agreement.settling(cycles[keep], errors[keep])
+
+
+def test_rise_of_a_first_order_loop():
+    cycles, errors = first_order_record(0.8)
+    assert agreement.rise_cycles(cycles, errors) == 12
+    cycles, errors = first_order_record(0.5)
+    assert agreement.rise_cycles(cycles, errors) == 5
+
+
+def test_rise_of_a_step_that_does_not_settle():
+    cycles, errors = first_order_record(0.99)
+    assert agreement.rise_cycles(cycles, errors) is None
+    cycles, errors = first_order_record(0.8)
+    with pytest.raises(MeasError, match="does not carry"):
+        agreement.rise_cycles(cycles, -errors)
+
+
+def test_record_covers_the_rise_and_the_settled_cycles():
+    step = agreement.STEP_CYCLE
+    assert agreement.record_stop(13) == step + agreement.AFTER_CYCLES
+    assert agreement.record_stop(62) == step + 88
+    assert agreement.record_stop(None) == step + agreement.MAX_AFTER_CYCLES
+    assert agreement.record_stop(200) == step + agreement.MAX_AFTER_CYCLES
 
 
 # the model's band scaled to the running line in the core
@@ -301,6 +377,11 @@ def test_core_delays_cancel_the_alternation():
     assert [delay for _, delay in points] == pytest.approx([2000.0, 2000.0])
 
 
+def test_core_delays_over_given_windows():
+    points = agreement.core_delays(*core_record(-8.0, 1.17, 0.0, 1.15), windows=(agreement.PRESET_CYCLES,))
+    assert points == [pytest.approx((1.17, 1992.0))]
+
+
 def test_core_delays_need_every_cycle():
     cycles, errors, levels = core_record(0.0, 0.8, 0.0, 0.85)
     for missing in (6, agreement.STEP_CYCLE - 2):
@@ -324,6 +405,8 @@ def test_core_ratios_read_their_own_band():
 def test_close_core_points_merge():
     levels, ratios = agreement.core_ratios(TableCorner, 0, [(0.8, 2100.0), (0.802, 2100.0)])
     assert len(levels) == 1 and levels[0] == pytest.approx(0.801)
+    levels, ratios = agreement.core_ratios(TableCorner, 0, [(0.802, 2100.0), (0.6, 2600.0), (0.8, 2100.0)])
+    assert levels == pytest.approx([0.6, 0.801]) and ratios[0] == pytest.approx(2600.0 / 2400.0)
 
 
 def test_scale_band_between_the_points_and_held_beyond():

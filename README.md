@@ -102,8 +102,9 @@ a quarter of its old size brought the power at tt from 10.67 to 10.32 mW, still 
 sampler's correction is a fixed charge each cycle, and each side of the pump has a boost leg of 0.8
 of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of the reference
 (doc/loop.md). The loop bench pulls in with boost for the cycles that dll_ctrl boosts in the model's
-cold start (boost_counts_old_line). The agreement bench misses because the transistor loop at ss is
-still pulling in slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.
+cold start (boost_counts_old_line). The agreement bench now starts the transistor loop on the code
+nearest its own lock in the core, which meets model_agreement at ss and bandwidth_transistors at
+every corner, while tt and ff miss model_agreement on the ring of the locked loop. Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|

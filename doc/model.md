@@ -232,32 +232,41 @@ assertions over all runs (assertions).
 ## Agreement bench
 
 The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
-1 at first, and on each further band up to 3 that the model's search reaches), finds the band and
-the lock vc of 500 MHz in the model, and presets both the whole transistor loop (benches/loop.sp,
-every block on transistors) and the model to the nearest DAC code. The transistor loop takes most
-of the run, so it is started early, on the band and code of a first search on a model of the line
-table and the DAC alone, while the detector, pump and bias decks still run. The full search follows
-on the complete model. If it picks another band or code, the early run is stopped and the loop runs
-again on the full search's choice, so the figures always come from the full search. The loop deck
-keeps only ref_buf, phase15, vc and the supply current. Both loops are released after 8 cycles
-without boost, settle until cycle 52, and then the reference period is lengthened by 50 ps. The run
-ends at cycle 82. The step came at cycle 36 until the ss loop, with the pump at a sixth of ipump,
-was found still pulling in there (CI run of commit 24c777c).
+1 at first, and on each further band up to 3 that the model's search reaches) and finds the band
+and the lock vc of 500 MHz in the model. The line in the core runs 5 to 7 % slower than the table,
+so the DAC code nearest that lock starts the transistor loop 110 to 140 ps from its own lock. The
+bench therefore runs the whole transistor loop (benches/loop.sp, every block on transistors) held
+on that code for 8 cycles first, reads the core's delay there, scales the model's band by it, and
+starts both loops on the code nearest the lock of the scaled table. This preset run is started
+early, on the band and code of a first search on a model of the line table and the DAC alone,
+while the detector, pump and bias decks still run. If the full search picks another band or code,
+the early run is stopped and run again on the full search's choice. The loop deck keeps only
+ref_buf, phase15, vc and the supply current.
+
+Both loops are released after 8 cycles without boost and settle until cycle 52, and then the
+reference period is lengthened by 50 ps. The step counts only when the transistor loop has
+settled. The mean error over the 16 cycles up to the step must lie within 5 ps (a tenth of the
+step) of the mean over the 16 before them, or the bench stops without figures. The locked loop
+rings by a few ps over about 20 cycles at tt and ff, and means over 16 cycles hold that ring to
+a few ps. The record then runs for at least 30 cycles, or for as long as the model on the same
+start takes to recover 90 % of the step, with a quarter added and the 10 settled cycles after it
+(at most 120). At ss the line is flat near the top of band 0, the loop needs some 60 to 70 cycles
+for 90 %, and both loops run to about cycle 140 there, against 82 at tt and ff.
 
 The model's band is then scaled to the line as the transistor loop runs it. The line in the core
-runs 7 to 9 % slower than the table's isolated edges, because it is running, because the receiver
+runs slower than the table's isolated edges, because it is running, because the receiver
 drives it with slower and smaller edges than the table's kit buffers, and because the divider loads
 clk (doc/failures/model-isolated-edges.md). The bench reads the core's delay, ref_buf to phase[15]
-as the loop sees it, at two points of the transistor record: over cycles 5 to 8, while the preset
-holds vc at the code's level, and over the eight cycles up to the step, locked. Each is the period
-plus the mean error over whole pairs of cycles. The ratio of each to the model's table at its vc
-scales the band, linear in vc between the two points and held beyond them. For example, at tt
-(k_agr_tt) the core gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of
-the table. The step moves vc down from the locked point towards the preset's, so the response stays
-between the two points. Both points are static readings of the running line taken before the step,
-and nothing from the step response goes into the model. Note that the second point makes the model
-lock where the transistors do by construction, so the lock vc itself is no test of the model here,
-while the change after the step is.
+as the loop sees it, over cycles 5 to 8 of the preset run, over cycles 5 to 8 of the step run,
+while its preset holds vc at the start code's level, and over the eight cycles up to the step,
+locked. Each is the period plus the mean error over whole pairs of cycles, and points closer than
+5 mV are merged. The ratio of each to the model's table at its vc scales the band, linear in vc
+between the points and held beyond them. For example, at tt (k_agr_tt, on the old line) the core
+gave 2078.2 ps at 0.8166 V and 1994.3 ps at 0.8477 V, 1.063 and 1.074 of the table. Every point
+is a static reading of the running line taken before the step, and nothing from the step response
+goes into the model. Note that the locked point makes the model lock where the transistors do by
+construction, so the lock vc itself is no test of the model here, while the change after the step
+is.
 
 The figures compare vc in means over pairs of cycles. The locked loop alternates from cycle to cycle
 (doc/failures/loop-period-two-ripple.md), and a single sample of each cycle takes the phase of that
@@ -337,8 +346,28 @@ bandwidth row misses by about twice (doc/failures/model-boosted-bandwidth.md). T
 assertions at ff come from boosted runs held at bands 0 to 2 at the bottom of the vc range, where
 the pump drives vc below the table at once; those runs only measure the error held in lock.
 
-The agreement bench gives these, with the transistor figures from the whole transistor loop
-(schematic) and the model's from the same measurements:
+On the present line the agreement bench, started on the core's own lock, gives these (runs
+a3_agreement_tt, a3_agreement_ss and a3_agreement_ff, each run alone, schematic and model):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| vc_error_pct | 20 | **22.97** | 16.2 | **21.2** |
+| bandwidth_fraction, transistors | 0.05 | 0.0358 | 0.0062 | 0.0416 |
+| bandwidth of the model's own step response | | 0.0354 | 0.0077 | 0.0259 |
+| band, search code, start code | | 0, 26, 27 | 0, 37, 44 | 2, 28, 29 |
+| line in the core at the search code | | 2129.1 ps at 0.7305 V | 2111.8 ps at 0.9815 V | 2129.9 ps at 0.8253 V |
+| the same at the start code, and locked before the step | | 2011.6 ps at 0.7597 V, 1995.8 ps at 0.7633 V | 1990.8 ps at 1.1697 V, 2000.6 ps at 1.1459 V | 1991.1 ps at 0.8558 V, 2002.7 ps at 0.8545 V |
+| settled vc change: transistors, model | | -13.10 mV, -13.93 mV | -100.68 mV, -89.98 mV | -10.82 mV, -11.56 mV |
+| last cycle | | 82 | 138 | 84 |
+| CPU | | 10.6 min | 13.5 min | 15.0 min |
+
+In the CI run of 19142d1 the loops started 110 to 140 ps from lock, the step came during the
+pull-in, and the bench gave 32.7, 81.1 and 23.2 % with no bandwidth at ss
+(doc/failures/agreement-pull-in-at-step.md). What is left at tt and ff is the ring of the locked
+loops, which is larger and slower on transistors than in the model.
+
+On the old line, the agreement bench gave the following, with the transistor figures from the whole
+transistor loop (schematic) and the model's from the same measurements:
 
 Runs: `signoff sim signoff/dll.toml agreement --corner C` with the 20 ps cap, k_agr_tt on commit
 792ec32 and k_agr_ss and k_agr_ff on the code of commit 83c3370 (the same bench code). h_agr_tt_s20,

@@ -80,11 +80,21 @@ The ring comes from the sampler's fixed charge and the lag of the line behind vc
 4 cycles late at the turning points, and in the model's about 2 cycles. A least-squares fit of two
 lags from vc to the delay over cycles 14 to 52 gives 4.5 and 4.0 ns on the transistor record at tt
 and 3.5 and 3.5 ns at ff. The same fit on the model's own record gives 3.5 and 3.5 ns at tt and 3.0
-and 2.5 ns at ff, against the 3.0 and 1.7 ns and the 1.9 and 1.4 ns that the model runs with. So the
-fit reads long, and the line in the core appears to lag vc by about 1.5 ns more than the bias deck's
-short line. That has not been traced to a node.
+and 2.5 ns at ff, against the 3.0 and 1.7 ns and the 1.9 and 1.4 ns that the model runs with, so
+the fit reads long.
 
-The figure is very sensitive to that lag. With only the tt model's lags changed (CI tables, tt27
+A longer lag of the line alone does not explain it. A scratch copy of the preset run at tt
+(build/scratch/corelag_tt) switches the DAC from code 26 to 28 at cycle 10 with the preset still
+closed, so vc rises by 57 mV with the preset's time constant of about 32 ns and the loop stays
+open. Fitted to vc in the same way, the core's delay gives 3.5 and 3.5 ns, as the model's own
+record does. The bias nodes give 1.75 ns for pref, 2.0 and 2.0 ns for vbn, 3.5 and 3.5 ns for vbp,
+3.0 and 2.25 ns for pcas and 1.75 and 1.5 ns for ipump. The bias deck's short line at the tt lock
+(band 0, vc 0.735 to 0.785 V, scratch bias_tt_076) gives 2.9 and 2.3 ns against 2.9 and 1.8 ns at
+0.80 to 0.85 V. So with the loop open the line in the core follows vc about as the model says, and
+the slower ring of the closed loop has not been traced. The pump's current, which follows vc
+through ipump with its own lag and which the model takes as static, is one candidate.
+
+The figure is very sensitive to the model's lag. With only the tt model's lags changed (CI tables, tt27
 record), vc_error_pct was:
 
 | BIAS_TAU1_PS, BIAS_TAU2_PS | 3000, 1700 | 3600, 2600 | 4000, 3000 | 5000, 2000 | 6000, 1000 |
@@ -92,6 +102,6 @@ record), vc_error_pct was:
 | vc_error_pct | 23.2 % | 20.4 % | 7.8 % | 8.0 % | 30.9 % |
 
 Such a spread means the figure follows the phase of the ring after the step more than the model's
-linear response. We have not changed the model's lags. Lags fitted to the transistor record would
-only be a fair model input once the fit is calibrated on the model's own record, and that is not
-done. A faster line bias would shrink both rings. Open.
+linear response. We have not changed the model's lags, because the open-loop measurement above does
+not support a longer one. A smaller ring on transistors (a faster bias or a smaller fixed charge)
+or a model that reproduces it would settle the row. Open.

@@ -233,7 +233,7 @@ assertions over all runs (assertions).
 
 The agreement bench repeats the model bench's block measurements (the line table on bands 0 and
 1 at first, and on each further band up to 3 that the model's search reaches) and finds the band
-and the lock vc of 500 MHz in the model. The line in the core runs 5 to 7 % slower than the table,
+and the lock vc of 500 MHz in the model. The line in the core runs 5 to 6.5 % slower than the table,
 so the DAC code nearest that lock starts the transistor loop 110 to 140 ps from its own lock. The
 bench therefore runs the whole transistor loop (benches/loop.sp, every block on transistors) held
 on that code for 8 cycles first, reads the core's delay there, scales the model's band by it, and

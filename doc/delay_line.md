@@ -537,13 +537,9 @@ than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at
 
 The loop bench at tt and 500 MHz draws 10.32 mW with the ipump side at a quarter (run
 q1_loop_tt_500e6, schematic) against 10.67 mW before (z_loop_tt_500e6), so the power row still
-misses its 10 mW by 0.32 mW. The split by block has not been measured again. Before the change it
-was 6.45 mW on the line_bias pin, 2.23 mW in the 17 phase buffers, 0.56 in the pump, 0.34 in the
-receiver, 0.29 in the pulse generator, 0.28 in the DAC, 0.29 in the tap loads, 0.12 in the samplers
-and 0.12 mW in the comparator, monitor and divider (scratch split_tt on the old bias). The pump's
-own currents are unchanged, so the 0.35 mW comes off the line_bias pin, which is now near 6.1 mW.
-A transient of line_bias and the pump alone (scratch settle) drew 225 uA less from vdd in band 0 at
-0.8 V, 1.097 against 1.322 mA.
+misses its 10 mW by 0.32 mW. Power by block, at the end of this section, gives the split at that
+point. A transient of line_bias and the pump alone (scratch settle) drew 225 uA less from vdd in
+band 0 at 0.8 V with the quarter ipump side, 1.097 against 1.322 mA.
 
 The bench holds the DAC at its start code after the release, code 29 at tt. A DC operating point
 of the DAC alone at tt (scratch dac) gives 360 uW at code 29, 335 uW at code 26 and 0.01 uW at code
@@ -582,6 +578,79 @@ line_bias draws 2.60 mA, 4.69 mW, of which 0.67 mW is the ipump copy that the pu
 run of the whole line, schematic). That is above the 4.0 mW of the power budget. The first cut drew
 2.88 mW at its own 500 MHz point, and the difference is the wider pairs and tails, which add about
 half again to the charge that every edge moves.
+
+### Power by block
+
+The split comes from a scratch copy of the loop bench's deck (scratch power_split_tt, schematic),
+built from the run folder of split_loop_tt_500e6: tt, 500 MHz, band 0, code 29 and 10.3155 mW,
+the same as the CI run of 19142d1. The copy puts a zero-volt source on the vdd pin of every block,
+on the vddl pin of each of the 18 cells, on every branch of line_bias and on the branches of
+cell 8. Each figure is the mean over the bench's own window, the last 20 reference periods (111.2
+to 151.2 ns, vc 0.763 V, vddl 1.424 V). Power is the current times 1.8 V, since the follower
+passes all of vddl's current from vdd. The copy gives 10.3155 mW, and the blocks add up to it
+within 0.001 %.
+
+| block | current | power | share |
+|---|---|---|---|
+| line_bias pin (18 cells on vddl and the bias) | 3342.5 uA | 6.017 mW | 58.3 % |
+| 16 phase buffers | 1160.9 uA | 2.090 mW | 20.3 % |
+| replica buffer on ref_buf | 73.3 uA | 0.132 mW | 1.3 % |
+| pump | 311.8 uA | 0.561 mW | 5.4 % |
+| DAC at code 29 | 200.2 uA | 0.360 mW | 3.5 % |
+| receiver | 187.3 uA | 0.337 mW | 3.3 % |
+| pulse generator | 162.5 uA | 0.293 mW | 2.8 % |
+| tap loads (17 clkbuf_2, the ref_buf load replica, two clkbuf_1) | 158.5 uA | 0.285 mW | 2.8 % |
+| samplers (detector 25.2 uA, two coarse 42.8 uA) | 68.0 uA | 0.122 mW | 1.2 % |
+| comparator, monitor, divider | 27.3, 26.3, 12.1 uA | 0.118 mW | 1.1 % |
+| total | 5730.8 uA | 10.316 mW | |
+
+Inside the line_bias pin, the branches split as follows. The leg's two parts are measured at the
+vbn diode's drain and at the pump's ipump pin.
+
+| branch | devices | current | power |
+|---|---|---|---|
+| the 18 cells on vddl | delay_line | 2708.1 uA | 4.875 mW |
+| leg of band 0 | XMLEG0 | 289.1 uA | 0.520 mW |
+| of which to the vbn diode | XMCAS0, XMN0 | 208.2 uA | 0.375 mW |
+| of which to ipump | XMCAP0, the pump's XMn0 | 80.7 uA | 0.145 mW |
+| vbp branch | XMNP, XMPD | 216.2 uA | 0.389 mW |
+| cascode bias copy | XMPM and XMND 33.0 uA, XMPC and XMCB 31.9 uA | 65.0 uA | 0.117 mW |
+| reference, the vc converter | XMP0 into XMVI 43.6 uA and XMFL 18.3 uA | 61.8 uA | 0.111 mW |
+| start-up | XMSL | 1.4 uA | 0.003 mW |
+| rail filter divider | XRF, XRFA, XRFB | 1.0 uA | 0.002 mW |
+| band decoder and switch drivers | | 0.0 uA | 0.000 mW |
+
+ipump is 0.39 of the diode's current here against the 7/16 of the sizing. A second copy of the
+deck that also saves node voltages (loop_probe in the same scratch folder, 10.3155 mW) has ipump at
+0.831 V against 0.748 V on vbn, so with both cascodes' sources on leg0 at 1.060 V and their gates
+on pcas at 0.436 V, XMCAP0 has 0.224 V across it against 0.308 V for XMCAS0 and passes less than
+its width ratio. Since vddl sits at 1.424 V, 1.26 mW of the pin is dropped across the follower XMF.
+
+The cells dominate with 4.87 mW, 47 % of the loop. A loaded cell draws 154.5 uA (153.9 to
+155.2 uA over cells 1 to 16, 152.6 uA in the input cell). In cell 8 the main tail XMTP carries
+126.2 uA, the latch tail 18.1 uA, the trim units 5.7 uA (XMUP) and 2.5 uA (XMSNB) and the vddl/2
+divider 2.2 uA. The dummy cell draws only 83.6 uA, with 65.5 uA in its main tail, because its
+outputs carry 2 fF of wire and nothing else. Its tail current follows the charge that it moves on
+its outputs, and its tail nodes sit closer to the rails than a loaded cell's (tailp averages
+1.398 V against 1.363 V in cell 16, with vddl at 1.424 V). The phase buffers come next with
+2.22 mW, and the bias branches of line_bias take 1.14 mW.
+
+Four branches carry current that no tail needs. The savings below are estimates from the
+measured currents at 1.8 V, and none has been run.
+
+| branch | current | saving | what it puts at risk |
+|---|---|---|---|
+| the dummy cell | 83.6 uA | up to 0.150 mW | the load on t16, which must match a running cell's input |
+| vddl/2 dividers of the 18 cells | 39.8 uA (2.2 uA in cell 8) | 0.068 mW with one divider for the line | one shared node on every cell's trim |
+| cascode bias copy | 65.0 uA | 0.058 mW at half its current | pcas is the slow node (bias_step_settling), and the halved bias's ff operating point converged again with the copy back at full current (failures/bias-half-vbp-lag.md) |
+| DAC at its held code | 200.2 uA | about 0.25 mW in steady TRACK | nothing in the circuit, since only the bench holds the code (see above) |
+
+The three branches in the circuit come to 0.28 mW, short of the 0.32 mW that the row needs. The
+vbn diode and the vbp branch do set the tails' bias, but their size is set by settling. Halving
+either would save about 0.19 mW, and both have been tried (failures/bias-half-vbp-lag.md,
+failures/bias-trim-slow-bands.md). Halving the reference with the leg ratio doubled would save
+0.056 mW, but pref would then drive the same leg gate on half the current, and pref's lag already
+held relock back (failures/bias-pref-lag.md).
 
 ## Bench
 

@@ -165,81 +165,136 @@ alter vsdb dc=$vh
 alter vsxu dc=$vh
 alter vsxd dc=0
 
-* charge per cycle over the third cycle, 3.6 to 5.6 ns, errors -20 to +20 ps, at both currents
-* The second cycle still carries the extra charge of the decision made at the first edge after
-* the operating point, so it is not used.
-* The high current runs only -6 to +6 ps, so that the bench stays inside its time.
-* ph and ibias are set with alter, not with alterparam and reset, because every reset parses the
-* whole deck again. Every transient still starts from its own operating point.
-save i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
-set table = pdcp_low.txt
-set errors = ( -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 )
-set first = -20
-set count = 21
-foreach level 1 2
-if $level = 2
-  alter ibias dc=131.5e-6
-  set table = pdcp_high.txt
-  set errors = ( -6 -4 -2 0 2 4 6 )
-  set first = -6
-  set count = 7
-end
-set qlist = ( )
-foreach e $errors
-  let ph_delay = ph_delay_s + $e*1e-12
-  let ph_period = ph_period_s
-  let ph_high = ph_period/2 - 80e-12
-  alter @vph[pulse] = [ 0 $vh $&ph_delay 80e-12 80e-12 $&ph_high $&ph_period ]
-  tran 1p 5.6n 0 5p
-  linearize i(vhold) i(vdds) i(vddp) i(vddc) v(vdd) v(up) v(upb) v(dn) v(dnb) v(ref) v(late)
-  let ivc = i(vhold)
-  let window = ivc[3600,5599]
-  let q = mean(window)*2e-9*1e15
-  set qlist = ( $qlist $&q )
-  echo "Offset $e ps, $table: charge $&q fC"
-  if $e = 0
-  if $level = 1
-    let isam = i(vdds)
-    let ipg = i(vddp)
-    let icp = i(vddc)
-    let p_sampler = -mean(isam[3600,5599])*v(vdd)[0]*1e6
-    let p_pulse = -mean(ipg[3600,5599])*v(vdd)[0]*1e6
-    let p_pump = -mean(icp[3600,5599])*v(vdd)[0]*1e6
-    set p_sampler = $&p_sampler
-    set p_pulse = $&p_pulse
-    set p_pump = $&p_pump
-    let vhalf = v(vdd)[0]/2
-    set vhalf = $&vhalf
-    meas tran t0_dn_s trig v(dn) val=$vhalf rise=1 td=3.6n targ v(dn) val=$vhalf fall=1 td=3.6n
-    meas tran t0_upb_s trig v(upb) val=$vhalf fall=1 td=3.6n targ v(upb) val=$vhalf rise=1 td=3.6n
-    let t0_dn = t0_dn_s*1e12
-    let t0_up = t0_upb_s*1e12
-    set t0_dn = $&t0_dn
-    set t0_up = $&t0_up
-  end
-  end
-end
-
-setplot new
-let err_ps = vector($count)
-let q_fc = vector($count)
-let k = 0
-foreach q $qlist
-  let q_fc[k] = $q
-  let err_ps[k] = 2*k + $first
-  let k = k + 1
-end
-setscale err_ps
-wrdata $table q_fc
-end
-
 * clock to output, data toggling every cycle
-alter ibias dc=$&ibias_low_a
 let ph_high = 2e-9 - 80e-12
 alter @vph[pulse] = [ 0 $vh 1.1e-9 80e-12 80e-12 $&ph_high 4e-9 ]
 tran 1p 5.6n 0 5p
+let vhalf = $vh/2
+set vhalf = $&vhalf
 meas tran tcq_fall_s trig v(ref) val=$vhalf rise=2 targ v(late) val=$vhalf fall=1 td=2.1n
 meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=1 td=4.1n
+
+* charge per cycle against error, one staircase a side at each current
+* ph slips 2 ps a cycle against ref, from beyond the far end of a side toward 0 ps, and every
+* cycle after the first lead - 1 cycles is read. A cycle's extra charge follows the decision of the edge
+* before, and a wrong one leaves the dummy off for about four cycles at the low current (2.9 ns
+* at ss) and two at the high one. The first cycle pumps on the sampler's operating-point state,
+* so the lead-in waits most of that out. Every later decision already lies on the next cycle's
+* side.
+* At ss the sampler decides 0 ps by the side it comes from, so both sides read 0 ps and the table
+* keeps the left one unless it decided late.
+* The 3 ps cap at the low current keeps every charge within about 0.003 fC of a read at reltol
+* 1e-4, where 5 ps is off by up to 0.012 fC.
+save i(vhold) i(vdds) i(vddp) i(vddc) v(late) v(up) v(upb) v(dn) v(dnb)
+foreach level 1 2
+  if $level = 1
+    alter ibias dc=$&ibias_low_a
+    set span = 20
+    set level_name = low
+    set table = pdcp_low.txt
+    set stair_step = 3p
+    set lead = 5
+  else
+    alter ibias dc=131.5e-6
+    set span = 6
+    set level_name = high
+    set table = pdcp_high.txt
+    set stair_step = 5p
+    set lead = 3
+  end
+  set qleft = ( )
+  set qright = ( )
+  foreach side -1 1
+    let count = $lead + $span/2
+    set count = $&count
+    let first_ps = $side*($span + 2*($lead - 1))
+    set errlist = ( )
+    let k = 0
+    while k < count
+      let error_ps = first_ps - 2*$side*k
+      set errlist = ( $errlist $&error_ps )
+      let k = k + 1
+    end
+
+    * ph slips 2 ps a cycle against ref
+    let ph_delay = ph_delay_s + first_ps*1e-12
+    let ph_period = ph_period_s - 2e-12*$side
+    let ph_high = ph_period/2 - 80e-12
+    alter @vph[pulse] = [ 0 $vh $&ph_delay 80e-12 80e-12 $&ph_high $&ph_period ]
+    let tstop = (count - 1)*ph_period_s + ph_delay_s + 1.5e-9
+    tran 1p $&tstop 0 $stair_step
+
+    let k = 0
+    foreach error_ps $errlist
+      let from = ph_delay_s + k*ph_period_s - 0.5e-9
+      let to = from + ph_period_s
+      let k = k + 1
+      if k >= $lead
+        meas tran qcycle integ i(vhold) from=$&from to=$&to
+        let q = qcycle*1e15
+        echo "Offset $error_ps ps, $level_name current: charge $&q fC"
+        if k < $count
+          if $side = -1
+            set qleft = ( $qleft $&q )
+          else
+            set qright = ( $&q $qright )
+          end
+        end
+      end
+    end
+    meas tran late_zero find v(late) at=$&to
+    if $side = -1
+      set q_left_zero = $&q
+      set left_late = 0
+      if late_zero > $vh/2
+        set left_late = 1
+      end
+    else
+      set q_right_zero = $&q
+    end
+
+    * detector power and pulse widths on the left side's 0 ps cycle at the low current
+    if $level = 1
+    if $side = -1
+      meas tran isam avg i(vdds) from=$&from to=$&to
+      meas tran ipg avg i(vddp) from=$&from to=$&to
+      meas tran icp avg i(vddc) from=$&from to=$&to
+      let p_sampler = -isam*$vh*1e6
+      let p_pulse = -ipg*$vh*1e6
+      let p_pump = -icp*$vh*1e6
+      set p_sampler = $&p_sampler
+      set p_pulse = $&p_pulse
+      set p_pump = $&p_pump
+      meas tran t0_dn_s trig v(dn) val=$vhalf rise=1 td=$&from targ v(dn) val=$vhalf fall=1 td=$&from
+      meas tran t0_upb_s trig v(upb) val=$vhalf fall=1 td=$&from targ v(upb) val=$vhalf rise=1 td=$&from
+      let t0_dn = t0_dn_s*1e12
+      let t0_up = t0_upb_s*1e12
+      set t0_dn = $&t0_dn
+      set t0_up = $&t0_up
+    end
+    end
+  end
+
+  set q_zero = $q_left_zero
+  if $left_late
+    set q_zero = $q_right_zero
+  end
+  echo "Zero error, $level_name current: late $left_late, charge $q_zero fC"
+  set qlist = ( $qleft $q_zero $qright )
+
+  setplot new
+  let count = 2*$span/2 + 1
+  let err_ps = vector(count)
+  let q_fc = vector(count)
+  let k = 0
+  foreach q $qlist
+    let q_fc[k] = $q
+    let err_ps[k] = 2*k - $span
+    let k = k + 1
+  end
+  setscale err_ps
+  wrdata $table q_fc
+end
 
 echo "mismatch_pct_0p5 = $mis_0p5"
 echo "mismatch_pct_0p9 = $mis_0p9"

@@ -162,21 +162,50 @@ final vc of x_loop_ff250 and x_loop_ss500, and ipump at them comes from operatin
 line_bias with the line and the pump's diode on ipump (build/scratch/ipump/ip_C.sp). The same
 decks give 335 uA at tt and 500 MHz (band 0, 0.774 V), 107 uA at ss and 250 MHz (band 2, 0.732 V)
 and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to +20 ps and the high one
-from -6 to +6 ps, in 2 ps steps, which keeps the bench inside its 6 minutes at ff. sign_errors
-counts both, and min_step_ratio is read on the low current's full span.
+from -6 to +6 ps, in 2 ps steps. sign_errors counts both, and min_step_ratio is read on the low
+current's full span. Each current runs one transient a side, in which ph slips 2 ps a cycle
+against ref from beyond the far end toward 0 ps and every cycle after a short lead-in is read, so
+that no read cycle follows a wrong decision of the sampler (doc/failures/pd-flat-zone-ss.md,
+doc/failures/pd-bench-cpu.md). The charge is the integral of the pump current over the cycle,
+with a 3 ps step cap at the low current.
 
-With the resized sampler the bench gives the figures below (`signoff sim signoff/dll.toml pdcp
---corner C --out build/signoff/b_pdcp_C`, schematic). Each run took about 7 minutes of wall time
-with other runs on the machine.
+The staircase bench gives the figures below (`signoff sim signoff/dll.toml pdcp --corner C --out
+build/signoff/pd3_g_C`, schematic), against the bench before it at tt and ss (r_pdcp_tt, the
+final run of dda9746, and pd3_base_ss). The operating-point figures (mismatch, dummy error, pump,
+extra and boosted currents) and the clock-to-output times come from the same analyses as before
+and are the same to every printed digit at tt and ss.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| sign_errors (both currents) | 0 | 0 | 0 |
-| min_step_ratio | 0.317 | **0.240** | 0.392 |
-| extra_fc, low and high current | 0.685, 3.82 fC | 0.842, 4.66 fC | 0.528, 2.91 fC |
-| gain, low and high current | 0.076, 0.954 fC/ps | 0.087, 1.128 fC/ps | 0.065, 0.758 fC/ps |
-| t0, dn and up | 174, 173 ps | 231, 229 ps | 135, 136 ps |
-| clock to output, fall and rise | 421, 365 ps | 568, 505 ps | 325, 284 ps |
+| figure | tt before | tt | ss before | ss | ff |
+|---|---|---|---|---|---|
+| up/down mismatch at vc 0.5 V | 1.59 % | 1.59 % | 2.45 % | 2.45 % | 1.48 % |
+| mismatch at 0.9 V | -1.23 % | -1.23 % | -0.004 % | -0.004 % | -1.98 % |
+| mismatch at 1.3 V | -3.20 % | -3.20 % | -2.03 % | -2.03 % | -4.41 % |
+| dummy error | 51.2 mV | 51.2 mV | 65.7 mV | 65.7 mV | 43.5 mV |
+| up current | 24.37 uA | 24.37 uA | 24.61 uA | 24.61 uA | 24.26 uA |
+| down current | 24.67 uA | 24.67 uA | 24.62 uA | 24.62 uA | 24.74 uA |
+| extra up current | 6095 nA | 6095 nA | 6154 nA | 6154 nA | 6069 nA |
+| extra down current | 5563 nA | 5563 nA | 5559 nA | 5559 nA | 5620 nA |
+| boost ratio, up | 1.924 | 1.924 | 1.951 | 1.951 | 1.950 |
+| boost ratio, down | 1.793 | 1.793 | 1.790 | 1.790 | 1.796 |
+| t0, dn | 173.9 ps | 174.0 ps | 230.8 ps | 230.9 ps | 135.1 ps |
+| t0, up | 173.1 ps | 173.0 ps | 228.9 ps | 228.8 ps | 136.0 ps |
+| sampler power | 48.5 uW | 47.9 uW | 42.3 uW | 45.9 uW | 50.7 uW |
+| pulse generator power | 289.0 uW | 289.1 uW | 264.3 uW | 262.6 uW | 317.2 uW |
+| pump power | 195.4 uW | 195.0 uW | 186.1 uW | 184.7 uW | 205.5 uW |
+| clock to output, fall | 421.5 ps | 421.5 ps | 566.7 ps | 566.7 ps | 324.9 ps |
+| clock to output, rise | 365.0 ps | 365.0 ps | 505.5 ps | 505.5 ps | 283.7 ps |
+| sign_errors | 0 | 0 | 0 | 0 | 0 |
+| min_step_ratio | 0.323 | 0.365 | 0.229 | 0.348 | 0.326 |
+| gain, low current | 0.0765 fC/ps | 0.0766 fC/ps | 0.0866 fC/ps | 0.0853 fC/ps | 0.0652 fC/ps |
+| extra charge, low current | 0.691 fC | 0.696 fC | 0.846 fC | 0.826 fC | 0.554 fC |
+| gain, high current | 0.9694 fC/ps | 0.9760 fC/ps | 1.1600 fC/ps | 1.1627 fC/ps | 0.7767 fC/ps |
+| extra charge, high current | 3.882 fC | 3.919 fC | 4.797 fC | 4.844 fC | 3.014 fC |
+
+t0 and the three powers are read on the low current's 0 ps cycle after -2 ps. At ss that cycle
+now decides early, where the old bench's third cycle decided late (the sampler's hysteresis in
+doc/failures/pd-flat-zone-ss.md), and the sampler draws 8.7 % more on it. The low current's gain
+and extra charge move by up to 2.3 % (ss) and the high current's by up to 1 %. min_step_ratio is
+met at every corner, and its smallest step at ss is 0.047 fC, between -8 and -6 ps.
 
 The loop bench on the resized sampler (b_loop_C_F runs, schematic) gives:
 
@@ -188,17 +217,6 @@ The loop bench on the resized sampler (b_loop_C_F runs, schematic) gives:
 | tt, 250 MHz | 4.5 ps | 29 | 4.1 ps, 30 |
 | ss, 250 MHz | 2.4 ps | 26 | 4.5 ps, 26 |
 | ff, 250 MHz | 1.2 ps | 27 | 1.8 ps, 27 |
-
-Before the change the sampler turned at -3.25 ps at ss, so both -2 ps steps read late and
-pd_sign was 2 (z_pdcp_ss). min_step_ratio still misses at ss. Its smallest step is 0.033 fC
-between -6 and -4 ps at the low current, against a mean change of 0.137 fC that carries the
-sampler's step of 1.76 fC, so 0.034 fC would be needed. Scratch runs of the same circuit show two
-parts to it (failures/pd-flat-zone-ss.md). The charge read of the bench scatters by about 0.01 fC
-a point, and near zero error the early side's slope is lower than further out, about 0.041 fC a
-step from -8 to -2 ps against 0.05 fC from -20 to -8 ps. The switch gates' windows stay linear there
-(their width difference moves 1.06 ps a picosecond), but both pulses end later as the two edges
-close in, which widens the one-sided extra charge's window by about 0.26 ps a picosecond. That is
-a third of the lower slope, and the rest, on the pump's side of the switches, has not been traced.
 
 ## How the bench picks band and code
 
@@ -405,7 +423,10 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
   about 1.5 ps a cycle, so that point holds 26 of its 72 cycles (f_loop_ss_250e6,
   doc/failures/loop-ss250-slow-tail.md).
 - The boost counts of the loop bench have not been read again on the present line and pump.
-- pd_no_flat_zone misses at ss, 0.240 against 0.25 (failures/pd-flat-zone-ss.md).
+- pd_no_flat_zone is met at every corner on the staircase bench, but near zero the early side is
+  still about 7 % flatter than further out, from the extra down leg's window and the later end
+  of both pulses, and at ss the sampler decides 0 ps by the side it comes from
+  (failures/pd-flat-zone-ss.md).
 - The pump's own offset is up to 20 ps of pump current at the high and top ramps and 59 and
   -37 ps at the low ramp at ss and ff, against a budget of 6 ps, and t0 is 231 ps at ss rather
   than near 100 ps (doc/failures/pg-short-t0.md). At the low ramp at ss and ff the offset is larger

@@ -28,7 +28,7 @@ long run can print alike. The reader keeps the later row of such a pair.
 | `meas.line` | `line_skew0.txt`, `line_skew20.txt` | time, clk, clkb, t4p, t4n, vddl |
 | `meas.line` | `line_pdn.txt` | time, ibias (current into the line_bias pin, positive) |
 | `meas.loop` | `loop.txt` | time, ref_buf, phase0 .. phase15, preset, ivdd, vdd (vc optional, for the plot) |
-| `meas.pdcp` | `pdcp.txt` | err_ps, q_fc (plain table, 21 rows from -20 to +20 ps) |
+| `meas.pdcp` | `pdcp_low.txt`, `pdcp_high.txt` | err_ps, q_fc (plain tables, 21 rows from -20 to +20 ps and 7 from -6 to +6 ps) |
 | `meas.sar` | `cmp.txt` | vc_v, code, vdd_v (plain table) |
 
 In the line files vin and vout are differential voltages that cross zero at the edges, and vc is a

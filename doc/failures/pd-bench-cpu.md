@@ -34,3 +34,31 @@ starting at 0.1 ns. The third cycle gives the same charges as the fourth to 0.00
 decision at the first edge after the operating point, which put +0.33 fC at -2 ps
 (build/loop3/pdcp_tt_c2). The step is at most 5 ps. The static figures are the same as before to
 the printed digits (mismatch 3.44, 0.29 and -0.73 % at tt).
+
+## Staircases
+
+The third-cycle read above still took 3.5 to 3.6 minutes a corner in the CI run of 19142d1, with
+28 transients each from its own operating point, and its lead-in was not clean near zero error at
+ss (doc/failures/pd-flat-zone-ss.md). The bench now runs one transient a side and current, four
+in all, with ph slipping 2 ps a cycle against ref as a single pulse train, and reads every cycle
+after a lead-in of four cycles (two at the high current). That is 30 cycles at the low current
+and 12 at the high one, 84 ns in place of 157 ns, and four operating points in place of 28.
+
+A first version built ref and ph as piecewise-linear sources with a point at every edge. It ran at
+a 3 ps cap but stopped with "Timestep too small" at 14.1 ns, on a ref edge, with a 4 ps cap
+(build/scratch/b/s4.log), like the two pulse trains in series above. A single slipping pulse
+train on ph with ref left as it was has run at every cap and corner tried.
+
+The low current's transients are held to a 3 ps cap, which sets almost every time point (10244
+rows for 29.6 ns), and the high current's to 5 ps. The static pump still rides through them.
+A `.if` around it, dropped with alterparam and reset after the static figures, stopped the parse
+of the kit's models with undefined parameters (rrdl, cp1f and others), so it stays.
+
+With seven other simulations on the 8 cores, the staircase deck used 133 s of CPU at tt and 126 s
+at ss, where the deck before it (dda9746), run just before on the same machine, used 211 and
+166 s (build/scratch/cpu_tt and build/scratch/cpu, ngspice alone under /usr/bin/time). The load
+moves such figures by a third between runs (125 and 160 s at ss in pd3_f_ss and pd3_g_ss, which
+differ only in the high current's lead-in), so only the paired ratios, 0.63 and 0.76, are taken
+further. Applied to the 3.5 and 3.6
+minutes of the CI run of 19142d1 they give about 2.2 and 2.7 minutes against the budget of 3
+(pdcp_time on signoff/pending until a CI run shows it).

@@ -1,42 +1,87 @@
 # Flat step on the early side at ss
 
-pd_no_flat_zone reads 0.240 at ss with the resized sampler (b_pdcp_ss; 0.215 before, z_pdcp_ss)
-against 0.25. The smallest step of the low current's curve is 0.033 fC between -6 and -4 ps,
-and the mean change over -20 to +20 ps is 0.137 fC because it carries the sampler's step of
-1.76 fC, so the row needs 0.034 fC. The steps far from zero are about 0.05 fC.
+pd_no_flat_zone read 0.229 at ss in the CI run of 19142d1 (0.240 in b_pdcp_ss) against 0.25. The
+smallest step of the low current's curve was 0.031 fC between -6 and -4 ps (pd3_base_ss, the bench
+as it stood), where the row needs 0.034 fC, since the mean change over -20 to +20 ps is 0.137 fC
+and carries the sampler's step of 1.76 fC. The cause was the bench, not the detector.
 
-## What was measured
+## Cause
 
-Scratch decks of the bench's circuit at ss (build/scratch/pd, vc 0.9 V, 98 uA of ipump,
-schematic) read the charge over the same third cycle.
+A scratch copy of the bench circuit at ss (build/scratch/tr) has a 0 V source on the vc side of
+each switch, so the charge of every path into vc can be read on its own. It reads the same third
+cycle as the bench did, at the bench's tolerances.
 
-| error | bench (b_pdcp_ss) | scratch, bench tolerances | scratch, reltol 1e-4 and 0.25 ps steps | scratch, late held at 0 V |
-|---|---|---|---|---|
-| -12 ps | -0.7145 fC | -0.7101 fC | | -0.7104 fC |
-| -10 ps | -0.6614 fC | -0.6628 fC | | -0.6627 fC |
-| -8 ps | -0.6117 fC | -0.6113 fC | -0.6134 fC | -0.6116 fC |
-| -6 ps | -0.5612 fC | -0.5687 fC | -0.5640 fC | -0.5684 fC |
-| -4 ps | -0.5283 fC | -0.5379 fC | -0.5276 fC | -0.5264 fC |
-| -3 ps | | -0.4933 fC | -0.4952 fC | |
-| -2 ps | -0.4841 fC | -0.4968 fC | -0.4876 fC | -0.4769 fC |
+| error | up switch | down switch | extra down | dummy at 3.5 ns | late at 1.5 ns |
+|---|---|---|---|---|---|
+| -8 ps | 4.5950 fC | -4.6309 fC | -0.6470 fC | 0.90204 V | not read |
+| -6 ps | 4.6107 fC | -4.5956 fC | -0.6498 fC | 0.90198 V | 0 V |
+| -4 ps | 4.6124 fC | -4.5717 fC | -0.6541 fC | 0.90102 V | 1.71 V |
+| -2 ps | 4.6190 fC | -4.5426 fC | -0.6591 fC | 0.89996 V | 1.71 V |
 
-Runs of one circuit at the bench's tolerances differ by up to 0.01 fC at the same point (-0.5379
-and -0.5293 fC at -4 ps in two scratch runs that only saved other vectors), and 1 ps steps are
-not even monotonic there (-0.4933 fC at -3 ps, -0.4968 fC at -2 ps). So part of the flat step is
-the scatter of the bench's charge read. With tighter tolerances the steps from -8 to -4 ps are
-still 0.049 and 0.036 fC, and from -8 to -2 ps the slope is about 0.041 fC a step, against 0.05 fC
-from -20 to -8 ps. With the sampler's output replaced by a source at 0 V the steps from -8 to -2
-ps read 0.043, 0.042 and 0.050 fC, a slope of 0.045 fC a step, inside the same scatter.
+From -6 to -4 ps the up switch's window grew by 0.90 ps but its charge by only 0.0017 fC, where
+0.022 fC was due at 24.6 uA. The windows themselves stay linear. What changed is the state the
+measured cycle starts from: the dummy was 1 mV lower at -4 ps than at -6 ps, and su and sd 0.4 mV
+lower, so the up switch shared less charge onto vc as it closed.
 
-At the gate level the switch windows stay linear (waveforms at -8, -4 and -2 ps): the up window
-less the dn window is -10.45, -6.22 and -4.11 ps. Both pulses end 1.6 ps later at -4 ps than at
--8 ps, since the later-edge detection (nor2 and nand2 on refi and phi) slows as the two edges
-close in. The main up and down charges cancel that shift, but the extra charge flows on one side
-only, and its window grows from 178.2 ps at -8 ps to 179.2 ps at -4 ps and 179.8 ps at -2 ps.
-At 5.5 uA of extra down current that is about 0.003 fC a step, a third of the 0.009 fC by which
-the slope near zero falls short. The rest comes from the pump's side of the switches and has not
-been traced further. The sampler did not cause it: its
-output stays within 3 mV of ground through the pulses at all three errors.
+The dummy remembers the second cycle. The sampler sits at late (1.71 V) in the operating point,
+and its first decision after it, at 0.1 ns, still reads late at -4 and -2 ps although ph is early.
+So the second cycle's pulses ran with the extra down leg into the dummy rather than into vc
+(its gate integral over that cycle was 3.0e-10 V s at -6 ps and under 1e-11 V s at -4 and -2 ps).
+That takes about 1 fC from the 0.45 pF dummy, 2 mV, and the followers bring it back with a time
+constant of about 2.9 ns at ss (0.5 mV was still left at 5.5 ns). At -6 ps and beyond, the first
+decision was already early and the lead-in was clean. The second decision is early at every error
+on that side, so the third cycle's own extra charge was right, but its start was not.
 
-Not fixed. A tighter solver on the bench's charge transients would take out the scatter, but the
-bench is already over its time (pdcp_time on signoff/pending).
+A wrong decision in one cycle moves the next cycle's charge by about 0.02 fC for each fC of extra
+charge, and half of that a cycle later. In the loop this only follows a turn of the sampler and
+is 2 % of the extra charge, so the dummy was left as it is.
+
+## Repair in the bench
+
+The bench now reads the charge of every cycle of a staircase, ph slipping 2 ps a cycle against
+ref, one staircase a side from the far end toward 0 ps. Each side starts four steps (two at the
+high current) beyond its first read error, so the operating point's decision and its echo in the dummy have mostly died
+out before the first read (see below), and every later decision is already on the next cycle's
+side. The charge is the integral of the pump current over each cycle (meas integ) instead of the
+mean of a linearized copy.
+
+At ss the sampler decides 0 ps by the side it comes from: early after -2 ps and late after +2 ps
+in the tight staircase below. Both sides therefore read 0 ps, and the table keeps the left one
+unless it decided late, since only that one arrives settled. The hysteresis is smaller than 2 ps
+and has not been measured further. At tt and ff both sides decided early.
+
+The step cap matters more than the tolerances. Against a reference at reltol 1e-5 and a 1 ps cap
+(-0.66425 and -0.61507 fC at -8 and -6 ps, one transient each), the bench's 5 ps cap read 0.0045
+and 0.0065 fC low, a 3 ps cap 0.0000 and 0.0012 fC low, a 1 ps cap 0.0001 and 0.0006 fC, and reltol
+1e-4 with a 20 ps cap 0.0015 and 0.0009 fC. Gear at 5 ps was 0.0095 fC low at both. On the
+staircase at ss, against one at reltol 1e-4, abstol 1e-14, chgtol 1e-17 and a 20 ps cap
+(build/scratch/b/ref.log), the bench's staircase with a 3 ps cap stays within 0.0031 fC a point and
+0.0054 fC a step (pd3_f_ss), a 4 ps cap has one step off by 0.011 fC, and a 5 ps cap puts points
+off by up to 0.012 fC. The low current uses 3 ps. The high current keeps the 5 ps of the old bench.
+A 10 ps cap there gave steps from -0.09 to 0.60 fC on the tt staircase where 5 ps gave 0.24 to 0.27
+fC (build/scratch/h, l9.sp and l9s5.sp), so it was not used.
+
+## What is left on the detector
+
+The same probes on a settled staircase at ss (build/scratch/tr/stair.sp, reltol 1e-4) split the
+early side's steps by path. The rest is what the three switches do not account for.
+
+| step | net | up and down switches | extra down | rest | extra down window |
+|---|---|---|---|---|---|
+| -20 to -18 ps | 0.0539 fC | 0.0578 fC | -0.0008 fC | -0.0031 fC | +0.10 ps |
+| -18 to -16 ps | 0.0509 fC | 0.0538 fC | -0.0014 fC | -0.0015 fC | +0.20 ps |
+| -12 to -10 ps | 0.0518 fC | 0.0540 fC | -0.0020 fC | -0.0002 fC | +0.36 ps |
+| -6 to -4 ps | 0.0485 fC | 0.0522 fC | -0.0037 fC | 0.0000 fC | +0.56 ps |
+| -2 to 0 ps | 0.0476 fC | 0.0519 fC | -0.0043 fC | 0.0000 fC | +0.69 ps |
+
+The rest halves each step from -20 ps, so it is the lead-in's echo in the dummy. Four cycles
+after the operating point the first read point still carries about 0.006 fC of it, which makes
+the first step 0.003 fC small. The row is read near zero, where it has gone.
+
+Both pulses end later as the two edges close in, by 0.28 ps a step at -20 ps and 0.96 ps at 0 ps,
+because the later-edge detection (nor2 and nand2 on refi and phi) slows. The main pair cancels most
+of that, and its step falls from 0.054 fC at -18 ps to 0.052 fC near zero. The extra down leg has
+no partner on that side, so its window grows with the end and takes up to 0.0044 fC a step.
+Together they make the early side about 7 % flatter near zero than from -18 to -10 ps. The late
+side shows no such trend (0.053 to 0.059 fC a step in the tight staircase). The row is met with
+that flattening (0.348 at ss), so the pulse generator was not changed.

@@ -425,8 +425,8 @@ a spread of up to 30 % from the load, and the counts are the firmer figures.
 - The boost counts of the loop bench have not been read again on the present line and pump.
 - pd_no_flat_zone is met at every corner on the staircase bench, but near zero the early side is
   still about 7 % flatter than further out, from the extra down leg's window and the later end
-  of both pulses, and at ss the sampler decides 0 ps by the side it comes from
-  (failures/pd-flat-zone-ss.md).
+  of both pulses, and at ss the sampler keeps its previous decision for errors from -0.5 to
+  +2.25 ps (failures/pd-flat-zone-ss.md).
 - The pump's own offset is up to 20 ps of pump current at the high and top ramps and 59 and
   -37 ps at the low ramp at ss and ff, against a budget of 6 ps, and t0 is 231 ps at ss rather
   than near 100 ps (doc/failures/pg-short-t0.md). At the low ramp at ss and ff the offset is larger

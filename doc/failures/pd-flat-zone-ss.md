@@ -38,17 +38,25 @@ is 2 % of the extra charge, so the dummy was left as it is.
 
 ## Repair in the bench
 
-The bench now reads the charge of every cycle of a staircase, ph slipping 2 ps a cycle against
-ref, one staircase a side from the far end toward 0 ps. Each side starts four steps (two at the
-high current) beyond its first read error, so the operating point's decision and its echo in the dummy have mostly died
-out before the first read (see below), and every later decision is already on the next cycle's
-side. The charge is the integral of the pump current over each cycle (meas integ) instead of the
-mean of a linearized copy.
+The bench now reads the charge of every cycle of a staircase, ph slipping 2 ps a cycle against ref,
+one staircase a side from the far end toward 0 ps. Each side starts four steps (two at the high
+current) beyond its first read error, so the operating point's decision and its echo in the dummy
+have mostly died out before the first read (see below), and every later decision is already on the
+next cycle's side. The charge is the integral of the pump current over each cycle (meas integ)
+instead of the mean of a linearized copy.
 
 At ss the sampler decides 0 ps by the side it comes from: early after -2 ps and late after +2 ps
 in the tight staircase below. Both sides therefore read 0 ps, and the table keeps the left one
-unless it decided late, since only that one arrives settled. The hysteresis is smaller than 2 ps
-and has not been measured further. At tt and ff both sides decided early.
+unless it decided late, since only that one arrives settled. At tt and ff both sides decided
+early.
+
+The sampler holds its last decision over about 3 ps at ss. A staircase of 0.25 ps a cycle on the
+bench circuit (build/scratch/hys, reltol 1e-4 and a 20 ps cap, the same with a 3 ps cap at the
+bench's tolerances) turns late at +2.5 ps coming from the early side and early at -0.75 ps coming
+from the late side, so every error from -0.5 to +2.25 ps keeps the previous side. Its cause has not
+been traced. Each side of the bench comes from its own far end, so it reads an error that has been
+held, and pd_sign does not see the band. A staircase run the other way would read +2 ps early at
+ss. tt and ff have not been swept.
 
 The step cap matters more than the tolerances. Against a reference at reltol 1e-5 and a 1 ps cap
 (-0.66425 and -0.61507 fC at -8 and -6 ps, one transient each), the bench's 5 ps cap read 0.0045

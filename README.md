@@ -258,8 +258,8 @@ What is left is set by what the benches measure: the loop transients by the held
 boost and the 25 ps step cap (doc/loop.md), the agreement bench by its 82-cycle transistor loop at
 a 20 ps cap (10 minutes at tt), the model bench by its line table (88 points at about 4 s, each
 from its own operating point with gmin stepping) and its detector deck, the comparator bench by
-its 270 trials at a 10 ps cap, the detector bench by its 29 transients at a 5 ps cap, of which the
-first two cycles are lead-in, and the receiver bench by the 100 ns that its supply filter takes to
+its 270 trials at a 10 ps cap, the detector bench by its four staircases, of which the low
+current's two run at a 3 ps cap (doc/failures/pd-bench-cpu.md), and the receiver bench by the 100 ns that its supply filter takes to
 settle, twice. The drift bench is set by the line table's decks (about half a minute a band and
 temperature), of which it needs up to eight at 27 C and four at the ends, and the line bench did
 not change in this round. The loop runs at ff also spend about 4 minutes on the operating point

@@ -56,7 +56,9 @@ bench's tolerances) turns late at +2.5 ps coming from the early side and early a
 from the late side, so every error from -0.5 to +2.25 ps keeps the previous side. Its cause has not
 been traced. Each side of the bench comes from its own far end, so it reads an error that has been
 held, and pd_sign does not see the band. A staircase run the other way would read +2 ps early at
-ss. tt and ff have not been swept.
+ss. The same sweep at the bench's tolerances with a 3 ps cap gives a narrower band at the other
+corners: at tt the sampler turns late at +1.75 ps and early at +0.25 ps (0.5 to 1.5 ps held), and
+at ff late at +1.75 ps and early at +1.0 ps (1.25 and 1.5 ps held).
 
 The step cap matters more than the tolerances. Against a reference at reltol 1e-5 and a 1 ps cap
 (-0.66425 and -0.61507 fC at -8 and -6 ps, one transient each), the bench's 5 ps cap read 0.0045

@@ -27,16 +27,24 @@ SETTLE_CYCLES = {500e6: 4, 250e6: 8}
 LOCK_CYCLES = {500e6: 56, 250e6: 50}
 
 # Reference cycles of boost from the release, as dll_ctrl keeps cp_boost in ACQUIRE in the model's
-# cold start at the same corner and reference (model bench tables of this pump, run with a probe on
-# cp_boost). The logic ends boost at the first clk_div cycle with both decisions, or after eight.
+# cold start at the same corner and reference, read with a probe on cp_boost on the model tables of
+# the CI run of dda9746 (model bench at tt, ss and ff). The logic ends boost at the first clk_div
+# cycle with both decisions, or after eight.
 BOOST_CYCLES = {
-    ("tt", 500e6): 48, ("tt", 250e6): 40,
-    ("ss", 500e6): 56, ("ss", 250e6): 48,
-    ("ff", 500e6): 24, ("ff", 250e6): 32,
+    ("tt", 500e6): 40, ("tt", 250e6): 40,
+    ("ss", 500e6): 64, ("ss", 250e6): 40,
+    ("ff", 500e6): 32, ("ff", 250e6): 40,
 }
 
 # The run goes on at least this long after boost ends, for the 20 held cycles and their approach.
-HELD_AFTER_BOOST = 24
+# At ss and 250 MHz the loop comes within 15 ps only five cycles after a 40-cycle boost, so 24
+# cycles held 19 (k_loop_ss250).
+HELD_AFTER_BOOST = 30
+
+# At ff dynamic and true gmin stepping both fail on this deck before source stepping finds the
+# operating point, so the bench goes straight to source stepping. The point is the same to the
+# last bit (scratch optest, 6,662 node values).
+OPERATING_POINT_OPTIONS = {"ff": ".option gminsteps=0"}
 
 # Largest time step. A fixed step keeps the edge timing error of the slow 250 MHz line as small
 # as at 500 MHz (a step of T/50 let the lock error scatter by 15 ps there).
@@ -202,6 +210,22 @@ def start_code(line, band, code, vdd, temp, period, late):
     sys.exit(f"loop: no code from {code} away from lock gives {START_ERROR_MIN * 1e12:.0f} ps of start error")
 
 
+def run_cycles(corner, fref):
+    """Reference cycles of boost and of the whole run after the release."""
+    boost_cycles = BOOST_CYCLES.get((corner, counts_for(fref)))
+    if boost_cycles is None:
+        sys.exit(f"loop: no boost length for corner {corner}")
+    return boost_cycles, max(LOCK_CYCLES[counts_for(fref)], boost_cycles + HELD_AFTER_BOOST)
+
+
+def with_corner_options(deck, corner):
+    if corner not in OPERATING_POINT_OPTIONS:
+        return deck
+    if "\n.control" not in deck:
+        sys.exit("loop: the deck has no .control section")
+    return deck.replace("\n.control", f"\n{OPERATING_POINT_OPTIONS[corner]}\n.control", 1)
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -222,11 +246,8 @@ def main():
           f"estimated start error {estimate * 1e12:+.0f} ps, boost for {BOOST_CYCLES.get((corner, counts_for(fref)))} "
           f"cycles", file=sys.stderr)
 
-    settle_cycles, lock_cycles = SETTLE_CYCLES[counts_for(fref)], LOCK_CYCLES[counts_for(fref)]
-    boost_cycles = BOOST_CYCLES.get((corner, counts_for(fref)))
-    if boost_cycles is None:
-        sys.exit(f"loop: no boost length for corner {corner}")
-    lock_cycles = max(lock_cycles, boost_cycles + HELD_AFTER_BOOST)
+    settle_cycles = SETTLE_CYCLES[counts_for(fref)]
+    boost_cycles, lock_cycles = run_cycles(corner, fref)
     t_release = settle_cycles * period + period / 4
     t_boost_end = t_release + boost_cycles * period
     t_stop = t_release + lock_cycles * period
@@ -261,7 +282,7 @@ def main():
     deck = deck.replace(boost_window, f".param t_boost_on={t_release:.5e} t_boost_off={t_boost_end:.5e}")
     if "@" in deck.split(".control")[0].replace("$ROOT", ""):
         sys.exit("loop: unfilled field in the deck")
-    (run_dir / "loop_run.sp").write_text(deck)
+    (run_dir / "loop_run.sp").write_text(with_corner_options(deck, corner))
 
     result = subprocess.run(["ngspice", "-b", "-o", "loop_run.log", "loop_run.sp"], cwd=run_dir)
     log = (run_dir / "loop_run.log").read_text(errors="replace")

@@ -17,6 +17,13 @@ TONE_EDGES = 12
 TONE_PP = 0.04
 RUN_CYCLES = 76
 
+# At ff plain Newton, both gmin steppings and source stepping all fail on this deck before the
+# transient operating point converges, which takes it from where source stepping left the nodes.
+# Skipping plain Newton and gmin stepping leaves that start as it is (the first 59 time points and
+# the whole record of the bench the same to the last bit, scratch supop and m_supply_ff), but
+# source stepping must stay.
+OPERATING_POINT = {"ff": ".option noopiter gminsteps=0"}
+
 
 def rail_of(instance):
     """Rail of one dll_core instance: receiver, line_bias (which makes vddl), phase buffers, rest."""
@@ -103,6 +110,7 @@ def main(argv=None):
         "TONE_CYCLES": str(TONE_CYCLES),
         "TONE_EDGES": str(TONE_EDGES),
         "TONE_AMPLITUDE": f"{TONE_PP / 2:.4f}",
+        "OPERATING_POINT": OPERATING_POINT.get(os.environ["SIGNOFF_CORNER"], ""),
     })
     parents = [ROOT / "circuits" / "delay_line.spice"]
     deck = spacing.write_deck(run_dir, ROOT / "benches" / "supply.sp", fields, parents, extra=[core])

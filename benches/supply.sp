@@ -6,6 +6,7 @@ supply: tone at an eighth of the reference on the rails of dll_core, control hel
 .include "@ROOT@/circuits/delay_line.spice"
 .include "supply_core.spice"
 .option method=trap klu
+@OPERATING_POINT@
 
 * supplies: clean vdd, and vtoned carrying the tone that the bench switches on after the search
 vdd vdd 0 {vdd}

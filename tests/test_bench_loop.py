@@ -245,3 +245,38 @@ def test_boost_length_for_every_point():
             cycles = loop_bench.BOOST_CYCLES[(corner, fref)]
             # dll_ctrl ends boost after at most eight clk_div cycles of eight reference cycles
             assert 1 <= cycles <= 64
+
+
+@pytest.mark.parametrize("corner, fref, boost, run", [
+    ("ss", 250e6, 40, 70), ("ss", 500e6, 64, 94), ("ff", 500e6, 32, 62), ("tt", 500e6, 40, 70),
+    ("ss", 300e6, 40, 70), ("tt", 400e6, 40, 70),
+])
+def test_run_covers_boost_and_hold(corner, fref, boost, run):
+    assert loop_bench.run_cycles(corner, fref) == (boost, run)
+
+
+def test_unknown_corner_has_no_run():
+    with pytest.raises(SystemExit):
+        loop_bench.run_cycles("fs", 500e6)
+
+
+# operating point options
+
+DECK = "title\n.option method=trap klu\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+
+
+def test_ff_deck_skips_gmin_stepping():
+    deck = loop_bench.with_corner_options(DECK, "ff")
+    assert deck.index(".option gminsteps=0") < deck.index(".control")
+    assert deck.count(".option gminsteps=0") == 1
+    assert deck.replace(".option gminsteps=0\n", "") == DECK
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_other_corners_keep_the_deck(corner):
+    assert loop_bench.with_corner_options(DECK, corner) == DECK
+
+
+def test_deck_without_control_fails():
+    with pytest.raises(SystemExit):
+        loop_bench.with_corner_options(DECK.replace(".control", "*"), "ff")

@@ -81,3 +81,12 @@ def test_trim_of_a_core_without_an_idle_block_fails():
     text = "\n".join(line for line in core_text().splitlines() if not line.startswith("xcmp "))
     with pytest.raises(ValueError, match="xcmp"):
         supply.spacing.trim_core(text)
+
+
+def test_operating_point_options_only_at_ff():
+    with open(os.path.join(ROOT, "benches", "supply.sp")) as handle:
+        template = handle.read()
+    assert "\n.option method=trap klu\n@OPERATING_POINT@\n" in template
+    assert "gminsteps=0" in supply.OPERATING_POINT["ff"]
+    assert "srcsteps" not in supply.OPERATING_POINT["ff"]
+    assert set(supply.OPERATING_POINT) == {"ff"}

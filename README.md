@@ -102,8 +102,9 @@ a quarter of its old size brought the power at tt from 10.67 to 10.32 mW, still 
 sampler's correction is a fixed charge each cycle, and each side of the pump has a boost leg of 0.8
 of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of the reference
 (doc/loop.md). The loop bench pulls in with boost for the cycles that dll_ctrl boosts in the model's
-cold start (boost_counts_old_line). The agreement bench misses because the transistor loop at ss is
-still pulling in slowly when the step comes (bias_step_settling). Random jitter has no estimate yet.
+cold start on the present line, and runs 30 cycles past the end of boost. The agreement bench
+misses because the transistor loop at ss is still pulling in slowly when the step comes
+(bias_step_settling). Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|
@@ -190,6 +191,24 @@ The whole .ci/run took 37.5 minutes and 220 CPU minutes (user) against 45 and 24
 250 MHz at tt and ff, the agreement and model benches, the detector bench and the comparator at ss
 and ff, and the supply bench at ff are still over their budgets a run (bench_cpu on
 signoff/pending).
+
+After that run the loop bench took the boost counts of the present line and runs 30 cycles past
+boost, which is 70 cycles after the release at 250 MHz (doc/failures/loop-boost-counts-run-length.md),
+and the loop and supply benches skip at ff the gmin stepping that fails there, with the same
+operating point to the last bit. The pairs below are the CI run of dda9746 (30.8 minutes, 173.6 CPU
+minutes) against runs on a machine shared with four to six other simulations, where an iteration of
+the loop deck took 3 to 66 % longer, so the time points are the firmer figures. CPU is what each
+bench reports.
+
+| bench | before, CI run of dda9746 | after | time points before and after | runs |
+|---|---|---|---|---|
+| loop, 250 MHz | tt 8.9, ss 9.1, ff 10.2 | tt 10.9, ss 9.6, ff 11.7 | tt 12,451 and 13,483, ss 13,827 and 13,483, ff 11,100 and 13,509 | m_loop_tt250, m_loop_ss250, k_loop_ff250 |
+| loop, 500 MHz | tt 5.0, ss 5.4, ff 6.1 | tt 7.8, ss 8.4, ff 9.7 | tt 7,040 and 6,856, ss 7,776 and 9,064, ff 5,648 and 6,211 | m_loop_tt500, m_loop_ss500, m_loop_ff500 |
+| supply, ff | 3.4 (3.8 on the shared machine) | 3.4 | | b_supply_ff, m_supply_ff |
+
+The operating point of the loop at ff took 21.0 and 36.6 s in place of 46.0 and 61.7 s at 250 and
+500 MHz, and every figure of the supply bench at ff and its whole record (supply.txt) came out the
+same as in the CI run. The comparator bench was not changed (doc/failures/cmp-bench-cpu.md).
 
 The cuts of this round:
 

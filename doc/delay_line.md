@@ -549,7 +549,7 @@ The bench holds the DAC at its start code after the release, code 29 at tt. A DC
 of the DAC alone at tt (scratch dac) gives 360 uW at code 29, 335 uW at code 26 and 0.01 uW at code
 0. dll_ctrl enters TRACK when boost ends and starts its first SAR conversion on the next clk_div
 edge. A conversion shows trial codes for 7 of every 16 clk_div cycles, 56 reference cycles, so the
-last 24 cycles of the bench, where the power is read, fall inside the first one. There the logic
+last 30 cycles of the bench, where the power is read, fall inside the first one. There the logic
 would show codes 32, 16 and 24 on the way to 29 (129, 160 and 233 uW), and it would strobe the
 comparator in each cycle of the conversion, which the bench does not do. Averaged over whole 16-cycle SAR
 periods the ladder draws about 0.11 mW (seven cycles at codes 32, 16, 24, 28, 30, 29 and 29, 256 uW

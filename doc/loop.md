@@ -230,29 +230,31 @@ cycle that has seen both decisions, or after eight clk_div cycles. The logic doe
 bench yet, so the bench raises cp_boost through its kit inverter at the release and drops it after
 as many reference cycles as the logic kept boost on in the model's cold start at the same corner
 and reference. Those counts were read with a probe on cp_boost in scratch runs of the model bench's
-top (build/scratch/boost) on the tables of r_model_tt, r_model_ss and r_model_ff, which were
-measured on the old line (14-unit tails, the old ipump copy, the pump at a sixth of it). They
-have not been read again on the present line:
+top (build/scratch/boost) on the tables that the model bench built at each corner in the CI run
+of dda9746, so on the present line and pump:
 
 | corner | 500 MHz | 250 MHz |
 |---|---|---|
-| tt | 48 | 40 |
-| ss | 56 | 48 |
-| ff | 24 | 32 |
+| tt | 40 | 40 |
+| ss | 64 | 40 |
+| ff | 32 | 40 |
 
-The run then goes on for at least 24 cycles after boost ends, for the 20 held cycles.
+At ss and 500 MHz boost lasts the whole eight clk_div cycles. The run then goes on for at least 30
+cycles after boost ends. At ss and 250 MHz the error comes within 15 ps only five cycles after
+boost ends, and 24 cycles after boost held 19 there (doc/failures/loop-boost-counts-run-length.md).
 
 The run has 4 cycles of preset settling at 500 MHz and 8 at 250 MHz, then 56 and 50 cycles after
-the release, or boost and 24 more where that is longer (references above 375 MHz take the 500 MHz counts). At 250 MHz the line bias needs
-about eight cycles to settle after the reference starts. On a settled line the estimate is
-closer, so the code can come nearer 150 ps, and the ss point now starts 154 ps late in place of
-296 ps. The loop holds from about the 30th edge whatever the start error, because the approach
-overshoots by about 20 ps at every start (doc/failures/loop-250-cpu.md). With the pump at a sixth
-of ipump the tt and ff points hold 24 and 23 of the 50 cycles, so the run keeps its 50. The time step is at most 25 ps at
-every reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected
-1,164 time points (build/loop3/tt_250_s40), a 30 ps step left a 10 ps swing in the locked error
+the release, or boost and 30 more where that is longer, which is 70 cycles at 250 MHz and 70, 94
+and 62 at tt, ss and ff at 500 MHz (references above 375 MHz take the 500 MHz counts). At 250 MHz
+the line bias needs about eight cycles to settle after the reference starts. On a settled line the
+estimate is closer, so the code can come nearer 150 ps. The time step is at most 25 ps at every
+reference, and the solver is KLU. A 40 ps step at 250 MHz saved 8 % of the CPU and rejected 1,164
+time points (build/loop3/tt_250_s40), a 30 ps step left a 10 ps swing in the locked error
 (scratch/loop/save30), and reltol 3e-3 saved 4 % (build/loop3/tt_250_r3), so none is used. The
-deck stores only the 21 vectors that meas.loop reads.
+deck stores only the 21 vectors that meas.loop reads. At ff both gmin steppings fail on the loop
+deck's operating point before source stepping finds it, so at ff the bench skips gmin stepping
+(`.option gminsteps=0`), which gives the same point to the last bit in 21 s in place of 46 s at
+250 MHz (doc/failures/loop-250-cpu.md).
 
 ## Results
 
@@ -260,8 +262,28 @@ Source: schematic (kit devices with junction areas and estimated wire loads), 4.
 capacitor, the present pulse generator and pump, and boost driven from the release as above.
 Each point is `signoff sim signoff/dll.toml loop --corner C --at fref=F --out RUN`.
 
-With the boost legs at 0.8 of the 1x sources (1.8x boost) the bench gives these points. CPU is
-what the bench reports for the whole run, with three to eight other simulations on the machine.
+With the boost counts of the present line and 30 cycles after boost the bench gives these points.
+CPU is what the bench reports for the whole run, with four to six other simulations on the
+machine, which made an iteration 3 to 66 % slower than in the CI run of dda9746.
+
+| corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | CPU | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 500 MHz | 0, 29 (the search's 38 moved -9) | 40 of 70 cycles | 173.6 ps | 0.6 ps | 51 | 49.35 to 49.37 % | **10.31 mW** | 7.8 min | m_loop_tt500 |
+| ss, 500 MHz | 0, 34 (the search's 38 moved -4) | 64 of 94 cycles | 228.5 ps | 0.8 ps | 41 | 49.52 to 49.58 % | (10.95 mW) | 8.4 min | m_loop_ss500 |
+| ff, 500 MHz | 2, 27 (the search's 26 moved +1) | 32 of 62 cycles | 269.4 ps | 3.6 ps | 41 | 49.28 to 49.36 % | (11.65 mW) | 9.7 min | m_loop_ff500 |
+| tt, 250 MHz | 4, 27 (the search's 26 moved +1) | 40 of 70 cycles | 391.7 ps | 4.1 ps | 34 | 49.66 to 49.68 % | 5.86 mW | **10.9 min** | m_loop_tt250 |
+| ss, 250 MHz | 2, 26 (the search's code) | 40 of 70 cycles | 291.4 ps | 2.0 ps | 25 | 49.78 to 49.80 % | 5.21 mW | 9.6 min | m_loop_ss250 |
+| ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 40 of 70 cycles | 439.8 ps | 1.3 ps | 46 | 49.64 to 49.68 % | 6.95 mW | **11.7 min** | k_loop_ff250 |
+
+The band, code and start error of every point are those of the CI run of dda9746, and the error
+is the same to the printed 0.001 ps up to the end of the shorter of the two runs' boosts (at tt and
+250 MHz, where both boost for 40 cycles, over all 64 cycles of the CI run). At ss and 500 MHz the error is inside 15 ps from
+cycle 53 of 94, before boost ends, as in the CI run. At 250 MHz the tt and ff points hold from
+cycles 36 and 24, and the ss point from cycle 45, five cycles after boost ends.
+
+With the boost legs at 0.8 of the 1x sources (1.8x boost) and the boost counts of the old line the
+bench gave these points. CPU is what the bench reports for the whole run, with three to eight
+other simulations on the machine.
 
 | corner, reference | band, code | boost | start error | static phase error | cycles held | duty | power | CPU | run | with 2x (b_loop) |
 |---|---|---|---|---|---|---|---|---|---|---|

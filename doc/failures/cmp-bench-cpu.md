@@ -39,3 +39,21 @@ way, and it would save only another tenth.
 
 Open. The bench is still above its 2 minutes a corner. Fewer points would cut it further, but the
 row covers 0.35 to 1.45 V, and the 25 mV grid is already less than one LSB (28 mV at 1.8 V).
+
+## Operating points of the trials
+
+Each of the 270 trials starts its transient from its own operating point. At tt, plain Newton
+converges on every trial but the first, while at ss and ff it fails on every trial before dynamic
+gmin stepping converges (270 notes each in the CI run of dda9746, against one at tt). Skipping the
+plain Newton with `.option noopiter` was tried on the sign-off decks of that CI run, run by hand
+one at a time next to other simulations (build/scratch/cmpop):
+
+| corner | as now | with noopiter | figures |
+|---|---|---|---|
+| tt | 87.0 s | 97.2 s | the same codes and kickback, static_power_uw 45.0644 against 45.0649 uW |
+| ss | 105.9 s | 99.0 s | the same to the printed digit |
+| ff | 143.9 s | 132.9 s | the same to the printed digit |
+
+The deck is the same at every corner, so the option would cost tt 10 s and move its static power
+in the fifth digit to save 7 and 11 s at ss and ff. It was not taken. In the CI run of dda9746 the
+bench took 1.5, 1.6 and 2.0 minutes at tt, ss and ff.

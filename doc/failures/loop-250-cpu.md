@@ -124,3 +124,63 @@ The 49-cycle run was not kept. With the pump at a sixth of ipump (cp-headroom.md
 the tt and ff points at 250 MHz hold 24 and 23 of 50 cycles (build/signoff/p4_loop_tt250,
 build/signoff/p3_loop_ff250), so a cycle fewer would leave too little over the row's 20. The bench
 runs 50 cycles after the release again, with the stored vectors cut as above.
+
+## Counts in the CI run of dda9746
+
+The counts below are from the logs of that run's loop points (ngspice's `rusage all`) and from
+the time column of each loop.txt. The table and search time runs from the bench's start to the
+loop deck.
+
+| point | time points | at the 25 ps cap | shorter | rejected | before the release | iterations a point | operating point | table and search | loop deck |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 250 MHz, 64 cycles | 12,451 | 10,945 | 1,505 | 0 | 1,428 | 4.92 | 13 s | 50 s | 484 s |
+| ss, 250 MHz, 72 cycles | 13,827 | 12,183 | 1,643 | 6 | 1,428 | 4.57 | 9 s | 33 s | 515 s |
+| ff, 250 MHz, 56 cycles | 11,100 | 8,879 | 2,220 | 33 | 1,433 | 5.76 | 46 s | 69 s | 548 s |
+
+Device loading is 80 % of the loop deck. The 25 ps cap sets 80 to 88 % of the steps, and at tt
+and ss nearly every shorter step lies within a twentieth of a period of a reference edge (1,529
+of 2,220 at ff). The reference's PWL corners are breakpoints, after which ngspice cuts the step
+to a tenth and starts again at first order, so at tt they cost 891 points more than a flat 25 ps
+grid (7 %). A reference without breakpoints would move every time point near the edges and the
+figures with it, so it was not tried. The 8 cycles of preset before the release take 11 % of the
+points, and they set the start error (4 cycles moved it from 375 to 179 ps in
+build/scratch/tt250_s4, above). Every cycle after the release counts for held_cycles, which is
+read back from the end of the run, so a shorter run lowers that figure one for one.
+
+What could be cut without moving a figure is the operating point at ff. There, dynamic and true
+gmin stepping both fail before source stepping converges (5,561 iterations). With
+`.option gminsteps=0` at ff only, source stepping starts at once. An `op` of the ff 250 MHz deck
+gave all 6,662 node voltages and branch currents the same to the last bit as with gmin stepping
+(build/scratch/optest, 80 s against 148 s of CPU). In the loop run at ff and 250 MHz
+(build/signoff/k_loop_ff250) the operating point took 2,514 iterations and 21.0 s against 46.0 s,
+and the 1,433 time points up to the release are the same to the last bit as in the CI run. At tt
+and ss dynamic gmin stepping converges, and the option is not used there.
+
+## Boost counts of the present line
+
+The boost counts read again on the present line (loop-boost-counts-run-length.md) are 40 cycles
+at every corner at 250 MHz, and at ss the loop comes within 15 ps only five cycles after boost
+ends. The run after the release is now boost and 30 cycles, 70 at every 250 MHz point, against
+64, 72 and 56 at tt, ss and ff before. These runs shared the 8 cores with four to six other
+simulations:
+
+| point | run | cycles after the release | time points | iterations | operating point | CPU | held | start error | static error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | CI run of dda9746 | 64 | 12,451 | 61,227 | 13 s | 8.9 min | 28 | 391.7 ps | 3.96 ps |
+| tt | build/signoff/m_loop_tt250 | 70 | 13,483 | 66,240 | 16 s | 10.9 min | 34 | 391.7 ps | 4.09 ps |
+| ss | CI run of dda9746 | 72 | 13,827 | 63,167 | 9 s | 9.1 min | 26 | 291.4 ps | 2.01 ps |
+| ss | build/signoff/k_loop_ss250 | 64 | 12,451 | 56,940 | 9 s | 8.5 min | **19** | 291.4 ps | 3.46 ps |
+| ss | build/signoff/m_loop_ss250 | 70 | 13,483 | 61,591 | 8 s | 9.6 min | 25 | 291.4 ps | 2.04 ps |
+| ff | CI run of dda9746 | 56 | 11,100 | 63,972 | 46 s | 10.2 min | 32 | 439.8 ps | 1.72 ps |
+| ff | build/signoff/k_loop_ff250 | 70 | 13,509 | 77,697 | 21 s | 11.7 min | 46 | 439.8 ps | 1.25 ps |
+
+The CPU is what the bench reports. The shared machine took 3 to 13 % longer an iteration than
+the CI run (8.7 against 7.7 ms at tt), so the counts are the firmer figures. Scaled by the number
+of cycles, and at ff less the 25 s saved on the operating point, the three points would take
+about 9.6, 8.9 and 12.0 minutes in a CI run like that of dda9746. The duties and powers are the same to 0.01 % and 0.01 mW as in the CI run.
+
+Open. The points at 250 MHz are still over their 10 minutes at tt and ff on the shared machine,
+and by the estimate above the ff point would be in a CI run too. What is left to cut moves a figure: the run's length (held_cycles), the lead-in (the
+start error), the step cap (the locked error, 30 ps above) or the reference's breakpoints (every
+edge's time points). A faster approach at ss, without the -32 ps overshoot and its slow tail,
+would let the run end sooner at every corner.

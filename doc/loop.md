@@ -276,10 +276,11 @@ machine, which made an iteration 3 to 66 % slower than in the CI run of dda9746.
 | ff, 250 MHz | 6, 27 (the search's 26 moved +1) | 40 of 70 cycles | 439.8 ps | 1.3 ps | 46 | 49.64 to 49.68 % | 6.95 mW | **11.7 min** | k_loop_ff250 |
 
 The band, code and start error of every point are those of the CI run of dda9746, and the error
-is the same to the printed 0.001 ps up to the end of the shorter of the two runs' boosts (at tt and
-250 MHz, where both boost for 40 cycles, over all 64 cycles of the CI run). At ss and 500 MHz the error is inside 15 ps from
-cycle 53 of 94, before boost ends, as in the CI run. At 250 MHz the tt and ff points hold from
-cycles 36 and 24, and the ss point from cycle 45, five cycles after boost ends.
+is the same to the printed 0.001 ps up to the end of the shorter of the two runs' boosts (at tt
+and 250 MHz, where both boost for 40 cycles, over all 64 cycles of the CI run). At ss and 500 MHz
+the error is inside 15 ps from cycle 53 of 94, before boost ends, as in the CI run. At 250 MHz the
+tt and ff points hold from cycles 36 and 24, and the ss point from cycle 45, five cycles after
+boost ends.
 
 With the boost legs at 0.8 of the 1x sources (1.8x boost) and the boost counts of the old line the
 bench gave these points. CPU is what the bench reports for the whole run, with three to eight

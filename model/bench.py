@@ -66,6 +66,10 @@ class Corner:
             "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, high and low ramps"),
             "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
                                   "phase error where pd_late turns, high and low ramps"),
+            "SAMPLER_PS": (0.5 * (high["sampler_ps"] + low["sampler_ps"]),
+                           "ref_buf to pd_late in the first late cycle, high and low ramps"),
+            "PULSE_DELAY_PS": (0.5 * (high["dn_delay_ps"] + low["dn_delay_ps"]),
+                               "phase15 to the dn switch gate at zero error, high and low ramps"),
             "COMPARATOR_OFFSET_V": (self.comparator_offset_v, "vc less the DAC level where cmp_out turns"),
             "BIAS_TAU1_PS": (self.bias[0] * 1000.0, f"line bias lag, band {blocks.BIAS_BAND}, vc {blocks.BIAS_FROM_V} "
                                                     f"to {blocks.BIAS_TO_V} V, fit to {self.bias[2]:.3f} rms"),
@@ -108,6 +112,7 @@ def detector_fits(folder, pump, vdd):
     for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
         cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
         fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "off", band, vc))
+        fit |= blocks.detector_timing(read_wrdata(folder / f"detector{index}.txt"), vdd)
         fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
         fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
         fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])

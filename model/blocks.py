@@ -304,6 +304,39 @@ def cycle_charges(data, vdd):
     return cycles
 
 
+def detector_timing(data, vdd):
+    """(dn delay, sampler delay) of one ramp in ps: phase15 to the rise of the dn switch gate in the
+    cycle nearest zero error, and ref_buf to the rise of pd_late in the first cycle that reads
+    late. That cycle's error lies nearest the sampler's threshold, where the sampler is slowest."""
+    refs, _, _ = ramp_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    t = data["time"]
+    ref_edges = crossings(t, data["refx"], vdd / 2, rising=True)
+    phase_edges = crossings(t, data["phx"], vdd / 2, rising=True)
+    dn_starts = crossings(t, data["dnx"], vdd / 2, rising=True)
+    late_rises = crossings(t, data["late"], vdd / 2, rising=True)
+    late_rises = late_rises[late_rises > refs[RAMP_SETTLE] - period / 2]
+    if len(late_rises) != 1:
+        raise MeasError(f"pd_late rises {len(late_rises)} times over the ramp, not once")
+    nearest, sampler = None, None
+    for ref in refs[RAMP_SETTLE:]:
+        start, stop = ref - period / 2, ref + period / 2
+        edges = [edges[(edges > start) & (edges < stop)] for edges in (ref_edges, phase_edges)]
+        if any(len(found) != 1 for found in edges):
+            raise MeasError(f"ref_buf or phase15 does not rise once in the cycle at {ref:.4g} s")
+        ref_edge, phase_edge = edges[0][0], edges[1][0]
+        dn = dn_starts[(dn_starts > phase_edge) & (dn_starts < phase_edge + period / 2)]
+        if len(dn) != 1:
+            raise MeasError(f"dn starts {len(dn)} times in the half period after phase15 at {ref:.4g} s")
+        if nearest is None or abs(phase_edge - ref_edge) < nearest[0]:
+            nearest = (abs(phase_edge - ref_edge), dn[0] - phase_edge)
+        if ref_edge < late_rises[0] < ref_edge + period:
+            sampler = late_rises[0] - ref_edge
+    if sampler is None:
+        raise MeasError("pd_late rises outside the period after every ref_buf edge")
+    return {"dn_delay_ps": float(nearest[1] * 1e12), "sampler_ps": float(sampler * 1e12)}
+
+
 def fit_detector(cycles, idle_ua, margin_ps=5.0):
     """Model parameters from the ramp: sampler threshold, t0, pulse currents, the charge a cycle
     beyond the pulses and the idle current, and the sampler's extra charge a cycle. Each side is

@@ -164,6 +164,8 @@ module dll_analog (
     real  phase15_change_ps;
 
     // pulse generator and pump
+    logic       ref_pulse;
+    logic       phase15_pulse;
     logic       pulse_reset;
     logic       up;
     logic       dn;
@@ -198,6 +200,8 @@ module dll_analog (
         phase9 = 1'b0;
         phase11 = 1'b0;
         phase15 = 1'b0;
+        ref_pulse = 1'b0;
+        phase15_pulse = 1'b0;
         phase15_change_ps = -1.0e12;
         pulse_reset = 1'b0;
         {held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn} = 7'b0000001;
@@ -479,15 +483,24 @@ module dll_analog (
     end
 
     // pulse generator: reset t0 after both rising edges, held until both inputs are low
-    always @(ref_buf or phase15) begin
-        if (ref_buf && phase15 && !pulse_reset)
+    // Its gates reach the pump's switches PULSE_DELAY_PS after ref_buf and phase15. The sampler's
+    // decision comes later than that near its threshold, so the extra charge of a cycle in which
+    // pd_late turns still carries the decision of the cycle before, as in the transistors.
+    always @(ref_buf)
+        ref_pulse <= #(PULSE_DELAY_PS) ref_buf;
+
+    always @(phase15)
+        phase15_pulse <= #(PULSE_DELAY_PS) phase15;
+
+    always @(ref_pulse or phase15_pulse) begin
+        if (ref_pulse && phase15_pulse && !pulse_reset)
             pulse_reset <= #(PULSE_T0_PS) 1'b1;
-        if (!ref_buf && !phase15)
+        if (!ref_pulse && !phase15_pulse)
             pulse_reset <= 1'b0;
     end
 
-    assign up = ref_buf & ~pulse_reset;
-    assign dn = phase15 & ~pulse_reset;
+    assign up = ref_pulse & ~pulse_reset;
+    assign dn = phase15_pulse & ~pulse_reset;
 
     // charge left by the switches at the end of every pulse pair, and the extra charge of the
     // sampler's side that the pump adds while both pulses are on

@@ -20,7 +20,6 @@ class TableError(Exception):
 # the same at every corner. The defaults of the measured ones let the model run the band search
 # alone, where the pump is off and the comparator is not used.
 FIXED = {
-    "SAMPLER_PS": (100.0, "sampler clock to output"),
     "BUFFER_PS": (150.0, "receiver and replica buffer, which the phase buffers match"),
     "DIVIDER_PS": (300.0, "receiver to clk_div"),
     "COMPARATOR_PS": (500.0, "strobe to the comparator's latch output"),
@@ -49,6 +48,8 @@ NOMINAL = {
     "EXTRA_CHARGE_LOW_FC": (0.0, "nominal, not measured"),
     "EXTRA_CHARGE_TOP_FC": (0.0, "nominal, not measured"),
     "SAMPLER_OFFSET_PS": (0.0, "nominal, not measured"),
+    "SAMPLER_PS": (100.0, "nominal, not measured"),
+    "PULSE_DELAY_PS": (0.0, "nominal, not measured"),
     "COMPARATOR_OFFSET_V": (0.0, "nominal, not measured"),
     "BIAS_TAU1_PS": (0.0, "nominal, not measured"),
     "BIAS_TAU2_PS": (0.0, "nominal, not measured"),

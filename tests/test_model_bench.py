@@ -21,7 +21,8 @@ def small_corner(cap_ff=2000.0, up=100.0, dn=100.0, boost=2.5):
         pump["early" + suffix] = [[-0.5 * scale] * 2] * 8
     pump["off"] = [[0.0] * 2] * 8
     fit = {"threshold_ps": 1.0, "t0_ps": 200.0, "up_ua": up, "dn_ua": dn, "offset_fc": 0.0, "extra_fc": 0.0,
-           "static_up_ua": up, "static_dn_ua": dn, "pump_ua": 0.5 * (up + dn)}
+           "static_up_ua": up, "static_dn_ua": dn, "pump_ua": 0.5 * (up + dn), "sampler_ps": 500.0,
+           "dn_delay_ps": 300.0}
     low = dict(fit, pump_ua=0.25 * (up + dn))
     top = dict(fit, pump_ua=0.75 * (up + dn))
     return bench.Corner(VDD, 27.0, line, pump, [fit, low, top], [c * VDD / 64 for c in range(64)], 7000.0, 0.0,

@@ -68,10 +68,10 @@ def test_fit_refuses_a_charge_of_the_wrong_sign():
 
 # detector waveforms
 
-def detector_record(errors, charges, lates, pulse_at=0.5e-9):
+def detector_record(errors, charges, lates, pulse_at=0.5e-9, dn_at=0.0, late_at=0.1e-9):
     """ref_buf and phase15 edges with the given errors, a 100 ps current pulse of the given charge
-    pulse_at after each ref_buf edge, pd_late held from each cycle's edge, and t0 pulses on upb
-    (low) and dn (high)."""
+    pulse_at after each ref_buf edge, pd_late held from late_at after each cycle's edge, and t0
+    pulses on upb (low) and dn (high, from dn_at after phase15)."""
     refs, _, _ = blocks.ramp_times()
     refs = refs[blocks.RAMP_SETTLE:]
     period = blocks.RAMP_PERIOD_NS * 1e-9
@@ -81,7 +81,7 @@ def detector_record(errors, charges, lates, pulse_at=0.5e-9):
         "refx": square_points(refs, [r + period / 2 for r in refs], 0.0, VDD, edge),
         "phx": square_points(phases, [p + period / 2 for p in phases], 0.0, VDD, edge),
         "upbx": square_points([r + 300e-12 for r in refs], [r for r in refs], 0.0, VDD, edge),
-        "dnx": square_points(refs, [r + 200e-12 for r in refs], 0.0, VDD, edge),
+        "dnx": square_points([p + dn_at for p in phases], [p + dn_at + 200e-12 for p in phases], 0.0, VDD, edge),
     }
     pulse_times, pulse_values = [], []
     for ref, charge in zip(refs, charges):
@@ -93,7 +93,7 @@ def detector_record(errors, charges, lates, pulse_at=0.5e-9):
     signals["ivc"] = (np.array(pulse_times), np.array(pulse_values))
     late_times, late_values = [], []
     for ref, late in zip(refs, lates):
-        late_times += [ref + 0.1e-9, ref + 0.1e-9 + 20e-12]
+        late_times += [ref + late_at, ref + late_at + 20e-12]
         late_values += [late_values[-1] if late_values else 0.0, VDD * late]
     signals["late"] = (np.array(late_times), np.array(late_values))
     stop = refs[-1] + period
@@ -141,6 +141,29 @@ def test_cycle_charges_need_every_edge():
     data["phx"] = np.zeros_like(data["phx"])
     with pytest.raises(MeasError, match="does not rise once"):
         blocks.cycle_charges(data, VDD)
+
+
+def test_detector_timing_reads_the_dn_delay_and_the_slow_decision():
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    data = detector_record(errors, [0.0] * len(errors), [e > -3.0 for e in errors], dn_at=250e-12, late_at=450e-12)
+    timing = blocks.detector_timing(data, VDD)
+    assert timing["dn_delay_ps"] == pytest.approx(250.0, abs=5.0)
+    assert timing["sampler_ps"] == pytest.approx(450.0, abs=15.0)
+
+
+def test_detector_timing_needs_one_decision_turn():
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    data = detector_record(errors, [0.0] * len(errors), [False] * len(errors))
+    with pytest.raises(MeasError, match="rises 0 times"):
+        blocks.detector_timing(data, VDD)
+
+
+def test_detector_timing_needs_the_dn_pulse():
+    errors = [float(e) for e in blocks.RAMP_ERRORS]
+    data = detector_record(errors, [0.0] * len(errors), [e > -3.0 for e in errors])
+    data["dnx"] = np.zeros_like(data["dnx"])
+    with pytest.raises(MeasError, match="dn starts 0 times"):
+        blocks.detector_timing(data, VDD)
 
 
 # pump, DAC and comparator files

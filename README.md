@@ -102,9 +102,12 @@ a quarter of its old size brought the power at tt from 10.67 to 10.32 mW, still 
 sampler's correction is a fixed charge each cycle, and each side of the pump has a boost leg of 0.8
 of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of the reference
 (doc/loop.md). The loop bench pulls in with boost for the cycles that dll_ctrl boosts in the model's
-cold start (boost_counts_old_line). The agreement bench now starts the transistor loop on the code
-nearest its own lock in the core, which meets model_agreement at ss and bandwidth_transistors at
-every corner, while tt and ff miss model_agreement on the ring of the locked loop. Random jitter has no estimate yet.
+cold start (boost_counts_old_line). The agreement bench starts the transistor loop on the code nearest its
+own lock in the core, and the model now takes the sampler's delay and the pulse generator's from the
+detector deck, so its locked ring follows the transistors'. In the runs s4_agreement_tt,
+s4_agreement_ss and s4_agreement_ff model_agreement reads 13.4, 9.7 and 18.7 %, while the model's
+relock at tt reads 59 cycles against 40 (s4_model_tt, doc/failures/model-decision-timing.md).
+Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|

@@ -24,7 +24,7 @@ Times are in ps, currents in uA, charges in fC and capacitances in fF.
 | line bias | vc_line follows vc through two first-order lags, BIAS_TAU1_PS and BIAS_TAU2_PS in series |
 | D(band, vc, temp) | monotone cubic (Fritsch-Carlson) in ln D over the table's vc levels, straight past its ends, and linear in ln D between table temperatures |
 | samplers | at each ref_buf rising edge: pd_late = phase[15] low at SAMPLER_OFFSET_PS after the edge, coarse_q = phase[11], coarse9_q = phase[9]; outputs SAMPLER_PS later |
-| pulse generator | up = ref_buf and not reset, dn = phase[15] and not reset; reset rises PULSE_T0_PS after both are high and falls when both are low, so each side gets t0 and the earlier edge's side t0 + abs(error) |
+| pulse generator | up = ref_buf and not reset, dn = phase[15] and not reset, each PULSE_DELAY_PS late; reset rises PULSE_T0_PS after both are high and falls when both are low, so each side gets t0 and the earlier edge's side t0 + abs(error) |
 | pump | with cp_en and pdn low: I = I_off + up G_up I_up - dn G_dn I_dn, from the boosted tables when cp_boost is high; otherwise I = I_off |
 | offset and extra charge | Q_off at the end of each pulse pair, with the pump on, and Q_extra of pd_late's sign (plus when late) |
 | vc | dvc = I dt / C between events; with preset high, vc relaxes to the DAC level with tau = PRESET_OHM C |
@@ -67,11 +67,13 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | BIAS_TAU1_PS, BIAS_TAU2_PS | lags from vc to the line's delay | bias deck: the short line clocked at 500 MHz in band 0, vc stepped from 0.80 to 0.85 V after 10 ns; the delay of each rising edge against the time of the middle of its flight is fitted by two lags in series |
 | SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
+| PULSE_DELAY_PS | phase[15] to the rise of the dn switch gate at zero error | detector deck |
+| SAMPLER_PS | ref_buf to the rise of pd_late in the first cycle that reads late | detector deck |
 | PULSE_UP_GAIN_LOW, _HIGH, _TOP and PULSE_DN_GAIN_LOW, _HIGH, _TOP | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
 | OFFSET_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the idle current, the mean of the two sides' fits at zero error, at each ramp | detector deck |
 | EXTRA_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | half the step between the two sides' fits at zero error, at each ramp | detector deck |
 | RAMP_LOW_UA, RAMP_HIGH_UA, RAMP_TOP_UA | mean static pulse current at each ramp | pump deck |
-| SAMPLER_PS, BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
+| BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
 
 The detector deck is dll_core with its line, buffers, receiver, divider, DAC, comparator and
 monitor taken out (blocks.detector_slice reads circuits/dll_core.spice, so it follows the core as
@@ -90,9 +92,14 @@ charge of 0.9 V up to 300 uA while the gain difference grew with the current, an
 re-read case at code 44 23 ps early where a scratch ramp at vc 1.3 V crossed zero near -5 ps
 (doc/failures/cp-headroom.md).
 
-The timing parameters are not measured. SAMPLER_PS, BUFFER_PS, DIVIDER_PS and COMPARATOR_PS set
-only the order of events within a cycle: pd_late changes about 250 ps after the reference edge and
-clk_div 300 ps after it, so each clk_div edge takes the decision of the reference edge that it
+SAMPLER_PS and PULSE_DELAY_PS are measured because they set which decision the extra charge
+carries. Near its threshold the sampler turns after the dn pulse has ended (532 ps after ref_buf
+at tt, against 292 ps and t0 of 174 ps for the dn pulse), so in the cycle where pd_late turns the
+extra charge still has the old sign. With the sampler at a fixed 100 ps the model's locked ring
+was half as large and twice as fast as the transistors' (doc/failures/model-decision-timing.md).
+The other timing parameters are not measured. BUFFER_PS, DIVIDER_PS and COMPARATOR_PS set only
+the order of events within a cycle. clk_div rises 300 ps after the reference edge, before pd_late
+turns, so each clk_div edge takes the decision of the reference edge before the one that it
 follows. WAKE_PS (20 ns) is shorter than the 16 reference cycles (32 ns at 500 MHz) that dll_ctrl
 takes to enable the pump after standby, and REF_LOST_PS (200 ns) lies in the 100 to 300 ns that
 the architecture gives ref_monitor.
@@ -318,22 +325,31 @@ run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at a
 ## Results
 
 Source: model, with every parameter from the schematic at that corner. The figures come from the
-model bench runs m3_model_tt, m3_model_ss and m3_model_ff on commit f26425d (the tree differed from
-it in doc/model.md alone), each run on its own with an empty deck cache. Their line tables and
-parameters are the same to the last digit as those of the CI run of dda9746, and so are their
-figures, except the two assertions at ff, which came from the bandwidth points at 0.3 V. The tables
-in tests/cases/model/ are the dll_tables.svh of these three runs, and their first line names the run.
+model bench runs s4_model_tt, s4_model_ss and s4_model_ff, the first with the sampler and pulse
+delays measured (doc/failures/model-decision-timing.md). Each ran beside the agreement bench at its
+corner and the two shared their decks, so the CPU figures are not those of a run alone. The tables in tests/cases/model/ are the dll_tables.svh of these
+three runs, and their first line names the run. The runs before the change (m3_model_tt,
+m3_model_ss and m3_model_ff) are given beside them.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| relock_cycles | 40 | 31 | 33 | 30 |
-| cold_start_cycles | 400 | 251 | 277 | 312 |
-| false_locks | 0 | 0 | 0 | 0 |
-| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0160 | 0.0409 |
-| step_bandwidth_fraction, no boost | | 0.0325 | 0.0256 | 0.0303 |
-| unlocked_starts | | 1 | 0 | 0 |
-| assertions | | 0 | 0 | 0 |
-| CPU | | 7.2 min | 6.2 min | 7.5 min |
+| figure | limit | tt | ss | ff | tt, ss, ff before |
+|---|---|---|---|---|---|
+| relock_cycles | 40 | **59** | 33 | 29 | 31, 33, 30 |
+| cold_start_cycles | 400 | 250 | 276 | 311 | 251, 277, 312 |
+| false_locks | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0160 | 0.0409 | 0.0290, 0.0160, 0.0409 |
+| step_bandwidth_fraction, no boost | | 0.0345 | 0.0260 | 0.0305 | 0.0325, 0.0256, 0.0303 |
+| unlocked_starts | | 0 | 0 | 0 | 1, 0, 0 |
+| assertions | | 0 | 0 | 0 | 0, 0, 0 |
+| CPU | | 7.9 min | 4.8 min | 4.1 min | 7.2, 6.2, 7.5 min |
+
+The relock at tt now misses. In the model every turn of pd_late keeps the old sign of the extra
+charge for one more cycle, which makes the boosted ring after a relock larger (12.6 ps held at
+band 0 and 500 MHz). The deck's flip lies 0.5 ps past the threshold, where the sampler is slowest.
+In the locked transistor loop at tt the turns lie 2 to 4 ps past it, the sampler takes 430 to
+480 ps, and the turning cycle carries a share of each sign, so the model's relock is likely
+pessimistic. A sampler delay that depends on the error's distance from the threshold, measured on
+the detector deck with turns at several distances, would settle it (dll:spec:relock on
+signoff/pending).
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -341,35 +357,43 @@ in tests/cases/model/ are the dll_tables.svh of these three runs, and their firs
 | BIAS_TAU1_PS, BIAS_TAU2_PS | 3000, 1700 | 3400, 3400 | 1900, 1400 |
 | SAMPLER_OFFSET_PS | +1.5 | +3.0 | +1.5 |
 | PULSE_T0_PS | 174 | 231 | 135 |
+| SAMPLER_PS, PULSE_DELAY_PS | 532, 292 | 702, 393 | 375, 233 |
 | PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 1.11, 1.04 | 1.12, 1.02 | 1.14, 1.09 |
 | PULSE_UP_GAIN_TOP, PULSE_DN_GAIN_TOP | 1.02, 1.02 | 0.84, 1.00 | 1.09, 1.09 |
 | RAMP_HIGH_UA, RAMP_TOP_UA | 122, 190 | 96, 132 | 162, 274 |
 
-The unlocked start at tt is the cold start at 500 MHz and 47 % duty, whose calibration fails
-within 800 cycles (model_cold_start_cal_fail on signoff/pending). The worst bandwidth point is
+Every cold start of s4_model_tt locked. In m3_model_tt the cold start at 500 MHz and 47 % duty
+failed calibration within 800 cycles, as starts at 465 and 470 MHz had in earlier runs, and that
+has not been traced. The worst bandwidth point is
 band 0 at 500 MHz at tt, band 1 at 250 MHz at ss and band 1 at 500 MHz at ff. The slow ends of
 bands 0 and 1 at ff (382.1 and 276.7 MHz) now sit at 0.4 V, where their boosted runs hold the
 error within 0.0 and 0.9 ps with no assertion.
 
-On the present line the agreement bench, started on the core's own lock, gives these (runs
-a3_agreement_tt, a3_agreement_ss and a3_agreement_ff, each run alone, schematic and model):
+On the present line the agreement bench, started on the core's own lock, gives these with the
+measured sampler and pulse delays (runs s4_agreement_tt, s4_agreement_ss and s4_agreement_ff,
+schematic and model). They ran beside model bench runs and other runs on the machine and took
+more CPU than the a3 runs, which took 10.6, 13.5 and 15.0 minutes alone. The cause of the
+difference has not been measured.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vc_error_pct | 20 | **22.97** | 16.2 | **21.2** |
+| vc_error_pct | 20 | 13.43 | 9.67 | 18.69 |
+| vc_error_pct before, a3 runs | 20 | 22.97 | 16.2 | 21.2 |
 | bandwidth_fraction, transistors | 0.05 | 0.0358 | 0.0062 | 0.0416 |
-| bandwidth of the model's own step response | | 0.0354 | 0.0077 | 0.0259 |
+| bandwidth of the model's own step response | | 0.0356 | 0.0077 | 0.0267 |
 | band, search code, start code | | 0, 26, 27 | 0, 37, 44 | 2, 28, 29 |
-| line in the core at the search code | | 2129.1 ps at 0.7305 V | 2111.8 ps at 0.9815 V | 2129.9 ps at 0.8253 V |
-| the same at the start code, and locked before the step | | 2011.6 ps at 0.7597 V, 1995.8 ps at 0.7633 V | 1990.8 ps at 1.1697 V, 2000.6 ps at 1.1459 V | 1991.1 ps at 0.8558 V, 2002.7 ps at 0.8545 V |
-| settled vc change: transistors, model | | -13.10 mV, -13.93 mV | -100.68 mV, -89.98 mV | -10.82 mV, -11.56 mV |
+| settled vc change: transistors, model | | -13.10 mV, -13.26 mV | -100.68 mV, -94.54 mV | -10.82 mV, -11.64 mV |
 | last cycle | | 82 | 138 | 84 |
-| CPU | | 10.6 min | 13.5 min | 15.0 min |
+| CPU | | 15.8 min | 17.2 min | 19.4 min |
+
+At every corner the transistor record is the same as in the a3 run, since both start on the same
+code. The model's locked ring now has about the transistors' size and period. What is
+left at ff is the rise after the step, which is faster on transistors (0.0416 against 0.0267 of
+the reference), and the largest difference falls at cycles 65 and 66.
 
 In the CI run of 19142d1 the loops started 110 to 140 ps from lock, the step came during the
 pull-in, and the bench gave 32.7, 81.1 and 23.2 % with no bandwidth at ss
-(doc/failures/agreement-pull-in-at-step.md). What is left at tt and ff is the ring of the locked
-loops, which is larger and slower on transistors than in the model.
+(doc/failures/agreement-pull-in-at-step.md).
 
 On the old line, the agreement bench gave the following, with the transistor figures from the whole
 transistor loop (schematic) and the model's from the same measurements:

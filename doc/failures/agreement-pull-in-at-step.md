@@ -103,5 +103,10 @@ record), vc_error_pct was:
 
 Such a spread means the figure follows the phase of the ring after the step more than the model's
 linear response. We have not changed the model's lags, because the open-loop measurement above does
-not support a longer one. A smaller ring on transistors (a faster bias or a smaller fixed charge)
-or a model that reproduces it would settle the row. Open.
+not support a longer one.
+
+The slower ring comes from the sampler instead. Near its threshold it turns 430 to 530 ps after
+ref_buf at tt, after the pump's pulses, so in the cycle where pd_late turns the extra charge still
+carries the old decision or none. The model turned it 100 ps after ref_buf, ahead of its pulses.
+With both delays measured on the detector deck the model rings as the transistors do
+(doc/failures/model-decision-timing.md).

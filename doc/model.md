@@ -343,8 +343,10 @@ m3_model_ss and m3_model_ff) are given beside them.
 | CPU | | 7.9 min | 4.8 min | 4.1 min | 7.2, 6.2, 7.5 min |
 
 The relock at tt now misses. In the model every turn of pd_late keeps the old sign of the extra
-charge for one more cycle, which makes the boosted ring after a relock larger (12.6 ps held at
-band 0 and 500 MHz). The deck's flip lies 0.5 ps past the threshold, where the sampler is slowest.
+charge for one more cycle, which makes the boosted ring after a relock larger. In the worst case
+(486.1 MHz, band 0, -40 C, release phase 7) the ring touches 15.4 ps at cycles 43 and 58, just
+outside the 15 ps window, and falls to +-8 ps after that (scratch relock, on the s4_model_tt
+build). The deck's flip lies 0.5 ps past the threshold, where the sampler is slowest.
 In the locked transistor loop at tt the turns lie 2 to 4 ps past it, the sampler takes 430 to
 480 ps, and the turning cycle carries a share of each sign, so the model's relock is likely
 pessimistic. A sampler delay that depends on the error's distance from the threshold, measured on

@@ -66,8 +66,10 @@ figure and do not tune it to the loop.
 The model bench and the agreement bench were run on the change (s4_model_C and s4_agreement_C).
 vc_error_pct reads 13.43, 9.67 and 18.69 % at tt, ss and ff, on the same transistor records as the
 a3 runs. relock_cycles reads 59, 33 and 29 (31, 33 and 30 before), so tt now misses. The boosted
-ring after a relock is larger when every turn keeps the old sign for a cycle, and since the loop's
-turns take a share of each sign, the tt figure is likely pessimistic. The sampler's delay as a
+ring after a relock is larger when every turn keeps the old sign for a cycle. At 486.1 MHz and
+-40 C with release phase 7 it touches 15.4 ps at cycles 43 and 58, where the 15 ps window ends
+the count (scratch relock). Since the loop's turns take a share of each sign, the tt figure is
+likely pessimistic. The sampler's delay as a
 function of the error's distance from the threshold (about 50 ps for each factor e, from 532 ps
 at 0.5 ps past it to 426 ps at 4.1 ps past it at tt) would need a detector ramp that turns the
 sampler at several distances, which has not been built.

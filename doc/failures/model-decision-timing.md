@@ -10,14 +10,14 @@ vc_error_pct 22.97 %.
 The pump's charge a cycle agrees. In the ring, vc moves by 0.55 to 0.9 mV a cycle on transistors
 and 0.55 to 0.65 mV in the model, each of the sampler's sign, so the extra charge, the loop
 capacitance and the linear part of the detector are not the cause. The pump's current follows vc
-through ipump, whose gate moves by only +-1 mV (829.7 to 831.8 mV) over the ring, about 1 % of the
-current, so its lag cannot move the ring either. The bias nodes follow vc's turns 1 to 3 cycles
-late (pref 1, ipump 2, vbn and pcas 2 to 3, vbp 3 to 4 cycles), in line with the open-loop
+through ipump, whose gate moves by only +-1 mV (829.7 to 831.8 mV) over the ring. That is about 1 %
+of the current (estimated from the gate voltage, the current was not recorded), so its lag cannot
+move the ring either. The bias nodes follow vc's turns 1 to 4 cycles late (pref 1, ipump 2, vbn and pcas 2 to 3, vbp 3 to 4 cycles), in line with the open-loop
 measurement in doc/failures/agreement-pull-in-at-step.md.
 
 What differs is the cycle in which pd_late turns. A scratch copy of the tt step deck with the
-sampler, pulse generator and bias nodes saved (build/scratch/ring, record to cycle 54, same start
-as a3_agreement_tt) gives at the turns of the ring:
+sampler, pulse generator and bias nodes saved (scratch ring, record to cycle 54, same start as
+a3_agreement_tt) gives at the turns of the ring:
 
 | cycle | error | vc change | pd_late | extra leg |
 |---|---|---|---|---|

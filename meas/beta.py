@@ -9,6 +9,7 @@ import numpy as np
 
 from meas.edges import MeasError, column, read_table, read_text, read_wrdata
 from meas.k27 import read_curves
+from meas.line import band_curve
 
 SETTLED_PERIODS = 10  # last reference periods of a loop run averaged for the lock vc
 
@@ -69,15 +70,27 @@ def loop_cap(model_folder):
     return value
 
 
-def measure(curves_path, model_folder, loop_folders):
+def band_reader(curves_path):
+    """Band -> (vc, delay in ns) from a line_curves.csv, or from one band's record of a line run
+    folder, so that a run whose post refused another band still gives the bands it measured."""
+    if os.path.isdir(curves_path):
+        def read(band):
+            levels, delays = band_curve(os.path.join(curves_path, f"line_band{band}.txt"))
+            return levels, delays * 1e9
+        return read
     curves = read_curves(curves_path)
+    return lambda band: curves[band]
+
+
+def measure(curves_path, model_folder, loop_folders):
+    curve_of = band_reader(curves_path)
     cap = loop_cap(model_folder)
     rows = []
     for folder in loop_folders:
         fref, band, vc = lock_point(folder)
-        if band not in curves:
-            raise MeasError(f"{folder}: band {band} is not in {curves_path}")
-        levels, delays = curves[band]
+        if not 0 <= band <= 7:
+            raise MeasError(f"{folder}: band {band} is not 0 to 7")
+        levels, delays = curve_of(band)
         delay, slope = local_fit(levels, delays * 1e-9, vc)
         if slope >= 0:
             raise MeasError(f"{curves_path}: band {band} does not fall with vc at {vc:.3f} V")
@@ -99,7 +112,7 @@ def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     try:
         if len(args) < 3:
-            raise MeasError("usage: python3 -m meas.beta CURVES.csv MODEL_FOLDER LOOP_FOLDER...")
+            raise MeasError("usage: python3 -m meas.beta CURVES.csv|LINE_FOLDER MODEL_FOLDER LOOP_FOLDER...")
         rows = measure(args[0], args[1], args[2:])
     except (MeasError, OSError, ValueError) as error:
         print(f"meas.beta: error: {error}", file=sys.stderr)

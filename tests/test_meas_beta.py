@@ -94,3 +94,15 @@ def test_garbled_inputs_fail(tmp_path):
 
     result = run_module("meas.beta", curves, model)
     assert result.returncode != 0
+
+
+def test_line_folder_gives_the_same_slope(tmp_path):
+    from test_meas_line import linear_bands, write_band
+    line_folder = tmp_path / "line"
+    line_folder.mkdir()
+    write_band(line_folder / "line_band3.txt", linear_bands([2.0] * 8)[3])
+    model = write_model(tmp_path / "model")
+    loop = write_loop(tmp_path / "loop")
+    row = beta.measure(str(line_folder), model, [loop])[0]
+    assert row["k_line_ns_per_v"] == pytest.approx(-2.0, rel=1e-3)
+    assert row["beta"] == pytest.approx(2e-9 * 90e-6 / 4e-12, rel=1e-3)

@@ -231,7 +231,7 @@ The old copy (an NMOS on vbn into a PMOS mirror on vdd) gave 1.4 to 1.65 times t
 lock points and up to 5 times at the slow end of band 7. The new ipump is therefore about 0.7 of the
 old one at the 500 MHz lock points: 238 uA at tt, band 1 and 0.8 V against 347 uA at 0.786 V,
 and 294 uA at ss, band 0 and 0.8 V against 407 uA at 0.823 V (old figures from the loop-gain table
-below). The pump's ratio must be set again from it. Above about 0.9 V
+of the old copy). The pump's ratio must be set again from it. Above about 0.9 V
 band 0's cascodes run out of headroom on vddl against the pump's diode (near 0.85 V at 500 uA),
 and ipump falls behind the tail.
 
@@ -382,8 +382,7 @@ The line bench (benches/line.sp with meas.line, schematic) gave these delays in 
 `signoff sim signoff/dll.toml line --corner C`, one corner at a time. tt and ss ran on commit
 523f963. The ff column comes from commit 835233c, whose converter and leg switches were narrower
 (16/0.35 um), without device bypass. That only changes band 0 and band 1 above 1.2 V, where the
-wider switches give more current. The ff run of the final deck failed (see Open points). The plot
-doc/plots/tuning_corners.png shows the same three runs.
+wider switches give more current. The ff run of the final deck failed (see Open points).
 
 | band | tt 0.4 V | tt 0.9 V | tt 1.4 V | ss 0.4 V | ss 0.9 V | ss 1.4 V | ff 0.4 V | ff 0.9 V | ff 1.4 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -411,10 +410,47 @@ The line is slower than with the old cell at the same vc (band 0 at 1.4 V read 1
 0.80 ns at tt, ss and ff), so range_500mhz has less margin at ss, 1.82 ns against 2.0 ns.
 band_step_max at ff is now above its 1.25 budget, between bands 0 and 1, and the loop's lock
 points move up in vc: the spacing bench finds one period at band 0 and 0.781 V at tt and at
-band 0 and 1.141 V at ss (runs cell_spacing_tt and cell_spacing_ss). The plot
-doc/plots/tuning_corners.png still shows the old cell.
+band 0 and 1.141 V at ss (runs cell_spacing_tt and cell_spacing_ss).
+The fine curves of the present line are under Fine curves below.
 
-The slope Q = -dD/d(1/ipump) and the loop-gain table below were measured on the old cell.
+The slope Q = -dD/d(1/ipump) below was measured on the old cell.
+
+### Fine curves
+
+`make tuning` runs the line bench with eleven control voltages a band, 0.1 V apart, at tt, ss and
+ff (benches/line_fine.toml, schematic, on the line of this commit). We ran the corners one at a
+time, `signoff sim benches/line_fine.toml line --corner C --out build/signoff/line_fine_C`. The tt
+and ff runs pass, and doc/plots/tuning_corners.png is drawn from their line_curves.csv with the
+target's plot command. The ss run measured every band, but its post refuses band 7 (see below),
+so ss is not in the plot yet.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| min_delay_ns | 1.361 | | 0.980 |
+| max_delay_ns | 13.35 | | 10.61 |
+| band_overlap_pct | 66.0 | | 67.5 |
+| tuning_ratio_min | 2.56 | | 2.69 |
+| band_step_max | 1.205 | | 1.229 |
+| leg_skew_t4_ps | 3.86 | | 4.37 |
+| CPU | 16.5 min | 27.6 min | 28.3 min |
+
+Each band's run takes its operating point in band 0, and in the slow bands the bias then needs
+more than 200 ns at 0.4 V to settle. The fine runs hold the first step for extra periods (lead
+of 6 at tt and ff and 12 at ss, failures/line-fine-first-step.md), so their 0.4 V points are
+settled. The main line bench has no lead, and its band 7 at 0.4 V reads short, 11.07 ns at tt in
+the CI run of 19142d1 against 13.35 ns here, which errs on the safe side for range_250mhz.
+
+At ss band 7 then settles at 16.1 ns at 0.4 V. That is longer than 0.7 of its 22.5 ns period
+(9 ns x 1.14^7), so the edge before the 0.5 V step is still in flight when vc moves, the step
+keeps one flat edge and the post refuses the band. Bands 0 to 6 of the same run pass meas.line's
+checks one by one, and the loop-gain table below reads bands 0 and 2 from them. The ss corner
+needs the 12 ns x 1.14^band periods of the 27 C record and has not been rerun with them.
+
+Every other step holds two periods as in the main bench. Above about 0.85 V the second edge
+agrees with the operating-point-started line tables of the model bench in the CI run of 19142d1
+within 2 % (band 0 at tt and 0.9 V, 1.556 against 1.564 ns). Lower down in the slow bands the
+bias is still moving, and the curve reads the delay of a lower vc: band 7 at tt reads 11.39 ns at
+0.6 V against 10.23 ns in the table, and band 2 4.91 against 4.52 ns.
 
 ## Phase spacing
 
@@ -496,42 +532,50 @@ figures by a few hundredths of a percent per degree.
 
 ## Loop gain at the lock points
 
-This section was measured with the old ipump copy, 1.4 to 1.65 times the tail, and has not been
-rerun on the bias on vddl, whose ipump is one tail.
+The loop gain a cycle is beta = |K_line| I_cp / C_loop. We take each lock point from the loop
+bench of the CI run of 19142d1, with the band that the search kept there and vc averaged over the
+last ten reference periods. K_line is the slope of that band's fine tuning curve at that vc (runs
+line_fine_tt, line_fine_ss and line_fine_ff, schematic, see Fine curves; at ss from the band
+records, because the post refused band 7). I_cp is the mean of the pump's static up and down currents in normal mode at the same band and vc, and C_loop is the loop
+capacitance on vc. Both come from the model bench of the same CI run (its pump tables and
+LOOP_CAP_FF), so the pump is the present one, with the ipump side of line_bias at 7/16 of the vbn
+diode current and the pump's one-unit diode. `python3 -m meas.beta` makes the table
+(doc/measurement.md).
 
-The loop gain per cycle is beta = |K_line| I_cp / C_loop, with I_cp = ipump / 4 (the pump at a
-quarter of ipump, no boost) and C_loop = 2 pF. Since D = a + Q/I in a starving line and I_cp
-follows the tail current, beta at a lock point is about (1/4) Q (dI/dvc)/I / C_loop: the relative
-slope of the vc-to-current law sets its spread and the pump ratio its level.
-
-The lock points follow the band search at each corner: the first band whose delay at 0.73 V is
-past T, with band 0 kept when it is past T already. For every lock point three operating-point
-started runs of the whole line (scratch, schematic, 15 ns clock, three edges, the bench's solver
-settings) at vc near the lock gave D and ipump, and a quadratic fit gave the lock vc and
-K_line = dD/dvc there.
-
-| corner | fref | band | lock vc | D | K_line | ipump | (dI/dvc)/I | beta, I_cp = ipump/4 |
+| corner | fref | band | lock vc | D on the curve | K_line | I_cp | C_loop | beta |
 |---|---|---|---|---|---|---|---|---|
-| tt | 500 MHz | 1 | 0.786 V | 2.00 ns | -3.58 ns/V | 347 uA | 2.47 /V | 0.156 |
-| tt | 250 MHz | 5 | 0.794 V | 4.00 ns | -10.1 ns/V | 163 uA | 2.57 /V | 0.206 |
-| ss | 500 MHz | 0 | 0.823 V | 2.00 ns | -2.14 ns/V | 407 uA | 2.11 /V | 0.109 |
-| ss | 250 MHz | 4 | 0.769 V | 4.00 ns | -7.43 ns/V | 151 uA | 2.01 /V | 0.140 |
-| ff | 500 MHz | 2 | 0.771 V | 2.00 ns | -5.30 ns/V | 378 uA | 2.47 /V | 0.251 |
-| ff | 250 MHz | 6 | 0.770 V | 4.00 ns | -10.3 ns/V | 191 uA | 2.67 /V | 0.244 |
-| ff | 250 MHz, drift from 27 C | 7 | 0.834 V | 4.00 ns | -10.0 ns/V | 191 uA | 2.55 /V | 0.238 |
+| tt | 500 MHz | 0 | 0.762 V | 1.908 ns | -3.81 ns/V | 103.7 uA | 4615 fF | 0.0857 |
+| tt | 250 MHz | 4 | 0.799 V | 3.781 ns | -10.70 ns/V | 30.3 uA | 4615 fF | 0.0704 |
+| ss | 500 MHz | 0 | 1.166 V | 1.906 ns | -0.24 ns/V | 156.3 uA | 5145 fF | 0.0074 |
+| ss | 250 MHz | 2 | 0.731 V | 3.977 ns | -10.07 ns/V | 32.7 uA | 5145 fF | 0.0640 |
+| ff | 500 MHz | 2 | 0.855 V | 1.880 ns | -4.23 ns/V | 84.0 uA | 4110 fF | 0.0865 |
+| ff | 250 MHz | 6 | 0.837 V | 3.695 ns | -10.60 ns/V | 29.6 uA | 4110 fF | 0.0765 |
 
-The relative slope of ipump stays between 2.0 and 2.7 /V at every lock point, a spread of 1.33.
-beta itself spreads by 2.3x, from 0.109 at ss 500 MHz to 0.251 at ff 500 MHz, because the
-charge per unit of ipump, |K_line| I / ((dI/dvc)/I), is not the same at every corner: 500 and
-640 ns uA at tt, 410 and 560 at ss, 810 and 730 at ff. ipump follows the tail current less well
-at ff and -40 C. A pump at about a sixth of ipump (0.69 of the present quarter) would put every
-row but the ff ones inside 0.07 to 0.15. With the ff rows the spread is 2.3x against the 2.14x
-of the window.
+The band and lock vc come from the loop runs (spec/loop/C_fref_F of the CI run), D and K_line from
+line_fine_C, and I_cp and C_loop from the model runs (spec/model/C of the CI run).
 
-At ss the band chosen at 27 C for 500 MHz is band 0 as well, so the ss 500 MHz row is also the
-hot end of the drift from a 27 C lock. At ff 27 C the search for 250 MHz keeps band 7 (band 6
-reads 3.97 ns at 0.73 V in the 27 C record, just short of T), and the line is slower at -40 C
-than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at ff, the last row.
+beta lies between 0.0074 and 0.0865, a spread of 11.7. The ss 500 MHz point is far outside 0.07
+to 0.15. There the search keeps band 0, and the loop locks at 1.166 V on the flat top of the curve, where K_line is only
+-0.24 ns/V, so beta is 0.0074, about a tenth of the window's lower end. The ss 250 MHz point reads
+0.0640, 9 % below it, and tt 250 MHz sits at its lower end. Without the ss 500 MHz point the
+other five spread by 1.35, from 0.064 to 0.087.
+
+The loop's line is slower than the bench's, because of the receiver's edges, the running line
+and the divider's load on clk (line_receiver_drive, model_line_running and divider_clock_load on
+the pending list), so every lock point sits where the fine curve reads 1.88 to 1.91 ns for a 2 ns
+period and 3.70 to 3.98 ns for 4 ns. In band 0 at ss the fine curve passes 2.0 ns near 0.99 V,
+but the loop needs the bench's 1.91 ns, which band 0 only reaches on its flat top.
+
+Two effects that the table leaves out move beta by up to about a fifth. The pulsed pump current
+differs from the static one by 0.92 to 1.12 (the model's pulse gains at its three ramps, mean of up and
+down, same runs). The fine curves hold each step for two periods, and below about 0.85 V the bias
+has not settled by the second edge, so they read steeper than curves of settled points. The
+operating-point-started line tables of the same model runs give K_line of -3.39, -9.15, -0.30,
+-7.85, -4.04 and -9.45 ns/V at the six points in the order of the table, which makes beta 0.076, 0.060, 0.0093,
+0.050, 0.083 and 0.068.
+
+The old table (old ipump copy, I_cp = ipump/4, 2 pF assumed) gave 0.109 to 0.251. The measured
+loop capacitance is 4.1 to 5.1 pF, which sets most of the change in level.
 
 ## Power
 
@@ -591,7 +635,8 @@ For each band it steps vc over 0.4, 0.9 and 1.4 V (the `vcstep` parameter, 0.5 V
 two clock periods a step, and the clock period is matched to the band's slowest delay
 (9 ns x 1.14^band by default, set by `pfirst` and `pratio`). meas.line takes the last of the two
 edges on each step, pairs input and output edges in order and refuses a record that loses an
-edge. The 27 C record of `make line-k27` uses 0.1 V steps and 12 ns x 1.14^band.
+edge. The 27 C record of `make line-k27` uses 0.1 V steps, with 12 ns x 1.14^band and the first step
+held eight more periods at ss27, and the fine curves' 9 ns x 1.14^band and six at ff27.
 
 After the bands the bench runs the leg skew twice (band 1, vc 0.9 V, 3 ns clock, clkb's source
 0 and 20 ps late) and then a 200 ns run in which pdn rises at 5 ns, for the current of the
@@ -673,7 +718,10 @@ variants) changed that count, and looser vntol and abstol did not either.
 - ipump was one tail up to about 0.9 V and fell to 0.67 to 0.82 of it in band 0 above 1.0 V. At a
   quarter it keeps the same current density and headroom.
 - Band 0 at ss reads 2.38 ns on the line bench at 0.9 V against 1.95 ns settled (see Settling).
-- The 27 C record and the loop-gain table have not been rerun on the bias on vddl.
+- beta is below 0.07 at ss: 0.0074 at 500 MHz, where band 0 locks on its flat top, and 0.064 at
+  250 MHz (see Loop gain at the lock points).
+- The fine curves at ss need longer clock periods in band 7 (see Fine curves).
+- The 27 C record predates the bias on vddl (see Band plan and k27).
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
 - The pdn path, the band switches' change-over and the common-mode trim have not been exercised
   by any run.

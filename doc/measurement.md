@@ -137,11 +137,12 @@ Codes must be integers from 0 to 63.
 
 ## Loop gain at the lock points
 
-`python3 -m meas.beta CURVES.csv MODEL_DIR LOOP_DIR [LOOP_DIR ...]` gives beta = |K_line| I_cp / C
+`python3 -m meas.beta CURVES.csv|LINE_DIR MODEL_DIR LOOP_DIR [LOOP_DIR ...]` gives beta = |K_line| I_cp / C
 for each loop run folder and prints one CSV row a lock point. The band and fref come from the first
 line of the loop run's `command.log`, and the lock vc is the mean of vc over the last ten
 reference periods of its `loop.txt`. K_line is the slope at that vc of the parabola through the
-three nearest points of the band's curve in `line_curves.csv`. I_cp is the mean of the static up
+three nearest points of the band's curve in `line_curves.csv`, or in the band's own record when
+a line run folder is given in its place (for a run whose post refused another band). I_cp is the mean of the static up
 and down currents in normal mode, `pump_bN_up.txt` and `pump_bN_dn.txt` of the model bench's run
 at the same corner, fitted the same way, and C is `LOOP_CAP_FF` of its `dll_tables.svh`. A lock vc
 outside the curve, a curve that rises with vc there or a pump current of the wrong sign is an

@@ -497,15 +497,29 @@ the nodeset.
 
 ## Band plan and k27
 
-The 27 C record and the figures of this section predate the bias on vddl (they ran on 523f963)
-and have not been rerun.
+On the present line only the ff27 half of the 27 C record has been rerun (run line_k27_ff27,
+`signoff sim benches/line_k27.toml line --corner ff27 --out build/signoff/line_k27_ff27`,
+schematic, 20.1 CPU minutes). ss27 has not been run on the present line, so k27, the band span
+and the ss27 rows of the table below are still those of the old record, which ran on 523f963
+before the bias on vddl. doc/plots/tuning_27c.png now shows the ff27 curves alone, drawn with the
+target's plot command.
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ff27 at 0.73 V (ns) | 1.65 | 2.15 | 2.69 | 3.26 | 3.79 | 4.45 | 4.94 | 5.69 |
+
+Band 7 at ff27 reads 5.69 ns at 0.73 V against the 4.0 ns or more of its budget (4.56 ns in the
+old record). The band span at ff27 is 3.45, and the steps between adjacent bands are 1.30 from
+band 0 to band 1 and 1.11 to 1.25 above it. The ff27 bands are 12 to 25 % slower than in the old
+record (1.47 and 4.56 ns for bands 0 and 7). Note that 0.73 V lies where a step of the fine staircase has not quite settled by its second edge
+(see Fine curves), which reads the slow bands a little slow.
 
 The legs are 84, 53, 38, 28, 22, 17, 14 and 11 units. The current steps are largest at the fast
 end (1.58 from band 0 to band 1) because there the fixed part a takes a larger share of the
 delay, so the delay steps come out between 1.15 and 1.23 everywhere. Band 0 is sized for the ss
 27 C budget and band 7 for the ff 27 C budget.
 
-The 27 C record is `make line-k27` (benches/line_k27.toml, 0.1 V steps, schematic). Its first run
+The old 27 C record was `make line-k27` (0.1 V steps, 12 ns x 1.14^band, schematic). Its first run
 gave the ff27 curves but failed in the post at ss27 (failures/line-bench-balanced-start.md). The
 ss27 corner was rerun alone after the fix, and meas.k27 and the plot doc/plots/tuning_27c.png
 were made from the two runs with the commands of the make target. CPU: 28.6 min at ff27 and
@@ -699,8 +713,7 @@ variants) changed that count, and looser vntol and abstol did not either.
 - Each cell hangs about 24 units of tail gate on vbn and vbp against 14 before, and ipump is now
   about 0.7 of a tail instead of one (20 tail units against the 8-unit diodes), which moves the
   loop gain and slows the bias. Only the loop at tt and 500 MHz has been rerun with the coupled
-  cell. The other loop points and the agreement, drift, supply and model benches have not, and
-  the 27 C record (`make line-k27`) predates it.
+  cell. The other loop points and the agreement, drift, supply and model benches have not.
 - The bench is over its CPU budget (see Bench), and the second edge of a step was not checked
   against a third for the coupled cell (failures/line-bench-short-periods.md).
 - line_bias keeps its vc converter on with pdn, which sets most of the power-down current.
@@ -721,7 +734,8 @@ variants) changed that count, and looser vntol and abstol did not either.
 - beta is below 0.07 at ss: 0.0074 at 500 MHz, where band 0 locks on its flat top, and 0.064 at
   250 MHz (see Loop gain at the lock points).
 - The fine curves at ss need longer clock periods in band 7 (see Fine curves).
-- The 27 C record predates the bias on vddl (see Band plan and k27).
+- The ss27 half of the 27 C record, and with it k27 and the band span, has not been rerun on the
+  present line (see Band plan and k27).
 - The vddl attenuation comes from an AC run of line_bias alone, not from the supply bench.
 - The pdn path, the band switches' change-over and the common-mode trim have not been exercised
   by any run.

@@ -8,14 +8,17 @@ XMP1 outn inp tailp vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 XMP2 outp inn tailp vddl sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt minimum length, twice the nmos width to match its pull
 
 * tails
-XMTN tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 $ 2.5x the vbn diode, buys back the speed that the latch takes at band 0
-XMTP tailp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=20 $ 2.5x the vbp diode
+* Multi-finger devices are written with nf, not m. The kit draws one Vt offset for each instance
+* and scales it by the instance's own W, so m=20 gave all twenty fingers of XMTN one 4.0 mV sigma
+* where the drawn device averages to 0.8 mV. With m the two tails set 1.2 ps of the cell's 1.5 ps.
+XMTN tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 2.5x the vbn diode, buys back the speed that the latch takes at band 0
+XMTP tailp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 nf=20 ad=40.6 as=40.6 pd=291.6 ps=291.6 $ 2.5x the vbp diode
 
 * cross-coupled pair on the outputs
 * The latch has its own starved tails. On the input pairs' tails it held the outputs against
 * every edge and took more speed for less coupling of the legs.
-XMXUN xtn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ a fifth of the tail bounds the fight at each edge
-XMXUP xtp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 $ a fifth of the tail
+XMXUN xtn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ a fifth of the tail bounds the fight at each edge
+XMXUP xtp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ a fifth of the tail
 XMXN1 outp outn xtn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the input pair's W/L, no stuck state
 XMXN2 outn outp xtn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the input pair's W/L
 XMXP1 outp outn xtp vddl sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of the input pair's W/L

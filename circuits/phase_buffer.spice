@@ -15,13 +15,17 @@ XMfy taily pdnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 XMhx headx pdn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ power-down switch, twice the pfet
 XMhy heady pdn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ power-down switch, twice the pfet
 
+* The small nfets that switch x, y, a and b are lvt. The kit gives a standard nfet below 1 um two
+* to four times the Vt mismatch of an lvt one of the same size, and XM8 alone set 2.4 ps of the
+* buffer's 3.4 ps delay sigma.
+
 * cross-coupled inverters on x and y
 * The line's falling leg leads its rising leg by about 100 ps, so both legs are low for a while at
 * every edge. These inverters make x and y follow the two legs together instead of each its own.
 XMx1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weaker than the input inverters
-XMx2 x y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than the input inverters
+XMx2 x y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for matching, long to stay weaker than the input inverters
 XMx3 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weaker than the input inverters
-XMx4 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than the input inverters
+XMx4 y x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for matching, long to stay weaker than the input inverters
 
 * power-down clamps, out held low
 * Each input stack is cut at both ends, so the clamps find no path through the inputs.
@@ -30,16 +34,16 @@ XMcy y pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * restoring inverters
 XM5 a x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives latch and dummy
-XM6 a x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet
+XM6 a x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet, lvt for matching
 XM7 b y vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives latch and driver
-XM8 b y vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet
+XM8 b y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half the pfet, lvt for matching
 
 * cross-coupled inverters
 * About as strong as the restoring inverters, so a and b switch together and each output edge averages both tap legs.
 XM9 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the restoring pfet
-XM10 a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the restoring nfet
+XM10 a b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the restoring nfet
 XM11 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near the restoring pfet
-XM12 b a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the restoring nfet
+XM12 b a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the restoring nfet
 
 * output driver on b
 XM13 out b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 20 fF wire and clkbuf_4

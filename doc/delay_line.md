@@ -17,9 +17,9 @@ by one tail and down by the other.
 | part | devices | why |
 |---|---|---|
 | input pairs | nfet_01v8_lvt 6/0.15 um, pfet_01v8_lvt 12/0.35 um | carry the band 0 tail current with the input just past mid swing |
-| tails | 20 units on vbn (5/0.25 um) and on vbp (7/0.35 um), 2.5x the bias diodes | buy back the speed that the latch takes at the top of band 0 |
+| tails | 20 units on vbn (5/0.25 um) and on vbp (7/0.35 um), 2.5x the bias diodes, each written as one device with nf=20 | buy back the speed that the latch takes at the top of band 0 |
 | latch | nfet_01v8_lvt 1.5/0.15 um and pfet_01v8_lvt 3/0.35 um, cross-coupled on the outputs | a quarter of the input pairs' W/L, so it has no stuck state |
-| latch tails | 4 units on vbn and on vbp | bound the current with which the latch holds the old state |
+| latch tails | 4 units on vbn and on vbp, nf=4 | bound the current with which the latch holds the old state |
 | level sense | two 50 kohm res_high_po from outp and outn to cm | the level of the cell's own outputs, where the next cell takes them |
 | reference | two 300 kohm res_high_po from vddl to vss | vddl/2 |
 | level trim | a quarter unit on vbn and on vbp, each steered by a pair (4/0.5 um nfet, 8/0.5 um pfet) between cm and the reference | a fixed share of the tail that follows band and vc and stops with pdn |
@@ -432,7 +432,7 @@ At ff the search started at 0.80 V and the bias took about eight cycles to settl
 move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
 above. The ff entry has not been run yet.
 
-Mismatch is not met. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
+Mismatch was not met before the changes under Mismatch sources. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
 build/signoff/cell_spacing_mc` was stopped after thirteen samples for lack of time. Samples 1 to
 7 and 9 to 13 gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4, 12.8, 15.7, 9.1, 14.3, 10.3 and 5.7 ps,
 each on single steps with no odd and even pattern, and took 1.1 to 4.4 CPU minutes a sample
@@ -458,6 +458,101 @@ holds a latch, so the line has many operating points. The spacing deck now gives
 nodeset of the clk-low state, and a scratch copy of sample 8 with it found its operating point by
 true gmin stepping and read 12.6 ps (build/scratch/mc8). The nominal runs above were made before
 the nodeset.
+
+### Mismatch sources
+
+The kit's mismatch model moves only Vt, with a sigma of A/sqrt(W L) for each instance. A is
+3.36 mV um for nfet_01v8, 5.46 for nfet_01v8_lvt, 5.86 for pfet_01v8 and 10.89 for pfet_01v8_lvt.
+The standard nfet's offset is then scaled by a W and L factor that is 1.7 at 3/0.15 um and 3 to 4
+below 1 um, so a small standard nfet mismatches two to four times as much as an lvt one of the same
+size. The draw is made once for each instance and scaled by the instance's own W and L, never by
+m, so a kit device with m=20 gets the sigma of one finger shared by all twenty. The line_bias and
+pump devices written with m= carry the same pessimism.
+
+We measured the delay of each device's Vt in scratch decks (build/scratch/sens, schematic, nominal
+tt models). The buffer deck drives one buffer for each device from tap t5 of the nominal tt lock
+point (band 0, vc 0.760 V, saved from a copy of the spacing deck), with its 20 fF wire, clkbuf_4
+and clkbuf_2 load, and puts a 10 mV source in series with one gate in each copy (Vt up for
+either type). Delay runs from the tap's differential crossing to the rising phase edge at vdd/2,
+the edge that the spacing bench reads. The ps column is the sensitivity times the device's sigma,
+and the devices below those listed add less than 0.1 ps each.
+
+| device | before: type, W/L (um) | ps/mV | sigma (mV) | ps | now: type, W/L (um) | ps/mV | sigma (mV) | ps |
+|---|---|---|---|---|---|---|---|---|
+| XM8, restoring nfet on y | nfet_01v8 0.6/0.15 | +0.069 | 35.3 | 2.43 | nfet_01v8_lvt 0.6/0.15 | +0.059 | 18.2 | 1.08 |
+| XMx4, cross-coupled nfet on y | nfet_01v8 0.42/0.15 | -0.021 | 55.4 | 1.17 | nfet_01v8_lvt 0.42/0.25 | -0.019 | 16.8 | 0.33 |
+| XM1, input nfet on inp | nfet_01v8 3/0.15 | +0.122 | 8.3 | 1.02 | unchanged | +0.108 | 8.3 | 0.90 |
+| XM13, output pfet | pfet_01v8 2.2/0.15 | +0.096 | 10.2 | 0.97 | unchanged | +0.095 | 10.2 | 0.96 |
+| XM4, input pfet on inn | pfet_01v8 3/0.15 | +0.065 | 8.7 | 0.56 | unchanged | +0.074 | 8.7 | 0.64 |
+| XM10, latch nfet on a | nfet_01v8 0.5/0.15 | -0.011 | 44.2 | 0.47 | nfet_01v8_lvt 0.5/0.15 | -0.008 | 19.9 | 0.16 |
+| XM11, latch pfet on b | pfet_01v8 1/0.15 | -0.022 | 15.1 | 0.34 | unchanged | -0.021 | 15.1 | 0.32 |
+| XM12, latch nfet on b | nfet_01v8 0.5/0.15 | +0.007 | 44.2 | 0.32 | nfet_01v8_lvt 0.5/0.15 | +0.005 | 19.9 | 0.10 |
+| XM5, restoring pfet on x | pfet_01v8 1.2/0.15 | +0.023 | 13.8 | 0.32 | unchanged | +0.017 | 13.8 | 0.24 |
+| all 20, root sum of squares | | | | 3.19 | | | | 1.90 |
+
+The buffer's own mismatch, before the change, was therefore set by the small standard nfets behind
+the input inverters, XM8 alone giving 2.4 ps. XM6, XM8, XM10 and XM12 are now lvt at the same size,
+and the cross-coupled nfets XMx2 and XMx4 lvt at 0.25 um length, which keeps them weaker than the
+input inverters. Thirty buffers with mismatch on the same ideal taps (scratch mc_base and mc_a4,
+seed 11) give a rising delay sigma of 3.38 ps before and 2.03 ps now, and 129.3 against 128.5 uW
+each. The nominal delays are 222.2 ps rising and 209.4 ps falling before, 209.8 and 202.8 ps now.
+The input devices (XM1 to XM4) and the output pfet are left as they are, because their sigma
+only falls with area, which loads the taps or b.
+
+The cell deck drives four cells, each tap loaded with 7 fF and a phase buffer, from the saved
+t4 waveform with vbn, vbp and vddl held at their lock-point values, and shifts one device of the
+second cell. The step is the second cell's delay between differential crossings, rising edge.
+
+| device | type, W/L (um) | ps/mV | sigma with m (mV) | ps | sigma with nf (mV) | ps |
+|---|---|---|---|---|---|---|
+| XMTN, nmos tail | nfet_01v8 20 x 5/0.25 | +0.264 | 4.0 | 1.05 | 0.8 | 0.21 |
+| XMN1, nmos input on inp | nfet_01v8_lvt 6/0.15 | +0.134 | 5.8 | 0.77 | 5.8 | 0.77 |
+| XMP2, pmos input on inn | pfet_01v8_lvt 12/0.35 | +0.092 | 5.3 | 0.49 | 5.3 | 0.49 |
+| XMTP, pmos tail | pfet_01v8_lvt 20 x 7/0.35 | +0.067 | 7.0 | 0.47 | 1.6 | 0.10 |
+| XMXP2, latch pmos | pfet_01v8_lvt 3/0.35 | -0.017 | 10.6 | 0.18 | 10.6 | 0.18 |
+| XMXN1, latch nmos | nfet_01v8_lvt 1.5/0.15 | -0.014 | 11.5 | 0.17 | 11.5 | 0.17 |
+| XMP1, pmos input on inp | pfet_01v8_lvt 12/0.35 | -0.025 | 5.3 | 0.13 | 5.3 | 0.13 |
+| XMXUN, latch nmos tail | nfet_01v8 4 x 5/0.25 | -0.033 | 4.0 | 0.13 | 1.8 | 0.06 |
+| all 18, root sum of squares | | | | 1.50 | | 0.98 |
+
+The tails and the latch tails are now written as one device each with nf=20 and nf=4 (100/0.25,
+140/0.35, 20/0.25 and 28/0.35 um), with the same fingers and junctions. A DC point of the two
+forms at tt gives the same current to four digits. The trim units and the level sense add less
+than 0.02 ps each. The input pairs are left as they are, since a larger pair loads the taps.
+
+With both changes, twenty mismatch samples at tt (`signoff sim signoff/dll.toml spacing --corner
+tt --samples 20 -j 1 --out build/signoff/m3_spacing_mc`, schematic) give 3.23 to 7.73 ps, so
+spacing_mismatch is met with 0.27 ps to spare. The 300 single steps have an rms of 2.9 ps (2.3
+to 3.3 ps for each step position over the twenty samples), so 8 ps is about 2.75 sigma and the
+300-sample record will very likely find steps beyond it.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst step (ps) | 7.57 | 6.16 | 3.82 | 6.63 | 5.57 | 6.10 | 7.36 | 7.73 | 4.29 | 4.97 |
+| CPU (min) | 2.2 | 1.2 | 1.3 | 1.2 | 1.2 | 1.8 | 1.6 | 1.0 | 1.5 | 1.3 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst step (ps) | 5.16 | 6.85 | 4.48 | 4.98 | 3.23 | 5.63 | 5.33 | 6.21 | 4.23 | 5.70 |
+| CPU (min) | 1.4 | 1.9 | 1.5 | 1.5 | 1.4 | 1.5 | 2.1 | 2.0 | 1.7 | 1.6 |
+
+Sample 2 of this run first failed gmin and source stepping and went on to the transient operating
+point, as sample 3 of the CI run of 19142d1 did until its 20-minute time-out. The phase buffers
+also hold two latches each, so the spacing deck now gives x, y, a and b of every buffer the state
+that matches the taps' nodeset, and sample 2 then found its operating point at once (scratch
+copy s2, 6.16 ps, the same as in the run). The nominal tt run below was made just before that
+nodeset, and the ss and ff runs with it.
+
+| row | tt | ss | ff | run |
+|---|---|---|---|---|
+| spacing_corners | 1.15 ps | 0.69 ps | 2.84 ps | m3_spacing_tt, m3_spacing_ss, m3_spacing_ff |
+| range_500mhz | 1.365 ns | 1.884 ns | 0.986 ns | m3_line_tt, m3_line_ss, m3_line_ff |
+| range_250mhz | 11.17 ns | 11.04 ns | 9.87 ns | as above |
+| band_overlap | 78.3 % | 79.1 % | 76.6 % | as above |
+| skew_gain | 3.65 ps | 3.54 ps | 4.64 ps | as above |
+
+Before the changes the same rows were 1.24, 0.87 and 2.74 ps, 1.371, 1.892 and 0.986 ns, 11.07,
+11.12 and 9.70 ns, 78.4, 79.8 and 76.8 % and 3.86, 3.55 and 4.37 ps (CI run of 19142d1).
 
 ## Band plan and k27
 
@@ -537,7 +632,8 @@ than at 27 C for a fixed vc, so the cold end of the drift is band 7 at 4.0 ns at
 
 The loop bench at tt and 500 MHz draws 10.32 mW with the ipump side at a quarter (run
 q1_loop_tt_500e6, schematic) against 10.67 mW before (z_loop_tt_500e6), so the power row still
-misses its 10 mW by 0.32 mW. The split by block has not been measured again. Before the change it
+misses its 10 mW by 0.32 mW. With the lvt phase buffer and the cell tails written with nf it
+draws 10.28 mW (m3_loop_tt_500e6). The split by block has not been measured again. Before the change it
 was 6.45 mW on the line_bias pin, 2.23 mW in the 17 phase buffers, 0.56 in the pump, 0.34 in the
 receiver, 0.29 in the pulse generator, 0.28 in the DAC, 0.29 in the tap loads, 0.12 in the samplers
 and 0.12 mW in the comparator, monitor and divider (scratch split_tt on the old bias). The pump's

@@ -18,3 +18,28 @@ second. Which devices of the cell set the line's share has not been measured. Ca
 the latch (1.5/0.15 um NMOS, 0.23 um2 of gate, whose offset turns into leg skew) and the input
 pairs. Twenty samples of fifteen steps need a sigma near 2.5 ps a step in all to stay inside
 8 ps.
+
+## Cause and fix
+
+A 10 mV gate source on one device at a time, in scratch decks of one buffer and of a short line
+driven by saved taps of the nominal tt lock point (build/scratch/sens), gave each device's
+delay in ps/mV. Times the kit's Vt sigma for its size, the buffer's rising delay came to 3.19 ps
+by root sum of squares, and thirty mismatched buffers on the same ideal taps gave a sigma of
+3.38 ps. Two causes stood out:
+
+- The buffer's small standard nfets. The kit scales a standard nfet's Vt offset by a factor of
+  3 to 4 below 1 um, so XM8 (0.6/0.15 um, 35 mV) gave 2.4 ps and XMx4 (0.42/0.15 um, 55 mV)
+  1.2 ps. With XM6, XM8, XM10 and XM12 lvt at the same size and XMx2 and XMx4 lvt at
+  0.42/0.25 um, the sum is 1.90 ps and the thirty buffers give 2.03 ps, at 128.5 against
+  129.3 uW each.
+- The cell tails written with m=20. The kit draws one offset for each instance and ignores m,
+  so the twenty fingers of XMTN shared a 4.0 mV sigma and gave 1.05 ps of the cell's 1.50 ps
+  step sigma, with XMTP another 0.47 ps. Written with nf=20 the drawn device averages to 0.8 and
+  1.6 mV, and the cell's step sigma is 0.98 ps. In a scratch operating point of thirty
+  mismatched transistors of each kind, 5/0.25 um with m=20 gave a current sigma of 4.5 %, one
+  5/0.25 um finger 4.8 % and one 100/0.25 um device 1.0 %.
+
+After both changes the twenty samples give 3.23 to 7.73 ps (m3_spacing_mc), so the row is met,
+with the tables in delay_line.md (Mismatch sources). The input devices of the buffer and of the
+cell and the buffer's output pfet now set most of what is left, and each of them only improves
+with area that loads the taps or b.

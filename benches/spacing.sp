@@ -99,18 +99,15 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 + v(xdut.t12p)=0 v(xdut.t12n)=1.4 v(xdut.t13p)=0 v(xdut.t13n)=1.4 v(xdut.t14p)=0 v(xdut.t14n)=1.4 v(xdut.t15p)=0 v(xdut.t15n)=1.4
 + v(xdut.t16p)=0 v(xdut.t16n)=1.4
 
-* The phase buffers' two latches get the same state. Without it mismatch sample 2 at tt failed
-* gmin and source stepping and went on to the transient operating point, as sample 3 of the
-* CI run of 19142d1 did until its time-out.
-.nodeset v(xdut.xbref.x)={vdd} v(xdut.xbref.y)=0 v(xdut.xbref.a)=0 v(xdut.xbref.b)={vdd} v(xdut.xb0.x)={vdd} v(xdut.xb0.y)=0 v(xdut.xb0.a)=0 v(xdut.xb0.b)={vdd}
-+ v(xdut.xb1.x)={vdd} v(xdut.xb1.y)=0 v(xdut.xb1.a)=0 v(xdut.xb1.b)={vdd} v(xdut.xb2.x)={vdd} v(xdut.xb2.y)=0 v(xdut.xb2.a)=0 v(xdut.xb2.b)={vdd}
-+ v(xdut.xb3.x)={vdd} v(xdut.xb3.y)=0 v(xdut.xb3.a)=0 v(xdut.xb3.b)={vdd} v(xdut.xb4.x)={vdd} v(xdut.xb4.y)=0 v(xdut.xb4.a)=0 v(xdut.xb4.b)={vdd}
-+ v(xdut.xb5.x)={vdd} v(xdut.xb5.y)=0 v(xdut.xb5.a)=0 v(xdut.xb5.b)={vdd} v(xdut.xb6.x)={vdd} v(xdut.xb6.y)=0 v(xdut.xb6.a)=0 v(xdut.xb6.b)={vdd}
-+ v(xdut.xb7.x)={vdd} v(xdut.xb7.y)=0 v(xdut.xb7.a)=0 v(xdut.xb7.b)={vdd} v(xdut.xb8.x)={vdd} v(xdut.xb8.y)=0 v(xdut.xb8.a)=0 v(xdut.xb8.b)={vdd}
-+ v(xdut.xb9.x)={vdd} v(xdut.xb9.y)=0 v(xdut.xb9.a)=0 v(xdut.xb9.b)={vdd} v(xdut.xb10.x)={vdd} v(xdut.xb10.y)=0 v(xdut.xb10.a)=0 v(xdut.xb10.b)={vdd}
-+ v(xdut.xb11.x)={vdd} v(xdut.xb11.y)=0 v(xdut.xb11.a)=0 v(xdut.xb11.b)={vdd} v(xdut.xb12.x)={vdd} v(xdut.xb12.y)=0 v(xdut.xb12.a)=0 v(xdut.xb12.b)={vdd}
-+ v(xdut.xb13.x)={vdd} v(xdut.xb13.y)=0 v(xdut.xb13.a)=0 v(xdut.xb13.b)={vdd} v(xdut.xb14.x)={vdd} v(xdut.xb14.y)=0 v(xdut.xb14.a)=0 v(xdut.xb14.b)={vdd}
-+ v(xdut.xb15.x)={vdd} v(xdut.xb15.y)=0 v(xdut.xb15.a)=0 v(xdut.xb15.b)={vdd}
+* The phase buffers' a/b latches get the state that goes with the taps. Without it mismatch
+* sample 2 at tt failed gmin and source stepping and went on to the transient operating point,
+* as sample 3 of the CI run of 19142d1 did until its time-out. The same state on x and y as
+* well sent the nominal ff point to the transient operating point (2.4 CPU minutes, 1.3 without).
+.nodeset v(xdut.xbref.a)=0 v(xdut.xbref.b)={vdd} v(xdut.xb0.a)=0 v(xdut.xb0.b)={vdd} v(xdut.xb1.a)=0 v(xdut.xb1.b)={vdd} v(xdut.xb2.a)=0 v(xdut.xb2.b)={vdd}
++ v(xdut.xb3.a)=0 v(xdut.xb3.b)={vdd} v(xdut.xb4.a)=0 v(xdut.xb4.b)={vdd} v(xdut.xb5.a)=0 v(xdut.xb5.b)={vdd} v(xdut.xb6.a)=0 v(xdut.xb6.b)={vdd}
++ v(xdut.xb7.a)=0 v(xdut.xb7.b)={vdd} v(xdut.xb8.a)=0 v(xdut.xb8.b)={vdd} v(xdut.xb9.a)=0 v(xdut.xb9.b)={vdd} v(xdut.xb10.a)=0 v(xdut.xb10.b)={vdd}
++ v(xdut.xb11.a)=0 v(xdut.xb11.b)={vdd} v(xdut.xb12.a)=0 v(xdut.xb12.b)={vdd} v(xdut.xb13.a)=0 v(xdut.xb13.b)={vdd} v(xdut.xb14.a)=0 v(xdut.xb14.b)={vdd}
++ v(xdut.xb15.a)=0 v(xdut.xb15.b)={vdd}
 
 * logic inputs
 cwdiv clk_div 0 10f

@@ -538,10 +538,13 @@ to 3.3 ps for each step position over the twenty samples), so 8 ps is about 2.75
 
 Sample 2 of this run first failed gmin and source stepping and went on to the transient operating
 point, as sample 3 of the CI run of 19142d1 did until its 20-minute time-out. The phase buffers
-also hold two latches each, so the spacing deck now gives x, y, a and b of every buffer the state
-that matches the taps' nodeset, and sample 2 then found its operating point at once (scratch
-copy s2, 6.16 ps, the same as in the run). The nominal tt run below was made just before that
-nodeset, and the ss and ff runs with it.
+also hold two latches each, so the run above gave x, y, a and b of every buffer the state that
+matches the taps' nodeset, and sample 2 then found its operating point at once (scratch copy s2,
+6.16 ps, the same as in the run). That form sent the nominal ff point to the transient operating
+point instead (see the CPU note below), so the deck now sets a and b alone. With it sample 2 and
+the ff point both converge in their first try (scratch copies s2_ab, 6.16 ps, and ff_ab, 2.77 ps).
+The nominal tt point reads 1.15 ps with x, y, a and b set and without any buffer nodeset
+(m3_spacing_tt2, m3_spacing_tt).
 
 | row | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -553,6 +556,35 @@ nodeset, and the ss and ff runs with it.
 
 Before the changes the same rows were 1.24, 0.87 and 2.74 ps, 1.371, 1.892 and 0.986 ns, 11.07,
 11.12 and 9.70 ns, 78.4, 79.8 and 76.8 % and 3.86, 3.55 and 4.37 ps (CI run of 19142d1).
+
+The loop bench was run at every point on the changed buffer and cell (`signoff sim
+signoff/dll.toml loop --corner C --at fref=F`, runs m3_loop_tt_500e6, m3_loop_500e6 for ss and ff,
+m3_loop_250e6, schematic). The CI run of 19142d1 is given for comparison.
+
+| point | static phase error | cycles held | duty | power | CPU | CI run of 19142d1 |
+|---|---|---|---|---|---|---|
+| tt, 500 MHz | 4.10 ps | 21 | 49.62 to 49.69 % | 10.28 mW | 7.4 min | 0.07 ps, 53, 49.35 %, 10.32 mW, 5.9 min |
+| ss, 500 MHz | 0.69 ps | 27 | 49.88 to 49.99 % | 10.90 mW | 8.9 min | 1.64 ps, 27, 49.52 %, 6.2 min |
+| ff, 500 MHz | 1.00 ps | 35 | 49.46 to 49.62 % | 11.68 mW | 11.0 min | 4.11 ps, 35, 49.28 %, 6.9 min |
+| tt, 250 MHz | 1.00 ps | 30 | 49.82 to 49.85 % | 5.85 mW | 13.7 min | 3.96 ps, 28, 49.66 %, 10.4 min |
+| ss, 250 MHz | 2.60 ps | 26 | 49.97 to 50.00 % | 5.26 mW | 14.4 min | 2.01 ps, 26, 49.78 %, 10.0 min |
+| ff, 250 MHz | 0.29 ps | 24 | 49.73 to 49.80 % | 6.97 mW | 14.5 min | 1.72 ps, 32, 49.64 %, 11.2 min |
+
+Every loop row holds. The duty moves toward 50 % because the buffer's rising and falling delays
+are now closer (209.8 and 202.8 ps against 222.2 and 209.4 ps). At tt and 500 MHz the loop dithers
+by about 12 ps about a mean 4 ps later than before, so two of its peaks (15.1 and 15.2 ps) leave
+the 15 ps window and only the last 21 cycles count as held. The cause of that shift, most likely
+a different weighting of the two tap legs in ref_buf and phase15, whose taps differ in leg skew,
+has not been traced.
+
+The runs took 25 to 60 % more CPU than in the CI run. The spacing samples averaged 1.6 against
+1.3 minutes, and the nominal ff spacing point 2.4 against 0.8 minutes with the first form of the
+nodeset (on x and y as well as a and b), which sent it to the transient operating point. A scratch
+copy of the ff point with the old buffer and cell and that nodeset took 1.7 minutes (cpu_ff_old),
+and the new ones without the buffers' nodeset 1.25 minutes (cpu_ff_nons), so both the nodeset and
+the lvt buffer add time. The lvt nfets most likely make a and b switch faster and shorten the
+time steps at every edge, as the old dummy node did (failures/pbuf-dummy-node.md), but that has not
+been measured.
 
 ## Band plan and k27
 

@@ -101,8 +101,7 @@ xl15 phase15 0 0 vload vload lo15 sky130_fd_sc_hd__clkbuf_4
 
 * The phase buffers' a/b latches get the state that goes with the taps. Without it mismatch
 * sample 2 at tt failed gmin and source stepping and went on to the transient operating point,
-* as sample 3 of the CI run of 19142d1 did until its time-out. The same state on x and y as
-* well sent the nominal ff point to the transient operating point (2.4 CPU minutes, 1.3 without).
+* as sample 3 of the CI run of 19142d1 did until its time-out.
 .nodeset v(xdut.xbref.a)=0 v(xdut.xbref.b)={vdd} v(xdut.xb0.a)=0 v(xdut.xb0.b)={vdd} v(xdut.xb1.a)=0 v(xdut.xb1.b)={vdd} v(xdut.xb2.a)=0 v(xdut.xb2.b)={vdd}
 + v(xdut.xb3.a)=0 v(xdut.xb3.b)={vdd} v(xdut.xb4.a)=0 v(xdut.xb4.b)={vdd} v(xdut.xb5.a)=0 v(xdut.xb5.b)={vdd} v(xdut.xb6.a)=0 v(xdut.xb6.b)={vdd}
 + v(xdut.xb7.a)=0 v(xdut.xb7.b)={vdd} v(xdut.xb8.a)=0 v(xdut.xb8.b)={vdd} v(xdut.xb9.a)=0 v(xdut.xb9.b)={vdd} v(xdut.xb10.a)=0 v(xdut.xb10.b)={vdd}

@@ -521,34 +521,37 @@ forms at tt gives the same current to four digits. The trim units and the level 
 than 0.02 ps each. The input pairs are left as they are, since a larger pair loads the taps.
 
 With both changes, twenty mismatch samples at tt (`signoff sim signoff/dll.toml spacing --corner
-tt --samples 20 -j 1 --out build/signoff/m3_spacing_mc`, schematic) give 3.23 to 7.73 ps, so
-spacing_mismatch is met with 0.27 ps to spare. The 300 single steps have an rms of 2.9 ps (2.3
+tt --samples 20 -j 2 --out build/signoff/m3b_spacing_mc`, schematic, the present deck) give 3.23
+to 7.73 ps, so spacing_mismatch is met with 0.27 ps to spare. The first run with the earlier
+nodeset (m3_spacing_mc) gave the same worst steps to 0.01 ps. The 300 single steps have an rms of 2.9 ps (2.3
 to 3.3 ps for each step position over the twenty samples), so 8 ps is about 2.75 sigma and the
 300-sample record will very likely find steps beyond it.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | worst step (ps) | 7.57 | 6.16 | 3.82 | 6.63 | 5.57 | 6.10 | 7.36 | 7.73 | 4.29 | 4.97 |
-| CPU (min) | 2.2 | 1.2 | 1.3 | 1.2 | 1.2 | 1.8 | 1.6 | 1.0 | 1.5 | 1.3 |
+| CPU (min) | 1.8 | 1.3 | 1.0 | 1.1 | 1.1 | 1.8 | 1.9 | 1.6 | 1.7 | 1.4 |
 
 | sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | worst step (ps) | 5.16 | 6.85 | 4.48 | 4.98 | 3.23 | 5.63 | 5.33 | 6.21 | 4.23 | 5.70 |
-| CPU (min) | 1.4 | 1.9 | 1.5 | 1.5 | 1.4 | 1.5 | 2.1 | 2.0 | 1.7 | 1.6 |
+| CPU (min) | 1.6 | 1.6 | 1.4 | 1.3 | 1.1 | 1.1 | 1.5 | 1.4 | 1.2 | 1.2 |
 
 Sample 2 of this run first failed gmin and source stepping and went on to the transient operating
 point, as sample 3 of the CI run of 19142d1 did until its 20-minute time-out. The phase buffers
 also hold two latches each, so the run above gave x, y, a and b of every buffer the state that
 matches the taps' nodeset, and sample 2 then found its operating point at once (scratch copy s2,
 6.16 ps, the same as in the run). That form sent the nominal ff point to the transient operating
-point instead (see the CPU note below), so the deck now sets a and b alone. With it sample 2 and
-the ff point both converge in their first try (scratch copies s2_ab, 6.16 ps, and ff_ab, 2.77 ps).
-The nominal tt point reads 1.15 ps with x, y, a and b set and without any buffer nodeset
-(m3_spacing_tt2, m3_spacing_tt).
+point (see the CPU note below), so the deck now sets a and b alone. Scratch copies of sample 2 and
+of the ff point with it found their operating points at once (s2_ab, 6.16 ps, and ff_ab, 2.77 ps
+in 1.5 minutes), but the bench's own ff run of the same deck, kit and cells (m3b_spacing) still
+went to the transient operating point and read 2.84 ps in 2.5 minutes. We have not found why the
+two differ. The twenty samples read the same with either form, and the nominal tt point also
+without any (m3_spacing_tt).
 
 | row | tt | ss | ff | run |
 |---|---|---|---|---|
-| spacing_corners | 1.15 ps | 0.69 ps | 2.84 ps | m3_spacing_tt, m3_spacing_ss, m3_spacing_ff |
+| spacing_corners | 1.15 ps | 0.69 ps | 2.84 ps | m3b_spacing (tt, ss, ff) |
 | range_500mhz | 1.365 ns | 1.884 ns | 0.986 ns | m3_line_tt, m3_line_ss, m3_line_ff |
 | range_250mhz | 11.17 ns | 11.04 ns | 9.87 ns | as above |
 | band_overlap | 78.3 % | 79.1 % | 76.6 % | as above |
@@ -577,8 +580,9 @@ the 15 ps window and only the last 21 cycles count as held. The cause of that sh
 a different weighting of the two tap legs in ref_buf and phase15, whose taps differ in leg skew,
 has not been traced.
 
-The runs took 25 to 60 % more CPU than in the CI run. The spacing samples averaged 1.6 against
-1.3 minutes, and the nominal ff spacing point 2.4 against 0.8 minutes with the first form of the
+The runs took 25 to 60 % more CPU than in the CI run. The spacing samples averaged 1.6 minutes in
+m3_spacing_mc and 1.4 in m3b_spacing_mc against 1.3, and the nominal ff spacing point 2.4 against
+0.8 minutes with the first form of the
 nodeset (on x and y as well as a and b), which sent it to the transient operating point. A scratch
 copy of the ff point with the old buffer and cell and that nodeset took 1.7 minutes (cpu_ff_old),
 and the new ones without the buffers' nodeset 1.25 minutes (cpu_ff_nons), so both the nodeset and

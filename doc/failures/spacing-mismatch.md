@@ -39,7 +39,7 @@ by root sum of squares, and thirty mismatched buffers on the same ideal taps gav
   mismatched transistors of each kind, 5/0.25 um with m=20 gave a current sigma of 4.5 %, one
   5/0.25 um finger 4.8 % and one 100/0.25 um device 1.0 %.
 
-After both changes the twenty samples give 3.23 to 7.73 ps (m3_spacing_mc), so the row is met,
+After both changes the twenty samples give 3.23 to 7.73 ps (m3b_spacing_mc), so the row is met,
 with the tables in delay_line.md (Mismatch sources). The input devices of the buffer and of the
 cell and the buffer's output pfet now set most of what is left, and each of them only improves
 with area that loads the taps or b.

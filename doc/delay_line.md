@@ -469,7 +469,7 @@ size. The draw is made once for each instance and scaled by the instance's own W
 m, so a kit device with m=20 gets the sigma of one finger shared by all twenty. The line_bias and
 pump devices written with m= carry the same pessimism.
 
-We measured the delay of each device's Vt in scratch decks (build/scratch/sens, schematic, nominal
+We measured the delay's sensitivity to each device's Vt in scratch decks (build/scratch/sens, schematic, nominal
 tt models). The buffer deck drives one buffer for each device from tap t5 of the nominal tt lock
 point (band 0, vc 0.760 V, saved from a copy of the spacing deck), with its 20 fF wire, clkbuf_4
 and clkbuf_2 load, and puts a 10 mV source in series with one gate in each copy (Vt up for

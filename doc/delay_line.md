@@ -17,9 +17,9 @@ by one tail and down by the other.
 | part | devices | why |
 |---|---|---|
 | input pairs | nfet_01v8_lvt 6/0.15 um, pfet_01v8_lvt 12/0.35 um | carry the band 0 tail current with the input just past mid swing |
-| tails | 20 units on vbn (5/0.25 um) and on vbp (7/0.35 um), 2.5x the bias diodes | buy back the speed that the latch takes at the top of band 0 |
+| tails | 20 units on vbn (5/0.25 um) and on vbp (7/0.35 um), 2.5x the bias diodes, each written as one device with nf=20 | buy back the speed that the latch takes at the top of band 0 |
 | latch | nfet_01v8_lvt 1.5/0.15 um and pfet_01v8_lvt 3/0.35 um, cross-coupled on the outputs | a quarter of the input pairs' W/L, so it has no stuck state |
-| latch tails | 4 units on vbn and on vbp | bound the current with which the latch holds the old state |
+| latch tails | 4 units on vbn and on vbp, nf=4 | bound the current with which the latch holds the old state |
 | level sense | two 50 kohm res_high_po from outp and outn to cm | the level of the cell's own outputs, where the next cell takes them |
 | reference | two 300 kohm res_high_po from vddl to vss | vddl/2 |
 | level trim | a quarter unit on vbn and on vbp, each steered by a pair (4/0.5 um nfet, 8/0.5 um pfet) between cm and the reference | a fixed share of the tail that follows band and vc and stops with pdn |
@@ -468,7 +468,7 @@ At ff the search started at 0.80 V and the bias took about eight cycles to settl
 move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
 above. The ff entry has not been run yet.
 
-Mismatch is not met. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
+Mismatch was not met before the changes under Mismatch sources. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
 build/signoff/cell_spacing_mc` was stopped after thirteen samples for lack of time. Samples 1 to
 7 and 9 to 13 gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4, 12.8, 15.7, 9.1, 14.3, 10.3 and 5.7 ps,
 each on single steps with no odd and even pattern, and took 1.1 to 4.4 CPU minutes a sample
@@ -494,6 +494,137 @@ holds a latch, so the line has many operating points. The spacing deck now gives
 nodeset of the clk-low state, and a scratch copy of sample 8 with it found its operating point by
 true gmin stepping and read 12.6 ps (build/scratch/mc8). The nominal runs above were made before
 the nodeset.
+
+### Mismatch sources
+
+The kit's mismatch model moves only Vt, with a sigma of A/sqrt(W L) for each instance. A is
+3.36 mV um for nfet_01v8, 5.46 for nfet_01v8_lvt, 5.86 for pfet_01v8 and 10.89 for pfet_01v8_lvt.
+The standard nfet's offset is then scaled by a W and L factor that is 1.7 at 3/0.15 um and 3 to 4
+below 1 um, so a small standard nfet mismatches two to four times as much as an lvt one of the same
+size. The draw is made once for each instance and scaled by the instance's own W and L, never by
+m, so a kit device with m=20 gets the sigma of one finger shared by all twenty. The line_bias and
+pump devices written with m= carry the same pessimism.
+
+We measured the delay's sensitivity to each device's Vt in scratch decks (build/scratch/sens, schematic, nominal
+tt models). The buffer deck drives one buffer for each device from tap t5 of the nominal tt lock
+point (band 0, vc 0.760 V, saved from a copy of the spacing deck), with its 20 fF wire, clkbuf_4
+and clkbuf_2 load, and puts a 10 mV source in series with one gate in each copy (Vt up for
+either type). Delay runs from the tap's differential crossing to the rising phase edge at vdd/2,
+the edge that the spacing bench reads. The ps column is the sensitivity times the device's sigma,
+and the devices below those listed add less than 0.1 ps each.
+
+| device | before: type, W/L (um) | ps/mV | sigma (mV) | ps | now: type, W/L (um) | ps/mV | sigma (mV) | ps |
+|---|---|---|---|---|---|---|---|---|
+| XM8, restoring nfet on y | nfet_01v8 0.6/0.15 | +0.069 | 35.3 | 2.43 | nfet_01v8_lvt 0.6/0.15 | +0.059 | 18.2 | 1.08 |
+| XMx4, cross-coupled nfet on y | nfet_01v8 0.42/0.15 | -0.021 | 55.4 | 1.17 | nfet_01v8_lvt 0.42/0.25 | -0.019 | 16.8 | 0.33 |
+| XM1, input nfet on inp | nfet_01v8 3/0.15 | +0.122 | 8.3 | 1.02 | unchanged | +0.108 | 8.3 | 0.90 |
+| XM13, output pfet | pfet_01v8 2.2/0.15 | +0.096 | 10.2 | 0.97 | unchanged | +0.095 | 10.2 | 0.96 |
+| XM4, input pfet on inn | pfet_01v8 3/0.15 | +0.065 | 8.7 | 0.56 | unchanged | +0.074 | 8.7 | 0.64 |
+| XM10, latch nfet on a | nfet_01v8 0.5/0.15 | -0.011 | 44.2 | 0.47 | nfet_01v8_lvt 0.5/0.15 | -0.008 | 19.9 | 0.16 |
+| XM11, latch pfet on b | pfet_01v8 1/0.15 | -0.022 | 15.1 | 0.34 | unchanged | -0.021 | 15.1 | 0.32 |
+| XM12, latch nfet on b | nfet_01v8 0.5/0.15 | +0.007 | 44.2 | 0.32 | nfet_01v8_lvt 0.5/0.15 | +0.005 | 19.9 | 0.10 |
+| XM5, restoring pfet on x | pfet_01v8 1.2/0.15 | +0.023 | 13.8 | 0.32 | unchanged | +0.017 | 13.8 | 0.24 |
+| all 20, root sum of squares | | | | 3.19 | | | | 1.90 |
+
+The buffer's own mismatch, before the change, was therefore set by the small standard nfets behind
+the input inverters, XM8 alone giving 2.4 ps. XM6, XM8, XM10 and XM12 are now lvt at the same size,
+and the cross-coupled nfets XMx2 and XMx4 lvt at 0.25 um length, which keeps them weaker than the
+input inverters. Thirty buffers with mismatch on the same ideal taps (scratch mc_base and mc_a4,
+seed 11) give a rising delay sigma of 3.38 ps before and 2.03 ps now, and 129.3 against 128.5 uW
+each. The nominal delays are 222.2 ps rising and 209.4 ps falling before, 209.8 and 202.8 ps now.
+The input devices (XM1 to XM4) and the output pfet are left as they are, because their sigma
+only falls with area, which loads the taps or b.
+
+The cell deck drives four cells, each tap loaded with 7 fF and a phase buffer, from the saved
+t4 waveform with vbn, vbp and vddl held at their lock-point values, and shifts one device of the
+second cell. The step is the second cell's delay between differential crossings, rising edge.
+
+| device | type, W/L (um) | ps/mV | sigma with m (mV) | ps | sigma with nf (mV) | ps |
+|---|---|---|---|---|---|---|
+| XMTN, nmos tail | nfet_01v8 20 x 5/0.25 | +0.264 | 4.0 | 1.05 | 0.8 | 0.21 |
+| XMN1, nmos input on inp | nfet_01v8_lvt 6/0.15 | +0.134 | 5.8 | 0.77 | 5.8 | 0.77 |
+| XMP2, pmos input on inn | pfet_01v8_lvt 12/0.35 | +0.092 | 5.3 | 0.49 | 5.3 | 0.49 |
+| XMTP, pmos tail | pfet_01v8_lvt 20 x 7/0.35 | +0.067 | 7.0 | 0.47 | 1.6 | 0.10 |
+| XMXP2, latch pmos | pfet_01v8_lvt 3/0.35 | -0.017 | 10.6 | 0.18 | 10.6 | 0.18 |
+| XMXN1, latch nmos | nfet_01v8_lvt 1.5/0.15 | -0.014 | 11.5 | 0.17 | 11.5 | 0.17 |
+| XMP1, pmos input on inp | pfet_01v8_lvt 12/0.35 | -0.025 | 5.3 | 0.13 | 5.3 | 0.13 |
+| XMXUN, latch nmos tail | nfet_01v8 4 x 5/0.25 | -0.033 | 4.0 | 0.13 | 1.8 | 0.06 |
+| all 18, root sum of squares | | | | 1.50 | | 0.98 |
+
+The tails and the latch tails are now written as one device each with nf=20 and nf=4 (100/0.25,
+140/0.35, 20/0.25 and 28/0.35 um), with the same fingers and junctions. A DC point of the two
+forms at tt gives the same current to four digits. The trim units and the level sense add less
+than 0.02 ps each. The input pairs are left as they are, since a larger pair loads the taps.
+
+With both changes, twenty mismatch samples at tt (`signoff sim signoff/dll.toml spacing --corner
+tt --samples 20 -j 2 --out build/signoff/m3b_spacing_mc`, schematic, the present deck) give 3.23
+to 7.73 ps, so spacing_mismatch is met with 0.27 ps to spare. The first run with the earlier
+nodeset (m3_spacing_mc) gave the same worst steps to 0.01 ps. The 300 single steps have an rms of 2.9 ps (2.3
+to 3.3 ps for each step position over the twenty samples), so 8 ps is about 2.75 sigma and the
+300-sample record will very likely find steps beyond it.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst step (ps) | 7.57 | 6.16 | 3.82 | 6.63 | 5.57 | 6.10 | 7.36 | 7.73 | 4.29 | 4.97 |
+| CPU (min) | 1.8 | 1.3 | 1.0 | 1.1 | 1.1 | 1.8 | 1.9 | 1.6 | 1.7 | 1.4 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst step (ps) | 5.16 | 6.85 | 4.48 | 4.98 | 3.23 | 5.63 | 5.33 | 6.21 | 4.23 | 5.70 |
+| CPU (min) | 1.6 | 1.6 | 1.4 | 1.3 | 1.1 | 1.1 | 1.5 | 1.4 | 1.2 | 1.2 |
+
+Sample 2 of this run first failed gmin and source stepping and went on to the transient operating
+point, as sample 3 of the CI run of 19142d1 did until its 20-minute time-out. The phase buffers
+also hold two latches each, so the run above gave x, y, a and b of every buffer the state that
+matches the taps' nodeset, and sample 2 then found its operating point at once (scratch copy s2,
+6.16 ps, the same as in the run). That form sent the nominal ff point to the transient operating
+point (see the CPU note below), so the deck now sets a and b alone. Scratch copies of sample 2 and
+of the ff point with it found their operating points at once (s2_ab, 6.16 ps, and ff_ab, 2.77 ps
+in 1.5 minutes), but the bench's own ff run of the same deck, kit and cells (m3b_spacing) still
+went to the transient operating point and read 2.84 ps in 2.5 minutes. We have not found why the
+two differ. The twenty samples read the same with either form, and the nominal tt point also
+without any (m3_spacing_tt).
+
+| row | tt | ss | ff | run |
+|---|---|---|---|---|
+| spacing_corners | 1.15 ps | 0.69 ps | 2.84 ps | m3b_spacing (tt, ss, ff) |
+| range_500mhz | 1.365 ns | 1.884 ns | 0.986 ns | m3_line_tt, m3_line_ss, m3_line_ff |
+| range_250mhz | 11.17 ns | 11.04 ns | 9.87 ns | as above |
+| band_overlap | 78.3 % | 79.1 % | 76.6 % | as above |
+| skew_gain | 3.65 ps | 3.54 ps | 4.64 ps | as above |
+
+Before the changes the same rows were 1.24, 0.87 and 2.74 ps, 1.371, 1.892 and 0.986 ns, 11.07,
+11.12 and 9.70 ns, 78.4, 79.8 and 76.8 % and 3.86, 3.55 and 4.37 ps (CI run of 19142d1).
+
+The loop bench was run at every point on the changed buffer and cell (`signoff sim
+signoff/dll.toml loop --corner C --at fref=F`, runs m3_loop_tt_500e6, m3_loop_500e6 for ss and ff,
+m3_loop_250e6, schematic). The CI run of 19142d1 is given for comparison.
+
+| point | static phase error | cycles held | duty | power | CPU | CI run of 19142d1 |
+|---|---|---|---|---|---|---|
+| tt, 500 MHz | 4.10 ps | 21 | 49.62 to 49.69 % | 10.28 mW | 7.4 min | 0.07 ps, 53, 49.35 %, 10.32 mW, 5.9 min |
+| ss, 500 MHz | 0.69 ps | 27 | 49.88 to 49.99 % | 10.90 mW | 8.9 min | 1.64 ps, 27, 49.52 %, 6.2 min |
+| ff, 500 MHz | 1.00 ps | 35 | 49.46 to 49.62 % | 11.68 mW | 11.0 min | 4.11 ps, 35, 49.28 %, 6.9 min |
+| tt, 250 MHz | 1.00 ps | 30 | 49.82 to 49.85 % | 5.85 mW | 13.7 min | 3.96 ps, 28, 49.66 %, 10.4 min |
+| ss, 250 MHz | 2.60 ps | 26 | 49.97 to 50.00 % | 5.26 mW | 14.4 min | 2.01 ps, 26, 49.78 %, 10.0 min |
+| ff, 250 MHz | 0.29 ps | 24 | 49.73 to 49.80 % | 6.97 mW | 14.5 min | 1.72 ps, 32, 49.64 %, 11.2 min |
+
+Every loop row holds. The duty moves toward 50 % because the buffer's rising and falling delays
+are now closer (209.8 and 202.8 ps against 222.2 and 209.4 ps). At tt and 500 MHz the loop dithers
+by about 12 ps about a mean 4 ps later than before, so two of its peaks (15.1 and 15.2 ps) leave
+the 15 ps window and only the last 21 cycles count as held. The cause of that shift, most likely
+a different weighting of the two tap legs in ref_buf and phase15, whose taps differ in leg skew,
+has not been traced.
+
+The runs took 25 to 60 % more CPU than in the CI run. The spacing samples averaged 1.6 minutes in
+m3_spacing_mc and 1.4 in m3b_spacing_mc against 1.3, and the nominal ff spacing point 2.4 against
+0.8 minutes with the first form of the
+nodeset (on x and y as well as a and b), which sent it to the transient operating point. A scratch
+copy of the ff point with the old buffer and cell and that nodeset took 1.7 minutes (cpu_ff_old),
+and the new ones without the buffers' nodeset 1.25 minutes (cpu_ff_nons), so both the nodeset and
+the lvt buffer add time. The lvt nfets most likely make a and b switch faster and shorten the
+time steps at every edge, as the old dummy node did (failures/pbuf-dummy-node.md), but that has not
+been measured.
 
 ## Band plan and k27
 
@@ -596,8 +727,10 @@ loop capacitance is 4.1 to 5.1 pF, which sets most of the change in level.
 The loop bench at tt and 500 MHz draws 10.32 mW with the ipump side at a quarter (run
 q1_loop_tt_500e6, schematic) against 10.67 mW before (z_loop_tt_500e6), so the power row still
 misses its 10 mW by 0.32 mW. Power by block, at the end of this section, gives the split at that
-point. A transient of line_bias and the pump alone (scratch settle) drew 225 uA less from vdd in
-band 0 at 0.8 V with the quarter ipump side, 1.097 against 1.322 mA.
+point. With the lvt phase buffer and the cell tails written with nf it draws 10.28 mW
+(m3_loop_tt_500e6), and the split has not been measured on that change. A transient of line_bias
+and the pump alone (scratch settle) drew 225 uA less from vdd in band 0 at 0.8 V with the quarter
+ipump side, 1.097 against 1.322 mA.
 
 The bench holds the DAC at its start code after the release, code 29 at tt. A DC operating point
 of the DAC alone at tt (scratch dac) gives 360 uW at code 29, 335 uW at code 26 and 0.01 uW at code

@@ -418,21 +418,23 @@ The slope Q = -dD/d(1/ipump) below was measured on the old cell.
 ### Fine curves
 
 `make tuning` runs the line bench with eleven control voltages a band, 0.1 V apart, at tt, ss and
-ff (benches/line_fine.toml, schematic, on the line of this commit). We ran the corners one at a
-time, `signoff sim benches/line_fine.toml line --corner C --out build/signoff/line_fine_C`. The tt
-and ff runs pass, and doc/plots/tuning_corners.png is drawn from their line_curves.csv with the
-target's plot command. The ss run measured every band, but its post refuses band 7 (see below),
-so ss is not in the plot yet.
+ff (benches/line_fine.toml, schematic). We ran the corners one at a time, `signoff sim
+benches/line_fine.toml line --corner C --out build/signoff/line_fine_C`, on the line before the
+lvt phase buffer and the cell tails written with nf (75234dd, which move the range rows by less
+than 1 %, see Mismatch sources). tt and ff pass as line_fine_tt and line_fine_ff. The first ss run
+(line_fine_ss) refused band 7 (see below), and the ss rerun with 12 ns x 1.14^band periods passes
+as line_fine_ss2. doc/plots/tuning_corners.png is drawn from the three runs' line_curves.csv with
+the target's plot command.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| min_delay_ns | 1.361 | | 0.980 |
-| max_delay_ns | 13.35 | | 10.61 |
-| band_overlap_pct | 66.0 | | 67.5 |
-| tuning_ratio_min | 2.56 | | 2.69 |
-| band_step_max | 1.205 | | 1.229 |
-| leg_skew_t4_ps | 3.86 | | 4.37 |
-| CPU | 16.5 min | 27.6 min | 28.3 min |
+| min_delay_ns | 1.361 | 1.872 | 0.980 |
+| max_delay_ns | 13.35 | 15.79 | 10.61 |
+| band_overlap_pct | 66.0 | 64.2 | 67.5 |
+| tuning_ratio_min | 2.56 | 2.26 | 2.69 |
+| band_step_max | 1.205 | 1.177 | 1.229 |
+| leg_skew_t4_ps | 3.86 | 3.55 | 4.37 |
+| CPU | 16.5 min | 27.6 min (line_fine_ss), about 23 min wall beside seven other runs (line_fine_ss2) | 28.3 min |
 
 Each band's run takes its operating point in band 0, and in the slow bands the bias then needs
 more than 200 ns at 0.4 V to settle. The fine runs hold the first step for extra periods (lead
@@ -444,7 +446,7 @@ At ss band 7 then settles at 16.1 ns at 0.4 V. That is longer than 0.7 of its 22
 (9 ns x 1.14^7), so the edge before the 0.5 V step is still in flight when vc moves, the step
 keeps one flat edge and the post refuses the band. Bands 0 to 6 of the same run pass meas.line's
 checks one by one, and the loop-gain table below reads bands 0 and 2 from them. The ss corner
-needs the 12 ns x 1.14^band periods of the 27 C record and has not been rerun with them.
+now takes the 12 ns x 1.14^band periods of the 27 C record (line_fine_ss2).
 
 Every other step holds two periods as in the main bench. Above about 0.85 V the second edge
 agrees with the operating-point-started line tables of the model bench in the CI run of 19142d1
@@ -628,33 +630,42 @@ been measured.
 
 ## Band plan and k27
 
-On the present line only the ff27 half of the 27 C record has been rerun (run line_k27_ff27,
-`signoff sim benches/line_k27.toml line --corner ff27 --out build/signoff/line_k27_ff27`,
-schematic, 20.1 CPU minutes). ss27 has not been run on the present line, so k27, the band span
-and the ss27 rows of the table below are still those of the old record, which ran on 523f963
-before the bias on vddl. doc/plots/tuning_27c.png now shows the ff27 curves alone, drawn with the
-target's plot command.
+The 27 C record has been rerun on the line before the lvt phase buffer and the cell tails written
+with nf (75234dd), one corner at a time: ff27 as line_k27_ff27 (20.1 CPU minutes) and ss27 as
+line_k27_ss27 (`signoff sim benches/line_k27.toml line --corner ss27 --out
+build/signoff/line_k27_ss27`, about 22 minutes wall beside seven other runs), both schematic.
+doc/plots/tuning_27c.png and the figures below come from the two runs with the commands of the make
+target.
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
+| ss27 at 0.73 V (ns) | 2.64 | 3.41 | 4.27 | 5.17 | 6.06 | 7.35 | 8.23 | 9.98 |
 | ff27 at 0.73 V (ns) | 1.65 | 2.15 | 2.69 | 3.26 | 3.79 | 4.45 | 4.94 | 5.69 |
 
-Band 7 at ff27 reads 5.69 ns at 0.73 V against the 4.0 ns or more of its budget (4.56 ns in the
-old record). The band span at ff27 is 3.45, and the steps between adjacent bands are 1.30 from
-band 0 to band 1 and 1.11 to 1.25 above it. The ff27 bands are 12 to 25 % slower than in the old
-record (1.47 and 4.56 ns for bands 0 and 7). Note that 0.73 V lies where a step of the fine staircase has not quite settled by its second edge
-(see Fine curves), which reads the slow bands a little slow.
+| figure | value | budget |
+|---|---|---|
+| k27 (worst band at 0.73 V) | 1.75 | |
+| k27 of band 0 | 1.60 | |
+| band span at 0.73 V, worse of ss27 and ff27 | 3.45 | 1.6 k27 = 2.80 |
+| band 0 at ss27, 0.73 V | **2.64 ns** | 2.5 ns or less |
+| band 7 at ff27, 0.73 V | 5.69 ns | 4.0 ns or more |
+| largest adjacent step at ss27, 0.73 V | **1.29** (band 0 to 1) | 1.25 or less |
+
+Two budgets of the band plan now miss at ss27. Band 0 is 9 % slower than the old record's 2.42 ns,
+and its step to band 1 is 1.29. The same slow band 0 is why the loop at ss and 500 MHz locks on
+band 0's flat top at 1.166 V, where beta is a tenth of the 0.07 aimed at (Loop gain at the lock
+points). Band 7 at ff27 reads 5.69 ns against the 4.56 ns of the old record, with room to spare.
+Note that 0.73 V lies where a step of the fine staircase has not quite settled by its second
+edge (see Fine curves), which reads the slow bands a little slow.
 
 The legs are 84, 53, 38, 28, 22, 17, 14 and 11 units. The current steps are largest at the fast
 end (1.58 from band 0 to band 1) because there the fixed part a takes a larger share of the
 delay, so the delay steps come out between 1.15 and 1.23 everywhere. Band 0 is sized for the ss
 27 C budget and band 7 for the ff 27 C budget.
 
-The old 27 C record was `make line-k27` (0.1 V steps, 12 ns x 1.14^band, schematic). Its first run
-gave the ff27 curves but failed in the post at ss27 (failures/line-bench-balanced-start.md). The
-ss27 corner was rerun alone after the fix, and meas.k27 and the plot doc/plots/tuning_27c.png
-were made from the two runs with the commands of the make target. CPU: 28.6 min at ff27 and
-24.5 min at ss27.
+The old 27 C record, before the bias on vddl (523f963), gave the figures below. Its first run
+failed in the post at ss27 (failures/line-bench-balanced-start.md), and ss27 was rerun alone after
+the fix. CPU: 28.6 min at ff27 and 24.5 min at ss27.
 
 | figure | value | budget |
 |---|---|---|

@@ -58,18 +58,63 @@ With the a3 tables and these delays put in by hand (532 and 293 ps at tt, 701 an
 ss and ff against the same transistor records, where the a3 runs gave 22.97, 16.2 and 21.2 %
 (scratch mtest). Its ring at tt became +6 to -6 ps over about 15 cycles.
 
-The model now always keeps the old decision in the cycle where pd_late turns, while in the loop
-that cycle carries a share of each. The deck's flip cycle lies nearer the threshold than the
-loop's turns, so its sampler is slower than the loop's by 50 to 100 ps at tt. We take the deck's
-figure and do not tune it to the loop.
+With the sampler's delay fixed at its slowest, the model kept the old decision in every cycle
+where pd_late turned, while in the loop that cycle carries a share of each. The model bench and the
+agreement bench were run on that change (s4_model_C and s4_agreement_C). vc_error_pct read 13.43,
+9.67 and 18.69 % at tt, ss and ff, and relock_cycles 59, 33 and 29 (31, 33 and 30 before), so tt
+missed. At 486.1 MHz and -40 C with release phase 7 the boosted ring touched 15.4 ps at cycles 43
+and 58, where the 15 ps window ends the count (scratch relock).
 
-The model bench and the agreement bench were run on the change (s4_model_C and s4_agreement_C).
-vc_error_pct reads 13.43, 9.67 and 18.69 % at tt, ss and ff, on the same transistor records as the
-a3 runs. relock_cycles reads 59, 33 and 29 (31, 33 and 30 before), so tt now misses. The boosted
-ring after a relock is larger when every turn keeps the old sign for a cycle. At 486.1 MHz and
--40 C with release phase 7 it touches 15.4 ps at cycles 43 and 58, where the 15 ps window ends
-the count (scratch relock). Since the loop's turns take a share of each sign, the tt figure is
-likely pessimistic. The sampler's delay as a
-function of the error's distance from the threshold (about 50 ps for each factor e, from 532 ps
-at 0.5 ps past it to 426 ps at 4.1 ps past it at tt) would need a detector ramp that turns the
-sampler at several distances, which has not been built.
+## Decision time against distance
+
+For the tried change below, the model bench ran a decision deck, the detector slice at band 0 and
+vc 0.9 V with test errors that each follow a cycle 30 ps on the other side, so that pd_late turns
+from a known state.
+ref_buf to the turn of pd_late grows as the log of the error's distance from the threshold, as a
+regenerative latch should, and each direction fits t = D0 + TAU ln(1 ps / x) to a few ps (decision
+decks of r5_model_tt, r5_model_ss and r5_model_ff, schematic).
+
+| corner | turn | threshold | D0 | TAU | rms | measured, distance: delay |
+|---|---|---|---|---|---|---|
+| tt | to late | +1.72 ps | 496 ps | 40.0 ps | 4.0 ps | 0.04: 630, 0.28: 543, 0.98: 499, 2.68: 461, 11.1: 391 |
+| tt | to early | +0.20 ps | 440 ps | 31.1 ps | 0.6 ps | 0.20: 490, 0.94: 442, 2.64: 410, 11.1: 367 |
+| ss | to late | +2.67 ps | 717 ps | 50.2 ps | 3.5 ps | 0.11: 829, 0.34: 773, 0.80: 725, 1.84: 689, 10.3: 595 |
+| ss | to early | -0.75 ps | 606 ps | 40.4 ps | 1.2 ps | 0.01: 783, 0.25: 661, 0.77: 618, 1.76: 582, 10.2: 513 |
+| ff | to late | +1.53 ps | 361 ps | 31.3 ps | 3.7 ps | 0.20: 411, 1.06: 361, 3.11: 330, 11.7: 277 |
+| ff | to early | +1.01 ps | 330 ps | 24.4 ps | 4.0 ps | 0.01: 456, 0.51: 340, 1.01: 326, 2.53: 309, 12.2: 276 |
+
+Distances are in ps past the threshold of the turn's direction and delays in ps from ref_buf; the
+full sets (10 to 13 turns a direction) are in the decision0.txt records of those runs. A turn to
+early is 30 to 110 ps quicker than one to late at the same distance. The two thresholds differ by
+1.5, 3.4 and 0.5 ps, which is the sampler's hysteresis (sampler_hysteresis on signoff/pending).
+
+In the same runs the detector deck also recorded the pulse generator's window w, whose gates carry pd_late to
+the extra legs. At zero error it opens 99, 132 and 78 ps after the dn switch gate rises and closes
+50, 66 and 39 ps after it falls (EXTRA_RISE_PS and EXTRA_FALL_PS), so at tt it lies 391 to 516 ps
+after ref_buf. A turn to late 2.7 ps past the threshold (461 ps) lands inside it and leaves 0.44
+of the extra charge to the new sign, while the ramp's first late cycle (532 ps) misses it.
+
+## Decision time in the model, not landed
+
+We gave the model's sampler the decision time of each cycle's own error. It decided at
+SAMPLER_OFFSET_PS after the ref_buf edge as before and turned pd_late after D0 + TAU ln(1 ps / x),
+with the direction's D0 and TAU and x the distance of phase15's edge from that instant, held within
+the measured span. The extra charge of each cycle was Q_extra times the mean sign over the window,
+the part after the turn taking the new sign.
+
+The model bench gave relock_cycles 30, 33 and 29 at tt, ss and ff, cold_start_cycles 250, 276 and
+311, false_locks 0, bandwidth_fraction 0.0290, 0.0160 and 0.0409, and assertions 0 (r5_model_tt,
+r5_model_ss, r5_model_ff), so relock was met again. The agreement bench, however, gave
+vc_error_pct 20.74 % at tt (r5_agreement_tt) and 9.81 % at ss (r5_agreement_ss). The ff run gave
+no figure, because its model build read dll_analog.sv while the source was being edited and
+failed to elaborate, and it was not repeated on this version.
+
+At tt the model's locked ring now turns faster than the transistors', over about 14 cycles against
+17 to 20, with about the same size (+6.6 to -4.3 ps against +8.2 to -6.7 ps). At the step the model sat
+at +4.7 ps and the transistors at -3.4 ps, and the model's vc lagged by 1.8 to 2.7 mV through the
+whole rise, the largest at cycles 69 and 70 against a settled change of 13.1 mV. The model has one
+threshold and measured x from SAMPLER_OFFSET_PS (1.5 ps at tt) in both directions, 1.3 ps above
+the early threshold. Its turns to early therefore came at errors where the circuit still holds
+late, and sooner, which is one likely reason for its faster ring. A model that turns late at the
+late threshold and early at the early one, each with its own distance, has not been run through
+both benches, so the change stays off the model and relock stays on signoff/pending.

@@ -67,12 +67,11 @@ and 58, where the 15 ps window ends the count (scratch relock).
 
 ## Decision time against distance
 
-For the tried change below, the model bench ran a decision deck, the detector slice at band 0 and
-vc 0.9 V with test errors that each follow a cycle 30 ps on the other side, so that pd_late turns
-from a known state.
-ref_buf to the turn of pd_late grows as the log of the error's distance from the threshold, as a
-regenerative latch should, and each direction fits t = D0 + TAU ln(1 ps / x) to a few ps (decision
-decks of r5_model_tt, r5_model_ss and r5_model_ff, schematic).
+For the two tries below, the model bench ran a decision deck, the detector slice at band 0 and vc
+0.9 V with test errors that each follow a cycle 30 ps on the other side, so that pd_late turns from
+a known state. ref_buf to the turn of pd_late grows as the log of the error's distance from the
+threshold, as a regenerative latch should, and each direction fits t = D0 + TAU ln(1 ps / x) to a
+few ps (decision decks of r5_model_tt, r5_model_ss and r5_model_ff, schematic).
 
 | corner | turn | threshold | D0 | TAU | rms | measured, distance: delay |
 |---|---|---|---|---|---|---|
@@ -88,13 +87,14 @@ full sets (10 to 13 turns a direction) are in the decision0.txt records of those
 early is 30 to 110 ps quicker than one to late at the same distance. The two thresholds differ by
 1.5, 3.4 and 0.5 ps, which is the sampler's hysteresis (sampler_hysteresis on signoff/pending).
 
-In the same runs the detector deck also recorded the pulse generator's window w, whose gates carry pd_late to
-the extra legs. At zero error it opens 99, 132 and 78 ps after the dn switch gate rises and closes
-50, 66 and 39 ps after it falls (EXTRA_RISE_PS and EXTRA_FALL_PS), so at tt it lies 391 to 516 ps
-after ref_buf. A turn to late 2.7 ps past the threshold (461 ps) lands inside it and leaves 0.44
-of the extra charge to the new sign, while the ramp's first late cycle (532 ps) misses it.
+In the same runs the detector deck also recorded the pulse generator's window w, whose gates carry
+pd_late to the extra legs. At zero error it opens 99, 132 and 78 ps after the dn switch gate rises
+and closes 50, 66 and 39 ps after it falls (EXTRA_RISE_PS and EXTRA_FALL_PS), so at tt it lies 391
+to 516 ps after ref_buf. A turn to late 2.7 ps past the threshold (461 ps) lands inside it and
+leaves 0.44 of the extra charge to the new sign, while the ramp's first late cycle (532 ps) misses
+it.
 
-## Decision time in the model, not landed
+## First try: one threshold
 
 We gave the model's sampler the decision time of each cycle's own error. It decided at
 SAMPLER_OFFSET_PS after the ref_buf edge as before and turned pd_late after D0 + TAU ln(1 ps / x),
@@ -102,19 +102,45 @@ with the direction's D0 and TAU and x the distance of phase15's edge from that i
 the measured span. The extra charge of each cycle was Q_extra times the mean sign over the window,
 the part after the turn taking the new sign.
 
-The model bench gave relock_cycles 30, 33 and 29 at tt, ss and ff, cold_start_cycles 250, 276 and
-311, false_locks 0, bandwidth_fraction 0.0290, 0.0160 and 0.0409, and assertions 0 (r5_model_tt,
-r5_model_ss, r5_model_ff), so relock was met again. The agreement bench, however, gave
-vc_error_pct 20.74 % at tt (r5_agreement_tt) and 9.81 % at ss (r5_agreement_ss). The ff run gave
-no figure, because its model build read dll_analog.sv while the source was being edited and
-failed to elaborate, and it was not repeated on this version.
+The model bench gave relock_cycles 30, 33 and 29 at tt, ss and ff (r5_model_tt, r5_model_ss,
+r5_model_ff), but the agreement bench gave vc_error_pct 20.74 % at tt (r5_agreement_tt) and
+9.81 % at ss (r5_agreement_ss). The ff run gave no figure, because its model build read
+dll_analog.sv while the source was being edited for the second try and failed to elaborate.
 
-At tt the model's locked ring now turns faster than the transistors', over about 14 cycles against
-17 to 20, with about the same size (+6.6 to -4.3 ps against +8.2 to -6.7 ps). At the step the model sat
-at +4.7 ps and the transistors at -3.4 ps, and the model's vc lagged by 1.8 to 2.7 mV through the
-whole rise, the largest at cycles 69 and 70 against a settled change of 13.1 mV. The model has one
-threshold and measured x from SAMPLER_OFFSET_PS (1.5 ps at tt) in both directions, 1.3 ps above
+At tt that model's locked ring turned faster than the transistors', over about 14 cycles against
+17 to 20, with about the same size (+6.6 to -4.3 ps against +8.2 to -6.7 ps). At the step the model
+sat at +4.7 ps and the transistors at -3.4 ps, and the model's vc lagged by 1.8 to 2.7 mV through
+the whole rise, the largest at cycles 69 and 70 against a settled change of 13.1 mV. The model had
+one threshold and measured x from SAMPLER_OFFSET_PS (1.5 ps at tt) in both directions, 1.3 ps above
 the early threshold. Its turns to early therefore came at errors where the circuit still holds
-late, and sooner, which is one likely reason for its faster ring. A model that turns late at the
-late threshold and early at the early one, each with its own distance, has not been run through
-both benches, so the change stays off the model and relock stays on signoff/pending.
+late, and sooner.
+
+## Second try: both thresholds
+
+The model's sampler then read phase15 at the early threshold while pd_late was high and at the
+late threshold while it was low, both from the decision deck's fits, and took x from the
+threshold of the turn at hand, so it held its decision between the two as the circuit does.
+Nothing else changed. This try was made after the first missed the agreement row, and it uses only
+the decision deck's own thresholds and delays.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| relock_cycles | 40 | 30 | 33 | 29 |
+| cold_start_cycles | 400 | 250 | 276 | 311 |
+| false_locks, assertions | 0 | 0, 0 | 0, 0 | 0, 0 |
+| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0160 | 0.0409 |
+| vc_error_pct | 20 | 11.56 | 16.63 | **23.51** |
+
+The model figures come from r6_model_tt, r6_model_ss and r6_model_ff and vc_error_pct from
+r6_agreement_tt, r6_agreement_ss and r6_agreement_ff (schematic and model). With its tables in
+tests/cases/model the logic bench gave 0 failures beside the two listed misses (r6_logic). At tt
+the model's locked ring ran over 15 to 16 cycles at +7 to -5 ps and sat at -2.3 ps at the step
+against the transistors' -3.4 ps. At ff the two loops sat at the same +2.6 ps at the step, but the
+model rose more slowly after it (a step bandwidth of 0.0254 of the reference against 0.0416 on
+transistors), and its vc lagged by 2.61 mV at cycles 65 and 66 against a settled change of 11.13
+mV. The s4 model had the same slow rise at ff (0.0267, 18.69 %), so the second try moved a figure
+that was already near the limit rather than causing the gap, whose cause has not been traced.
+
+Neither try is on the model, because each leaves model_agreement above 20 % at one corner. The
+decision deck, the fits and both versions of the model are not committed. The model keeps the
+sampler's delay at its slowest, and relock stays on signoff/pending.

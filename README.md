@@ -39,60 +39,65 @@ describes dll_ctrl and doc/model.md the model.
 
 ## Results
 
-Every figure below is from the CI run of 19142d1 (`.ci/run` on a clean clone with an empty HOME,
-37.5 minutes and 220 CPU minutes on 8 cores, SIGNOFF OPEN), read from its run folders
-(build/signoff/dll/spec/BENCH/CORNER), except the spacing_mismatch figure, which is from the run
-named. Each is from the schematic (kit devices with junction areas and estimated wire loads) or
-from the real-number model whose every parameter was measured on the schematic at that corner by
-the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and -40 C.
-Bold figures miss their limit and stand on signoff/pending with their reasons.
+Every figure below is from the CI run of 2f58860 (`.ci/run` on a clean clone with an empty HOME,
+40.0 minutes and 236 CPU minutes on 8 cores, SIGNOFF OPEN), read from its run folders
+(build/signoff/dll/spec/BENCH/CORNER). Each is from the schematic (kit devices with junction areas
+and estimated wire loads) or from the real-number model whose every parameter was measured on the
+schematic at that corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C,
+ff is 1.89 V and -40 C. Bold figures miss their limit and stand on signoff/pending with their
+reasons.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.371 ns | 1.892 ns | 0.986 ns | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.07 ns | 11.12 ns | 9.70 ns | schematic |
-| band_overlap | 10 % or more | 78.4 % | 79.8 % | 76.8 % | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.86 ps** | **3.55 ps** | **4.37 ps** | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.738 V | 0.703 V | 0.804 V | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.789 V | 0.973 V | 0.961 V | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 53 | | | schematic |
-| lock_corners, 500 MHz | 20 or more | 53 | 27 | 35 | schematic |
-| lock_corners, 250 MHz | 20 or more | 28 | 26 | 32 | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 173.6 ps | 228.5 ps | 269.4 ps | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 391.7 ps | 291.4 ps | 439.8 ps | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 0.1 ps | 1.6 ps | 4.1 ps | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 4.0 ps | 2.0 ps | 1.7 ps | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.35 to 49.37 % | 49.52 to 49.58 % | 49.28 to 49.37 % | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.66 to 49.68 % | 49.78 to 49.80 % | 49.64 to 49.68 % | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.32 mW** | (10.95 mW) | (11.65 mW) | schematic |
-| spacing_corners, worst step against T/16 | 8 ps or less | 1.24 ps | 0.87 ps | 2.74 ps | schematic |
-| spacing_mismatch, 20 samples at tt | 8 ps or less | **5.7 to 17.4 ps** (13 samples, run cell_spacing_mc) | | | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.96 ps | 13.98 ps | 9.62 ps | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 31 | 33 | 30 | model |
-| cold_start | 400 cycles or less | 251 | 277 | 312 | model |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.365 ns | 1.884 ns | 0.986 ns | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.17 ns | 11.04 ns | 9.87 ns | schematic |
+| band_overlap | 10 % or more | 78.3 % | 79.1 % | 76.6 % | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.65 ps** | **3.54 ps** | **4.64 ps** | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.735 V | 0.694 V | 0.763 V | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.788 V | 0.963 V | 0.966 V | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 35 | | | schematic |
+| lock_corners, 500 MHz | 20 or more | 35 | 41 | 41 | schematic |
+| lock_corners, 250 MHz | 20 or more | 36 | 24 | 38 | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 179.6 ps | 214.5 ps | 263.8 ps | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 377.4 ps | 233.1 ps | 522.9 ps | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 4.5 ps | 0.1 ps | 0.4 ps | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 1.0 ps | 2.4 ps | 0.3 ps | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.62 to 49.68 % | 49.88 to 49.98 % | 49.46 to 49.62 % | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.83 to 49.85 % | 49.97 to 50.00 % | 49.73 to 49.80 % | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.28 mW** | (10.89 mW) | (11.68 mW) | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | 1.15 ps | 0.69 ps | 2.84 ps | schematic |
+| spacing_mismatch, 20 samples at tt | 8 ps or less | 3.23 to 7.73 ps | | | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.67 ps | 13.70 ps | 8.33 ps | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | **59** | 33 | 29 | model |
+| cold_start | 400 cycles or less | 250 | 230 | 267 | model |
 | false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.016 | 0.041 | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | **32.7 %** | **81.1 %** | **23.2 %** | model and schematic |
-| bandwidth_transistors | 0.05 of fref or less | 0.025 | **not measured** | 0.035 | schematic |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.042 | model |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | 11.6 % | 11.3 % | 19.9 % | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.031 | 0.006 | 0.036 | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | |
-| logic_failures, logic_cases | 0, 8 or more | 0, 77 | | | RTL on the model |
+| logic_failures, logic_cases | 0, 8 or more | 0, 77 (two listed misses) | | | RTL on the model |
 | reset_unknowns | 0 | 0 | | | RTL |
 | route_violations, slack_slow, slack_fast | | not built | | | |
 | pd_sign (project row) | 0 | 0 | 0 | 0 | schematic |
-| pd_no_flat_zone (project row) | 0.25 or more | 0.323 | **0.229** | 0.384 | schematic |
+| pd_no_flat_zone (project row) | 0.25 or more | 0.365 | 0.348 | 0.326 | schematic |
 | sar_code (project row) | 1 LSB or less | 1 | 1 | 1 | schematic |
 | rx_supply_tone (project row) | 2 ps or less | 1.24 ps | 0.94 ps | 1.24 ps | schematic |
 
 The power row is judged at tt only; the figures in brackets are the same bench's reading at the
-other corners. In the same run, mismatch sample 3 of the spacing bench did not finish its
-operating point within the 20-minute time-out, and the other 19 samples are on signoff/pending
-with the row.
+other corners. The spacing_mismatch samples step by 2.9 ps rms, so 8 ps is about 2.75 sigma and the
+300-sample record (make spacing-300, not run) will very likely find steps beyond it. In the same
+run one of the model's cold starts at tt (500 MHz, 47 % duty) did not calibrate within 800 cycles;
+cold_start counts the starts that lock (model_cold_start_cal_fail on signoff/pending). The loop at
+ss and 500 MHz locks on band 0's flat top, where the loop gain is a tenth of the others
+(beta_spread, band_plan_ss27).
 
 The line has the coupled cell: the level of each cell's outputs trims that cell's own tails by a
 quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own tails
 pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.2 ps at tt, but the
-legs' skew still falls only to about 0.7 a cell (skew_gain), and the 13 mismatch samples run so far
-give 5.7 to 17.4 ps with the phase buffers' delays as the larger part. A stronger latch in the
+legs' skew still falls only to about 0.7 a cell (skew_gain). Under mismatch the phase buffer's small
+standard nfets set most of the spread, so they are lvt at the same sizes, and the cells' tails are
+drawn as one multi-finger device each (nf), whose offset the kit then scales with the whole gate
+area, where with m= it gave every finger one shared draw (doc/delay_line.md, Mismatch sources). A stronger latch in the
 input cell alone met skew_gain but moved the spacing at ff to 8.75 ps, so it is not in the design
 (doc/failures/input-cell.md). line_bias keeps its reference and band legs on vddl behind cascodes,
 switches the bands with NMOS devices, hangs only the selected leg's gate on pref, and gives ipump at
@@ -105,9 +110,13 @@ of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of 
 cold start on the present line, and runs 30 cycles past the end of boost. The agreement bench starts
 the transistor loop on the code nearest its own lock in the core, and the model now takes the
 sampler's delay and the pulse generator's from the detector deck, so its locked ring follows the
-transistors'. In the runs s4_agreement_tt, s4_agreement_ss and s4_agreement_ff model_agreement reads
-13.4, 9.7 and 18.7 %, while the model's relock at tt reads 59 cycles against 40 (s4_model_tt,
-doc/failures/model-decision-timing.md). Random jitter has no estimate yet.
+transistors'. That meets model_agreement, but the model then keeps the old sign at every turn of the
+sampler, as its slowest decision does, and its relock at tt reads 59 cycles against 40. Two models
+of the sampler's decision time against its distance from the threshold met relock and missed
+agreement at one corner each, so they are not in the design (doc/failures/model-decision-timing.md).
+The detector bench reads each current's charge on one staircase transient a side, which took its
+flat step at ss from 0.229 to 0.348, and the sampler's hysteresis of up to 2.75 ps that it showed is
+on signoff/pending. Random jitter has no estimate yet.
 
 | fault planted by signoff/dll.toml | caught by |
 |---|---|
@@ -168,32 +177,35 @@ states and timing.
 
 signoff keeps one run on every core, and every bench runs one simulator process at a time, so a
 run's CPU is about its minutes on a core of its own. The table gives the minutes of each run in the
-CI run of 19142d1 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
+CI run of 2f58860 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
 FOLDER`) tabulates them from the run folders. The command benches report their own CPU in
-command.log, and it agrees with the minutes to within 0.4 a run.
+command.log, and the agreement bench's is 1.1 to 2.4 minutes below its minutes there.
 
 | bench | runs in CI | minutes a run | minutes in all | budget a run |
 |---|---|---|---|---|
-| spacing, 20 samples at tt | 20 | 0.8 to 2.0, 1.3 on average (sample 3 stopped at its time-out) | 25.7 | 1.5 |
-| spacing, nominal | 3 | tt 0.9, ss 0.7, ff 0.8 | 2.4 | 1.5 |
-| loop, 500 MHz | 3 | tt 5.9, ss 6.2, ff 6.9 | 19.0 | 10 |
-| loop, 250 MHz | 3 | tt 10.4, ss 10.0, ff 11.2 | 31.6 | 10 |
-| agreement | 3 | tt 11.5, ss 11.0, ff 14.3 | 36.8 | 10 |
-| model | 3 | tt 10.0, ss 8.9, ff 10.6 | 29.4 | 6 |
-| line | 3 | tt 5.0, ss 4.7, ff 5.6 | 15.3 | 8 |
-| drift | 3 | tt 3.3, ss 3.6, ff 4.1 | 11.0 | 5 |
-| pdcp | 3 | tt 3.5, ss 3.6, ff 3.5 | 10.6 | 3 |
-| cmp | 3 | tt 2.0, ss 2.2, ff 2.6 | 6.8 | 2 |
-| rx | 3 | tt 2.5, ss 2.3, ff 2.5 | 7.3 | 3 |
-| supply | 3 | tt 1.4, ss 1.7, ff 4.2 | 7.2 | 4 |
-| logic | 1 | 1.7 | 1.7 | 2 |
-| faults | 8 | 1.5 to 4.8 | 19.2 | |
-| all | 62 | | 224.1 | |
+| spacing, 20 samples at tt | 20 | 1.2 to 2.1, 1.6 on average | 31.6 | 1.5 |
+| spacing, nominal | 3 | tt 1.3, ss 1.2, ff 3.4 | 5.9 | 1.5 |
+| loop, 500 MHz | 3 | tt 6.8, ss 7.6, ff 8.2 | 22.6 | 10 |
+| loop, 250 MHz | 3 | tt 12.5, ss 10.4, ff 16.0 | 38.9 | 10 |
+| agreement | 3 | tt 12.1, ss 15.6, ff 15.6 | 43.3 | 10 |
+| model | 3 | tt 8.4, ss 7.9, ff 9.1 | 25.3 | 6 |
+| line | 3 | tt 5.8, ss 5.7, ff 6.8 | 18.3 | 8 |
+| drift | 3 | tt 4.4, ss 4.9, ff 4.8 | 14.1 | 5 |
+| pdcp | 3 | tt 2.6, ss 2.3, ff 2.1 | 7.0 | 3 |
+| cmp | 3 | tt 1.5, ss 1.8, ff 1.9 | 5.2 | 2 |
+| rx | 3 | tt 1.7, ss 1.7, ff 1.9 | 5.3 | 3 |
+| supply | 3 | tt 3.3, ss 2.4, ff 3.6 | 9.3 | 4 |
+| logic | 1 | 1.2 | 1.2 | 2 |
+| faults | 8 | 1.4 to 3.4 | 14.7 | |
+| all | 62 | | 242.4 | |
 
-The whole .ci/run took 37.5 minutes and 220 CPU minutes (user) against 45 and 240. The loop at
-250 MHz at tt and ff, the agreement and model benches, the detector bench and the comparator at ss
-and ff, and the supply bench at ff are still over their budgets a run (bench_cpu on
-signoff/pending).
+The whole .ci/run took 40.0 minutes and 236 CPU minutes (user) against 45 and 240, up from 37.5
+and 220 in the CI run of 19142d1. The loop at 250 MHz, the agreement and model benches, the
+spacing samples and the nominal spacing point at ff are over their budgets a run (loop_cpu_250 and
+bench_cpu on signoff/pending). Most of the rise is in the loop at 250 MHz, whose runs are longer
+for the present boost counts, in the agreement bench, whose record now runs until the model has
+recovered the step, and in the spacing and loop runs with the lvt phase buffer, whose extra time
+has not been traced.
 
 After that run the loop bench took the boost counts of the present line and runs 30 cycles past
 boost, which is 70 cycles after the release at 250 MHz (doc/failures/loop-boost-counts-run-length.md),

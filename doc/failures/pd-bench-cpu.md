@@ -60,5 +60,5 @@ at ss, where the deck before it (dda9746), run just before on the same machine, 
 moves such figures by a third between runs (125 and 160 s at ss in pd3_f_ss and pd3_g_ss, which
 differ only in the high current's lead-in), so only the paired ratios, 0.63 and 0.76, are taken
 further. Applied to the 3.5 and 3.6
-minutes of the CI run of 19142d1 they give about 2.2 and 2.7 minutes against the budget of 3
-(pdcp_time on signoff/pending until a CI run shows it).
+minutes of the CI run of 19142d1 they give about 2.2 and 2.7 minutes against the budget of 3. The
+CI run of 2f58860 then took 2.6, 2.3 and 2.1 minutes at tt, ss and ff, inside the budget.

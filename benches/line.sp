@@ -1,6 +1,6 @@
 * line bench: tuning curves of the delay line over band and control voltage
 
-.param tedge=80p vcstep=0.5 pfirst=9n pratio=1.14 lead=0
+.param tedge=80p vcstep=0.5 pfirst=9n pratio=1.14 hold=0
 
 * supplies
 VDD vdd 0 {vdd}
@@ -27,7 +27,7 @@ VVC vc 0 PWL(0 0.4 1n 0.4)
 VSTEP vcstep 0 {vcstep}
 VPFIRST pfirst 0 {pfirst * 1e9}
 VPRATIO pratio 0 {pratio}
-VLEAD lead 0 {lead}
+VHOLD hold 0 {hold}
 
 * band bits and power-down at CMOS levels
 VB0 b0s 0 PWL(0 {vdd} 1 {vdd})
@@ -121,7 +121,7 @@ XLD16 ph16 0 0 vdd vdd ld16 sky130_fd_sc_hd__clkbuf_4
 * otherwise ends on a point with vddl near 0.6 V and the logic at mid-rail. It adds 0.15 nA at
 * 1.5 V, against the microamps of the smallest bias branch.
 .option rshunt=1e10
-.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio) v(lead)
+.save v(vdd) v(t0p) v(t0n) v(t16p) v(t16n) v(vc) i(vipump) v(vcstep) v(pfirst) v(pratio) v(hold)
 .save v(clk) v(clkb) v(t4p) v(t4n) v(vddl) i(vbias)
 .control
 set num_threads=1
@@ -132,13 +132,13 @@ let supply = v(vdd)
 let step = v(vcstep)
 let pfirst = v(pfirst) * 1n
 let pratio = v(pratio)
-let leadin = v(lead)
+let holdin = v(hold)
 let levels = 1 + floor(1.0 / step + 0.5)
 set supplylevel = "$&supply"
 set steplevel = "$&step"
 set firstperiod = "$&pfirst"
 set periodratio = "$&pratio"
-set leadperiods = "$&leadin"
+set holdperiods = "$&holdin"
 set levelcount = "$&levels"
 foreach band 0 1 2 3 4 5 6 7
   reset
@@ -165,10 +165,10 @@ foreach band 0 1 2 3 4 5 6 7
   alter @vckn[pulse] = [ $supplylevel 0 $&delay 80p 80p $&width $&period ]
   alter @vstartp[pwl] = [ 0 $supplylevel $&fall $supplylevel $&fallend 0 ]
   alter @vstartn[pwl] = [ 0 $&negative $&fall $&negative $&fallend 0 ]
-  * The first step can be held for extra lead periods, because at the lowest currents the bias
+  * The first step can be held for extra held periods, because at the lowest currents the bias
   * takes several edges to move from the operating point to its level under switching.
   let segment = 2 * period
-  let offset = ($leadperiods + 1) * period
+  let offset = ($holdperiods + 1) * period
   set points = ( 0 0.4 )
   let k = 0
   while k < $levelcount

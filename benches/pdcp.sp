@@ -176,10 +176,10 @@ meas tran tcq_rise_s trig v(ref) val=$vhalf rise=3 targ v(late) val=$vhalf rise=
 
 * charge per cycle against error, one staircase a side at each current
 * ph slips 2 ps a cycle against ref, from beyond the far end of a side toward 0 ps, and every
-* cycle after the first lead - 1 cycles is read. A cycle's extra charge follows the decision of the edge
+* cycle after the first runin - 1 cycles is read. A cycle's extra charge follows the decision of the edge
 * before, and a wrong one leaves the dummy off for about four cycles at the low current (2.9 ns
 * at ss) and two at the high one. The first cycle pumps on the sampler's operating-point state,
-* so the lead-in waits most of that out. Every later decision already lies on the next cycle's
+* so the run-in waits most of that out. Every later decision already lies on the next cycle's
 * side.
 * At ss the sampler decides 0 ps by the side it comes from, so both sides read 0 ps and the table
 * keeps the left one unless it decided late.
@@ -193,21 +193,21 @@ foreach level 1 2
     set level_name = low
     set table = pdcp_low.txt
     set stair_step = 3p
-    set lead = 5
+    set runin = 5
   else
     alter ibias dc=131.5e-6
     set span = 6
     set level_name = high
     set table = pdcp_high.txt
     set stair_step = 5p
-    set lead = 3
+    set runin = 3
   end
   set qleft = ( )
   set qright = ( )
   foreach side -1 1
-    let count = $lead + $span/2
+    let count = $runin + $span/2
     set count = $&count
-    let first_ps = $side*($span + 2*($lead - 1))
+    let first_ps = $side*($span + 2*($runin - 1))
     set errlist = ( )
     let k = 0
     while k < count
@@ -229,7 +229,7 @@ foreach level 1 2
       let from = ph_delay_s + k*ph_period_s - 0.5e-9
       let to = from + ph_period_s
       let k = k + 1
-      if k >= $lead
+      if k >= $runin
         meas tran qcycle integ i(vhold) from=$&from to=$&to
         let q = qcycle*1e15
         echo "Offset $error_ps ps, $level_name current: charge $&q fC"

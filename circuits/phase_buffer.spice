@@ -20,7 +20,7 @@ XMhy heady pdn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 * buffer's 3.4 ps delay sigma.
 
 * cross-coupled inverters on x and y
-* The line's falling leg leads its rising leg by about 100 ps, so both legs are low for a while at
+* The line's falling leg runs about 100 ps ahead of its rising leg, so both legs are low for a while at
 * every edge. These inverters make x and y follow the two legs together instead of each its own.
 XMx1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weaker than the input inverters
 XMx2 x y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for matching, long to stay weaker than the input inverters

@@ -23,14 +23,14 @@ def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=N
     start_high, the clock starts high and falls one period ahead of the first rising edge."""
     period = period or max(law(v) for v in levels) / 0.6
     length = edges_per_step * period
-    lead = period if start_high else 0.0
+    head = period if start_high else 0.0
     in_rises, out_rises, in_falls, out_falls = [], [], [], []
     if start_high:
         in_falls.append(0.2 * period)
         out_falls.append(0.2 * period + 1.3 * law(levels[0]))
     vc_times, vc_values = [], []
     for step, level in enumerate(levels):
-        start = lead + step * length
+        start = head + step * length
         vc_times += [start + 0.1e-9, start + length - 0.1e-9]
         vc_values += [level, level]
         for edge in range(edges_per_step):
@@ -42,7 +42,7 @@ def write_band(path, law, levels=LEVELS, edges_per_step=EDGES_PER_STEP, period=N
             out_falls.append(rise + period / 2 + 1.3 * delay)
     if lose_edge is not None:
         del out_rises[lose_edge], out_falls[lose_edge]
-    stop = lead + len(levels) * length + tail
+    stop = head + len(levels) * length + tail
     vin = square_points(in_rises, in_falls, -0.2, 0.2, 50e-12)
     vout = square_points(out_rises, out_falls, -0.3, 0.3, 80e-12)
     names = dict(zip(("vin", "vout", "vc"), columns))

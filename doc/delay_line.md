@@ -437,9 +437,9 @@ the target's plot command.
 | CPU | 16.5 min | 27.6 min (line_fine_ss), about 23 min wall beside seven other runs (line_fine_ss2) | 28.3 min |
 
 Each band's run takes its operating point in band 0, and in the slow bands the bias then needs
-more than 200 ns at 0.4 V to settle. The fine runs hold the first step for extra periods (lead
+more than 200 ns at 0.4 V to settle. The fine runs hold the first step for extra periods (hold
 of 6 at tt and ff and 12 at ss, failures/line-fine-first-step.md), so their 0.4 V points are
-settled. The main line bench has no lead, and its band 7 at 0.4 V reads short, 11.07 ns at tt in
+settled. The main line bench has no hold, and its band 7 at 0.4 V reads short, 11.07 ns at tt in
 the CI run of 19142d1 against 13.35 ns here, which errs on the safe side for range_250mhz.
 
 At ss band 7 then settles at 16.1 ns at 0.4 V. That is longer than 0.7 of its 22.5 ns period

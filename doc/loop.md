@@ -164,7 +164,7 @@ decks give 335 uA at tt and 500 MHz (band 0, 0.774 V), 107 uA at ss and 250 MHz 
 and 293 uA at ss in band 0 at 0.8 V. The low current steps the error from -20 to +20 ps and the high one
 from -6 to +6 ps, in 2 ps steps. sign_errors counts both, and min_step_ratio is read on the low
 current's full span. Each current runs one transient a side, in which ph slips 2 ps a cycle
-against ref from beyond the far end toward 0 ps and every cycle after a short lead-in is read, so
+against ref from beyond the far end toward 0 ps and every cycle after a short run-in is read, so
 that no read cycle follows a wrong decision of the sampler (doc/failures/pd-flat-zone-ss.md,
 doc/failures/pd-bench-cpu.md). The charge is the integral of the pump current over the cycle,
 with a 3 ps step cap at the low current.

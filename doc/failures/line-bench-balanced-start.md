@@ -22,5 +22,5 @@ With that fixed, the ss27 run failed the monotonic check in band 5, whose delay 
 0.4 V and 12.21 ns at 0.5 V. Below about 0.5 V the floor device sets the current at ss 27 C, so
 the curve is nearly flat there, and the first step still carried the drift of the bias from its
 operating point to its level under switching (in a scratch run at ss, band 7 and 0.4 V the delay
-grew by 3 % from the second to the third edge). The bench has a `lead` parameter that holds the
+grew by 3 % from the second to the third edge). The bench has a `hold` parameter that holds the
 first step for extra periods, and the 27 C record uses two.

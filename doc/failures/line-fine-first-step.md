@@ -1,9 +1,9 @@
 # First step of the fine tuning curves
 
 The fine tuning curves (`make tuning`, benches/line_fine.toml) first ran with the line bench's
-own lead-in, two clock periods on the 0.4 V step like every other step. At tt the post refused
+own run-in, two clock periods on the 0.4 V step like every other step. At tt the post refused
 the record because band 2 read 5.82 ns at 0.4 V and 5.87 ns at 0.5 V (run line_fine_tt with
-lead 0, 12.9 CPU minutes). The ss run, stopped after band 3, showed the same in band 3, 7.23 ns
+hold 0, 12.9 CPU minutes). The ss run, stopped after band 3, showed the same in band 3, 7.23 ns
 at 0.4 V against 7.72 ns at 0.5 V.
 
 Every band's run takes its operating point in band 0 and switches the band bits at 0.2 ns, so
@@ -14,9 +14,9 @@ so the 0.4 V step read 5 and 20 % short. With 0.5 V steps the next level is far 
 that the main line bench does not notice.
 
 The fine configuration now holds the first step for more periods. The deck already has that
-parameter (`lead`) for the same reason. Six were enough at tt and ff, but at ss band 7 still read
+parameter (`hold`) for the same reason. Six were enough at tt and ff, but at ss band 7 still read
 15.14 ns at 0.4 V against 15.17 ns at 0.5 V with them, and was still rising by 0.3 ns a period
-(run line_fine_ss with lead 6, 15.6 CPU minutes), so ss holds it for twelve.
+(run line_fine_ss with hold 6, 15.6 CPU minutes), so ss holds it for twelve.
 
 With twelve, band 7 at ss settles at 16.1 ns at 0.4 V (run line_fine_ss, 27.6 CPU minutes), but
 the post refuses it again, now for a 0.5 V step with a single flat edge. The rising input edges

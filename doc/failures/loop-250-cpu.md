@@ -180,7 +180,7 @@ of cycles, and at ff less the 25 s saved on the operating point, the three point
 about 9.6, 8.9 and 12.0 minutes in a CI run like that of dda9746. The duties and powers are the same to 0.01 % and 0.01 mW as in the CI run.
 
 Open. The points at 250 MHz are still over their 10 minutes at tt and ff on the shared machine,
-and by the estimate above the ff point would be in a CI run too. What is left to cut moves a figure: the run's length (held_cycles), the lead-in (the
+and by the estimate above the ff point would be in a CI run too. What is left to cut moves a figure: the run's length (held_cycles), the run-in (the
 start error), the step cap (the locked error, 30 ps above) or the reference's breakpoints (every
 edge's time points). A faster approach at ss, without the -32 ps overshoot and its slow tail,
 would let the run end sooner at every corner.

@@ -38,10 +38,10 @@ the printed digits (mismatch 3.44, 0.29 and -0.73 % at tt).
 ## Staircases
 
 The third-cycle read above still took 3.5 to 3.6 minutes a corner in the CI run of 19142d1, with
-28 transients each from its own operating point, and its lead-in was not clean near zero error at
+28 transients each from its own operating point, and its run-in was not clean near zero error at
 ss (doc/failures/pd-flat-zone-ss.md). The bench now runs one transient a side and current, four
 in all, with ph slipping 2 ps a cycle against ref as a single pulse train, and reads every cycle
-after a lead-in of four cycles (two at the high current). That is 30 cycles at the low current
+after a run-in of four cycles (two at the high current). That is 30 cycles at the low current
 and 12 at the high one, 84 ns in place of 157 ns, and four operating points in place of 28.
 
 A first version built ref and ph as piecewise-linear sources with a point at every edge. It ran at
@@ -58,7 +58,7 @@ With seven other simulations on the 8 cores, the staircase deck used 133 s of CP
 at ss, where the deck before it (dda9746), run just before on the same machine, used 211 and
 166 s (build/scratch/cpu_tt and build/scratch/cpu, ngspice alone under /usr/bin/time). The load
 moves such figures by a third between runs (125 and 160 s at ss in pd3_f_ss and pd3_g_ss, which
-differ only in the high current's lead-in), so only the paired ratios, 0.63 and 0.76, are taken
+differ only in the high current's run-in), so only the paired ratios, 0.63 and 0.76, are taken
 further. Applied to the 3.5 and 3.6
 minutes of the CI run of 19142d1 they give about 2.2 and 2.7 minutes against the budget of 3. The
 CI run of 2f58860 then took 2.6, 2.3 and 2.1 minutes at tt, ss and ff, inside the budget.

@@ -29,7 +29,7 @@ So the second cycle's pulses ran with the extra down leg into the dummy rather t
 (its gate integral over that cycle was 3.0e-10 V s at -6 ps and under 1e-11 V s at -4 and -2 ps).
 That takes about 1 fC from the 0.45 pF dummy, 2 mV, and the followers bring it back with a time
 constant of about 2.9 ns at ss (0.5 mV was still left at 5.5 ns). At -6 ps and beyond, the first
-decision was already early and the lead-in was clean. The second decision is early at every error
+decision was already early and the run-in was clean. The second decision is early at every error
 on that side, so the third cycle's own extra charge was right, but its start was not.
 
 A wrong decision in one cycle moves the next cycle's charge by about 0.02 fC for each fC of extra
@@ -84,7 +84,7 @@ early side's steps by path. The rest is what the three switches do not account f
 | -6 to -4 ps | 0.0485 fC | 0.0522 fC | -0.0037 fC | 0.0000 fC | +0.56 ps |
 | -2 to 0 ps | 0.0476 fC | 0.0519 fC | -0.0043 fC | 0.0000 fC | +0.69 ps |
 
-The rest halves each step from -20 ps, so it is the lead-in's echo in the dummy. Four cycles
+The rest halves each step from -20 ps, so it is the run-in's echo in the dummy. Four cycles
 after the operating point the first read point still carries about 0.006 fC of it, which makes
 the first step 0.003 fC small. The row is read near zero, where it has gone.
 

@@ -1,6 +1,6 @@
 # Sampler decision point spread over the corners
 
-pd_sign read 2 at ss because the detector sampler turned at -3.25 ps there (phase[15] had to lead
+pd_sign read 2 at ss because the detector sampler turned at -3.25 ps there (phase[15] had to run ahead of
 ref_buf by that much to be read as early), while it turned at -0.25 ps at tt and +1.75 ps at ff.
 With 2 ps steps in the detector bench the decision point has to lie inside plus and minus 2 ps at
 every corner, so the 5 ps spread left no room for a plain shift.

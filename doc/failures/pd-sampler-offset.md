@@ -4,7 +4,7 @@ Once the sampler steers the pump's extra charge, the loop settles where the samp
 decision point must lie within about 2 ps of zero error at every corner. A scratch deck drove the
 detector sampler from two 50 ohm sources through clkbuf_4 gates with the dll_core loads (20 fF,
 clkbuf_4 and the tap clkbuf_2) and walked the error by 1 ps a cycle up and then down. The first
-sampler turned at -6 ps at tt, -14.5 ps at ss and -2 ps at ff (phase[15] had to lead ref_buf by
+sampler turned at -6 ps at tt, -14.5 ps at ss and -2 ps at ff (phase[15] had to run ahead of ref_buf by
 that much to be read as early).
 
 The master's pull-down stack (XMm3 on ckb, XMm4 on the data) was 0.84 um on both devices. As ck

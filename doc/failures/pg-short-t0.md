@@ -18,7 +18,7 @@ The old reset latch drove the nand3 inputs straight from the a21oi. Its output f
 100 ps at ss, and each nand3 ended its pulse at its own point on that ramp. The side whose input
 edge came last ended 7 ps early and the other 10 ps late at +30 ps of error, so the later side's
 pulse shrank with the error and the width gain was 1.84 at ss. A second cause is the nor2 that
-detects the later edge, which is 6 to 19 ps faster when one input leads by 30 ps than when both
+detects the later edge, which is 6 to 19 ps faster when one input is 30 ps ahead than when both
 fall together.
 
 | variant | t0 at ss (up, dn) | width gain at ss |

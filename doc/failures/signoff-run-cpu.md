@@ -17,7 +17,7 @@ the model and agreement benches' repeated block decks and the loop bench's band 
 The operating point of the whole loop at ff costs about 4 minutes of the ff loop runs (243 s of
 analysis time outside the transient in z_loop_ff_500e6, 171 s in z_loop_ff_250e6), where dynamic
 gmin, true gmin and source stepping all fail before the transient operating point succeeds. A hint
-that speeds it up must lead to the same operating point, or the loop's figures at ff move with it.
+that speeds it up must end on the same operating point, or the loop's figures at ff move with it.
 On the tree of dda9746 source stepping converges on the loop deck at ff, after both gmin
 steppings fail, so the loop bench now skips gmin stepping at ff and reaches the same point in
 about half the time (loop-250-cpu.md).

@@ -110,9 +110,9 @@ def detector_fits(folder, pump, vdd):
     """The detector deck's ramps, fitted, with the static currents at their points."""
     detector = []
     for index, (band, vc) in enumerate(blocks.RAMP_POINTS):
-        cycles = blocks.cycle_charges(read_wrdata(folder / f"detector{index}.txt"), vdd)
-        fit = blocks.fit_detector(cycles, blocks.pump_at(pump, "off", band, vc))
-        fit |= blocks.detector_timing(read_wrdata(folder / f"detector{index}.txt"), vdd)
+        data = read_wrdata(folder / f"detector{index}.txt")
+        fit = blocks.fit_detector(blocks.cycle_charges(data, vdd), blocks.pump_at(pump, "off", band, vc))
+        fit |= blocks.detector_timing(data, vdd)
         fit["static_up_ua"] = blocks.pump_at(pump, "main_up", band, vc)
         fit["static_dn_ua"] = blocks.pump_at(pump, "main_dn", band, vc)
         fit["pump_ua"] = 0.5 * (fit["static_up_ua"] + fit["static_dn_ua"])

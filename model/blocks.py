@@ -261,26 +261,36 @@ def read_loop_cap(folder):
     return sum(parts)
 
 
-def cycle_charges(data, vdd):
-    """Phase error at the ref_buf and phase15 nodes (ps), charge into vc (fC), the pd_late level and
-    the up and dn widths (ps) of every ramp cycle."""
+def ramp_edges(data, vdd):
+    """(reference time, ref_buf rise, phase15 rise) of every ramp cycle after the settling ones."""
     refs, _, _ = ramp_times()
     period = RAMP_PERIOD_NS * 1e-9
     t = data["time"]
-    into_vc = data["ivc"]
     ref_edges = crossings(t, data["refx"], vdd / 2, rising=True)
     phase_edges = crossings(t, data["phx"], vdd / 2, rising=True)
-    cycles = []
+    found = []
     for ref in refs[RAMP_SETTLE:]:
         start, stop = ref - period / 2, ref + period / 2
         edges = [edges[(edges > start) & (edges < stop)] for edges in (ref_edges, phase_edges)]
-        if any(len(found) != 1 for found in edges):
+        if any(len(inside) != 1 for inside in edges):
             raise MeasError(f"ref_buf or phase15 does not rise once in the cycle at {ref:.4g} s")
-        error = (edges[1][0] - edges[0][0]) * 1e12
+        found.append((ref, edges[0][0], edges[1][0]))
+    return found
+
+
+def cycle_charges(data, vdd):
+    """Phase error at the ref_buf and phase15 nodes (ps), charge into vc (fC), the pd_late level and
+    the up and dn widths (ps) of every ramp cycle."""
+    period = RAMP_PERIOD_NS * 1e-9
+    t = data["time"]
+    into_vc = data["ivc"]
+    cycles = []
+    for ref, ref_edge, phase_edge in ramp_edges(data, vdd):
+        error = (phase_edge - ref_edge) * 1e12
         # The pump acts from the later edge for t0 and its switch drivers' delays, which at ss
         # reaches past half a period after ref_buf. Each cycle's charge and decision are therefore
         # read from a quarter period before its ref_buf edge to three quarters after it.
-        start, stop = edges[0][0] - period / 4, edges[0][0] + 3 * period / 4
+        start, stop = ref_edge - period / 4, ref_edge + 3 * period / 4
         if stop > t[-1]:
             raise MeasError(f"the record ends before the cycle at {ref:.4g} s does")
         inside = (t >= start) & (t <= stop)
@@ -311,20 +321,13 @@ def detector_timing(data, vdd):
     refs, _, _ = ramp_times()
     period = RAMP_PERIOD_NS * 1e-9
     t = data["time"]
-    ref_edges = crossings(t, data["refx"], vdd / 2, rising=True)
-    phase_edges = crossings(t, data["phx"], vdd / 2, rising=True)
     dn_starts = crossings(t, data["dnx"], vdd / 2, rising=True)
     late_rises = crossings(t, data["late"], vdd / 2, rising=True)
     late_rises = late_rises[late_rises > refs[RAMP_SETTLE] - period / 2]
     if len(late_rises) != 1:
         raise MeasError(f"pd_late rises {len(late_rises)} times over the ramp, not once")
     nearest, sampler = None, None
-    for ref in refs[RAMP_SETTLE:]:
-        start, stop = ref - period / 2, ref + period / 2
-        edges = [edges[(edges > start) & (edges < stop)] for edges in (ref_edges, phase_edges)]
-        if any(len(found) != 1 for found in edges):
-            raise MeasError(f"ref_buf or phase15 does not rise once in the cycle at {ref:.4g} s")
-        ref_edge, phase_edge = edges[0][0], edges[1][0]
+    for ref, ref_edge, phase_edge in ramp_edges(data, vdd):
         dn = dn_starts[(dn_starts > phase_edge) & (dn_starts < phase_edge + period / 2)]
         if len(dn) != 1:
             raise MeasError(f"dn starts {len(dn)} times in the half period after phase15 at {ref:.4g} s")

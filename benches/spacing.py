@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Spacing bench: dll_core at one period of line delay, buffered phase spacing against T/16."""
+import argparse
 import os
 import re
 import resource
@@ -134,6 +135,18 @@ def common_fields(period, cycles, starts=START):
     return fields
 
 
+def shifted_header(text, offset):
+    """signoff's header for a mismatch sample with its seed moved on by offset, so that a further
+    run draws samples that the spacing_mismatch row does not."""
+    if not re.search(r"^\.param MC_MM_SWITCH=1\s*$", text, re.M):
+        raise ValueError("the header draws no mismatch, so a seed offset means nothing")
+    seeds = re.findall(r"^\.option seed=(\d+)\b", text, re.M)
+    if len(seeds) != 1:
+        raise ValueError(f"the header holds {len(seeds)} seed options, not one")
+    seed = int(seeds[0]) + offset
+    return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M), seed
+
+
 def write_deck(run_dir, template, fields, parents, extra=()):
     """Fill a deck template and write it with the kit cells it needs into the run folder."""
     netlist = Path(fields["NETLIST"]).read_text()
@@ -163,15 +176,30 @@ def run_ngspice(run_dir, deck, tag):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seed-offset", type=int, default=0,
+                        help="draw mismatch sample N with seed N plus this offset")
+    args = parser.parse_args()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / FREF
     fields = common_fields(period, RUN_CYCLES)
+    seed = os.environ.get("SIGNOFF_SEED", "-")
+    if args.seed_offset:
+        if not os.environ.get("SIGNOFF_SEED"):
+            raise SystemExit("spacing: a seed offset needs a mismatch sample")
+        try:
+            text, drawn = shifted_header(Path(fields["HEADER"]).read_text(), args.seed_offset)
+        except ValueError as error:
+            raise SystemExit(f"spacing: {error}") from None
+        header = run_dir / "header_shifted.spice"
+        header.write_text(text)
+        fields["HEADER"] = str(header)
+        seed = f"{drawn} (sample {os.environ['SIGNOFF_SEED']} plus {args.seed_offset})"
     core = trim_core((ROOT / "circuits" / "dll_core.spice").read_text())
     (run_dir / "spacing_core.spice").write_text(core)
     parents = [ROOT / "circuits" / "delay_line.spice"]
     deck = write_deck(run_dir, ROOT / "benches" / "spacing.sp", fields, parents, extra=[core])
-    print(f"spacing: corner {os.environ['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', '-')}",
-          file=sys.stderr)
+    print(f"spacing: corner {os.environ['SIGNOFF_CORNER']}, seed {seed}", file=sys.stderr)
     run_ngspice(run_dir, deck, "spacing")
     measured = subprocess.run([sys.executable, "-m", "meas.spacing", str(run_dir)], cwd=ROOT)
     sys.exit(measured.returncode)

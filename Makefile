@@ -95,7 +95,7 @@ logic-synth:
 	@if grep -i "warning:" build/logic/synth.log | grep -v "network is combinational"; then \
 		echo "logic-synth: warnings above"; exit 1; fi
 
-.PHONY: spacing supply drift spacing-300 supply-rails
+.PHONY: spacing supply drift spacing-300 spacing-more supply-rails
 
 # phase spacing, supply tone and drift at one corner (CORNER=tt by default)
 CORNER ?= tt
@@ -114,6 +114,11 @@ drift:
 spacing-300:
 	$(SIGNOFF) sim $(CONFIG) spacing --corner tt --samples 300 -j 2 --out $(RUNS).spacing300; status=$$?; \
 	$(PYTHON) -m meas.spacing summary $(RUNS).spacing300/spec/spacing && exit $$status
+
+# forty further mismatch samples of the spacing bench at tt (seeds 21 to 60), twice the
+# spacing_mismatch_more row's twenty (outside CI, about 50 CPU minutes)
+spacing-more:
+	$(SIGNOFF) sim $(CONFIG) spacing_more --corner tt --samples 40 -j 8 --out $(RUNS).spacing_more
 
 # the supply tone on one rail at a time, and on none (outside CI, SUPPLY_CORNERS=ss by default)
 SUPPLY_CORNERS ?= ss

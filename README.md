@@ -2,7 +2,8 @@
 
 This IP takes a differential reference of 250 to 500 MHz and gives 16 buffered phases spaced T/16
 to the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to
-125 C). Seventeen current-starved differential cells span one reference period. A pulse generator
+125 C). It does not work at the slow corner at 1.71 V and -40 C, where the reference receiver
+gives no clock (signoff/pending, corner_crossings). Seventeen current-starved differential cells span one reference period. A pulse generator
 on the rising edges of the replica reference buffer and phase[15] drives a charge pump that locks
 the 360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead
 zone, and a master-slave clocked-inverter sampler gives the sign of the error, which steers a fixed

@@ -410,3 +410,8 @@ the CI run that the README's table of results quotes.
        period (halving it moved the settled vc change by 6 %). The alternation is the divider's
        first stage loading clk differently on alternate cycles (doc/failures/loop-period-two-ripple.md).
      - Agreement bench at tt, ss, ff; convergence run k_agr_tt_s10; divider_clock_load stays open.
+   * - F22
+     - moderate
+     - Steps spread 2.8 ps rms, so seeds 21 and 41 read 8.03 and 8.16 ps.
+     - Phase buffer's rising-edge devices sized for Vt sigma, legs still weighted equally.
+     - spacing_mismatch_more (seeds 21 to 40), make spacing-more.

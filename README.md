@@ -1,19 +1,19 @@
 # 16-phase delay-locked loop for SKY130
 
-This IP takes a differential reference of 250 to 500 MHz and gives 16 buffered phases spaced T/16
-to the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to
-125 C). It does not work at the slow corner at 1.71 V and -40 C, where the reference receiver
-gives no clock (signoff/pending, corner_crossings). Seventeen current-starved differential cells span one reference period. A pulse generator
-on the rising edges of the replica reference buffer and phase[15] drives a charge pump that locks
-the 360-degree edge to the reference edge, with a minimum pulse on both sides so there is no dead
-zone, and a master-slave clocked-inverter sampler gives the sign of the error, which steers a fixed
-extra charge each cycle to its side of the pump and goes to the logic as pd_late. A 3-bit band bank sets the
-coarse range, and a 6-bit R-2R DAC with a clocked comparator presets and digitises the control
-voltage. The control logic dll_ctrl (SystemVerilog, on clk_div) searches the band, presets the
-loop, detects lock and its loss and runs standby. Every analog block is a hand-written SPICE
-subcircuit on the kit's devices, and a real-number SystemVerilog model of the loop around the
-unchanged dll_ctrl carries the runs that are too long for transistors. The drawn delay line and the
-duty corrector come next (signoff/pending).
+This IP takes a differential reference of 250 to 500 MHz and gives 16 buffered phases spaced T/16 to
+the sampling clock drivers of a time-interleaved ADC, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125
+C). It does not work at the slow corner at 1.71 V and -40 C, where the reference receiver gives no
+clock (signoff/pending, corner_crossings). Seventeen current-starved differential cells span one
+reference period. A pulse generator on the rising edges of the replica reference buffer and
+phase[15] drives a charge pump that locks the 360-degree edge to the reference edge, with a minimum
+pulse on both sides so there is no dead zone, and a master-slave clocked-inverter sampler gives the
+sign of the error, which steers a fixed extra charge each cycle to its side of the pump and goes to
+the logic as pd_late. A 3-bit band bank sets the coarse range, and a 6-bit R-2R DAC with a clocked
+comparator presets and digitises the control voltage. The control logic dll_ctrl (SystemVerilog, on
+clk_div) searches the band, presets the loop, detects lock and its loss and runs standby. Every
+analog block is a hand-written SPICE subcircuit on the kit's devices, and a real-number
+SystemVerilog model of the loop around the unchanged dll_ctrl carries the runs that are too long for
+transistors. The drawn delay line and the duty corrector come next (signoff/pending).
 
 ## Block diagram
 
@@ -40,41 +40,43 @@ describes dll_ctrl and doc/model.md the model.
 
 ## Results
 
-Every figure below is from the CI run of 2f58860 (`.ci/run` on a clean clone with an empty HOME,
-40.0 minutes and 236 CPU minutes on 8 cores, SIGNOFF OPEN), read from its run folders
-(build/signoff/dll/spec/BENCH/CORNER). Each is from the schematic (kit devices with junction areas
-and estimated wire loads) or from the real-number model whose every parameter was measured on the
-schematic at that corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C,
-ff is 1.89 V and -40 C. Bold figures miss their limit and stand on signoff/pending with their
-reasons.
+Every figure below is from the CI run of 9d06455 (`.ci/run` on a clean clone with an empty HOME,
+40.3 minutes and 248.7 CPU minutes on 8 cores), read from its run folders
+(build/signoff/dll/spec/BENCH/CORNER). That run ended SIGNOFF FAIL on model_agreement at ff, which
+now stands on signoff/pending, and it ran twenty samples of spacing_mismatch_more, where the row
+now runs ten. Each figure is from the schematic (kit devices with junction areas and estimated wire
+loads) or from the real-number model whose every parameter was measured on the schematic at that
+corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
+-40 C. Bold figures miss their limit and stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.365 ns | 1.884 ns | 0.986 ns | schematic |
-| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.17 ns | 11.04 ns | 9.87 ns | schematic |
-| band_overlap | 10 % or more | 78.3 % | 79.1 % | 76.6 % | schematic |
-| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.65 ps** | **3.54 ps** | **4.64 ps** | schematic |
-| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.735 V | 0.694 V | 0.763 V | schematic line tables |
-| drift_high, highest lock vc | 1.4 V or less | 0.788 V | 0.963 V | 0.966 V | schematic line tables |
-| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 35 | | | schematic |
-| lock_corners, 500 MHz | 20 or more | 35 | 41 | 41 | schematic |
-| lock_corners, 250 MHz | 20 or more | 36 | 24 | 38 | schematic |
-| lock_start_error, 500 MHz | 100 ps or more | 179.6 ps | 214.5 ps | 263.8 ps | schematic |
-| lock_start_error, 250 MHz | 100 ps or more | 377.4 ps | 233.1 ps | 522.9 ps | schematic |
-| static_phase_error, 500 MHz | 15 ps or less | 4.5 ps | 0.1 ps | 0.4 ps | schematic |
-| static_phase_error, 250 MHz | 15 ps or less | 1.0 ps | 2.4 ps | 0.3 ps | schematic |
-| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 49.62 to 49.68 % | 49.88 to 49.98 % | 49.46 to 49.62 % | schematic |
-| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 49.83 to 49.85 % | 49.97 to 50.00 % | 49.73 to 49.80 % | schematic |
-| power, in lock at 500 MHz | 10 mW or less | **10.28 mW** | (10.89 mW) | (11.68 mW) | schematic |
-| spacing_corners, worst step against T/16 | 8 ps or less | 1.15 ps | 0.69 ps | 2.84 ps | schematic |
-| spacing_mismatch, 20 samples at tt | 8 ps or less | 3.23 to 7.73 ps | | | schematic |
-| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 9.67 ps | 13.70 ps | 8.33 ps | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | **59** | 33 | 29 | model |
-| cold_start | 400 cycles or less | 250 | 230 | 267 | model |
+| range_500mhz, shortest line delay at vc 1.4 V | 2.0 ns or less | 1.361 ns | 1.876 ns | 0.983 ns | schematic |
+| range_250mhz, longest line delay at vc 0.4 V | 4.0 ns or more | 11.12 ns | 10.91 ns | 9.98 ns | schematic |
+| band_overlap | 10 % or more | 78.6 % | 78.8 % | 76.8 % | schematic |
+| skew_gain (project row), 20 ps leg skew read at t4 | 2 ps or less | **3.97 ps** | **3.51 ps** | **4.41 ps** | schematic |
+| drift_low, lowest lock vc from -40 to 125 C | 0.4 V or more | 0.736 V | 0.694 V | 0.763 V | schematic line tables |
+| drift_high, highest lock vc | 1.4 V or less | 0.788 V | 0.962 V | 0.967 V | schematic line tables |
+| lock_typical, cycles held within 15 ps, 500 MHz | 20 or more | 51 | | | schematic |
+| lock_corners, 500 MHz | 20 or more | 51 | 41 | 41 | schematic |
+| lock_corners, 250 MHz | 20 or more | 37 | 24 | 42 | schematic |
+| lock_start_error, 500 MHz | 100 ps or more | 175.4 ps | 217.4 ps | 282.4 ps | schematic |
+| lock_start_error, 250 MHz | 100 ps or more | 389.4 ps | 241.6 ps | 413.5 ps | schematic |
+| static_phase_error, 500 MHz | 15 ps or less | 2.8 ps | 0.1 ps | 2.5 ps | schematic |
+| static_phase_error, 250 MHz | 15 ps or less | 0.6 ps | 2.1 ps | 4.0 ps | schematic |
+| duty_low and duty_high, 500 MHz | 47.5 to 52.5 % | 50.75 to 50.85 % | 51.18 to 51.40 % | 50.56 to 50.64 % | schematic |
+| duty_low and duty_high, 250 MHz | 47.5 to 52.5 % | 50.30 to 50.39 % | 50.56 to 50.66 % | 50.21 to 50.29 % | schematic |
+| power, in lock at 500 MHz | 10 mW or less | **10.77 mW** | (11.44 mW) | (12.22 mW) | schematic |
+| spacing_corners, worst step against T/16 | 8 ps or less | 0.93 ps | 3.63 ps | 2.78 ps | schematic |
+| spacing_mismatch, 20 samples at tt (seeds 1 to 20) | 8 ps or less | 2.17 to 5.70 ps | | | schematic |
+| spacing_mismatch_more (project row), further samples at tt (seeds 21 to 40) | 8 ps or less | 2.21 to 6.21 ps | | | schematic |
+| supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 8.08 ps | 11.89 ps | 6.89 ps | schematic |
+| relock after standby and a 40 C change | 40 cycles or less | **58** | 33 | 29 | model |
+| cold_start | 400 cycles or less | 250 | 231 | 267 | model |
 | false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model |
 | bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.042 | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | 11.6 % | 11.3 % | 19.9 % | model and schematic |
-| bandwidth_transistors | 0.05 of fref or less | 0.031 | 0.006 | 0.036 | schematic |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | 16.3 % | 10.0 % | **28.6 %** | model and schematic |
+| bandwidth_transistors | 0.05 of fref or less | 0.035 | 0.006 | 0.034 | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | |
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 (two listed misses) | | | RTL on the model |
 | reset_unknowns | 0 | 0 | | | RTL |
@@ -85,22 +87,26 @@ reasons.
 | rx_supply_tone (project row) | 2 ps or less | 1.24 ps | 0.94 ps | 1.24 ps | schematic |
 
 The power row is judged at tt only; the figures in brackets are the same bench's reading at the
-other corners. The spacing_mismatch samples step by 2.9 ps rms, so 8 ps is about 2.75 sigma and the
-300-sample record (make spacing-300, not run) will very likely find steps beyond it. In the same
-run one of the model's cold starts at tt (500 MHz, 47 % duty) did not calibrate within 800 cycles;
-cold_start counts the starts that lock (model_cold_start_cal_fail on signoff/pending). The loop at
-ss and 500 MHz locks on band 0's flat top, where the loop gain is a tenth of the others
-(beta_spread, band_plan_ss27).
+other corners. The mismatch samples step by 1.9 to 2.0 ps rms, so 8 ps is about four sigma, and
+forty further samples (seeds 21 to 60, make spacing-more, run p3_mc) gave 1.70 to 6.65 ps. The
+300-sample record (make spacing-300) has not been run. At ff the agreement figure turns on where the
+locked ring of each loop stands at the step, and the transistor loop is still drifting there
+(doc/failures/agreement-ff-ring.md). In the same run one of the model's cold starts at tt (500 MHz,
+47 % duty) did not calibrate within 800 cycles; cold_start counts the starts that lock
+(model_cold_start_cal_fail on signoff/pending). The loop at ss and 500 MHz locks on band 0's flat
+top, where the loop gain is a tenth of the others (beta_spread, band_plan_ss27).
 
 The line has the coupled cell: the level of each cell's outputs trims that cell's own tails by a
 quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own tails
 pulls the two legs together. That took the worst spacing step from 36.1 ps to 1.2 ps at tt, but the
-legs' skew still falls only to about 0.7 a cell (skew_gain). Under mismatch the phase buffer's small
-standard nfets set most of the spread, so they are lvt at the same sizes, and the cells' tails are
-drawn as one multi-finger device each (nf), whose offset the kit then scales with the whole gate
-area, where with m= it gave every finger one shared draw (doc/delay_line.md, Mismatch sources). A stronger latch in the
-input cell alone met skew_gain but moved the spacing at ff to 8.75 ps, so it is not in the design
-(doc/failures/input-cell.md). line_bias keeps its reference and band legs on vddl behind cascodes,
+legs' skew still falls only to about 0.7 a cell (skew_gain). Under mismatch the phase buffers set
+most of the spread of the steps, so the devices of the buffer's rising edge are sized for their Vt
+sigma (lvt input and restoring nfets, restoring inverters at 1.8 um, the output driver at 4.4/2.4
+um) while the buffer still weights the two tap legs equally, and the cells' tails are drawn as one
+multi-finger device each (nf), whose offset the kit then scales with the whole gate area. That took
+the steps from 2.8 to 2.0 ps rms and cost 0.49 mW (doc/delay_line.md, Mismatch sources). A stronger
+latch in the input cell alone met skew_gain but moved the spacing at ff to 8.75 ps, so it is not in
+the design (doc/failures/input-cell.md). line_bias keeps its reference and band legs on vddl behind cascodes,
 switches the bands with NMOS devices, hangs only the selected leg's gate on pref, and gives ipump at
 7/16 of the vbn diode current, which the pump's one-unit diode passes on whole. That ipump side at
 a quarter of its old size brought the power at tt from 10.67 to 10.32 mW, still over the limit
@@ -146,7 +152,8 @@ control voltages a band at the same corners (outside CI), `make line-k27` record
 with k27, `make pdcp`, `make cmp`, `make model`, `make agreement` and `make logic` run
 one bench at tt, `make spacing`, `make supply` and `make drift` take CORNER=tt, ss or ff, and
 `make ci` runs the tests and the whole sign-off as CI does. Longer sweeps outside CI are `make
-spacing-300` (300 mismatch samples), `make supply-rails` (the tone on one rail at a time), `make
+spacing-300` (300 mismatch samples), `make spacing-more` (forty further mismatch samples, seeds 21
+to 60), `make supply-rails` (the tone on one rail at a time), `make
 rx-duty` (receiver duty with 47 and 53 % references), `make model-line-check` and `make
 logic-synth` (Yosys synthesis of dll_ctrl).
 
@@ -178,35 +185,36 @@ states and timing.
 
 signoff keeps one run on every core, and every bench runs one simulator process at a time, so a
 run's CPU is about its minutes on a core of its own. The table gives the minutes of each run in the
-CI run of 2f58860 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
+CI run of 9d06455 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
 FOLDER`) tabulates them from the run folders. The command benches report their own CPU in
-command.log, and the agreement bench's is 1.1 to 2.4 minutes below its minutes there.
+command.log, and the agreement bench's is up to 2.1 minutes below its minutes there.
 
 | bench | runs in CI | minutes a run | minutes in all | budget a run |
 |---|---|---|---|---|
-| spacing, 20 samples at tt | 20 | 1.2 to 2.1, 1.6 on average | 31.6 | 1.5 |
-| spacing, nominal | 3 | tt 1.3, ss 1.2, ff 3.4 | 5.9 | 1.5 |
-| loop, 500 MHz | 3 | tt 6.8, ss 7.6, ff 8.2 | 22.6 | 10 |
-| loop, 250 MHz | 3 | tt 12.5, ss 10.4, ff 16.0 | 38.9 | 10 |
-| agreement | 3 | tt 12.1, ss 15.6, ff 15.6 | 43.3 | 10 |
-| model | 3 | tt 8.4, ss 7.9, ff 9.1 | 25.3 | 6 |
-| line | 3 | tt 5.8, ss 5.7, ff 6.8 | 18.3 | 8 |
-| drift | 3 | tt 4.4, ss 4.9, ff 4.8 | 14.1 | 5 |
-| pdcp | 3 | tt 2.6, ss 2.3, ff 2.1 | 7.0 | 3 |
-| cmp | 3 | tt 1.5, ss 1.8, ff 1.9 | 5.2 | 2 |
-| rx | 3 | tt 1.7, ss 1.7, ff 1.9 | 5.3 | 3 |
-| supply | 3 | tt 3.3, ss 2.4, ff 3.6 | 9.3 | 4 |
-| logic | 1 | 1.2 | 1.2 | 2 |
-| faults | 8 | 1.4 to 3.4 | 14.7 | |
-| all | 62 | | 242.4 | |
+| spacing, 20 samples at tt | 20 | 1.1 to 2.1, 1.57 on average | 31.4 | 1.5 |
+| spacing, nominal | 3 | tt 0.8, ss 0.8, ff 2.3 | 3.9 | 1.5 |
+| spacing_more, further samples at tt | 20 in that run, 10 now | 0.9 to 2.9, 1.55 on average | 31.0 | 1.5 |
+| loop, 500 MHz | 3 | tt 8.3, ss 8.2, ff 11.4 | 27.9 | 10 |
+| loop, 250 MHz | 3 | tt 14.4, ss 11.1, ff 16.5 | 42.0 | 10 |
+| agreement | 3 | tt 9.7, ss 13.9, ff 17.1 | 40.8 | 10 |
+| model | 3 | tt 5.9, ss 5.1, ff 7.5 | 18.5 | 6 |
+| line | 3 | tt 7.2, ss 5.8, ff 7.4 | 20.4 | 8 |
+| drift | 3 | tt 3.9, ss 3.6, ff 4.8 | 12.2 | 5 |
+| pdcp | 3 | tt 1.4, ss 1.4, ff 1.4 | 4.2 | 3 |
+| cmp | 3 | tt 1.4, ss 1.5, ff 1.7 | 4.6 | 2 |
+| rx | 3 | tt 1.5, ss 1.2, ff 1.2 | 4.0 | 3 |
+| supply | 3 | tt 1.6, ss 1.4, ff 2.2 | 5.3 | 4 |
+| logic | 1 | 0.8 | 0.8 | 2 |
+| faults | 8 | 1.1 to 2.6 | 13.1 | |
+| all | 82 | | 259.8 | |
 
-The whole .ci/run took 40.0 minutes and 236 CPU minutes (user) against 45 and 240, up from 37.5
-and 220 in the CI run of 19142d1. The loop at 250 MHz, the agreement and model benches, the
-spacing samples and the nominal spacing point at ff are over their budgets a run (loop_cpu_250 and
-bench_cpu on signoff/pending). Most of the rise is in the loop at 250 MHz, whose runs are longer
-for the present boost counts, in the agreement bench, whose record now runs until the model has
-recovered the step, and in the spacing and loop runs with the lvt phase buffer, whose extra time
-has not been traced.
+The whole .ci/run took 40.3 minutes and 248.7 CPU minutes (user) against 45 and 240, up from 40.0
+and 236 in the CI run of 2f58860. The twenty samples of spacing_mismatch_more took 31.0 minutes of
+it, so that row now runs ten samples, which is about 15 minutes less, and `make spacing-more` runs
+forty outside CI. The loop at 250 MHz, the agreement and model benches, the spacing samples and
+the nominal spacing point at ff are over their budgets a run (loop_cpu_250 and bench_cpu on
+signoff/pending). The model and agreement benches take the block decks that the other took at the
+same corner, so their split between the two moves from run to run.
 
 After that run the loop bench took the boost counts of the present line and runs 30 cycles past
 boost, which is 70 cycles after the release at 250 MHz (doc/failures/loop-boost-counts-run-length.md),

@@ -78,8 +78,8 @@ scratch line gave the same spacing and skew and drew 0.19 mA less at the 500 MHz
 
 The 6/0.15 um NMOS pair has 0.9 um2 of gate, three times the 2/4 um pair at twice the minimum
 length of the spacing budget, which by the kit's area law was to keep the cell's share of the
-spacing sigma below the budget's 1.0 ps. One sample of the mismatch run shows 3.3 ps a step for
-the line (see Phase spacing). Flicker noise is higher than at 0.3 um.
+spacing sigma below the budget's 1.0 ps. The chain deck gives the cell 1.07 ps of step sigma
+(see Mismatch sources). Flicker noise is higher than at 0.3 um.
 
 ## Bias
 
@@ -456,46 +456,24 @@ bias is still moving, and the curve reads the delay of a lower vc: band 7 at tt 
 
 ## Phase spacing
 
-The spacing bench (`signoff sim signoff/dll.toml spacing --corner C --samples 0 --out
-build/signoff/cell_spacing_C`, dll_core on the schematic) gives these worst steps against T/16
-with the coupled cell, against 36.1, 14.5 and 8.9 ps with the old one.
+The spacing bench (doc/corners.md) holds dll_core at one period of line delay and reads the
+fifteen adjacent steps of the buffered phases against T/16, on the rising phase edges only. Each
+step is the delay of one cell plus the difference of two phase buffers' delays, so under mismatch
+its error is a cell's delay error plus two buffers' errors. The nominal runs of the present line
+and buffer (`signoff sim signoff/dll.toml spacing --corner tt,ss,ff --samples 0`, run p2_nom,
+schematic) give these worst steps:
 
 | corner | band, vc at one period | spacing_corners | search reads | CPU |
 |---|---|---|---|---|
-| tt | 0, 0.781 V | 1.24 ps | 6 | 1.0 min |
-| ss | 0, 1.141 V | 0.89 ps | 5 | 0.9 min |
-| ff | 2, 0.855 V | 3.08 ps | 23 | 3.8 min |
+| tt | 0, 0.760 V | 0.93 ps | 6 | 0.9 min |
+| ss | 0, 1.141 V | 3.63 ps | 5 | 0.8 min |
+| ff | 2, 0.859 V | 2.78 ps | 6 | 2.5 min |
 
-At ff the search started at 0.80 V and the bias took about eight cycles to settle after each
-move, so it needed 23 reads. The START table of benches/spacing.py now holds the three points
-above. The ff entry has not been run yet.
-
-Mismatch was not met before the changes under Mismatch sources. `signoff sim signoff/dll.toml spacing --corner tt --samples 20 -j 1 --out
-build/signoff/cell_spacing_mc` was stopped after thirteen samples for lack of time. Samples 1 to
-7 and 9 to 13 gave 11.9, 6.4, 11.6, 17.4, 14.9, 14.4, 12.8, 15.7, 9.1, 14.3, 10.3 and 5.7 ps,
-each on single steps with no odd and even pattern, and took 1.1 to 4.4 CPU minutes a sample
-because the search needs up to 27 reads. We reran sample 4 with the taps saved (scratch
-copy of its deck in build/scratch/mc4, same seed, same buffered steps to 0.1 ps) to split the
-error between the line and the phase buffers:
-
-| part | sample 4 at tt |
-|---|---|
-| worst buffered step against T/16 | 17.7 ps |
-| line's own steps t1 to t16 against their mean | sigma 3.3 ps, worst 7.1 ps |
-| phase buffer delays, tap crossing to phase | 211.7 to 232.8 ps, sigma 5.4 ps |
-| leg skew of the taps | -8 to -33 ps, settling to about -20 ps along the line |
-
-Step 0 of that sample (-16.7 ps) is a buffer that is 16.7 ps faster than the one before it, on a
-line step of +0.5 ps, and step 3 (+17.7 ps) the same the other way. The phase buffers' mismatch
-is therefore the larger part, and the line's own 3.3 ps is also more than the 8 ps row allows
-over twenty samples of fifteen steps (failures/spacing-mismatch.md).
-
-Sample 8 of that run gave no figure: its operating point failed gmin and source stepping, and
-the transient's own operating point did not finish before the bench's time-out. Every cell now
-holds a latch, so the line has many operating points. The spacing deck now gives the taps a
-nodeset of the clk-low state, and a scratch copy of sample 8 with it found its operating point by
-true gmin stepping and read 12.6 ps (build/scratch/mc8). The nominal runs above were made before
-the nodeset.
+At ss the first steps ring (-3.63, +2.07, -1.52, +0.54 ps). The line's leg skew there starts at
+29 ps on t0 and swings 21.7 ps between t1 and t2 before it settles near 10 ps, because a cell
+passes on about 0.7 of its input's skew (skew_gain), and the line's differential crossings step by
+about -0.13 ps per ps of change in leg skew. A buffer that weights the two legs equally passes
+that on. See Leg weighting below.
 
 ### Mismatch sources
 
@@ -504,129 +482,97 @@ The kit's mismatch model moves only Vt, with a sigma of A/sqrt(W L) for each ins
 The standard nfet's offset is then scaled by a W and L factor that is 1.7 at 3/0.15 um and 3 to 4
 below 1 um, so a small standard nfet mismatches two to four times as much as an lvt one of the same
 size. The draw is made once for each instance and scaled by the instance's own W and L, never by
-m, so a kit device with m=20 gets the sigma of one finger shared by all twenty. The line_bias and
-pump devices written with m= carry the same pessimism.
+m, so a kit device with m=20 gets the sigma of one finger shared by all twenty. The cells' tails
+are therefore written with nf, and the line_bias and pump devices written with m= carry the same
+pessimism.
 
-We measured the delay's sensitivity to each device's Vt in scratch decks (build/scratch/sens, schematic, nominal
-tt models). The buffer deck drives one buffer for each device from tap t5 of the nominal tt lock
-point (band 0, vc 0.760 V, saved from a copy of the spacing deck), with its 20 fF wire, clkbuf_4
-and clkbuf_2 load, and puts a 10 mV source in series with one gate in each copy (Vt up for
-either type). Delay runs from the tap's differential crossing to the rising phase edge at vdd/2,
-the edge that the spacing bench reads. The ps column is the sensitivity times the device's sigma,
-and the devices below those listed add less than 0.1 ps each.
+We measured each device's share in scratch decks (build/scratch/sens, schematic, nominal tt
+models). The taps t3 to t6 and vbn, vbp and vddl were saved from a 16 ns run of the spacing deck
+held at the nominal tt lock point (band 0, vc 0.758 V). The buffer deck drives one buffer for each
+device from the saved t5, with its 20 fF wire, clkbuf_4 and clkbuf_2 load, and puts a 10 mV source
+in series with one gate in each copy (Vt up for either type). The chain deck drives five cells and
+their buffers from the saved t3 with the bias held, shifts one device of the second cell or of its
+buffer, and reads the change of every buffered step. A shifted cell device also moves the next
+two steps by up to a third as much, through the shape of its output, so the chain's shares are the
+root sum of squares over the steps that a device moves. The ps column is that times the kit's Vt
+sigma for the device's size.
 
-| device | before: type, W/L (um) | ps/mV | sigma (mV) | ps | now: type, W/L (um) | ps/mV | sigma (mV) | ps |
-|---|---|---|---|---|---|---|---|---|
-| XM8, restoring nfet on y | nfet_01v8 0.6/0.15 | +0.069 | 35.3 | 2.43 | nfet_01v8_lvt 0.6/0.15 | +0.059 | 18.2 | 1.08 |
-| XMx4, cross-coupled nfet on y | nfet_01v8 0.42/0.15 | -0.021 | 55.4 | 1.17 | nfet_01v8_lvt 0.42/0.25 | -0.019 | 16.8 | 0.33 |
-| XM1, input nfet on inp | nfet_01v8 3/0.15 | +0.122 | 8.3 | 1.02 | unchanged | +0.108 | 8.3 | 0.90 |
-| XM13, output pfet | pfet_01v8 2.2/0.15 | +0.096 | 10.2 | 0.97 | unchanged | +0.095 | 10.2 | 0.96 |
-| XM4, input pfet on inn | pfet_01v8 3/0.15 | +0.065 | 8.7 | 0.56 | unchanged | +0.074 | 8.7 | 0.64 |
-| XM10, latch nfet on a | nfet_01v8 0.5/0.15 | -0.011 | 44.2 | 0.47 | nfet_01v8_lvt 0.5/0.15 | -0.008 | 19.9 | 0.16 |
-| XM11, latch pfet on b | pfet_01v8 1/0.15 | -0.022 | 15.1 | 0.34 | unchanged | -0.021 | 15.1 | 0.32 |
-| XM12, latch nfet on b | nfet_01v8 0.5/0.15 | +0.007 | 44.2 | 0.32 | nfet_01v8_lvt 0.5/0.15 | +0.005 | 19.9 | 0.10 |
-| XM5, restoring pfet on x | pfet_01v8 1.2/0.15 | +0.023 | 13.8 | 0.32 | unchanged | +0.017 | 13.8 | 0.24 |
-| all 20, root sum of squares | | | | 3.19 | | | | 1.90 |
+Phase buffer, rising edge (devices below those listed add less than 0.1 ps each):
 
-The buffer's own mismatch, before the change, was therefore set by the small standard nfets behind
-the input inverters, XM8 alone giving 2.4 ps. XM6, XM8, XM10 and XM12 are now lvt at the same size,
-and the cross-coupled nfets XMx2 and XMx4 lvt at 0.25 um length, which keeps them weaker than the
-input inverters. Thirty buffers with mismatch on the same ideal taps (scratch mc_base and mc_a4,
-seed 11) give a rising delay sigma of 3.38 ps before and 2.03 ps now, and 129.3 against 128.5 uW
-each. The nominal delays are 222.2 ps rising and 209.4 ps falling before, 209.8 and 202.8 ps now.
-The input devices (XM1 to XM4) and the output pfet are left as they are, because their sigma
-only falls with area, which loads the taps or b.
-
-The cell deck drives four cells, each tap loaded with 7 fF and a phase buffer, from the saved
-t4 waveform with vbn, vbp and vddl held at their lock-point values, and shifts one device of the
-second cell. The step is the second cell's delay between differential crossings, rising edge.
-
-| device | type, W/L (um) | ps/mV | sigma with m (mV) | ps | sigma with nf (mV) | ps |
-|---|---|---|---|---|---|---|
-| XMTN, nmos tail | nfet_01v8 20 x 5/0.25 | +0.264 | 4.0 | 1.05 | 0.8 | 0.21 |
-| XMN1, nmos input on inp | nfet_01v8_lvt 6/0.15 | +0.134 | 5.8 | 0.77 | 5.8 | 0.77 |
-| XMP2, pmos input on inn | pfet_01v8_lvt 12/0.35 | +0.092 | 5.3 | 0.49 | 5.3 | 0.49 |
-| XMTP, pmos tail | pfet_01v8_lvt 20 x 7/0.35 | +0.067 | 7.0 | 0.47 | 1.6 | 0.10 |
-| XMXP2, latch pmos | pfet_01v8_lvt 3/0.35 | -0.017 | 10.6 | 0.18 | 10.6 | 0.18 |
-| XMXN1, latch nmos | nfet_01v8_lvt 1.5/0.15 | -0.014 | 11.5 | 0.17 | 11.5 | 0.17 |
-| XMP1, pmos input on inp | pfet_01v8_lvt 12/0.35 | -0.025 | 5.3 | 0.13 | 5.3 | 0.13 |
-| XMXUN, latch nmos tail | nfet_01v8 4 x 5/0.25 | -0.033 | 4.0 | 0.13 | 1.8 | 0.06 |
-| all 18, root sum of squares | | | | 1.50 | | 0.98 |
-
-The tails and the latch tails are now written as one device each with nf=20 and nf=4 (100/0.25,
-140/0.35, 20/0.25 and 28/0.35 um), with the same fingers and junctions. A DC point of the two
-forms at tt gives the same current to four digits. The trim units and the level sense add less
-than 0.02 ps each. The input pairs are left as they are, since a larger pair loads the taps.
-
-With both changes, twenty mismatch samples at tt (`signoff sim signoff/dll.toml spacing --corner
-tt --samples 20 -j 2 --out build/signoff/m3b_spacing_mc`, schematic, the present deck) give 3.23
-to 7.73 ps, so spacing_mismatch is met with 0.27 ps to spare. The first run with the earlier
-nodeset (m3_spacing_mc) gave the same worst steps to 0.01 ps. The 300 single steps have an rms of 2.9 ps (2.3
-to 3.3 ps for each step position over the twenty samples), so 8 ps is about 2.75 sigma and the
-300-sample record will very likely find steps beyond it.
-
-| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| worst step (ps) | 7.57 | 6.16 | 3.82 | 6.63 | 5.57 | 6.10 | 7.36 | 7.73 | 4.29 | 4.97 |
-| CPU (min) | 1.8 | 1.3 | 1.0 | 1.1 | 1.1 | 1.8 | 1.9 | 1.6 | 1.7 | 1.4 |
-
-| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| worst step (ps) | 5.16 | 6.85 | 4.48 | 4.98 | 3.23 | 5.63 | 5.33 | 6.21 | 4.23 | 5.70 |
-| CPU (min) | 1.6 | 1.6 | 1.4 | 1.3 | 1.1 | 1.1 | 1.5 | 1.4 | 1.2 | 1.2 |
-
-Sample 2 of this run first failed gmin and source stepping and went on to the transient operating
-point, as sample 3 of the CI run of 19142d1 did until its 20-minute time-out. The phase buffers
-also hold two latches each, so the run above gave x, y, a and b of every buffer the state that
-matches the taps' nodeset, and sample 2 then found its operating point at once (scratch copy s2,
-6.16 ps, the same as in the run). That form sent the nominal ff point to the transient operating
-point (see the CPU note below), so the deck now sets a and b alone. Scratch copies of sample 2 and
-of the ff point with it found their operating points at once (s2_ab, 6.16 ps, and ff_ab, 2.77 ps
-in 1.5 minutes), but the bench's own ff run of the same deck, kit and cells (m3b_spacing) still
-went to the transient operating point and read 2.84 ps in 2.5 minutes. We have not found why the
-two differ. The twenty samples read the same with either form, and the nominal tt point also
-without any (m3_spacing_tt).
-
-| row | tt | ss | ff | run |
+| device | type, W/L (um) | ps/mV | sigma (mV) | ps |
 |---|---|---|---|---|
-| spacing_corners | 1.15 ps | 0.69 ps | 2.84 ps | m3b_spacing (tt, ss, ff) |
-| range_500mhz | 1.365 ns | 1.884 ns | 0.986 ns | m3_line_tt, m3_line_ss, m3_line_ff |
-| range_250mhz | 11.17 ns | 11.04 ns | 9.87 ns | as above |
-| band_overlap | 78.3 % | 79.1 % | 76.6 % | as above |
-| skew_gain | 3.65 ps | 3.54 ps | 4.64 ps | as above |
+| XM4, input pfet on inn | pfet_01v8 3/0.15 | +0.081 | 8.7 | 0.70 |
+| XM1, input nfet on inp | nfet_01v8_lvt 3/0.15 | +0.084 | 8.1 | 0.68 |
+| XM8, restoring nfet on y | nfet_01v8_lvt 1.8/0.15 | +0.046 | 10.5 | 0.49 |
+| XM13, output pfet | pfet_01v8 4.4/0.15 | +0.055 | 7.2 | 0.39 |
+| XMx4, cross-coupled nfet on y | nfet_01v8_lvt 0.42/0.25 | -0.016 | 16.8 | 0.27 |
+| XM11, latch pfet on b | pfet_01v8 1/0.15 | -0.007 | 15.1 | 0.10 |
+| all 30, root sum of squares | | | | 1.21 |
 
-Before the changes the same rows were 1.24, 0.87 and 2.74 ps, 1.371, 1.892 and 0.986 ns, 11.07,
-11.12 and 9.70 ns, 78.4, 79.8 and 76.8 % and 3.86, 3.55 and 4.37 ps (CI run of 19142d1).
+The rising phase edge runs from inp rising and inn falling through XM1 and XM4 to x and y, through
+XM8 to b and through XM13 to the output. The devices of the falling edge (XM2, XM3, XM7, XM14) move
+the rising edge by less than 0.01 ps/mV. Sixty buffers with mismatch on the same saved taps give
+a rising delay sigma of 0.90 and 1.04 ps (seeds 11 and 12) against the root sum's 1.21 ps, where
+the earlier buffer gave 1.88 and 1.75 ps against 1.91 ps. The buffer's input devices now set most
+of it. Their sigma only falls with area, which loads the taps: the input devices of a buffer are
+about an eighth of a tap's gate area, and range_500mhz at ss has 6 % to spare.
 
-The loop bench was run at every point on the changed buffer and cell (`signoff sim
-signoff/dll.toml loop --corner C --at fref=F`, runs m3_loop_tt_500e6, m3_loop_500e6 for ss and ff,
-m3_loop_250e6, schematic). The CI run of 19142d1 is given for comparison.
+Delay cell, buffered step (all other devices add less than 0.1 ps each):
 
-| point | static phase error | cycles held | duty | power | CPU | CI run of 19142d1 |
-|---|---|---|---|---|---|---|
-| tt, 500 MHz | 4.10 ps | 21 | 49.62 to 49.69 % | 10.28 mW | 7.4 min | 0.07 ps, 53, 49.35 %, 10.32 mW, 5.9 min |
-| ss, 500 MHz | 0.69 ps | 27 | 49.88 to 49.99 % | 10.90 mW | 8.9 min | 1.64 ps, 27, 49.52 %, 6.2 min |
-| ff, 500 MHz | 1.00 ps | 35 | 49.46 to 49.62 % | 11.68 mW | 11.0 min | 4.11 ps, 35, 49.28 %, 6.9 min |
-| tt, 250 MHz | 1.00 ps | 30 | 49.82 to 49.85 % | 5.85 mW | 13.7 min | 3.96 ps, 28, 49.66 %, 10.4 min |
-| ss, 250 MHz | 2.60 ps | 26 | 49.97 to 50.00 % | 5.26 mW | 14.4 min | 2.01 ps, 26, 49.78 %, 10.0 min |
-| ff, 250 MHz | 0.29 ps | 24 | 49.73 to 49.80 % | 6.97 mW | 14.5 min | 1.72 ps, 32, 49.64 %, 11.2 min |
+| device | type, W/L (um) | sigma (mV) | ps |
+|---|---|---|---|
+| XMN1, nmos input on inp | nfet_01v8_lvt 6/0.15 | 5.8 | 0.71 |
+| XMP2, pmos input on inn | pfet_01v8_lvt 12/0.35 | 5.3 | 0.58 |
+| XMTN, nmos tail | nfet_01v8 100/0.25, nf=20 | 0.8 | 0.35 |
+| XMTP, pmos tail | pfet_01v8_lvt 140/0.35, nf=20 | 1.6 | 0.29 |
+| XMXP2, latch pmos | pfet_01v8_lvt 3/0.35 | 10.6 | 0.24 |
+| XMXN1, latch nmos | nfet_01v8_lvt 1.5/0.15 | 11.5 | 0.22 |
+| all 20, root sum of squares | | | 1.07 |
 
-Every loop row holds. The duty moves toward 50 % because the buffer's rising and falling delays
-are now closer (209.8 and 202.8 ps against 222.2 and 209.4 ps). At tt and 500 MHz the loop dithers
-by about 12 ps about a mean 4 ps later than before, so two of its peaks (15.1 and 15.2 ps) leave
-the 15 ps window and only the last 21 cycles count as held. The cause of that shift, most likely
-a different weighting of the two tap legs in ref_buf and phase15, whose taps differ in leg skew,
-has not been traced.
+A step then has sqrt(1.07^2 + 2 x 1.21^2) = 1.97 ps of sigma. Forty five-cell chains with every
+device mismatched (seeds 11 and 12, build/scratch/sens) spread their interior steps by 1.93 and
+2.13 ps rms, and the same chains with the earlier buffer by 2.89 ps (seed 11).
 
-The runs took 25 to 60 % more CPU than in the CI run. The spacing samples averaged 1.6 minutes in
-m3_spacing_mc and 1.4 in m3b_spacing_mc against 1.3, and the nominal ff spacing point 2.4 against
-0.8 minutes with the first form of the
-nodeset (on x and y as well as a and b), which sent it to the transient operating point. A scratch
-copy of the ff point with the old buffer and cell and that nodeset took 1.7 minutes (cpu_ff_old),
-and the new ones without the buffers' nodeset 1.25 minutes (cpu_ff_nons), so both the nodeset and
-the lvt buffer add time. The lvt nfets most likely make a and b switch faster and shorten the
-time steps at every edge, as the old dummy node did (failures/pbuf-dummy-node.md), but that has not
-been measured.
+### Leg weighting
+
+The buffer's x and y inverters each follow one leg, and the two cross-coupled pairs pull x and y,
+then a and b, together, so the output edge averages the legs. Delaying one leg of the saved t5 by
+10 ps moves the rising phase edge by 4.93 ps for inp and 5.20 ps for inn. Weights of 0.37 and 0.62,
+which the cross-coupled nfets at 0.5 um length gave, turned the leg-skew ringing at the start of
+the line into a step0 of -5.54 ps at ss, and the weak latch made step0 about 2 ps short on average
+over the mismatch samples (by 2.4 ps over seeds 1 to 20 and 1.1 ps over seeds 21 to 60, run
+p1_spacing), which put the worst of them there. The cross-coupled nfets therefore
+stay at 0.25 um.
+
+### Results
+
+| row | figure | run |
+|---|---|---|
+| spacing_mismatch, 20 samples at tt (seeds 1 to 20) | 2.17 to 5.70 ps | p3_mc |
+| spacing_mismatch_more, 10 samples at tt (seeds 21 to 30) | 2.21 to 6.21 ps | p3_mc |
+| 40 further samples at tt (seeds 21 to 60, make spacing-more) | 1.70 to 6.65 ps | p3_mc |
+| steps of the 20 and of the 40 samples | 1.93 and 1.99 ps rms | p3_mc |
+| spacing_corners | 0.93, 3.63, 2.78 ps at tt, ss, ff | p2_nom |
+| range_500mhz, range_250mhz, skew_gain at ss | 1.876 ns, 10.91 ns, 3.51 ps | p3_line_ss |
+| supply_jitter at ss | 11.89 ps | p3_supply_ss |
+| loop at tt, 500 MHz | 51 cycles held, 2.85 ps static error, duty 50.75 to 50.85 %, 10.77 mW | p3_loop_tt |
+
+The spacing runs are `signoff sim signoff/dll.toml spacing spacing_more --corner tt --samples 40`
+(p3_mc) on the schematic. With 8 ps at about four sigma of a step, the 900 steps of the sixty
+samples are expected to stay within it, and the 300-sample record (make spacing-300) has not been
+run. The CI run of 9d06455 gave the same spacing figures (with twenty further samples, seeds 21
+to 40, at 2.21 to 6.21 ps) and read model_agreement at ff at 28.6 %, which stands on
+signoff/pending (failures/agreement-ff-ring.md). Its other figures are in the README.
+
+Each buffer draws 157 uW from vdd in the buffer deck against 129 uW before, because XM13 and its
+dummy on a are twice as wide and the restoring inverters are wider (1.8 um pfets and nfets in place
+of 1.2 and 0.6 um), so the loop at tt and 500 MHz draws 0.49 mW more.
+
+The sixty samples took 0.7 to 2.4 CPU minutes each, 1.23 on average, with eight runs at once. The
+nominal ff point reaches the transient operating point, since the deck sets only the phase
+buffers' a and b latches; a scratch copy that also set x and y found its operating point at once
+on the earlier buffer but sent the bench's own ff run to the transient operating point, and we
+have not found why the two differ.
 
 ## Band plan and k27
 

@@ -43,3 +43,6 @@ After both changes the twenty samples give 3.23 to 7.73 ps (m3b_spacing_mc), so 
 with the tables in delay_line.md (Mismatch sources). The input devices of the buffer and of the
 cell and the buffer's output pfet now set most of what is left, and each of them only improves
 with area that loads the taps or b.
+
+Further samples on seeds 21 to 60 later found steps beyond 8 ps, and the buffer was sized again
+(spacing-mismatch-tail.md).

@@ -115,8 +115,8 @@ spacing-300:
 	$(SIGNOFF) sim $(CONFIG) spacing --corner tt --samples 300 -j 2 --out $(RUNS).spacing300; status=$$?; \
 	$(PYTHON) -m meas.spacing summary $(RUNS).spacing300/spec/spacing && exit $$status
 
-# forty further mismatch samples of the spacing bench at tt (seeds 21 to 60), twice the
-# spacing_mismatch_more row's twenty (outside CI, about 50 CPU minutes)
+# forty further mismatch samples of the spacing bench at tt (seeds 21 to 60), four times the
+# spacing_mismatch_more row's ten (outside CI, about 50 CPU minutes)
 spacing-more:
 	$(SIGNOFF) sim $(CONFIG) spacing_more --corner tt --samples 40 -j 8 --out $(RUNS).spacing_more
 

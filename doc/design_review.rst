@@ -414,4 +414,4 @@ the CI run that the README's table of results quotes.
      - moderate
      - Steps spread 2.8 ps rms, so seeds 21 and 41 read 8.03 and 8.16 ps.
      - Phase buffer's rising-edge devices sized for Vt sigma, legs still weighted equally.
-     - spacing_mismatch_more (seeds 21 to 40), make spacing-more.
+     - spacing_mismatch_more (seeds 21 to 30), make spacing-more (seeds 21 to 60).

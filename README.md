@@ -89,12 +89,15 @@ corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, f
 The power row is judged at tt only; the figures in brackets are the same bench's reading at the
 other corners. The mismatch samples step by 1.9 to 2.0 ps rms, so 8 ps is about four sigma, and
 forty further samples (seeds 21 to 60, make spacing-more, run p3_mc) gave 1.70 to 6.65 ps. The
-300-sample record (make spacing-300) has not been run. At ff the agreement figure turns on where the
-locked ring of each loop stands at the step, and the transistor loop is still drifting there
-(doc/failures/agreement-ff-ring.md). In the same run one of the model's cold starts at tt (500 MHz,
-47 % duty) did not calibrate within 800 cycles; cold_start counts the starts that lock
-(model_cold_start_cal_fail on signoff/pending). The loop at ss and 500 MHz locks on band 0's flat
-top, where the loop gain is a tenth of the others (beta_spread, band_plan_ss27).
+300-sample record (make spacing-300) has not been run. At ff the model's detector charge near zero
+error, taken straight in the pump current between ramps at 11 and 162 uA, is about 1 fC a cycle off
+the detector deck at the lock point's 69 uA, so the model locks 4 ps early and recovers the step
+five cycles late. A fourth ramp between them met ff (8.02 %) but missed tt (25.27 %), where the
+figure turns on the phase of the locked ring after the step (doc/failures/agreement-ff-ring.md). In
+the CI run of 9d06455 one of the model's cold starts at tt (500 MHz, 47 % duty) did not calibrate
+within 800 cycles; cold_start counts the starts that lock (model_cold_start_cal_fail on
+signoff/pending). The loop at ss and 500 MHz locks on band 0's flat top, where the loop gain is a
+tenth of the others (beta_spread, band_plan_ss27).
 
 The line has the coupled cell: the level of each cell's outputs trims that cell's own tails by a
 quarter tail unit steered against a vddl/2 divider, and a weak cross-coupled pair on its own tails

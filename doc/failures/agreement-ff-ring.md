@@ -7,34 +7,67 @@ CI run of 9d06455 read model_agreement at 16.34, 9.96 and 28.62 % at tt, ss and 
 ## What was measured
 
 - The agreement bench at ff on the earlier buffer (scratch old_agr_ff, tree of a362d7f) read
-  19.87 %. Every model parameter that the bench prints (detector, pump, bias, DAC, loop
-  capacitance) is the same in both runs to the last digit, and the line table differs by 0.2 %,
-  the tap load of the lvt input nfets.
-- In both runs the transistor loop is still drifting when the step comes. The bench's settling
-  check allows 5 ps between the mean errors of the two windows of 16 cycles before the step, and
-  the runs read +4.8 then +1.8 ps (earlier buffer) and +7.4 then +3.5 ps (present buffer).
-- Both loops carry a locked ring of 15 to 20 cycles with about 1.5 mV of vc on an 11 mV step. The
-  present record has the transistors' vc 1.6 mV behind the model in the first pair of cycles
-  and 3.1 mV ahead at cycles 73 and 74, where the two rings are out of phase.
-- The model alone, released at cycles 4 to 12 in place of 8 and compared with the same transistor
-  record (scratch agr_phase, the bench's own response and comparison code), reads 21 to 34 %
-  against the present record and 11 to 20 % against the earlier buffer's.
+  19.87 %. Every model parameter that the bench prints is the same in both runs to the last digit,
+  and the line table differs by 0.2 %, the tap load of the lvt input nfets.
+- The agreement bench at ff on the present tree read 28.62 % again (scratch agr_ff). The model
+  locked about 1 ps early and the transistors about 3 ps late (means over cycles 37 to 52). After
+  the step the model's error crossed zero at cycle 71 and the transistors' at cycle 66 (step
+  bandwidth 0.0272 against 0.0340 of the reference). The largest difference came at cycles 73 and
+  74, where the locked ring after the step stood opposite in the two loops.
+- Per cycle, the transistor loop moved vc by -0.5 to -0.7 mV at errors of -8 to 0 ps, and the
+  model by -0.26 to -0.40 mV. At +3 ps the model moved it by +0.56 mV.
+- The detector deck at the loop's own point (band 2, vc 0.86 V, 69 uA of pulse current, scratch
+  det/c, with the run's ngspice settings) gives an offset charge of -1.30 fC and a down gain of
+  1.048. The model takes its detector figures straight in the pulse current between the low ramp
+  (11 uA) and the high ramp (162 uA), and that gives -0.85 fC and 0.989 at 69 uA. At zero error
+  the charge is the offset charge plus t0 times the difference of the pulsed currents. In the model
+  that sum came out about 1 fC a cycle more positive than on transistors.
 
-So at ff the figure turns on where each loop's ring stands at the step, and on a transistor loop
-that has not finished settling. The present buffer moved the transistor loop's ring, and the
-model's does not follow it.
+So at the ff lock point the model's charge near zero error is wrong by about 1 fC, because the
+detector's figures are not straight in the current between the low and high ramps. That puts the
+model's lock point 4 ps early and slows its approach after the step. The 19.87 % of the earlier
+buffer met the row only because the two locked rings happened to stand in phase.
 
-## Attempt
+## Attempts
 
-The buffer with the cross-coupled nfets of x and y at 0.42/0.15 um weights the legs 0.59 and
-0.44, as the earlier buffer did (0.57 and 0.44), so that ref_buf and phase15 sit as before on
-taps of different leg skew. Its spacing met both rows (2.69 to 5.48 ps and 2.74 to 5.85 ps, run
-w1_mc), but the agreement bench at ff gave no figure, because the transistor loop had not settled
-(+8.3 then +2.7 ps, run w1_agr_ff). It is not in the design.
+1. Phase buffer with the cross-coupled nfets of x and y at 0.42/0.15 um, which weights the legs
+   0.59 and 0.44 as the earlier buffer did (0.57 and 0.44). Its spacing met both rows (2.69 to
+   5.48 ps and 2.74 to 5.85 ps, run w1_mc). The agreement bench at ff gave no figure, because the
+   transistor loop had not settled (+8.3 then +2.7 ps, run w1_agr_ff).
+2. A fourth detector ramp at band 2 and vc 0.9 V, about halfway in current between the low and high
+   ramps (59, 45 and 78 uA at tt, ss and ff). The model took each gain, offset charge and extra
+   charge straight in the current between the four ramps. The cause tested was the detector
+   figures taken straight between 11 and 162 uA. The agreement bench gave 25.27, 9.96 and 8.02 %
+   at tt, ss and ff (runs mid_agr_tt, mid_agr_ss and mid_agr_ff). At ff the model's step bandwidth
+   came to 0.0330 against the transistors' 0.0340. The model bench gave relock 58, 40 and 30
+   cycles and cold start 250, 227 and 267 (mid_model_tt, mid_model_ss and mid_model_ff), and the
+   logic bench passed on those tables (mid_logic). At tt the rise matched the transistors to
+   0.4 mV up to cycle 74, and the miss came from the locked ring after it (cycles 77 to 80).
+   - Scratch model runs against the same tt transistor record (build/scratch/det/cmp2.py) put the
+     figure at 12.7 % or 25.1 % as the loop capacitance moved by 0.5 % either way.
+   - With each bias lag 20 % longer the figure read 16.4 %, and with each 40 % longer 44.2 %.
+   - The three-ramp model, rebuilt the same way, reads 16.1 to 19.2 % over 2 % of capacitance.
+   - A ramp at the tt lock point itself (band 0, vc 0.76 V, 82.6 uA, scratch det/ttl) gives a
+     charge at zero error of -0.24 fC. The three ramps give +0.04 fC there and the four -0.04 fC.
+     With that ramp in the model, tt read 19.4 to 20.3 %.
+
+   - Bias lags measured with a 10 mV step of vc about each lock point (scratch bias/small and
+     bias/ff) came to 2.7 and 2.7 ns at tt and 2.0 and 1.9 ns at ff, against 2.7 and 1.9 ns and 2.3
+     and 1.1 ns from the model's 50 mV step in band 0. With them the four-ramp model read 17.3 %
+     at tt and 31.9 % at ff against the same records. At ss two lags left 0.064 of that step
+     unexplained (bias/ss).
+
+   So at tt the figure turns on the phase of the locked ring after the step, and a change of
+   0.08 fC a cycle moves it by nine points. The attempt was not taken, because model_agreement at
+   tt, met now, would miss. The patch is kept out of the design.
 
 ## Open
 
-The row stands on signoff/pending at ff. A settled transistor loop needs more cycles before the
-step, which the bench's CPU budget does not hold at present, and a comparison that does not turn on
-the ring's phase needs either a transistor run without the step or a model started from the
-transistors' state at the step. Neither has been built.
+model_agreement at ff stays on signoff/pending at 28.62 %. Its best figure, 8.02 %, came with
+attempt 2, which missed at tt. Some gap in the model's dynamics remains at tt: with the lock
+point's own detector figures the tt loop reads about 20 %. There the transistors' locked ring runs
+over 17 to 18 cycles with its late half longer, and the model's over about 15. The sampler's
+decision time, which grows as the log of the error's distance from its threshold
+(model-decision-timing.md), is the candidate that has been measured, and a model with it is not
+built. The transistor loop at ff also still drifts before the step: the mean error is +7.4 and
+then +3.5 ps over the two windows of 16 cycles, within the 5 ps that settling allows.

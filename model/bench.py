@@ -54,18 +54,18 @@ class Corner:
     loop_cap_ff: float
     bias: tuple = (0.0, 0.0, 0.0)
     notes: list = field(default_factory=list)
+    decision: dict = field(default_factory=dict)
 
     def parameters(self):
-        """The model's scalar parameters. The detector ramp ran at a low, a high and a top pump current,
-        and the pulse gains and the offset charge are given at each, for the model to follow the current."""
-        high, low, top = self.detector
+        """The model's scalar parameters. The detector ramp ran at a low, a middle, a high and a top pump
+        current, and the pulse gains and the offset charge are given at each, for the model to follow
+        the current."""
+        high, low, top, mid = self.detector
         where = [f"band {band}, vc {vc} V" for band, vc in blocks.RAMP_POINTS]
         values = {
             "LOOP_CAP_FF": (self.loop_cap_ff, "ac at 10 MHz on vc: pump, line bias, DAC and comparator"),
             "PRESET_OHM": (self.preset_ohm, f"DAC and preset switch at code {blocks.PRESET_CODE}"),
             "PULSE_T0_PS": (0.5 * (high["t0_ps"] + low["t0_ps"]), "dn pulse at zero phase error, high and low ramps"),
-            "SAMPLER_OFFSET_PS": (0.5 * (high["threshold_ps"] + low["threshold_ps"]),
-                                  "phase error where pd_late turns, high and low ramps"),
             "SAMPLER_PS": (0.5 * (high["sampler_ps"] + low["sampler_ps"]),
                            "ref_buf to pd_late in the first late cycle, high and low ramps"),
             "PULSE_DELAY_PS": (0.5 * (high["dn_delay_ps"] + low["dn_delay_ps"]),
@@ -75,12 +75,28 @@ class Corner:
                                                     f"to {blocks.BIAS_TO_V} V, fit to {self.bias[2]:.3f} rms"),
             "BIAS_TAU2_PS": (self.bias[1] * 1000.0, "second line bias lag, same run"),
         }
-        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1]), ("TOP", top, where[2])):
+        for suffix, fit, place in (("HIGH", high, where[0]), ("LOW", low, where[1]), ("TOP", top, where[2]),
+                                   ("MID", mid, where[3])):
             values[f"RAMP_{suffix}_UA"] = (fit["pump_ua"], f"mean static pulse current, {place}")
             values[f"PULSE_UP_GAIN_{suffix}"] = (fit["up_ua"] / fit["static_up_ua"], f"pulsed over static up current, {place}")
             values[f"PULSE_DN_GAIN_{suffix}"] = (fit["dn_ua"] / fit["static_dn_ua"], f"pulsed over static down current, {place}")
             values[f"OFFSET_CHARGE_{suffix}_FC"] = (fit["offset_fc"], f"charge a cycle at zero error beyond the pulses, {place}")
             values[f"EXTRA_CHARGE_{suffix}_FC"] = (fit["extra_fc"], f"sampler's extra charge a cycle, {place}")
+        if self.decision:
+            place = f"band {blocks.DECISION_POINT[0]}, vc {blocks.DECISION_POINT[1]} V"
+            for kind in ("late", "early"):
+                fit = self.decision[kind]
+                name = kind.upper()
+                values[f"SAMPLER_{name}_PS"] = (fit["threshold_ps"], f"phase15's lag where pd_late turns {kind}, {place}")
+                values[f"DECIDE_{name}_D0_PS"] = (fit["d0_ps"], f"ref_buf to a turn {kind} 1 ps past its threshold")
+                values[f"DECIDE_{name}_TAU_PS"] = (fit["tau_ps"], f"time added at each factor e nearer the "
+                                                                  f"threshold, fit to {fit['rms_ps']:.1f} ps rms")
+            values["DECIDE_X_MIN_PS"] = (max(self.decision[kind]["x_min_ps"] for kind in ("late", "early")),
+                                         "nearest distance past a threshold that both fits span")
+            values["DECIDE_X_MAX_PS"] = (min(self.decision[kind]["x_max_ps"] for kind in ("late", "early")),
+                                         "farthest distance past a threshold that both fits span")
+            values["EXTRA_RISE_PS"] = (self.decision["extra_rise_ps"], f"dn gate rise to window w rise, {place}")
+            values["EXTRA_FALL_PS"] = (self.decision["extra_fall_ps"], f"dn gate fall to window w fall, {place}")
         return values
 
     def include(self, source, line=None):
@@ -98,10 +114,13 @@ def line_rows_to_table(rows):
 
 
 def check_ramp_currents(detector):
-    """The low, high and top ramps must run at rising pump currents, far enough apart to follow it."""
-    high, low, top = (fit["pump_ua"] for fit in detector)
-    if not high > 1.5 * low:
-        raise MeasError("the high and low detector ramps ran at pump currents too close to follow the current")
+    """The low, middle, high and top ramps must run at rising pump currents, far enough apart to
+    follow it."""
+    high, low, top, mid = (fit["pump_ua"] for fit in detector)
+    if not mid > 1.5 * low:
+        raise MeasError("the middle and low detector ramps ran at pump currents too close to follow the current")
+    if not high > 1.2 * mid:
+        raise MeasError("the high and middle detector ramps ran at pump currents too close to follow the current")
     if not top > 1.2 * high:
         raise MeasError("the top detector ramp ran at a pump current too close to the high ramp's")
 
@@ -256,9 +275,10 @@ def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     if guess is not None:
         jobs.add("guess", guess, needs=("line", "dac"))
     jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
+    jobs.add("decision", lambda: bench.run("decision", blocks.decision_deck(bench)))
     jobs.add("pump", pump_job)
     jobs.add("bias", bias_job)
-    return ["line", "dac", "detector", "pump", "bias"]
+    return ["line", "dac", "detector", "decision", "pump", "bias"]
 
 
 def corner_from_jobs(bench, results):
@@ -269,7 +289,8 @@ def corner_from_jobs(bench, results):
     detector = detector_fits(bench.folder, pump, bench.vdd)
     check_ramp_currents(detector)
     return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
-                  offset, blocks.read_loop_cap(bench.folder), bias)
+                  offset, blocks.read_loop_cap(bench.folder), bias,
+                  decision=blocks.decision_fit(bench.folder, bench.vdd))
 
 
 def line_only_model(bench, rows, dac, folder):
@@ -311,7 +332,8 @@ def corner_from_run(folder):
     dac_levels, preset_ohm, offset, _ = blocks.read_dac(folder, vdd)
     bias = blocks.fit_two_poles(*blocks.read_bias_step(folder))
     corner = Corner(vdd, temp, {key: value for key, value in line.items() if key[0] == temp}, pump, detector,
-                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder), bias)
+                    dac_levels, preset_ohm, offset, blocks.read_loop_cap(folder), bias,
+                    decision=blocks.decision_fit(folder, vdd))
     return corner, line
 
 
@@ -481,10 +503,13 @@ def bandwidth_points(corner):
     return points
 
 
+RAMPS_BY_CURRENT = ("LOW", "MID", "HIGH", "TOP")
+
+
 def by_current(parameters, name, current_ua):
     """A detector parameter at this pulse current, as dll_analog's by_current gives it."""
-    currents = [parameters[f"RAMP_{point}_UA"][0] for point in ("LOW", "HIGH", "TOP")]
-    values = [parameters[f"{name}_{point}"][0] for point in ("LOW", "HIGH", "TOP")]
+    currents = [parameters[f"RAMP_{point}_UA"][0] for point in RAMPS_BY_CURRENT]
+    values = [parameters[f"{name}_{point}"][0] for point in RAMPS_BY_CURRENT]
     return float(np.interp(current_ua, currents, values))
 
 
@@ -603,7 +628,7 @@ def add_model_jobs(jobs, bench, runs):
 
     The line table at the other temperatures waits for the plan, which names its bands. With one
     worker a start on an earlier guess of the plan gains no time, and a wrong guess costs decks."""
-    def plan(line, dac, detector, pump, bias):
+    def plan(line, dac, detector, decision, pump, bias):
         corner = corner_from_jobs(bench, {"line": line, "dac": dac, "pump": pump, "bias": bias})
         describe(corner)
         source = source_text(bench)
@@ -628,7 +653,7 @@ def add_model_jobs(jobs, bench, runs):
         built = run.build(bench.folder / "model", text)
         add_run_jobs(jobs, runs, relock_jobs(built, corner, cases))
 
-    jobs.add("plan", plan, needs=("line", "dac", "detector", "pump", "bias"))
+    jobs.add("plan", plan, needs=("line", "dac", "detector", "decision", "pump", "bias"))
 
 
 def model_figures(corner, cases, points, results):

@@ -169,9 +169,11 @@ def detector_slice():
 RAMP_ERRORS = (-30, -15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15, 30)
 RAMP_SETTLE = 2
 RAMP_PERIOD_NS = 2.0
-# a high and a low pump current, so that what the ramp finds can follow the current, and the top
-# of band 0, where the pulse currents are twice the high point's and the gains no longer hold
-RAMP_POINTS = ((0, 0.9), (7, 0.7), (0, 1.3))
+# a high and a low pump current, so that what the ramp finds can follow the current, the top
+# of band 0, where the pulse currents are twice the high point's and the gains no longer hold, and
+# band 2 at the high point's vc, about halfway between the low and high currents, because the offset
+# charge and the down gain are far from straight in the current between those two
+RAMP_POINTS = ((0, 0.9), (7, 0.7), (0, 1.3), (2, 0.9))
 RAMP_VC = 0.9
 RAMP_EDGE = 80e-12
 AC_HZ = 1e7
@@ -195,11 +197,10 @@ def ramp_times():
     return refs, phases, errors
 
 
-def detector_deck(bench):
+def slice_deck_head(bench, title, refs, phases, period):
+    """The lines of a deck around detector_slice up to .control: ref_buf and phase15 driven with
+    rises at refs and phases, vc held by vhold."""
     subckt, ports = detector_slice()
-    refs, phases, _ = ramp_times()
-    period = RAMP_PERIOD_NS * 1e-9
-    stop = refs[-1] + period
     connect = {"vdd": "vdd", "vss": "0", "refp": "nc_refp", "refn": "nc_refn", "clk_div": "nc_clk_div",
                "cmp_out": "nc_cmp_out", "ref_lost": "nc_ref_lost", "phase15": "phase15", "pd_late": "pd_late",
                "coarse_q": "coarse_q", "coarse9_q": "coarse9_q", "pdn": "pdn"}
@@ -213,24 +214,32 @@ def detector_deck(bench):
     if missing:
         raise MeasError(f"dll_core ports the detector bench does not know: {', '.join(missing)}")
     nodes = " ".join(connect[port] for port in ports)
-    lines = ["detector: sampler, pulse generator and pump against a ramp of the phase error",
-             f'.include "{bench.header}"', f'.include "{bench.netlist}"', '.include "kit_cells.spice"',
-             ".option method=trap klu", "", subckt, "vdd vdd 0 {vdd}", BAND_PINS, "",
-             "* ref_buf and phase15 from 50 ohm through clkbuf_4, as the phase buffers drive them",
-             f"vref refs 0 pwl({edge_pwl(refs, period, bench.vdd)})",
-             "rref refs refin 50",
-             "xbref refin 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4",
-             f"vph phs 0 pwl({edge_pwl(phases, period, bench.vdd)})",
-             "rph phs phin 50",
-             "xbph phin 0 0 vdd vdd phase15 sky130_fd_sc_hd__clkbuf_4",
-             "",
-             "* phase15's external load, 20 fF of wire and a clkbuf_4",
-             "cph15 phase15 0 20f",
-             "xph15 phase15 0 0 vdd vdd ph15_out sky130_fd_sc_hd__clkbuf_4",
-             "",
-             f"xslice {nodes} ref_buf vc ipump up dn detector_slice",
-             f"vhold vc 0 {RAMP_VC}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    return [title,
+            f'.include "{bench.header}"', f'.include "{bench.netlist}"', '.include "kit_cells.spice"',
+            ".option method=trap klu", "", subckt, "vdd vdd 0 {vdd}", BAND_PINS, "",
+            "* ref_buf and phase15 from 50 ohm through clkbuf_4, as the phase buffers drive them",
+            f"vref refs 0 pwl({edge_pwl(refs, period, bench.vdd)})",
+            "rref refs refin 50",
+            "xbref refin 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4",
+            f"vph phs 0 pwl({edge_pwl(phases, period, bench.vdd)})",
+            "rph phs phin 50",
+            "xbph phin 0 0 vdd vdd phase15 sky130_fd_sc_hd__clkbuf_4",
+            "",
+            "* phase15's external load, 20 fF of wire and a clkbuf_4",
+            "cph15 phase15 0 20f",
+            "xph15 phase15 0 0 vdd vdd ph15_out sky130_fd_sc_hd__clkbuf_4",
+            "",
+            f"xslice {nodes} ref_buf vc ipump up dn detector_slice",
+            f"vhold vc 0 {RAMP_VC}"]
+
+
+def detector_deck(bench):
+    refs, phases, _ = ramp_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    stop = refs[-1] + period
+    lines = slice_deck_head(bench, "detector: sampler, pulse generator and pump against a ramp of the phase error",
+                            refs, phases, period)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, vc) in enumerate(RAMP_POINTS):
         levels = band_levels(band, bench.vdd)
         lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
@@ -246,6 +255,151 @@ def detector_deck(bench):
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Sampler decision time against the error's distance from its threshold
+
+# Each test cycle follows a cycle DECISION_FAR_PS on the other side of the sampler's thresholds,
+# so that pd_late turns from a known state. The tests to late come first, then those to early, in
+# the detector slice at the high ramp's point. They span the thresholds found at tt, ss and ff
+# (+1.5 to +2.7 ps to late, -0.8 to +1.0 ps to early) and distances of 0.1 to 11 ps beyond them.
+DECISION_POINT = RAMP_POINTS[0]
+DECISION_FAR_PS = 30.0
+DECISION_TO_LATE = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.5, 6.5, 10.0, 14.0)
+DECISION_TO_EARLY = (3.0, 2.5, 2.0, 1.5, 1.0, 0.5, 0.0, -0.5, -1.0, -2.0, -4.0, -7.0, -11.0)
+DECISION_SETTLE = 2
+DECISION_MIN_TURNS = 4
+
+
+def decision_times():
+    """(reference rises, phase15 rises, [(direction, error in ps, index of the test cycle)])."""
+    period = RAMP_PERIOD_NS * 1e-9
+    errors = [-DECISION_FAR_PS] * DECISION_SETTLE
+    tests = []
+    for direction, values, far in (("late", DECISION_TO_LATE, -DECISION_FAR_PS),
+                                   ("early", DECISION_TO_EARLY, DECISION_FAR_PS)):
+        for error in values:
+            errors += [far, error]
+            tests.append((direction, error, len(errors) - 1))
+    refs = [period * (k + 1) for k in range(len(errors))]
+    phases = [ref + error * 1e-12 for ref, error in zip(refs, errors)]
+    return refs, phases, tests
+
+
+def decision_deck(bench):
+    refs, phases, _ = decision_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    stop = refs[-1] + period
+    band, vc = DECISION_POINT
+    levels = band_levels(band, bench.vdd)
+    lines = slice_deck_head(bench, "decision: the sampler turning from a known state, at errors near its thresholds",
+                            refs, phases, period)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
+    lines += [f"alter vhold dc={vc}",
+              f"tran 2p {stop:.6e} 0 10p",
+              "let late = v(pd_late)",
+              "let refx = v(ref_buf)",
+              "let phx = v(phase15)",
+              "let dnx = v(dn)",
+              "let wx = v(xslice.xpulse.w)",
+              "wrdata decision0.txt late refx phx dnx wx",
+              "destroy all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_decision(data, vdd):
+    """(tests, windows) of the decision record. tests: (direction, error at the ref_buf and phase15
+    nodes in ps, turned, ref_buf to the turn of pd_late in ps or None). windows: (error, rise of
+    the window w less that of the dn gate, fall of w less that of dn) in ps, in the test cycles."""
+    refs, _, tests = decision_times()
+    period = RAMP_PERIOD_NS * 1e-9
+    t = data["time"]
+    for name in ("late", "refx", "phx", "dnx", "wx"):
+        if name not in data:
+            raise MeasError(f"decision record: missing column {name}")
+    ref_edges = crossings(t, data["refx"], vdd / 2, rising=True)
+    phase_edges = crossings(t, data["phx"], vdd / 2, rising=True)
+    edges = {name: (crossings(t, data[name], vdd / 2, rising=True), crossings(t, data[name], vdd / 2, rising=False))
+             for name in ("late", "dnx", "wx")}
+    found, windows = [], []
+    for direction, _, index in tests:
+        ref = refs[index]
+        start, stop = ref - period / 2, ref + period / 2
+        inside = [e[(e > start) & (e < stop)] for e in (ref_edges, phase_edges)]
+        if any(len(e) != 1 for e in inside):
+            raise MeasError(f"ref_buf or phase15 does not rise once in the test cycle at {ref:.4g} s")
+        ref_edge, phase_edge = inside[0][0], inside[1][0]
+        if ref_edge + 3 * period / 4 > t[-1]:
+            raise MeasError(f"the record ends before the test cycle at {ref:.4g} s does")
+        error = (phase_edge - ref_edge) * 1e12
+        was_late = float(np.interp(ref_edge, t, data["late"])) > vdd / 2
+        if was_late != (direction == "early"):
+            raise MeasError(f"pd_late was not {'late' if direction == 'early' else 'early'} before the test "
+                            f"cycle at {ref:.4g} s")
+        turns = edges["late"][0 if direction == "late" else 1]
+        turns = turns[(turns > ref_edge) & (turns < ref_edge + 3 * period / 4)]
+        found.append((direction, error, bool(len(turns)), float((turns[0] - ref_edge) * 1e12) if len(turns) else None))
+        marks = []
+        for name in ("dnx", "wx"):
+            rise = edges[name][0][(edges[name][0] > ref_edge - period / 4) & (edges[name][0] < ref_edge + 3 * period / 4)]
+            if len(rise) != 1:
+                raise MeasError(f"{name} rises {len(rise)} times in the test cycle at {ref:.4g} s")
+            fall = edges[name][1][edges[name][1] > rise[0]]
+            if not len(fall):
+                raise MeasError(f"{name} does not fall in the test cycle at {ref:.4g} s")
+            marks.append((rise[0], fall[0]))
+        windows.append((error, (marks[1][0] - marks[0][0]) * 1e12, (marks[1][1] - marks[0][1]) * 1e12))
+    return found, windows
+
+
+def fit_turns(tests, direction, step_ps=0.01):
+    """{threshold_ps, d0_ps, tau_ps, rms_ps, x_min_ps, x_max_ps} of one direction: the threshold
+    lies between the errors that turned pd_late and those that did not, and the turn comes
+    d0 + tau ln(1 ps / x) after ref_buf, x the error's distance past the threshold. The threshold is
+    the one in that bracket that fits best."""
+    sign = 1.0 if direction == "late" else -1.0
+    picked = [(sign * error, delay) for kind, error, turned, delay in tests if kind == direction and turned]
+    held = [sign * error for kind, error, turned, _ in tests if kind == direction and not turned]
+    if len(picked) < DECISION_MIN_TURNS:
+        raise MeasError(f"only {len(picked)} tests turned pd_late {direction}, need {DECISION_MIN_TURNS}")
+    if not held:
+        raise MeasError(f"every test turned pd_late {direction}, so its threshold is not bracketed")
+    low, high = max(held), min(error for error, _ in picked)
+    if not low < high:
+        raise MeasError(f"pd_late turned {direction} at {sign * high:+.2f} ps but not at {sign * low:+.2f} ps")
+    errors = np.array([error for error, _ in picked])
+    delays = np.array([delay for _, delay in picked])
+    best = None
+    for threshold in np.arange(low + step_ps / 2, high, step_ps):
+        logs = np.log(1.0 / (errors - threshold))
+        tau, d0 = np.polyfit(logs, delays, 1)
+        rms = float(np.sqrt(np.mean((d0 + tau * logs - delays) ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, threshold, d0, tau)
+    rms, threshold, d0, tau = best
+    if tau < 0.0:
+        raise MeasError(f"pd_late turns {direction} sooner nearer its threshold (tau {tau:.1f} ps)")
+    distances = errors - threshold
+    return {"threshold_ps": float(sign * threshold), "d0_ps": float(d0), "tau_ps": float(tau), "rms_ps": rms,
+            "x_min_ps": float(distances.min()), "x_max_ps": float(distances.max())}
+
+
+def fit_window(windows, span_ps=5.0):
+    """(rise, fall) of the window w after the dn gate's, in ps: medians over the test cycles with
+    phase15 0 to span_ps after ref_buf, where the dn pulse is the later one and opens the window."""
+    held = [(rise, fall) for error, rise, fall in windows if 0.0 <= error <= span_ps]
+    if len(held) < 3:
+        raise MeasError(f"only {len(held)} test cycles with phase15 0 to {span_ps:g} ps after ref_buf")
+    return float(np.median([r for r, _ in held])), float(np.median([f for _, f in held]))
+
+
+def decision_fit(folder, vdd):
+    """The decision record of folder, fitted: {late, early, extra_rise_ps, extra_fall_ps}."""
+    tests, windows = read_decision(read_wrdata(folder / "decision0.txt"), vdd)
+    rise, fall = fit_window(windows)
+    return {"late": fit_turns(tests, "late"), "early": fit_turns(tests, "early"),
+            "extra_rise_ps": rise, "extra_fall_ps": fall}
 
 
 def read_loop_cap(folder):

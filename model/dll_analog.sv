@@ -161,7 +161,6 @@ module dll_analog (
     logic phase9;
     logic phase11;
     logic phase15;
-    real  phase15_change_ps;
 
     // pulse generator and pump
     logic       ref_pulse;
@@ -170,7 +169,7 @@ module dll_analog (
     logic       up;
     logic       dn;
     real        last_update_ps;
-    logic       held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn;
+    logic       held_up, held_dn, held_en, held_boost, held_preset, held_pdn;
     logic [2:0] held_band;
     logic [5:0] held_code;
 
@@ -202,9 +201,8 @@ module dll_analog (
         phase15 = 1'b0;
         ref_pulse = 1'b0;
         phase15_pulse = 1'b0;
-        phase15_change_ps = -1.0e12;
         pulse_reset = 1'b0;
-        {held_up, held_dn, held_late, held_en, held_boost, held_preset, held_pdn} = 7'b0000001;
+        {held_up, held_dn, held_en, held_boost, held_preset, held_pdn} = 6'b000001;
         held_band = 3'd0;
         held_code = 6'd0;
         last_rise_ps = -1.0e12;
@@ -226,15 +224,19 @@ module dll_analog (
     // vc on the loop capacitor, brought up to now
     // The pump current and the preset are constant between the events that call this, so each call
     // integrates with the inputs as they were since the last call and then takes the new ones.
-    // A quantity measured at the detector ramps' low, high and top pump currents, straight in the
-    // current between them and held beyond.
-    function automatic real by_current(input real at_top, input real at_high, input real at_low,
-                                       input real current_ua);
+    // A quantity measured at the detector ramps' low, middle, high and top pump currents, straight in
+    // the current between them and held beyond.
+    function automatic real by_current(input real at_top, input real at_high, input real at_mid,
+                                       input real at_low, input real current_ua);
         real x;
-        if (current_ua <= RAMP_HIGH_UA) begin
-            x = (current_ua - RAMP_LOW_UA) / (RAMP_HIGH_UA - RAMP_LOW_UA);
+        if (current_ua <= RAMP_MID_UA) begin
+            x = (current_ua - RAMP_LOW_UA) / (RAMP_MID_UA - RAMP_LOW_UA);
             x = (x < 0.0) ? 0.0 : x;
-            return at_low + (at_high - at_low) * x;
+            return at_low + (at_mid - at_low) * x;
+        end
+        if (current_ua <= RAMP_HIGH_UA) begin
+            x = (current_ua - RAMP_MID_UA) / (RAMP_HIGH_UA - RAMP_MID_UA);
+            return at_mid + (at_high - at_mid) * x;
         end
         x = (current_ua - RAMP_HIGH_UA) / (RAMP_TOP_UA - RAMP_HIGH_UA);
         x = (x > 1.0) ? 1.0 : x;
@@ -288,10 +290,12 @@ module dll_analog (
                 pulse_ua = pulse_current(held_band, boost);
                 if (held_up)
                     current_ua += pump_at(PUMP_MAIN_UP + boost, held_band, vc) *
-                                  by_current(PULSE_UP_GAIN_TOP, PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_LOW, pulse_ua);
+                                  by_current(PULSE_UP_GAIN_TOP, PULSE_UP_GAIN_HIGH, PULSE_UP_GAIN_MID,
+                                             PULSE_UP_GAIN_LOW, pulse_ua);
                 if (held_dn)
                     current_ua -= pump_at(PUMP_MAIN_DN + boost, held_band, vc) *
-                                  by_current(PULSE_DN_GAIN_TOP, PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_LOW, pulse_ua);
+                                  by_current(PULSE_DN_GAIN_TOP, PULSE_DN_GAIN_HIGH, PULSE_DN_GAIN_MID,
+                                             PULSE_DN_GAIN_LOW, pulse_ua);
             end else begin
                 current_ua = pump_at(PUMP_OFF, held_band, vc);
             end
@@ -305,7 +309,6 @@ module dll_analog (
         end
         held_up = up;
         held_dn = dn;
-        held_late = (pd_late === 1'b1);
         held_en = (cp_en === 1'b1);
         held_boost = (cp_boost === 1'b1);
         held_preset = (preset === 1'b1);
@@ -458,22 +461,62 @@ module dll_analog (
         end
 
     // detector sampler
-    // It decides on phase15 as it was SAMPLER_OFFSET_PS after the ref_buf edge, read back from its
-    // last edge when that instant is already past, and drives pd_late a clock-to-output later.
-    always @(phase15)
-        phase15_change_ps = $realtime;
+    // The sampler holds its decision between two thresholds, SAMPLER_LATE_PS to turn late and
+    // SAMPLER_EARLY_PS to turn early, both phase15's lag behind ref_buf. A turn comes
+    // D0 + TAU ln(1 ps / x) after ref_buf, x being phase15's distance from the threshold of that
+    // turn, as a regenerative latch resolves.
+    real  phase15_rise_ps = -1.0e12;
+    real  decide_ref_ps;
+    real  decide_thr_ps;
+    logic deciding = 1'b0;
+    real  late_change_ps = -1.0e12;
+
+    // time from now to t, or zero when t is past
+    function automatic real time_to(input real t);
+        return (t > $realtime) ? t - $realtime : 0.0;
+    endfunction
+
+    function automatic real decision_time(input logic to_late, input real x);
+        x = (x < DECIDE_X_MIN_PS) ? DECIDE_X_MIN_PS : x;
+        x = (x > DECIDE_X_MAX_PS) ? DECIDE_X_MAX_PS : x;
+        return to_late ? DECIDE_LATE_D0_PS + DECIDE_LATE_TAU_PS * $ln(1.0 / x)
+                       : DECIDE_EARLY_D0_PS + DECIDE_EARLY_TAU_PS * $ln(1.0 / x);
+    endfunction
+
+    always @(posedge phase15) begin
+        phase15_rise_ps = $realtime;
+        if (deciding) begin
+            deciding = 1'b0;
+            pd_late <= #(time_to(decide_ref_ps +
+                                 decision_time(1'b1, $realtime - decide_ref_ps - decide_thr_ps))) 1'b1;
+        end
+    end
+
+    always @(pd_late)
+        late_change_ps = $realtime;
 
     always @(posedge ref_buf) begin
-        logic high;
-        real waited;
-        waited = 0.0;
-        if (SAMPLER_OFFSET_PS > 0.0) begin
-            #(SAMPLER_OFFSET_PS);
-            waited = SAMPLER_OFFSET_PS;
+        real ref_ps, thr;
+        logic was_late, early;
+        ref_ps = $realtime;
+        was_late = (pd_late === 1'b1);
+        thr = was_late ? SAMPLER_EARLY_PS : SAMPLER_LATE_PS;
+        if (thr > 0.0)
+            #(thr);
+        early = (phase15_rise_ps > ref_ps - 0.5e12 / fref) && (phase15_rise_ps <= ref_ps + thr);
+        if (was_late && early)
+            pd_late <= #(time_to(ref_ps + decision_time(1'b0, ref_ps + thr - phase15_rise_ps))) 1'b0;
+        else if (!was_late && !early) begin
+            // the distance is known when phase15 rises, or is the largest measured one
+            decide_ref_ps = ref_ps;
+            decide_thr_ps = thr;
+            deciding = 1'b1;
+            #(time_to(ref_ps + thr + DECIDE_X_MAX_PS));
+            if (deciding) begin
+                deciding = 1'b0;
+                pd_late <= #(time_to(ref_ps + decision_time(1'b1, DECIDE_X_MAX_PS))) 1'b1;
+            end
         end
-        high = (phase15_change_ps > $realtime + SAMPLER_OFFSET_PS - waited) ? ~phase15 : phase15;
-        #(SAMPLER_PS - waited);
-        pd_late = ~high;
     end
 
     // coarse samplers
@@ -483,18 +526,22 @@ module dll_analog (
     end
 
     // pulse generator: reset t0 after both rising edges, held until both inputs are low
-    // Its gates reach the pump's switches PULSE_DELAY_PS after ref_buf and phase15. The sampler's
-    // decision comes later than that near its threshold, so the extra charge of a cycle in which
-    // pd_late turns still carries the decision of the cycle before, as in the transistors.
+    // Its gates reach the pump's switches PULSE_DELAY_PS after ref_buf and phase15. Near its
+    // threshold the sampler turns late in the extra charge's window or after it, so the cycle in
+    // which pd_late turns carries some or all of the decision of the cycle before, as in the
+    // transistors.
     always @(ref_buf)
         ref_pulse <= #(PULSE_DELAY_PS) ref_buf;
 
     always @(phase15)
         phase15_pulse <= #(PULSE_DELAY_PS) phase15;
 
+    real both_on_ps;
     always @(ref_pulse or phase15_pulse) begin
-        if (ref_pulse && phase15_pulse && !pulse_reset)
+        if (ref_pulse && phase15_pulse && !pulse_reset) begin
+            both_on_ps = $realtime;
             pulse_reset <= #(PULSE_T0_PS) 1'b1;
+        end
         if (!ref_pulse && !phase15_pulse)
             pulse_reset <= 1'b0;
     end
@@ -502,17 +549,34 @@ module dll_analog (
     assign up = ref_pulse & ~pulse_reset;
     assign dn = phase15_pulse & ~pulse_reset;
 
-    // charge left by the switches at the end of every pulse pair, and the extra charge of the
-    // sampler's side that the pump adds while both pulses are on
+    // charge left by the switches at the end of every pulse pair
     always @(posedge pulse_reset) begin
         real pulse_ua;
         update_vc();
         if (cp_en && !pdn && !preset) begin
             pulse_ua = pulse_current(band, cp_boost ? 2 : 0);
-            vc += by_current(OFFSET_CHARGE_TOP_FC, OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_LOW_FC, pulse_ua) /
-                  LOOP_CAP_FF;
-            vc += (held_late ? 1.0 : -1.0) *
-                  by_current(EXTRA_CHARGE_TOP_FC, EXTRA_CHARGE_HIGH_FC, EXTRA_CHARGE_LOW_FC, pulse_ua) / LOOP_CAP_FF;
+            vc += by_current(OFFSET_CHARGE_TOP_FC, OFFSET_CHARGE_HIGH_FC, OFFSET_CHARGE_MID_FC,
+                             OFFSET_CHARGE_LOW_FC, pulse_ua) / LOOP_CAP_FF;
+        end
+    end
+
+    // the extra charge of the sampler's side, over the window w that opens EXTRA_RISE_PS after both
+    // pulses are on and closes EXTRA_FALL_PS after they end, each part with pd_late's sign in it
+    always @(posedge pulse_reset) begin
+        real open_ps, share, pulse_ua;
+        logic now_late;
+        open_ps = both_on_ps + EXTRA_RISE_PS;
+        #(EXTRA_FALL_PS);
+        update_vc();
+        if (cp_en && !pdn && !preset) begin
+            now_late = (pd_late === 1'b1);
+            share = 1.0;
+            if (late_change_ps > open_ps && late_change_ps < $realtime)
+                share = ($realtime - late_change_ps) / ($realtime - open_ps);
+            pulse_ua = pulse_current(band, cp_boost ? 2 : 0);
+            vc += (now_late ? 1.0 : -1.0) * (2.0 * share - 1.0) *
+                  by_current(EXTRA_CHARGE_TOP_FC, EXTRA_CHARGE_HIGH_FC, EXTRA_CHARGE_MID_FC,
+                             EXTRA_CHARGE_LOW_FC, pulse_ua) / LOOP_CAP_FF;
         end
     end
 

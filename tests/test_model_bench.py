@@ -3,7 +3,7 @@ import pytest
 
 from conftest import ROOT
 from meas.edges import MeasError
-from model import bench, metrics, run, tables
+from model import bench, blocks, metrics, run, tables
 
 SMALL = ROOT + "/tests/cases/model/line_small.csv"
 VDD = 1.8
@@ -25,7 +25,8 @@ def small_corner(cap_ff=2000.0, up=100.0, dn=100.0, boost=2.5):
            "dn_delay_ps": 300.0}
     low = dict(fit, pump_ua=0.25 * (up + dn))
     top = dict(fit, pump_ua=0.75 * (up + dn))
-    return bench.Corner(VDD, 27.0, line, pump, [fit, low, top], [c * VDD / 64 for c in range(64)], 7000.0, 0.0,
+    mid = dict(fit, pump_ua=0.375 * (up + dn))
+    return bench.Corner(VDD, 27.0, line, pump, [fit, low, top, mid], [c * VDD / 64 for c in range(64)], 7000.0, 0.0,
                         cap_ff)
 
 
@@ -165,28 +166,50 @@ def test_run_jobs_keep_each_result_or_error(monkeypatch):
     assert isinstance(results[("cold", 2)], run.ModelError)
 
 
-def ramp_parameters(low, high, top):
-    parameters = {"RAMP_LOW_UA": (25.0, ""), "RAMP_HIGH_UA": (150.0, ""), "RAMP_TOP_UA": (300.0, "")}
-    parameters |= {"GAIN_LOW": (low, ""), "GAIN_HIGH": (high, ""), "GAIN_TOP": (top, "")}
+def ramp_parameters(low, mid, high, top):
+    parameters = {"RAMP_LOW_UA": (25.0, ""), "RAMP_MID_UA": (75.0, ""), "RAMP_HIGH_UA": (150.0, ""),
+                  "RAMP_TOP_UA": (300.0, "")}
+    parameters |= {"GAIN_LOW": (low, ""), "GAIN_MID": (mid, ""), "GAIN_HIGH": (high, ""), "GAIN_TOP": (top, "")}
     return parameters
 
 
-def test_by_current_follows_the_three_ramps_and_holds_beyond():
-    parameters = ramp_parameters(2.0, 3.0, 1.0)
+def test_by_current_follows_the_four_ramps_and_holds_beyond():
+    parameters = ramp_parameters(2.0, 4.0, 3.0, 1.0)
     assert bench.by_current(parameters, "GAIN", 10.0) == pytest.approx(2.0)
-    assert bench.by_current(parameters, "GAIN", 87.5) == pytest.approx(2.5)
+    assert bench.by_current(parameters, "GAIN", 50.0) == pytest.approx(3.0)
+    assert bench.by_current(parameters, "GAIN", 75.0) == pytest.approx(4.0)
+    assert bench.by_current(parameters, "GAIN", 112.5) == pytest.approx(3.5)
     assert bench.by_current(parameters, "GAIN", 150.0) == pytest.approx(3.0)
     assert bench.by_current(parameters, "GAIN", 225.0) == pytest.approx(2.0)
     assert bench.by_current(parameters, "GAIN", 600.0) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("currents", [(25.0, 150.0, 300.0)])
+def test_by_current_does_not_skip_the_middle_ramp():
+    # a model that went straight from the low to the high ramp would give 2.4 at 75 uA
+    parameters = ramp_parameters(2.0, 1.0, 3.0, 3.0)
+    assert bench.by_current(parameters, "GAIN", 75.0) == pytest.approx(1.0)
+    assert bench.by_current(parameters, "GAIN", 50.0) == pytest.approx(1.5)
+
+
+def ramps(high, low, top, mid):
+    """check_ramp_currents's input, in the deck's order of RAMP_POINTS."""
+    return [{"pump_ua": high}, {"pump_ua": low}, {"pump_ua": top}, {"pump_ua": mid}]
+
+
+def test_ramp_points_run_in_the_order_that_the_fits_are_read():
+    assert [point for point in blocks.RAMP_POINTS] == [(0, 0.9), (7, 0.7), (0, 1.3), (2, 0.9)]
+
+
+@pytest.mark.parametrize("currents", [(25.0, 75.0, 150.0, 300.0)])
 def test_ramp_currents_in_order_pass(currents):
-    bench.check_ramp_currents([{"pump_ua": currents[1]}, {"pump_ua": currents[0]}, {"pump_ua": currents[2]}])
+    low, mid, high, top = currents
+    bench.check_ramp_currents(ramps(high, low, top, mid))
 
 
-@pytest.mark.parametrize("high, low, top", [(30.0, 25.0, 300.0), (150.0, 25.0, 160.0), (150.0, 25.0, 100.0),
-                                            (25.0, 150.0, 300.0)])
-def test_ramp_currents_out_of_order_fail(high, low, top):
+@pytest.mark.parametrize("high, low, top, mid", [(30.0, 25.0, 300.0, 27.0), (150.0, 25.0, 160.0, 75.0),
+                                                 (150.0, 25.0, 100.0, 75.0), (25.0, 150.0, 300.0, 75.0),
+                                                 (150.0, 25.0, 300.0, 30.0), (150.0, 25.0, 300.0, 140.0),
+                                                 (150.0, 75.0, 300.0, 25.0)])
+def test_ramp_currents_out_of_order_fail(high, low, top, mid):
     with pytest.raises(MeasError):
-        bench.check_ramp_currents([{"pump_ua": high}, {"pump_ua": low}, {"pump_ua": top}])
+        bench.check_ramp_currents(ramps(high, low, top, mid))

@@ -316,3 +316,78 @@ def test_two_lags_refuse_a_step_they_cannot_follow():
         blocks.fit_two_poles(times, np.where(times > 10, 1.0, -0.5))
     with pytest.raises(MeasError):
         blocks.fit_two_poles(times[:3], blocks.two_poles(times[:3], 2.0, 1.0))
+
+
+# sampler decision time
+
+def decision_tests(late=(1.7, 496.0, 40.0), early=(0.2, 440.0, 31.1)):
+    """(direction, error, turned, delay) of every test, from thresholds and log laws."""
+    tests = []
+    for direction, values, (threshold, d0, tau) in (("late", blocks.DECISION_TO_LATE, late),
+                                                   ("early", blocks.DECISION_TO_EARLY, early)):
+        sign = 1.0 if direction == "late" else -1.0
+        for error in values:
+            x = sign * (error - threshold)
+            tests.append((direction, error, x > 0, d0 + tau * np.log(1.0 / x) if x > 0 else None))
+    return tests
+
+
+def test_turn_fit_recovers_both_log_laws():
+    tests = decision_tests()
+    late, early = blocks.fit_turns(tests, "late"), blocks.fit_turns(tests, "early")
+    assert late["threshold_ps"] == pytest.approx(1.7, abs=0.01)
+    assert late["d0_ps"] == pytest.approx(496.0, abs=0.5)
+    assert late["tau_ps"] == pytest.approx(40.0, abs=0.5)
+    assert early["threshold_ps"] == pytest.approx(0.2, abs=0.01)
+    assert early["d0_ps"] == pytest.approx(440.0, abs=0.5)
+    assert early["tau_ps"] == pytest.approx(31.1, abs=0.5)
+    assert late["x_min_ps"] == pytest.approx(0.3, abs=0.01) and late["x_max_ps"] == pytest.approx(12.3, abs=0.01)
+
+
+def test_turn_fit_keeps_the_directions_apart():
+    # swapping the laws of the two directions swaps the fits
+    tests = decision_tests(late=(0.4, 300.0, 20.0), early=(1.2, 600.0, 50.0))
+    late, early = blocks.fit_turns(tests, "late"), blocks.fit_turns(tests, "early")
+    assert late["d0_ps"] == pytest.approx(300.0, abs=0.5) and early["d0_ps"] == pytest.approx(600.0, abs=0.5)
+    assert late["threshold_ps"] == pytest.approx(0.4, abs=0.01)
+    assert early["threshold_ps"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_turn_fit_refuses_an_unbracketed_threshold():
+    tests = decision_tests(late=(-1.0, 496.0, 40.0))
+    with pytest.raises(MeasError, match="not bracketed"):
+        blocks.fit_turns(tests, "late")
+
+
+def test_turn_fit_refuses_too_few_turns():
+    tests = decision_tests(late=(8.0, 496.0, 40.0))
+    with pytest.raises(MeasError, match="only 2 tests"):
+        blocks.fit_turns(tests, "late")
+
+
+def test_turn_fit_refuses_a_turn_below_a_held_error():
+    tests = [(d, e, t if not (d == "late" and e == 4.5) else False, delay if not (d == "late" and e == 4.5) else None)
+             for d, e, t, delay in decision_tests()]
+    with pytest.raises(MeasError, match="turned late"):
+        blocks.fit_turns(tests, "late")
+
+
+def test_window_is_the_median_where_dn_opens_it():
+    windows = [(-2.0, 500.0, 500.0), (0.5, 99.0, 50.0), (1.5, 100.0, 51.0), (3.0, 98.0, 49.0), (9.0, 300.0, 300.0)]
+    assert blocks.fit_window(windows) == (99.0, 50.0)
+    with pytest.raises(MeasError):
+        blocks.fit_window(windows[:2])
+
+
+def test_decision_record_needs_its_columns():
+    with pytest.raises(MeasError, match="missing column wx"):
+        blocks.read_decision({"time": np.zeros(3), "late": np.zeros(3), "refx": np.zeros(3), "phx": np.zeros(3),
+                              "dnx": np.zeros(3)}, VDD)
+
+
+def test_decision_tests_follow_a_far_cycle_of_the_other_side():
+    refs, phases, tests = blocks.decision_times()
+    errors = [(p - r) * 1e12 for r, p in zip(refs, phases)]
+    for direction, error, index in tests:
+        assert errors[index] == pytest.approx(error)
+        assert errors[index - 1] == pytest.approx(-blocks.DECISION_FAR_PS if direction == "late" else blocks.DECISION_FAR_PS)

@@ -44,7 +44,10 @@ Every figure below is from the CI run of 9d06455 (`.ci/run` on a clean clone wit
 40.3 minutes and 248.7 CPU minutes on 8 cores), read from its run folders
 (build/signoff/dll/spec/BENCH/CORNER). That run ended SIGNOFF FAIL on model_agreement at ff, which
 now stands on signoff/pending, and it ran twenty samples of spacing_mismatch_more, where the row
-now runs ten. Each figure is from the schematic (kit devices with junction areas and estimated wire
+now runs ten. The model's rows (relock, cold_start, false_locks, bandwidth_model and
+model_agreement) come instead from the model and agreement bench runs dec_model_C and dec_agr_C
+(`signoff sim signoff/dll.toml model --corner C`, and the same for agreement) on the present model,
+whose sampler and detector figures changed after that run. Each figure is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. Bold figures miss their limit and stand on signoff/pending with their reasons.
@@ -71,11 +74,11 @@ corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, f
 | spacing_mismatch, 20 samples at tt (seeds 1 to 20) | 8 ps or less | 2.17 to 5.70 ps | | | schematic |
 | spacing_mismatch_more (project row), further samples at tt (seeds 21 to 40) | 8 ps or less | 2.21 to 6.21 ps | | | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 8.08 ps | 11.89 ps | 6.89 ps | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | **58** | 33 | 29 | model |
-| cold_start | 400 cycles or less | 250 | 231 | 267 | model |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.042 | model |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | 16.3 % | 10.0 % | **28.6 %** | model and schematic |
+| relock after standby and a 40 C change | 40 cycles or less | 30 | 37 | 30 | model (dec_model runs) |
+| cold_start | 400 cycles or less | 250 | 227 | 267 | model (dec_model runs) |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model (dec_model runs) |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.043 | model (dec_model runs) |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | 16.2 % | 15.6 % | **20.06 %** | model and schematic (dec_agr runs) |
 | bandwidth_transistors | 0.05 of fref or less | 0.035 | 0.006 | 0.034 | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | |
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 (two listed misses) | | | RTL on the model |
@@ -90,12 +93,12 @@ The power row is judged at tt only; the figures in brackets are the same bench's
 other corners. The mismatch samples step by 1.9 to 2.0 ps rms, so 8 ps is about four sigma, and
 forty further samples (seeds 21 to 60, make spacing-more, run p3_mc) gave 1.70 to 6.65 ps. The
 300-sample record (make spacing-300) has not been run. At ff the model's detector charge near zero
-error, taken straight in the pump current between ramps at 11 and 162 uA, is about 1 fC a cycle off
-the detector deck at the lock point's 69 uA, so the model locks 4 ps early and recovers the step
-five cycles late. A fourth ramp between them met ff (8.02 %) but missed tt (25.27 %), where the
-figure turns on the phase of the locked ring after the step (doc/failures/agreement-ff-ring.md). In
-the CI run of 9d06455 one of the model's cold starts at tt (500 MHz, 47 % duty) did not calibrate
-within 800 cycles; cold_start counts the starts that lock (model_cold_start_cal_fail on
+error was about 1 fC a cycle off the detector deck at the lock point's 69 uA while the model took
+it straight between ramps at 11 and 162 uA. A fourth ramp and the measured decision time bring the
+ff figure from 28.6 to 20.06 %. What remains turns on the phase of the locked ring at the step,
+which shifts the whole response by about 1 mV (doc/failures/agreement-ff-ring.md). In the CI run of
+9d06455 and in dec_model_tt one of the model's cold starts at tt (500 MHz, 47 % duty) did not
+calibrate within 800 cycles; cold_start counts the starts that lock (model_cold_start_cal_fail on
 signoff/pending). The loop at ss and 500 MHz locks on band 0's flat top, where the loop gain is a
 tenth of the others (beta_spread, band_plan_ss27).
 
@@ -118,12 +121,11 @@ sampler's correction is a fixed charge each cycle, and each side of the pump has
 of its 1x source, which keeps the boosted bandwidth at ff inside a twentieth of the reference
 (doc/loop.md). The loop bench pulls in with boost for the cycles that dll_ctrl boosts in the model's
 cold start on the present line, and runs 30 cycles past the end of boost. The agreement bench starts
-the transistor loop on the code nearest its own lock in the core, and the model now takes the
-sampler's delay and the pulse generator's from the detector deck, so its locked ring follows the
-transistors'. That meets model_agreement, but the model then keeps the old sign at every turn of the
-sampler, as its slowest decision does, and its relock at tt reads 59 cycles against 40. Two models
-of the sampler's decision time against its distance from the threshold met relock and missed
-agreement at one corner each, so they are not in the design (doc/failures/model-decision-timing.md).
+the transistor loop on the code nearest its own lock in the core. The model's sampler holds its
+decision between the two thresholds that a decision deck measures, and turns after a time that grows
+as the log of the error's distance from the threshold, so in the cycle where pd_late turns the extra
+charge is shared between the two signs as in the circuit (doc/failures/model-decision-timing.md). Its
+detector figures come from four ramps of the pump current, the fourth at about half the high one's.
 The detector bench reads each current's charge on one staircase transient a side, which took its
 flat step at ss from 0.229 to 0.348, and the sampler's hysteresis of up to 2.75 ps that it showed is
 on signoff/pending. Random jitter has no estimate yet.

@@ -23,19 +23,20 @@ Times are in ps, currents in uA, charges in fC and capacitances in fF.
 | line | an edge launched at time t reaches phase[k] at t + BUFFER_PS + (k+1)/16 D, with D = D(band, vc_line, temp) read at the middle of its flight |
 | line bias | vc_line follows vc through two first-order lags, BIAS_TAU1_PS and BIAS_TAU2_PS in series |
 | D(band, vc, temp) | monotone cubic (Fritsch-Carlson) in ln D over the table's vc levels, straight past its ends, and linear in ln D between table temperatures |
-| samplers | at each ref_buf rising edge: pd_late = phase[15] low at SAMPLER_OFFSET_PS after the edge, coarse_q = phase[11], coarse9_q = phase[9]; outputs SAMPLER_PS later |
+| detector sampler | at each ref_buf rising edge, pd_late turns late when phase[15] rises more than SAMPLER_LATE_PS after it, and early when phase[15] rises less than SAMPLER_EARLY_PS after it (from early, or from late); a turn comes D0 + TAU ln(1 ps / x) after the edge, x being the distance of phase[15] past that threshold, held within DECIDE_X_MIN_PS to DECIDE_X_MAX_PS, with D0 and TAU of the turn's direction |
+| coarse samplers | at each ref_buf rising edge: coarse_q = phase[11], coarse9_q = phase[9], SAMPLER_PS later |
 | pulse generator | up = ref_buf and not reset, dn = phase[15] and not reset, each PULSE_DELAY_PS late; reset rises PULSE_T0_PS after both are high and falls when both are low, so each side gets t0 and the earlier edge's side t0 + abs(error) |
 | pump | with cp_en and pdn low: I = I_off + up G_up I_up - dn G_dn I_dn, from the boosted tables when cp_boost is high; otherwise I = I_off |
-| offset and extra charge | Q_off at the end of each pulse pair, with the pump on, and Q_extra of pd_late's sign (plus when late) |
+| offset and extra charge | Q_off at the end of each pulse pair, with the pump on, and Q_extra over the window w, from EXTRA_RISE_PS after both pulses are on to EXTRA_FALL_PS after they end, each part of it with the sign of pd_late then (plus when late) |
 | vc | dvc = I dt / C between events; with preset high, vc relaxes to the DAC level with tau = PRESET_OHM C |
 | comparator | on the rising cmp_strobe: cmp_out = vc > V_dac(code) + COMPARATOR_OFFSET_V, COMPARATOR_PS later, held until the next strobe |
 | divider | clk_div rises on every eighth reference rising edge, DIVIDER_PS later; `+div_phase=N` sets its power-up state |
 | reference monitor | ref_lost rises REF_LOST_PS after the last reference edge and falls at the next one |
 | power-down | pdn high holds every phase and ref_buf low; the line restarts WAKE_PS after pdn falls |
 
-The pulse gains G_up and G_dn, Q_off and Q_extra were measured at a low, a high and a top pump
-current, and the model takes them straight in the mean pulse current between them and holds them
-beyond. The pump adds a quarter of its current on the sampler's side only while both pulses are
+The pulse gains G_up and G_dn, Q_off and Q_extra were measured at a low, a middle, a high and a top
+pump current, and the model takes them straight in the mean pulse current between them and holds
+them beyond. The pump adds a quarter of its current on the sampler's side only while both pulses are
 on, so Q_extra is a fixed charge a cycle, and between pulses both extra legs run into the dummy,
 which is why the idle current is I_off. Q_extra is larger than the pump's own offset, so the loop
 settles where the sampler turns.
@@ -65,21 +66,25 @@ tests/cases/model/{tt,ss,ff}/ say in their first line which run made them.
 | dac_level_v[code] | DAC output level of each code | DAC deck, operating point of each code |
 | COMPARATOR_OFFSET_V | vc less the DAC level where cmp_out turns | DAC deck, bisection at codes 20 and 44 |
 | BIAS_TAU1_PS, BIAS_TAU2_PS | lags from vc to the line's delay | bias deck: the short line clocked at 500 MHz in band 0, vc stepped from 0.80 to 0.85 V after 10 ns; the delay of each rising edge against the time of the middle of its flight is fitted by two lags in series |
-| SAMPLER_OFFSET_PS | phase error where pd_late turns | detector deck |
 | PULSE_T0_PS | dn pulse width at zero error | detector deck |
 | PULSE_DELAY_PS | phase[15] to the rise of the dn switch gate at zero error | detector deck |
-| SAMPLER_PS | ref_buf to the rise of pd_late in the first cycle that reads late | detector deck |
-| PULSE_UP_GAIN_LOW, _HIGH, _TOP and PULSE_DN_GAIN_LOW, _HIGH, _TOP | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
-| OFFSET_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the idle current, the mean of the two sides' fits at zero error, at each ramp | detector deck |
-| EXTRA_CHARGE_LOW_FC, _HIGH_FC, _TOP_FC | half the step between the two sides' fits at zero error, at each ramp | detector deck |
-| RAMP_LOW_UA, RAMP_HIGH_UA, RAMP_TOP_UA | mean static pulse current at each ramp | pump deck |
+| SAMPLER_PS | ref_buf to the rise of pd_late in the first cycle that reads late; the coarse samplers' delay | detector deck |
+| SAMPLER_LATE_PS, SAMPLER_EARLY_PS | phase[15]'s lag behind ref_buf where pd_late turns late and where it turns early | decision deck |
+| DECIDE_LATE_D0_PS, DECIDE_LATE_TAU_PS, DECIDE_EARLY_D0_PS, DECIDE_EARLY_TAU_PS | ref_buf to a turn 1 ps past its threshold, and the time added at each factor e nearer it, each direction | decision deck |
+| DECIDE_X_MIN_PS, DECIDE_X_MAX_PS | the span of distances past the thresholds that both fits cover | decision deck |
+| EXTRA_RISE_PS, EXTRA_FALL_PS | rise and fall of the pulse generator's window w after those of the dn switch gate, phase[15] 0 to 5 ps after ref_buf | decision deck |
+| PULSE_UP_GAIN_LOW, _MID, _HIGH, _TOP and PULSE_DN_GAIN_LOW, _MID, _HIGH, _TOP | slope of the charge a cycle against the error, over the static current, at each ramp | detector deck |
+| OFFSET_CHARGE_LOW_FC, _MID_FC, _HIGH_FC, _TOP_FC | charge a cycle at zero error beyond the pulses and the idle current, the mean of the two sides' fits at zero error, at each ramp | detector deck |
+| EXTRA_CHARGE_LOW_FC, _MID_FC, _HIGH_FC, _TOP_FC | half the step between the two sides' fits at zero error, at each ramp | detector deck |
+| RAMP_LOW_UA, RAMP_MID_UA, RAMP_HIGH_UA, RAMP_TOP_UA | mean static pulse current at each ramp | pump deck |
 | BUFFER_PS, DIVIDER_PS, COMPARATOR_PS, WAKE_PS, REF_LOST_PS | event timing | not measured, fixed in model/tables.py |
 
 The detector deck is dll_core with its line, buffers, receiver, divider, DAC, comparator and
 monitor taken out (blocks.detector_slice reads circuits/dll_core.spice, so it follows the core as
 it changes). ref_buf and phase[15] come from 50 ohm sources through clkbuf_4 gates with 80 ps
 edges, vc is held, and the phase error is walked from -30 to +30 ps, one step a cycle at 500 MHz,
-at band 0 and vc 0.9 V, at band 7 and vc 0.7 V, and at band 0 and vc 1.3 V. The charge into vc is integrated over
+at band 0 and vc 0.9 V (high), at band 7 and vc 0.7 V (low), at band 0 and vc 1.3 V (top) and at
+band 2 and vc 0.9 V (middle). The charge into vc is integrated over
 each cycle, and the error is read from the ref_buf and phase[15] crossings themselves. Each side
 is fitted by a straight line more than 5 ps from the sampler's threshold. The charge step at the
 threshold should equal the difference of the static decision currents over a period, and the
@@ -90,13 +95,27 @@ holds it beyond the outer ones. The third ramp, at the top of band 0, was added 
 gains are not the same at twice the high ramp's current. With two ramps the model held the offset
 charge of 0.9 V up to 300 uA while the gain difference grew with the current, and put the ff band 0
 re-read case at code 44 23 ps early where a scratch ramp at vc 1.3 V crossed zero near -5 ps
-(doc/failures/cp-headroom.md).
+(doc/failures/cp-headroom.md). The middle ramp, at about half the high ramp's current, was added
+because the offset charge and the down gain are far from straight between the low and high ramps.
+At ff a scratch ramp at band 2 and 0.86 V (69 uA) read an offset charge of -1.30 fC and a down gain
+of 1.048, where the straight line from the low ramp (11 uA) to the high one (162 uA) gave -0.85 fC
+and 0.989. With three ramps the model put about 1 fC a cycle more charge into vc than the
+transistors near zero error, locked 4 ps earlier than the transistor loop and recovered a step
+about five cycles later (doc/failures/agreement-ff-ring.md).
 
-SAMPLER_PS and PULSE_DELAY_PS are measured because they set which decision the extra charge
-carries. Near its threshold the sampler turns after the dn pulse has ended (532 ps after ref_buf
-at tt, against 292 ps and t0 of 174 ps for the dn pulse), so in the cycle where pd_late turns the
-extra charge still has the old sign. With the sampler at a fixed 100 ps the model's locked ring
-was half as large and twice as fast as the transistors' (doc/failures/model-decision-timing.md).
+The decision deck is the same slice at the high ramp's point. Each test cycle follows a cycle
+30 ps on the other side, so that pd_late turns from a known state: twelve tests to late at 0 to
++14 ps, then thirteen to early at +3 to -11 ps. In each test cycle it reads whether pd_late turned,
+and when. Each direction's threshold lies between the errors that turned it and those that did
+not. Within that bracket, the threshold whose log law fits the turn times best is taken, and D0
+and TAU come from that fit. The window w is read in the same cycles. A regenerative latch resolves
+later the nearer its input lies to its threshold: at tt a turn to late 0.5 ps past the threshold
+comes 538 ps after ref_buf and one 11 ps past it 397 ps after, while the window lies about 390 to
+516 ps after ref_buf. So in the cycle where pd_late turns, the extra charge is shared between the
+two signs as the turn lands in the window. A sampler fixed at its slowest, 532 ps, kept the old
+sign for the whole window and made the boosted ring after a relock larger: relock at tt read 58
+cycles against 40. With the sampler at a fixed 100 ps, the model's locked ring was half as large
+and twice as fast as the transistors' (doc/failures/model-decision-timing.md).
 The other timing parameters are not measured. BUFFER_PS, DIVIDER_PS and COMPARATOR_PS set only
 the order of events within a cycle. clk_div rises 300 ps after the reference edge, before pd_late
 turns, so each clk_div edge takes the decision of the reference edge before the one that it
@@ -185,13 +204,13 @@ benches report every run that had one.
 
 ## Model bench
 
-The model bench runs the line table at the corner temperature beside the DAC, detector, pump and
-bias decks, builds the model, runs the band search at 250 and 500 MHz to pick the relock cases, runs
+The model bench runs the line table at the corner temperature beside the DAC, detector, decision,
+pump and bias decks, builds the model, runs the band search at 250 and 500 MHz to pick the relock cases, runs
 the line table again at 40 C either side (inside -40 to 125 C) for the bands those cases use, and
 then runs the model.
 
 One deck or model run is in flight at a time, because signoff already keeps a run on every core.
-The DAC, detector, pump and bias decks and the line table's decks (one a band and temperature) are
+The DAC, detector, decision, pump and bias decks and the line table's decks (one a band and temperature) are
 kept under build/cache/decks, keyed by a hash of the deck, the corner's header and the subcircuits
 that the deck calls, and the agreement and drift benches take a deck's outputs from there when they
 meet the same deck at the same corner, or wait for it while it runs. The line table at the other
@@ -325,51 +344,74 @@ run cost 7.8 CPU minutes, and signoff's fault check repeats the model bench at a
 ## Results
 
 Source: model, with every parameter from the schematic at that corner. The figures come from the
-model bench runs s4_model_tt, s4_model_ss and s4_model_ff, the first with the sampler and pulse
-delays measured (doc/failures/model-decision-timing.md). Each ran beside the agreement bench at its
-corner and the two shared their decks, so the CPU figures are not those of a run alone. The tables in tests/cases/model/ are the dll_tables.svh of these
-three runs, and their first line names the run. The runs before the change (m3_model_tt,
-m3_model_ss and m3_model_ff) are given beside them.
+model bench runs dec_model_tt, dec_model_ss and dec_model_ff, on the present circuits with the
+detector's fourth ramp and the sampler's measured decision time. The tables in tests/cases/model/
+are the dll_tables.svh of these three runs, and their first line names the command and the commit.
+Each ran beside the agreement bench at its corner and took its block decks from the cache that the
+two share, so their CPU leaves out the decks that the agreement run computed. Beside them are the runs with the fourth ramp
+and the sampler fixed at its slowest (mid_model_tt, mid_model_ss and mid_model_ff), and the s4 runs
+(s4_model_C, three ramps, earlier phase buffer).
 
-| figure | limit | tt | ss | ff | tt, ss, ff before |
-|---|---|---|---|---|---|
-| relock_cycles | 40 | **59** | 33 | 29 | 31, 33, 30 |
-| cold_start_cycles | 400 | 250 | 276 | 311 | 251, 277, 312 |
-| false_locks | 0 | 0 | 0 | 0 | 0, 0, 0 |
-| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0160 | 0.0409 | 0.0290, 0.0160, 0.0409 |
-| step_bandwidth_fraction, no boost | | 0.0345 | 0.0260 | 0.0305 | 0.0325, 0.0256, 0.0303 |
-| unlocked_starts | | 0 | 0 | 0 | 1, 0, 0 |
-| assertions | | 0 | 0 | 0 | 0, 0, 0 |
-| CPU | | 7.9 min | 4.8 min | 4.1 min | 7.2, 6.2, 7.5 min |
+| figure | limit | tt | ss | ff | tt, ss, ff in the mid runs | tt, ss, ff in the s4 runs |
+|---|---|---|---|---|---|---|
+| relock_cycles | 40 | 30 | 37 | 30 | 58, 40, 30 | 59, 33, 29 |
+| cold_start_cycles | 400 | 250 | 227 | 267 | 250, 227, 267 | 250, 276, 311 |
+| false_locks | 0 | 0 | 0 | 0 | 0, 0, 0 | 0, 0, 0 |
+| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0152 | 0.0430 | 0.0290, 0.0152, 0.0430 | 0.0290, 0.0160, 0.0409 |
+| step_bandwidth_fraction, no boost | | 0.0354 | 0.0179 | 0.0414 | 0.0346, 0.0175, 0.0399 | 0.0345, 0.0260, 0.0305 |
+| unlocked_starts | | 1 | 0 | 0 | 1, 0, 0 | 0, 0, 0 |
+| assertions | | 0 | 0 | 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU of the bench process | | 1.7 min | 1.6 min | 1.7 min | 6.7, 5.2, 4.0 min | 7.9, 4.8, 4.1 min |
 
-The relock at tt now misses. In the model every turn of pd_late keeps the old sign of the extra
-charge for one more cycle, which makes the boosted ring after a relock larger. In the worst case
-(486.1 MHz, band 0, -40 C, release phase 7) the ring touches 15.4 ps at cycles 43 and 58, just
-outside the 15 ps window, and falls to +-8 ps after that (scratch relock, on the s4_model_tt
-build). The deck's flip lies 0.5 ps past the threshold, where the sampler is slowest.
-In the locked transistor loop at tt the turns lie 2 to 4 ps past it, the sampler takes 430 to
-480 ps, and the turning cycle carries a share of each sign, so the model's relock is likely
-pessimistic. A sampler delay that depends on the error's distance from the threshold, measured on
-the detector deck with turns at several distances, would settle it (dll:spec:relock on
-signoff/pending).
+With the sampler fixed at its slowest, every turn of pd_late kept the old sign of the extra charge
+for the whole window, which made the boosted ring after a relock larger. In the worst case (486.1
+MHz, band 0, -40 C, release phase 7, scratch relock on s4_model_tt) the ring touched 15.4 ps at
+cycles 43 and 58, just outside the 15 ps window. With the measured decision time relock takes 30,
+37 and 30 cycles.
+
+Parameters of the dec_model runs:
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | LOOP_CAP_FF | 4615 | 5145 | 4110 |
-| BIAS_TAU1_PS, BIAS_TAU2_PS | 3000, 1700 | 3400, 3400 | 1900, 1400 |
-| SAMPLER_OFFSET_PS | +1.5 | +3.0 | +1.5 |
+| BIAS_TAU1_PS, BIAS_TAU2_PS | 2700, 1900 | 3500, 3400 | 2300, 1100 |
+| SAMPLER_LATE_PS, SAMPLER_EARLY_PS | +1.49, +0.18 | +2.48, -0.78 | +1.53, +0.95 |
+| DECIDE_LATE_D0_PS, DECIDE_LATE_TAU_PS | 508, 46.1 | 733, 58.4 | 360, 31.7 |
+| DECIDE_EARLY_D0_PS, DECIDE_EARLY_TAU_PS | 438, 30.2 | 601, 38.0 | 325, 19.9 |
+| EXTRA_RISE_PS, EXTRA_FALL_PS | 97, 50 | 131, 66 | 77, 39 |
 | PULSE_T0_PS | 174 | 231 | 135 |
 | SAMPLER_PS, PULSE_DELAY_PS | 532, 292 | 702, 393 | 375, 233 |
 | PULSE_UP_GAIN_HIGH, PULSE_DN_GAIN_HIGH | 1.11, 1.04 | 1.12, 1.02 | 1.14, 1.09 |
 | PULSE_UP_GAIN_TOP, PULSE_DN_GAIN_TOP | 1.02, 1.02 | 0.84, 1.00 | 1.09, 1.09 |
-| RAMP_HIGH_UA, RAMP_TOP_UA | 122, 190 | 96, 132 | 162, 274 |
+| RAMP_MID_UA, RAMP_HIGH_UA, RAMP_TOP_UA | 59, 122, 190 | 45, 96, 132 | 78, 162, 274 |
 
-Every cold start of s4_model_tt locked. In m3_model_tt the cold start at 500 MHz and 47 % duty
-failed calibration within 800 cycles, as starts at 465 and 470 MHz had in earlier runs, and that
+Every cold start of s4_model_tt locked. In dec_model_tt, mid_model_tt and m3_model_tt the cold
+start at 500 MHz and 47 % duty failed calibration within 800 cycles, as starts at 465 and 470 MHz had in earlier runs, and that
 has not been traced. The worst bandwidth point is
 band 0 at 500 MHz at tt, band 1 at 250 MHz at ss and band 1 at 500 MHz at ff. The slow ends of
 bands 0 and 1 at ff (382.1 and 276.7 MHz) now sit at 0.4 V, where their boosted runs hold the
 error within 0.0 and 0.9 ps with no assertion.
+
+With the fourth ramp and the measured decision time, the agreement bench gives these (runs
+dec_agr_tt, dec_agr_ss and dec_agr_ff, schematic and model, on the present circuits). Beside them
+are the runs with the fourth ramp alone (mid_agr_C) and the CI run of 9d06455 (three ramps, the
+sampler fixed at its slowest). Their transistor records are those of the mid runs: the decks are
+the same, and the bench took them from its cache at tt and ff.
+
+| figure | limit | tt | ss | ff | mid_agr runs | CI run of 9d06455 |
+|---|---|---|---|---|---|---|
+| vc_error_pct | 20 | 16.16 | 15.58 | **20.06** | 25.27, 9.96, 8.02 | 16.34, 9.96, 28.62 |
+| bandwidth_fraction, transistors | 0.05 | 0.0351 | 0.0061 | 0.0340 | 0.0351, 0.0061, 0.0340 | 0.035, 0.006, 0.034 |
+| bandwidth of the model's own step response | | 0.0358 | 0.0075 | 0.0352 | 0.0376, 0.0075, 0.0330 | |
+| band, search code, start code | | 0, 26, 27 | 0, 36, 43 | 2, 28, 29 | the same | |
+| settled vc change: transistors, model | | -12.37, -12.70 mV | -102.67, -92.29 mV | -10.34, -11.77 mV | | |
+| largest difference, at cycles | | 79 and 80 | 133 and 134 | 77 and 78 | | |
+| last cycle | | 82 | 136 | 82 | 82, 140, 82 | |
+
+At ff the model's response runs 0.7 to 1.1 mV below the transistors' from the first pair of cycles
+after the step on. The two locked rings stand at different phases in the eight cycles that set the
+level before the step (doc/failures/agreement-ff-ring.md), so model_agreement at ff stays on
+signoff/pending. At ss the settled changes differ by 10 %.
 
 On the present line the agreement bench, started on the core's own lock, gives these with the
 measured sampler and pulse delays (runs s4_agreement_tt, s4_agreement_ss and s4_agreement_ff,

@@ -50,7 +50,6 @@ buffer met the row only because the two locked rings happened to stand in phase.
    - A ramp at the tt lock point itself (band 0, vc 0.76 V, 82.6 uA, scratch det/ttl) gives a
      charge at zero error of -0.24 fC. The three ramps give +0.04 fC there and the four -0.04 fC.
      With that ramp in the model, tt read 19.4 to 20.3 %.
-
    - Bias lags measured with a 10 mV step of vc about each lock point (scratch bias/small and
      bias/ff) came to 2.7 and 2.7 ns at tt and 2.0 and 1.9 ns at ff, against 2.7 and 1.9 ns and 2.3
      and 1.1 ns from the model's 50 mV step in band 0. With them the four-ramp model read 17.3 %
@@ -58,16 +57,27 @@ buffer met the row only because the two locked rings happened to stand in phase.
      unexplained (bias/ss).
 
    So at tt the figure turns on the phase of the locked ring after the step, and a change of
-   0.08 fC a cycle moves it by nine points. The attempt was not taken, because model_agreement at
-   tt, met now, would miss. The patch is kept out of the design.
+   0.08 fC a cycle moves it by nine points. The attempt alone was not taken, because
+   model_agreement at tt, met before, would miss.
+3. The fourth ramp with the sampler's measured decision time (model-decision-timing.md, third
+   version). The cause tested was the turn of the extra charge's sign in the cycle where pd_late
+   turns: the model kept the old sign for the whole window, while the circuit turns within it when
+   the error lies more than about 1 ps past the threshold. The agreement bench gave 16.16, 15.58 and
+   20.06 % at tt, ss and ff (dec_agr_tt, dec_agr_ss and dec_agr_ff). The model bench gave relock 30,
+   37 and 30 cycles (dec_model_C), which meets that row at tt for the first time since the sampler's
+   delay was measured. Scratch model runs against the mid records, with the loop capacitance moved
+   by 1 and 2 % either way, read 16.0 to 16.3 % at tt (20.9 % at -2 %), 16.7 to 18.4 % at ss and
+   20.0 to 20.3 % at ff. This version is the design.
 
 ## Open
 
-model_agreement at ff stays on signoff/pending at 28.62 %. Its best figure, 8.02 %, came with
-attempt 2, which missed at tt. Some gap in the model's dynamics remains at tt: with the lock
-point's own detector figures the tt loop reads about 20 %. There the transistors' locked ring runs
-over 17 to 18 cycles with its late half longer, and the model's over about 15. The sampler's
-decision time, which grows as the log of the error's distance from its threshold
-(model-decision-timing.md), is the candidate that has been measured, and a model with it is not
-built. The transistor loop at ff also still drifts before the step: the mean error is +7.4 and
-then +3.5 ps over the two windows of 16 cycles, within the 5 ps that settling allows.
+model_agreement at ff stays on signoff/pending at 20.06 %. The model's vc response there runs 0.7
+to 1.1 mV below the transistors' from the first pair of cycles after the step. The level before the
+step is a mean over eight cycles, and the two locked rings (about 11 cycles in the model, 14 on
+transistors) stand at different phases in those cycles. The largest difference, 2.07 mV on a
+settled change of 10.34 mV, comes at cycles 77 and 78. With the measured decision time the model's
+ring at ff turns faster than the transistors'. The decision deck turns pd_late from a cycle 30 ps on
+the other side, while in the locked ring the cycle before a turn lies a few ps from the threshold.
+Whether that makes the circuit's turns slower in the loop has not been measured. The transistor
+loop at ff also still drifts before the step (+7.4 then +3.5 ps over the two windows of 16 cycles,
+within the 5 ps that settling allows).

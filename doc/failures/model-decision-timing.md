@@ -141,6 +141,30 @@ transistors), and its vc lagged by 2.61 mV at cycles 65 and 66 against a settled
 mV. The s4 model had the same slow rise at ff (0.0267, 18.69 %), so the second try moved a figure
 that was already near the limit rather than causing the gap, whose cause has not been traced.
 
-Neither try is on the model, because each leaves model_agreement above 20 % at one corner. The
-decision deck, the fits and both versions of the model are not committed. The model keeps the
-sampler's delay at its slowest, and relock stays on signoff/pending.
+Neither try went on the model then, because each left model_agreement above 20 % at one corner.
+The decision deck, the fits and both versions of the model were not committed.
+
+## Third version, on the model
+
+The slow rise at ff was later traced to the detector's figures, which the model took straight in
+the pump current between ramps at 11 and 162 uA. At the ff lock point (69 uA) that left about 1 fC
+a cycle of charge near zero error (agreement-ff-ring.md). With a fourth ramp at band 2 and 0.9 V,
+the second try was rebuilt in the model bench: model/blocks.py decision_deck, read_decision,
+fit_turns and fit_window, and dll_analog's detector sampler and extra-charge window. The decision
+deck now runs twelve tests to late and thirteen to early, at errors 0 to +14 ps and +3 to -11 ps.
+Its fits came to +1.49 ps, 508 ps and 46.1 ps to late and +0.18 ps, 438 ps and 30.2 ps to early at tt
+(threshold, D0, TAU), close to the r5 decks above. The window opens 97, 131 and 77 ps after the dn
+gate rises and closes 50, 66 and 39 ps after it falls.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| relock_cycles | 40 | 30 | 37 | 30 |
+| cold_start_cycles | 400 | 250 | 227 | 267 |
+| false_locks, assertions | 0 | 0, 0 | 0, 0 | 0, 0 |
+| bandwidth_fraction, boosted | 0.05 | 0.0290 | 0.0152 | 0.0430 |
+| vc_error_pct | 20 | 16.16 | 15.58 | **20.06** |
+
+The model figures come from dec_model_tt, dec_model_ss and dec_model_ff, and vc_error_pct from
+dec_agr_tt, dec_agr_ss and dec_agr_ff (schematic and model). The logic bench gave 0 failures beside
+the two listed misses on their tables (dec_logic). This version is on the model. Relock leaves
+signoff/pending, and model_agreement at ff stays there at 20.06 % against 28.62 % before.

@@ -254,8 +254,8 @@ def line_by_band(bench, temps, bands, name="line_table", falling=True):
 
 
 def add_block_jobs(jobs, bench, bands=range(8), guess=None):
-    """The corner's block decks as jobs: the line table on these bands, the DAC, detector, pump and
-    bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
+    """The corner's block decks as jobs: the line table on these bands, the DAC, pump, detector,
+    decision and bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
     table and the DAC while the other decks still run."""
     jobs.add("line", lambda: line_by_band(bench, [bench.temp], bands))
 
@@ -271,12 +271,24 @@ def add_block_jobs(jobs, bench, bands=range(8), guess=None):
         bench.run("bias", blocks.bias_deck(bench))
         return blocks.fit_two_poles(*blocks.read_bias_step(bench.folder))
 
+    # The detector is fitted as soon as its deck is in, so that a record that cannot be fitted stops
+    # the bench before the decision and bias decks run.
+    def detector_job(pump):
+        bench.run("detector", blocks.detector_deck(bench))
+        detector = detector_fits(bench.folder, pump, bench.vdd)
+        check_ramp_currents(detector)
+        return detector
+
+    def decision_job():
+        bench.run("decision", blocks.decision_deck(bench))
+        return blocks.decision_fit(bench.folder, bench.vdd)
+
     jobs.add("dac", dac_job)
     if guess is not None:
         jobs.add("guess", guess, needs=("line", "dac"))
-    jobs.add("detector", lambda: bench.run("detector", blocks.detector_deck(bench)))
-    jobs.add("decision", lambda: bench.run("decision", blocks.decision_deck(bench)))
     jobs.add("pump", pump_job)
+    jobs.add("detector", detector_job, needs=("pump",))
+    jobs.add("decision", decision_job)
     jobs.add("bias", bias_job)
     return ["line", "dac", "detector", "decision", "pump", "bias"]
 
@@ -286,11 +298,8 @@ def corner_from_jobs(bench, results):
     rows = results["line"]
     pump, bias = results["pump"], results["bias"]
     levels, preset_ohm, offset, _ = results["dac"]
-    detector = detector_fits(bench.folder, pump, bench.vdd)
-    check_ramp_currents(detector)
-    return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, detector, levels, preset_ohm,
-                  offset, blocks.read_loop_cap(bench.folder), bias,
-                  decision=blocks.decision_fit(bench.folder, bench.vdd))
+    return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, results["detector"], levels, preset_ohm,
+                  offset, blocks.read_loop_cap(bench.folder), bias, decision=results["decision"])
 
 
 def line_only_model(bench, rows, dac, folder):
@@ -629,7 +638,8 @@ def add_model_jobs(jobs, bench, runs):
     The line table at the other temperatures waits for the plan, which names its bands. With one
     worker a start on an earlier guess of the plan gains no time, and a wrong guess costs decks."""
     def plan(line, dac, detector, decision, pump, bias):
-        corner = corner_from_jobs(bench, {"line": line, "dac": dac, "pump": pump, "bias": bias})
+        corner = corner_from_jobs(bench, {"line": line, "dac": dac, "detector": detector, "decision": decision,
+                                          "pump": pump, "bias": bias})
         describe(corner)
         source = source_text(bench)
         first = run.build(bench.folder / "model_t0", corner.include(source))

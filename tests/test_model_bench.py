@@ -213,3 +213,30 @@ def test_ramp_currents_in_order_pass(currents):
 def test_ramp_currents_out_of_order_fail(high, low, top, mid):
     with pytest.raises(MeasError):
         bench.check_ramp_currents(ramps(high, low, top, mid))
+
+
+def test_a_detector_record_that_cannot_be_fitted_stops_the_bench_before_the_decision_deck(monkeypatch):
+    ran = []
+
+    class FakeBench:
+        folder, vdd, temp = ROOT, 1.8, 27.0
+
+        def run(self, name, deck, texts=(), may_fail=()):
+            ran.append(name)
+            return ""
+
+    def refuse(folder, pump, vdd):
+        raise MeasError("charge does not rise with the error")
+
+    monkeypatch.setattr(bench, "line_by_band", lambda b, temps, bands: [])
+    monkeypatch.setattr(bench, "detector_fits", refuse)
+    for name in ("dac_deck", "pump_deck", "detector_deck", "decision_deck", "bias_deck"):
+        monkeypatch.setattr(bench.blocks, name, lambda b: "deck")
+    monkeypatch.setattr(bench.blocks, "read_dac", lambda folder, vdd: None)
+    monkeypatch.setattr(bench.blocks, "read_pump", lambda folder: None)
+    monkeypatch.setattr(bench.blocks, "model_pump", lambda pump: {})
+    jobs = bench.Jobs(1)
+    bench.add_block_jobs(jobs, FakeBench())
+    with pytest.raises(MeasError, match="does not rise"):
+        jobs.run()
+    assert ran == ["dac", "pump", "detector"]

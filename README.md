@@ -45,9 +45,10 @@ Every figure below is from the CI run of 9d06455 (`.ci/run` on a clean clone wit
 (build/signoff/dll/spec/BENCH/CORNER). That run ended SIGNOFF FAIL on model_agreement at ff, which
 now stands on signoff/pending, and it ran twenty samples of spacing_mismatch_more, where the row
 now runs ten. The model's rows (relock, cold_start, false_locks, bandwidth_model and
-model_agreement) come instead from the model and agreement bench runs dec_model_C and dec_agr_C
-(`signoff sim signoff/dll.toml model --corner C`, and the same for agreement) on the present model,
-whose sampler and detector figures changed after that run. Each figure is from the schematic (kit devices with junction areas and estimated wire
+model_agreement) come instead from the CI run of 9dcdf7f, whose model has the sampler's measured
+decision time and the detector's fourth ramp; the model and agreement bench runs dec_model_C and
+dec_agr_C (`signoff sim signoff/dll.toml model --corner C`, and the same for agreement) gave the
+same figures. Each figure is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. Bold figures miss their limit and stand on signoff/pending with their reasons.
@@ -74,11 +75,11 @@ corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, f
 | spacing_mismatch, 20 samples at tt (seeds 1 to 20) | 8 ps or less | 2.17 to 5.70 ps | | | schematic |
 | spacing_mismatch_more (project row), further samples at tt (seeds 21 to 40) | 8 ps or less | 2.21 to 6.21 ps | | | schematic |
 | supply_jitter, 40 mV tone at fref/8, phase[15] | 16 ps or less | 8.08 ps | 11.89 ps | 6.89 ps | schematic |
-| relock after standby and a 40 C change | 40 cycles or less | 30 | 37 | 30 | model (dec_model runs) |
-| cold_start | 400 cycles or less | 250 | 227 | 267 | model (dec_model runs) |
-| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model (dec_model runs) |
-| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.043 | model (dec_model runs) |
-| model_agreement, vc error on a 50 ps period step | 20 % or less | 16.2 % | 15.6 % | **20.06 %** | model and schematic (dec_agr runs) |
+| relock after standby and a 40 C change | 40 cycles or less | 30 | 37 | 30 | model (CI run of 9dcdf7f) |
+| cold_start | 400 cycles or less | 250 | 227 | 267 | model (CI run of 9dcdf7f) |
+| false_locks, 250 to 500 MHz in 5 MHz steps, 47 and 53 % duty | 0 | 0 | 0 | 0 | model (CI run of 9dcdf7f) |
+| bandwidth_model, boosted | 0.05 of fref or less | 0.029 | 0.015 | 0.043 | model (CI run of 9dcdf7f) |
+| model_agreement, vc error on a 50 ps period step | 20 % or less | 16.2 % | 15.6 % | **20.06 %** | model and schematic (CI run of 9dcdf7f) |
 | bandwidth_transistors | 0.05 of fref or less | 0.035 | 0.006 | 0.034 | schematic |
 | random_jitter (stretch row) | 1 ps rms or less | not built | | | |
 | logic_failures, logic_cases | 0, 8 or more | 0, 77 (two listed misses) | | | RTL on the model |
@@ -190,36 +191,39 @@ states and timing.
 
 signoff keeps one run on every core, and every bench runs one simulator process at a time, so a
 run's CPU is about its minutes on a core of its own. The table gives the minutes of each run in the
-CI run of 9d06455 (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
+CI run of 9dcdf7f (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
 FOLDER`) tabulates them from the run folders. The command benches report their own CPU in
-command.log, and the agreement bench's is up to 2.1 minutes below its minutes there.
+command.log.
 
 | bench | runs in CI | minutes a run | minutes in all | budget a run |
 |---|---|---|---|---|
-| spacing, 20 samples at tt | 20 | 1.1 to 2.1, 1.57 on average | 31.4 | 1.5 |
-| spacing, nominal | 3 | tt 0.8, ss 0.8, ff 2.3 | 3.9 | 1.5 |
-| spacing_more, further samples at tt | 20 in that run, 10 now | 0.9 to 2.9, 1.55 on average | 31.0 | 1.5 |
-| loop, 500 MHz | 3 | tt 8.3, ss 8.2, ff 11.4 | 27.9 | 10 |
-| loop, 250 MHz | 3 | tt 14.4, ss 11.1, ff 16.5 | 42.0 | 10 |
-| agreement | 3 | tt 9.7, ss 13.9, ff 17.1 | 40.8 | 10 |
-| model | 3 | tt 5.9, ss 5.1, ff 7.5 | 18.5 | 6 |
-| line | 3 | tt 7.2, ss 5.8, ff 7.4 | 20.4 | 8 |
-| drift | 3 | tt 3.9, ss 3.6, ff 4.8 | 12.2 | 5 |
-| pdcp | 3 | tt 1.4, ss 1.4, ff 1.4 | 4.2 | 3 |
-| cmp | 3 | tt 1.4, ss 1.5, ff 1.7 | 4.6 | 2 |
-| rx | 3 | tt 1.5, ss 1.2, ff 1.2 | 4.0 | 3 |
-| supply | 3 | tt 1.6, ss 1.4, ff 2.2 | 5.3 | 4 |
-| logic | 1 | 0.8 | 0.8 | 2 |
-| faults | 8 | 1.1 to 2.6 | 13.1 | |
-| all | 82 | | 259.8 | |
+| spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.66 on average | 33.1 | 1.5 |
+| spacing, nominal | 3 | tt 1.1, ss 1.2, ff 3.1 | 5.4 | 1.5 |
+| spacing_more, 10 further samples at tt | 10 | 0.9 to 3.1, 1.62 on average | 16.3 | 1.5 |
+| loop, 500 MHz | 3 | tt 8.2, ss 6.7, ff 11.6 | 26.5 | 10 |
+| loop, 250 MHz | 3 | tt 13.9, ss 11.0, ff 17.2 | 42.1 | 10 |
+| agreement | 3 | tt 12.3, ss 15.8, ff 18.3 | 46.4 | 10 |
+| model | 3 | tt 9.1, ss 7.2, ff 9.4 | 25.8 | 6 |
+| line | 3 | tt 6.5, ss 6.1, ff 7.2 | 19.8 | 8 |
+| drift | 3 | tt 4.4, ss 4.7, ff 4.6 | 13.7 | 5 |
+| pdcp | 3 | tt 1.4, ss 1.3, ff 1.6 | 4.3 | 3 |
+| cmp | 3 | tt 1.2, ss 1.3, ff 1.5 | 4.0 | 2 |
+| rx | 3 | tt 1.1, ss 1.0, ff 1.2 | 3.4 | 3 |
+| supply | 3 | tt 2.4, ss 2.3, ff 3.1 | 7.9 | 4 |
+| logic | 1 | 1.0 | 1.0 | 2 |
+| faults | 8 | 1.1 to 4.4 | 18.2 | |
+| all | 72 | | 267.3 | |
 
-The whole .ci/run took 40.3 minutes and 248.7 CPU minutes (user) against 45 and 240, up from 40.0
-and 236 in the CI run of 2f58860. The twenty samples of spacing_mismatch_more took 31.0 minutes of
-it, so that row now runs ten samples, which is about 15 minutes less, and `make spacing-more` runs
-forty outside CI. The loop at 250 MHz, the agreement and model benches, the spacing samples and
-the nominal spacing point at ff are over their budgets a run (loop_cpu_250 and bench_cpu on
-signoff/pending). The model and agreement benches take the block decks that the other took at the
-same corner, so their split between the two moves from run to run.
+The whole .ci/run took 45.4 minutes and 255.0 CPU minutes (user) against 45 and 240, up from 36.4
+and 219.0 in the CI run of 67486bc. The model's decision deck and the detector's fourth ramp added
+about 2 CPU minutes at each corner, where the model and agreement benches share them, and as much
+again at each corner of the planted pump fault, which reruns the model bench. Since that run the
+detector is fitted before the decision and bias decks run, so the fault's corners whose detector
+record cannot be fitted (tt and ss in that run) skip those two decks. The loop at 250 MHz, the
+agreement and model benches, the spacing samples and the nominal spacing point at ff are over their
+budgets a run (loop_cpu_250 and bench_cpu on signoff/pending). The model and agreement benches take
+the block decks that the other took at the same corner, so their split between the two moves from
+run to run.
 
 After that run the loop bench took the boost counts of the present line and runs 30 cycles past
 boost, which is 70 cycles after the release at 250 MHz (doc/failures/loop-boost-counts-run-length.md),

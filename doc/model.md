@@ -514,6 +514,13 @@ line table, and the model's curve then moves by 0.3 % at most but its slope by u
 top of band 0 (from the tt table). A detector deck with a 20 ps step in place of 10 ps halves its
 CPU but moves the pulse gains by a third (doc/failures/model-detector-step.md).
 
+In the CI run of 9dcdf7f the decision deck took 79 to 98 s of wall time a corner and the detector
+deck with its fourth ramp 87 to 103 s (eight runs at once on 8 cores, read from the times of the deck
+and log files), about 2 CPU minutes a corner more than the three-ramp detector alone. The model and
+agreement benches share both at a corner, and the planted pump fault runs them again at each corner.
+The detector is fitted as soon as its deck is in, so a record that cannot be fitted stops the bench
+before the decision and bias decks.
+
 The agreement bench spends about 3 minutes on its block decks and the rest on the transistor loop.
 The loop ran 90 cycles until this round and now runs 66 (step at cycle 36), which cut the bench at
 tt from 13.6 to 10.9 CPU minutes (runs agree_tt1 and agree_tt2).

@@ -46,9 +46,9 @@ Every figure below is from the CI run of 9d06455 (`.ci/run` on a clean clone wit
 now stands on signoff/pending, and it ran twenty samples of spacing_mismatch_more, where the row
 now runs ten. The model's rows (relock, cold_start, false_locks, bandwidth_model and
 model_agreement) come instead from the CI run of 9dcdf7f, whose model has the sampler's measured
-decision time and the detector's fourth ramp; the model and agreement bench runs dec_model_C and
-dec_agr_C (`signoff sim signoff/dll.toml model --corner C`, and the same for agreement) gave the
-same figures. Each figure is from the schematic (kit devices with junction areas and estimated wire
+decision time and the detector's fourth ramp; the CI run of e272caf and the model and agreement
+bench runs dec_model_C and dec_agr_C (`signoff sim signoff/dll.toml model --corner C`, and the same
+for agreement) gave the same figures. Each figure is from the schematic (kit devices with junction areas and estimated wire
 loads) or from the real-number model whose every parameter was measured on the schematic at that
 corner by the same run. Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C, ff is 1.89 V and
 -40 C. Bold figures miss their limit and stand on signoff/pending with their reasons.
@@ -191,39 +191,40 @@ states and timing.
 
 signoff keeps one run on every core, and every bench runs one simulator process at a time, so a
 run's CPU is about its minutes on a core of its own. The table gives the minutes of each run in the
-CI run of 9dcdf7f (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
+CI run of e272caf (eight runs at once on 8 cores), as `make run-times` (`python3 -m meas.run_times
 FOLDER`) tabulates them from the run folders. The command benches report their own CPU in
 command.log.
 
 | bench | runs in CI | minutes a run | minutes in all | budget a run |
 |---|---|---|---|---|
-| spacing, 20 samples at tt | 20 | 1.0 to 3.2, 1.66 on average | 33.1 | 1.5 |
-| spacing, nominal | 3 | tt 1.1, ss 1.2, ff 3.1 | 5.4 | 1.5 |
-| spacing_more, 10 further samples at tt | 10 | 0.9 to 3.1, 1.62 on average | 16.3 | 1.5 |
-| loop, 500 MHz | 3 | tt 8.2, ss 6.7, ff 11.6 | 26.5 | 10 |
-| loop, 250 MHz | 3 | tt 13.9, ss 11.0, ff 17.2 | 42.1 | 10 |
-| agreement | 3 | tt 12.3, ss 15.8, ff 18.3 | 46.4 | 10 |
-| model | 3 | tt 9.1, ss 7.2, ff 9.4 | 25.8 | 6 |
-| line | 3 | tt 6.5, ss 6.1, ff 7.2 | 19.8 | 8 |
-| drift | 3 | tt 4.4, ss 4.7, ff 4.6 | 13.7 | 5 |
-| pdcp | 3 | tt 1.4, ss 1.3, ff 1.6 | 4.3 | 3 |
-| cmp | 3 | tt 1.2, ss 1.3, ff 1.5 | 4.0 | 2 |
-| rx | 3 | tt 1.1, ss 1.0, ff 1.2 | 3.4 | 3 |
-| supply | 3 | tt 2.4, ss 2.3, ff 3.1 | 7.9 | 4 |
-| logic | 1 | 1.0 | 1.0 | 2 |
-| faults | 8 | 1.1 to 4.4 | 18.2 | |
-| all | 72 | | 267.3 | |
+| spacing, 20 samples at tt | 20 | 1.1 to 2.9, 1.59 on average | 31.9 | 1.5 |
+| spacing, nominal | 3 | tt 1.3, ss 0.9, ff 2.7 | 4.9 | 1.5 |
+| spacing_more, 10 further samples at tt | 10 | 0.7 to 1.9, 1.11 on average | 11.1 | 1.5 |
+| loop, 500 MHz | 3 | tt 8.0, ss 7.8, ff 11.7 | 27.5 | 10 |
+| loop, 250 MHz | 3 | tt 13.4, ss 11.2, ff 16.5 | 41.1 | 10 |
+| agreement | 3 | tt 8.8, ss 12.2, ff 13.7 | 34.8 | 10 |
+| model | 3 | tt 6.8, ss 5.5, ff 7.2 | 19.4 | 6 |
+| line | 3 | tt 6.6, ss 5.3, ff 6.7 | 18.6 | 8 |
+| drift | 3 | tt 3.3, ss 3.4, ff 3.9 | 10.6 | 5 |
+| pdcp | 3 | tt 1.2, ss 1.2, ff 1.3 | 3.6 | 3 |
+| cmp | 3 | tt 1.0, ss 1.1, ff 1.3 | 3.4 | 2 |
+| rx | 3 | tt 1.0, ss 1.0, ff 1.0 | 2.9 | 3 |
+| supply | 3 | tt 1.9, ss 1.8, ff 2.6 | 6.4 | 4 |
+| logic | 1 | 0.8 | 0.8 | 2 |
+| faults | 8 | 0.9 to 3.7 | 12.5 | |
+| all | 72 | | 229.5 | |
 
-The whole .ci/run took 45.4 minutes and 255.0 CPU minutes (user) against 45 and 240, up from 36.4
-and 219.0 in the CI run of 67486bc. The model's decision deck and the detector's fourth ramp added
-about 2 CPU minutes at each corner, where the model and agreement benches share them, and as much
-again at each corner of the planted pump fault, which reruns the model bench. Since that run the
-detector is fitted before the decision and bias decks run, so the fault's corners whose detector
-record cannot be fitted (tt and ss in that run) skip those two decks. The loop at 250 MHz, the
-agreement and model benches, the spacing samples and the nominal spacing point at ff are over their
-budgets a run (loop_cpu_250 and bench_cpu on signoff/pending). The model and agreement benches take
-the block decks that the other took at the same corner, so their split between the two moves from
-run to run.
+The whole .ci/run took 37.8 minutes and 220.8 CPU minutes (user) against 45 and 240. The CI run of
+9dcdf7f, one commit earlier, took 45.4 minutes and 255.0 CPU minutes on the same benches and
+figures, and the CI run of 67486bc 36.4 and 219.0, so the same work varies by about 15 % from run
+to run on this machine. The model's decision deck and the detector's fourth ramp add about 2 CPU
+minutes at each corner, where the model and agreement benches share them, and at the corner of the
+planted pump fault whose detector record can be fitted (ff); at tt and ss that fault now stops after
+the detector deck (1.8 and 1.9 minutes against 3.6 and 4.0 in the run of 9dcdf7f). The loop at
+250 MHz, the agreement and model benches, the spacing samples and the nominal spacing point at ff are
+over their budgets a run (loop_cpu_250 and bench_cpu on signoff/pending). The model and agreement
+benches take the block decks that the other took at the same corner, so their split between the two
+moves from run to run.
 
 After that run the loop bench took the boost counts of the present line and runs 30 cycles past
 boost, which is 70 cycles after the release at 250 MHz (doc/failures/loop-boost-counts-run-length.md),

@@ -255,8 +255,8 @@ def line_by_band(bench, temps, bands, name="line_table", falling=True):
 
 def add_block_jobs(jobs, bench, bands=range(8), guess=None):
     """The corner's block decks as jobs: the line table on these bands, the DAC, pump, detector,
-    decision and bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs on the line
-    table and the DAC while the other decks still run."""
+    decision and bias decks. guess(line rows, DAC results) is queued after the DAC, so that it runs
+    on the line table and the DAC while the other decks still run."""
     jobs.add("line", lambda: line_by_band(bench, [bench.temp], bands))
 
     def dac_job():
@@ -298,8 +298,8 @@ def corner_from_jobs(bench, results):
     rows = results["line"]
     pump, bias = results["pump"], results["bias"]
     levels, preset_ohm, offset, _ = results["dac"]
-    return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, results["detector"], levels, preset_ohm,
-                  offset, blocks.read_loop_cap(bench.folder), bias, decision=results["decision"])
+    return Corner(bench.vdd, bench.temp, line_rows_to_table(rows), pump, results["detector"], levels,
+                  preset_ohm, offset, blocks.read_loop_cap(bench.folder), bias, decision=results["decision"])
 
 
 def line_only_model(bench, rows, dac, folder):

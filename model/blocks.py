@@ -233,6 +233,13 @@ def slice_deck_head(bench, title, refs, phases, period):
             f"vhold vc 0 {RAMP_VC}"]
 
 
+def point_lines(bench, band, vc, stop):
+    """Control lines that set the slice's band and held vc and run the transient to stop."""
+    levels = band_levels(band, bench.vdd)
+    return [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)] + \
+        [f"alter vhold dc={vc}", f"tran 2p {stop:.6e} 0 10p"]
+
+
 def detector_deck(bench):
     refs, phases, _ = ramp_times()
     period = RAMP_PERIOD_NS * 1e-9
@@ -241,11 +248,8 @@ def detector_deck(bench):
                             refs, phases, period)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, vc) in enumerate(RAMP_POINTS):
-        levels = band_levels(band, bench.vdd)
-        lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
-        lines += [f"alter vhold dc={vc}",
-                  f"tran 2p {stop:.6e} 0 10p",
-                  "let ivc = i(vhold)",
+        lines += point_lines(bench, band, vc, stop)
+        lines += ["let ivc = i(vhold)",
                   "let late = v(pd_late)",
                   "let refx = v(ref_buf)",
                   "let phx = v(phase15)",
@@ -290,15 +294,11 @@ def decision_deck(bench):
     refs, phases, _ = decision_times()
     period = RAMP_PERIOD_NS * 1e-9
     stop = refs[-1] + period
-    band, vc = DECISION_POINT
-    levels = band_levels(band, bench.vdd)
     lines = slice_deck_head(bench, "decision: the sampler turning from a known state, at errors near its thresholds",
                             refs, phases, period)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"alter vb{bit} dc={levels[bit]:.4f}" for bit in range(3)]
-    lines += [f"alter vhold dc={vc}",
-              f"tran 2p {stop:.6e} 0 10p",
-              "let late = v(pd_late)",
+    lines += point_lines(bench, *DECISION_POINT, stop)
+    lines += ["let late = v(pd_late)",
               "let refx = v(ref_buf)",
               "let phx = v(phase15)",
               "let dnx = v(dn)",
